@@ -1,0 +1,60 @@
+retimer swing and aperture
+
+.param vtune=0.1
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vret vddr 0 {vdd}
+
+* TANK
+* vtune puts the tank near 8 GHz at typical with this load. The tank is not tuned at the other
+* corners, because the figures are read against its own crossings.
+Vddtank vddtank 0 {vdd}
+Vtune vtune 0 {vtune}
+Xtank ckp ckn vtune vddtank 0 tank
+
+* DATA
+* One 80 ps pulse every 385 ps, about three tank periods plus 10 ps. The tank runs free, so each
+* edge walks several times through the tank period whatever its exact frequency. The source is
+* the mux load, 0.3 V below vdd when low.
+Vdp dp_s 0 pulse({vdd-0.3} {vdd} 1000p 20p 20p 80p 385p)
+Vdn dn_s 0 pulse({vdd} {vdd-0.3} 1000p 20p 20p 80p 385p)
+Rdp dp_s d_p {400*rscale}
+Rdn dn_s d_n {400*rscale}
+
+* RETIMER A AND ITS TAP LATCH
+Xbias vbn vdd 0 bias
+Xretime d_p d_n ckn ckp q_p q_n vbn vddr 0 retimer
+Xtap q_p q_n ckp ckn t_p t_n vbn vdd 0 retimer
+
+* DRIVER
+* Stream B and its tap input sit at static CML levels, and the tap weight is 8 of 15.
+Vbp b_p 0 {vdd}
+Vbn b_n 0 {vdd-0.3}
+Xdriver q_p q_n b_p b_n b_p b_n t_p t_n ckp ckn vdd 0 0 0 pad_p pad_n vdd 0 driver
+Cpad1 pad_p 0 {150f*cscale}
+Cpad2 pad_n 0 {150f*cscale}
+Rterm pad_p pad_n {100*rscale}
+
+* WIRES
+Cw1 d_p 0 {0.15f*wire_local*cscale}
+Cw2 d_n 0 {0.15f*wire_local*cscale}
+Cw3 q_p 0 {0.15f*wire_local*cscale}
+Cw4 q_n 0 {0.15f*wire_local*cscale}
+Cw5 t_p 0 {0.15f*wire_local*cscale}
+Cw6 t_n 0 {0.15f*wire_local*cscale}
+
+* RUN
+.ic v(ckp)=0.36 v(ckn)=0.30
+.tran 0.5p 24n 0 1p uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran retimer_current_a avg i(vret) from=2n to=24n
+let retimer_current_ma = -1000*retimer_current_a
+print retimer_current_ma
+wrdata retimer.dat v(ckp) v(ckn) v(d_p) v(d_n) v(q_p) v(q_n)
+.endc
+.end

@@ -1,0 +1,62 @@
+tank oscillation with its clock loads
+
+.param vtune=0
+
+* SUPPLIES
+Vddtank vddtank 0 {vdd}
+Vdd vdd 0 {vdd}
+Vtune vtune 0 {vtune}
+
+* TANK
+Xtank ckp ckn vtune vddtank 0 tank
+
+* BIAS
+Xbias vbn vdd 0 bias
+
+* STATIC STREAM DATA
+* Each stream holds a one at CML levels, fed through the mux load resistance.
+Vdata_high data_high 0 {vdd}
+Vdata_low data_low 0 {vdd-0.3}
+Rda_p data_high da_p {400*rscale}
+Rda_n data_low da_n {400*rscale}
+Rdb_p data_high db_p {400*rscale}
+Rdb_n data_low db_n {400*rscale}
+
+* RETIMERS AND TAP LATCHES
+Xretime_a da_p da_n ckn ckp a_p a_n vbn vdd 0 retimer
+Xretime_b db_p db_n ckp ckn b_p b_n vbn vdd 0 retimer
+Xtap_a a_p a_n ckp ckn bt_p bt_n vbn vdd 0 retimer
+Xtap_b b_p b_n ckn ckp at_p at_n vbn vdd 0 retimer
+
+* DRIVER AT FULL TAP
+Xdriver a_p a_n b_p b_n at_p at_n bt_p bt_n ckp ckn vdd vdd vdd vdd pad_p pad_n vdd 0 driver
+Cpad_p pad_p 0 {150f*cscale}
+Cpad_n pad_n 0 {150f*cscale}
+Rterm pad_p pad_n {100*rscale}
+
+* DIVIDER
+Xdivider ckp ckn i_p i_n q_p q_n h_p h_n vbn vdd 0 divider
+
+* EDGE SAMPLERS
+Xedge_a da_p da_n ckn edge_a vdd 0 edge_sampler
+Xedge_b db_p db_n ckp edge_b vdd 0 edge_sampler
+Xedge_a_load 0 vdd edge_a edge_a_bar INVx1_ASAP7_75t_R
+Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
+
+* START AND RUN
+* The run starts with uic, because an operating point that holds the tank nodes apart across
+* the inductor fails to converge once the latches load them.
+.ic v(ckp)=0.36 v(ckn)=0.30
+.tran 1p 6n 0 1p uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran vtune_v avg v(vtune) from=3n to=6n
+meas tran tank_supply_a avg i(vddtank) from=3n to=6n
+linearize v(ckp) v(ckn)
+wrdata tank_wave.txt v(ckp) v(ckn)
+.endc
+
+.end

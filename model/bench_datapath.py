@@ -1,0 +1,249 @@
+"""Mux4, retimer and edge sampler benches: swing, eye width, aperture, offset and valid window."""
+
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import simulate
+
+
+def read_columns(path, names):
+    """Reads a wrdata file written with one time column and vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path} is empty")
+    header = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(header) or data.shape[0] < 2:
+        raise ValueError(f"{path} is garbled")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in ["time"] + list(names) if name.lower() not in columns]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return columns["time"], [columns[name.lower()] for name in names]
+
+
+def open_window(t, v, edges, period, is_open, step=0.25e-12):
+    """Longest run of phases after the edges where is_open holds in every period.
+
+    Returns (width, centre phase). The run wraps around the period."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= t[0]) & (edges + period <= t[-1])]
+    if edges.size < 2:
+        raise ValueError("fewer than two whole periods to fold")
+    phases = np.arange(0.0, period, step)
+    grid = edges[:, None] + phases[None, :]
+    samples = np.interp(grid, t, v)
+    good = np.all(is_open(samples), axis=0)
+    if good.all():
+        return period, period / 2
+    if not good.any():
+        return 0.0, float("nan")
+    start = np.argmin(good)
+    rolled = np.roll(good, -start)
+    best_length, best_end, length = 0, 0, 0
+    for index, flag in enumerate(rolled):
+        length = length + 1 if flag else 0
+        if length > best_length:
+            best_length, best_end = length, index
+    centre = (start + best_end - (best_length - 1) / 2) % phases.size
+    return best_length * step, centre * step
+
+
+def aperture(offsets, held, fraction=0.8):
+    """Span of data-edge offsets over which the normalised held output falls from +fraction to -fraction.
+
+    offsets are data edge times less the hold edge, and held is signed so that an edge well
+    before the hold edge gives +1 and one well after it -1."""
+    offsets = np.asarray(offsets, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if offsets.size < 3 or offsets.size != held.size or not np.all(np.isfinite(held)):
+        raise ValueError("aperture needs three or more finite, paired points")
+    order = np.argsort(offsets)
+    offsets, held = offsets[order], held[order]
+    high = np.nonzero(held >= fraction)[0]
+    if high.size == 0:
+        raise ValueError("no offset gives a full early decision")
+    early = high[-1]
+    low = np.nonzero(held[early:] <= -fraction)[0]
+    if low.size == 0 or early == offsets.size - 1:
+        raise ValueError("no offset after the early ones gives a full late decision")
+    late = early + low[0]
+
+    def between(i, level):
+        return offsets[i] + (level - held[i]) / (held[i + 1] - held[i]) * (offsets[i + 1] - offsets[i])
+
+    return between(late - 1, -fraction) - between(early, fraction)
+
+
+def trip_point(inputs, decisions):
+    """Input at which a ramped comparator first decides the other way (midpoint of the two samples)."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if inputs.size < 2 or inputs.size != decisions.size:
+        raise ValueError("trip_point needs paired inputs and decisions")
+    flips = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if flips.size == 0:
+        raise ValueError("the decision never flips over the ramp")
+    first = flips[0]
+    return (inputs[first] + inputs[first + 1]) / 2
+
+
+# MUX4
+
+def mux_figures(t, vdd, p0, out_p, out_n, start):
+    """Half the differential eye height (the single-ended swing) and the eye width at the retimer input.
+
+    The eye is folded on quarters of the measured p0 period."""
+    level = np.median(vdd) / 2
+    rises = measure.crossings(t, p0, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size < 3:
+        raise ValueError("fewer than three p0 periods after the start")
+    quarters = (rises[:-1, None] + np.diff(rises)[:, None] * np.arange(4)[None, :] / 4).ravel()
+    ui = np.mean(np.diff(rises)) / 4
+    eye = measure.fold_eye(t, out_p - out_n, quarters)
+    return {"mux_swing_v": eye.height / 2, "mux_eye_width_ps": eye.width * ui * 1e12}
+
+
+# RETIMER
+
+def retimer_figures(t, ck, ckb, d_p, d_n, q_p, q_n, start, settled=50e-12):
+    """Held swing, and aperture from data edges walked across the hold edge (ck falling through ckb).
+
+    The aperture is read from the output at the hold edge itself, before regeneration, and is
+    the worse of rising and falling data edges."""
+    holds = measure.crossings(t, ck - ckb, 0.0, "fall")
+    period = np.median(np.diff(holds))
+    holds = holds[(holds >= start) & (holds + period <= t[-1])]
+    edges = measure.crossings(t, d_p - d_n, 0.0, "both")
+    if holds.size < 8 or edges.size < 8:
+        raise ValueError("too few hold edges or data edges")
+    q = q_p - q_n
+    nearest = edges[np.argmin(np.abs(edges[None, :] - holds[:, None]), axis=1)]
+    offsets = nearest - holds
+    rising = np.interp(nearest + 5e-12, t, d_p - d_n) > 0
+    sign = np.where(rising, 1.0, -1.0)
+    quiet = np.abs(offsets) > settled
+    if quiet.sum() < 2:
+        raise ValueError("no hold edge is clear of the data edges")
+
+    held = np.interp(holds + settled, t, q)
+    at_edge = np.interp(holds, t, q)
+    full = np.median(np.abs(at_edge[quiet]))
+    near = np.abs(offsets) < period / 2
+    apertures = [aperture(offsets[near & (rising == direction)],
+                          at_edge[near & (rising == direction)] * sign[near & (rising == direction)] / full)
+                 for direction in (True, False)]
+    return {"retimer_swing_v": float(np.min(np.abs(held[quiet]))),
+            "retimer_aperture_ps": float(max(apertures)) * 1e12,
+            "retimer_clock_ghz": 1e-9 / period}
+
+
+# EDGE SAMPLER
+
+def sampler_figures(t, vdd, ck, ckb, in_p, in_n, out, ramps, square_start, delay=100e-12):
+    """Offset from the two ramps (mean of up and down trip points) and the output valid window.
+
+    ramps is ((start, stop), (start, stop)) of the up and down ramp, and the square wave that
+    toggles the decision every period starts at square_start."""
+    supply = np.median(vdd)
+    fires = measure.crossings(t, ck - ckb, 0.0, "rise")
+    period = np.median(np.diff(fires))
+    fires = fires[fires + period <= t[-1]]
+    inputs = np.interp(fires, t, in_p - in_n)
+    decisions = np.interp(fires + delay, t, out) > supply / 2
+    trips = []
+    for low, high in ramps:
+        inside = (fires >= low) & (fires <= high)
+        trips.append(trip_point(inputs[inside], decisions[inside]))
+
+    square = fires[fires >= square_start]
+    valid, _ = open_window(t, out, square, period,
+                           lambda v: (v < 0.1 * supply) | (v > 0.9 * supply))
+    return {"sampler_offset_mv": float(np.mean(trips)) * 1e3,
+            "sampler_hysteresis_mv": float(trips[0] - trips[1]) * 1e3,
+            "sampler_valid_ps": valid * 1e12}
+
+
+# MISMATCH
+
+# ASAP7 carries no mismatch model, so each device gets a seeded threshold shift of this sigma
+# for one fin, divided by the root of its fin count. The figure is assumed, not from the kit.
+SIGMA_ONE_FIN = 25e-3
+SEEDS = (1, 2, 3, 4, 5)
+
+
+def seeded_sampler(block_text, seed):
+    """Copy of the edge sampler renamed edge_sampler_seeded, each device with its own delvtrand."""
+    rng = np.random.default_rng(seed)
+    lines = []
+    for line in block_text.splitlines():
+        if line.startswith(".subckt edge_sampler "):
+            line = line.replace(".subckt edge_sampler ", ".subckt edge_sampler_seeded ", 1)
+        elif line.startswith("N"):
+            body = line.split("$")[0].rstrip()
+            fins = int(body.split("nfin=")[1].split()[0])
+            shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(fins))
+            line = f"{body} delvtrand={shift:.6g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# BENCHES
+
+MUX_START = 2.5e-9
+RETIMER_START = 3.0e-9
+SAMPLER_RAMPS = ((0.6e-9, 4.5e-9), (4.5e-9, 8.5e-9))
+SAMPLER_SQUARE = 8.6e-9
+
+
+def run_sampler(deck, run_dir):
+    simulate.run_deck(deck, run_dir)
+    t, columns = read_columns(Path(run_dir) / "edge_sampler.dat",
+                              ["v(vdd)", "v(ckn)", "v(ckp)", "v(in_ps)", "v(in_ns)", "v(edge)"])
+    return sampler_figures(t, *columns, ramps=SAMPLER_RAMPS, square_start=SAMPLER_SQUARE)
+
+
+def run(run_dir, figures=None):
+    """Runs the mux4, retimer and edge sampler benches and the seeded sampler runs at one corner.
+
+    The offset sigma is the rms of the seeded offsets about zero, since the nominal offset is
+    zero by symmetry."""
+    run_dir = Path(run_dir)
+    result = {}
+
+    mux, _ = simulate.run_deck("benches/mux4.cir", run_dir, expect=["mux_current_ma"])
+    t, columns = read_columns(run_dir / "mux4.dat", ["v(vdd)", "v(p0)", "v(m_p)", "v(m_n)"])
+    result.update(mux_figures(t, *columns, start=MUX_START))
+    result["mux_current_ma"] = mux["mux_current_ma"]
+
+    retimer, _ = simulate.run_deck("benches/retimer.cir", run_dir, expect=["retimer_current_ma"])
+    t, columns = read_columns(run_dir / "retimer.dat",
+                              ["v(ckn)", "v(ckp)", "v(d_p)", "v(d_n)", "v(q_p)", "v(q_n)"])
+    result.update(retimer_figures(t, *columns, start=RETIMER_START))
+    result["retimer_current_ma"] = retimer["retimer_current_ma"]
+
+    result.update(run_sampler(simulate.ROOT / "benches/edge_sampler.cir", run_dir))
+
+    # SEEDED OFFSET
+    block = (simulate.ROOT / "spice/edge_sampler.sp").read_text()
+    deck = (simulate.ROOT / "benches/edge_sampler.cir").read_text()
+    offsets = []
+    for seed in SEEDS:
+        seed_dir = run_dir / f"sampler_seed{seed}"
+        seed_dir.mkdir(parents=True, exist_ok=True)
+        (seed_dir / "edge_sampler_seeded.sp").write_text(seeded_sampler(block, seed))
+        title, body = deck.split("\n", 1)
+        body = body.replace(" edge_sampler\n", " edge_sampler_seeded\n")
+        seeded_deck = seed_dir / "edge_sampler_seeded.cir"
+        seeded_deck.write_text(f"{title}\n.include {seed_dir / 'edge_sampler_seeded.sp'}\n{body}")
+        offsets.append(run_sampler(seeded_deck, seed_dir)["sampler_offset_mv"])
+    offsets = np.array(offsets)
+    result["sampler_offset_sigma_mv"] = float(np.sqrt(np.mean(offsets ** 2)))
+    result["sampler_offset_worst_mv"] = float(np.max(np.abs(offsets)))
+    return result

@@ -1,0 +1,114 @@
+"""Divider, bias and cml_to_cmos benches: swing, edges, quadrature, duty and currents."""
+
+from pathlib import Path
+
+import simulate
+
+TUNE_DECK = "benches/divider_tune.cir"
+DIVIDER_DECK = "benches/divider.cir"
+CONVERTER_DECK = "benches/cml_to_cmos.cir"
+TARGET_GHZ = 8.0
+TUNING_STEPS = 4
+
+DIVIDER_FIGURES = ("tank_frequency_ghz", "divider_frequency_ghz", "divider_swing_v", "divider_high_v",
+                   "divider_rise_ps", "divider_quadrature_error_ps", "divider_current_ma",
+                   "bias_current_ma", "launch_duty_pct", "launch_delay_ps")
+CONVERTER_DUTIES = ("converter_duty_mux_pct", "converter_duty_flop_pct", "converter_duty_edge_pct")
+CONVERTER_FIGURES = CONVERTER_DUTIES + ("converter_delay_ps", "converter_current_mux_ma",
+                                        "converter_current_flop_ma")
+
+
+def secant_point(low, high, target):
+    """Tuning voltage where the line through two (vtune, frequency) points meets target."""
+    (low_v, low_f), (high_v, high_f) = low, high
+    if low_f == high_f:
+        raise ValueError(f"equal frequencies {low_f} at vtune {low_v} and {high_v}")
+    return low_v + (target - low_f) * (high_v - low_v) / (high_f - low_f)
+
+
+def halved_error(point, target):
+    """point with its frequency error halved, the Illinois step that keeps an end from sticking."""
+    return (point[0], target + (point[1] - target) / 2)
+
+
+def check_division(tank_ghz, divider_ghz, tolerance=0.01):
+    """Raises unless the divider output runs at a quarter of the tank frequency."""
+    if not (tank_ghz > 0 and divider_ghz > 0):
+        raise ValueError(f"no clock: tank {tank_ghz} GHz, divider {divider_ghz} GHz")
+    ratio = tank_ghz / divider_ghz
+    if abs(ratio - 4) > 4 * tolerance:
+        raise ValueError(f"divider runs at 1/{ratio:.3f} of the tank, not 1/4")
+
+
+def worst_duty(duties):
+    """The duty cycle in percent that lies farthest from 50."""
+    duties = list(duties)
+    if not duties:
+        raise ValueError("no duty cycle")
+    for duty in duties:
+        if not 0 < duty < 100:
+            raise ValueError(f"duty cycle {duty} % is not a running clock")
+    return max(duties, key=lambda duty: abs(duty - 50))
+
+
+def tank_frequency(run_dir, vtune):
+    figures, _ = simulate.run_deck(TUNE_DECK, run_dir, params={"vtune": f"{vtune:.6f}"},
+                                   expect=("tank_frequency_ghz",), name=f"divider_tune_{vtune:.4f}")
+    return figures["tank_frequency_ghz"]
+
+
+def find_vtune(run_dir, supply, target=TARGET_GHZ):
+    """vtune that puts the tank with its divider load near target, clamped to the supply range."""
+    low = (0.0, tank_frequency(run_dir, 0.0))
+    high = (supply, tank_frequency(run_dir, supply))
+    if low[1] > high[1]:
+        low, high = high, low
+    if target <= low[1]:
+        return low[0]
+    if target >= high[1]:
+        return high[0]
+
+    last_moved = None
+    for _ in range(TUNING_STEPS):
+        vtune = secant_point(low, high, target)
+        point = (vtune, tank_frequency(run_dir, vtune))
+        moved = "low" if point[1] < target else "high"
+        if moved == "low":
+            low = point
+            if last_moved == "low":
+                high = halved_error(high, target)
+        else:
+            high = point
+            if last_moved == "high":
+                low = halved_error(low, target)
+        last_moved = moved
+    return secant_point(low, high, target)
+
+
+def corner_supply():
+    header = Path(simulate.corner_files()[0]).read_text()
+    for line in header.splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:1] == [".param"] and "vdd" in words:
+            return float(words[words.index("vdd") + 2])
+    raise ValueError("no vdd in the corner header")
+
+
+def run(run_dir, figures=None):
+    """Divider figures at the corner in SIGNOFF_HEADER, tank tuned near 8 GHz."""
+    run_dir = Path(run_dir)
+    vtune = find_vtune(run_dir, corner_supply())
+    divider, _ = simulate.run_deck(DIVIDER_DECK, run_dir, params={"vtune": f"{vtune:.6f}"},
+                                   expect=DIVIDER_FIGURES)
+    converter, _ = simulate.run_deck(CONVERTER_DECK, run_dir, expect=CONVERTER_FIGURES)
+
+    check_division(divider["tank_frequency_ghz"], divider["divider_frequency_ghz"])
+    if divider["divider_rise_ps"] <= 0:
+        raise ValueError(f"rise time {divider['divider_rise_ps']} ps: edges out of order")
+
+    result = {name: divider[name] for name in DIVIDER_FIGURES}
+    result.update({name: converter[name] for name in CONVERTER_FIGURES})
+    result["divider_vtune_v"] = vtune
+    result["converter_duty_pct"] = worst_duty([converter[name] for name in CONVERTER_DUTIES]
+                                              + [divider["launch_duty_pct"]])
+    return result

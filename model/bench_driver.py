@@ -1,0 +1,499 @@
+"""Driver benches on the real tank: pad swing, pulse responses and even-odd timing."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import simulate
+
+SWING_DECK = "benches/driver_swing.cir"
+PULSE_DECK = "benches/driver_pulse.cir"
+EVEN_ODD_DECK = "benches/even_odd.cir"
+TANK_FILE = "spice/tank.sp"
+DRIVER_FILE = "spice/driver.sp"
+
+TARGET_HZ = 8e9
+SETTLE_S = 1e-9
+STOP_S = 2.5e-9
+TUNING_STEPS = 5
+STATED_OFFSET_V = 0.015
+STATED_IMBALANCE = 0.05
+IMBALANCE_START_FF = 40.0
+IMBALANCE_STEP_FF = 20.0
+VTUNE_STEP_V = 0.05
+SETTING_STEPS = 4
+SETTING_TOLERANCE = 0.001
+SEED_SIGMA_V = 0.005
+SEEDS = range(8)
+TAP_CODES = range(16)
+PULSE_UIS = 16
+SAMPLES_PER_UI = 32
+
+
+# WAVEFORM FILES
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file by vector name, checked against the header."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform {path}")
+    header = path.read_text().splitlines()[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise ValueError(f"{path} has no column {', '.join(missing)}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header) or data.shape[0] < 4:
+        raise ValueError(f"{path} is not a complete table")
+    return [data[:, header.index(name)] for name in columns]
+
+
+# TIMING MEASUREMENTS
+
+def even_odd_s(time, differential, start):
+    """Mean width of the half periods that begin on a rising zero crossing less that of the falling ones.
+
+    Widths are taken between successive crossings after start, so a pad that stays high
+    too long gives a positive figure."""
+    crossings = measure.crossings(time, differential)
+    crossings = crossings[crossings >= start]
+    if crossings.size < 5:
+        raise ValueError(f"only {crossings.size} zero crossings after {start:g} s")
+    rising = np.interp(crossings + 1e-15, time, differential) > np.interp(crossings - 1e-15, time, differential)
+    widths = np.diff(crossings)
+    high = widths[rising[:-1]]
+    low = widths[~rising[:-1]]
+    if high.size < 2 or low.size < 2:
+        raise ValueError("the crossings do not alternate")
+    return float(high.mean() - low.mean())
+
+
+def worst_magnitude(values):
+    """Largest magnitude among signed figures."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite figure to pick from")
+    return float(np.abs(values).max())
+
+
+def tank_timing(time, ckp, ckn, start):
+    """Period and first rising crossing of ckp - ckn after start."""
+    rises = measure.crossings(time, ckp - ckn, direction="rise")
+    rises = rises[rises >= start]
+    if rises.size < 3:
+        raise ValueError(f"only {rises.size} rising tank crossings after {start:g} s")
+    return float((rises[-1] - rises[0]) / (rises.size - 1)), float(rises[0])
+
+
+def crossing_slope(time, differential, start):
+    """Mean magnitude of the slope of a differential signal at its zero crossings after start, V/s."""
+    crossings = measure.crossings(time, differential)
+    crossings = crossings[crossings >= start]
+    if crossings.size < 2:
+        raise ValueError(f"only {crossings.size} zero crossings after {start:g} s")
+    slope = np.abs(np.diff(differential) / np.diff(time))
+    return float(np.interp(crossings, (time[1:] + time[:-1]) / 2, slope).mean())
+
+
+def predicted_even_odd_s(offset, diff_peak, frequency):
+    """Even-odd of a sinusoidal tank whose hand-over sits offset volts off the differential zero."""
+    if not 0 < offset < diff_peak or frequency <= 0:
+        raise ValueError("offset must lie between zero and the differential peak, frequency above zero")
+    return float(4 * np.arcsin(offset / diff_peak) / (2 * np.pi * frequency))
+
+
+def ui_centres(time, ckp, ckn, start, stop):
+    """Mid-UI instants, half-way between successive tank crossings inside [start, stop]."""
+    crossings = measure.crossings(time, ckp - ckn)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if crossings.size < 3:
+        raise ValueError("fewer than two UIs inside the window")
+    return crossings, (crossings[:-1] + crossings[1:]) / 2
+
+
+def pad_swing(time, differential, centres):
+    """Mean mid-UI level of the ones less that of the zeros, peak to peak differential."""
+    levels = np.interp(centres, time, differential)
+    ones = levels > 0
+    if ones.all() or not ones.any():
+        raise ValueError("the pad holds one level at every mid-UI instant")
+    return float(levels[ones].mean() - levels[~ones].mean())
+
+
+# DECKS
+
+def netlist_part(deck):
+    """Lines of a bench deck before its control block."""
+    text = (simulate.ROOT / deck).read_text()
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return lines[:index]
+    raise ValueError(f"{deck} has no control block")
+
+
+def devices(block_file, instance):
+    """Flattened names of the transistors of one block file as instantiated in a bench."""
+    names = re.findall(r"^\s*(N\w+)\s", (simulate.ROOT / block_file).read_text(), re.MULTILINE)
+    if not names:
+        raise ValueError(f"no transistor in {block_file}")
+    return [f"n.{instance}.{name.lower()}" for name in names]
+
+
+def case_commands(name, offsets, stop=STOP_S, params=None):
+    """Control lines of one case: deck parameters, then threshold offsets by flattened device name."""
+    params = {"imbalance_p": 0, "imbalance_n": 0} | (params or {})
+    commands = [f"echo case {name}"]
+    commands += [f"alterparam {key}={value}" for key, value in params.items()]
+    commands += ["reset"]
+    commands += [f"alter @{device}[delvtrand] = {value:.6g}" for device, value in offsets.items()]
+    commands += [f"tran 0.5p {stop:g} 0 0.5p uic",
+                 f"wrdata even_odd_{name}.txt v(ckp) v(ckn) v(pad_p) v(pad_n)"]
+    return commands
+
+
+def run_cases(run_dir, cases, vtune, name, params=None):
+    """Runs the even-odd netlist once per case, each with its own threshold offsets."""
+    params = params or {}
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for case, offsets in cases.items():
+        control += case_commands(case, offsets, params=params.get(case))
+    lines = netlist_part(EVEN_ODD_DECK) + [".control"] + control + [".endc", ".end"]
+    deck = Path(run_dir) / f"{name}_source.cir"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join(lines) + "\n")
+    simulate.run_deck(deck, run_dir, params={"vtune": vtune}, name=name)
+    return {case: read_table(Path(run_dir) / f"even_odd_{case}.txt", ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))
+            for case in cases}
+
+
+# TUNING
+
+def tank_frequency(run_dir, vtune):
+    waves = run_cases(run_dir, {"tune": {}}, f"{vtune:.6f}", "tune")
+    time, ckp, ckn, _, _ = waves["tune"]
+    period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
+    return 1 / period
+
+
+def find_vtune(run_dir, vdd):
+    """vtune and frequency for 8 GHz with the driver on the tank, or at the end of the range nearest to it."""
+    low, high = 0.0, vdd
+    f_low, f_high = tank_frequency(run_dir, low), tank_frequency(run_dir, high)
+    if (f_low - TARGET_HZ) * (f_high - TARGET_HZ) > 0:
+        return (low, f_low) if abs(f_low - TARGET_HZ) < abs(f_high - TARGET_HZ) else (high, f_high)
+    for _ in range(TUNING_STEPS):
+        vtune = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
+        frequency = tank_frequency(run_dir, vtune)
+        if abs(frequency - TARGET_HZ) < 0.002 * TARGET_HZ:
+            break
+        if (frequency - TARGET_HZ) * (f_low - TARGET_HZ) > 0:
+            low, f_low = vtune, frequency
+        else:
+            high, f_high = vtune, frequency
+    return vtune, frequency
+
+
+# EVEN-ODD
+
+def amplitude_imbalance(time, loaded, other, start):
+    """Fraction by which the peak-to-peak swing of the loaded node falls short of the other's, after start."""
+    settled = np.asarray(time) >= start
+    if np.count_nonzero(settled) < 4:
+        raise ValueError(f"too few samples after {start:g} s")
+    return float(1 - np.ptp(loaded[settled]) / np.ptp(other[settled]))
+
+
+def deck_cases(deck=EVEN_ODD_DECK):
+    """Threshold offsets of each case in the deck's control block, by case name."""
+    cases, current = {}, None
+    for line in (simulate.ROOT / deck).read_text().splitlines():
+        line = line.strip()
+        case = re.match(r"echo case (\w+)$", line)
+        offset = re.match(r"alter @([\w.]+)\[delvtrand\] = (\S+)$", line)
+        if case:
+            current = cases.setdefault(case.group(1), {})
+        elif offset and current is not None:
+            current[offset.group(1)] = float(offset.group(2))
+    return cases
+
+
+def stated_settings(run_dir, vtune, target_hz, vdd):
+    """Imbalance capacitance (fF) and vtune that give the stated imbalance at the nominal frequency.
+
+    Newton steps on the plus pattern, with a Jacobian from finite differences that Broyden
+    updates refresh. The minus pattern is its mirror image and takes the same settings."""
+    offsets = deck_cases()["stated_plus"]
+
+    def errors(points, tag):
+        cases = {f"{tag}{k}": offsets for k in range(len(points))}
+        params = {f"{tag}{k}": {"imbalance_n": 1, "imbalance_plus": f"{cap * 1e-15:.4g}", "vtune_plus": f"{tune:.6f}"}
+                  for k, (cap, tune) in enumerate(points)}
+        waves = run_cases(run_dir, cases, vtune, tag, params)
+        result = []
+        for time, ckp, ckn, _, _ in waves.values():
+            period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
+            result.append(np.array([amplitude_imbalance(time, ckn, ckp, SETTLE_S) - STATED_IMBALANCE,
+                                    1 / (period * target_hz) - 1]))
+        return result
+
+    x = np.array([IMBALANCE_START_FF, float(vtune)])
+    steps = np.array([IMBALANCE_STEP_FF, VTUNE_STEP_V])
+    base, *shifted = errors([x, x + [steps[0], 0], x + [0, steps[1]]], "imbalance_start")
+    jacobian = np.column_stack([(error - base) / step for error, step in zip(shifted, steps)])
+    error = base
+    for iteration in range(SETTING_STEPS):
+        if np.all(np.abs(error) < SETTING_TOLERANCE):
+            break
+        move = -np.linalg.solve(jacobian, error)
+        target = np.clip(x + move, [1.0, 0.0], [np.inf, vdd])
+        move = target - x
+        new_error = errors([target], f"imbalance_step{iteration}")[0]
+        jacobian += np.outer(new_error - error - jacobian @ move, move) / (move @ move)
+        x, error = target, new_error
+    return x[0] * 1e-15, x[1]
+
+
+def even_odd_figures(run_dir, vtune, cap, stated_vtune):
+    """Stated-mismatch cases of the committed deck and the tails-only prediction."""
+    params = {"vtune": vtune, "imbalance_plus": f"{cap:.4g}", "imbalance_minus": f"{cap:.4g}",
+              "vtune_plus": f"{stated_vtune:.6f}", "vtune_minus": f"{stated_vtune:.6f}"}
+    figures, _ = simulate.run_deck(EVEN_ODD_DECK, run_dir, params=params, expect=("tank_freq_ghz", "tank_diff_peak_v"))
+    results = {}
+    for case in ("nominal", "tails_plus", "tails_minus", "stated_plus", "stated_minus"):
+        time, ckp, ckn, pad_p, pad_n = read_table(Path(run_dir) / f"even_odd_{case}.txt",
+                                                  ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))
+        results[case] = even_odd_s(time, pad_p - pad_n, SETTLE_S)
+    frequency = figures["tank_freq_ghz"] * 1e9
+    diff_peak = figures["tank_diff_peak_v"]
+    tails = worst_magnitude((results["tails_plus"], results["tails_minus"]))
+    time, ckp, ckn, _, _ = read_table(Path(run_dir) / "even_odd_nominal.txt",
+                                      ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))
+    slope = crossing_slope(time, ckp - ckn, SETTLE_S)
+    imbalance, stated_hz = {}, {}
+    for case in ("stated_plus", "stated_minus"):
+        time, ckp, ckn, _, _ = read_table(Path(run_dir) / f"even_odd_{case}.txt",
+                                          ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))
+        loaded, other = (ckn, ckp) if case == "stated_plus" else (ckp, ckn)
+        imbalance[case] = amplitude_imbalance(time, loaded, other, SETTLE_S)
+        stated_hz[case] = 1 / tank_timing(time, ckp, ckn, SETTLE_S)[0]
+    return {
+        "even_odd_ps": 1e12 * worst_magnitude((results["stated_plus"], results["stated_minus"])),
+        "even_odd_nominal_ps": 1e12 * abs(results["nominal"]),
+        "even_odd_tails_ps": 1e12 * tails,
+        "even_odd_tails_predicted_ps": 1e12 * predicted_even_odd_s(2 * STATED_OFFSET_V, diff_peak, frequency),
+        "even_odd_tails_from_slope_ps": 1e12 * 4 * 2 * STATED_OFFSET_V / slope,
+        "tank_slope_ratio": slope / (diff_peak * 2 * np.pi * frequency),
+        "tank_imbalance_plus_pct": 100 * imbalance["stated_plus"],
+        "tank_imbalance_minus_pct": 100 * imbalance["stated_minus"],
+        "tank_stated_plus_ghz": stated_hz["stated_plus"] / 1e9,
+        "tank_stated_minus_ghz": stated_hz["stated_minus"] / 1e9,
+        "tank_diff_peak_v": diff_peak,
+        "tank_freq_ghz": frequency / 1e9,
+    }
+
+
+def seed_offsets(seed, names, sigma=SEED_SIGMA_V):
+    generator = np.random.default_rng(seed)
+    return dict(zip(names, generator.normal(0.0, sigma, len(names))))
+
+
+def even_odd_seeds(run_dir, vtune):
+    """Worst even-odd over the fixed seeds, delvtrand on every transistor of tank and driver."""
+    names = devices(TANK_FILE, "xtank") + devices(DRIVER_FILE, "xdriver")
+    cases = {f"seed{seed}": seed_offsets(seed, names) for seed in SEEDS}
+    waves = run_cases(run_dir, cases, vtune, "even_odd_seeds")
+    skews = [even_odd_s(time, pad_p - pad_n, SETTLE_S) for time, _, _, pad_p, pad_n in waves.values()]
+    return 1e12 * worst_magnitude(skews)
+
+
+# SWING
+
+SWING_COLUMNS = ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)", "@n.xdriver.nca[ids]", "@n.xdriver.ncb[ids]")
+PULSE_COLUMNS = ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)")
+
+
+def nearest_rise(time, ckp, ckn, phase):
+    rises = measure.crossings(time, ckp - ckn, direction="rise")
+    if rises.size == 0:
+        raise ValueError("the tank never crosses")
+    return float(rises[np.argmin(np.abs(rises - phase))])
+
+
+def timed_run(deck, run_dir, name, params, columns):
+    """One run of a data deck; its waveform file is kept under the run's own name."""
+    simulate.run_deck(deck, run_dir, params=params, name=name)
+    wave = Path(run_dir) / f"{Path(deck).stem}.txt"
+    table = read_table(wave, columns)
+    wave.rename(Path(run_dir) / f"{name}_wave.txt")
+    return table
+
+
+def data_params(vtune, period, phase, **extra):
+    return {"vtune": vtune, "period": f"{period:.6e}", "phase": f"{phase:.6e}"} | extra
+
+
+def aligned_timing(deck, run_dir, vtune, period, phase, columns, passes=2, **extra):
+    """Tank period and the rising crossing nearest phase, from runs of the deck itself.
+
+    Data activity and the corner's rscale move the free-running tank by up to about 15 ps
+    between decks, so each data deck is timed from runs of its own, each pass with the data
+    placed by the one before."""
+    for count in range(passes):
+        name = f"{Path(deck).stem}_timing{count}" + "".join(f"_{key}{value}" for key, value in extra.items())
+        time, ckp, ckn, *_ = timed_run(deck, run_dir, name, data_params(vtune, period, phase, **extra), columns)
+        period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
+        phase = nearest_rise(time, ckp, ckn, phase)
+    return period, phase
+
+
+def swing_point(run_dir, vtune, period, phase, rscale=None):
+    """Pad swing, tail currents and pad levels of the 11110000 pattern with the tap off."""
+    extra = {} if rscale is None else {"rscale": rscale}
+    period, phase = aligned_timing(SWING_DECK, run_dir, vtune, period, phase, SWING_COLUMNS, **extra)
+    name = "driver_swing" + "".join(f"_r{value}" for value in extra.values())
+    params = data_params(vtune, period, phase, tap_code=0, **extra)
+    time, ckp, ckn, pad_p, pad_n, tail_a, tail_b = timed_run(SWING_DECK, run_dir, name, params, SWING_COLUMNS)
+
+    crossings, centres = ui_centres(time, ckp, ckn, SETTLE_S, STOP_S)
+    tail = tail_a + tail_b
+    whole = (time >= crossings[0]) & (time <= crossings[-1 - (crossings.size - 1) % 2])
+    return {
+        "pad_swing_vppd": pad_swing(time, pad_p - pad_n, centres),
+        "tail_peak_ma": 1e3 * float(max(tail_a[time >= SETTLE_S].max(), tail_b[time >= SETTLE_S].max())),
+        "tail_mid_ui_ma": 1e3 * float(np.interp(centres, time, tail).mean()),
+        "tail_crossing_ma": 1e3 * float(np.interp(crossings, time, tail).mean()),
+        "tail_average_ma": 1e3 * float(np.trapezoid(tail[whole], time[whole]) / (time[whole][-1] - time[whole][0])),
+        "pad_common_v": float(np.interp(centres, time, (pad_p + pad_n) / 2).mean()),
+        "pad_low_v": float(np.interp(centres, time, np.minimum(pad_p, pad_n)).mean()),
+        "data_skew_ps": 1e12 * (nearest_rise(time, ckp, ckn, phase) - phase),
+    }
+
+
+# PULSE RESPONSES
+
+def pulse_response(run_dir, vtune, period, phase, tap_code):
+    """Half the change of the differential pad voltage for one A bit, from one UI before its half period.
+
+    The all-zero level is read half a pattern later, where the pulse has died out, so the
+    clock ripple at the crossings cancels."""
+    time, ckp, ckn, pad_p, pad_n = timed_run(PULSE_DECK, run_dir, f"driver_pulse_{tap_code}",
+                                             data_params(vtune, period, phase, tap_code=tap_code), PULSE_COLUMNS)
+    start = nearest_rise(time, ckp, ckn, phase)
+    grid = np.arange(-SAMPLES_PER_UI, (PULSE_UIS // 2 - 1) * SAMPLES_PER_UI) * period / 2 / SAMPLES_PER_UI
+    differential = pad_p - pad_n
+    one = np.interp(start + grid, time, differential)
+    zero = np.interp(start + grid + PULSE_UIS * period / 4, time, differential)
+    return grid, (one - zero) / 2
+
+
+def write_pulse_responses(run_dir, path, figures):
+    """Pad pulse responses at every tap code, one column a code, into a text table at path.
+
+    figures are those that run returned at the same corner, which fix the tank's tuning and phase."""
+    vtune = f"{figures['driver_vtune_v']:.6f}"
+    period, phase = aligned_timing(PULSE_DECK, run_dir, vtune, 1e-12 * figures["driver_tank_period_ps"],
+                                   1e-9 * figures["driver_tank_rise_ns"], PULSE_COLUMNS)
+    columns = []
+    for code in TAP_CODES:
+        grid, pulse = pulse_response(run_dir, vtune, period, phase, code)
+        columns.append(pulse)
+    header = "time_s " + " ".join(f"tap{code}" for code in TAP_CODES)
+    np.savetxt(path, np.column_stack([grid] + columns), header=header, comments="")
+    return path
+
+
+def read_pulse_responses(path):
+    """Time grid and a dict of pad pulses by tap code from a table written by write_pulse_responses."""
+    header = Path(path).read_text().splitlines()[0].split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if header[0] != "time_s" or data.shape[1] != len(header):
+        raise ValueError(f"{path} is not a pulse table")
+    return data[:, 0], {int(name[3:]): data[:, index + 1] for index, name in enumerate(header[1:])}
+
+
+def best_tap_code(pad_pulses, channel_pulse, samples_per_ui):
+    """Tap code whose post-cursor, applied to the channel's pulse, gives the largest peak-distortion eye.
+
+    pad_pulses maps each code to the driver's pad pulse and channel_pulse is the far-end
+    pulse with the tap off, all on one grid of samples_per_ui samples a UI. Each code scales
+    the main cursor by its own pad main and subtracts its pad post-cursor as a copy of the
+    channel pulse one UI late."""
+    if 0 not in pad_pulses or len(pad_pulses) < 2:
+        raise ValueError("pad pulses must include code 0 and at least one tap code")
+    if int(samples_per_ui) != samples_per_ui or samples_per_ui < 1:
+        raise ValueError("samples_per_ui must be a positive integer")
+    samples_per_ui = int(samples_per_ui)
+    channel = np.asarray(channel_pulse, dtype=float)
+    reference = np.asarray(pad_pulses[0], dtype=float)
+    if channel.ndim != 1 or channel.size < 3 * samples_per_ui or not np.all(np.isfinite(channel)):
+        raise ValueError("the channel pulse must be a finite array of at least three UIs")
+    cursor = int(np.argmax(reference))
+    if cursor + samples_per_ui >= reference.size or reference[cursor] <= 0:
+        raise ValueError("the tap-off pad pulse has no positive main cursor before its last UI")
+
+    delayed = np.concatenate([np.zeros(samples_per_ui), channel[:-samples_per_ui]])
+    best_code, best_height = None, -np.inf
+    for code in sorted(pad_pulses):
+        pulse = np.asarray(pad_pulses[code], dtype=float)
+        if pulse.shape != reference.shape or not np.all(np.isfinite(pulse)):
+            raise ValueError(f"pad pulse of code {code} does not match the tap-off pulse")
+        main = pulse[cursor] / reference[cursor]
+        tap = (reference[cursor + samples_per_ui] - pulse[cursor + samples_per_ui]) / reference[cursor]
+        far = main * channel - tap * delayed
+        peak = int(np.argmax(far))
+        cursors = far[peak % samples_per_ui::samples_per_ui]
+        height = 2 * (far[peak] - (np.abs(cursors).sum() - abs(far[peak])))
+        if height > best_height:
+            best_code, best_height = code, height
+    return best_code
+
+
+# BENCH
+
+def corner_param(name):
+    """A .param value of the corner header in SIGNOFF_HEADER."""
+    header, _ = simulate.corner_files()
+    pattern = rf"^\s*\.param\s+{name}\s*=\s*([\d.]+)"
+    match = re.search(pattern, Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no {name} in {header}")
+    return float(match.group(1))
+
+
+def run(run_dir, figures=None):
+    """Driver figures at the corner in SIGNOFF_HEADER."""
+    run_dir = Path(run_dir)
+    vdd = corner_param("vdd")
+    vtune, target_hz = find_vtune(run_dir / "tune", vdd)
+    vtune = f"{vtune:.6f}"
+
+    cap, stated_vtune = stated_settings(run_dir / "imbalance", vtune, target_hz, vdd)
+    results = even_odd_figures(run_dir / "even_odd", vtune, cap, stated_vtune)
+    results["tank_imbalance_cap_ff"] = 1e15 * cap
+    results["tank_stated_vtune_v"] = stated_vtune
+    results["even_odd_seeds_ps"] = even_odd_seeds(run_dir / "seeds", vtune)
+    results["driver_vtune_v"] = float(vtune)
+
+    time, ckp, ckn, _, _ = read_table(run_dir / "even_odd" / "even_odd_nominal.txt",
+                                      ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))
+    period, phase = tank_timing(time, ckp, ckn, SETTLE_S)
+    results["driver_tank_period_ps"] = 1e12 * period
+    results["driver_tank_rise_ns"] = 1e9 * phase
+
+    own = swing_point(run_dir / "swing", vtune, period, phase)
+    results.update(own)
+    skews = [own["data_skew_ps"]]
+    for rscale in (0.85, 1.15):
+        if rscale != corner_param("rscale"):
+            point = swing_point(run_dir / "swing", vtune, period, phase, rscale=rscale)
+            skews.append(point["data_skew_ps"])
+        else:
+            point = own
+        tag = f"r{int(round(100 * rscale))}"
+        results[f"pad_swing_{tag}_vppd"] = point["pad_swing_vppd"]
+        results[f"tail_peak_{tag}_ma"] = point["tail_peak_ma"]
+        results[f"tail_mid_ui_{tag}_ma"] = point["tail_mid_ui_ma"]
+    results["data_skew_ps"] = max(skews, key=abs)
+    return results

@@ -1,0 +1,119 @@
+"""Tank bench: tuning range, node levels and current with the tank's real clock loads."""
+
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import simulate
+
+DECK = "benches/tank.cir"
+WAVE_FILE = "tank_wave.txt"
+SETTLE_S = 3e-9
+TUNING_STEPS = 5
+
+
+def steady_levels(time, positive, negative, settle=0.0):
+    """Node maximum and minimum and differential peak after settle, for a running oscillation."""
+    time = np.asarray(time, dtype=float)
+    window = time >= settle
+    positive = np.asarray(positive, dtype=float)[window]
+    negative = np.asarray(negative, dtype=float)[window]
+    if positive.size < 4 or positive.shape != negative.shape:
+        raise ValueError("too few samples after settling")
+    differential = positive - negative
+
+    # A decaying tank still crosses zero at its own frequency, so demand a steady envelope.
+    quarter = differential.size // 4
+    first_peak = np.max(np.abs(differential[:quarter]))
+    last_peak = np.max(np.abs(differential[-quarter:]))
+    if last_peak < 0.1 or last_peak < 0.9 * first_peak:
+        raise ValueError(f"tank not oscillating steadily (peak {first_peak:.3f} V then {last_peak:.3f} V)")
+
+    return {
+        "node_max_v": float(max(positive.max(), negative.max())),
+        "node_min_v": float(min(positive.min(), negative.min())),
+        "diff_peak_v": float(min(differential.max(), -differential.min())),
+    }
+
+
+def read_wave(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform {path}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 4:
+        raise ValueError(f"{path} does not hold time, v(ckp), v(ckn)")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def tank_point(run_dir, vtune, wire_tank=2, deck=DECK):
+    """One tank run at vtune (volts or a parameter expression) and the given tank-net wires."""
+    run_dir = Path(run_dir)
+    name = f"tank_{str(vtune).strip('{}').replace('*', 'x')}_w{wire_tank}"
+    figures, _ = simulate.run_deck(deck, run_dir, params={"vtune": vtune, "wire_tank": wire_tank},
+                                   expect=("vtune_v", "tank_supply_a"), name=name)
+    time, positive, negative = read_wave(run_dir / WAVE_FILE)
+    (run_dir / WAVE_FILE).rename(run_dir / f"{name}_wave.txt")
+
+    point = steady_levels(time, positive, negative, SETTLE_S)
+    point["frequency_hz"] = float(measure.frequency(time, positive - negative, SETTLE_S))
+    point["vtune_v"] = figures["vtune_v"]
+    point["current_ma"] = -1e3 * figures["tank_supply_a"]
+    return point
+
+
+def summarize(points):
+    """Rows from the runs at the two ends of the varactor range, in either order."""
+    if len(points) < 2:
+        raise ValueError("need the runs at both ends of the tuning range")
+    frequencies = [point["frequency_hz"] for point in points]
+    return {
+        "tank_fmin_ghz": min(frequencies) / 1e9,
+        "tank_fmax_ghz": max(frequencies) / 1e9,
+        "tank_node_max_v": max(point["node_max_v"] for point in points),
+        "tank_node_min_v": min(point["node_min_v"] for point in points),
+        "tank_diff_peak_v": min(point["diff_peak_v"] for point in points),
+        "tank_current_ma": max(point["current_ma"] for point in points),
+    }
+
+
+def run(run_dir, figures=None, deck=DECK):
+    """Tank rows at the corner in SIGNOFF_HEADER, tank-net wires doubled."""
+    points = [tank_point(run_dir, vtune, wire_tank=2, deck=deck) for vtune in (0, "{vdd}")]
+    return summarize(points)
+
+
+def find_vtune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK):
+    """vtune in volts that puts the tank on target_hz at the given tank-net wires."""
+    low = tank_point(run_dir, 0, wire_tank, deck)
+    high = tank_point(run_dir, "{vdd}", wire_tank, deck)
+    if low["frequency_hz"] > high["frequency_hz"]:
+        low, high = high, low
+    if not low["frequency_hz"] <= target_hz <= high["frequency_hz"]:
+        raise ValueError(f"{target_hz / 1e9:.3f} GHz is outside the tank range "
+                         f"{low['frequency_hz'] / 1e9:.3f} to {high['frequency_hz'] / 1e9:.3f} GHz")
+
+    # Regula falsi with the Illinois weight keeps the bracket and converges on the curved tuning law.
+    bracket = {"low": [low["vtune_v"], low["frequency_hz"] - target_hz],
+               "high": [high["vtune_v"], high["frequency_hz"] - target_hz]}
+    weight = {"low": 1.0, "high": 1.0}
+    last_side = None
+    for _ in range(TUNING_STEPS):
+        (low_v, low_error), (high_v, high_error) = bracket["low"], bracket["high"]
+        low_error *= weight["low"]
+        high_error *= weight["high"]
+        vtune = high_v - high_error * (high_v - low_v) / (high_error - low_error)
+        error = tank_point(run_dir, f"{vtune:.6f}", wire_tank, deck)["frequency_hz"] - target_hz
+        if error == 0:
+            return vtune
+        side = "low" if error < 0 else "high"
+        other = "high" if side == "low" else "low"
+        bracket[side] = [vtune, error]
+        weight[side] = 1.0
+        if side == last_side:
+            weight[other] /= 2
+        last_side = side
+
+    (low_v, low_error), (high_v, high_error) = bracket["low"], bracket["high"]
+    return high_v - high_error * (high_v - low_v) / (high_error - low_error)

@@ -1,0 +1,101 @@
+"""Block benches at one corner and, as the lane bench, the whole transistor lane."""
+
+import os
+import resource
+import sys
+import traceback
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def corner_param(name):
+    for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == name:
+            return float(words[2])
+    raise ValueError(f"the corner header sets no {name}")
+
+
+def tap_weight(run_dir, figures):
+    """Tap code from the driver's pad pulses and the channel's pulse at this corner."""
+    import bench_driver
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "channel"))
+    import build
+
+    run_dir.mkdir(parents=True, exist_ok=True)
+    table = run_dir / "pad_pulses.txt"
+    bench_driver.write_pulse_responses(run_dir, table, figures)
+    grid, pad_pulses = bench_driver.read_pulse_responses(table)
+    step = grid[1] - grid[0]
+    samples_per_ui = int(round(62.5e-12 / step))
+    _, victim, _, _ = build.channel_pulse(cscale=corner_param("cscale"), time_step=step)
+    return {"tap_code": bench_driver.best_tap_code(pad_pulses, victim, samples_per_ui)}
+
+
+def block_steps():
+    import bench_tank
+    import bench_driver
+    import bench_divider
+    import bench_interpolator
+    import bench_datapath
+    import chain
+    return [
+        ("tank", bench_tank.run),
+        ("driver", bench_driver.run),
+        ("tap", tap_weight),
+        ("divider", bench_divider.run),
+        ("interpolator", bench_interpolator.run),
+        ("datapath", bench_datapath.run),
+        ("chain", chain.run),
+    ]
+
+
+def lane_steps():
+    import lane
+    return [("lane", lane.run)]
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
+        print("usage: codat_bench.py blocks|lane", file=sys.stderr)
+        return 2
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/codat_bench"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    steps = block_steps()
+    if argv[1] == "lane":
+        steps += lane_steps()
+
+    figures = {}
+    failed = []
+    for name, step in steps:
+        start = child_cpu_seconds()
+        try:
+            result = step(run_dir / name, figures)
+        except Exception:
+            failed.append(name)
+            print(f"{name}: FAILED", file=sys.stderr)
+            traceback.print_exc()
+            result = {}
+        seconds = child_cpu_seconds() - start
+        figures.update(result)
+        figures[f"cpu_seconds_{name}"] = seconds
+        for key, value in result.items():
+            if isinstance(value, (int, float)) and not isinstance(value, bool) or hasattr(value, "dtype"):
+                print(f"{key} = {float(value):.6g}")
+        print(f"cpu_seconds_{name} = {seconds:.1f}", flush=True)
+
+    if failed:
+        print(f"failed steps: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

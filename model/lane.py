@@ -1,0 +1,123 @@
+"""The whole transistor lane at one corner: PRBS7 through pads and channel, compared at the far end."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import codes
+import measure
+import simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "channel"))
+import aggressors  # noqa: E402
+
+DECK = "benches/lane.cir"
+BIT_TIME = 62.5e-12
+BIT_RATE = 16e9
+SETTLE_BITS = 150
+COMPARED_BITS = 1000
+SPARE_BITS = 30
+RESET_S = 1.5e-9
+AGGRESSOR_COMMON_MODE = 0.35
+
+
+def corner_vdd():
+    for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            return float(words[2])
+    raise ValueError("the corner header sets no vdd")
+
+
+def compile_logic(run_dir):
+    sources = [str(ROOT / "tb" / "lane_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(run_dir / "lane_cosim.vvp")] + sources, check=True)
+
+
+def register_lines(code_a, code_b, tap_code):
+    lines = codes.code_sources("a", code_a) + codes.code_sources("b", code_b)
+    for bit in range(4):
+        level = "{vdd}" if (tap_code >> bit) & 1 else "0"
+        lines.append(f"Vtap{bit} tap{bit}_reg 0 {level}")
+        lines.append(f"Rtap{bit} tap{bit}_reg tap{bit} {{{codes.DRIVER_OHMS}*rscale}}")
+    return lines
+
+
+def write_inputs(run_dir, code_a, code_b, tap_code, bits):
+    (run_dir / "lane_codes.inc").write_text("\n".join(register_lines(code_a, code_b, tap_code)) + "\n")
+    written = aggressors.write_aggressors(run_dir, bits, 0.0, common_mode=AGGRESSOR_COMMON_MODE)
+    cards = [aggressors.filesource_card(f"{name}_source", Path(path).name, f"{name}_source_p", f"{name}_source_n")
+             for name, (path, _) in sorted(written.items())]
+    (run_dir / "aggressors.inc").write_text("".join(cards))
+
+
+def read_wave(path):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 8 or data.shape[0] < 1000:
+        raise ValueError(f"{path} does not hold the lane's seven waveforms")
+    return {name: data[:, index] for index, name in
+            enumerate(("time", "ckp", "ckn", "far_p", "far_n", "pad_p", "pad_n", "supply"))}
+
+
+def read_sent_bits(path):
+    bits = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not bits or any(bit not in ("0", "1") for bit in bits):
+        raise ValueError(f"{path} holds no bits or a line that is not a bit")
+    return np.array([int(bit) for bit in bits], dtype=np.int8)
+
+
+def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
+    """Far-end eye, bit comparison and energy from the lane's waveforms."""
+    time = wave["time"]
+    start = settle_bits * BIT_TIME
+    clock = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
+    clock = clock[clock >= start]
+    far = wave["far_p"] - wave["far_n"]
+    eye = measure.fold_eye(time, far, clock)
+    received = measure.decide_bits(time, far, clock, eye.phase)
+    match = measure.compare_prbs(received, sent, max_latency=received.size - compared_bits,
+                                 min_bits=compared_bits, min_latency=-sent.size)
+
+    span = (time >= start) & (time <= clock[-1])
+    supply_current = -np.trapezoid(wave["supply"][span], time[span]) / (time[span][-1] - time[span][0])
+    rate = 1.0 / np.mean(np.diff(clock))
+    return {
+        "prbs_errors": match.errors,
+        "prbs_bits": match.bits,
+        "prbs_latency_bits": match.latency,
+        "far_eye_height_mv": 1e3 * eye.height,
+        "far_eye_width_ui": eye.width,
+        "energy_pj_per_bit": measure.energy_pj_per_bit(supply_current, vdd, BIT_RATE),
+        "lane_supply_ma": 1e3 * supply_current,
+        "lane_bit_rate_gbps": rate / 1e9,
+    }
+
+
+def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS):
+    import bench_tank
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    vdd = corner_vdd()
+    vtune = figures.get("chain_vtune_v")
+    if vtune is None:
+        vtune = bench_tank.find_vtune(run_dir / "vtune", 8e9, wire_tank=1)
+    code_a = int(figures["chain_code_a"])
+    code_b = (code_a + 16) % codes.CODES
+    tap_code = int(figures.get("tap_code", 0))
+
+    total_bits = settle_bits + bits + SPARE_BITS
+    compile_logic(run_dir)
+    write_inputs(run_dir, code_a, code_b, tap_code, total_bits)
+    stop = total_bits * BIT_TIME
+    simulate.run_deck(DECK, run_dir, params={"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}",
+                                             "treset": f"{RESET_S:.4e}"})
+    wave = read_wave(run_dir / "lane.txt")
+    sent = read_sent_bits(run_dir / "sent_bits.txt")
+    result = evaluate(wave, sent, vdd, settle_bits, bits)
+    result.update({"lane_vtune_v": vtune, "lane_code_a": code_a, "lane_code_b": code_b, "lane_tap_code": tap_code})
+    return result

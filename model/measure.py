@@ -1,0 +1,204 @@
+from typing import NamedTuple
+
+import numpy as np
+
+
+class Eye(NamedTuple):
+    height: float           # worst inner opening at the best phase, V
+    width: float            # fraction of the UI with a positive opening
+    phase: float            # best phase, fraction of the UI after its clock crossing
+    samples: np.ndarray     # one sample a UI at the best phase, V
+    phases: np.ndarray      # phase grid, fraction of the UI after the clock crossing
+    opening: np.ndarray     # inner opening at each grid phase, V
+
+
+class PrbsMatch(NamedTuple):
+    errors: int
+    bits: int
+    latency: int            # received[k] is compared with sent[k - latency]
+
+
+# WAVEFORM CHECKS
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("time and value must be one-dimensional")
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} points, value has {v.size}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase strictly")
+    return t, v
+
+
+def _times(times, name, minimum):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values")
+    if not np.all(np.isfinite(times)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{name} must increase strictly")
+    return times
+
+
+def _bits(bits, name):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty list of bits")
+    if array.dtype.kind not in "biuf":
+        raise ValueError(f"{name} must hold numbers 0 and 1")
+    if not np.all(np.isin(array, (0, 1))):
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return array.astype(np.int8)
+
+
+# CROSSINGS AND FREQUENCY
+
+def crossings(t, v, level=0.0, direction="both"):
+    """Times at which v crosses level, linearly interpolated between samples."""
+    t, v = _waveform(t, v)
+    if direction not in ("both", "rise", "fall"):
+        raise ValueError(f"direction must be both, rise or fall, not {direction!r}")
+    if not np.isfinite(level):
+        raise ValueError("level must be finite")
+
+    d = v - level
+    before, after = d[:-1], d[1:]
+    rising = (before < 0) & (after >= 0)
+    falling = (before >= 0) & (after < 0)
+    chosen = {"both": rising | falling, "rise": rising, "fall": falling}[direction]
+
+    k = np.nonzero(chosen)[0]
+    return t[k] + (t[k + 1] - t[k]) * d[k] / (d[k] - d[k + 1])
+
+
+def frequency(t, v, start_time, level=0.0):
+    """Mean frequency over the whole periods between rising crossings after start_time."""
+    t, v = _waveform(t, v)
+    if not np.isfinite(start_time):
+        raise ValueError("start_time must be finite")
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= start_time]
+    if rises.size < 3:
+        raise ValueError(f"only {rises.size} rising crossings after {start_time} s, two periods are needed")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+# EYE
+
+def _ui_sampler(clock_crossing_times):
+    """Maps a UI position (crossing index plus fraction) to time along the clock crossings."""
+    index = np.arange(clock_crossing_times.size, dtype=float)
+    return lambda position: np.interp(position, index, clock_crossing_times)
+
+
+def fold_eye(t, v_diff, clock_crossing_times, phases=128, threshold=0.0):
+    """Folds v_diff on the UIs between consecutive clock crossings and finds the best phase.
+
+    The window is centred on the widest span of phase that no data crossing enters, and each
+    UI is labelled one or zero by its sign there. The inner opening at a phase is the lowest
+    one less the highest zero."""
+    t, v = _waveform(t, v_diff)
+    crossing = _times(clock_crossing_times, "clock_crossing_times", 4)
+    if int(phases) != phases or phases < 8:
+        raise ValueError("phases must be an integer of at least 8")
+    phases = int(phases)
+    crossing = crossing[(crossing >= t[0]) & (crossing <= t[-1])]
+    if crossing.size < 4:
+        raise ValueError("fewer than three UIs lie inside the waveform")
+
+    # EYE CENTRE
+    data_crossing = crossings(t, v, threshold, "both")
+    data_crossing = data_crossing[(data_crossing >= crossing[0]) & (data_crossing <= crossing[-1])]
+    if data_crossing.size == 0:
+        raise ValueError("the folded signal holds only one bit value")
+    index = np.arange(crossing.size, dtype=float)
+    crossing_phase = np.sort(np.interp(data_crossing, crossing, index) % 1.0)
+    gaps = np.diff(np.append(crossing_phase, crossing_phase[0] + 1.0))
+    widest = int(np.argmax(gaps))
+    centre = (crossing_phase[widest] + gaps[widest] / 2) % 1.0
+    start = (centre - 0.5) % 1.0
+
+    # FOLD
+    at = _ui_sampler(crossing)
+    grid = np.arange(phases) / phases
+    uis = np.arange(crossing.size - 2)
+    window = np.interp(at(uis[:, None] + start + grid[None, :]), t, v) - threshold
+
+    ones = window[:, phases // 2] > 0
+    if ones.all() or not ones.any():
+        raise ValueError("the folded signal holds only one bit value")
+    opening = window[ones].min(axis=0) - window[~ones].max(axis=0)
+
+    best = int(np.argmax(opening))
+    return Eye(
+        height=float(opening[best]),
+        width=float(np.count_nonzero(opening > 0) / phases),
+        phase=float((start + grid[best]) % 1.0),
+        samples=window[:, best] + threshold,
+        phases=(start + grid) % 1.0,
+        opening=opening,
+    )
+
+
+def decide_bits(t, v_diff, clock_crossing_times, phase, threshold=0.0):
+    """Bit decisions, one a UI, at phase (fraction of the UI after each clock crossing)."""
+    t, v = _waveform(t, v_diff)
+    crossing = _times(clock_crossing_times, "clock_crossing_times", 2)
+    if not (np.isfinite(phase) and 0.0 <= phase < 1.0):
+        raise ValueError("phase must lie in [0, 1)")
+
+    at = _ui_sampler(crossing)
+    instants = at(np.arange(crossing.size - 1) + phase)
+    instants = instants[(instants >= t[0]) & (instants <= t[-1])]
+    if instants.size == 0:
+        raise ValueError("no decision instant lies inside the waveform")
+    return (np.interp(instants, t, v) > threshold).astype(np.int8)
+
+
+# PRBS COMPARISON
+
+def compare_prbs(received_bits, sent_bits, max_latency, min_bits, min_latency=0):
+    """Errors at the latency with the lowest error ratio; polarity is never searched."""
+    received = _bits(received_bits, "received_bits")
+    sent = _bits(sent_bits, "sent_bits")
+    if int(min_bits) != min_bits or min_bits < 1:
+        raise ValueError("min_bits must be a positive integer")
+    if int(max_latency) != max_latency or int(min_latency) != min_latency or min_latency > max_latency:
+        raise ValueError("latencies must be integers with min_latency <= max_latency")
+
+    best = None
+    for latency in range(int(min_latency), int(max_latency) + 1):
+        first_received = max(latency, 0)
+        first_sent = max(-latency, 0)
+        count = min(received.size - first_received, sent.size - first_sent)
+        if count < min_bits:
+            continue
+        errors = int(np.count_nonzero(
+            received[first_received:first_received + count] != sent[first_sent:first_sent + count]))
+        if best is None or errors * best.bits < best.errors * count:
+            best = PrbsMatch(errors, count, latency)
+
+    if best is None:
+        raise ValueError(f"fewer than {min_bits} bits can be compared at any latency")
+    return best
+
+
+# ENERGY
+
+def energy_pj_per_bit(supply_current_avg_a, vdd, bit_rate):
+    """Energy a bit in pJ from the mean current drawn from the supply (positive, A)."""
+    for name, value in (("supply_current_avg_a", supply_current_avg_a), ("vdd", vdd), ("bit_rate", bit_rate)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} must be finite")
+    if supply_current_avg_a < 0:
+        raise ValueError("supply current must be the current drawn, a positive number")
+    if vdd <= 0 or bit_rate <= 0:
+        raise ValueError("vdd and bit_rate must be positive")
+    return supply_current_avg_a * vdd / bit_rate * 1e12

@@ -1,0 +1,58 @@
+// Checks a received PRBS word by word against its own recurrence.
+`timescale 1ps/1ps
+module prbs_check #(
+  parameter int ORDER = 7,         // x^ORDER + x^TAP + 1
+  parameter int TAP   = 6
+) (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic        enable,
+  input  logic [15:0] word,
+  output logic [15:0] error_bits,  // bit i flags received bit i
+  output logic [31:0] error_count, // saturates
+  output logic        primed
+);
+
+  localparam int FILL_WORDS = (ORDER + 15) / 16;
+
+  logic [ORDER-1:0]  history;      // last ORDER bits received, oldest at bit 0
+  logic [ORDER+15:0] extended;
+  logic [15:0]       syndrome;
+  logic [4:0]        syndrome_weight;
+  logic [1:0]        fill;
+  logic [32:0]       count_sum;
+
+  // SYNDROME
+  // A single wrong bit breaks the recurrence three times, at its own place and TAP and ORDER
+  // bits later, so error_count counts three for each isolated bit error.
+  always_comb begin
+    extended = {word, history};
+    for (int i = 0; i < 16; i++)
+      syndrome[i] = extended[ORDER+i] ^ extended[ORDER+i-TAP] ^ extended[i];
+    syndrome_weight = '0;
+    for (int i = 0; i < 16; i++)
+      syndrome_weight = syndrome_weight + 5'(syndrome[i]);
+    count_sum = {1'b0, error_count} + 33'(syndrome_weight);
+  end
+
+  // REGISTERS
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      history     <= '0;
+      fill        <= '0;
+      primed      <= 1'b0;
+      error_bits  <= '0;
+      error_count <= '0;
+    end else if (enable) begin
+      history <= extended[ORDER+15:16];
+      if (primed) begin
+        error_bits  <= syndrome;
+        error_count <= count_sum[32] ? '1 : count_sum[31:0];
+      end else begin
+        fill   <= fill + 2'd1;
+        primed <= (fill == 2'(FILL_WORDS - 1));
+      end
+    end
+  end
+
+endmodule

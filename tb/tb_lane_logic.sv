@@ -1,0 +1,164 @@
+// Checks the PRBS generators, the checkers and the 16:8 stage against serial reference sequences.
+`timescale 1ps/1ps
+module tb_lane_logic;
+
+  localparam int BITS = 4096;
+
+  logic        clock = 1'b0;
+  logic        reset_n = 1'b1;
+  logic        prbs31 = 1'b0;
+  logic [5:0]  rotation = '0;
+  logic [7:0]  streams;
+  int          failures = 0;
+  int          unknowns = 0;
+
+  lane_logic dut (
+    .clock    (clock),
+    .reset_n  (reset_n),
+    .prbs31   (prbs31),
+    .rotation (rotation),
+    .streams  (streams)
+  );
+
+  always #250 clock = ~clock;
+
+  // CHECKERS ON THE GENERATED WORDS
+  logic        check_reset_n = 1'b1;
+  logic [15:0] corrupt = '0;
+  logic [15:0] errors7, errors31;
+  logic [31:0] count7, count31;
+  logic        primed7, primed31;
+
+  prbs_check #(.ORDER(7), .TAP(6)) checker7 (
+    .clock (clock), .reset_n (check_reset_n), .enable (dut.word_enable),
+    .word (dut.word_prbs7 ^ corrupt), .error_bits (errors7), .error_count (count7), .primed (primed7)
+  );
+
+  prbs_check #(.ORDER(31), .TAP(28)) checker31 (
+    .clock (clock), .reset_n (check_reset_n), .enable (dut.word_enable),
+    .word (dut.word_prbs31 ^ corrupt), .error_bits (errors31), .error_count (count31), .primed (primed31)
+  );
+
+  // UNKNOWN OUTPUTS
+  // Icarus 13 returns true from $isunknown on a fully known vector wider than 32 bits, so the
+  // XOR reduction, which is unknown when any bit is, is used instead.
+  always @(negedge clock)
+    if ($time > 2 && (^{streams, errors7, errors31, count7, count31, primed7, primed31}) === 1'bx)
+      unknowns++;
+
+  // RECEIVED SEQUENCE
+  // Streams are read on the falling edge, half a cycle after they launch.
+  bit received [$];
+
+  always @(negedge clock)
+    for (int i = 0; i < 4; i++) begin
+      received.push_back(streams[i]);
+      received.push_back(streams[4+i]);
+    end
+
+  // SERIAL REFERENCE
+  bit expected [$];
+
+  task automatic reference(input int order, input int tap);
+    bit [30:0] state = '1;
+    bit        feedback;
+    expected = {};
+    for (int n = 0; n < BITS; n++) begin
+      feedback = state[order-1] ^ state[tap-1];
+      state = {state[29:0], feedback};
+      expected.push_back(feedback);
+    end
+  endtask
+
+  task automatic compare(input string name, input int order, input int tap);
+    int offset = -1;
+    int mismatches = 0;
+    int same;
+    reference(order, tap);
+    for (int k = 0; k < 64 && offset < 0; k++) begin
+      same = 1;
+      for (int n = 0; n < 256; n++)
+        if (received[k+n] !== expected[n]) same = 0;
+      if (same) offset = k;
+    end
+    if (offset < 0) begin
+      $display("%s: no alignment with the reference", name);
+      failures++;
+      return;
+    end
+    for (int n = 0; n < offset; n++)
+      if (received[n] !== 1'b0) mismatches++;
+    for (int n = 0; n + offset < received.size() && n < BITS; n++)
+      if (received[n+offset] !== expected[n]) mismatches++;
+    $display("%s_offset_bits = %0d", name, offset);
+    $display("%s_mismatches = %0d", name, mismatches);
+    if (mismatches != 0) failures++;
+  endtask
+
+  task automatic expect_count(input string name, input logic [31:0] count, input int expected);
+    $display("%s = %0d", name, count);
+    if (count != expected) failures++;
+  endtask
+
+  // SEQUENCE
+  initial begin
+    #1 reset_n = 1'b0;
+    check_reset_n = 1'b0;
+    #1;
+    if (streams !== 8'h00) begin
+      $display("streams not reset");
+      failures++;
+    end
+    repeat (4) @(posedge clock);
+    #100 reset_n = 1'b1;
+    received = {};
+
+    // Checkers start once the generators run, so they never sync on the reset word.
+    repeat (8) @(posedge clock);
+    #100 check_reset_n = 1'b1;
+
+    // PRBS7 through the stage, clean checkers
+    repeat (BITS / 8 + 40) @(posedge clock);
+    compare("prbs7", 7, 6);
+    expect_count("prbs7_clean_errors", count7, 0);
+    expect_count("prbs31_clean_errors", count31, 0);
+    if (!primed7 || !primed31) begin
+      $display("checkers not primed");
+      failures++;
+    end
+
+    // One wrong bit counts three
+    @(negedge clock);
+    wait (dut.word_enable == 1'b0);
+    @(negedge clock);
+    corrupt = 16'h0010;
+    @(negedge clock);
+    @(negedge clock);
+    corrupt = '0;
+    repeat (8) @(posedge clock);
+    expect_count("prbs7_single_errors", count7, 3);
+    expect_count("prbs31_single_errors", count31, 3);
+
+    // PRBS31 after a fresh reset
+    @(negedge clock);
+    reset_n = 1'b0;
+    prbs31 = 1'b1;
+    received = {};
+    @(negedge clock);
+    if (streams !== 8'h00) begin
+      $display("streams not reset");
+      failures++;
+    end
+    repeat (3) @(posedge clock);
+    #100 reset_n = 1'b1;
+    received = {};
+    repeat (BITS / 8 + 40) @(posedge clock);
+    compare("prbs31", 31, 28);
+
+    $display("reset_unknown_outputs = %0d", unknowns);
+    if (unknowns != 0) failures++;
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,212 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import bench_datapath  # noqa: E402
+
+PERIOD = 125e-12
+
+
+def toggling_output(delays, rise=20e-12, cycles=16, step=0.25e-12):
+    """CMOS output that toggles every period, starting its edge delays[n % len] after each clock edge."""
+    edges = 100e-12 + PERIOD * np.arange(cycles)
+    t = np.arange(0.0, edges[-1] + 2 * PERIOD, step)
+    level = np.zeros_like(t)
+    for n, edge in enumerate(edges):
+        start = edge + delays[n % len(delays)]
+        ramp = np.clip((t - start) / rise, 0.0, 1.0)
+        level = np.where(t >= start, ramp if n % 2 == 0 else 1.0 - ramp, level)
+    return t, level, edges
+
+
+# VALID WINDOW
+
+def test_valid_window_of_one_edge():
+    t, out, edges = toggling_output([30e-12])
+    width, _ = bench_datapath.open_window(t, out, edges[:-1], PERIOD, lambda v: (v < 0.1) | (v > 0.9))
+    assert width == pytest.approx(PERIOD - 16e-12, abs=0.6e-12)
+
+
+@pytest.mark.parametrize("delays", [[30e-12, 40e-12], [40e-12, 30e-12]])
+def test_valid_window_takes_the_spread_of_edges(delays):
+    t, out, edges = toggling_output(delays)
+    width, _ = bench_datapath.open_window(t, out, edges[:-1], PERIOD, lambda v: (v < 0.1) | (v > 0.9))
+    assert width == pytest.approx(PERIOD - 26e-12, abs=0.6e-12)
+
+
+def test_valid_window_needs_two_periods():
+    t, out, edges = toggling_output([30e-12])
+    with pytest.raises(ValueError):
+        bench_datapath.open_window(t, out, edges[:1], PERIOD, lambda v: v > 0.9)
+
+
+# APERTURE
+
+def held_curve(width, centre=-10e-12):
+    offsets = np.arange(-60e-12, 60e-12, 1e-12)
+    return offsets, -np.tanh((offsets - centre) / width)
+
+
+def test_aperture_of_known_curve():
+    offsets, held = held_curve(10e-12)
+    assert bench_datapath.aperture(offsets, held) == pytest.approx(2 * np.arctanh(0.8) * 10e-12, rel=0.02)
+
+
+def test_aperture_ignores_order_of_points():
+    offsets, held = held_curve(5e-12)
+    order = np.random.default_rng(3).permutation(offsets.size)
+    assert bench_datapath.aperture(offsets[order], held[order]) == pytest.approx(2 * np.arctanh(0.8) * 5e-12, rel=0.02)
+
+
+def test_aperture_refuses_a_reversed_sign():
+    offsets, held = held_curve(10e-12)
+    with pytest.raises(ValueError):
+        bench_datapath.aperture(offsets, -held)
+
+
+def test_aperture_refuses_unpaired_points():
+    offsets, held = held_curve(10e-12)
+    with pytest.raises(ValueError):
+        bench_datapath.aperture(offsets, held[:-1])
+
+
+# TRIP POINT
+
+def test_trip_point_on_rising_ramp():
+    inputs = np.arange(-10e-3, 10e-3, 0.5e-3)
+    assert bench_datapath.trip_point(inputs, inputs > 3.1e-3) == pytest.approx(3.25e-3)
+
+
+def test_trip_point_on_falling_ramp():
+    inputs = np.arange(10e-3, -10e-3, -0.5e-3)
+    assert bench_datapath.trip_point(inputs, inputs > -2.1e-3) == pytest.approx(-2.25e-3)
+
+
+def test_trip_point_needs_a_flip():
+    inputs = np.arange(-10e-3, 10e-3, 0.5e-3)
+    with pytest.raises(ValueError):
+        bench_datapath.trip_point(inputs, np.ones(inputs.size, dtype=bool))
+
+
+# MUX EYE
+
+def nrz(bits, ui, edge, jitter, step=0.25e-12, start=200e-12):
+    t = np.arange(0.0, start + ui * (len(bits) + 1), step)
+    level = np.full(t.size, 2.0 * bits[0] - 1.0)
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        centre = start + k * ui + jitter[k % len(jitter)]
+        ramp = np.clip((t - centre) / edge + 0.5, 0.0, 1.0)
+        target = 2.0 * bits[k] - 1.0
+        level = np.where(t >= centre - edge / 2, -target + 2 * target * ramp, level)
+    return t, level
+
+
+@pytest.mark.parametrize("jitter", [[0.0, 6e-12], [6e-12, 0.0]])
+def test_mux_eye_width_and_swing(jitter):
+    bits = [int(b) for b in "0110100111010001101100101110011010"]
+    t, level = nrz(bits, PERIOD, 20e-12, jitter)
+    swing = 0.35
+    out_p = 0.7 + swing / 2 * (level - 1)
+    out_n = 0.7 - swing / 2 * (level + 1)
+    p0 = np.where(((t - 200e-12) % (4 * PERIOD)) < 2 * PERIOD, 0.7, 0.0)
+    vdd = np.full(t.size, 0.7)
+    figures = bench_datapath.mux_figures(t, vdd, p0, out_p, out_n, start=150e-12)
+    assert figures["mux_swing_v"] == pytest.approx(swing, rel=0.03)
+    assert figures["mux_eye_width_ps"] == pytest.approx(125 - 6, abs=2.5)
+
+
+# FILES AND SEEDS
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-12 3 4\n")
+    t, (a, b) = bench_datapath.read_columns(path, ["v(a)", "v(b)"])
+    assert list(t) == [0, 1e-12] and list(a) == [1, 3] and list(b) == [2, 4]
+
+
+def test_read_columns_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_datapath.read_columns(tmp_path / "none.dat", ["v(a)"])
+    path = tmp_path / "wave.dat"
+    path.write_text(" time v(a)\n 0 1\n 1e-12 3\n")
+    with pytest.raises(ValueError):
+        bench_datapath.read_columns(path, ["v(b)"])
+    path.write_text(" time v(a)\n 0 1 7\n 1e-12 3 8\n")
+    with pytest.raises(ValueError):
+        bench_datapath.read_columns(path, ["v(a)"])
+
+
+BLOCK = """.subckt edge_sampler in_p in_n ck out vdd vss
+Nin1 x_n in_p tail vss nmos_lvt nfin=100        $ reason
+Nin2 x_p in_n tail vss nmos_lvt nfin=1
+.ends
+"""
+
+
+def test_seeded_sampler_is_repeatable_and_scaled():
+    first = bench_datapath.seeded_sampler(BLOCK, 1)
+    assert first == bench_datapath.seeded_sampler(BLOCK, 1)
+    assert first != bench_datapath.seeded_sampler(BLOCK, 2)
+    assert first.startswith(".subckt edge_sampler_seeded ")
+    shifts = [abs(float(line.split("delvtrand=")[1])) for line in first.splitlines() if line.startswith("N")]
+    assert len(shifts) == 2
+
+    wide = [abs(float(line.split("delvtrand=")[1])) for seed in range(1, 201)
+            for line in bench_datapath.seeded_sampler(BLOCK, seed).splitlines() if line.startswith("Nin1")]
+    narrow = [abs(float(line.split("delvtrand=")[1])) for seed in range(1, 201)
+              for line in bench_datapath.seeded_sampler(BLOCK, seed).splitlines() if line.startswith("Nin2")]
+    assert np.sqrt(np.mean(np.square(wide))) == pytest.approx(bench_datapath.SIGMA_ONE_FIN / 10, rel=0.2)
+    assert np.sqrt(np.mean(np.square(narrow))) == pytest.approx(bench_datapath.SIGMA_ONE_FIN, rel=0.2)
+
+
+# RETIMER
+
+def test_retimer_figures_of_a_tracking_latch():
+    step = 0.25e-12
+    t = np.arange(0.0, 12e-9, step)
+    ck = 0.35 + 0.35 * np.sin(2 * np.pi * 8e9 * t)
+    ckb = 0.7 - ck
+    phase = (t - 1e-9) % 385e-12
+    ramp_up = np.clip((phase - 0.0) / 20e-12, 0.0, 1.0)
+    ramp_down = np.clip((phase - 100e-12) / 20e-12, 0.0, 1.0)
+    data = np.where(t < 1e-9, -0.3, -0.3 + 0.6 * (ramp_up - ramp_down))
+    delayed = np.interp(t - 13e-12, t, data)
+    q = 0.4 * delayed / 0.3
+    figures = bench_datapath.retimer_figures(t, ck, ckb, 0.7 + data / 2, 0.7 - data / 2,
+                                             0.7 + q / 2, 0.7 - q / 2, start=1.5e-9)
+    assert figures["retimer_clock_ghz"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["retimer_swing_v"] == pytest.approx(0.4, rel=0.02)
+    assert figures["retimer_aperture_ps"] == pytest.approx(0.8 * 20, abs=1.0)
+
+
+# EDGE SAMPLER
+
+@pytest.mark.parametrize("trip", [2e-3, -3e-3])
+def test_sampler_figures_of_an_ideal_comparator(trip):
+    step = 0.25e-12
+    t = np.arange(0.0, 11.5e-9, step)
+    ck = 0.35 + 0.35 * np.sin(2 * np.pi * 8e9 * t - np.pi / 2)
+    ckb = 0.7 - ck
+    up = np.interp(t, [0.5e-9, 4.5e-9], [-16e-3, 16e-3])
+    down = np.interp(t, [4.5e-9, 8.5e-9], [16e-3, -16e-3])
+    square = np.where(((t - 8.535e-9) % 250e-12) < 125e-12, 10e-3, -10e-3)
+    vin = np.where(t < 4.5e-9, up, np.where(t < 8.5e-9, down, square))
+
+    fires = bench_datapath.measure.crossings(t, ck - ckb, 0.0, "rise")
+    out = np.zeros_like(t)
+    for fire in fires:
+        target = 0.7 if np.interp(fire, t, vin) > trip else 0.0
+        ramp = np.clip((t - fire - 30e-12) / 20e-12, 0.0, 1.0)
+        start = np.interp(fire + 30e-12, t, out)
+        out = np.where(t >= fire + 30e-12, start + (target - start) * ramp, out)
+
+    figures = bench_datapath.sampler_figures(t, np.full(t.size, 0.7), ck, ckb, vin / 2, -vin / 2, out,
+                                             ramps=((0.6e-9, 4.5e-9), (4.5e-9, 8.5e-9)), square_start=8.6e-9)
+    assert figures["sampler_offset_mv"] == pytest.approx(trip * 1e3, abs=0.6)
+    assert abs(figures["sampler_hysteresis_mv"]) < 1.1
+    assert figures["sampler_valid_ps"] == pytest.approx(125 - 16, abs=1.0)

@@ -1,0 +1,118 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import bench_divider  # noqa: E402
+
+
+# SECANT STEP
+
+def test_secant_point_on_a_line():
+    assert bench_divider.secant_point((0.0, 7.0), (0.7, 9.8), 8.0) == pytest.approx(0.25)
+
+
+def test_secant_point_in_either_order():
+    forward = bench_divider.secant_point((0.1, 7.5), (0.6, 9.5), 9.0)
+    backward = bench_divider.secant_point((0.6, 9.5), (0.1, 7.5), 9.0)
+    assert forward == pytest.approx(0.475)
+    assert backward == pytest.approx(0.475)
+
+
+def test_secant_point_with_equal_frequencies_fails():
+    with pytest.raises(ValueError):
+        bench_divider.secant_point((0.0, 8.0), (0.7, 8.0), 8.0)
+
+
+# WORST DUTY CYCLE
+
+def test_worst_duty_takes_the_farthest_from_half():
+    assert bench_divider.worst_duty([49.0, 52.0]) == 52.0
+    assert bench_divider.worst_duty([52.0, 49.0]) == 52.0
+
+
+def test_worst_duty_below_half():
+    assert bench_divider.worst_duty([47.5, 51.0]) == 47.5
+    assert bench_divider.worst_duty([51.0, 47.5]) == 47.5
+
+
+@pytest.mark.parametrize("duties", [[], [50.0, 0.0], [100.0], [50.0, math.nan]])
+def test_worst_duty_rejects_missing_or_stopped_clocks(duties):
+    with pytest.raises(ValueError):
+        bench_divider.worst_duty(duties)
+
+
+# TUNING
+
+def linear_tank(slope_ghz_per_v, offset_ghz):
+    return lambda run_dir, vtune: offset_ghz + slope_ghz_per_v * vtune
+
+
+def curved_tank(run_dir, vtune):
+    return 7.0 + 3.0 * vtune ** 0.5
+
+
+def test_find_vtune_on_a_rising_law(monkeypatch):
+    monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(4.0, 7.2))
+    assert bench_divider.find_vtune("unused", 0.7) == pytest.approx(0.2)
+
+
+def test_find_vtune_on_a_falling_law(monkeypatch):
+    monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(-4.0, 9.6))
+    assert bench_divider.find_vtune("unused", 0.7) == pytest.approx(0.4)
+
+
+def test_find_vtune_converges_on_a_curved_law(monkeypatch):
+    monkeypatch.setattr(bench_divider, "tank_frequency", curved_tank)
+    vtune = bench_divider.find_vtune("unused", 0.7)
+    assert curved_tank(None, vtune) == pytest.approx(8.0, abs=0.02)
+
+
+def test_find_vtune_clamps_outside_the_range(monkeypatch):
+    monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(2.0, 8.5))
+    assert bench_divider.find_vtune("unused", 0.7) == 0.0
+    monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(1.0, 6.0))
+    assert bench_divider.find_vtune("unused", 0.7) == 0.7
+
+
+# CORNER SUPPLY
+
+def write_header(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    return header
+
+
+def test_corner_supply_reads_vdd(tmp_path, monkeypatch):
+    header = write_header(tmp_path, "* ss\n.temp 100\n.param vdd=0.665\n.param rscale=1.15\n")
+    monkeypatch.setattr(bench_divider.simulate, "corner_files", lambda: (str(header), "unused"))
+    assert bench_divider.corner_supply() == pytest.approx(0.665)
+
+
+def test_corner_supply_without_vdd_fails(tmp_path, monkeypatch):
+    header = write_header(tmp_path, "* ss\n.param rscale=1.15\n")
+    monkeypatch.setattr(bench_divider.simulate, "corner_files", lambda: (str(header), "unused"))
+    with pytest.raises(ValueError):
+        bench_divider.corner_supply()
+
+
+def test_halved_error_keeps_the_side():
+    assert bench_divider.halved_error((0.3, 7.0), 8.0) == (0.3, 7.5)
+    assert bench_divider.halved_error((0.5, 9.0), 8.0) == (0.5, 8.5)
+
+
+# DIVISION RATIO
+
+def test_check_division_accepts_a_quarter():
+    bench_divider.check_division(8.0, 2.0)
+    bench_divider.check_division(7.95, 1.99)
+
+
+@pytest.mark.parametrize("tank, divider", [(8.0, 4.0), (8.0, 1.0), (7.95, 3.19), (4.0, 2.0), (8.0, 0.0),
+                                           (math.nan, 2.0)])
+def test_check_division_rejects_other_ratios(tank, divider):
+    with pytest.raises(ValueError):
+        bench_divider.check_division(tank, divider)

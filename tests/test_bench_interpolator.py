@@ -1,0 +1,165 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import bench_interpolator as bench
+
+PERIOD = 500e-12
+STEP = PERIOD / 128
+
+
+def test_rise_time_of_a_sine_is_the_arcsine_span():
+    t = np.linspace(0, 2e-9, 20001)
+    v = 0.5 + 0.15 * np.sin(2 * np.pi * 2e9 * t)
+    expected = 2 * np.arcsin(0.6) / (2 * np.pi * 2e9)
+    assert bench.rise_time(t, v, 0.2e-9) == pytest.approx(expected, rel=0.01)
+    assert expected == pytest.approx(102.4e-12, rel=0.01)
+
+
+def test_rise_time_of_a_linear_edge_is_sixty_percent_of_it():
+    t = np.linspace(0, 1e-9, 10001)
+    v = np.clip((t - 0.3e-9) / 100e-12, 0, 1)
+    assert bench.rise_time(t, v, 0.0) == pytest.approx(60e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("edges", [(80e-12, 160e-12), (160e-12, 80e-12)])
+def test_rise_time_takes_the_shortest_edge_in_either_order(edges):
+    t = np.linspace(0, 2e-9, 40001)
+    first = np.clip((t - 0.2e-9) / edges[0], 0, 1)
+    second = np.clip((t - 1.2e-9) / edges[1], 0, 1)
+    v = first - np.clip((t - 0.8e-9) / 50e-12, 0, 1) + second
+    assert bench.rise_time(t, v, 0.0) == pytest.approx(0.6 * min(edges), rel=0.01)
+
+
+def test_rise_time_ignores_falling_edges():
+    t = np.linspace(0, 1e-9, 10001)
+    v = 1 - np.clip((t - 0.3e-9) / 40e-12, 0, 1)
+    with pytest.raises(ValueError):
+        bench.rise_time(t, v, 0.0)
+
+
+def test_rise_time_of_a_flat_signal_raises():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        bench.rise_time(t, np.zeros_like(t), 0.0)
+
+
+def test_even_phases_give_the_nominal_step_and_range():
+    table = bench.step_table(np.arange(128) * STEP)
+    assert table["step_max"] == pytest.approx(STEP)
+    assert table["range"] == pytest.approx(127 * STEP)
+    assert np.allclose(table["step"], STEP)
+
+
+def test_phases_wrapped_into_the_period_unwrap():
+    phases = (100e-12 + np.arange(128) * STEP) % PERIOD
+    table = bench.step_table(phases)
+    assert table["range"] == pytest.approx(127 * STEP)
+    assert np.allclose(np.diff(table["phase"]), STEP)
+
+
+@pytest.mark.parametrize("where", [5, 120])
+def test_largest_step_is_found_wherever_it_sits(where):
+    steps = np.full(128, STEP)
+    steps[where] = 9e-12
+    steps[where + 2] = STEP - (9e-12 - STEP)
+    phases = np.cumsum(steps) % PERIOD
+    table = bench.step_table(phases)
+    assert table["step_max"] == pytest.approx(9e-12)
+    assert int(np.argmax(np.abs(table["step"]))) == where
+
+
+def test_step_across_the_wrap_is_counted():
+    phases = np.arange(128) * 3.8e-12
+    table = bench.step_table(phases)
+    assert table["step"][0] == pytest.approx(PERIOD - 127 * 3.8e-12)
+    assert table["step_max"] == pytest.approx(PERIOD - 127 * 3.8e-12)
+
+
+def test_backward_step_counts_by_its_size():
+    phases = np.arange(128) * STEP
+    phases[60] -= 12e-12
+    table = bench.step_table(phases)
+    assert table["step_max"] == pytest.approx(12e-12 + STEP)
+    assert table["step"][60] < 0
+
+
+def test_garbled_phases_raise():
+    with pytest.raises(ValueError):
+        bench.step_table([1e-12])
+    with pytest.raises(ValueError):
+        bench.step_table([0.0, np.nan, 2e-12])
+
+
+def test_phase_is_taken_after_the_last_reference_crossing():
+    reference = np.arange(10) * PERIOD
+    times = np.array([1.1e-9, 2.45e-9])
+    assert np.allclose(bench.phases_after_reference(times, reference), [100e-12, 450e-12])
+
+
+def test_phase_without_a_reference_before_it_raises():
+    with pytest.raises(ValueError):
+        bench.phases_after_reference([0.1e-9], [0.5e-9, 1e-9])
+
+
+def test_missing_reference_crossing_raises():
+    with pytest.raises(ValueError):
+        bench.phases_after_reference([2.9e-9], [0.0, 0.5e-9, 1e-9])
+
+
+def test_code_crossing_is_the_nearest_to_its_expected_time():
+    crossings = np.array([1.0e-9, 1.51e-9, 2.02e-9])
+    assert np.allclose(bench.code_crossings(crossings, [1.5e-9, 2.0e-9]), [1.51e-9, 2.02e-9])
+
+
+def test_code_crossing_far_from_its_expected_time_raises():
+    with pytest.raises(ValueError):
+        bench.code_crossings(np.array([1.0e-9, 1.25e-9]), [1.42e-9])
+    with pytest.raises(ValueError):
+        bench.code_crossings(np.array([]), [1.0e-9])
+
+
+def test_schedule_sets_each_code_before_its_crossing_and_settles_quadrants():
+    starts, expected, stop = bench.code_schedule(0.6e-9)
+    assert len(starts) == len(expected) == 128
+    lead = expected - starts
+    assert np.all(lead >= bench.LEAD_S - 1e-15)
+    assert lead[0] >= bench.START_SETTLE_S - 1e-15
+    assert np.all(lead[32::32] >= bench.QUADRANT_SETTLE_S - 1e-15)
+    assert np.all(lead[1::32] >= bench.FIRST_STEP_SETTLE_S - 1e-15)
+    assert np.all(lead[2::32] >= bench.EARLY_STEP_SETTLE_S - 1e-15)
+    assert np.all(lead[4::32] < bench.LEAD_S + PERIOD)
+    assert np.allclose((expected - 0.6e-9) % PERIOD, (np.arange(128) * STEP) % PERIOD)
+    assert stop == pytest.approx(expected[-1] + bench.LEAD_S)
+
+
+def test_wave_file_is_read_by_column_name(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a) v(b,c)\n0 1 2\n1e-12 3 4\n2e-12 5 6\n")
+    wave = bench.read_wave(path)
+    assert np.allclose(bench.column(wave, "v(b,c)"), [2, 4, 6])
+    with pytest.raises(KeyError):
+        bench.column(wave, "v(d)")
+
+
+def test_missing_or_garbled_wave_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.read_wave(tmp_path / "none.txt")
+    path = tmp_path / "short.txt"
+    path.write_text("time v(a) v(b)\n0 1\n1e-12 3\n")
+    with pytest.raises(ValueError):
+        bench.read_wave(path)
+
+
+def test_table_round_trip(tmp_path):
+    table = bench.step_table(np.arange(128) * STEP)
+    path = tmp_path / "table.csv"
+    bench.write_table(path, table)
+    code, phase, step = bench.read_table(path)
+    assert list(code) == list(range(128))
+    assert np.allclose(phase, np.arange(128) * STEP * 1e12, atol=1e-3)
+    assert np.allclose(step, STEP * 1e12, atol=1e-3)

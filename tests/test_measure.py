@@ -1,0 +1,214 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+
+UI = 62.5e-12
+STEP = 0.1e-12
+
+
+def prbs7(count):
+    state = [1] * 7
+    bits = []
+    for _ in range(count):
+        bit = state[-6] ^ state[-7]
+        state = state[1:] + [bit]
+        bits.append(bit)
+    return np.array(bits, dtype=np.int8)
+
+
+def nrz(levels, delay, rise, jitter=None):
+    """Piecewise-linear NRZ with bit k between k*UI + delay and (k+1)*UI + delay."""
+    times, values = [0.0], [levels[0]]
+    for k in range(1, len(levels)):
+        edge = k * UI + delay + (0.0 if jitter is None else jitter[k])
+        times += [edge - rise / 2, edge + rise / 2]
+        values += [levels[k - 1], levels[k]]
+    end = len(levels) * UI
+    t = np.arange(0.0, end, STEP)
+    return t, np.interp(t, times + [end], values + [levels[-1]])
+
+
+def tank_crossings(t):
+    clock = np.sin(np.pi * t / UI + 1e-3)
+    return measure.crossings(t, clock, 0.0, "both")
+
+
+# CROSSINGS
+
+def test_crossings_of_a_triangle():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([-1.0, 1.0, -1.0, 1.0, -1.0])
+    assert np.allclose(measure.crossings(t, v, 0.0, "rise"), [0.5, 2.5])
+    assert np.allclose(measure.crossings(t, v, 0.0, "fall"), [1.5, 3.5])
+    assert np.allclose(measure.crossings(t, v), [0.5, 1.5, 2.5, 3.5])
+    assert np.allclose(measure.crossings(t, v, 0.5, "rise"), [0.75, 2.75])
+    assert np.allclose(measure.crossings(t, v, 0.5, "fall"), [1.25, 3.25])
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [-1.0, 1.0, -1.0]),
+    ([0.0, 1.0, 1.0], [-1.0, 1.0, -1.0]),
+    ([0.0, 1.0, 2.0], [-1.0, np.nan, -1.0]),
+    ([0.0, np.nan, 2.0], [-1.0, 1.0, -1.0]),
+])
+def test_crossings_refuse_bad_waveforms(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v)
+
+
+def test_crossings_refuse_unknown_direction():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [-1.0, 1.0], 0.0, "up")
+
+
+# FREQUENCY
+
+def test_frequency_after_settling():
+    t = np.arange(0.0, 4e-9, STEP)
+    start = 1e-9
+    phase = np.where(t < start, 2 * np.pi * 7e9 * t, 2 * np.pi * (7e9 * start + 8e9 * (t - start)))
+    assert measure.frequency(t, np.sin(phase), start_time=start + 10e-12) == pytest.approx(8e9, rel=1e-4)
+
+
+def test_frequency_at_a_level():
+    t = np.arange(0.0, 5e-9, STEP)
+    v = 0.35 + 0.3 * np.sign(np.sin(2 * np.pi * 2e9 * t + 0.1))
+    assert measure.frequency(t, v, start_time=0.0, level=0.35) == pytest.approx(2e9, rel=1e-3)
+
+
+def test_frequency_needs_two_periods():
+    t = np.arange(0.0, 1e-9, STEP)
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.sin(2 * np.pi * 8e9 * t), start_time=0.9e-9)
+
+
+# EYE
+
+def test_eye_height_with_intersymbol_interference():
+    bits = prbs7(254)
+    symbols = 2.0 * bits - 1.0
+    levels = 0.1 * (symbols + 0.2 * np.roll(symbols, 1))
+    t, v = nrz(levels, delay=20e-12, rise=10e-12)
+    eye = measure.fold_eye(t, v, tank_crossings(t))
+    assert eye.height == pytest.approx(0.16, abs=1e-6)
+
+
+@pytest.mark.parametrize("weak_one, weak_zero", [(0.02, -0.09), (0.09, -0.02)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_eye_height_takes_the_worst_of_ones_and_zeros(weak_one, weak_zero, reverse):
+    bits = prbs7(254)
+    if reverse:
+        bits = bits[::-1].copy()
+    isolated = [k for k in range(1, bits.size - 1) if bits[k - 1] == bits[k + 1] != bits[k]]
+    lone_ones = [k for k in isolated if bits[k] == 1]
+    lone_zeros = [k for k in isolated if bits[k] == 0]
+    levels = np.where(bits == 1, 0.1, -0.1)
+    levels[lone_ones[1]] = weak_one
+    levels[lone_zeros[-2]] = weak_zero
+    t, v = nrz(levels, delay=20e-12, rise=10e-12)
+    eye = measure.fold_eye(t, v, tank_crossings(t))
+    assert eye.height == pytest.approx(0.11, abs=1e-6)
+
+
+def test_eye_width_with_edge_jitter():
+    bits = prbs7(254)
+    jitter = 6.25e-12 * (-1.0) ** np.arange(bits.size)
+    t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=20e-12, rise=10e-12, jitter=jitter)
+    eye = measure.fold_eye(t, v, tank_crossings(t))
+    assert eye.width == pytest.approx(0.8, abs=0.02)
+    assert eye.height == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay, phase, first_bit", [(20e-12, 0.82, 1), (50e-12, 0.30, 0)])
+def test_eye_phase_and_decisions_follow_the_data_delay(delay, phase, first_bit):
+    bits = prbs7(254)
+    t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=delay, rise=UI)
+    crossing = tank_crossings(t)
+    assert crossing[0] == pytest.approx(UI, abs=0.1e-12)
+    eye = measure.fold_eye(t, v, crossing)
+    assert eye.phase == pytest.approx(phase, abs=0.01)
+    assert eye.height == pytest.approx(0.2, abs=0.005)
+
+    decided = measure.decide_bits(t, v, crossing, eye.phase)
+    expected = bits[first_bit:first_bit + decided.size]
+    assert decided.size >= 250
+    assert np.array_equal(decided[:expected.size], expected)
+    assert np.array_equal(measure.decide_bits(t, -v, crossing, eye.phase)[:expected.size], 1 - expected)
+
+
+def test_eye_refuses_bad_inputs():
+    bits = prbs7(64)
+    t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=20e-12, rise=10e-12)
+    crossing = tank_crossings(t)
+    with pytest.raises(ValueError):
+        measure.fold_eye(t, np.full_like(v, 0.1), crossing)
+    with pytest.raises(ValueError):
+        measure.fold_eye(t, v, crossing[:3])
+    with pytest.raises(ValueError):
+        measure.fold_eye(t, v, crossing[::-1])
+    broken = v.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.fold_eye(t, broken, crossing)
+    with pytest.raises(ValueError):
+        measure.decide_bits(t, v, crossing, 1.2)
+
+
+# PRBS COMPARISON
+
+@pytest.mark.parametrize("latency", [5, 35])
+def test_prbs_latency_and_errors(latency):
+    sent = prbs7(600)
+    received = np.concatenate([np.zeros(latency, dtype=np.int8), sent])
+    received[latency + np.array([100, 200, 300])] ^= 1
+    match = measure.compare_prbs(received, sent, max_latency=40, min_bits=500)
+    assert match == (3, 600, latency)
+
+
+def test_prbs_received_from_later_in_the_sequence():
+    sent = prbs7(600)
+    match = measure.compare_prbs(sent[20:], sent, max_latency=40, min_bits=500, min_latency=-40)
+    assert match == (0, 580, -20)
+
+
+def test_prbs_inverted_polarity_is_all_errors():
+    sent = prbs7(600)
+    match = measure.compare_prbs(1 - sent, sent, max_latency=0, min_bits=500)
+    assert match == (600, 600, 0)
+
+
+@pytest.mark.parametrize("received, sent", [
+    ([], [0, 1, 1]),
+    ([0, 1, 2, 1], [0, 1, 1, 1]),
+    ([0.0, 1.0, np.nan, 1.0], [0, 1, 1, 1]),
+    (["0", "1", "1", "1"], [0, 1, 1, 1]),
+    ([[0, 1], [1, 1]], [0, 1, 1, 1]),
+])
+def test_prbs_refuses_garbled_bits(received, sent):
+    with pytest.raises(ValueError):
+        measure.compare_prbs(received, sent, max_latency=0, min_bits=1)
+
+
+def test_prbs_refuses_too_few_bits():
+    sent = prbs7(600)
+    with pytest.raises(ValueError):
+        measure.compare_prbs(sent[:400], sent, max_latency=10, min_bits=500)
+
+
+# ENERGY
+
+def test_energy_per_bit():
+    assert measure.energy_pj_per_bit(22.5e-3, 0.7, 16e9) == pytest.approx(0.984375)
+
+
+@pytest.mark.parametrize("current, vdd, rate", [(-22.5e-3, 0.7, 16e9), (22.5e-3, 0.7, 0.0), (np.nan, 0.7, 16e9)])
+def test_energy_refuses_bad_inputs(current, vdd, rate):
+    with pytest.raises(ValueError):
+        measure.energy_pj_per_bit(current, vdd, rate)

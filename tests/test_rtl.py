@@ -1,0 +1,98 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+import simulate  # noqa: E402
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+VDD = 0.7
+
+
+def compile_bench(top, output):
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(output), str(top), *map(str, RTL)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "warning" not in result.stderr.lower(), result.stderr
+
+
+def figures(text):
+    return {name: int(value) for name, value in re.findall(r"^(\w+) = (-?\d+)$", text, re.MULTILINE)}
+
+
+def prbs_holds(bits, order, tap):
+    return np.array_equal(bits[order:], bits[order - tap:-tap] ^ bits[:-order])
+
+
+# ICARUS BENCH
+
+def test_logic_bench(tmp_path):
+    compile_bench(ROOT / "tb" / "tb_lane_logic.sv", tmp_path / "tb_lane_logic.vvp")
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb_lane_logic.vvp")], capture_output=True, text=True,
+                         cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    found = figures(run.stdout)
+    assert found["failures"] == 0, run.stdout
+    assert found["reset_unknown_outputs"] == 0
+    assert found["prbs7_mismatches"] == 0 and found["prbs31_mismatches"] == 0
+    assert found["prbs7_clean_errors"] == 0 and found["prbs31_clean_errors"] == 0
+    assert found["prbs7_single_errors"] == 3 and found["prbs31_single_errors"] == 3
+
+
+# NGSPICE COSIMULATION
+
+@pytest.mark.parametrize("pattern", ["prbs7", "prbs31"])
+def test_cosim_streams_carry_the_sent_bits(tmp_path, monkeypatch, pattern):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD} rscale=1 cscale=1 lscale=1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    compile_bench(ROOT / "tb" / "lane_cosim.sv", run_dir / "lane_cosim.vvp")
+    deck = ROOT / "benches" / "cosim_demo.cir"
+    sent_file = "sent_bits.txt"
+    if pattern == "prbs31":
+        sent_file = "prbs31_bits.txt"
+        text = deck.read_text().replace('sim_args=["lane_cosim.vvp"]',
+                                        f'sim_args=["lane_cosim.vvp", "+prbs31", "+sent_bits:{sent_file}"]')
+        deck = tmp_path / "cosim_prbs31.cir"
+        deck.write_text(text)
+    simulate.run_deck(deck, run_dir)
+
+    data = np.loadtxt(run_dir / "streams.txt", skiprows=1)
+    t, clock, streams = data[:, 0], data[:, 1], data[:, 2:10]
+    edges = measure.crossings(t, clock, VDD / 2, "rise")
+    instants = edges[edges + 250e-12 < t[-1]] + 250e-12
+    bits = np.array([np.interp(instants, t, stream) > VDD / 2 for stream in streams.T], dtype=np.int8)
+    sent = np.loadtxt(run_dir / sent_file, dtype=np.int8)
+
+    launch = np.concatenate([measure.crossings(t, stream, VDD / 2) for stream in streams.T])
+    after_edge = launch - edges[np.searchsorted(edges, launch) - 1]
+    assert np.allclose(after_edge, 49e-12, atol=1.5e-12)
+
+    assert sent.size >= 800
+    if pattern == "prbs7":
+        assert prbs_holds(sent, 7, 6)
+        assert np.count_nonzero(sent[:127]) == 64
+    else:
+        assert prbs_holds(sent, 31, 28)
+        assert not prbs_holds(sent, 7, 6)
+
+    # Pad order a0 b0 a1 b1 a2 b2 a3 b3 is streams 0 4 1 5 2 6 3 7.
+    pad = bits[[0, 4, 1, 5, 2, 6, 3, 7]].T.ravel()
+    match = measure.compare_prbs(pad, sent, max_latency=100, min_bits=800)
+    assert match.errors == 0
+    assert np.all(pad[:match.latency] == 0)
+
+    wrong_order = bits.T.ravel()
+    assert measure.compare_prbs(wrong_order, sent, max_latency=100, min_bits=800).errors > 100
