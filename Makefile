@@ -24,8 +24,9 @@ blocks: build
 lane: build
 	signoff sim $(SIGNOFF_CONFIG) lane --corner $(CORNER)
 
-plots: build
-	$(PYTHON) model/plots.py
+# Eye and step plots from the lane bench run of one corner (make lane first)
+plots:
+	$(PYTHON) model/plots.py build/signoff/codat.sim.lane/spec/lane/$(CORNER) --corner $(CORNER)
 
 check: build
 	signoff run $(SIGNOFF_CONFIG)
@@ -33,3 +34,7 @@ check: build
 clean:
 	rm -rf build
 	$(MAKE) -C rtl clean
+
+# The lane at typical with vtune set for a tank 1 % fast, so that the data must follow the lane's own clock.
+lane-vtune-offset: build
+	CODAT_TANK_TARGET_GHZ=8.08 signoff sim $(SIGNOFF_CONFIG) lane --corner tt

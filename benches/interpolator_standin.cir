@@ -5,15 +5,27 @@ Vdd vdd 0 {vdd}
 Xbias vbn vdd 0 bias
 
 * QUADRATURE SOURCES
-* Trapezoids with the edges and source resistance of a CML divider output, Q 125 ps after I.
-Vi_p si_p 0 pulse({vdd-0.38} {vdd} 0 80p 80p 170p 500p)
-Vi_n si_n 0 pulse({vdd} {vdd-0.38} 0 80p 80p 170p 500p)
-Vq_p sq_p 0 pulse({vdd-0.38} {vdd} 125p 80p 80p 170p 500p)
-Vq_n sq_n 0 pulse({vdd} {vdd-0.38} 125p 80p 80p 170p 500p)
+* Each leg copies the divider's own output at the corner, measured on its bench with two
+* interpolators as load: high level, swing a leg and 20 to 80 % rise. The sweep sets the three
+* per corner. The edge comes from an RC behind a fast pulse, as at a CML latch output, so the
+* capacitor is sized from the measured rise and carries no scale of its own. Its divisor is set
+* so that the leg's own rise on this bench matches the divider's at the typical corner.
+.param src_high=0.61
+.param src_swing=0.408
+.param src_rise=101p
+.param src_cap={src_rise/(1.24*800*rscale)}
+Vi_p si_p 0 pulse({src_high-src_swing} {src_high} 0 20p 20p 230p 500p)
+Vi_n si_n 0 pulse({src_high} {src_high-src_swing} 0 20p 20p 230p 500p)
+Vq_p sq_p 0 pulse({src_high-src_swing} {src_high} 125p 20p 20p 230p 500p)
+Vq_n sq_n 0 pulse({src_high} {src_high-src_swing} 125p 20p 20p 230p 500p)
 Ri_p si_p i_p {800*rscale}
 Ri_n si_n i_n {800*rscale}
 Rq_p sq_p q_p {800*rscale}
 Rq_n sq_n q_n {800*rscale}
+Ci_p i_p 0 {src_cap}
+Ci_n i_n 0 {src_cap}
+Cq_p q_p 0 {src_cap}
+Cq_n q_n 0 {src_cap}
 Cwi_p i_p 0 {0.15f*wire_local*cscale}
 Cwi_n i_n 0 {0.15f*wire_local*cscale}
 Cwq_p q_p 0 {0.15f*wire_local*cscale}
@@ -52,7 +64,7 @@ Nst3 st3 vbn 0 0 nmos_lvt nfin=2
 set wr_singlescale
 set wr_vecnames
 run
-wrdata interpolator_wave.txt v(i_p,i_n) v(oi_p,oi_n) v(oq_p,oq_n) v(xinterp.x_p,xinterp.x_n)
+wrdata interpolator_wave.txt v(i_p,i_n) v(i_p) v(oi_p,oi_n) v(oq_p,oq_n) v(xinterp.x_p,xinterp.x_n)
 .endc
 
 .end

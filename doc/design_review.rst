@@ -24,14 +24,16 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - The tank has no tail, so it gives the largest swing a CMOS pair can. The row stays pending with
        three recorded attempts. A trim is later work.
      - Tank-and-driver even-odd bench in the blocks bench, both sign patterns, with the tails-only case
-       against 4 asin(30 mV / A) / omega.
+       against 4 asin(30 mV / A) / omega. Attempt 1 gave 4.25 ps at the slow corner, recorded in the
+       note on the first even-odd attempt. The row stays pending.
    * - R2
      - Model-trained codes miss the transistor lock, because the model lacks the absolute delay of the
        clock path against the retimer's and sampler's decision instants.
      - blocker
      - A chain deck on transistors (tank, divider, interpolator, converter, mux4, retimer, edge sampler)
        gives the flip code at five codes, and the lane takes its codes from it.
-     - Chain deck in the blocks bench. The comparison with the model's lock code is pending with the model.
+     - Chain deck in the lane bench at every corner, which prints the flip code, the offsets and the
+       sampler votes at five codes. The comparison with the model's lock code is pending with the model.
    * - R3
      - The lane's data were not timed by its own tank, so a 1.75 % frequency error drops bits.
      - blocker

@@ -25,6 +25,14 @@ QUADRANT_SETTLE_S = 1.5e-9
 FIRST_STEP_SETTLE_S = 1.25e-9
 EARLY_STEP_SETTLE_S = 0.75e-9
 
+# Divider output on its own bench, loaded by two interpolators: supply, high level, swing a
+# leg and 20 to 80 % rise at the slow, typical and fast corners.
+DIVIDER_LEVELS = (
+    (0.665, 0.566, 0.311, 110e-12),
+    (0.700, 0.610, 0.408, 101e-12),
+    (0.735, 0.681, 0.476, 87e-12),
+)
+
 
 # WAVEFORMS
 
@@ -188,6 +196,23 @@ def plot_steps(table_path, png_path, limit_ps=8.0):
 
 # BENCH
 
+def source_params(vdd):
+    """Source levels and rise of the divider at the corner whose supply is vdd."""
+    for supply, high, swing, rise in DIVIDER_LEVELS:
+        if abs(supply - vdd) < 5e-3:
+            return {"src_high": high, "src_swing": swing, "src_rise": f"{rise * 1e12:g}p"}
+    raise ValueError(f"no divider levels for a {vdd} V corner")
+
+
+def output_swing(wave, start):
+    """Single-ended swing of oi after start, half the differential peak to peak."""
+    t = column(wave, "time")
+    v = column(wave, "v(oi_p,oi_n)")[t >= start]
+    if v.size < 4:
+        raise ValueError("too few samples after start")
+    return float(v.max() - v.min()) / 2
+
+
 def converter_in_netlist():
     netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
     return netlist.is_file() and ".subckt cml_to_cmos " in netlist.read_text().lower()
@@ -215,13 +240,16 @@ def run(run_dir, figures=None):
     through_converter = converter_in_netlist()
     deck = DECK if through_converter else STANDIN_DECK
     vdd = corner_vdd()
+    sources = source_params(vdd)
 
     # CODE 0 AND INPUT EDGES
     (run_dir / CODE_FILE).write_text("\n".join(codes.code_sources("", 0)) + "\n")
-    simulate.run_deck(deck, run_dir, params={"sweep_stop": START_STOP_S}, name="interpolator_start")
+    simulate.run_deck(deck, run_dir, params={"sweep_stop": START_STOP_S, **sources}, name="interpolator_start")
     wave = read_wave(run_dir / WAVE_FILE)
     t = column(wave, "time")
     rise = rise_time(t, column(wave, "v(xinterp.x_p,xinterp.x_n)"), START_SETTLE_S)
+    source_rise = rise_time(t, column(wave, "v(i_p)"), START_SETTLE_S)
+    swing = output_swing(wave, START_SETTLE_S)
     settled = output_crossings(wave, through_converter, vdd)
     settled = settled[settled >= START_SETTLE_S]
     if settled.size == 0:
@@ -231,7 +259,7 @@ def run(run_dir, figures=None):
     starts, expected, stop = code_schedule(settled[0] % PERIOD_S + PERIOD_S)
     sequence = list(range(codes.CODES))
     (run_dir / CODE_FILE).write_text("\n".join(codes.schedule_sources("", sequence, list(starts))) + "\n")
-    simulate.run_deck(deck, run_dir, params={"sweep_stop": stop}, name="interpolator_sweep")
+    simulate.run_deck(deck, run_dir, params={"sweep_stop": stop, **sources}, name="interpolator_sweep")
     wave = read_wave(run_dir / WAVE_FILE)
     t = column(wave, "time")
     found = code_crossings(output_crossings(wave, through_converter, vdd), expected)
@@ -248,5 +276,7 @@ def run(run_dir, figures=None):
         "interpolator_step_max_ps": table["step_max"] * 1e12,
         "interpolator_range_ps": table["range"] * 1e12,
         "interpolator_rise_ps": rise * 1e12,
+        "interpolator_source_rise_ps": source_rise * 1e12,
+        "interpolator_out_swing_v": swing,
         "interpolator_through_converter": float(through_converter),
     }

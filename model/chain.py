@@ -10,12 +10,15 @@ import simulate
 
 DECK = "benches/chain.cir"
 WAVE_FILE = "chain.txt"
-SETTLE_S = 3.5e-9
-HOLD_S = 1.5e-9
-MEASURE_S = 1.0e-9
-CHAIN_CODES = (0, 6, 12, 18, 24)
+SETTLE_S = 3.0e-9
+HOLD_S = 1.25e-9
+MEASURE_S = 0.75e-9
 TANK_PERIOD_S = 125e-12
 CODE_SPAN = 32
+CYCLE_S = 500e-12
+LAUNCH_TARGET_S = 93.75e-12
+LOCATE_STOP_S = 3.0e-9
+OFFSET_CODES = (-12, -6, 0, 6, 12)
 COLUMNS = ("time", "ckp", "ckn", "ma_p", "ma_n", "mb_p", "mb_n", "edge_a", "edge_b", "pa0", "ck270", "dn0")
 
 
@@ -26,8 +29,9 @@ def read_wave(path):
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
-def schedule(chain_codes=CHAIN_CODES):
-    starts = [SETTLE_S - HOLD_S + index * HOLD_S for index in range(len(chain_codes))]
+def schedule(count):
+    """Start of each code: the first holds through the settling time, the others HOLD_S each."""
+    starts = [SETTLE_S - HOLD_S + index * HOLD_S for index in range(count)]
     starts[0] = 0.0
     return starts
 
@@ -67,30 +71,45 @@ def sampler_votes(time, data, sample, clock_rise, start, stop, vdd):
     return votes
 
 
-def flip_code(chain_codes, offsets, period=TANK_PERIOD_S):
-    """Code where the transition offset crosses zero upward, from offsets unwrapped along the codes.
+def flip_code(chain_codes, offsets, centre, period=TANK_PERIOD_S):
+    """Code nearest centre at which the transition offset crosses zero, rising with the code.
 
-    Returns every such code within one period of codes, by linear interpolation between the
-    neighbouring measured codes (and the first code one span on)."""
+    The offsets are unwrapped along the increasing codes and interpolated linearly between
+    them, and extended past either end with the mean slope. Returns (code, slope in s a code)."""
     chain_codes = np.asarray(chain_codes, dtype=float)
-    offsets = np.unwrap(np.asarray(offsets, dtype=float) * 2 * np.pi / period) * period / (2 * np.pi)
-    if chain_codes.size < 2 or np.any(np.diff(chain_codes) <= 0):
-        raise ValueError("need at least two increasing codes")
-    if np.any(np.diff(offsets) <= 0):
-        raise ValueError("the transition offset does not rise with the code")
+    offsets = np.asarray(offsets, dtype=float)
+    if chain_codes.size < 2 or chain_codes.size != offsets.size:
+        raise ValueError("need at least two codes, each with its offset")
+    if np.any(np.diff(chain_codes) <= 0) or not np.all(np.isfinite(offsets)):
+        raise ValueError("codes must increase and offsets must be finite")
+    offsets = np.unwrap(offsets * 2 * np.pi / period) * period / (2 * np.pi)
     slope = (offsets[-1] - offsets[0]) / (chain_codes[-1] - chain_codes[0])
-    codes_ext = np.append(chain_codes, chain_codes[0] + CODE_SPAN)
-    offsets_ext = np.append(offsets, offsets[0] + period)
-    if offsets_ext[-1] <= offsets_ext[-2]:
-        offsets_ext[-1] = offsets_ext[-2] + slope * (codes_ext[-1] - codes_ext[-2])
-    base = np.floor(offsets_ext[0] / period) * period
-    found = []
-    for target in (base, base + period):
+    if slope <= 0:
+        raise ValueError("the transition offset does not rise with the code")
+
+    reach = period / slope
+    codes_ext = np.concatenate(([chain_codes[0] - reach], chain_codes, [chain_codes[-1] + reach]))
+    offsets_ext = np.concatenate(([offsets[0] - period], offsets, [offsets[-1] + period]))
+    if np.any(np.diff(offsets_ext) <= 0):
+        raise ValueError("the transition offset is not monotonic in the code")
+    candidates = []
+    for turn in range(int(np.floor(offsets_ext[0] / period)), int(np.ceil(offsets_ext[-1] / period)) + 1):
+        target = turn * period
         if offsets_ext[0] <= target <= offsets_ext[-1]:
-            found.append(float(np.interp(target, offsets_ext, codes_ext)))
-    if not found:
-        raise ValueError("no zero crossing of the offset within the measured codes")
-    return found[0] % CODE_SPAN, slope
+            candidates.append(float(np.interp(target, offsets_ext, codes_ext)))
+    if not candidates:
+        raise ValueError("no zero crossing of the offset near the measured codes")
+    return min(candidates, key=lambda code: abs(code - centre)), slope
+
+
+def centre_code(table_phases, margin_at_code0, target=LAUNCH_TARGET_S):
+    """Code whose launch margin, margin at code 0 moved by the interpolator's phase, is nearest target."""
+    phases = np.asarray(table_phases, dtype=float)
+    if phases.size != codes.CODES or not np.all(np.isfinite(phases)):
+        raise ValueError(f"need a finite phase for each of the {codes.CODES} codes")
+    margins = margin_at_code0 + phases - phases[0]
+    error = (margins - target + CYCLE_S / 2) % CYCLE_S - CYCLE_S / 2
+    return int(np.argmin(np.abs(error)))
 
 
 def launch_margin(time, wave, start, stop):
@@ -104,7 +123,22 @@ def launch_margin(time, wave, start, stop):
     return float(window_open[0] - previous)
 
 
+def simulate_codes(run_dir, name, codes_a, vtune):
+    starts = schedule(len(codes_a))
+    lines = codes.schedule_sources("a", [code % codes.CODES for code in codes_a], starts)
+    lines += codes.schedule_sources("b", [(code + 16) % codes.CODES for code in codes_a], starts)
+    (run_dir / "chain_codes.inc").write_text("\n".join(lines) + "\n")
+    stop = starts[-1] + HOLD_S if len(codes_a) > 1 else LOCATE_STOP_S
+    simulate.run_deck(DECK, run_dir, params={"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}"}, name=name)
+    (run_dir / WAVE_FILE).rename(run_dir / f"{name}.txt")
+    wave = read_wave(run_dir / f"{name}.txt")
+    windows = [(begin + HOLD_S - MEASURE_S, begin + HOLD_S) for begin in starts]
+    windows[0] = (SETTLE_S - MEASURE_S, SETTLE_S)
+    return wave, windows
+
+
 def run(run_dir, figures, vtune=None):
+    import bench_interpolator
     import bench_tank
     import lane
 
@@ -112,54 +146,44 @@ def run(run_dir, figures, vtune=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = lane.corner_vdd()
     if vtune is None:
-        vtune = bench_tank.find_vtune(run_dir / "vtune", 8e9, wire_tank=1)
+        vtune = bench_tank.find_vtune(run_dir / "vtune", lane.tank_target_hz(), wire_tank=1)
+    _, table_phases_ps, _ = bench_interpolator.read_table(figures["interpolator_table"])
 
-    starts = schedule()
-    lines = codes.schedule_sources("a", list(CHAIN_CODES), starts)
-    lines += codes.schedule_sources("b", [(code + 16) % codes.CODES for code in CHAIN_CODES], starts)
-    (run_dir / "chain_codes.inc").write_text("\n".join(lines) + "\n")
-    stop = starts[-1] + HOLD_S
-    simulate.run_deck(DECK, run_dir, params={"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}"})
-    wave = read_wave(run_dir / WAVE_FILE)
+    # LOCATE THE LAUNCH SPAN AT CODE 0
+    wave, windows = simulate_codes(run_dir, "chain_locate", [0], vtune)
+    margin0 = launch_margin(wave["time"], wave, *windows[0])
+    centre = centre_code(table_phases_ps * 1e-12, margin0)
+
+    # EDGE OFFSET AT FIVE CODES ACROSS THE SPAN
+    chain_codes = [centre + step for step in OFFSET_CODES]
+    wave, windows = simulate_codes(run_dir, "chain_codes", chain_codes, vtune)
     time = wave["time"]
-
     clock_a = measure.crossings(time, wave["ckn"] - wave["ckp"], 0.0, "rise")
     clock_b = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
     offsets_a, offsets_b, votes, margins = [], [], [], []
-    for code, begin in zip(CHAIN_CODES, starts):
-        window = (begin + HOLD_S - MEASURE_S, begin + HOLD_S)
-        if code == CHAIN_CODES[0]:
-            window = (SETTLE_S - MEASURE_S, SETTLE_S)
+    for window in windows:
         offsets_a.append(transition_offsets(time, wave["ma_p"] - wave["ma_n"], clock_a, *window)[0])
         offsets_b.append(transition_offsets(time, wave["mb_p"] - wave["mb_n"], clock_b, *window)[0])
         votes.append(sum(sampler_votes(time, wave["ma_p"] - wave["ma_n"], wave["edge_a"], clock_a, *window, vdd)))
         margins.append(launch_margin(time, wave, *window))
 
-    flip, slope = flip_code(CHAIN_CODES, offsets_a)
-    flip_b, _ = flip_code(CHAIN_CODES, offsets_b)
-
-    # LOCK ALIAS
-    # Of the four codes a quadrant apart that put the edge on the sampler, take the one whose
-    # windows for A and B (B a quarter span later) sit best inside the launch span.
-    margin_at_zero = margins[0] - slope * CHAIN_CODES[0]
-    best = None
-    for alias in range(4):
-        code = flip + alias * CODE_SPAN
-        margin = (margin_at_zero + slope * code) % 500e-12
-        centre_error = abs(margin - 93.75e-12)
-        if best is None or centre_error < best[0]:
-            best = (centre_error, code, margin)
-    code_a = int(round(best[1])) % codes.CODES
+    flip, slope = flip_code(chain_codes, offsets_a, centre)
+    flip_b, _ = flip_code(chain_codes, offsets_b, centre)
+    code_a = int(round(flip)) % codes.CODES
+    margin = margins[2] + slope * (round(flip) - centre)
 
     result = {
         "chain_vtune_v": vtune,
+        "chain_centre_code": centre,
         "chain_flip_code": flip,
         "chain_flip_code_b": flip_b,
         "chain_code_a": code_a,
         "chain_slope_ps_per_code": slope * 1e12,
-        "chain_launch_margin_ps": best[2] * 1e12,
+        "chain_launch_margin_code0_ps": margin0 * 1e12,
+        "chain_launch_margin_ps": margin * 1e12,
     }
-    for code, offset, vote in zip(CHAIN_CODES, offsets_a, votes):
-        result[f"chain_offset_ps_code{code}"] = offset * 1e12
-        result[f"chain_votes_code{code}"] = vote
+    for step, offset, vote in zip(OFFSET_CODES, offsets_a, votes):
+        label = f"m{-step}" if step < 0 else f"p{step}"
+        result[f"chain_offset_ps_{label}"] = offset * 1e12
+        result[f"chain_votes_{label}"] = vote
     return result

@@ -38,27 +38,32 @@ def tap_weight(run_dir, figures):
     return {"tap_code": bench_driver.best_tap_code(pad_pulses, victim, samples_per_ui)}
 
 
+def interpolator(run_dir, figures):
+    import bench_interpolator
+    result = bench_interpolator.run(run_dir, figures)
+    figures["interpolator_table"] = str(Path(run_dir) / bench_interpolator.TABLE_FILE)
+    return result
+
+
 def block_steps():
     import bench_tank
     import bench_driver
     import bench_divider
-    import bench_interpolator
     import bench_datapath
-    import chain
     return [
         ("tank", bench_tank.run),
         ("driver", bench_driver.run),
         ("tap", tap_weight),
         ("divider", bench_divider.run),
-        ("interpolator", bench_interpolator.run),
+        ("interpolator", interpolator),
         ("datapath", bench_datapath.run),
-        ("chain", chain.run),
     ]
 
 
 def lane_steps():
+    import chain
     import lane
-    return [("lane", lane.run)]
+    return [("chain", chain.run), ("lane", lane.run)]
 
 
 def main(argv):

@@ -25,6 +25,11 @@ RESET_S = 1.5e-9
 AGGRESSOR_COMMON_MODE = 0.35
 
 
+def tank_target_hz():
+    """Tank frequency that vtune is set for; CODAT_TANK_TARGET_GHZ moves it for the frequency-error run."""
+    return float(os.environ.get("CODAT_TANK_TARGET_GHZ", "8.0")) * 1e9
+
+
 def corner_vdd():
     for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines():
         words = line.replace("=", " ").split()
@@ -105,7 +110,7 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS):
     vdd = corner_vdd()
     vtune = figures.get("chain_vtune_v")
     if vtune is None:
-        vtune = bench_tank.find_vtune(run_dir / "vtune", 8e9, wire_tank=1)
+        vtune = bench_tank.find_vtune(run_dir / "vtune", tank_target_hz(), wire_tank=1)
     code_a = int(figures["chain_code_a"])
     code_b = (code_a + 16) % codes.CODES
     tap_code = int(figures.get("tap_code", 0))

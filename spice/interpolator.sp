@@ -9,135 +9,133 @@ Nq0n q0b quad0 vss vss nmos_lvt nfin=1
 
 * POLARITY BY QUAD1
 * PMOS pass gates are used because the CML levels sit near vdd, where an NMOS gate has no drive.
-Npi1 a_p quad1 i_p vdd pmos_lvt nfin=2            $ on-resistance small against the filter resistor
-Npi2 a_p q1b i_n vdd pmos_lvt nfin=2
-Npi3 a_n quad1 i_n vdd pmos_lvt nfin=2
-Npi4 a_n q1b i_p vdd pmos_lvt nfin=2
-Npq1 b_p quad1 q_p vdd pmos_lvt nfin=2
-Npq2 b_p q1b q_n vdd pmos_lvt nfin=2
-Npq3 b_n quad1 q_n vdd pmos_lvt nfin=2
-Npq4 b_n q1b q_p vdd pmos_lvt nfin=2
+* Their gates sit at vss, so the divider's low level (0.25 V at the slow corner) is passed with
+* little overdrive.
+Npi1 a_p quad1 i_p vdd pmos_slvt nfin=8           $ slvt and wide, so the low level still passes at the slow corner
+Npi2 a_p q1b i_n vdd pmos_slvt nfin=8
+Npi3 a_n quad1 i_n vdd pmos_slvt nfin=8
+Npi4 a_n q1b i_p vdd pmos_slvt nfin=8
+Npq1 b_p quad1 q_p vdd pmos_slvt nfin=8
+Npq2 b_p q1b q_n vdd pmos_slvt nfin=8
+Npq3 b_n quad1 q_n vdd pmos_slvt nfin=8
+Npq4 b_n q1b q_p vdd pmos_slvt nfin=8
 
 * PHASE SELECT BY QUAD0
 * x carries the quadrant's own phase and y the phase 90 degrees later.
-Nsx1 xr_p quad0 a_p vdd pmos_lvt nfin=2           $ same as the polarity gates
-Nsx2 xr_p q0b b_p vdd pmos_lvt nfin=2
-Nsx3 xr_n quad0 a_n vdd pmos_lvt nfin=2
-Nsx4 xr_n q0b b_n vdd pmos_lvt nfin=2
-Nsy1 yr_p quad0 b_p vdd pmos_lvt nfin=2
-Nsy2 yr_p q0b a_n vdd pmos_lvt nfin=2
-Nsy3 yr_n quad0 b_n vdd pmos_lvt nfin=2
-Nsy4 yr_n q0b a_p vdd pmos_lvt nfin=2
+Nsx1 xr_p quad0 a_p vdd pmos_slvt nfin=8          $ same as the polarity gates
+Nsx2 xr_p q0b b_p vdd pmos_slvt nfin=8
+Nsx3 xr_n quad0 a_n vdd pmos_slvt nfin=8
+Nsx4 xr_n q0b b_n vdd pmos_slvt nfin=8
+Nsy1 yr_p quad0 b_p vdd pmos_slvt nfin=8
+Nsy2 yr_p q0b a_n vdd pmos_slvt nfin=8
+Nsy3 yr_n quad0 b_n vdd pmos_slvt nfin=8
+Nsy4 yr_n q0b a_p vdd pmos_slvt nfin=8
 
 * INPUT FILTER
-Rfx1 xr_p x_p {13k*rscale}                $ with the shunt, a third of the swing reaches the pairs
+* The capacitors sit across each pair, not to vss, so the common mode of x and y follows the
+* divider within tens of picoseconds from power-up and only the differential phase is filtered.
+Rfx1 xr_p x_p {13k*rscale}                $ with shunt and capacitor, about a tenth of the swing reaches the pairs
 Rfx2 xr_n x_n {13k*rscale}
 Rfy1 yr_p y_p {13k*rscale}
 Rfy2 yr_n y_n {13k*rscale}
 Rshx x_p x_n {20k*rscale}                 $ keeps the pairs in their linear range
 Rshy y_p y_n {20k*rscale}
-Cfx1 x_p vss {40f*cscale}                  $ near sine, 20 to 80 % above 110 ps at the fast corner
-Cfx2 x_n vss {40f*cscale}
-Cfy1 y_p vss {40f*cscale}
-Cfy2 y_n vss {40f*cscale}
-
-* COMMON-MODE REFERENCE
-Rcm1 x_p cm {20k*rscale}                 $ low enough that pair gate leakage leaves no offset
-Rcm2 x_n cm {20k*rscale}
-Rcm3 y_p cm {20k*rscale}
-Rcm4 y_n cm {20k*rscale}
-Ccm cm vss {50f*cscale}                    $ quiet at 2 GHz
+Cfx x_p x_n {25f*cscale}                   $ near sine, 20 to 80 % above 110 ps at the fast corner
+Cfy y_p y_n {25f*cscale}
 
 * OI MIXER LOADS
-Rloi1 vdd moi_p {2k*rscale}             $ 0.2 V common-mode drop at the full tail
-Rloi2 vdd moi_n {2k*rscale}
+Rloi1 vdd moi_p {3k*rscale}             $ mixer gain near 2 at the slow corner, code 0
+Rloi2 vdd moi_n {3k*rscale}
 
 * OI MIXER PAIRS
-* The base pair takes the quadrant's phase against the common mode and the step pair the next
-* phase against the quadrant's phase. With equal tails the quadrant's phase cancels, so the
-* weights run from the quadrant's phase to the next one with no jump at the quadrant edge.
-Noib1 moi_n x_p toib vss nmos_lvt nfin=32       $ weak inversion, so gm follows the tail
-Noib2 moi_p cm toib vss nmos_lvt nfin=32
-Noik1 moi_n y_p toik vss nmos_lvt nfin=32
-Noik2 moi_p x_p toik vss nmos_lvt nfin=32
+* The base pair takes the quadrant's phase and the step pair the next phase less the
+* quadrant's phase, each side of the step pair summing two half devices. Every gate pair is
+* differential, so neither the common mode of the divider nor its ripple reaches the output.
+Noib1 moi_n x_p toib vss nmos_lvt nfin=16       $ weak inversion, so gm follows the tail
+Noib2 moi_p x_n toib vss nmos_lvt nfin=16
+Noik1 moi_n y_p toik vss nmos_lvt nfin=16       $ half of a side, same density as the base pair
+Noik2 moi_n x_n toik vss nmos_lvt nfin=16
+Noik3 moi_p y_n toik vss nmos_lvt nfin=16
+Noik4 moi_p x_p toik vss nmos_lvt nfin=16
 
 * OI MIXER WEIGHTS
-* One tail is shared by the base pair, through 32 units, and the step pair, through one unit
-* for each step line that is high. The unit resistors are graded against the base so that
-* the steps come out even, because the step pair's lower current raises its source and its
-* gm per ampere and would otherwise crowd the phase into the first codes.
-Noit noi vbn vss vss nmos_lvt nfin=16                $ 4 x Iref
-Noif toib vdd foi vss nmos_lvt nfin=32          $ 32 unit switches, always on
-Roif foi noi {130k*rscale/32}
-Nois0 toik s0 uoi0 vss nmos_lvt nfin=1       $ one unit, well below its resistor
-Rois0 uoi0 noi {185k*rscale}          $ graded, see above
-Nois1 toik s1 uoi1 vss nmos_lvt nfin=1
-Rois1 uoi1 noi {200k*rscale}
-Nois2 toik s2 uoi2 vss nmos_lvt nfin=1
-Rois2 uoi2 noi {195k*rscale}
-Nois3 toik s3 uoi3 vss nmos_lvt nfin=1
-Rois3 uoi3 noi {192k*rscale}
-Nois4 toik s4 uoi4 vss nmos_lvt nfin=1
-Rois4 uoi4 noi {204k*rscale}
-Nois5 toik s5 uoi5 vss nmos_lvt nfin=1
-Rois5 uoi5 noi {215k*rscale}
-Nois6 toik s6 uoi6 vss nmos_lvt nfin=1
-Rois6 uoi6 noi {224k*rscale}
-Nois7 toik s7 uoi7 vss nmos_lvt nfin=1
-Rois7 uoi7 noi {231k*rscale}
-Nois8 toik s8 uoi8 vss nmos_lvt nfin=1
-Rois8 uoi8 noi {234k*rscale}
-Nois9 toik s9 uoi9 vss nmos_lvt nfin=1
-Rois9 uoi9 noi {235k*rscale}
-Nois10 toik s10 uoi10 vss nmos_lvt nfin=1
-Rois10 uoi10 noi {232k*rscale}
-Nois11 toik s11 uoi11 vss nmos_lvt nfin=1
-Rois11 uoi11 noi {227k*rscale}
-Nois12 toik s12 uoi12 vss nmos_lvt nfin=1
-Rois12 uoi12 noi {219k*rscale}
-Nois13 toik s13 uoi13 vss nmos_lvt nfin=1
-Rois13 uoi13 noi {210k*rscale}
-Nois14 toik s14 uoi14 vss nmos_lvt nfin=1
-Rois14 uoi14 noi {200k*rscale}
-Nois15 toik s15 uoi15 vss nmos_lvt nfin=1
-Rois15 uoi15 noi {188k*rscale}
-Nois16 toik s16 uoi16 vss nmos_lvt nfin=1
-Rois16 uoi16 noi {177k*rscale}
-Nois17 toik s17 uoi17 vss nmos_lvt nfin=1
-Rois17 uoi17 noi {166k*rscale}
-Nois18 toik s18 uoi18 vss nmos_lvt nfin=1
-Rois18 uoi18 noi {155k*rscale}
-Nois19 toik s19 uoi19 vss nmos_lvt nfin=1
-Rois19 uoi19 noi {144k*rscale}
-Nois20 toik s20 uoi20 vss nmos_lvt nfin=1
-Rois20 uoi20 noi {134k*rscale}
-Nois21 toik s21 uoi21 vss nmos_lvt nfin=1
-Rois21 uoi21 noi {125k*rscale}
-Nois22 toik s22 uoi22 vss nmos_lvt nfin=1
-Rois22 uoi22 noi {117k*rscale}
-Nois23 toik s23 uoi23 vss nmos_lvt nfin=1
-Rois23 uoi23 noi {109k*rscale}
-Nois24 toik s24 uoi24 vss nmos_lvt nfin=1
-Rois24 uoi24 noi {102k*rscale}
-Nois25 toik s25 uoi25 vss nmos_lvt nfin=1
-Rois25 uoi25 noi {95k*rscale}
-Nois26 toik s26 uoi26 vss nmos_lvt nfin=1
-Rois26 uoi26 noi {89k*rscale}
-Nois27 toik s27 uoi27 vss nmos_lvt nfin=1
-Rois27 uoi27 noi {84k*rscale}
-Nois28 toik s28 uoi28 vss nmos_lvt nfin=1
-Rois28 uoi28 noi {79k*rscale}
-Nois29 toik s29 uoi29 vss nmos_lvt nfin=1
-Rois29 uoi29 noi {74k*rscale}
-Nois30 toik s30 uoi30 vss nmos_lvt nfin=1
-Rois30 uoi30 noi {70k*rscale}
+* One tail is shared by the base pair, through 16 units, and the step pair, through one unit
+* for each step line that is high. The base pair sees the full phase and the step pair half
+* of a difference, so at 32 units the quadrant's phase cancels. The unit resistors are graded
+* against the base so that the steps come out even, because the step pair's lower current
+* raises its source and its gm per ampere and would otherwise crowd the phase into the first
+* codes.
+Noit noi vbn vss vss nmos_lvt nfin=16           $ 4 x Iref, limits only at the high codes
+Roif toib noi {2.24k*rscale}             $ 16 units, half the full step pair
+Nois0 toik s0 uoi0 vss nmos_lvt nfin=2       $ one unit, two fins to stay well below its resistor
+Rois0 uoi0 noi {74.2k*rscale}          $ graded, see above
+Nois1 toik s1 uoi1 vss nmos_lvt nfin=2
+Rois1 uoi1 noi {64.8k*rscale}
+Nois2 toik s2 uoi2 vss nmos_lvt nfin=2
+Rois2 uoi2 noi {61.8k*rscale}
+Nois3 toik s3 uoi3 vss nmos_lvt nfin=2
+Rois3 uoi3 noi {60.6k*rscale}
+Nois4 toik s4 uoi4 vss nmos_lvt nfin=2
+Rois4 uoi4 noi {59.8k*rscale}
+Nois5 toik s5 uoi5 vss nmos_lvt nfin=2
+Rois5 uoi5 noi {59.3k*rscale}
+Nois6 toik s6 uoi6 vss nmos_lvt nfin=2
+Rois6 uoi6 noi {59.1k*rscale}
+Nois7 toik s7 uoi7 vss nmos_lvt nfin=2
+Rois7 uoi7 noi {58.8k*rscale}
+Nois8 toik s8 uoi8 vss nmos_lvt nfin=2
+Rois8 uoi8 noi {58.4k*rscale}
+Nois9 toik s9 uoi9 vss nmos_lvt nfin=2
+Rois9 uoi9 noi {57.8k*rscale}
+Nois10 toik s10 uoi10 vss nmos_lvt nfin=2
+Rois10 uoi10 noi {57.2k*rscale}
+Nois11 toik s11 uoi11 vss nmos_lvt nfin=2
+Rois11 uoi11 noi {56.0k*rscale}
+Nois12 toik s12 uoi12 vss nmos_lvt nfin=2
+Rois12 uoi12 noi {54.7k*rscale}
+Nois13 toik s13 uoi13 vss nmos_lvt nfin=2
+Rois13 uoi13 noi {53.1k*rscale}
+Nois14 toik s14 uoi14 vss nmos_lvt nfin=2
+Rois14 uoi14 noi {51.1k*rscale}
+Nois15 toik s15 uoi15 vss nmos_lvt nfin=2
+Rois15 uoi15 noi {48.9k*rscale}
+Nois16 toik s16 uoi16 vss nmos_lvt nfin=2
+Rois16 uoi16 noi {46.4k*rscale}
+Nois17 toik s17 uoi17 vss nmos_lvt nfin=2
+Rois17 uoi17 noi {43.6k*rscale}
+Nois18 toik s18 uoi18 vss nmos_lvt nfin=2
+Rois18 uoi18 noi {40.7k*rscale}
+Nois19 toik s19 uoi19 vss nmos_lvt nfin=2
+Rois19 uoi19 noi {37.6k*rscale}
+Nois20 toik s20 uoi20 vss nmos_lvt nfin=2
+Rois20 uoi20 noi {34.5k*rscale}
+Nois21 toik s21 uoi21 vss nmos_lvt nfin=2
+Rois21 uoi21 noi {31.5k*rscale}
+Nois22 toik s22 uoi22 vss nmos_lvt nfin=2
+Rois22 uoi22 noi {28.4k*rscale}
+Nois23 toik s23 uoi23 vss nmos_lvt nfin=2
+Rois23 uoi23 noi {25.4k*rscale}
+Nois24 toik s24 uoi24 vss nmos_lvt nfin=2
+Rois24 uoi24 noi {22.9k*rscale}
+Nois25 toik s25 uoi25 vss nmos_lvt nfin=2
+Rois25 uoi25 noi {20.2k*rscale}
+Nois26 toik s26 uoi26 vss nmos_lvt nfin=2
+Rois26 uoi26 noi {18.0k*rscale}
+Nois27 toik s27 uoi27 vss nmos_lvt nfin=2
+Rois27 uoi27 noi {15.9k*rscale}
+Nois28 toik s28 uoi28 vss nmos_lvt nfin=2
+Rois28 uoi28 noi {14.1k*rscale}
+Nois29 toik s29 uoi29 vss nmos_lvt nfin=2
+Rois29 uoi29 noi {12.4k*rscale}
+Nois30 toik s30 uoi30 vss nmos_lvt nfin=2
+Rois30 uoi30 noi {10.9k*rscale}
 
 * OI OUTPUT STAGES
 Rcoi1 vdd coi_n {4k*rscale}            $ 0.4 V swing at the full tail, CML high level vdd
 Rcoi2 vdd coi_p {4k*rscale}
-Ncoi1 coi_n moi_p hoi vss nmos_lvt nfin=48        $ weak inversion for the most gain from 0.2 V of load drop
+Ncoi1 coi_n moi_p hoi vss nmos_lvt nfin=48        $ weak inversion for the most gain from the mixer's load drop
 Ncoi2 coi_p moi_n hoi vss nmos_lvt nfin=48
-Ncoit hoi vbn vss vss nmos_lvt nfin=8           $ 2 x Iref
+Rcoit hoi vss {4k*rscale}              $ about 2 x Iref from the mixer's common mode, saves a device
 Rooi1 vdd oi_n {4k*rscale}             $ same as the first stage, now limiting
 Rooi2 vdd oi_p {4k*rscale}
 Nooi1 oi_n coi_p goi vss nmos_lvt nfin=48
@@ -145,88 +143,89 @@ Nooi2 oi_p coi_n goi vss nmos_lvt nfin=48
 Nooit goi vbn vss vss nmos_lvt nfin=8
 
 * OQ MIXER LOADS
-Rloq1 vdd moq_p {2k*rscale}             $ 0.2 V common-mode drop at the full tail
-Rloq2 vdd moq_n {2k*rscale}
+Rloq1 vdd moq_p {3k*rscale}             $ mixer gain near 2 at the slow corner, code 0
+Rloq2 vdd moq_n {3k*rscale}
 
 * OQ MIXER PAIRS
-Noqb1 moq_n y_p toqb vss nmos_lvt nfin=32       $ weak inversion, so gm follows the tail
-Noqb2 moq_p cm toqb vss nmos_lvt nfin=32
-Noqk1 moq_n x_n toqk vss nmos_lvt nfin=32
-Noqk2 moq_p y_p toqk vss nmos_lvt nfin=32
+Noqb1 moq_n y_p toqb vss nmos_lvt nfin=16       $ weak inversion, so gm follows the tail
+Noqb2 moq_p y_n toqb vss nmos_lvt nfin=16
+Noqk1 moq_n x_n toqk vss nmos_lvt nfin=16       $ half of a side, same density as the base pair
+Noqk2 moq_n y_n toqk vss nmos_lvt nfin=16
+Noqk3 moq_p x_p toqk vss nmos_lvt nfin=16
+Noqk4 moq_p y_p toqk vss nmos_lvt nfin=16
 
 * OQ MIXER WEIGHTS
-Noqt noq vbn vss vss nmos_lvt nfin=16                $ 4 x Iref
-Noqf toqb vdd foq vss nmos_lvt nfin=32          $ 32 unit switches, always on
-Roqf foq noq {130k*rscale/32}
-Noqs0 toqk s0 uoq0 vss nmos_lvt nfin=1       $ one unit, well below its resistor
-Roqs0 uoq0 noq {185k*rscale}          $ graded, see above
-Noqs1 toqk s1 uoq1 vss nmos_lvt nfin=1
-Roqs1 uoq1 noq {200k*rscale}
-Noqs2 toqk s2 uoq2 vss nmos_lvt nfin=1
-Roqs2 uoq2 noq {195k*rscale}
-Noqs3 toqk s3 uoq3 vss nmos_lvt nfin=1
-Roqs3 uoq3 noq {192k*rscale}
-Noqs4 toqk s4 uoq4 vss nmos_lvt nfin=1
-Roqs4 uoq4 noq {204k*rscale}
-Noqs5 toqk s5 uoq5 vss nmos_lvt nfin=1
-Roqs5 uoq5 noq {215k*rscale}
-Noqs6 toqk s6 uoq6 vss nmos_lvt nfin=1
-Roqs6 uoq6 noq {224k*rscale}
-Noqs7 toqk s7 uoq7 vss nmos_lvt nfin=1
-Roqs7 uoq7 noq {231k*rscale}
-Noqs8 toqk s8 uoq8 vss nmos_lvt nfin=1
-Roqs8 uoq8 noq {234k*rscale}
-Noqs9 toqk s9 uoq9 vss nmos_lvt nfin=1
-Roqs9 uoq9 noq {235k*rscale}
-Noqs10 toqk s10 uoq10 vss nmos_lvt nfin=1
-Roqs10 uoq10 noq {232k*rscale}
-Noqs11 toqk s11 uoq11 vss nmos_lvt nfin=1
-Roqs11 uoq11 noq {227k*rscale}
-Noqs12 toqk s12 uoq12 vss nmos_lvt nfin=1
-Roqs12 uoq12 noq {219k*rscale}
-Noqs13 toqk s13 uoq13 vss nmos_lvt nfin=1
-Roqs13 uoq13 noq {210k*rscale}
-Noqs14 toqk s14 uoq14 vss nmos_lvt nfin=1
-Roqs14 uoq14 noq {200k*rscale}
-Noqs15 toqk s15 uoq15 vss nmos_lvt nfin=1
-Roqs15 uoq15 noq {188k*rscale}
-Noqs16 toqk s16 uoq16 vss nmos_lvt nfin=1
-Roqs16 uoq16 noq {177k*rscale}
-Noqs17 toqk s17 uoq17 vss nmos_lvt nfin=1
-Roqs17 uoq17 noq {166k*rscale}
-Noqs18 toqk s18 uoq18 vss nmos_lvt nfin=1
-Roqs18 uoq18 noq {155k*rscale}
-Noqs19 toqk s19 uoq19 vss nmos_lvt nfin=1
-Roqs19 uoq19 noq {144k*rscale}
-Noqs20 toqk s20 uoq20 vss nmos_lvt nfin=1
-Roqs20 uoq20 noq {134k*rscale}
-Noqs21 toqk s21 uoq21 vss nmos_lvt nfin=1
-Roqs21 uoq21 noq {125k*rscale}
-Noqs22 toqk s22 uoq22 vss nmos_lvt nfin=1
-Roqs22 uoq22 noq {117k*rscale}
-Noqs23 toqk s23 uoq23 vss nmos_lvt nfin=1
-Roqs23 uoq23 noq {109k*rscale}
-Noqs24 toqk s24 uoq24 vss nmos_lvt nfin=1
-Roqs24 uoq24 noq {102k*rscale}
-Noqs25 toqk s25 uoq25 vss nmos_lvt nfin=1
-Roqs25 uoq25 noq {95k*rscale}
-Noqs26 toqk s26 uoq26 vss nmos_lvt nfin=1
-Roqs26 uoq26 noq {89k*rscale}
-Noqs27 toqk s27 uoq27 vss nmos_lvt nfin=1
-Roqs27 uoq27 noq {84k*rscale}
-Noqs28 toqk s28 uoq28 vss nmos_lvt nfin=1
-Roqs28 uoq28 noq {79k*rscale}
-Noqs29 toqk s29 uoq29 vss nmos_lvt nfin=1
-Roqs29 uoq29 noq {74k*rscale}
-Noqs30 toqk s30 uoq30 vss nmos_lvt nfin=1
-Roqs30 uoq30 noq {70k*rscale}
+Noqt noq vbn vss vss nmos_lvt nfin=16           $ 4 x Iref, limits only at the high codes
+Roqf toqb noq {2.24k*rscale}             $ 16 units, half the full step pair
+Noqs0 toqk s0 uoq0 vss nmos_lvt nfin=2       $ one unit, two fins to stay well below its resistor
+Roqs0 uoq0 noq {74.2k*rscale}          $ graded, see above
+Noqs1 toqk s1 uoq1 vss nmos_lvt nfin=2
+Roqs1 uoq1 noq {64.8k*rscale}
+Noqs2 toqk s2 uoq2 vss nmos_lvt nfin=2
+Roqs2 uoq2 noq {61.8k*rscale}
+Noqs3 toqk s3 uoq3 vss nmos_lvt nfin=2
+Roqs3 uoq3 noq {60.6k*rscale}
+Noqs4 toqk s4 uoq4 vss nmos_lvt nfin=2
+Roqs4 uoq4 noq {59.8k*rscale}
+Noqs5 toqk s5 uoq5 vss nmos_lvt nfin=2
+Roqs5 uoq5 noq {59.3k*rscale}
+Noqs6 toqk s6 uoq6 vss nmos_lvt nfin=2
+Roqs6 uoq6 noq {59.1k*rscale}
+Noqs7 toqk s7 uoq7 vss nmos_lvt nfin=2
+Roqs7 uoq7 noq {58.8k*rscale}
+Noqs8 toqk s8 uoq8 vss nmos_lvt nfin=2
+Roqs8 uoq8 noq {58.4k*rscale}
+Noqs9 toqk s9 uoq9 vss nmos_lvt nfin=2
+Roqs9 uoq9 noq {57.8k*rscale}
+Noqs10 toqk s10 uoq10 vss nmos_lvt nfin=2
+Roqs10 uoq10 noq {57.2k*rscale}
+Noqs11 toqk s11 uoq11 vss nmos_lvt nfin=2
+Roqs11 uoq11 noq {56.0k*rscale}
+Noqs12 toqk s12 uoq12 vss nmos_lvt nfin=2
+Roqs12 uoq12 noq {54.7k*rscale}
+Noqs13 toqk s13 uoq13 vss nmos_lvt nfin=2
+Roqs13 uoq13 noq {53.1k*rscale}
+Noqs14 toqk s14 uoq14 vss nmos_lvt nfin=2
+Roqs14 uoq14 noq {51.1k*rscale}
+Noqs15 toqk s15 uoq15 vss nmos_lvt nfin=2
+Roqs15 uoq15 noq {48.9k*rscale}
+Noqs16 toqk s16 uoq16 vss nmos_lvt nfin=2
+Roqs16 uoq16 noq {46.4k*rscale}
+Noqs17 toqk s17 uoq17 vss nmos_lvt nfin=2
+Roqs17 uoq17 noq {43.6k*rscale}
+Noqs18 toqk s18 uoq18 vss nmos_lvt nfin=2
+Roqs18 uoq18 noq {40.7k*rscale}
+Noqs19 toqk s19 uoq19 vss nmos_lvt nfin=2
+Roqs19 uoq19 noq {37.6k*rscale}
+Noqs20 toqk s20 uoq20 vss nmos_lvt nfin=2
+Roqs20 uoq20 noq {34.5k*rscale}
+Noqs21 toqk s21 uoq21 vss nmos_lvt nfin=2
+Roqs21 uoq21 noq {31.5k*rscale}
+Noqs22 toqk s22 uoq22 vss nmos_lvt nfin=2
+Roqs22 uoq22 noq {28.4k*rscale}
+Noqs23 toqk s23 uoq23 vss nmos_lvt nfin=2
+Roqs23 uoq23 noq {25.4k*rscale}
+Noqs24 toqk s24 uoq24 vss nmos_lvt nfin=2
+Roqs24 uoq24 noq {22.9k*rscale}
+Noqs25 toqk s25 uoq25 vss nmos_lvt nfin=2
+Roqs25 uoq25 noq {20.2k*rscale}
+Noqs26 toqk s26 uoq26 vss nmos_lvt nfin=2
+Roqs26 uoq26 noq {18.0k*rscale}
+Noqs27 toqk s27 uoq27 vss nmos_lvt nfin=2
+Roqs27 uoq27 noq {15.9k*rscale}
+Noqs28 toqk s28 uoq28 vss nmos_lvt nfin=2
+Roqs28 uoq28 noq {14.1k*rscale}
+Noqs29 toqk s29 uoq29 vss nmos_lvt nfin=2
+Roqs29 uoq29 noq {12.4k*rscale}
+Noqs30 toqk s30 uoq30 vss nmos_lvt nfin=2
+Roqs30 uoq30 noq {10.9k*rscale}
 
 * OQ OUTPUT STAGES
 Rcoq1 vdd coq_n {4k*rscale}            $ 0.4 V swing at the full tail, CML high level vdd
 Rcoq2 vdd coq_p {4k*rscale}
-Ncoq1 coq_n moq_p hoq vss nmos_lvt nfin=48        $ weak inversion for the most gain from 0.2 V of load drop
+Ncoq1 coq_n moq_p hoq vss nmos_lvt nfin=48        $ weak inversion for the most gain from the mixer's load drop
 Ncoq2 coq_p moq_n hoq vss nmos_lvt nfin=48
-Ncoqt hoq vbn vss vss nmos_lvt nfin=8           $ 2 x Iref
+Rcoqt hoq vss {4k*rscale}              $ about 2 x Iref from the mixer's common mode, saves a device
 Rooq1 vdd oq_n {4k*rscale}             $ same as the first stage, now limiting
 Rooq2 vdd oq_p {4k*rscale}
 Nooq1 oq_n coq_p goq vss nmos_lvt nfin=48
@@ -248,13 +247,11 @@ Cw11 x_p vss {0.15f*wire_local*cscale}
 Cw12 x_n vss {0.15f*wire_local*cscale}
 Cw13 y_p vss {0.15f*wire_local*cscale}
 Cw14 y_n vss {0.15f*wire_local*cscale}
-Cw15 cm vss {0.15f*wire_local*cscale}
 Cw16 moi_p vss {0.15f*wire_local*cscale}
 Cw17 moi_n vss {0.15f*wire_local*cscale}
 Cw18 toib vss {0.15f*wire_local*cscale}
 Cw19 toik vss {0.15f*wire_local*cscale}
 Cw20 noi vss {0.15f*wire_local*cscale}
-Cw21 foi vss {0.15f*wire_local*cscale}
 Cw22 coi_p vss {0.15f*wire_local*cscale}
 Cw23 coi_n vss {0.15f*wire_local*cscale}
 Cw24 hoi vss {0.15f*wire_local*cscale}
@@ -295,7 +292,6 @@ Cw58 moq_n vss {0.15f*wire_local*cscale}
 Cw59 toqb vss {0.15f*wire_local*cscale}
 Cw60 toqk vss {0.15f*wire_local*cscale}
 Cw61 noq vss {0.15f*wire_local*cscale}
-Cw62 foq vss {0.15f*wire_local*cscale}
 Cw63 coq_p vss {0.15f*wire_local*cscale}
 Cw64 coq_n vss {0.15f*wire_local*cscale}
 Cw65 hoq vss {0.15f*wire_local*cscale}

@@ -163,3 +163,36 @@ def test_table_round_trip(tmp_path):
     assert list(code) == list(range(128))
     assert np.allclose(phase, np.arange(128) * STEP * 1e12, atol=1e-3)
     assert np.allclose(step, STEP * 1e12, atol=1e-3)
+
+
+def test_sources_take_the_divider_levels_of_the_corner():
+    slow, typical, fast = (bench.source_params(vdd) for vdd in (0.665, 0.7, 0.735))
+    assert typical == {"src_high": 0.61, "src_swing": 0.408, "src_rise": "101p"}
+    assert slow["src_high"] < typical["src_high"] < fast["src_high"]
+    assert slow["src_swing"] < typical["src_swing"] < fast["src_swing"]
+    assert (slow["src_rise"], fast["src_rise"]) == ("110p", "87p")
+
+
+def test_sources_for_an_unknown_supply_raise():
+    with pytest.raises(ValueError):
+        bench.source_params(0.8)
+
+
+def _differential_wave(amplitude, spike_time):
+    t = np.linspace(0, 4e-9, 8001)
+    v = amplitude * np.sin(2 * np.pi * 2e9 * t)
+    v[t < spike_time] += 1.0
+    return {"time": t, "v(oi_p,oi_n)": v}
+
+
+def test_output_swing_is_half_the_differential_span_after_start():
+    wave = _differential_wave(0.3, 1e-9)
+    assert bench.output_swing(wave, 2e-9) == pytest.approx(0.3, rel=0.01)
+
+
+def test_output_swing_without_samples_or_column_raises():
+    wave = _differential_wave(0.3, 0.0)
+    with pytest.raises(ValueError):
+        bench.output_swing(wave, 5e-9)
+    with pytest.raises(KeyError):
+        bench.output_swing({"time": wave["time"]}, 1e-9)

@@ -1,0 +1,59 @@
+"""Small PNG plots for the datasheet from a lane bench run folder."""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane  # noqa: E402
+import measure  # noqa: E402
+
+
+def far_end_eye(wave_path, png_path, title, settle_bits=lane.SETTLE_BITS, traces=400):
+    wave = lane.read_wave(wave_path)
+    time = wave["time"]
+    clock = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
+    clock = clock[clock >= settle_bits * lane.BIT_TIME]
+    far = wave["far_p"] - wave["far_n"]
+    eye = measure.fold_eye(time, far, clock)
+
+    # Two UIs a trace, centred on the decision phase
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
+    grid = np.linspace(-1.0, 1.0, 129)
+    index = np.arange(clock.size, dtype=float)
+    for ui in range(1, min(traces, clock.size - 3)):
+        instants = np.interp(ui + eye.phase + grid, index, clock)
+        axis.plot(grid * lane.BIT_TIME * 1e12, 1e3 * np.interp(instants, time, far), color="tab:blue",
+                  alpha=0.08, linewidth=0.8)
+    axis.set_xlabel("time from decision (ps)")
+    axis.set_ylabel("far end (mV differential)")
+    axis.set_title(f"{title}: {1e3 * eye.height:.0f} mV, {eye.width:.2f} UI")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="lane bench run folder of one corner (SIGNOFF_DIR of the lane bench)")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    run = Path(args.run)
+    out = Path(args.out)
+    far_end_eye(run / "lane" / "lane.txt", out / f"eye_{args.corner}.png", f"far-end eye, {args.corner}")
+    steps = run / "interpolator" / "interpolator_steps.png"
+    if not steps.is_file():
+        raise FileNotFoundError(f"no step plot in {steps.parent}")
+    shutil.copyfile(steps, out / f"interpolator_steps_{args.corner}.png")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

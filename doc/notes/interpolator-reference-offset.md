@@ -16,3 +16,7 @@ several degrees, and it varies with the corner.
 
 The reference resistors are 20 kohm each with 50 fF to vss, and the pair devices are 32 fins.
 The reference offset is now ten times smaller and the reference is still quiet at 2 GHz.
+
+The reference was removed afterwards. Both mixer pairs now compare the filter nodes with each
+other, because a reference that settles apart from the filter gave an offset during start-up
+(see the note "Interpolator: output offset behind the real divider").

@@ -17,10 +17,15 @@ much weight.
 
 ## Fix
 
-The filter was set to 13 kohm with a 20 kohm shunt and 40 fF, which gives 120 ps and more
-(20 to 80 %) at the fast corner. The unit resistors are graded from a phase table taken at the
-typical corner, from 185 kohm at the first step line up to 235 kohm near the tenth and down
-to 70 kohm at the last, so that each code adds an equal phase. The first three values were
-raised afterwards against static runs at all three corners, which took the first steps of a
-quadrant from 5.6 to 4.8 ps at the slow corner. The grading does not move the
-quadrant edge, which stays continuous because the base pair and the full step pair still match.
+The filter was set to 13 kohm with a 20 kohm shunt and 40 fF, which gives 115 ps (20 to 80 %) at
+the fast corner in the code sweep. The unit resistors are graded from a phase table taken at the
+typical corner, from 185 kohm at the first step line up to 235 kohm near the tenth and down to
+70 kohm at the last, so that each code adds an equal phase. The first three values were raised
+afterwards against static runs at all three corners, which took the first steps of a quadrant
+from 5.6 to 4.8 ps at the slow corner. The grading does not move the quadrant edge, which stays
+continuous because the base pair and the full step pair still match.
+
+The filter capacitors were moved across the pairs (25 fF each) and the mixer resistors scaled
+to a quarter for more gain (see the note "Interpolator: output offset behind the real
+divider"). The units were then graded again from the bench's step table at the typical corner,
+from 74 kohm at the first step line down to 11 kohm at the last, with 2.24 kohm for the base.
