@@ -289,7 +289,7 @@ def even_odd_figures(run_dir, vtune, cap, stated_vtune):
         "tank_imbalance_minus_pct": 100 * imbalance["stated_minus"],
         "tank_stated_plus_ghz": stated_hz["stated_plus"] / 1e9,
         "tank_stated_minus_ghz": stated_hz["stated_minus"] / 1e9,
-        "tank_diff_peak_v": diff_peak,
+        "even_odd_tank_diff_peak_v": diff_peak,
         "tank_freq_ghz": frequency / 1e9,
     }
 
@@ -453,13 +453,7 @@ def best_tap_code(pad_pulses, channel_pulse, samples_per_ui):
 # BENCH
 
 def corner_param(name):
-    """A .param value of the corner header in SIGNOFF_HEADER."""
-    header, _ = simulate.corner_files()
-    pattern = rf"^\s*\.param\s+{name}\s*=\s*([\d.]+)"
-    match = re.search(pattern, Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise ValueError(f"no {name} in {header}")
-    return float(match.group(1))
+    return simulate.corner_param(name)
 
 
 def run(run_dir, figures=None):

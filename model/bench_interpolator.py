@@ -226,12 +226,7 @@ def output_crossings(wave, through_converter, vdd):
 
 
 def corner_vdd():
-    header = Path(simulate.corner_files()[0]).read_text()
-    for line in header.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise ValueError("the corner header sets no vdd")
+    return simulate.corner_param("vdd")
 
 
 def run(run_dir, figures=None):

@@ -7,19 +7,12 @@ import traceback
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import simulate  # noqa: E402
 
 
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def corner_param(name):
-    for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == name:
-            return float(words[2])
-    raise ValueError(f"the corner header sets no {name}")
 
 
 def tap_weight(run_dir, figures):
@@ -34,7 +27,7 @@ def tap_weight(run_dir, figures):
     grid, pad_pulses = bench_driver.read_pulse_responses(table)
     step = grid[1] - grid[0]
     samples_per_ui = int(round(62.5e-12 / step))
-    _, victim, _, _ = build.channel_pulse(cscale=corner_param("cscale"), time_step=step)
+    _, victim, _, _ = build.channel_pulse(cscale=simulate.corner_param("cscale"), time_step=step)
     return {"tap_code": bench_driver.best_tap_code(pad_pulses, victim, samples_per_ui)}
 
 

@@ -31,11 +31,7 @@ def tank_target_hz():
 
 
 def corner_vdd():
-    for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise ValueError("the corner header sets no vdd")
+    return simulate.corner_param("vdd")
 
 
 def compile_logic(run_dir):

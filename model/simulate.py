@@ -35,6 +35,16 @@ def corner_files():
     return header, netlist
 
 
+def corner_param(name):
+    """A .param value of the corner header in SIGNOFF_HEADER."""
+    header, _ = corner_files()
+    pattern = rf"^\s*\.param\s+{re.escape(name)}\s*=\s*([-+\d.eE]+)\s*$"
+    match = re.search(pattern, Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no {name} in {header}")
+    return float(match.group(1))
+
+
 def wrap(deck_text, header, netlist, params):
     lines = deck_text.splitlines()
     if not lines:
