@@ -37,6 +37,7 @@ Rterm pad_p pad_n 100
 .ic v(xlane.ckp)=0.36 v(xlane.ckn)=0.30 v(xlane.vbn)=0.42 v(xlane.xdiv.m1_p)=0.60 v(xlane.xdiv.m1_n)=0.30 v(xlane.xdiv.m2_p)=0.60 v(xlane.xdiv.m2_n)=0.30
 
 .option klu
+.save v(xlane.ckp) v(xlane.ckn) v(xlane.ma_p) v(xlane.ma_n) v(xlane.mb_p) v(xlane.mb_n) v(edge_a) v(edge_b) v(xlane.pa0) v(xlane.ck270) v(xlane.dn0) i(vdd)
 .tran 1p {tstop} 0 1p uic
 .control
 set wr_singlescale

@@ -52,6 +52,9 @@ Ra2_far a2_far_p a2_far_n 100
 * The tank starts from a differential kick and the divider's first latches from a small offset.
 .ic v(xlane.ckp)=0.36 v(xlane.ckn)=0.30 v(xlane.vbn)=0.42 v(xlane.xdiv.m1_p)=0.60 v(xlane.xdiv.m1_n)=0.30 v(xlane.xdiv.m2_p)=0.60 v(xlane.xdiv.m2_n)=0.30
 
+* Only the vectors that the evaluation reads are kept, because ngspice holds every saved vector in
+* memory and the channel ladder alone has thousands of nodes.
+.save v(xlane.ckp) v(xlane.ckn) v(far_p) v(far_n) v(pad_p) v(pad_n) i(vdd)
 .tran 1p {tstop} 0 1p uic
 .control
 set wr_singlescale
