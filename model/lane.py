@@ -1,6 +1,7 @@
 """The whole transistor lane at one corner: PRBS7 through pads and channel, compared at the far end."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -115,10 +116,14 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS):
     compile_logic(run_dir)
     write_inputs(run_dir, code_a, code_b, tap_code, total_bits)
     stop = total_bits * BIT_TIME
+    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulate.run_deck(DECK, run_dir, params={"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}",
                                              "treset": f"{RESET_S:.4e}"})
+    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
     wave = read_wave(run_dir / "lane.txt")
     sent = read_sent_bits(run_dir / "sent_bits.txt")
     result = evaluate(wave, sent, vdd, settle_bits, bits)
+    result.update({"lane_bits_simulated": total_bits, "lane_cpu_seconds_per_bit": cpu_seconds / total_bits})
     result.update({"lane_vtune_v": vtune, "lane_code_a": code_a, "lane_code_b": code_b, "lane_tap_code": tap_code})
     return result

@@ -23,7 +23,46 @@ by the lane's own divider.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic (transistor) simulation in ngspice with estimated wire loads, from the
+sign-off run on a clean clone of commit 0e67189 on 2026-12-20 (`bash .ci/run`). Nothing is extracted
+from a layout, and the statistical model is not built yet, so no figure here comes from the model.
+
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| PRBS7 errors through pads and channel | 0 | 0 in 1028 bits | see below | 0 in 1027 bits | lane |
+| far-end eye height, aggressors on | at least 60 mV (slow) | 230 mV | see below | 273 mV | lane |
+| far-end eye width, aggressors on | at least 0.55 UI (slow) | 0.93 UI | see below | 0.93 UI | lane |
+| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.05 pJ/bit | | 1.44 pJ/bit | lane |
+| pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.540 | 0.468 | 0.527 | blocks |
+| even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.52 ps | 4.25 ps, not met | 2.97 ps | blocks |
+| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.71 ps | 1.95 ps | 1.47 ps | blocks |
+| interpolator largest step | at most 8 ps (slow) | 4.44 ps | 5.56 ps | 4.63 ps | blocks |
+| interpolator range | at least 125 ps (slow) | 496 ps | 499 ps | 498 ps | blocks |
+| tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | blocks |
+| statistical eye width at 1e-12 | at least 0.40 UI (model) | not built | not built | not built | |
+
+The slow-corner lane of that run was stopped by the kernel's out-of-memory killer at 7.8 GB, because
+the deck then kept every node of the channel ladder in memory. The decks now save only the vectors
+that the evaluation reads. A short transistor run proves no low error rate: the lane compares about
+1000 bits, and ngspice's devices carry no noise in a transient.
+
+Other figures of the same run:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| lane supply current | 23.9 mA | | 31.3 mA |
+| lane bit rate, from the tank's crossings | 15.98 Gb/s | | 15.97 Gb/s |
+| interpolator codes A and B (chain deck) | 81, 97 | 104, 120 | 88, 104 |
+| tap code (of 15) | 13 | 13 | 12 |
+| tank differential peak, node range | 0.74 V, -0.04 to 0.73 V | 0.67 V, -0.03 to 0.68 V | 0.80 V, -0.05 to 0.78 V |
+| driver main tail at the tank's peak | 12.4 mA | 9.0 mA | 16.2 mA |
+| divider swing, I/Q rise 20 to 80 % | 0.40 V, 100 ps | 0.30 V, 109 ps | 0.46 V, 83 ps |
+| mux4 eye width at the retimer input | 123 ps | 121 ps | 123 ps |
+| retimer swing, aperture | 0.42 V, 25.7 ps | 0.35 V, 26.9 ps | 0.44 V, 23.5 ps |
+| edge sampler valid window, offset sigma of 5 seeds | 113 ps, 5.1 mV | 109 ps, 5.7 mV | 116 ps, 5.0 mV |
+
+![far-end eye at typical](doc/eye_tt.png)
+
 
 ## Operation at this stage
 
@@ -54,7 +93,21 @@ each part of the specification not built yet.
 | blocks | tank, driver (pad swing, even-odd), tap weight, divider, interpolator (128 codes), mux4, retimer, edge sampler, chain deck |
 | lane | everything the blocks bench runs, then the whole transistor lane with PRBS7 through pads and channel |
 
-CPU_TABLE
+CPU seconds of each step of the lane bench in that run, one core a corner (the blocks bench runs the
+same block steps):
+
+| step | typical | slow | fast |
+|---|---|---|---|
+| tank | 36 | 29 | 35 |
+| driver (swing, even-odd, 8 seeds) | 80 | 69 | 76 |
+| tap weight | 49 | 44 | 44 |
+| divider and converters | 61 | 62 | 64 |
+| interpolator, 128 codes | 245 | 229 | 247 |
+| mux4, retimer, edge sampler | 160 | 143 | 164 |
+| chain deck | 405 | 417 | 410 |
+| lane, 1180 bits simulated | 2244 (1.90 s a bit) | stopped at 2099 | 2302 (1.95 s a bit) |
+
+The whole CI run took 58 minutes on 8 cores, the lane bench being the critical path.
 
 ## Commands
 
