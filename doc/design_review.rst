@@ -39,7 +39,8 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - blocker
      - The victim's bits come from the RTL in d_cosim, clocked by the lane's own divider. vtune is set
        from a tank run at the lane's own wire loads, and the far-end eye is folded on the tank's crossings.
-     - Lane bench, and the make target lane-vtune-offset with a 1 % frequency error.
+     - Lane bench, and the make target lane-vtune-offset with vtune set for 8.08 GHz, which gave 0 errors
+       in 1037 bits at 16.14 Gb/s (note on the lane with a 1 % frequency error).
    * - R4
      - With an alternating training pattern a fixed-sign vote has stable points only every 64 codes, so
        stream B can lock one bit away.
