@@ -71,9 +71,9 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - major
      - At most 150 bits of settling from initial conditions, 1000 compared bits, one core a bench.
      - CPU seconds of each step printed by the bench and copied from the CI log into the README. The
-       lane costs about 1.9 CPU seconds a bit, so the lane bench takes about 55 minutes a corner and
-       the whole run about an hour. The lane deck saves only the vectors it evaluates, because a
-       slow-corner run that kept every node was stopped at 7.8 GB.
+       lane costs about 1.1 CPU seconds a bit, the lane bench about 35 minutes a corner and the whole
+       run 37 minutes. The lane deck saves only the vectors it evaluates, because a slow-corner run
+       that kept every node was stopped at 7.8 GB.
    * - S1
      - Applying the training rotation to data scrambles the pad's bit order, and a reference recorded
        after the rotation hides it.

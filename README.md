@@ -24,15 +24,16 @@ by the lane's own divider.
 ## Results
 
 All figures are from schematic (transistor) simulation in ngspice with estimated wire loads, from the
-sign-off run on a clean clone of commit 0e67189 on 2026-12-20 (`bash .ci/run`). Nothing is extracted
-from a layout, and the statistical model is not built yet, so no figure here comes from the model.
+sign-off run on a clean clone of commit 1514ac9 on 2026-12-20 (`bash .ci/run`, verdict SIGNOFF OPEN).
+Nothing is extracted from a layout, and the statistical model is not built yet, so no figure here
+comes from the model.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | 0 in 1028 bits | see below | 0 in 1027 bits | lane |
-| far-end eye height, aggressors on | at least 60 mV (slow) | 230 mV | see below | 273 mV | lane |
-| far-end eye width, aggressors on | at least 0.55 UI (slow) | 0.93 UI | see below | 0.93 UI | lane |
-| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.05 pJ/bit | | 1.44 pJ/bit | lane |
+| PRBS7 errors through pads and channel | 0 | 0 in 1028 bits | 0 in 1028 bits | 0 in 1027 bits | lane |
+| far-end eye height, aggressors on | at least 60 mV (slow) | 230 mV | 171 mV | 273 mV | lane |
+| far-end eye width, aggressors on | at least 0.55 UI (slow) | 0.93 UI | 0.90 UI | 0.93 UI | lane |
+| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.05 pJ/bit | 0.74 pJ/bit | 1.44 pJ/bit | lane |
 | pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.540 | 0.468 | 0.527 | blocks |
 | even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.52 ps | 4.25 ps, not met | 2.97 ps | blocks |
 | even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.71 ps | 1.95 ps | 1.47 ps | blocks |
@@ -41,17 +42,15 @@ from a layout, and the statistical model is not built yet, so no figure here com
 | tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | blocks |
 | statistical eye width at 1e-12 | at least 0.40 UI (model) | not built | not built | not built | |
 
-The slow-corner lane of that run was stopped by the kernel's out-of-memory killer at 7.8 GB, because
-the deck then kept every node of the channel ladder in memory. The decks now save only the vectors
-that the evaluation reads. A short transistor run proves no low error rate: the lane compares about
-1000 bits, and ngspice's devices carry no noise in a transient.
+A short transistor run proves no low error rate: the lane compares about 1000 bits, and ngspice's
+devices carry no noise in a transient. Error rates will come from the model, as estimates.
 
 Other figures of the same run:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lane supply current | 23.9 mA | | 31.3 mA |
-| lane bit rate, from the tank's crossings | 15.98 Gb/s | | 15.97 Gb/s |
+| lane supply current | 23.9 mA | 17.7 mA | 31.3 mA |
+| lane bit rate, from the tank's crossings | 15.98 Gb/s | 15.98 Gb/s | 15.97 Gb/s |
 | interpolator codes A and B (chain deck) | 81, 97 | 104, 120 | 88, 104 |
 | tap code (of 15) | 13 | 13 | 12 |
 | tank differential peak, node range | 0.74 V, -0.04 to 0.73 V | 0.67 V, -0.03 to 0.68 V | 0.80 V, -0.05 to 0.78 V |
@@ -98,20 +97,23 @@ same block steps):
 
 | step | typical | slow | fast |
 |---|---|---|---|
-| tank | 36 | 29 | 35 |
-| driver (swing, even-odd, 8 seeds) | 80 | 69 | 76 |
-| tap weight | 49 | 44 | 44 |
-| divider and converters | 61 | 62 | 64 |
-| interpolator, 128 codes | 245 | 229 | 247 |
-| mux4, retimer, edge sampler | 160 | 143 | 164 |
-| chain deck | 405 | 417 | 410 |
-| lane, 1180 bits simulated | 2244 (1.90 s a bit) | stopped at 2099 | 2302 (1.95 s a bit) |
+| tank | 27 | 26 | 24 |
+| driver (swing, even-odd, 8 seeds) | 61 | 52 | 51 |
+| tap weight | 31 | 31 | 31 |
+| divider and converters | 41 | 40 | 41 |
+| interpolator, 128 codes | 161 | 160 | 166 |
+| mux4, retimer, edge sampler | 102 | 102 | 103 |
+| chain deck | 227 | 218 | 229 |
+| lane, 1180 bits simulated | 1293 (1.10 s a bit) | 1196 (1.01 s a bit) | 1344 (1.14 s a bit) |
 
-The whole CI run took 58 minutes on 8 cores, the lane bench being the critical path.
+The whole CI run took 37 minutes on 8 cores, the lane bench being the critical path. An earlier run
+whose lane deck kept every node of the channel ladder took 58 minutes, and its slow-corner lane was
+stopped by the kernel's out-of-memory killer at 7.8 GB.
 
 ## Commands
 
-On a fresh machine of the chip kind (ngspice, Icarus, the ASAP7 kit and signoff installed):
+On a fresh machine of the chip kind (ngspice, Icarus, the ASAP7 kit and signoff installed), after
+`python3 -m pip install -r requirements.txt`:
 
 | command | what it does |
 |---|---|
