@@ -32,8 +32,8 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - blocker
      - A chain deck on transistors (tank, divider, interpolator, converter, mux4, retimer, edge sampler)
        gives the flip code at five codes, and the lane takes its codes from it.
-     - Chain deck in the lane bench at every corner, which prints the flip code, the offsets and the
-       sampler votes at five codes. The comparison with the model's lock code is pending with the model.
+     - Chain deck in the blocks and lane benches at every corner, which prints the flip code, the
+       offsets and the sampler votes at five codes. The comparison with the model's lock code is pending with the model.
    * - R3
      - The lane's data were not timed by its own tank, so a 1.75 % frequency error drops bits.
      - blocker

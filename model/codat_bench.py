@@ -43,6 +43,7 @@ def block_steps():
     import bench_driver
     import bench_divider
     import bench_datapath
+    import chain
     return [
         ("tank", bench_tank.run),
         ("driver", bench_driver.run),
@@ -50,13 +51,13 @@ def block_steps():
         ("divider", bench_divider.run),
         ("interpolator", interpolator),
         ("datapath", bench_datapath.run),
+        ("chain", chain.run),
     ]
 
 
 def lane_steps():
-    import chain
     import lane
-    return [("chain", chain.run), ("lane", lane.run)]
+    return [("lane", lane.run)]
 
 
 def main(argv):

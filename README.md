@@ -93,7 +93,7 @@ each part of the specification not built yet.
 | lane | everything the blocks bench runs, then the whole transistor lane with PRBS7 through pads and channel |
 
 CPU seconds of each step of the lane bench in that run, one core a corner (the blocks bench runs the
-same block steps):
+same block steps). In that run the chain deck ran in the lane bench only. It now runs in both.
 
 | step | typical | slow | fast |
 |---|---|---|---|
