@@ -26,7 +26,7 @@ lane: build
 
 # Eye and step plots from the lane bench run of one corner (make lane first)
 plots:
-	$(PYTHON) model/plots.py build/signoff/codat.sim.lane/spec/lane/$(CORNER) --corner $(CORNER)
+	$(PYTHON) benches/plots.py build/signoff/codat.sim.lane/spec/lane/$(CORNER) --corner $(CORNER)
 
 check: build
 	signoff run $(SIGNOFF_CONFIG)

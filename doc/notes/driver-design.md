@@ -47,7 +47,7 @@ The pad swing is the mean mid-UI level of the ones less that of the zeros of a r
 
 ## Results
 
-Transistor figures from model/bench_driver.py (benches/driver_swing.cir) on the schematic, tap off, with the tank of 140-fin negative-gm devices and 9500-fin varactors. With 8000-fin varactors the figures move by under 1 % (0.468 Vppd and 9.00 mA at the slow corner, 0.540 Vppd at typical, 0.527 Vppd at fast).
+Transistor figures from benches/bench_driver.py (benches/driver_swing.cir) on the schematic, tap off, with the tank of 140-fin negative-gm devices and 9500-fin varactors. With 8000-fin varactors the figures move by under 1 % (0.468 Vppd and 9.00 mA at the slow corner, 0.540 Vppd at typical, 0.527 Vppd at fast).
 
 | corner | rscale | pad swing (Vppd) | tail peak (mA) | tails at mid-UI (mA) | tails at the crossing (mA) | UI average (mA) | pad common mode (V) | pad low level (V) |
 |---|---|---|---|---|---|---|---|---|
