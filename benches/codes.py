@@ -95,3 +95,16 @@ def schedule_sources(prefix, codes, start_times):
         lines.append(f"Vcode_{node} {node}_reg 0 pwl({' '.join(points)})")
         lines.append(f"Rcode_{node} {node}_reg {node} {{{DRIVER_OHMS}*rscale}}")
     return lines
+
+
+def reset_code_a(path=None):
+    """Stream A's reset code, read from the register block's RESET_CODE_A."""
+    import re
+    from pathlib import Path
+    path = Path(path) if path else Path(__file__).resolve().parent.parent / "rtl" / "lane_registers.sv"
+    match = re.search(r"localparam\s+logic\s*\[6:0\]\s*RESET_CODE_A\s*=\s*7'd(\d+)\s*;", path.read_text())
+    if not match:
+        raise ValueError(f"no RESET_CODE_A in {path}")
+    code = int(match.group(1))
+    check_code(code)
+    return code
