@@ -1,5 +1,8 @@
 """Interpolator code mapping: quadrant bits and thermometer step lines, and their SPICE drivers."""
 
+import re
+from pathlib import Path
+
 STEPS = 32
 QUADRANTS = 4
 CODES = STEPS * QUADRANTS
@@ -99,8 +102,6 @@ def schedule_sources(prefix, codes, start_times):
 
 def reset_code_a(path=None):
     """Stream A's reset code, read from the register block's RESET_CODE_A."""
-    import re
-    from pathlib import Path
     path = Path(path) if path else Path(__file__).resolve().parent.parent / "rtl" / "lane_registers.sv"
     match = re.search(r"localparam\s+logic\s*\[6:0\]\s*RESET_CODE_A\s*=\s*7'd(\d+)\s*;", path.read_text())
     if not match:
