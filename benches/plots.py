@@ -40,6 +40,44 @@ def far_end_eye(wave_path, png_path, title, settle_bits=lane.SETTLE_BITS, traces
     plt.close(figure)
 
 
+def read_trace(path):
+    """Steps of the training trace, one line a step (step number, stream A or B, code), per stream."""
+    lines = Path(path).read_text().splitlines()
+    trace = {"A": ([], []), "B": ([], [])}
+    for number, line in enumerate(lines, 1):
+        fields = line.replace(",", " ").split()
+        if not fields:
+            continue
+        if len(fields) != 3 or not fields[0].isdigit() or not fields[2].isdigit():
+            raise ValueError(f"{path} line {number} is not 'step stream code': {line!r}")
+        stream = {"a": "A", "0": "A", "b": "B", "1": "B"}.get(fields[1].lower())
+        code = int(fields[2])
+        if stream is None or code > 127:
+            raise ValueError(f"{path} line {number} names no stream or a code past 127: {line!r}")
+        trace[stream][0].append(int(fields[0]))
+        trace[stream][1].append(code)
+    if not trace["A"][0] and not trace["B"][0]:
+        raise ValueError(f"{path} holds no steps")
+    return {stream: (np.array(steps), np.array(values)) for stream, (steps, values) in trace.items()}
+
+
+def training_trace(trace_path, png_path, title="training"):
+    trace = read_trace(trace_path)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
+    for stream, (steps, values) in trace.items():
+        if steps.size:
+            axis.step(steps, values, where="post", linewidth=1, label=f"stream {stream}")
+    axis.set_ylim(0, 127)
+    axis.set_xlabel("step")
+    axis.set_ylabel("code")
+    axis.set_title(title)
+    axis.legend(loc="best", fontsize="small")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path)
+    plt.close(figure)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="lane bench run folder of one corner (SIGNOFF_DIR of the lane bench)")
