@@ -1,25 +1,97 @@
-// Holds the lane's control and status registers behind a synchronous write/read port.
+// Holds the lane's control and status registers behind a synchronous write and read port.
 `timescale 1ps/1ps
 module lane_registers (
-  input  logic        clock,       // 2 GHz logic clock
+  input  logic        clock,
   input  logic        reset_n,
   input  logic        write,
   input  logic [3:0]  address,
   input  logic [15:0] write_data,
-  output logic [15:0] read_data,
-  output logic [6:0]  reset_code_a
+  output logic [15:0] read_data,         // registered, one cycle after the address
+
+  // control
+  output logic        start_training,    // one-cycle pulse
+  output logic        prbs31,
+  output logic        check,             // PRBS checker runs while high
+  output logic [3:0]  tap,
+  output logic [6:0]  reset_code_a,
+  output logic        override_a,
+  output logic        override_b,
+  output logic [6:0]  override_code,
+
+  // status
+  input  logic        training,
+  input  logic [6:0]  code_a,
+  input  logic [6:0]  code_b,
+  input  logic        locked_a,
+  input  logic        locked_b,
+  input  logic        timed_out_a,
+  input  logic        timed_out_b,
+  input  logic [2:0]  rotation_a,
+  input  logic [2:0]  rotation_b,
+  input  logic [7:0]  steps_a,
+  input  logic [7:0]  steps_b,
+  input  logic [31:0] error_count
 );
 
   localparam logic [6:0] RESET_CODE_A = 7'd92;
 
-  // REGISTERS
+  // ADDRESSES
+  localparam logic [3:0] CONTROL      = 4'h0;
+  localparam logic [3:0] CODE_A       = 4'h1;
+  localparam logic [3:0] CODE_B       = 4'h2;
+  localparam logic [3:0] RESET_CODE   = 4'h3;
+  localparam logic [3:0] TAP          = 4'h4;
+  localparam logic [3:0] STATUS       = 4'h5;
+  localparam logic [3:0] STEPS        = 4'h6;
+  localparam logic [3:0] ERRORS_LOW   = 4'h7;
+  localparam logic [3:0] ERRORS_HIGH  = 4'h8;
+
+  // WRITES
   always_ff @(posedge clock or negedge reset_n) begin
-    if (!reset_n)
-      reset_code_a <= RESET_CODE_A;
-    else if (write && address == 4'd5)
-      reset_code_a <= write_data[6:0];
+    if (!reset_n) begin
+      start_training <= 1'b0;
+      prbs31         <= 1'b0;
+      check          <= 1'b0;
+      tap            <= '0;
+      reset_code_a   <= RESET_CODE_A;
+    end else begin
+      start_training <= write && address == CONTROL && write_data[0] && !training;
+      if (write)
+        case (address)
+          CONTROL: begin
+            prbs31 <= write_data[1];
+            check  <= write_data[2];
+          end
+          RESET_CODE: reset_code_a <= write_data[6:0];
+          TAP:        tap <= write_data[3:0];
+          default: ;
+        endcase
+    end
   end
 
-  assign read_data = (address == 4'd5) ? {9'd0, reset_code_a} : '0;
+  // Code writes are dropped while the sequencer trains.
+  assign override_a    = write && address == CODE_A && !training;
+  assign override_b    = write && address == CODE_B && !training;
+  assign override_code = write_data[6:0];
+
+  // READS
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      read_data <= '0;
+    else
+      case (address)
+        CONTROL:     read_data <= {13'd0, check, prbs31, training || start_training};
+        CODE_A:      read_data <= {9'd0, code_a};
+        CODE_B:      read_data <= {9'd0, code_b};
+        RESET_CODE:  read_data <= {9'd0, reset_code_a};
+        TAP:         read_data <= {12'd0, tap};
+        STATUS:      read_data <= {5'd0, rotation_b, 1'b0, rotation_a,
+                                   timed_out_b, timed_out_a, locked_b, locked_a};
+        STEPS:       read_data <= {steps_b, steps_a};
+        ERRORS_LOW:  read_data <= error_count[15:0];
+        ERRORS_HIGH: read_data <= error_count[31:16];
+        default:     read_data <= '0;
+      endcase
+  end
 
 endmodule

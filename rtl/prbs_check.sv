@@ -7,6 +7,7 @@ module prbs_check #(
   input  logic        clock,
   input  logic        reset_n,
   input  logic        enable,
+  input  logic        clear,       // synchronous, holds the checker empty
   input  logic [15:0] word,
   output logic [15:0] error_bits,  // bit i flags received bit i
   output logic [31:0] error_count, // saturates
@@ -38,6 +39,12 @@ module prbs_check #(
   // REGISTERS
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
+      history     <= '0;
+      fill        <= '0;
+      primed      <= 1'b0;
+      error_bits  <= '0;
+      error_count <= '0;
+    end else if (clear) begin
       history     <= '0;
       fill        <= '0;
       primed      <= 1'b0;

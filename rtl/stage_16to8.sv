@@ -5,7 +5,6 @@ module stage_16to8 (
   input  logic        reset_n,
   input  logic        high_half,   // word enable, high while the high half is loaded
   input  logic [15:0] word,
-  input  logic [5:0]  rotation,    // training pattern only, B in [5:3], A in [2:0]
   output logic [7:0]  streams      // A windows 0..3 in [3:0], B windows 0..3 in [7:4]
 );
 

@@ -6,18 +6,29 @@ module tb_lane_logic;
 
   logic        clock = 1'b0;
   logic        reset_n = 1'b1;
-  logic        prbs31 = 1'b0;
-  logic [5:0]  rotation = '0;
+  logic        register_write = 1'b0;
+  logic [15:0] register_write_data = '0;
+  logic [15:0] read_data;
+  logic [6:0]  code_a, code_b;
+  logic [3:0]  tap;
   logic [7:0]  streams;
   int          failures = 0;
   int          unknowns = 0;
 
   lane_logic dut (
-    .clock    (clock),
-    .reset_n  (reset_n),
-    .prbs31   (prbs31),
-    .rotation (rotation),
-    .streams  (streams)
+    .clock               (clock),
+    .reset_n             (reset_n),
+    .register_write      (register_write),
+    .register_address    (4'd0),
+    .register_write_data (register_write_data),
+    .register_read_data  (read_data),
+    .edge_a              (1'b0),
+    .edge_b              (1'b0),
+    .loopback            (16'd0),
+    .code_a              (code_a),
+    .code_b              (code_b),
+    .tap                 (tap),
+    .streams             (streams)
   );
 
   always #250 clock = ~clock;
@@ -30,12 +41,12 @@ module tb_lane_logic;
   logic        primed7, primed31;
 
   prbs_check #(.ORDER(7), .TAP(6)) checker7 (
-    .clock (clock), .reset_n (check_reset_n), .enable (dut.word_enable),
+    .clock (clock), .reset_n (check_reset_n), .enable (dut.word_enable), .clear (1'b0),
     .word (dut.word_prbs7 ^ corrupt), .error_bits (errors7), .error_count (count7), .primed (primed7)
   );
 
   prbs_check #(.ORDER(31), .TAP(28)) checker31 (
-    .clock (clock), .reset_n (check_reset_n), .enable (dut.word_enable),
+    .clock (clock), .reset_n (check_reset_n), .enable (dut.word_enable), .clear (1'b0),
     .word (dut.word_prbs31 ^ corrupt), .error_bits (errors31), .error_count (count31), .primed (primed31)
   );
 
@@ -43,7 +54,8 @@ module tb_lane_logic;
   // Icarus 13 returns true from $isunknown on a fully known vector wider than 32 bits, so the
   // XOR reduction, which is unknown when any bit is, is used instead.
   always @(negedge clock)
-    if ($time > 2 && (^{streams, errors7, errors31, count7, count31, primed7, primed31}) === 1'bx)
+    if ($time > 2 && (^{streams, code_a, code_b, tap, read_data, errors7, errors31, count7, count31,
+                        primed7, primed31}) === 1'bx)
       unknowns++;
 
   // RECEIVED SEQUENCE
@@ -140,9 +152,10 @@ module tb_lane_logic;
     expect_count("prbs31_single_errors", count31, 3);
 
     // PRBS31 after a fresh reset
+    // The select is written in the first cycle after the reset release, ahead of the first
+    // PRBS word at the stage.
     @(negedge clock);
     reset_n = 1'b0;
-    prbs31 = 1'b1;
     received = {};
     @(negedge clock);
     if (streams !== 8'h00) begin
@@ -152,6 +165,12 @@ module tb_lane_logic;
     repeat (3) @(posedge clock);
     #100 reset_n = 1'b1;
     received = {};
+    @(posedge dut.reset_n_sync);
+    @(negedge clock);
+    register_write = 1'b1;
+    register_write_data = 16'h0002;
+    @(negedge clock);
+    register_write = 1'b0;
     repeat (BITS / 8 + 40) @(posedge clock);
     compare("prbs31", 31, 28);
 

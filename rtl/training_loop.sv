@@ -1,0 +1,287 @@
+// Steps one interpolator code until its edge sampler sits on the rising edge of the training step.
+`timescale 1ps/1ps
+module training_loop #(
+  parameter int SPAN = 18                    // codes either side of the start code
+) (
+  input  logic       clock,
+  input  logic       reset_n,
+  input  logic       word_enable,
+  input  logic       start,                  // one-cycle pulse
+  input  logic [6:0] start_code,
+  input  logic [6:0] home_code,              // code while untrained and after a time-out
+  input  logic       override,               // register write of the code
+  input  logic [6:0] override_code,
+  input  logic       sample,                 // edge sample, read once a word
+  output logic [6:0] code,
+  output logic [2:0] rotation,
+  output logic       busy,
+  output logic       locked,
+  output logic       timed_out,
+  output logic [7:0] steps,
+  output logic       step_done               // high for one cycle after each step's votes
+);
+
+  localparam int VOTES      = 32;
+  localparam int MAJORITY   = 16;            // more ones than this moves the code up
+  localparam int STRONG     = 24;
+  localparam int REVERSALS  = 8;
+  localparam int STEP_LIMIT = 128;
+
+  localparam logic signed [5:0] OFFSET_HIGH = 6'(SPAN);
+  localparam logic signed [5:0] OFFSET_LOW  = -6'(SPAN);
+
+  // The first eight samples after every code or rotation change are dropped. The interpolator
+  // settles within 1.5 ns and the pattern reaches the hand-over flip-flop about four words after
+  // it leaves the logic, so eight words leave a margin of two.
+  localparam int SETTLE = 8;
+
+  typedef enum logic [2:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, CHECK} state_t;
+
+  state_t            state;
+  logic [6:0]        held_code;              // code when not at home
+  logic [6:0]        base;                   // start code of this training
+  logic signed [5:0] offset;
+  logic [3:0]        settle_count;
+  logic [5:0]        vote_count;
+  logic [5:0]        ones;
+  logic [5:0]        tally;                  // ones of the last step
+  logic              scanning;
+  logic [7:0]        scan_votes;             // majority of each rotation at the start code
+  logic [2:0]        change;                 // rotation r1, a 0 before a 1 in scan_votes
+  logic              attempt;                // 0 tries change + 1, 1 tries change
+  logic              previous_up;
+  logic              have_previous;
+  logic signed [5:0] history_offset [REVERSALS];
+  logic [5:0]        history_strength [REVERSALS];
+  logic [3:0]        history_count;
+
+  // VOTE COUNT
+  logic       votes_complete;
+  logic [5:0] ones_total;
+
+  assign votes_complete = state == VOTE && word_enable && settle_count == 4'(SETTLE)
+                          && vote_count == 6'(VOTES - 1);
+  assign ones_total = ones + 6'(sample);
+
+  // SCAN CHANGE
+  logic       change_found;
+  logic [2:0] change_rotation;
+
+  always_comb begin
+    change_found = 1'b0;
+    change_rotation = '0;
+    for (int r = 7; r >= 0; r--)
+      if (!scan_votes[r] && scan_votes[(r + 1) % 8]) begin
+        change_found = 1'b1;
+        change_rotation = 3'(r);
+      end
+  end
+
+  // STEP DECISION
+  logic              up;
+  logic              reversal;
+  logic [5:0]        strength;
+  logic signed [5:0] offset_next;
+  logic              clamped;
+
+  assign up = tally > 6'(MAJORITY);
+  assign reversal = have_previous && up != previous_up;
+  assign strength = up ? tally : 6'(VOTES) - tally;
+  assign offset_next = up ? offset + 6'sd1 : offset - 6'sd1;
+  assign clamped = offset_next > OFFSET_HIGH || offset_next < OFFSET_LOW;
+
+  // LOCK RULE
+  // The last eight reversals must lie on two adjacent codes, and the votes on one of those codes
+  // must average at least 24 of 32 in their own direction. Votes without timing alternate only by
+  // chance and never reach that average.
+  logic signed [5:0] low_offset;
+  logic              adjacent;
+  logic              on_pair;
+  logic [8:0]        sum_low, sum_high;
+  logic [3:0]        count_low, count_high;
+  logic              decisive;
+  logic              lock_ok;
+  logic signed [5:0] lock_offset;
+
+  always_comb begin
+    low_offset = history_offset[0] < history_offset[1] ? history_offset[0] : history_offset[1];
+    adjacent = history_offset[0] - history_offset[1] == 6'sd1
+               || history_offset[1] - history_offset[0] == 6'sd1;
+    on_pair = 1'b1;
+    sum_low = '0;
+    sum_high = '0;
+    count_low = '0;
+    count_high = '0;
+    for (int i = 0; i < REVERSALS; i++) begin
+      if (history_offset[i] == low_offset) begin
+        sum_low = sum_low + 9'(history_strength[i]);
+        count_low = count_low + 4'd1;
+      end else if (history_offset[i] == low_offset + 6'sd1) begin
+        sum_high = sum_high + 9'(history_strength[i]);
+        count_high = count_high + 4'd1;
+      end else
+        on_pair = 1'b0;
+    end
+    decisive = (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
+             || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
+    lock_ok = history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
+
+    // The weaker side lies nearer the flip. Reversals alternate between the two codes, so both
+    // sides of a locking window hold four votes and their sums compare directly.
+    lock_offset = sum_low <= sum_high ? low_offset : low_offset + 6'sd1;
+  end
+
+  // SEQUENCE
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      state         <= HOME;
+      held_code     <= '0;
+      base          <= '0;
+      offset        <= '0;
+      rotation      <= '0;
+      locked        <= 1'b0;
+      timed_out     <= 1'b0;
+      steps         <= '0;
+      settle_count  <= '0;
+      vote_count    <= '0;
+      ones          <= '0;
+      tally         <= '0;
+      scanning      <= 1'b0;
+      scan_votes    <= '0;
+      change        <= '0;
+      attempt       <= 1'b0;
+      previous_up   <= 1'b0;
+      have_previous <= 1'b0;
+      history_count <= '0;
+      step_done     <= 1'b0;
+      for (int i = 0; i < REVERSALS; i++) begin
+        history_offset[i]   <= '0;
+        history_strength[i] <= '0;
+      end
+    end else begin
+      step_done <= votes_complete;
+
+      // votes
+      if (state != VOTE) begin
+        settle_count <= '0;
+        vote_count   <= '0;
+        ones         <= '0;
+      end else if (word_enable) begin
+        if (settle_count != 4'(SETTLE))
+          settle_count <= settle_count + 4'd1;
+        else begin
+          vote_count <= vote_count + 6'd1;
+          ones       <= ones_total;
+        end
+      end
+
+      case (state)
+        HOME, HOLD:
+          if (start) begin
+            state         <= VOTE;
+            base          <= start_code;
+            held_code     <= start_code;
+            offset        <= '0;
+            rotation      <= '0;
+            locked        <= 1'b0;
+            timed_out     <= 1'b0;
+            steps         <= '0;
+            scanning      <= 1'b1;
+            scan_votes    <= '0;
+            attempt       <= 1'b0;
+          end else if (override) begin
+            state     <= HOLD;
+            held_code <= override_code;
+          end
+
+        VOTE:
+          if (votes_complete) begin
+            tally <= ones_total;
+            if (scanning)
+              state <= SCAN_NEXT;
+            else
+              state <= DECIDE;
+          end
+
+        // rotation scan at the start code
+        SCAN_NEXT: begin
+          scan_votes[rotation] <= tally > 6'(MAJORITY);
+          steps <= steps + 8'd1;
+          if (rotation == 3'd7)
+            state <= PICK;
+          else begin
+            rotation <= rotation + 3'd1;
+            state    <= VOTE;
+          end
+        end
+
+        PICK: begin
+          scanning <= 1'b0;
+          if (!change_found || steps >= 8'(STEP_LIMIT)) begin
+            state     <= HOME;
+            rotation  <= '0;
+            timed_out <= 1'b1;
+          end else begin
+            change        <= change_rotation;
+            rotation      <= change_rotation + 3'd1;
+            attempt       <= 1'b0;
+            offset        <= '0;
+            held_code     <= base;
+            have_previous <= 1'b0;
+            history_count <= '0;
+            state         <= VOTE;
+          end
+        end
+
+        // bang-bang step
+        DECIDE: begin
+          steps         <= steps + 8'd1;
+          previous_up   <= up;
+          have_previous <= 1'b1;
+          if (reversal) begin
+            history_offset[0]   <= offset;
+            history_strength[0] <= strength;
+            for (int i = 1; i < REVERSALS; i++) begin
+              history_offset[i]   <= history_offset[i-1];
+              history_strength[i] <= history_strength[i-1];
+            end
+            if (history_count != 4'(REVERSALS))
+              history_count <= history_count + 4'd1;
+          end
+          state <= CHECK;
+        end
+
+        CHECK:
+          if (lock_ok) begin
+            state  <= HOLD;
+            offset <= lock_offset;
+            held_code <= base + {lock_offset[5], lock_offset};
+            locked <= 1'b1;
+          end else if (steps >= 8'(STEP_LIMIT) || (clamped && attempt)) begin
+            state     <= HOME;
+            rotation  <= '0;
+            timed_out <= 1'b1;
+          end else if (clamped) begin
+            attempt       <= 1'b1;
+            rotation      <= change;
+            offset        <= '0;
+            held_code     <= base;
+            have_previous <= 1'b0;
+            history_count <= '0;
+            state         <= VOTE;
+          end else begin
+            offset <= offset_next;
+            held_code <= base + {offset_next[5], offset_next};
+            state  <= VOTE;
+          end
+
+        default:
+          state <= HOME;
+      endcase
+    end
+  end
+
+  assign busy = state != HOME && state != HOLD;
+  assign code = state == HOME ? home_code : held_code;
+
+endmodule
