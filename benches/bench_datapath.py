@@ -6,25 +6,13 @@ import numpy as np
 
 import measure
 import simulate
+import tuning
 
 
 def read_columns(path, names):
-    """Reads a wrdata file written with one time column and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(path)
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path} is empty")
-    header = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(header) or data.shape[0] < 2:
-        raise ValueError(f"{path} is garbled")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in ["time"] + list(names) if name.lower() not in columns]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
-    return columns["time"], [columns[name.lower()] for name in names]
+    """Time and the named vectors of a wrdata file written with one time column and vector names."""
+    wave = measure.read_vectors(path, ["time"] + list(names))
+    return wave["time"], [wave[name] for name in names]
 
 
 def open_window(t, v, edges, period, is_open, step=0.25e-12):
@@ -182,20 +170,65 @@ def seeded_sampler(block_text, seed):
     """Copy of the edge sampler renamed edge_sampler_seeded, each device with its own delvtrand."""
     rng = np.random.default_rng(seed)
     lines = []
+    renamed = 0
     for line in block_text.splitlines():
-        if line.startswith(".subckt edge_sampler "):
-            line = line.replace(".subckt edge_sampler ", ".subckt edge_sampler_seeded ", 1)
-        elif line.startswith("N"):
+        words = line.split()
+        if [word.lower() for word in words[:2]] in ([".subckt", "edge_sampler"], [".ends", "edge_sampler"]):
+            line = " ".join([words[0], "edge_sampler_seeded"] + words[2:])
+            renamed += words[0].lower() == ".subckt"
+        elif line[:1] in ("N", "n"):
             body = line.split("$")[0].rstrip()
-            fins = int(body.split("nfin=")[1].split()[0])
+            fins = int(body.lower().split("nfin=")[1].split()[0])
             shift = rng.normal(0.0, SIGMA_ONE_FIN / np.sqrt(fins))
             line = f"{body} delvtrand={shift:.6g}"
         lines.append(line)
+    if renamed != 1:
+        raise ValueError("the block text does not hold exactly one edge_sampler subcircuit")
     return "\n".join(lines) + "\n"
+
+
+def seeded_deck(deck_text, include):
+    """The sampler deck with its edge_sampler instance on edge_sampler_seeded, and include added."""
+    title, body = deck_text.split("\n", 1)
+    lines = body.splitlines()
+    instances = [index for index, line in enumerate(lines)
+                 if line[:1] in ("X", "x") and line.split()[-1].lower() == "edge_sampler"]
+    if len(instances) != 1:
+        raise ValueError(f"the sampler deck has {len(instances)} edge_sampler instances, not one")
+    lines[instances[0]] = lines[instances[0]].rstrip()[:-len("edge_sampler")] + "edge_sampler_seeded"
+    return "\n".join([title, f".include {include}"] + lines) + "\n"
+
+
+# RETIMER TUNING
+
+RETIMER_DECK = "benches/retimer.cir"
+TARGET_HZ = 8e9
+TUNE_STOP_S = 3e-9
+TUNE_SETTLE_S = 1.5e-9
+TUNING_STEPS = 5
+
+
+def retimer_frequency(run_dir, vtune):
+    """Tank frequency of the retimer bench at vtune, from a short run of its own netlist with data."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {TUNE_STOP_S:g} 0 1p uic",
+               "wrdata retimer_tune.dat v(ckp) v(ckn)", ".endc", ".end"]
+    deck = run_dir / "retimer_tune_source.cir"
+    deck.write_text("\n".join(simulate.netlist_part(RETIMER_DECK) + control) + "\n")
+    simulate.run_deck(deck, run_dir, params={"vtune": f"{vtune:.6f}"}, name=f"retimer_tune_{vtune:.4f}")
+    t, (ckp, ckn) = read_columns(run_dir / "retimer_tune.dat", ["v(ckp)", "v(ckn)"])
+    (run_dir / "retimer_tune.dat").rename(run_dir / f"retimer_tune_{vtune:.4f}.dat")
+    return measure.frequency(t, ckp - ckn, TUNE_SETTLE_S)
+
+
+def tune_retimer(run_dir, vdd):
+    return tuning.tune(lambda vtune: retimer_frequency(run_dir, vtune), TARGET_HZ, (0.0, vdd), steps=TUNING_STEPS)
 
 
 # BENCHES
 
+SAMPLER_DECK = "benches/edge_sampler.cir"
 MUX_START = 2.5e-9
 RETIMER_START = 3.0e-9
 SAMPLER_RAMPS = ((0.6e-9, 4.5e-9), (4.5e-9, 8.5e-9))
@@ -207,6 +240,22 @@ def run_sampler(deck, run_dir):
     t, columns = read_columns(Path(run_dir) / "edge_sampler.dat",
                               ["v(vdd)", "v(ckn)", "v(ckp)", "v(in_ps)", "v(in_ns)", "v(edge)"])
     return sampler_figures(t, *columns, ramps=SAMPLER_RAMPS, square_start=SAMPLER_SQUARE)
+
+
+def seeded_offsets(run_dir):
+    """Sampler offsets (mV) of the seeded runs, on the edge sampler of SIGNOFF_NETLIST."""
+    block = simulate.subckt_text("edge_sampler")
+    deck = (simulate.ROOT / SAMPLER_DECK).read_text()
+    offsets = []
+    for seed in SEEDS:
+        seed_dir = Path(run_dir) / f"sampler_seed{seed}"
+        seed_dir.mkdir(parents=True, exist_ok=True)
+        block_file = seed_dir / "edge_sampler_seeded.sp"
+        block_file.write_text(seeded_sampler(block, seed))
+        deck_file = seed_dir / "edge_sampler_seeded.cir"
+        deck_file.write_text(seeded_deck(deck, block_file))
+        offsets.append(run_sampler(deck_file, seed_dir)["sampler_offset_mv"])
+    return offsets
 
 
 def run(run_dir, figures=None):
@@ -222,28 +271,20 @@ def run(run_dir, figures=None):
     result.update(mux_figures(t, *columns, start=MUX_START))
     result["mux_current_ma"] = mux["mux_current_ma"]
 
-    retimer, _ = simulate.run_deck("benches/retimer.cir", run_dir, expect=["retimer_current_ma"])
+    tuned = tune_retimer(run_dir / "retimer_tune", simulate.corner_param("vdd"))
+    retimer, _ = simulate.run_deck(RETIMER_DECK, run_dir, params={"vtune": f"{tuned.vtune:.6f}"},
+                                   expect=["retimer_current_ma"])
     t, columns = read_columns(run_dir / "retimer.dat",
                               ["v(ckn)", "v(ckp)", "v(d_p)", "v(d_n)", "v(q_p)", "v(q_n)"])
     result.update(retimer_figures(t, *columns, start=RETIMER_START))
+    tuning.check(1e9 * result["retimer_clock_ghz"], TARGET_HZ, what="retimer bench tank over its whole run")
     result["retimer_current_ma"] = retimer["retimer_current_ma"]
+    result["retimer_vtune_v"] = tuned.vtune
+    result["retimer_tune_error_pct"] = 100 * tuned.error
 
-    result.update(run_sampler(simulate.ROOT / "benches/edge_sampler.cir", run_dir))
+    result.update(run_sampler(simulate.ROOT / SAMPLER_DECK, run_dir))
 
-    # SEEDED OFFSET
-    block = (simulate.ROOT / "spice/edge_sampler.sp").read_text()
-    deck = (simulate.ROOT / "benches/edge_sampler.cir").read_text()
-    offsets = []
-    for seed in SEEDS:
-        seed_dir = run_dir / f"sampler_seed{seed}"
-        seed_dir.mkdir(parents=True, exist_ok=True)
-        (seed_dir / "edge_sampler_seeded.sp").write_text(seeded_sampler(block, seed))
-        title, body = deck.split("\n", 1)
-        body = body.replace(" edge_sampler\n", " edge_sampler_seeded\n")
-        seeded_deck = seed_dir / "edge_sampler_seeded.cir"
-        seeded_deck.write_text(f"{title}\n.include {seed_dir / 'edge_sampler_seeded.sp'}\n{body}")
-        offsets.append(run_sampler(seeded_deck, seed_dir)["sampler_offset_mv"])
-    offsets = np.array(offsets)
+    offsets = np.array(seeded_offsets(run_dir))
     result["sampler_offset_sigma_mv"] = float(np.sqrt(np.mean(offsets ** 2)))
     result["sampler_offset_worst_mv"] = float(np.max(np.abs(offsets)))
     return result

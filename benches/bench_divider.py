@@ -3,6 +3,7 @@
 from pathlib import Path
 
 import simulate
+import tuning
 
 TUNE_DECK = "benches/divider_tune.cir"
 DIVIDER_DECK = "benches/divider.cir"
@@ -17,18 +18,9 @@ CONVERTER_DUTIES = ("converter_duty_mux_pct", "converter_duty_flop_pct", "conver
 CONVERTER_FIGURES = CONVERTER_DUTIES + ("converter_delay_ps", "converter_current_mux_ma",
                                         "converter_current_flop_ma")
 
-
-def secant_point(low, high, target):
-    """Tuning voltage where the line through two (vtune, frequency) points meets target."""
-    (low_v, low_f), (high_v, high_f) = low, high
-    if low_f == high_f:
-        raise ValueError(f"equal frequencies {low_f} at vtune {low_v} and {high_v}")
-    return low_v + (target - low_f) * (high_v - low_v) / (high_f - low_f)
-
-
-def halved_error(point, target):
-    """point with its frequency error halved, the Illinois step that keeps an end from sticking."""
-    return (point[0], target + (point[1] - target) / 2)
+# Measures inside the decks' loops over nodes print once a node.
+DIVIDER_LOOP_MEASURES = ("top", "bottom", "rise_low", "rise_high")
+CONVERTER_LOOP_MEASURES = ("edge_rise", "edge_fall", "edge_next")
 
 
 def check_division(tank_ghz, divider_ghz, tolerance=0.01):
@@ -58,31 +50,9 @@ def tank_frequency(run_dir, vtune):
 
 
 def find_vtune(run_dir, supply, target=TARGET_GHZ):
-    """vtune that puts the tank with its divider load near target, clamped to the supply range."""
-    low = (0.0, tank_frequency(run_dir, 0.0))
-    high = (supply, tank_frequency(run_dir, supply))
-    if low[1] > high[1]:
-        low, high = high, low
-    if target <= low[1]:
-        return low[0]
-    if target >= high[1]:
-        return high[0]
-
-    last_moved = None
-    for _ in range(TUNING_STEPS):
-        vtune = secant_point(low, high, target)
-        point = (vtune, tank_frequency(run_dir, vtune))
-        moved = "low" if point[1] < target else "high"
-        if moved == "low":
-            low = point
-            if last_moved == "low":
-                high = halved_error(high, target)
-        else:
-            high = point
-            if last_moved == "high":
-                low = halved_error(low, target)
-        last_moved = moved
-    return secant_point(low, high, target)
+    """Tuning of the tank with its divider load onto target GHz over vtune 0 to supply."""
+    return tuning.tune(lambda vtune: 1e9 * tank_frequency(run_dir, vtune), 1e9 * target, (0.0, supply),
+                       steps=TUNING_STEPS)
 
 
 def corner_supply():
@@ -95,12 +65,14 @@ def corner_supply():
 
 
 def run(run_dir, figures=None):
-    """Divider figures at the corner in SIGNOFF_HEADER, tank tuned near 8 GHz."""
+    """Divider figures at the corner in SIGNOFF_HEADER, tank tuned onto 8 GHz."""
     run_dir = Path(run_dir)
-    vtune = find_vtune(run_dir, corner_supply())
+    tuned = find_vtune(run_dir, corner_supply())
+    vtune = tuned.vtune
     divider, _ = simulate.run_deck(DIVIDER_DECK, run_dir, params={"vtune": f"{vtune:.6f}"},
-                                   expect=DIVIDER_FIGURES)
-    converter, _ = simulate.run_deck(CONVERTER_DECK, run_dir, expect=CONVERTER_FIGURES)
+                                   expect=DIVIDER_FIGURES, repeated=DIVIDER_LOOP_MEASURES)
+    converter, _ = simulate.run_deck(CONVERTER_DECK, run_dir, expect=CONVERTER_FIGURES,
+                                     repeated=CONVERTER_LOOP_MEASURES)
 
     check_division(divider["tank_frequency_ghz"], divider["divider_frequency_ghz"])
     if divider["divider_rise_ps"] <= 0:
@@ -109,6 +81,7 @@ def run(run_dir, figures=None):
     result = {name: divider[name] for name in DIVIDER_FIGURES}
     result.update({name: converter[name] for name in CONVERTER_FIGURES})
     result["divider_vtune_v"] = vtune
+    result["divider_tune_error_pct"] = 100 * tuned.error
     result["converter_duty_pct"] = worst_duty([converter[name] for name in CONVERTER_DUTIES]
                                               + [divider["launch_duty_pct"]])
     return result

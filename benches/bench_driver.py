@@ -7,12 +7,11 @@ import numpy as np
 
 import measure
 import simulate
+import tuning
 
 SWING_DECK = "benches/driver_swing.cir"
 PULSE_DECK = "benches/driver_pulse.cir"
 EVEN_ODD_DECK = "benches/even_odd.cir"
-TANK_FILE = "spice/tank.sp"
-DRIVER_FILE = "spice/driver.sp"
 
 TARGET_HZ = 8e9
 SETTLE_S = 1e-9
@@ -36,17 +35,8 @@ SAMPLES_PER_UI = 32
 
 def read_table(path, columns):
     """Columns of an ngspice wrdata file by vector name, checked against the header."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no waveform {path}")
-    header = path.read_text().splitlines()[0].split()
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise ValueError(f"{path} has no column {', '.join(missing)}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(header) or data.shape[0] < 4:
-        raise ValueError(f"{path} is not a complete table")
-    return [data[:, header.index(name)] for name in columns]
+    wave = measure.read_vectors(path, columns, minimum_rows=4)
+    return [wave[name] for name in columns]
 
 
 # TIMING MEASUREMENTS
@@ -123,21 +113,11 @@ def pad_swing(time, differential, centres):
 
 # DECKS
 
-def netlist_part(deck):
-    """Lines of a bench deck before its control block."""
-    text = (simulate.ROOT / deck).read_text()
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if line.strip().lower() == ".control":
-            return lines[:index]
-    raise ValueError(f"{deck} has no control block")
-
-
-def devices(block_file, instance):
-    """Flattened names of the transistors of one block file as instantiated in a bench."""
-    names = re.findall(r"^\s*(N\w+)\s", (simulate.ROOT / block_file).read_text(), re.MULTILINE)
+def devices(cell, instance):
+    """Flattened names of the transistors of one cell of SIGNOFF_NETLIST as instantiated in a bench."""
+    names = re.findall(r"^\s*(N\w+)\s", simulate.subckt_text(cell), re.MULTILINE | re.IGNORECASE)
     if not names:
-        raise ValueError(f"no transistor in {block_file}")
+        raise ValueError(f"no transistor in cell {cell}")
     return [f"n.{instance}.{name.lower()}" for name in names]
 
 
@@ -159,7 +139,7 @@ def run_cases(run_dir, cases, vtune, name, params=None):
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for case, offsets in cases.items():
         control += case_commands(case, offsets, params=params.get(case))
-    lines = netlist_part(EVEN_ODD_DECK) + [".control"] + control + [".endc", ".end"]
+    lines = simulate.netlist_part(EVEN_ODD_DECK) + [".control"] + control + [".endc", ".end"]
     deck = Path(run_dir) / f"{name}_source.cir"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text("\n".join(lines) + "\n")
@@ -178,21 +158,8 @@ def tank_frequency(run_dir, vtune):
 
 
 def find_vtune(run_dir, vdd):
-    """vtune and frequency for 8 GHz with the driver on the tank, or at the end of the range nearest to it."""
-    low, high = 0.0, vdd
-    f_low, f_high = tank_frequency(run_dir, low), tank_frequency(run_dir, high)
-    if (f_low - TARGET_HZ) * (f_high - TARGET_HZ) > 0:
-        return (low, f_low) if abs(f_low - TARGET_HZ) < abs(f_high - TARGET_HZ) else (high, f_high)
-    for _ in range(TUNING_STEPS):
-        vtune = low + (TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
-        frequency = tank_frequency(run_dir, vtune)
-        if abs(frequency - TARGET_HZ) < 0.002 * TARGET_HZ:
-            break
-        if (frequency - TARGET_HZ) * (f_low - TARGET_HZ) > 0:
-            low, f_low = vtune, frequency
-        else:
-            high, f_high = vtune, frequency
-    return vtune, frequency
+    """Tuning onto 8 GHz with the driver on the tank, over vtune 0 to vdd."""
+    return tuning.tune(lambda vtune: tank_frequency(run_dir, vtune), TARGET_HZ, (0.0, vdd), steps=TUNING_STEPS)
 
 
 # EVEN-ODD
@@ -301,7 +268,7 @@ def seed_offsets(seed, names, sigma=SEED_SIGMA_V):
 
 def even_odd_seeds(run_dir, vtune):
     """Worst even-odd over the fixed seeds, delvtrand on every transistor of tank and driver."""
-    names = devices(TANK_FILE, "xtank") + devices(DRIVER_FILE, "xdriver")
+    names = devices("tank", "xtank") + devices("driver", "xdriver")
     cases = {f"seed{seed}": seed_offsets(seed, names) for seed in SEEDS}
     waves = run_cases(run_dir, cases, vtune, "even_odd_seeds")
     skews = [even_odd_s(time, pad_p - pad_n, SETTLE_S) for time, _, _, pad_p, pad_n in waves.values()]
@@ -460,8 +427,8 @@ def run(run_dir, figures=None):
     """Driver figures at the corner in SIGNOFF_HEADER."""
     run_dir = Path(run_dir)
     vdd = corner_param("vdd")
-    vtune, target_hz = find_vtune(run_dir / "tune", vdd)
-    vtune = f"{vtune:.6f}"
+    tuned = find_vtune(run_dir / "tune", vdd)
+    vtune, target_hz = f"{tuned.vtune:.6f}", tuned.frequency_hz
 
     cap, stated_vtune = stated_settings(run_dir / "imbalance", vtune, target_hz, vdd)
     results = even_odd_figures(run_dir / "even_odd", vtune, cap, stated_vtune)
@@ -469,6 +436,7 @@ def run(run_dir, figures=None):
     results["tank_stated_vtune_v"] = stated_vtune
     results["even_odd_seeds_ps"] = even_odd_seeds(run_dir / "seeds", vtune)
     results["driver_vtune_v"] = float(vtune)
+    results["driver_tune_error_pct"] = 100 * tuned.error
 
     time, ckp, ckn, _, _ = read_table(run_dir / "even_odd" / "even_odd_nominal.txt",
                                       ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))

@@ -1,7 +1,6 @@
 """Interpolator bench: code-to-phase table over all 128 codes, steps, range and mixer input edges."""
 
 import csv
-import os
 from pathlib import Path
 
 import numpy as np
@@ -38,17 +37,7 @@ DIVIDER_LEVELS = (
 
 def read_wave(path):
     """Columns of a wrdata file with vector names, as a dict of arrays keyed by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no waveform {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise ValueError(f"{path} holds no samples")
-    header = lines[0].split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(header):
-        raise ValueError(f"{path} has {data.shape[1]} columns for {len(header)} names")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return measure.read_vectors(path)
 
 
 def column(wave, name):
@@ -214,8 +203,8 @@ def output_swing(wave, start):
 
 
 def converter_in_netlist():
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    return netlist.is_file() and ".subckt cml_to_cmos " in netlist.read_text().lower()
+    _, netlist = simulate.corner_files()
+    return ".subckt cml_to_cmos " in Path(netlist).read_text().lower()
 
 
 def output_crossings(wave, through_converter, vdd):

@@ -6,6 +6,7 @@ import numpy as np
 
 import measure
 import simulate
+import tuning
 
 DECK = "benches/tank.cir"
 WAVE_FILE = "tank_wave.txt"
@@ -38,13 +39,8 @@ def steady_levels(time, positive, negative, settle=0.0):
 
 
 def read_wave(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no waveform {path}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 3 or data.shape[0] < 4:
-        raise ValueError(f"{path} does not hold time, v(ckp), v(ckn)")
-    return data[:, 0], data[:, 1], data[:, 2]
+    wave = measure.read_vectors(path, ("time", "v(ckp)", "v(ckn)"), minimum_rows=4)
+    return wave["time"], wave["v(ckp)"], wave["v(ckn)"]
 
 
 def tank_point(run_dir, vtune, wire_tank=2, deck=DECK):
@@ -84,36 +80,17 @@ def run(run_dir, figures=None, deck=DECK):
     return summarize(points)
 
 
-def find_vtune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK):
-    """vtune in volts that puts the tank on target_hz at the given tank-net wires."""
-    low = tank_point(run_dir, 0, wire_tank, deck)
-    high = tank_point(run_dir, "{vdd}", wire_tank, deck)
-    if low["frequency_hz"] > high["frequency_hz"]:
-        low, high = high, low
-    if not low["frequency_hz"] <= target_hz <= high["frequency_hz"]:
-        raise ValueError(f"{target_hz / 1e9:.3f} GHz is outside the tank range "
-                         f"{low['frequency_hz'] / 1e9:.3f} to {high['frequency_hz'] / 1e9:.3f} GHz")
+def tune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK, vdd=None):
+    """Tuning that puts the tank on target_hz at the given tank-net wires, over vtune 0 to vdd."""
+    if vdd is None:
+        vdd = simulate.corner_param("vdd")
 
-    # Regula falsi with the Illinois weight keeps the bracket and converges on the curved tuning law.
-    bracket = {"low": [low["vtune_v"], low["frequency_hz"] - target_hz],
-               "high": [high["vtune_v"], high["frequency_hz"] - target_hz]}
-    weight = {"low": 1.0, "high": 1.0}
-    last_side = None
-    for _ in range(TUNING_STEPS):
-        (low_v, low_error), (high_v, high_error) = bracket["low"], bracket["high"]
-        low_error *= weight["low"]
-        high_error *= weight["high"]
-        vtune = high_v - high_error * (high_v - low_v) / (high_error - low_error)
-        error = tank_point(run_dir, f"{vtune:.6f}", wire_tank, deck)["frequency_hz"] - target_hz
-        if error == 0:
-            return vtune
-        side = "low" if error < 0 else "high"
-        other = "high" if side == "low" else "low"
-        bracket[side] = [vtune, error]
-        weight[side] = 1.0
-        if side == last_side:
-            weight[other] /= 2
-        last_side = side
+    def frequency_at(vtune):
+        return tank_point(run_dir, f"{vtune:.6f}", wire_tank, deck)["frequency_hz"]
 
-    (low_v, low_error), (high_v, high_error) = bracket["low"], bracket["high"]
-    return high_v - high_error * (high_v - low_v) / (high_error - low_error)
+    return tuning.tune(frequency_at, target_hz, (0.0, vdd), steps=TUNING_STEPS)
+
+
+def find_vtune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK, vdd=None):
+    """vtune in volts that puts the tank on target_hz; raises when it cannot within 0.5 %."""
+    return tune(run_dir, target_hz, wire_tank, deck, vdd).vtune

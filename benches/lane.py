@@ -58,11 +58,11 @@ def write_inputs(run_dir, code_a, code_b, tap_code, bits):
 
 
 def read_wave(path):
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 8 or data.shape[0] < 1000:
-        raise ValueError(f"{path} does not hold the lane's seven waveforms")
-    return {name: data[:, index] for index, name in
-            enumerate(("time", "ckp", "ckn", "far_p", "far_n", "pad_p", "pad_n", "supply"))}
+    """The lane's waveforms by vector name, keyed time, ckp, ckn, far_p, far_n, pad_p, pad_n and supply."""
+    vectors = {"time": "time", "ckp": "v(xlane.ckp)", "ckn": "v(xlane.ckn)", "far_p": "v(far_p)",
+               "far_n": "v(far_n)", "pad_p": "v(pad_p)", "pad_n": "v(pad_n)", "supply": "i(vdd)"}
+    wave = measure.read_vectors(path, list(vectors.values()), minimum_rows=1000)
+    return {key: wave[name] for key, name in vectors.items()}
 
 
 def read_sent_bits(path):
@@ -73,27 +73,39 @@ def read_sent_bits(path):
 
 
 def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
-    """Far-end eye, bit comparison and energy from the lane's waveforms."""
+    """Far-end eye, bit comparison and energy from the lane's waveforms.
+
+    The eye is folded, and the bits decided, on a fixed-rate clock fitted to the tank's
+    crossings after settling, the span the bits are decided and compared on, as a reference
+    clock recovery would see it. The fold on the tank's own crossings and the tank's timing
+    error against the fitted clock are diagnostics only."""
     time = wave["time"]
     start = settle_bits * BIT_TIME
-    clock = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
-    clock = clock[clock >= start]
+    tank = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
+    tank = tank[tank >= start]
+    clock = measure.fitted_clock(tank)
     far = wave["far_p"] - wave["far_n"]
-    eye = measure.fold_eye(time, far, clock)
-    received = measure.decide_bits(time, far, clock, eye.phase)
+
+    eye = measure.fold_eye(time, far, clock.times)
+    tank_eye = measure.fold_eye(time, far, tank)
+    received = measure.decide_bits(time, far, clock.times, eye.phase)
     match = measure.compare_prbs(received, sent, max_latency=received.size - compared_bits,
                                  min_bits=compared_bits, min_latency=-sent.size)
 
-    span = (time >= start) & (time <= clock[-1])
+    rate = 1.0 / clock.period
+    span = (time >= start) & (time <= clock.times[-1])
     supply_current = -np.trapezoid(wave["supply"][span], time[span]) / (time[span][-1] - time[span][0])
-    rate = 1.0 / np.mean(np.diff(clock))
     return {
         "prbs_errors": match.errors,
         "prbs_bits": match.bits,
         "prbs_latency_bits": match.latency,
         "far_eye_height_mv": 1e3 * eye.height,
         "far_eye_width_ui": eye.width,
-        "energy_pj_per_bit": measure.energy_pj_per_bit(supply_current, vdd, BIT_RATE),
+        "far_decision_phase_ui": eye.phase,
+        "far_eye_width_tank_ui": tank_eye.width,
+        "tank_timing_error_ps": 1e12 * float(np.ptp(clock.error)),
+        "tank_timing_error_rms_ps": 1e12 * float(np.sqrt(np.mean(clock.error ** 2))),
+        "energy_pj_per_bit": measure.energy_pj_per_bit(supply_current, vdd, rate),
         "lane_supply_ma": 1e3 * supply_current,
         "lane_bit_rate_gbps": rate / 1e9,
     }

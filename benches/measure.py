@@ -1,6 +1,10 @@
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
+
+
+TIE_V = 1e-6
 
 
 class Eye(NamedTuple):
@@ -10,6 +14,12 @@ class Eye(NamedTuple):
     samples: np.ndarray     # one sample a UI at the best phase, V
     phases: np.ndarray      # phase grid, fraction of the UI after the clock crossing
     opening: np.ndarray     # inner opening at each grid phase, V
+
+
+class FittedClock(NamedTuple):
+    times: np.ndarray       # edges of the fixed-rate clock, one for each fitted crossing, s
+    period: float           # s
+    error: np.ndarray       # each crossing less its fitted edge, s
 
 
 class PrbsMatch(NamedTuple):
@@ -58,6 +68,40 @@ def _bits(bits, name):
     return array.astype(np.int8)
 
 
+# WAVEFORM FILES
+
+def read_vectors(path, names=None, minimum_rows=2):
+    """Vectors of an ngspice wrdata file, written with wr_singlescale and wr_vecnames, by name.
+
+    Returns a dict keyed by the names asked for (every column when names is None). Columns
+    are found by the header's names only, so a file whose header lacks a name, repeats one or
+    disagrees with its column count fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform {path}")
+    with open(path) as handle:
+        header = [name.lower() for name in handle.readline().split()]
+    if not header or header[0] != "time":
+        raise ValueError(f"{path} does not begin with a header of vector names")
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise ValueError(f"{path} names {', '.join(repeated)} more than once")
+    wanted = header if names is None else [name.lower() for name in names]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise ValueError(f"{path} has no vector {', '.join(missing)} among {' '.join(header)}")
+
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header):
+        raise ValueError(f"{path} has {data.shape[1]} columns for {len(header)} names")
+    if data.shape[0] < minimum_rows:
+        raise ValueError(f"{path} holds {data.shape[0]} rows, fewer than {minimum_rows}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds NaN or infinity")
+    keys = header if names is None else list(names)
+    return {key: data[:, header.index(name)] for key, name in zip(keys, wanted)}
+
+
 # CROSSINGS AND FREQUENCY
 
 def crossings(t, v, level=0.0, direction="both"):
@@ -90,6 +134,22 @@ def frequency(t, v, start_time, level=0.0):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
+def fitted_clock(crossing_times):
+    """Fixed-rate clock fitted by least squares to crossing times against their index.
+
+    A missing or extra crossing moves every later residual by a whole period, so a residual
+    of half a period or more raises."""
+    crossing = _times(crossing_times, "crossing_times", 3)
+    index = np.arange(crossing.size, dtype=float)
+    slope, intercept = np.polyfit(index, crossing - crossing[0], 1)
+    times = crossing[0] + intercept + slope * index
+    error = crossing - times
+    if np.max(np.abs(error)) >= slope / 2:
+        raise ValueError(f"crossings lie up to {np.max(np.abs(error)) / slope:.2f} periods off a fixed rate, "
+                         "one is missing or extra")
+    return FittedClock(times, float(slope), error)
+
+
 # EYE
 
 def _ui_sampler(clock_crossing_times):
@@ -103,7 +163,8 @@ def fold_eye(t, v_diff, clock_crossing_times, phases=128, threshold=0.0):
 
     The window is centred on the widest span of phase that no data crossing enters, and each
     UI is labelled one or zero by its sign there. The inner opening at a phase is the lowest
-    one less the highest zero."""
+    one less the highest zero, and the best phase is that of the largest opening, the middle
+    one where several phases share it."""
     t, v = _waveform(t, v_diff)
     crossing = _times(clock_crossing_times, "clock_crossing_times", 4)
     if int(phases) != phases or phases < 8:
@@ -136,7 +197,16 @@ def fold_eye(t, v_diff, clock_crossing_times, phases=128, threshold=0.0):
         raise ValueError("the folded signal holds only one bit value")
     opening = window[ones].min(axis=0) - window[~ones].max(axis=0)
 
-    best = int(np.argmax(opening))
+    # A flat-topped eye has many phases at its largest opening, and argmax would take the
+    # first of them, at the left edge of the top. The decision takes the middle of that run.
+    peak = int(np.argmax(opening))
+    tied = np.abs(opening - opening[peak]) <= TIE_V
+    left, right = peak, peak
+    while left > 0 and tied[left - 1]:
+        left -= 1
+    while right < phases - 1 and tied[right + 1]:
+        right += 1
+    best = (left + right) // 2
     return Eye(
         height=float(opening[best]),
         width=float(np.count_nonzero(opening > 0) / phases),

@@ -7,8 +7,8 @@ Vdd vdd 0 {vdd}
 Vret vddr 0 {vdd}
 
 * TANK
-* vtune puts the tank near 8 GHz at typical with this load. The tank is not tuned at the other
-* corners, because the figures are read against its own crossings.
+* The bench sets vtune from short runs of this netlist, data running, so that the tank sits on
+* 8 GHz at every corner.
 Vddtank vddtank 0 {vdd}
 Vtune vtune 0 {vtune}
 Xtank ckp ckn vtune vddtank 0 tank
@@ -44,14 +44,15 @@ Cw4 q_n 0 {0.15f*wire_local*cscale}
 Cw5 t_p 0 {0.15f*wire_local*cscale}
 Cw6 t_n 0 {0.15f*wire_local*cscale}
 
-* RUN
+* START
 .ic v(ckp)=0.36 v(ckn)=0.30
-.tran 0.5p 24n 0 1p uic
 
+* RUN
+* The analysis sits in the control block, so that the tuning runs can take the netlist alone.
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 0.5p 24n 0 1p uic
 meas tran retimer_current_a avg i(vret) from=2n to=24n
 let retimer_current_ma = -1000*retimer_current_a
 print retimer_current_ma

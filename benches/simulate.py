@@ -63,11 +63,88 @@ def wrap(deck_text, header, netlist, params):
     return "\n".join(head + body) + "\n"
 
 
-def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=()):
-    """Runs the deck in run_dir and returns (figures, log text).
+def netlist_part(deck):
+    """Lines of a bench deck before its control block."""
+    deck = Path(deck)
+    if not deck.is_absolute():
+        deck = ROOT / deck
+    lines = deck.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return lines[:index]
+    raise ValueError(f"{deck} has no control block")
 
-    Any ngspice error, failed measure or missing expected figure raises, except a failed
-    measure named in may_fail, which is then left out of the figures."""
+
+def subckt_text(name):
+    """Text of one subcircuit of the cell netlist in SIGNOFF_NETLIST, from .subckt to .ends."""
+    _, netlist = corner_files()
+    lines = Path(netlist).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise SimulationError(f"{netlist} defines subcircuit {name} {len(starts)} times")
+    for end in range(starts[0] + 1, len(lines)):
+        words = lines[end].split()
+        if words and words[0].lower() == ".ends":
+            return "\n".join(lines[starts[0]:end + 1]) + "\n"
+        if words and words[0].lower() == ".subckt":
+            break
+    raise SimulationError(f"subcircuit {name} in {netlist} has no .ends of its own")
+
+
+# LOG CHECKS
+
+FAILED_MEASURE = (
+    re.compile(r"^\s*error:\s*measure\s+(\S+)", re.IGNORECASE),
+    re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!", re.IGNORECASE),
+    re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*failed\b", re.IGNORECASE),
+)
+
+
+def check_log(log_text, source, expect=(), may_fail=(), repeated=()):
+    """Figures of an ngspice log, after every check that the run ended cleanly.
+
+    A failed measure raises unless its own name is in may_fail. A name printed more than once
+    raises unless it is in repeated (a measure inside a loop), and such a name is left out of
+    the figures, so that no later value can stand for an earlier one."""
+    lowered = log_text.lower()
+    for word in FATAL:
+        if word in lowered:
+            raise SimulationError(f"'{word}' in {source}")
+
+    allowed = {name.lower() for name in may_fail}
+    for line in log_text.splitlines():
+        failed = None
+        for pattern in FAILED_MEASURE:
+            match = pattern.match(line)
+            if match:
+                failed = match.group(1).lower()
+                break
+        if failed is not None:
+            if failed not in allowed:
+                raise SimulationError(f"measure {failed} failed in {source}: {line.strip()}")
+        elif re.match(r"^\s*error\b", line, re.IGNORECASE) or "failed!" in line:
+            raise SimulationError(f"error in {source}: {line.strip()}")
+
+    printed = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            printed.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    loops = {name.lower() for name in repeated}
+    twice = sorted(name for name, values in printed.items() if len(values) > 1 and name not in loops)
+    if twice:
+        raise SimulationError(f"{', '.join(twice)} printed more than once in {source}")
+    figures = {name: values[0] for name, values in printed.items() if len(values) == 1}
+
+    missing = [key for key in expect if key.lower() not in figures]
+    if missing:
+        raise SimulationError(f"no value for {', '.join(missing)} in {source}")
+    return figures
+
+
+def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repeated=()):
+    """Runs the deck in run_dir and returns (figures, log text), after the checks of check_log."""
     header, netlist = corner_files()
     deck = Path(deck)
     if not deck.is_absolute():
@@ -82,25 +159,7 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=()):
         result = subprocess.run(["ngspice", "-b", wrapped.name], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     log_text = log_path.read_text(errors="replace")
-    lowered = log_text.lower()
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {wrapped}")
-    for word in FATAL:
-        if word in lowered:
-            raise SimulationError(f"'{word}' in {log_path}")
-    allowed = {name.lower() for name in may_fail}
-    for line in log_text.splitlines():
-        failed = re.match(r"^\s*error\b", line, re.IGNORECASE) or "failed!" in line or re.search(r"=\s*failed", line)
-        if failed:
-            words = set(re.findall(r"[\w.]+", line.lower()))
-            if not (words & allowed):
-                raise SimulationError(f"error in {log_path}: {line.strip()}")
-    figures = {}
-    for line in log_text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    missing = [key for key in expect if key.lower() not in figures]
-    if missing:
-        raise SimulationError(f"no value for {', '.join(missing)} in {log_path}")
+    figures = check_log(log_text, log_path, expect, may_fail, repeated)
     return figures, log_text

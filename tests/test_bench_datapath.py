@@ -210,3 +210,105 @@ def test_sampler_figures_of_an_ideal_comparator(trip):
     assert figures["sampler_offset_mv"] == pytest.approx(trip * 1e3, abs=0.6)
     assert abs(figures["sampler_hysteresis_mv"]) < 1.1
     assert figures["sampler_valid_ps"] == pytest.approx(125 - 16, abs=1.0)
+
+
+def test_read_columns_by_name_in_any_order(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text(" time i(vdd) v(a)\n 0 -1 2\n 1e-12 -3 4\n")
+    t, (a, supply) = bench_datapath.read_columns(path, ["v(a)", "i(vdd)"])
+    assert list(a) == [2, 4] and list(supply) == [-1, -3]
+    path.write_text(" time v(a) v(a)\n 0 1 2\n 1e-12 3 4\n")
+    with pytest.raises(ValueError):
+        bench_datapath.read_columns(path, ["v(a)"])
+
+
+# SEEDED SAMPLER FROM THE NETLIST
+
+NETLIST_SAMPLER = """* cells
+.subckt edge_sampler in_p in_n ck out vdd vss
+Nin1 x_n in_p tail vss nmos_lvt nfin=96
+Nin2 x_p in_n tail vss nmos_lvt nfin=192
+Cw1 tail vss {0.15f*wire_local*cscale}
+.ends edge_sampler
+
+* DFFHQNx1_ASAP7_75t_R
+.subckt DFFHQNx1_ASAP7_75t_R VSS VDD CLK D QN
+NM0 a CLK VSS VSS nmos_rvt nfin=2
+.ends DFFHQNx1_ASAP7_75t_R
+"""
+
+
+def netlist_corner(tmp_path, monkeypatch, text=NETLIST_SAMPLER):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_seeded_runs_take_the_sampler_of_the_netlist(tmp_path, monkeypatch):
+    netlist_corner(tmp_path, monkeypatch)
+    decks = []
+
+    def run_sampler(deck, run_dir):
+        decks.append(Path(deck))
+        return {"sampler_offset_mv": float(len(decks))}
+
+    monkeypatch.setattr(bench_datapath, "run_sampler", run_sampler)
+    offsets = bench_datapath.seeded_offsets(tmp_path / "run")
+    assert offsets == [1.0, 2.0, 3.0, 4.0, 5.0]
+    block = (decks[0].parent / "edge_sampler_seeded.sp").read_text().splitlines()
+    assert block[0] == ".subckt edge_sampler_seeded in_p in_n ck out vdd vss"
+    assert block[-1] == ".ends edge_sampler_seeded"
+    assert block[1].startswith("Nin1 x_n in_p tail vss nmos_lvt nfin=96 delvtrand=")
+    assert not any("DFFHQN" in line or "NM0" in line for line in block)
+
+    deck = decks[0].read_text().splitlines()
+    assert deck[1] == f".include {decks[0].parent / 'edge_sampler_seeded.sp'}"
+    instances = [line for line in deck if line.startswith("Xedge ")]
+    assert instances == ["Xedge in_p in_n ckn edge vdd 0 edge_sampler_seeded"]
+
+
+def test_seeded_runs_without_the_sampler_in_the_netlist_fail(tmp_path, monkeypatch):
+    netlist_corner(tmp_path, monkeypatch, NETLIST_SAMPLER.split("* DFFHQNx1")[1])
+    monkeypatch.setattr(bench_datapath, "run_sampler", lambda deck, run_dir: {"sampler_offset_mv": 0.0})
+    with pytest.raises(Exception):
+        bench_datapath.seeded_offsets(tmp_path / "run")
+
+
+def test_seeded_deck_needs_exactly_one_sampler_instance():
+    deck = "title\nXa in_p in_n ck a vdd 0 edge_sampler\nXb in_p in_n ck b vdd 0 edge_sampler\n"
+    with pytest.raises(ValueError):
+        bench_datapath.seeded_deck(deck, "seeded.sp")
+    with pytest.raises(ValueError):
+        bench_datapath.seeded_deck("title\nR1 a 0 1\n", "seeded.sp")
+    with pytest.raises(ValueError):
+        bench_datapath.seeded_sampler(".subckt other a b\nN1 a b 0 0 nmos_lvt nfin=1\n.ends\n", 1)
+
+
+# RETIMER TUNING
+
+def test_retimer_is_tuned_on_its_own_netlist(tmp_path, monkeypatch):
+    netlist_corner(tmp_path, monkeypatch)
+    runs = []
+
+    def run_deck(deck, run_dir, params=None, **options):
+        text = Path(deck).read_text()
+        assert "Xretime d_p d_n ckn ckp" in text and ".endc" in text and "retimer.dat" not in text
+        vtune = float(params["vtune"])
+        runs.append(vtune)
+        frequency = 8.3e9 - 0.9e9 * vtune
+        t = np.arange(0.0, bench_datapath.TUNE_STOP_S, 0.5e-12)
+        wave = np.column_stack([t, 0.35 + 0.3 * np.sin(2 * np.pi * frequency * t),
+                                0.35 - 0.3 * np.sin(2 * np.pi * frequency * t)])
+        np.savetxt(Path(run_dir) / "retimer_tune.dat", wave, header="time v(ckp) v(ckn)", comments="")
+        return {}, ""
+
+    monkeypatch.setattr(bench_datapath.simulate, "run_deck", run_deck)
+    tuned = bench_datapath.tune_retimer(tmp_path / "tune", 0.7)
+    assert runs[:2] == [0.0, 0.7]
+    assert tuned.vtune == pytest.approx(1 / 3, abs=2e-3)
+    assert abs(tuned.error) < 1e-3
+    with pytest.raises(ValueError):
+        bench_datapath.tune_retimer(tmp_path / "tune", 0.2)

@@ -9,24 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import bench_divider  # noqa: E402
 
 
-# SECANT STEP
-
-def test_secant_point_on_a_line():
-    assert bench_divider.secant_point((0.0, 7.0), (0.7, 9.8), 8.0) == pytest.approx(0.25)
-
-
-def test_secant_point_in_either_order():
-    forward = bench_divider.secant_point((0.1, 7.5), (0.6, 9.5), 9.0)
-    backward = bench_divider.secant_point((0.6, 9.5), (0.1, 7.5), 9.0)
-    assert forward == pytest.approx(0.475)
-    assert backward == pytest.approx(0.475)
-
-
-def test_secant_point_with_equal_frequencies_fails():
-    with pytest.raises(ValueError):
-        bench_divider.secant_point((0.0, 8.0), (0.7, 8.0), 8.0)
-
-
 # WORST DUTY CYCLE
 
 def test_worst_duty_takes_the_farthest_from_half():
@@ -57,25 +39,38 @@ def curved_tank(run_dir, vtune):
 
 def test_find_vtune_on_a_rising_law(monkeypatch):
     monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(4.0, 7.2))
-    assert bench_divider.find_vtune("unused", 0.7) == pytest.approx(0.2)
+    tuned = bench_divider.find_vtune("unused", 0.7)
+    assert tuned.vtune == pytest.approx(0.2, abs=1e-6)
+    assert tuned.frequency_hz == pytest.approx(8e9, rel=1e-6)
 
 
 def test_find_vtune_on_a_falling_law(monkeypatch):
     monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(-4.0, 9.6))
-    assert bench_divider.find_vtune("unused", 0.7) == pytest.approx(0.4)
+    assert bench_divider.find_vtune("unused", 0.7).vtune == pytest.approx(0.4, abs=1e-6)
 
 
 def test_find_vtune_converges_on_a_curved_law(monkeypatch):
     monkeypatch.setattr(bench_divider, "tank_frequency", curved_tank)
-    vtune = bench_divider.find_vtune("unused", 0.7)
-    assert curved_tank(None, vtune) == pytest.approx(8.0, abs=0.02)
+    tuned = bench_divider.find_vtune("unused", 0.7)
+    assert curved_tank(None, tuned.vtune) == pytest.approx(8.0, rel=1e-4)
+    assert tuned.frequency_hz == pytest.approx(1e9 * curved_tank(None, tuned.vtune))
 
 
-def test_find_vtune_clamps_outside_the_range(monkeypatch):
-    monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(2.0, 8.5))
-    assert bench_divider.find_vtune("unused", 0.7) == 0.0
-    monkeypatch.setattr(bench_divider, "tank_frequency", linear_tank(1.0, 6.0))
-    assert bench_divider.find_vtune("unused", 0.7) == 0.7
+@pytest.mark.parametrize("law", [linear_tank(2.0, 8.5), linear_tank(1.0, 6.0), linear_tank(-1.0, 7.9)])
+def test_find_vtune_outside_the_range_raises(monkeypatch, law):
+    monkeypatch.setattr(bench_divider, "tank_frequency", law)
+    with pytest.raises(ValueError):
+        bench_divider.find_vtune("unused", 0.7)
+
+
+def test_loop_measures_of_the_decks_are_declared():
+    for deck, declared in ((bench_divider.DIVIDER_DECK, bench_divider.DIVIDER_LOOP_MEASURES),
+                           (bench_divider.CONVERTER_DECK, bench_divider.CONVERTER_LOOP_MEASURES)):
+        text = (bench_divider.simulate.ROOT / deck).read_text()
+        loops = [block.split("\nend")[0] for block in text.split("\nforeach ")[1:]]
+        measured = {line.split()[2] for block in loops for line in block.splitlines()
+                    if line.strip().startswith("meas ")}
+        assert measured == set(declared)
 
 
 # CORNER SUPPLY
@@ -97,11 +92,6 @@ def test_corner_supply_without_vdd_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_divider.simulate, "corner_files", lambda: (str(header), "unused"))
     with pytest.raises(ValueError):
         bench_divider.corner_supply()
-
-
-def test_halved_error_keeps_the_side():
-    assert bench_divider.halved_error((0.3, 7.0), 8.0) == (0.3, 7.5)
-    assert bench_divider.halved_error((0.5, 9.0), 8.0) == (0.5, 8.5)
 
 
 # DIVISION RATIO

@@ -148,10 +148,37 @@ def test_read_table_checks_file_and_columns(tmp_path):
 
 # MISMATCH DECKS
 
-def test_driver_devices_are_flattened():
-    names = bench_driver.devices(bench_driver.DRIVER_FILE, "xdriver")
-    assert "n.xdriver.nca" in names and "n.xdriver.ncb" in names
-    assert all(name.startswith("n.xdriver.n") for name in names)
+NETLIST = """* cells
+.subckt tank ckp ckn vtune vdd vss
+Nn1 ckp ckn vss vss nmos_lvt nfin=8
+Nn2 ckn ckp vss vss nmos_lvt nfin=8
+.ends tank
+.subckt driver a_p a_n ckp ckn pad_p pad_n vdd vss
+Nca ta ckp vss vss nmos_lvt nfin=40
+Ncb tb ckn vss vss nmos_lvt nfin=40
+Cw1 ta vss 1f
+.ends driver
+"""
+
+
+def corner(tmp_path, monkeypatch, netlist=NETLIST):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    cells.write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+
+
+def test_devices_come_from_the_netlist_and_are_flattened(tmp_path, monkeypatch):
+    corner(tmp_path, monkeypatch)
+    assert bench_driver.devices("driver", "xdriver") == ["n.xdriver.nca", "n.xdriver.ncb"]
+    assert bench_driver.devices("tank", "xtank") == ["n.xtank.nn1", "n.xtank.nn2"]
+    corner(tmp_path, monkeypatch, NETLIST.replace("Nca", "Xca").replace("Ncb", "Xcb"))
+    with pytest.raises(ValueError):
+        bench_driver.devices("driver", "xdriver")
+    with pytest.raises(Exception):
+        bench_driver.devices("bias", "xbias")
 
 
 def test_seed_offsets_are_fixed_and_sized():
@@ -203,6 +230,23 @@ def test_best_tap_code_ignores_code_order():
     assert bench_driver.best_tap_code(reverse, channel(0.2), 4) == 12
 
 
+@pytest.mark.parametrize("order", [sorted, lambda codes: sorted(codes, reverse=True)])
+@pytest.mark.parametrize("post_cursor, best", [(0.0, 0), (0.25, 15), (0.1, 6)])
+def test_best_tap_code_at_either_end_in_both_orders(order, post_cursor, best):
+    pulses = pad_pulses()
+    ordered = {code: pulses[code] for code in order(pulses)}
+    assert bench_driver.best_tap_code(ordered, channel(post_cursor), 4) == best
+
+
+@pytest.mark.parametrize("order", [sorted, lambda codes: sorted(codes, reverse=True)])
+def test_best_tap_code_takes_the_lowest_of_tied_codes(order):
+    pulses = pad_pulses()
+    for code in range(7, 16):
+        pulses[code] = pulses[6].copy()
+    ordered = {code: pulses[code] for code in order(pulses)}
+    assert bench_driver.best_tap_code(ordered, channel(0.2), 4) == 6
+
+
 def test_best_tap_code_refuses_garbled_input():
     pulses = pad_pulses()
     with pytest.raises(ValueError):
@@ -240,3 +284,191 @@ def test_pulse_table_reads_back_by_code(tmp_path):
     np.savetxt(path, table, header="t tap0 tap1", comments="")
     with pytest.raises(ValueError):
         bench_driver.read_pulse_responses(path)
+
+
+# FUNCTIONS BEHIND THE ROWS, WITH THE SIMULATION LAYER MOCKED
+
+STEP = 0.5e-12
+STOP = 2.5e-9
+COLUMNS = ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)")
+
+
+def tank_case(frequency=FREQUENCY, skew=0.0, shrink_p=0.0, shrink_n=0.0):
+    """Tank nodes and a pad that follows them with the given even-odd skew (s)."""
+    time = np.arange(0.0, STOP, STEP)
+    phase = 2 * np.pi * frequency * time
+    ckp = 0.35 + 0.3 * (1 - shrink_p) * np.sin(phase)
+    ckn = 0.35 - 0.3 * (1 - shrink_n) * np.sin(phase)
+    pad = np.sin(phase) + np.sin(skew * 2 * np.pi * frequency / 4)
+    return time, ckp, ckn, 0.4 + 0.15 * pad, 0.4 - 0.15 * pad
+
+
+def write_case(path, case):
+    np.savetxt(path, np.column_stack(case), header=" ".join(COLUMNS), comments="")
+
+
+def even_odd_run(tmp_path, monkeypatch, cases):
+    for name, case in cases.items():
+        write_case(tmp_path / f"even_odd_{name}.txt", case)
+    calls = []
+
+    def run_deck(deck, run_dir, params=None, expect=(), **options):
+        calls.append(params)
+        return {"tank_freq_ghz": 8.0, "tank_diff_peak_v": 0.6}, ""
+
+    monkeypatch.setattr(bench_driver.simulate, "run_deck", run_deck)
+    figures = bench_driver.even_odd_figures(tmp_path, "0.300000", 26e-15, 0.31)
+    assert calls[0]["imbalance_plus"] == calls[0]["imbalance_minus"] == "2.6e-14"
+    return figures
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_even_odd_figures_take_the_worst_case_in_both_orders(tmp_path, monkeypatch, swap):
+    plus = tank_case(8.02e9, skew=3.0e-12, shrink_n=0.05)
+    minus = tank_case(7.97e9, skew=-4.5e-12, shrink_p=0.04)
+    tails = [tank_case(skew=2.0e-12), tank_case(skew=-3.5e-12)]
+    if swap:
+        plus = tank_case(8.02e9, skew=-4.5e-12, shrink_n=0.04)
+        minus = tank_case(7.97e9, skew=3.0e-12, shrink_p=0.05)
+        tails.reverse()
+    cases = {"nominal": tank_case(skew=0.5e-12), "tails_plus": tails[0], "tails_minus": tails[1],
+             "stated_plus": plus, "stated_minus": minus}
+    figures = even_odd_run(tmp_path, monkeypatch, cases)
+
+    assert figures["even_odd_ps"] == pytest.approx(4.5, abs=0.05)
+    assert figures["even_odd_tails_ps"] == pytest.approx(3.5, abs=0.05)
+    assert figures["even_odd_nominal_ps"] == pytest.approx(0.5, abs=0.05)
+    imbalances = (figures["tank_imbalance_plus_pct"], figures["tank_imbalance_minus_pct"])
+    assert imbalances == pytest.approx((4.0, 5.0) if swap else (5.0, 4.0), abs=0.01)
+    assert figures["tank_stated_plus_ghz"] == pytest.approx(8.02, abs=1e-3)
+    assert figures["tank_stated_minus_ghz"] == pytest.approx(7.97, abs=1e-3)
+    assert figures["tank_slope_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert figures["even_odd_tails_predicted_ps"] == pytest.approx(
+        1e12 * 4 * np.arcsin(0.03 / 0.6) / (2 * np.pi * 8e9), rel=1e-6)
+
+
+def test_even_odd_figures_refuse_a_missing_case(tmp_path, monkeypatch):
+    cases = {name: tank_case() for name in ("nominal", "tails_plus", "tails_minus", "stated_plus")}
+    with pytest.raises(FileNotFoundError):
+        even_odd_run(tmp_path, monkeypatch, cases)
+
+
+def swing_wave(shift=0.0, tail_split=0.6, ones=0.2, zeros=-0.15):
+    """Tank, an 11110000 pad pattern on its UIs and tails that dip at its crossings.
+
+    Its rising crossings fall on whole periods (125 ps) plus shift."""
+    time = np.arange(0.0, STOP, STEP)
+    phase = 2 * np.pi * FREQUENCY * (time - shift)
+    ckp = 0.35 + 0.3 * np.sin(phase)
+    ckn = 0.35 - 0.3 * np.sin(phase)
+    ui = np.floor((time - shift) / 62.5e-12).astype(int) % 8
+    pad = np.where(ui < 4, ones, zeros)
+    tail = 5e-3 - 2e-3 * np.cos(phase) ** 2
+    return [time, ckp, ckn, 0.5 + pad / 2, 0.5 - pad / 2, tail_split * tail, (1 - tail_split) * tail]
+
+
+def fake_runs(monkeypatch, waves):
+    """timed_run stand-in: the timing runs see one wave, the measured run (named without _timing) another."""
+    names = []
+
+    def timed_run(deck, run_dir, name, params, columns):
+        names.append((name, params))
+        wave = waves["timing"] if "_timing" in name else waves["measured"]
+        return [np.array(column) for column in wave[:len(columns)]]
+
+    monkeypatch.setattr(bench_driver, "timed_run", timed_run)
+    return names
+
+
+@pytest.mark.parametrize("tail_split", [0.6, 0.4])
+@pytest.mark.parametrize("skew", [3e-12, -2e-12])
+def test_swing_point_figures_in_both_orders(monkeypatch, tail_split, skew):
+    names = fake_runs(monkeypatch, {"timing": swing_wave(tail_split=tail_split),
+                                    "measured": swing_wave(shift=skew, tail_split=tail_split)})
+    point = bench_driver.swing_point("unused", "0.3", 125.4e-12, 1.0103e-9, rscale=0.85)
+    assert point["pad_swing_vppd"] == pytest.approx(0.35, abs=1e-6)
+    assert point["tail_peak_ma"] == pytest.approx(5.0 * 0.6, rel=1e-3)
+    assert point["tail_mid_ui_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert point["tail_crossing_ma"] == pytest.approx(3.0, rel=2e-3)
+    assert point["tail_average_ma"] == pytest.approx(4.0, rel=2e-3)
+    assert point["pad_common_v"] == pytest.approx(0.5, abs=1e-6)
+    time, ckp, ckn, pad_p, pad_n, _, _ = swing_wave(shift=skew)
+    _, centres = bench_driver.ui_centres(time, ckp, ckn, bench_driver.SETTLE_S, bench_driver.STOP_S)
+    ones = np.count_nonzero(np.interp(centres, time, pad_p - pad_n) > 0)
+    assert 0 < ones < centres.size
+    assert point["pad_low_v"] == pytest.approx(0.5 - (0.1 * ones + 0.075 * (centres.size - ones)) / centres.size,
+                                               abs=1e-6)
+    assert point["data_skew_ps"] == pytest.approx(1e12 * skew, abs=0.05)
+
+    measured = [params for name, params in names if "_timing" not in name]
+    assert len(measured) == 1 and measured[0]["tap_code"] == 0 and measured[0]["rscale"] == 0.85
+    assert measured[0]["phase"] == f"{1e-9:.6e}" and measured[0]["period"] == f"{125e-12:.6e}"
+
+
+def pulse_shape(delay):
+    """Pad pulse of one A bit: a one-UI triangle peaking 0.3 V a quarter period after its tank rise, and a tail."""
+    triangle = 0.3 * np.clip(1 - np.abs(delay - 31.25e-12) / 62.5e-12, 0, None)
+    late = np.clip(delay - 31.25e-12, 0, None)
+    tail = 0.1 * late / 62.5e-12 * np.exp(-late / 60e-12)
+    return triangle + tail
+
+
+def pulse_wave(sign=1.0):
+    """Tank and a pad that repeats its pulse every 1 ns (the pattern), from a tank rise at 1 ns.
+
+    A clock ripple rides on the pad and repeats every half period."""
+    time = np.arange(0.0, STOP, STEP)
+    phase = 2 * np.pi * FREQUENCY * time
+    ckp = 0.35 + 0.3 * np.sin(phase)
+    ckn = 0.35 - 0.3 * np.sin(phase)
+    pulses = sum(pulse_shape(time - start) for start in (0.0, 1e-9, 2e-9))
+    pad = -0.3 + sign * pulses + 0.01 * np.sin(2 * phase)
+    return [time, ckp, ckn, 0.5 + pad / 2, 0.5 - pad / 2]
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("phase", [1.0e-9 - 20e-12, 1.0e-9 + 20e-12])
+def test_pulse_response_of_a_known_pulse(monkeypatch, sign, phase):
+    fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave(sign)})
+    grid, pulse = bench_driver.pulse_response("unused", "0.3", 125e-12, phase, 7)
+    assert grid[0] == pytest.approx(-62.5e-12) and grid[1] - grid[0] == pytest.approx(62.5e-12 / 32)
+    assert grid[-1] == pytest.approx(7 * 62.5e-12 - 62.5e-12 / 32)
+    assert np.allclose(pulse, sign * pulse_shape(grid) / 2, atol=1e-3)
+
+
+def test_find_vtune_tunes_the_driver_tank(monkeypatch):
+    monkeypatch.setattr(bench_driver, "tank_frequency", lambda run_dir, vtune: 9.0e9 - 3.0e9 * vtune)
+    tuned = bench_driver.find_vtune("unused", 0.7)
+    assert tuned.vtune == pytest.approx(1 / 3, abs=1e-6) and tuned.frequency_hz == pytest.approx(8e9, rel=1e-5)
+    monkeypatch.setattr(bench_driver, "tank_frequency", lambda run_dir, vtune: 8.1e9 + 1.0e9 * vtune)
+    with pytest.raises(ValueError):
+        bench_driver.find_vtune("unused", 0.7)
+
+
+def stated_law(slope_hz_per_v):
+    """Imbalance rising and frequency falling with the capacitance, frequency moving with vtune."""
+    def respond(cap, vtune):
+        imbalance = 0.12 * (1 - np.exp(-cap / 60e-15))
+        frequency = 8.0e9 * (1 - 0.002 * cap / 1e-15 / 26) + slope_hz_per_v * (vtune - 0.3)
+        return imbalance, frequency
+    return respond
+
+
+@pytest.mark.parametrize("slope", [2e9, -2e9])
+def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
+    respond = stated_law(slope)
+
+    def run_cases(run_dir, cases, vtune, name, params=None):
+        waves = {}
+        for case in cases:
+            cap = float(params[case]["imbalance_plus"])
+            imbalance, frequency = respond(cap, float(params[case]["vtune_plus"]))
+            waves[case] = tank_case(frequency, shrink_n=imbalance)
+        return waves
+
+    monkeypatch.setattr(bench_driver, "run_cases", run_cases)
+    cap, vtune = bench_driver.stated_settings("unused", "0.300000", 8.0e9, 0.7)
+    imbalance, frequency = respond(cap, vtune)
+    assert imbalance == pytest.approx(bench_driver.STATED_IMBALANCE, abs=1.5e-3)
+    assert frequency == pytest.approx(8.0e9, rel=1.5e-3)
+    assert 0.0 <= vtune <= 0.7

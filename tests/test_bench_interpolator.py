@@ -196,3 +196,28 @@ def test_output_swing_without_samples_or_column_raises():
         bench.output_swing(wave, 5e-9)
     with pytest.raises(KeyError):
         bench.output_swing({"time": wave["time"]}, 1e-9)
+
+
+def test_wave_file_with_a_repeated_or_missing_name_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a) v(a)\n0 1 2\n1e-12 3 4\n")
+    with pytest.raises(ValueError):
+        bench.read_wave(path)
+    path.write_text("0 1 2\n1e-12 3 4\n2e-12 5 6\n")
+    with pytest.raises(ValueError):
+        bench.read_wave(path)
+
+
+def test_converter_presence_is_read_from_the_corner_netlist(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist.write_text(".subckt cml_to_cmos in_p in_n out vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert bench.converter_in_netlist()
+    netlist.write_text(".subckt interpolator a b\n.ends\n")
+    assert not bench.converter_in_netlist()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(bench.simulate.SimulationError):
+        bench.converter_in_netlist()

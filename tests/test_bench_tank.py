@@ -107,13 +107,12 @@ def test_summary_needs_both_ends():
 
 # TUNING SEARCH
 
-def fake_tank(monkeypatch, law, vdd=0.7):
+def fake_tank(monkeypatch, law):
     runs = []
 
     def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK):
-        volts = vdd if vtune == "{vdd}" else float(vtune)
-        runs.append(volts)
-        return {"frequency_hz": law(volts), "vtune_v": volts}
+        runs.append((float(vtune), wire_tank))
+        return {"frequency_hz": law(float(vtune)), "vtune_v": float(vtune)}
 
     monkeypatch.setattr(bench_tank, "tank_point", tank_point)
     return runs
@@ -122,19 +121,41 @@ def fake_tank(monkeypatch, law, vdd=0.7):
 def test_vtune_found_on_a_curved_law(monkeypatch):
     law = lambda v: 7.1e9 + 2.0e9 * np.tanh(v / 0.3)
     runs = fake_tank(monkeypatch, law)
-    vtune = bench_tank.find_vtune("unused", target_hz=8e9)
+    vtune = bench_tank.find_vtune("unused", target_hz=8e9, vdd=0.7)
     assert law(vtune) == pytest.approx(8e9, rel=1e-4)
-    assert len(runs) == 2 + bench_tank.TUNING_STEPS
+    assert runs[:2] == [(0.0, 1), (0.7, 1)]
+    assert len(runs) <= 2 + bench_tank.TUNING_STEPS
 
 
-def test_vtune_found_on_a_falling_law(monkeypatch):
+def test_vtune_found_on_a_falling_law_at_the_wires_asked_for(monkeypatch):
     law = lambda v: 9.1e9 - 2.0e9 * np.tanh(v / 0.3)
+    runs = fake_tank(monkeypatch, law)
+    tuned = bench_tank.tune("unused", target_hz=8e9, wire_tank=2, vdd=0.7)
+    assert law(tuned.vtune) == pytest.approx(8e9, rel=1e-4)
+    assert tuned.frequency_hz == law(tuned.vtune)
+    assert {wires for _, wires in runs} == {2}
+
+
+@pytest.mark.parametrize("law", [lambda v: 8.2e9 + 1e9 * v, lambda v: 7.9e9 - 1e9 * v])
+def test_target_outside_the_range_raises(monkeypatch, law):
     fake_tank(monkeypatch, law)
-    vtune = bench_tank.find_vtune("unused", target_hz=8e9)
-    assert law(vtune) == pytest.approx(8e9, rel=1e-4)
-
-
-def test_target_outside_the_range_raises(monkeypatch):
-    fake_tank(monkeypatch, lambda v: 8.2e9 + 1e9 * v)
     with pytest.raises(ValueError):
-        bench_tank.find_vtune("unused", target_hz=8e9)
+        bench_tank.find_vtune("unused", target_hz=8e9, vdd=0.7)
+
+
+def test_vdd_comes_from_the_corner_header(monkeypatch):
+    runs = fake_tank(monkeypatch, lambda v: 7.2e9 + 4e9 * v)
+    monkeypatch.setattr(bench_tank.simulate, "corner_param", lambda name: {"vdd": 0.665}[name])
+    assert bench_tank.find_vtune("unused", target_hz=8e9) == pytest.approx(0.2)
+    assert runs[1][0] == 0.665
+
+
+def test_wave_file_is_read_by_name(tmp_path):
+    t, positive, negative = tank_nodes(stop=1e-9)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([t, negative, positive]), header="time v(ckn) v(ckp)", comments="")
+    time, ckp, ckn = bench_tank.read_wave(path)
+    assert np.allclose(ckp, positive) and np.allclose(ckn, negative)
+    np.savetxt(path, np.column_stack([t, negative, positive]), header="time v(ckn) v(ckm)", comments="")
+    with pytest.raises(ValueError):
+        bench_tank.read_wave(path)

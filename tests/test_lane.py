@@ -22,15 +22,33 @@ def prbs7(count):
     return np.array(bits, dtype=np.int8)
 
 
-def synthetic_lane(bits, delay_uis, amplitude=0.1, supply=-0.02, settle_bits=20):
-    """Tank clock, far end carrying bits from delay_uis on, and a constant supply current."""
+def synthetic_lane(bits, delay_uis, amplitude=0.1, supply=-0.02, settle_bits=20, rate=16e9, rise_uis=0.3,
+                   jitter_uis=0.0, wander=0.0, wander_cycles=3):
+    """Tank clock and far end carrying bits from delay_uis on, with finite edges and a constant supply current.
+
+    Each data edge moves by its own seeded jitter, uniform within jitter_uis either way, and
+    tank and data share a cosine wander of amplitude wander (s) that runs wander_cycles whole
+    cycles over the span after settling."""
+    ui = 1 / rate
     step = 1e-12
     total = settle_bits + bits.size + 10
-    time = np.arange(0, total * UI, step)
-    clock = 0.3 * np.sin(2 * np.pi * 8e9 * time)
-    index = np.floor(time / UI - delay_uis).astype(int)
-    level = np.where((index >= 0) & (index < bits.size), bits[np.clip(index, 0, bits.size - 1)], 0)
-    far = amplitude * (2 * level - 1)
+    time = np.arange(0, total * ui, step)
+    start, stop = settle_bits * ui, time[-1]
+
+    def shift(moment):
+        return wander * np.cos(2 * np.pi * wander_cycles * (moment - start) / (stop - start))
+
+    index = np.arange(total + 1)
+    tank = index * ui + shift(index * ui)
+    clock = 0.3 * np.sin(np.pi * np.interp(time, tank, index))
+
+    edges = (np.arange(bits.size + 1) + delay_uis) * ui
+    edges = edges + shift(edges) + jitter_uis * ui * np.random.default_rng(5).uniform(-1, 1, edges.size)
+    levels = np.concatenate(([-1.0], 2.0 * bits - 1.0, [-1.0]))
+    rise = rise_uis * ui
+    corners = np.ravel(np.column_stack([edges - rise / 2, edges + rise / 2]))
+    values = np.ravel(np.column_stack([levels[:-1], levels[1:]]))
+    far = amplitude * np.interp(time, corners, values)
     return {
         "time": time, "ckp": 0.35 + clock / 2, "ckn": 0.35 - clock / 2,
         "far_p": 0.4 + far / 2, "far_n": 0.4 - far / 2,
@@ -47,8 +65,41 @@ def test_clean_link_has_no_errors_and_known_figures():
     assert result["prbs_bits"] >= 300
     assert result["far_eye_height_mv"] == pytest.approx(200.0, rel=0.02)
     assert result["far_eye_width_ui"] > 0.9
+    assert result["far_eye_width_tank_ui"] == pytest.approx(result["far_eye_width_ui"], abs=0.01)
+    assert result["tank_timing_error_ps"] < 0.1
     assert result["energy_pj_per_bit"] == pytest.approx(0.02 * 0.7 / 16e9 * 1e12, rel=1e-3)
-    assert result["lane_bit_rate_gbps"] == pytest.approx(16.0, rel=1e-3)
+    assert result["lane_bit_rate_gbps"] == pytest.approx(16.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("delay_uis, phase", [(7.3, 0.8), (7.9, 0.4)])
+def test_decision_sits_on_the_eye_centre(delay_uis, phase):
+    sent = prbs7(400)
+    wave = synthetic_lane(sent, delay_uis=delay_uis, rise_uis=0.3, jitter_uis=0.12)
+    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    assert result["far_decision_phase_ui"] == pytest.approx(phase, abs=0.03)
+    assert result["prbs_errors"] == 0
+    assert result["far_eye_height_mv"] == pytest.approx(200.0, rel=0.02)
+    assert result["far_eye_width_ui"] == pytest.approx(1 - 2 * 0.12, abs=0.03)
+
+
+def test_energy_divides_by_the_measured_rate():
+    sent = prbs7(400)
+    wave = synthetic_lane(sent, delay_uis=7.3, rate=15.9e9)
+    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    assert result["lane_bit_rate_gbps"] == pytest.approx(15.9, rel=1e-4)
+    assert result["energy_pj_per_bit"] == pytest.approx(0.02 * 0.7 / 15.9e9 * 1e12, rel=1e-3)
+    assert result["prbs_errors"] == 0
+
+
+def test_wander_common_to_tank_and_data_closes_the_fixed_rate_eye():
+    sent = prbs7(400)
+    wave = synthetic_lane(sent, delay_uis=7.3, rise_uis=0.1, wander=20e-12)
+    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    assert result["tank_timing_error_ps"] == pytest.approx(40.0, abs=1.5)
+    assert result["tank_timing_error_rms_ps"] == pytest.approx(20 / np.sqrt(2), abs=1.0)
+    assert result["far_eye_width_tank_ui"] > 0.95
+    assert result["far_eye_width_ui"] == pytest.approx(1 - 40e-12 / UI, abs=0.04)
+    assert result["prbs_errors"] == 0
 
 
 def test_inverted_far_end_is_all_errors():
@@ -64,6 +115,49 @@ def test_too_few_bits_fail():
     wave = synthetic_lane(sent, delay_uis=3.3)
     with pytest.raises(ValueError):
         lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=1000)
+
+
+# WAVEFORM FILE
+
+LANE_NAMES = ["time", "v(xlane.ckp)", "v(xlane.ckn)", "v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "i(vdd)"]
+
+
+def write_lane(path, names, rows=1200):
+    columns = {name: np.arange(rows) * (index + 1.0) for index, name in enumerate(LANE_NAMES)}
+    columns["time"] = np.arange(rows) * 1e-12
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names), comments="")
+    return columns
+
+
+def test_lane_wave_is_read_by_name(tmp_path):
+    path = tmp_path / "lane.txt"
+    order = ["time", "i(vdd)"] + [name for name in LANE_NAMES[1:] if name != "i(vdd)"]
+    columns = write_lane(path, order)
+    wave = lane.read_wave(path)
+    assert np.array_equal(wave["supply"], columns["i(vdd)"])
+    assert np.array_equal(wave["ckp"], columns["v(xlane.ckp)"])
+    assert np.array_equal(wave["pad_n"], columns["v(pad_n)"])
+
+
+@pytest.mark.parametrize("names", [
+    ["time", "i(vdd)", "v(xlane.ckn)", "v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)", "v(ckp)"],
+    ["time", "v(xlane.ckp)", "v(xlane.ckn)", "v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_n)"],
+    ["time", "v(xlane.ckp)", "v(xlane.ckn)", "v(far_p)", "v(far_n)", "v(pad_p)", "v(pad_p)", "i(vdd)"],
+])
+def test_lane_wave_with_other_names_fails(tmp_path, names):
+    path = tmp_path / "lane.txt"
+    rows = 1200
+    np.savetxt(path, np.column_stack([np.arange(rows) * 1e-12] + [np.ones(rows)] * (len(names) - 1)),
+               header=" ".join(names), comments="")
+    with pytest.raises(ValueError):
+        lane.read_wave(path)
+
+
+def test_short_lane_wave_fails(tmp_path):
+    path = tmp_path / "lane.txt"
+    write_lane(path, LANE_NAMES, rows=50)
+    with pytest.raises(ValueError):
+        lane.read_wave(path)
 
 
 def test_sent_bits_reader(tmp_path):

@@ -143,6 +143,15 @@ def test_eye_phase_and_decisions_follow_the_data_delay(delay, phase, first_bit):
     assert np.array_equal(measure.decide_bits(t, -v, crossing, eye.phase)[:expected.size], 1 - expected)
 
 
+@pytest.mark.parametrize("delay, phase", [(20e-12, 0.82), (50e-12, 0.30)])
+def test_flat_topped_eye_is_decided_in_its_middle(delay, phase):
+    bits = prbs7(254)
+    t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=delay, rise=10e-12)
+    eye = measure.fold_eye(t, v, tank_crossings(t))
+    assert eye.phase == pytest.approx(phase, abs=0.01)
+    assert eye.height == pytest.approx(0.2, abs=1e-6)
+
+
 def test_eye_refuses_bad_inputs():
     bits = prbs7(64)
     t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=20e-12, rise=10e-12)
@@ -212,3 +221,122 @@ def test_energy_per_bit():
 def test_energy_refuses_bad_inputs(current, vdd, rate):
     with pytest.raises(ValueError):
         measure.energy_pj_per_bit(current, vdd, rate)
+
+
+# FIXED-RATE CLOCK
+
+def wandering_link(amplitude, cycles=4, bits_count=508, rise=10e-12, delay=20e-12):
+    """Tank crossings and NRZ data that share a cosine timing wander of the given amplitude.
+
+    The wander runs whole cycles over the data, so a straight line fitted to the crossings
+    is the nominal clock and the residual is the wander itself."""
+    bits = np.tile(prbs7(254), 2)[:bits_count]
+    span = bits_count * UI
+
+    def wander(time):
+        return amplitude * np.cos(2 * np.pi * cycles * time / span)
+
+    levels = np.where(bits == 1, 0.1, -0.1)
+    jitter = wander(np.arange(bits.size) * UI + delay)
+    t, v = nrz(levels, delay=delay, rise=rise, jitter=jitter)
+    index = np.arange(bits_count + 1)
+    clock = index * UI + wander(index * UI)
+    return t, v, clock, bits
+
+
+def test_fitted_clock_of_a_steady_tank_is_its_crossings():
+    crossing = 3e-9 + np.arange(400) * 63e-12
+    clock = measure.fitted_clock(crossing)
+    assert clock.period == pytest.approx(63e-12, rel=1e-9)
+    assert np.allclose(clock.times, crossing, atol=1e-18)
+    assert np.max(np.abs(clock.error)) < 1e-18
+
+
+def test_fitted_clock_error_is_the_wander():
+    index = np.arange(1000)
+    wander = 20e-12 * np.cos(2 * np.pi * 5 * index / index.size)
+    clock = measure.fitted_clock(1e-9 + index * UI + wander)
+    assert clock.period == pytest.approx(UI, rel=1e-6)
+    assert np.ptp(clock.error) == pytest.approx(40e-12, rel=0.01)
+    assert np.allclose(clock.error, wander, atol=0.1e-12)
+
+
+def test_fitted_clock_refuses_a_missing_crossing():
+    crossing = np.delete(np.arange(200) * UI, 120)
+    with pytest.raises(ValueError):
+        measure.fitted_clock(crossing)
+    with pytest.raises(ValueError):
+        measure.fitted_clock([1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.fitted_clock([3e-9, 2e-9, 1e-9, 0.0])
+
+
+def test_wander_common_to_clock_and_data_closes_only_the_fixed_rate_fold():
+    t, v, tank, bits = wandering_link(20e-12)
+    clock = measure.fitted_clock(tank[tank <= t[-1]])
+    assert np.ptp(clock.error) == pytest.approx(40e-12, rel=0.02)
+
+    tank_eye = measure.fold_eye(t, v, tank)
+    fixed_eye = measure.fold_eye(t, v, clock.times)
+    assert tank_eye.width > 0.95
+    assert fixed_eye.width == pytest.approx(1 - 40e-12 / UI, abs=0.03)
+    assert fixed_eye.height == pytest.approx(0.2, abs=0.005)
+
+    decided = measure.decide_bits(t, v, clock.times, fixed_eye.phase)
+    assert measure.compare_prbs(decided, bits, max_latency=2, min_bits=500, min_latency=-2) == (0, 507, 0)
+
+
+@pytest.mark.parametrize("amplitude", [5e-12, 12e-12])
+def test_fixed_rate_fold_closes_by_the_wander_peak_to_peak(amplitude):
+    t, v, tank, _ = wandering_link(amplitude)
+    clock = measure.fitted_clock(tank[tank <= t[-1]])
+    eye = measure.fold_eye(t, v, clock.times)
+    assert eye.width == pytest.approx(1 - 2 * amplitude / UI, abs=0.03)
+
+
+# WAVEFORM FILES
+
+def write_table(path, header, columns):
+    np.savetxt(path, np.column_stack(columns), header=" ".join(header), comments="")
+
+
+def test_vectors_are_read_by_name_in_any_order(tmp_path):
+    path = tmp_path / "wave.txt"
+    t = np.arange(6) * 1e-12
+    write_table(path, ["time", "i(vdd)", "v(a)"], [t, -t, 2 * t])
+    wave = measure.read_vectors(path, ["v(a)", "I(VDD)", "time"])
+    assert np.allclose(wave["v(a)"], 2 * t) and np.allclose(wave["I(VDD)"], -t) and np.allclose(wave["time"], t)
+    assert sorted(measure.read_vectors(path)) == ["i(vdd)", "time", "v(a)"]
+
+
+@pytest.mark.parametrize("header, columns", [
+    (["time", "v(b)"], 2),
+    (["time", "v(a)", "v(a)"], 3),
+    (["time", "v(a)"], 3),
+    (["v(a)", "time"], 2),
+])
+def test_vectors_refuse_mismatched_names(tmp_path, header, columns):
+    path = tmp_path / "wave.txt"
+    write_table(path, header, [np.arange(4.0)] * columns)
+    with pytest.raises(ValueError):
+        measure.read_vectors(path, ["time", "v(a)"])
+
+
+def test_vectors_refuse_a_file_without_names_or_rows(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.ones((5, 2)))
+    with pytest.raises(ValueError):
+        measure.read_vectors(path, ["time"])
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(ValueError):
+        measure.read_vectors(path, ["time", "v(a)"])
+    path.write_text("time v(a)\n0 1\n1e-12 nan\n")
+    with pytest.raises(ValueError):
+        measure.read_vectors(path, ["time", "v(a)"])
+    with pytest.raises(FileNotFoundError):
+        measure.read_vectors(tmp_path / "none.txt", ["time"])
+
+
+def test_energy_divides_by_the_rate_given():
+    assert measure.energy_pj_per_bit(22.5e-3, 0.7, 15.9e9) == pytest.approx(22.5e-3 * 0.7 / 15.9e9 * 1e12)
+    assert measure.energy_pj_per_bit(22.5e-3, 0.7, 15.9e9) > measure.energy_pj_per_bit(22.5e-3, 0.7, 16e9)

@@ -1,0 +1,212 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import simulate  # noqa: E402
+
+CLEAN = """
+Circuit: probe
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 208
+supply_a            =  -2.500000e-03 from=  1.000000e-09 to=  2.000000e-09
+tank_first          =  1.234000e-09
+swing_v = 3.100000e-01
+tank_frequency_ghz = 8.0125
+"""
+
+FAILED_MEASURE = """
+Error: measure  tank_last  when(WHEN) : out of interval
+ meas tran tank_last when v(ckp)=v(ckn) rise=7 td=1e-9 failed!
+"""
+
+LOOP = """
+top                 =  6.100000e-01 at=  1.252800e-09
+top                 =  6.300000e-01 at=  1.502800e-09
+"""
+
+NETLIST = """* cells
+.subckt tank ckp ckn vtune vdd vss
+Nn1 ckp ckn vss vss nmos_lvt nfin=8
+.ends tank
+
+* edge_sampler
+.SUBCKT edge_sampler in_p in_n ck out vdd vss
+Nin1 x_n in_p tail vss nmos_lvt nfin=192
+.ends edge_sampler
+"""
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n.param vdd=0.7\n.param rscale=1\n")
+    netlist.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = tmp_path / "probe.cir"
+    deck.write_text("probe deck\n.param vtune=0.3\nVtune vtune 0 {vtune}\n.control\nrun\n.endc\n.end\n")
+    return deck
+
+
+def canned(monkeypatch, log, returncode=0):
+    """ngspice stand-in that writes log as its output."""
+    calls = []
+
+    def run(command, cwd, stdout, **options):
+        calls.append((command, Path(cwd)))
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, returncode)
+
+    monkeypatch.setattr(simulate.subprocess, "run", run)
+    return calls
+
+
+# CLEAN RUN
+
+def test_clean_log_gives_its_figures(corner, tmp_path, monkeypatch):
+    calls = canned(monkeypatch, CLEAN)
+    figures, log = simulate.run_deck(corner, tmp_path / "run", params={"vtune": 0.25},
+                                     expect=("tank_frequency_ghz", "SWING_V"))
+    assert figures == {"supply_a": -2.5e-3, "tank_first": 1.234e-9, "swing_v": 0.31, "tank_frequency_ghz": 8.0125}
+    assert log == CLEAN
+    assert calls == [(["ngspice", "-b", "probe.cir"], tmp_path / "run")]
+    wrapped = (tmp_path / "run" / "probe.cir").read_text().splitlines()
+    assert wrapped[0] == "probe deck" and ".param vtune=0.25" in wrapped
+    assert wrapped[1].startswith(".include ") and wrapped[1].endswith("header.spice")
+
+
+def test_nonzero_exit_fails(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN, returncode=1)
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run")
+
+
+def test_missing_corner_files_fail(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run")
+
+
+# FAILURES IN THE LOG
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-20: trouble with node \"ckp\"",
+    "tran simulation(s) aborted",
+    "Error on line 12 : Xtank ckp ckn vtune vdd 0 tank",
+    "Error: no such vector v(ckq)",
+])
+def test_fatal_lines_fail(corner, tmp_path, monkeypatch, line):
+    canned(monkeypatch, CLEAN + line + "\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run")
+
+
+def test_failed_measure_fails(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN + FAILED_MEASURE)
+    with pytest.raises(simulate.SimulationError, match="tank_last"):
+        simulate.run_deck(corner, tmp_path / "run")
+
+
+def test_failed_measure_listed_in_may_fail_is_left_out(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN + FAILED_MEASURE)
+    figures, _ = simulate.run_deck(corner, tmp_path / "run", may_fail=("TANK_LAST",))
+    assert "tank_last" not in figures and figures["tank_frequency_ghz"] == 8.0125
+
+
+def test_failed_measure_not_listed_fails_beside_a_listed_one(corner, tmp_path, monkeypatch):
+    other = FAILED_MEASURE.replace("tank_last", "edge_first")
+    canned(monkeypatch, CLEAN + FAILED_MEASURE + other)
+    with pytest.raises(simulate.SimulationError, match="edge_first"):
+        simulate.run_deck(corner, tmp_path / "run", may_fail=("tank_last",))
+
+
+def test_may_fail_matches_the_measure_name_not_a_word_of_its_line(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN + FAILED_MEASURE)
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run", may_fail=("ckp", "rise"))
+
+
+def test_measure_failed_outside_the_control_block_fails(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN + "tank_last           =  failed\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run")
+    assert "tank_last" not in simulate.run_deck(corner, tmp_path / "run", may_fail=("tank_last",))[0]
+
+
+@pytest.mark.parametrize("expect", [("tank_frequency_ghz", "divider_swing_v"), ("tank_frequency",)])
+def test_missing_expected_figure_fails(corner, tmp_path, monkeypatch, expect):
+    canned(monkeypatch, CLEAN)
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run", expect=expect)
+
+
+def test_figure_that_is_not_a_number_counts_as_missing(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN.replace("8.0125", "nan"))
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run", expect=("tank_frequency_ghz",))
+
+
+# DUPLICATE FIGURES
+
+@pytest.mark.parametrize("values", [("8.0125", "7.9"), ("7.9", "8.0125"), ("8.0125", "8.0125")])
+def test_figure_printed_twice_fails(corner, tmp_path, monkeypatch, values):
+    log = CLEAN.replace("8.0125", values[0]) + f"tank_frequency_ghz = {values[1]}\n"
+    canned(monkeypatch, log)
+    with pytest.raises(simulate.SimulationError, match="tank_frequency_ghz"):
+        simulate.run_deck(corner, tmp_path / "run")
+
+
+def test_figure_printed_twice_in_another_case_fails(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN + "TANK_FREQUENCY_GHZ = 7.9\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run")
+
+
+def test_declared_loop_measure_is_allowed_and_withheld(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN + LOOP)
+    with pytest.raises(simulate.SimulationError, match="top"):
+        simulate.run_deck(corner, tmp_path / "run")
+    figures, _ = simulate.run_deck(corner, tmp_path / "run", repeated=("top",))
+    assert "top" not in figures and figures["swing_v"] == 0.31
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run", expect=("top",), repeated=("top",))
+
+
+# NETLIST AND DECK PARTS
+
+def test_subckt_text_comes_from_the_netlist(corner):
+    text = simulate.subckt_text("edge_sampler")
+    assert text.splitlines()[0].startswith(".SUBCKT edge_sampler ")
+    assert text.splitlines()[-1] == ".ends edge_sampler"
+    assert "Nin1 x_n in_p tail" in text and "Nn1" not in text
+    assert "Nn1 ckp ckn" in simulate.subckt_text("TANK")
+
+
+def test_subckt_text_missing_or_doubled_fails(corner, tmp_path):
+    with pytest.raises(simulate.SimulationError):
+        simulate.subckt_text("driver")
+    Path(simulate.corner_files()[1]).write_text(NETLIST + NETLIST)
+    with pytest.raises(simulate.SimulationError):
+        simulate.subckt_text("tank")
+    Path(simulate.corner_files()[1]).write_text(".subckt tank a b\nN1 a b 0 0 nmos_lvt nfin=1\n")
+    with pytest.raises(simulate.SimulationError):
+        simulate.subckt_text("tank")
+
+
+def test_netlist_part_stops_at_the_control_block(corner):
+    assert simulate.netlist_part(corner) == ["probe deck", ".param vtune=0.3", "Vtune vtune 0 {vtune}"]
+    corner.write_text("no control\nR1 a 0 1\n.end\n")
+    with pytest.raises(ValueError):
+        simulate.netlist_part(corner)
+
+
+def test_corner_param_reads_the_header(corner):
+    assert simulate.corner_param("vdd") == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        simulate.corner_param("cscale")

@@ -1,0 +1,110 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import tuning  # noqa: E402
+
+TARGET = 8e9
+
+
+def recorded(law):
+    runs = []
+
+    def frequency_at(vtune):
+        runs.append(vtune)
+        return law(vtune)
+
+    return frequency_at, runs
+
+
+# KNOWN LAWS
+
+def test_linear_law_lands_on_its_vtune():
+    frequency_at, runs = recorded(lambda v: 7.2e9 + 4e9 * v)
+    tuned = tuning.tune(frequency_at, TARGET, (0.0, 0.7))
+    assert tuned.vtune == pytest.approx(0.2, abs=1e-6)
+    assert tuned.frequency_hz == pytest.approx(TARGET, rel=1e-6)
+    assert runs[:2] == [0.0, 0.7] and len(runs) == 3
+
+
+@pytest.mark.parametrize("law", [
+    lambda v: 7.1e9 + 2.0e9 * np.tanh(v / 0.3),
+    lambda v: 9.1e9 - 2.0e9 * np.tanh(v / 0.3),
+    lambda v: 7.0e9 + 3.0e9 * np.sqrt(v),
+    lambda v: 9.0e9 - 3.0e9 * np.sqrt(v),
+], ids=["rising", "falling", "rising root", "falling root"])
+def test_curved_laws_of_both_slopes_meet_the_target(law):
+    frequency_at, runs = recorded(law)
+    tuned = tuning.tune(frequency_at, TARGET, (0.0, 0.7))
+    assert law(tuned.vtune) == pytest.approx(TARGET, rel=tuning.PRECISION)
+    assert tuned.error == pytest.approx(law(tuned.vtune) / TARGET - 1)
+    assert tuned.vtune in runs
+    assert len(runs) <= 2 + tuning.STEPS
+
+
+def test_result_is_a_measured_point_not_the_next_guess():
+    law = lambda v: 7.1e9 + 2.0e9 * np.tanh(v / 0.3)
+    frequency_at, runs = recorded(law)
+    tuned = tuning.tune(frequency_at, TARGET, (0.0, 0.7), steps=4, precision=0.0)
+    assert len(runs) == 6 and tuned.vtune == runs[-1]
+    assert tuned.frequency_hz == law(tuned.vtune)
+    assert abs(tuned.error) > 1e-4
+
+
+# FAILURES
+
+@pytest.mark.parametrize("law", [
+    lambda v: 8.2e9 + 1e9 * v,
+    lambda v: 7.0e9 + 1e9 * v,
+    lambda v: 7.9e9 - 1e9 * v,
+    lambda v: 9.0e9 - 1e9 * v,
+], ids=["rising above", "rising below", "falling below", "falling above"])
+def test_target_outside_the_range_raises(law):
+    with pytest.raises(tuning.TuningError):
+        tuning.tune(law, TARGET, (0.0, 0.7))
+
+
+def test_target_just_outside_the_range_raises_though_an_end_is_close():
+    with pytest.raises(tuning.TuningError):
+        tuning.tune(lambda v: 7.0e9 + 1.42e9 * v, TARGET, (0.0, 0.7))
+
+
+def test_a_tank_that_hops_across_the_target_raises():
+    law = lambda v: 7.9e9 if v < 0.35 else 8.1e9
+    with pytest.raises(tuning.TuningError):
+        tuning.tune(law, TARGET, (0.0, 0.7))
+
+
+def test_too_few_steps_for_a_steep_law_raise():
+    law = lambda v: 7.0e9 + 2.0e9 * np.tanh((v - 0.6) / 0.01) / 2 + 1e9
+    frequency_at, runs = recorded(law)
+    with pytest.raises(tuning.TuningError):
+        tuning.tune(frequency_at, TARGET * 1.002, (0.0, 0.7), steps=2)
+    assert len(runs) == 4
+    assert tuning.tune(law, TARGET * 1.002, (0.0, 0.7), steps=40).error == pytest.approx(0.0, abs=tuning.TOLERANCE)
+
+
+@pytest.mark.parametrize("value", [0.0, -8e9, np.nan])
+def test_a_dead_tank_raises(value):
+    with pytest.raises(tuning.TuningError):
+        tuning.tune(lambda v: value if v > 0.5 else 7e9, TARGET, (0.0, 0.7))
+
+
+def test_an_empty_range_or_no_steps_raise():
+    with pytest.raises(ValueError):
+        tuning.tune(lambda v: 8e9, TARGET, (0.7, 0.0))
+    with pytest.raises(ValueError):
+        tuning.tune(lambda v: 8e9, TARGET, (0.0, 0.7), steps=0)
+
+
+# CHECK
+
+def test_check_in_both_directions():
+    assert tuning.check(8.03e9, TARGET) == pytest.approx(0.00375)
+    assert tuning.check(7.97e9, TARGET) == pytest.approx(-0.00375)
+    for frequency in (8.05e9, 7.95e9, np.nan, 0.0):
+        with pytest.raises(tuning.TuningError):
+            tuning.check(frequency, TARGET)
