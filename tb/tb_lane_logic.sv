@@ -177,7 +177,7 @@ module tb_lane_logic;
     $display("reset_unknown_outputs = %0d", unknowns);
     if (unknowns != 0) failures++;
     $display("failures = %0d", failures);
-    $finish;
+    $finish(0);
   end
 
 endmodule

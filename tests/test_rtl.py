@@ -15,8 +15,8 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 VDD = 0.7
 
 
-def compile_bench(top, output):
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(output), str(top), *map(str, RTL)],
+def compile_bench(top, output, rtl=RTL):
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(output), str(top), *map(str, rtl)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "warning" not in result.stderr.lower(), result.stderr
@@ -43,6 +43,38 @@ def test_logic_bench(tmp_path):
     assert found["prbs7_mismatches"] == 0 and found["prbs31_mismatches"] == 0
     assert found["prbs7_clean_errors"] == 0 and found["prbs31_clean_errors"] == 0
     assert found["prbs7_single_errors"] == 3 and found["prbs31_single_errors"] == 3
+
+
+def run_reset_bench(tmp_path, rtl=RTL):
+    compile_bench(ROOT / "tb" / "tb_reset.sv", tmp_path / "tb_reset.vvp", rtl)
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb_reset.vvp")], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    return figures(run.stdout)
+
+
+def test_reset_bench(tmp_path):
+    found = run_reset_bench(tmp_path)
+    assert found["reset_unknown_outputs"] == 0
+    assert found["reset_samples"] > 1000
+
+
+def test_reset_bench_finds_a_register_without_reset(tmp_path):
+    rtl = []
+    for source in RTL:
+        copy = tmp_path / source.name
+        text = source.read_text()
+        if source.name == "lane_registers.sv":
+            kept = text.replace("""  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      read_data <= '0;
+    else
+      case (address)""", """  always_ff @(posedge clock) begin
+      case (address)""")
+            assert kept != text
+            text = kept
+        copy.write_text(text)
+        rtl.append(copy)
+    assert run_reset_bench(tmp_path, rtl)["reset_unknown_outputs"] == 16
 
 
 # NGSPICE COSIMULATION

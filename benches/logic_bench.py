@@ -1,0 +1,141 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import training  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "training_synthetic.hex"
+BENCHES = {
+    "training": [ROOT / "tb" / "tb_training.sv", ROOT / "tb" / "training_channel.sv"],
+    "reset": [ROOT / "tb" / "tb_reset.sv"],
+    "datapath": [ROOT / "tb" / "tb_lane_logic.sv"],
+}
+REQUIRED = {
+    "training": ("cases", "failures", "case_flip_a_x100", "case_flip_b_x100"),
+    "reset": ("reset_unknown_outputs", "reset_samples"),
+    "datapath": ("failures", "reset_unknown_outputs", "prbs7_mismatches", "prbs31_mismatches"),
+}
+FIGURE_LINE = re.compile(r"(\w+) = (-?\d+)")
+CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)\b.*")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def require_tool(name):
+    if shutil.which(name) is None:
+        raise BenchError(f"{name} is not installed")
+
+
+def compile_bench(name, work):
+    executable = work / f"{name}.vvp"
+    files = BENCHES[name] + sorted((ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(executable), *map(str, files)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "warning" in result.stderr.lower():
+        raise BenchError(f"{name} bench does not compile:\n{result.stderr}")
+    return executable
+
+
+def run_bench(executable, arguments, work):
+    result = subprocess.run(["vvp", "-n", str(executable), *arguments], capture_output=True, text=True, cwd=work)
+    (work / f"{executable.stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{executable.stem} bench failed (exit {result.returncode}):\n{result.stdout}\n{result.stderr}")
+    return result.stdout
+
+
+def parse_output(text, name):
+    """Figures and case lines of one bench; a stray line, a duplicate or a missing figure raises."""
+    figures = {}
+    cases = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        figure = FIGURE_LINE.fullmatch(line)
+        verdict = CASE_LINE.fullmatch(line)
+        if figure:
+            if figure.group(1) in figures:
+                raise BenchError(f"{name}: {figure.group(1)} printed twice")
+            figures[figure.group(1)] = int(figure.group(2))
+        elif verdict:
+            if any(case == verdict.group(1) for case, _, _ in cases):
+                raise BenchError(f"{name}: case {verdict.group(1)} printed twice")
+            cases.append((verdict.group(1), verdict.group(2) == "pass", line))
+        else:
+            raise BenchError(f"{name}: unparsed line {line!r}")
+    missing = [figure for figure in REQUIRED[name] if figure not in figures]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)}")
+    return figures, cases
+
+
+def summarise(training, reset, datapath):
+    """The bench's figures from the three parsed outputs; counts that disagree raise."""
+    training_figures, cases = training
+    reset_figures, _ = reset
+    datapath_figures, _ = datapath
+    failed = sum(1 for _, passed, _ in cases if not passed)
+    if training_figures["cases"] != len(cases):
+        raise BenchError(f"training: cases = {training_figures['cases']} but {len(cases)} case lines")
+    if training_figures["failures"] != failed:
+        raise BenchError(f"training: failures = {training_figures['failures']} but {failed} failed case lines")
+    if reset_figures["reset_samples"] <= 0:
+        raise BenchError("reset: no samples taken")
+    return {
+        "failures": training_figures["failures"] + datapath_figures["failures"],
+        "cases": len(cases),
+        "reset_unknown_outputs": reset_figures["reset_unknown_outputs"],
+        "training_failures": training_figures["failures"],
+        "datapath_failures": datapath_figures["failures"],
+        "datapath_unknown_samples": datapath_figures["reset_unknown_outputs"],
+        "case_flip_a_x100": training_figures["case_flip_a_x100"],
+        "case_flip_b_x100": training_figures["case_flip_b_x100"],
+    }
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Logic bench: training around a case, reset test, PRBS datapath.")
+    parser.add_argument("--case", type=Path, default=CASE, help="training case file")
+    parser.add_argument("--out", type=Path, default=None, help="work folder (default $SIGNOFF_DIR or build/logic)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        for tool in ("iverilog", "vvp"):
+            require_tool(tool)
+        case = arguments.case.resolve()
+        try:
+            training.check_case(case)
+        except training.TrainingError as error:
+            raise BenchError(str(error)) from error
+        work = arguments.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench")
+        work = work.resolve()
+        work.mkdir(parents=True, exist_ok=True)
+
+        outputs = {}
+        for name in BENCHES:
+            executable = compile_bench(name, work)
+            extra = [f"+case={case}"] if name == "training" else []
+            outputs[name] = parse_output(run_bench(executable, extra, work), name)
+        figures = summarise(outputs["training"], outputs["reset"], outputs["datapath"])
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    for _, _, line in outputs["training"][1]:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
