@@ -32,7 +32,7 @@ module training_loop #(
 
   // The first eight samples after every code or rotation change are dropped. The interpolator
   // settles within 1.5 ns and the pattern reaches the hand-over flip-flop about four words after
-  // it leaves the logic, so eight words leave a margin of two.
+  // it leaves the logic, so eight words cover both twice over.
   localparam int SETTLE = 8;
 
   typedef enum logic [2:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, CHECK} state_t;
