@@ -40,6 +40,8 @@ Every lock is checked for a code within one code of the flip of the position it 
 
 The synthetic case (tests/make_training_case.py) has its flips at 95.4 (A) and 112.7 (B), 32 codes a bit and 0.3 codes of timing noise. The logic bench takes about 35 CPU seconds.
 
+The lock rule needs a steep flip. With the synthetic case's timing noise raised and three seeds at slot 2, every loop locked at 0.6 and 1.0 codes rms (1.0 codes is 3.9 ps), while at 1.5 codes three of six loops timed out, because one side of the pair then rarely averages 24 of 32. The model assumes 0.5 ps rms of tank jitter (0.13 codes).
+
 ## Ports of lane_logic
 
 | port | width | direction | use |
