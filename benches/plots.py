@@ -1,6 +1,7 @@
 """Small PNG plots for the datasheet from a lane bench run folder."""
 
 import argparse
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -41,35 +42,27 @@ def far_end_eye(wave_path, png_path, title, settle_bits=lane.SETTLE_BITS, traces
 
 
 def read_trace(path):
-    """Steps of the training trace, one line a step (step number, stream A or B, code), per stream."""
-    lines = Path(path).read_text().splitlines()
+    """Steps of the training trace, one line 'step stream code' a step, as (steps, codes) per stream."""
     trace = {"A": ([], []), "B": ([], [])}
-    for number, line in enumerate(lines, 1):
-        fields = line.replace(",", " ").split()
-        if not fields:
-            continue
-        if len(fields) != 3 or not fields[0].isdigit() or not fields[2].isdigit():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        match = re.fullmatch(r"(\d+) ([AB]) (\d+)", line.strip())
+        if not match or int(match.group(3)) > 127:
             raise ValueError(f"{path} line {number} is not 'step stream code': {line!r}")
-        stream = {"a": "A", "0": "A", "b": "B", "1": "B"}.get(fields[1].lower())
-        code = int(fields[2])
-        if stream is None or code > 127:
-            raise ValueError(f"{path} line {number} names no stream or a code past 127: {line!r}")
-        trace[stream][0].append(int(fields[0]))
-        trace[stream][1].append(code)
+        trace[match.group(2)][0].append(int(match.group(1)))
+        trace[match.group(2)][1].append(int(match.group(3)))
     if not trace["A"][0] and not trace["B"][0]:
         raise ValueError(f"{path} holds no steps")
-    return {stream: (np.array(steps), np.array(values)) for stream, (steps, values) in trace.items()}
+    return {stream: (np.array(steps), np.array(codes)) for stream, (steps, codes) in trace.items()}
 
 
 def training_trace(trace_path, png_path, title="training"):
     trace = read_trace(trace_path)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)
-    for stream, (steps, values) in trace.items():
+    for stream, (steps, codes) in trace.items():
         if steps.size:
-            axis.step(steps, values, where="post", linewidth=1, label=f"stream {stream}")
-    axis.set_ylim(0, 127)
+            axis.step(steps, np.unwrap(codes, period=128), where="post", linewidth=1, label=f"stream {stream}")
     axis.set_xlabel("step")
-    axis.set_ylabel("code")
+    axis.set_ylabel("code, unwrapped past 127")
     axis.set_title(title)
     axis.legend(loc="best", fontsize="small")
     axis.grid(alpha=0.3)

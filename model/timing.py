@@ -20,6 +20,7 @@ TANK_PERIOD_CODES = 16
 DIVIDER_TANK_PERIODS = 4
 BITS_PER_DIVIDER_PERIOD = 4
 JITTER_S = 0.5e-12
+LARGEST_FALL_STEPS = 0.5
 FULL_SCALE = 65535
 CASE_LINES = len(STREAMS) * CODES * POSITIONS
 
@@ -42,9 +43,14 @@ class PhaseTable:
         steps = (np.diff(phases) + period / 2) % period - period / 2
         phases = phases[0] + np.concatenate(([0.0], np.cumsum(steps)))
         extended = np.append(phases, phases[0] + period)
-        if np.any(np.diff(extended) <= 0):
-            worst = int(np.argmin(np.diff(extended)))
-            raise ValueError(f"phase does not rise from code {worst} to {(worst + 1) % CODES} after unwrapping")
+
+        # The transistor interpolator steps back by about 0.4 ps at each quadrant change at ss, so a
+        # small fall is kept. A fall of half a mean step or more is a garbled table.
+        fall = -np.diff(extended) / (period / CODES)
+        if np.max(fall) >= LARGEST_FALL_STEPS:
+            worst = int(np.argmax(fall))
+            raise ValueError(f"phase falls by {fall[worst]:.2f} of a step from code {worst} to "
+                             f"{(worst + 1) % CODES} after unwrapping")
 
         self.phases = phases
         self.extended = extended

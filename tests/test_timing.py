@@ -74,6 +74,24 @@ def test_garbled_table_raises(garble):
         timing.PhaseTable(phases, divider_s)
 
 
+def stepping_back_table(fall_s):
+    steps = np.full(128, STEP_S)
+    steps[[32, 64, 96]] = -fall_s
+    steps[[33, 65, 97]] = 2 * STEP_S + fall_s - 0.5e-12
+    steps[0] = 0.0
+    return timing.PhaseTable(np.cumsum(steps), DIVIDER_S)
+
+
+def test_small_fall_at_a_quadrant_change_is_kept():
+    table = stepping_back_table(0.4e-12)
+    assert table.phase(64) - table.phase(63) == pytest.approx(-0.4e-12)
+
+
+def test_fall_of_more_than_half_a_step_raises():
+    with pytest.raises(ValueError):
+        stepping_back_table(2.5e-12)
+
+
 def test_table_file_is_read_with_the_tank_frequency(tmp_path):
     path = write_csv(tmp_path / "phase.csv", np.arange(128) * STEP_S)
     table = timing.PhaseTable.from_file(path, 8.0e9)
@@ -194,6 +212,15 @@ def test_lock_nearest_the_start_across_the_wrap(flip, start):
     assert timing.lock_code(linear_table(), flip, start) == pytest.approx(flip, abs=1e-6)
 
 
+@pytest.mark.parametrize("start, lock", [(50, 63 - 0.19 / 3.90625), (75, 64 + 0.19 / 5.56)])
+def test_lock_nearest_the_start_where_the_phase_steps_back(start, lock):
+    steps = np.full(128, STEP_S)
+    steps[64], steps[65] = -0.38e-12, 5.56e-12
+    steps[0] = 0.0
+    table = timing.PhaseTable(np.cumsum(steps), DIVIDER_S)
+    assert timing.lock_code(table, 63.5, start, jitter_s=0.01e-12) == pytest.approx(lock, abs=1e-3)
+
+
 @pytest.mark.parametrize("offset_v", [10e-3, -10e-3])
 def test_lock_moves_with_the_sampler_offset(offset_v):
     lock = timing.lock_code(linear_table(), FLIP, 92, offset_v=offset_v, slope=1e10)
@@ -259,6 +286,20 @@ def test_command_line_writes_a_case_that_its_own_command_regenerates(tmp_path):
     assert out.read_text() == first
 
 
+
+def test_committed_slow_corner_case_is_what_its_command_writes(tmp_path):
+    case = ROOT / "tests" / "cases" / "training_ss.hex"
+    header = case.read_text().splitlines()[0]
+    command = shlex.split(header.split("regenerate with ", 1)[1].rstrip("."))
+    command[command.index("--out") + 1] = str(tmp_path / "case.hex")
+    subprocess.run(command, cwd=ROOT, check=True, capture_output=True)
+    written = (tmp_path / "case.hex").read_text().splitlines()
+    assert written[1:] == case.read_text().splitlines()[1:]
+    values, flips = timing.read_case(case)
+    assert flips == (104.225, 119.873)
+    assert values[0, 104, 4] > 0x8000 > values[0, 105, 4]
+    assert values[1, 119, 4] > 0x8000 > values[1, 120, 4]
+
 # TRAINING TRACE PLOT
 
 def test_training_trace_plot(tmp_path):
@@ -273,7 +314,8 @@ def test_training_trace_plot(tmp_path):
     assert 0 < png.stat().st_size < 100_000
 
 
-@pytest.mark.parametrize("text", ["", "1 A\n", "1 C 40\n", "1 A 128\n", "x A 40\n", "1 A 40.5\n", "1 A 40 7\n"])
+@pytest.mark.parametrize("text", ["", "1 A\n", "1 C 40\n", "1 a 40\n", "1,A,40\n", "1 A 128\n", "x A 40\n",
+                                  "1 A 40.5\n", "1 A 40 7\n", "\n2 B 40\n"])
 def test_garbled_training_trace_raises(tmp_path, text):
     trace = tmp_path / "trace.txt"
     trace.write_text("0 A 92\n" + text if text else text)
