@@ -16,7 +16,8 @@ POSITIONS = 8
 STREAMS = ("A", "B")
 STEP = np.array([0, 0, 0, 0, 1, 1, 1, 1])
 RISING_POSITION = 4
-TANK_PERIOD_CODES = 16
+TANK_PERIOD_CODES = 32
+HALF_TANK_PERIOD_CODES = 16
 DIVIDER_TANK_PERIODS = 4
 BITS_PER_DIVIDER_PERIOD = 4
 JITTER_S = 0.5e-12
@@ -148,7 +149,9 @@ def lock_code(table, flip, start_code, jitter_s=JITTER_S, offset_v=0.0, slope=No
 
 
 def lock_error(lock, flip, period_codes=TANK_PERIOD_CODES):
-    """Signed lock - flip in codes, folded into one tank period (-8 to 8 codes)."""
+    """Signed lock - flip in codes, folded into one tank period (-16 to 16 codes).
+
+    Locks one 8 Gb/s bit apart are equally good, and a bit is one tank period, 32 codes."""
     difference = lock - flip
     return (difference + period_codes / 2) % period_codes - period_codes / 2
 
@@ -224,7 +227,7 @@ def main(argv):
     # EXPECTED LOCKS FROM THE RESET CODE
     jitter = args.jitter_ps * 1e-12
     lock_a = lock_code(table, args.flip_a, codes.reset_code_a(), jitter)
-    lock_b = lock_code(table, args.flip_b, round(lock_a) + TANK_PERIOD_CODES, jitter)
+    lock_b = lock_code(table, args.flip_b, round(lock_a) + HALF_TANK_PERIOD_CODES, jitter)
     for stream, flip, lock in (("A", args.flip_a, lock_a), ("B", args.flip_b, lock_b)):
         error = lock_error(lock, flip)
         print(f"stream {stream}: flip {flip:.3f}, expected lock {lock:.3f}, lock - flip {error:+.3f} codes")

@@ -228,8 +228,8 @@ def test_lock_moves_with_the_sampler_offset(offset_v):
 
 
 @pytest.mark.parametrize("lock, flip, error", [
-    (82.0, 80.5, 1.5), (79.0, 80.5, -1.5), (96.5, 80.5, 0.0), (64.5, 80.5, 0.0),
-    (2.0, 126.0, 4.0), (126.0, 2.0, -4.0), (87.0, 80.0, 7.0), (73.0, 80.0, -7.0),
+    (82.0, 80.5, 1.5), (79.0, 80.5, -1.5), (112.5, 80.5, 0.0), (48.5, 80.5, 0.0),
+    (96.5, 80.5, -16.0), (2.0, 126.0, 4.0), (126.0, 2.0, -4.0), (95.0, 80.0, 15.0), (65.0, 80.0, -15.0),
 ])
 def test_lock_error_is_taken_modulo_a_tank_period(lock, flip, error):
     assert timing.lock_error(lock, flip) == pytest.approx(error)
