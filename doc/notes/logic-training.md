@@ -14,7 +14,7 @@ The training sequencer (training_sequencer) trains stream A from its reset code 
 
 ## Where a lock lands
 
-The first rotation tried (r1 + 1) puts the nearest rising crossing above the start code at the read, and the second (r1) the nearest one below. With 32 codes a bit, the first try locks on any flip up to about 17.5 codes above the start, and otherwise the second try locks on the flip below, at most about 14.5 codes down. A flip of position 4 at 16 codes below the start therefore locks one bit (32 codes) up, on position 5. Both locks put the rising edge of the step at the sampler, and they are equal modulo one tank period (16 codes). The bench checks each lock against the flip of the position that the lock reads.
+The first rotation tried (r1 + 1) puts the nearest rising crossing above the start code at the read, and the second (r1) the nearest one below. With 32 codes a bit, the first try locks on any flip up to about 17.5 codes above the start, and otherwise the second try locks on the flip below, at most about 14.5 codes down. A flip of position 4 at 16 codes below the start therefore locks one bit (32 codes) up, on position 5. Both locks put the rising edge of the step at the sampler, and they are equal modulo one tank period (32 codes, one 8 Gb/s bit). The bench checks each lock against the flip of the position that the lock reads.
 
 ## Bench
 
