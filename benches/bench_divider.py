@@ -55,6 +55,26 @@ def find_vtune(run_dir, supply, target=TARGET_GHZ):
                        steps=TUNING_STEPS)
 
 
+def divider_on_target(run_dir, supply, target=TARGET_GHZ):
+    """Tuning and figures of the divider deck itself, its tank on target GHz.
+
+    The deck's interpolator and launch loads pull its tank off the tuning deck's law, so vtune
+    is found on the short tuning deck, then found again for the offset that the divider deck
+    itself shows. The figures are those of the divider run at the vtune returned."""
+    runs = {}
+
+    def divider_at(vtune):
+        figures, _ = simulate.run_deck(DIVIDER_DECK, run_dir, params={"vtune": f"{vtune:.6f}"},
+                                       expect=DIVIDER_FIGURES, repeated=DIVIDER_LOOP_MEASURES,
+                                       name=f"divider_{vtune:.6f}")
+        runs[vtune] = figures
+        return 1e9 * figures["tank_frequency_ghz"]
+
+    tuned = tuning.follow(divider_at, 1e9 * target, lambda vtune: 1e9 * tank_frequency(run_dir, vtune),
+                          (0.0, supply), cheap_steps=TUNING_STEPS)
+    return tuned, runs[tuned.vtune]
+
+
 def corner_supply():
     header = Path(simulate.corner_files()[0]).read_text()
     for line in header.splitlines():
@@ -67,10 +87,8 @@ def corner_supply():
 def run(run_dir, figures=None):
     """Divider figures at the corner in SIGNOFF_HEADER, tank tuned onto 8 GHz."""
     run_dir = Path(run_dir)
-    tuned = find_vtune(run_dir, corner_supply())
+    tuned, divider = divider_on_target(run_dir, corner_supply())
     vtune = tuned.vtune
-    divider, _ = simulate.run_deck(DIVIDER_DECK, run_dir, params={"vtune": f"{vtune:.6f}"},
-                                   expect=DIVIDER_FIGURES, repeated=DIVIDER_LOOP_MEASURES)
     converter, _ = simulate.run_deck(CONVERTER_DECK, run_dir, expect=CONVERTER_FIGURES,
                                      repeated=CONVERTER_LOOP_MEASURES)
 

@@ -15,6 +15,7 @@ class Tuning(NamedTuple):
     vtune: float            # V
     frequency_hz: float     # measured at vtune
     error: float            # frequency over target, less one
+    points: tuple = ()      # every (vtune, frequency) known to the search, in order
 
 
 def check(frequency_hz, target_hz, tolerance=TOLERANCE, what="tank"):
@@ -28,14 +29,31 @@ def check(frequency_hz, target_hz, tolerance=TOLERANCE, what="tank"):
     return error
 
 
-def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION, tolerance=TOLERANCE):
+def _measure(frequency_at, vtune, target_hz):
+    frequency = float(frequency_at(vtune))
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise TuningError(f"no tank frequency at vtune {vtune:.6f} V ({frequency})")
+    return Tuning(vtune, frequency, frequency / target_hz - 1)
+
+
+def _best(tried, target_hz, tolerance, points):
+    best = min(tried, key=lambda point: abs(point.error))
+    if abs(best.error) > tolerance:
+        record = ", ".join(f"{point.vtune:.4f} V {point.frequency_hz / 1e9:.4f} GHz" for point in tried)
+        raise TuningError(f"no vtune within {100 * tolerance:g} % of {target_hz / 1e9:.4f} GHz "
+                          f"after {len(tried)} runs ({record})")
+    return best._replace(points=tuple(points))
+
+
+def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION, tolerance=TOLERANCE, known=()):
     """vtune inside vtune_range at which frequency_at(vtune), in Hz, meets target_hz.
 
     Both ends are measured first, then at most steps points inside the bracket, which holds on
-    a curved tuning law of either slope. The search stops
-    early once a point lies within precision of the target. The result is the measured point
-    nearest the target, never an untried one, and it raises when that point lies more than
-    tolerance off or the target lies outside the frequencies of the two ends."""
+    a curved tuning law of either slope. known holds (vtune, frequency) points measured before,
+    which are not run again and narrow the first bracket. The search stops early once a point
+    lies within precision of the target. The result is the measured point nearest the target,
+    never an untried one, and it raises when that point lies more than tolerance off or the
+    target lies outside the frequencies of the two ends."""
     if not (np.isfinite(target_hz) and target_hz > 0):
         raise ValueError(f"target {target_hz} Hz must be a positive frequency")
     if int(steps) != steps or steps < 1:
@@ -44,32 +62,40 @@ def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION,
     if not low_v < high_v:
         raise ValueError(f"vtune range {low_v} to {high_v} V is empty")
 
-    tried = []
+    tried = [Tuning(float(vtune), float(frequency), float(frequency) / target_hz - 1)
+             for vtune, frequency in known]
 
-    def error_at(vtune):
-        frequency = float(frequency_at(vtune))
-        if not (np.isfinite(frequency) and frequency > 0):
-            raise TuningError(f"no tank frequency at vtune {vtune:.6f} V ({frequency})")
-        tried.append(Tuning(vtune, frequency, frequency / target_hz - 1))
-        return tried[-1].error
+    def point_at(vtune):
+        for point in tried:
+            if point.vtune == vtune:
+                return point
+        tried.append(_measure(frequency_at, vtune, target_hz))
+        return tried[-1]
 
     # ENDS OF THE RANGE
-    ends = [(low_v, error_at(low_v)), (high_v, error_at(high_v))]
-    (below_v, below), (above_v, above) = sorted(ends, key=lambda point: point[1])
-    if not below <= 0 <= above:
+    low_end, high_end = point_at(low_v).error, point_at(high_v).error
+    if not min(low_end, high_end) <= 0 <= max(low_end, high_end):
+        frequencies = [point.frequency_hz for point in tried if point.vtune in (low_v, high_v)]
         raise TuningError(f"{target_hz / 1e9:.4f} GHz lies outside the tank's range "
-                          f"{tried[0].frequency_hz / 1e9:.4f} GHz at {low_v:g} V to "
-                          f"{tried[1].frequency_hz / 1e9:.4f} GHz at {high_v:g} V")
+                          f"{min(frequencies) / 1e9:.4f} to {max(frequencies) / 1e9:.4f} GHz "
+                          f"over vtune {low_v:g} to {high_v:g} V")
+    inside = [point for point in tried if low_v <= point.vtune <= high_v]
+    lower = [point for point in inside if point.error < 0]
+    upper = [point for point in inside if point.error >= 0]
+    if not lower:
+        return _best(upper, target_hz, tolerance, [(point.vtune, point.frequency_hz) for point in tried])
+    below_v, below = max(((point.vtune, point.error) for point in lower), key=lambda pair: pair[1])
+    above_v, above = min(((point.vtune, point.error) for point in upper), key=lambda pair: pair[1])
 
     # STEPS
     # Inverse quadratic interpolation through the three points nearest the target converges
     # fast on a smooth law. Where it leaves the bracket the Illinois step is taken instead.
     last_side = 0
     for _ in range(int(steps)):
-        if min(abs(point.error) for point in tried) <= precision:
+        if min(abs(point.error) for point in inside) <= precision:
             break
         vtune = (below_v * above - above_v * below) / (above - below)
-        nearest = sorted(tried, key=lambda point: abs(point.error))[:3]
+        nearest = sorted(inside, key=lambda point: abs(point.error))[:3]
         errors = [point.error for point in nearest]
         if len(set(errors)) == 3:
             guess = sum(point.vtune * np.prod([-other / (point.error - other) for other in errors
@@ -78,7 +104,9 @@ def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION,
                 vtune = guess
         # Rounded to the microvolt, so that the vtune returned is the one a deck was given.
         vtune = round(float(vtune), 6)
-        error = error_at(vtune)
+        point = point_at(vtune)
+        error = point.error
+        inside.append(point)
         if error < 0:
             below_v, below = vtune, error
             if last_side < 0:
@@ -90,9 +118,27 @@ def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION,
                 below /= 2
             last_side = 1
 
-    best = min(tried, key=lambda point: abs(point.error))
-    if abs(best.error) > tolerance:
-        record = ", ".join(f"{point.vtune:.4f} V {point.frequency_hz / 1e9:.4f} GHz" for point in tried)
-        raise TuningError(f"no vtune within {100 * tolerance:g} % of {target_hz / 1e9:.4f} GHz "
-                          f"after {len(tried)} runs ({record})")
-    return best
+    return _best(inside, target_hz, tolerance, [(point.vtune, point.frequency_hz) for point in tried])
+
+
+def follow(frequency_at, target_hz, cheap_at, vtune_range, steps=2, precision=1e-3, tolerance=TOLERANCE,
+           cheap_steps=STEPS):
+    """vtune at which a costly bench's tank meets target_hz, tuned through a cheaper run of the same tank.
+
+    cheap_at(vtune) is the frequency of a short run with fewer loads, whose law the bench's tank
+    follows up to an offset. Each step tunes the cheap run onto the target less the offset last
+    measured on the bench, reusing every cheap point, and runs the bench there once. It raises
+    as tune does, on the bench's own frequencies."""
+    if not (np.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target {target_hz} Hz must be a positive frequency")
+    tried = []
+    cheap_points = ()
+    offset = 0.0
+    for _ in range(int(steps)):
+        rough = tune(cheap_at, target_hz - offset, vtune_range, steps=cheap_steps, known=cheap_points)
+        cheap_points = rough.points
+        tried.append(_measure(frequency_at, rough.vtune, target_hz))
+        if abs(tried[-1].error) <= precision:
+            break
+        offset = tried[-1].frequency_hz - rough.frequency_hz
+    return _best(tried, target_hz, tolerance, [(point.vtune, point.frequency_hz) for point in tried])

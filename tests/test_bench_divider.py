@@ -106,3 +106,24 @@ def test_check_division_accepts_a_quarter():
 def test_check_division_rejects_other_ratios(tank, divider):
     with pytest.raises(ValueError):
         bench_divider.check_division(tank, divider)
+
+
+def test_divider_figures_come_from_its_own_deck_on_target(monkeypatch):
+    monkeypatch.setattr(bench_divider, "tank_frequency", curved_tank)
+    runs = []
+
+    def run_deck(deck, run_dir, params=None, expect=(), name=None, **options):
+        assert deck == bench_divider.DIVIDER_DECK and set(expect) == set(bench_divider.DIVIDER_FIGURES)
+        vtune = float(params["vtune"])
+        runs.append(vtune)
+        figures = {key: 1.0 for key in bench_divider.DIVIDER_FIGURES}
+        figures["tank_frequency_ghz"] = curved_tank(None, vtune) - 0.06
+        figures["divider_swing_v"] = vtune
+        return figures, ""
+
+    monkeypatch.setattr(bench_divider.simulate, "run_deck", run_deck)
+    tuned, figures = bench_divider.divider_on_target("unused", 0.7)
+    assert len(runs) == 2 and tuned.vtune == runs[-1]
+    assert figures["divider_swing_v"] == tuned.vtune
+    assert figures["tank_frequency_ghz"] == pytest.approx(8.0, rel=1e-3)
+    assert abs(tuned.error) < 1e-3

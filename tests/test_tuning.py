@@ -108,3 +108,64 @@ def test_check_in_both_directions():
     for frequency in (8.05e9, 7.95e9, np.nan, 0.0):
         with pytest.raises(tuning.TuningError):
             tuning.check(frequency, TARGET)
+
+
+# KNOWN POINTS
+
+def test_known_points_are_not_run_again_and_narrow_the_bracket():
+    law = lambda v: 7.1e9 + 2.0e9 * np.tanh(v / 0.3)
+    first = tuning.tune(law, TARGET, (0.0, 0.7))
+    frequency_at, runs = recorded(law)
+    again = tuning.tune(frequency_at, TARGET * 1.004, (0.0, 0.7), known=first.points)
+    assert 0.0 not in runs and 0.7 not in runs and 1 <= len(runs) <= 3
+    assert law(again.vtune) == pytest.approx(TARGET * 1.004, rel=tuning.PRECISION)
+    assert again.points[:len(first.points)] == first.points
+
+
+# FOLLOWING A CHEAPER RUN OF THE SAME TANK
+
+def cheap_law(offset=0.0, slope=1.0):
+    """A short run's law and a bench whose tank sits offset (Hz) from it."""
+    def law(v):
+        return 8.0e9 + slope * 1.5e9 * np.tanh((v - 0.2) / 0.3)
+    return law, (lambda v: law(v) + offset)
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0], ids=["rising", "falling"])
+@pytest.mark.parametrize("offset", [-60e6, 45e6])
+def test_follow_moves_by_the_measured_offset(slope, offset):
+    law, bench = cheap_law(offset, slope)
+    cheap_at, cheap_runs = recorded(law)
+    frequency_at, runs = recorded(bench)
+    tuned = tuning.follow(frequency_at, TARGET, cheap_at, (0.0, 0.7))
+    assert len(runs) == 2 and tuned.vtune == runs[1]
+    assert abs(tuned.error) < 1e-4
+    assert tuned.points == tuple((v, bench(v)) for v in runs)
+    assert cheap_runs.count(0.0) == cheap_runs.count(0.7) == 1
+
+
+def test_follow_on_a_steep_curved_law():
+    law = lambda v: 1e9 * (7 + 3 * np.sqrt(v))
+    frequency_at, runs = recorded(lambda v: law(v) - 60e6)
+    tuned = tuning.follow(frequency_at, TARGET, law, (0.0, 0.7))
+    assert abs(tuned.error) < 1e-3 and len(runs) == 2
+
+
+def test_follow_stops_when_the_bench_is_already_on_target():
+    law, _ = cheap_law()
+    frequency_at, runs = recorded(law)
+    tuned = tuning.follow(frequency_at, TARGET, law, (0.0, 0.7))
+    assert len(runs) == 1 and abs(tuned.error) <= tuning.PRECISION
+
+
+def test_follow_raises_when_the_offset_leaves_the_range():
+    law, bench = cheap_law(-1.6e9)
+    with pytest.raises(tuning.TuningError):
+        tuning.follow(bench, TARGET, law, (0.0, 0.7))
+
+
+def test_follow_raises_when_its_steps_leave_the_bench_off_target():
+    law, _ = cheap_law()
+    wild = lambda v: law(v) - 100e6 * (1 + 40 * v)
+    with pytest.raises(tuning.TuningError):
+        tuning.follow(wild, TARGET, law, (0.0, 0.7), steps=1)
