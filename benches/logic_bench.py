@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import training  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "training_synthetic.hex"
+CASE = ROOT / "tests" / "cases" / "training_ss.hex"
 BENCHES = {
     "training": [ROOT / "tb" / "tb_training.sv", ROOT / "tb" / "training_channel.sv"],
     "reset": [ROOT / "tb" / "tb_reset.sv"],

@@ -560,7 +560,9 @@ module tb_training;
     training_case("stuck_zeros", seed++, 0, 0, 0, 0, ZEROS, ZEROS, -1, TIME_OUT, TIME_OUT, ANY, 0, ANY, 0, 0);
     training_case("no_edges", seed++, 0, 0, 0, 0, RANDOM, RANDOM, -1, TIME_OUT, TIME_OUT, ANY, 0, ANY, 0, 0);
     training_case("no_edges_b", seed++, 4, 4, 0, 0, TABLE, RANDOM, -1, LOCK, TIME_OUT, ANY, 0, ANY, 0, 0);
-    training_case("stuck_a", seed++, 4, 4, 0, 0, ZEROS, TABLE, -1, TIME_OUT, LOCK, ANY, 0, ANY, 0, 0);
+    // B trains from its own reset code, so its timing is placed 3 codes above it.
+    nominal = nearest(reset_a + HALF_PERIOD + 3 - flip_b4);
+    training_case("stuck_a", seed++, 4, 4, 0, nominal, ZEROS, TABLE, -1, TIME_OUT, LOCK, ANY, 0, ANY, 0, 0);
 
     // checker and registers
     checker_case("prbs7_checker", 1'b0, 7, 6, 3);
