@@ -1,6 +1,7 @@
-"""Chain deck: absolute timing of the clock path, and the code where the edge sample flips."""
+"""Chain deck: absolute timing of the clock path, captured edge votes, flip codes and capture timing."""
 
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,40 +11,90 @@ import simulate
 
 DECK = "benches/chain.cir"
 WAVE_FILE = "chain.txt"
-SETTLE_S = 3.0e-9
-HOLD_S = 1.25e-9
-MEASURE_S = 0.75e-9
+STREAMS_FILE = "chain_streams.inc"
+CODES_FILE = "chain_codes.inc"
 TANK_PERIOD_S = 125e-12
-CODE_SPAN = 32
-CYCLE_S = 500e-12
-LAUNCH_TARGET_S = 93.75e-12
-LOCATE_STOP_S = 3.0e-9
-OFFSET_CODES = (-12, -6, 0, 6, 12)
-COLUMNS = ("time", "ckp", "ckn", "ma_p", "ma_n", "mb_p", "mb_n", "edge_a", "edge_b", "pa0", "ck270", "dn0")
+CAPTURE_PERIOD_S = 250e-12
+HANDOVER_PERIOD_S = 500e-12
+BITS_PER_PATTERN = 8
+LOCATE_SPAN_S = (1.6e-9, 2.6e-9)
+LOCATE_STOP_S = 2.7e-9
+FIRST_VOTE_S = 2.0e-9
+CHANGE_AFTER_S = 150e-12
+READ_AFTER_S = 100e-12
+TAIL_S = 0.5e-9
+FLIP_OFFSETS = tuple(range(0, 4))
+SCAN_REACH = 4
+VOTES_PER_CODE = 2
+B_START_OFFSET = 16
+PREDICTION_REACH = 24
 
+VECTORS = {
+    "time": "time",
+    "ckp": "v(xlane.ckp)",
+    "ckn": "v(xlane.ckn)",
+    "ma_p": "v(xlane.ma_p)",
+    "ma_n": "v(xlane.ma_n)",
+    "mb_p": "v(xlane.mb_p)",
+    "mb_n": "v(xlane.mb_n)",
+    "edge_a": "v(xlane.edge_a)",
+    "edge_b": "v(xlane.edge_b)",
+    "capture_clock_a": "v(xlane.capture_clock_a)",
+    "capture_clock_b": "v(xlane.capture_clock_b)",
+    "captured_a_n": "v(xlane.captured_a_n)",
+    "captured_b_n": "v(xlane.captured_b_n)",
+    "ck90": "v(ck90)",
+    "vote_a": "v(vote_a)",
+    "vote_b": "v(vote_b)",
+    "pa0": "v(xlane.pa0)",
+    "ck270": "v(xlane.ck270)",
+    "dn0": "v(xlane.dn0)",
+}
+
+
+# WAVEFORMS
 
 def read_wave(path):
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
-        raise ValueError(f"{path} does not hold the chain's waveforms")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    """The chain's waveforms by vector name, keyed as in VECTORS."""
+    wave = measure.read_vectors(path, list(VECTORS.values()), minimum_rows=100)
+    return {key: wave[name] for key, name in VECTORS.items()}
 
 
-def schedule(count):
-    """Start of each code: the first holds through the settling time, the others HOLD_S each."""
-    starts = [SETTLE_S - HOLD_S + index * HOLD_S for index in range(count)]
-    starts[0] = 0.0
-    return starts
+class Stream:
+    """Waveforms of one stream's edge path: mux output, sampler clock, capture and hand-over."""
 
+    def __init__(self, wave, name, vdd):
+        if name not in ("a", "b"):
+            raise ValueError(f"stream must be a or b, not {name!r}")
+        time = wave["time"]
+        sampler_clock = wave["ckn"] - wave["ckp"] if name == "a" else wave["ckp"] - wave["ckn"]
+        half = vdd / 2
+        self.time = time
+        self.data = wave[f"m{name}_p"] - wave[f"m{name}_n"]
+        self.decisions = measure.crossings(time, sampler_clock, 0.0, "rise")
+        self.sample = wave[f"edge_{name}"]
+        self.sample_changes = measure.crossings(time, self.sample, half, "both")
+        self.capture_edges = measure.crossings(time, wave[f"capture_clock_{name}"], half, "rise")
+        self.captured_changes = measure.crossings(time, wave[f"captured_{name}_n"], half, "both")
+        self.handover_edges = measure.crossings(time, wave["ck90"], half, "rise")
+        self.vote = wave[f"vote_{name}"]
+        self.vdd = vdd
+
+
+# TIMING OF EVENTS
 
 def wrapped(offset, period=TANK_PERIOD_S):
     return (offset + period / 2) % period - period / 2
 
 
-def transition_offsets(time, data, clock_rise, start, stop):
+def in_span(times, start, stop):
+    times = np.asarray(times, dtype=float)
+    return times[(times >= start) & (times <= stop)]
+
+
+def transition_offsets(time, data, clock_rise, start, stop, direction="both"):
     """Mean offset of the data's transitions from the nearest clock rising crossing, and their count."""
-    transitions = measure.crossings(time, data, 0.0, "both")
-    transitions = transitions[(transitions >= start) & (transitions <= stop)]
+    transitions = in_span(measure.crossings(time, data, 0.0, direction), start, stop)
     if transitions.size == 0:
         raise ValueError(f"no data transition between {start:.3e} and {stop:.3e} s")
     nearest = clock_rise[np.clip(np.searchsorted(clock_rise, transitions), 1, clock_rise.size - 1)]
@@ -53,92 +104,410 @@ def transition_offsets(time, data, clock_rise, start, stop):
     return float(np.mean(offsets)), transitions.size
 
 
-def sampler_votes(time, data, sample, clock_rise, start, stop, vdd):
-    """Votes, one per data transition: +1 where the sampler already shows the new value (data early)."""
-    transitions = measure.crossings(time, data, 0.0, "both")
-    transitions = transitions[(transitions >= start) & (transitions <= stop)]
-    votes = []
-    for moment in transitions:
-        index = np.searchsorted(clock_rise, moment)
-        candidates = clock_rise[max(index - 1, 0):index + 1]
-        edge = candidates[np.argmin(np.abs(candidates - moment))]
-        read_at = edge + 0.45 * TANK_PERIOD_S
-        if read_at > time[-1]:
+def delay_after(events, causes, period):
+    """Median delay of the events from the latest cause before each, causes being periodic.
+
+    Used for the sampler's decision-to-output delay and a flop's clock-to-output delay."""
+    events = np.asarray(events, dtype=float)
+    causes = np.asarray(causes, dtype=float)
+    index = np.searchsorted(causes, events) - 1
+    usable = index >= 0
+    if not np.any(usable):
+        raise ValueError("no event follows a cause")
+    delays = events[usable] - causes[index[usable]]
+    if np.any(delays >= period):
+        raise ValueError(f"an event lies {np.max(delays) * 1e12:.1f} ps after its cause, a whole period or more")
+    return float(np.median(delays))
+
+
+def setup_hold(changes, clock_edges, start, stop):
+    """Worst setup and hold of data changes against rising clock crossings, over the span.
+
+    Setup is the time from each change to the next clock edge and hold the time from the
+    previous clock edge to the change. Returns (setup, hold), each the least over the changes."""
+    changes = in_span(changes, start, stop)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if changes.size == 0:
+        raise ValueError(f"no data change between {start:.3e} and {stop:.3e} s")
+    if clock_edges.size < 2 or np.any(np.diff(clock_edges) <= 0):
+        raise ValueError("need rising clock edges in time order")
+    after = np.searchsorted(clock_edges, changes)
+    if np.any(after == 0) or np.any(after == clock_edges.size):
+        raise ValueError("a data change lies outside the clock edges")
+    setup = clock_edges[after] - changes
+    hold = changes - clock_edges[after - 1]
+    return float(np.min(setup)), float(np.min(hold))
+
+
+def handover_reads(decisions, capture_edges, sampler_delay, capture_delay, handover_edges, handover_delay):
+    """Time at which each decision's sample can be read after the hand-over flop, NaN where none.
+
+    A decision is captured by a capture edge that comes after its output appears and before the
+    next decision's output. A capture is handed over by the first hand-over edge after the
+    capture flop's output changes, unless the next capture's output arrives first. The read is
+    placed READ_AFTER_S after the hand-over flop's output change."""
+    decisions = np.asarray(decisions, dtype=float)
+    capture_edges = np.asarray(capture_edges, dtype=float)
+    handover_edges = np.asarray(handover_edges, dtype=float)
+    reads = np.full(decisions.shape, np.nan)
+    for index, decision in enumerate(decisions):
+        capture = np.searchsorted(capture_edges, decision + sampler_delay)
+        if capture >= capture_edges.size - 1:
             continue
-        new_value = np.interp(moment + 0.3 * TANK_PERIOD_S, time, data) > 0
-        shown = np.interp(read_at, time, sample) > vdd / 2
-        votes.append(1 if shown == new_value else -1)
-    return votes
+        if capture_edges[capture] >= decision + TANK_PERIOD_S + sampler_delay:
+            continue
+        handover = np.searchsorted(handover_edges, capture_edges[capture] + capture_delay)
+        if handover >= handover_edges.size:
+            continue
+        if handover_edges[handover] < capture_edges[capture + 1] + capture_delay:
+            reads[index] = handover_edges[handover] + handover_delay + READ_AFTER_S
+    return reads
 
 
-def flip_code(chain_codes, offsets, centre, period=TANK_PERIOD_S):
-    """Code nearest centre at which the transition offset crosses zero, rising with the code.
+def nearest_index(times, moment):
+    times = np.asarray(times, dtype=float)
+    return int(np.argmin(np.abs(times - moment)))
 
-    The offsets are unwrapped along the increasing codes and interpolated linearly between
-    them, and extended past either end with the mean slope. Returns (code, slope in s a code)."""
+
+# VOTES
+
+def rising_votes(stream, start, stop, sampler_delay, capture_delay, handover_delay):
+    """Handed-over sample at the decision nearest each rising data transition in the span.
+
+    Returns a list of 1 (the sample shows the new bit, data early) and 0 (late). A rising
+    transition whose decision is not handed over raises, because its rotation is wrong."""
+    rises = in_span(measure.crossings(stream.time, stream.data, 0.0, "rise"), start, stop)
+    if rises.size == 0:
+        raise ValueError(f"no rising transition between {start:.3e} and {stop:.3e} s")
+    decisions = np.array([stream.decisions[nearest_index(stream.decisions, rise)] for rise in rises])
+    reads = handover_reads(decisions, stream.capture_edges, sampler_delay, capture_delay,
+                           stream.handover_edges, handover_delay)
+    if np.any(np.isnan(reads)):
+        raise ValueError("the decision at a rising transition is not handed over")
+    if np.any(reads > stream.time[-1]):
+        raise ValueError("a vote is read after the end of the run")
+    return [int(np.interp(moment, stream.time, stream.vote) > stream.vdd / 2) for moment in reads]
+
+
+def rotation_shift(transition, decisions, handed):
+    """Bits (0 to 3) by which the data must move earlier so that a transition meets a handed-over decision.
+
+    handed holds, for each decision, whether its sample reaches the hand-over flop."""
+    handed = np.asarray(handed, dtype=bool)
+    if handed.size != len(decisions) or not np.any(handed):
+        raise ValueError("no decision is handed over")
+    nearest = nearest_index(decisions, transition)
+    handed_index = int(np.nonzero(handed)[0][0])
+    return (nearest - handed_index) % 4
+
+
+def stream_lines(shift_a, shift_b):
+    """Stream inputs of the lane for the data moved shift bits earlier on each mux.
+
+    With every stream on the step, a mux sends four ones and four zeros. Stream j of a mux then
+    carries bit 4m + j, so moving the data k bits earlier gives stream j the step itself where
+    (j + k) div 4 is even and its complement where it is odd."""
+    lines = []
+    for first, shift in ((0, shift_a), (4, shift_b)):
+        if isinstance(shift, bool) or not isinstance(shift, int) or not 0 <= shift < 8:
+            raise ValueError(f"shift must be an integer 0 to 7, not {shift!r}")
+        for j in range(4):
+            source = "step" if ((j + shift) // 4) % 2 == 0 else "step_bar"
+            lines.append(f"Rstream{first + j} st{first + j} {source} {{1*rscale}}")
+    return lines
+
+
+def vote_flip(scan_codes, ones, zeros):
+    """Fractional code where the share of ones falls through one half as the code rises.
+
+    Codes must be consecutive and rising. Between a code above one half and the next below it,
+    the share is interpolated linearly; codes at exactly one half between them give their
+    middle. Returns None when no code lies on one side of one half or none on the other, and
+    raises when the shares reverse more than once."""
+    scan_codes = np.asarray(scan_codes, dtype=float)
+    ones = np.asarray(ones, dtype=float)
+    zeros = np.asarray(zeros, dtype=float)
+    if scan_codes.size < 2 or ones.shape != scan_codes.shape or zeros.shape != scan_codes.shape:
+        raise ValueError("need at least two codes, each with its count of ones and zeros")
+    if np.any(np.diff(scan_codes) != 1):
+        raise ValueError("codes must be consecutive and rising")
+    if np.any(ones < 0) or np.any(zeros < 0) or np.any(ones + zeros == 0):
+        raise ValueError("every code needs at least one vote")
+    excess = ones / (ones + zeros) - 0.5
+    early = np.nonzero(excess > 0)[0]
+    late = np.nonzero(excess < 0)[0]
+    if early.size == 0 or late.size == 0:
+        return None
+    if early[-1] > late[0]:
+        raise ValueError(f"votes reverse more than once over the scan: {list(ones)} ones, {list(zeros)} zeros")
+    last, first = early[-1], late[0]
+    if first == last + 1:
+        return float(scan_codes[last] + excess[last] / (excess[last] - excess[first]))
+    return float((scan_codes[last + 1] + scan_codes[first - 1]) / 2)
+
+
+def nearest_zero(chain_codes, values, centre):
+    """Code nearest centre where values, given at consecutive rising codes, cross zero (linear)."""
     chain_codes = np.asarray(chain_codes, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
-    if chain_codes.size < 2 or chain_codes.size != offsets.size:
-        raise ValueError("need at least two codes, each with its offset")
-    if np.any(np.diff(chain_codes) <= 0) or not np.all(np.isfinite(offsets)):
-        raise ValueError("codes must increase and offsets must be finite")
-    offsets = np.unwrap(offsets * 2 * np.pi / period) * period / (2 * np.pi)
-    slope = (offsets[-1] - offsets[0]) / (chain_codes[-1] - chain_codes[0])
-    if slope <= 0:
-        raise ValueError("the transition offset does not rise with the code")
-
-    reach = period / slope
-    codes_ext = np.concatenate(([chain_codes[0] - reach], chain_codes, [chain_codes[-1] + reach]))
-    offsets_ext = np.concatenate(([offsets[0] - period], offsets, [offsets[-1] + period]))
-    if np.any(np.diff(offsets_ext) <= 0):
-        raise ValueError("the transition offset is not monotonic in the code")
-    candidates = []
-    for turn in range(int(np.floor(offsets_ext[0] / period)), int(np.ceil(offsets_ext[-1] / period)) + 1):
-        target = turn * period
-        if offsets_ext[0] <= target <= offsets_ext[-1]:
-            candidates.append(float(np.interp(target, offsets_ext, codes_ext)))
-    if not candidates:
-        raise ValueError("no zero crossing of the offset near the measured codes")
-    return min(candidates, key=lambda code: abs(code - centre)), slope
+    values = np.asarray(values, dtype=float)
+    if chain_codes.size < 2 or values.shape != chain_codes.shape:
+        raise ValueError("need at least two codes, each with its value")
+    if np.any(np.diff(chain_codes) <= 0) or not np.all(np.isfinite(values)):
+        raise ValueError("codes must rise and values must be finite")
+    crossings = []
+    for index in np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]:
+        low, high = values[index], values[index + 1]
+        crossings.append(chain_codes[index] + (chain_codes[index + 1] - chain_codes[index]) * low / (low - high))
+    if not crossings:
+        raise ValueError(f"no zero crossing between codes {chain_codes[0]:g} and {chain_codes[-1]:g}")
+    return float(min(crossings, key=lambda code: abs(code - centre)))
 
 
-def centre_code(table_phases, margin_at_code0, target=LAUNCH_TARGET_S):
-    """Code whose launch margin, margin at code 0 moved by the interpolator's phase, is nearest target."""
-    phases = np.asarray(table_phases, dtype=float)
+def predicted_flip(offset, centre, phases, divider_period, reach=PREDICTION_REACH):
+    """Code nearest centre where the rising transition meets its sampler clock crossing, from one offset.
+
+    offset is the transition's offset from its nearest clock crossing at the centre code, and
+    phases is the interpolator's phase of every code (s, rising with the code). The offset
+    moves with the phase, and a table that steps back a little at a quadrant change is allowed."""
+    phases = np.asarray(phases, dtype=float)
     if phases.size != codes.CODES or not np.all(np.isfinite(phases)):
         raise ValueError(f"need a finite phase for each of the {codes.CODES} codes")
-    margins = margin_at_code0 + phases - phases[0]
-    error = (margins - target + CYCLE_S / 2) % CYCLE_S - CYCLE_S / 2
-    return int(np.argmin(np.abs(error)))
+    if not abs(offset) <= TANK_PERIOD_S / 2:
+        raise ValueError(f"offset {offset} s lies farther than half a tank period from its clock")
+    steps = (np.diff(phases) + divider_period / 2) % divider_period - divider_period / 2
+    unwrapped = np.concatenate(([0.0], np.cumsum(steps)))
+    near = np.arange(centre - reach, centre + reach + 1)
+    turns, within = np.divmod(near, codes.CODES)
+    moved = unwrapped[within] + turns * divider_period - (unwrapped[centre % codes.CODES]
+                                                          + (centre // codes.CODES) * divider_period)
+    return nearest_zero(near, offset + moved, centre)
+
+
+def clock_flip(chain_codes, offsets, centre, period=TANK_PERIOD_S):
+    """Code where a line fitted to measured offsets crosses zero, and its slope (s a code).
+
+    The offsets, each wrapped into one tank period, are unwrapped along the codes, and moved by
+    whole periods so that the offset at the code nearest centre lies within half a period. The
+    crossing may lie a little outside the codes measured."""
+    chain_codes = np.asarray(chain_codes, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if chain_codes.size < 2 or offsets.shape != chain_codes.shape:
+        raise ValueError("need at least two codes, each with its offset")
+    if np.any(np.diff(chain_codes) <= 0) or not np.all(np.isfinite(offsets)):
+        raise ValueError("codes must rise and offsets must be finite")
+    offsets = np.unwrap(offsets * 2 * np.pi / period) * period / (2 * np.pi)
+    offsets -= period * np.round(offsets[nearest_index(chain_codes, centre)] / period)
+    slope, intercept = np.polyfit(chain_codes, offsets, 1)
+    if not slope > 0:
+        raise ValueError("the offset does not rise with the code")
+    return float(-intercept / slope), float(slope)
 
 
 def launch_margin(time, wave, start, stop):
-    """Window start of stream 0 after its launch transition, as a share of the 500 ps cycle."""
+    """Window start of stream 0 after its launch transition."""
     window_open = measure.crossings(time, wave["pa0"], wave["pa0"].max() / 2, "rise")
     launched = measure.crossings(time, wave["dn0"], wave["dn0"].max() / 2, "both")
-    window_open = window_open[(window_open >= start) & (window_open <= stop)]
+    window_open = in_span(window_open, start, stop)
     if window_open.size == 0 or launched.size == 0:
         raise ValueError("no window or launch edge to time")
     previous = launched[np.searchsorted(launched, window_open[0]) - 1]
     return float(window_open[0] - previous)
 
 
-def simulate_codes(run_dir, name, codes_a, vtune):
-    starts = schedule(len(codes_a))
+def mux_slope(time, data, start, stop):
+    """Mean slope (V/s) of the data's rising zero crossings in the span."""
+    rises = in_span(measure.crossings(time, data, 0.0, "rise"), start, stop)
+    if rises.size == 0:
+        raise ValueError(f"no rising transition between {start:.3e} and {stop:.3e} s")
+    step = 1e-12
+    slopes = (np.interp(rises + step, time, data) - np.interp(rises - step, time, data)) / (2 * step)
+    return float(np.mean(slopes))
+
+
+# SCHEDULE
+
+class Located(NamedTuple):
+    offset: float           # rising transition less its nearest decision, s
+    shift: int              # bits the data moves earlier so that its decision is handed over
+    slot: float             # time of that handed-over decision, s
+    period: float           # pattern period, eight decisions, s
+
+
+def pair_slots(located_a, located_b):
+    """Shifts of both streams and the time of their rising slot, the later of the two.
+
+    B may move four bits more, which moves its rising transition by half a pattern period, and
+    takes whichever of the two places lies nearer A's."""
+    period = located_a.period
+    near = wrapped(located_b.slot - located_a.slot, period)
+    far = wrapped(located_b.slot - period / 2 - located_a.slot, period)
+    shift_b, lead = (located_b.shift, near) if abs(near) <= abs(far) else (located_b.shift + 4, far)
+    return located_a.shift, shift_b, located_a.slot + max(lead, 0.0)
+
+
+def vote_schedule(slot, period, slots_per_code, votes_per_code, first_vote=FIRST_VOTE_S):
+    """Code start times, each code's vote windows and the stop time of a run.
+
+    Rising transitions of both streams fall within a quarter period before slot + k period.
+    Each code starts CHANGE_AFTER_S after the last slot of the code before, and its votes are
+    the rising transitions of its last votes_per_code slots, so the first vote comes most of a
+    pattern period after the change."""
+    if len(slots_per_code) != len(votes_per_code) or not slots_per_code:
+        raise ValueError("need a count of slots and of votes for each code")
+    if any(votes < 1 or slots < votes for slots, votes in zip(slots_per_code, votes_per_code)):
+        raise ValueError("every code needs at least one vote and a slot for each")
+    if not period > 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    first = int(np.ceil((first_vote - slot) / period))
+    starts, windows = [0.0], []
+    for index, (slots, votes) in enumerate(zip(slots_per_code, votes_per_code)):
+        last = first + slots - 1
+        windows.append((slot + (last - votes + 1) * period - period / 2, slot + last * period + period / 2))
+        if index + 1 < len(slots_per_code):
+            starts.append(slot + last * period + CHANGE_AFTER_S)
+        first = last + 1
+    return starts, windows, slot + (first - 1) * period + TAIL_S
+
+
+def quadrant_edge(code):
+    """Codes that enter or leave step 0 of a quadrant, which settle over about a nanosecond."""
+    return code % codes.STEPS in (0, 1)
+
+
+# SIMULATION
+
+def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, starts, stop):
+    """One chain run with both interpolators stepping through their codes from the start times."""
+    if not len(codes_a) == len(codes_b) == len(starts):
+        raise ValueError("need a start time for each code of both streams")
     lines = codes.schedule_sources("a", [code % codes.CODES for code in codes_a], starts)
-    lines += codes.schedule_sources("b", [(code + 16) % codes.CODES for code in codes_a], starts)
-    (run_dir / "chain_codes.inc").write_text("\n".join(lines) + "\n")
-    stop = starts[-1] + HOLD_S if len(codes_a) > 1 else LOCATE_STOP_S
+    lines += codes.schedule_sources("b", [code % codes.CODES for code in codes_b], starts)
+    (run_dir / CODES_FILE).write_text("\n".join(lines) + "\n")
+    (run_dir / STREAMS_FILE).write_text("\n".join(stream_lines(*shifts)) + "\n")
     simulate.run_deck(DECK, run_dir, params={"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}"}, name=name)
     (run_dir / WAVE_FILE).rename(run_dir / f"{name}.txt")
-    wave = read_wave(run_dir / f"{name}.txt")
-    windows = [(begin + HOLD_S - MEASURE_S, begin + HOLD_S) for begin in starts]
-    windows[0] = (SETTLE_S - MEASURE_S, SETTLE_S)
-    return wave, windows
+    return read_wave(run_dir / f"{name}.txt")
+
+
+def path_delays(stream, start, stop):
+    """Sampler, capture and hand-over delays of a stream, measured on the span."""
+    sampler = delay_after(in_span(stream.sample_changes, start, stop), stream.decisions, TANK_PERIOD_S)
+    capture = delay_after(in_span(stream.captured_changes, start, stop), stream.capture_edges, CAPTURE_PERIOD_S)
+    handover_changes = measure.crossings(stream.time, stream.vote, stream.vdd / 2, "both")
+    handover = delay_after(in_span(handover_changes, start, stop), stream.handover_edges, HANDOVER_PERIOD_S)
+    return sampler, capture, handover
+
+
+def locate(wave, name, vdd, start, stop):
+    """Rising-transition offset at the held code, and the shift and slot that hand its decision over."""
+    stream = Stream(wave, name, vdd)
+    offset, _ = transition_offsets(stream.time, stream.data, stream.decisions, start, stop, "rise")
+    sampler, capture, handover = path_delays(stream, start, stream.time[-1])
+    reads = handover_reads(stream.decisions, stream.capture_edges, sampler, capture, stream.handover_edges,
+                           handover)
+    handed = ~np.isnan(reads) & (stream.decisions >= start - TANK_PERIOD_S)
+    rise = in_span(measure.crossings(stream.time, stream.data, 0.0, "rise"), start, stop)[0]
+    shift = rotation_shift(rise, stream.decisions, handed)
+    spacing = float(np.mean(np.diff(in_span(stream.decisions, start, stop))))
+    slot = stream.decisions[nearest_index(stream.decisions, rise) - shift]
+    return Located(offset, shift, float(slot), BITS_PER_PATTERN * spacing)
+
+
+def locate_both(run_dir, name, code_a, code_b, vtune, vdd):
+    """Located streams at one held code each, from a short run with the data unshifted."""
+    wave = simulate_codes(run_dir, name, [code_a], [code_b], (0, 0), vtune, [0.0], LOCATE_STOP_S)
+    return wave, {stream: locate(wave, stream, vdd, *LOCATE_SPAN_S) for stream in ("a", "b")}
+
+
+def scan(run_dir, name, codes_a, codes_b, located, vtune, votes):
+    """Run stepping both streams through their codes.
+
+    Returns the wave, each code's vote window, the span from the first window to the last slot,
+    over which every change has the clock edges that time it, and the shifts."""
+    shift_a, shift_b, slot = pair_slots(located["a"], located["b"])
+    slots = [votes + int(quadrant_edge(a) or quadrant_edge(b)) for a, b in zip(codes_a, codes_b)]
+    starts, windows, stop = vote_schedule(slot, located["a"].period, slots, [votes] * len(slots))
+    wave = simulate_codes(run_dir, name, codes_a, codes_b, (shift_a, shift_b), vtune, starts, stop)
+    return wave, windows, (windows[0][0], stop - TAIL_S), {"a": shift_a, "b": shift_b}
+
+
+def scan_votes(wave, name, vdd, windows, span):
+    """Votes (ones, zeros) in each code's window, and the stream they were read on."""
+    stream = Stream(wave, name, vdd)
+    delays = path_delays(stream, *span)
+    ones, zeros = [], []
+    for window in windows:
+        votes = rising_votes(stream, *window, *delays)
+        ones.append(sum(votes))
+        zeros.append(len(votes) - sum(votes))
+    return stream, ones, zeros
+
+
+def capture_timing(stream, span):
+    """Setup and hold of the capture flop and of the hand-over flop over the span (s)."""
+    capture = setup_hold(stream.sample_changes, stream.capture_edges, *span)
+    handover = setup_hold(stream.captured_changes, stream.handover_edges, *span)
+    return capture, handover
+
+
+def tank_ghz(wave, start):
+    return measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], start) / 1e9
+
+
+def offset_label(offset):
+    return f"m{-offset}" if offset < 0 else f"p{offset}"
+
+
+def interpolator_phases(figures):
+    import bench_interpolator
+    table_codes, phases_ps, _ = bench_interpolator.read_table(figures["interpolator_table"])
+    if not np.array_equal(table_codes, np.arange(codes.CODES)):
+        raise ValueError("the interpolator table does not list every code in order")
+    return phases_ps * 1e-12
+
+
+# ENTRY POINTS
+
+def flip_scan(run_dir, name, bases, located, vtune, vdd):
+    """Captured votes over FLIP_OFFSETS from each stream's base, and the flip where they change sign."""
+    scan_codes = {stream: [bases[stream] + offset for offset in FLIP_OFFSETS] for stream in ("a", "b")}
+    wave, windows, span, shifts = scan(run_dir, name, scan_codes["a"], scan_codes["b"], located, vtune, 1)
+    votes = {stream: scan_votes(wave, stream, vdd, windows, span) for stream in ("a", "b")}
+    flips = {stream: vote_flip(scan_codes[stream], *votes[stream][1:]) for stream in ("a", "b")}
+    return scan_codes, wave, windows, span, shifts, votes, flips
+
+
+def flip_figures(name, votes, scan_codes, windows, span, shift):
+    """Figures of one stream from its flip run: flip, clock crossing, slopes and capture timing."""
+    stream, ones, zeros = votes
+    flip = vote_flip(scan_codes, ones, zeros)
+    if flip is None:
+        raise ValueError(f"stream {name}: captured votes do not change sign over codes "
+                         f"{scan_codes[0]} to {scan_codes[-1]}: {ones} ones, {zeros} zeros")
+    offsets = [transition_offsets(stream.time, stream.data, stream.decisions, *window, "rise")[0]
+               for window in windows]
+    crossing, slope = clock_flip(scan_codes, offsets, flip)
+    nearest = int(np.clip(np.searchsorted(scan_codes, flip), 1, len(windows) - 1))
+    slope_span = (windows[nearest - 1][0], windows[nearest][1])
+    (setup, hold), (handover_setup, handover_hold) = capture_timing(stream, span)
+    result = {
+        f"chain_flip_code_{name}": flip % codes.CODES,
+        f"chain_clock_flip_code_{name}": crossing % codes.CODES,
+        f"chain_sampler_lag_{name}_ps": (flip - crossing) * slope * 1e12,
+        f"chain_slope_{name}_ps_per_code": slope * 1e12,
+        f"chain_mux_slope_{name}_v_per_ps": mux_slope(stream.time, stream.data, *slope_span) * 1e-12,
+        f"chain_rotation_{name}": shift,
+        f"chain_capture_setup_{name}_ps": setup * 1e12,
+        f"chain_capture_hold_{name}_ps": hold * 1e12,
+        f"chain_handover_setup_{name}_ps": handover_setup * 1e12,
+        f"chain_handover_hold_{name}_ps": handover_hold * 1e12,
+    }
+    for code, one, zero in zip(scan_codes, ones, zeros):
+        result[f"chain_flip_votes_{name}_{offset_label(code - scan_codes[0])}"] = one - zero
+    return result
 
 
 def run(run_dir, figures, vtune=None):
-    import bench_interpolator
     import bench_tank
     import lane
 
@@ -147,43 +516,71 @@ def run(run_dir, figures, vtune=None):
     vdd = lane.corner_vdd()
     if vtune is None:
         vtune = bench_tank.find_vtune(run_dir / "vtune", lane.tank_target_hz(), wire_tank=1)
-    _, table_phases_ps, _ = bench_interpolator.read_table(figures["interpolator_table"])
+    phases = interpolator_phases(figures)
+    centre_a = codes.reset_code_a()
+    centres = {"a": centre_a, "b": (centre_a + B_START_OFFSET) % codes.CODES}
 
-    # LOCATE THE LAUNCH SPAN AT CODE 0
-    wave, windows = simulate_codes(run_dir, "chain_locate", [0], vtune)
-    margin0 = launch_margin(wave["time"], wave, *windows[0])
-    centre = centre_code(table_phases_ps * 1e-12, margin0)
+    # LOCATE EACH STREAM'S FLIP FROM ITS START CODE
+    wave, located = locate_both(run_dir, "chain_locate", centres["a"], centres["b"], vtune, vdd)
+    divider_period = located["a"].period / 2
+    margin = launch_margin(wave["time"], wave, *LOCATE_SPAN_S)
+    bases = {}
+    for name in ("a", "b"):
+        flip = predicted_flip(located[name].offset, centres[name], phases, divider_period)
+        bases[name] = int(np.floor(flip + 0.5))
 
-    # EDGE OFFSET AT FIVE CODES ACROSS THE SPAN
-    chain_codes = [centre + step for step in OFFSET_CODES]
-    wave, windows = simulate_codes(run_dir, "chain_codes", chain_codes, vtune)
-    time = wave["time"]
-    clock_a = measure.crossings(time, wave["ckn"] - wave["ckp"], 0.0, "rise")
-    clock_b = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
-    offsets_a, offsets_b, votes, margins = [], [], [], []
-    for window in windows:
-        offsets_a.append(transition_offsets(time, wave["ma_p"] - wave["ma_n"], clock_a, *window)[0])
-        offsets_b.append(transition_offsets(time, wave["mb_p"] - wave["mb_n"], clock_b, *window)[0])
-        votes.append(sum(sampler_votes(time, wave["ma_p"] - wave["ma_n"], wave["edge_a"], clock_a, *window, vdd)))
-        margins.append(launch_margin(time, wave, *window))
+    # CONSECUTIVE CODES ACROSS THE FLIPS
+    # Where a stream's votes keep one sign, both are scanned once more, that one from the end its
+    # votes point to.
+    scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip", bases, located, vtune,
+                                                                       vdd)
+    missed = [name for name in ("a", "b") if flips[name] is None]
+    if missed:
+        for name in missed:
+            early = votes[name][1][-1] > votes[name][2][-1]
+            bases[name] += len(FLIP_OFFSETS) - 1 if early else 1 - len(FLIP_OFFSETS)
+        scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip_again", bases,
+                                                                           located, vtune, vdd)
 
-    flip, slope = flip_code(chain_codes, offsets_a, centre)
-    flip_b, _ = flip_code(chain_codes, offsets_b, centre)
-    code_a = int(round(flip)) % codes.CODES
-    margin = margins[2] + slope * (round(flip) - centre)
+    result = {"chain_vtune_v": vtune, "chain_tank_ghz": tank_ghz(wave, FIRST_VOTE_S),
+              "chain_centre_code": centres["a"], "chain_centre_code_b": centres["b"],
+              "chain_launch_margin_ps": margin * 1e12}
+    for name in ("a", "b"):
+        result.update(flip_figures(name, votes[name], scan_codes[name], windows, span, shifts[name]))
+    result["chain_capture_margin_ps"] = min(result[f"chain_capture_{kind}_{name}_ps"]
+                                            for kind in ("setup", "hold") for name in ("a", "b"))
+    result["chain_flip_code"] = result["chain_flip_code_a"]
+    result["chain_code_a"] = int(np.floor(result["chain_flip_code_a"] + 0.5)) % codes.CODES
+    result["chain_slope_ps_per_code"] = result["chain_slope_a_ps_per_code"]
+    result["chain_mux_slope_v_per_ps"] = result["chain_mux_slope_a_v_per_ps"]
+    return result
 
-    result = {
-        "chain_vtune_v": vtune,
-        "chain_centre_code": centre,
-        "chain_flip_code": flip,
-        "chain_flip_code_b": flip_b,
-        "chain_code_a": code_a,
-        "chain_slope_ps_per_code": slope * 1e12,
-        "chain_launch_margin_code0_ps": margin0 * 1e12,
-        "chain_launch_margin_ps": margin * 1e12,
-    }
-    for step, offset, vote in zip(OFFSET_CODES, offsets_a, votes):
-        label = f"m{-step}" if step < 0 else f"p{step}"
-        result[f"chain_offset_ps_{label}"] = offset * 1e12
-        result[f"chain_votes_{label}"] = vote
+
+def vote_scan(run_dir, figures, code_a, code_b, vtune, votes_per_code=VOTES_PER_CODE):
+    """Captured votes with A at code_a + d and B at code_b + d, d = -4 to 4, and each flip's distance.
+
+    Votes are the number of handed-over samples at the rising boundary that read 1 less those
+    that read 0. The flip error is the distance in codes from the given code to the captured
+    sign change, or SCAN_REACH + 1 where the votes keep one sign over the whole scan."""
+    import lane
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for code in (code_a, code_b):
+        codes.check_code(code)
+    vdd = lane.corner_vdd()
+
+    _, located = locate_both(run_dir, "chain_scan_locate", code_a, code_b, vtune, vdd)
+    offsets = list(range(-SCAN_REACH, SCAN_REACH + 1))
+    scan_codes = {"a": [code_a + offset for offset in offsets], "b": [code_b + offset for offset in offsets]}
+    wave, windows, span, _ = scan(run_dir, "chain_scan", scan_codes["a"], scan_codes["b"], located, vtune,
+                                  votes_per_code)
+    result = {"chain_scan_tank_ghz": tank_ghz(wave, FIRST_VOTE_S)}
+    trained = {"a": code_a, "b": code_b}
+    for name in ("a", "b"):
+        _, ones, zeros = scan_votes(wave, name, vdd, windows, span)
+        for offset, one, zero in zip(offsets, ones, zeros):
+            result[f"chain_scan_votes_{name}_{offset_label(offset)}"] = one - zero
+        flip = vote_flip(scan_codes[name], ones, zeros)
+        result[f"chain_scan_flip_error_{name}"] = SCAN_REACH + 1 if flip is None else abs(flip - trained[name])
     return result

@@ -15,7 +15,7 @@ Xtank ckp ckn vtune vddtank 0 tank
 Xbias vbn vddbias 0 bias
 
 * DIVIDER
-Xdivider ckp ckn i_p i_n q_p q_n h_p h_n vbn vdddiv 0 divider
+Xdivider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdddiv 0 divider
 
 * OTHER TANK LOADS
 * The driver, retimers and edge samplers are replaced by their gate load on each tank node.
@@ -41,6 +41,15 @@ Xlaunch5 0 vdd ck270 dn5 dn5 DFFHQNx1_ASAP7_75t_R
 Xlaunch6 0 vdd ck90 dn6 dn6 DFFHQNx1_ASAP7_75t_R
 Xlaunch7 0 vdd ck90 dn7 dn7 DFFHQNx1_ASAP7_75t_R
 
+* CAPTURE CLOCK LOADS
+* As in the lane, the master buffer and the slave each drive a converter (the slave's with an
+* inverter behind it) into one capture flop, which toggles through its own QN.
+Xcapture_clock_a m_p m_n capture_clock_a vdd 0 cml_to_cmos
+Xcapture_clock_b h_n h_p capture_clock_b_n vdd 0 cml_to_cmos
+Xcapture_delay_b 0 vdd capture_clock_b_n capture_clock_b INVx1_ASAP7_75t_R
+Xcapture_a 0 vdd capture_clock_a captured_a captured_a DFFHQNx1_ASAP7_75t_R
+Xcapture_b 0 vdd capture_clock_b captured_b captured_b DFFHQNx1_ASAP7_75t_R
+
 * WIRES BETWEEN BLOCKS
 Cw_i_p i_p 0 {0.15f*wire_local*cscale}
 Cw_i_n i_n 0 {0.15f*wire_local*cscale}
@@ -50,6 +59,13 @@ Cw_h_p h_p 0 {0.15f*wire_local*cscale}
 Cw_h_n h_n 0 {0.15f*wire_local*cscale}
 Cw_ck90 ck90 0 {0.15f*wire_local*cscale}
 Cw_ck270 ck270 0 {0.15f*wire_local*cscale}
+Cw_m_p m_p 0 {0.15f*wire_local*cscale}
+Cw_m_n m_n 0 {0.15f*wire_local*cscale}
+Cw_capture_clock_a capture_clock_a 0 {0.15f*wire_local*cscale}
+Cw_capture_clock_b capture_clock_b 0 {0.15f*wire_local*cscale}
+Cw_capture_clock_b_n capture_clock_b_n 0 {0.15f*wire_local*cscale}
+Cw_captured_a captured_a 0 {0.15f*wire_local*cscale}
+Cw_captured_b captured_b 0 {0.15f*wire_local*cscale}
 
 * START
 * The divider is exactly symmetric and a simulation has no noise, so each stage's master starts
@@ -82,7 +98,9 @@ meas tran pp_q_p pp v(q_p) from=$&start to=$&stop
 meas tran pp_q_n pp v(q_n) from=$&start to=$&stop
 meas tran pp_h_p pp v(h_p) from=$&start to=$&stop
 meas tran pp_h_n pp v(h_n) from=$&start to=$&stop
-compose swings values $&pp_i_p $&pp_i_n $&pp_q_p $&pp_q_n $&pp_h_p $&pp_h_n
+meas tran pp_m_p pp v(m_p) from=$&start to=$&stop
+meas tran pp_m_n pp v(m_n) from=$&start to=$&stop
+compose swings values $&pp_i_p $&pp_i_n $&pp_q_p $&pp_q_n $&pp_h_p $&pp_h_n $&pp_m_p $&pp_m_n
 let divider_swing = vecmin(swings)
 meas tran high_i_p max v(i_p) from=$&start to=$&stop
 meas tran high_q_p max v(q_p) from=$&start to=$&stop

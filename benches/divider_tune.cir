@@ -9,7 +9,23 @@ Vtune vtune 0 {vtune}
 * TANK, BIAS AND DIVIDER
 Xtank ckp ckn vtune vdd 0 tank
 Xbias vbn vdd 0 bias
-Xdivider ckp ckn i_p i_n q_p q_n h_p h_n vbn vdd 0 divider
+Xdivider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd 0 divider
+
+* CAPTURE CLOCK LOADS
+* As in the lane, the master buffer and the slave each drive a converter (the slave's with an
+* inverter behind it) into one capture flop, which toggles through its own QN.
+Xcapture_clock_a m_p m_n capture_clock_a vdd 0 cml_to_cmos
+Xcapture_clock_b h_n h_p capture_clock_b_n vdd 0 cml_to_cmos
+Xcapture_delay_b 0 vdd capture_clock_b_n capture_clock_b INVx1_ASAP7_75t_R
+Xcapture_a 0 vdd capture_clock_a captured_a captured_a DFFHQNx1_ASAP7_75t_R
+Xcapture_b 0 vdd capture_clock_b captured_b captured_b DFFHQNx1_ASAP7_75t_R
+Cw_m_p m_p 0 {0.15f*wire_local*cscale}
+Cw_m_n m_n 0 {0.15f*wire_local*cscale}
+Cw_capture_clock_a capture_clock_a 0 {0.15f*wire_local*cscale}
+Cw_capture_clock_b capture_clock_b 0 {0.15f*wire_local*cscale}
+Cw_capture_clock_b_n capture_clock_b_n 0 {0.15f*wire_local*cscale}
+Cw_captured_a captured_a 0 {0.15f*wire_local*cscale}
+Cw_captured_b captured_b 0 {0.15f*wire_local*cscale}
 
 * OTHER TANK LOADS
 * The driver, retimers and edge samplers are replaced by their gate load on each tank node.

@@ -32,7 +32,14 @@ Clogic_clock ck90 0 {2f*cscale}
 Xlane vtune ck90 st0 st1 st2 st3 st4 st5 st6 st7
 + qa1 qa0 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23 sa24 sa25 sa26 sa27 sa28 sa29 sa30
 + qb1 qb0 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20 sb21 sb22 sb23 sb24 sb25 sb26 sb27 sb28 sb29 sb30
-+ tap3 tap2 tap1 tap0 pad_p pad_n edge_a edge_b vdd 0 codat_lane
++ tap3 tap2 tap1 tap0 pad_p pad_n vote_a vote_b vdd 0 codat_lane
+
+* VOTE LOADS
+* Each vote drives one logic input.
+Xvote_a_load 0 vdd vote_a vote_a_bar INVx1_ASAP7_75t_R
+Xvote_b_load 0 vdd vote_b vote_b_bar INVx1_ASAP7_75t_R
+Cvote_a_bar vote_a_bar 0 {0.15f*wire_local*cscale}
+Cvote_b_bar vote_b_bar 0 {0.15f*wire_local*cscale}
 
 * CHANNEL AND FAR-END TERMINATION
 Xchannel pad_p pad_n far_p far_n a1_near_p a1_near_n a1_far_p a1_far_n a2_near_p a2_near_n a2_far_p a2_far_n stripline

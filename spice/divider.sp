@@ -1,4 +1,4 @@
-.subckt divider ckp ckn i_p i_n q_p q_n h_p h_n vbn vdd vss
+.subckt divider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd vss
 
 * FIRST STAGE MASTER
 Rm1a vdd m1_n {1400*rscale}                     $ 0.4 V swing, clocks the second stage
@@ -64,6 +64,15 @@ Nbqt bq_s vbn vss vss nmos_lvt nfin=40          $ 10 x Iref
 Cbq1 q_p vss {70f*cscale}                       $ 87 ps 20 to 80 % at the fast corner
 Cbq2 q_n vss {70f*cscale}
 
+* MASTER OUTPUT BUFFER
+* Stream A's capture clock is taken from the first-stage master through this buffer, so that the
+* converter and flop behind it add no load to m1, which clocks the second stage.
+Rbma vdd m_n {4k*rscale}                        $ 0.35 V swing at the slow corner, high level at vdd
+Rbmb vdd m_p {4k*rscale}
+Nbm1 m_n m1_p bm_s vss nmos_slvt nfin=8         $ full steering with the 0.4 V master swing, small load on m1
+Nbm2 m_p m1_n bm_s vss nmos_slvt nfin=8
+Nbmt bm_s vbn vss vss nmos_lvt nfin=8           $ 2 x Iref
+
 * TANK WIRES
 Cwt1 ckp vss {2f*wire_tank*cscale}
 Cwt2 ckn vss {2f*wire_tank*cscale}
@@ -96,4 +105,7 @@ Cw24 s2_t vss {0.15f*wire_local*cscale}
 Cw25 bi_s vss {0.15f*wire_local*cscale}
 Cw26 bq_s vss {0.15f*wire_local*cscale}
 Cw27 vbn vss {0.15f*wire_local*cscale}
+Cw28 m_p vss {0.15f*wire_local*cscale}
+Cw29 m_n vss {0.15f*wire_local*cscale}
+Cw30 bm_s vss {0.15f*wire_local*cscale}
 .ends

@@ -1,14 +1,14 @@
 .subckt codat_lane vtune ck90 st0 st1 st2 st3 st4 st5 st6 st7
 + qa1 qa0 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23 sa24 sa25 sa26 sa27 sa28 sa29 sa30
 + qb1 qb0 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20 sb21 sb22 sb23 sb24 sb25 sb26 sb27 sb28 sb29 sb30
-+ tap3 tap2 tap1 tap0 pad_p pad_n edge_a edge_b vdd vss
++ tap3 tap2 tap1 tap0 pad_p pad_n vote_a vote_b vdd vss
 
 * TANK AND BIAS
 Xtank ckp ckn vtune vdd vss tank
 Xbias vbn vdd vss bias
 
 * DIVIDER
-Xdiv ckp ckn i_p i_n q_p q_n h_p h_n vbn vdd vss divider
+Xdiv ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd vss divider
 
 * LAUNCH CLOCKS
 Xck90 q_p q_n ck90 vdd vss cml_to_cmos
@@ -67,6 +67,23 @@ Xdriver ra_p ra_n rb_p rb_n tb_p tb_n ta_p ta_n ckp ckn tap3 tap2 tap1 tap0 pad_
 Xedge_a ma_p ma_n ckn edge_a vdd vss edge_sampler
 Xedge_b mb_p mb_n ckp edge_b vdd vss edge_sampler
 
+* CAPTURE CLOCKS
+* Sampler A decides on the ckn rise and is captured on the master m1, a quarter tank period
+* later, through the divider's buffer. Sampler B decides on the ckp rise and is captured on the
+* slave h, which has no buffer, so B's converter takes h inverted and an inverter follows it.
+* That moves B's edge about 10 ps later, to the middle of B's window as A's is in its own.
+Xcapture_clock_a m_p m_n capture_clock_a vdd vss cml_to_cmos
+Xcapture_clock_b h_n h_p capture_clock_b_n vdd vss cml_to_cmos
+Xcapture_delay_b vss vdd capture_clock_b_n capture_clock_b INVx1_ASAP7_75t_R
+
+* CAPTURE AND HAND-OVER FLOPS
+* Each capture flop holds its sample inverted for a 4 GHz cycle, and the hand-over flop on the
+* logic's clock inverts it back.
+Xcapture_a vss vdd capture_clock_a edge_a captured_a_n DFFHQNx1_ASAP7_75t_R
+Xcapture_b vss vdd capture_clock_b edge_b captured_b_n DFFHQNx1_ASAP7_75t_R
+Xhand_a vss vdd ck90 captured_a_n vote_a DFFHQNx1_ASAP7_75t_R
+Xhand_b vss vdd ck90 captured_b_n vote_b DFFHQNx1_ASAP7_75t_R
+
 * WIRES BETWEEN BLOCKS
 Cw_i_p i_p vss {0.15f*wire_local*cscale}
 Cw_i_n i_n vss {0.15f*wire_local*cscale}
@@ -74,6 +91,8 @@ Cw_q_p q_p vss {0.15f*wire_local*cscale}
 Cw_q_n q_n vss {0.15f*wire_local*cscale}
 Cw_h_p h_p vss {0.15f*wire_local*cscale}
 Cw_h_n h_n vss {0.15f*wire_local*cscale}
+Cw_m_p m_p vss {0.15f*wire_local*cscale}
+Cw_m_n m_n vss {0.15f*wire_local*cscale}
 Cw_ck90 ck90 vss {0.15f*wire_local*cscale}
 Cw_ck270 ck270 vss {0.15f*wire_local*cscale}
 Cw_dn0 dn0 vss {0.15f*wire_local*cscale}
@@ -121,4 +140,13 @@ Cw_ta_n ta_n vss {0.15f*wire_local*cscale}
 Cw_tb_p tb_p vss {0.15f*wire_local*cscale}
 Cw_tb_n tb_n vss {0.15f*wire_local*cscale}
 Cw_vbn vbn vss {0.15f*wire_local*cscale}
+Cw_edge_a edge_a vss {0.15f*wire_local*cscale}
+Cw_edge_b edge_b vss {0.15f*wire_local*cscale}
+Cw_capture_clock_a capture_clock_a vss {0.15f*wire_local*cscale}
+Cw_capture_clock_b capture_clock_b vss {0.15f*wire_local*cscale}
+Cw_capture_clock_b_n capture_clock_b_n vss {0.15f*wire_local*cscale}
+Cw_captured_a_n captured_a_n vss {0.15f*wire_local*cscale}
+Cw_captured_b_n captured_b_n vss {0.15f*wire_local*cscale}
+Cw_vote_a vote_a vss {0.15f*wire_local*cscale}
+Cw_vote_b vote_b vss {0.15f*wire_local*cscale}
 .ends

@@ -9,6 +9,7 @@ import chain  # noqa: E402
 
 PERIOD = 125e-12
 STEP = 3.90625e-12
+VDD = 0.7
 
 
 def square(time, edges, first_level=0.0, high=1.0):
@@ -20,6 +21,15 @@ def square(time, edges, first_level=0.0, high=1.0):
         level = level + (value - level) * ramp * (time >= edge - 1e-12)
     return level
 
+
+def clock(time, first_rise, period):
+    """Rail-to-rail clock with 2 ps edges, rising at first_rise + k period."""
+    rises = np.arange(first_rise, time[-1], period)
+    edges = np.sort(np.concatenate((rises, rises + period / 2)))
+    return VDD * square(time, edges)
+
+
+# OFFSETS AND FLIPS FROM OFFSETS
 
 def test_wrapped_keeps_sign_and_folds():
     assert chain.wrapped(10e-12) == pytest.approx(10e-12)
@@ -37,6 +47,19 @@ def test_transition_offsets_known_shift(shift):
     assert count == 8
 
 
+def test_transition_offsets_of_rising_transitions_alone():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    clock_rise = np.arange(0, 3e-9, PERIOD)
+    edges = np.arange(250e-12, 2.9e-9, 250e-12)
+    edges[1::2] += 30e-12
+    data = square(time, edges + 10e-12) - 0.5
+    rising, count = chain.transition_offsets(time, data, clock_rise, 0.5e-9, 2.5e-9, "rise")
+    falling, _ = chain.transition_offsets(time, data, clock_rise, 0.5e-9, 2.5e-9, "fall")
+    assert rising == pytest.approx(10e-12, abs=0.3e-12)
+    assert falling == pytest.approx(40e-12, abs=0.3e-12)
+    assert count == 4
+
+
 def test_transition_offsets_without_transitions_fails():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(ValueError):
@@ -47,48 +70,87 @@ def linear_offsets(codes, flip):
     return [chain.wrapped((code - flip) * STEP) for code in codes]
 
 
-def test_flip_code_between_measured_codes():
-    codes = [8, 14, 20, 26, 32]
-    flip, slope = chain.flip_code(codes, linear_offsets(codes, 20.3), centre=20)
-    assert flip == pytest.approx(20.3, abs=0.01)
+def test_nearest_zero_known_answer():
+    assert chain.nearest_zero([80, 81, 82, 83], [-2.0, -1.0, 1.0, 3.0], 90) == pytest.approx(81.5)
+    assert chain.nearest_zero([80, 81, 82, 83], [2.0, 1.0, -1.0, -3.0], 90) == pytest.approx(81.5)
+
+
+def test_nearest_zero_takes_the_crossing_nearest_the_centre():
+    values = [-1.0, 1.0, 1.0, -1.0, -1.0, 3.0]
+    assert chain.nearest_zero(range(10, 16), values, 10) == pytest.approx(10.5)
+    assert chain.nearest_zero(range(10, 16), values, 15) == pytest.approx(14.25)
+
+
+def test_nearest_zero_garbled_input_fails():
+    with pytest.raises(ValueError):
+        chain.nearest_zero([80, 81, 82], [1.0, 2.0, 3.0], 81)
+    with pytest.raises(ValueError):
+        chain.nearest_zero([82, 81, 80], [-1.0, 0.5, 2.0], 81)
+    with pytest.raises(ValueError):
+        chain.nearest_zero([80, 81, 82], [-1.0, np.nan, 2.0], 81)
+    with pytest.raises(ValueError):
+        chain.nearest_zero([80, 81], [-1.0, 0.5, 2.0], 81)
+
+
+@pytest.mark.parametrize("flip", [20.3, 26.8])
+def test_clock_flip_from_wrapped_offsets(flip):
+    codes = np.arange(16, 32)
+    crossing, slope = chain.clock_flip(codes, linear_offsets(codes, flip), 24)
+    assert crossing == pytest.approx(flip, abs=0.01)
     assert slope == pytest.approx(STEP, rel=1e-6)
 
 
-def test_flip_code_takes_the_alias_nearest_the_centre():
-    codes = [38, 44, 50, 56, 62]
-    flip, _ = chain.flip_code(codes, linear_offsets(codes, 20.3), centre=50)
-    assert flip == pytest.approx(52.3, abs=0.01)
-    flip, _ = chain.flip_code(codes, linear_offsets(codes, 20.3), centre=30)
-    assert flip == pytest.approx(20.3, abs=0.01)
+def test_clock_flip_outside_the_measured_codes():
+    codes = np.arange(97, 101)
+    crossing, _ = chain.clock_flip(codes, linear_offsets(codes, 96.2), 98)
+    assert crossing == pytest.approx(96.2, abs=0.01)
 
 
-def test_flip_code_outside_the_measured_codes_is_extrapolated():
-    codes = [0, 6, 12, 18, 24]
-    flip, _ = chain.flip_code(codes, linear_offsets(codes, 28.0), centre=26)
-    assert flip == pytest.approx(28.0, abs=0.01)
-
-
-def test_flip_code_rejects_a_falling_offset_and_garbled_input():
-    codes = [8, 14, 20, 26, 32]
-    falling = [-offset for offset in linear_offsets(codes, 20.3)]
+def test_clock_flip_garbled_input_fails():
+    codes = np.arange(97, 101)
     with pytest.raises(ValueError):
-        chain.flip_code(codes, falling, centre=20)
+        chain.clock_flip(codes, [-offset for offset in linear_offsets(codes, 98.2)], 98)
     with pytest.raises(ValueError):
-        chain.flip_code(codes, linear_offsets(codes, 20.3)[:-1], centre=20)
+        chain.clock_flip(codes[::-1], linear_offsets(codes, 98.2), 98)
     with pytest.raises(ValueError):
-        chain.flip_code(codes[::-1], linear_offsets(codes, 20.3), centre=20)
-    with pytest.raises(ValueError):
-        chain.flip_code(codes, [np.nan] * 5, centre=20)
+        chain.clock_flip(codes, linear_offsets(codes, 98.2)[:-1], 98)
 
 
-def test_centre_code_lands_on_the_launch_target():
+def test_clock_flip_across_the_wrap_of_the_offset():
+    codes = np.arange(0, 40)
+    offsets = linear_offsets(codes, 30.0)
+    crossing, slope = chain.clock_flip(codes, offsets, 30)
+    assert crossing == pytest.approx(30.0, abs=0.01)
+    assert slope == pytest.approx(STEP, rel=1e-6)
+
+
+@pytest.mark.parametrize("centre", [92, 127, 3])
+def test_predicted_flip_from_one_offset(centre):
     phases = np.arange(128) * STEP
-    code = chain.centre_code(phases, 300e-12)
-    assert code == 75
-    code = chain.centre_code(phases, 50e-12)
-    assert code == 11
+    divider_period = 128 * STEP
+    # The transition lies 10 ps after its clock crossing at the centre, so the code must fall by 2.56.
+    flip = chain.predicted_flip(10e-12, centre, phases, divider_period)
+    assert flip == pytest.approx(centre - 10e-12 / STEP, abs=0.01)
+    flip = chain.predicted_flip(-10e-12, centre, phases, divider_period)
+    assert flip == pytest.approx(centre + 10e-12 / STEP, abs=0.01)
+
+
+def test_predicted_flip_with_a_step_back_at_a_quadrant_change():
+    phases = np.arange(128) * STEP
+    phases[96:] -= 0.1 * STEP
+    flip = chain.predicted_flip(-10e-12, 92, phases, 128 * STEP)
+    assert flip == pytest.approx(92 + 10e-12 / STEP, abs=0.01)
+    flip = chain.predicted_flip(-20e-12, 92, phases, 128 * STEP)
+    assert flip == pytest.approx(92 + 20e-12 / STEP + 0.1, abs=0.01)
+
+
+def test_predicted_flip_rejects_garbled_input():
     with pytest.raises(ValueError):
-        chain.centre_code(phases[:-1], 50e-12)
+        chain.predicted_flip(0.0, 92, np.arange(127) * STEP, 128 * STEP)
+    with pytest.raises(ValueError):
+        chain.predicted_flip(70e-12, 92, np.arange(128) * STEP, 128 * STEP)
+    with pytest.raises(ValueError):
+        chain.predicted_flip(10e-12, 92, np.zeros(128), 128 * STEP)
 
 
 def test_launch_margin_known_answer():
@@ -101,13 +163,258 @@ def test_launch_margin_known_answer():
     assert margin == pytest.approx(120e-12, abs=0.5e-12)
 
 
-def test_sampler_votes_sign():
-    time = np.arange(0, 3e-9, 0.25e-12)
-    clock_rise = np.arange(0, 3e-9, PERIOD)
-    edges = np.arange(250e-12, 2.9e-9, 250e-12)
-    early = square(time, edges - 10e-12) - 0.5
-    late = square(time, edges + 10e-12) - 0.5
-    sampled_early = 0.7 * square(time, edges + 20e-12)
-    sampled_late = 0.7 * square(time, edges + 125e-12 + 20e-12)
-    assert all(vote == 1 for vote in chain.sampler_votes(time, early, sampled_early, clock_rise, 0.5e-9, 2.5e-9, 0.7))
-    assert all(vote == -1 for vote in chain.sampler_votes(time, late, sampled_late, clock_rise, 0.5e-9, 2.5e-9, 0.7))
+def test_mux_slope_known_ramp():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    # 0.4 V over 40 ps rising, 0.4 V over 20 ps falling: only the rising slope counts.
+    period = 500e-12
+    phase = time % period
+    data = np.where(phase < 40e-12, -0.2 + 0.4 * phase / 40e-12,
+                    np.where(phase < 250e-12, 0.2,
+                             np.where(phase < 270e-12, 0.2 - 0.4 * (phase - 250e-12) / 20e-12, -0.2)))
+    assert chain.mux_slope(time, data, 0.4e-9, 1.6e-9) == pytest.approx(0.01e12, rel=0.02)
+    with pytest.raises(ValueError):
+        chain.mux_slope(time, np.full(time.shape, 0.1), 0.4e-9, 1.6e-9)
+
+
+# CAPTURE TIMING
+
+def test_setup_hold_known_answer_in_both_orders():
+    edges = np.arange(0, 3e-9, 250e-12)
+    early = [0.5e-9 - 80e-12, 1.0e-9 - 60e-12]
+    late = [1.5e-9 + 45e-12, 2.0e-9 + 70e-12]
+    setup, hold = chain.setup_hold(early + late, edges, 0.2e-9, 2.8e-9)
+    assert setup == pytest.approx(60e-12)
+    assert hold == pytest.approx(45e-12)
+    setup, hold = chain.setup_hold(late[::-1] + early[::-1], edges, 0.2e-9, 2.8e-9)
+    assert setup == pytest.approx(60e-12)
+    assert hold == pytest.approx(45e-12)
+
+
+def test_setup_hold_swapped_clock_edge_changes_the_answer():
+    edges = np.arange(0, 3e-9, 250e-12)
+    setup, hold = chain.setup_hold([1.0e-9 - 30e-12], edges, 0.2e-9, 2.8e-9)
+    assert (setup, hold) == (pytest.approx(30e-12), pytest.approx(220e-12))
+    setup, hold = chain.setup_hold([1.0e-9 + 30e-12], edges, 0.2e-9, 2.8e-9)
+    assert (setup, hold) == (pytest.approx(220e-12), pytest.approx(30e-12))
+
+
+def test_setup_hold_garbled_input_fails():
+    edges = np.arange(0, 3e-9, 250e-12)
+    with pytest.raises(ValueError):
+        chain.setup_hold([], edges, 0.2e-9, 2.8e-9)
+    with pytest.raises(ValueError):
+        chain.setup_hold([1e-9], edges[::-1], 0.2e-9, 2.8e-9)
+    with pytest.raises(ValueError):
+        chain.setup_hold([2.9e-9], edges[:5], 0.2e-9, 3e-9)
+
+
+def test_delay_after_known_answer():
+    causes = np.arange(0, 2e-9, PERIOD)
+    events = causes[2:10] + 31e-12
+    assert chain.delay_after(events, causes, PERIOD) == pytest.approx(31e-12)
+    with pytest.raises(ValueError):
+        chain.delay_after(events, causes[::4], PERIOD)
+    with pytest.raises(ValueError):
+        chain.delay_after(causes[:1] - 1e-12, causes, PERIOD)
+
+
+# PATH FROM DECISION TO VOTE
+
+def path_edges(capture_lag, handover_lag):
+    decisions = np.arange(0, 4e-9, PERIOD)
+    captures = np.arange(capture_lag, 4e-9, 250e-12)
+    handovers = np.arange(handover_lag, 4e-9, 500e-12)
+    return decisions, captures, handovers
+
+
+def test_handover_reads_every_fourth_decision():
+    decisions, captures, handovers = path_edges(110e-12, 300e-12)
+    reads = chain.handover_reads(decisions, captures, 30e-12, 25e-12, handovers, 30e-12)
+    handed = np.nonzero(~np.isnan(reads[:24]))[0]
+    # The decision at 0 is captured at 110 ps and handed over at 300 ps; the one at 250 ps
+    # is captured at 360 ps, after which the next hand-over edge is 800 ps, past the next capture.
+    assert list(handed) == [0, 4, 8, 12, 16, 20]
+    assert reads[0] == pytest.approx(300e-12 + 30e-12 + chain.READ_AFTER_S)
+
+
+def test_handover_reads_skips_decisions_that_are_not_captured():
+    decisions, captures, handovers = path_edges(110e-12 + 125e-12, 300e-12)
+    reads = chain.handover_reads(decisions, captures, 30e-12, 25e-12, handovers, 30e-12)
+    handed = np.nonzero(~np.isnan(reads[:24]))[0]
+    assert list(handed) == [1, 5, 9, 13, 17, 21]
+
+
+@pytest.mark.parametrize("transition, shift", [(0.0, 0), (500e-12, 0), (130e-12, 1), (375e-12, 3), (240e-12, 2)])
+def test_rotation_shift(transition, shift):
+    decisions = np.arange(0, 2e-9, PERIOD)
+    handed = np.zeros(decisions.shape, dtype=bool)
+    handed[::4] = True
+    assert chain.rotation_shift(transition + 1.0e-9, decisions, handed) == shift
+
+
+def test_rotation_shift_without_a_handed_decision_fails():
+    decisions = np.arange(0, 2e-9, PERIOD)
+    with pytest.raises(ValueError):
+        chain.rotation_shift(1e-9, decisions, np.zeros(decisions.shape, dtype=bool))
+
+
+def test_stream_lines_rotate_the_step():
+    assert chain.stream_lines(0, 0) == [f"Rstream{j} st{j} step {{1*rscale}}" for j in range(8)]
+    lines = chain.stream_lines(1, 6)
+    sources = [line.split()[2] for line in lines]
+    assert sources[:4] == ["step", "step", "step", "step_bar"]
+    assert sources[4:] == ["step_bar", "step_bar", "step", "step"]
+    with pytest.raises(ValueError):
+        chain.stream_lines(8, 0)
+    with pytest.raises(ValueError):
+        chain.stream_lines(0, 1.0)
+
+
+def test_stream_lines_move_the_step_earlier():
+    """Bit 4m + j of a mux carries stream j's value of cycle m; a shift of k gives bit n + k."""
+    step = np.array([0, 1] * 8)
+    bits = np.array([0, 0, 0, 0, 1, 1, 1, 1] * 4)
+    for shift in range(8):
+        sources = [line.split()[2] for line in chain.stream_lines(shift, 0)[:4]]
+        sent = [step[m] if sources[j] == "step" else 1 - step[m] for m in range(8) for j in range(4)]
+        assert sent[:24] == list(bits[shift:shift + 24])
+
+
+def synthetic_stream(vote_early, transition_offset):
+    """A stream whose rising transitions lie transition_offset from a handed-over decision."""
+    time = np.arange(0, 6e-9, 0.5e-12)
+    decisions = np.arange(0, 6e-9, PERIOD)
+    stream = chain.Stream.__new__(chain.Stream)
+    stream.time = time
+    stream.vdd = VDD
+    rises = np.arange(1.0e-9, 6e-9, 1e-9) + transition_offset
+    edges = np.sort(np.concatenate((rises, rises + 500e-12)))
+    stream.data = 0.3 * square(time, edges) - 0.15
+    stream.decisions = decisions
+    stream.capture_edges = np.arange(110e-12, 6e-9, 250e-12)
+    stream.handover_edges = np.arange(300e-12, 6e-9, 500e-12)
+    level = 1.0 if vote_early else 0.0
+    stream.vote = VDD * np.where(time > 0, level, 0.0)
+    return stream
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_rising_votes_read_the_handed_over_sample(early):
+    stream = synthetic_stream(early, 3e-12)
+    votes = chain.rising_votes(stream, 0.9e-9, 4.1e-9, 30e-12, 25e-12, 30e-12)
+    assert votes == [int(early)] * 4
+
+
+def test_rising_votes_fail_where_the_rotation_is_wrong():
+    stream = synthetic_stream(True, 3e-12 + PERIOD)
+    with pytest.raises(ValueError):
+        chain.rising_votes(stream, 0.9e-9, 4.1e-9, 30e-12, 25e-12, 30e-12)
+
+
+# SCHEDULE
+
+def test_pair_slots_moves_b_by_half_a_pattern_in_either_order():
+    a = chain.Located(0.0, 1, 2.0e-9, 1e-9)
+    b = chain.Located(0.0, 2, 2.3e-9, 1e-9)
+    assert chain.pair_slots(a, b) == (1, 6, pytest.approx(2.0e-9))
+    a = chain.Located(0.0, 1, 2.3e-9, 1e-9)
+    b = chain.Located(0.0, 2, 2.0e-9, 1e-9)
+    assert chain.pair_slots(a, b) == (1, 6, pytest.approx(2.5e-9))
+
+
+def test_pair_slots_keeps_b_when_it_lies_near():
+    a = chain.Located(0.0, 3, 2.0e-9, 1e-9)
+    b = chain.Located(0.0, 0, 2.1e-9, 1e-9)
+    assert chain.pair_slots(a, b) == (3, 0, pytest.approx(2.1e-9))
+    b = chain.Located(0.0, 0, 1.9e-9, 1e-9)
+    assert chain.pair_slots(a, b) == (3, 0, pytest.approx(2.0e-9))
+
+
+def test_vote_schedule_known_answer():
+    starts, windows, stop = chain.vote_schedule(2.05e-9, 1e-9, [1, 2, 1], [1, 1, 1], first_vote=1.8e-9)
+    assert starts == [0.0, pytest.approx(2.2e-9), pytest.approx(4.2e-9)]
+    assert windows == [(pytest.approx(1.55e-9), pytest.approx(2.55e-9)),
+                       (pytest.approx(3.55e-9), pytest.approx(4.55e-9)),
+                       (pytest.approx(4.55e-9), pytest.approx(5.55e-9))]
+    assert stop == pytest.approx(5.05e-9 + chain.TAIL_S)
+
+
+def test_vote_schedule_first_slot_after_settling():
+    starts, windows, _ = chain.vote_schedule(0.4e-9, 1e-9, [2], [2], first_vote=1.8e-9)
+    assert starts == [0.0]
+    assert windows == [(pytest.approx(1.9e-9), pytest.approx(3.9e-9))]
+
+
+def test_vote_schedule_garbled_input_fails():
+    with pytest.raises(ValueError):
+        chain.vote_schedule(2e-9, 1e-9, [1, 1], [1])
+    with pytest.raises(ValueError):
+        chain.vote_schedule(2e-9, 1e-9, [1], [2])
+    with pytest.raises(ValueError):
+        chain.vote_schedule(2e-9, 0.0, [1], [1])
+
+
+def test_quadrant_edge():
+    assert [code for code in range(128) if chain.quadrant_edge(code)] == [0, 1, 32, 33, 64, 65, 96, 97]
+
+
+# FLIP FROM CAPTURED VOTES
+
+def test_vote_flip_between_two_codes():
+    assert chain.vote_flip([90, 91, 92, 93], [2, 2, 0, 0], [0, 0, 2, 2]) == pytest.approx(91.5)
+
+
+def test_vote_flip_with_shares():
+    assert chain.vote_flip([90, 91, 92], [3, 3, 0], [0, 1, 3]) == pytest.approx(91 + 0.25 / 0.75)
+    assert chain.vote_flip([90, 91, 92, 93], [2, 1, 1, 0], [0, 1, 1, 2]) == pytest.approx(91.5)
+    assert chain.vote_flip([90, 91, 92], [2, 1, 0], [0, 1, 2]) == pytest.approx(91.0)
+
+
+def test_vote_flip_rising_share_fails():
+    with pytest.raises(ValueError):
+        chain.vote_flip([90, 91, 92, 93], [0, 0, 2, 2], [2, 2, 0, 0])
+    with pytest.raises(ValueError):
+        chain.vote_flip([90, 91, 92, 93, 94], [0, 2, 2, 0, 0], [2, 0, 0, 2, 2])
+
+
+def test_vote_flip_without_a_change_gives_none():
+    assert chain.vote_flip([90, 91, 92], [2, 2, 2], [0, 0, 0]) is None
+    assert chain.vote_flip([90, 91, 92], [0, 0, 0], [2, 2, 2]) is None
+
+
+def test_vote_flip_garbled_input_fails():
+    with pytest.raises(ValueError):
+        chain.vote_flip([90, 92, 93], [2, 0, 0], [0, 2, 2])
+    with pytest.raises(ValueError):
+        chain.vote_flip([93, 92, 91], [2, 0, 0], [0, 2, 2])
+    with pytest.raises(ValueError):
+        chain.vote_flip([90, 91, 92], [2, 0], [0, 2, 2])
+    with pytest.raises(ValueError):
+        chain.vote_flip([90, 91, 92], [2, 0, 0], [0, 0, 2])
+
+
+# WAVEFORM FILE
+
+def write_wave(path, names, rows=200):
+    """Each vector holds its own position in VECTORS, so a column read by position shows."""
+    order = list(chain.VECTORS.values())
+    columns = [np.arange(rows) * 1e-12 if name == "time" else np.full(rows, float(order.index(name)))
+               for name in names]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def test_read_wave_by_name_in_either_order(tmp_path):
+    names = list(chain.VECTORS.values())
+    write_wave(tmp_path / "forward.txt", names)
+    write_wave(tmp_path / "backward.txt", ["time"] + names[1:][::-1])
+    for path in (tmp_path / "forward.txt", tmp_path / "backward.txt"):
+        wave = chain.read_wave(path)
+        for index, key in enumerate(chain.VECTORS):
+            if key != "time":
+                assert wave[key][0] == index
+
+
+def test_read_wave_missing_vector_fails(tmp_path):
+    write_wave(tmp_path / "short.txt", list(chain.VECTORS.values())[:-1])
+    with pytest.raises(ValueError):
+        chain.read_wave(tmp_path / "short.txt")
