@@ -38,11 +38,19 @@ def interpolator(run_dir, figures):
     return result
 
 
+def vote_scan(run_dir, figures):
+    """Captured votes at the trained codes and four codes either side."""
+    import chain
+    return chain.vote_scan(run_dir, figures, int(figures["trained_code_a"]), int(figures["trained_code_b"]),
+                           figures["chain_vtune_v"])
+
+
 def block_steps():
     import bench_tank
     import bench_driver
     import bench_divider
     import bench_datapath
+    import bench_training
     import chain
     return [
         ("tank", bench_tank.run),
@@ -52,6 +60,7 @@ def block_steps():
         ("interpolator", interpolator),
         ("datapath", bench_datapath.run),
         ("chain", chain.run),
+        ("training", bench_training.run),
     ]
 
 
@@ -67,8 +76,12 @@ def main(argv):
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/codat_bench"))
     run_dir.mkdir(parents=True, exist_ok=True)
 
+    # The vote scan at the trained codes runs in the blocks bench only, because the lane bench is
+    # the critical path of the sign-off and its rows do not read the scan.
     steps = block_steps()
-    if argv[1] == "lane":
+    if argv[1] == "blocks":
+        steps += [("scan", vote_scan)]
+    else:
         steps += lane_steps()
 
     figures = {}

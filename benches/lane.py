@@ -18,7 +18,6 @@ import aggressors  # noqa: E402
 
 DECK = "benches/lane.cir"
 BIT_TIME = 62.5e-12
-BIT_RATE = 16e9
 SETTLE_BITS = 150
 COMPARED_BITS = 1000
 SPARE_BITS = 30
@@ -112,17 +111,14 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
 
 
 def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS):
-    import bench_tank
-
+    """The lane on the codes that the RTL trained on this corner's model, and the tap read back."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = corner_vdd()
-    vtune = figures.get("chain_vtune_v")
-    if vtune is None:
-        vtune = bench_tank.find_vtune(run_dir / "vtune", tank_target_hz(), wire_tank=1)
-    code_a = int(figures["chain_code_a"])
-    code_b = (code_a + 16) % codes.CODES
-    tap_code = int(figures.get("tap_code", 0))
+    vtune = figures["chain_vtune_v"]
+    code_a = int(figures["trained_code_a"])
+    code_b = int(figures["trained_code_b"])
+    tap_code = int(figures["register_tap_code"])
 
     total_bits = settle_bits + bits + SPARE_BITS
     compile_logic(run_dir)

@@ -19,8 +19,8 @@ import measure  # noqa: E402
 def far_end_eye(wave_path, png_path, title, settle_bits=lane.SETTLE_BITS, traces=400):
     wave = lane.read_wave(wave_path)
     time = wave["time"]
-    clock = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
-    clock = clock[clock >= settle_bits * lane.BIT_TIME]
+    tank = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
+    clock = measure.fitted_clock(tank[tank >= settle_bits * lane.BIT_TIME]).times
     far = wave["far_p"] - wave["far_n"]
     eye = measure.fold_eye(time, far, clock)
 
@@ -84,6 +84,10 @@ def main(argv):
     if not steps.is_file():
         raise FileNotFoundError(f"no step plot in {steps.parent}")
     shutil.copyfile(steps, out / f"interpolator_steps_{args.corner}.png")
+    traces = sorted((run / "training").glob("training_trace_*.txt"))
+    if len(traces) != 1:
+        raise FileNotFoundError(f"need exactly one training trace in {run / 'training'}, found {len(traces)}")
+    training_trace(traces[0], out / f"training_trace_{args.corner}.png", f"training on the model, {args.corner}")
 
 
 if __name__ == "__main__":

@@ -94,3 +94,120 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - The logic is clocked on the 90 degree phase, so streams 2 and 3 launch on its own edge and streams
        0 and 1 on the 270 degree edge 250 ps later. The flow is to carry that window as output delays.
      - Lane bench for the clock phase. The flow constraint is pending with the flow.
+
+Second round
+------------
+
+After the first lane landed, the training and model sections of the plan were read again against the
+lane as built, and its netlists, benches and measurement code were read as at a design review. Short
+block simulations back the timing cases, and the rest is reading and arithmetic on the project's own
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R9
+     - Stream A's edge sample had no capture phase. Its output changes 24 to 43 ps after the ckn rise,
+       and the slave h of the divider crosses 7 to 8 ps after that rise, so every edge landed inside
+       A's output transition.
+     - blocker
+     - The divider brings out its first-stage master m through its own CML buffer. A kit flip-flop
+       captures sampler A on m and another captures sampler B on h, each through a cml_to_cmos, and a
+       second kit flip-flop on the logic's clock hands each sample to the logic.
+     - Chain deck at every corner prints the setup and hold of both capture flip-flops and of the
+       hand-over flip-flops (project row capture_timing, at least 25 ps).
+   * - R10
+     - The chain deck compared locks with the flip nearest its own centre, so a correct lock could read
+       as a 32-code miss, and its reference was the clock crossing, not the sampler's own flip.
+     - major
+     - The chain is centred on the RTL's reset code and gives A's and B's flips from the captured
+       samples. A lock is compared with a flip modulo one tank period. One tank period (one 8 Gb/s
+       bit) is 32 codes, so the comparison is made modulo 32 codes, which is stricter than the 16
+       codes written in the plan.
+     - Blocks bench: RTL lock on the model against the chain's captured flip (project rows model_lock_a
+       and model_lock_b, within 2 codes), and the captured votes at the trained codes and four codes
+       either side (project rows scan_flip_a and scan_flip_b, sign change within one code).
+   * - R11
+     - Codes wrap past 127, so clamps written on 7-bit codes have no code between their bounds.
+     - major
+     - Each loop keeps a signed offset from its start code, clamps the offset and drives
+       (start + offset) mod 128. The model's table is unwrapped with the corner's divider period.
+     - Logic bench case wrap (reset code 120, B past 127), the planted fault clamp_on_wrapped_code
+       (caught by logic_bench), and the model's unwrap tests.
+   * - R12
+     - Eight sign reversals cannot tell a lock from votes without timing, and the 512-step time-out
+       could never fire.
+     - major
+     - A loop locks only when its last eight reversals lie on two adjacent codes and one of them
+       averaged at least 24 of 32 votes. The time-out counts every step, scans and retries included,
+       and fires at 128.
+     - Logic bench cases stuck_ones, stuck_zeros, no_edges, no_edges_b and stuck_a end in a time-out
+       and never in a lock.
+   * - R13
+     - The logic bench could not build the model itself, since the model needs the chain deck and the
+       interpolator sweep of a corner.
+     - major
+     - The logic bench runs on a model case committed in tests/cases, written by the timing model from
+       a named sign-off run. The corner's own training runs in the blocks and lane benches.
+     - Logic bench in CI (rows logic_bench, logic_cases, reset_unknowns). The blocks and lane benches
+       print the codes that the RTL found at each corner.
+   * - R14
+     - The far-end eye was folded on the tank's own crossings, so timing error shared by tank and data
+       disappeared.
+     - major
+     - The far-end rows are folded, and the bits decided, on a fixed-rate clock fitted to the tank's
+       crossings over the compared span. The tank-folded width and the tank's timing error against the
+       fitted clock are printed beside them.
+     - Measurement test with a 20 ps wander common to clock and data (about 1.0 UI on the tank fold,
+       0.36 UI on the fixed-rate fold). The supply-ripple case belongs to the corners study, which is
+       not run yet.
+   * - R15
+     - The interpolator rows came from a stand-in source whose levels are constants calibrated at
+       typical.
+     - major
+     - Not fixed yet. The sweep is to be driven by the transistor tank and divider at the corner.
+     - Pending (bench fidelity).
+   * - R16
+     - The vtune searches returned the end of the range or their last try without checking the
+       frequency, and the retimer bench ran at a fixed vtune.
+     - major
+     - One tuning search serves every bench. It raises when the target lies outside the range or the
+       tank ends more than 0.5 % off it. The retimer bench is tuned like the others, and the divider
+       bench is tuned on its own deck.
+     - Tuning tests (target outside the range, a law that cannot be brought within 0.5 %, both
+       slopes), and every block bench at every corner.
+   * - R17
+     - The even-odd row was measured on a tank loaded by the driver only.
+     - major
+     - Not fixed yet. The even-odd, driver-swing and driver-pulse benches are to carry the lane's own
+       loads, and attempts 2 and 3 are to be made on that tank.
+     - Pending (bench fidelity, row even_odd).
+   * - R18
+     - Measurement code could be fooled without failing: readers by column position, duplicate figures
+       that override, seeded sampler runs that read the block file, and tests that pass with a wrong
+       decision phase or an unsorted tap search.
+     - major
+     - Waveforms are read by vector name, a figure printed twice fails, every bench takes its cells from
+       the corner netlist (the seeded sampler runs included), and every function behind a row is tested
+       with unequal values in both orders.
+     - pytest (tests of simulate.run_deck on canned logs, of the readers, of even_odd_figures,
+       swing_point, pulse_response, the tap choice and stated_settings, and of the lane evaluation with
+       finite edges and a known decision phase).
+   * - R19
+     - Energy per bit divided by a constant 16 Gb/s.
+     - minor
+     - Energy divides by the rate of the fitted clock, and the README says what the figure leaves out.
+     - Lane bench and its evaluation test at 15.9 Gb/s.
+   * - R20
+     - Thin margins: divider swing 0.303 V at the slow corner, converter and mux benches driven at
+       0.3 V while the interpolator gives 0.225 V, and small negative interpolator steps at the
+       quadrant changes.
+     - minor
+     - Not fixed yet.
+     - Pending (bench fidelity and the crossed corners).
