@@ -8,18 +8,19 @@ rate (eight 2 Gb/s streams on quadrature 2 GHz phases).
 
 ```
  logic 16b @ 1 GHz --16:8--> 8 x 2 Gb/s --launch flops (kit DFF)--+
-                                                                   v
- tank 8 GHz --> divider /4 --> 2 GHz I/Q --> interpolator A --> mux4 A --> retimer A --+
-   |  ckp/ckn        |                       interpolator B --> mux4 B --> retimer B --+
-   |                 +--> cml_to_cmos --> launch clocks          |  tap latches        |
-   |                                           edge samplers <---+ (8 Gb/s)            v
-   +------------------ ckp/ckn directly ----------------------------> driver 2:1 + tap --> pads --> channel
+   ^  registers, training, PRBS                                     v
+   |                  tank 8 GHz --> divider /4 --> 2 GHz I/Q --> interpolator A --> mux4 A --> retimer A --+
+   |                    |  ckp/ckn        |                       interpolator B --> mux4 B --> retimer B --+
+   |                    |                 +--> cml_to_cmos --> launch clocks          |  tap latches        |
+   |                    |                 +--> m, h --> capture clocks                |                     |
+   +-- hand-over flops <-- capture flops <-- edge samplers <--------------------------+ (8 Gb/s)            v
+                        +------------------ ckp/ckn directly ----------------------------> driver 2:1 + tap --> pads --> channel
 ```
 
-Every block is a hand-written SPICE subcircuit in `spice/`, wired by `spice/lane.sp`. The launch
-flops and the data inverters are the kit's cells. The logic (PRBS and the 16:8 stage) is
-SystemVerilog in `rtl/`, and runs inside the lane deck through ngspice's d_cosim on Icarus, clocked
-by the lane's own divider.
+Every block is a hand-written SPICE subcircuit in `spice/`, wired by `spice/lane.sp`. The launch,
+capture and hand-over flip-flops and the data inverters are the kit's cells. The logic (registers,
+training sequencer, PRBS generators and checker, 16:8 stage) is synthesisable SystemVerilog in `rtl/`.
+In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by the lane's own divider.
 
 ## Results
 
@@ -63,21 +64,68 @@ Other figures of the same run:
 ![far-end eye at typical](doc/eye_tt.png)
 
 
-## Operation at this stage
+## Operation
 
-The interpolator codes of the lane come from the chain deck at the same corner. The chain deck runs
-the lane's clock path on transistors with a training step on every stream. It first times the launch
-span at code 0, then measures the offset of the mux output's transitions from the edge sampler's clock
-at five codes across that span, and takes the code where the offset crosses zero. Stream B runs 16 codes
-(half a tank period) after stream A. The tap weight comes from the driver's pad pulses at every tap
-code applied to the channel's pulse at the same corner. The logic's training loop on the model
-replaces both once it is built.
+After reset the logic sends PRBS7 with every interpolator at its reset code. Writing 1 to the train bit
+of the control register starts training. During training each 8 Gb/s stream carries a step of period
+8 bits (four ones, four zeros), one logic word, in place of PRBS. Each edge sampler decides at every bit
+boundary of its stream, a kit flip-flop captures the decision on a 4 GHz phase of the divider (A on the
+buffered first-stage master, B on the first-stage slave), and a second flip-flop on the logic's clock
+hands it over. The logic reads one sample a word, so it always sees the same boundary of the step.
+
+The sequencer trains A and then B. At its start code a loop first scans the eight rotations of the
+step, 32 votes each, and finds where the majority changes from 0 to 1. One of the two rotations beside
+that change puts the step's rising edge on the boundary that the logic reads, and the loop tries one
+and then the other. A sample of 1 at the rising edge means the data is early, so each step of 32 votes
+moves the code up by one on a majority of ones and down otherwise. The loop keeps a signed offset from
+its start code, clamped at 18 codes for A and 8 for B, and drives (start + offset) mod 128. It locks
+when its last eight reversals lie on two adjacent codes and one of them averaged at least 24 of 32
+votes. A starts from its reset code and B from A's lock plus 16 codes (half a tank period). A loop
+that reaches its clamp with both rotations, or that passes 128 steps, sets its time-out flag and
+returns to its reset code. PRBS is then sent again, never rotated.
+
+In the sign-off the training runs in Icarus on the timing model of the corner (`model/timing.py`), which
+gives the probability that a captured sample reads 1 at every code and read position. The model takes
+each code's phase from the interpolator bench's table, unwrapped with the divider period, and refers it
+to the flip of the captured votes in the chain deck, with 0.5 ps rms of tank jitter. The codes and
+the tap weight read back from the register block are then applied to the transistor lane. The tap
+weight is still chosen from the driver's pad pulses applied to the channel's pulse at the same corner,
+and written through the register block.
 
 vtune is found from a tank run with the lane's own wire loads, so it only sets the rate. The data are
 timed by the lane's own divider, because the logic runs on its 90 degree phase. The far-end eye is
-folded on the tank's own crossings, and the bits are compared with the PRBS words recorded ahead of
-the 16:8 stage after a latency search. A short transistor run proves no low error rate, so the lane
-reports the count of compared bits, and error rates are left to the model.
+folded, and the bits decided, on a fixed-rate clock fitted to the tank's crossings over the compared
+span, as a reference clock recovery would see it. The width folded on the tank's own crossings and the
+tank's timing error against the fitted clock are printed beside it. The bits are compared with the
+PRBS words recorded ahead of the 16:8 stage after a latency search. A short transistor run proves no
+low error rate, so the lane reports the count of compared bits, and error rates are left to the model.
+
+Energy per bit is the lane's supply current times vdd over the bit rate of the fitted clock. It covers
+every transistor block of the lane (tank, bias, divider, converters, launch, capture and hand-over
+flip-flops, interpolators, muxes, retimers, tap latches, driver and edge samplers). It leaves out the
+logic, which runs in Icarus and has no transistors in the deck, the interpolator code and tap lines,
+which are held by sources, and the aggressors' bench sources.
+
+## Registers
+
+One synchronous port on the logic clock, with registered read data (doc/registers.md).
+
+| address | register | bits | field | reset value | access |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | train: writing 1 starts training, reads 1 while the sequencer trains | 0 | write 1 to start, read busy |
+| | | 1 | prbs31: PRBS31 when 1, PRBS7 when 0 | 0 | read/write |
+| | | 2 | check: the PRBS checker runs while 1 and is held clear while 0 | 0 | read/write |
+| 0x1 | code_a | 6:0 | code in use by interpolator A; a write sets it, and is dropped while training | 92 | read/write |
+| 0x2 | code_b | 6:0 | code in use by interpolator B; a write sets it, and is dropped while training | 108 | read/write |
+| 0x3 | reset_code_a | 6:0 | stream A's reset code; B's reset code is this plus 16 | 92 | read/write |
+| 0x4 | tap | 3:0 | driver tap weight | 0 | read/write |
+| 0x5 | status | 0, 1 | locked_a, locked_b | 0 | read only |
+| | | 2, 3 | timed_out_a, timed_out_b | 0 | read only |
+| | | 6:4 | rotation_a, the rotation of A's lock | 0 | read only |
+| | | 10:8 | rotation_b, the rotation of B's lock | 0 | read only |
+| 0x6 | steps | 7:0, 15:8 | steps of A's and B's last training, scans and retries included | 0 | read only |
+| 0x7 | errors_low | 15:0 | PRBS checker error count, bits 15:0 | 0 | read only |
+| 0x8 | errors_high | 15:0 | PRBS checker error count, bits 31:16 (saturates) | 0 | read only |
 
 ## Sign-off
 

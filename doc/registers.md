@@ -11,25 +11,7 @@ The lane logic is configured and read through one synchronous port on the 2 GHz 
 
 ## Map
 
-| address | register | bits | field | reset value | access |
-|---|---|---|---|---|---|
-| 0x0 | control | 0 | train: writing 1 starts training, reads 1 while the sequencer trains | 0 | write 1 to start, read busy |
-| | | 1 | prbs31: PRBS31 when 1, PRBS7 when 0 | 0 | read/write |
-| | | 2 | check: the PRBS checker runs while 1 and is held clear while 0 | 0 | read/write |
-| 0x1 | code_a | 6:0 | code in use by interpolator A; a write sets it, and is dropped while training | 92 | read/write |
-| 0x2 | code_b | 6:0 | code in use by interpolator B; a write sets it, and is dropped while training | 108 | read/write |
-| 0x3 | reset_code_a | 6:0 | stream A's reset code (RESET_CODE_A); B's reset code is this plus 16 | 92 | read/write |
-| 0x4 | tap | 3:0 | driver tap weight on tap3 to tap0 | 0 | read/write |
-| 0x5 | status | 0 | locked_a | 0 | read only |
-| | | 1 | locked_b | 0 | read only |
-| | | 2 | timed_out_a | 0 | read only |
-| | | 3 | timed_out_b | 0 | read only |
-| | | 6:4 | rotation_a, the rotation of A's lock | 0 | read only |
-| | | 10:8 | rotation_b, the rotation of B's lock | 0 | read only |
-| 0x6 | steps | 7:0 | steps_a, steps of A's last training, scans and retries included | 0 | read only |
-| | | 15:8 | steps_b | 0 | read only |
-| 0x7 | errors_low | 15:0 | PRBS checker error count, bits 15:0 | 0 | read only |
-| 0x8 | errors_high | 15:0 | PRBS checker error count, bits 31:16 (the count saturates) | 0 | read only |
+The register map is in the README, under Registers.
 
 ## Codes
 

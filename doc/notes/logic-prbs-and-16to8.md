@@ -19,16 +19,14 @@ In the cycle in which word_enable is low the stage loads the low half of the cur
 
 ## Ports
 
+The ports of lane_logic, with the register port and the training inputs, are in the note on the training logic.
+
 | module | port | width | direction | use |
 |---|---|---|---|---|
-| lane_logic | clock | 1 | in | 2 GHz, divider 90 degree phase |
-| | reset_n | 1 | in | asynchronous assertion, released through two flip-flops |
-| | prbs31 | 1 | in | PRBS31 when high, PRBS7 when low (static) |
-| | rotation | 6 | in | rotation of the training pattern, A in [2:0] and B in [5:3], not connected yet |
-| | streams | 8 | out | registered, A windows 0 to 3 in [3:0], B windows 0 to 3 in [7:4] |
 | prbs_gen | clock, reset_n, enable | 1 each | in | word loads when enable is high |
 | | word | 16 | out | registered, bit 0 first in time |
 | prbs_check | clock, reset_n, enable | 1 each | in | word is taken when enable is high |
+| | clear | 1 | in | synchronous clear of the history and the count |
 | | word | 16 | in | received bits, bit 0 first in time |
 | | error_bits | 16 | out | bits of the last word that broke the recurrence |
 | | error_count | 32 | out | running count, saturates |
@@ -49,4 +47,4 @@ tb/tb_lane_logic.sv runs the logic for 4096 bits of each pattern, rebuilds the p
 | cosimulation, PRBS7, reinterleaved streams against the sent-bits file | 0 errors in 888 bits |
 | cosimulation, PRBS31 | 0 errors in 888 bits |
 
-Yosys (read_slang, generic synth) maps lane_logic to 140 cells with 81 flip-flops.
+Before the registers and the training logic were added, Yosys (read_slang, generic synth) mapped lane_logic to 140 cells with 81 flip-flops.
