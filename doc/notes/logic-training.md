@@ -38,7 +38,7 @@ Every lock is checked for a code within one code of the flip of the position it 
 | prbs7_checker, prbs31_checker | one bit flipped in the loopback word | flagged at its place, TAP and ORDER bits on, count 3 | 3 and 3 |
 | registers | reset values, writes, read-only, override, writes during training | as in the register map | pass |
 
-The synthetic case (tests/make_training_case.py) has its flips at 95.4 (A) and 112.7 (B), 32 codes a bit and 0.3 codes of timing noise. The logic bench takes about 35 CPU seconds.
+The logic bench runs on the slow-corner model case (tests/cases/training_ss.hex). The synthetic case (tests/make_training_case.py), on which the table above was made, has its flips at 95.4 (A) and 112.7 (B), 32 codes a bit and 0.3 codes of timing noise. The logic bench takes about 35 CPU seconds.
 
 The lock rule needs a steep flip. With the synthetic case's timing noise raised and three seeds at slot 2, every loop locked at 0.6 and 1.0 codes rms (1.0 codes is 3.9 ps), while at 1.5 codes three of six loops timed out, because one side of the pair then rarely averages 24 of 32. The model assumes 0.5 ps rms of tank jitter (0.13 codes).
 
@@ -65,3 +65,4 @@ Yosys (read_slang, generic synth) maps lane_logic to 4295 cells with 586 flip-fl
 | Icarus stopped on the lock rule | strong is a SystemVerilog keyword | the flag is named decisive |
 | Icarus refused the channel's delay lines | arrays of queues are not supported | fixed arrays shifted by hand |
 | The logic bench rejected the datapath bench's output | vvp prints a "$finish called" line, which the strict parser counts as unparsed | the benches end with $finish(0), which prints nothing |
+| The case stuck_a failed on the slow-corner model case (B did not lock) | the case left B's timing where the case file put it, 119.6, which is 11.6 codes from B's reset code 108 when A times out, beyond B's 8-code span; on the synthetic case B's flip happened to lie within reach | the case places B's timing 3 codes above B's own reset code, which is what it is meant to test |
