@@ -296,9 +296,9 @@ def test_committed_slow_corner_case_is_what_its_command_writes(tmp_path):
     written = (tmp_path / "case.hex").read_text().splitlines()
     assert written[1:] == case.read_text().splitlines()[1:]
     values, flips = timing.read_case(case)
-    assert flips == (104.225, 119.873)
-    assert values[0, 104, 4] > 0x8000 > values[0, 105, 4]
-    assert values[1, 119, 4] > 0x8000 > values[1, 120, 4]
+    assert flips == (105.5, 121.5)
+    assert values[0, 105, 4] > 0x8000 > values[0, 106, 4]
+    assert values[1, 121, 4] > 0x8000 > values[1, 122, 4]
 
 # TRAINING TRACE PLOT
 

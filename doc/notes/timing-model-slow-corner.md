@@ -2,8 +2,10 @@
 
 The timing model reads the interpolator bench's code-to-phase table and unwraps it with the divider
 period of the chain deck's own tank, so that code c + 128 lies one divider period after code c. We
-built the first committed case (tests/cases/training_ss.hex) from the blocks bench at the slow corner
-of commit 9d31905, run from a clean export of that commit.
+built the first case from the blocks bench at the slow corner of commit 9d31905, run from a clean
+export of that commit, when the chain deck still gave its flips from the clock crossing. The committed
+case (tests/cases/training_ss.hex) was later written again from the sign-off run of commit 4bbe56a,
+with the flips of the captured votes (105.5 for A and 121.5 for B).
 
 Two figures of that run made the model's first check of the table fail. That check refused every
 fall of the phase from one code to the next.
@@ -25,5 +27,5 @@ the table's span, and the seam from code 127 to code 0 falls too.
 We now keep a fall of less than half a mean step (1.95 ps at 8 GHz) and refuse a larger one, which
 still catches a swapped, reversed or wrongly unwrapped table. Where the phase steps back, P at the
 rising position can cross 0.5 up to three times within about one code, and the expected lock is
-the falling crossing nearest the start code. The case's flips (104.2 for A and 119.9 for B) each lie
+the falling crossing nearest the start code. The first case's flips (104.2 for A and 119.9 for B) each lay
 about 8 codes from the nearest quadrant change.
