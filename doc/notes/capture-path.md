@@ -25,7 +25,7 @@ Setup and hold are taken from the chain deck, as the time from each change of th
 | corner | A setup | A hold | B setup | B hold | hand-over A setup, hold | hand-over B setup, hold |
 |---|---|---|---|---|---|---|
 | typical | 54.8 ps | 62.0 ps | 55.1 ps | 60.8 ps | 138, 110 ps | 73, 175 ps |
-| slow | 49.8 ps | 64.0 ps | 48.4 ps | 61.5 ps | 132, 116 ps | 65, 183 ps |
+| slow | 49.7 ps | 64.0 ps | 47.9 ps | 61.5 ps | 132, 116 ps | 65, 183 ps |
 
 The sampler output changes a median 29 ps after its clock crossing at the typical corner and 38 ps at the slow corner, and the capture edges come 87 to 89 ps and 93 to 95 ps after the crossing. Each flop's output follows its clock by 48 to 51 ps at the typical corner and 66 to 70 ps at the slow corner.
 
