@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF_CONFIG = signoff/codat.toml
 
-.PHONY: build rtl channel test lane blocks lane-vtune-offset plots check clean
+.PHONY: build rtl channel test lane blocks logic lane-vtune-offset plots check clean
 
 build: rtl channel
 
@@ -24,7 +24,10 @@ blocks: build
 lane: build
 	signoff sim $(SIGNOFF_CONFIG) lane --corner $(CORNER)
 
-# Eye and step plots from the lane bench run of one corner (make lane first)
+logic: build
+	signoff sim $(SIGNOFF_CONFIG) logic
+
+# Eye, step and training plots from the lane bench run of one corner (make lane first)
 plots:
 	$(PYTHON) benches/plots.py build/signoff/codat.sim.lane/spec/lane/$(CORNER) --corner $(CORNER)
 
