@@ -25,44 +25,42 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 ## Results
 
 All figures are from schematic (transistor) simulation in ngspice with estimated wire loads, from the
-sign-off run on a clean clone of commit 1514ac9 on 2026-12-20 (`bash .ci/run`, verdict SIGNOFF OPEN).
-Nothing is extracted from a layout, and the statistical model is not built yet, so no figure here
-comes from the model.
+sign-off run on a clean clone of commit 4bbe56a on 2026-12-20 (`bash .ci/run`). Nothing is extracted
+from a layout, and the statistical eye is not built yet, so no row here comes from the model. The
+trained codes come from the RTL on the timing model, which is built from the same run's block
+simulations.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | 0 in 1028 bits | 0 in 1028 bits | 0 in 1027 bits | lane |
-| far-end eye height, aggressors on | at least 60 mV (slow) | 230 mV | 171 mV | 273 mV | lane |
-| far-end eye width, aggressors on | at least 0.55 UI (slow) | 0.93 UI | 0.90 UI | 0.93 UI | lane |
-| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.05 pJ/bit | 0.74 pJ/bit | 1.44 pJ/bit | lane |
-| pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.540 | 0.468 | 0.527 | blocks |
-| even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.52 ps | 4.25 ps, not met | 2.97 ps | blocks |
-| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.71 ps | 1.95 ps | 1.47 ps | blocks |
+| PRBS7 errors, far-end eye height and width, energy | 0 errors, 60 mV, 0.55 UI (slow), 3.2 pJ/bit (typical) | not finished when this was written | not finished | not finished | lane |
+| pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.540 | 0.468 | 0.526 | blocks |
+| even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.52 ps | 4.25 ps, not met | 2.95 ps | blocks |
+| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.71 ps | 1.95 ps | 1.44 ps | blocks |
 | interpolator largest step | at most 8 ps (slow) | 4.44 ps | 5.56 ps | 4.63 ps | blocks |
 | interpolator range | at least 125 ps (slow) | 496 ps | 499 ps | 498 ps | blocks |
 | tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | blocks |
 | statistical eye width at 1e-12 | at least 0.40 UI (model) | not built | not built | not built | |
+| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.8 ps | 47.9 ps | 57.5 ps | blocks |
+| RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | blocks |
+| captured votes change sign at the trained code, A and B (project rows) | within 1 code | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 | blocks |
 
 A short transistor run proves no low error rate: the lane compares about 1000 bits, and ngspice's
 devices carry no noise in a transient. Error rates will come from the model, as estimates.
 
-Other figures of the same run:
+Training in the same run (RTL on the timing model, read slot 0, seed 1), and the chain deck:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lane supply current | 23.9 mA | 17.7 mA | 31.3 mA |
-| lane bit rate, from the tank's crossings | 15.98 Gb/s | 15.98 Gb/s | 15.97 Gb/s |
-| interpolator codes A and B (chain deck) | 81, 97 | 104, 120 | 88, 104 |
-| tap code (of 15) | 13 | 13 | 12 |
-| tank differential peak, node range | 0.74 V, -0.04 to 0.73 V | 0.67 V, -0.03 to 0.68 V | 0.80 V, -0.05 to 0.78 V |
-| driver main tail at the tank's peak | 12.4 mA | 9.0 mA | 16.2 mA |
-| divider swing, I/Q rise 20 to 80 % | 0.40 V, 100 ps | 0.30 V, 109 ps | 0.46 V, 83 ps |
-| mux4 eye width at the retimer input | 123 ps | 121 ps | 123 ps |
-| retimer swing, aperture | 0.42 V, 25.7 ps | 0.35 V, 26.9 ps | 0.44 V, 23.5 ps |
-| edge sampler valid window, offset sigma of 5 seeds | 113 ps, 5.1 mV | 109 ps, 5.7 mV | 116 ps, 5.0 mV |
+| captured flip A, B (chain deck) | 82.5, 98.5 | 105.5, 121.5 | 88.5, 108.5 |
+| trained codes A, B | 82, 98 | 105, 121 | 88, 108 |
+| capture A setup, hold | 54.8, 62.0 ps | 49.7, 64.0 ps | 57.8, 60.1 ps |
+| capture B setup, hold | 55.1, 60.8 ps | 47.9, 61.5 ps | 57.5, 59.9 ps |
+| tank of the chain deck | 8.024 GHz | 8.022 GHz | 8.027 GHz |
 
-![far-end eye at typical](doc/eye_tt.png)
+At the fast corner B's flip lies 20 codes above A's, against the plan's 16 plus or minus 3, and B's
+8-code search still reaches it.
 
+![training at the slow corner](doc/training_trace_ss.png)
 
 ## Operation
 
@@ -148,23 +146,26 @@ modulo one tank period, which is 32 codes), and scan_flip_a and scan_flip_b (the
 sign within one code of the trained code). The planted fault clamp_on_wrapped_code (a patch in
 tests/faults) writes the loop's clamp on the wrapped code and must be caught by logic_bench.
 
-CPU seconds of each step of the lane bench in that run, one core a corner (the blocks bench runs the
-same block steps). In that run the chain deck ran in the lane bench only. It now runs in both.
+CPU seconds of each step of the lane bench in the sign-off run of commit 4bbe56a, one core a corner,
+with seven benches side by side on 8 cores (the blocks bench runs the same block steps and then the
+vote scan).
 
 | step | typical | slow | fast |
 |---|---|---|---|
-| tank | 27 | 26 | 24 |
-| driver (swing, even-odd, 8 seeds) | 61 | 52 | 51 |
-| tap weight | 31 | 31 | 31 |
-| divider and converters | 41 | 40 | 41 |
-| interpolator, 128 codes | 161 | 160 | 166 |
-| mux4, retimer, edge sampler | 102 | 102 | 103 |
-| chain deck | 227 | 218 | 229 |
-| lane, 1180 bits simulated | 1293 (1.10 s a bit) | 1196 (1.01 s a bit) | 1344 (1.14 s a bit) |
+| tank | 110 | 115 | 143 |
+| driver (swing, even-odd, 8 seeds) | 136 | 123 | 133 |
+| tap weight | 79 | 82 | 78 |
+| divider and converters | 372 | 370 | 374 |
+| interpolator, 128 codes | 444 | 459 | 468 |
+| mux4, retimer, edge sampler | 260 | 262 | 249 |
+| chain deck (tank search, locate and flip runs) | 581 | 545 | 577 |
+| training on the model (Icarus) | 1 | 1 | 1 |
+| vote scan, blocks bench only | 867 | 777 | 842 |
+| lane, 1180 bits simulated | still running after 44 minutes | still running | still running |
 
-The whole CI run took 37 minutes on 8 cores, the lane bench being the critical path. An earlier run
-whose lane deck kept every node of the channel ladder took 58 minutes, and its slow-corner lane was
-stopped by the kernel's out-of-memory killer at 7.8 GB.
+The lane step of this run had not finished when this README was written (each corner's lane deck had run
+for 44 minutes of wall time, against 22 minutes for the lane of commit 1514ac9, which had no capture
+or hand-over flip-flops), so its figures are not given here and come from CI.
 
 ## Commands
 
@@ -192,6 +193,6 @@ ngspice ladder (`channel/stripline.sp`) is generated by that script.
 | doc/registers.md | the register port and the behaviour of the codes and the checker |
 | doc/notes/ | one note a design failure, with its cause and fix |
 | doc/channel_loss.png | channel insertion loss and pulse |
-| doc/eye_tt.png, doc/eye_ss.png | far-end eyes on the fixed-rate fold |
+| doc/eye_tt.png | far-end eye at typical from the sign-off run of commit 1514ac9, folded on the tank's crossings |
 | doc/training_trace_ss.png | code against step for A and B, training on the slow corner's model |
 | doc/interpolator_steps_ss.png | interpolator steps over 128 codes at the slow corner |
