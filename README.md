@@ -32,7 +32,10 @@ simulations.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, far-end eye height and width, energy | 0 errors, 60 mV, 0.55 UI (slow), 3.2 pJ/bit (typical) | not finished when this was written | not finished | not finished | lane |
+| PRBS7 errors through pads and channel, trained codes | 0 | not finished when written | 0 in 1028 bits | not finished when written | lane |
+| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | | 171 mV | | lane |
+| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | | 0.91 UI (0.90 on the tank's crossings) | | lane |
+| energy, tank and divider included | at most 3.2 pJ/bit (typical) | not finished when written | 0.75 pJ/bit | | lane |
 | pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.540 | 0.468 | 0.526 | blocks |
 | even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.52 ps | 4.25 ps, not met | 2.95 ps | blocks |
 | even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.71 ps | 1.95 ps | 1.44 ps | blocks |
@@ -161,11 +164,12 @@ vote scan).
 | chain deck (tank search, locate and flip runs) | 581 | 545 | 577 |
 | training on the model (Icarus) | 1 | 1 | 1 |
 | vote scan, blocks bench only | 867 | 777 | 842 |
-| lane, 1180 bits simulated | still running after 44 minutes | still running | still running |
+| lane, 1180 bits simulated | not finished when written | 2976 (2.52 s a bit) | not finished when written |
 
-The lane step of this run had not finished when this README was written (each corner's lane deck had run
-for 44 minutes of wall time, against 22 minutes for the lane of commit 1514ac9, which had no capture
-or hand-over flip-flops), so its figures are not given here and come from CI.
+The typical and fast lane steps of this run had not finished when this README was written, so their
+figures come from CI. The slow-corner lane took 50 minutes of wall time beside the other benches,
+against 22 minutes for the lane of commit 1514ac9, which had no capture or hand-over flip-flops. The
+slow corner's tank wandered 1.4 ps peak to peak (0.32 ps rms) against the fitted clock, at 15.98 Gb/s.
 
 ## Commands
 
