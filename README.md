@@ -25,17 +25,17 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 ## Results
 
 All figures are from schematic (transistor) simulation in ngspice with estimated wire loads, from the
-sign-off run on a clean clone of commit 4bbe56a on 2026-12-20 (`bash .ci/run`). Nothing is extracted
+sign-off run on a clean clone of commit 4bbe56a on 2026-12-20 (`bash .ci/run`, verdict SIGNOFF OPEN). Nothing is extracted
 from a layout, and the statistical eye is not built yet, so no row here comes from the model. The
 trained codes come from the RTL on the timing model, which is built from the same run's block
 simulations.
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | not finished when written | 0 in 1028 bits | not finished when written | lane |
-| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | | 171 mV | | lane |
-| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | | 0.91 UI (0.90 on the tank's crossings) | | lane |
-| energy, tank and divider included | at most 3.2 pJ/bit (typical) | not finished when written | 0.75 pJ/bit | | lane |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1028 bits | 0 in 1028 bits | 0 in 1027 bits | lane |
+| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | 229 mV | 171 mV | 272 mV | lane |
+| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | 0.93 UI | 0.91 UI (0.90 on the tank's crossings) | 0.94 UI | lane |
+| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.06 pJ/bit | 0.75 pJ/bit | 1.45 pJ/bit | lane |
 | pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.540 | 0.468 | 0.526 | blocks |
 | even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.52 ps | 4.25 ps, not met | 2.95 ps | blocks |
 | even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.71 ps | 1.95 ps | 1.44 ps | blocks |
@@ -164,10 +164,10 @@ vote scan).
 | chain deck (tank search, locate and flip runs) | 581 | 545 | 577 |
 | training on the model (Icarus) | 1 | 1 | 1 |
 | vote scan, blocks bench only | 867 | 777 | 842 |
-| lane, 1180 bits simulated | not finished when written | 2976 (2.52 s a bit) | not finished when written |
+| lane, 1180 bits simulated | 3120 (2.64 s a bit) | 2976 (2.52 s a bit) | 3212 (2.72 s a bit) |
 
-The typical and fast lane steps of this run had not finished when this README was written, so their
-figures come from CI. The slow-corner lane took 50 minutes of wall time beside the other benches,
+The run ended SIGNOFF OPEN (exit 0) in about 90 minutes of wall time, with every failing row on the
+pending list and the planted logic fault caught. Each lane took about 52 minutes of wall time beside the other benches,
 against 22 minutes for the lane of commit 1514ac9, which had no capture or hand-over flip-flops. The
 slow corner's tank wandered 1.4 ps peak to peak (0.32 ps rms) against the fitted clock, at 15.98 Gb/s.
 
