@@ -45,6 +45,35 @@ def corner_param(name):
     return float(match.group(1))
 
 
+# WIRE STUDY SCALE
+
+WIRE_SCALES = {"wire_tank": "CODAT_WIRE_TANK", "wire_local": "CODAT_WIRE_LOCAL"}
+
+
+def wire_scale(name):
+    """Study factor on a wire parameter, from its environment variable (1 when it is unset)."""
+    variable = WIRE_SCALES[name]
+    text = os.environ.get(variable)
+    if text is None:
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError:
+        raise SimulationError(f"{variable}={text!r} is not a number") from None
+    if not scale > 0 or scale == float("inf"):
+        raise SimulationError(f"{variable}={text!r} must be a positive number")
+    return scale
+
+
+def scaled(value, scale):
+    if scale == 1:
+        return value
+    try:
+        return f"{float(value) * scale:g}"
+    except (TypeError, ValueError):
+        return f"{{({str(value).strip('{}')})*{scale:g}}}"
+
+
 def wrap(deck_text, header, netlist, params):
     lines = deck_text.splitlines()
     if not lines:
@@ -52,6 +81,10 @@ def wrap(deck_text, header, netlist, params):
     body = lines[1:]
     overrides = dict(wire_local=1, wire_tank=1)
     overrides.update(params)
+
+    # The study factor multiplies the bench's own value, so a row run at doubled tank wires stays doubled.
+    for name in WIRE_SCALES:
+        overrides[name] = scaled(overrides[name], wire_scale(name))
     for name in list(overrides):
         pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
         for index, line in enumerate(body):

@@ -210,3 +210,34 @@ def test_corner_param_reads_the_header(corner):
     assert simulate.corner_param("vdd") == pytest.approx(0.7)
     with pytest.raises(ValueError):
         simulate.corner_param("cscale")
+
+
+# WIRE STUDY SCALE
+
+def wire_params(deck_text):
+    return {line.split("=")[0].split()[1]: line.split("=")[1]
+            for line in deck_text.splitlines() if line.startswith(".param wire_")}
+
+
+def test_wire_scale_multiplies_the_bench_value(monkeypatch):
+    monkeypatch.delenv("CODAT_WIRE_TANK", raising=False)
+    monkeypatch.delenv("CODAT_WIRE_LOCAL", raising=False)
+    assert wire_params(simulate.wrap("probe\n", "h", "n", {"wire_tank": 2})) == {"wire_local": "1", "wire_tank": "2"}
+
+    monkeypatch.setenv("CODAT_WIRE_TANK", "2")
+    assert wire_params(simulate.wrap("probe\n", "h", "n", {"wire_tank": 2})) == {"wire_local": "1", "wire_tank": "4"}
+    assert wire_params(simulate.wrap("probe\n", "h", "n", {})) == {"wire_local": "1", "wire_tank": "2"}
+
+    monkeypatch.setenv("CODAT_WIRE_LOCAL", "3")
+    monkeypatch.setenv("CODAT_WIRE_TANK", "1")
+    deck = "probe\n.param wire_local=1\nC1 a 0 {0.15f*wire_local}\n"
+    wrapped = simulate.wrap(deck, "h", "n", {}).splitlines()
+    assert wrapped.count(".param wire_local=3") == 1 and ".param wire_local=1" not in wrapped
+    assert wire_params(simulate.wrap("probe\n", "h", "n", {"wire_local": "{k}"}))["wire_local"] == "{(k)*3}"
+
+
+@pytest.mark.parametrize("value", ["", "two", "0", "-1", "nan", "inf"])
+def test_garbled_wire_scale_fails(monkeypatch, value):
+    monkeypatch.setenv("CODAT_WIRE_TANK", value)
+    with pytest.raises(simulate.SimulationError, match="CODAT_WIRE_TANK"):
+        simulate.wrap("probe\n", "h", "n", {})
