@@ -4,6 +4,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG = signoff/codat.toml
 
 .PHONY: build rtl channel test lane blocks logic lane-vtune-offset plots check clean
+.PHONY: wire-study wire-study-table
 
 build: rtl channel
 
@@ -41,3 +42,35 @@ clean:
 # The lane at typical with vtune set for a tank 1 % fast, so that the data must follow the lane's own clock.
 lane-vtune-offset: build
 	CODAT_TANK_TARGET_GHZ=8.08 signoff sim $(SIGNOFF_CONFIG) lane --corner tt
+
+# WIRE STUDY
+# Six lane runs of 75 to 90 CPU minutes each, one after another unless make is given -j.
+WIRE_CORNERS ?= tt ss ff
+WIRE_RUNS ?= build
+WIRE_COMMIT ?= $(shell git rev-parse --short HEAD)
+WIRE_BASELINE ?= build/signoff/codat/spec
+WIRE_BASELINE_COMMIT ?= $(WIRE_COMMIT)
+MODEL_NOT_BUILT = not run: model not built at the study's commit
+SCAN_NOT_RUN = not run: the vote scan runs in the blocks bench only
+WIRE_NOT_RUN ?= lane.model_height_error_pct blocks.stat_eye_width_ui blocks.crosstalk_height_loss_pct
+
+wire-study: $(foreach corner,$(WIRE_CORNERS),build/wire_t2_$(corner).done build/wire_t2l2_$(corner).done)
+	$(MAKE) wire-study-table
+
+wire-study-table:
+	$(PYTHON) studies/wire_study.py --baseline $(WIRE_BASELINE) --baseline-commit $(WIRE_BASELINE_COMMIT) \
+		--commit $(WIRE_COMMIT) --tank $(WIRE_RUNS)/wire_t2 --both $(WIRE_RUNS)/wire_t2l2 --corners "$(WIRE_CORNERS)" \
+		$(foreach figure,$(WIRE_NOT_RUN),--not-run "$(figure)=$(MODEL_NOT_BUILT)") \
+		--not-run "blocks.chain_scan_flip_error_a=$(SCAN_NOT_RUN)" --not-run "blocks.chain_scan_flip_error_b=$(SCAN_NOT_RUN)" \
+		--out doc/wire_study.md
+
+# A run whose bench fails still counts as done, because the table records its failed steps and missing figures.
+build/wire_t2_%.done: | build
+	rm -rf build/wire_t2_$*
+	-CODAT_WIRE_TANK=2 signoff sim $(SIGNOFF_CONFIG) lane --corner $* --out build/wire_t2_$*
+	touch $@
+
+build/wire_t2l2_%.done: | build
+	rm -rf build/wire_t2l2_$*
+	-CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim $(SIGNOFF_CONFIG) lane --corner $* --out build/wire_t2l2_$*
+	touch $@

@@ -1,0 +1,289 @@
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*)$")
+CASES = (("x1", "every wire at its bench value"), ("tank", "wire_tank x2"), ("both", "wire_tank and wire_local x2"))
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# LOGS
+
+def read_figures(path):
+    """Figures printed as 'name = number' in a bench's command.log."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"missing {path}")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = FIGURE_LINE.match(line.rstrip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise StudyError(f"{path}:{number}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise StudyError(f"{path}:{number}: {name} is {text}")
+        if name in figures:
+            raise StudyError(f"{path}:{number}: {name} printed twice")
+        figures[name] = value
+    return figures
+
+
+def failed_steps(path):
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("failed steps:"):
+            return line.split(":", 1)[1].strip()
+    return ""
+
+
+def cpu_seconds(figures):
+    return sum(value for name, value in figures.items() if name.startswith("cpu_seconds_"))
+
+
+# ROWS
+
+def read_rows(config, root=ROOT):
+    """Locked and project rows of the configuration whose figures a lane bench prints."""
+    project = tomllib.loads(Path(config).read_text())
+    limits = tomllib.loads((Path(root) / project["include"]).read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    rows = []
+    for source, table in (("locked", limits), ("project", project)):
+        for spec in table.get("spec", []):
+            bench, _, figure = spec["figure"].partition(".")
+            if bench not in ("blocks", "lane"):
+                continue
+            for corner in spec.get("corners", corners):
+                rows.append(dict(source=source, name=spec["name"], about=spec.get("about", spec["name"]),
+                                 figure=figure, qualified=spec["figure"], corner=corner,
+                                 min=spec.get("min"), max=spec.get("max"), unit=spec.get("unit", ""),
+                                 stretch=spec.get("stretch", False)))
+    return rows, corners
+
+
+def margin(row, value):
+    """Distance to the nearer limit, in the row's unit, negative when the row is missed."""
+    distances = []
+    if row["min"] is not None:
+        distances.append(value - row["min"])
+    if row["max"] is not None:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def limit_text(row):
+    parts = []
+    if row["min"] is not None:
+        parts.append(f">= {row['min']:g}")
+    if row["max"] is not None:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + f" {row['unit']}"
+
+
+def judge(rows, logs, not_run):
+    """Each row's figure and margin in each case; logs maps (case, corner) to figures.
+
+    A figure that a run lacks reads "missing" in its cell and is returned in the list of gaps."""
+    results, gaps = [], []
+    for row in rows:
+        result = dict(row, cells={})
+        for case, _ in CASES:
+            figures = logs[(case, row["corner"])]
+            if row["qualified"] in not_run:
+                if row["figure"] in figures:
+                    raise StudyError(f"{row['qualified']} is listed as not run but {case} at {row['corner']} printed it")
+                result["cells"][case] = None
+            elif row["figure"] in figures:
+                value = figures[row["figure"]]
+                result["cells"][case] = (value, margin(row, value))
+            else:
+                result["cells"][case] = "missing"
+                gaps.append(f"no {row['figure']} in the {case} run at {row['corner']}")
+        results.append(result)
+    return results, gaps
+
+
+# TABLE
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def missed(cell):
+    return cell == "missing" or cell[1] < 0
+
+
+def verdict(row, cells):
+    stretch = " (stretch)" if row["stretch"] else ""
+    misses = [label for case, label in (("tank", "tank x2"), ("both", "both x2")) if missed(cells[case])]
+    if not misses:
+        return "pass" + stretch
+    text = "FAIL at " + " and ".join(misses)
+    if missed(cells["x1"]):
+        text += ", missed at x1 too"
+    return text + stretch
+
+
+def cell_text(cell, base=None):
+    if cell == "missing":
+        return ["missing", "", ""] if base is not None else ["missing", ""]
+    value, room = cell
+    columns = [number(value), number(room)]
+    if base is not None:
+        columns.append("" if base == "missing" else f"{room - base[1]:+.3g}")
+    return columns
+
+
+def row_lines(results, reason):
+    lines = ["| Row | Figure | Corner | Limit | x1 | Margin | Tank x2 | Margin | Change | Both x2 | Margin | Change "
+             "| At x2 |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        cells = result["cells"]
+        name = result["name"]
+        if result["figure"].startswith("tank_f"):
+            name += " (wire_tank 2, 4 at x2)"
+        start = f"| {name} | {result['qualified']} | {result['corner']} | {limit_text(result)} | "
+        if cells["x1"] is None:
+            lines.append(start + f"{reason[result['qualified']]} | | | | | | | | |")
+            continue
+        columns = cell_text(cells["x1"]) + cell_text(cells["tank"], cells["x1"]) + cell_text(cells["both"], cells["x1"])
+        lines.append(start + " | ".join(columns) + f" | {verdict(result, cells)} |")
+    return lines
+
+
+def write_table(out, results, runs, reason, commits):
+    judged = [result for result in results if result["cells"]["x1"] is not None]
+    failing = [result for result in judged if missed(result["cells"]["tank"]) or missed(result["cells"]["both"])]
+    lines = [
+        "<!-- Generated by studies/wire_study.py (make wire-study) from the runs' command.log files. -->",
+        "",
+        "# Wire study",
+        "",
+        "Every wire load of the blocks scales with two SPICE parameters, wire_local on the 0.15 fF nets inside "
+        "the blocks and wire_tank on the 2 fF nets from the tank to the muxes, latches, samplers and divider. "
+        "We ran the lane bench, which runs every block step and then the transistor lane, with the tank nets "
+        "doubled and then with both doubled, and compared each row with the sign-off run at the bench values. "
+        "Every figure is from the schematic.",
+        "",
+        "The study factor multiplies the value that a bench uses. The tank rows are specified with tank-net "
+        "loads doubled and their bench already sets wire_tank = 2, so those rows ran at wire_tank = 4 in both "
+        "doubled cases. vtune is found again in each run, so the lane and the block benches show the loads at "
+        "a retuned tank.",
+        "",
+        "Margin is the distance to the nearer limit in the row's unit, negative when the row is missed. "
+        "Change is the margin at x2 less the margin at x1. A flag row (training lock) has margin 0 when it holds.",
+        "",
+        "## Runs",
+        "",
+        "| Case | Commit | Command | Corner | CPU seconds | Failed steps |",
+        "|---|---|---|---|---|---|",
+    ]
+    for run in runs:
+        lines.append(f"| {run['label']} | {commits[run['case']]} | `{run['command']}` | {run['corner']} "
+                     f"| {run['cpu']:.0f} | {run['failed'] or 'none'} |")
+    lines += [
+        "",
+        "CPU seconds add the steps' own figures (cpu_seconds_*) of each log. The x1 figures are those of the "
+        "lane bench in the sign-off run, whose block steps print the blocks rows too. The circuits and benches "
+        "of both commits are the same, and the doubled runs differ only by the study factors.",
+        "",
+        "## Locked rows",
+        "",
+    ]
+    lines += row_lines([result for result in results if result["source"] == "locked"], reason)
+    lines += ["", "## Project rows", ""]
+    lines += row_lines([result for result in results if result["source"] == "project"], reason)
+    lines += ["", "## Rows missed at x2", ""]
+    if failing:
+        for result in failing:
+            lines.append(f"- {result['name']} ({result['qualified']}) at {result['corner']}: "
+                         f"{verdict(result, result['cells'])}.")
+    else:
+        lines.append("Every row that was run holds at both doubled cases.")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return failing
+
+
+# MAIN
+
+def log_path(prefix, corner):
+    return Path(f"{prefix}_{corner}") / "spec" / "lane" / corner / "command.log"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--root", default=str(ROOT), help="project root, against which the config's include is read")
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "codat.toml"))
+    parser.add_argument("--baseline", required=True, help="spec folder of the sign-off run at x1")
+    parser.add_argument("--baseline-commit", required=True)
+    parser.add_argument("--commit", required=True, help="commit of the doubled runs")
+    parser.add_argument("--tank", required=True, help="out-folder prefix of the wire_tank x2 runs")
+    parser.add_argument("--both", required=True, help="out-folder prefix of the runs with both doubled")
+    parser.add_argument("--corners", default="tt ss ff")
+    parser.add_argument("--not-run", action="append", default=[], metavar="FIGURE=REASON")
+    parser.add_argument("--out", required=True)
+    options = parser.parse_args(argv)
+
+    reason = {}
+    for item in options.not_run:
+        figure, separator, text = item.partition("=")
+        if not separator or not text:
+            raise StudyError(f"--not-run needs FIGURE=REASON, not {item!r}")
+        reason[figure] = text
+
+    rows, all_corners = read_rows(options.config, options.root)
+    corners = options.corners.split()
+    unknown = sorted(set(corners) - set(all_corners))
+    if unknown:
+        raise StudyError(f"unknown corners {', '.join(unknown)}")
+    rows = [row for row in rows if row["corner"] in corners]
+
+    commands = {
+        "x1": "signoff run signoff/codat.toml",
+        "tank": "CODAT_WIRE_TANK=2 signoff sim signoff/codat.toml lane --corner {corner} --out {prefix}_{corner}",
+        "both": "CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim signoff/codat.toml lane --corner {corner} "
+                "--out {prefix}_{corner}",
+    }
+    logs, runs = {}, []
+    for case, label in CASES:
+        for corner in corners:
+            if case == "x1":
+                path = Path(options.baseline) / "lane" / corner / "command.log"
+                prefix = ""
+            else:
+                prefix = getattr(options, case)
+                path = log_path(prefix, corner)
+            figures = read_figures(path)
+            logs[(case, corner)] = figures
+            runs.append(dict(case=case, label=label, corner=corner, cpu=cpu_seconds(figures),
+                             failed=failed_steps(path),
+                             command=commands[case].format(corner=corner, prefix=prefix)))
+
+    results, gaps = judge(rows, logs, set(reason))
+    commits = {"x1": options.baseline_commit, "tank": options.commit, "both": options.commit}
+    failing = write_table(options.out, results, runs, reason, commits)
+    for result in failing:
+        print(f"{result['qualified']} at {result['corner']}: {verdict(result, result['cells'])}")
+    if gaps:
+        raise StudyError("; ".join(gaps))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except StudyError as error:
+        print(f"wire study: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,173 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies"))
+import wire_study  # noqa: E402
+
+LIMITS = """
+kind = "models"
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss"
+
+[[spec]]
+name = "far_eye_height"
+figure = "lane.far_eye_height_mv"
+min = 60
+unit = "mV"
+corners = ["ss"]
+
+[[spec]]
+name = "even_odd"
+figure = "blocks.even_odd_ps"
+max = 3
+unit = "ps"
+corners = ["ss"]
+
+[[spec]]
+name = "tank_reaches_high"
+figure = "blocks.tank_fmax_ghz"
+min = 8.0
+unit = "GHz"
+
+[[spec]]
+name = "stat_eye"
+figure = "blocks.stat_eye_width_ui"
+min = 0.4
+unit = "UI"
+corners = ["ss"]
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+corners = ["tt"]
+"""
+
+CONFIG = """
+include = "limits.toml"
+
+[[spec]]
+name = "model_lock_a"
+figure = "blocks.training_lock_error_a_codes"
+min = -2
+max = 2
+unit = "codes"
+corners = ["tt"]
+"""
+
+# (case, corner): far_eye_height_mv, even_odd_ps, tank_fmax_ghz, training_lock_error_a_codes
+VALUES = {
+    ("x1", "tt"): (150, 2.0, 8.9, -0.5),
+    ("x1", "ss"): (100, 2.5, 8.95, 0.5),
+    ("tank", "tt"): (140, 2.2, 8.7, 1.5),
+    ("tank", "ss"): (70, 3.5, 8.6, 0.5),
+    ("both", "tt"): (130, 2.4, 8.6, -1.9),
+    ("both", "ss"): (50, 2.9, 8.5, 0.5),
+}
+
+
+def log_text(values, extra=""):
+    height, even_odd, fmax, lock = values
+    return (f"tank_fmax_ghz = {fmax}\ncpu_seconds_tank = 100.0\neven_odd_ps = {even_odd}\n"
+            f"  result = step(run_dir / name, figures)\ntraining_lock_error_a_codes = {lock}\n"
+            f"far_eye_height_mv = {height}\ncpu_seconds_lane = 2000.0\n{extra}")
+
+
+@pytest.fixture
+def study(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "config.toml").write_text(CONFIG)
+    paths = {}
+    for (case, corner), values in VALUES.items():
+        if case == "x1":
+            path = tmp_path / "baseline" / "lane" / corner / "command.log"
+        else:
+            path = wire_study.log_path(tmp_path / case, corner)
+        path.parent.mkdir(parents=True)
+        path.write_text(log_text(values))
+        paths[(case, corner)] = path
+    return tmp_path, paths
+
+
+def run(tmp_path):
+    out = tmp_path / "study.md"
+    wire_study.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
+                     "--baseline", str(tmp_path / "baseline"), "--baseline-commit", "aaaaaaa",
+                     "--commit", "bbbbbbb", "--tank", str(tmp_path / "tank"), "--both", str(tmp_path / "both"),
+                     "--corners", "tt ss", "--not-run", "blocks.stat_eye_width_ui=not run: no model",
+                     "--out", str(out)])
+    return out.read_text()
+
+
+def table_row(text, name, corner):
+    rows = [line for line in text.splitlines() if line.startswith(f"| {name} ") and f" | {corner} | " in line]
+    assert len(rows) == 1
+    return [cell.strip() for cell in rows[0].strip("|").split("|")]
+
+
+# KNOWN ANSWER
+
+def test_margins_and_changes(study):
+    tmp_path, _ = study
+    text = run(tmp_path)
+
+    assert table_row(text, "far_eye_height", "ss")[3:] == [
+        ">= 60 mV", "100", "40", "70", "10", "-30", "50", "-10", "-50", "FAIL at both x2"]
+    assert table_row(text, "even_odd", "ss")[4:] == ["2.5", "0.5", "3.5", "-0.5", "-1", "2.9", "0.1", "-0.4",
+                                                      "FAIL at tank x2"]
+    assert table_row(text, "tank_reaches_high (wire_tank 2, 4 at x2)", "tt")[4:7] == ["8.9", "0.9", "8.7"]
+    assert table_row(text, "stat_eye", "ss")[4] == "not run: no model"
+    assert "logic.failures" not in text
+    assert "| 2100 |" in text
+
+
+def test_row_with_both_limits_takes_the_nearer_one(study):
+    tmp_path, _ = study
+    cells = table_row(run(tmp_path), "model_lock_a", "tt")
+    assert cells[4:] == ["-0.5", "1.5", "1.5", "0.5", "-1", "-1.9", "0.1", "-1.4", "pass"]
+
+
+def test_row_missed_at_x1_says_so(study):
+    tmp_path, paths = study
+    paths[("x1", "ss")].write_text(log_text((100, 3.2, 8.95, 0.5)))
+    assert table_row(run(tmp_path), "even_odd", "ss")[-1] == "FAIL at tank x2, missed at x1 too"
+
+
+# BAD INPUT
+
+def test_missing_figure_fails_and_is_written(study):
+    tmp_path, paths = study
+    paths[("both", "ss")].write_text(log_text(VALUES[("both", "ss")]).replace("far_eye_height_mv = 50\n", ""))
+    with pytest.raises(wire_study.StudyError, match="no far_eye_height_mv in the both run at ss"):
+        run(tmp_path)
+    assert table_row((tmp_path / "study.md").read_text(), "far_eye_height", "ss")[9:] == [
+        "missing", "", "", "FAIL at both x2"]
+
+
+def test_missing_log_fails(study):
+    tmp_path, paths = study
+    paths[("tank", "tt")].unlink()
+    with pytest.raises(wire_study.StudyError, match="missing"):
+        run(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["far_eye_height_mv = 1.2.3", "even_odd_ps = nan", "tank_fmax_ghz = ",
+                                  "cpu_seconds_lane = 12 s"])
+def test_garbled_line_fails(study, line):
+    tmp_path, paths = study
+    paths[("tank", "ss")].write_text(log_text(VALUES[("tank", "ss")], extra=line + "\n"))
+    with pytest.raises(wire_study.StudyError):
+        run(tmp_path)
+
+
+def test_figure_listed_as_not_run_but_printed_fails(study):
+    tmp_path, paths = study
+    paths[("x1", "ss")].write_text(log_text(VALUES[("x1", "ss")], extra="stat_eye_width_ui = 0.45\n"))
+    with pytest.raises(wire_study.StudyError, match="listed as not run"):
+        run(tmp_path)
