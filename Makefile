@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG = signoff/codat.toml
 
 .PHONY: build rtl channel test lane blocks logic lane-vtune-offset plots check clean
-.PHONY: wire-study wire-study-table
+.PHONY: wire-study wire-study-table crossed-corners crossed-corners-table supply-ripple supply-ripple-table
 
 build: rtl channel
 
@@ -73,4 +73,45 @@ build/wire_t2_%.done: | build
 build/wire_t2l2_%.done: | build
 	rm -rf build/wire_t2l2_$*
 	-CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim $(SIGNOFF_CONFIG) lane --corner $* --out build/wire_t2l2_$*
+	touch $@
+
+# CROSSED CORNERS
+# Every block step at four corners that the sign-off lacks, from a configuration outside signoff/.
+CROSSED_CORNERS ?= slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSED_RUNS ?= build
+CROSSED_COMMIT ?= $(shell git rev-parse --short HEAD)
+CROSSED_NOT_RUN = --not-run "blocks.stat_eye_width_ui=$(MODEL_NOT_BUILT)" \
+	--not-run "blocks.crosstalk_height_loss_pct=$(MODEL_NOT_BUILT)" \
+	--not-run "blocks.chain_scan_flip_error_a=not run: the study leaves out the vote scan" \
+	--not-run "blocks.chain_scan_flip_error_b=not run: the study leaves out the vote scan"
+
+crossed-corners: $(CROSSED_CORNERS:%=build/crossed_%.done)
+	$(MAKE) crossed-corners-table
+
+crossed-corners-table:
+	$(PYTHON) studies/crossed_corners.py --runs $(CROSSED_RUNS)/crossed --corners "$(CROSSED_CORNERS)" \
+		--commit $(CROSSED_COMMIT) --baseline $(WIRE_BASELINE) $(CROSSED_NOT_RUN) --out doc/crossed_corners.md
+
+build/crossed_%.done: | build
+	rm -rf build/crossed_$*
+	-signoff sim studies/crossed_corners.toml blocks --corner $* --out build/crossed_$*
+	touch $@
+
+# SUPPLY RIPPLE
+# The lane step alone reuses the codes, tap and vtune of the sign-off's typical lane run in RIPPLE_CODES.
+RIPPLE_CODES ?= build/signoff/codat/spec/lane/tt/command.log
+RIPPLE_RUNS ?= build
+RIPPLE_COMMIT ?= $(shell git rev-parse --short HEAD)
+RIPPLE_BASELINE_COMMIT ?= $(RIPPLE_COMMIT)
+
+supply-ripple: build/ripple_tank.done build/ripple_lane_sine.done build/ripple_lane_data.done
+	$(MAKE) supply-ripple-table
+
+supply-ripple-table:
+	$(PYTHON) studies/supply_ripple.py table $(RIPPLE_CODES) --runs $(RIPPLE_RUNS)/ripple \
+		--commit $(RIPPLE_COMMIT) --baseline-commit $(RIPPLE_BASELINE_COMMIT) --out doc/supply_ripple.md
+
+build/ripple_%.done: | build
+	rm -rf build/ripple_$*
+	-signoff sim studies/supply_ripple.toml $* --corner tt --out build/ripple_$* -D codes=$(RIPPLE_CODES)
 	touch $@

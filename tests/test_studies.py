@@ -171,3 +171,76 @@ def test_figure_listed_as_not_run_but_printed_fails(study):
     paths[("x1", "ss")].write_text(log_text(VALUES[("x1", "ss")], extra="stat_eye_width_ui = 0.45\n"))
     with pytest.raises(wire_study.StudyError, match="listed as not run"):
         run(tmp_path)
+
+
+# CROSSED CORNERS
+
+import crossed_corners  # noqa: E402
+
+STUDY = """
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 0.665
+temp = 0
+params = { rscale = 1.15, cscale = 1.15, lscale = 1.10 }
+
+[[corner]]
+name = "fast_hot_low"
+process = "ff"
+vdd = 0.665
+temp = 100
+params = { rscale = 0.85, cscale = 0.85, lscale = 0.90 }
+"""
+
+
+@pytest.fixture
+def crossed(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "config.toml").write_text(CONFIG)
+    (tmp_path / "study.toml").write_text(STUDY)
+    paths = {}
+    for corner, values in (("slow_cold", (0, 3.4, 8.2, 0.5)), ("fast_hot_low", (0, 2.9, 7.9, -2.5))):
+        path = tmp_path / f"crossed_{corner}" / "spec" / "blocks" / corner / "command.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(log_text(values).replace("far_eye_height_mv = 0\n", "divider_swing_v = 0.3\n"))
+        paths[corner] = path
+    return tmp_path, paths
+
+
+def run_crossed(tmp_path):
+    out = tmp_path / "crossed.md"
+    crossed_corners.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
+                          "--study", str(tmp_path / "study.toml"), "--runs", str(tmp_path / "crossed"),
+                          "--corners", "slow_cold fast_hot_low", "--commit", "ccccccc",
+                          "--not-run", "blocks.stat_eye_width_ui=not run: no model", "--out", str(out)])
+    return out.read_text()
+
+
+def test_crossed_corners_judge_each_block_row(crossed):
+    tmp_path, _ = crossed
+    text = run_crossed(tmp_path)
+    assert table_row(text, "even_odd", "") == ["even_odd", "blocks.even_odd_ps", "<= 3 ps", "3.4 FAIL", "2.9 PASS",
+                                               "", "", ""]
+    assert table_row(text, "tank_reaches_high", "")[3:5] == ["8.2 PASS", "7.9 FAIL"]
+    assert table_row(text, "model_lock_a", "")[3:5] == ["0.5 PASS", "-2.5 FAIL"]
+    assert table_row(text, "stat_eye", "")[3] == "not run: no model"
+    assert "lane.far_eye_height_mv" not in text
+    assert "| slow_cold | ss, 0.665 V, 0 C, passives 1.15/1.15/1.1 |" in text
+    assert "- even_odd (blocks.even_odd_ps) at slow_cold: 3.4." in text
+
+
+def test_crossed_corner_with_a_missing_figure_fails(crossed):
+    tmp_path, paths = crossed
+    paths["fast_hot_low"].write_text(paths["fast_hot_low"].read_text().replace("even_odd_ps = 2.9\n", ""))
+    with pytest.raises(wire_study.StudyError, match="even_odd"):
+        run_crossed(tmp_path)
+    assert table_row((tmp_path / "crossed.md").read_text(), "even_odd", "")[4] == "missing FAIL"
+
+
+def test_crossed_corner_with_a_garbled_line_fails(crossed):
+    tmp_path, paths = crossed
+    paths["slow_cold"].write_text(paths["slow_cold"].read_text() + "tank_fmin_ghz = 7,3\n")
+    with pytest.raises(wire_study.StudyError, match="not a number"):
+        run_crossed(tmp_path)
+
