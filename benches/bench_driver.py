@@ -113,6 +113,43 @@ def pad_swing(time, differential, centres):
 
 # DECKS
 
+TANK_BENCH_DECK = "benches/tank.cir"
+TANK_NODES = ("ckp", "ckn")
+
+
+def tank_loads(text):
+    """Sorted cells on the tank nodes of a deck, each with the ports that carry ckp and ckn.
+
+    The tank itself is left out, and a deck with no tank instance raises."""
+    loads, tanks = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        cell, nodes = words[-1].lower(), [word.lower() for word in words[1:-1]]
+        if cell == "tank":
+            tanks += 1
+            continue
+        ports = tuple((index, node) for index, node in enumerate(nodes) if node in TANK_NODES)
+        if ports:
+            loads.append((cell, ports))
+    if tanks != 1:
+        raise ValueError(f"{tanks} tank instances in the deck")
+    return sorted(loads)
+
+
+def check_lane_loads(decks=(EVEN_ODD_DECK, SWING_DECK, PULSE_DECK), reference=TANK_BENCH_DECK):
+    """Raises unless every deck loads its tank with the cells of the tank bench, on the same ports."""
+    expected = tank_loads((simulate.ROOT / reference).read_text())
+    for deck in decks:
+        found = tank_loads((simulate.ROOT / deck).read_text())
+        if found != expected:
+            missing = sorted(set(expected) - set(found))
+            extra = sorted(set(found) - set(expected))
+            raise ValueError(f"{deck} does not load the tank as {reference} does "
+                             f"(missing {missing}, extra {extra})")
+
+
 def devices(cell, instance):
     """Flattened names of the transistors of one cell of SIGNOFF_NETLIST as instantiated in a bench."""
     names = re.findall(r"^\s*(N\w+)\s", simulate.subckt_text(cell), re.MULTILINE | re.IGNORECASE)
@@ -426,6 +463,7 @@ def corner_param(name):
 def run(run_dir, figures=None):
     """Driver figures at the corner in SIGNOFF_HEADER."""
     run_dir = Path(run_dir)
+    check_lane_loads()
     vdd = corner_param("vdd")
     tuned = find_vtune(run_dir / "tune", vdd)
     vtune, target_hz = f"{tuned.vtune:.6f}", tuned.frequency_hz

@@ -54,6 +54,28 @@ Cpad1 pad_p 0 {150f*cscale}
 Cpad2 pad_n 0 {150f*cscale}
 Rterm pad_p pad_n {100*rscale}
 
+* LANE LOADS ON THE TANK
+* The tank carries the lane's own clock loads, because the varactor's operating point sets how
+* fast the tank crosses zero. The latches and samplers hold static data and drive nothing, since
+* the driver takes its data from the sources above. The capture converters and flops behind the
+* divider are left out: they moved the tank by under 0.01 % and doubled the run time.
+Xbias vbn vdd 0 bias
+Vload_high load_high 0 {vdd}
+Vload_low load_low 0 {vdd-0.3}
+Rla_p load_high la_p {400*rscale}
+Rla_n load_low la_n {400*rscale}
+Rlb_p load_high lb_p {400*rscale}
+Rlb_n load_low lb_n {400*rscale}
+Xretime_a la_p la_n ckn ckp ra_p ra_n vbn vdd 0 retimer
+Xretime_b lb_p lb_n ckp ckn rb_p rb_n vbn vdd 0 retimer
+Xtap_a ra_p ra_n ckp ckn ta_p ta_n vbn vdd 0 retimer
+Xtap_b rb_p rb_n ckn ckp tb_p tb_n vbn vdd 0 retimer
+Xedge_a la_p la_n ckn edge_a vdd 0 edge_sampler
+Xedge_b lb_p lb_n ckp edge_b vdd 0 edge_sampler
+Xedge_a_load 0 vdd edge_a edge_a_bar INVx1_ASAP7_75t_R
+Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
+Xdivider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd 0 divider
+
 * RUN
 .save v(ckp) v(ckn) v(pad_p) v(pad_n) @n.xdriver.nca[ids] @n.xdriver.ncb[ids]
 .tran 0.5p 2.5n 0 0.5p uic

@@ -198,6 +198,62 @@ def test_case_commands_set_parameters_before_offsets():
     assert commands[-1].startswith("wrdata even_odd_seed0.txt")
 
 
+# LANE LOADS
+
+LOADED_DECK = """loaded tank
+Xtank ckp ckn vtune vdd 0 tank
+Xretime_a da_p da_n ckn ckp a_p a_n vbn vdd 0 retimer
+Xretime_b db_p db_n ckp ckn b_p b_n vbn vdd 0 retimer
+Xedge_a da_p da_n ckn edge_a vdd 0 edge_sampler
+Xedge_a_load 0 vdd edge_a edge_a_bar INVx1_ASAP7_75t_R
+Cpad pad_p 0 150f
+"""
+
+
+def test_tank_loads_of_a_known_deck():
+    assert bench_driver.tank_loads(LOADED_DECK) == [
+        ("edge_sampler", ((2, "ckn"),)),
+        ("retimer", ((2, "ckn"), (3, "ckp"))),
+        ("retimer", ((2, "ckp"), (3, "ckn"))),
+    ]
+    lines = LOADED_DECK.splitlines()
+    reordered = "\n".join(lines[:1] + lines[:0:-1]) + "\n"
+    assert bench_driver.tank_loads(reordered) == bench_driver.tank_loads(LOADED_DECK)
+
+
+def test_tank_loads_refuse_a_deck_without_one_tank():
+    with pytest.raises(ValueError):
+        bench_driver.tank_loads(LOADED_DECK.replace("0 tank\n", "0 other\n"))
+    with pytest.raises(ValueError):
+        bench_driver.tank_loads(LOADED_DECK + "Xtank2 ckp ckn vtune vdd 0 tank\n")
+
+
+def test_committed_driver_decks_carry_the_lane_loads():
+    bench_driver.check_lane_loads()
+
+
+@pytest.mark.parametrize("change", [
+    ("Xretime_b db_p db_n ckp ckn", "Xretime_b db_p db_n ckn ckp"),
+    ("Xedge_a da_p da_n ckn edge_a vdd 0 edge_sampler\n", ""),
+])
+def test_lane_load_check_catches_a_changed_load(tmp_path, change):
+    reference = tmp_path / "reference.cir"
+    deck = tmp_path / "deck.cir"
+    reference.write_text(LOADED_DECK)
+    deck.write_text(LOADED_DECK)
+    bench_driver.check_lane_loads((deck,), reference)
+    deck.write_text(LOADED_DECK.replace(*change))
+    with pytest.raises(ValueError):
+        bench_driver.check_lane_loads((deck,), reference)
+
+
+def test_lane_load_check_needs_the_tank_bench(tmp_path):
+    deck = tmp_path / "deck.cir"
+    deck.write_text(LOADED_DECK)
+    with pytest.raises(FileNotFoundError):
+        bench_driver.check_lane_loads((deck,), tmp_path / "missing.cir")
+
+
 # TAP CODE
 
 def pad_pulses(samples_per_ui=4, codes=range(16)):
