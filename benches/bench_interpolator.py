@@ -1,36 +1,36 @@
-"""Interpolator bench: code-to-phase table over all 128 codes, steps, range and mixer input edges."""
+"""Interpolator bench: code-to-phase table over all 128 codes on the tank and divider, steps, range and levels."""
 
 import csv
 from pathlib import Path
 
 import numpy as np
 
+import bench_divider
 import codes
 import measure
 import simulate
+import tuning
 
 DECK = "benches/interpolator.cir"
-STANDIN_DECK = "benches/interpolator_standin.cir"
 WAVE_FILE = "interpolator_wave.txt"
 CODE_FILE = "interpolator_codes.sp"
 TABLE_FILE = "interpolator_phase.csv"
 PLOT_FILE = "interpolator_steps.png"
 
 PERIOD_S = 500e-12
+TANK_HZ = 8e9
+TANK_PERIODS = 4                # a divider period
 START_STOP_S = 4e-9
 START_SETTLE_S = 3e-9
 LEAD_S = 250e-12
-QUADRANT_SETTLE_S = 1.5e-9
+QUADRANT_SETTLE_S = 3e-9
 FIRST_STEP_SETTLE_S = 1.25e-9
 EARLY_STEP_SETTLE_S = 0.75e-9
 
-# Divider output on its own bench, loaded by two interpolators: supply, high level, swing a
-# leg and 20 to 80 % rise at the slow, typical and fast corners.
-DIVIDER_LEVELS = (
-    (0.665, 0.566, 0.311, 110e-12),
-    (0.700, 0.610, 0.408, 101e-12),
-    (0.735, 0.681, 0.476, 87e-12),
-)
+# Interpolator A sweeps the first half of the codes and B the second, both on the one divider.
+STREAMS = (("a", 0), ("b", codes.CODES // 2))
+SWEEP_CODES = codes.CODES // 2
+DIVIDER_LEGS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(h_p)", "v(h_n)", "v(m_p)", "v(m_n)")
 
 
 # WAVEFORMS
@@ -73,21 +73,25 @@ def rise_time(t, v, start, low=0.2, high=0.8):
     return float(min(rises))
 
 
-def code_schedule(first_crossing, count=codes.CODES, period=PERIOD_S):
-    """Start times of codes 0 .. count-1 and the crossing each one is expected to give.
+def code_schedule(first_crossing, count=codes.CODES, period=PERIOD_S, first_code=0,
+                  quadrant_settle=QUADRANT_SETTLE_S):
+    """Start times of codes first_code .. first_code+count-1 and the crossing each one is expected to give.
 
-    Each code is set LEAD_S before its expected crossing. The first code of a quadrant is set
-    earlier because its input filter settles from another phase, and the next three earlier
-    because the step pair's tail wakes from no current through one, two and three units."""
+    first_crossing is the crossing of first_code. Each code is set LEAD_S before its expected
+    crossing. The first code of a quadrant is set earlier because its input filter settles from
+    another phase, and the next three earlier because the step pair's tail wakes from no current
+    through one, two and three units."""
     step = period / codes.CODES
     starts = [0.0]
     expected = []
-    for code in range(count):
-        settle = {0: QUADRANT_SETTLE_S, 1: FIRST_STEP_SETTLE_S, 2: EARLY_STEP_SETTLE_S,
+    for index in range(count):
+        code = first_code + index
+        codes.check_code(code)
+        settle = {0: quadrant_settle, 1: FIRST_STEP_SETTLE_S, 2: EARLY_STEP_SETTLE_S,
                   3: EARLY_STEP_SETTLE_S}.get(code % codes.STEPS, LEAD_S)
-        if code == 0:
+        if index == 0:
             settle = START_SETTLE_S
-        crossing = first_crossing + code * step
+        crossing = first_crossing + index * step
         crossing += period * np.ceil((starts[-1] + settle - crossing) / period)
         expected.append(crossing)
         starts.append(crossing + LEAD_S)
@@ -124,7 +128,7 @@ def phases_after_reference(times, reference_times, period=PERIOD_S):
 
 
 def step_table(phases, period=PERIOD_S):
-    """Unwrapped phase of each code, its step from the code below, largest step and range.
+    """Unwrapped phase of each code, its step from the code below, largest and most negative step, range.
 
     Step k is phase(k) - phase(k-1), folded into +-period/2, and step 0 is taken across the
     wrap from the last code to code 0."""
@@ -140,6 +144,7 @@ def step_table(phases, period=PERIOD_S):
         "phase": unwrapped,
         "step": steps,
         "step_max": float(np.max(np.abs(steps))),
+        "step_min": float(np.min(steps)),
         "range": float(unwrapped.max() - unwrapped.min()),
     }
 
@@ -183,72 +188,154 @@ def plot_steps(table_path, png_path, limit_ps=8.0):
     plt.close(figure)
 
 
-# BENCH
+# LEVELS
 
-def source_params(vdd):
-    """Source levels and rise of the divider at the corner whose supply is vdd."""
-    for supply, high, swing, rise in DIVIDER_LEVELS:
-        if abs(supply - vdd) < 5e-3:
-            return {"src_high": high, "src_swing": swing, "src_rise": f"{rise * 1e12:g}p"}
-    raise ValueError(f"no divider levels for a {vdd} V corner")
-
-
-def output_swing(wave, start):
-    """Single-ended swing of oi after start, half the differential peak to peak."""
+def output_swing(wave, start, stream="a"):
+    """Single-ended swing of a stream's oi after start, half the differential peak to peak."""
     t = column(wave, "time")
-    v = column(wave, "v(oi_p,oi_n)")[t >= start]
+    v = (column(wave, f"v(oi{stream}_p)") - column(wave, f"v(oi{stream}_n)"))[t >= start]
     if v.size < 4:
         raise ValueError("too few samples after start")
     return float(v.max() - v.min()) / 2
 
+
+def least_swing(t, legs, edges):
+    """Smallest peak to peak of any leg inside any whole period between consecutive edges."""
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("need two edges for one whole period")
+    if not legs:
+        raise ValueError("no legs to measure")
+    least = np.inf
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (t >= begin) & (t < end)
+        if np.count_nonzero(inside) < 4:
+            raise ValueError(f"too few samples between {begin:g} and {end:g} s")
+        for leg in legs:
+            leg = np.asarray(leg, dtype=float)[inside]
+            least = min(least, float(leg.max() - leg.min()))
+    return least
+
+
+def code_levels(t, positive, negative, crossings, period):
+    """Least single-ended swing and least high level of a CML pair over a window about each crossing.
+
+    The window runs half a period either side of the code's rising crossing, so it holds both
+    peaks of that code and no other code's."""
+    t = np.asarray(t, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size == 0:
+        raise ValueError("no crossings to measure levels at")
+    swings, highs = [], []
+    for crossing in crossings:
+        inside = (t >= crossing - period / 2) & (t < crossing + period / 2)
+        if np.count_nonzero(inside) < 4 or t[0] > crossing - period / 2 or t[-1] < crossing + period / 2:
+            raise ValueError(f"no whole period of samples about {crossing:g} s")
+        differential = positive[inside] - negative[inside]
+        swings.append((differential.max() - differential.min()) / 2)
+        highs.append(min(positive[inside].max(), negative[inside].max()))
+    return float(min(swings)), float(min(highs))
+
+
+# BENCH
 
 def converter_in_netlist():
     _, netlist = simulate.corner_files()
     return ".subckt cml_to_cmos " in Path(netlist).read_text().lower()
 
 
-def output_crossings(wave, through_converter, vdd):
-    t = column(wave, "time")
-    if through_converter:
-        return measure.crossings(t, column(wave, "v(p0)"), vdd / 2, "rise")
-    return measure.crossings(t, column(wave, "v(oi_p,oi_n)"), 0.0, "rise")
-
-
 def corner_vdd():
     return simulate.corner_param("vdd")
 
 
+def settled_crossings(wave, stream, vdd, start):
+    """Rising crossings of a stream's 0 degree phase after start."""
+    t = column(wave, "time")
+    found = measure.crossings(t, column(wave, f"v(p{stream}0)"), vdd / 2, "rise")
+    found = found[found >= start]
+    if found.size == 0:
+        raise ValueError(f"no crossing of p{stream}0 after {start:g} s")
+    return found
+
+
+def start_run(run_dir, vtune):
+    """Start run at code 0 and code 64 with the tank at vtune; its tank frequency and wave file."""
+    run_dir = Path(run_dir)
+    start_codes = [line for prefix, first in STREAMS for line in codes.code_sources(prefix, first)]
+    (run_dir / CODE_FILE).write_text("\n".join(start_codes) + "\n")
+    name = f"interpolator_start_{vtune:.6f}"
+    simulate.run_deck(DECK, run_dir, params={"sweep_stop": START_STOP_S, "vtune": f"{vtune:.6f}"}, name=name)
+    wave_path = (run_dir / WAVE_FILE).rename(run_dir / f"{name}_wave.txt")
+    wave = read_wave(wave_path)
+    return measure.frequency(column(wave, "time"), column(wave, "v(ckp,ckn)"), START_SETTLE_S), wave_path
+
+
+def tuned_start(run_dir, figures, vdd):
+    """vtune, tank frequency and start wave of the sweep, the tank on 8 GHz.
+
+    The divider bench of the same run has the same tank and divider loads, so its vtune is taken
+    and checked. Where that bench has not run, the start run is tuned through the divider's short
+    tuning deck as the divider bench does it."""
+    runs = {}
+
+    def start_at(vtune):
+        runs[vtune] = start_run(run_dir, vtune)
+        return runs[vtune][0]
+
+    if figures and "divider_vtune_v" in figures:
+        vtune = round(float(figures["divider_vtune_v"]), 6)
+        tuning.check(start_at(vtune), TANK_HZ, what="interpolator bench tank")
+    else:
+        vtune = tuning.follow(start_at, TANK_HZ, lambda vtune: 1e9 * bench_divider.tank_frequency(run_dir, vtune),
+                              (0.0, vdd), cheap_steps=bench_divider.TUNING_STEPS).vtune
+    tank_hz, wave_path = runs[vtune]
+    return vtune, tank_hz, read_wave(wave_path)
+
+
 def run(run_dir, figures=None):
+    """Interpolator rows at the corner in SIGNOFF_HEADER, driven by the tank and divider."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    through_converter = converter_in_netlist()
-    deck = DECK if through_converter else STANDIN_DECK
+    if not converter_in_netlist():
+        raise simulate.SimulationError("the corner netlist holds no cml_to_cmos, which the sweep needs")
     vdd = corner_vdd()
-    sources = source_params(vdd)
 
     # CODE 0 AND INPUT EDGES
-    (run_dir / CODE_FILE).write_text("\n".join(codes.code_sources("", 0)) + "\n")
-    simulate.run_deck(deck, run_dir, params={"sweep_stop": START_STOP_S, **sources}, name="interpolator_start")
-    wave = read_wave(run_dir / WAVE_FILE)
+    vtune, tank_hz, wave = tuned_start(run_dir, figures, vdd)
     t = column(wave, "time")
-    rise = rise_time(t, column(wave, "v(xinterp.x_p,xinterp.x_n)"), START_SETTLE_S)
+    period = TANK_PERIODS / tank_hz
+    rise = rise_time(t, column(wave, "v(xinterp_a.x_p,xinterp_a.x_n)"), START_SETTLE_S)
     source_rise = rise_time(t, column(wave, "v(i_p)"), START_SETTLE_S)
     swing = output_swing(wave, START_SETTLE_S)
-    settled = output_crossings(wave, through_converter, vdd)
-    settled = settled[settled >= START_SETTLE_S]
-    if settled.size == 0:
-        raise ValueError("no output crossing at code 0")
 
     # SWEEP
-    starts, expected, stop = code_schedule(settled[0] % PERIOD_S + PERIOD_S)
-    sequence = list(range(codes.CODES))
-    (run_dir / CODE_FILE).write_text("\n".join(codes.schedule_sources("", sequence, list(starts))) + "\n")
-    simulate.run_deck(deck, run_dir, params={"sweep_stop": stop, **sources}, name="interpolator_sweep")
+    schedules = {}
+    lines = []
+    for prefix, first in STREAMS:
+        crossing = settled_crossings(wave, prefix, vdd, START_SETTLE_S)[0]
+        starts, expected, stop = code_schedule(crossing, SWEEP_CODES, period, first_code=first)
+        schedules[prefix] = (expected, stop)
+        lines += codes.schedule_sources(prefix, list(range(first, first + SWEEP_CODES)), list(starts))
+    (run_dir / CODE_FILE).write_text("\n".join(lines) + "\n")
+    # Half a period past the last crossing, so that its levels are read over a whole period.
+    stop = max(stop for _, stop in schedules.values()) + period / 2
+    simulate.run_deck(DECK, run_dir, params={"sweep_stop": stop, "vtune": f"{vtune:.6f}"}, name="interpolator_sweep")
     wave = read_wave(run_dir / WAVE_FILE)
     t = column(wave, "time")
-    found = code_crossings(output_crossings(wave, through_converter, vdd), expected)
     reference = measure.crossings(t, column(wave, "v(i_p,i_n)"), 0.0, "rise")
-    table = step_table(phases_after_reference(found, reference))
+    found = {prefix: code_crossings(settled_crossings(wave, prefix, vdd, 0.0), schedules[prefix][0])
+             for prefix, _ in STREAMS}
+    phases = np.concatenate([phases_after_reference(found[prefix], reference, period) for prefix, _ in STREAMS])
+    table = step_table(phases, period)
+
+    # LEVELS OVER THE SWEEP
+    levels = [code_levels(t, column(wave, f"v(oi{prefix}_p)"), column(wave, f"v(oi{prefix}_n)"),
+                          found[prefix], period) for prefix, _ in STREAMS]
+    periods = reference[reference >= START_SETTLE_S]
+    divider_swing = least_swing(t, [column(wave, leg) for leg in DIVIDER_LEGS], periods)
 
     write_table(run_dir / TABLE_FILE, table)
     try:
@@ -258,9 +345,16 @@ def run(run_dir, figures=None):
 
     return {
         "interpolator_step_max_ps": table["step_max"] * 1e12,
+        "interpolator_step_min_ps": table["step_min"] * 1e12,
         "interpolator_range_ps": table["range"] * 1e12,
         "interpolator_rise_ps": rise * 1e12,
         "interpolator_source_rise_ps": source_rise * 1e12,
         "interpolator_out_swing_v": swing,
-        "interpolator_through_converter": float(through_converter),
+        "interpolator_out_swing_min_v": min(swing for swing, _ in levels),
+        "interpolator_out_high_v": min(high for _, high in levels),
+        "interpolator_divider_swing_v": divider_swing,
+        "interpolator_tank_ghz": tank_hz / 1e9,
+        "interpolator_vtune_v": vtune,
+        "interpolator_period_ps": period * 1e12,
+        "interpolator_through_converter": 1.0,
     }

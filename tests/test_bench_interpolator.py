@@ -165,24 +165,11 @@ def test_table_round_trip(tmp_path):
     assert np.allclose(step, STEP * 1e12, atol=1e-3)
 
 
-def test_sources_take_the_divider_levels_of_the_corner():
-    slow, typical, fast = (bench.source_params(vdd) for vdd in (0.665, 0.7, 0.735))
-    assert typical == {"src_high": 0.61, "src_swing": 0.408, "src_rise": "101p"}
-    assert slow["src_high"] < typical["src_high"] < fast["src_high"]
-    assert slow["src_swing"] < typical["src_swing"] < fast["src_swing"]
-    assert (slow["src_rise"], fast["src_rise"]) == ("110p", "87p")
-
-
-def test_sources_for_an_unknown_supply_raise():
-    with pytest.raises(ValueError):
-        bench.source_params(0.8)
-
-
 def _differential_wave(amplitude, spike_time):
     t = np.linspace(0, 4e-9, 8001)
     v = amplitude * np.sin(2 * np.pi * 2e9 * t)
     v[t < spike_time] += 1.0
-    return {"time": t, "v(oi_p,oi_n)": v}
+    return {"time": t, "v(oia_p)": 0.5 + v / 2, "v(oia_n)": 0.5 - v / 2}
 
 
 def test_output_swing_is_half_the_differential_span_after_start():
@@ -195,7 +182,9 @@ def test_output_swing_without_samples_or_column_raises():
     with pytest.raises(ValueError):
         bench.output_swing(wave, 5e-9)
     with pytest.raises(KeyError):
-        bench.output_swing({"time": wave["time"]}, 1e-9)
+        bench.output_swing({"time": wave["time"], "v(oia_p)": wave["v(oia_p)"]}, 1e-9)
+    with pytest.raises(KeyError):
+        bench.output_swing(wave, 1e-9, stream="b")
 
 
 def test_wave_file_with_a_repeated_or_missing_name_raises(tmp_path):
@@ -221,3 +210,189 @@ def test_converter_presence_is_read_from_the_corner_netlist(tmp_path, monkeypatc
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(bench.simulate.SimulationError):
         bench.converter_in_netlist()
+
+
+# MOST NEGATIVE STEP
+
+def test_even_phases_have_no_negative_step():
+    table = bench.step_table(np.arange(128) * STEP)
+    assert table["step_min"] == pytest.approx(STEP)
+
+
+@pytest.mark.parametrize("where", [32, 96])
+def test_most_negative_step_is_signed_and_found_wherever_it_sits(where):
+    steps = np.full(128, STEP)
+    steps[where] = -0.4e-12
+    steps[where + 1] = 2 * STEP + 0.4e-12
+    steps[10] = -0.1e-12
+    steps[11] = 2 * STEP + 0.1e-12
+    table = bench.step_table(np.cumsum(steps) % PERIOD)
+    assert table["step_min"] == pytest.approx(-0.4e-12)
+    assert int(np.argmin(table["step"])) == where
+
+
+def test_step_table_folds_with_the_period_given():
+    period = 499.4e-12
+    phases = (50e-12 + np.arange(128) * period / 128) % period
+    table = bench.step_table(phases, period)
+    assert table["step_min"] == pytest.approx(period / 128)
+    assert table["step"][0] == pytest.approx(period / 128)
+
+
+# LEVELS
+
+def _sine(t, amplitude, offset=0.0, frequency=2e9):
+    return offset + amplitude * np.sin(2 * np.pi * frequency * t)
+
+
+@pytest.mark.parametrize("order", [(0.30, 0.20), (0.20, 0.30)])
+def test_least_swing_takes_the_smallest_leg_and_period_in_either_order(order):
+    t = np.linspace(0, 4e-9, 40001)
+    shrink = np.where(t < 2e-9, 1.0, 0.8)
+    legs = [_sine(t, order[0] / 2) * shrink, _sine(t, order[1] / 2)]
+    edges = np.arange(1, 8) * 500e-12
+    assert bench.least_swing(t, legs, edges) == pytest.approx(min(0.8 * order[0], order[1]), rel=0.01)
+
+
+def test_least_swing_of_a_square_leg_is_its_full_span():
+    t = np.linspace(0, 3e-9, 30001)
+    square = np.where(np.sin(2 * np.pi * 2e9 * t) > 0, 0.56, 0.26)
+    assert bench.least_swing(t, [square], [0.5e-9, 1e-9, 1.5e-9]) == pytest.approx(0.30)
+
+
+def test_least_swing_without_a_whole_period_or_legs_raises():
+    t = np.linspace(0, 3e-9, 3001)
+    with pytest.raises(ValueError):
+        bench.least_swing(t, [_sine(t, 0.1)], [1e-9])
+    with pytest.raises(ValueError):
+        bench.least_swing(t, [], [1e-9, 1.5e-9])
+    with pytest.raises(ValueError):
+        bench.least_swing(t[:3], [_sine(t[:3], 0.1)], [0.0, 1e-12])
+
+
+def _cml_pair(t, swings, high):
+    """Output pair rising at k x 500 ps whose single-ended swing steps to swings[k] at k x 500 ps - 250 ps."""
+    index = np.clip(((t + 250e-12) // 500e-12).astype(int), 0, len(swings) - 1)
+    swing = np.asarray(swings)[index]
+    half = swing / 2 * np.sin(2 * np.pi * 2e9 * t)
+    return high - swing / 2 + half, high - swing / 2 - half
+
+
+@pytest.mark.parametrize("swings", [(0.24, 0.18, 0.22), (0.18, 0.24, 0.22)])
+def test_code_levels_take_the_least_swing_and_high_level(swings):
+    t = np.linspace(0, 2e-9, 20001)
+    positive, negative = _cml_pair(t, [0.1] + list(swings) + [0.1], 0.62)
+    swing, high = bench.code_levels(t, positive, negative, [0.5e-9, 1.0e-9, 1.5e-9], 500e-12)
+    assert swing == pytest.approx(0.18, rel=0.01)
+    assert high == pytest.approx(0.62, abs=2e-3)
+
+
+def test_code_levels_read_the_high_level_not_the_middle():
+    t = np.linspace(0, 2e-9, 20001)
+    positive, negative = _cml_pair(t, [0.2] * 4, 0.60)
+    swing, high = bench.code_levels(t, positive, negative, [0.75e-9, 1.25e-9], 500e-12)
+    assert swing == pytest.approx(0.2, rel=0.01)
+    assert high == pytest.approx(0.60, abs=2e-3)
+
+
+def test_code_levels_need_a_whole_period_about_each_crossing():
+    t = np.linspace(0, 2e-9, 20001)
+    positive, negative = _cml_pair(t, [0.2] * 4, 0.60)
+    with pytest.raises(ValueError):
+        bench.code_levels(t, positive, negative, [1.9e-9], 500e-12)
+    with pytest.raises(ValueError):
+        bench.code_levels(t, positive, negative, [], 500e-12)
+
+
+# SCHEDULE OF THE SECOND INTERPOLATOR
+
+def test_schedule_of_the_second_half_settles_its_own_quadrant_edges():
+    period = 499.4e-12
+    starts, expected, stop = bench.code_schedule(3.2e-9, 64, period, first_code=64)
+    lead = expected - starts
+    assert lead[0] >= bench.START_SETTLE_S - 1e-15
+    assert lead[32] >= bench.QUADRANT_SETTLE_S - 1e-15
+    assert lead[33] >= bench.FIRST_STEP_SETTLE_S - 1e-15
+    assert lead[31] < bench.LEAD_S + period
+    assert np.allclose((expected - 3.2e-9) % period, (np.arange(64) * period / 128) % period)
+    assert expected[0] == pytest.approx(3.2e-9)
+
+
+def test_schedule_past_the_last_code_raises():
+    with pytest.raises(ValueError):
+        bench.code_schedule(3.2e-9, 65, first_code=64)
+
+
+# RUN PRECONDITIONS
+
+def _corner(tmp_path, monkeypatch, cells):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist.write_text(cells)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def _tank_law(vtune):
+    return 7.5e9 + 1.4e9 * vtune - 0.6e9 * vtune ** 2
+
+
+def _fake_start(monkeypatch, law):
+    runs = []
+
+    def start_run(run_dir, vtune):
+        runs.append(vtune)
+        return law(vtune), f"wave at {vtune}"
+
+    monkeypatch.setattr(bench, "start_run", start_run)
+    monkeypatch.setattr(bench, "read_wave", lambda path: path)
+    return runs
+
+
+def test_start_takes_the_divider_benchs_vtune_and_checks_it(monkeypatch):
+    runs = _fake_start(monkeypatch, lambda vtune: 8.01e9)
+    monkeypatch.setattr(bench.bench_divider, "tank_frequency", lambda *args: pytest.fail("tuned again"))
+    vtune, tank_hz, wave = bench.tuned_start("unused", {"divider_vtune_v": 0.1061114}, 0.665)
+    assert runs == [0.106111] and vtune == 0.106111
+    assert tank_hz == 8.01e9 and wave == "wave at 0.106111"
+
+
+@pytest.mark.parametrize("frequency", [7.95e9, 8.05e9])
+def test_start_off_target_at_the_divider_benchs_vtune_fails(monkeypatch, frequency):
+    _fake_start(monkeypatch, lambda vtune: frequency)
+    with pytest.raises(bench.tuning.TuningError):
+        bench.tuned_start("unused", {"divider_vtune_v": 0.1}, 0.665)
+
+
+@pytest.mark.parametrize("figures", [None, {}])
+def test_start_without_the_divider_bench_is_tuned_through_the_short_deck(monkeypatch, figures):
+    runs = _fake_start(monkeypatch, lambda vtune: _tank_law(vtune) - 0.04e9)
+    cheap = []
+
+    def tank_frequency(run_dir, vtune):
+        cheap.append(vtune)
+        return _tank_law(vtune) / 1e9
+
+    monkeypatch.setattr(bench.bench_divider, "tank_frequency", tank_frequency)
+    vtune, tank_hz, wave = bench.tuned_start("unused", figures, 0.665)
+    assert cheap[:2] == [0.0, 0.665] and 1 <= len(runs) <= 2
+    assert tank_hz == pytest.approx(8e9, rel=2e-3)
+    assert vtune in runs and tank_hz == _tank_law(vtune) - 0.04e9
+    assert wave == f"wave at {vtune}"
+
+
+def test_run_without_converters_in_the_netlist_fails(tmp_path, monkeypatch):
+    _corner(tmp_path, monkeypatch, ".subckt interpolator a b\n.ends\n")
+    monkeypatch.setattr(bench.simulate, "run_deck", lambda *args, **kwargs: pytest.fail("ran a deck"))
+    with pytest.raises(bench.simulate.SimulationError):
+        bench.run(tmp_path / "run", {"divider_vtune_v": 0.12})
+
+
+def test_sweep_deck_carries_both_interpolators_and_their_converters():
+    text = (bench.simulate.ROOT / bench.DECK).read_text().lower().replace("\n+", " ")
+    instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert instances.count("interpolator") == 2
+    assert instances.count("tank") == 1 and instances.count("divider") == 1
+    assert instances.count("cml_to_cmos") == 12
+    assert instances.count("mux4") == 2
