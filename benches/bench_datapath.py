@@ -1,9 +1,10 @@
-"""Mux4, retimer and edge sampler benches: swing, eye width, aperture, offset and valid window."""
+"""Converter, mux4, retimer and edge sampler benches: duty, swing, eye width, aperture, offset and valid window."""
 
 from pathlib import Path
 
 import numpy as np
 
+import bench_divider
 import measure
 import simulate
 import tuning
@@ -79,6 +80,46 @@ def trip_point(inputs, decisions):
         raise ValueError("the decision never flips over the ramp")
     first = flips[0]
     return (inputs[first] + inputs[first + 1]) / 2
+
+
+# DRIVE LEVELS
+
+def drive_levels(figures, vdd):
+    """High level and single-ended swing of the interpolator outputs, from the sweep of the same run.
+
+    The swing is the least over all codes, so the converter and mux benches see the weakest
+    phase that the lane can give."""
+    if figures is None:
+        raise KeyError("the converter and mux benches need the interpolator sweep's figures")
+    high = float(figures["interpolator_out_high_v"])
+    swing = float(figures["interpolator_out_swing_min_v"])
+    if not (np.isfinite(high) and np.isfinite(swing)):
+        raise ValueError(f"interpolator levels {high} V and {swing} V are not numbers")
+    if not 0 < swing < high <= 1.05 * vdd:
+        raise ValueError(f"interpolator high level {high:.3f} V with swing {swing:.3f} V is not a CML level "
+                         f"under a {vdd} V supply")
+    return {"drive_high": f"{high:.6f}", "drive_swing": f"{swing:.6f}"}
+
+
+# CONVERTER
+
+CONVERTER_DECK = "benches/cml_to_cmos.cir"
+CONVERTER_DUTIES = ("converter_duty_mux_pct", "converter_duty_flop_pct", "converter_duty_edge_pct")
+CONVERTER_FIGURES = CONVERTER_DUTIES + ("converter_delay_ps", "converter_current_mux_ma",
+                                        "converter_current_flop_ma")
+
+# Measures inside the deck's loop over phases print once a phase.
+CONVERTER_LOOP_MEASURES = ("edge_rise", "edge_fall", "edge_next")
+
+
+def run_converter(run_dir, drive, launch_duty):
+    """Converter figures at the drive levels, and the worst duty together with the launch clock's."""
+    converter, _ = simulate.run_deck(CONVERTER_DECK, run_dir, params=drive, expect=CONVERTER_FIGURES,
+                                     repeated=CONVERTER_LOOP_MEASURES)
+    result = {name: converter[name] for name in CONVERTER_FIGURES}
+    result["converter_duty_pct"] = bench_divider.worst_duty([converter[name] for name in CONVERTER_DUTIES]
+                                                            + [launch_duty])
+    return result
 
 
 # MUX4
@@ -259,14 +300,21 @@ def seeded_offsets(run_dir):
 
 
 def run(run_dir, figures=None):
-    """Runs the mux4, retimer and edge sampler benches and the seeded sampler runs at one corner.
+    """Runs the converter, mux4, retimer and edge sampler benches and the seeded sampler runs at one corner.
 
-    The offset sigma is the rms of the seeded offsets about zero, since the nominal offset is
+    The converters and the mux are driven at the interpolator's levels from the sweep of the
+    same run. The offset sigma is the rms of the seeded offsets about zero, since the nominal offset is
     zero by symmetry."""
     run_dir = Path(run_dir)
-    result = {}
+    drive = drive_levels(figures, simulate.corner_param("vdd"))
+    if "launch_duty_pct" not in figures:
+        raise KeyError("the converter duty needs launch_duty_pct from the divider bench of the same run")
+    result = {"datapath_drive_high_v": float(drive["drive_high"]),
+              "datapath_drive_swing_v": float(drive["drive_swing"])}
 
-    mux, _ = simulate.run_deck("benches/mux4.cir", run_dir, expect=["mux_current_ma"])
+    result.update(run_converter(run_dir, drive, figures["launch_duty_pct"]))
+
+    mux, _ = simulate.run_deck("benches/mux4.cir", run_dir, params=drive, expect=["mux_current_ma"])
     t, columns = read_columns(run_dir / "mux4.dat", ["v(vdd)", "v(p0)", "v(m_p)", "v(m_n)"])
     result.update(mux_figures(t, *columns, start=MUX_START))
     result["mux_current_ma"] = mux["mux_current_ma"]

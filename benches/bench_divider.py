@@ -1,4 +1,4 @@
-"""Divider, bias and cml_to_cmos benches: swing, edges, quadrature, duty and currents."""
+"""Divider and bias bench: swing, edges, quadrature, launch clock duty and currents."""
 
 from pathlib import Path
 
@@ -7,20 +7,15 @@ import tuning
 
 TUNE_DECK = "benches/divider_tune.cir"
 DIVIDER_DECK = "benches/divider.cir"
-CONVERTER_DECK = "benches/cml_to_cmos.cir"
 TARGET_GHZ = 8.0
 TUNING_STEPS = 4
 
 DIVIDER_FIGURES = ("tank_frequency_ghz", "divider_frequency_ghz", "divider_swing_v", "divider_high_v",
                    "divider_rise_ps", "divider_quadrature_error_ps", "divider_current_ma",
                    "bias_current_ma", "launch_duty_pct", "launch_delay_ps")
-CONVERTER_DUTIES = ("converter_duty_mux_pct", "converter_duty_flop_pct", "converter_duty_edge_pct")
-CONVERTER_FIGURES = CONVERTER_DUTIES + ("converter_delay_ps", "converter_current_mux_ma",
-                                        "converter_current_flop_ma")
 
-# Measures inside the decks' loops over nodes print once a node.
+# Measures inside the deck's loop over nodes print once a node.
 DIVIDER_LOOP_MEASURES = ("top", "bottom", "rise_low", "rise_high")
-CONVERTER_LOOP_MEASURES = ("edge_rise", "edge_fall", "edge_next")
 
 
 def check_division(tank_ghz, divider_ghz, tolerance=0.01):
@@ -89,17 +84,12 @@ def run(run_dir, figures=None):
     run_dir = Path(run_dir)
     tuned, divider = divider_on_target(run_dir, corner_supply())
     vtune = tuned.vtune
-    converter, _ = simulate.run_deck(CONVERTER_DECK, run_dir, expect=CONVERTER_FIGURES,
-                                     repeated=CONVERTER_LOOP_MEASURES)
 
     check_division(divider["tank_frequency_ghz"], divider["divider_frequency_ghz"])
     if divider["divider_rise_ps"] <= 0:
         raise ValueError(f"rise time {divider['divider_rise_ps']} ps: edges out of order")
 
     result = {name: divider[name] for name in DIVIDER_FIGURES}
-    result.update({name: converter[name] for name in CONVERTER_FIGURES})
     result["divider_vtune_v"] = vtune
     result["divider_tune_error_pct"] = 100 * tuned.error
-    result["converter_duty_pct"] = worst_duty([converter[name] for name in CONVERTER_DUTIES]
-                                              + [divider["launch_duty_pct"]])
     return result

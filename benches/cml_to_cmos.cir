@@ -8,15 +8,16 @@ Vdd_b vdd_b 0 {vdd}
 Vdd_c vdd_c 0 {vdd}
 
 * NEAR-SINE CML INPUT
-* The divider and interpolator outputs are filtered to near sines, high level vdd, 0.3 V swing.
-Vsine_p sine_p 0 sin({vdd-0.15} 0.15 2g 0 0 0)
-Vsine_n sine_n 0 sin({vdd-0.15} 0.15 2g 0 0 180)
+* The interpolator outputs are near sines. The bench script sets their high level (drive_high)
+* and single-ended swing (drive_swing) from the interpolator sweep at the same corner.
+Vsine_p sine_p 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2g 0 0 0)
+Vsine_n sine_n 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2g 0 0 180)
 Rsine_p sine_p in_p {1.5k*rscale}
 Rsine_n sine_n in_n {1.5k*rscale}
 
 * TRAPEZOID CML INPUT
-Vedge_p edge_p 0 pulse({vdd-0.3} {vdd} 0 40p 40p 210p 500p)
-Vedge_n edge_n 0 pulse({vdd} {vdd-0.3} 0 40p 40p 210p 500p)
+Vedge_p edge_p 0 pulse({drive_high-drive_swing} {drive_high} 0 40p 40p 210p 500p)
+Vedge_n edge_n 0 pulse({drive_high} {drive_high-drive_swing} 0 40p 40p 210p 500p)
 Redge_p edge_p fast_p {1.5k*rscale}
 Redge_n edge_n fast_n {1.5k*rscale}
 

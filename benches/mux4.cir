@@ -5,12 +5,14 @@ Vdd vdd 0 {vdd}
 Vmux vddm 0 {vdd}
 
 * PHASES
-* Near-sinusoidal 2 GHz quadrature CML at the interpolator's levels, through the 400 ohm of a CML
-* load, into the phase converters. The rising crossing of i falls at every 500 ps from zero.
-Vip ip_s 0 sin({vdd-0.15} 0.15 2G 0 0 0)
-Vin in_s 0 sin({vdd-0.15} 0.15 2G 0 0 180)
-Vqp qp_s 0 sin({vdd-0.15} 0.15 2G 0 0 -90)
-Vqn qn_s 0 sin({vdd-0.15} 0.15 2G 0 0 90)
+* Near-sinusoidal 2 GHz quadrature CML at the interpolator's high level (drive_high) and
+* single-ended swing (drive_swing), which the bench script takes from the interpolator sweep at the
+* same corner, through the 400 ohm of a CML load into the phase converters. The rising crossing
+* of i falls at every 500 ps from zero.
+Vip ip_s 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2G 0 0 0)
+Vin in_s 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2G 0 0 180)
+Vqp qp_s 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2G 0 0 -90)
+Vqn qn_s 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2G 0 0 90)
 Rip ip_s i_p 400
 Rin in_s i_n 400
 Rqp qp_s q_p 400

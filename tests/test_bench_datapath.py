@@ -312,3 +312,72 @@ def test_retimer_is_tuned_on_its_own_netlist(tmp_path, monkeypatch):
     assert abs(tuned.error) < 1e-3
     with pytest.raises(ValueError):
         bench_datapath.tune_retimer(tmp_path / "tune", 0.2)
+
+
+# DRIVE LEVELS
+
+SWEEP = {"interpolator_out_high_v": 0.621, "interpolator_out_swing_min_v": 0.183}
+
+
+def test_drive_levels_are_the_sweep_figures():
+    assert bench_datapath.drive_levels(SWEEP, 0.665) == {"drive_high": "0.621000", "drive_swing": "0.183000"}
+
+
+@pytest.mark.parametrize("missing", sorted(SWEEP))
+def test_drive_levels_without_a_sweep_figure_fail(missing):
+    figures = {key: value for key, value in SWEEP.items() if key != missing}
+    with pytest.raises(KeyError):
+        bench_datapath.drive_levels(figures, 0.665)
+    with pytest.raises(KeyError):
+        bench_datapath.drive_levels(None, 0.665)
+
+
+@pytest.mark.parametrize("high, swing", [(0.621, 0.0), (0.621, -0.2), (0.9, 0.2), (0.183, 0.621),
+                                         (float("nan"), 0.2)])
+def test_drive_levels_that_are_not_cml_fail(high, swing):
+    with pytest.raises(ValueError):
+        bench_datapath.drive_levels({"interpolator_out_high_v": high, "interpolator_out_swing_min_v": swing}, 0.665)
+
+
+@pytest.mark.parametrize("deck", ["benches/cml_to_cmos.cir", "benches/mux4.cir"])
+def test_phase_decks_take_their_levels_from_the_script(deck):
+    text = (bench_datapath.simulate.ROOT / deck).read_text()
+    sources = [line for line in text.splitlines() if line[:1] == "V" and ("sin(" in line or "pulse(" in line)
+               and not line.startswith(("Vck", "Vpat"))]
+    assert sources and all("drive_high" in line and "drive_swing" in line for line in sources)
+    assert "0.15" not in " ".join(sources) and "vdd-0.3" not in " ".join(sources)
+    assert not any(line.lower().startswith(".param drive_") for line in text.splitlines())
+
+
+def test_converter_loop_measures_are_declared():
+    text = (bench_datapath.simulate.ROOT / bench_datapath.CONVERTER_DECK).read_text()
+    loops = [block.split("\nend")[0] for block in text.split("\nforeach ")[1:]]
+    measured = {line.split()[2] for block in loops for line in block.splitlines()
+                if line.strip().startswith("meas ")}
+    assert measured == set(bench_datapath.CONVERTER_LOOP_MEASURES)
+
+
+@pytest.mark.parametrize("launch, worst", [(50.4, 51.9), (47.0, 47.0), (53.5, 53.5)])
+def test_converter_duty_takes_the_worst_with_the_launch_clock(monkeypatch, launch, worst):
+    calls = []
+
+    def run_deck(deck, run_dir, params=None, expect=(), repeated=(), **options):
+        calls.append((deck, params))
+        figures = {name: 0.1 for name in bench_datapath.CONVERTER_FIGURES}
+        figures.update(converter_duty_mux_pct=49.0, converter_duty_flop_pct=51.9, converter_duty_edge_pct=50.2)
+        return figures, ""
+
+    monkeypatch.setattr(bench_datapath.simulate, "run_deck", run_deck)
+    drive = bench_datapath.drive_levels(SWEEP, 0.665)
+    result = bench_datapath.run_converter("unused", drive, launch)
+    assert calls == [(bench_datapath.CONVERTER_DECK, drive)]
+    assert result["converter_duty_pct"] == pytest.approx(worst)
+    assert result["converter_duty_flop_pct"] == pytest.approx(51.9)
+
+
+@pytest.mark.parametrize("figures", [None, {}, SWEEP])
+def test_run_without_the_sweep_or_launch_figures_fails_before_any_deck(tmp_path, monkeypatch, figures):
+    netlist_corner(tmp_path, monkeypatch)
+    monkeypatch.setattr(bench_datapath.simulate, "run_deck", lambda *args, **kwargs: pytest.fail("ran a deck"))
+    with pytest.raises(KeyError):
+        bench_datapath.run(tmp_path / "run", figures)

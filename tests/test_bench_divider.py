@@ -63,14 +63,12 @@ def test_find_vtune_outside_the_range_raises(monkeypatch, law):
         bench_divider.find_vtune("unused", 0.7)
 
 
-def test_loop_measures_of_the_decks_are_declared():
-    for deck, declared in ((bench_divider.DIVIDER_DECK, bench_divider.DIVIDER_LOOP_MEASURES),
-                           (bench_divider.CONVERTER_DECK, bench_divider.CONVERTER_LOOP_MEASURES)):
-        text = (bench_divider.simulate.ROOT / deck).read_text()
-        loops = [block.split("\nend")[0] for block in text.split("\nforeach ")[1:]]
-        measured = {line.split()[2] for block in loops for line in block.splitlines()
-                    if line.strip().startswith("meas ")}
-        assert measured == set(declared)
+def test_loop_measures_of_the_deck_are_declared():
+    text = (bench_divider.simulate.ROOT / bench_divider.DIVIDER_DECK).read_text()
+    loops = [block.split("\nend")[0] for block in text.split("\nforeach ")[1:]]
+    measured = {line.split()[2] for block in loops for line in block.splitlines()
+                if line.strip().startswith("meas ")}
+    assert measured == set(bench_divider.DIVIDER_LOOP_MEASURES)
 
 
 # CORNER SUPPLY
