@@ -15,22 +15,6 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def tap_weight(run_dir, figures):
-    """Tap code from the driver's pad pulses and the channel's pulse at this corner."""
-    import bench_driver
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "channel"))
-    import build
-
-    run_dir.mkdir(parents=True, exist_ok=True)
-    table = run_dir / "pad_pulses.txt"
-    bench_driver.write_pulse_responses(run_dir, table, figures)
-    grid, pad_pulses = bench_driver.read_pulse_responses(table)
-    step = grid[1] - grid[0]
-    samples_per_ui = int(round(62.5e-12 / step))
-    _, victim, _, _ = build.channel_pulse(cscale=simulate.corner_param("cscale"), time_step=step)
-    return {"tap_code": bench_driver.best_tap_code(pad_pulses, victim, samples_per_ui)}
-
-
 def interpolator(run_dir, figures):
     import bench_interpolator
     result = bench_interpolator.run(run_dir, figures)
@@ -48,6 +32,7 @@ def vote_scan(run_dir, figures):
 def block_steps():
     import bench_tank
     import bench_driver
+    import bench_model
     import bench_divider
     import bench_datapath
     import bench_training
@@ -55,7 +40,7 @@ def block_steps():
     return [
         ("tank", bench_tank.run),
         ("driver", bench_driver.run),
-        ("tap", tap_weight),
+        ("model", bench_model.run),
         ("divider", bench_divider.run),
         ("interpolator", interpolator),
         ("datapath", bench_datapath.run),
@@ -67,6 +52,12 @@ def block_steps():
 def lane_steps():
     import lane
     return [("lane", lane.run)]
+
+
+# The lane needs the driver's tuning for the pad pulses, the model's tap and responses, the
+# interpolator table, the chain's flips and the trained codes. The tank, divider and datapath
+# rows are the blocks bench's, so the lane bench leaves those steps out.
+LANE_BLOCK_STEPS = ("driver", "model", "interpolator", "chain", "training")
 
 
 def main(argv):
@@ -82,7 +73,7 @@ def main(argv):
     if argv[1] == "blocks":
         steps += [("scan", vote_scan)]
     else:
-        steps += lane_steps()
+        steps = [step for step in steps if step[0] in LANE_BLOCK_STEPS] + lane_steps()
 
     figures = {}
     failed = []

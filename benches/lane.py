@@ -5,6 +5,7 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -16,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "channel"))
 import aggressors  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+import statistical  # noqa: E402
+
 DECK = "benches/lane.cir"
 BIT_TIME = 62.5e-12
 SETTLE_BITS = 150
@@ -23,6 +27,7 @@ COMPARED_BITS = 1000
 SPARE_BITS = 30
 RESET_S = 1.5e-9
 AGGRESSOR_COMMON_MODE = 0.35
+LAUNCH_SEARCH_UI = 12
 
 
 def tank_target_hz():
@@ -80,8 +85,8 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
     error against the fitted clock are diagnostics only."""
     time = wave["time"]
     start = settle_bits * BIT_TIME
-    tank = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
-    tank = tank[tank >= start]
+    every_crossing = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
+    tank = every_crossing[every_crossing >= start]
     clock = measure.fitted_clock(tank)
     far = wave["far_p"] - wave["far_n"]
 
@@ -107,6 +112,89 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
         "energy_pj_per_bit": measure.energy_pj_per_bit(supply_current, vdd, rate),
         "lane_supply_ma": 1e3 * supply_current,
         "lane_bit_rate_gbps": rate / 1e9,
+    }, Decision(every_crossing, start, clock, match, eye)
+
+
+class Decision(NamedTuple):
+    tank: np.ndarray        # every tank crossing, s
+    start: float            # first instant of the compared span, s
+    clock: object           # fitted fixed-rate clock
+    match: object           # bit comparison at its latency
+    eye: object             # transistor eye on the fitted clock
+
+
+# MODEL AGREEMENT
+
+def model_waveform(grid, sent, launch, pulse, pulse_start, aggressor_sources, steps):
+    """Far-end differential voltage of the sent bits and the aggressors' sources, by superposition.
+
+    sent[j] leaves the driver at launch[j] as pulse, whose bit starts at pulse_start on its own grid,
+    and each aggressor source (time, open-circuit differential voltage) reaches the victim through
+    its channel step response."""
+    symbols = 2.0 * np.asarray(sent, dtype=float) - 1.0
+    far = statistical.superposed(grid, symbols, launch, pulse, pulse_start)
+    for name, (source_time, source) in aggressor_sources.items():
+        far += statistical.crosstalk_waveform(grid, source_time, source, steps[name])
+    return far
+
+
+def read_aggressor_source(path):
+    """Time and open-circuit differential voltage of a source file written by aggressors.write_pwl."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} is not a three-column source file")
+    return data[:, 0], data[:, 1] - data[:, 2]
+
+
+def model_agreement(run_dir, wave, sent, decision, figures):
+    """Model eye height of the bits that the lane sent, against the transistor eye on the same fold.
+
+    Bit j of the sent sequence leaves the driver at a tank crossing a fixed number of crossings
+    before the UI in which it is decided at the far end. That number is the one offset that the
+    fit to the transistor waveform chooses; the model's height is then read on its own fold."""
+    table = statistical.read_table(figures["model_responses"], ["time_s", f"tap{figures['register_tap_code']}"])
+    pulse = table[f"tap{figures['register_tap_code']}"]
+    steps = {name: statistical.read_table(figures["model_steps"], [name])[name] for name in ("a1", "a2")}
+    sources = {name: read_aggressor_source(Path(run_dir) / f"{name}.pwl") for name in ("a1", "a2")}
+
+    clock, match = decision.clock, decision.match
+    first = int(np.searchsorted(decision.tank, decision.start))
+    decided = np.arange(sent.size) + match.latency
+
+    # SPAN
+    # The model holds only the bits that were sent, so both eyes are folded on the UIs that
+    # every bit reaching them was launched for: after the first bit's pulse has died out and
+    # up to the last bit's launch.
+    launched = decision.tank[np.clip(first + decided, 0, decision.tank.size - 1)]
+    span_start = max(decision.start, launched.min() + pulse.size * statistical.TIME_STEP)
+    times = clock.times[(clock.times >= span_start) & (clock.times <= launched.max())]
+    if times.size < LAUNCH_SEARCH_UI + 4:
+        raise ValueError("the sent bits cover too few of the compared UIs")
+    grid = np.arange(times[0], times[-1], statistical.TIME_STEP)
+    transistor = np.interp(grid, wave["time"], wave["far_p"] - wave["far_n"])
+
+    best = None
+    for offset in range(LAUNCH_SEARCH_UI + 1):
+        index = first + decided - offset
+        keep = (index >= 0) & (index < decision.tank.size)
+        far = model_waveform(grid, sent[keep], decision.tank[index[keep]], pulse, figures["model_bit_start_s"],
+                             sources, steps)
+        error = float(np.sqrt(np.mean((far - transistor) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, offset, far)
+    error, offset, far = best
+
+    model = measure.fold_eye(grid, far, times)
+    height = measure.fold_eye(grid, transistor, times).height
+    return {
+        "model_eye_height_mv": 1e3 * model.height,
+        "model_eye_width_ui": model.width,
+        "model_transistor_height_mv": 1e3 * height,
+        "model_height_error_pct": 100 * abs(model.height - height) / height,
+        "model_height_bias_pct": 100 * (model.height - height) / height,
+        "model_waveform_rms_error_mv": 1e3 * error,
+        "model_launch_offset_ui": offset,
+        "model_compared_uis": times.size - 1,
     }
 
 
@@ -131,7 +219,8 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS):
     cpu_seconds = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
     wave = read_wave(run_dir / "lane.txt")
     sent = read_sent_bits(run_dir / "sent_bits.txt")
-    result = evaluate(wave, sent, vdd, settle_bits, bits)
+    result, decision = evaluate(wave, sent, vdd, settle_bits, bits)
+    result.update(model_agreement(run_dir, wave, sent, decision, figures))
     result.update({"lane_bits_simulated": total_bits, "lane_cpu_seconds_per_bit": cpu_seconds / total_bits})
     result.update({"lane_vtune_v": vtune, "lane_code_a": code_a, "lane_code_b": code_b, "lane_tap_code": tap_code})
     return result

@@ -15,6 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
 import measure  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import statistical  # noqa: E402
+
 
 def far_end_eye(wave_path, png_path, title, settle_bits=lane.SETTLE_BITS, traces=400):
     wave = lane.read_wave(wave_path)
@@ -71,6 +74,36 @@ def training_trace(trace_path, png_path, title="training"):
     plt.close(figure)
 
 
+def statistical_eye(responses_path, tap_code, even_odd_s, png_path, title):
+    """Error-rate contours of the statistical eye and its bathtub at the zero threshold."""
+    table = statistical.read_table(responses_path, [f"tap{tap_code}", "a1", "a2"])
+    eye = statistical.statistical_eye(table[f"tap{tap_code}"], [table["a1"], table["a2"]], even_odd_s)
+    phases = eye.phases / statistical.UNIT_INTERVAL
+    exponent = np.log10(np.clip(eye.ber, 1e-30, 1))
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
+    contours = left.contour(phases, 1e3 * eye.levels, exponent.T, levels=[-15, -12, -9, -6, -3],
+                            cmap="viridis")
+    left.clabel(contours, fmt="%d", fontsize="small")
+    left.set_xlabel("phase from pulse peak (UI)")
+    left.set_ylabel("far end (mV differential)")
+    left.set_title(f"{title}: {eye.width_ui:.2f} UI, {1e3 * eye.height_v:.0f} mV at 1e-12")
+    left.grid(alpha=0.3)
+
+    zero = int(np.argmin(np.abs(eye.levels)))
+    right.semilogy(phases, np.clip(eye.ber[:, zero], 1e-30, 1))
+    right.axhline(statistical.TARGET_BER, color="gray", linewidth=0.8)
+    right.set_ylim(1e-30, 1)
+    right.set_xlabel("phase from pulse peak (UI)")
+    right.set_ylabel("error-rate estimate")
+    right.set_title("bathtub at the zero threshold")
+    right.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path)
+    plt.close(figure)
+    return eye
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="lane bench run folder of one corner (SIGNOFF_DIR of the lane bench)")
@@ -88,6 +121,24 @@ def main(argv):
     if len(traces) != 1:
         raise FileNotFoundError(f"need exactly one training trace in {run / 'training'}, found {len(traces)}")
     training_trace(traces[0], out / f"training_trace_{args.corner}.png", f"training on the model, {args.corner}")
+    figures = read_figures(run / "command.log")
+    statistical_eye(run / "model" / "far_responses.txt", int(figures["tap_code"]), 1e-12 * figures["even_odd_ps"],
+                    out / f"statistical_eye_{args.corner}.png", f"statistical eye, {args.corner}")
+
+
+def read_figures(path):
+    """Figures printed as 'name = number' in a bench's log; a name printed twice fails."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            if match.group(1) in figures:
+                raise ValueError(f"{path} prints {match.group(1)} twice")
+            figures[match.group(1)] = float(match.group(2))
+    for name in ("tap_code", "even_odd_ps"):
+        if name not in figures:
+            raise ValueError(f"{path} prints no {name}")
+    return figures
 
 
 if __name__ == "__main__":

@@ -374,8 +374,8 @@ def run_ngspice(deck, run_dir):
     return np.loadtxt(run_dir / "out.txt")
 
 
-def bench(drive, analysis, cscale, netlist):
-    """Deck with a differential drive of 1 V open circuit behind 50 ohm a leg on one pair."""
+def bench(drive, analysis, cscale, netlist, source_ohms=REFERENCE_IMPEDANCE):
+    """Deck with a differential drive of 1 V open circuit behind source_ohms a leg on one pair."""
     positive, negative = f"{drive}in_p", f"{drive}in_n"
     loads = "\n".join(f"Rload_{port} {port} 0 50" for port in PORTS if port not in (positive, negative))
     return "\n".join([
@@ -383,8 +383,8 @@ def bench(drive, analysis, cscale, netlist):
         f".param cscale={cscale}",
         f".include {netlist}",
         "Xchannel vin_p vin_n vout_p vout_n a1in_p a1in_n a1out_p a1out_n a2in_p a2in_n a2out_p a2out_n stripline",
-        f"Rsource_p source_p {positive} 50",
-        f"Rsource_n source_n {negative} 50",
+        f"Rsource_p source_p {positive} {source_ohms:g}",
+        f"Rsource_n source_n {negative} {source_ohms:g}",
         loads,
         analysis,
         ".end",
@@ -408,7 +408,7 @@ def ladder_ac(run_dir, drive="v", cscale=1.0, netlist=NETLIST, points_per_decade
 
 
 def ladder_pulse(run_dir, drive="v", cscale=1.0, netlist=NETLIST, bit_time=62.5e-12, edge_time=15e-12,
-                 delay=20e-12, time_step=0.5e-12, duration=2e-9):
+                 delay=20e-12, time_step=0.5e-12, duration=2e-9, source_ohms=REFERENCE_IMPEDANCE):
     """Far-end victim differential voltage for a 1 V pulse on the driven pair, on a uniform grid."""
     flat = bit_time - edge_time
     analysis = "\n".join([
@@ -422,7 +422,7 @@ def ladder_pulse(run_dir, drive="v", cscale=1.0, netlist=NETLIST, bit_time=62.5e
         "wrdata out.txt far",
         ".endc",
     ])
-    data = run_ngspice(bench(drive, analysis, cscale, Path(netlist).resolve()), run_dir)
+    data = run_ngspice(bench(drive, analysis, cscale, Path(netlist).resolve(), source_ohms), run_dir)
     time = np.arange(int(round(duration / time_step))) * time_step
     return time, np.interp(time, data[:, 0], data[:, 1])
 

@@ -60,7 +60,7 @@ def synthetic_lane(bits, delay_uis, amplitude=0.1, supply=-0.02, settle_bits=20,
 def test_clean_link_has_no_errors_and_known_figures():
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=7.3)
-    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
     assert result["prbs_errors"] == 0
     assert result["prbs_bits"] >= 300
     assert result["far_eye_height_mv"] == pytest.approx(200.0, rel=0.02)
@@ -75,7 +75,7 @@ def test_clean_link_has_no_errors_and_known_figures():
 def test_decision_sits_on_the_eye_centre(delay_uis, phase):
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=delay_uis, rise_uis=0.3, jitter_uis=0.12)
-    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
     assert result["far_decision_phase_ui"] == pytest.approx(phase, abs=0.03)
     assert result["prbs_errors"] == 0
     assert result["far_eye_height_mv"] == pytest.approx(200.0, rel=0.02)
@@ -85,7 +85,7 @@ def test_decision_sits_on_the_eye_centre(delay_uis, phase):
 def test_energy_divides_by_the_measured_rate():
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=7.3, rate=15.9e9)
-    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
     assert result["lane_bit_rate_gbps"] == pytest.approx(15.9, rel=1e-4)
     assert result["energy_pj_per_bit"] == pytest.approx(0.02 * 0.7 / 15.9e9 * 1e12, rel=1e-3)
     assert result["prbs_errors"] == 0
@@ -94,7 +94,7 @@ def test_energy_divides_by_the_measured_rate():
 def test_wander_common_to_tank_and_data_closes_the_fixed_rate_eye():
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=7.3, rise_uis=0.1, wander=20e-12)
-    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
     assert result["tank_timing_error_ps"] == pytest.approx(40.0, abs=1.5)
     assert result["tank_timing_error_rms_ps"] == pytest.approx(20 / np.sqrt(2), abs=1.0)
     assert result["far_eye_width_tank_ui"] > 0.95
@@ -106,7 +106,7 @@ def test_inverted_far_end_is_all_errors():
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=7.3)
     wave["far_p"], wave["far_n"] = wave["far_n"], wave["far_p"]
-    result = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
     assert result["prbs_errors"] > 100
 
 

@@ -1,0 +1,108 @@
+"""Statistical eye at the corner from the driver's pad pulses and the channel ladder, and the tap it picks."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import bench_driver
+import simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "channel"))
+sys.path.insert(0, str(ROOT / "model"))
+import build  # noqa: E402
+import statistical  # noqa: E402
+
+PAD_TABLE = "pad_pulses.txt"
+STEP_TABLE = "channel_steps.txt"
+RESPONSE_TABLE = "far_responses.txt"
+STEP_DURATION = 3e-9
+STEP_EDGE = 1e-12
+STEP_DELAY = 20e-12
+DRIVES = {"victim": "v", "a1": "a1", "a2": "a2"}
+
+# Driver back termination and the pulse bench's pad load, a leg, before rscale and cscale
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+PAD_FARADS = 150e-15
+AGGRESSOR_SOURCE_OHMS = 50.0
+
+
+def channel_steps(run_dir, cscale, rscale):
+    """Far-end victim response to a 1 V open-circuit step on each pair, from the ladder in ngspice.
+
+    The victim is driven through the driver's back termination and each aggressor through its
+    bench source's 50 ohm."""
+    steps = {}
+    for name, drive in DRIVES.items():
+        source_ohms = SOURCE_OHMS * rscale if name == "victim" else AGGRESSOR_SOURCE_OHMS
+        time, far = build.ladder_pulse(Path(run_dir) / f"step_{name}", drive=drive, cscale=cscale,
+                                       bit_time=2 * STEP_DURATION, edge_time=STEP_EDGE, delay=STEP_DELAY,
+                                       time_step=statistical.TIME_STEP, duration=STEP_DURATION,
+                                       source_ohms=source_ohms)
+        steps[name] = statistical.aligned_step(time, far, STEP_DELAY, STEP_EDGE)
+    return steps
+
+
+def write_steps(path, steps):
+    size = min(values.size for values in steps.values())
+    columns = [np.arange(size) * statistical.TIME_STEP] + [steps[name][:size] for name in DRIVES]
+    statistical.write_table(path, columns, ["time_s"] + list(DRIVES))
+
+
+def read_steps(path):
+    table = statistical.read_table(path, ["time_s"] + list(DRIVES))
+    return {name: table[name] for name in DRIVES}
+
+
+def write_responses(path, responses):
+    codes = sorted(responses.far_pulses)
+    size = responses.steps["victim"].size
+    columns = [np.arange(size) * statistical.TIME_STEP]
+    columns += [responses.far_pulses[code] for code in codes] + responses.crosstalk
+    statistical.write_table(path, columns, ["time_s"] + [f"tap{code}" for code in codes] + ["a1", "a2"])
+
+
+def responses_at_corner(run_dir, pad_table, step_table):
+    rscale = simulate.corner_param("rscale")
+    cscale = simulate.corner_param("cscale")
+    time, pad_pulses = bench_driver.read_pulse_responses(pad_table)
+    return statistical.far_responses(time, pad_pulses, read_steps(step_table), SOURCE_OHMS * rscale,
+                                     LOAD_OHMS * rscale, PAD_FARADS * cscale, bit_start=0.0)
+
+
+def run(run_dir, figures):
+    """Pad pulses at every tap code, channel steps, the statistical eye of each code and the widest one's tap."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    bench_driver.write_pulse_responses(run_dir, run_dir / PAD_TABLE, figures)
+    write_steps(run_dir / STEP_TABLE, channel_steps(run_dir, simulate.corner_param("cscale"),
+                                                     simulate.corner_param("rscale")))
+    responses = responses_at_corner(run_dir, run_dir / PAD_TABLE, run_dir / STEP_TABLE)
+    write_responses(run_dir / RESPONSE_TABLE, responses)
+    figures["model_responses"] = str(run_dir / RESPONSE_TABLE)
+    figures["model_steps"] = str(run_dir / STEP_TABLE)
+    figures["model_bit_start_s"] = responses.bit_start
+    return eye_figures(responses, 1e-12 * figures["even_odd_ps"])
+
+
+def eye_figures(responses, even_odd_s):
+    tap_code, eyes = statistical.best_tap(responses, even_odd_s)
+    eye = eyes[tap_code]
+    quiet = statistical.statistical_eye(responses.far_pulses[tap_code], (), even_odd_s)
+    result = {
+        "tap_code": tap_code,
+        "stat_eye_width_ui": eye.width_ui,
+        "stat_eye_height_mv": 1e3 * eye.height_v,
+        "stat_eye_centre_ps": 1e12 * eye.centre_s,
+        "stat_eye_width_quiet_ui": quiet.width_ui,
+        "stat_eye_height_quiet_mv": 1e3 * quiet.height_v,
+        "crosstalk_height_loss_pct": 100 * (quiet.height_v - eye.height_v) / quiet.height_v,
+        "stat_eye_width_tap0_ui": eyes[0].width_ui,
+        "stat_eye_height_tap0_mv": 1e3 * eyes[0].height_v,
+        "stat_eye_even_odd_ps": 1e12 * even_odd_s,
+        "stat_eye_jitter_rms_ps": 1e12 * statistical.JITTER_RMS,
+        "stat_eye_noise_rms_mv": 1e3 * statistical.NOISE_RMS,
+    }
+    return result
