@@ -98,11 +98,16 @@ def eye_figures(responses, even_odd_s):
         "stat_eye_centre_ps": 1e12 * eye.centre_s,
         "stat_eye_width_quiet_ui": quiet.width_ui,
         "stat_eye_height_quiet_mv": 1e3 * quiet.height_v,
-        "crosstalk_height_loss_pct": 100 * (quiet.height_v - eye.height_v) / quiet.height_v,
         "stat_eye_width_tap0_ui": eyes[0].width_ui,
         "stat_eye_height_tap0_mv": 1e3 * eyes[0].height_v,
         "stat_eye_even_odd_ps": 1e12 * even_odd_s,
         "stat_eye_jitter_rms_ps": 1e12 * statistical.JITTER_RMS,
         "stat_eye_noise_rms_mv": 1e3 * statistical.NOISE_RMS,
     }
+    # A closed quiet eye has no height for crosstalk to take, so the loss is not printed.
+    if quiet.height_v > 0:
+        result["crosstalk_height_loss_pct"] = 100 * (quiet.height_v - eye.height_v) / quiet.height_v
+    else:
+        print("crosstalk_height_loss_pct not printed: the eye without aggressors is closed at 1e-12",
+              file=sys.stderr)
     return result

@@ -51,12 +51,12 @@ Rterm pad_p pad_n {100*rscale}
 
 .save v(xlane.ckp) v(xlane.ckn) v(xlane.ma_p) v(xlane.ma_n) v(xlane.mb_p) v(xlane.mb_n) v(xlane.edge_a) v(xlane.edge_b)
 + v(xlane.capture_clock_a) v(xlane.capture_clock_b) v(xlane.captured_a_n) v(xlane.captured_b_n) v(ck90) v(vote_a) v(vote_b)
-+ v(xlane.pa0) v(xlane.ck270) v(xlane.dn0)
++ v(xlane.pa0) v(xlane.ck270) v(xlane.dn0) v(xlane.ra_p) v(xlane.ra_n)
 .tran 1p {tstop} 0 1p uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata chain.txt v(xlane.ckp) v(xlane.ckn) v(xlane.ma_p) v(xlane.ma_n) v(xlane.mb_p) v(xlane.mb_n) v(xlane.edge_a) v(xlane.edge_b) v(xlane.capture_clock_a) v(xlane.capture_clock_b) v(xlane.captured_a_n) v(xlane.captured_b_n) v(ck90) v(vote_a) v(vote_b) v(xlane.pa0) v(xlane.ck270) v(xlane.dn0)
+wrdata chain.txt v(xlane.ckp) v(xlane.ckn) v(xlane.ma_p) v(xlane.ma_n) v(xlane.mb_p) v(xlane.mb_n) v(xlane.edge_a) v(xlane.edge_b) v(xlane.capture_clock_a) v(xlane.capture_clock_b) v(xlane.captured_a_n) v(xlane.captured_b_n) v(ck90) v(vote_a) v(vote_b) v(xlane.pa0) v(xlane.ck270) v(xlane.dn0) v(xlane.ra_p) v(xlane.ra_n)
 .endc
 .end

@@ -49,7 +49,11 @@ VECTORS = {
     "pa0": "v(xlane.pa0)",
     "ck270": "v(xlane.ck270)",
     "dn0": "v(xlane.dn0)",
+    "ra_p": "v(xlane.ra_p)",
+    "ra_n": "v(xlane.ra_n)",
 }
+RETIMER_LEVEL_PERCENTILE = 1.0
+LEAST_RETIMER_SWING_V = 0.05
 
 
 # WAVEFORMS
@@ -507,6 +511,25 @@ def flip_figures(name, votes, scan_codes, windows, span, shift):
     return result
 
 
+def retimer_levels(time, positive, negative, start):
+    """High level and single-ended swing of retimer A's outputs after start.
+
+    The lane's retimer drives the driver's data pairs, so the driver benches take their data
+    levels from here. The high level is the mean of the legs' and the swing the smaller leg's,
+    and the extreme percentiles keep a single glitch out of the levels."""
+    after = time >= start
+    if np.count_nonzero(after) < 10:
+        raise ValueError("too few retimer samples after the start")
+    highs, swings = [], []
+    for leg in (positive[after], negative[after]):
+        high = float(np.percentile(leg, 100 - RETIMER_LEVEL_PERCENTILE))
+        highs.append(high)
+        swings.append(high - float(np.percentile(leg, RETIMER_LEVEL_PERCENTILE)))
+    if min(swings) < LEAST_RETIMER_SWING_V:
+        raise ValueError(f"a retimer output swings only {1e3 * min(swings):.0f} mV, it never toggled")
+    return float(np.mean(highs)), min(swings)
+
+
 def run(run_dir, figures, vtune=None):
     import bench_tank
     import lane
@@ -547,6 +570,9 @@ def run(run_dir, figures, vtune=None):
               "chain_launch_margin_ps": margin * 1e12}
     for name in ("a", "b"):
         result.update(flip_figures(name, votes[name], scan_codes[name], windows, span, shifts[name]))
+    high, swing = retimer_levels(wave["time"], wave["ra_p"], wave["ra_n"], FIRST_VOTE_S)
+    result["chain_retimer_high_v"] = high
+    result["chain_retimer_swing_v"] = swing
     result["chain_capture_margin_ps"] = min(result[f"chain_capture_{kind}_{name}_ps"]
                                             for kind in ("setup", "hold") for name in ("a", "b"))
     result["chain_flip_code"] = result["chain_flip_code_a"]

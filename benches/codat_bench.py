@@ -37,14 +37,16 @@ def block_steps():
     import bench_datapath
     import bench_training
     import chain
+    # The driver runs after the chain, whose retimer levels drive its data pairs, and the
+    # training after the model, whose tap it writes through the register block.
     return [
         ("tank", bench_tank.run),
-        ("driver", bench_driver.run),
-        ("model", bench_model.run),
         ("divider", bench_divider.run),
         ("interpolator", interpolator),
         ("datapath", bench_datapath.run),
         ("chain", chain.run),
+        ("driver", bench_driver.run),
+        ("model", bench_model.run),
         ("training", bench_training.run),
     ]
 
@@ -57,7 +59,7 @@ def lane_steps():
 # The lane needs the driver's tuning for the pad pulses, the model's tap and responses, the
 # interpolator table, the chain's flips and the trained codes. The tank, divider and datapath
 # rows are the blocks bench's, so the lane bench leaves those steps out.
-LANE_BLOCK_STEPS = ("driver", "model", "interpolator", "chain", "training")
+LANE_BLOCK_STEPS = ("interpolator", "chain", "driver", "model", "training")
 
 
 def main(argv):

@@ -418,3 +418,35 @@ def test_read_wave_missing_vector_fails(tmp_path):
     write_wave(tmp_path / "short.txt", list(chain.VECTORS.values())[:-1])
     with pytest.raises(ValueError):
         chain.read_wave(tmp_path / "short.txt")
+
+
+# RETIMER LEVELS
+
+def test_retimer_levels_of_a_square_wave():
+    time = np.arange(4000) * 1e-12
+    square = np.where((time // 500e-12) % 2 == 0, 0.7, 0.28)
+    high, swing = chain.retimer_levels(time, square, 0.98 - square, 1e-9)
+    assert high == pytest.approx(0.7)
+    assert swing == pytest.approx(0.42)
+
+
+def test_retimer_swing_is_the_smaller_leg_in_either_order():
+    time = np.arange(4000) * 1e-12
+    wide = np.where((time // 500e-12) % 2 == 0, 0.7, 0.3)
+    narrow = np.where((time // 500e-12) % 2 == 0, 0.66, 0.36)
+    assert chain.retimer_levels(time, wide, narrow, 1e-9) == pytest.approx((0.68, 0.3))
+    assert chain.retimer_levels(time, narrow, wide, 1e-9) == pytest.approx((0.68, 0.3))
+
+
+def test_retimer_levels_ignore_the_span_before_start():
+    time = np.arange(4000) * 1e-12
+    square = np.where((time // 500e-12) % 2 == 0, 0.7, 0.4)
+    square[time < 1e-9] = 0.0
+    high, swing = chain.retimer_levels(time, square, 1.1 - square, 1e-9)
+    assert swing == pytest.approx(0.3)
+
+
+def test_retimer_levels_of_a_stuck_output_fail():
+    time = np.arange(4000) * 1e-12
+    with pytest.raises(ValueError):
+        chain.retimer_levels(time, np.full(time.size, 0.7), np.full(time.size, 0.4), 1e-9)

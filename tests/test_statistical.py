@@ -179,3 +179,13 @@ def test_table_round_trip_and_bad_tables_fail(tmp_path):
         statistical.read_table(path, ["tap0"])
     with pytest.raises(FileNotFoundError):
         statistical.read_table(tmp_path / "missing.txt", ["tap0"])
+
+
+def test_closed_quiet_eye_prints_no_crosstalk_loss():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import bench_model
+    closed = sum(np.roll(flat_pulse(main=0.1), shift * int(UI / STEP)) for shift in range(3))
+    responses = statistical.Responses({}, {0: closed}, [flat_pulse(main=0.001)] * 2, {}, 0.0)
+    figures = bench_model.eye_figures(responses, 0.0)
+    assert figures["stat_eye_width_ui"] == 0.0
+    assert "crosstalk_height_loss_pct" not in figures
