@@ -1,0 +1,45 @@
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "studies"))
+from wire_study import StudyError, read_figures  # noqa: E402
+
+CODES = ("chain_vtune_v", "trained_code_a", "trained_code_b", "register_tap_code")
+
+
+def read_codes(path):
+    figures = read_figures(path)
+    missing = [name for name in CODES if name not in figures]
+    if missing:
+        raise StudyError(f"no {', '.join(missing)} in {path}")
+    return {name: figures[name] for name in CODES}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: lane_step.py COMMAND_LOG", file=sys.stderr)
+        return 2
+    import lane
+
+    codes = read_codes(argv[1])
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/lane_step"))
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = lane.run(run_dir / "lane", dict(codes))
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in result.items():
+        print(f"{name} = {float(value):.6g}")
+    seconds = (end.ru_utime + end.ru_stime) - (start.ru_utime + start.ru_stime)
+    print(f"cpu_seconds_lane = {seconds:.1f}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except StudyError as error:
+        print(f"lane step: {error}", file=sys.stderr)
+        sys.exit(1)
