@@ -52,10 +52,30 @@ WIRE_BASELINE ?= build/signoff/codat/spec
 WIRE_BASELINE_COMMIT ?= $(WIRE_COMMIT)
 MODEL_NOT_BUILT = not run: model not built at the study's commit
 SCAN_NOT_RUN = not run: the vote scan runs in the blocks bench only
-WIRE_NOT_RUN ?= lane.model_height_error_pct blocks.stat_eye_width_ui blocks.crosstalk_height_loss_pct
+# Rows whose figures no step printed at the runs' commit, for example
+# WIRE_NOT_RUN="lane.model_height_error_pct blocks.stat_eye_width_ui blocks.crosstalk_height_loss_pct"
+WIRE_NOT_RUN ?=
 
-wire-study: $(foreach corner,$(WIRE_CORNERS),build/wire_t2_$(corner).done build/wire_t2l2_$(corner).done)
+wire-study: $(foreach corner,$(WIRE_CORNERS),build/wire_t2_$(corner)_lane.done build/wire_t2l2_$(corner)_lane.done)
 	$(MAKE) wire-study-table
+
+# The lane bench stops at its 100 minutes of wall time, which a loaded machine can pass. A run left
+# without lane figures gets its lane step apart, on the codes and vtune that the run printed.
+define lane_apart
+grep -q '^prbs_errors = ' build/$(1)_$(2)/spec/lane/$(2)/command.log || ( mkdir -p build/$(1)_$(2)_lane && \
+	CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=$(3) SIGNOFF_DIR=$(CURDIR)/build/$(1)_$(2)_lane \
+	SIGNOFF_HEADER=$(CURDIR)/build/$(1)_$(2)/spec/lane/$(2)/header.spice \
+	SIGNOFF_NETLIST=$(CURDIR)/build/$(1)_$(2)/spec/lane/$(2)/cells.spice SPICE_USERINIT_DIR=$(CURDIR)/build/$(1)_$(2)/spice \
+	$(PYTHON) studies/lane_step.py build/$(1)_$(2)/spec/lane/$(2)/command.log > build/$(1)_$(2)_lane/command.log 2>&1 )
+endef
+
+build/wire_t2_%_lane.done: build/wire_t2_%.done
+	$(call lane_apart,wire_t2,$*,1)
+	touch $@
+
+build/wire_t2l2_%_lane.done: build/wire_t2l2_%.done
+	$(call lane_apart,wire_t2l2,$*,2)
+	touch $@
 
 wire-study-table:
 	$(PYTHON) studies/wire_study.py --baseline $(WIRE_BASELINE) --baseline-commit $(WIRE_BASELINE_COMMIT) \
@@ -80,9 +100,7 @@ build/wire_t2l2_%.done: | build
 CROSSED_CORNERS ?= slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSED_RUNS ?= build
 CROSSED_COMMIT ?= $(shell git rev-parse --short HEAD)
-CROSSED_NOT_RUN = --not-run "blocks.stat_eye_width_ui=$(MODEL_NOT_BUILT)" \
-	--not-run "blocks.crosstalk_height_loss_pct=$(MODEL_NOT_BUILT)" \
-	--not-run "blocks.chain_scan_flip_error_a=not run: the study leaves out the vote scan" \
+CROSSED_NOT_RUN = --not-run "blocks.chain_scan_flip_error_a=not run: the study leaves out the vote scan" \
 	--not-run "blocks.chain_scan_flip_error_b=not run: the study leaves out the vote scan"
 
 crossed-corners: $(CROSSED_CORNERS:%=build/crossed_%.done)

@@ -28,7 +28,9 @@ def main(argv):
     codes = read_codes(argv[1])
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/lane_step"))
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = lane.run(run_dir / "lane", dict(codes))
+    figures = read_figures(argv[1])
+    figures.update(codes)
+    result = lane.run(run_dir / "lane", figures)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in result.items():
         print(f"{name} = {float(value):.6g}")

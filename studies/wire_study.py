@@ -187,7 +187,7 @@ def write_table(out, results, runs, reason, commits):
         "",
         "## Runs",
         "",
-        "| Case | Commit | Command | Corner | CPU seconds | Failed steps |",
+        "| Case | Commit | Command | Corner | CPU seconds | Steps that failed or ran apart |",
         "|---|---|---|---|---|---|",
     ]
     for run in runs:
@@ -195,6 +195,8 @@ def write_table(out, results, runs, reason, commits):
                      f"| {run['cpu']:.0f} | {run['failed'] or 'none'} |")
     lines += [
         "",
+        "A lane step run apart used the codes, tap code and vtune that its own run printed, the same study "
+        "factors, and the corner header, cell netlist and ngspice start-up file of that run's out folder. "
         "CPU seconds add the steps' own figures (cpu_seconds_*) of each log. The x1 figures are those of the "
         "lane bench in the sign-off run, whose block steps print the blocks rows too. The circuits and benches "
         "of both commits are the same, and the doubled runs differ only by the study factors.",
@@ -218,8 +220,15 @@ def write_table(out, results, runs, reason, commits):
 
 # MAIN
 
+LANE_STEP = "python3 studies/lane_step.py {prefix}_{corner}/spec/lane/{corner}/command.log"
+
+
 def log_path(prefix, corner):
     return Path(f"{prefix}_{corner}") / "spec" / "lane" / corner / "command.log"
+
+
+def lane_path(prefix, corner):
+    return Path(f"{prefix}_{corner}_lane") / "command.log"
 
 
 def main(argv=None):
@@ -266,10 +275,23 @@ def main(argv=None):
                 prefix = getattr(options, case)
                 path = log_path(prefix, corner)
             figures = read_figures(path)
+            folder = f"build/{Path(prefix).name}" if prefix else ""
+            command = commands[case].format(corner=corner, prefix=folder)
+            failed = failed_steps(path)
+
+            # A lane step run apart, after the bench ran out of time, adds its own figures.
+            apart = lane_path(prefix, corner) if prefix else None
+            if apart and apart.is_file():
+                lane = read_figures(apart)
+                twice = sorted(set(lane) & set(figures))
+                if twice:
+                    raise StudyError(f"{', '.join(twice)} in both {path} and {apart}")
+                figures.update(lane)
+                command += f", then `{LANE_STEP.format(prefix=folder, corner=corner)}`"
+                failed = failed or "lane step stopped at the bench's time limit, run apart"
             logs[(case, corner)] = figures
-            runs.append(dict(case=case, label=label, corner=corner, cpu=cpu_seconds(figures),
-                             failed=failed_steps(path),
-                             command=commands[case].format(corner=corner, prefix=prefix)))
+            runs.append(dict(case=case, label=label, corner=corner, cpu=cpu_seconds(figures), failed=failed,
+                             command=command))
 
     results, gaps = judge(rows, logs, set(reason))
     commits = {"x1": options.baseline_commit, "tank": options.commit, "both": options.commit}

@@ -244,3 +244,20 @@ def test_crossed_corner_with_a_garbled_line_fails(crossed):
     with pytest.raises(wire_study.StudyError, match="not a number"):
         run_crossed(tmp_path)
 
+
+
+def test_lane_step_run_apart_joins_its_run(study):
+    tmp_path, paths = study
+    text = log_text(VALUES[("tank", "ss")])
+    paths[("tank", "ss")].write_text(text.replace("far_eye_height_mv = 70\n", "").replace("cpu_seconds_lane", "cpu_seconds_chain"))
+    apart = wire_study.lane_path(tmp_path / "tank", "ss")
+    apart.parent.mkdir(parents=True)
+    apart.write_text("far_eye_height_mv = 70\ncpu_seconds_lane = 3000.0\n")
+    text = run(tmp_path)
+    assert table_row(text, "far_eye_height", "ss")[6] == "70"
+    assert "then `python3 studies/lane_step.py build/tank_ss/spec/lane/ss/command.log`" in text
+    assert "| 5100 | lane step stopped at the bench's time limit, run apart |" in text
+
+    apart.write_text("far_eye_height_mv = 70\neven_odd_ps = 3.5\n")
+    with pytest.raises(wire_study.StudyError, match="even_odd_ps in both"):
+        run(tmp_path)
