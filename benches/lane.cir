@@ -7,7 +7,21 @@ codat lane, PRBS7 through the pads and the coupled channel
 .param tstop=75n
 
 * SUPPLY AND TUNING
+* Supply ripple stays off unless ripple_vpp is set. It is a sine at ripple_hz, or with ripple_file = 1
+* the waveform in supply_ripple.txt of the run folder (seconds, volts per volt peak to peak).
+.param ripple_vpp=0
+.param ripple_hz=100e6
+.param ripple_file=0
+.if (ripple_file == 1)
+Vdd vdd_source 0 {vdd}
+Aripple [%vd(vdd vdd_source)] supply_ripple
+.model supply_ripple filesource (file="supply_ripple.txt" amploffset=[0] amplscale=[{ripple_vpp}]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+.elseif (ripple_vpp > 0)
+Vdd vdd 0 dc {vdd} sin({vdd} {ripple_vpp/2} {ripple_hz})
+.else
 Vdd vdd 0 {vdd}
+.endif
 Vtune vtune 0 {vtune}
 
 * CODES AND TAP

@@ -261,3 +261,90 @@ def test_lane_step_run_apart_joins_its_run(study):
     apart.write_text("far_eye_height_mv = 70\neven_odd_ps = 3.5\n")
     with pytest.raises(wire_study.StudyError, match="even_odd_ps in both"):
         run(tmp_path)
+
+
+# SUPPLY RIPPLE
+
+import numpy as np  # noqa: E402
+
+import supply_ripple  # noqa: E402
+
+LANE_DECK = Path(__file__).resolve().parent.parent / "benches" / "lane.cir"
+
+
+def test_lane_deck_carries_no_ripple_by_default():
+    lines = [line.strip() for line in LANE_DECK.read_text().splitlines()]
+    params = {line.split()[1].split("=")[0]: line.split("=")[1] for line in lines if line.startswith(".param ripple")}
+    assert params == {"ripple_vpp": "0", "ripple_hz": "100e6", "ripple_file": "0"}
+
+    start = lines.index(".if (ripple_file == 1)")
+    middle = lines.index(".elseif (ripple_vpp > 0)")
+    other = lines.index(".else")
+    end = lines.index(".endif")
+    assert start < middle < other < end
+    assert lines[other + 1:end] == ["Vdd vdd 0 {vdd}"]
+    outside = lines[:start] + lines[end + 1:]
+    assert not [line for line in outside if "ripple" in line.lower() and not line.startswith(("*", ".param"))]
+
+    wrapped = supply_ripple.simulate.wrap(LANE_DECK.read_text(), "h", "n", {"vtune": "0.15"}).splitlines()
+    assert ".param ripple_vpp=0" in wrapped and ".param ripple_file=0" in wrapped
+
+
+def synthetic_tank(amplitude_s, frequency=8e9, modulation=100e6, stop=33e-9, step=0.25e-12):
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * (time + amplitude_s * np.sin(2 * np.pi * modulation * time))
+    return time, 0.35 + 0.3 * np.sin(phase), 0.35 - 0.3 * np.sin(phase)
+
+
+def test_tank_timing_of_a_known_wander():
+    time, positive, negative = synthetic_tank(5e-12)
+    result = supply_ripple.tank_timing(time, positive, negative, 3e-9)
+    assert result["tank_frequency_ghz"] == pytest.approx(8.0, abs=0.01)
+    assert 9.0 < result["tank_timing_error_ps"] < 11.5
+
+    quiet = supply_ripple.tank_timing(*synthetic_tank(0.0), 3e-9)
+    assert quiet["tank_timing_error_ps"] < 0.05
+    assert supply_ripple.tank_timing(time, negative, positive, 3e-9)["tank_timing_error_ps"] == pytest.approx(
+        result["tank_timing_error_ps"], rel=0.02)
+
+
+def test_ripple_file_follows_its_bits(tmp_path):
+    path = tmp_path / "ripple.txt"
+    bits = supply_ripple.write_ripple_file(path, 10e-9)
+    data = np.loadtxt(path)
+    assert bits.size == 12 and 0 < bits.sum() < 12
+    middles = (np.arange(bits.size) + 0.5) * 1e-9
+    assert np.interp(middles, data[:, 0], data[:, 1]) == pytest.approx(np.where(bits == 1, 0.5, -0.5))
+    assert np.ptp(data[:, 1]) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        supply_ripple.write_ripple_file(path, 0.0)
+
+
+def test_codes_come_from_the_log_and_a_missing_one_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("chain_vtune_v = 0.15163\ntrained_code_a = 82\ntrained_code_b = 98\nregister_tap_code = 13\n")
+    assert supply_ripple.read_codes(path) == {"chain_vtune_v": 0.15163, "trained_code_a": 82,
+                                              "trained_code_b": 98, "register_tap_code": 13}
+    path.write_text("chain_vtune_v = 0.15163\ntrained_code_a = 82\nregister_tap_code = 13\n")
+    with pytest.raises(wire_study.StudyError, match="trained_code_b"):
+        supply_ripple.read_codes(path)
+
+
+def test_lane_case_adds_the_ripple_and_then_removes_it(tmp_path, monkeypatch):
+    import lane
+    seen = []
+
+    def fake_run(run_dir, figures):
+        supply_ripple.simulate.run_deck("benches/lane.cir", run_dir, params={"vtune": "0.15"})
+        return {"far_eye_height_mv": 1.0}
+
+    monkeypatch.setattr(supply_ripple.simulate, "run_deck", lambda deck, folder, params=None, **options:
+                        seen.append(params))
+    monkeypatch.setattr(lane, "run", fake_run)
+    plain = supply_ripple.simulate.run_deck
+    supply_ripple.lane_case(tmp_path / "lane", "sine", {})
+    supply_ripple.lane_case(tmp_path / "data", "data", {})
+    assert seen == [{"vtune": "0.15", "ripple_vpp": 0.02, "ripple_hz": 100e6},
+                    {"vtune": "0.15", "ripple_vpp": 0.02, "ripple_file": 1}]
+    assert (tmp_path / "data" / "supply_ripple.txt").is_file()
+    assert supply_ripple.simulate.run_deck is plain
