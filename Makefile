@@ -46,6 +46,9 @@ lane-vtune-offset: build
 # WIRE STUDY
 # Six lane runs of 75 to 90 CPU minutes each, one after another unless make is given -j.
 WIRE_CORNERS ?= tt ss ff
+# A lane bench that leaves block steps out needs WIRE_BENCHES="blocks lane" for the block rows.
+WIRE_BENCHES ?= lane
+WIRE_REMARK ?=
 WIRE_RUNS ?= build
 WIRE_COMMIT ?= $(shell git rev-parse --short HEAD)
 WIRE_BASELINE ?= build/signoff/codat/spec
@@ -80,6 +83,7 @@ build/wire_t2l2_%_lane.done: build/wire_t2l2_%.done
 wire-study-table:
 	$(PYTHON) studies/wire_study.py --baseline $(WIRE_BASELINE) --baseline-commit $(WIRE_BASELINE_COMMIT) \
 		--commit $(WIRE_COMMIT) --tank $(WIRE_RUNS)/wire_t2 --both $(WIRE_RUNS)/wire_t2l2 --corners "$(WIRE_CORNERS)" \
+		--benches "$(WIRE_BENCHES)" --remark "$(WIRE_REMARK)" \
 		$(foreach figure,$(WIRE_NOT_RUN),--not-run "$(figure)=$(MODEL_NOT_BUILT)") \
 		--not-run "blocks.chain_scan_flip_error_a=$(SCAN_NOT_RUN)" --not-run "blocks.chain_scan_flip_error_b=$(SCAN_NOT_RUN)" \
 		--out doc/wire_study.md
@@ -87,12 +91,12 @@ wire-study-table:
 # A run whose bench fails still counts as done, because the table records its failed steps and missing figures.
 build/wire_t2_%.done: | build
 	rm -rf build/wire_t2_$*
-	-CODAT_WIRE_TANK=2 signoff sim $(SIGNOFF_CONFIG) lane --corner $* --out build/wire_t2_$*
+	-CODAT_WIRE_TANK=2 signoff sim $(SIGNOFF_CONFIG) $(WIRE_BENCHES) --corner $* --out build/wire_t2_$*
 	touch $@
 
 build/wire_t2l2_%.done: | build
 	rm -rf build/wire_t2l2_$*
-	-CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim $(SIGNOFF_CONFIG) lane --corner $* --out build/wire_t2l2_$*
+	-CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim $(SIGNOFF_CONFIG) $(WIRE_BENCHES) --corner $* --out build/wire_t2l2_$*
 	touch $@
 
 # CROSSED CORNERS

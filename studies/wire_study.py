@@ -99,7 +99,7 @@ def judge(rows, logs, not_run):
     for row in rows:
         result = dict(row, cells={})
         for case, _ in CASES:
-            figures = logs[(case, row["corner"])]
+            figures = logs[(case, row["corner"])][row["qualified"].split(".")[0]]
             if row["qualified"] in not_run:
                 if row["figure"] in figures:
                     raise StudyError(f"{row['qualified']} is listed as not run but {case} at {row['corner']} printed it")
@@ -163,7 +163,7 @@ def row_lines(results, reason):
     return lines
 
 
-def write_table(out, results, runs, reason, commits):
+def write_table(out, results, runs, reason, commits, remark=""):
     judged = [result for result in results if result["cells"]["x1"] is not None]
     failing = [result for result in judged if missed(result["cells"]["tank"]) or missed(result["cells"]["both"])]
     lines = [
@@ -187,19 +187,19 @@ def write_table(out, results, runs, reason, commits):
         "",
         "## Runs",
         "",
-        "| Case | Commit | Command | Corner | CPU seconds | Steps that failed or ran apart |",
-        "|---|---|---|---|---|---|",
+        "| Case | Commit | Command | Corner | Logs read | CPU seconds | Steps that failed or ran apart |",
+        "|---|---|---|---|---|---|---|",
     ]
     for run in runs:
         lines.append(f"| {run['label']} | {commits[run['case']]} | `{run['command']}` | {run['corner']} "
-                     f"| {run['cpu']:.0f} | {run['failed'] or 'none'} |")
+                     f"| {run['benches']} | {run['cpu']:.0f} | {run['failed'] or 'none'} |")
     lines += [
         "",
         "A lane step run apart used the codes, tap code and vtune that its own run printed, the same study "
         "factors, and the corner header, cell netlist and ngspice start-up file of that run's out folder. "
-        "CPU seconds add the steps' own figures (cpu_seconds_*) of each log. The x1 figures are those of the "
-        "lane bench in the sign-off run, whose block steps print the blocks rows too. The circuits and benches "
-        "of both commits are the same, and the doubled runs differ only by the study factors.",
+        "CPU seconds add the steps' own figures (cpu_seconds_*) of the logs read. A blocks row is read from "
+        "the blocks bench's log where the run has one, and from the lane bench's log otherwise, whose block "
+        "steps print the same figures." + (f" {remark}" if remark else ""),
         "",
         "## Locked rows",
         "",
@@ -241,6 +241,8 @@ def main(argv=None):
     parser.add_argument("--tank", required=True, help="out-folder prefix of the wire_tank x2 runs")
     parser.add_argument("--both", required=True, help="out-folder prefix of the runs with both doubled")
     parser.add_argument("--corners", default="tt ss ff")
+    parser.add_argument("--benches", default="lane", help="benches that signoff sim ran in the doubled runs")
+    parser.add_argument("--remark", default="", help="a sentence on the runs for the document")
     parser.add_argument("--not-run", action="append", default=[], metavar="FIGURE=REASON")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv)
@@ -261,8 +263,8 @@ def main(argv=None):
 
     commands = {
         "x1": "signoff run signoff/codat.toml",
-        "tank": "CODAT_WIRE_TANK=2 signoff sim signoff/codat.toml lane --corner {corner} --out {prefix}_{corner}",
-        "both": "CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim signoff/codat.toml lane --corner {corner} "
+        "tank": "CODAT_WIRE_TANK=2 signoff sim signoff/codat.toml {benches} --corner {corner} --out {prefix}_{corner}",
+        "both": "CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim signoff/codat.toml {benches} --corner {corner} "
                 "--out {prefix}_{corner}",
     }
     logs, runs = {}, []
@@ -276,7 +278,7 @@ def main(argv=None):
                 path = log_path(prefix, corner)
             figures = read_figures(path)
             folder = f"build/{Path(prefix).name}" if prefix else ""
-            command = commands[case].format(corner=corner, prefix=folder)
+            command = commands[case].format(corner=corner, prefix=folder, benches=options.benches)
             failed = failed_steps(path)
 
             # A lane step run apart, after the bench ran out of time, adds its own figures.
@@ -289,13 +291,22 @@ def main(argv=None):
                 figures.update(lane)
                 command += f", then `{LANE_STEP.format(prefix=folder, corner=corner)}`"
                 failed = failed or "lane step stopped at the bench's time limit, run apart"
-            logs[(case, corner)] = figures
-            runs.append(dict(case=case, label=label, corner=corner, cpu=cpu_seconds(figures), failed=failed,
-                             command=command))
+
+            # Block rows come from the blocks bench where the run has one, because a lane bench may
+            # leave some block steps out.
+            blocks_path = Path(options.baseline) / "blocks" / corner / "command.log" if case == "x1" \
+                else Path(f"{prefix}_{corner}") / "spec" / "blocks" / corner / "command.log"
+            blocks = read_figures(blocks_path) if blocks_path.is_file() else None
+            cpu = cpu_seconds(figures) + (cpu_seconds(blocks) if blocks else 0)
+            if blocks:
+                failed = "; ".join(part for part in (failed, failed_steps(blocks_path)) if part)
+            logs[(case, corner)] = {"lane": figures, "blocks": blocks if blocks is not None else figures}
+            runs.append(dict(case=case, label=label, corner=corner, cpu=cpu, failed=failed, command=command,
+                             benches="blocks and lane" if blocks else "lane"))
 
     results, gaps = judge(rows, logs, set(reason))
     commits = {"x1": options.baseline_commit, "tank": options.commit, "both": options.commit}
-    failing = write_table(options.out, results, runs, reason, commits)
+    failing = write_table(options.out, results, runs, reason, commits, options.remark)
     for result in failing:
         print(f"{result['qualified']} at {result['corner']}: {verdict(result, result['cells'])}")
     if gaps:

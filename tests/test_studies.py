@@ -348,3 +348,14 @@ def test_lane_case_adds_the_ripple_and_then_removes_it(tmp_path, monkeypatch):
                     {"vtune": "0.15", "ripple_vpp": 0.02, "ripple_file": 1}]
     assert (tmp_path / "data" / "supply_ripple.txt").is_file()
     assert supply_ripple.simulate.run_deck is plain
+
+
+def test_block_rows_come_from_the_blocks_bench_where_there_is_one(study):
+    tmp_path, _ = study
+    blocks = tmp_path / "tank_ss" / "spec" / "blocks" / "ss" / "command.log"
+    blocks.parent.mkdir(parents=True)
+    blocks.write_text("even_odd_ps = 2.0\ntank_fmax_ghz = 8.6\ncpu_seconds_scan = 400.0\nfailed steps: scan\n")
+    text = run(tmp_path)
+    assert table_row(text, "even_odd", "ss")[6] == "2"
+    assert table_row(text, "far_eye_height", "ss")[6] == "70"
+    assert "| ss | blocks and lane | 2500 | scan |" in text
