@@ -54,7 +54,7 @@ WIRE_COMMIT ?= $(shell git rev-parse --short HEAD)
 WIRE_BASELINE ?= build/signoff/codat/spec
 WIRE_BASELINE_COMMIT ?= $(WIRE_COMMIT)
 MODEL_NOT_BUILT = not run: model not built at the study's commit
-SCAN_NOT_RUN = not run: the vote scan runs in the blocks bench only
+SCAN_NOT_RUN = not run: the doubled runs make no vote scan
 # Rows whose figures no step printed at the runs' commit, for example
 # WIRE_NOT_RUN="lane.model_height_error_pct blocks.stat_eye_width_ui blocks.crosstalk_height_loss_pct"
 WIRE_NOT_RUN ?=

@@ -101,7 +101,8 @@ def judge(rows, logs, not_run):
         for case, _ in CASES:
             figures = logs[(case, row["corner"])][row["qualified"].split(".")[0]]
             if row["qualified"] in not_run:
-                if row["figure"] in figures:
+                # The x1 sign-off run may hold figures that the doubled runs do not make.
+                if row["figure"] in figures and case != "x1":
                     raise StudyError(f"{row['qualified']} is listed as not run but {case} at {row['corner']} printed it")
                 result["cells"][case] = None
             elif row["figure"] in figures:

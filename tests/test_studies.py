@@ -168,7 +168,7 @@ def test_garbled_line_fails(study, line):
 
 def test_figure_listed_as_not_run_but_printed_fails(study):
     tmp_path, paths = study
-    paths[("x1", "ss")].write_text(log_text(VALUES[("x1", "ss")], extra="stat_eye_width_ui = 0.45\n"))
+    paths[("tank", "ss")].write_text(log_text(VALUES[("tank", "ss")], extra="stat_eye_width_ui = 0.45\n"))
     with pytest.raises(wire_study.StudyError, match="listed as not run"):
         run(tmp_path)
 
