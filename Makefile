@@ -112,7 +112,8 @@ crossed-corners: $(CROSSED_CORNERS:%=build/crossed_%.done)
 
 crossed-corners-table:
 	$(PYTHON) studies/crossed_corners.py --runs $(CROSSED_RUNS)/crossed --corners "$(CROSSED_CORNERS)" \
-		--commit $(CROSSED_COMMIT) --baseline $(WIRE_BASELINE) $(CROSSED_NOT_RUN) --out doc/crossed_corners.md
+		--commit $(CROSSED_COMMIT) --baseline $(WIRE_BASELINE) --baseline-commit $(WIRE_BASELINE_COMMIT) \
+		$(CROSSED_NOT_RUN) --out doc/crossed_corners.md
 
 build/crossed_%.done: | build
 	rm -rf build/crossed_$*

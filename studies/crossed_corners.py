@@ -13,12 +13,14 @@ OWN_FIGURES = (
     ("tank_stated_vtune_v", "vtune for 8 GHz, even-odd bench, V"),
     ("pad_swing_r85_vppd", "pad swing at rscale 0.85, Vppd"),
     ("pad_swing_r115_vppd", "pad swing at rscale 1.15, Vppd"),
-    ("tap_code", "tap code"),
     ("divider_frequency_ghz", "divider frequency, GHz"),
     ("divider_swing_v", "divider swing, V"),
     ("divider_quadrature_error_ps", "divider quadrature error, ps"),
     ("converter_duty_pct", "converter duty, %"),
     ("interpolator_out_swing_v", "interpolator output swing, V"),
+    ("interpolator_out_swing_min_v", "interpolator least output swing, V"),
+    ("interpolator_divider_swing_v", "divider least swing in the interpolator bench, V"),
+    ("interpolator_step_min_ps", "interpolator most negative step, ps"),
     ("interpolator_rise_ps", "interpolator rise, ps"),
     ("mux_swing_v", "mux swing, V"),
     ("mux_eye_width_ps", "mux eye width, ps"),
@@ -29,6 +31,8 @@ OWN_FIGURES = (
     ("chain_launch_margin_ps", "chain launch margin, ps"),
     ("trained_code_a", "trained code, stream A"),
     ("trained_code_b", "trained code, stream B"),
+    ("register_tap_code", "tap code written by the training"),
+    ("stat_eye_height_mv", "statistical eye height (model estimate), mV"),
 )
 
 
@@ -54,7 +58,7 @@ def reference(figures, name):
     return f"{figures[name]:.4g}" if name in figures else ""
 
 
-def build_table(rows, study, logs, baseline, reason, commit, prefix):
+def build_table(rows, study, logs, baseline, reason, commit, prefix, baseline_commit=""):
     seen, unique = set(), []
     for row in rows:
         if row["qualified"] not in seen and row["qualified"].startswith("blocks."):
@@ -73,8 +77,10 @@ def build_table(rows, study, logs, baseline, reason, commit, prefix):
         "the opposite. We ran every block step of the blocks bench (tank, driver, tap, divider, interpolator, "
         "datapath, chain and training, without the vote scan) at four crossed corners, and judged each block row "
         "against the specification's limits at each of them, including rows that the specification states at "
-        "the slow corner alone. Every figure is from the schematic. The columns tt, ss and ff are the sign-off "
-        "run's for reference.",
+        "the slow corner alone. Every figure is from the schematic, but for the statistical eye, which is the "
+        f"model's estimate. The columns tt, ss and ff are those of the sign-off run at commit {baseline_commit}, "
+        "for reference. Where the benches changed between the two commits, the reference is not a like-for-like "
+        "comparison.",
         "",
         "## Runs",
         "",
@@ -123,6 +129,7 @@ def main(argv=None):
     parser.add_argument("--corners", required=True)
     parser.add_argument("--commit", required=True)
     parser.add_argument("--baseline", help="spec folder of a sign-off run, for the reference columns")
+    parser.add_argument("--baseline-commit", default="")
     parser.add_argument("--not-run", action="append", default=[], metavar="FIGURE=REASON")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv)
@@ -148,7 +155,8 @@ def main(argv=None):
             baseline[name] = read_figures(Path(options.baseline) / "blocks" / name / "command.log")
 
     rows, _ = read_rows(options.config, options.root)
-    text, misses = build_table(rows, study, logs, baseline, reason, options.commit, options.runs)
+    text, misses = build_table(rows, study, logs, baseline, reason, options.commit, options.runs,
+                                options.baseline_commit)
     Path(options.out).write_text(text)
     for miss in misses:
         print(miss)
