@@ -44,10 +44,12 @@ lane-vtune-offset: build
 	CODAT_TANK_TARGET_GHZ=8.08 signoff sim $(SIGNOFF_CONFIG) lane --corner tt
 
 # WIRE STUDY
-# Six lane runs of 75 to 90 CPU minutes each, one after another unless make is given -j.
+# Six runs of a lane bench (about 80 CPU minutes) and a blocks bench (about 45), one after another
+# unless make is given -j.
 WIRE_CORNERS ?= tt ss ff
-# A lane bench that leaves block steps out needs WIRE_BENCHES="blocks lane" for the block rows.
-WIRE_BENCHES ?= lane
+# The study's configuration runs the lane bench beside a blocks bench of the steps that it leaves out.
+WIRE_CONFIG = studies/wire_study.toml
+WIRE_BENCHES ?= lane blocks
 WIRE_REMARK ?=
 WIRE_RUNS ?= build
 WIRE_COMMIT ?= $(shell git rev-parse --short HEAD)
@@ -62,7 +64,7 @@ WIRE_NOT_RUN ?=
 wire-study: $(foreach corner,$(WIRE_CORNERS),build/wire_t2_$(corner)_lane.done build/wire_t2l2_$(corner)_lane.done)
 	$(MAKE) wire-study-table
 
-# The lane bench stops at its 100 minutes of wall time, which a loaded machine can pass. A run left
+# The study's lane bench stops at its 200 minutes of wall time, which a loaded machine can pass. A run left
 # without lane figures gets its lane step apart, on the codes and vtune that the run printed.
 define lane_apart
 grep -q '^prbs_errors = ' build/$(1)_$(2)/spec/lane/$(2)/command.log || ( mkdir -p build/$(1)_$(2)_lane && \
@@ -91,12 +93,12 @@ wire-study-table:
 # A run whose bench fails still counts as done, because the table records its failed steps and missing figures.
 build/wire_t2_%.done: | build
 	rm -rf build/wire_t2_$*
-	-CODAT_WIRE_TANK=2 signoff sim $(SIGNOFF_CONFIG) $(WIRE_BENCHES) --corner $* --out build/wire_t2_$*
+	-CODAT_WIRE_TANK=2 signoff sim $(WIRE_CONFIG) $(WIRE_BENCHES) --corner $* --out build/wire_t2_$*
 	touch $@
 
 build/wire_t2l2_%.done: | build
 	rm -rf build/wire_t2l2_$*
-	-CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim $(SIGNOFF_CONFIG) $(WIRE_BENCHES) --corner $* --out build/wire_t2l2_$*
+	-CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim $(WIRE_CONFIG) $(WIRE_BENCHES) --corner $* --out build/wire_t2l2_$*
 	touch $@
 
 # CROSSED CORNERS

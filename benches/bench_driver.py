@@ -345,19 +345,34 @@ def aligned_timing(deck, run_dir, vtune, period, phase, columns, passes=2, **ext
     between decks, so each data deck is timed from runs of its own, each pass with the data
     placed by the one before."""
     for count in range(passes):
-        name = f"{Path(deck).stem}_timing{count}" + "".join(f"_{key}{value}" for key, value in extra.items())
+        name = f"{Path(deck).stem}_timing{count}" + "".join(f"_{key}{value}" for key, value in extra.items()
+                                                            if not key.startswith("data_"))
         time, ckp, ckn, *_ = timed_run(deck, run_dir, name, data_params(vtune, period, phase, **extra), columns)
         period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
         phase = nearest_rise(time, ckp, ckn, phase)
     return period, phase
 
 
-def swing_point(run_dir, vtune, period, phase, rscale=None):
+def data_levels(figures):
+    """High level and swing of the data pairs' drive, from the chain deck's retimer at the corner.
+
+    Without the chain's figures the decks keep their own levels, vdd and 0.3 V."""
+    figures = figures or {}
+    if "chain_retimer_high_v" not in figures or "chain_retimer_swing_v" not in figures:
+        return {}
+    high, swing = float(figures["chain_retimer_high_v"]), float(figures["chain_retimer_swing_v"])
+    if not (0 < swing < high) or not np.isfinite(high + swing):
+        raise ValueError(f"retimer levels high {high} V and swing {swing} V cannot drive the data pairs")
+    return {"data_high": f"{high:.6f}", "data_swing": f"{swing:.6f}"}
+
+
+def swing_point(run_dir, vtune, period, phase, rscale=None, levels=None):
     """Pad swing, tail currents and pad levels of the 11110000 pattern with the tap off."""
     extra = {} if rscale is None else {"rscale": rscale}
-    period, phase = aligned_timing(SWING_DECK, run_dir, vtune, period, phase, SWING_COLUMNS, **extra)
+    levels = levels or {}
+    period, phase = aligned_timing(SWING_DECK, run_dir, vtune, period, phase, SWING_COLUMNS, **extra, **levels)
     name = "driver_swing" + "".join(f"_r{value}" for value in extra.values())
-    params = data_params(vtune, period, phase, tap_code=0, **extra)
+    params = data_params(vtune, period, phase, tap_code=0, **extra, **levels)
     time, ckp, ckn, pad_p, pad_n, tail_a, tail_b = timed_run(SWING_DECK, run_dir, name, params, SWING_COLUMNS)
 
     crossings, centres = ui_centres(time, ckp, ckn, SETTLE_S, STOP_S)
@@ -377,13 +392,14 @@ def swing_point(run_dir, vtune, period, phase, rscale=None):
 
 # PULSE RESPONSES
 
-def pulse_response(run_dir, vtune, period, phase, tap_code):
+def pulse_response(run_dir, vtune, period, phase, tap_code, levels=None):
     """Half the change of the differential pad voltage for one A bit, from one UI before its half period.
 
     The all-zero level is read half a pattern later, where the pulse has died out, so the
     clock ripple at the crossings cancels."""
     time, ckp, ckn, pad_p, pad_n = timed_run(PULSE_DECK, run_dir, f"driver_pulse_{tap_code}",
-                                             data_params(vtune, period, phase, tap_code=tap_code), PULSE_COLUMNS)
+                                             data_params(vtune, period, phase, tap_code=tap_code, **(levels or {})),
+                                             PULSE_COLUMNS)
     start = nearest_rise(time, ckp, ckn, phase)
     grid = np.arange(-SAMPLES_PER_UI, (PULSE_UIS // 2 - 1) * SAMPLES_PER_UI) * period / 2 / SAMPLES_PER_UI
     differential = pad_p - pad_n
@@ -397,11 +413,12 @@ def write_pulse_responses(run_dir, path, figures):
 
     figures are those that run returned at the same corner, which fix the tank's tuning and phase."""
     vtune = f"{figures['driver_vtune_v']:.6f}"
+    levels = data_levels(figures)
     period, phase = aligned_timing(PULSE_DECK, run_dir, vtune, 1e-12 * figures["driver_tank_period_ps"],
-                                   1e-9 * figures["driver_tank_rise_ns"], PULSE_COLUMNS)
+                                   1e-9 * figures["driver_tank_rise_ns"], PULSE_COLUMNS, **levels)
     columns = []
     for code in TAP_CODES:
-        grid, pulse = pulse_response(run_dir, vtune, period, phase, code)
+        grid, pulse = pulse_response(run_dir, vtune, period, phase, code, levels)
         columns.append(pulse)
     header = "time_s " + " ".join(f"tap{code}" for code in TAP_CODES)
     np.savetxt(path, np.column_stack([grid] + columns), header=header, comments="")
@@ -417,51 +434,17 @@ def read_pulse_responses(path):
     return data[:, 0], {int(name[3:]): data[:, index + 1] for index, name in enumerate(header[1:])}
 
 
-def best_tap_code(pad_pulses, channel_pulse, samples_per_ui):
-    """Tap code whose post-cursor, applied to the channel's pulse, gives the largest peak-distortion eye.
-
-    pad_pulses maps each code to the driver's pad pulse and channel_pulse is the far-end
-    pulse with the tap off, all on one grid of samples_per_ui samples a UI. Each code scales
-    the main cursor by its own pad main and subtracts its pad post-cursor as a copy of the
-    channel pulse one UI late."""
-    if 0 not in pad_pulses or len(pad_pulses) < 2:
-        raise ValueError("pad pulses must include code 0 and at least one tap code")
-    if int(samples_per_ui) != samples_per_ui or samples_per_ui < 1:
-        raise ValueError("samples_per_ui must be a positive integer")
-    samples_per_ui = int(samples_per_ui)
-    channel = np.asarray(channel_pulse, dtype=float)
-    reference = np.asarray(pad_pulses[0], dtype=float)
-    if channel.ndim != 1 or channel.size < 3 * samples_per_ui or not np.all(np.isfinite(channel)):
-        raise ValueError("the channel pulse must be a finite array of at least three UIs")
-    cursor = int(np.argmax(reference))
-    if cursor + samples_per_ui >= reference.size or reference[cursor] <= 0:
-        raise ValueError("the tap-off pad pulse has no positive main cursor before its last UI")
-
-    delayed = np.concatenate([np.zeros(samples_per_ui), channel[:-samples_per_ui]])
-    best_code, best_height = None, -np.inf
-    for code in sorted(pad_pulses):
-        pulse = np.asarray(pad_pulses[code], dtype=float)
-        if pulse.shape != reference.shape or not np.all(np.isfinite(pulse)):
-            raise ValueError(f"pad pulse of code {code} does not match the tap-off pulse")
-        main = pulse[cursor] / reference[cursor]
-        tap = (reference[cursor + samples_per_ui] - pulse[cursor + samples_per_ui]) / reference[cursor]
-        far = main * channel - tap * delayed
-        peak = int(np.argmax(far))
-        cursors = far[peak % samples_per_ui::samples_per_ui]
-        height = 2 * (far[peak] - (np.abs(cursors).sum() - abs(far[peak])))
-        if height > best_height:
-            best_code, best_height = code, height
-    return best_code
-
-
 # BENCH
 
 def corner_param(name):
     return simulate.corner_param(name)
 
 
-def run(run_dir, figures=None):
-    """Driver figures at the corner in SIGNOFF_HEADER."""
+def run(run_dir, figures=None, timing_only=False):
+    """Driver figures at the corner in SIGNOFF_HEADER.
+
+    timing_only leaves out the eight seeds and the pad swing points, and keeps the tuning, the
+    stated even-odd cases and the tank timing that the pad pulses need, for the lane bench."""
     run_dir = Path(run_dir)
     check_lane_loads()
     vdd = corner_param("vdd")
@@ -472,7 +455,8 @@ def run(run_dir, figures=None):
     results = even_odd_figures(run_dir / "even_odd", vtune, cap, stated_vtune)
     results["tank_imbalance_cap_ff"] = 1e15 * cap
     results["tank_stated_vtune_v"] = stated_vtune
-    results["even_odd_seeds_ps"] = even_odd_seeds(run_dir / "seeds", vtune)
+    if not timing_only:
+        results["even_odd_seeds_ps"] = even_odd_seeds(run_dir / "seeds", vtune)
     results["driver_vtune_v"] = float(vtune)
     results["driver_tune_error_pct"] = 100 * tuned.error
 
@@ -481,13 +465,16 @@ def run(run_dir, figures=None):
     period, phase = tank_timing(time, ckp, ckn, SETTLE_S)
     results["driver_tank_period_ps"] = 1e12 * period
     results["driver_tank_rise_ns"] = 1e9 * phase
+    if timing_only:
+        return results
 
-    own = swing_point(run_dir / "swing", vtune, period, phase)
+    levels = data_levels(figures)
+    own = swing_point(run_dir / "swing", vtune, period, phase, levels=levels)
     results.update(own)
     skews = [own["data_skew_ps"]]
     for rscale in (0.85, 1.15):
         if rscale != corner_param("rscale"):
-            point = swing_point(run_dir / "swing", vtune, period, phase, rscale=rscale)
+            point = swing_point(run_dir / "swing", vtune, period, phase, rscale=rscale, levels=levels)
             skews.append(point["data_skew_ps"])
         else:
             point = own

@@ -9,9 +9,11 @@ Vdd_c vdd_c 0 {vdd}
 
 * NEAR-SINE CML INPUT
 * The interpolator outputs are near sines. The bench script sets their high level (drive_high)
-* and single-ended swing (drive_swing) from the interpolator sweep at the same corner.
-Vsine_p sine_p 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2g 0 0 0)
-Vsine_n sine_n 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2g 0 0 180)
+* and single-ended swing (drive_swing) from the interpolator sweep at the same corner. The legs
+* start a quarter period in, apart, because with equal inputs the converters leave the flop
+* clocks at mid-rail and the operating point fails at the fast corner.
+Vsine_p sine_p 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2g 0 0 90)
+Vsine_n sine_n 0 sin({drive_high-drive_swing/2} {drive_swing/2} 2g 0 0 270)
 Rsine_p sine_p in_p {1.5k*rscale}
 Rsine_n sine_n in_n {1.5k*rscale}
 

@@ -56,10 +56,20 @@ def lane_steps():
     return [("lane", lane.run)]
 
 
-# The lane needs the driver's tuning for the pad pulses, the model's tap and responses, the
+# The lane needs the driver's tuning and timing for the pad pulses, the model's tap and responses, the
 # interpolator table, the chain's flips and the trained codes. The tank, divider and datapath
 # rows are the blocks bench's, so the lane bench leaves those steps out.
 LANE_BLOCK_STEPS = ("interpolator", "chain", "driver", "model", "training")
+
+
+def lane_block_step(step):
+    """A block step as the lane bench runs it: the driver without its seeds and swing points,
+    whose rows are the blocks bench's, because the pad pulses need only its tuning and timing."""
+    name, function = step
+    if name == "driver":
+        import bench_driver
+        return name, lambda run_dir, figures: bench_driver.run(run_dir, figures, timing_only=True)
+    return name, function
 
 
 def main(argv):
@@ -75,7 +85,7 @@ def main(argv):
     if argv[1] == "blocks":
         steps += [("scan", vote_scan)]
     else:
-        steps = [step for step in steps if step[0] in LANE_BLOCK_STEPS] + lane_steps()
+        steps = [lane_block_step(step) for step in steps if step[0] in LANE_BLOCK_STEPS] + lane_steps()
 
     figures = {}
     failed = []

@@ -20,11 +20,18 @@ Xtank ckp ckn vtune vdd 0 tank
 .param a_delay={phase - period/4 - edge/2 - data_span*floor((phase - period/4 - edge/2)/data_span)}
 .param b_delay={a_delay + period/2}
 
+* DATA LEVELS
+* The lane's retimers and tap latches drive the data pairs. The bench script sets their high
+* level and single-ended swing from the chain deck's retimer at the same corner: the lane's
+* retimer swings 0.35 to 0.44 V across the corners, not the 0.3 V that these decks once used.
+.param data_high={vdd}
+.param data_swing=0.3
+
 * STREAM DATA, 1100 ON EACH STREAM
-Va_p a_p_src 0 pulse({vdd-0.3} {vdd} {a_delay} {edge} {edge} {2*period-edge} {data_span})
-Va_n a_n_src 0 pulse({vdd} {vdd-0.3} {a_delay} {edge} {edge} {2*period-edge} {data_span})
-Vb_p b_p_src 0 pulse({vdd-0.3} {vdd} {b_delay} {edge} {edge} {2*period-edge} {data_span})
-Vb_n b_n_src 0 pulse({vdd} {vdd-0.3} {b_delay} {edge} {edge} {2*period-edge} {data_span})
+Va_p a_p_src 0 pulse({data_high-data_swing} {data_high} {a_delay} {edge} {edge} {2*period-edge} {data_span})
+Va_n a_n_src 0 pulse({data_high} {data_high-data_swing} {a_delay} {edge} {edge} {2*period-edge} {data_span})
+Vb_p b_p_src 0 pulse({data_high-data_swing} {data_high} {b_delay} {edge} {edge} {2*period-edge} {data_span})
+Vb_n b_n_src 0 pulse({data_high} {data_high-data_swing} {b_delay} {edge} {edge} {2*period-edge} {data_span})
 Ra_p a_p_src a_p {50*rscale}
 Ra_n a_n_src a_n {50*rscale}
 Rb_p b_p_src b_p {50*rscale}
@@ -32,10 +39,10 @@ Rb_n b_n_src b_n {50*rscale}
 
 * TAP LATCH OUTPUTS
 * at carries b one half period late and bt carries a one half period late.
-Vat_p at_p_src 0 pulse({vdd-0.3} {vdd} {b_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
-Vat_n at_n_src 0 pulse({vdd} {vdd-0.3} {b_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
-Vbt_p bt_p_src 0 pulse({vdd-0.3} {vdd} {a_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
-Vbt_n bt_n_src 0 pulse({vdd} {vdd-0.3} {a_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
+Vat_p at_p_src 0 pulse({data_high-data_swing} {data_high} {b_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
+Vat_n at_n_src 0 pulse({data_high} {data_high-data_swing} {b_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
+Vbt_p bt_p_src 0 pulse({data_high-data_swing} {data_high} {a_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
+Vbt_n bt_n_src 0 pulse({data_high} {data_high-data_swing} {a_delay+period/2} {edge} {edge} {2*period-edge} {data_span})
 Rat_p at_p_src at_p {50*rscale}
 Rat_n at_n_src at_n {50*rscale}
 Rbt_p bt_p_src bt_p {50*rscale}

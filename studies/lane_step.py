@@ -19,6 +19,17 @@ def read_codes(path):
     return {name: figures[name] for name in CODES}
 
 
+def model_tables(path):
+    """The model step's response tables beside the earlier run's log, which its figures name only as paths."""
+    import bench_model
+    folder = Path(path).resolve().parent / "model"
+    tables = {"model_responses": folder / bench_model.RESPONSE_TABLE, "model_steps": folder / bench_model.STEP_TABLE}
+    missing = [str(table) for table in tables.values() if not table.is_file()]
+    if missing:
+        raise StudyError(f"no model tables {', '.join(missing)} beside {path}")
+    return {name: str(table) for name, table in tables.items()}
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: lane_step.py COMMAND_LOG", file=sys.stderr)
@@ -30,6 +41,7 @@ def main(argv):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = read_figures(argv[1])
     figures.update(codes)
+    figures.update(model_tables(argv[1]))
     result = lane.run(run_dir / "lane", figures)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in result.items():

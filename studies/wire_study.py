@@ -199,8 +199,8 @@ def write_table(out, results, runs, reason, commits, remark=""):
         "A lane step run apart used the codes, tap code and vtune that its own run printed, the same study "
         "factors, and the corner header, cell netlist and ngspice start-up file of that run's out folder. "
         "CPU seconds add the steps' own figures (cpu_seconds_*) of the logs read. A blocks row is read from "
-        "the blocks bench's log where the run has one, and from the lane bench's log otherwise, whose block "
-        "steps print the same figures." + (f" {remark}" if remark else ""),
+        "the blocks bench's log where that log holds its figure, and from the lane bench's log otherwise, "
+        "whose block steps print the same figures (its driver step leaves out the seeds and swing points)." + (f" {remark}" if remark else ""),
         "",
         "## Locked rows",
         "",
@@ -264,8 +264,9 @@ def main(argv=None):
 
     commands = {
         "x1": "signoff run signoff/codat.toml",
-        "tank": "CODAT_WIRE_TANK=2 signoff sim signoff/codat.toml {benches} --corner {corner} --out {prefix}_{corner}",
-        "both": "CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim signoff/codat.toml {benches} --corner {corner} "
+        "tank": "CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml {benches} --corner {corner} "
+                "--out {prefix}_{corner}",
+        "both": "CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml {benches} --corner {corner} "
                 "--out {prefix}_{corner}",
     }
     logs, runs = {}, []
@@ -293,15 +294,16 @@ def main(argv=None):
                 command += f", then `{LANE_STEP.format(prefix=folder, corner=corner)}`"
                 failed = failed or "lane step stopped at the bench's time limit, run apart"
 
-            # Block rows come from the blocks bench where the run has one, because a lane bench may
-            # leave some block steps out.
+            # Block rows come from the blocks bench where its log holds the figure, because a lane
+            # bench leaves some block steps out, and from the lane bench's log otherwise, because
+            # the study's blocks bench may run only the steps that the lane bench leaves out.
             blocks_path = Path(options.baseline) / "blocks" / corner / "command.log" if case == "x1" \
                 else Path(f"{prefix}_{corner}") / "spec" / "blocks" / corner / "command.log"
             blocks = read_figures(blocks_path) if blocks_path.is_file() else None
             cpu = cpu_seconds(figures) + (cpu_seconds(blocks) if blocks else 0)
             if blocks:
                 failed = "; ".join(part for part in (failed, failed_steps(blocks_path)) if part)
-            logs[(case, corner)] = {"lane": figures, "blocks": blocks if blocks is not None else figures}
+            logs[(case, corner)] = {"lane": figures, "blocks": figures | blocks if blocks is not None else figures}
             runs.append(dict(case=case, label=label, corner=corner, cpu=cpu, failed=failed, command=command,
                              benches="blocks and lane" if blocks else "lane"))
 

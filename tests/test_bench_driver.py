@@ -254,64 +254,23 @@ def test_lane_load_check_needs_the_tank_bench(tmp_path):
         bench_driver.check_lane_loads((deck,), tmp_path / "missing.cir")
 
 
-# TAP CODE
+# DATA LEVELS
 
-def pad_pulses(samples_per_ui=4, codes=range(16)):
-    shape = np.array([0.0, 0.5, 1.0, 0.5])
-    pulses = {}
-    for code in codes:
-        pulse = np.zeros(6 * samples_per_ui)
-        pulse[samples_per_ui:2 * samples_per_ui] = shape
-        pulse[2 * samples_per_ui:3 * samples_per_ui] -= code / 60 * shape
-        pulses[code] = pulse
-    return pulses
+def test_data_levels_come_from_the_retimer():
+    levels = bench_driver.data_levels({"chain_retimer_high_v": 0.68, "chain_retimer_swing_v": 0.417})
+    assert levels == {"data_high": "0.680000", "data_swing": "0.417000"}
 
 
-def channel(post_cursor):
-    pulse = np.zeros(40)
-    pulse[10:14] = [0.3, 1.0, 0.6, 0.3]
-    pulse[15] = post_cursor
-    pulse[19] = 0.05
-    return pulse
+def test_data_levels_keep_the_decks_own_without_the_chain():
+    assert bench_driver.data_levels({}) == {}
+    assert bench_driver.data_levels(None) == {}
+    assert bench_driver.data_levels({"chain_retimer_high_v": 0.68}) == {}
 
 
-def test_best_tap_code_cancels_post_cursor():
-    assert bench_driver.best_tap_code(pad_pulses(), channel(0.2), 4) == 12
-    assert bench_driver.best_tap_code(pad_pulses(), channel(0.1), 4) == 6
-
-
-def test_best_tap_code_ignores_code_order():
-    pulses = pad_pulses()
-    reverse = {code: pulses[code] for code in sorted(pulses, reverse=True)}
-    assert bench_driver.best_tap_code(reverse, channel(0.2), 4) == 12
-
-
-@pytest.mark.parametrize("order", [sorted, lambda codes: sorted(codes, reverse=True)])
-@pytest.mark.parametrize("post_cursor, best", [(0.0, 0), (0.25, 15), (0.1, 6)])
-def test_best_tap_code_at_either_end_in_both_orders(order, post_cursor, best):
-    pulses = pad_pulses()
-    ordered = {code: pulses[code] for code in order(pulses)}
-    assert bench_driver.best_tap_code(ordered, channel(post_cursor), 4) == best
-
-
-@pytest.mark.parametrize("order", [sorted, lambda codes: sorted(codes, reverse=True)])
-def test_best_tap_code_takes_the_lowest_of_tied_codes(order):
-    pulses = pad_pulses()
-    for code in range(7, 16):
-        pulses[code] = pulses[6].copy()
-    ordered = {code: pulses[code] for code in order(pulses)}
-    assert bench_driver.best_tap_code(ordered, channel(0.2), 4) == 6
-
-
-def test_best_tap_code_refuses_garbled_input():
-    pulses = pad_pulses()
+@pytest.mark.parametrize("high, swing", [(0.68, 0.0), (0.3, 0.417), (float("nan"), 0.3), (0.68, -0.1)])
+def test_data_levels_refuse_levels_that_cannot_drive(high, swing):
     with pytest.raises(ValueError):
-        bench_driver.best_tap_code({code: pulses[code] for code in range(1, 16)}, channel(0.2), 4)
-    with pytest.raises(ValueError):
-        bench_driver.best_tap_code(pulses, np.full(40, np.nan), 4)
-    pulses[5] = pulses[5][:-1]
-    with pytest.raises(ValueError):
-        bench_driver.best_tap_code(pulses, channel(0.2), 4)
+        bench_driver.data_levels({"chain_retimer_high_v": high, "chain_retimer_swing_v": swing})
 
 
 # CORNER HEADER
@@ -528,3 +487,14 @@ def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
     assert imbalance == pytest.approx(bench_driver.STATED_IMBALANCE, abs=1.5e-3)
     assert frequency == pytest.approx(8.0e9, rel=1.5e-3)
     assert 0.0 <= vtune <= 0.7
+
+
+def test_pulse_responses_run_at_the_retimer_levels(monkeypatch, tmp_path):
+    names = fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave()})
+    monkeypatch.setattr(bench_driver, "TAP_CODES", range(2))
+    figures = {"driver_vtune_v": 0.3, "driver_tank_period_ps": 125.0, "driver_tank_rise_ns": 1.0,
+               "chain_retimer_high_v": 0.66, "chain_retimer_swing_v": 0.42}
+    bench_driver.write_pulse_responses(tmp_path, tmp_path / "pulses.txt", figures)
+    assert len(names) == 4
+    assert all(params["data_high"] == "0.660000" and params["data_swing"] == "0.420000" for _, params in names)
+    assert not any("data_" in name for name, _ in names)

@@ -359,3 +359,26 @@ def test_block_rows_come_from_the_blocks_bench_where_there_is_one(study):
     assert table_row(text, "even_odd", "ss")[6] == "2"
     assert table_row(text, "far_eye_height", "ss")[6] == "70"
     assert "| ss | blocks and lane | 2500 | scan |" in text
+
+
+def test_block_steps_refuse_an_unknown_step(tmp_path, monkeypatch, capsys):
+    import block_steps
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert block_steps.main(["block_steps.py", "tank", "nokit_step"]) == 2
+    assert "nokit_step" in capsys.readouterr().err
+
+
+def test_lane_step_needs_the_model_tables_beside_the_log(tmp_path):
+    import lane_step
+    log = tmp_path / "command.log"
+    log.write_text("chain_vtune_v = 0.3\n")
+    with pytest.raises(lane_step.StudyError):
+        lane_step.model_tables(log)
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "far_responses.txt").write_text("time_s tap0\n")
+    with pytest.raises(lane_step.StudyError):
+        lane_step.model_tables(log)
+    (tmp_path / "model" / "channel_steps.txt").write_text("time_s victim a1 a2\n")
+    tables = lane_step.model_tables(log)
+    assert tables["model_responses"].endswith("model/far_responses.txt")
+    assert tables["model_steps"].endswith("model/channel_steps.txt")

@@ -138,16 +138,25 @@ each part of the specification not built yet.
 
 | bench | what it runs |
 |---|---|
-| blocks | tank, driver (pad swing, even-odd), tap weight, divider, interpolator (128 codes), mux4, retimer, edge sampler, chain deck (captured flips, capture timing), training of the RTL on the corner's timing model, vote scan at the trained codes |
-| lane | the same steps without the vote scan, then the whole transistor lane with PRBS7 through pads and channel on the trained codes |
+| blocks | tank, divider, interpolator (128 codes on the transistor tank and divider), mux4, retimer, edge sampler, chain deck (captured flips, capture timing, retimer levels), driver on the lane-loaded tank (pad swing, even-odd, seeds), statistical model (pad pulses at 16 tap codes, channel steps, statistical eye, tap choice), training of the RTL on the corner's timing model, vote scan at the trained codes |
+| lane | interpolator, chain, driver, model and training as above, then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, and the model's eye of the same bits |
 | logic | the training bench around the slow-corner model case (25 cases), the reset test and the PRBS datapath bench, in Icarus, with no corners |
+
+The lane bench leaves out the tank, divider and datapath steps, whose rows are the blocks bench's, to
+keep the longest bench of the sign-off short.
 
 The project's own configuration adds rows beside the locked ones: capture_timing (least setup or hold
 of the capture flip-flops, at least 25 ps), training_lock_a and training_lock_b (each loop locks on the
 model), model_lock_a and model_lock_b (the RTL's lock within 2 codes of the chain's captured flip,
 modulo one tank period, which is 32 codes), and scan_flip_a and scan_flip_b (the captured votes change
-sign within one code of the trained code). The planted fault clamp_on_wrapped_code (a patch in
-tests/faults) writes the loop's clamp on the wrapped code and must be caught by logic_bench.
+sign within one code of the trained code).
+
+Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
+
+| fault | slip | caught by |
+|---|---|---|
+| clamp_on_wrapped_code | the loop's clamp written on the wrapped 7-bit code | logic_bench |
+| pad_capacitance_unit | the channel generator writes every pad and ESD capacitance as 1.5 pF instead of 150 fF (rebuilt by `make channel`) | statistical_eye_width at the slow corner |
 
 CPU seconds of each step of the lane bench in the sign-off run of commit 4bbe56a, one core a corner,
 with seven benches side by side on 8 cores (the blocks bench runs the same block steps and then the
