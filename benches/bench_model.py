@@ -83,8 +83,9 @@ def run(run_dir, figures):
     write_responses(run_dir / RESPONSE_TABLE, responses)
     figures["model_responses"] = str(run_dir / RESPONSE_TABLE)
     figures["model_steps"] = str(run_dir / STEP_TABLE)
-    figures["model_bit_start_s"] = responses.bit_start
-    return eye_figures(responses, 1e-12 * figures["even_odd_ps"])
+    result = eye_figures(responses, 1e-12 * figures["even_odd_ps"])
+    result["model_bit_start_s"] = responses.bit_start
+    return result
 
 
 def eye_figures(responses, even_odd_s):

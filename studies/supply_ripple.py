@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "studies"))
 import aggressors  # noqa: E402
 import measure  # noqa: E402
 import simulate  # noqa: E402
-from lane_step import read_codes  # noqa: E402
+from lane_step import model_tables, read_codes  # noqa: E402
 from wire_study import StudyError, read_figures  # noqa: E402
 
 TANK_DECK = "studies/tank_ripple.cir"
@@ -82,8 +82,8 @@ def tank_case(run_dir, case, vtune):
 
 # LANE
 
-def lane_case(run_dir, case, codes):
-    """The lane step alone, on the trained codes, tap and vtune of a sign-off lane run at the same corner."""
+def lane_case(run_dir, case, figures):
+    """The lane step alone, on the trained codes, tap, vtune and model tables of a sign-off lane run at the same corner."""
     import lane
 
     run_dir = Path(run_dir)
@@ -100,7 +100,7 @@ def lane_case(run_dir, case, codes):
 
     simulate.run_deck = rippled
     try:
-        return lane.run(run_dir, dict(codes))
+        return lane.run(run_dir, dict(figures))
     finally:
         simulate.run_deck = plain
 
@@ -235,7 +235,8 @@ def main(argv=None):
         if options.bench == "tank":
             result = tank_case(run_dir / "tank", case, codes["chain_vtune_v"])
         else:
-            result = lane_case(run_dir / f"lane_{case}", case, codes)
+            figures = read_figures(options.codes) | codes | model_tables(options.codes)
+            result = lane_case(run_dir / f"lane_{case}", case, figures)
         report(case, result, child_cpu_seconds() - start)
     return 0
 
