@@ -61,7 +61,7 @@ SCAN_NOT_RUN = not run: the doubled runs make no vote scan
 # WIRE_NOT_RUN="lane.model_height_error_pct blocks.stat_eye_width_ui blocks.crosstalk_height_loss_pct"
 WIRE_NOT_RUN ?=
 
-wire-study: $(foreach corner,$(WIRE_CORNERS),build/wire_t2_$(corner)_lane.done build/wire_t2l2_$(corner)_lane.done)
+wire-study: $(foreach corner,$(WIRE_CORNERS),build/lane_apart_wire_t2_$(corner).done build/lane_apart_wire_t2l2_$(corner).done)
 	$(MAKE) wire-study-table
 
 # The study's lane bench stops at its 200 minutes of wall time, which a loaded machine can pass. A run left
@@ -74,11 +74,13 @@ grep -q '^prbs_errors = ' build/$(1)_$(2)/spec/lane/$(2)/command.log || ( mkdir 
 	$(PYTHON) studies/lane_step.py build/$(1)_$(2)/spec/lane/$(2)/command.log > build/$(1)_$(2)_lane/command.log 2>&1 )
 endef
 
-build/wire_t2_%_lane.done: build/wire_t2_%.done
+# The lane-apart targets are named apart from the runs' own, because a pattern such as
+# build/wire_t2_%.done would also take build/wire_t2_tt_lane.done, with tt_lane as its corner.
+build/lane_apart_wire_t2_%.done: build/wire_t2_%.done
 	$(call lane_apart,wire_t2,$*,1)
 	touch $@
 
-build/wire_t2l2_%_lane.done: build/wire_t2l2_%.done
+build/lane_apart_wire_t2l2_%.done: build/wire_t2l2_%.done
 	$(call lane_apart,wire_t2l2,$*,2)
 	touch $@
 
