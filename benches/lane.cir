@@ -76,8 +76,11 @@ Ra2_far a2_far_p a2_far_n 100
 * Only the vectors that the evaluation reads are kept, because ngspice holds every saved vector in
 * memory and the channel ladder alone has thousands of nodes.
 .save v(xlane.ckp) v(xlane.ckn) v(far_p) v(far_n) v(pad_p) v(pad_n) i(vdd)
-.tran 1p {tstop} 0 1p uic
+* The digital bridges make ngspice drop its truncation-error tolerance (trtol) from 7 to 1, and
+* xtrtol restores it. With the 2 ps step limit the run costs half, and the eye moves by 0.2 %.
+.tran 1p {tstop} 0 2p uic
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -10,7 +10,8 @@ model's eye of the exact bits that the transistor lane sent with the transistor 
 Every input is simulated in the same bench run at the same corner:
 
 - the driver's pad pulse at each of the 16 tap codes, from the driver-pulse deck on the lane-loaded
-  tank (one A bit in sixteen, half the change between a one and all zeros, so a symbol is +1 or -1);
+  tank (one A bit in sixteen, half the change between a one and all zeros, so a symbol is +1 or -1),
+  with the data and tap pairs driven at the high level and swing of the chain deck's retimer;
 - the channel ladder's far-end victim response to a 1 V open-circuit step on the victim pair
   (behind the driver's back termination, 50 ohm x rscale a leg) and on each aggressor pair (behind
   the bench sources' 50 ohm), from ngspice with a 1 ps edge, 3 ns long;
