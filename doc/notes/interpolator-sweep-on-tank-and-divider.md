@@ -49,27 +49,30 @@ onto 8 GHz through the divider's short tuning deck in the same way as the divide
 
 Runs of bench_interpolator.run of commit ea77c24 through a small driver, with the corner header
 and cell netlist of the sign-off run of commit 4bbe56a and the vtune of that run's divider bench.
-All figures are schematic. The stand-in columns are the sign-off run of commit 4bbe56a.
+The fast column is the interpolator step of a lane bench run of commit a4aea16 at the fast corner
+(`signoff sim signoff/codat.toml lane --corner ff`), whose interpolator and divider are unchanged
+from commit ea77c24. All figures are schematic. The stand-in columns are the sign-off run of
+commit 4bbe56a.
 
 | figure | slow, stand-in | slow | typical, stand-in | typical | fast, stand-in | fast |
 |---|---|---|---|---|---|---|
-| largest step | 5.56 ps | 4.47 ps | 4.44 ps | 4.73 ps | 4.63 ps | FF_MAX |
-| most negative step | -0.38 ps | 2.22 ps | 3.49 ps | 3.10 ps | 1.53 ps | FF_MIN |
-| range | 498.9 ps | 497.2 ps | 495.9 ps | 495.9 ps | 498.5 ps | FF_RANGE |
-| mixer input, 20 to 80 % | 114.3 ps | 113.7 ps | 117.4 ps | 119.0 ps | 120.6 ps | FF_RISE |
-| source, 20 to 80 % | 101.8 ps | 108.8 ps | 96.9 ps | 100.1 ps | 88.0 ps | FF_SOURCE |
-| oi swing, code 0 | 0.225 V | 0.241 V | 0.369 V | 0.374 V | 0.424 V | FF_SWING |
-| oi swing, least over codes | | 0.182 V | | 0.361 V | | FF_LEAST |
-| oi high level, least | | 0.590 V | | 0.691 V | | FF_HIGH |
-| divider swing, least | | 0.302 V | | 0.377 V | | FF_DIVIDER |
-| tank | | 8.008 GHz | | 8.003 GHz | | FF_TANK |
-| CPU time | 451 s | 761 s | 452 s | 798 s | 464 s | FF_CPU |
+| largest step | 5.56 ps | 4.47 ps | 4.44 ps | 4.73 ps | 4.63 ps | 6.54 ps |
+| most negative step | -0.38 ps | 2.22 ps | 3.49 ps | 3.10 ps | 1.53 ps | -1.18 ps |
+| range | 498.9 ps | 497.2 ps | 495.9 ps | 495.9 ps | 498.5 ps | 501.0 ps |
+| mixer input, 20 to 80 % | 114.3 ps | 113.7 ps | 117.4 ps | 119.0 ps | 120.6 ps | 124.3 ps |
+| source, 20 to 80 % | 101.8 ps | 108.8 ps | 96.9 ps | 100.1 ps | 88.0 ps | 82.9 ps |
+| oi swing, code 0 | 0.225 V | 0.241 V | 0.369 V | 0.374 V | 0.424 V | 0.425 V |
+| oi swing, least over codes | | 0.182 V | | 0.361 V | | 0.420 V |
+| oi high level, least | | 0.590 V | | 0.691 V | | 0.734 V |
+| divider swing, least | | 0.302 V | | 0.377 V | | 0.423 V |
+| tank | | 8.008 GHz | | 8.003 GHz | | 8.003 GHz |
+| CPU time | 451 s | 761 s | 452 s | 798 s | 464 s | 902 s |
 
 The limits of the specification are met at the slow corner with margin (largest step at most
 8 ps, range at least 125 ps). The range is the span of all 128 codes, one divider period less one
 step.
 
-The CPU times were taken with a load average of 9 to 16 on the 8 cores. The same 4 ns start run
+The CPU times were taken with a load average of 9 to 16 on the 8 cores (15 to 23 for the fast column). The same 4 ns start run
 took 42 s at a load of 5 and 58 s at a load of 16, so a quiet machine is expected to take about
 550 s a corner. The sweep covers 44 ns with ngspice held at its 1 ps step limit throughout.
 
@@ -80,15 +83,20 @@ With the divider as the source this fall does not appear. A slow-corner run that
 1.5 ns ahead and B's code 96 3 ns ahead gave steps of 1.24 ps then 5.32 ps at A and 2.21 ps then
 4.36 ps at B, so 1.5 ns still leaves about 1 ps of the step pair's settling in the first code.
 Every quadrant edge is therefore settled for 3 ns, as code 0 was before. In the lane each code is
-held for at least 32 votes at 1 GHz, so the table holds the settled phases. No change to the
-block was needed for a monotonic interpolator at the three corners.
+held for at least 32 votes at 1 GHz, so the table holds the settled phases.
+
+At the typical and slow corners the interpolator is monotonic. At the fast corner it steps back by
+1.09 to 1.18 ps at the first code of every quadrant (codes 0, 32, 64 and 96), settled, where the
+mixer's weights hand over to the next pair of phases. The slow corner shows the same edge as a
+short step (2.2 ps against about 4 ps inside a quadrant), so the quadrant edge carries an offset
+that grows with the speed of the corner. The project row interpolator_monotonic holds the least
+step at 0 ps or more and is missed at the fast corner. The largest step, 6.5 ps, still meets the
+8 ps limit.
 
 ## Converter and mux drive
 
 The converter bench (cml_to_cmos.cir) and the mux bench (mux4.cir) are driven at the
 interpolator's least output swing and its high level, taken from the sweep of the same run, in
 place of a fixed 0.3 V swing at vdd. The converter bench runs in the datapath step for that
-reason, after the sweep. The figures below are from the runs of the same commit with the sweep
-levels above.
-
-DRIVE_TABLE
+reason, after the sweep. The converter and mux figures at these levels are printed by the
+datapath step of the blocks bench at each corner.
