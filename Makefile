@@ -60,6 +60,8 @@ SCAN_NOT_RUN = not run: the doubled runs make no vote scan
 # Rows whose figures no step printed at the runs' commit, for example
 # WIRE_NOT_RUN="lane.model_height_error_pct blocks.stat_eye_width_ui blocks.crosstalk_height_loss_pct"
 WIRE_NOT_RUN ?=
+# The reason, where the runs with only the tank wires doubled were not made
+WIRE_TANK_NOT_RUN ?=
 
 wire-study: $(foreach corner,$(WIRE_CORNERS),build/lane_apart_wire_t2_$(corner).done build/lane_apart_wire_t2l2_$(corner).done)
 	$(MAKE) wire-study-table
@@ -90,7 +92,7 @@ wire-study-table:
 		--benches "$(WIRE_BENCHES)" --remark "$(WIRE_REMARK)" \
 		$(foreach figure,$(WIRE_NOT_RUN),--not-run "$(figure)=$(MODEL_NOT_BUILT)") \
 		--not-run "blocks.chain_scan_flip_error_a=$(SCAN_NOT_RUN)" --not-run "blocks.chain_scan_flip_error_b=$(SCAN_NOT_RUN)" \
-		--out doc/wire_study.md
+		$(if $(WIRE_TANK_NOT_RUN),--case-not-run "tank=$(WIRE_TANK_NOT_RUN)") --out doc/wire_study.md
 
 # A run whose bench fails still counts as done, because the table records its failed steps and missing figures.
 build/wire_t2_%.done: | build

@@ -99,6 +99,9 @@ def judge(rows, logs, not_run):
     for row in rows:
         result = dict(row, cells={})
         for case, _ in CASES:
+            if logs[(case, row["corner"])] is None:
+                result["cells"][case] = NOT_RUN
+                continue
             figures = logs[(case, row["corner"])][row["qualified"].split(".")[0]]
             if row["qualified"] in not_run:
                 # The x1 sign-off run may hold figures that the doubled runs do not make.
@@ -121,13 +124,19 @@ def number(value):
     return f"{value:.4g}"
 
 
+NOT_RUN = "not run"
+
+
 def missed(cell):
-    return cell == "missing" or cell[1] < 0
+    return cell != NOT_RUN and (cell == "missing" or cell[1] < 0)
 
 
 def verdict(row, cells):
     stretch = " (stretch)" if row["stretch"] else ""
     misses = [label for case, label in (("tank", "tank x2"), ("both", "both x2")) if missed(cells[case])]
+    unrun = [label for case, label in (("tank", "tank x2"), ("both", "both x2")) if cells[case] == NOT_RUN]
+    if unrun and not misses:
+        return ("pass at the case run, " if len(unrun) == 1 else "") + " and ".join(unrun) + " not run" + stretch
     if not misses:
         return "pass" + stretch
     text = "FAIL at " + " and ".join(misses)
@@ -137,12 +146,14 @@ def verdict(row, cells):
 
 
 def cell_text(cell, base=None):
+    if cell == NOT_RUN:
+        return [NOT_RUN, "", ""] if base is not None else [NOT_RUN, ""]
     if cell == "missing":
         return ["missing", "", ""] if base is not None else ["missing", ""]
     value, room = cell
     columns = [number(value), number(room)]
     if base is not None:
-        columns.append("" if base == "missing" else f"{room - base[1]:+.3g}")
+        columns.append("" if base in ("missing", NOT_RUN) else f"{room - base[1]:+.3g}")
     return columns
 
 
@@ -174,8 +185,9 @@ def write_table(out, results, runs, reason, commits, remark=""):
         "",
         "Every wire load of the blocks scales with two SPICE parameters, wire_local on the 0.15 fF nets inside "
         "the blocks and wire_tank on the 2 fF nets from the tank to the muxes, latches, samplers and divider. "
-        "We ran the lane bench, which runs every block step and then the transistor lane, with the tank nets "
-        "doubled and then with both doubled, and compared each row with the sign-off run at the bench values. "
+        "We ran the lane bench (the block steps that the lane needs, then the transistor lane) beside a blocks "
+        "bench of the steps that it leaves out, with the tank nets doubled and then with both doubled, and "
+        "compared each row with the sign-off run at the bench values. "
         "Every figure is from the schematic.",
         "",
         "The study factor multiplies the value that a bench uses. The tank rows are specified with tank-net "
@@ -245,8 +257,17 @@ def main(argv=None):
     parser.add_argument("--benches", default="lane", help="benches that signoff sim ran in the doubled runs")
     parser.add_argument("--remark", default="", help="a sentence on the runs for the document")
     parser.add_argument("--not-run", action="append", default=[], metavar="FIGURE=REASON")
+    parser.add_argument("--case-not-run", action="append", default=[], metavar="CASE=REASON",
+                        help="a doubled case (tank or both) whose runs were not made, with the reason")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv)
+
+    unrun = {}
+    for item in options.case_not_run:
+        case, separator, text = item.partition("=")
+        if case not in ("tank", "both") or not separator or not text:
+            raise StudyError(f"--case-not-run needs tank=REASON or both=REASON, not {item!r}")
+        unrun[case] = text
 
     reason = {}
     for item in options.not_run:
@@ -272,6 +293,11 @@ def main(argv=None):
     logs, runs = {}, []
     for case, label in CASES:
         for corner in corners:
+            if case in unrun:
+                logs[(case, corner)] = None
+                runs.append(dict(case=case, label=label, corner=corner, cpu=0, failed=f"not run: {unrun[case]}",
+                                 command="none", benches="none"))
+                continue
             if case == "x1":
                 path = Path(options.baseline) / "lane" / corner / "command.log"
                 prefix = ""

@@ -382,3 +382,30 @@ def test_lane_step_needs_the_model_tables_beside_the_log(tmp_path):
     tables = lane_step.model_tables(log)
     assert tables["model_responses"].endswith("model/far_responses.txt")
     assert tables["model_steps"].endswith("model/channel_steps.txt")
+
+
+def test_case_not_run_is_written_with_its_reason(study):
+    tmp_path, paths = study
+    for corner in ("tt", "ss"):
+        paths[("tank", corner)].unlink()
+    out = tmp_path / "study.md"
+    wire_study.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
+                     "--baseline", str(tmp_path / "baseline"), "--baseline-commit", "aaaaaaa",
+                     "--commit", "bbbbbbb", "--tank", str(tmp_path / "tank"), "--both", str(tmp_path / "both"),
+                     "--corners", "tt ss", "--not-run", "blocks.stat_eye_width_ui=not run: no model",
+                     "--case-not-run", "tank=stopped for machine time", "--out", str(out)])
+    text = out.read_text()
+    assert table_row(text, "far_eye_height", "ss")[4:] == [
+        "100", "40", "not run", "", "", "50", "-10", "-50", "FAIL at both x2"]
+    assert table_row(text, "even_odd", "ss")[-1] == "pass at the case run, tank x2 not run"
+    assert "not run: stopped for machine time" in text
+
+
+def test_case_not_run_needs_a_known_case_and_a_reason(study):
+    tmp_path, _ = study
+    for item in ("tank", "x1=reason", "nokit=reason"):
+        with pytest.raises(wire_study.StudyError):
+            wire_study.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
+                             "--baseline", str(tmp_path / "baseline"), "--baseline-commit", "a", "--commit", "b",
+                             "--tank", str(tmp_path / "tank"), "--both", str(tmp_path / "both"),
+                             "--case-not-run", item, "--out", str(tmp_path / "study.md")])
