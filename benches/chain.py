@@ -511,20 +511,33 @@ def flip_figures(name, votes, scan_codes, windows, span, shift):
     return result
 
 
+def weighted_median(values, weights):
+    order = np.argsort(values)
+    cumulative = np.cumsum(weights[order])
+    return float(values[order][np.searchsorted(cumulative, cumulative[-1] / 2)])
+
+
 def retimer_levels(time, positive, negative, start):
-    """High level and single-ended swing of retimer A's outputs after start.
+    """Settled high level and single-ended swing of retimer A's outputs after start.
 
     The lane's retimer drives the driver's data pairs, so the driver benches take their data
-    levels from here. The high level is the mean of the legs' and the swing the smaller leg's,
-    and the extreme percentiles keep a single glitch out of the levels."""
+    levels from here. Each leg's high and low levels are the time-weighted medians of its samples
+    above and below its mid-level, so the clock's kicks past the rails at every latch edge stay out
+    of the levels. The high level is the mean of the legs' and the swing the smaller leg's."""
     after = time >= start
     if np.count_nonzero(after) < 10:
         raise ValueError("too few retimer samples after the start")
+    span = time[after]
+    weights = np.gradient(span)
     highs, swings = [], []
     for leg in (positive[after], negative[after]):
-        high = float(np.percentile(leg, 100 - RETIMER_LEVEL_PERCENTILE))
+        middle = (np.percentile(leg, 100 - RETIMER_LEVEL_PERCENTILE) + np.percentile(leg, RETIMER_LEVEL_PERCENTILE)) / 2
+        upper, lower = leg > middle, leg < middle
+        if np.count_nonzero(upper) < 2 or np.count_nonzero(lower) < 2:
+            raise ValueError("a retimer output never toggled")
+        high = weighted_median(leg[upper], weights[upper])
         highs.append(high)
-        swings.append(high - float(np.percentile(leg, RETIMER_LEVEL_PERCENTILE)))
+        swings.append(high - weighted_median(leg[lower], weights[lower]))
     if min(swings) < LEAST_RETIMER_SWING_V:
         raise ValueError(f"a retimer output swings only {1e3 * min(swings):.0f} mV, it never toggled")
     return float(np.mean(highs)), min(swings)

@@ -438,6 +438,30 @@ def test_retimer_swing_is_the_smaller_leg_in_either_order():
     assert chain.retimer_levels(time, narrow, wide, 1e-9) == pytest.approx((0.68, 0.3))
 
 
+def test_retimer_levels_ignore_kicks_past_the_rails():
+    time = np.arange(4000) * 1e-12
+    square = np.where((time // 500e-12) % 2 == 0, 0.69, 0.28)
+    edges = (time % 125e-12) < 4e-12
+    kicked = square + np.where(edges, 0.09, 0.0)
+    dipped = 0.97 - square - np.where(edges, 0.03, 0.0)
+    high, swing = chain.retimer_levels(time, kicked, dipped, 1e-9)
+    assert high == pytest.approx(0.69, abs=1e-9)
+    assert swing == pytest.approx(0.41, abs=1e-9)
+
+
+def test_retimer_levels_weigh_samples_by_time():
+    # The first 100 ps of each high bit sit 50 mV higher and hold most of the samples
+    dense = np.arange(0, 100e-12, 0.1e-12)
+    sparse = np.arange(100e-12, 1000e-12, 10e-12)
+    one_period = np.concatenate([dense, sparse])
+    time = np.concatenate([one_period + period * 1e-9 for period in range(4)])
+    phase = time % 1e-9
+    leg = np.where(phase < 500e-12, np.where(phase < 100e-12, 0.75, 0.7), 0.3)
+    high, swing = chain.retimer_levels(time, leg, 1.0 - leg, 0.0)
+    assert high == pytest.approx(0.7, abs=1e-9)
+    assert swing == pytest.approx(0.4, abs=1e-9)
+
+
 def test_retimer_levels_ignore_the_span_before_start():
     time = np.arange(4000) * 1e-12
     square = np.where((time // 500e-12) % 2 == 0, 0.7, 0.4)
