@@ -31,7 +31,8 @@ def lock_report(trained, table, flips):
 def run(run_dir, figures):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    table = timing.PhaseTable.from_file(figures["interpolator_table"], 1e9 * figures["chain_tank_ghz"])
+    table = timing.PhaseTable.from_file(figures["interpolator_table"], 1e9 * figures["chain_tank_ghz"],
+                                        1e-12 * figures["interpolator_period_ps"])
     flips = {"a": figures["chain_flip_code_a"], "b": figures["chain_flip_code_b"]}
 
     # MODEL CASE OF THIS CORNER

@@ -59,16 +59,27 @@ class PhaseTable:
         self.bit_time = period / BITS_PER_DIVIDER_PERIOD
 
     @classmethod
-    def from_file(cls, table_path, tank_hz):
-        """Table written by the interpolator bench, unwrapped with the divider period of a tank_hz tank."""
+    def from_file(cls, table_path, tank_hz, table_divider_period_s=None):
+        """Table written by the interpolator bench, for a lane whose tank runs at tank_hz.
+
+        The table's phases were measured on its own tank, whose divider period is
+        table_divider_period_s. They are scaled to the lane's divider period before unwrapping,
+        because the two tanks are tuned apart and a mismatch of 0.2 % moves the wrap from code 127
+        to code 0 by 1 ps, a quarter of a step. Without it the table is taken at the lane's period."""
         if not Path(table_path).is_file():
             raise FileNotFoundError(f"no interpolator table {table_path}")
         if not tank_hz > 0:
             raise ValueError(f"tank frequency must be positive, not {tank_hz!r}")
+        period = DIVIDER_TANK_PERIODS / tank_hz
+        if table_divider_period_s is None:
+            table_divider_period_s = period
+        if not 0.9 * period < table_divider_period_s < 1.1 * period:
+            raise ValueError(f"the table's divider period {table_divider_period_s!r} s is not within 10 % of "
+                             f"the lane's {period:.4g} s")
         table_codes, phases_ps, _ = bench_interpolator.read_table(table_path)
         if not np.array_equal(table_codes, np.arange(CODES)):
             raise ValueError(f"{table_path} does not list codes 0 to {CODES - 1} in order")
-        return cls(phases_ps * 1e-12, DIVIDER_TANK_PERIODS / tank_hz)
+        return cls(phases_ps * 1e-12 * period / table_divider_period_s, period)
 
     def phase(self, code):
         """Phase of a code of any value, fractional codes interpolated between their neighbours."""

@@ -92,6 +92,24 @@ def test_fall_of_more_than_half_a_step_raises():
         stepping_back_table(2.5e-12)
 
 
+def test_table_of_another_tank_is_scaled_before_unwrapping(tmp_path):
+    # A table measured on a tank 0.3 % slow, whose wrap from code 127 to 0 steps back a quarter step
+    table_period = DIVIDER_S * 1.003
+    table_step = table_period / 128
+    phases = np.arange(128) * (table_period + 0.25 * table_step) / 127
+    path = write_csv(tmp_path / "phase.csv", phases)
+    table = timing.PhaseTable.from_file(path, 8.0e9, table_period)
+    assert table.divider_period == pytest.approx(DIVIDER_S)
+    assert table.phase(128) - table.phase(127) == pytest.approx(-0.25 * DIVIDER_S / 128, rel=1e-6)
+    assert table.phase(127) - table.phase(0) == pytest.approx(DIVIDER_S * (1 + 0.25 / 128), rel=1e-9)
+
+    # Unwrapped at the lane's period, the same table falls by 0.63 of a step at the wrap
+    with pytest.raises(ValueError):
+        timing.PhaseTable.from_file(path, 8.0e9)
+    with pytest.raises(ValueError):
+        timing.PhaseTable.from_file(path, 8.0e9, 2 * DIVIDER_S)
+
+
 def test_table_file_is_read_with_the_tank_frequency(tmp_path):
     path = write_csv(tmp_path / "phase.csv", np.arange(128) * STEP_S)
     table = timing.PhaseTable.from_file(path, 8.0e9)
