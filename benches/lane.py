@@ -152,8 +152,9 @@ def model_agreement(run_dir, wave, sent, decision, figures):
     Bit j of the sent sequence leaves the driver at a tank crossing a fixed number of crossings
     before the UI in which it is decided at the far end. That number is the one offset that the
     fit to the transistor waveform chooses; the model's height is then read on its own fold."""
-    table = statistical.read_table(figures["model_responses"], ["time_s", f"tap{figures['register_tap_code']}"])
-    pulse = table[f"tap{figures['register_tap_code']}"]
+    tap = f"tap{int(figures['register_tap_code'])}"
+    table = statistical.read_table(figures["model_responses"], ["time_s", tap])
+    pulse = table[tap]
     steps = {name: statistical.read_table(figures["model_steps"], [name])[name] for name in ("a1", "a2")}
     sources = {name: read_aggressor_source(Path(run_dir) / f"{name}.pwl") for name in ("a1", "a2")}
 

@@ -171,8 +171,13 @@ figures.
      - The interpolator rows came from a stand-in source whose levels are constants calibrated at
        typical.
      - major
-     - Not fixed yet. The sweep is to be driven by the transistor tank and divider at the corner.
-     - Pending (bench fidelity).
+     - The sweep runs on the transistor tank and divider with the lane's loads, two interpolators
+       half the codes each, every quadrant edge settled for 3 ns. The stand-in deck is removed.
+     - Interpolator step of the blocks and lane benches at every corner. Lane bench runs of commit
+       a4aea16 (schematic): largest step 4.74, 4.48 and 6.54 ps and range 496, 498 and 501 ps at the
+       typical, slow and fast corners. At the fast corner each quadrant's first code steps back by
+       up to 1.18 ps (project row interpolator_monotonic, pending), and the timing model now scales
+       the table to the lane's tank before unwrapping it.
    * - R16
      - The vtune searches returned the end of the range or their last try without checking the
        frequency, and the retimer bench ran at a fixed vtune.
@@ -185,9 +190,13 @@ figures.
    * - R17
      - The even-odd row was measured on a tank loaded by the driver only.
      - major
-     - Not fixed yet. The even-odd, driver-swing and driver-pulse benches are to carry the lane's own
-       loads, and attempts 2 and 3 are to be made on that tank.
-     - Pending (bench fidelity, row even_odd).
+     - The even-odd, driver-swing and driver-pulse decks load the tank with the lane's own clock
+       loads, and the driver bench refuses a deck whose tank loads differ from the tank bench's.
+       Attempts 2 (a 10000-fin varactor) and 3 (a 200-fin pair with a 9000-fin varactor) were made
+       on that tank and not adopted.
+     - Driver step of the blocks bench. On the loaded tank the even-odd figure is 3.37, 3.98 and
+       2.86 ps at the typical, slow and fast corners (note on the driver benches with the lane's
+       loads). Attempts 2 and 3 gave 3.78 and 3.60 ps at the slow corner. The row stays pending.
    * - R18
      - Measurement code could be fooled without failing: readers by column position, duplicate figures
        that override, seeded sampler runs that read the block file, and tests that pass with a wrong
@@ -209,5 +218,10 @@ figures.
        0.3 V while the interpolator gives 0.225 V, and small negative interpolator steps at the
        quadrant changes.
      - minor
-     - Not fixed yet.
-     - Pending (bench fidelity and the crossed corners).
+     - The converter and mux benches are driven at the interpolator's least output swing and high
+       level from the sweep of the same run, and the driver's pulse and swing decks at the chain
+       deck's settled retimer levels. The divider's swing and the interpolator's quadrant edge are
+       not mended.
+     - Project rows divider_swing (at least 0.33 V) and interpolator_monotonic (no negative step),
+       both pending: 0.302 V at the slow corner (note on the divider output swing) and -1.18 ps at
+       the fast corner. The crossed corners are in the document "Crossed corners".

@@ -27,7 +27,7 @@ def trapezoid_pulse(start):
     return AMPLITUDE * (up - down)
 
 
-def agreement(tmp_path, scale):
+def agreement(tmp_path, scale, tap=3):
     bits = prbs7(400)
     wave = synthetic_lane(bits, delay_uis=5, amplitude=AMPLITUDE, rise_uis=RISE_UIS, settle_bits=SETTLE_BITS)
     wave["far_p"], wave["far_n"] = 0.4 + scale * (wave["far_p"] - 0.4), 0.4 + scale * (wave["far_n"] - 0.4)
@@ -42,7 +42,7 @@ def agreement(tmp_path, scale):
     for name in ("a1", "a2"):
         (tmp_path / f"{name}.pwl").write_text("0 0.35 0.35\n1e-6 0.35 0.35\n")
     figures = {"model_responses": str(tmp_path / "far.txt"), "model_steps": str(tmp_path / "steps.txt"),
-               "register_tap_code": 3, "model_bit_start_s": start}
+               "register_tap_code": tap, "model_bit_start_s": start}
     return lane.model_agreement(tmp_path, wave, bits, decision, figures)
 
 
@@ -85,3 +85,8 @@ def test_crosstalk_of_a_source_step_is_the_scaled_step_response():
     far = statistical.crosstalk_waveform(time, source_time, source, response)
     assert far[50 + 200] == pytest.approx(0.8 * response[200], rel=0.02)
     assert np.allclose(far[:50], 0)
+
+
+def test_tap_code_read_back_from_a_log_as_a_float_names_its_column(tmp_path):
+    result = agreement(tmp_path, 1.0, tap=3.0)
+    assert result["model_height_error_pct"] < 1.0
