@@ -96,7 +96,8 @@ def statistical_eye(responses_path, tap_code, even_odd_s, png_path, title):
     right.set_ylim(1e-30, 1)
     right.set_xlabel("phase from pulse peak (UI)")
     right.set_ylabel("error-rate estimate")
-    right.set_title("bathtub at the zero threshold")
+    right.set_title(f"bathtub at 0 V, an estimate at\n{1e12 * statistical.JITTER_RMS:g} ps rms jitter and "
+                    f"{1e3 * statistical.NOISE_RMS:g} mV rms noise", fontsize="medium")
     right.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png_path)
