@@ -58,7 +58,7 @@ def reference(figures, name):
     return f"{figures[name]:.4g}" if name in figures else ""
 
 
-def build_table(rows, study, logs, baseline, reason, commit, prefix, baseline_commit=""):
+def build_table(rows, study, logs, baseline, reason, commit, prefix, baseline_commit="", stopped=None, remark=""):
     seen, unique = set(), []
     for row in rows:
         if row["qualified"] not in seen and row["qualified"].startswith("blocks."):
@@ -87,13 +87,15 @@ def build_table(rows, study, logs, baseline, reason, commit, prefix, baseline_co
         "| Corner | Devices, supply, temperature, passives (R/C/L) | Commit | Command | CPU seconds | Failed steps |",
         "|---|---|---|---|---|---|",
     ]
+    stopped = stopped or {}
     for name in corners:
         figures, path = logs[name]
+        failed = "; ".join(part for part in (failed_steps(path), stopped.get(name, "")) if part)
         lines.append(f"| {name} | {corner_text(study[name])} | {commit} "
                      f"| `signoff sim studies/crossed_corners.toml blocks --corner {name} --out {prefix}_{name}` "
-                     f"| {cpu_seconds(figures):.0f} | {failed_steps(path) or 'none'} |")
+                     f"| {cpu_seconds(figures):.0f} | {failed or 'none'} |")
     lines += ["", "The configuration studies/crossed_corners.toml holds the four corners, so that no file under "
-              "signoff/ carries them.", "", "## Rows", "", header, rule]
+              "signoff/ carries them." + (f" {remark}" if remark else ""), "", "## Rows", "", header, rule]
 
     misses = []
     for row in unique:
@@ -131,6 +133,9 @@ def main(argv=None):
     parser.add_argument("--baseline", help="spec folder of a sign-off run, for the reference columns")
     parser.add_argument("--baseline-commit", default="")
     parser.add_argument("--not-run", action="append", default=[], metavar="FIGURE=REASON")
+    parser.add_argument("--stopped", action="append", default=[], metavar="CORNER=TEXT",
+                        help="a run stopped before its summary line, with what stopped it")
+    parser.add_argument("--remark", default="", help="a sentence on the runs for the document")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv)
 
@@ -154,9 +159,16 @@ def main(argv=None):
         for name in ("tt", "ss", "ff"):
             baseline[name] = read_figures(Path(options.baseline) / "blocks" / name / "command.log")
 
+    stopped = {}
+    for item in options.stopped:
+        name, separator, text = item.partition("=")
+        if name not in logs or not separator or not text:
+            raise StudyError(f"--stopped needs CORNER=TEXT for a corner of the study, not {item!r}")
+        stopped[name] = text
+
     rows, _ = read_rows(options.config, options.root)
     text, misses = build_table(rows, study, logs, baseline, reason, options.commit, options.runs,
-                                options.baseline_commit)
+                                options.baseline_commit, stopped, options.remark)
     Path(options.out).write_text(text)
     for miss in misses:
         print(miss)

@@ -409,3 +409,20 @@ def test_case_not_run_needs_a_known_case_and_a_reason(study):
                              "--baseline", str(tmp_path / "baseline"), "--baseline-commit", "a", "--commit", "b",
                              "--tank", str(tmp_path / "tank"), "--both", str(tmp_path / "both"),
                              "--case-not-run", item, "--out", str(tmp_path / "study.md")])
+
+
+def test_crossed_corner_stopped_at_its_time_limit_says_so(crossed):
+    tmp_path, _ = crossed
+    out = tmp_path / "crossed.md"
+    crossed_corners.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
+                          "--study", str(tmp_path / "study.toml"), "--runs", str(tmp_path / "crossed"),
+                          "--corners", "slow_cold fast_hot_low", "--commit", "ccccccc",
+                          "--not-run", "blocks.stat_eye_width_ui=not run: no model",
+                          "--stopped", "fast_hot_low=stopped at 75 minutes", "--out", str(out)])
+    line = [row for row in out.read_text().splitlines() if row.startswith("| fast_hot_low |")][0]
+    assert line.endswith("| stopped at 75 minutes |")
+    with pytest.raises(crossed_corners.StudyError):
+        crossed_corners.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
+                              "--study", str(tmp_path / "study.toml"), "--runs", str(tmp_path / "crossed"),
+                              "--corners", "slow_cold fast_hot_low", "--commit", "c",
+                              "--stopped", "nokit_corner=text", "--out", str(out)])

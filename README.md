@@ -24,31 +24,44 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 
 ## Results
 
-All figures are from schematic (transistor) simulation in ngspice with estimated wire loads, from the
-sign-off run on a clean clone of commit 4bbe56a on 2026-12-20 (`bash .ci/run`, verdict SIGNOFF OPEN). Nothing is extracted
-from a layout, and the statistical eye is not built yet, so no row here comes from the model. The
-trained codes come from the RTL on the timing model, which is built from the same run's block
-simulations.
+The figures are from the sign-off run on a clean clone of commit e0361ef on 2026-12-20
+(`bash .ci/run`). Each row says whether its figure comes from schematic (transistor) simulation in
+ngspice with estimated wire loads or from the statistical model, which is built from the same run's
+block simulations. Nothing is extracted from a layout. The trained codes come from the RTL on the
+timing model of the same run, and the tap code from the statistical model.
 
-| row | limit | typical | slow | fast | bench |
-|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1028 bits | 0 in 1028 bits | 0 in 1027 bits | lane |
-| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | 229 mV | 171 mV | 272 mV | lane |
-| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | 0.93 UI | 0.91 UI (0.90 on the tank's crossings) | 0.94 UI | lane |
-| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.06 pJ/bit | 0.75 pJ/bit | 1.45 pJ/bit | lane |
-| pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.540 | 0.468 | 0.526 | blocks |
-| even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.52 ps | 4.25 ps, not met | 2.95 ps | blocks |
-| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.71 ps | 1.95 ps | 1.44 ps | blocks |
-| interpolator largest step | at most 8 ps (slow) | 4.44 ps | 5.56 ps | 4.63 ps | blocks |
-| interpolator range | at least 125 ps (slow) | 496 ps | 499 ps | 498 ps | blocks |
-| tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | blocks |
-| statistical eye width at 1e-12 | at least 0.40 UI (model) | not built | not built | not built | |
-| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.8 ps | 47.9 ps | 57.5 ps | blocks |
-| RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | blocks |
-| captured votes change sign at the trained code, A and B (project rows) | within 1 code | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 | blocks |
+| row | limit | typical | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1027 bits | 0 in 1027 bits | 0 in 1027 bits | schematic | lane |
+| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | 226 mV | 174 mV | 266 mV | schematic | lane |
+| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | 0.93 UI | 0.92 UI | 0.94 UI | schematic | lane |
+| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.07 pJ/bit | 0.76 pJ/bit | 1.47 pJ/bit | schematic | lane |
+| model against transistors, eye height of the same bits | within 20 % | +1.1 % | +0.9 % | +3.2 % | model and schematic | lane |
+| statistical eye width at 1e-12, aggressors on | at least 0.40 UI (slow) | 0.792 UI | 0.776 UI | 0.808 UI | model | blocks |
+| statistical eye height at 1e-12, aggressors on |  | 198 mV | 148 mV | 239 mV | model | blocks |
+| eye height lost to crosstalk (stretch) | at most 15 % (slow) | 3.1 % | 4.1 % | 2.4 % | model | blocks |
+| tap code chosen by the model |  | 15 | 15 | 14 | model | blocks |
+| pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.573 | 0.472 | 0.625 | schematic | blocks |
+| even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.37 ps | 3.98 ps | 2.86 ps | schematic | blocks |
+| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.61 ps | 1.91 ps | 1.33 ps | schematic | blocks |
+| interpolator largest step | at most 8 ps (slow) | 4.73 ps | 4.47 ps | 6.53 ps | schematic | blocks |
+| interpolator range | at least 125 ps (slow) | 496 ps | 497 ps | 501 ps | schematic | blocks |
+| tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | schematic | blocks |
+| interpolator least step (project row) | at least 0 ps | 3.10 ps | 2.22 ps | -1.17 ps | schematic | blocks |
+| divider swing (project row) | at least 0.33 V | 0.377 V | 0.302 V | 0.423 V | schematic | blocks |
+| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.8 ps | 49.4 ps | 57.5 ps | schematic | blocks |
+| RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | model of the schematic | blocks |
+| captured votes change sign at the trained code, A and B (project rows) | within 1 code | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 | schematic | blocks |
 
-A short transistor run proves no low error rate: the lane compares about 1000 bits, and ngspice's
-devices carry no noise in a transient. Error rates will come from the model, as estimates.
+The statistical eye is an estimate at 1e-12, with 0.5 ps rms Gaussian jitter on the tank, 1 mV rms
+Gaussian noise at the far end, and the even-odd difference of the same run as a dual-Dirac (the model
+description). A short transistor run proves no low error rate: the lane compares about 1000 bits,
+and ngspice's devices carry no noise in a transient.
+
+The model's eye of the lane's own bits lies 1.1, 0.9 and 3.2 % above the transistor eye at the
+typical, slow and fast corners, with an rms waveform difference of 5.1, 3.7 and 10.1 mV. The pad
+swing rose from 0.540, 0.468 and 0.526 Vppd in the sign-off run of commit 4bbe56a, because the driver
+benches now drive the data pairs at the retimer's own levels (note on the model's agreement).
 
 Training in the same run (RTL on the timing model, read slot 0, seed 1), and the chain deck:
 
@@ -56,14 +69,36 @@ Training in the same run (RTL on the timing model, read slot 0, seed 1), and the
 |---|---|---|---|
 | captured flip A, B (chain deck) | 82.5, 98.5 | 105.5, 121.5 | 88.5, 108.5 |
 | trained codes A, B | 82, 98 | 105, 121 | 88, 108 |
-| capture A setup, hold | 54.8, 62.0 ps | 49.7, 64.0 ps | 57.8, 60.1 ps |
-| capture B setup, hold | 55.1, 60.8 ps | 47.9, 61.5 ps | 57.5, 59.9 ps |
+| tap code written and read back | 15 | 15 | 14 |
 | tank of the chain deck | 8.024 GHz | 8.022 GHz | 8.027 GHz |
+| lane bit rate (fitted clock) | 15.96 Gb/s | 15.97 Gb/s | 15.96 Gb/s |
+| tank timing error against the fitted clock, peak to peak | 1.76 ps | 1.43 ps | 1.96 ps |
 
 At the fast corner B's flip lies 20 codes above A's, against the plan's 16 plus or minus 3, and B's
 8-code search still reaches it.
 
 ![training at the slow corner](doc/training_trace_ss.png)
+
+![statistical eye at the slow corner](doc/statistical_eye_ss.png)
+
+## Studies
+
+Three studies run outside CI, each from a make target, and write a table in doc/ that names its runs.
+
+- Wire study (`make wire-study`, doc/wire_study.md). With every wire doubled (wire_tank = 2 and
+  wire_local = 2), the lane at the slow and fast corners still sends 1027 and 1026 bits without
+  error, with far-end eyes of 173 and 265 mV against 174 and 266 mV at x1, and the tank's highest
+  frequency falls from 8.95 to 8.49 GHz at the slow corner. At the typical corner the chain deck
+  stops with a time step too small at a capture flop, so that run has no lane. The runs with only
+  the tank wires doubled were not made.
+- Crossed corners (`make crossed-corners`, doc/crossed_corners.md). At slow devices and 0 C, and at
+  fast devices with 100 C and 0.665 V, every step runs but the converter bench at slow and cold,
+  whose operating point does not converge, and every row holds but even-odd (4.27 and 3.41 ps) and
+  the interpolator's least step at the fast, hot corner (-0.34 ps). With the passives at the
+  opposite extreme of the transistors the tank cannot reach 8.0 GHz (8.20 to 10.08 GHz and 6.08 to
+  7.83 GHz), so every step that tunes it fails there.
+- Supply ripple (`make supply-ripple`). Not run to its end: its runs were stopped to give the
+  machine to the sign-off run.
 
 ## Operation
 
@@ -158,27 +193,29 @@ Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 | clamp_on_wrapped_code | the loop's clamp written on the wrapped 7-bit code | logic_bench |
 | pad_capacitance_unit | the channel generator writes every pad and ESD capacitance as 1.5 pF instead of 150 fF (rebuilt by `make channel`) | statistical_eye_width at the slow corner |
 
-CPU seconds of each step of the lane bench in the sign-off run of commit 4bbe56a, one core a corner,
-with seven benches side by side on 8 cores (the blocks bench runs the same block steps and then the
-vote scan).
+CPU seconds of each step in the sign-off run of commit e0361ef, one core a bench and corner, with
+six benches side by side on 8 cores.
 
-| step | typical | slow | fast |
-|---|---|---|---|
-| tank | 110 | 115 | 143 |
-| driver (swing, even-odd, 8 seeds) | 136 | 123 | 133 |
-| tap weight | 79 | 82 | 78 |
-| divider and converters | 372 | 370 | 374 |
-| interpolator, 128 codes | 444 | 459 | 468 |
-| mux4, retimer, edge sampler | 260 | 262 | 249 |
-| chain deck (tank search, locate and flip runs) | 581 | 545 | 577 |
-| training on the model (Icarus) | 1 | 1 | 1 |
-| vote scan, blocks bench only | 867 | 777 | 842 |
-| lane, 1180 bits simulated | 3120 (2.64 s a bit) | 2976 (2.52 s a bit) | 3212 (2.72 s a bit) |
+| step | blocks, typical | blocks, slow | blocks, fast | lane, typical | lane, slow | lane, fast |
+|---|---|---|---|---|---|---|
+| tank | 131 | 144 | 135 | | | |
+| divider and converters | 299 | 276 | 300 | | | |
+| interpolator, 128 codes on the tank and divider | 623 | 566 | 565 | 739 | 773 | 725 |
+| mux4, retimer, edge sampler, converter | 340 | 308 | 330 | | | |
+| chain deck (tank search, locate and flip runs) | 822 | 731 | 789 | 831 | 713 | 803 |
+| driver on the loaded tank (the lane bench leaves out the seeds and swing points) | 727 | 590 | 638 | 388 | 347 | 385 |
+| model (pad pulses at 16 tap codes, channel steps, statistical eyes) | 589 | 640 | 631 | 548 | 577 | 552 |
+| training on the model (Icarus) | 2 | 1 | 2 | 1 | 1 | 2 |
+| vote scan | 966 | 894 | 970 | | | |
+| lane, 1180 bits simulated | | | | 2235 (1.89 s a bit) | 2182 (1.85 s a bit) | 2256 (1.91 s a bit) |
 
-The run ended SIGNOFF OPEN (exit 0) in about 90 minutes of wall time, with every failing row on the
-pending list and the planted logic fault caught. Each lane took about 52 minutes of wall time beside the other benches,
-against 22 minutes for the lane of commit 1514ac9, which had no capture or hand-over flip-flops. The
-slow corner's tank wandered 1.4 ps peak to peak (0.32 ps rms) against the fitted clock, at 15.98 Gb/s.
+The benches took about 78 minutes of wall time. The sign-off then plants each fault in a copy and runs
+again the bench that must catch it, and the blocks bench at the slow corner, which catches the pad
+capacitance fault, runs alone for about 50 minutes more. The whole CI run therefore takes about two
+hours, over the 90 minutes that it should stay under. The lane step costs 30 % less than in the
+sign-off run of commit 4bbe56a (note on the lane deck's time step), but the interpolator sweep on the
+transistor tank and divider, the driver on the loaded tank and the model step together add about 25
+minutes to each blocks bench.
 
 ## Commands
 
@@ -193,6 +230,9 @@ On a fresh machine of the chip kind (ngspice, Icarus, the ASAP7 kit and signoff 
 | `make logic` | the logic bench (training cases, reset test, PRBS datapath) |
 | `make plots CORNER=ss` | eye, interpolator step and training trace plots of the lane bench run of that corner |
 | `make check` | the whole sign-off |
+| `make wire-study` | the lane and block steps with the tank wires and then every wire doubled, at the three corners, and the table (about 12 CPU hours) |
+| `make crossed-corners` | every block step at the four crossed corners, and the table (about 4 CPU hours) |
+| `make supply-ripple` | the tank and the lane at typical with 20 mV of supply ripple, and the table |
 
 `bash .ci/run` installs the Python packages of `requirements.txt` and runs `make test` and then
 `signoff run signoff/codat.toml`. The channel is built by `channel/build.py` with scikit-rf, and its
@@ -209,3 +249,7 @@ ngspice ladder (`channel/stripline.sp`) is generated by that script.
 | doc/eye_tt.png | far-end eye at typical from the sign-off run of commit 1514ac9, folded on the tank's crossings |
 | doc/training_trace_ss.png | code against step for A and B, training on the slow corner's model |
 | doc/interpolator_steps_ss.png | interpolator steps over 128 codes at the slow corner |
+| doc/statistical_eye_ss.png | statistical eye and bathtub at the slow corner (model estimate at 0.5 ps rms jitter and 1 mV rms noise), from the model step run again on the corner files of the lane bench run of commit a4aea16 with the settled retimer levels |
+| doc/model.md | the statistical eye model, its equations and what it leaves out |
+| doc/wire_study.md | every wire load doubled, each row's margin at x1 and x2 (`make wire-study`) |
+| doc/crossed_corners.md | the block steps at the crossed corners (`make crossed-corners`) |
