@@ -165,9 +165,10 @@ figures.
        crossings over the compared span. The tank-folded width and the tank's timing error against the
        fitted clock are printed beside them.
      - Measurement test with a 20 ps wander common to clock and data (about 1.0 UI on the tank fold,
-       0.36 UI on the fixed-rate fold). The supply-ripple study (20 mV on vdd at 100 MHz and as a
-       1 Gb/s PRBS square, tank and lane at typical) is built, but its runs were stopped before their
-       end and stay pending.
+       0.36 UI on the fixed-rate fold). Supply-ripple study at typical (20 mV on vdd at 100 MHz and
+       as a 1 Gb/s PRBS square): the tank wanders 18.5 and 35.5 ps peak to peak against the fitted
+       clock and the fixed-rate eye narrows to 0.68 and 0.41 UI, with no bit error. The tank needs a
+       quiet supply of its own (pending).
    * - R15
      - The interpolator rows came from a stand-in source whose levels are constants calibrated at
        typical.

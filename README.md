@@ -97,8 +97,11 @@ Three studies run outside CI, each from a make target, and write a table in doc/
   the interpolator's least step at the fast, hot corner (-0.34 ps). With the passives at the
   opposite extreme of the transistors the tank cannot reach 8.0 GHz (8.20 to 10.08 GHz and 6.08 to
   7.83 GHz), so every step that tunes it fails there.
-- Supply ripple (`make supply-ripple`). Not run to its end: its runs were stopped to give the
-  machine to the sign-off run.
+- Supply ripple (`make supply-ripple`, doc/supply_ripple.md). With 20 mV peak to peak on vdd at
+  typical the free-running tank wanders 18.5 ps (100 MHz sine) and 35.5 ps (1 Gb/s PRBS square) peak to
+  peak against a fitted clock. The lane still sends 1027 bits without error, but the far-end eye on
+  the fitted clock narrows from 0.93 to 0.68 and 0.41 UI, below the specification's 0.55 UI for the
+  PRBS case. The tank needs a quiet supply of its own.
 
 ## Operation
 
