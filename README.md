@@ -25,7 +25,8 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 ## Results
 
 The figures are from the sign-off run on a clean clone of commit e0361ef on 2026-12-20
-(`bash .ci/run`). Each row says whether its figure comes from schematic (transistor) simulation in
+(`bash .ci/run`, 8408 s of wall time, exit 0). Its last line was "SIGNOFF OPEN codat (not signed
+off)": every failing item stands on signoff/pending, and both planted faults were caught. Each row says whether its figure comes from schematic (transistor) simulation in
 ngspice with estimated wire loads or from the statistical model, which is built from the same run's
 block simulations. Nothing is extracted from a layout. The trained codes come from the RTL on the
 timing model of the same run, and the tap code from the statistical model.
@@ -214,8 +215,8 @@ six benches side by side on 8 cores.
 
 The benches took about 78 minutes of wall time. The sign-off then plants each fault in a copy and runs
 again the bench that must catch it, and the blocks bench at the slow corner, which catches the pad
-capacitance fault, runs alone for about 50 minutes more. The whole CI run therefore takes about two
-hours, over the 90 minutes that it should stay under. The lane step costs 30 % less than in the
+capacitance fault, runs alone for about 50 minutes more. The whole CI run took 8408 s (140 minutes),
+over the 90 minutes that it should stay under. The lane step costs 30 % less than in the
 sign-off run of commit 4bbe56a (note on the lane deck's time step), but the interpolator sweep on the
 transistor tank and divider, the driver on the loaded tank and the model step together add about 25
 minutes to each blocks bench.
