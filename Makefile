@@ -5,6 +5,7 @@ SIGNOFF_CONFIG = signoff/codat.toml
 
 .PHONY: build rtl channel test lane blocks logic lane-vtune-offset plots check clean
 .PHONY: wire-study wire-study-table crossed-corners crossed-corners-table supply-ripple supply-ripple-table
+.PHONY: datasheet
 
 build: rtl channel
 
@@ -144,3 +145,12 @@ build/ripple_%.done: | build
 	rm -rf build/ripple_$*
 	-signoff sim studies/supply_ripple.toml $* --corner tt --out build/ripple_$* -D codes=$(RIPPLE_CODES)
 	touch $@
+
+# DATASHEET
+# The rows table of doc/datasheet.md from the spec folder of one sign-off run. DATASHEET_RUN names that run
+# in the document, so it must be given, e.g. DATASHEET_RUN="sign-off run of commit e0361ef".
+DATASHEET_FOLDER ?= build/signoff/codat/spec
+DATASHEET_RUN ?=
+
+datasheet:
+	$(PYTHON) studies/datasheet_rows.py $(DATASHEET_FOLDER) --run "$(DATASHEET_RUN)" --datasheet doc/datasheet.md

@@ -5,5 +5,6 @@
 | training_ss.hex | model/timing.py (command in its first line) | the sign-off run of commit 4bbe56a on a clean clone, blocks bench at the slow corner |
 | training_ss_phase.csv | benches/bench_interpolator.py, copied unchanged | the same run, interpolator step of the slow corner's blocks bench |
 | training_synthetic.hex | tests/make_training_case.py | an ideal step around fixed flips, for the bench's own tests |
+| datasheet_values.csv | typed in | a made-up run with known margins, worst corners in both orders and rows left out, for the datasheet generator's tests |
 
-The CSV has no comment line, because the interpolator table's reader takes only its header and rows.
+Neither CSV has a comment line, because the interpolator table's reader and the datasheet generator take only a header and rows.
