@@ -1,0 +1,306 @@
+# CODAT transmitter lane datasheet
+
+CODAT is a 16 Gb/s NRZ transmitter lane for compute chiplets that link to a neighbour across an organic package. It is a pre-layout design on ASAP7 0.7 V FinFETs with predictive models. An 8 GHz LC tank gates the tails of the final 2:1 CML driver directly, and the tank's capacitance absorbs the driver's tail gates, so no clock buffer follows the oscillator. The pad runs at half rate (two 8 Gb/s streams, one on each tank phase) and the muxes at quarter rate (eight 2 Gb/s streams on quadrature 2 GHz phases). A phase interpolator places the mux windows of each 8 Gb/s stream, and the training logic sets its code from an edge sampler on that stream.
+
+The IP is delivered as hand-written SPICE subcircuits wired by one lane top, the SystemVerilog logic, the channel model that it was verified into, and the statistical eye model. No block is drawn yet. Every analog figure in this datasheet comes from schematic simulation in ngspice with estimated wire loads, or from the statistical model, and each says which. The figures are from the sign-off run of commit e0361ef unless another run is named. That run ended with the verdict SIGNOFF OPEN (not signed off), because three rows were missed and three could not be measured (see Unmet rows).
+
+## Block diagram
+
+```
+ st0..st7 --> launch flops --> mux4 A, B --> retimers A, B --> driver 2:1 --> pad_p, pad_n
+ (2 Gb/s)    [ck90, ck270]      ^    |      and tap latches    and tap
+                                |    |      [ckp, ckn]         [ckp, ckn], tap3..tap0
+                                |    |
+                                |    +--> edge samplers A, B --> capture flops --> vote_a, vote_b
+                                |         [ckp, ckn]             [m, h, ck90]
+                                |
+ qa, sa, qb, sb --> interpolators A, B
+                                ^
+                                | I, Q (2 GHz)
+                                |
+ vtune --> tank (8 GHz) --> divider /4 --> ck90, ck270, m, h
+              |
+              +--> ckp, ckn to the retimers, tap latches, edge samplers and driver tails
+```
+
+Clock inputs of a block are in brackets. The launch, capture and hand-over flip-flops and the data inverters are the kit's cells, and every other block is a hand-written subcircuit. The retimer of stream A is transparent while ckn is high and holds while the driver selects A on ckp, and stream B is its mirror image. Each tap latch holds its stream's previous bit for the post-cursor tap.
+
+## Ports
+
+### Lane
+
+The lane top is the subcircuit codat_lane in spice/lane.sp.
+
+| port | direction | width | use |
+|---|---|---|---|
+| vtune | in | 1 | tank tuning voltage from 0 to vdd, into the varactor through 1 kohm inside the tank |
+| ck90 | out | 1 | 2 GHz rail-to-rail clock (the divider's 90 degree phase) that clocks the logic, loaded by 2 fF in the lane testbench |
+| st0 to st7 | in | 8 | 2 Gb/s rail-to-rail data from the logic's 16:8 stage, st0 to st3 for the four windows of mux A and st4 to st7 for mux B |
+| qa1, qa0 | in | 2 | quadrant of interpolator A (code bits 6 and 5), static |
+| sa0 to sa30 | in | 31 | step of interpolator A (code bits 4 to 0) as a thermometer code, sa(j) high for every j below the step |
+| qb1, qb0, sb0 to sb30 | in | 33 | the same for interpolator B |
+| tap3 to tap0 | in | 4 | driver post-cursor tap weight, binary, static |
+| pad_p, pad_n | out | 2 | CML output with 50 ohm to vdd on each leg |
+| vote_a, vote_b | out | 2 | edge samples of streams A and B on ck90, each loaded by one INVx1 in the lane testbench |
+| vdd, vss | supply | 2 | 0.7 V supply and ground of every block |
+
+The logic gives each interpolator a 7-bit code (a quadrant and one of 32 steps). No decoder from code_a and code_b to the quadrant and thermometer lines is part of the IP yet. Every testbench holds those lines, and the tap lines, from sources through 1 kohm at the levels of the code, as a register output would drive them.
+
+### Logic
+
+The logic top is the module lane_logic in rtl/lane_logic.sv. It runs on the 2 GHz clock with a 1 GHz word enable and carries a 16-bit word.
+
+| port | direction | width | use |
+|---|---|---|---|
+| clock | in | 1 | 2 GHz, from ck90 |
+| reset_n | in | 1 | asynchronous reset, released on the clock through two flip-flops |
+| register_write | in | 1 | write strobe |
+| register_address | in | 4 | register address |
+| register_write_data | in | 16 | data written |
+| register_read_data | out | 16 | read data, registered, one cycle after the address |
+| edge_a, edge_b | in | 1 each | edge samples, from vote_a and vote_b |
+| loopback | in | 16 | returned word for the PRBS checker, bit 0 first in time |
+| code_a, code_b | out | 7 each | interpolator codes |
+| tap | out | 4 | driver tap weight, to tap3 to tap0 |
+| streams | out | 8 | data streams, bit k to st(k) |
+
+No receiver is part of the IP. The lane testbench ties loopback to 0, and the PRBS7 and PRBS31 checkers are exercised by the logic bench.
+
+## Registers
+
+The register port, the behaviour of the codes and the checker's counting are described in [Lane registers](registers.md). The map is:
+
+| address | register | contents | reset value | access |
+|---|---|---|---|---|
+| 0x0 | control | train (bit 0), prbs31 (bit 1), check (bit 2) | 0 | read/write, train reads 1 while training |
+| 0x1 | code_a | code in use by interpolator A (6:0) | 92 | read/write, a write is dropped while training |
+| 0x2 | code_b | code in use by interpolator B (6:0) | 108 | read/write, a write is dropped while training |
+| 0x3 | reset_code_a | reset code of A (6:0), B's is this plus 16 | 92 | read/write |
+| 0x4 | tap | driver tap weight (3:0) | 0 | read/write |
+| 0x5 | status | locked_a, locked_b (1:0), timed_out_a, timed_out_b (3:2), rotation_a (6:4), rotation_b (10:8) | 0 | read only |
+| 0x6 | steps | steps of A's and B's last training (7:0, 15:8) | 0 | read only |
+| 0x7 | errors_low | PRBS checker error count, bits 15:0 | 0 | read only |
+| 0x8 | errors_high | PRBS checker error count, bits 31:16, saturating | 0 | read only |
+
+## Operation
+
+After reset the logic sends PRBS7 with each interpolator at its reset code. Writing 1 to train starts training. Each 8 Gb/s stream then carries a step of period 8 bits, each edge sampler decides at every bit boundary of its stream, and the loop moves its code by one toward the majority of 32 votes. A loop locks when its last eight reversals lie on two adjacent codes and one of them averaged at least 24 of 32 votes. Stream A trains first, and B starts from A's lock plus 16 codes (half a tank period). A loop that reaches its clamp (18 codes for A, 8 for B) or passes 128 steps sets its time-out flag and returns to its reset code. PRBS is sent again when training ends.
+
+The tap weight is chosen by the statistical model as the code with the widest eye at 1e-12 and written through the register block. In the sign-off run it chose 15, 15 and 14 at the typical, slow and fast corners.
+
+In the sign-off the training RTL runs in Icarus on the timing model of each corner, and the codes that it finds are applied to the transistor lane. The transistor lane carries PRBS7 from the real logic, which runs inside ngspice through d_cosim on the lane's own ck90. It is not trained in closed loop on transistors.
+
+## Operating conditions
+
+| corner | devices | vdd | temperature | R, C and L scale |
+|---|---|---|---|---|
+| tt | typical | 0.70 V | 25 C | 1.00, 1.00, 1.00 |
+| ss | slow | 0.665 V | 100 C | 1.15, 1.15, 1.10 |
+| ff | fast | 0.735 V | 0 C | 0.85, 0.85, 0.90 |
+
+The supply is 0.7 V plus or minus 5 %, from 0 to 100 C. Resistors, capacitors and the inductor are ideal, because ASAP7 has no passive devices, and they take the scale factors above (a 15 % spread for R and C, 10 % for L). Rows are judged at the slow corner unless the specification states another, and the rows table gives the corners of each.
+
+- Wire loads are 0.15 fF on every net inside a block and 2 fF on every net from a tank node to a mux, latch, sampler or divider. The tank rows are measured with the tank nets doubled.
+- The even_odd row takes a 15 mV threshold offset on each negative-gm, clock and tail device in the worst direction, plus a 5 % amplitude imbalance between the tank nodes. The even_odd_mismatch row takes 8 fixed seeds with 5 mV sigma on every transistor instead.
+- The channel is 25 mm of coupled differential stripline with 8 dB of loss at 8 GHz, 150 fF of pad and ESD capacitance on each leg at both ends, and a 100 ohm far-end termination. A pair on each side carries an uncorrelated PRBS from bench sources at 0.4 Vppd with 15 ps edges. The channel is the project's own model, and no compliance with a standard is claimed.
+
+## Results
+
+Every row of the specification and every project row is listed below with its figure at each corner. Each figure carries one of these source tags.
+
+| source | meaning |
+|---|---|
+| schematic | transistor simulation in ngspice with the kit's predictive models and estimated wire loads, with no layout extracted |
+| model estimate | the statistical eye of the [Statistical eye model](model.md), built from the same run's block simulations at the same corner, whose error rates are estimates at 1e-12 that assume 0.5 ps rms Gaussian tank jitter, 1 mV rms Gaussian far-end noise, and the even-odd difference of the same run as a dual-Dirac |
+| model against schematic | the model's eye of the exact bits that the transistor lane sent, compared with the transistor eye of the same bits |
+| RTL on the timing model | the training RTL in Icarus on the timing model of the corner, which is built from the run's interpolator and chain decks |
+| RTL on the timing model against schematic | the lock of that training compared with the flip of the captured votes in the chain deck, which is on transistors |
+| RTL in Icarus | the logic bench, on which no corner bears |
+| routed logic | the kit's OpenROAD flow, which had not been built at commit e0361ef |
+
+The transistor lane compares 1027 bits at each corner. ngspice's devices are silent in transient, so the PRBS rows prove no low error rate, and every error rate in this datasheet is the model's estimate. The far-end eye is folded on a fixed-rate clock fitted to the tank's crossings over the compared bits, as a reference clock recovery would see it.
+
+<!-- BEGIN ROWS TABLE -->
+Generated by `make datasheet` (studies/datasheet_rows.py) from the sign-off run of commit e0361ef.
+
+A figure in parentheses was printed by the bench at a corner where the row is not judged, and takes no part in the margin. An empty cell is a corner where the row is not judged and the run printed no figure. The worst margin is the distance to the nearer limit in the row's unit, at the judged corner where it is least, and it is negative where the row is missed. A flag row has margin 0 when it holds.
+
+### Specification rows
+
+| Row | About | Limit | tt | ss | ff | Worst margin | Source | Status | Reason |
+|---|---|---|---|---|---|---|---|---|---|
+| prbs_typical | PRBS through pads and channel, every block on transistors, typical corner | at most 0 errors | 0 | (0) | (0) | 0 errors at tt | schematic | met |  |
+| prbs_corners | PRBS through pads and channel, every block on transistors, every corner | at most 0 errors | 0 | 0 | 0 | 0 errors at tt | schematic | met |  |
+| prbs_length | bits compared with those sent in the transistor lane run | at least 1000 bits | 1027 | 1027 | 1027 | 27 bits at tt | schematic | met |  |
+| far_eye_height | far-end eye height, both aggressors on, trained codes | at least 60 mV | (226) | 174.4 | (266) | 114.4 mV at ss | schematic | met |  |
+| far_eye_width | far-end eye width, both aggressors on, trained codes | at least 0.55 UI | (0.9297) | 0.9219 | (0.9375) | 0.3719 UI at ss | schematic | met |  |
+| far_eye_width_stretch | far-end eye width on transistors, stretch goal | at least 0.6 UI | (0.9297) | 0.9219 | (0.9375) | 0.3219 UI at ss | schematic | met (stretch) |  |
+| energy | energy per bit of the whole lane, tank and dividers included | at most 3.2 pJ/bit | 1.069 | (0.7554) | (1.47) | 2.131 pJ/bit at tt | schematic | met |  |
+| model_agreement | model against transistors on far-end eye height, same bits | at most 20 % | 1.095 | 0.9294 | 3.218 | 16.78 % at ff | model against schematic | met |  |
+| pad_swing | pad swing into 100 ohm, tap off | at least 0.3 Vppd | (0.5729) | 0.4715 | (0.6253) | 0.1715 Vppd at ss | schematic | met |  |
+| even_odd | even-odd bit-width difference, tank and driver bench, stated mismatch, before trim | at most 3 ps | (3.374) | 3.982 | (2.859) | -0.9819 ps at ss | schematic | missed | 3.98 ps at the slow corner on the lane-loaded tank against at most 3 ps; three recorded attempts (design notes on even-odd bit width, attempts 1 to 3) reached 3.60 ps at best, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted; analysis (R1) puts a rail-to-rail CMOS tank at about 3.6 ps, so a trim of the tail offset is the remaining fix |
+| even_odd_mismatch | even-odd bit-width difference, tank and driver bench, worst of 8 fixed seeds with delvtrand sigma 5 mV on every transistor, before trim | at most 3 ps | (1.606) | 1.914 | (1.331) | 1.086 ps at ss | schematic | met |  |
+| interpolator_step | largest interpolator step over all codes | at most 8 ps | (4.732) | 4.473 | (6.534) | 3.527 ps at ss | schematic | met |  |
+| interpolator_range | interpolator range over all codes | at least 125 ps | (495.9) | 497.2 | (500.9) | 372.2 ps at ss | schematic | met |  |
+| tank_reaches_low | lowest tank frequency in the varactor range, tank-net loads doubled | at most 8 GHz | 7.137 | 7.323 | 6.835 | 0.6772 GHz at ss | schematic | met |  |
+| tank_reaches_high | highest tank frequency in the varactor range, tank-net loads doubled | at least 8 GHz | 8.948 | 8.953 | 8.886 | 0.8862 GHz at ff | schematic | met |  |
+| statistical_eye_width | statistical eye width at 1e-12, aggressors on (model estimate) | at least 0.4 UI | (0.792) | 0.776 | (0.808) | 0.376 UI at ss | model estimate | met |  |
+| crosstalk_cost | eye height lost to crosstalk, stretch goal (model estimate) | at most 15 % | (3.139) | 4.132 | (2.45) | 10.87 % at ss | model estimate | met (stretch) |  |
+| logic_bench | self-checking logic bench around the model, calibration failure case included | at most 0 failures | 0 |  |  | 0 failures at tt | RTL in Icarus | met |  |
+| logic_cases | cases run by the logic bench: every read slot, both ends of the search span, and a calibration that cannot succeed | at least 10 cases | 25 |  |  | 15 cases at tt | RTL in Icarus | met |  |
+| reset_unknowns | outputs unknown after reset in Icarus | at most 0 outputs | 0 |  |  | 0 outputs at tt | RTL in Icarus | met |  |
+| setup_slack | worst setup slack over the slow and fast corners with 5% derate, routed | at least 0 ps | not measured |  |  |  | routed logic | not measured | the logic has not been through the kit's OpenROAD flow yet |
+| hold_slack | worst hold slack over the slow and fast corners with 5% derate, routed | at least 0 ps | not measured |  |  |  | routed logic | not measured | the logic has not been through the kit's OpenROAD flow yet |
+| route_violations | violations left by the detailed router | at most 0 violations | not measured |  |  |  | routed logic | not measured | the logic has not been through the kit's OpenROAD flow yet |
+
+### Project rows
+
+| Row | About | Limit | tt | ss | ff | Worst margin | Source | Status | Reason |
+|---|---|---|---|---|---|---|---|---|---|
+| divider_swing | least swing of the divider outputs, divider bench, a tenth above the 0.3 V that the interpolators and converters are designed for | at least 0.33 V | 0.3772 | 0.3022 | 0.4233 | -0.02777 V at ss | schematic | missed | 0.302 V at the slow corner against 0.33 V; smaller I and Q filter capacitors win the swing but make the interpolator step back at the fast corner (design note on the divider output swing) |
+| interpolator_monotonic | least interpolator step over the 128 codes, quadrant edges included, on the transistor tank and divider | at least 0 ps | 3.097 | 2.221 | -1.173 | -1.173 ps at ff | schematic | missed | -1.17 ps at the fast corner (and -0.34 ps at the crossed fast, hot, low-supply corner), at the first code of each quadrant (0, 32, 64, 96), where the mixer's weights hand over to the next pair of phases; the quadrant edge is not mended yet |
+| capture_timing | least setup or hold of the two edge-sample capture flops, chain deck across the captured flip | at least 25 ps | 54.83 | 49.4 | 57.54 | 24.4 ps at ss | schematic | met |  |
+| training_lock_a | stream A locked by the RTL's training on the timing model of the corner | at least 1 flag | 1 | 1 | 1 | 0 flag at tt | RTL on the timing model | met |  |
+| training_lock_b | stream B locked by the RTL's training on the timing model of the corner | at least 1 flag | 1 | 1 | 1 | 0 flag at tt | RTL on the timing model | met |  |
+| model_lock_a | RTL lock of stream A on the model against the chain deck's captured flip, modulo one tank period (32 codes) | -2 to 2 codes | -0.5 | -0.5 | -0.5 | 1.5 codes at tt | RTL on the timing model against schematic | met |  |
+| model_lock_b | RTL lock of stream B on the model against the chain deck's captured flip, modulo one tank period (32 codes) | -2 to 2 codes | -0.5 | -0.5 | -0.5 | 1.5 codes at tt | RTL on the timing model against schematic | met |  |
+| scan_flip_a | captured votes of stream A change sign within one code of the trained code, chain deck | at most 1 codes | 0.5 | 0.5 | 0.5 | 0.5 codes at tt | schematic | met |  |
+| scan_flip_b | captured votes of stream B change sign within one code of the trained code, chain deck | at most 1 codes | 0.5 | 0.5 | 0.5 | 0.5 codes at tt | schematic | met |  |
+<!-- END ROWS TABLE -->
+
+## Unmet rows
+
+Three rows were missed and three were not measured in the sign-off run of commit e0361ef. Each stands on the pending list with its reason.
+
+- even_odd is 3.98 ps at the slow corner against at most 3 ps. Three recorded attempts ([Even-odd bit width, attempts 1 to 3](notes/even-odd-attempt-1.md)) reached 3.60 ps at best, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted. Analysis puts a rail-to-rail CMOS tank at about 3.6 ps ([Design review of the lane plan](design_review.rst), row R1), so a trim of the tail offset is the remaining fix. With 5 mV sigma of random mismatch on every transistor the row holds (even_odd_mismatch, 1.91 ps).
+- divider_swing, a project row, is 0.302 V at the slow corner against 0.33 V, which is a tenth above the 0.3 V that the interpolators and converters are designed for. Smaller I and Q filter capacitors win the swing but make the interpolator step back at the fast corner ([Divider output swing at the slow corner](notes/divider-output-swing.md)).
+- interpolator_monotonic, a project row, is -1.17 ps at the fast corner. The step back is at the first code of each quadrant (0, 32, 64, 96), where the mixer's weights hand over to the next pair of phases, and it is not mended yet. The largest step and the range hold at every corner.
+- setup_slack, hold_slack and route_violations were not measured, because the logic had not been through the kit's OpenROAD flow at that commit and the configuration had no flow bench.
+
+## Known limitations
+
+The pending list holds these items beside the unmet rows.
+
+- The tank cannot reach 8.0 GHz with the passives and the transistors at opposite extremes, as described under Crossed corners.
+- The tank runs free on the lane's supply, so supply ripple moves the bit timing, as described under Supply ripple.
+- The fixed part of the tank capacitance is 119 to 165 fF a node against a budget of 100 fF. Both tank rows still hold.
+- The edge sampler's offset from five fixed seeds is 5.0 to 5.7 mV rms against a budget of 5 mV.
+- The bias reference carries 50 uA, not the 0.2 mA of its budget, because four fins cannot carry 0.2 mA below vdd.
+
+The IP has no decoder from the logic's codes to the interpolator lines and no receiver, as described under Ports. Neither stands on the pending list, and the specification leaves a matching receiver for later work.
+
+## Energy
+
+Energy per bit is the lane's supply current times vdd over the bit rate of the fitted clock. It covers every transistor block of the lane, from the tank, bias and divider to the driver and edge samplers, with the kit's flip-flops. It leaves out the logic, which runs in Icarus, the code and tap lines, which are held by sources, and the aggressors' bench sources. The figures are from the lane bench of the sign-off run of commit e0361ef (schematic). The specification judges the typical corner, at most 3.2 pJ/bit.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lane supply current | 24.37 mA | 18.14 mA | 31.92 mA |
+| bit rate of the fitted clock | 15.96 Gb/s | 15.97 Gb/s | 15.96 Gb/s |
+| energy per bit | 1.069 pJ/bit | 0.7554 pJ/bit | 1.470 pJ/bit |
+
+## Statistical eye and model agreement
+
+The statistical eye figures are from the model step of the blocks bench, and the agreement figures from the lane bench, both in the sign-off run of commit e0361ef. The model's eye of the lane's own bits lay above the transistor eye at every corner.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| statistical eye width at 1e-12, aggressors on | 0.792 UI | 0.776 UI | 0.808 UI | model estimate |
+| statistical eye height at 1e-12, aggressors on | 197.5 mV | 148.5 mV | 238.9 mV | model estimate |
+| eye height lost to crosstalk | 3.139 % | 4.132 % | 2.45 % | model estimate |
+| tap code chosen | 15 | 15 | 14 | model |
+| far-end eye height of the compared bits | 226 mV | 174.4 mV | 266 mV | schematic |
+| model eye height of the same bits, above the transistor eye | 1.095 % | 0.9294 % | 3.218 % | model against schematic |
+| rms difference of the far-end waveforms | 5.077 mV | 3.666 mV | 10.11 mV | model against schematic |
+
+The agreement and its three corrections (source impedance, data drive and retimer levels) are described in [Model agreement with the transistor lane](notes/model-agreement.md).
+
+## Margins beyond the sign-off corners
+
+### Wire loads
+
+The [Wire study](wire_study.md) ran the lane and block benches with every wire load doubled (wire_tank = 2 and wire_local = 2) at commit a4aea16, against the sign-off run of commit e0361ef at the bench values. Margin is the distance to the nearer limit in the row's unit, negative where the row is missed. Every figure is from the schematic, but the statistical eye width is a model estimate and model_agreement compares the model with the schematic.
+
+| row | corner | margin at bench wires | margin with every wire doubled | change |
+|---|---|---|---|---|
+| far_eye_height | ss | 114.4 mV | 112.9 mV | -1.52 mV |
+| far_eye_width | ss | 0.3719 UI | 0.3719 UI | 0 |
+| pad_swing | ss | 0.1715 Vppd | 0.205 Vppd | +0.0334 Vppd |
+| even_odd | ss | -0.9819 ps | -0.8379 ps | +0.144 ps |
+| interpolator_step | ss | 3.527 ps | 3.551 ps | +0.0249 ps |
+| tank_reaches_low | ss | 0.6772 GHz | 0.9418 GHz | +0.265 GHz |
+| tank_reaches_high | ss | 0.9529 GHz | 0.4852 GHz | -0.468 GHz |
+| statistical_eye_width | ss | 0.376 UI | 0.376 UI | 0 |
+| model_agreement | ss | 19.07 % | 14.86 % | -4.21 % |
+| divider_swing | ss | -0.02777 V | -0.02906 V | -0.00129 V |
+| capture_timing | ss | 24.4 ps | 18.22 ps | -6.18 ps |
+| interpolator_monotonic | ff | -1.173 ps | -1.467 ps | -0.293 ps |
+
+- The tank rows already run with the tank nets doubled, so the doubled case ran them at wire_tank = 4.
+- The doubled runs took the retimer levels as the 1st and 99th percentiles, so their pad swing and model agreement include that change of drive as well as the wires.
+- At the typical corner the chain deck stopped with a time step too small at a capture flop, so that run has no training and no lane.
+- The runs with only the tank wires doubled were stopped for machine time and not made.
+
+### Crossed corners
+
+The [Crossed corners](crossed_corners.md) study ran every block step but the vote scan at four corners that the sign-off lacks. The two corners below ran at commit afa0810 and the two passives corners at commit a4aea16. Margins here are taken from that table's four-digit figures, and every figure is from the schematic but the two model estimates.
+
+| row | limit | slow_cold (ss, 0.665 V, 0 C, slow passives) | fast_hot_low (ff, 0.665 V, 100 C, fast passives) |
+|---|---|---|---|
+| pad_swing | at least 0.3 Vppd | 0.5114 (margin 0.2114) | 0.5105 (0.2105) |
+| even_odd | at most 3 ps | 4.269 (-1.269), missed | 3.409 (-0.409), missed |
+| even_odd_mismatch | at most 3 ps | 1.831 (1.169) | 1.711 (1.289) |
+| interpolator_step | at most 8 ps | 5.366 (2.634) | 4.589 (3.411) |
+| interpolator_range | at least 125 ps | 494.8 (369.8) | 500 (375) |
+| tank_reaches_low | at most 8 GHz | 7.349 (0.651) | 7.106 (0.894) |
+| tank_reaches_high | at least 8 GHz | 8.927 (0.927) | 9.142 (1.142) |
+| statistical_eye_width (model estimate) | at least 0.4 UI | 0.768 (0.368) | 0.792 (0.392) |
+| crosstalk_cost (model estimate) | at most 15 % | 3.794 (11.21) | 3.123 (11.88) |
+| divider_swing | at least 0.33 V | 0.3304 (0.0004) | 0.3483 (0.0183) |
+| interpolator_monotonic | at least 0 ps | 3.066 (3.066) | -0.3386 (-0.3386), missed |
+| capture_timing | at least 25 ps | 49.45 (24.45) | 54.51 (29.51) |
+
+Both streams lock on the model within 0.5 codes of the captured flip at both corners. At slow_cold the converter bench's operating point does not converge, so its figures and the mux figures are missing there. With the passives at the opposite extreme of the transistors the tank cannot reach 8.0 GHz. Its range is 8.20 to 10.08 GHz on slow devices with fast passives and 6.08 to 7.83 GHz on fast devices with slow passives, so every step that tunes the tank fails at those two corners. A switched capacitor band beside the varactor is the fix, and it is not built yet.
+
+### Supply ripple
+
+The [Supply ripple](supply_ripple.md) study put 20 mV peak to peak on vdd at the typical corner, at commit 03e2234, and ran the lane step on the codes, tap and vtune of the sign-off lane run of commit e0361ef (schematic).
+
+| figure | no ripple (sign-off) | 100 MHz sine | 1 Gb/s PRBS square |
+|---|---|---|---|
+| far-end eye width on the fitted clock | 0.9297 UI | 0.6797 UI | 0.4141 UI |
+| far-end eye height | 226 mV | 203.1 mV | 157 mV |
+| tank timing error against the fitted clock, peak to peak | 1.76 ps | 18.54 ps | 35.53 ps |
+| bit errors | 0 in 1027 bits | 0 in 1027 bits | 0 in 1026 bits |
+
+The free-running tank follows its supply, and with the PRBS-like ripple the far-end eye on a fixed-rate clock falls below the specification's 0.55 UI. The tank needs a quiet supply of its own.
+
+## Plots
+
+![channel loss and pulse](channel_loss.png)
+
+Channel model at commit 77d259c, drawn by the channel build from ngspice runs of the ladder against the scikit-rf line. The line and the ladder are unchanged since.
+
+![far-end eye at typical](eye_tt.png)
+
+Far-end eye at the typical corner, folded on the tank's own crossings (schematic). It is from an early clean-clone sign-off run, of commit 0e67189 or of commit 1514ac9, whose typical lanes both gave 230 mV and 0.93 UI. The sign-off run of commit e0361ef gave 226 mV and 0.93 UI on the fitted clock.
+
+![interpolator steps at the slow corner](interpolator_steps_ss.png)
+
+Phase and step of interpolator codes 0 to 127 at the slow corner, from the sign-off run of commit 4bbe56a (schematic). That sweep fed the interpolator from RC-shaped pulse sources in place of the divider, and its largest step was 5.56 ps. The sweep of the sign-off run of commit e0361ef runs on the transistor tank and divider ([Interpolator sweep on the tank and divider](notes/interpolator-sweep-on-tank-and-divider.md)) and gives a largest step of 4.47 ps and a least step of 2.22 ps at the slow corner.
+
+![statistical eye at the slow corner](statistical_eye_ss.png)
+
+Statistical eye and bathtub at the slow corner (model estimate at 0.5 ps rms jitter and 1 mV rms noise), from the model step run again on the corner files of the lane bench run of commit a4aea16 with the settled retimer levels. It shows 0.78 UI and 149 mV at 1e-12, and the sign-off run of commit e0361ef gave 0.776 UI and 148.5 mV.
+
+![training at the slow corner](training_trace_ss.png)
+
+Code against step for streams A and B, training the RTL on the slow corner's timing model, from the sign-off run of commit 4bbe56a (RTL on the timing model). A locks near code 105 and B near 121, the codes that the sign-off run of commit e0361ef trained to.
+
+## Aggressor phase sweep
+
+The aggressor phase sweep in the model was not run at commit e0361ef, and its results will be in [Aggressor phase sweep](aggressor_sweep.md).
+
+## Logic layout
+
+The logic had not been through the kit's OpenROAD flow at commit e0361ef, and the route and its slack will be in [the note on the logic flow](notes/logic-flow.md).
