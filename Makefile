@@ -5,6 +5,7 @@ SIGNOFF_CONFIG = signoff/codat.toml
 
 .PHONY: build rtl channel test lane blocks logic lane-vtune-offset plots check clean
 .PHONY: wire-study wire-study-table crossed-corners crossed-corners-table supply-ripple supply-ripple-table
+.PHONY: aggressor-sweep
 
 build: rtl channel
 
@@ -144,3 +145,15 @@ build/ripple_%.done: | build
 	rm -rf build/ripple_$*
 	-signoff sim studies/supply_ripple.toml $* --corner tt --out build/ripple_$* -D codes=$(RIPPLE_CODES)
 	touch $@
+
+# AGGRESSOR PHASE SWEEP
+# The model's eye at 16 aggressor phases over one UI, from the model files that a blocks run left at each corner.
+# The commit is that of the checkout holding the run folder, so point SWEEP_COMMIT at the run's own commit
+# where the checkout has moved on since the run.
+SWEEP_RUNS ?= build/signoff/codat/spec/blocks
+SWEEP_CORNERS ?= tt ss ff
+SWEEP_COMMIT ?= $(shell git -C $(SWEEP_RUNS) rev-parse --short HEAD)
+
+aggressor-sweep:
+	$(PYTHON) studies/aggressor_sweep.py $(SWEEP_RUNS) --corners "$(SWEEP_CORNERS)" --commit "$(SWEEP_COMMIT)" \
+		--out doc/aggressor_sweep.md --png doc/aggressor_sweep.png

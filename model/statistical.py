@@ -262,10 +262,17 @@ def far_responses(pad_time, pad_pulses, steps, source_ohms, load_ohms, pad_farad
         pad = np.concatenate([pad, np.zeros(size - pad.size)]) if pad.size < size else pad[:size]
         pads[code] = pad
         far[code] = through_channel(thevenin_source(pad, source_ohms, load_ohms, pad_farads, step), steps["victim"])
-    start = bit_start - pad_time[0] + aggressor_phase
-    crosstalk = [through_channel(aggressor_source(steps[name].size, start, step=step), steps[name])
-                 for name in ("a1", "a2")]
+    crosstalk = crosstalk_pulses(steps, bit_start - pad_time[0], aggressor_phase, step)
     return Responses(pads, far, crosstalk, steps, bit_start - pad_time[0])
+
+
+def crosstalk_pulses(steps, bit_start, aggressor_phase=0.0, step=TIME_STEP):
+    """Far-end victim response to one +1 bit of a1 and of a2, each bit starting aggressor_phase after bit_start.
+
+    aggressor_phase is one phase for both aggressors or a pair (a1, a2)."""
+    phases = np.broadcast_to(np.asarray(aggressor_phase, dtype=float), (2,))
+    return [through_channel(aggressor_source(steps[name].size, bit_start + phase, step=step), steps[name])
+            for name, phase in zip(("a1", "a2"), phases)]
 
 
 def best_tap(responses, even_odd_s, **options):
@@ -274,6 +281,42 @@ def best_tap(responses, even_odd_s, **options):
             for code, pulse in sorted(responses.far_pulses.items())}
     best = max(eyes, key=lambda code: (round(eyes[code].width_ui, 9), eyes[code].height_v, -code))
     return best, eyes
+
+
+# AGGRESSOR PHASE SWEEP
+
+SWEEP_STEPS = 16
+
+
+class PhasePoint(NamedTuple):
+    phase_s: float          # aggressor bit start after the victim's
+    width_ui: float
+    height_v: float
+
+
+def aggressor_phase_sweep(victim, steps, bit_start, even_odd_s, count=SWEEP_STEPS, step=TIME_STEP, **options):
+    """Statistical eye with both aggressors' bits starting k UI / count after the victim's, k = 0 to count - 1.
+
+    victim is the far-end pulse and steps the channel's step responses of a1 and a2, on one grid of
+    step whose victim bit starts at bit_start. The eye repeats every UI of aggressor phase, because
+    a whole UI only renames the aggressors' symbols."""
+    if int(count) != count or count < 1:
+        raise ValueError("the sweep needs a whole number of phases, at least one")
+    sweep = []
+    for phase in np.arange(int(count)) * UNIT_INTERVAL / count:
+        crosstalk = crosstalk_pulses(steps, bit_start, phase, step)
+        eye = statistical_eye(victim, crosstalk, even_odd_s, step=step, **options)
+        sweep.append(PhasePoint(float(phase), eye.width_ui, eye.height_v))
+    return sweep
+
+
+def worst_phase(sweep):
+    """Point of least width, the lower height where widths tie, then the earlier phase.
+
+    Widths and heights are rounded far below their grids first, so that equal openings tie exactly."""
+    if not sweep:
+        raise ValueError("an empty sweep has no worst phase")
+    return min(sweep, key=lambda point: (round(point.width_ui, 9), round(point.height_v, 9), point.phase_s))
 
 
 # SUPERPOSITION OF A BIT SEQUENCE
