@@ -31,8 +31,7 @@ response s(t):
     p(t) = sum_m (v_s[m] - v_s[m-1]) s(t - m dt)
 
 An aggressor bit is the bench source's 0.4 V open-circuit level with 15 ps edges, put through its
-own step response in the same way. Its bit starts at the victim's bit start (aggressor phase 0);
-the phase sweep is a study of its own.
+own step response in the same way. Its bit starts at the victim's bit start (aggressor phase 0).
 
 At a sampling phase t, the main cursor is h0 = p(t) and every other cursor h_k = p(t + k UI),
 k not 0, together with every cursor of both aggressors, is a symbol of +1 or -1, equally likely
@@ -56,6 +55,17 @@ the phases of that run. The crosstalk cost is the height lost when the aggressor
 Each tap code's far-end pulse gives its own statistical eye, and the code with the widest eye at
 1e-12 is chosen, the taller one where widths tie. The training step writes that code through the
 register block, reads it back, and the lane runs on it.
+
+## Aggressor phase
+
+The blocks bench runs both aggressors at phase 0. The aggressor phase sweep (`make aggressor-sweep`)
+takes the model files of a blocks run at each corner, moves both aggressors' bits together over one
+UI in steps of 1/16 UI, and finds the eye at each step on the chosen tap code. One UI covers every
+phase, because a whole UI only renames the aggressors' symbols. The worst phase is the one of least
+width, and where widths tie the lower height and then the earlier phase decide. The aggressors move
+together because their step responses are the same (the stripline is symmetric about the victim),
+and a sweep of each one's phase alone would take 136 eyes a corner instead of 16. The results are
+in the Aggressor phase sweep note.
 
 ## Agreement with the transistors
 
