@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import codes  # noqa: E402
 import training  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "training_ss.hex"
@@ -15,12 +16,16 @@ BENCHES = {
     "training": [ROOT / "tb" / "tb_training.sv", ROOT / "tb" / "training_channel.sv"],
     "reset": [ROOT / "tb" / "tb_reset.sv"],
     "datapath": [ROOT / "tb" / "tb_lane_logic.sv"],
+    "decoder": [ROOT / "tb" / "tb_interpolator_decode.sv"],
 }
 REQUIRED = {
     "training": ("cases", "failures", "case_flip_a_x100", "case_flip_b_x100"),
     "reset": ("reset_unknown_outputs", "reset_samples"),
     "datapath": ("failures", "reset_unknown_outputs", "prbs7_mismatches", "prbs31_mismatches"),
+    "decoder": ("cases", "failures"),
 }
+DECODER_LINES = "decode_lines.txt"
+DECODER_LINE = re.compile(r"(\d+) ([01]{2}) ([01]{%d})" % codes.STEP_LINES)
 FIGURE_LINE = re.compile(r"(\w+) = (-?\d+)")
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)\b.*")
 
@@ -78,11 +83,41 @@ def parse_output(text, name):
     return figures, cases
 
 
-def summarise(training, reset, datapath):
-    """The bench's figures from the three parsed outputs; counts that disagree raise."""
+def read_decoder_lines(path):
+    """Levels of every control port for each code, from the decoder bench's lines file.
+
+    A missing, repeated or garbled line raises, and so does a file without every code."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"decoder: no lines file ({error})") from error
+    levels = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = DECODER_LINE.fullmatch(line.strip())
+        if not match:
+            raise BenchError(f"decoder: line {number} of {path} is garbled: {line!r}")
+        code = int(match.group(1))
+        if code >= codes.CODES or code in levels:
+            raise BenchError(f"decoder: code {code} out of range or repeated in {path}")
+        bits = match.group(2) + match.group(3)
+        levels[code] = {port: float(bit) for port, bit in zip(codes.port_names(), bits)}
+    if len(levels) != codes.CODES:
+        raise BenchError(f"decoder: {len(levels)} codes in {path}, not {codes.CODES}")
+    return levels
+
+
+def model_mismatches(levels):
+    """Codes whose RTL lines differ from the benches' model of the register outputs."""
+    return sum(1 for code, found in levels.items() if found != codes.code_levels(code, 1))
+
+
+def summarise(training, reset, datapath, decoder, line_mismatches):
+    """The bench's figures from the four parsed outputs and the decoder's mismatches against the
+    code model; counts that disagree raise."""
     training_figures, cases = training
     reset_figures, _ = reset
     datapath_figures, _ = datapath
+    decoder_figures, _ = decoder
     failed = sum(1 for _, passed, _ in cases if not passed)
     if training_figures["cases"] != len(cases):
         raise BenchError(f"training: cases = {training_figures['cases']} but {len(cases)} case lines")
@@ -90,8 +125,11 @@ def summarise(training, reset, datapath):
         raise BenchError(f"training: failures = {training_figures['failures']} but {failed} failed case lines")
     if reset_figures["reset_samples"] <= 0:
         raise BenchError("reset: no samples taken")
+    if decoder_figures["cases"] != codes.CODES:
+        raise BenchError(f"decoder: cases = {decoder_figures['cases']}, not {codes.CODES}")
     return {
-        "failures": training_figures["failures"] + datapath_figures["failures"],
+        "failures": (training_figures["failures"] + datapath_figures["failures"]
+                     + decoder_figures["failures"] + line_mismatches),
         "cases": len(cases),
         "reset_unknown_outputs": reset_figures["reset_unknown_outputs"],
         "training_failures": training_figures["failures"],
@@ -99,11 +137,15 @@ def summarise(training, reset, datapath):
         "datapath_unknown_samples": datapath_figures["reset_unknown_outputs"],
         "case_flip_a_x100": training_figures["case_flip_a_x100"],
         "case_flip_b_x100": training_figures["case_flip_b_x100"],
+        "decoder_cases": decoder_figures["cases"],
+        "decoder_failures": decoder_figures["failures"],
+        "decoder_model_mismatches": line_mismatches,
     }
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Logic bench: training around a case, reset test, PRBS datapath.")
+    parser = argparse.ArgumentParser(
+        description="Logic bench: training around a case, reset test, PRBS datapath, interpolator decoder.")
     parser.add_argument("--case", type=Path, default=CASE, help="training case file")
     parser.add_argument("--out", type=Path, default=None, help="work folder (default $SIGNOFF_DIR or build/logic)")
     arguments = parser.parse_args(argv)
@@ -120,12 +162,16 @@ def main(argv):
         work = work.resolve()
         work.mkdir(parents=True, exist_ok=True)
 
+        lines_file = work / DECODER_LINES
+        lines_file.unlink(missing_ok=True)
+        extras = {"training": [f"+case={case}"], "decoder": [f"+lines:{lines_file}"]}
         outputs = {}
         for name in BENCHES:
             executable = compile_bench(name, work)
-            extra = [f"+case={case}"] if name == "training" else []
-            outputs[name] = parse_output(run_bench(executable, extra, work), name)
-        figures = summarise(outputs["training"], outputs["reset"], outputs["datapath"])
+            outputs[name] = parse_output(run_bench(executable, extras.get(name, []), work), name)
+        line_mismatches = model_mismatches(read_decoder_lines(lines_file))
+        figures = summarise(outputs["training"], outputs["reset"], outputs["datapath"], outputs["decoder"],
+                            line_mismatches)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,18 @@ module lane_logic (
   input  logic [15:0] loopback,             // returned word for the checker, bit 0 first in time
   output logic [6:0]  code_a,               // interpolator codes
   output logic [6:0]  code_b,
+  output logic [1:0]  quad_a,               // interpolator lines, one clock behind the codes
+  output logic [30:0] steps_a,
+  output logic [1:0]  quad_b,
+  output logic [30:0] steps_b,
   output logic [3:0]  tap,                  // driver tap weight
   output logic [7:0]  streams
 );
+
+  // Reset codes of the line registers. RESET_CODE_A must equal the register block's own, which
+  // sets code_a in reset, and the datapath bench fails if the two part.
+  localparam logic [6:0] RESET_CODE_A = 7'd92;
+  localparam logic [6:0] RESET_CODE_B = RESET_CODE_A + 7'd16;
 
   logic [1:0]  reset_sync;
   logic        reset_n_sync;
@@ -40,8 +49,8 @@ module lane_logic (
   logic        locked_b;
   logic        timed_out_a;
   logic        timed_out_b;
-  logic [7:0]  steps_a;
-  logic [7:0]  steps_b;
+  logic [7:0]  step_count_a;                // training steps taken
+  logic [7:0]  step_count_b;
   logic        step_done_a;
   logic        step_done_b;
   logic [15:0] errors7;
@@ -94,8 +103,8 @@ module lane_logic (
     .timed_out_b    (timed_out_b),
     .rotation_a     (rotation_a),
     .rotation_b     (rotation_b),
-    .steps_a        (steps_a),
-    .steps_b        (steps_b),
+    .steps_a        (step_count_a),
+    .steps_b        (step_count_b),
     .error_count    (prbs31 ? count31 : count7)
   );
 
@@ -120,8 +129,8 @@ module lane_logic (
     .locked_b      (locked_b),
     .timed_out_a   (timed_out_a),
     .timed_out_b   (timed_out_b),
-    .steps_a       (steps_a),
-    .steps_b       (steps_b),
+    .steps_a       (step_count_a),
+    .steps_b       (step_count_b),
     .step_done_a   (step_done_a),
     .step_done_b   (step_done_b)
   );
@@ -133,6 +142,23 @@ module lane_logic (
     .rotation_a (rotation_a),
     .rotation_b (rotation_b),
     .word       (training_word)
+  );
+
+  // INTERPOLATOR LINES
+  interpolator_decode #(.RESET_CODE(RESET_CODE_A)) decode_a (
+    .clock   (clock),
+    .reset_n (reset_n_sync),
+    .code    (code_a),
+    .quad    (quad_a),
+    .steps   (steps_a)
+  );
+
+  interpolator_decode #(.RESET_CODE(RESET_CODE_B)) decode_b (
+    .clock   (clock),
+    .reset_n (reset_n_sync),
+    .code    (code_b),
+    .quad    (quad_b),
+    .steps   (steps_b)
   );
 
   // PATTERNS

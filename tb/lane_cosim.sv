@@ -26,6 +26,10 @@ module lane_cosim (
     .loopback            (16'd0),
     .code_a              (code_a),
     .code_b              (code_b),
+    .quad_a              (),
+    .steps_a             (),
+    .quad_b              (),
+    .steps_b             (),
     .tap                 (tap),
     .streams             (streams)
   );

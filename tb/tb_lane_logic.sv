@@ -7,9 +7,12 @@ module tb_lane_logic;
   logic        clock = 1'b0;
   logic        reset_n = 1'b1;
   logic        register_write = 1'b0;
+  logic [3:0]  register_address = '0;
   logic [15:0] register_write_data = '0;
   logic [15:0] read_data;
   logic [6:0]  code_a, code_b;
+  logic [1:0]  quad_a, quad_b;
+  logic [30:0] steps_a, steps_b;
   logic [3:0]  tap;
   logic [7:0]  streams;
   int          failures = 0;
@@ -19,7 +22,7 @@ module tb_lane_logic;
     .clock               (clock),
     .reset_n             (reset_n),
     .register_write      (register_write),
-    .register_address    (4'd0),
+    .register_address    (register_address),
     .register_write_data (register_write_data),
     .register_read_data  (read_data),
     .edge_a              (1'b0),
@@ -27,6 +30,10 @@ module tb_lane_logic;
     .loopback            (16'd0),
     .code_a              (code_a),
     .code_b              (code_b),
+    .quad_a              (quad_a),
+    .steps_a             (steps_a),
+    .quad_b              (quad_b),
+    .steps_b             (steps_b),
     .tap                 (tap),
     .streams             (streams)
   );
@@ -54,9 +61,32 @@ module tb_lane_logic;
   // Icarus 13 returns true from $isunknown on a fully known vector wider than 32 bits, so the
   // XOR reduction, which is unknown when any bit is, is used instead.
   always @(negedge clock)
-    if ($time > 2 && (^{streams, code_a, code_b, tap, read_data, errors7, errors31, count7, count31,
-                        primed7, primed31}) === 1'bx)
+    if ($time > 2 && (^{streams, code_a, code_b, quad_a, steps_a, quad_b, steps_b, tap, read_data,
+                        errors7, errors31, count7, count31, primed7, primed31}) === 1'bx)
       unknowns++;
+
+  // INTERPOLATOR LINES
+  // The lines must show the code of the previous clock, and in reset the decode of the reset code.
+  logic [6:0] held_code_a, held_code_b;
+  int         line_mismatches = 0;
+
+  function automatic logic [32:0] lines_of(input logic [6:0] code);
+    logic [32:0] lines;
+    lines[32:31] = code[6:5];
+    for (int j = 0; j < 31; j++)
+      lines[j] = j < code[4:0];
+    return lines;
+  endfunction
+
+  always @(posedge clock) begin
+    held_code_a <= code_a;
+    held_code_b <= code_b;
+  end
+
+  always @(negedge clock)
+    if ($time > 2 && ({quad_a, steps_a} !== lines_of(held_code_a)
+                      || {quad_b, steps_b} !== lines_of(held_code_b)))
+      line_mismatches++;
 
   // RECEIVED SEQUENCE
   // Streams are read on the falling edge, half a cycle after they launch.
@@ -111,6 +141,18 @@ module tb_lane_logic;
     $display("%s = %0d", name, count);
     if (count != expected) failures++;
   endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clock);
+    register_write = 1'b1;
+    register_address = address;
+    register_write_data = data;
+    @(negedge clock);
+    register_write = 1'b0;
+    register_address = '0;
+  endtask
+
+  logic [6:0] written_codes [6] = '{7'd0, 7'd31, 7'd32, 7'd63, 7'd100, 7'd127};
 
   // SEQUENCE
   initial begin
@@ -173,6 +215,20 @@ module tb_lane_logic;
     register_write = 1'b0;
     repeat (BITS / 8 + 40) @(posedge clock);
     compare("prbs31", 31, 28);
+
+    // Code writes through the register port
+    // They come after the last reset, which would change the codes between two checks.
+    foreach (written_codes[i]) begin
+      write_register(4'h1, 16'(written_codes[i]));
+      write_register(4'h2, 16'(7'd127 - written_codes[i]));
+      repeat (2) @(negedge clock);
+      if (code_a !== written_codes[i] || code_b !== 7'd127 - written_codes[i]) begin
+        $display("code write %0d not taken", written_codes[i]);
+        failures++;
+      end
+    end
+    $display("line_mismatches = %0d", line_mismatches);
+    if (line_mismatches != 0) failures++;
 
     $display("reset_unknown_outputs = %0d", unknowns);
     if (unknowns != 0) failures++;

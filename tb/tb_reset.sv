@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module tb_reset;
 
-  localparam int OUTPUT_BITS = 42;
+  localparam int OUTPUT_BITS = 108;
 
   logic        clock = 1'b0;
   logic        clock_running = 1'b0;
@@ -16,6 +16,8 @@ module tb_reset;
   logic        edge_b = 1'b0;
   logic [15:0] loopback;
   logic [6:0]  code_a, code_b;
+  logic [1:0]  quad_a, quad_b;
+  logic [30:0] steps_a, steps_b;
   logic [3:0]  tap;
   logic [7:0]  streams;
   logic [OUTPUT_BITS-1:0] outputs;
@@ -35,12 +37,16 @@ module tb_reset;
     .loopback            (loopback),
     .code_a              (code_a),
     .code_b              (code_b),
+    .quad_a              (quad_a),
+    .steps_a             (steps_a),
+    .quad_b              (quad_b),
+    .steps_b             (steps_b),
     .tap                 (tap),
     .streams             (streams)
   );
 
   assign loopback = dut.word;
-  assign outputs = {read_data, code_a, code_b, tap, streams};
+  assign outputs = {read_data, code_a, code_b, quad_a, steps_a, quad_b, steps_b, tap, streams};
 
   always #250 if (clock_running) clock = ~clock;
 

@@ -54,6 +54,10 @@ module tb_training;
     .loopback            (loopback),
     .code_a              (code_a),
     .code_b              (code_b),
+    .quad_a              (),
+    .steps_a             (),
+    .quad_b              (),
+    .steps_b             (),
     .tap                 (tap),
     .streams             (streams)
   );
@@ -490,9 +494,9 @@ module tb_training;
   always @(negedge clock)
     if (tracing) begin
       if (dut.step_done_a)
-        $fdisplay(trace_file, "%0d A %0d", dut.steps_a + 1, code_a);
+        $fdisplay(trace_file, "%0d A %0d", dut.step_count_a + 1, code_a);
       if (dut.step_done_b)
-        $fdisplay(trace_file, "%0d B %0d", dut.steps_b + 1, code_b);
+        $fdisplay(trace_file, "%0d B %0d", dut.step_count_b + 1, code_b);
     end
 
   // SEQUENCE

@@ -201,25 +201,37 @@ prbs31_mismatches = 0
 reset_unknown_outputs = 0
 failures = 0
 """
+DECODER_OUTPUT = "cases = 128\nfailures = 0\n"
 
 
 def parsed():
     return (logic_bench.parse_output(TRAINING_OUTPUT, "training"),
             logic_bench.parse_output(RESET_OUTPUT, "reset"),
-            logic_bench.parse_output(DATAPATH_OUTPUT, "datapath"))
+            logic_bench.parse_output(DATAPATH_OUTPUT, "datapath"),
+            logic_bench.parse_output(DECODER_OUTPUT, "decoder"))
 
 
 def test_logic_figures_sum():
-    figures = logic_bench.summarise(*parsed())
+    figures = logic_bench.summarise(*parsed(), 0)
     assert figures["failures"] == 1
     assert figures["cases"] == 2
     assert figures["reset_unknown_outputs"] == 0
+    assert figures["decoder_cases"] == 128
 
     datapath = logic_bench.parse_output(DATAPATH_OUTPUT.replace("failures = 0", "failures = 2"), "datapath")
     reset = logic_bench.parse_output(RESET_OUTPUT.replace("outputs = 0", "outputs = 5"), "reset")
-    figures = logic_bench.summarise(parsed()[0], reset, datapath)
-    assert figures["failures"] == 3
+    decoder = logic_bench.parse_output(DECODER_OUTPUT.replace("failures = 0", "failures = 4"), "decoder")
+    figures = logic_bench.summarise(parsed()[0], reset, datapath, decoder, 3)
+    assert figures["failures"] == 10
     assert figures["reset_unknown_outputs"] == 5
+    assert figures["decoder_failures"] == 4
+    assert figures["decoder_model_mismatches"] == 3
+
+
+def test_short_decoder_run_raises():
+    decoder = logic_bench.parse_output(DECODER_OUTPUT.replace("cases = 128", "cases = 100"), "decoder")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.summarise(*parsed()[:3], decoder, 0)
 
 
 @pytest.mark.parametrize("name, text", [
@@ -232,6 +244,8 @@ def test_logic_figures_sum():
     ("reset", RESET_OUTPUT.replace("reset_unknown_outputs = 0\n", "")),
     ("reset", ""),
     ("datapath", DATAPATH_OUTPUT.replace("failures = 0", "failures =")),
+    ("decoder", DECODER_OUTPUT.replace("cases = 128\n", "")),
+    ("decoder", DECODER_OUTPUT + "code 5 after the clock edge: quad 00 steps 0\n"),
 ])
 def test_garbled_logic_output_raises(name, text):
     with pytest.raises(logic_bench.BenchError):
@@ -242,7 +256,7 @@ def test_garbled_logic_output_raises(name, text):
 def test_disagreeing_counts_raise(old, new):
     training_output = logic_bench.parse_output(TRAINING_OUTPUT.replace(old, new), "training")
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.summarise(training_output, *parsed()[1:])
+        logic_bench.summarise(training_output, *parsed()[1:], 0)
 
 
 def test_logic_bench_fails_without_a_case(tmp_path, capsys):
