@@ -179,7 +179,7 @@ each part of the specification not built yet.
 |---|---|
 | blocks | tank, divider, interpolator (128 codes on the transistor tank and divider), mux4, retimer, edge sampler, chain deck (captured flips, capture timing, retimer levels), driver on the lane-loaded tank (pad swing, even-odd, seeds), statistical model (pad pulses at 16 tap codes, channel steps, statistical eye, tap choice), training of the RTL on the corner's timing model, vote scan at the trained codes |
 | lane | interpolator, chain, driver, model and training as above, then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, and the model's eye of the same bits |
-| logic | the training bench around the slow-corner model case (25 cases), the reset test and the PRBS datapath bench, in Icarus, with no corners |
+| logic | the training bench around the slow-corner model case (25 cases), the reset test, the PRBS datapath bench and the interpolator decoder bench (128 codes, lines checked against the benches' code model), in Icarus, with no corners |
 
 The lane bench leaves out the tank, divider and datapath steps, whose rows are the blocks bench's, to
 keep the longest bench of the sign-off short.

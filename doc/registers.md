@@ -15,7 +15,7 @@ The register map is in the README, under Registers.
 
 ## Codes
 
-Until a stream has been trained or written, and after a time-out, its code follows its reset code, so a write to reset_code_a moves code_a at once and code_b to reset_code_a + 16 (modulo 128). After a lock the code holds the lock code, and a write to code_a or code_b holds the written code until the next training. The codes drive the interpolators directly through the code_a and code_b outputs, and tap drives the driver's tap lines.
+Until a stream has been trained or written, and after a time-out, its code follows its reset code, so a write to reset_code_a moves code_a at once and code_b to reset_code_a + 16 (modulo 128). After a lock the code holds the lock code, and a write to code_a or code_b holds the written code until the next training. Each code is decoded into its interpolator's quadrant and step lines, which leave the logic as quad_a, steps_a, quad_b and steps_b one clock after the code changes. The code_a and code_b outputs carry the codes themselves, and tap drives the driver's tap lines.
 
 ## Checker
 

@@ -52,10 +52,12 @@ The lock rule needs a steep flip. With the synthetic case's timing noise raised 
 | edge_a, edge_b | 1 each | in | edge samples from the hand-over flip-flops, read once a word |
 | loopback | 16 | in | returned word for the PRBS checker, bit 0 first in time |
 | code_a, code_b | 7 each | out | interpolator codes |
+| quad_a, quad_b | 2 each | out | registered quadrant lines of each interpolator (quad1 in [1]) |
+| steps_a, steps_b | 31 each | out | registered thermometer step lines, s0 in [0] |
 | tap | 4 | out | driver tap weight |
 | streams | 8 | out | registered, A windows 0 to 3 in [3:0], B windows 0 to 3 in [7:4] |
 
-Yosys (read_slang, generic synth) maps lane_logic to 4295 cells with 586 flip-flops.
+Yosys (read_slang, generic synth) maps lane_logic to 4484 cells with 652 flip-flops, 66 of them in the two interpolator decoders. Without the decoders it was 4295 cells with 586 flip-flops.
 
 ## Failures met
 
