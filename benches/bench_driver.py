@@ -416,10 +416,11 @@ def write_pulse_responses(run_dir, path, figures):
     levels = data_levels(figures)
     period, phase = aligned_timing(PULSE_DECK, run_dir, vtune, 1e-12 * figures["driver_tank_period_ps"],
                                    1e-9 * figures["driver_tank_rise_ns"], PULSE_COLUMNS, **levels)
-    columns = []
-    for code in TAP_CODES:
-        grid, pulse = pulse_response(run_dir, vtune, period, phase, code, levels)
-        columns.append(pulse)
+    # One folder a code, because the deck's waveform file has one name
+    pulses = simulate.side_by_side([lambda code=code: pulse_response(Path(run_dir) / f"tap{code}", vtune, period,
+                                                                     phase, code, levels) for code in TAP_CODES])
+    grid = pulses[0][0]
+    columns = [pulse for _, pulse in pulses]
     header = "time_s " + " ".join(f"tap{code}" for code in TAP_CODES)
     np.savetxt(path, np.column_stack([grid] + columns), header=header, comments="")
     return path
@@ -440,47 +441,60 @@ def corner_param(name):
     return simulate.corner_param(name)
 
 
-def run(run_dir, figures=None, timing_only=False):
-    """Driver figures at the corner in SIGNOFF_HEADER.
-
-    timing_only leaves out the eight seeds and the pad swing points, and keeps the tuning, the
-    stated even-odd cases and the tank timing that the pad pulses need, for the lane bench."""
+def run(run_dir, figures=None):
+    """Driver timing figures at the corner in SIGNOFF_HEADER: tuning, stated even-odd cases and seeds."""
     run_dir = Path(run_dir)
     check_lane_loads()
     vdd = corner_param("vdd")
     tuned = find_vtune(run_dir / "tune", vdd)
     vtune, target_hz = f"{tuned.vtune:.6f}", tuned.frequency_hz
 
+    # The seeds need only the tuning, so they run beside the stated cases.
+    seeds, results = simulate.side_by_side([
+        lambda: even_odd_seeds(run_dir / "seeds", vtune),
+        lambda: stated_cases(run_dir, vtune, target_hz, vdd),
+    ])
+    results["even_odd_seeds_ps"] = seeds
+    results["driver_vtune_v"] = float(vtune)
+    results["driver_tune_error_pct"] = 100 * tuned.error
+    return results
+
+
+def stated_cases(run_dir, vtune, target_hz, vdd):
     cap, stated_vtune = stated_settings(run_dir / "imbalance", vtune, target_hz, vdd)
     results = even_odd_figures(run_dir / "even_odd", vtune, cap, stated_vtune)
     results["tank_imbalance_cap_ff"] = 1e15 * cap
     results["tank_stated_vtune_v"] = stated_vtune
-    if not timing_only:
-        results["even_odd_seeds_ps"] = even_odd_seeds(run_dir / "seeds", vtune)
-    results["driver_vtune_v"] = float(vtune)
-    results["driver_tune_error_pct"] = 100 * tuned.error
 
     time, ckp, ckn, _, _ = read_table(run_dir / "even_odd" / "even_odd_nominal.txt",
                                       ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))
     period, phase = tank_timing(time, ckp, ckn, SETTLE_S)
     results["driver_tank_period_ps"] = 1e12 * period
     results["driver_tank_rise_ns"] = 1e9 * phase
-    if timing_only:
-        return results
+    return results
 
+
+def swing_run(run_dir, figures):
+    """Pad swing at the corner's resistors and at both resistor extremes, the data pairs driven at
+    the chain's retimer levels, on the driver step's tuning and tank timing."""
+    run_dir = Path(run_dir)
+    vtune = f"{figures['driver_vtune_v']:.6f}"
+    period, phase = 1e-12 * figures["driver_tank_period_ps"], 1e-9 * figures["driver_tank_rise_ns"]
     levels = data_levels(figures)
-    own = swing_point(run_dir / "swing", vtune, period, phase, levels=levels)
-    results.update(own)
-    skews = [own["data_skew_ps"]]
+    own_rscale = corner_param("rscale")
+    other = [rscale for rscale in (0.85, 1.15) if rscale != own_rscale]
+    points = simulate.side_by_side(
+        [lambda: swing_point(run_dir / "swing", vtune, period, phase, levels=levels)]
+        + [lambda rscale=rscale: swing_point(run_dir / f"swing_r{int(round(100 * rscale))}", vtune, period, phase,
+                                             rscale=rscale, levels=levels) for rscale in other])
+    own = points[0]
+    by_rscale = dict(zip(other, points[1:]))
+    results = dict(own)
     for rscale in (0.85, 1.15):
-        if rscale != corner_param("rscale"):
-            point = swing_point(run_dir / "swing", vtune, period, phase, rscale=rscale, levels=levels)
-            skews.append(point["data_skew_ps"])
-        else:
-            point = own
+        point = by_rscale.get(rscale, own)
         tag = f"r{int(round(100 * rscale))}"
         results[f"pad_swing_{tag}_vppd"] = point["pad_swing_vppd"]
         results[f"tail_peak_{tag}_ma"] = point["tail_peak_ma"]
         results[f"tail_mid_ui_{tag}_ma"] = point["tail_mid_ui_ma"]
-    results["data_skew_ps"] = max(skews, key=abs)
+    results["data_skew_ps"] = max((point["data_skew_ps"] for point in points), key=abs)
     return results

@@ -30,6 +30,7 @@ EARLY_STEP_SETTLE_S = 0.75e-9
 # Interpolator A sweeps the first half of the codes and B the second, both on the one divider.
 STREAMS = (("a", 0), ("b", codes.CODES // 2))
 SWEEP_CODES = codes.CODES // 2
+CHUNK_CODES = codes.CODES // 4
 DIVIDER_LEGS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(h_p)", "v(h_n)", "v(m_p)", "v(m_n)")
 
 
@@ -295,6 +296,39 @@ def tuned_start(run_dir, figures, vdd):
     return vtune, tank_hz, read_wave(wave_path)
 
 
+def sweep_chunk(run_dir, start_wave, offset, period, vtune, vdd):
+    """Phases and levels of codes offset .. offset+CHUNK_CODES-1 of each stream, from one run.
+
+    Code 0 of each stream crossed first_crossing in the start run, and the first code of the
+    chunk is expected offset steps later, modulo the period."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    schedules = {}
+    lines = []
+    for prefix, first in STREAMS:
+        crossing = settled_crossings(start_wave, prefix, vdd, START_SETTLE_S)[0] + offset * period / codes.CODES
+        starts, expected, stop = code_schedule(crossing, CHUNK_CODES, period, first_code=first + offset)
+        schedules[prefix] = (expected, stop)
+        lines += codes.schedule_sources(prefix, list(range(first + offset, first + offset + CHUNK_CODES)),
+                                        list(starts))
+    (run_dir / CODE_FILE).write_text("\n".join(lines) + "\n")
+    # Half a period past the last crossing, so that its levels are read over a whole period.
+    stop = max(stop for _, stop in schedules.values()) + period / 2
+    simulate.run_deck(DECK, run_dir, params={"sweep_stop": stop, "vtune": f"{vtune:.6f}"}, name="interpolator_sweep")
+    wave = read_wave(run_dir / WAVE_FILE)
+    t = column(wave, "time")
+    reference = measure.crossings(t, column(wave, "v(i_p,i_n)"), 0.0, "rise")
+    found = {prefix: code_crossings(settled_crossings(wave, prefix, vdd, 0.0), schedules[prefix][0])
+             for prefix, _ in STREAMS}
+    periods = reference[reference >= START_SETTLE_S]
+    return {
+        "phases": {prefix: phases_after_reference(found[prefix], reference, period) for prefix, _ in STREAMS},
+        "levels": [code_levels(t, column(wave, f"v(oi{prefix}_p)"), column(wave, f"v(oi{prefix}_n)"),
+                               found[prefix], period) for prefix, _ in STREAMS],
+        "divider_swing": least_swing(t, [column(wave, leg) for leg in DIVIDER_LEGS], periods),
+    }
+
+
 def run(run_dir, figures=None):
     """Interpolator rows at the corner in SIGNOFF_HEADER, driven by the tank and divider."""
     run_dir = Path(run_dir)
@@ -312,30 +346,16 @@ def run(run_dir, figures=None):
     swing = output_swing(wave, START_SETTLE_S)
 
     # SWEEP
-    schedules = {}
-    lines = []
-    for prefix, first in STREAMS:
-        crossing = settled_crossings(wave, prefix, vdd, START_SETTLE_S)[0]
-        starts, expected, stop = code_schedule(crossing, SWEEP_CODES, period, first_code=first)
-        schedules[prefix] = (expected, stop)
-        lines += codes.schedule_sources(prefix, list(range(first, first + SWEEP_CODES)), list(starts))
-    (run_dir / CODE_FILE).write_text("\n".join(lines) + "\n")
-    # Half a period past the last crossing, so that its levels are read over a whole period.
-    stop = max(stop for _, stop in schedules.values()) + period / 2
-    simulate.run_deck(DECK, run_dir, params={"sweep_stop": stop, "vtune": f"{vtune:.6f}"}, name="interpolator_sweep")
-    wave = read_wave(run_dir / WAVE_FILE)
-    t = column(wave, "time")
-    reference = measure.crossings(t, column(wave, "v(i_p,i_n)"), 0.0, "rise")
-    found = {prefix: code_crossings(settled_crossings(wave, prefix, vdd, 0.0), schedules[prefix][0])
-             for prefix, _ in STREAMS}
-    phases = np.concatenate([phases_after_reference(found[prefix], reference, period) for prefix, _ in STREAMS])
+    # Two runs side by side, split at a quadrant edge, where the sweep settles a code from scratch anyway.
+    chunks = simulate.side_by_side([lambda offset=offset: sweep_chunk(run_dir / f"sweep_{offset}", wave, offset,
+                                                                      period, vtune, vdd)
+                                    for offset in range(0, SWEEP_CODES, CHUNK_CODES)])
+    phases = np.concatenate([chunk["phases"][prefix] for prefix, _ in STREAMS for chunk in chunks])
     table = step_table(phases, period)
 
     # LEVELS OVER THE SWEEP
-    levels = [code_levels(t, column(wave, f"v(oi{prefix}_p)"), column(wave, f"v(oi{prefix}_n)"),
-                          found[prefix], period) for prefix, _ in STREAMS]
-    periods = reference[reference >= START_SETTLE_S]
-    divider_swing = least_swing(t, [column(wave, leg) for leg in DIVIDER_LEGS], periods)
+    levels = [level for chunk in chunks for level in chunk["levels"]]
+    divider_swing = min(chunk["divider_swing"] for chunk in chunks)
 
     write_table(run_dir / TABLE_FILE, table)
     try:

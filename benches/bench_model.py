@@ -33,16 +33,17 @@ def channel_steps(run_dir, cscale, rscale):
     """Far-end victim response to a 1 V open-circuit step on each pair, from the ladder in ngspice.
 
     The victim is driven through the driver's back termination and each aggressor through its
-    bench source's 50 ohm."""
-    steps = {}
-    for name, drive in DRIVES.items():
+    bench source's 50 ohm. The three runs go side by side, each in a folder of its own."""
+    def step(name, drive):
         source_ohms = SOURCE_OHMS * rscale if name == "victim" else AGGRESSOR_SOURCE_OHMS
         time, far = build.ladder_pulse(Path(run_dir) / f"step_{name}", drive=drive, cscale=cscale,
                                        bit_time=2 * STEP_DURATION, edge_time=STEP_EDGE, delay=STEP_DELAY,
                                        time_step=statistical.TIME_STEP, duration=STEP_DURATION,
                                        source_ohms=source_ohms)
-        steps[name] = statistical.aligned_step(time, far, STEP_DELAY, STEP_EDGE)
-    return steps
+        return statistical.aligned_step(time, far, STEP_DELAY, STEP_EDGE)
+
+    found = simulate.side_by_side([lambda name=name, drive=drive: step(name, drive) for name, drive in DRIVES.items()])
+    return dict(zip(DRIVES, found))
 
 
 def write_steps(path, steps):

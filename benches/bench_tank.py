@@ -45,8 +45,9 @@ def read_wave(path):
 
 def tank_point(run_dir, vtune, wire_tank=2, deck=DECK):
     """One tank run at vtune (volts or a parameter expression) and the given tank-net wires."""
-    run_dir = Path(run_dir)
     name = f"tank_{str(vtune).strip('{}').replace('*', 'x')}_w{wire_tank}"
+    # One folder a run, so that runs may go side by side
+    run_dir = Path(run_dir) / name
     figures, _ = simulate.run_deck(deck, run_dir, params={"vtune": vtune, "wire_tank": wire_tank},
                                    expect=("vtune_v", "tank_supply_a"), name=name)
     time, positive, negative = read_wave(run_dir / WAVE_FILE)
@@ -76,7 +77,8 @@ def summarize(points):
 
 def run(run_dir, figures=None, deck=DECK):
     """Tank rows at the corner in SIGNOFF_HEADER, tank-net wires doubled."""
-    points = [tank_point(run_dir, vtune, wire_tank=2, deck=deck) for vtune in (0, "{vdd}")]
+    points = simulate.side_by_side([lambda vtune=vtune: tank_point(run_dir, vtune, wire_tank=2, deck=deck)
+                                    for vtune in (0, "{vdd}")])
     return summarize(points)
 
 
@@ -88,7 +90,7 @@ def tune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK, vdd=None):
     def frequency_at(vtune):
         return tank_point(run_dir, f"{vtune:.6f}", wire_tank, deck)["frequency_hz"]
 
-    return tuning.tune(frequency_at, target_hz, (0.0, vdd), steps=TUNING_STEPS)
+    return tuning.tune(frequency_at, target_hz, (0.0, vdd), steps=TUNING_STEPS, ends_together=simulate.side_by_side)
 
 
 def find_vtune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK, vdd=None):

@@ -543,15 +543,22 @@ def retimer_levels(time, positive, negative, start):
     return float(np.mean(highs)), min(swings)
 
 
-def run(run_dir, figures, vtune=None):
+def tune(run_dir, figures=None):
+    """vtune that puts the chain's tank, which has the tank bench's loads, on the lane's target."""
     import bench_tank
+    import lane
+
+    return {"chain_vtune_v": bench_tank.find_vtune(run_dir, lane.tank_target_hz(), wire_tank=1)}
+
+
+def run(run_dir, figures, vtune=None):
     import lane
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = lane.corner_vdd()
     if vtune is None:
-        vtune = bench_tank.find_vtune(run_dir / "vtune", lane.tank_target_hz(), wire_tank=1)
+        vtune = figures["chain_vtune_v"] if "chain_vtune_v" in figures else tune(run_dir / "vtune")["chain_vtune_v"]
     phases = interpolator_phases(figures)
     centre_a = codes.reset_code_a()
     centres = {"a": centre_a, "b": (centre_a + B_START_OFFSET) % codes.CODES}

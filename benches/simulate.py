@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +24,27 @@ FATAL = (
 
 class SimulationError(RuntimeError):
     pass
+
+
+# DECKS RUN
+# Each run's template and wrapped deck are noted, so that a stored step can be checked against the
+# decks and subcircuits that it really used.
+
+_decks_lock = threading.Lock()
+_decks_run = []
+
+
+def note_deck(template, wrapped):
+    with _decks_lock:
+        _decks_run.append((Path(template), Path(wrapped)))
+
+
+def take_decks_run():
+    """Decks run since the last call, as (template, wrapped deck) pairs."""
+    with _decks_lock:
+        taken = list(_decks_run)
+        _decks_run.clear()
+    return taken
 
 
 def corner_files():
@@ -187,12 +210,43 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
     stem = name or deck.stem
     wrapped = run_dir / f"{stem}.cir"
     wrapped.write_text(wrap(deck.read_text(), header, netlist, params or {}))
+    note_deck(deck, wrapped)
     log_path = run_dir / f"{stem}.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", wrapped.name], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=os.environ | {"OMP_NUM_THREADS": "1"})
     log_text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {wrapped}")
     figures = check_log(log_text, log_path, expect, may_fail, repeated)
     return figures, log_text
+
+
+# RUNS SIDE BY SIDE
+
+def workers():
+    """ngspice runs that one bench may have going at once, from CODAT_WORKERS (3 when it is unset)."""
+    text = os.environ.get("CODAT_WORKERS", "3")
+    try:
+        count = int(text)
+    except ValueError:
+        raise SimulationError(f"CODAT_WORKERS={text!r} is not a whole number") from None
+    if count < 1:
+        raise SimulationError(f"CODAT_WORKERS={text!r} must be at least 1")
+    return count
+
+
+def side_by_side(calls, count=None):
+    """Results of the calls (functions of no argument), in order, with up to count of them running at once.
+
+    Each call must write its decks and waveforms in a folder of its own, because a deck's wrdata
+    file names are fixed. Every call ends before the first error is raised."""
+    calls = list(calls)
+    count = workers() if count is None else count
+    if count == 1 or len(calls) < 2:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=min(count, len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        wait(futures)
+    return [future.result() for future in futures]

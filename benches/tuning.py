@@ -45,7 +45,8 @@ def _best(tried, target_hz, tolerance, points):
     return best._replace(points=tuple(points))
 
 
-def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION, tolerance=TOLERANCE, known=()):
+def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION, tolerance=TOLERANCE, known=(),
+         ends_together=None):
     """vtune inside vtune_range at which frequency_at(vtune), in Hz, meets target_hz.
 
     Both ends are measured first, then at most steps points inside the bracket, which holds on
@@ -73,6 +74,10 @@ def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION,
         return tried[-1]
 
     # ENDS OF THE RANGE
+    if ends_together is not None:
+        unknown = [vtune for vtune in (low_v, high_v) if all(point.vtune != vtune for point in tried)]
+        measured = ends_together([lambda vtune=vtune: _measure(frequency_at, vtune, target_hz) for vtune in unknown])
+        tried.extend(measured)
     low_end, high_end = point_at(low_v).error, point_at(high_v).error
     if not min(low_end, high_end) <= 0 <= max(low_end, high_end):
         frequencies = [point.frequency_hz for point in tried if point.vtune in (low_v, high_v)]

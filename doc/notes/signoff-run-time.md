@@ -1,0 +1,17 @@
+# Sign-off run time
+
+The whole CI run of commit e0361ef took 8408 s (140 minutes) on 8 cores, and the same commit did not finish within 7200 s on the CI machine. The limit for a run is 90 minutes.
+
+## Cause
+
+- The lane bench ran the interpolator, chain, driver, model and training steps again at each corner, although the blocks bench at the same corner had just run them with the same netlists. That was about 2500 CPU seconds a corner spent twice.
+- Every step ran its ngspice decks one after another, so the 16 pad pulses of the model step, the 8 seeds of the even-odd case and the 128-code interpolator sweep each took one core for many minutes while others sat idle.
+- The sign-off plants each fault in a copy of the project and its build and runs the bench that must catch it again. The pad capacitance fault changes only the channel, but the blocks bench at the slow corner ran every step again, for about 50 minutes alone at the end of the run.
+
+## Fix
+
+- Each bench step runs through a store in the build tree (build/steps). An entry is kept under a key of the project's code, the corner's header and the study settings, and it records the figures that the step read, the decks and project files that it ran and every subcircuit of the cell netlist that those decks reach. A later run of the step takes the entry where all of these are unchanged. The step runs under a lock of its key, so the lane bench at a corner waits for the blocks bench's step and takes its result rather than simulating it again.
+- The lane bench now runs the blocks bench's own steps through the store, tank and divider included, so that its figures are those of the blocks bench at the same corner.
+- Independent runs go side by side, three at a time a bench (CODAT_WORKERS): the two ends of a tank tuning, the tank bench's two runs, the interpolator sweep in two halves split at a quadrant edge, the seeds beside the stated even-odd cases, the pad swing points, and the 16 pad pulses.
+- The driver's tuning and even-odd cases need nothing of the chain, so they run as their own step (driver) before the chain in the blocks bench and after it in the lane bench, and the two benches run them side by side. The pad swing points, which take the chain's retimer levels, run as a step of their own (swing).
+- A planted fault that changes only the channel now reruns the model step alone, because no other block step reads the channel. A fault in one cell reruns only the steps whose decks reach that cell.
