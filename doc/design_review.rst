@@ -177,9 +177,9 @@ figures.
        half the codes each, every quadrant edge settled for 3 ns. The stand-in deck is removed.
      - Interpolator step of the blocks and lane benches at every corner. Lane bench runs of commit
        a4aea16 (schematic): largest step 4.74, 4.48 and 6.54 ps and range 496, 498 and 501 ps at the
-       typical, slow and fast corners. At the fast corner each quadrant's first code steps back by
-       up to 1.18 ps (project row interpolator_monotonic, pending), and the timing model now scales
-       the table to the lane's tank before unwrapping it.
+       typical, slow and fast corners. At the fast corner each quadrant's first code stepped back by
+       up to 1.18 ps, and the timing model now scales the table to the lane's tank before unwrapping
+       it. The sweep now runs in two halves side by side, split at a quadrant edge.
    * - R16
      - The vtune searches returned the end of the range or their last try without checking the
        frequency, and the retimer bench ran at a fixed vtune.
@@ -222,8 +222,11 @@ figures.
      - minor
      - The converter and mux benches are driven at the interpolator's least output swing and high
        level from the sweep of the same run, and the driver's pulse and swing decks at the chain
-       deck's settled retimer levels. The divider's swing and the interpolator's quadrant edge are
-       not mended.
-     - Project rows divider_swing (at least 0.33 V) and interpolator_monotonic (no negative step),
-       both pending: 0.302 V at the slow corner (note on the divider output swing) and -1.18 ps at
-       the fast corner. The crossed corners are in the document "Crossed corners".
+       deck's settled retimer levels. The interpolator's base tail carries 5.4 % more than 16 units,
+       so that code 31 stays short of the next quadrant (note on the interpolator step at the
+       quadrant edge). The divider's swing is not mended.
+     - Project rows divider_swing (at least 0.33 V, pending: 0.302 V at the slow corner, note on the
+       divider output swing) and interpolator_monotonic (no negative step) on the clock bench. Clock
+       bench runs with the new base tail (schematic): least step 3.23, 3.23 and 0.54 ps at the
+       typical, slow and fast corners, against -1.18 ps at the fast corner before. The crossed
+       corners are in the document "Crossed corners".
