@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF_CONFIG = signoff/codat.toml
 
-.PHONY: build rtl channel test lane blocks logic lane-vtune-offset plots check clean
+.PHONY: build rtl channel test lane blocks logic flow lane-vtune-offset plots check clean
 .PHONY: wire-study wire-study-table crossed-corners crossed-corners-table supply-ripple supply-ripple-table
 
 build: rtl channel
@@ -27,6 +27,13 @@ lane: build
 
 logic: build
 	signoff sim $(SIGNOFF_CONFIG) logic
+
+# The logic through the kit's stock OpenROAD flow on two cores, then its slack at the slow and fast
+# corners. FLOW_ARGS="--image doc/flow_layout.png" also draws the routed layout.
+FLOW_ARGS ?=
+
+flow:
+	$(PYTHON) flow/run.py $(FLOW_ARGS)
 
 # Eye, step and training plots from the lane bench run of one corner (make lane first)
 plots:

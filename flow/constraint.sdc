@@ -1,0 +1,58 @@
+# LAUNCH FLOP FIGURES
+# DFFHQNx1_ASAP7_75t_R from the kit's NLDM Liberty (asap7sc7p5t SEQ RVT, SS at 0.63 V and 100 C for
+# slow, FF at 0.77 V and 0 C for fast): setup and hold of D at 20 ps on D and CLK, clock-to-QN at
+# 20 ps on CLK into 2.88 fF, worst of rise and fall. A session that times one corner sets
+# TIMING_CORNER. The flow loads both corners in one session, so it gets the slow corner's setup and
+# hold, which are the larger, and the clock-to-QN range of both corners.
+set launch_flop {
+  slow {setup 16.2 hold 18.3 clock_to_q_min 94.5 clock_to_q_max 95.8}
+  fast {setup  9.9 hold 12.3 clock_to_q_min 45.8 clock_to_q_max 46.7}
+}
+
+if {[info exists ::env(TIMING_CORNER)]} {
+  set corner_figures [dict get $launch_flop $::env(TIMING_CORNER)]
+} else {
+  set corner_figures [dict create \
+    setup [dict get $launch_flop slow setup] hold [dict get $launch_flop slow hold] \
+    clock_to_q_min [dict get $launch_flop fast clock_to_q_min] \
+    clock_to_q_max [dict get $launch_flop slow clock_to_q_max]]
+}
+
+# CLOCKS
+create_clock -name clock -period 500 [get_ports clock]
+set_input_transition 20 [all_inputs]
+
+# Streams 0, 1, 4 and 5 are taken by launch flops on the 270 degree phase, 250 ps after the logic's
+# 90 degree edge, so they are timed against a virtual clock on that phase.
+create_clock -name clock_270 -period 500 -waveform {250 500}
+
+# STREAM OUTPUTS
+set same_edge_streams [get_ports {streams[2] streams[3] streams[6] streams[7]}]
+set late_edge_streams [get_ports {streams[0] streams[1] streams[4] streams[5]}]
+
+set_output_delay -clock clock -max [dict get $corner_figures setup] $same_edge_streams
+set_output_delay -clock clock -min [expr {-[dict get $corner_figures hold]}] $same_edge_streams
+set_output_delay -clock clock_270 -max [dict get $corner_figures setup] $late_edge_streams
+set_output_delay -clock clock_270 -min [expr {-[dict get $corner_figures hold]}] $late_edge_streams
+set_load 1.0 [get_ports streams*]
+
+# EDGE SAMPLES
+# edge_a and edge_b come from the hand-over flops, which are clocked by the same 90 degree phase.
+set edge_samples [get_ports {edge_a edge_b}]
+set_input_delay -clock clock -max [dict get $corner_figures clock_to_q_max] $edge_samples
+set_input_delay -clock clock -min [dict get $corner_figures clock_to_q_min] $edge_samples
+
+# OTHER PORTS
+set register_inputs [get_ports {register_write register_address* register_write_data* loopback*}]
+set_input_delay -clock clock -max 100 $register_inputs
+set_input_delay -clock clock -min 0 $register_inputs
+
+set other_outputs [get_ports {register_read_data* code_a* code_b* tap*}]
+set_output_delay -clock clock -max 100 $other_outputs
+set_output_delay -clock clock -min 0 $other_outputs
+set_load 1.0 $other_outputs
+
+# reset_n asserts asynchronously and is released through the two-flop synchroniser, so it has no
+# timed path of its own.
+set_input_delay -clock clock 0 [get_ports reset_n]
+set_false_path -from [get_ports reset_n]

@@ -1,0 +1,140 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+import run as flow  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SLOW = (CASES / "flow_timing_slow.rpt").read_text()
+FAST = (CASES / "flow_timing_fast.rpt").read_text()
+ROUTE = (CASES / "flow_route.log").read_text()
+
+
+def both(slow=SLOW, fast=FAST):
+    return {"slow": flow.parse_timing_report(slow, "slow"), "fast": flow.parse_timing_report(fast, "fast")}
+
+
+def with_slacks(text, setup, hold):
+    text = re.sub(r"worst slack max \S+", f"worst slack max {setup:.2f}", text)
+    return re.sub(r"worst slack min \S+", f"worst slack min {hold:.2f}", text)
+
+
+def with_arrival(text, section, stream, value):
+    """The report with one stream's arrival changed in its max or min section."""
+    head, tail = text.split(f"stream arrival {section}\n")
+    if section == "max":
+        tail, rest = tail.split("stream arrival min\n")
+        rest = "stream arrival min\n" + rest
+    else:
+        rest = ""
+    tail = re.sub(rf"(streams\[{stream}\] \(output\)\s+\S+\s+)\S+", rf"\g<1>{value:.2f}", tail)
+    return f"{head}stream arrival {section}\n{tail}{rest}"
+
+
+# KNOWN ANSWERS
+
+def test_timing_report_parses():
+    slow = flow.parse_timing_report(SLOW, "slow")
+    assert slow["setup"] == -2617.26
+    assert slow["hold"] == 41.37
+    assert slow["arrival"]["max"] == {3: 294.03, 4: 293.41, 5: 289.25, 2: 289.03,
+                                      1: 288.20, 7: 288.12, 6: 287.51, 0: 286.44}
+    assert slow["arrival"]["min"][6] == 262.75
+
+
+def test_figures_over_both_corners():
+    assert flow.summarise(both(), 0) == {
+        "setup_slack_ps": -2617.26,
+        "hold_slack_ps": 10.84,
+        "route_violations": 0,
+        "stream_clock_to_q_slow_ps": 294.03,
+        "stream_clock_to_q_fast_ps": 136.85,
+    }
+
+
+def test_route_log_takes_the_last_iteration():
+    assert flow.parse_route_log(ROUTE) == 0
+    last = ROUTE.replace("Number of violations = 0.", "Number of violations = 7.")
+    assert flow.parse_route_log(last) == 7
+
+
+# WORST OF TWO CORNERS
+
+@pytest.mark.parametrize("slow_slack, fast_slack", [(12.5, 30.25), (30.25, 12.5), (-4.0, 7.0), (7.0, -4.0)])
+def test_worst_slack_is_the_lower_corner(slow_slack, fast_slack):
+    corners = both(with_slacks(SLOW, slow_slack, fast_slack), with_slacks(FAST, fast_slack, slow_slack))
+    figures = flow.summarise(corners, 0)
+    assert figures["setup_slack_ps"] == min(slow_slack, fast_slack)
+    assert figures["hold_slack_ps"] == min(slow_slack, fast_slack)
+
+
+@pytest.mark.parametrize("stream", [0, 3, 7])
+def test_slow_stream_figure_is_the_latest(stream):
+    slow = with_arrival(SLOW, "max", stream, 400.0)
+    assert flow.summarise(both(slow=slow), 0)["stream_clock_to_q_slow_ps"] == 400.0
+    assert flow.summarise(both(slow=with_arrival(SLOW, "min", stream, 500.0)), 0)[
+        "stream_clock_to_q_slow_ps"] == 294.03
+
+
+@pytest.mark.parametrize("stream", [0, 3, 7])
+def test_fast_stream_figure_is_the_earliest(stream):
+    fast = with_arrival(FAST, "min", stream, 100.0)
+    assert flow.summarise(both(fast=fast), 0)["stream_clock_to_q_fast_ps"] == 100.0
+    assert flow.summarise(both(fast=with_arrival(FAST, "max", stream, 50.0)), 0)[
+        "stream_clock_to_q_fast_ps"] == 136.85
+
+
+# MISSING OR GARBLED REPORTS
+
+@pytest.mark.parametrize("text", [
+    "",
+    SLOW.replace("corner slow", "corner fast"),
+    SLOW.replace("worst slack max -2617.26\n", ""),
+    SLOW.replace("worst slack min 41.37\n", ""),
+    SLOW.replace("worst slack max -2617.26", "worst slack max INF"),
+    SLOW.replace("worst slack min 41.37", "worst slack min 4l.37"),
+    SLOW.replace("worst slack min 41.37\n", "worst slack min 41.37\nworst slack min 50.00\n"),
+    SLOW.replace("streams[3] (output)", "streams[3] (outpt)"),
+    SLOW.replace("294.03  205.97", "294.O3  205.97"),
+    "\n".join(line for line in SLOW.splitlines() if not line.startswith("streams[5]")),
+    SLOW.split("stream arrival min")[0],
+    SLOW.replace("stream arrival max\n", ""),
+])
+def test_garbled_timing_report_raises(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing_report(text, "slow")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ROUTE.replace("detailed_route", "global_route"),
+    ROUTE.replace("[INFO DRT-0198] Complete detail routing.\n", ""),
+    "\n".join(line for line in ROUTE.splitlines() if "Number of violations" not in line),
+    ROUTE.replace("Number of violations = 0.", "Number of violations = none."),
+])
+def test_garbled_route_log_raises(text):
+    with pytest.raises(flow.FlowError):
+        flow.parse_route_log(text)
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_missing_corner_raises(corner):
+    corners = both()
+    del corners[corner]
+    with pytest.raises(flow.FlowError, match=corner):
+        flow.summarise(corners, 0)
+
+
+def test_missing_report_raises(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.read_report(tmp_path / "timing_slow.rpt")
+
+
+def test_missing_kit_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
+    with pytest.raises(flow.FlowError, match="FLOW_HOME"):
+        flow.run_make(tmp_path, ["finish"], "flow.log")
