@@ -1,0 +1,77 @@
+# Logic through the stock OpenROAD flow
+
+The logic (lane_logic and the modules under it) goes through the kit's stock ORFS flow on the asap7 platform with the configuration flow/config.mk and the constraints flow/constraint.sdc. `make flow` runs flow/run.py, which runs the flow in build/flow (or in the sign-off run's own folder), then times the routed design at the slow and fast corners in OpenROAD's timer, one corner a session, with a 5 % derate (late 1.05, early 0.95). It prints the worst setup and hold slack over both corners, the detailed router's violation count and the clock-to-output of the stream registers. `make flow FLOW_ARGS="--image doc/flow_layout.png"` also draws the routed layout.
+
+## Flow settings
+
+Synthesis reads the SystemVerilog with Yosys's built-in slang front end and maps on the slow Liberty (CORNER = WC). Placement, clock tree and routing repair timing at both corners (CORNERS = slow fast, with the kit's WC and BC NLDM lists), with 25 ps of setup margin and 10 ps of hold margin so that the 5 % derate is covered. The core is sized for 40 % utilisation and placed at a density of 0.60. The flow runs on two cores (NUM_CORES = 2) at nice 10.
+
+| item | value |
+|---|---|
+| cells after synthesis | 5337, of which 586 flip-flops |
+| cells after repair (no fill, tap or tie cells) | 6874 |
+| design area | 874 um², 50 % of the core |
+| detailed route | 0 violations after iteration 5 (1105, 118, 39, 5, 5 and 0 after iterations 0 to 5) |
+
+## Constraints
+
+The clock is the 90 degree phase at 2 GHz (500 ps) on the port clock. The stream outputs carry the launch window of the note on logic clock phase and stream launch timing (section Output constraints for the flow), and the edge samples are timed the same way against the hand-over flops, which are clocked on the same phase (design note on edge-sample capture). Clock latency is propagated, so the logic's own clock tree counts against every port, as it does in the lane, where the launch and hand-over flops take the divider's phases directly.
+
+| ports | clock | max | min |
+|---|---|---|---|
+| streams[2], [3], [6], [7] | clock | t_setup | -t_hold |
+| streams[0], [1], [4], [5] | clock_270, virtual, rising at 250 ps | t_setup | -t_hold |
+| edge_a, edge_b (inputs) | clock | clock-to-QN, latest | clock-to-QN, earliest |
+| register bus and loopback (inputs) | clock | 100 ps | 0 |
+| register_read_data, code_a, code_b, tap | clock | 100 ps | 0 |
+| reset_n | false path, released through the two-flop synchroniser | | |
+
+Every input has a 20 ps transition and every output a 1 fF load. The launch flop figures are those of DFFHQNx1_ASAP7_75t_R in the kit's NLDM Liberty, taken at 20 ps on D and CLK and 2.88 fF on QN, worst of rise and fall.
+
+| corner | Liberty | t_setup | t_hold | clock-to-QN |
+|---|---|---|---|---|
+| slow | SS, 0.63 V, 100 C | 16.2 ps | 18.3 ps | 94.5 to 95.8 ps |
+| fast | FF, 0.77 V, 0 C | 9.9 ps | 12.3 ps | 45.8 to 46.7 ps |
+
+The timing session of one corner sets TIMING_CORNER and gets that corner's figures. The flow loads both corners in one session, so it gets the slow corner's setup and hold, which are the larger, and the clock-to-QN range of both corners. Note that the kit's slow Liberty is at 0.63 V, below the specification's slow corner of 0.665 V, so every slow figure here is pessimistic.
+
+## Timing sessions
+
+We time each corner in a session of its own because the kit's SS and FF Liberty differ in some arcs (OpenSTA warns STA-1111 for XOR, XNOR and half-adder arcs when both are loaded), so a shared session would mix them. Each session reads the kit's own WC or BC list rather than the flow's SLOW_LIB_FILES and FAST_LIB_FILES, the routed database 6_final.odb and the parasitics that the flow extracted with OpenRCX (6_final.spef). The derate is set with set_timing_derate -late 1.05 and -early 0.95 on cells and nets, clock paths included. The stream clock-to-output is read afterwards without derate, with every stream on the logic's own edge and no external delay, so that it is the time from the clock port to the stream port.
+
+## Results
+
+The run was `make flow FLOW_ARGS="--image doc/flow_layout.png"` at commit df30f75, beside other work on the machine (load average about 5).
+
+| figure | value |
+|---|---|
+| setup_slack_ps | -2617.26 (slow), -1018.94 at the fast corner |
+| hold_slack_ps | 10.84 (fast), 41.37 at the slow corner |
+| route_violations | 0 |
+| stream_clock_to_q_slow_ps | 294.03, latest of the eight streams |
+| stream_clock_to_q_fast_ps | 136.85, earliest of the eight streams |
+| wall time | 43 min 12 s |
+| CPU time | 79 min (4449 s user, 309 s system) |
+
+Routing and hold close, and setup fails at both corners. The failing endpoints fall into four groups.
+
+| group | endpoints, slow | worst, slow | endpoints, fast | worst, fast |
+|---|---|---|---|---|
+| training loop state written in CHECK from the lock rule (held_code, offset, state and the rest) | 54 | -2617 ps | 52 | -1019 ps |
+| PRBS checker error counts | 64 | -1554 ps | 64 | -486 ps |
+| streams[0], [1], [4], [5] at the ports | 4 | -74 ps | 0 | |
+| other registers (reversal history, tally, scan votes, PRBS history, stream registers) and the code outputs | 293 | -153 ps | 0 | |
+
+- The lock rule in training_loop sums the strengths of the eight recorded reversals into two totals, one conditional add after another, and compares them with 24 times their counts. All of it lies between the history written in DECIDE and the registers loaded in CHECK, one cycle later, which is about 3 ns of logic at the slow corner. The fix is in the RTL, for example by summing one reversal a cycle in states between DECIDE and CHECK, which a step of at least 40 words can afford.
+- prbs_check adds its 16 syndrome bits one after another and then adds the weight to a 32-bit count with saturation in the same cycle. The count changes only on word_enable, every second cycle, so a multicycle path of 2 from the count to itself would hold, but it gains only 500 ps. The count also needs a tree for the weight and a registered weight or a split counter.
+- The half-cycle path to the launch flops on the 270 degree phase has 250 ps less t_setup. At the slow corner the logic's clock tree takes 154 ps to the stream registers, the register's clock-to-QN 90 ps, its inverter 20 ps and the port buffer 30 ps, about 294 ps in all. The tree is real delay against the lane's launch flops, so the path needs either less of it (stream registers nearer the clock root, no port buffer) or a stream register on the falling edge of the logic's clock, with one more register stage for streams 2, 3, 6 and 7 to keep the order of the bits.
+
+The hold slack is set by the register bus inputs at the fast corner, whose 0 ps minimum delay the flow meets with a chain of hold buffers.
+
+## Cosimulation delay
+
+The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 137 to 294 ps from the clock port, most of it the clock tree, so the d_cosim delay is short of the real logic by 88 ps at the fast corner and 245 ps at the slow corner. A delay taken from the slow figure would put streams 0, 1, 4 and 5 after the 270 degree edge, where the lane's launch flops would take them a cycle late.
+
+## Run time
+
+The detailed router takes 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone takes 7 minutes to clear the last five violations. The clock tree and global routing steps take another 11 minutes, 7 of them in timing repair, mostly on paths that repair cannot close while the lock rule and the checker counts stay as they are.
