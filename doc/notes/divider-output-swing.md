@@ -49,3 +49,15 @@ spread, at the fast corner, so no ideal capacitor gives both the slow corner's s
 corner's edges. A fix needs an edge-shaping element that does not spread with the corner (the MOS
 capacitor of the note "Divider output edges"), or a second-order input filter in the
 interpolator, and either one reaches the chain deck, the training and the lane.
+
+## Second attempt, with the quadrant edge mended
+
+The interpolator's base tails now carry more than 16 units (note on the interpolator step at the quadrant edge), which moves the fast corner's quadrant edge up by about 0.33 ps for each per cent. That margin lets the divider take smaller capacitors after all. With 45 fF on I and Q, the master buffer's loads at 4.4 kohm and the base tails at 2.04 kohm (10 % above 16 units), the clock bench (tank, divider and the 128-code sweep, schematic) gave:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| divider swing | 0.408 V | 0.334 V | 0.455 V |
+| interpolator largest step | 6.74 ps | 6.82 ps | 6.24 ps |
+| interpolator least step | 3.15 ps | 3.44 ps | 0.60 ps |
+
+With 45 fF and the base tails at 2.12 kohm the fast corner's least step was -0.60 ps, so the base tails went down to 2.04 kohm with the capacitors. The chain deck on the new divider moved each captured flip by 5 to 6 codes modulo a tank period (79.5 and 95.5 at the slow corner, 93.5 and 112.5 at the fast corner), which the training's span of plus or minus 18 codes around code 92 still holds, and the capture flip-flops kept 49.3 and 55.6 ps of setup or hold. The change is adopted. The slow corner's swing is 4 mV above the row's limit, so the margin is thin.
