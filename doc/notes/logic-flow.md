@@ -75,3 +75,7 @@ The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses
 ## Run time
 
 The detailed router takes 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone takes 7 minutes to clear the last five violations. The clock tree and global routing steps take another 11 minutes, 7 of them in timing repair, mostly on paths that repair cannot close while the lock rule and the checker counts stay as they are.
+
+## Planted fault
+
+The fault tests/faults/fast_corner_liberty.patch copies the slow corner's Liberty list into FAST_LIB_FILES, a slip that leaves the flow repairing hold at the slow corner only. The timing sessions still read the kit's BC list for the fast corner. Run on a patched copy of commit df30f75 (34 min), the flow bench printed hold_slack_ps = -9.74, at the fast corner from loopback[14] to checker7.history[5], with routing still clean, so the hold row fails.
