@@ -93,7 +93,8 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - major
      - The logic is clocked on the 90 degree phase, so streams 2 and 3 launch on its own edge and streams
        0 and 1 on the 270 degree edge 250 ps later. The flow is to carry that window as output delays.
-     - Lane bench for the clock phase. The flow constraint is pending with the flow.
+     - Lane bench for the clock phase. The flow carries the window as output delays (note on the logic
+       through the stock flow); the half-cycle streams miss it by 74 ps at the slow corner (pending).
 
 Second round
 ------------

@@ -183,18 +183,29 @@ each part of the specification not built yet.
 
 | bench | what it runs |
 |---|---|
-| blocks | tank, divider, interpolator (128 codes on the transistor tank and divider), mux4, retimer, edge sampler, chain deck (captured flips, capture timing, retimer levels), driver on the lane-loaded tank (pad swing, even-odd, seeds), statistical model (pad pulses at 16 tap codes, channel steps, statistical eye, tap choice), training of the RTL on the corner's timing model, vote scan at the trained codes |
-| lane | interpolator, chain, driver, model and training as above, then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, and the model's eye of the same bits |
-| logic | the training bench around the slow-corner model case (25 cases), the reset test, the PRBS datapath bench and the interpolator decoder bench (128 codes, lines checked against the benches' code model), in Icarus, with no corners |
+| blocks | tank, divider, interpolator (128 codes on the transistor tank and divider), mux4, retimer, edge sampler, driver on the lane-loaded tank (tuning, even-odd, seeds), chain deck (captured flips, capture timing, retimer levels), pad swing at the retimer's levels, statistical model (pad pulses at 16 tap codes, channel steps, statistical eye, tap choice), training of the RTL on the corner's timing model, vote scan at the trained codes |
+| lane | the blocks bench's steps that the lane needs (tank, divider, interpolator, chain, driver, swing, model, training), then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, and the model's eye of the same bits |
+| clock | the clock path alone: tank, divider and the 128-code interpolator sweep |
+| logic | the training bench around the slow-corner model case (25 cases), the reset test, the PRBS datapath bench and the interpolator decoder bench, in Icarus, with no corners |
+| flow | the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, on two cores), then its worst setup and hold slack at the slow and fast corners with a 5 % derate and the detailed router's violations (note on the logic through the stock flow) |
 
-The lane bench leaves out the tank, divider and datapath steps, whose rows are the blocks bench's, to
-keep the longest bench of the sign-off short.
+Every bench step runs through a store in the build tree (`build/steps`, benches/steps.py). An entry is
+kept under a key of the benches' code, the RTL, the corner's header and the study settings (and the
+model's and the channel's code for the steps that read them), and it records the figures that the step
+read, the decks and project files that it ran and each subcircuit of the cell netlist that its decks
+reach. A step whose recorded inputs are all unchanged is taken from the store, and it prints
+`step_reused_NAME = 1` with no CPU seconds of its own. A step runs under a lock of its key, so the lane
+and clock benches at a corner wait for the blocks bench's step, or it for theirs, and the three benches
+share one simulation of each step. A planted fault reruns only the steps that it reaches. Inside a
+step, independent ngspice runs go three at a time (CODAT_WORKERS), each in a folder of its own.
 
-The project's own configuration adds rows beside the locked ones: capture_timing (least setup or hold
-of the capture flip-flops, at least 25 ps), training_lock_a and training_lock_b (each loop locks on the
-model), model_lock_a and model_lock_b (the RTL's lock within 2 codes of the chain's captured flip,
-modulo one tank period, which is 32 codes), and scan_flip_a and scan_flip_b (the captured votes change
-sign within one code of the trained code).
+The project's own configuration adds rows beside the locked ones: divider_swing (least divider output
+swing, at least 0.33 V), interpolator_monotonic (no negative step over the 128 codes) and
+interpolator_step_clock_path (largest step at most 8 ps at the slow corner) on the clock bench;
+capture_timing (least setup or hold of the capture flip-flops, at least 25 ps), training_lock_a and
+training_lock_b (each loop locks on the model), model_lock_a and model_lock_b (the RTL's lock within 2
+codes of the chain's captured flip, modulo one tank period, which is 32 codes), and scan_flip_a and
+scan_flip_b (the captured votes change sign within one code of the trained code) on the blocks bench.
 
 Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 
@@ -202,6 +213,7 @@ Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 |---|---|---|
 | clamp_on_wrapped_code | the loop's clamp written on the wrapped 7-bit code | logic_bench |
 | pad_capacitance_unit | the channel generator writes every pad and ESD capacitance as 1.5 pF instead of 150 fF (rebuilt by `make channel`) | statistical_eye_width at the slow corner |
+| interpolator_unit_resistor | one unit resistor of the interpolator's step weights written as 4.89 kohm instead of 48.9 kohm, so step line s15 carries about ten units | interpolator_step_clock_path on the clock bench at the slow corner |
 
 CPU seconds of each step in the sign-off run of commit e0361ef, one core a bench and corner, with
 six benches side by side on 8 cores.
@@ -237,7 +249,9 @@ On a fresh machine of the chip kind (ngspice, Icarus, the ASAP7 kit and signoff 
 | `make lane CORNER=tt` | builds the logic and the channel, then runs the lane bench at the typical corner |
 | `make test` | builds, then runs the tests (`python3 -m pytest -q tests`) |
 | `make blocks CORNER=ss` | the block benches at one corner |
-| `make logic` | the logic bench (training cases, reset test, PRBS datapath) |
+| `make logic` | the logic bench (training cases, reset test, PRBS datapath, interpolator decoder) |
+| `make flow` | the logic through the stock OpenROAD flow in build/flow, and its slack and route violations (about 43 minutes on two cores) |
+| `make datasheet DATASHEET_RUN="..."` | the rows table of the datasheet from a sign-off run's spec folder |
 | `make plots CORNER=ss` | eye, interpolator step and training trace plots of the lane bench run of that corner |
 | `make check` | the whole sign-off |
 | `make wire-study` | the lane and block steps with the tank wires and then every wire doubled, at the three corners, and the table (about 12 CPU hours) |
@@ -253,6 +267,7 @@ ngspice ladder (`channel/stripline.sp`) is generated by that script.
 
 | document | contents |
 |---|---|
+| doc/datasheet.md | the datasheet: ports, registers, operating conditions, every row with its figure, margin, source and run |
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
 | doc/registers.md | the register port and the behaviour of the codes and the checker |
 | doc/notes/ | one note a design failure, with its cause and fix |

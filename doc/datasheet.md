@@ -44,7 +44,7 @@ The lane top is the subcircuit codat_lane in spice/lane.sp.
 | vote_a, vote_b | out | 2 | edge samples of streams A and B on ck90, each loaded by one INVx1 in the lane testbench |
 | vdd, vss | supply | 2 | 0.7 V supply and ground of every block |
 
-The logic gives each interpolator a 7-bit code (a quadrant and one of 32 steps). No decoder from code_a and code_b to the quadrant and thermometer lines is part of the IP yet. Every testbench holds those lines, and the tap lines, from sources through 1 kohm at the levels of the code, as a register output would drive them.
+The logic gives each interpolator a 7-bit code (a quadrant and one of 32 steps), and its decoders bring each code out as the quadrant bits and the 31-line thermometer (quad_a, steps_a, quad_b, steps_b), one flip-flop a line, one 2 GHz cycle after the code. The analog testbenches hold those lines, and the tap lines, from sources through 1 kohm at the levels of the code, as a register output would drive them, and the logic bench checks that the decoders give exactly those levels for all 128 codes.
 
 ### Logic
 
@@ -61,6 +61,8 @@ The logic top is the module lane_logic in rtl/lane_logic.sv. It runs on the 2 GH
 | edge_a, edge_b | in | 1 each | edge samples, from vote_a and vote_b |
 | loopback | in | 16 | returned word for the PRBS checker, bit 0 first in time |
 | code_a, code_b | out | 7 each | interpolator codes |
+| quad_a, quad_b | out | 2 each | quadrant lines of each interpolator, to qa1, qa0 and qb1, qb0 |
+| steps_a, steps_b | out | 31 each | thermometer step lines of each interpolator, bit j to sa(j) and sb(j) |
 | tap | out | 4 | driver tap weight, to tap3 to tap0 |
 | streams | out | 8 | data streams, bit k to st(k) |
 
@@ -168,6 +170,8 @@ A figure in parentheses was printed by the bench at a corner where the row is no
 | scan_flip_b | captured votes of stream B change sign within one code of the trained code, chain deck | at most 1 codes | 0.5 | 0.5 | 0.5 | 0.5 codes at tt | schematic | met |  |
 <!-- END ROWS TABLE -->
 
+At the worst aggressor phase of the model's sweep (see Aggressor phase sweep below) statistical_eye_width is 0.792, 0.776 and 0.808 UI at tt, ss and ff, the same as at the bench's phase 0, with 197.3, 148.3 and 238.3 mV of height (model estimates at 1e-12).
+
 ## Unmet rows
 
 Three rows were missed and three were not measured in the sign-off run of commit e0361ef. Each stands on the pending list with its reason.
@@ -187,7 +191,7 @@ The pending list holds these items beside the unmet rows.
 - The edge sampler's offset from five fixed seeds is 5.0 to 5.7 mV rms against a budget of 5 mV.
 - The bias reference carries 50 uA, not the 0.2 mA of its budget, because four fins cannot carry 0.2 mA below vdd.
 
-The IP has no decoder from the logic's codes to the interpolator lines and no receiver, as described under Ports. Neither stands on the pending list, and the specification leaves a matching receiver for later work.
+The IP has no receiver, and the specification leaves a matching receiver for later work.
 
 ## Energy
 
@@ -299,8 +303,18 @@ Code against step for streams A and B, training the RTL on the slow corner's tim
 
 ## Aggressor phase sweep
 
-The aggressor phase sweep in the model was not run at commit e0361ef, and its results will be in [Aggressor phase sweep](aggressor_sweep.md).
+Both aggressors' bits were moved together against the victim over one UI in steps of 1/16 UI, on the model files of the sign-off run of commit e0361ef (`make aggressor-sweep`, [Aggressor phase sweep](aggressor_sweep.md)). The figures are model estimates at 1e-12 with 0.5 ps rms jitter, 1 mV rms noise and the run's even-odd as a dual-Dirac. The worst phase keeps the width of phase 0 at every corner, so the statistical eye row holds at the worst aggressor phase with the same margin.
+
+| corner | tap code | worst phase | width at the worst phase | height at the worst phase | width and height at phase 0 | statistical_eye_width limit |
+|---|---|---|---|---|---|---|
+| tt | 15 | 0.1875 UI | 0.792 UI | 197.3 mV | 0.792 UI, 197.5 mV | at least 0.40 UI |
+| ss | 15 | 0.6875 UI | 0.776 UI | 148.3 mV | 0.776 UI, 148.5 mV | at least 0.40 UI |
+| ff | 14 | 0.1875 UI | 0.808 UI | 238.3 mV | 0.808 UI, 238.9 mV | at least 0.40 UI |
+
+![Statistical eye width and height against aggressor phase](aggressor_sweep.png)
 
 ## Logic layout
 
-The logic had not been through the kit's OpenROAD flow at commit e0361ef, and the route and its slack will be in [the note on the logic flow](notes/logic-flow.md).
+The logic goes through the kit's stock OpenROAD flow on the asap7 platform (`make flow`, [Logic through the stock OpenROAD flow](notes/logic-flow.md)). The run of commit df30f75, before the interpolator decoders were added, placed 6874 cells in a core of 40 % utilisation, routed with 0 violations, and gave a worst hold slack of 10.8 ps at the fast corner with a 5 % derate. Setup failed at both corners (-2617 ps at the slow corner), on the training loop's lock rule and the PRBS checker's error counts, which take about 3 ns of logic in one 500 ps cycle, and on the half-cycle path of streams 0, 1, 4 and 5 (-74 ps at the slow corner). The RTL fix is not made yet, so setup_slack stands on the pending list.
+
+![Routed logic, routing layers M2 to M6, run of commit df30f75](flow_layout.png)

@@ -79,3 +79,5 @@ The detailed router takes 27 of the 43 minutes and up to 7 GB of memory, and its
 ## Planted fault
 
 The fault tests/faults/fast_corner_liberty.patch copies the slow corner's Liberty list into FAST_LIB_FILES, a slip that leaves the flow repairing hold at the slow corner only. The timing sessions still read the kit's BC list for the fast corner. Run on a patched copy of commit df30f75 (34 min), the flow bench printed hold_slack_ps = -9.74, at the fast corner from loopback[14] to checker7.history[5], with routing still clean, so the hold row fails.
+
+The sign-off configuration does not list this fault yet. The sign-off plants its faults after the benches, and one more run of the flow there would take the CI run past its time, so the layout fault stands on the pending list until the flow is faster.
