@@ -144,7 +144,9 @@ def deck_dependencies(decks, header, netlist, root=ROOT):
     wanted = set()
     skipped = {str(Path(netlist).resolve()), str(Path(header).resolve())}
     for template, wrapped in decks:
-        found[f"file {relative_name(template, root)}"] = file_digest(template)
+        # A template written by the step itself follows from the figures, as the files it includes do
+        if project_file(template, root):
+            found[f"file {relative_name(template, root)}"] = file_digest(template)
         pending = [Path(wrapped)]
         while pending:
             current = pending.pop()
@@ -161,7 +163,7 @@ def deck_dependencies(decks, header, netlist, root=ROOT):
                         continue
                     skipped.add(str(included))
                     # Files written into the build tree follow from the figures, which are checked apart
-                    if root.resolve() in included.parents and (root / "build").resolve() not in included.parents:
+                    if project_file(included, root):
                         found[f"file {relative_name(included, root)}"] = file_digest(included)
                     pending.append(included)
                 elif words[0][0].lower() == "x":
@@ -177,6 +179,13 @@ def deck_dependencies(decks, header, netlist, root=ROOT):
             if line.split()[0][0].lower() == "x":
                 wanted.add(instance_cell(line))
     return found
+
+
+def project_file(path, root):
+    """Whether path is a source of the project: inside its root and outside its build tree, where
+    the run folders lie (or outside the root altogether, as in a copy of the project)."""
+    path = Path(path).resolve()
+    return Path(root).resolve() in path.parents and (Path(root) / "build").resolve() not in path.parents
 
 
 def relative_name(path, root):

@@ -223,12 +223,12 @@ figures.
      - minor
      - The converter and mux benches are driven at the interpolator's least output swing and high
        level from the sweep of the same run, and the driver's pulse and swing decks at the chain
-       deck's settled retimer levels. The divider's I and Q capacitors are 45 fF (were 70 fF) and
-       its master loads 4.4 kohm, and the interpolator's base tails carry 10 % more than 16 units, so
-       that code 31 stays short of the next quadrant with the faster edges (notes on the divider
-       output swing and on the interpolator step at the quadrant edge).
-     - Project rows divider_swing (at least 0.33 V) and interpolator_monotonic (no negative step) on
-       the clock bench. Clock bench runs with the new divider and base tails (schematic): divider
-       swing 0.408, 0.334 and 0.455 V and least step 3.15, 3.44 and 0.60 ps at the typical, slow and
-       fast corners, against 0.302 V at the slow corner and -1.18 ps at the fast corner before. The
+       deck's settled retimer levels. The interpolator's base tails carry 5.4 % more than 16 units,
+       so that code 31 stays short of the next quadrant (note on the interpolator step at the quadrant
+       edge). The divider's swing is not mended: its second attempt met the swing but stopped the vote
+       scan's capture flip-flop at the slow corner (note on the divider output swing).
+     - Project rows divider_swing (at least 0.33 V, pending: 0.302 V at the slow corner) and
+       interpolator_monotonic (no negative step) on the clock bench. Clock bench runs with the new
+       base tails (schematic): least step 3.23, 3.23 and 0.54 ps at the typical, slow and fast
+       corners, against -1.18 ps at the fast corner before. The
        crossed corners, run before these changes, are in the document "Crossed corners".

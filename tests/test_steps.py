@@ -291,3 +291,29 @@ def test_model_is_read_by_the_model_steps_only(project):
     (root / "model" / "statistical.py").write_text("jitter = 1e-12\n")
     after = {name: steps.step_key(name, environment, root) for name in before}
     assert [name for name in before if before[name] != after[name]] == ["model", "training", "lane"]
+
+
+def test_templates_written_by_a_step_are_not_dependencies(decks):
+    root, environment, tmp = decks
+    calls = []
+
+    def step(run_dir, figures):
+        calls.append(1)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        template = run_dir / "tune_source.cir"
+        template.write_text("title\n.control\n.endc\n")
+        wrapped = run_dir / "tune.cir"
+        wrapped.write_text(f"title\n.include {root / 'top.sp'}\n")
+        steps.simulate.note_deck(template, wrapped)
+        built = root / "build" / "run" / "source.cir"
+        built.parent.mkdir(parents=True, exist_ok=True)
+        built.write_text("title\n")
+        steps.simulate.note_deck(built, wrapped)
+        return {"value": figures["a"]}
+
+    for tag in ("one", "two"):
+        steps.run_step("driver", step, tmp / "outside" / tag, {"a": 1}, store=tmp / "store",
+                       environment=environment, root=root)
+    meta = json.loads(next((tmp / "store").glob("driver-*/0/meta.json")).read_text())
+    assert sorted(meta["decks"]) == ["file top.sp", "subckt inner"]
+    assert calls == [1]

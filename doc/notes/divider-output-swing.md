@@ -60,4 +60,6 @@ The interpolator's base tails now carry more than 16 units (note on the interpol
 | interpolator largest step | 6.74 ps | 6.82 ps | 6.24 ps |
 | interpolator least step | 3.15 ps | 3.44 ps | 0.60 ps |
 
-With 45 fF and the base tails at 2.12 kohm the fast corner's least step was -0.60 ps, so the base tails went down to 2.04 kohm with the capacitors. The chain deck on the new divider moved each captured flip by 5 to 6 codes modulo a tank period (79.5 and 95.5 at the slow corner, 93.5 and 112.5 at the fast corner), which the training's span of plus or minus 18 codes around code 92 still holds, and the capture flip-flops kept 49.3 and 55.6 ps of setup or hold. The change is adopted. The slow corner's swing is 4 mV above the row's limit, so the margin is thin.
+With 45 fF and the base tails at 2.12 kohm the fast corner's least step was -0.60 ps, so the base tails went down to 2.04 kohm with the capacitors. The chain deck on the new divider moved each captured flip by 5 to 6 codes modulo a tank period (79.5 and 95.5 at the slow corner, 93.5 and 112.5 at the fast corner), which the training's span of plus or minus 18 codes around code 92 still holds, and the capture flip-flops kept 49.3 and 55.6 ps of setup or hold.
+
+In the CI run of commit 68fb7be, which carried this change, the vote scan of the blocks bench at the slow corner stopped with a time step too small at the capture flip-flop of stream A (xlane.xcapture_a.n_m2_d, 9.39 ns into the run), so the blocks bench gave no figure at that corner. The capture clock of stream A comes from the master buffer whose loads were raised. The change is not adopted: the divider keeps 70 fF and 4 kohm, and the base tails stay at 2.12 kohm. A fix needs the capture path to simulate cleanly with the faster master edge first.

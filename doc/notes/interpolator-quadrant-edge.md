@@ -16,7 +16,7 @@ The base tail resistor (Roif and Roqf) is made smaller, so the base pair carries
 | 1 | 2.17 kohm (3 % more base current) | -0.20 ps | 6.45 ps |
 | 2 | 2.12 kohm (5.4 % more base current) | 0.54 ps | 6.41 ps |
 
-Attempt 2 was adopted first. Each 1 % of base current moves the edge step by about 0.33 ps, about half of the first-order estimate from the phase of the weighted sum of two sines, because the pairs are in weak inversion and their gm does not follow the tail current in proportion. The typical and slow corners gain the same 1.7 ps at the quadrant edge, where their steps were 3.89 and 2.27 ps, so the largest step stays below 8 ps.
+Attempt 2 is adopted. Each 1 % of base current moves the edge step by about 0.33 ps, about half of the first-order estimate from the phase of the weighted sum of two sines, because the pairs are in weak inversion and their gm does not follow the tail current in proportion. The typical and slow corners gain the same 1.7 ps at the quadrant edge, where their steps were 3.89 and 2.27 ps, so the largest step stays below 8 ps.
 
 The clock bench with attempt 2 at the other corners (schematic, same commit as the fast-corner run):
 
@@ -28,4 +28,4 @@ The clock bench with attempt 2 at the other corners (schematic, same commit as t
 
 The crossed fast, hot, low-supply corner, where the step was -0.34 ps before, was not run again.
 
-The divider's smaller I and Q capacitors (note on the divider output swing) give the interpolator faster input edges, which took the fast corner's quadrant edge back to -0.60 ps with attempt 2. The base tails went down to 2.04 kohm (10 % above 16 units) with them, and the clock bench gave a least step of 3.15, 3.44 and 0.60 ps and a largest step of 6.74, 6.82 and 6.24 ps at the typical, slow and fast corners.
+The divider's smaller I and Q capacitors (second attempt in the note on the divider output swing) give the interpolator faster input edges, which took the fast corner's quadrant edge back to -0.60 ps with attempt 2. With the base tails at 2.04 kohm (10 % above 16 units) the clock bench gave a least step of 3.15, 3.44 and 0.60 ps and a largest step of 6.74, 6.82 and 6.24 ps at the typical, slow and fast corners. That divider was not adopted, so the base tails stay at 2.12 kohm.

@@ -68,6 +68,8 @@ Routing and hold close, and setup fails at both corners. The failing endpoints f
 
 The hold slack is set by the register bus inputs at the fast corner, whose 0 ps minimum delay the flow meets with a chain of hold buffers.
 
+With the interpolator decoders (66 more flip-flops and their 66 outputs, constrained with the other register outputs), `make flow` on the RTL and constraints of commit 68fb7be gave a setup slack of -2751.83 ps, a hold slack of 11.83 ps and 0 route violations, with the stream clock-to-output at 310.1 ps (slow, latest) and 138.4 ps (fast, earliest). The run took 1828 s of wall time and 3164 CPU seconds, mostly on a quiet machine.
+
 ## Cosimulation delay
 
 The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 137 to 294 ps from the clock port, most of it the clock tree, so the d_cosim delay is short of the real logic by 88 ps at the fast corner and 245 ps at the slow corner. A delay taken from the slow figure would put streams 0, 1, 4 and 5 after the 270 degree edge, where the lane's launch flops would take them a cycle late.

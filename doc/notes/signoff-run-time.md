@@ -15,3 +15,12 @@ The whole CI run of commit e0361ef took 8408 s (140 minutes) on 8 cores, and the
 - Independent runs go side by side, three at a time a bench (CODAT_WORKERS): the two ends of a tank tuning, the tank bench's two runs, the interpolator sweep in two halves split at a quadrant edge, the seeds beside the stated even-odd cases, the pad swing points, and the 16 pad pulses.
 - The driver's tuning and even-odd cases need nothing of the chain, so they run as their own step (driver) before the chain in the blocks bench and after it in the lane bench, and the two benches run them side by side. The pad swing points, which take the chain's retimer levels, run as a step of their own (swing).
 - A planted fault that changes only the channel now reruns the model step alone, because no other block step reads the channel. A fault in one cell reruns only the steps whose decks reach that cell.
+
+## First run
+
+The CI run of commit 68fb7be on a clean clone took 3 minutes of tests and 4637 s (77 minutes) of benches, with the flow bench (2484 s) beside them, before the faults. Each lane bench took its tank, divider and interpolator steps itself and the rest from the blocks bench, and its lane step began 32 to 35 minutes after the start. In the faults, the clock bench at the slow corner took its tank from the store and caught the interpolator fault (19.4 ps), and the blocks bench in the copy took the tank, divider, interpolator and chain from the store.
+
+It also showed two faults of its own:
+
+- Steps that write a deck template into their run folder (the driver's tuning deck) recorded it as a project file. In the copy of the project that the sign-off makes for a fault, the run folder lies outside the copy, so the store could not check or record such a step and the step failed. Files in a run folder now follow from the figures, as the files that a deck includes from it already did, and only project sources outside the build tree are recorded.
+- The vote scan at the slow corner stopped with a time step too small at a capture flip-flop, with the divider of the second attempt in the note on the divider output swing, so the blocks bench gave no figure at that corner. That divider is not adopted.
