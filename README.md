@@ -239,6 +239,13 @@ sign-off run of commit 4bbe56a (note on the lane deck's time step), but the inte
 transistor tank and divider, the driver on the loaded tank and the model step together add about 25
 minutes to each blocks bench.
 
+The step store and the runs side by side (note on the sign-off run time) took the benches of the CI
+run of commit 68fb7be to 4637 s (77 minutes), with the flow bench (2484 s) beside them. That run did
+not pass. The vote scan of the blocks bench at the slow corner stopped with a time step too small at
+a capture flip-flop on a divider change that is not adopted, and the store could not record a step
+that writes its own deck template in the sign-off's copy of the project for a fault. Both are mended
+in the following commit, which has not been through a whole CI run; its tests pass.
+
 ## Commands
 
 On a fresh machine of the chip kind (ngspice, Icarus, the ASAP7 kit and signoff installed), after
