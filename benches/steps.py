@@ -323,6 +323,7 @@ def run_step(name, function, run_dir, figures, store=STORE, environment=None, ro
         if partial.exists():
             shutil.rmtree(partial)
         shutil.copytree(run_dir, partial / "run", symlinks=True)
-        (partial / "meta.json").write_text(json.dumps(meta, indent=1, default=str))
+        # A figure that JSON cannot hold fails here rather than coming back as its text
+        (partial / "meta.json").write_text(json.dumps(meta, indent=1))
         partial.rename(entry)
         return result, False

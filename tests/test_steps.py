@@ -317,3 +317,17 @@ def test_templates_written_by_a_step_are_not_dependencies(decks):
     meta = json.loads(next((tmp / "store").glob("driver-*/0/meta.json")).read_text())
     assert sorted(meta["decks"]) == ["file top.sp", "subckt inner"]
     assert calls == [1]
+
+
+def test_result_that_cannot_be_stored_fails_and_stores_nothing(project):
+    import numpy as np
+
+    root, environment, tmp = project
+
+    def array_step(run_dir, figures):
+        run_dir.mkdir(parents=True, exist_ok=True)
+        return {"table": np.arange(3.0)}
+
+    with pytest.raises(TypeError):
+        steps.run_step("tank", array_step, tmp / "one", {}, store=tmp / "store", environment=environment, root=root)
+    assert not list((tmp / "store").glob("tank-*/*/meta.json"))
