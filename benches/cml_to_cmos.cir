@@ -50,7 +50,11 @@ Cw_phase_a phase_a 0 {0.15f*wire_local*cscale}
 Cw_phase_b phase_b 0 {0.15f*wire_local*cscale}
 Cw_phase_c phase_c 0 {0.15f*wire_local*cscale}
 
-.tran 1p 2n 0 1p
+* START
+* The run starts from zero without an operating point, because at the fast corner the operating
+* point of the converters and their flop loads fails to converge at some drive levels. Every node
+* settles within the first cycle, and the window starts at 1 ns.
+.tran 1p 2n 0 1p uic
 
 .control
 run

@@ -2,6 +2,7 @@
 
 import os
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,9 @@ BIT_TIME = 62.5e-12
 SETTLE_BITS = 150
 COMPARED_BITS = 1000
 SPARE_BITS = 30
+# The compared bits are split over runs that start from reset side by side, each with its own
+# settling, because one run of 1180 bits is the longest step of the sign-off.
+SEGMENTS = 2
 RESET_S = 1.5e-9
 AGGRESSOR_COMMON_MODE = 0.35
 LAUNCH_SEARCH_UI = 12
@@ -53,9 +57,9 @@ def register_lines(code_a, code_b, tap_code):
     return lines
 
 
-def write_inputs(run_dir, code_a, code_b, tap_code, bits):
+def write_inputs(run_dir, code_a, code_b, tap_code, bits, skip=0):
     (run_dir / "lane_codes.inc").write_text("\n".join(register_lines(code_a, code_b, tap_code)) + "\n")
-    written = aggressors.write_aggressors(run_dir, bits, 0.0, common_mode=AGGRESSOR_COMMON_MODE)
+    written = aggressors.write_aggressors(run_dir, bits, 0.0, common_mode=AGGRESSOR_COMMON_MODE, skip=skip)
     cards = [aggressors.filesource_card(f"{name}_source", Path(path).name, f"{name}_source_p", f"{name}_source_n")
              for name, (path, _) in sorted(written.items())]
     (run_dir / "aggressors.inc").write_text("".join(cards))
@@ -199,8 +203,63 @@ def model_agreement(run_dir, wave, sent, decision, figures):
     }
 
 
-def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS):
-    """The lane on the codes that the RTL trained on this corner's model, and the tap read back."""
+# SEGMENTS
+# How each figure of a segment joins the lane's: errors and bits add up, an eye takes its smallest
+# opening, an error its largest, a supply figure its mean. The figures that describe one eye or one
+# fit come from the segment with the smallest eye or the largest model error.
+JOIN = {
+    "prbs_errors": "sum", "prbs_bits": "sum", "model_compared_uis": "sum",
+    "far_eye_height_mv": "min", "far_eye_width_ui": "min", "far_eye_width_tank_ui": "min",
+    "tank_timing_error_ps": "max", "tank_timing_error_rms_ps": "max",
+    "model_height_error_pct": "max", "model_waveform_rms_error_mv": "max",
+    "energy_pj_per_bit": "mean", "lane_supply_ma": "mean", "lane_bit_rate_gbps": "mean",
+    "prbs_latency_bits": "eye", "far_decision_phase_ui": "eye",
+    "model_eye_height_mv": "model", "model_eye_width_ui": "model", "model_transistor_height_mv": "model",
+    "model_height_bias_pct": "model", "model_launch_offset_ui": "model",
+}
+PER_SEGMENT = ("prbs_errors", "far_eye_height_mv", "far_eye_width_ui", "model_height_error_pct")
+
+
+def join_segments(results):
+    """The lane's figures from those of its segments, with the figures of PER_SEGMENT kept for each."""
+    if not results:
+        raise ValueError("no segment to join")
+    names = set(results[0])
+    if any(set(result) != names for result in results) or names - set(JOIN):
+        raise ValueError("the segments print different figures, or a figure with no rule to join it")
+    smallest_eye = min(results, key=lambda result: result["far_eye_height_mv"])
+    largest_error = max(results, key=lambda result: result["model_height_error_pct"])
+    joined = {}
+    for name in results[0]:
+        values = [float(result[name]) for result in results]
+        rule = JOIN[name]
+        if rule == "sum":
+            joined[name] = sum(values)
+        elif rule == "min":
+            joined[name] = min(values)
+        elif rule == "max":
+            joined[name] = max(values)
+        elif rule == "mean":
+            joined[name] = sum(values) / len(values)
+        elif rule == "eye":
+            joined[name] = smallest_eye[name]
+        else:
+            joined[name] = largest_error[name]
+    for index, result in enumerate(results, 1):
+        for name in PER_SEGMENT:
+            joined[f"{name}_segment{index}"] = result[name]
+    return joined
+
+
+def segment_folder(run_dir, index):
+    return Path(run_dir) / f"segment{index + 1}"
+
+
+def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=SEGMENTS):
+    """The lane on the codes that the RTL trained on this corner's model, and the tap read back.
+
+    Each segment starts from reset and compares its share of the bits. The aggressors of a later
+    segment carry on their sequences where the one before stopped."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = corner_vdd()
@@ -209,19 +268,32 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS):
     code_b = int(figures["trained_code_b"])
     tap_code = int(figures["register_tap_code"])
 
-    total_bits = settle_bits + bits + SPARE_BITS
+    share = -(-bits // segments)
+    total_bits = settle_bits + share + SPARE_BITS
     compile_logic(run_dir)
-    write_inputs(run_dir, code_a, code_b, tap_code, total_bits)
+    folders = [segment_folder(run_dir, index) for index in range(segments)]
+    for index, folder in enumerate(folders):
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(run_dir / "lane_cosim.vvp", folder / "lane_cosim.vvp")
+        write_inputs(folder, code_a, code_b, tap_code, total_bits, skip=index * total_bits)
+
     stop = total_bits * BIT_TIME
+    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}", "treset": f"{RESET_S:.4e}"}
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    simulate.run_deck(DECK, run_dir, params={"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}",
-                                             "treset": f"{RESET_S:.4e}"})
+    simulate.side_by_side([lambda folder=folder: simulate.run_deck(DECK, folder, params=params) for folder in folders])
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = (end_cpu.ru_utime + end_cpu.ru_stime) - (start_cpu.ru_utime + start_cpu.ru_stime)
-    wave = read_wave(run_dir / "lane.txt")
-    sent = read_sent_bits(run_dir / "sent_bits.txt")
-    result, decision = evaluate(wave, sent, vdd, settle_bits, bits)
-    result.update(model_agreement(run_dir, wave, sent, decision, figures))
-    result.update({"lane_bits_simulated": total_bits, "lane_cpu_seconds_per_bit": cpu_seconds / total_bits})
+
+    results = []
+    for folder in folders:
+        wave = read_wave(folder / "lane.txt")
+        sent = read_sent_bits(folder / "sent_bits.txt")
+        result, decision = evaluate(wave, sent, vdd, settle_bits, share)
+        result.update(model_agreement(folder, wave, sent, decision, figures))
+        results.append(result)
+    result = join_segments(results)
+    bits_simulated = segments * total_bits
+    result.update({"lane_segments": segments, "lane_bits_simulated": bits_simulated,
+                   "lane_cpu_seconds_per_bit": cpu_seconds / bits_simulated})
     result.update({"lane_vtune_v": vtune, "lane_code_a": code_a, "lane_code_b": code_b, "lane_tap_code": tap_code})
     return result

@@ -113,7 +113,7 @@ def main(argv):
     args = parser.parse_args(argv)
     run = Path(args.run)
     out = Path(args.out)
-    far_end_eye(run / "lane" / "lane.txt", out / f"eye_{args.corner}.png", f"far-end eye, {args.corner}")
+    far_end_eye(run / "lane" / "segment1" / "lane.txt", out / f"eye_{args.corner}.png", f"far-end eye, {args.corner}")
     steps = run / "interpolator" / "interpolator_steps.png"
     if not steps.is_file():
         raise FileNotFoundError(f"no step plot in {steps.parent}")

@@ -65,17 +65,20 @@ def differential_waveform(bits, start, unit_interval=UNIT_INTERVAL, edge_time=ED
 
 
 def write_pwl(path, aggressor, length, start, seed=None, swing=LAUNCHED_SWING, common_mode=0.0,
-              unit_interval=UNIT_INTERVAL, edge_time=EDGE_TIME):
+              unit_interval=UNIT_INTERVAL, edge_time=EDGE_TIME, skip=0):
     """Writes time, p-leg and n-leg source voltages of one aggressor pair and returns its bits.
 
     The levels are open-circuit values for a 50 ohm source a leg, twice the swing launched into
-    the matched line."""
+    the matched line. The sequence starts skip bits after the seed, so that a second run can carry
+    on where the first one stopped."""
     if aggressor not in AGGRESSORS:
         raise ValueError(f"unknown aggressor {aggressor!r}, use one of {sorted(AGGRESSORS)}")
     if not swing > 0:
         raise ValueError("swing must be positive")
+    if int(skip) != skip or skip < 0:
+        raise ValueError("skip must be a whole number of bits, at least 0")
     order, default_seed = AGGRESSORS[aggressor]
-    bits = prbs(order, length, default_seed if seed is None else seed)
+    bits = prbs(order, int(skip) + length, default_seed if seed is None else seed)[int(skip):]
 
     open_circuit = 2 * swing
     times, differential = differential_waveform(bits, start, unit_interval, edge_time, open_circuit / 2)

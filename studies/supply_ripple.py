@@ -88,9 +88,13 @@ def lane_case(run_dir, case, figures):
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    # The study keeps the lane in one run, as it was when its results were recorded, so the ripple file
+    # goes into the one segment's folder.
     if case == "data":
         stop = (lane.SETTLE_BITS + lane.COMPARED_BITS + lane.SPARE_BITS) * lane.BIT_TIME
-        write_ripple_file(run_dir / "supply_ripple.txt", stop + 2e-9)
+        folder = lane.segment_folder(run_dir, 0)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_ripple_file(folder / "supply_ripple.txt", stop + 2e-9)
 
     # The lane step takes no deck parameters of its own, so the ripple joins every deck that it runs.
     plain = simulate.run_deck
@@ -100,7 +104,7 @@ def lane_case(run_dir, case, figures):
 
     simulate.run_deck = rippled
     try:
-        return lane.run(run_dir, dict(figures))
+        return lane.run(run_dir, dict(figures), segments=1)
     finally:
         simulate.run_deck = plain
 

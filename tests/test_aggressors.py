@@ -108,6 +108,13 @@ def test_same_seed_repeats_and_new_seed_differs(tmp_path):
     assert not np.array_equal(first, third)
 
 
+def test_skip_carries_on_the_sequence(tmp_path):
+    whole = aggressors.write_pwl(tmp_path / "whole.pwl", "a2", 700, 0)
+    later = aggressors.write_pwl(tmp_path / "later.pwl", "a2", 400, 0, skip=300)
+    assert np.array_equal(later, whole[300:])
+    assert not np.array_equal(later, whole[:400])
+
+
 def test_aggressors_are_distinct_and_uncorrelated(tmp_path):
     written = aggressors.write_aggressors(tmp_path, 4000, 0)
     first, second = (2 * written[name][1].astype(float) - 1 for name in ("a1", "a2"))
@@ -124,7 +131,7 @@ def test_aggressors_are_distinct_and_uncorrelated(tmp_path):
 
 @pytest.mark.parametrize("arguments", [
     dict(length=0), dict(length=2.5), dict(start=-1e-12), dict(seed=0), dict(seed=1 << 15),
-    dict(aggressor="a3"), dict(swing=0), dict(edge_time=UI), dict(edge_time=0),
+    dict(aggressor="a3"), dict(swing=0), dict(edge_time=UI), dict(edge_time=0), dict(skip=-1), dict(skip=1.5),
 ])
 def test_write_pwl_rejects_bad_arguments(tmp_path, arguments):
     options = dict(path=tmp_path / "bad.pwl", aggressor="a1", length=10, start=0)

@@ -183,3 +183,43 @@ def test_register_lines_set_codes_and_tap():
     assert "Vtap1 tap1_reg 0 0" in text and "Vtap2 tap2_reg 0 0" in text
     with pytest.raises(ValueError):
         lane.register_lines(128, 0, 0)
+
+
+# SEGMENTS
+
+def segment(height, error, errors=0, bits=520, energy=1.0, phase=0.5, bias=1.0):
+    result = {name: 1.0 for name in lane.JOIN}
+    result.update({"far_eye_height_mv": height, "model_height_error_pct": error, "prbs_errors": errors,
+                   "prbs_bits": bits, "energy_pj_per_bit": energy, "far_decision_phase_ui": phase,
+                   "model_height_bias_pct": bias})
+    return result
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_segments_join_at_their_worst(order):
+    pair = [segment(180.0, 2.0, errors=0, bits=520, energy=1.0, phase=0.4, bias=-2.0),
+            segment(150.0, 5.0, errors=3, bits=510, energy=3.0, phase=0.6, bias=5.0)]
+    joined = lane.join_segments([pair[index] for index in order])
+    assert joined["far_eye_height_mv"] == 150.0
+    assert joined["model_height_error_pct"] == 5.0
+    assert joined["prbs_errors"] == 3
+    assert joined["prbs_bits"] == 1030
+    assert joined["energy_pj_per_bit"] == pytest.approx(2.0)
+    assert joined["far_decision_phase_ui"] == 0.6
+    assert joined["model_height_bias_pct"] == 5.0
+    first = order.index(0) + 1
+    assert joined[f"far_eye_height_mv_segment{first}"] == 180.0
+    assert joined[f"prbs_errors_segment{3 - first}"] == 3
+
+
+def test_segments_with_a_missing_or_unknown_figure_are_refused():
+    short = segment(150.0, 5.0)
+    del short["far_eye_width_ui"]
+    with pytest.raises(ValueError):
+        lane.join_segments([segment(180.0, 2.0), short])
+    extra = segment(150.0, 5.0)
+    extra["new_figure"] = 1.0
+    with pytest.raises(ValueError):
+        lane.join_segments([extra, extra])
+    with pytest.raises(ValueError):
+        lane.join_segments([])
