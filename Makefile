@@ -63,6 +63,7 @@ WIRE_RUNS ?= build
 WIRE_COMMIT ?= $(shell git rev-parse --short HEAD)
 WIRE_BASELINE ?= build/signoff/codat/spec
 WIRE_BASELINE_COMMIT ?= $(WIRE_COMMIT)
+WIRE_TANK_COMMIT ?= $(WIRE_COMMIT)
 MODEL_NOT_BUILT = not run: model not built at the study's commit
 SCAN_NOT_RUN = not run: the doubled runs make no vote scan
 # Rows whose figures no step printed at the runs' commit, for example
@@ -96,7 +97,7 @@ build/lane_apart_wire_t2l2_%.done: build/wire_t2l2_%.done
 
 wire-study-table:
 	$(PYTHON) studies/wire_study.py --baseline $(WIRE_BASELINE) --baseline-commit $(WIRE_BASELINE_COMMIT) \
-		--commit $(WIRE_COMMIT) --tank $(WIRE_RUNS)/wire_t2 --both $(WIRE_RUNS)/wire_t2l2 --corners "$(WIRE_CORNERS)" \
+		--commit $(WIRE_COMMIT) --tank-commit $(WIRE_TANK_COMMIT) --tank $(WIRE_RUNS)/wire_t2 --both $(WIRE_RUNS)/wire_t2l2 --corners "$(WIRE_CORNERS)" \
 		--benches "$(WIRE_BENCHES)" --remark "$(WIRE_REMARK)" \
 		$(foreach figure,$(WIRE_NOT_RUN),--not-run "$(figure)=$(MODEL_NOT_BUILT)") \
 		--not-run "blocks.chain_scan_flip_error_a=$(SCAN_NOT_RUN)" --not-run "blocks.chain_scan_flip_error_b=$(SCAN_NOT_RUN)" \

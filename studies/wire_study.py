@@ -34,8 +34,10 @@ def read_figures(path):
             raise StudyError(f"{path}:{number}: {name} is not a number: {text!r}") from None
         if not math.isfinite(value):
             raise StudyError(f"{path}:{number}: {name} is {text}")
-        if name in figures:
-            raise StudyError(f"{path}:{number}: {name} printed twice")
+        # A bench prints a figure again when a later step passes it on (chain_vtune_v), which is
+        # harmless only while both lines agree.
+        if name in figures and figures[name] != value:
+            raise StudyError(f"{path}:{number}: {name} printed twice with different values")
         figures[name] = value
     return figures
 
@@ -251,6 +253,7 @@ def main(argv=None):
     parser.add_argument("--baseline", required=True, help="spec folder of the sign-off run at x1")
     parser.add_argument("--baseline-commit", required=True)
     parser.add_argument("--commit", required=True, help="commit of the doubled runs")
+    parser.add_argument("--tank-commit", help="commit of the wire_tank x2 runs, where it is not that of the others")
     parser.add_argument("--tank", required=True, help="out-folder prefix of the wire_tank x2 runs")
     parser.add_argument("--both", required=True, help="out-folder prefix of the runs with both doubled")
     parser.add_argument("--corners", default="tt ss ff")
@@ -334,7 +337,7 @@ def main(argv=None):
                              benches="blocks and lane" if blocks else "lane"))
 
     results, gaps = judge(rows, logs, set(reason))
-    commits = {"x1": options.baseline_commit, "tank": options.commit, "both": options.commit}
+    commits = {"x1": options.baseline_commit, "tank": options.tank_commit or options.commit, "both": options.commit}
     failing = write_table(options.out, results, runs, reason, commits, options.remark)
     for result in failing:
         print(f"{result['qualified']} at {result['corner']}: {verdict(result, result['cells'])}")

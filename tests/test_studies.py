@@ -166,6 +166,15 @@ def test_garbled_line_fails(study, line):
         run(tmp_path)
 
 
+def test_figure_printed_again_counts_only_with_the_same_value(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("chain_vtune_v = 0.2117\nchain_tank_ghz = 8\nchain_vtune_v = 0.2117\n")
+    assert wire_study.read_figures(log) == {"chain_vtune_v": 0.2117, "chain_tank_ghz": 8.0}
+    log.write_text("chain_vtune_v = 0.2117\nchain_vtune_v = 0.2118\n")
+    with pytest.raises(wire_study.StudyError, match="different"):
+        wire_study.read_figures(log)
+
+
 def test_figure_listed_as_not_run_but_printed_fails(study):
     tmp_path, paths = study
     paths[("tank", "ss")].write_text(log_text(VALUES[("tank", "ss")], extra="stat_eye_width_ui = 0.45\n"))
@@ -334,8 +343,9 @@ def test_lane_case_adds_the_ripple_and_then_removes_it(tmp_path, monkeypatch):
     import lane
     seen = []
 
-    def fake_run(run_dir, figures):
-        supply_ripple.simulate.run_deck("benches/lane.cir", run_dir, params={"vtune": "0.15"})
+    def fake_run(run_dir, figures, segments=lane.SEGMENTS):
+        assert segments == 1
+        supply_ripple.simulate.run_deck("benches/lane.cir", lane.segment_folder(run_dir, 0), params={"vtune": "0.15"})
         return {"far_eye_height_mv": 1.0}
 
     monkeypatch.setattr(supply_ripple.simulate, "run_deck", lambda deck, folder, params=None, **options:
@@ -346,7 +356,7 @@ def test_lane_case_adds_the_ripple_and_then_removes_it(tmp_path, monkeypatch):
     supply_ripple.lane_case(tmp_path / "data", "data", {})
     assert seen == [{"vtune": "0.15", "ripple_vpp": 0.02, "ripple_hz": 100e6},
                     {"vtune": "0.15", "ripple_vpp": 0.02, "ripple_file": 1}]
-    assert (tmp_path / "data" / "supply_ripple.txt").is_file()
+    assert (tmp_path / "data" / "segment1" / "supply_ripple.txt").is_file()
     assert supply_ripple.simulate.run_deck is plain
 
 
