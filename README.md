@@ -94,8 +94,10 @@ Four studies run outside CI, each from a make target, and write a table in doc/ 
   the tank wires doubled were not made.
 - Crossed corners (`make crossed-corners`, doc/crossed_corners.md). At slow devices and 0 C, and at
   fast devices with 100 C and 0.665 V, every step runs but the converter bench at slow and cold,
-  whose operating point does not converge, and every row holds but even-odd (4.27 and 3.41 ps) and
-  the interpolator's least step at the fast, hot corner (-0.34 ps). With the passives at the
+  whose operating point did not converge, and every row holds but even-odd (4.27 and 3.41 ps) and
+  the interpolator's least step at the fast, hot corner (-0.34 ps). The converter bench now starts
+  from zero without an operating point, and its steps at slow and cold pass at commit dbbb3f3 (note
+  on the converter bench operating point). With the passives at the
   opposite extreme of the transistors the tank cannot reach 8.0 GHz (8.20 to 10.08 GHz and 6.08 to
   7.83 GHz), so every step that tunes it fails there.
 - Supply ripple (`make supply-ripple`, doc/supply_ripple.md). With 20 mV peak to peak on vdd at

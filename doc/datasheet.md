@@ -264,7 +264,7 @@ The [Crossed corners](crossed_corners.md) study ran every block step but the vot
 | interpolator_monotonic | at least 0 ps | 3.066 (3.066) | -0.3386 (-0.3386), missed |
 | capture_timing | at least 25 ps | 49.45 (24.45) | 54.51 (29.51) |
 
-Both streams lock on the model within 0.5 codes of the captured flip at both corners. At slow_cold the converter bench's operating point does not converge, so its figures and the mux figures are missing there. With the passives at the opposite extreme of the transistors the tank cannot reach 8.0 GHz. Its range is 8.20 to 10.08 GHz on slow devices with fast passives and 6.08 to 7.83 GHz on fast devices with slow passives, so every step that tunes the tank fails at those two corners. A switched capacitor band beside the varactor is the fix, and it is not built yet.
+Both streams lock on the model within 0.5 codes of the captured flip at both corners. At slow_cold the converter bench's operating point did not converge, so its figures and the mux figures are missing in that run. The converter bench now starts from zero without an operating point, and at commit dbbb3f3 the steps up to the datapath passed at slow_cold, with a worst converter duty of 51.06 %, a mux eye of 123.0 ps and a retimer aperture of 25.4 ps (schematic, note on the converter bench operating point). With the passives at the opposite extreme of the transistors the tank cannot reach 8.0 GHz. Its range is 8.20 to 10.08 GHz on slow devices with fast passives and 6.08 to 7.83 GHz on fast devices with slow passives, so every step that tunes the tank fails at those two corners. A switched capacitor band beside the varactor is the fix, and it is not built yet.
 
 ### Supply ripple
 
