@@ -29,15 +29,16 @@ Vtune vtune 0 {vtune}
 .include lane_codes.inc
 
 * LOGIC
-* The PRBS and the 16:8 stage run in Icarus on the lane's own 90 degree phase. The model's delay
-* stands for the clock-to-Q of the logic's output register.
+* The PRBS and the 16:8 stage run in Icarus on the lane's own 90 degree phase. The model's delay is
+* the routed logic's clock-to-output of its stream registers at the corner, set by the bench.
+.param stream_delay=40p
 Vreset reset_source 0 pwl(0 0 {treset} 0 {treset+15p} {vdd})
 Rreset reset_source reset_n {50*rscale}
 Creset reset_n 0 {1f*cscale}
 Ain [ck90 reset_n] [ck90_d reset_n_d] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 Alogic [ck90_d reset_n_d] [st7_d st6_d st5_d st4_d st3_d st2_d st1_d st0_d] lane_logic
-.model lane_logic d_cosim simulation="ivlng" sim_args=["lane_cosim.vvp"] delay=40e-12
+.model lane_logic d_cosim simulation="ivlng" sim_args=["lane_cosim.vvp"] delay={stream_delay}
 Aout [st0_d st1_d st2_d st3_d st4_d st5_d st6_d st7_d] [st0 st1 st2 st3 st4 st5 st6 st7] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=15e-12 t_fall=15e-12)
 Clogic_clock ck90 0 {2f*cscale}

@@ -43,6 +43,40 @@ def corner_vdd():
     return simulate.corner_param("vdd")
 
 
+# ROUTED STREAM DELAY
+# The cosimulated logic puts its streams out after the clock-to-output that the routed logic has at
+# the corner, from the flow's figures in flow/stream_delay.txt. The flow times the kit's slow and fast
+# corners only, so the typical corner takes the slow figure, the later of the two.
+STREAM_DELAY_FILE = ROOT / "flow" / "stream_delay.txt"
+STREAM_DELAY_NAMES = {"slow": "stream_clock_to_q_slow_ps", "fast": "stream_clock_to_q_fast_ps"}
+
+
+def read_stream_delays(path=STREAM_DELAY_FILE):
+    """The routed stream clock-to-output, ps, of the slow and fast corners."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no routed stream delays in {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        name, separator, value = (part.strip() for part in text.partition("="))
+        if not separator or name not in STREAM_DELAY_NAMES.values() or name in values:
+            raise ValueError(f"{path}:{number}: unexpected line {line!r}")
+        values[name] = float(value)
+    delays = {corner: values.get(name) for corner, name in STREAM_DELAY_NAMES.items()}
+    if any(delay is None or not 0 < delay < 500 for delay in delays.values()) or delays["fast"] > delays["slow"]:
+        raise ValueError(f"{path} needs a slow and a fast delay between 0 and 500 ps, the fast one no later")
+    return delays
+
+
+def stream_delay_ps(process, delays):
+    if process not in ("tt", "ss", "ff"):
+        raise ValueError(f"no stream delay for process {process!r}")
+    return delays["fast"] if process == "ff" else delays["slow"]
+
+
 def compile_logic(run_dir):
     sources = [str(ROOT / "tb" / "lane_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-o", str(run_dir / "lane_cosim.vvp")] + sources, check=True)
@@ -278,7 +312,9 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=
         write_inputs(folder, code_a, code_b, tap_code, total_bits, skip=index * total_bits)
 
     stop = total_bits * BIT_TIME
-    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}", "treset": f"{RESET_S:.4e}"}
+    delay = stream_delay_ps(simulate.corner_process(), read_stream_delays())
+    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}", "treset": f"{RESET_S:.4e}",
+              "stream_delay": f"{delay * 1e-12:.4e}"}
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulate.side_by_side([lambda folder=folder: simulate.run_deck(DECK, folder, params=params) for folder in folders])
     end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -293,7 +329,7 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=
         results.append(result)
     result = join_segments(results)
     bits_simulated = segments * total_bits
-    result.update({"lane_segments": segments, "lane_bits_simulated": bits_simulated,
+    result.update({"lane_stream_delay_ps": delay, "lane_segments": segments, "lane_bits_simulated": bits_simulated,
                    "lane_cpu_seconds_per_bit": cpu_seconds / bits_simulated})
     result.update({"lane_vtune_v": vtune, "lane_code_a": code_a, "lane_code_b": code_b, "lane_tap_code": tap_code})
     return result

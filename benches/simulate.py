@@ -68,6 +68,16 @@ def corner_param(name):
     return float(match.group(1))
 
 
+def corner_process():
+    """Process of the corner header in SIGNOFF_HEADER (tt, ss or ff), from the kit's model file that it includes."""
+    header, _ = corner_files()
+    found = set(re.findall(r"^\s*\.include\s+\S*7nm_(TT|SS|FF)\.pm\s*$", Path(header).read_text(),
+                           re.MULTILINE | re.IGNORECASE))
+    if len(found) != 1:
+        raise ValueError(f"{header} includes no single process model file of the kit")
+    return found.pop().lower()
+
+
 # WIRE STUDY SCALE
 
 WIRE_SCALES = {"wire_tank": "CODAT_WIRE_TANK", "wire_local": "CODAT_WIRE_LOCAL"}

@@ -223,3 +223,37 @@ def test_segments_with_a_missing_or_unknown_figure_are_refused():
         lane.join_segments([extra, extra])
     with pytest.raises(ValueError):
         lane.join_segments([])
+
+
+# ROUTED STREAM DELAY
+
+def test_stream_delays_by_corner(tmp_path):
+    path = tmp_path / "stream_delay.txt"
+    path.write_text("# generated\nstream_clock_to_q_slow_ps = 310.1\n\nstream_clock_to_q_fast_ps = 138.4\n")
+    delays = lane.read_stream_delays(path)
+    assert delays == {"slow": 310.1, "fast": 138.4}
+    assert lane.stream_delay_ps("ss", delays) == 310.1
+    assert lane.stream_delay_ps("tt", delays) == 310.1
+    assert lane.stream_delay_ps("ff", delays) == 138.4
+    with pytest.raises(ValueError):
+        lane.stream_delay_ps("nokit", delays)
+
+
+@pytest.mark.parametrize("text", [
+    "stream_clock_to_q_slow_ps = 310.1\n",
+    "stream_clock_to_q_slow_ps = 138.4\nstream_clock_to_q_fast_ps = 310.1\n",
+    "stream_clock_to_q_slow_ps = 310.1\nstream_clock_to_q_fast_ps = 138.4\nstream_clock_to_q_fast_ps = 138.4\n",
+    "stream_clock_to_q_slow_ps = 310.1\nstream_clock_to_q_fast_ps = 0.1384 ns\n",
+    "stream_clock_to_q_slow_ps = 310.1\nstream_clock_to_q_fast_ps = 138.4\nsetup_slack_ps = 3\n",
+    "stream_clock_to_q_slow_ps = 3101\nstream_clock_to_q_fast_ps = 138.4\n",
+])
+def test_garbled_stream_delays_fail(tmp_path, text):
+    path = tmp_path / "stream_delay.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        lane.read_stream_delays(path)
+
+
+def test_missing_stream_delays_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lane.read_stream_delays(tmp_path / "stream_delay.txt")

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -210,6 +211,21 @@ def test_corner_param_reads_the_header(corner):
     assert simulate.corner_param("vdd") == pytest.approx(0.7)
     with pytest.raises(ValueError):
         simulate.corner_param("cscale")
+
+
+@pytest.mark.parametrize("model, process", [("7nm_SS.pm", "ss"), ("7nm_FF.pm", "ff"), ("7nm_TT.pm", "tt")])
+def test_corner_process_reads_the_model_file(corner, model, process):
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    header.write_text(f"* x\n.include /kit/models/ngspice/{model}\n.param vdd=0.7\n")
+    assert simulate.corner_process() == process
+
+
+@pytest.mark.parametrize("includes", ["", ".include /kit/nokit_SS.pm\n",
+                                      ".include /kit/7nm_SS.pm\n.include /kit/7nm_FF.pm\n"])
+def test_corner_process_needs_one_model_file(corner, includes):
+    Path(os.environ["SIGNOFF_HEADER"]).write_text(f"* x\n{includes}.param vdd=0.7\n")
+    with pytest.raises(ValueError):
+        simulate.corner_process()
 
 
 # WIRE STUDY SCALE
