@@ -23,7 +23,9 @@ create_clock -name clock -period 500 [get_ports clock]
 set_input_transition 20 [all_inputs]
 
 # Streams 0, 1, 4 and 5 are taken by launch flops on the 270 degree phase, 250 ps after the logic's
-# 90 degree edge, so they are timed against a virtual clock on that phase.
+# 90 degree edge, so they are timed against a virtual clock on that phase. The logic launches them
+# on its falling edge, so setup is checked at the next 270 degree edge, a full cycle later, and hold
+# at the 270 degree edge on which they launch.
 create_clock -name clock_270 -period 500 -waveform {250 500}
 
 # STREAM OUTPUTS

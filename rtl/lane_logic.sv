@@ -20,14 +20,17 @@ module lane_logic (
   output logic [7:0]  streams
 );
 
-  // Reset codes of the line registers. RESET_CODE_A must equal the register block's own, which
-  // sets code_a in reset, and the datapath bench fails if the two part.
+  // Reset codes of the code and line registers. RESET_CODE_A must equal the register block's
+  // own, which sets the home code, and the datapath bench fails if the two part.
   localparam logic [6:0] RESET_CODE_A = 7'd92;
   localparam logic [6:0] RESET_CODE_B = RESET_CODE_A + 7'd16;
 
   logic [1:0]  reset_sync;
   logic        reset_n_sync;
   logic        word_enable;                 // 1 GHz word rate as an enable on the 2 GHz clock
+  logic        word_enable_prbs;            // copies of word_enable, see WORD RATE
+  logic        word_enable_check;
+  logic        word_enable_training;
   logic [15:0] word_prbs7;
   logic [15:0] word_prbs31;
   logic [15:0] prbs_word;
@@ -71,11 +74,20 @@ module lane_logic (
   assign reset_n_sync = reset_sync[1];
 
   // WORD RATE
+  // Four registers toggle in step, each enabling one group of modules, because a single register
+  // needed about 200 ps of fanout buffers at the slow corner.
   always_ff @(posedge clock or negedge reset_n_sync) begin
-    if (!reset_n_sync)
-      word_enable <= 1'b0;
-    else
-      word_enable <= ~word_enable;
+    if (!reset_n_sync) begin
+      word_enable          <= 1'b0;
+      word_enable_prbs     <= 1'b0;
+      word_enable_check    <= 1'b0;
+      word_enable_training <= 1'b0;
+    end else begin
+      word_enable          <= ~word_enable;
+      word_enable_prbs     <= ~word_enable_prbs;
+      word_enable_check    <= ~word_enable_check;
+      word_enable_training <= ~word_enable_training;
+    end
   end
 
   // REGISTERS
@@ -109,10 +121,10 @@ module lane_logic (
   );
 
   // TRAINING
-  training_sequencer sequencer (
+  training_sequencer #(.RESET_CODE_A(RESET_CODE_A)) sequencer (
     .clock         (clock),
     .reset_n       (reset_n_sync),
-    .word_enable   (word_enable),
+    .word_enable   (word_enable_training),
     .start         (start_training),
     .reset_code_a  (reset_code_a),
     .override_a    (override_a),
@@ -165,14 +177,14 @@ module lane_logic (
   prbs_gen #(.ORDER(7), .TAP(6)) generator7 (
     .clock   (clock),
     .reset_n (reset_n_sync),
-    .enable  (word_enable),
+    .enable  (word_enable_prbs),
     .word    (word_prbs7)
   );
 
   prbs_gen #(.ORDER(31), .TAP(28)) generator31 (
     .clock   (clock),
     .reset_n (reset_n_sync),
-    .enable  (word_enable),
+    .enable  (word_enable_prbs),
     .word    (word_prbs31)
   );
 
@@ -191,7 +203,7 @@ module lane_logic (
   prbs_check #(.ORDER(7), .TAP(6)) checker7 (
     .clock       (clock),
     .reset_n     (reset_n_sync),
-    .enable      (word_enable),
+    .enable      (word_enable_check),
     .clear       (!check || prbs31),
     .word        (loopback),
     .error_bits  (errors7),
@@ -202,7 +214,7 @@ module lane_logic (
   prbs_check #(.ORDER(31), .TAP(28)) checker31 (
     .clock       (clock),
     .reset_n     (reset_n_sync),
-    .enable      (word_enable),
+    .enable      (word_enable_check),
     .clear       (!check || !prbs31),
     .word        (loopback),
     .error_bits  (errors31),

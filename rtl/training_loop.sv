@@ -1,7 +1,8 @@
 // Steps one interpolator code until its edge sampler sits on the rising edge of the training step.
 `timescale 1ps/1ps
 module training_loop #(
-  parameter int SPAN = 18                    // codes either side of the start code
+  parameter int         SPAN       = 18,     // codes either side of the start code
+  parameter logic [6:0] RESET_CODE = 7'd92   // home code in reset
 ) (
   input  logic       clock,
   input  logic       reset_n,
@@ -35,7 +36,7 @@ module training_loop #(
   // it leaves the logic, so eight words cover both twice over.
   localparam int SETTLE = 8;
 
-  typedef enum logic [2:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, CHECK} state_t;
+  typedef enum logic [3:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, RECORD, SUM, JUDGE, CHECK} state_t;
 
   state_t            state;
   logic [6:0]        held_code;              // code when not at home
@@ -54,13 +55,17 @@ module training_loop #(
   logic signed [5:0] history_offset [REVERSALS];
   logic [5:0]        history_strength [REVERSALS];
   logic [3:0]        history_count;
+  logic              vote_last;              // the next vote read completes the step
+  logic [5:0]        step_strength;          // decision of the last step
+  logic              step_reversal;
+  logic signed [5:0] step_offset;            // offset that the step moves to
+  logic              step_clamped;
 
   // VOTE COUNT
   logic       votes_complete;
   logic [5:0] ones_total;
 
-  assign votes_complete = state == VOTE && word_enable && settle_count == 4'(SETTLE)
-                          && vote_count == 6'(VOTES - 1);
+  assign votes_complete = vote_last && word_enable;
   assign ones_total = ones + 6'(sample);
 
   // SCAN CHANGE
@@ -94,42 +99,31 @@ module training_loop #(
   // The last eight reversals must lie on two adjacent codes, and the votes on one of those codes
   // must average at least 24 of 32 in their own direction. Votes without timing alternate only by
   // chance and never reach that average.
+  // The reversals are summed one a cycle in SUM, after RECORD has written the history, because
+  // the eight sums in one cycle took about 3 ns at the slow corner.
   logic signed [5:0] low_offset;
   logic              adjacent;
   logic              on_pair;
   logic [8:0]        sum_low, sum_high;
   logic [3:0]        count_low, count_high;
-  logic              decisive;
+  logic [2:0]        sum_index;
+  logic              sum_last;               // entry 7 selected, its add still to come
+  logic              entry_low;              // entry selected for the next add
+  logic              entry_high;
+  logic [5:0]        entry_strength;
+  logic              entry_valid;
   logic              lock_ok;
   logic signed [5:0] lock_offset;
 
-  always_comb begin
-    low_offset = history_offset[0] < history_offset[1] ? history_offset[0] : history_offset[1];
-    adjacent = history_offset[0] - history_offset[1] == 6'sd1
-               || history_offset[1] - history_offset[0] == 6'sd1;
-    on_pair = 1'b1;
-    sum_low = '0;
-    sum_high = '0;
-    count_low = '0;
-    count_high = '0;
-    for (int i = 0; i < REVERSALS; i++) begin
-      if (history_offset[i] == low_offset) begin
-        sum_low = sum_low + 9'(history_strength[i]);
-        count_low = count_low + 4'd1;
-      end else if (history_offset[i] == low_offset + 6'sd1) begin
-        sum_high = sum_high + 9'(history_strength[i]);
-        count_high = count_high + 4'd1;
-      end else
-        on_pair = 1'b0;
-    end
-    decisive = (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
-             || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
-    lock_ok = history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
+  logic signed [5:0] newest_offset, second_offset;
+  logic              decisive;
 
-    // The weaker side lies nearer the flip. Reversals alternate between the two codes, so both
-    // sides of a locking window hold four votes and their sums compare directly.
-    lock_offset = sum_low <= sum_high ? low_offset : low_offset + 6'sd1;
-  end
+  // Offsets of the two newest entries once RECORD has written the history.
+  assign newest_offset = step_reversal ? offset : history_offset[0];
+  assign second_offset = step_reversal ? history_offset[0] : history_offset[1];
+
+  assign decisive = (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
+                  || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
 
   // SEQUENCE
   always_ff @(posedge clock or negedge reset_n) begin
@@ -154,6 +148,26 @@ module training_loop #(
       have_previous <= 1'b0;
       history_count <= '0;
       step_done     <= 1'b0;
+      vote_last     <= 1'b0;
+      step_strength <= '0;
+      step_reversal <= 1'b0;
+      step_offset   <= '0;
+      step_clamped  <= 1'b0;
+      low_offset    <= '0;
+      adjacent      <= 1'b0;
+      on_pair       <= 1'b0;
+      sum_low       <= '0;
+      sum_high      <= '0;
+      count_low     <= '0;
+      count_high    <= '0;
+      sum_index     <= '0;
+      sum_last      <= 1'b0;
+      entry_low     <= 1'b0;
+      entry_high    <= 1'b0;
+      entry_strength <= '0;
+      entry_valid   <= 1'b0;
+      lock_ok       <= 1'b0;
+      lock_offset   <= '0;
       for (int i = 0; i < REVERSALS; i++) begin
         history_offset[i]   <= '0;
         history_strength[i] <= '0;
@@ -162,6 +176,10 @@ module training_loop #(
       step_done <= votes_complete;
 
       // votes
+      // vote_last is set in the cycle after the 31st vote, one cycle ahead of the read of the
+      // last, so the end of a step is decoded from one register.
+      vote_last <= state == VOTE && settle_count == 4'(SETTLE) && vote_count == 6'(VOTES - 1)
+                   && !votes_complete;
       if (state != VOTE) begin
         settle_count <= '0;
         vote_count   <= '0;
@@ -238,9 +256,17 @@ module training_loop #(
           steps         <= steps + 8'd1;
           previous_up   <= up;
           have_previous <= 1'b1;
-          if (reversal) begin
+          step_strength <= strength;
+          step_reversal <= reversal;
+          step_offset   <= offset_next;
+          step_clamped  <= clamped;
+          state         <= RECORD;
+        end
+
+        RECORD: begin
+          if (step_reversal) begin
             history_offset[0]   <= offset;
-            history_strength[0] <= strength;
+            history_strength[0] <= step_strength;
             for (int i = 1; i < REVERSALS; i++) begin
               history_offset[i]   <= history_offset[i-1];
               history_strength[i] <= history_strength[i-1];
@@ -248,7 +274,48 @@ module training_loop #(
             if (history_count != 4'(REVERSALS))
               history_count <= history_count + 4'd1;
           end
-          state <= CHECK;
+          low_offset  <= newest_offset < second_offset ? newest_offset : second_offset;
+          adjacent    <= newest_offset - second_offset == 6'sd1 || second_offset - newest_offset == 6'sd1;
+          on_pair     <= 1'b1;
+          sum_low     <= '0;
+          sum_high    <= '0;
+          count_low   <= '0;
+          count_high  <= '0;
+          sum_index   <= '0;
+          sum_last    <= 1'b0;
+          entry_valid <= 1'b0;
+          state       <= SUM;
+        end
+
+        // One entry is selected a cycle and added in the next.
+        SUM: begin
+          entry_low      <= history_offset[sum_index] == low_offset;
+          entry_high     <= history_offset[sum_index] == low_offset + 6'sd1;
+          entry_strength <= history_strength[sum_index];
+          entry_valid    <= !sum_last;
+          sum_index      <= sum_index + 3'd1;
+          if (sum_index == 3'(REVERSALS - 1))
+            sum_last <= 1'b1;
+          if (entry_valid) begin
+            if (entry_low) begin
+              sum_low   <= sum_low + 9'(entry_strength);
+              count_low <= count_low + 4'd1;
+            end else if (entry_high) begin
+              sum_high   <= sum_high + 9'(entry_strength);
+              count_high <= count_high + 4'd1;
+            end else
+              on_pair <= 1'b0;
+          end
+          if (sum_last)
+            state <= JUDGE;
+        end
+
+        // The weaker side lies nearer the flip. Reversals alternate between the two codes, so
+        // both sides of a locking window hold four votes and their sums compare directly.
+        JUDGE: begin
+          lock_ok     <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
+          lock_offset <= sum_low <= sum_high ? low_offset : low_offset + 6'sd1;
+          state       <= CHECK;
         end
 
         CHECK:
@@ -257,11 +324,11 @@ module training_loop #(
             offset <= lock_offset;
             held_code <= base + {lock_offset[5], lock_offset};
             locked <= 1'b1;
-          end else if (steps >= 8'(STEP_LIMIT) || (clamped && attempt)) begin
+          end else if (steps >= 8'(STEP_LIMIT) || (step_clamped && attempt)) begin
             state     <= HOME;
             rotation  <= '0;
             timed_out <= 1'b1;
-          end else if (clamped) begin
+          end else if (step_clamped) begin
             attempt       <= 1'b1;
             rotation      <= change;
             offset        <= '0;
@@ -270,8 +337,8 @@ module training_loop #(
             history_count <= '0;
             state         <= VOTE;
           end else begin
-            offset <= offset_next;
-            held_code <= base + {offset_next[5], offset_next};
+            offset <= step_offset;
+            held_code <= base + {step_offset[5], step_offset};
             state  <= VOTE;
           end
 
@@ -282,6 +349,15 @@ module training_loop #(
   end
 
   assign busy = state != HOME && state != HOLD;
-  assign code = state == HOME ? home_code : held_code;
+
+  // CODE OUTPUT
+  // The code leaves from its own register, a cycle after the state and held code, because the
+  // decode of both reached the code ports 100 ps late at the slow corner.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      code <= RESET_CODE;
+    else
+      code <= state == HOME ? home_code : held_code;
+  end
 
 endmodule

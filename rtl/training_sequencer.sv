@@ -1,6 +1,8 @@
 // Trains stream A from its reset code, then stream B from A's code plus half a tank period.
 `timescale 1ps/1ps
-module training_sequencer (
+module training_sequencer #(
+  parameter logic [6:0] RESET_CODE_A = 7'd92 // reset_code_a in reset
+) (
   input  logic       clock,
   input  logic       reset_n,
   input  logic       word_enable,
@@ -40,7 +42,7 @@ module training_sequencer (
   assign home_code_b = reset_code_a + HALF_PERIOD;
 
   // LOOPS
-  training_loop #(.SPAN(18)) loop_a (
+  training_loop #(.SPAN(18), .RESET_CODE(RESET_CODE_A)) loop_a (
     .clock         (clock),
     .reset_n       (reset_n),
     .word_enable   (word_enable),
@@ -59,7 +61,7 @@ module training_sequencer (
     .step_done     (step_done_a)
   );
 
-  training_loop #(.SPAN(8)) loop_b (
+  training_loop #(.SPAN(8), .RESET_CODE(RESET_CODE_A + HALF_PERIOD)) loop_b (
     .clock         (clock),
     .reset_n       (reset_n),
     .word_enable   (word_enable),

@@ -89,7 +89,8 @@ module tb_lane_logic;
       line_mismatches++;
 
   // RECEIVED SEQUENCE
-  // Streams are read on the falling edge, half a cycle after they launch.
+  // Streams are read on the falling edge, where the 270 degree launch flops take streams 0, 1, 4
+  // and 5 and which lies half a cycle after streams 2, 3, 6 and 7 launch.
   bit received [$];
 
   always @(negedge clock)

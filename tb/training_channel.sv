@@ -101,10 +101,10 @@ module training_channel #(
   endfunction
 
   // SAMPLES
-  // The stage holds a word's low half while word_enable is high at the falling edge, and its high
-  // half when it is low, so the word is complete at a falling edge with word_enable low.
+  // The stage holds a word's low half while word_enable is low at the falling edge, and its high
+  // half when it is high, so the word is complete at a falling edge with word_enable high.
   always @(negedge clock) begin
-    if (word_enable) begin
+    if (!word_enable) begin
       low_half[0] = streams[3:0];
       low_half[1] = streams[7:4];
     end else begin
