@@ -28,15 +28,25 @@ report_checks -path_delay min -format full_clock_expanded
 report_checks -path_delay max -group_path_count 2000 -format end > $::env(REPORTS_DIR)/setup_ends_$corner.rpt
 
 # STREAM CLOCK TO OUTPUT
-# Every stream is put on the logic's own edge with no external delay, so that the reported
-# arrival is the time from the clock port to the stream port, without derate.
+# Every stream is timed from its own launching edge with no external delay and without derate,
+# the rising edge for streams 2, 3, 6 and 7 and the falling edge for 0, 1, 4 and 5. The arrival of a
+# falling-edge stream includes the edge's own time, which its section header gives for the parser
+# to take off, so that every figure is the time from the launching edge at the clock port to the
+# stream port.
 unset_timing_derate
-set_output_delay 0 -clock clock [get_ports streams*]
-set channel [open $report a]
-puts $channel "stream arrival max"
-close $channel
-report_checks -path_delay max -to [get_ports streams*] -group_path_count 8 -format end >> $report
-set channel [open $report a]
-puts $channel "stream arrival min"
-close $channel
-report_checks -path_delay min -to [get_ports streams*] -group_path_count 8 -format end >> $report
+set rising_streams [get_ports {streams[2] streams[3] streams[6] streams[7]}]
+set falling_streams [get_ports {streams[0] streams[1] streams[4] streams[5]}]
+set_output_delay 0 -clock clock $rising_streams
+set_output_delay 0 -clock clock -clock_fall $falling_streams
+set falling_edge [format %.2f [sta::time_sta_ui [lindex [[get_clocks clock] waveform] 1]]]
+
+foreach {kind path_delay} {max max min min} {
+  set channel [open $report a]
+  puts $channel "stream arrival $kind"
+  close $channel
+  report_checks -path_delay $path_delay -to $rising_streams -group_path_count 4 -format end >> $report
+  set channel [open $report a]
+  puts $channel "stream arrival $kind from the falling edge at $falling_edge"
+  close $channel
+  report_checks -path_delay $path_delay -to $falling_streams -group_path_count 4 -format end >> $report
+}

@@ -36,7 +36,7 @@ module training_loop #(
   // it leaves the logic, so eight words cover both twice over.
   localparam int SETTLE = 8;
 
-  typedef enum logic [3:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, RECORD, SUM, JUDGE, CHECK} state_t;
+  typedef enum logic [3:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, RECORD, SUM, JUDGE, AIM, CHECK} state_t;
 
   state_t            state;
   logic [6:0]        held_code;              // code when not at home
@@ -56,10 +56,12 @@ module training_loop #(
   logic [5:0]        history_strength [REVERSALS];
   logic [3:0]        history_count;
   logic              vote_last;              // the next vote read completes the step
-  logic [5:0]        step_strength;          // decision of the last step
+  logic              step_up;                // decision of the last step
+  logic [5:0]        step_strength;
   logic              step_reversal;
   logic signed [5:0] step_offset;            // offset that the step moves to
   logic              step_clamped;
+  logic [6:0]        step_code;              // code at step_offset
 
   // VOTE COUNT
   logic       votes_complete;
@@ -92,35 +94,34 @@ module training_loop #(
   assign up = tally > 6'(MAJORITY);
   assign reversal = have_previous && up != previous_up;
   assign strength = up ? tally : 6'(VOTES) - tally;
-  assign offset_next = up ? offset + 6'sd1 : offset - 6'sd1;
-  assign clamped = offset_next > OFFSET_HIGH || offset_next < OFFSET_LOW;
+  assign offset_next = step_up ? offset + 6'sd1 : offset - 6'sd1;
+  assign clamped = step_offset > OFFSET_HIGH || step_offset < OFFSET_LOW;
 
   // LOCK RULE
   // The last eight reversals must lie on two adjacent codes, and the votes on one of those codes
   // must average at least 24 of 32 in their own direction. Votes without timing alternate only by
   // chance and never reach that average.
-  // The reversals are summed one a cycle in SUM, after RECORD has written the history, because
-  // the eight sums in one cycle took about 3 ns at the slow corner.
+  // The rule runs over the states from DECIDE to CHECK, one reversal a cycle in SUM, because in
+  // one cycle it took about 3 ns at the slow corner. The entries are compared with the two newest
+  // offsets, lower and higher, which are the pair whenever the pair is adjacent, and the rule
+  // locks only then.
+  logic signed [6:0] pair_difference;        // newest minus second newest offset
   logic signed [5:0] low_offset;
+  logic signed [5:0] high_offset;
   logic              adjacent;
   logic              on_pair;
   logic [8:0]        sum_low, sum_high;
   logic [3:0]        count_low, count_high;
-  logic [2:0]        sum_index;
-  logic              sum_last;               // entry 7 selected, its add still to come
+  logic [3:0]        sum_index;
+  logic [2:0]        entry_index;
   logic              entry_low;              // entry selected for the next add
   logic              entry_high;
   logic [5:0]        entry_strength;
   logic              entry_valid;
+  logic              decisive;
   logic              lock_ok;
   logic signed [5:0] lock_offset;
-
-  logic signed [5:0] newest_offset, second_offset;
-  logic              decisive;
-
-  // Offsets of the two newest entries once RECORD has written the history.
-  assign newest_offset = step_reversal ? offset : history_offset[0];
-  assign second_offset = step_reversal ? history_offset[0] : history_offset[1];
+  logic [6:0]        lock_code;
 
   assign decisive = (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
                   || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
@@ -148,26 +149,31 @@ module training_loop #(
       have_previous <= 1'b0;
       history_count <= '0;
       step_done     <= 1'b0;
-      vote_last     <= 1'b0;
-      step_strength <= '0;
-      step_reversal <= 1'b0;
-      step_offset   <= '0;
-      step_clamped  <= 1'b0;
-      low_offset    <= '0;
-      adjacent      <= 1'b0;
-      on_pair       <= 1'b0;
-      sum_low       <= '0;
-      sum_high      <= '0;
-      count_low     <= '0;
-      count_high    <= '0;
-      sum_index     <= '0;
-      sum_last      <= 1'b0;
-      entry_low     <= 1'b0;
-      entry_high    <= 1'b0;
-      entry_strength <= '0;
-      entry_valid   <= 1'b0;
-      lock_ok       <= 1'b0;
-      lock_offset   <= '0;
+      vote_last       <= 1'b0;
+      step_up         <= 1'b0;
+      step_strength   <= '0;
+      step_reversal   <= 1'b0;
+      step_offset     <= '0;
+      step_clamped    <= 1'b0;
+      step_code       <= '0;
+      pair_difference <= '0;
+      low_offset      <= '0;
+      high_offset     <= '0;
+      adjacent        <= 1'b0;
+      on_pair         <= 1'b0;
+      sum_low         <= '0;
+      sum_high        <= '0;
+      count_low       <= '0;
+      count_high      <= '0;
+      sum_index       <= '0;
+      entry_index     <= '0;
+      entry_low       <= 1'b0;
+      entry_high      <= 1'b0;
+      entry_strength  <= '0;
+      entry_valid     <= 1'b0;
+      lock_ok         <= 1'b0;
+      lock_offset     <= '0;
+      lock_code       <= '0;
       for (int i = 0; i < REVERSALS; i++) begin
         history_offset[i]   <= '0;
         history_strength[i] <= '0;
@@ -256,10 +262,9 @@ module training_loop #(
           steps         <= steps + 8'd1;
           previous_up   <= up;
           have_previous <= 1'b1;
+          step_up       <= up;
           step_strength <= strength;
           step_reversal <= reversal;
-          step_offset   <= offset_next;
-          step_clamped  <= clamped;
           state         <= RECORD;
         end
 
@@ -274,28 +279,37 @@ module training_loop #(
             if (history_count != 4'(REVERSALS))
               history_count <= history_count + 4'd1;
           end
-          low_offset  <= newest_offset < second_offset ? newest_offset : second_offset;
-          adjacent    <= newest_offset - second_offset == 6'sd1 || second_offset - newest_offset == 6'sd1;
+          step_offset <= offset_next;
           on_pair     <= 1'b1;
           sum_low     <= '0;
           sum_high    <= '0;
           count_low   <= '0;
           count_high  <= '0;
           sum_index   <= '0;
-          sum_last    <= 1'b0;
+          entry_index <= '0;
           entry_valid <= 1'b0;
           state       <= SUM;
         end
 
-        // One entry is selected a cycle and added in the next.
+        // Cycle 0 takes the difference of the two newest offsets and cycle 1 orders them. Cycles
+        // 2 to 9 select the entries in turn, and each is added in the cycle after its selection.
         SUM: begin
-          entry_low      <= history_offset[sum_index] == low_offset;
-          entry_high     <= history_offset[sum_index] == low_offset + 6'sd1;
-          entry_strength <= history_strength[sum_index];
-          entry_valid    <= !sum_last;
-          sum_index      <= sum_index + 3'd1;
-          if (sum_index == 3'(REVERSALS - 1))
-            sum_last <= 1'b1;
+          sum_index <= sum_index + 4'd1;
+          if (sum_index == 4'd0)
+            pair_difference <= 7'(history_offset[0]) - 7'(history_offset[1]);
+          if (sum_index == 4'd1) begin
+            low_offset  <= pair_difference < 0 ? history_offset[0] : history_offset[1];
+            high_offset <= pair_difference < 0 ? history_offset[1] : history_offset[0];
+            adjacent    <= pair_difference == 7'sd1 || pair_difference == -7'sd1;
+          end
+
+          entry_low      <= history_offset[entry_index] == low_offset;
+          entry_high     <= history_offset[entry_index] == high_offset;
+          entry_strength <= history_strength[entry_index];
+          entry_valid    <= sum_index >= 4'd2 && sum_index < 4'd2 + 4'(REVERSALS);
+          if (sum_index >= 4'd2)
+            entry_index <= entry_index + 3'd1;
+
           if (entry_valid) begin
             if (entry_low) begin
               sum_low   <= sum_low + 9'(entry_strength);
@@ -306,24 +320,32 @@ module training_loop #(
             end else
               on_pair <= 1'b0;
           end
-          if (sum_last)
+
+          if (sum_index == 4'd2 + 4'(REVERSALS))
             state <= JUDGE;
         end
 
         // The weaker side lies nearer the flip. Reversals alternate between the two codes, so
         // both sides of a locking window hold four votes and their sums compare directly.
         JUDGE: begin
-          lock_ok     <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
-          lock_offset <= sum_low <= sum_high ? low_offset : low_offset + 6'sd1;
-          state       <= CHECK;
+          lock_ok      <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
+          lock_offset  <= sum_low <= sum_high ? low_offset : high_offset;
+          step_clamped <= clamped;
+          step_code    <= base + {step_offset[5], step_offset};
+          state        <= AIM;
+        end
+
+        AIM: begin
+          lock_code <= base + {lock_offset[5], lock_offset};
+          state     <= CHECK;
         end
 
         CHECK:
           if (lock_ok) begin
-            state  <= HOLD;
-            offset <= lock_offset;
-            held_code <= base + {lock_offset[5], lock_offset};
-            locked <= 1'b1;
+            state     <= HOLD;
+            offset    <= lock_offset;
+            held_code <= lock_code;
+            locked    <= 1'b1;
           end else if (steps >= 8'(STEP_LIMIT) || (step_clamped && attempt)) begin
             state     <= HOME;
             rotation  <= '0;
@@ -337,9 +359,9 @@ module training_loop #(
             history_count <= '0;
             state         <= VOTE;
           end else begin
-            offset <= step_offset;
-            held_code <= base + {step_offset[5], step_offset};
-            state  <= VOTE;
+            offset    <= step_offset;
+            held_code <= step_code;
+            state     <= VOTE;
           end
 
         default:

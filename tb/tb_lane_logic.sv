@@ -190,7 +190,8 @@ module tb_lane_logic;
     @(negedge clock);
     @(negedge clock);
     corrupt = '0;
-    repeat (8) @(posedge clock);
+    // The count follows the last flagged word by five cycles.
+    repeat (14) @(posedge clock);
     expect_count("prbs7_single_errors", count7, 3);
     expect_count("prbs31_single_errors", count31, 3);
 

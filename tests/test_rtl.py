@@ -108,9 +108,13 @@ def test_cosim_streams_carry_the_sent_bits(tmp_path, monkeypatch, pattern):
     bits = np.array([np.interp(instants, t, stream) > VDD / 2 for stream in streams.T], dtype=np.int8)
     sent = np.loadtxt(run_dir / sent_file, dtype=np.int8)
 
-    launch = np.concatenate([measure.crossings(t, stream, VDD / 2) for stream in streams.T])
-    after_edge = launch - edges[np.searchsorted(edges, launch) - 1]
-    assert np.allclose(after_edge, 49e-12, atol=1.5e-12)
+    # Streams 0, 1, 4 and 5 launch on the falling edge and the others on the rising edge.
+    falls = measure.crossings(t, clock, VDD / 2, "fall")
+    for index, stream in enumerate(streams.T):
+        own_edges = falls if index in (0, 1, 4, 5) else edges
+        launch = measure.crossings(t, stream, VDD / 2)
+        after_edge = launch - own_edges[np.searchsorted(own_edges, launch) - 1]
+        assert np.allclose(after_edge, 49e-12, atol=1.5e-12), index
 
     assert sent.size >= 800
     if pattern == "prbs7":
