@@ -68,13 +68,19 @@ module prbs_check #(
   logic        carry;
   logic [27:0] count_high;
   logic [27:0] count_high_next;
+  logic [3:0]  segment_full;       // each 7-bit segment of count_high all ones, a cycle late
   logic        count_high_full;
   logic [4:0]  low_sum;
 
+  // The upper bits are incremented in four segments of seven, each carrying in from the
+  // registered full flags of the segments below. The flags lag count_high by a cycle, which is
+  // safe because carries come at most every other cycle.
   always_comb begin
     for (int i = 0; i < 28; i++)
-      count_high_next[i] = count_high[i] ^ &(count_high | ~((28'd1 << i) - 28'd1));
-    count_high_full = &count_high;
+      count_high_next[i] = count_high[i]
+                           ^ (&(segment_full | ~((4'd1 << (i / 7)) - 4'd1))
+                              & &(count_high | ~((28'd1 << i) - 28'd1) | ((28'd1 << (i / 7 * 7)) - 28'd1)));
+    count_high_full = &segment_full;
     low_sum = 5'(count_low) + word_weight;
   end
 
@@ -90,6 +96,7 @@ module prbs_check #(
       count_low_shown <= '0;
       carry           <= 1'b0;
       count_high      <= '0;
+      segment_full    <= '0;
     end else if (clear) begin
       checked         <= 1'b0;
       quad_weight     <= '0;
@@ -99,8 +106,11 @@ module prbs_check #(
       count_low_shown <= '0;
       carry           <= 1'b0;
       count_high      <= '0;
+      segment_full    <= '0;
     end else begin
       checked <= enable && primed;
+      for (int i = 0; i < 4; i++)
+        segment_full[i] <= &count_high[7*i +: 7];
       for (int i = 0; i < 4; i++)
         quad_weight[i] <= checked ? 3'(error_bits[4*i]) + 3'(error_bits[4*i+1])
                                     + 3'(error_bits[4*i+2]) + 3'(error_bits[4*i+3]) : '0;

@@ -33,10 +33,11 @@ module training_loop #(
 
   // The first eight samples after every code or rotation change are dropped. The interpolator
   // settles within 1.5 ns and the pattern reaches the hand-over flip-flop about four words after
-  // it leaves the logic, so eight words cover both twice over.
+  // it leaves the logic, with one more word in the code and stream registers, so eight words
+  // cover both with margin.
   localparam int SETTLE = 8;
 
-  typedef enum logic [3:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, RECORD, SUM, JUDGE, AIM, CHECK} state_t;
+  typedef enum logic [3:0] {HOME, HOLD, VOTE, SCAN_NEXT, SCAN_END, PICK, DECIDE, RECORD, SUM, JUDGE, CHECK} state_t;
 
   state_t            state;
   logic [6:0]        held_code;              // code when not at home
@@ -56,12 +57,16 @@ module training_loop #(
   logic [5:0]        history_strength [REVERSALS];
   logic [3:0]        history_count;
   logic              vote_last;              // the next vote read completes the step
+  logic [7:0]        steps_next;             // steps + 1, a cycle late
+  logic              scan_changed;           // change_found, change_rotation and the rotation
+  logic [2:0]        scan_change;            // after it, registered for PICK
+  logic [2:0]        scan_first;
   logic              step_up;                // decision of the last step
   logic [5:0]        step_strength;
-  logic              step_reversal;
   logic signed [5:0] step_offset;            // offset that the step moves to
   logic              step_clamped;
   logic [6:0]        step_code;              // code at step_offset
+  logic              history_shift;          // reversal to record
 
   // VOTE COUNT
   logic       votes_complete;
@@ -105,7 +110,8 @@ module training_loop #(
   // one cycle it took about 3 ns at the slow corner. The entries are compared with the two newest
   // offsets, lower and higher, which are the pair whenever the pair is adjacent, and the rule
   // locks only then.
-  logic signed [6:0] pair_difference;        // newest minus second newest offset
+  logic signed [5:0] newest_above;           // newest and second newest offsets plus one
+  logic signed [5:0] second_above;
   logic signed [5:0] low_offset;
   logic signed [5:0] high_offset;
   logic              adjacent;
@@ -118,13 +124,24 @@ module training_loop #(
   logic              entry_high;
   logic [5:0]        entry_strength;
   logic              entry_valid;
+  logic [2:0]        middle_low;             // bits 5:3 of the last operand, added a cycle later
+  logic [2:0]        middle_high;
+  logic [1:0]        carries_low;            // into bits 3 and 6 of sum_low
+  logic [1:0]        carries_high;
   logic              decisive;
+  logic              low_weaker;
+  logic [5:0]        entry_low_add;          // entry strength on its own side, else zero
+  logic [5:0]        entry_high_add;
+
+  assign entry_low_add  = entry_valid && entry_low ? entry_strength : '0;
+  assign entry_high_add = entry_valid && !entry_low && entry_high ? entry_strength : '0;
   logic              lock_ok;
   logic signed [5:0] lock_offset;
   logic [6:0]        lock_code;
+  logic [6:0]        low_code;               // codes at low_offset and high_offset
+  logic [6:0]        high_code;
+  logic [2:0]        code_carries;           // low-nibble carries of step, low and high codes
 
-  assign decisive = (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
-                  || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
 
   // SEQUENCE
   always_ff @(posedge clock or negedge reset_n) begin
@@ -150,13 +167,21 @@ module training_loop #(
       history_count <= '0;
       step_done     <= 1'b0;
       vote_last       <= 1'b0;
+      steps_next      <= 8'd1;
+      scan_changed    <= 1'b0;
+      scan_change     <= '0;
+      scan_first      <= 3'd1;
       step_up         <= 1'b0;
       step_strength   <= '0;
-      step_reversal   <= 1'b0;
       step_offset     <= '0;
       step_clamped    <= 1'b0;
       step_code       <= '0;
-      pair_difference <= '0;
+      newest_above    <= '0;
+      second_above    <= '0;
+      low_code        <= '0;
+      high_code       <= '0;
+      code_carries    <= '0;
+      history_shift   <= 1'b0;
       low_offset      <= '0;
       high_offset     <= '0;
       adjacent        <= 1'b0;
@@ -171,6 +196,12 @@ module training_loop #(
       entry_high      <= 1'b0;
       entry_strength  <= '0;
       entry_valid     <= 1'b0;
+      middle_low      <= '0;
+      middle_high     <= '0;
+      carries_low     <= '0;
+      carries_high    <= '0;
+      decisive        <= 1'b0;
+      low_weaker      <= 1'b0;
       lock_ok         <= 1'b0;
       lock_offset     <= '0;
       lock_code       <= '0;
@@ -180,6 +211,26 @@ module training_loop #(
       end
     end else begin
       step_done <= votes_complete;
+
+      // Steps are counted at least 16 cycles apart, so steps_next is always current when taken.
+      steps_next   <= steps + 8'd1;
+      scan_changed <= change_found;
+      scan_change  <= change_rotation;
+      scan_first   <= change_rotation + 3'd1;
+
+      // reversal history
+      // The shift is enabled from its own register, set in DECIDE, rather than from the state.
+      history_shift <= state == DECIDE && reversal;
+      if (history_shift) begin
+        history_offset[0]   <= offset;
+        history_strength[0] <= step_strength;
+        for (int i = 1; i < REVERSALS; i++) begin
+          history_offset[i]   <= history_offset[i-1];
+          history_strength[i] <= history_strength[i-1];
+        end
+        if (history_count != 4'(REVERSALS))
+          history_count <= history_count + 4'd1;
+      end
 
       // votes
       // vote_last is set in the cycle after the 31st vote, one cycle ahead of the read of the
@@ -230,24 +281,29 @@ module training_loop #(
         // rotation scan at the start code
         SCAN_NEXT: begin
           scan_votes[rotation] <= tally > 6'(MAJORITY);
-          steps <= steps + 8'd1;
+          steps <= steps_next;
           if (rotation == 3'd7)
-            state <= PICK;
+            state <= SCAN_END;
           else begin
             rotation <= rotation + 3'd1;
             state    <= VOTE;
           end
         end
 
+        // The last scan vote is written on entering SCAN_END, and its change is registered
+        // there for PICK.
+        SCAN_END:
+          state <= PICK;
+
         PICK: begin
           scanning <= 1'b0;
-          if (!change_found || steps >= 8'(STEP_LIMIT)) begin
+          if (!scan_changed || steps >= 8'(STEP_LIMIT)) begin
             state     <= HOME;
             rotation  <= '0;
             timed_out <= 1'b1;
           end else begin
-            change        <= change_rotation;
-            rotation      <= change_rotation + 3'd1;
+            change        <= scan_change;
+            rotation      <= scan_first;
             attempt       <= 1'b0;
             offset        <= '0;
             held_code     <= base;
@@ -259,30 +315,23 @@ module training_loop #(
 
         // bang-bang step
         DECIDE: begin
-          steps         <= steps + 8'd1;
+          steps         <= steps_next;
           previous_up   <= up;
           have_previous <= 1'b1;
           step_up       <= up;
           step_strength <= strength;
-          step_reversal <= reversal;
           state         <= RECORD;
         end
 
         RECORD: begin
-          if (step_reversal) begin
-            history_offset[0]   <= offset;
-            history_strength[0] <= step_strength;
-            for (int i = 1; i < REVERSALS; i++) begin
-              history_offset[i]   <= history_offset[i-1];
-              history_strength[i] <= history_strength[i-1];
-            end
-            if (history_count != 4'(REVERSALS))
-              history_count <= history_count + 4'd1;
-          end
           step_offset <= offset_next;
           on_pair     <= 1'b1;
           sum_low     <= '0;
           sum_high    <= '0;
+          middle_low  <= '0;
+          middle_high <= '0;
+          carries_low <= '0;
+          carries_high <= '0;
           count_low   <= '0;
           count_high  <= '0;
           sum_index   <= '0;
@@ -291,17 +340,34 @@ module training_loop #(
           state       <= SUM;
         end
 
-        // Cycle 0 takes the difference of the two newest offsets and cycle 1 orders them. Cycles
-        // 2 to 9 select the entries in turn, and each is added in the cycle after its selection.
+        // Cycle 0 adds one to the two newest offsets and cycle 1 finds the pair among them.
+        // Cycles 2 to 9 select the entries in turn, and each is added in the cycle after its
+        // selection. The codes of the step and of the pair are added a nibble a cycle alongside,
+        // because a 7-bit adder is a 500 ps carry chain at the slow corner.
         SUM: begin
           sum_index <= sum_index + 4'd1;
-          if (sum_index == 4'd0)
-            pair_difference <= 7'(history_offset[0]) - 7'(history_offset[1]);
-          if (sum_index == 4'd1) begin
-            low_offset  <= pair_difference < 0 ? history_offset[0] : history_offset[1];
-            high_offset <= pair_difference < 0 ? history_offset[1] : history_offset[0];
-            adjacent    <= pair_difference == 7'sd1 || pair_difference == -7'sd1;
-          end
+          case (sum_index)
+            4'd0: begin
+              newest_above <= history_offset[0] + 6'sd1;
+              second_above <= history_offset[1] + 6'sd1;
+              {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
+            end
+            4'd1: begin
+              adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
+              low_offset  <= newest_above == history_offset[1] ? history_offset[0] : history_offset[1];
+              high_offset <= newest_above == history_offset[1] ? history_offset[1] : history_offset[0];
+              step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
+            end
+            4'd2: begin
+              {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
+              {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
+            end
+            4'd3: begin
+              low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
+              high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
+            end
+            default: ;
+          endcase
 
           entry_low      <= history_offset[entry_index] == low_offset;
           entry_high     <= history_offset[entry_index] == high_offset;
@@ -310,34 +376,42 @@ module training_loop #(
           if (sum_index >= 4'd2)
             entry_index <= entry_index + 3'd1;
 
+          // The sums are added three bits a cycle, the carries and the middle bits of an
+          // operand following its low bits by one and two cycles.
+          {carries_low[0], sum_low[2:0]}   <= 4'(sum_low[2:0]) + 4'(entry_low_add[2:0]);
+          {carries_low[1], sum_low[5:3]}   <= 4'(sum_low[5:3]) + 4'(middle_low) + 4'(carries_low[0]);
+          sum_low[8:6]                     <= sum_low[8:6] + 3'(carries_low[1]);
+          middle_low                       <= entry_low_add[5:3];
+          {carries_high[0], sum_high[2:0]} <= 4'(sum_high[2:0]) + 4'(entry_high_add[2:0]);
+          {carries_high[1], sum_high[5:3]} <= 4'(sum_high[5:3]) + 4'(middle_high) + 4'(carries_high[0]);
+          sum_high[8:6]                    <= sum_high[8:6] + 3'(carries_high[1]);
+          middle_high                      <= entry_high_add[5:3];
           if (entry_valid) begin
-            if (entry_low) begin
-              sum_low   <= sum_low + 9'(entry_strength);
+            if (entry_low)
               count_low <= count_low + 4'd1;
-            end else if (entry_high) begin
-              sum_high   <= sum_high + 9'(entry_strength);
+            else if (entry_high)
               count_high <= count_high + 4'd1;
-            end else
+            else
               on_pair <= 1'b0;
           end
 
-          if (sum_index == 4'd2 + 4'(REVERSALS))
-            state <= JUDGE;
+          // The sums are complete two cycles after the last add.
+          if (sum_index == 4'd5 + 4'(REVERSALS)) begin
+            decisive   <= (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
+                          || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
+            low_weaker <= sum_low <= sum_high;
+            state      <= JUDGE;
+          end
         end
 
         // The weaker side lies nearer the flip. Reversals alternate between the two codes, so
         // both sides of a locking window hold four votes and their sums compare directly.
         JUDGE: begin
           lock_ok      <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
-          lock_offset  <= sum_low <= sum_high ? low_offset : high_offset;
+          lock_offset  <= low_weaker ? low_offset : high_offset;
+          lock_code    <= low_weaker ? low_code : high_code;
           step_clamped <= clamped;
-          step_code    <= base + {step_offset[5], step_offset};
-          state        <= AIM;
-        end
-
-        AIM: begin
-          lock_code <= base + {lock_offset[5], lock_offset};
-          state     <= CHECK;
+          state        <= CHECK;
         end
 
         CHECK:

@@ -4,13 +4,14 @@ The training sequencer (training_sequencer) trains stream A from its reset code 
 
 ## One loop
 
-- A step is 8 discarded words and then 32 votes, one edge sample a word. The 8 words cover the interpolator's settling (1.5 ns at most) and about four words from the code register and the pattern to the hand-over flip-flop.
+- A step is 8 discarded words and then 32 votes, one edge sample a word. The 8 words cover the interpolator's settling (1.5 ns at most) and about four words from the pattern leaving the logic to the hand-over flip-flop, with one more word in the code and stream registers.
 - More than 16 ones of 32 move the code up by one, otherwise down.
 - The loop keeps a signed offset from its start code, clamped at 18 codes for A and 8 for B, and drives (start + offset) mod 128.
 - At the start code it scans the eight rotations and finds r1, where the majority changes from 0 to 1 as r rises. It tries r1 + 1 first and r1 second. No change in the scan is a time-out.
 - A vote that would take the offset past its clamp ends the try. The second try ending that way, or a 129th step (scan steps included), is a time-out: the time-out flag is set and the code returns to the reset code (A's reset code, or A's reset code + 16 for B).
 - The loop locks when its last eight reversals lie on two adjacent codes and the votes on one of the two codes average at least 24 of 32 in their own direction. Votes without timing alternate only by chance, and their average over four votes never reaches 24 of 32.
 - In a locking window the reversals alternate between the two codes, so each code holds four votes. The lock code is the weaker of the two, which is the one nearer the flip.
+- The rule runs over the states DECIDE to CHECK, one reversal a cycle, and the code port is registered, so the next code of a step reaches the port 17 cycles (8.5 ns) after its last vote.
 
 ## Where a lock lands
 
