@@ -120,6 +120,8 @@ module training_loop #(
   logic [3:0]        count_low, count_high;
   logic [3:0]        sum_index;
   logic [2:0]        entry_index;
+  logic [REVERSALS-1:0] on_low;              // each entry on low_offset
+  logic [REVERSALS-1:0] on_high;             // each entry on high_offset
   logic              entry_low;              // entry selected for the next add
   logic              entry_high;
   logic [5:0]        entry_strength;
@@ -192,6 +194,8 @@ module training_loop #(
       count_high      <= '0;
       sum_index       <= '0;
       entry_index     <= '0;
+      on_low          <= '0;
+      on_high         <= '0;
       entry_low       <= 1'b0;
       entry_high      <= 1'b0;
       entry_strength  <= '0;
@@ -248,6 +252,75 @@ module training_loop #(
           vote_count <= vote_count + 6'd1;
           ones       <= ones_total;
         end
+      end
+
+      // lock rule
+      // In SUM, cycle 0 adds one to the two newest offsets, cycle 1 finds the pair among them
+      // and cycle 2 compares every entry with the pair. Cycles 3 to 10 select the entries in
+      // turn, and each is added in the cycle after its selection. The codes of the step and of
+      // the pair are added a nibble a cycle alongside, because a 7-bit adder is a 500 ps carry
+      // chain at the slow corner. All of it runs from sum_index, which counts only in SUM, to
+      // keep the state decode off these paths. Outside SUM it works on stale values, which
+      // RECORD clears.
+      case (sum_index)
+        4'd0: begin
+          newest_above <= history_offset[0] + 6'sd1;
+          second_above <= history_offset[1] + 6'sd1;
+          {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
+        end
+        4'd1: begin
+          adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
+          low_offset  <= newest_above == history_offset[1] ? history_offset[0] : history_offset[1];
+          high_offset <= newest_above == history_offset[1] ? history_offset[1] : history_offset[0];
+          step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
+        end
+        4'd2: begin
+          {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
+          {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
+        end
+        4'd3: begin
+          low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
+          high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
+        end
+        default: ;
+      endcase
+
+      if (sum_index == 4'd2)
+        for (int i = 0; i < REVERSALS; i++) begin
+          on_low[i]  <= history_offset[i] == low_offset;
+          on_high[i] <= history_offset[i] == high_offset;
+        end
+      entry_low      <= on_low[entry_index];
+      entry_high     <= on_high[entry_index];
+      entry_strength <= history_strength[entry_index];
+      entry_valid    <= sum_index >= 4'd3 && sum_index < 4'd3 + 4'(REVERSALS);
+      if (sum_index >= 4'd3)
+        entry_index <= entry_index + 3'd1;
+
+      // The sums are added three bits a cycle, the carries and the middle bits of an
+      // operand following its low bits by one and two cycles.
+      {carries_low[0], sum_low[2:0]}   <= 4'(sum_low[2:0]) + 4'(entry_low_add[2:0]);
+      {carries_low[1], sum_low[5:3]}   <= 4'(sum_low[5:3]) + 4'(middle_low) + 4'(carries_low[0]);
+      sum_low[8:6]                     <= sum_low[8:6] + 3'(carries_low[1]);
+      middle_low                       <= entry_low_add[5:3];
+      {carries_high[0], sum_high[2:0]} <= 4'(sum_high[2:0]) + 4'(entry_high_add[2:0]);
+      {carries_high[1], sum_high[5:3]} <= 4'(sum_high[5:3]) + 4'(middle_high) + 4'(carries_high[0]);
+      sum_high[8:6]                    <= sum_high[8:6] + 3'(carries_high[1]);
+      middle_high                      <= entry_high_add[5:3];
+      if (entry_valid) begin
+        if (entry_low)
+          count_low <= count_low + 4'd1;
+        else if (entry_high)
+          count_high <= count_high + 4'd1;
+        else
+          on_pair <= 1'b0;
+      end
+
+      // The sums are complete two cycles after the last add.
+      if (sum_index == 4'd6 + 4'(REVERSALS)) begin
+        decisive   <= (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
+                      || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
+        low_weaker <= sum_low <= sum_high;
       end
 
       case (state)
@@ -340,68 +413,10 @@ module training_loop #(
           state       <= SUM;
         end
 
-        // Cycle 0 adds one to the two newest offsets and cycle 1 finds the pair among them.
-        // Cycles 2 to 9 select the entries in turn, and each is added in the cycle after its
-        // selection. The codes of the step and of the pair are added a nibble a cycle alongside,
-        // because a 7-bit adder is a 500 ps carry chain at the slow corner.
         SUM: begin
           sum_index <= sum_index + 4'd1;
-          case (sum_index)
-            4'd0: begin
-              newest_above <= history_offset[0] + 6'sd1;
-              second_above <= history_offset[1] + 6'sd1;
-              {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
-            end
-            4'd1: begin
-              adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
-              low_offset  <= newest_above == history_offset[1] ? history_offset[0] : history_offset[1];
-              high_offset <= newest_above == history_offset[1] ? history_offset[1] : history_offset[0];
-              step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
-            end
-            4'd2: begin
-              {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
-              {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
-            end
-            4'd3: begin
-              low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
-              high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
-            end
-            default: ;
-          endcase
-
-          entry_low      <= history_offset[entry_index] == low_offset;
-          entry_high     <= history_offset[entry_index] == high_offset;
-          entry_strength <= history_strength[entry_index];
-          entry_valid    <= sum_index >= 4'd2 && sum_index < 4'd2 + 4'(REVERSALS);
-          if (sum_index >= 4'd2)
-            entry_index <= entry_index + 3'd1;
-
-          // The sums are added three bits a cycle, the carries and the middle bits of an
-          // operand following its low bits by one and two cycles.
-          {carries_low[0], sum_low[2:0]}   <= 4'(sum_low[2:0]) + 4'(entry_low_add[2:0]);
-          {carries_low[1], sum_low[5:3]}   <= 4'(sum_low[5:3]) + 4'(middle_low) + 4'(carries_low[0]);
-          sum_low[8:6]                     <= sum_low[8:6] + 3'(carries_low[1]);
-          middle_low                       <= entry_low_add[5:3];
-          {carries_high[0], sum_high[2:0]} <= 4'(sum_high[2:0]) + 4'(entry_high_add[2:0]);
-          {carries_high[1], sum_high[5:3]} <= 4'(sum_high[5:3]) + 4'(middle_high) + 4'(carries_high[0]);
-          sum_high[8:6]                    <= sum_high[8:6] + 3'(carries_high[1]);
-          middle_high                      <= entry_high_add[5:3];
-          if (entry_valid) begin
-            if (entry_low)
-              count_low <= count_low + 4'd1;
-            else if (entry_high)
-              count_high <= count_high + 4'd1;
-            else
-              on_pair <= 1'b0;
-          end
-
-          // The sums are complete two cycles after the last add.
-          if (sum_index == 4'd5 + 4'(REVERSALS)) begin
-            decisive   <= (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
-                          || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
-            low_weaker <= sum_low <= sum_high;
-            state      <= JUDGE;
-          end
+          if (sum_index == 4'd6 + 4'(REVERSALS))
+            state <= JUDGE;
         end
 
         // The weaker side lies nearer the flip. Reversals alternate between the two codes, so

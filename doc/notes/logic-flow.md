@@ -2,6 +2,8 @@
 
 The logic (lane_logic and the modules under it) goes through the kit's stock ORFS flow on the asap7 platform with the configuration flow/config.mk and the constraints flow/constraint.sdc. `make flow` runs flow/run.py, which runs the flow in build/flow (or in the sign-off run's own folder), then times the routed design at the slow and fast corners in OpenROAD's timer, one corner a session, with a 5 % derate (late 1.05, early 0.95). It prints the worst setup and hold slack over both corners, the detailed router's violation count and the clock-to-output of the stream registers. `make flow FLOW_ARGS="--image doc/flow_layout.png"` also draws the routed layout.
 
+The lane's cosimulation takes the routed stream delays from flow/stream_delay.txt, which `make flow FLOW_ARGS="--write-delays flow/stream_delay.txt"` writes after a run. Every run compares its own stream delays with that file and prints the larger difference as stream_delay_drift_ps, and it fails when the file is missing or garbled.
+
 ## Flow settings
 
 Synthesis reads the SystemVerilog with Yosys's built-in slang front end and maps on the slow Liberty (CORNER = WC). Placement, clock tree and routing repair timing at both corners (CORNERS = slow fast, with the kit's WC and BC NLDM lists), with 25 ps of setup margin and 10 ps of hold margin so that the 5 % derate is covered. The core is sized for 40 % utilisation and placed at a density of 0.60. The flow runs on two cores (NUM_CORES = 2) at nice 10.
@@ -20,7 +22,7 @@ The clock is the 90 degree phase at 2 GHz (500 ps) on the port clock. The stream
 | ports | clock | max | min |
 |---|---|---|---|
 | streams[2], [3], [6], [7] | clock | t_setup | -t_hold |
-| streams[0], [1], [4], [5] | clock_270, virtual, rising at 250 ps | t_setup | -t_hold |
+| streams[0], [1], [4], [5], launched on the falling edge | clock_270, virtual, rising at 250 ps | t_setup | -t_hold |
 | edge_a, edge_b (inputs) | clock | clock-to-QN, latest | clock-to-QN, earliest |
 | register bus and loopback (inputs) | clock | 100 ps | 0 |
 | register_read_data, code_a, code_b, tap | clock | 100 ps | 0 |
@@ -37,7 +39,26 @@ The timing session of one corner sets TIMING_CORNER and gets that corner's figur
 
 ## Timing sessions
 
-We time each corner in a session of its own because the kit's SS and FF Liberty differ in some arcs (OpenSTA warns STA-1111 for XOR, XNOR and half-adder arcs when both are loaded), so a shared session would mix them. Each session reads the kit's own WC or BC list rather than the flow's SLOW_LIB_FILES and FAST_LIB_FILES, the routed database 6_final.odb and the parasitics that the flow extracted with OpenRCX (6_final.spef). The derate is set with set_timing_derate -late 1.05 and -early 0.95 on cells and nets, clock paths included. The stream clock-to-output is read afterwards without derate, with every stream on the logic's own edge and no external delay, so that it is the time from the clock port to the stream port.
+We time each corner in a session of its own because the kit's SS and FF Liberty differ in some arcs (OpenSTA warns STA-1111 for XOR, XNOR and half-adder arcs when both are loaded), so a shared session would mix them. Each session reads the kit's own WC or BC list rather than the flow's SLOW_LIB_FILES and FAST_LIB_FILES, the routed database 6_final.odb and the parasitics that the flow extracted with OpenRCX (6_final.spef). The derate is set with set_timing_derate -late 1.05 and -early 0.95 on cells and nets, clock paths included. The stream clock-to-output is read afterwards without derate and with no external delay, each stream from its own launching edge (the falling edge for streams 0, 1, 4 and 5), so that it is the time from that edge at the clock port to the stream port. The report gives the falling edge's time in the header of the falling-edge section, and run.py takes it off those arrivals.
+
+Streams 0, 1, 4 and 5 leave on the logic's falling edge, 250 ps after the rising edge and at the same time as the 270 degree phase. The timer therefore checks their setup at the next 270 degree edge, a full cycle after launch, and their hold at the 270 degree edge on which they launch, with no exception in the constraints.
+
+## RTL for setup
+
+The flow at commit 68fb7be failed setup by 2752 ps at the slow corner, in the groups listed under Results. We closed it in the RTL and left the constraints, the clock, the derate and the margins as they were. The kit's full-adder cells make every adder a ripple chain of about 65 ps a bit at the slow corner, and Yosys's ABC maps against the bare 500 ps period, so it leaves any path that fits 500 ps without the clock tree, the flip-flop and the derate. A register-to-register path must in practice stay under about 350 ps of logic, which is four or five adder bits.
+
+| block | change | latency |
+|---|---|---|
+| training_loop, lock rule | DECIDE registers the step's decision, RECORD writes the history, SUM (14 cycles) orders the two newest offsets, adds one reversal a cycle three bits at a time and adds the step and pair codes a nibble a cycle, and JUDGE registers the lock and its code | a step ends 16 cycles later |
+| training_loop, votes and scan | end of the votes from one register (vote_last), scan change and step count + 1 registered, one SCAN_END cycle before PICK | one cycle a training |
+| training_loop, code port | registered | one cycle |
+| prbs_check | weight through registered quads, octets and word, low four bits of the count first and the carry into the upper 28 bits a cycle later, upper bits incremented in 7-bit segments | error_count five cycles behind error_bits |
+| stage_16to8 | half registered in stream order, then streams 0, 1, 4 and 5 from a falling-edge register and 2, 3, 6 and 7 from a second rising-edge register | every stream one cycle later, same pad order |
+| lane_logic | four word-enable registers in step, one for each group of modules | none |
+
+The lock decisions are unchanged. A scratch testbench ran the new and the previous training_loop side by side, with each vote drawn from the loop's own step, vote count and code, for 300 trainings (82 locks, 218 time-outs, 13 second attempts). Both gave the same code after every step and the same lock, time-out, rotation and step count. With the lock threshold changed to 22 the same testbench found 31 differing trainings.
+
+The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word from the streams one cycle later (the low half now comes with word_enable low at the falling edge), and tb/tb_lane_logic.sv reads the single-error counts 14 cycles after the corrupted word instead of 8. Streams are still read on the falling edge, where the 270 degree launch flops take streams 0, 1, 4 and 5.
 
 ## Results
 
