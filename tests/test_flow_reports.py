@@ -232,3 +232,25 @@ def test_garbled_delay_file_raises(tmp_path, edit):
     path.write_text(text.replace(*edit))
     with pytest.raises(flow.FlowError):
         flow.read_delays(path)
+
+
+def test_routed_falling_edge_reports_parse():
+    slow = flow.parse_timing_report((CASES / "flow_timing_falling_slow.rpt").read_text(), "slow")
+    fast = flow.parse_timing_report((CASES / "flow_timing_falling_fast.rpt").read_text(), "fast")
+    assert slow["setup"] == -4.19 and fast["hold"] == 14.54
+    assert slow["arrival"]["max"][4] == pytest.approx(287.78)
+    assert slow["arrival"]["max"][7] == pytest.approx(271.32)
+    assert fast["arrival"]["min"][0] == pytest.approx(139.09)
+    assert flow.summarise({"slow": slow, "fast": fast}, 0) == pytest.approx({
+        "setup_slack_ps": -4.19,
+        "hold_slack_ps": 14.54,
+        "route_violations": 0,
+        "stream_clock_to_q_slow_ps": 287.78,
+        "stream_clock_to_q_fast_ps": 129.72,
+    })
+
+
+def test_committed_delay_file_reads():
+    delays = flow.read_delays(flow.DELAY_FILE)
+    assert set(delays) == set(flow.DELAY_NAMES)
+    assert 0 < delays["stream_clock_to_q_fast_ps"] < delays["stream_clock_to_q_slow_ps"]

@@ -101,7 +101,10 @@ def test_cosim_streams_carry_the_sent_bits(tmp_path, monkeypatch, pattern):
         deck.write_text(text)
     simulate.run_deck(deck, run_dir)
 
+    # ngspice writes the time with four digits, so the short steps around a falling-edge launch
+    # can repeat a time. The repeated rows are dropped.
     data = np.loadtxt(run_dir / "streams.txt", skiprows=1)
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
     t, clock, streams = data[:, 0], data[:, 1], data[:, 2:10]
     edges = measure.crossings(t, clock, VDD / 2, "rise")
     instants = edges[edges + 250e-12 < t[-1]] + 250e-12

@@ -10,10 +10,12 @@ Synthesis reads the SystemVerilog with Yosys's built-in slang front end and maps
 
 | item | value |
 |---|---|
-| cells after synthesis | 5337, of which 586 flip-flops |
-| cells after repair (no fill, tap or tie cells) | 6874 |
-| design area | 874 um², 50 % of the core |
-| detailed route | 0 violations after iteration 5 (1105, 118, 39, 5, 5 and 0 after iterations 0 to 5) |
+| cells after synthesis | 5794, of which 1109 flip-flops |
+| cells after repair (no fill, tap or tie cells) | 6269 |
+| design area | 1000 um², 46 % of the core |
+| detailed route | 0 violations after iteration 5 (1095, 67, 8, 1, 1 and 0 after iterations 0 to 5) |
+
+The figures are those of the run under Results. At commit df30f75 synthesis gave 5337 cells with 586 flip-flops, and the design area was 874 um².
 
 ## Constraints
 
@@ -45,11 +47,11 @@ Streams 0, 1, 4 and 5 leave on the logic's falling edge, 250 ps after the rising
 
 ## RTL for setup
 
-The flow at commit 68fb7be failed setup by 2752 ps at the slow corner, in the groups listed under Results. We closed it in the RTL and left the constraints, the clock, the derate and the margins as they were. The kit's full-adder cells make every adder a ripple chain of about 65 ps a bit at the slow corner, and Yosys's ABC maps against the bare 500 ps period, so it leaves any path that fits 500 ps without the clock tree, the flip-flop and the derate. A register-to-register path must in practice stay under about 350 ps of logic, which is four or five adder bits.
+The flow at commit 68fb7be failed setup by 2752 ps at the slow corner, in the groups listed under Earlier runs. We changed only the RTL for it and left the constraints, the clock, the derate and the margins as they were, which brought the slack to -4.19 ps (Results). The kit's full-adder cells make every adder a ripple chain of about 65 ps a bit at the slow corner, and Yosys's ABC maps against the bare 500 ps period, so it leaves any path that fits 500 ps without the clock tree, the flip-flop and the derate. A register-to-register path must in practice stay under about 350 ps of logic, which is four or five adder bits.
 
 | block | change | latency |
 |---|---|---|
-| training_loop, lock rule | DECIDE registers the step's decision, RECORD writes the history, SUM (14 cycles) orders the two newest offsets, adds one reversal a cycle three bits at a time and adds the step and pair codes a nibble a cycle, and JUDGE registers the lock and its code | a step ends 16 cycles later |
+| training_loop, lock rule | DECIDE registers the step's decision, RECORD writes the history, SUM (15 cycles) orders the two newest offsets, adds one reversal a cycle three bits at a time and adds the step and pair codes a nibble a cycle, and JUDGE registers the lock and its code | a step ends 17 cycles later |
 | training_loop, votes and scan | end of the votes from one register (vote_last), scan change and step count + 1 registered, one SCAN_END cycle before PICK | one cycle a training |
 | training_loop, code port | registered | one cycle |
 | prbs_check | weight through registered quads, octets and word, low four bits of the count first and the carry into the upper 28 bits a cycle later, upper bits incremented in 7-bit segments | error_count five cycles behind error_bits |
@@ -58,9 +60,41 @@ The flow at commit 68fb7be failed setup by 2752 ps at the slow corner, in the gr
 
 The lock decisions are unchanged. A scratch testbench ran the new and the previous training_loop side by side, with each vote drawn from the loop's own step, vote count and code, for 300 trainings (82 locks, 218 time-outs, 13 second attempts). Both gave the same code after every step and the same lock, time-out, rotation and step count. With the lock threshold changed to 22 the same testbench found 31 differing trainings.
 
-The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word from the streams one cycle later (the low half now comes with word_enable low at the falling edge), and tb/tb_lane_logic.sv reads the single-error counts 14 cycles after the corrupted word instead of 8. Streams are still read on the falling edge, where the 270 degree launch flops take streams 0, 1, 4 and 5.
+The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word from the streams one cycle later (the low half now comes with word_enable low at the falling edge), and tb/tb_lane_logic.sv reads the single-error counts 14 cycles after the corrupted word instead of 8. Streams are still read on the falling edge, where the 270 degree launch flops take streams 0, 1, 4 and 5. The cosimulation test (tests/test_rtl.py) measures the launch of those streams from the falling clock edge, and it drops rows with a repeated time from the ngspice output, which prints the time with four digits and repeats it in the short steps around a falling-edge launch.
 
 ## Results
+
+The run was `make flow FLOW_ARGS="--write-delays flow/stream_delay.txt --image doc/flow_layout.png"` at commit 561faf5, on a machine shared with other work.
+
+| figure | value |
+|---|---|
+| setup_slack_ps | -4.19 (slow), fast met |
+| hold_slack_ps | 14.54 (fast), 57.08 at the slow corner |
+| route_violations | 0 |
+| stream_clock_to_q_slow_ps | 287.78, latest of the eight streams (streams[4], from the falling edge) |
+| stream_clock_to_q_fast_ps | 129.72, earliest of the eight streams (streams[6], from the rising edge) |
+| wall time | 32 min 23 s (1943 s) |
+| CPU time | 57 min (3404 s) |
+
+Setup fails at the slow corner by 4.19 ps on three endpoints, and every path meets at the fast corner. All three start at a state or address register and end in a wide selection.
+
+| endpoint | slack, slow | path |
+|---|---|---|
+| sequencer.loop_b.held_code[6] | -4.19 ps | state decode into the selection of the next code |
+| registers.read_data[0] | -3.25 ps | register address decode into the read multiplexer |
+| sequencer.loop_a.step_offset[4] | -2.30 ps | state decode into offset plus or minus one |
+
+The groups of the earlier runs are closed. The lock rule, the checker counts and the 270 degree streams no longer appear among the failing endpoints, and streams 0, 1, 4 and 5 arrive 287.78 ps after the falling edge at the slow corner, 212 ps before the next 270 degree edge, which leaves about 196 ps after t_setup. The three paths left need the state decoded ahead of the cycle that uses it (a one-hot copy of the state or registered state flags) and a registered address for the read multiplexer.
+
+Three runs on the way there were stopped once the clock tree or the global route showed their worst paths. The slack below is the flow's own, without derate and before detailed routing.
+
+| commit | RTL | stopped after | worst setup | at |
+|---|---|---|---|---|
+| 2335adf | lock rule one reversal a cycle, weight tree with a registered weight, falling-edge streams, registered code port, four word enables | clock tree | -801 ps | checker count, a 32-bit ripple of half adders |
+| a7b795f | count in low and upper parts, weight tree in registered stages, lock rule ordered and summed over more states | clock tree | -125 ps | lock code, a 7-bit ripple of full adders |
+| 988e1b1 | codes a nibble a cycle, sums three bits a cycle, upper count by segments, scan change and step count registered | global route | -3.6 ps | selection of an entry through an 8-way compare |
+
+### Earlier runs
 
 The run was `make flow FLOW_ARGS="--image doc/flow_layout.png"` at commit df30f75, beside other work on the machine (load average about 5).
 
@@ -93,11 +127,15 @@ With the interpolator decoders (66 more flip-flops and their 66 outputs, constra
 
 ## Cosimulation delay
 
-The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 137 to 294 ps from the clock port, most of it the clock tree, so the d_cosim delay is short of the real logic by 88 ps at the fast corner and 245 ps at the slow corner. A delay taken from the slow figure would put streams 0, 1, 4 and 5 after the 270 degree edge, where the lane's launch flops would take them a cycle late.
+The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 130 to 288 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 81 ps at the fast corner and 239 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 212 ps ahead of the 270 degree edge that takes them.
+
+At commit 68fb7be, with every stream on the rising edge, the routed logic gave 137 to 294 ps from the clock port, and a delay taken from the slow figure would have put streams 0, 1, 4 and 5 after the 270 degree edge.
 
 ## Run time
 
-The detailed router takes 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone takes 7 minutes to clear the last five violations. The clock tree and global routing steps take another 11 minutes, 7 of them in timing repair, mostly on paths that repair cannot close while the lock rule and the checker counts stay as they are.
+In the run under Results the detailed router took 22 of the 32 minutes and up to 3.8 GB of memory, and the global route with its repair took 3.7 minutes.
+
+At commit df30f75 the detailed router took 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone took 7 minutes to clear the last five violations. The clock tree and global routing steps took another 11 minutes, 7 of them in timing repair, mostly on paths that repair could not close while the lock rule and the checker counts stayed as they were.
 
 ## Planted fault
 

@@ -11,7 +11,7 @@ The training sequencer (training_sequencer) trains stream A from its reset code 
 - A vote that would take the offset past its clamp ends the try. The second try ending that way, or a 129th step (scan steps included), is a time-out: the time-out flag is set and the code returns to the reset code (A's reset code, or A's reset code + 16 for B).
 - The loop locks when its last eight reversals lie on two adjacent codes and the votes on one of the two codes average at least 24 of 32 in their own direction. Votes without timing alternate only by chance, and their average over four votes never reaches 24 of 32.
 - In a locking window the reversals alternate between the two codes, so each code holds four votes. The lock code is the weaker of the two, which is the one nearer the flip.
-- The rule runs over the 18 cycles from DECIDE to CHECK, one reversal a cycle, and the code port is registered, so the next code of a step reaches the port 19 cycles (9.5 ns) after the step_done pulse, 18 cycles later than when the rule took one cycle.
+- The rule runs over the 19 cycles from DECIDE to CHECK, one reversal a cycle, and the code port is registered, so the next code of a step reaches the port 19 cycles (9.5 ns) after the step_done pulse, 18 cycles later than when the rule took one cycle.
 
 ## Where a lock lands
 
