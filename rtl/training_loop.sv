@@ -1,7 +1,8 @@
 // Steps one interpolator code until its edge sampler sits on the rising edge of the training step.
 `timescale 1ps/1ps
 module training_loop #(
-  parameter int SPAN = 18                    // codes either side of the start code
+  parameter int         SPAN       = 18,     // codes either side of the start code
+  parameter logic [6:0] RESET_CODE = 7'd92   // home code in reset
 ) (
   input  logic       clock,
   input  logic       reset_n,
@@ -32,10 +33,11 @@ module training_loop #(
 
   // The first eight samples after every code or rotation change are dropped. The interpolator
   // settles within 1.5 ns and the pattern reaches the hand-over flip-flop about four words after
-  // it leaves the logic, so eight words cover both twice over.
+  // it leaves the logic, with one more word in the code and stream registers, so eight words
+  // cover both with margin.
   localparam int SETTLE = 8;
 
-  typedef enum logic [2:0] {HOME, HOLD, VOTE, SCAN_NEXT, PICK, DECIDE, CHECK} state_t;
+  typedef enum logic [3:0] {HOME, HOLD, VOTE, SCAN_NEXT, SCAN_END, PICK, DECIDE, RECORD, SUM, JUDGE, CHECK} state_t;
 
   state_t            state;
   logic [6:0]        held_code;              // code when not at home
@@ -54,13 +56,23 @@ module training_loop #(
   logic signed [5:0] history_offset [REVERSALS];
   logic [5:0]        history_strength [REVERSALS];
   logic [3:0]        history_count;
+  logic              vote_last;              // the next vote read completes the step
+  logic [7:0]        steps_next;             // steps + 1, a cycle late
+  logic              scan_changed;           // change_found, change_rotation and the rotation
+  logic [2:0]        scan_change;            // after it, registered for PICK
+  logic [2:0]        scan_first;
+  logic              step_up;                // decision of the last step
+  logic [5:0]        step_strength;
+  logic signed [5:0] step_offset;            // offset that the step moves to
+  logic              step_clamped;
+  logic [6:0]        step_code;              // code at step_offset
+  logic              history_shift;          // reversal to record
 
   // VOTE COUNT
   logic       votes_complete;
   logic [5:0] ones_total;
 
-  assign votes_complete = state == VOTE && word_enable && settle_count == 4'(SETTLE)
-                          && vote_count == 6'(VOTES - 1);
+  assign votes_complete = vote_last && word_enable;
   assign ones_total = ones + 6'(sample);
 
   // SCAN CHANGE
@@ -87,49 +99,51 @@ module training_loop #(
   assign up = tally > 6'(MAJORITY);
   assign reversal = have_previous && up != previous_up;
   assign strength = up ? tally : 6'(VOTES) - tally;
-  assign offset_next = up ? offset + 6'sd1 : offset - 6'sd1;
-  assign clamped = offset_next > OFFSET_HIGH || offset_next < OFFSET_LOW;
+  assign offset_next = step_up ? offset + 6'sd1 : offset - 6'sd1;
+  assign clamped = step_offset > OFFSET_HIGH || step_offset < OFFSET_LOW;
 
   // LOCK RULE
   // The last eight reversals must lie on two adjacent codes, and the votes on one of those codes
   // must average at least 24 of 32 in their own direction. Votes without timing alternate only by
   // chance and never reach that average.
+  // The rule runs over the states from DECIDE to CHECK, one reversal a cycle in SUM, because in
+  // one cycle it took about 3 ns at the slow corner. The entries are compared with the two newest
+  // offsets, lower and higher, which are the pair whenever the pair is adjacent, and the rule
+  // locks only then.
+  logic signed [5:0] newest_above;           // newest and second newest offsets plus one
+  logic signed [5:0] second_above;
   logic signed [5:0] low_offset;
+  logic signed [5:0] high_offset;
   logic              adjacent;
   logic              on_pair;
   logic [8:0]        sum_low, sum_high;
   logic [3:0]        count_low, count_high;
+  logic [3:0]        sum_index;
+  logic [2:0]        entry_index;
+  logic [REVERSALS-1:0] on_low;              // each entry on low_offset
+  logic [REVERSALS-1:0] on_high;             // each entry on high_offset
+  logic              entry_low;              // entry selected for the next add
+  logic              entry_high;
+  logic [5:0]        entry_strength;
+  logic              entry_valid;
+  logic [2:0]        middle_low;             // bits 5:3 of the last operand, added a cycle later
+  logic [2:0]        middle_high;
+  logic [1:0]        carries_low;            // into bits 3 and 6 of sum_low
+  logic [1:0]        carries_high;
   logic              decisive;
+  logic              low_weaker;
+  logic [5:0]        entry_low_add;          // entry strength on its own side, else zero
+  logic [5:0]        entry_high_add;
+
+  assign entry_low_add  = entry_valid && entry_low ? entry_strength : '0;
+  assign entry_high_add = entry_valid && !entry_low && entry_high ? entry_strength : '0;
   logic              lock_ok;
   logic signed [5:0] lock_offset;
+  logic [6:0]        lock_code;
+  logic [6:0]        low_code;               // codes at low_offset and high_offset
+  logic [6:0]        high_code;
+  logic [2:0]        code_carries;           // low-nibble carries of step, low and high codes
 
-  always_comb begin
-    low_offset = history_offset[0] < history_offset[1] ? history_offset[0] : history_offset[1];
-    adjacent = history_offset[0] - history_offset[1] == 6'sd1
-               || history_offset[1] - history_offset[0] == 6'sd1;
-    on_pair = 1'b1;
-    sum_low = '0;
-    sum_high = '0;
-    count_low = '0;
-    count_high = '0;
-    for (int i = 0; i < REVERSALS; i++) begin
-      if (history_offset[i] == low_offset) begin
-        sum_low = sum_low + 9'(history_strength[i]);
-        count_low = count_low + 4'd1;
-      end else if (history_offset[i] == low_offset + 6'sd1) begin
-        sum_high = sum_high + 9'(history_strength[i]);
-        count_high = count_high + 4'd1;
-      end else
-        on_pair = 1'b0;
-    end
-    decisive = (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
-             || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
-    lock_ok = history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
-
-    // The weaker side lies nearer the flip. Reversals alternate between the two codes, so both
-    // sides of a locking window hold four votes and their sums compare directly.
-    lock_offset = sum_low <= sum_high ? low_offset : low_offset + 6'sd1;
-  end
 
   // SEQUENCE
   always_ff @(posedge clock or negedge reset_n) begin
@@ -154,6 +168,47 @@ module training_loop #(
       have_previous <= 1'b0;
       history_count <= '0;
       step_done     <= 1'b0;
+      vote_last       <= 1'b0;
+      steps_next      <= 8'd1;
+      scan_changed    <= 1'b0;
+      scan_change     <= '0;
+      scan_first      <= 3'd1;
+      step_up         <= 1'b0;
+      step_strength   <= '0;
+      step_offset     <= '0;
+      step_clamped    <= 1'b0;
+      step_code       <= '0;
+      newest_above    <= '0;
+      second_above    <= '0;
+      low_code        <= '0;
+      high_code       <= '0;
+      code_carries    <= '0;
+      history_shift   <= 1'b0;
+      low_offset      <= '0;
+      high_offset     <= '0;
+      adjacent        <= 1'b0;
+      on_pair         <= 1'b0;
+      sum_low         <= '0;
+      sum_high        <= '0;
+      count_low       <= '0;
+      count_high      <= '0;
+      sum_index       <= '0;
+      entry_index     <= '0;
+      on_low          <= '0;
+      on_high         <= '0;
+      entry_low       <= 1'b0;
+      entry_high      <= 1'b0;
+      entry_strength  <= '0;
+      entry_valid     <= 1'b0;
+      middle_low      <= '0;
+      middle_high     <= '0;
+      carries_low     <= '0;
+      carries_high    <= '0;
+      decisive        <= 1'b0;
+      low_weaker      <= 1'b0;
+      lock_ok         <= 1'b0;
+      lock_offset     <= '0;
+      lock_code       <= '0;
       for (int i = 0; i < REVERSALS; i++) begin
         history_offset[i]   <= '0;
         history_strength[i] <= '0;
@@ -161,7 +216,31 @@ module training_loop #(
     end else begin
       step_done <= votes_complete;
 
+      // Steps are counted at least 16 cycles apart, so steps_next is always current when taken.
+      steps_next   <= steps + 8'd1;
+      scan_changed <= change_found;
+      scan_change  <= change_rotation;
+      scan_first   <= change_rotation + 3'd1;
+
+      // reversal history
+      // The shift is enabled from its own register, set in DECIDE, rather than from the state.
+      history_shift <= state == DECIDE && reversal;
+      if (history_shift) begin
+        history_offset[0]   <= offset;
+        history_strength[0] <= step_strength;
+        for (int i = 1; i < REVERSALS; i++) begin
+          history_offset[i]   <= history_offset[i-1];
+          history_strength[i] <= history_strength[i-1];
+        end
+        if (history_count != 4'(REVERSALS))
+          history_count <= history_count + 4'd1;
+      end
+
       // votes
+      // vote_last is set in the cycle after the 31st vote, one cycle ahead of the read of the
+      // last, so the end of a step is decoded from one register.
+      vote_last <= state == VOTE && settle_count == 4'(SETTLE) && vote_count == 6'(VOTES - 1)
+                   && !votes_complete;
       if (state != VOTE) begin
         settle_count <= '0;
         vote_count   <= '0;
@@ -173,6 +252,75 @@ module training_loop #(
           vote_count <= vote_count + 6'd1;
           ones       <= ones_total;
         end
+      end
+
+      // lock rule
+      // In SUM, cycle 0 adds one to the two newest offsets, cycle 1 finds the pair among them
+      // and cycle 2 compares every entry with the pair. Cycles 3 to 10 select the entries in
+      // turn, and each is added in the cycle after its selection. The codes of the step and of
+      // the pair are added a nibble a cycle alongside, because a 7-bit adder is a 500 ps carry
+      // chain at the slow corner. All of it runs from sum_index, which counts only in SUM, to
+      // keep the state decode off these paths. Outside SUM it works on stale values, which
+      // RECORD clears.
+      case (sum_index)
+        4'd0: begin
+          newest_above <= history_offset[0] + 6'sd1;
+          second_above <= history_offset[1] + 6'sd1;
+          {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
+        end
+        4'd1: begin
+          adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
+          low_offset  <= newest_above == history_offset[1] ? history_offset[0] : history_offset[1];
+          high_offset <= newest_above == history_offset[1] ? history_offset[1] : history_offset[0];
+          step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
+        end
+        4'd2: begin
+          {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
+          {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
+        end
+        4'd3: begin
+          low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
+          high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
+        end
+        default: ;
+      endcase
+
+      if (sum_index == 4'd2)
+        for (int i = 0; i < REVERSALS; i++) begin
+          on_low[i]  <= history_offset[i] == low_offset;
+          on_high[i] <= history_offset[i] == high_offset;
+        end
+      entry_low      <= on_low[entry_index];
+      entry_high     <= on_high[entry_index];
+      entry_strength <= history_strength[entry_index];
+      entry_valid    <= sum_index >= 4'd3 && sum_index < 4'd3 + 4'(REVERSALS);
+      if (sum_index >= 4'd3)
+        entry_index <= entry_index + 3'd1;
+
+      // The sums are added three bits a cycle, the carries and the middle bits of an
+      // operand following its low bits by one and two cycles.
+      {carries_low[0], sum_low[2:0]}   <= 4'(sum_low[2:0]) + 4'(entry_low_add[2:0]);
+      {carries_low[1], sum_low[5:3]}   <= 4'(sum_low[5:3]) + 4'(middle_low) + 4'(carries_low[0]);
+      sum_low[8:6]                     <= sum_low[8:6] + 3'(carries_low[1]);
+      middle_low                       <= entry_low_add[5:3];
+      {carries_high[0], sum_high[2:0]} <= 4'(sum_high[2:0]) + 4'(entry_high_add[2:0]);
+      {carries_high[1], sum_high[5:3]} <= 4'(sum_high[5:3]) + 4'(middle_high) + 4'(carries_high[0]);
+      sum_high[8:6]                    <= sum_high[8:6] + 3'(carries_high[1]);
+      middle_high                      <= entry_high_add[5:3];
+      if (entry_valid) begin
+        if (entry_low)
+          count_low <= count_low + 4'd1;
+        else if (entry_high)
+          count_high <= count_high + 4'd1;
+        else
+          on_pair <= 1'b0;
+      end
+
+      // The sums are complete two cycles after the last add.
+      if (sum_index == 4'd6 + 4'(REVERSALS)) begin
+        decisive   <= (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
+                      || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
+        low_weaker <= sum_low <= sum_high;
       end
 
       case (state)
@@ -206,24 +354,29 @@ module training_loop #(
         // rotation scan at the start code
         SCAN_NEXT: begin
           scan_votes[rotation] <= tally > 6'(MAJORITY);
-          steps <= steps + 8'd1;
+          steps <= steps_next;
           if (rotation == 3'd7)
-            state <= PICK;
+            state <= SCAN_END;
           else begin
             rotation <= rotation + 3'd1;
             state    <= VOTE;
           end
         end
 
+        // The last scan vote is written on entering SCAN_END, and its change is registered
+        // there for PICK.
+        SCAN_END:
+          state <= PICK;
+
         PICK: begin
           scanning <= 1'b0;
-          if (!change_found || steps >= 8'(STEP_LIMIT)) begin
+          if (!scan_changed || steps >= 8'(STEP_LIMIT)) begin
             state     <= HOME;
             rotation  <= '0;
             timed_out <= 1'b1;
           end else begin
-            change        <= change_rotation;
-            rotation      <= change_rotation + 3'd1;
+            change        <= scan_change;
+            rotation      <= scan_first;
             attempt       <= 1'b0;
             offset        <= '0;
             held_code     <= base;
@@ -235,33 +388,58 @@ module training_loop #(
 
         // bang-bang step
         DECIDE: begin
-          steps         <= steps + 8'd1;
+          steps         <= steps_next;
           previous_up   <= up;
           have_previous <= 1'b1;
-          if (reversal) begin
-            history_offset[0]   <= offset;
-            history_strength[0] <= strength;
-            for (int i = 1; i < REVERSALS; i++) begin
-              history_offset[i]   <= history_offset[i-1];
-              history_strength[i] <= history_strength[i-1];
-            end
-            if (history_count != 4'(REVERSALS))
-              history_count <= history_count + 4'd1;
-          end
-          state <= CHECK;
+          step_up       <= up;
+          step_strength <= strength;
+          state         <= RECORD;
+        end
+
+        RECORD: begin
+          step_offset <= offset_next;
+          on_pair     <= 1'b1;
+          sum_low     <= '0;
+          sum_high    <= '0;
+          middle_low  <= '0;
+          middle_high <= '0;
+          carries_low <= '0;
+          carries_high <= '0;
+          count_low   <= '0;
+          count_high  <= '0;
+          sum_index   <= '0;
+          entry_index <= '0;
+          entry_valid <= 1'b0;
+          state       <= SUM;
+        end
+
+        SUM: begin
+          sum_index <= sum_index + 4'd1;
+          if (sum_index == 4'd6 + 4'(REVERSALS))
+            state <= JUDGE;
+        end
+
+        // The weaker side lies nearer the flip. Reversals alternate between the two codes, so
+        // both sides of a locking window hold four votes and their sums compare directly.
+        JUDGE: begin
+          lock_ok      <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
+          lock_offset  <= low_weaker ? low_offset : high_offset;
+          lock_code    <= low_weaker ? low_code : high_code;
+          step_clamped <= clamped;
+          state        <= CHECK;
         end
 
         CHECK:
           if (lock_ok) begin
-            state  <= HOLD;
-            offset <= lock_offset;
-            held_code <= base + {lock_offset[5], lock_offset};
-            locked <= 1'b1;
-          end else if (steps >= 8'(STEP_LIMIT) || (clamped && attempt)) begin
+            state     <= HOLD;
+            offset    <= lock_offset;
+            held_code <= lock_code;
+            locked    <= 1'b1;
+          end else if (steps >= 8'(STEP_LIMIT) || (step_clamped && attempt)) begin
             state     <= HOME;
             rotation  <= '0;
             timed_out <= 1'b1;
-          end else if (clamped) begin
+          end else if (step_clamped) begin
             attempt       <= 1'b1;
             rotation      <= change;
             offset        <= '0;
@@ -270,9 +448,9 @@ module training_loop #(
             history_count <= '0;
             state         <= VOTE;
           end else begin
-            offset <= offset_next;
-            held_code <= base + {offset_next[5], offset_next};
-            state  <= VOTE;
+            offset    <= step_offset;
+            held_code <= step_code;
+            state     <= VOTE;
           end
 
         default:
@@ -282,6 +460,15 @@ module training_loop #(
   end
 
   assign busy = state != HOME && state != HOLD;
-  assign code = state == HOME ? home_code : held_code;
+
+  // CODE OUTPUT
+  // The code leaves from its own register, a cycle after the state and held code, because the
+  // decode of both reached the code ports 100 ps late at the slow corner.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      code <= RESET_CODE;
+    else
+      code <= state == HOME ? home_code : held_code;
+  end
 
 endmodule

@@ -2,16 +2,20 @@
 
 The logic (lane_logic and the modules under it) goes through the kit's stock ORFS flow on the asap7 platform with the configuration flow/config.mk and the constraints flow/constraint.sdc. `make flow` runs flow/run.py, which runs the flow in build/flow (or in the sign-off run's own folder), then times the routed design at the slow and fast corners in OpenROAD's timer, one corner a session, with a 5 % derate (late 1.05, early 0.95). It prints the worst setup and hold slack over both corners, the detailed router's violation count and the clock-to-output of the stream registers. `make flow FLOW_ARGS="--image doc/flow_layout.png"` also draws the routed layout.
 
+The lane's cosimulation takes the routed stream delays from flow/stream_delay.txt, which `make flow FLOW_ARGS="--write-delays flow/stream_delay.txt"` writes after a run. Every run compares its own stream delays with that file and prints the larger difference as stream_delay_drift_ps, and it fails when the file is missing or garbled.
+
 ## Flow settings
 
 Synthesis reads the SystemVerilog with Yosys's built-in slang front end and maps on the slow Liberty (CORNER = WC). Placement, clock tree and routing repair timing at both corners (CORNERS = slow fast, with the kit's WC and BC NLDM lists), with 25 ps of setup margin and 10 ps of hold margin so that the 5 % derate is covered. The core is sized for 40 % utilisation and placed at a density of 0.60. The flow runs on two cores (NUM_CORES = 2) at nice 10.
 
 | item | value |
 |---|---|
-| cells after synthesis | 5337, of which 586 flip-flops |
-| cells after repair (no fill, tap or tie cells) | 6874 |
-| design area | 874 um², 50 % of the core |
-| detailed route | 0 violations after iteration 5 (1105, 118, 39, 5, 5 and 0 after iterations 0 to 5) |
+| cells after synthesis | 5794, of which 1109 flip-flops |
+| cells after repair (no fill, tap or tie cells) | 6269 |
+| design area | 1000 um², 46 % of the core |
+| detailed route | 0 violations after iteration 5 (1095, 67, 8, 1, 1 and 0 after iterations 0 to 5) |
+
+The figures are those of the run under Results. At commit df30f75 synthesis gave 5337 cells with 586 flip-flops, and the design area was 874 um².
 
 ## Constraints
 
@@ -20,7 +24,7 @@ The clock is the 90 degree phase at 2 GHz (500 ps) on the port clock. The stream
 | ports | clock | max | min |
 |---|---|---|---|
 | streams[2], [3], [6], [7] | clock | t_setup | -t_hold |
-| streams[0], [1], [4], [5] | clock_270, virtual, rising at 250 ps | t_setup | -t_hold |
+| streams[0], [1], [4], [5], launched on the falling edge | clock_270, virtual, rising at 250 ps | t_setup | -t_hold |
 | edge_a, edge_b (inputs) | clock | clock-to-QN, latest | clock-to-QN, earliest |
 | register bus and loopback (inputs) | clock | 100 ps | 0 |
 | register_read_data, code_a, code_b, tap | clock | 100 ps | 0 |
@@ -37,9 +41,60 @@ The timing session of one corner sets TIMING_CORNER and gets that corner's figur
 
 ## Timing sessions
 
-We time each corner in a session of its own because the kit's SS and FF Liberty differ in some arcs (OpenSTA warns STA-1111 for XOR, XNOR and half-adder arcs when both are loaded), so a shared session would mix them. Each session reads the kit's own WC or BC list rather than the flow's SLOW_LIB_FILES and FAST_LIB_FILES, the routed database 6_final.odb and the parasitics that the flow extracted with OpenRCX (6_final.spef). The derate is set with set_timing_derate -late 1.05 and -early 0.95 on cells and nets, clock paths included. The stream clock-to-output is read afterwards without derate, with every stream on the logic's own edge and no external delay, so that it is the time from the clock port to the stream port.
+We time each corner in a session of its own because the kit's SS and FF Liberty differ in some arcs (OpenSTA warns STA-1111 for XOR, XNOR and half-adder arcs when both are loaded), so a shared session would mix them. Each session reads the kit's own WC or BC list rather than the flow's SLOW_LIB_FILES and FAST_LIB_FILES, the routed database 6_final.odb and the parasitics that the flow extracted with OpenRCX (6_final.spef). The derate is set with set_timing_derate -late 1.05 and -early 0.95 on cells and nets, clock paths included. The stream clock-to-output is read afterwards without derate and with no external delay, each stream from its own launching edge (the falling edge for streams 0, 1, 4 and 5), so that it is the time from that edge at the clock port to the stream port. The report gives the falling edge's time in the header of the falling-edge section, and run.py takes it off those arrivals.
+
+Streams 0, 1, 4 and 5 leave on the logic's falling edge, 250 ps after the rising edge and at the same time as the 270 degree phase. The timer therefore checks their setup at the next 270 degree edge, a full cycle after launch, and their hold at the 270 degree edge on which they launch, with no exception in the constraints.
+
+## RTL for setup
+
+The flow at commit 68fb7be failed setup by 2752 ps at the slow corner, in the groups listed under Earlier runs. We changed only the RTL for it and left the constraints, the clock, the derate and the margins as they were, which brought the slack to -4.19 ps (Results). The kit's full-adder cells make every adder a ripple chain of about 65 ps a bit at the slow corner, and Yosys's ABC maps against the bare 500 ps period, so it leaves any path that fits 500 ps without the clock tree, the flip-flop and the derate. A register-to-register path must in practice stay under about 350 ps of logic, which is four or five adder bits.
+
+| block | change | latency |
+|---|---|---|
+| training_loop, lock rule | DECIDE registers the step's decision, RECORD writes the history, SUM (15 cycles) orders the two newest offsets, adds one reversal a cycle three bits at a time and adds the step and pair codes a nibble a cycle, and JUDGE registers the lock and its code | a step ends 17 cycles later |
+| training_loop, votes and scan | end of the votes from one register (vote_last), scan change and step count + 1 registered, one SCAN_END cycle before PICK | one cycle a training |
+| training_loop, code port | registered | one cycle |
+| prbs_check | weight through registered quads, octets and word, low four bits of the count first and the carry into the upper 28 bits a cycle later, upper bits incremented in 7-bit segments | error_count five cycles behind error_bits |
+| stage_16to8 | half registered in stream order, then streams 0, 1, 4 and 5 from a falling-edge register and 2, 3, 6 and 7 from a second rising-edge register | every stream one cycle later, same pad order |
+| lane_logic | four word-enable registers in step, one for each group of modules | none |
+
+The lock decisions are unchanged. A scratch testbench ran the new and the previous training_loop side by side, with each vote drawn from the loop's own step, vote count and code, for 300 trainings (82 locks, 218 time-outs, 13 second attempts). Both gave the same code after every step and the same lock, time-out, rotation and step count. With the lock threshold changed to 22 the same testbench found 31 differing trainings.
+
+The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word from the streams one cycle later (the low half now comes with word_enable low at the falling edge), and tb/tb_lane_logic.sv reads the single-error counts 14 cycles after the corrupted word instead of 8. Streams are still read on the falling edge, where the 270 degree launch flops take streams 0, 1, 4 and 5. The cosimulation test (tests/test_rtl.py) measures the launch of those streams from the falling clock edge, and it drops rows with a repeated time from the ngspice output, which prints the time with four digits and repeats it in the short steps around a falling-edge launch.
 
 ## Results
+
+The run was `make flow FLOW_ARGS="--write-delays flow/stream_delay.txt --image doc/flow_layout.png"` at commit 561faf5, on a machine shared with other work.
+
+| figure | value |
+|---|---|
+| setup_slack_ps | -4.19 (slow), fast met |
+| hold_slack_ps | 14.54 (fast), 57.08 at the slow corner |
+| route_violations | 0 |
+| stream_clock_to_q_slow_ps | 287.78, latest of the eight streams (streams[4], from the falling edge) |
+| stream_clock_to_q_fast_ps | 129.72, earliest of the eight streams (streams[6], from the rising edge) |
+| wall time | 32 min 23 s (1943 s) |
+| CPU time | 57 min (3404 s) |
+
+Setup fails at the slow corner by 4.19 ps on three endpoints, and every path meets at the fast corner. All three start at a state or address register and end in a wide selection.
+
+| endpoint | slack, slow | path |
+|---|---|---|
+| sequencer.loop_b.held_code[6] | -4.19 ps | state decode into the selection of the next code |
+| registers.read_data[0] | -3.25 ps | register address decode into the read multiplexer |
+| sequencer.loop_a.step_offset[4] | -2.30 ps | state decode into offset plus or minus one |
+
+The groups of the earlier runs are closed. The lock rule, the checker counts and the 270 degree streams no longer appear among the failing endpoints, and streams 0, 1, 4 and 5 arrive 287.78 ps after the falling edge at the slow corner, 212 ps before the next 270 degree edge, which leaves about 196 ps after t_setup. The three paths left need the state decoded ahead of the cycle that uses it (a one-hot copy of the state or registered state flags) and a registered address for the read multiplexer.
+
+Three runs on the way there were stopped once the clock tree or the global route showed their worst paths. The slack below is the flow's own, without derate and before detailed routing.
+
+| commit | RTL | stopped after | worst setup | at |
+|---|---|---|---|---|
+| 2335adf | lock rule one reversal a cycle, weight tree with a registered weight, falling-edge streams, registered code port, four word enables | clock tree | -801 ps | checker count, a 32-bit ripple of half adders |
+| a7b795f | count in low and upper parts, weight tree in registered stages, lock rule ordered and summed over more states | clock tree | -125 ps | lock code, a 7-bit ripple of full adders |
+| 988e1b1 | codes a nibble a cycle, sums three bits a cycle, upper count by segments, scan change and step count registered | global route | -3.6 ps | selection of an entry through an 8-way compare |
+
+### Earlier runs
 
 The run was `make flow FLOW_ARGS="--image doc/flow_layout.png"` at commit df30f75, beside other work on the machine (load average about 5).
 
@@ -72,11 +127,15 @@ With the interpolator decoders (66 more flip-flops and their 66 outputs, constra
 
 ## Cosimulation delay
 
-The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 137 to 294 ps from the clock port, most of it the clock tree, so the d_cosim delay is short of the real logic by 88 ps at the fast corner and 245 ps at the slow corner. A delay taken from the slow figure would put streams 0, 1, 4 and 5 after the 270 degree edge, where the lane's launch flops would take them a cycle late.
+The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 130 to 288 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 81 ps at the fast corner and 239 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 212 ps ahead of the 270 degree edge that takes them.
+
+At commit 68fb7be, with every stream on the rising edge, the routed logic gave 137 to 294 ps from the clock port, and a delay taken from the slow figure would have put streams 0, 1, 4 and 5 after the 270 degree edge.
 
 ## Run time
 
-The detailed router takes 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone takes 7 minutes to clear the last five violations. The clock tree and global routing steps take another 11 minutes, 7 of them in timing repair, mostly on paths that repair cannot close while the lock rule and the checker counts stay as they are.
+In the run under Results the detailed router took 22 of the 32 minutes and up to 3.8 GB of memory, and the global route with its repair took 3.7 minutes.
+
+At commit df30f75 the detailed router took 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone took 7 minutes to clear the last five violations. The clock tree and global routing steps took another 11 minutes, 7 of them in timing repair, mostly on paths that repair could not close while the lock rule and the checker counts stayed as they were.
 
 ## Planted fault
 
