@@ -21,6 +21,9 @@ import aggressors  # noqa: E402
 sys.path.insert(0, str(ROOT / "model"))
 import statistical  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "flow"))
+import run as flow_run  # noqa: E402
+
 DECK = "benches/lane.cir"
 BIT_TIME = 62.5e-12
 SETTLE_BITS = 150
@@ -48,27 +51,15 @@ def corner_vdd():
 # the corner, from the flow's figures in flow/stream_delay.txt. The flow times the kit's slow and fast
 # corners only, so the typical corner takes the slow figure, the later of the two.
 STREAM_DELAY_FILE = ROOT / "flow" / "stream_delay.txt"
-STREAM_DELAY_NAMES = {"slow": "stream_clock_to_q_slow_ps", "fast": "stream_clock_to_q_fast_ps"}
 
 
 def read_stream_delays(path=STREAM_DELAY_FILE):
-    """The routed stream clock-to-output, ps, of the slow and fast corners."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no routed stream delays in {path}")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        name, separator, value = (part.strip() for part in text.partition("="))
-        if not separator or name not in STREAM_DELAY_NAMES.values() or name in values:
-            raise ValueError(f"{path}:{number}: unexpected line {line!r}")
-        values[name] = float(value)
-    delays = {corner: values.get(name) for corner, name in STREAM_DELAY_NAMES.items()}
-    if any(delay is None or not 0 < delay < 500 for delay in delays.values()) or delays["fast"] > delays["slow"]:
+    """The routed stream clock-to-output, ps, of the slow and fast corners, read by the flow's own reader."""
+    delays = flow_run.read_delays(path)
+    slow, fast = delays["stream_clock_to_q_slow_ps"], delays["stream_clock_to_q_fast_ps"]
+    if not 0 < fast <= slow < 500:
         raise ValueError(f"{path} needs a slow and a fast delay between 0 and 500 ps, the fast one no later")
-    return delays
+    return {"slow": slow, "fast": fast}
 
 
 def stream_delay_ps(process, delays):

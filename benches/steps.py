@@ -14,15 +14,17 @@ ROOT = Path(__file__).resolve().parent.parent
 # Relative to the project's root, so that a copy of the project and its build keeps its own store.
 STORE = Path("build") / "steps"
 
-# Every step reads the benches' code and the RTL. Only the steps named here read the model or the
-# channel ladder, so a change of either alone leaves the block steps' results standing. Decks and
-# cells are not in the key: each stored entry records the decks, included files and subcircuits that
-# it ran.
+# Every step reads the benches' code and the RTL. Only the steps named here read the model, the
+# channel ladder or the routed stream delays, so a change of one alone leaves the block steps' results
+# standing. Decks and cells are not in the key: each stored entry records the decks, included files
+# and subcircuits that it ran.
 SOURCES = ("benches/*.py", "rtl/*.sv", "tb/*.sv")
 MODEL_SOURCES = ("model/*.py",)
 MODEL_STEPS = ("model", "training", "lane")
 CHANNEL_SOURCES = ("channel/*.py", "channel/*.sp")
 CHANNEL_STEPS = ("model", "lane")
+DELAY_SOURCES = ("flow/stream_delay.txt", "flow/run.py")
+DELAY_STEPS = ("lane",)
 
 # Corner and study settings that a step's decks see through the environment.
 SETTING_PREFIXES = ("SIGNOFF_", "CODAT_")
@@ -64,7 +66,8 @@ def netlist_digest(path):
 
 def source_files(step, root=ROOT):
     patterns = (SOURCES + (MODEL_SOURCES if step in MODEL_STEPS else ())
-                + (CHANNEL_SOURCES if step in CHANNEL_STEPS else ()))
+                + (CHANNEL_SOURCES if step in CHANNEL_STEPS else ())
+                + (DELAY_SOURCES if step in DELAY_STEPS else ()))
     files = sorted({path for pattern in patterns for path in root.glob(pattern) if path.is_file()})
     if not files:
         raise StoreError(f"no sources under {root}")

@@ -250,10 +250,10 @@ def test_stream_delays_by_corner(tmp_path):
 def test_garbled_stream_delays_fail(tmp_path, text):
     path = tmp_path / "stream_delay.txt"
     path.write_text(text)
-    with pytest.raises(ValueError):
+    with pytest.raises((ValueError, lane.flow_run.FlowError)):
         lane.read_stream_delays(path)
 
 
 def test_missing_stream_delays_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(lane.flow_run.FlowError):
         lane.read_stream_delays(tmp_path / "stream_delay.txt")

@@ -123,6 +123,17 @@ def test_channel_is_read_by_the_channel_steps_only(project):
     assert [name for name in before if before[name] != after[name]] == ["model", "lane"]
 
 
+def test_stream_delays_are_read_by_the_lane_only(project):
+    root, environment, _ = project
+    (root / "flow").mkdir()
+    delays = root / "flow" / "stream_delay.txt"
+    delays.write_text("stream_clock_to_q_slow_ps = 287.78\n")
+    before = {name: steps.step_key(name, environment, root) for name in ("tank", "chain", "model", "lane")}
+    delays.write_text("stream_clock_to_q_slow_ps = 300.0\n")
+    after = {name: steps.step_key(name, environment, root) for name in before}
+    assert [name for name in before if before[name] != after[name]] == ["lane"]
+
+
 def test_failed_step_stores_nothing(project):
     root, environment, tmp = project
 
