@@ -186,14 +186,14 @@ each part of the specification not built yet.
 | bench | what it runs |
 |---|---|
 | blocks | tank, divider, interpolator (128 codes on the transistor tank and divider), mux4, retimer, edge sampler, driver on the lane-loaded tank (tuning, even-odd, seeds), chain deck (captured flips, capture timing, retimer levels), pad swing at the retimer's levels, statistical model (pad pulses at 16 tap codes, channel steps, statistical eye, tap choice), training of the RTL on the corner's timing model, vote scan at the trained codes |
-| lane | the blocks bench's steps that the lane needs (tank, divider, interpolator, chain, driver, swing, model, training), then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, and the model's eye of the same bits |
+| lane | the blocks bench's steps that the lane needs (tank, divider, interpolator, chain, driver, swing, model, training), then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, in two segments of 500 compared bits run side by side from reset (note on the lane run in two segments), with the logic's stream delay taken from the routed timing in flow/stream_delay.txt, and the model's eye of the same bits |
 | clock | the clock path alone: tank, divider and the 128-code interpolator sweep |
 | logic | the training bench around the slow-corner model case (25 cases), the reset test, the PRBS datapath bench and the interpolator decoder bench, in Icarus, with no corners |
-| flow | the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, on two cores), then its worst setup and hold slack at the slow and fast corners with a 5 % derate and the detailed router's violations (note on the logic through the stock flow) |
+| flow | the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, on two cores), then its worst setup and hold slack at the slow and fast corners with a 5 % derate and the detailed router's violations, and the stream clock-to-output against flow/stream_delay.txt (note on the logic through the stock flow) |
 
 Every bench step runs through a store in the build tree (`build/steps`, benches/steps.py). An entry is
 kept under a key of the benches' code, the RTL, the corner's header and the study settings (and the
-model's and the channel's code for the steps that read them), and it records the figures that the step
+model's and the channel's code and the routed stream delays for the steps that read them), and it records the figures that the step
 read, the decks and project files that it ran and each subcircuit of the cell netlist that its decks
 reach. A step whose recorded inputs are all unchanged is taken from the store, and it prints
 `step_reused_NAME = 1` with no CPU seconds of its own. A step runs under a lock of its key, so the lane
