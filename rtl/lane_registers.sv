@@ -6,7 +6,7 @@ module lane_registers (
   input  logic        write,
   input  logic [3:0]  address,
   input  logic [15:0] write_data,
-  output logic [15:0] read_data,         // registered, one cycle after the address
+  output logic [15:0] read_data,         // registered, two cycles after the address
 
   // control
   output logic        start_training,    // one-cycle pulse
@@ -75,23 +75,32 @@ module lane_registers (
   assign override_code = write_data[6:0];
 
   // READS
+  // The address is decoded into a registered one-hot select a cycle ahead of the data, because
+  // its decode from the port into the read multiplexer missed setup at the slow corner.
+  logic [ERRORS_HIGH:CONTROL] read_select;
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      read_select <= '0;
+    else
+      for (int i = CONTROL; i <= ERRORS_HIGH; i++)
+        read_select[i] <= address == 4'(i);
+  end
+
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)
       read_data <= '0;
     else
-      case (address)
-        CONTROL:     read_data <= {13'd0, check, prbs31, training || start_training};
-        CODE_A:      read_data <= {9'd0, code_a};
-        CODE_B:      read_data <= {9'd0, code_b};
-        RESET_CODE:  read_data <= {9'd0, reset_code_a};
-        TAP:         read_data <= {12'd0, tap};
-        STATUS:      read_data <= {5'd0, rotation_b, 1'b0, rotation_a,
-                                   timed_out_b, timed_out_a, locked_b, locked_a};
-        STEPS:       read_data <= {steps_b, steps_a};
-        ERRORS_LOW:  read_data <= error_count[15:0];
-        ERRORS_HIGH: read_data <= error_count[31:16];
-        default:     read_data <= '0;
-      endcase
+      read_data <= ({16{read_select[CONTROL]}}     & {13'd0, check, prbs31, training || start_training})
+                 | ({16{read_select[CODE_A]}}      & {9'd0, code_a})
+                 | ({16{read_select[CODE_B]}}      & {9'd0, code_b})
+                 | ({16{read_select[RESET_CODE]}}  & {9'd0, reset_code_a})
+                 | ({16{read_select[TAP]}}         & {12'd0, tap})
+                 | ({16{read_select[STATUS]}}      & {5'd0, rotation_b, 1'b0, rotation_a,
+                                                      timed_out_b, timed_out_a, locked_b, locked_a})
+                 | ({16{read_select[STEPS]}}       & {steps_b, steps_a})
+                 | ({16{read_select[ERRORS_LOW]}}  & error_count[15:0])
+                 | ({16{read_select[ERRORS_HIGH]}} & error_count[31:16]);
   end
 
 endmodule

@@ -39,7 +39,8 @@ module training_loop #(
 
   typedef enum logic [3:0] {HOME, HOLD, VOTE, SCAN_NEXT, SCAN_END, PICK, DECIDE, RECORD, SUM, JUDGE, CHECK} state_t;
 
-  state_t            state;
+  logic [CHECK:HOME] phase;                  // one-hot state
+  logic [CHECK:HOME] phase_next;
   logic [6:0]        held_code;              // code when not at home
   logic [6:0]        base;                   // start code of this training
   logic signed [5:0] offset;
@@ -118,7 +119,7 @@ module training_loop #(
   logic              on_pair;
   logic [8:0]        sum_low, sum_high;
   logic [3:0]        count_low, count_high;
-  logic [3:0]        sum_index;
+  logic [14:0]       sum_step;               // one-hot cycle of SUM, all zero after it
   logic [2:0]        entry_index;
   logic [REVERSALS-1:0] on_low;              // each entry on low_offset
   logic [REVERSALS-1:0] on_high;             // each entry on high_offset
@@ -145,10 +146,68 @@ module training_loop #(
   logic [2:0]        code_carries;           // low-nibble carries of step, low and high codes
 
 
+  // NEXT STATE
+  // The state is held one-hot, so that every branch below is taken on a single flip-flop
+  // rather than on a decode of the state, which set the slow corner's worst paths.
+  always_comb begin
+    phase_next = '0;
+    if (phase[HOME] || phase[HOLD]) begin
+      if (start)
+        phase_next[VOTE] = 1'b1;
+      else if (override || phase[HOLD])
+        phase_next[HOLD] = 1'b1;
+      else
+        phase_next[HOME] = 1'b1;
+    end
+    if (phase[VOTE]) begin
+      if (!votes_complete)
+        phase_next[VOTE] = 1'b1;
+      else if (scanning)
+        phase_next[SCAN_NEXT] = 1'b1;
+      else
+        phase_next[DECIDE] = 1'b1;
+    end
+    if (phase[SCAN_NEXT]) begin
+      if (rotation == 3'd7)
+        phase_next[SCAN_END] = 1'b1;
+      else
+        phase_next[VOTE] = 1'b1;
+    end
+    if (phase[SCAN_END])
+      phase_next[PICK] = 1'b1;
+    if (phase[PICK]) begin
+      if (!scan_changed || steps >= 8'(STEP_LIMIT))
+        phase_next[HOME] = 1'b1;
+      else
+        phase_next[VOTE] = 1'b1;
+    end
+    if (phase[DECIDE])
+      phase_next[RECORD] = 1'b1;
+    if (phase[RECORD])
+      phase_next[SUM] = 1'b1;
+    if (phase[SUM]) begin
+      if (sum_step[6 + REVERSALS])
+        phase_next[JUDGE] = 1'b1;
+      else
+        phase_next[SUM] = 1'b1;
+    end
+    if (phase[JUDGE])
+      phase_next[CHECK] = 1'b1;
+    if (phase[CHECK]) begin
+      if (lock_ok)
+        phase_next[HOLD] = 1'b1;
+      else if (steps >= 8'(STEP_LIMIT) || (step_clamped && attempt))
+        phase_next[HOME] = 1'b1;
+      else
+        phase_next[VOTE] = 1'b1;
+    end
+  end
+
   // SEQUENCE
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      state         <= HOME;
+      phase         <= '0;
+      phase[HOME]   <= 1'b1;
       held_code     <= '0;
       base          <= '0;
       offset        <= '0;
@@ -192,7 +251,7 @@ module training_loop #(
       sum_high        <= '0;
       count_low       <= '0;
       count_high      <= '0;
-      sum_index       <= '0;
+      sum_step        <= 15'd1;
       entry_index     <= '0;
       on_low          <= '0;
       on_high         <= '0;
@@ -215,6 +274,7 @@ module training_loop #(
       end
     end else begin
       step_done <= votes_complete;
+      phase     <= phase_next;
 
       // Steps are counted at least 16 cycles apart, so steps_next is always current when taken.
       steps_next   <= steps + 8'd1;
@@ -224,7 +284,7 @@ module training_loop #(
 
       // reversal history
       // The shift is enabled from its own register, set in DECIDE, rather than from the state.
-      history_shift <= state == DECIDE && reversal;
+      history_shift <= phase[DECIDE] && reversal;
       if (history_shift) begin
         history_offset[0]   <= offset;
         history_strength[0] <= step_strength;
@@ -239,9 +299,9 @@ module training_loop #(
       // votes
       // vote_last is set in the cycle after the 31st vote, one cycle ahead of the read of the
       // last, so the end of a step is decoded from one register.
-      vote_last <= state == VOTE && settle_count == 4'(SETTLE) && vote_count == 6'(VOTES - 1)
+      vote_last <= phase[VOTE] && settle_count == 4'(SETTLE) && vote_count == 6'(VOTES - 1)
                    && !votes_complete;
-      if (state != VOTE) begin
+      if (!phase[VOTE]) begin
         settle_count <= '0;
         vote_count   <= '0;
         ones         <= '0;
@@ -259,33 +319,30 @@ module training_loop #(
       // and cycle 2 compares every entry with the pair. Cycles 3 to 10 select the entries in
       // turn, and each is added in the cycle after its selection. The codes of the step and of
       // the pair are added a nibble a cycle alongside, because a 7-bit adder is a 500 ps carry
-      // chain at the slow corner. All of it runs from sum_index, which counts only in SUM, to
+      // chain at the slow corner. All of it runs from sum_step, which moves only in SUM, to
       // keep the state decode off these paths. Outside SUM it works on stale values, which
       // RECORD clears.
-      case (sum_index)
-        4'd0: begin
-          newest_above <= history_offset[0] + 6'sd1;
-          second_above <= history_offset[1] + 6'sd1;
-          {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
-        end
-        4'd1: begin
-          adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
-          low_offset  <= newest_above == history_offset[1] ? history_offset[0] : history_offset[1];
-          high_offset <= newest_above == history_offset[1] ? history_offset[1] : history_offset[0];
-          step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
-        end
-        4'd2: begin
-          {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
-          {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
-        end
-        4'd3: begin
-          low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
-          high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
-        end
-        default: ;
-      endcase
+      if (sum_step[0]) begin
+        newest_above <= history_offset[0] + 6'sd1;
+        second_above <= history_offset[1] + 6'sd1;
+        {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
+      end
+      if (sum_step[1]) begin
+        adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
+        low_offset  <= newest_above == history_offset[1] ? history_offset[0] : history_offset[1];
+        high_offset <= newest_above == history_offset[1] ? history_offset[1] : history_offset[0];
+        step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
+      end
+      if (sum_step[2]) begin
+        {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
+        {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
+      end
+      if (sum_step[3]) begin
+        low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
+        high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
+      end
 
-      if (sum_index == 4'd2)
+      if (sum_step[2])
         for (int i = 0; i < REVERSALS; i++) begin
           on_low[i]  <= history_offset[i] == low_offset;
           on_high[i] <= history_offset[i] == high_offset;
@@ -293,8 +350,8 @@ module training_loop #(
       entry_low      <= on_low[entry_index];
       entry_high     <= on_high[entry_index];
       entry_strength <= history_strength[entry_index];
-      entry_valid    <= sum_index >= 4'd3 && sum_index < 4'd3 + 4'(REVERSALS);
-      if (sum_index >= 4'd3)
+      entry_valid    <= |sum_step[2 + REVERSALS:3];
+      if (|sum_step[14:3])
         entry_index <= entry_index + 3'd1;
 
       // The sums are added three bits a cycle, the carries and the middle bits of an
@@ -317,149 +374,118 @@ module training_loop #(
       end
 
       // The sums are complete two cycles after the last add.
-      if (sum_index == 4'd6 + 4'(REVERSALS)) begin
+      if (sum_step[6 + REVERSALS]) begin
         decisive   <= (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
                       || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
         low_weaker <= sum_low <= sum_high;
       end
 
-      case (state)
-        HOME, HOLD:
-          if (start) begin
-            state         <= VOTE;
-            base          <= start_code;
-            held_code     <= start_code;
-            offset        <= '0;
-            rotation      <= '0;
-            locked        <= 1'b0;
-            timed_out     <= 1'b0;
-            steps         <= '0;
-            scanning      <= 1'b1;
-            scan_votes    <= '0;
-            attempt       <= 1'b0;
-          end else if (override) begin
-            state     <= HOLD;
-            held_code <= override_code;
-          end
+      if (phase[HOME] || phase[HOLD]) begin
+        if (start) begin
+          base       <= start_code;
+          held_code  <= start_code;
+          offset     <= '0;
+          rotation   <= '0;
+          locked     <= 1'b0;
+          timed_out  <= 1'b0;
+          steps      <= '0;
+          scanning   <= 1'b1;
+          scan_votes <= '0;
+          attempt    <= 1'b0;
+        end else if (override)
+          held_code <= override_code;
+      end
 
-        VOTE:
-          if (votes_complete) begin
-            tally <= ones_total;
-            if (scanning)
-              state <= SCAN_NEXT;
-            else
-              state <= DECIDE;
-          end
+      if (phase[VOTE] && votes_complete)
+        tally <= ones_total;
 
-        // rotation scan at the start code
-        SCAN_NEXT: begin
-          scan_votes[rotation] <= tally > 6'(MAJORITY);
-          steps <= steps_next;
-          if (rotation == 3'd7)
-            state <= SCAN_END;
-          else begin
-            rotation <= rotation + 3'd1;
-            state    <= VOTE;
-          end
+      // rotation scan at the start code
+      // The last scan vote is written on entering SCAN_END, and its change is registered
+      // there for PICK.
+      if (phase[SCAN_NEXT]) begin
+        scan_votes[rotation] <= tally > 6'(MAJORITY);
+        steps <= steps_next;
+        if (rotation != 3'd7)
+          rotation <= rotation + 3'd1;
+      end
+
+      if (phase[PICK]) begin
+        scanning <= 1'b0;
+        if (!scan_changed || steps >= 8'(STEP_LIMIT)) begin
+          rotation  <= '0;
+          timed_out <= 1'b1;
+        end else begin
+          change        <= scan_change;
+          rotation      <= scan_first;
+          attempt       <= 1'b0;
+          offset        <= '0;
+          held_code     <= base;
+          have_previous <= 1'b0;
+          history_count <= '0;
         end
+      end
 
-        // The last scan vote is written on entering SCAN_END, and its change is registered
-        // there for PICK.
-        SCAN_END:
-          state <= PICK;
+      // bang-bang step
+      if (phase[DECIDE]) begin
+        steps         <= steps_next;
+        previous_up   <= up;
+        have_previous <= 1'b1;
+        step_up       <= up;
+        step_strength <= strength;
+      end
 
-        PICK: begin
-          scanning <= 1'b0;
-          if (!scan_changed || steps >= 8'(STEP_LIMIT)) begin
-            state     <= HOME;
-            rotation  <= '0;
-            timed_out <= 1'b1;
-          end else begin
-            change        <= scan_change;
-            rotation      <= scan_first;
-            attempt       <= 1'b0;
-            offset        <= '0;
-            held_code     <= base;
-            have_previous <= 1'b0;
-            history_count <= '0;
-            state         <= VOTE;
-          end
+      if (phase[RECORD]) begin
+        step_offset  <= offset_next;
+        on_pair      <= 1'b1;
+        sum_low      <= '0;
+        sum_high     <= '0;
+        middle_low   <= '0;
+        middle_high  <= '0;
+        carries_low  <= '0;
+        carries_high <= '0;
+        count_low    <= '0;
+        count_high   <= '0;
+        sum_step     <= 15'd1;
+        entry_index  <= '0;
+        entry_valid  <= 1'b0;
+      end
+
+      if (phase[SUM])
+        sum_step <= sum_step << 1;
+
+      // The weaker side lies nearer the flip. Reversals alternate between the two codes, so
+      // both sides of a locking window hold four votes and their sums compare directly.
+      if (phase[JUDGE]) begin
+        lock_ok      <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
+        lock_offset  <= low_weaker ? low_offset : high_offset;
+        lock_code    <= low_weaker ? low_code : high_code;
+        step_clamped <= clamped;
+      end
+
+      if (phase[CHECK]) begin
+        if (lock_ok) begin
+          offset    <= lock_offset;
+          held_code <= lock_code;
+          locked    <= 1'b1;
+        end else if (steps >= 8'(STEP_LIMIT) || (step_clamped && attempt)) begin
+          rotation  <= '0;
+          timed_out <= 1'b1;
+        end else if (step_clamped) begin
+          attempt       <= 1'b1;
+          rotation      <= change;
+          offset        <= '0;
+          held_code     <= base;
+          have_previous <= 1'b0;
+          history_count <= '0;
+        end else begin
+          offset    <= step_offset;
+          held_code <= step_code;
         end
-
-        // bang-bang step
-        DECIDE: begin
-          steps         <= steps_next;
-          previous_up   <= up;
-          have_previous <= 1'b1;
-          step_up       <= up;
-          step_strength <= strength;
-          state         <= RECORD;
-        end
-
-        RECORD: begin
-          step_offset <= offset_next;
-          on_pair     <= 1'b1;
-          sum_low     <= '0;
-          sum_high    <= '0;
-          middle_low  <= '0;
-          middle_high <= '0;
-          carries_low <= '0;
-          carries_high <= '0;
-          count_low   <= '0;
-          count_high  <= '0;
-          sum_index   <= '0;
-          entry_index <= '0;
-          entry_valid <= 1'b0;
-          state       <= SUM;
-        end
-
-        SUM: begin
-          sum_index <= sum_index + 4'd1;
-          if (sum_index == 4'd6 + 4'(REVERSALS))
-            state <= JUDGE;
-        end
-
-        // The weaker side lies nearer the flip. Reversals alternate between the two codes, so
-        // both sides of a locking window hold four votes and their sums compare directly.
-        JUDGE: begin
-          lock_ok      <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
-          lock_offset  <= low_weaker ? low_offset : high_offset;
-          lock_code    <= low_weaker ? low_code : high_code;
-          step_clamped <= clamped;
-          state        <= CHECK;
-        end
-
-        CHECK:
-          if (lock_ok) begin
-            state     <= HOLD;
-            offset    <= lock_offset;
-            held_code <= lock_code;
-            locked    <= 1'b1;
-          end else if (steps >= 8'(STEP_LIMIT) || (step_clamped && attempt)) begin
-            state     <= HOME;
-            rotation  <= '0;
-            timed_out <= 1'b1;
-          end else if (step_clamped) begin
-            attempt       <= 1'b1;
-            rotation      <= change;
-            offset        <= '0;
-            held_code     <= base;
-            have_previous <= 1'b0;
-            history_count <= '0;
-            state         <= VOTE;
-          end else begin
-            offset    <= step_offset;
-            held_code <= step_code;
-            state     <= VOTE;
-          end
-
-        default:
-          state <= HOME;
-      endcase
+      end
     end
   end
 
-  assign busy = state != HOME && state != HOLD;
+  assign busy = !phase[HOME] && !phase[HOLD];
 
   // CODE OUTPUT
   // The code leaves from its own register, a cycle after the state and held code, because the
@@ -468,7 +494,7 @@ module training_loop #(
     if (!reset_n)
       code <= RESET_CODE;
     else
-      code <= state == HOME ? home_code : held_code;
+      code <= phase[HOME] ? home_code : held_code;
   end
 
 endmodule

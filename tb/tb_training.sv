@@ -106,7 +106,7 @@ module tb_training;
   task automatic read_register(input logic [3:0] address, output logic [15:0] data);
     @(negedge clock);
     register_address = address;
-    @(negedge clock);
+    repeat (2) @(negedge clock);
     data = read_data;
   endtask
 

@@ -68,8 +68,8 @@ def test_reset_bench_finds_a_register_without_reset(tmp_path):
     if (!reset_n)
       read_data <= '0;
     else
-      case (address)""", """  always_ff @(posedge clock) begin
-      case (address)""")
+      read_data <=""", """  always_ff @(posedge clock) begin
+      read_data <=""")
             assert kept != text
             text = kept
         copy.write_text(text)
