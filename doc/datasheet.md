@@ -57,7 +57,7 @@ The logic top is the module lane_logic in rtl/lane_logic.sv. It runs on the 2 GH
 | register_write | in | 1 | write strobe |
 | register_address | in | 4 | register address |
 | register_write_data | in | 16 | data written |
-| register_read_data | out | 16 | read data, registered, one cycle after the address |
+| register_read_data | out | 16 | read data, registered, two cycles after the address |
 | edge_a, edge_b | in | 1 each | edge samples, from vote_a and vote_b |
 | loopback | in | 16 | returned word for the PRBS checker, bit 0 first in time |
 | code_a, code_b | out | 7 each | interpolator codes |

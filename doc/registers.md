@@ -1,6 +1,6 @@
 # Lane registers
 
-The lane logic is configured and read through one synchronous port on the 2 GHz logic clock. A write takes effect at the rising edge at which register_write is high, and read data is registered, so it appears one cycle after the address. Every field of a register is written at once. Writes to read-only registers are ignored, and unused addresses (0x9 to 0xf) read 0. The registers are reset with the rest of the logic, through the two-flip-flop reset release.
+The lane logic is configured and read through one synchronous port on the 2 GHz logic clock. A write takes effect at the rising edge at which register_write is high, and read data is registered, so it appears two cycles after the address. Every field of a register is written at once. Writes to read-only registers are ignored, and unused addresses (0x9 to 0xf) read 0. The registers are reset with the rest of the logic, through the two-flip-flop reset release.
 
 | port | width | direction | use |
 |---|---|---|---|

@@ -57,8 +57,15 @@ The flow at commit 68fb7be failed setup by 2752 ps at the slow corner, in the gr
 | prbs_check | weight through registered quads, octets and word, low four bits of the count first and the carry into the upper 28 bits a cycle later, upper bits incremented in 7-bit segments | error_count five cycles behind error_bits |
 | stage_16to8 | half registered in stream order, then streams 0, 1, 4 and 5 from a falling-edge register and 2, 3, 6 and 7 from a second rising-edge register | every stream one cycle later, same pad order |
 | lane_logic | four word-enable registers in step, one for each group of modules | none |
+| training_loop, state | one-hot, so that every write and every next-state term takes a single flip-flop | none |
+| training_loop, SUM cycles | one-hot shift register (sum_step) in place of the 4-bit count | none |
+| lane_registers, read port | address decoded into a registered one-hot select, read data an AND-OR of the selected registers | read data two cycles after the address |
+
+The last three rows came after the run at commit 561faf5, which left three endpoints between -4.19 and -2.30 ps, each behind the decode of a 4-bit state or address (Earlier runs). Of the 103 register endpoints within 30 ps of failing at the slow corner in that run, 81 were in the training loops behind the same decodes (held_code, offset, rotation, tally, steps, the pair's offsets and codes), so the one-hot state and SUM cycles cover those as well. The other 22 (the interpolator decoders' step lines and the checkers' upper counts) and 61 reset recovery checks within 30 ps were left as they were. The register block's reads now take two cycles from the address, and tb/tb_training.sv waits for them.
 
 The lock decisions are unchanged. A scratch testbench ran the new and the previous training_loop side by side, with each vote drawn from the loop's own step, vote count and code, for 300 trainings (82 locks, 218 time-outs, 13 second attempts). Both gave the same code after every step and the same lock, time-out, rotation and step count. With the lock threshold changed to 22 the same testbench found 31 differing trainings.
+
+For the one-hot state, the scratch testbench compared the training_loop of commit bed9b8a with that of branch main, which has none of the setup changes, for 300 trainings (236 locks, 64 time-outs). Every output went through the same values in the same order, and the new loop's codes came up to 1922 cycles later by the end of a training. With the lock threshold at 22 it found 51 of 60 trainings differing. A second scratch testbench ran the new and the previous lane_registers side by side for 20000 cycles of random writes, addresses and status. The control outputs were the same in every cycle, and the 7430 reads whose registers held still for two cycles gave the previous block's data one cycle later, at all nine addresses.
 
 The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word from the streams one cycle later (the low half now comes with word_enable low at the falling edge), and tb/tb_lane_logic.sv reads the single-error counts 14 cycles after the corrupted word instead of 8. Streams are still read on the falling edge, where the 270 degree launch flops take streams 0, 1, 4 and 5. The cosimulation test (tests/test_rtl.py) measures the launch of those streams from the falling clock edge, and it drops rows with a repeated time from the ngspice output, which prints the time with four digits and repeats it in the short steps around a falling-edge launch.
 
