@@ -71,6 +71,31 @@ The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word
 
 ## Results
 
+The run was `nice -n 10 make flow FLOW_ARGS="--write-delays flow/stream_delay.txt --image doc/flow_layout.png"` at commit bed9b8a, on a machine shared with other work. For part of it the scratch testbenches and the pytest run shared its two cores.
+
+| figure | value |
+|---|---|
+| setup_slack_ps | -2.09 (slow), 129.51 at the fast corner |
+| hold_slack_ps | 12.87 (fast), 50.00 at the slow corner |
+| route_violations | 0 (1230, 77, 22 and 0 after iterations 0 to 3) |
+| stream_clock_to_q_slow_ps | 320.65, latest of the eight streams (streams[4], from the falling edge) |
+| stream_clock_to_q_fast_ps | 132.93, earliest of the eight streams (streams[7], from the rising edge) |
+| wall time | 38 min 45 s (2325 s), 23 min of it in the detailed router |
+| CPU time | 61 min (3641 s) |
+
+The three endpoints of the run at 561faf5 now meet, and setup fails at the slow corner by 2.09 ps on two endpoints of the code held by loop B.
+
+| endpoint | slack, slow | path |
+|---|---|---|
+| sequencer.loop_b.held_code[5] | -2.09 ps | register_address[3] through the code-write decode (override_b) into the code selection |
+| sequencer.loop_b.held_code[0] | -1.48 ps | the same |
+
+The override pulses are decoded from the register port in the cycle of the write, so this path starts 100 ps into the cycle at the input delay. A registered code write (override and its code a cycle after the port) would take it off, at one cycle of write latency. At the slow corner 46 register endpoints and 36 reset recovery checks lie within 30 ps of failing, among them registers.reset_code_a and registers.read_data from the port, the checkers' upper counts and the lock rule's pair codes.
+
+The routed stream delays moved from 287.78 and 129.72 ps to 320.65 and 132.93 ps with the new placement, and flow/stream_delay.txt holds the new figures. Streams 0, 1, 4 and 5 still reach their ports 179 ps ahead of the 270 degree edge after t_setup.
+
+### Earlier runs
+
 The run was `make flow FLOW_ARGS="--write-delays flow/stream_delay.txt --image doc/flow_layout.png"` at commit 561faf5, on a machine shared with other work.
 
 | figure | value |
@@ -100,8 +125,6 @@ Three runs on the way there were stopped once the clock tree or the global route
 | 2335adf | lock rule one reversal a cycle, weight tree with a registered weight, falling-edge streams, registered code port, four word enables | clock tree | -801 ps | checker count, a 32-bit ripple of half adders |
 | a7b795f | count in low and upper parts, weight tree in registered stages, lock rule ordered and summed over more states | clock tree | -125 ps | lock code, a 7-bit ripple of full adders |
 | 988e1b1 | codes a nibble a cycle, sums three bits a cycle, upper count by segments, scan change and step count registered | global route | -3.6 ps | selection of an entry through an 8-way compare |
-
-### Earlier runs
 
 The run was `make flow FLOW_ARGS="--image doc/flow_layout.png"` at commit df30f75, beside other work on the machine (load average about 5).
 
@@ -134,13 +157,13 @@ With the interpolator decoders (66 more flip-flops and their 66 outputs, constra
 
 ## Cosimulation delay
 
-The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 130 to 288 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 81 ps at the fast corner and 239 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 212 ps ahead of the 270 degree edge that takes them.
+The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 133 to 321 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 84 ps at the fast corner and 272 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 179 ps ahead of the 270 degree edge that takes them. At commit 561faf5 the figures were 129.72 and 287.78 ps.
 
 At commit 68fb7be, with every stream on the rising edge, the routed logic gave 137 to 294 ps from the clock port, and a delay taken from the slow figure would have put streams 0, 1, 4 and 5 after the 270 degree edge.
 
 ## Run time
 
-In the run under Results the detailed router took 22 of the 32 minutes and up to 3.8 GB of memory, and the global route with its repair took 3.7 minutes.
+In the run under Results the detailed router took 23 of the 39 minutes and up to 2.7 GB of memory. In the run at commit 561faf5 it took 22 of 32 minutes and up to 3.8 GB, and the global route with its repair took 3.7 minutes.
 
 At commit df30f75 the detailed router took 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone took 7 minutes to clear the last five violations. The clock tree and global routing steps took another 11 minutes, 7 of them in timing repair, mostly on paths that repair could not close while the lock rule and the checker counts stayed as they were.
 
