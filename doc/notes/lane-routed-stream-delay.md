@@ -23,4 +23,4 @@ We ran the lane step alone at commit a35b727 (RTL of commit 561faf5, delays 287.
 | far-end eye width | 0.914 UI | 0.922 UI |
 | model height error | 1.18 % | 0.16 % |
 
-The run in two segments alone changes these figures by a few tenths of a millivolt at the typical corner (note on the lane run in two segments). The typical and fast corners were not run alone with the routed delay, and the sign-off runs the lane at all three.
+The run in two segments alone changes these figures by a few tenths of a millivolt at the typical corner (note on the lane run in two segments). The typical and fast corners were not run alone with the routed delay, and the sign-off runs the lane at all three. The RTL changed after this check (one-hot training state and a registered read select, commit bed9b8a), which moved the routed delays to 320.65 ps slow and 132.93 ps fast; the lane was not run alone on those.
