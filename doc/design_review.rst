@@ -94,7 +94,10 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - The logic is clocked on the 90 degree phase, so streams 2 and 3 launch on its own edge and streams
        0 and 1 on the 270 degree edge 250 ps later. The flow is to carry that window as output delays.
      - Lane bench for the clock phase. The flow carries the window as output delays (note on the logic
-       through the stock flow); the half-cycle streams miss it by 74 ps at the slow corner (pending).
+       through the stock flow). Streams 0, 1, 4 and 5 now launch on the logic's falling edge, so every
+       stream has a whole cycle to its launch flop, and the lane's cosimulation takes the routed
+       clock-to-output (note on the lane's stream delay from the routed logic). The stream ports meet
+       at both corners; setup is missed by 2.09 ps on a code-write path inside the logic (pending).
 
 Second round
 ------------
