@@ -24,56 +24,60 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 
 ## Results
 
-The figures are from the sign-off run on a clean clone of commit e0361ef on 2026-12-20
-(`bash .ci/run`, 8408 s of wall time, exit 0). Its last line was "SIGNOFF OPEN codat (not signed
-off)": every failing item stands on signoff/pending, and both planted faults were caught. Each row says whether its figure comes from schematic (transistor) simulation in
-ngspice with estimated wire loads or from the statistical model, which is built from the same run's
-block simulations. Nothing is extracted from a layout. The trained codes come from the RTL on the
-timing model of the same run, and the tap code from the statistical model.
+The figures are from the sign-off run on a clean clone of commit b488965 on 2026-12-21
+(`bash .ci/run`, 5081 s of wall time, exit 0). Its last line was "SIGNOFF OPEN codat (not signed
+off)": every failing item stands on signoff/pending, and the three planted faults were caught. Each row
+says whether its figure comes from schematic (transistor) simulation in ngspice with estimated wire
+loads or from the statistical model, which is built from the same run's block simulations. Nothing is
+extracted from a layout. The trained codes come from the RTL on the timing model of the same run, and
+the tap code from the statistical model.
 
 | row | limit | typical | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1027 bits | 0 in 1027 bits | 0 in 1027 bits | schematic | lane |
-| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | 226 mV | 174 mV | 266 mV | schematic | lane |
-| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | 0.93 UI | 0.92 UI | 0.94 UI | schematic | lane |
+| PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1056 bits | 0 in 1056 bits | 0 in 1056 bits | schematic | lane |
+| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | 223 mV | 175 mV | 264 mV | schematic | lane |
+| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | 0.93 UI | 0.93 UI | 0.93 UI | schematic | lane |
 | energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.07 pJ/bit | 0.76 pJ/bit | 1.47 pJ/bit | schematic | lane |
-| model against transistors, eye height of the same bits | within 20 % | +1.1 % | +0.9 % | +3.2 % | model and schematic | lane |
+| model against transistors, eye height of the same bits | within 20 % | +1.3 % | +1.3 % | +3.4 % | model and schematic | lane |
 | statistical eye width at 1e-12, aggressors on | at least 0.40 UI (slow) | 0.792 UI | 0.776 UI | 0.808 UI | model | blocks |
 | statistical eye height at 1e-12, aggressors on |  | 198 mV | 148 mV | 239 mV | model | blocks |
-| eye height lost to crosstalk (stretch) | at most 15 % (slow) | 3.1 % | 4.1 % | 2.4 % | model | blocks |
+| eye height lost to crosstalk (stretch) | at most 15 % (slow) | 3.0 % | 4.3 % | 2.4 % | model | blocks |
 | tap code chosen by the model |  | 15 | 15 | 14 | model | blocks |
 | pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.573 | 0.472 | 0.625 | schematic | blocks |
 | even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.37 ps | 3.98 ps | 2.86 ps | schematic | blocks |
 | even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.61 ps | 1.91 ps | 1.33 ps | schematic | blocks |
-| interpolator largest step | at most 8 ps (slow) | 4.73 ps | 4.47 ps | 6.53 ps | schematic | blocks |
-| interpolator range | at least 125 ps (slow) | 496 ps | 497 ps | 501 ps | schematic | blocks |
+| interpolator largest step | at most 8 ps (slow) | 5.77 ps | 4.51 ps | 6.41 ps | schematic | blocks |
+| interpolator range | at least 125 ps (slow) | 494 ps | 495 ps | 499 ps | schematic | blocks |
 | tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | schematic | blocks |
-| interpolator least step (project row) | at least 0 ps | 3.10 ps | 2.22 ps | -1.17 ps | schematic | blocks |
+| interpolator least step (project row) | at least 0 ps | 3.23 ps | 3.23 ps | 0.54 ps | schematic | blocks |
 | divider swing (project row) | at least 0.33 V | 0.377 V | 0.302 V | 0.423 V | schematic | blocks |
-| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.8 ps | 49.4 ps | 57.5 ps | schematic | blocks |
+| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.3 ps | 50.3 ps | 56.2 ps | schematic | blocks |
 | RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | model of the schematic | blocks |
 | captured votes change sign at the trained code, A and B (project rows) | within 1 code | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 | schematic | blocks |
 
 The statistical eye is an estimate at 1e-12, with 0.5 ps rms Gaussian jitter on the tank, 1 mV rms
 Gaussian noise at the far end, and the even-odd difference of the same run as a dual-Dirac (the model
-description). A short transistor run proves no low error rate: the lane compares about 1000 bits,
-and ngspice's devices carry no noise in a transient.
+description). A short transistor run proves no low error rate: the lane compares 1056 bits in two
+segments of 528, and ngspice's devices carry no noise in a transient.
 
-The model's eye of the lane's own bits lies 1.1, 0.9 and 3.2 % above the transistor eye at the
-typical, slow and fast corners, with an rms waveform difference of 5.1, 3.7 and 10.1 mV. The pad
-swing rose from 0.540, 0.468 and 0.526 Vppd in the sign-off run of commit 4bbe56a, because the driver
-benches now drive the data pairs at the retimer's own levels (note on the model's agreement).
+The model's eye of the lane's own bits lies 1.3, 1.3 and 3.4 % above the transistor eye at the
+typical, slow and fast corners, with an rms waveform difference of 5.1, 3.7 and 10.3 mV.
+
+The routed logic (flow bench, same run) misses setup by 2.09 ps at the slow corner on two code-write
+endpoints and meets at the fast corner, with a hold slack of 12.87 ps and no route violation. Its
+stream clock-to-output is 320.65 ps (slow, latest) and 132.93 ps (fast, earliest), the delays that
+the lane's cosimulation took from flow/stream_delay.txt.
 
 Training in the same run (RTL on the timing model, read slot 0, seed 1), and the chain deck:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| captured flip A, B (chain deck) | 82.5, 98.5 | 105.5, 121.5 | 88.5, 108.5 |
-| trained codes A, B | 82, 98 | 105, 121 | 88, 108 |
+| captured flip A, B (chain deck) | 83.5, 98.5 | 105.5, 121.5 | 89.5, 109.5 |
+| trained codes A, B | 83, 98 | 105, 121 | 89, 109 |
 | tap code written and read back | 15 | 15 | 14 |
 | tank of the chain deck | 8.024 GHz | 8.022 GHz | 8.027 GHz |
 | lane bit rate (fitted clock) | 15.96 Gb/s | 15.97 Gb/s | 15.96 Gb/s |
-| tank timing error against the fitted clock, peak to peak | 1.76 ps | 1.43 ps | 1.96 ps |
+| tank timing error against the fitted clock, peak to peak | 1.78 ps | 1.43 ps | 2.00 ps |
 
 At the fast corner B's flip lies 20 codes above A's, against the plan's 16 plus or minus 3, and B's
 8-code search still reaches it.
@@ -90,8 +94,10 @@ Four studies run outside CI, each from a make target, and write a table in doc/ 
   wire_local = 2), the lane at the slow and fast corners still sends 1027 and 1026 bits without
   error, with far-end eyes of 173 and 265 mV against 174 and 266 mV at x1, and the tank's highest
   frequency falls from 8.95 to 8.49 GHz at the slow corner. At the typical corner the chain deck
-  stops with a time step too small at a capture flop, so that run has no lane. The runs with only
-  the tank wires doubled were not made.
+  stops with a time step too small at a capture flop, so that run has no lane. With only the tank
+  wires doubled (commit b954f9c), every step ran and every row held at the three corners but
+  even-odd, which is missed at x1 too; the lane sent 0 errors in 1056 bits at each corner with
+  far-end eyes of 226, 174 and 266 mV.
 - Crossed corners (`make crossed-corners`, doc/crossed_corners.md). At slow devices and 0 C, and at
   fast devices with 100 C and 0.665 V, every step runs but the converter bench at slow and cold,
   whose operating point did not converge, and every row holds but even-odd (4.27 and 3.41 ps) and
@@ -217,36 +223,31 @@ Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 | pad_capacitance_unit | the channel generator writes every pad and ESD capacitance as 1.5 pF instead of 150 fF (rebuilt by `make channel`) | statistical_eye_width at the slow corner |
 | interpolator_unit_resistor | one unit resistor of the interpolator's step weights written as 4.89 kohm instead of 48.9 kohm, so step line s15 carries about ten units | interpolator_step_clock_path on the clock bench at the slow corner |
 
-CPU seconds of each step in the sign-off run of commit e0361ef, one core a bench and corner, with
-six benches side by side on 8 cores.
+CPU seconds of each step in the sign-off run of commit b488965, counted by the bench that ran it (the
+other benches at the corner took it from the step store), with every bench and corner side by side on
+8 cores and the flow bench beside them.
 
-| step | blocks, typical | blocks, slow | blocks, fast | lane, typical | lane, slow | lane, fast |
-|---|---|---|---|---|---|---|
-| tank | 131 | 144 | 135 | | | |
-| divider and converters | 299 | 276 | 300 | | | |
-| interpolator, 128 codes on the tank and divider | 623 | 566 | 565 | 739 | 773 | 725 |
-| mux4, retimer, edge sampler, converter | 340 | 308 | 330 | | | |
-| chain deck (tank search, locate and flip runs) | 822 | 731 | 789 | 831 | 713 | 803 |
-| driver on the loaded tank (the lane bench leaves out the seeds and swing points) | 727 | 590 | 638 | 388 | 347 | 385 |
-| model (pad pulses at 16 tap codes, channel steps, statistical eyes) | 589 | 640 | 631 | 548 | 577 | 552 |
-| training on the model (Icarus) | 2 | 1 | 2 | 1 | 1 | 2 |
-| vote scan | 966 | 894 | 970 | | | |
-| lane, 1180 bits simulated | | | | 2235 (1.89 s a bit) | 2182 (1.85 s a bit) | 2256 (1.91 s a bit) |
+| step | typical | slow | fast | bench |
+|---|---|---|---|---|
+| tank | 156 | 150 | 159 | blocks or lane |
+| tank tuning for the chain deck | 489 | 468 | 496 | blocks |
+| divider and converters | 384 | 392 | 389 | lane |
+| interpolator, 128 codes on the tank and divider, in two halves | 788 | 781 | 807 | lane |
+| mux4, retimer, edge sampler, converter | 394 | 388 | 399 | blocks |
+| driver on the loaded tank (tuning, even-odd, seeds) | 703 | 623 | 685 | blocks |
+| chain deck (locate and flip runs) | 552 | 431 | 458 | lane |
+| pad swing points | 222 | 156 | 143 | blocks |
+| model (pad pulses at 16 tap codes, channel steps, statistical eyes) | 705 | 682 | 717 | blocks |
+| training on the model (Icarus) | 4 | 2 | 2 | blocks |
+| vote scan | 1271 | 1038 | 1199 | blocks |
+| lane, two segments of 680 bits side by side | 3036 | 2984 | 3090 | lane |
 
-The benches took about 78 minutes of wall time. The sign-off then plants each fault in a copy and runs
-again the bench that must catch it, and the blocks bench at the slow corner, which catches the pad
-capacitance fault, runs alone for about 50 minutes more. The whole CI run took 8408 s (140 minutes),
-over the 90 minutes that it should stay under. The lane step costs 30 % less than in the
-sign-off run of commit 4bbe56a (note on the lane deck's time step), but the interpolator sweep on the
-transistor tank and divider, the driver on the loaded tank and the model step together add about 25
-minutes to each blocks bench.
-
-The step store and the runs side by side (note on the sign-off run time) took the benches of the CI
-run of commit 68fb7be to 4637 s (77 minutes), with the flow bench (2484 s) beside them. That run did
-not pass. The vote scan of the blocks bench at the slow corner stopped with a time step too small at
-a capture flip-flop on a divider change that is not adopted, and the store could not record a step
-that writes its own deck template in the sign-off's copy of the project for a fault. Both are mended
-in the following commit, which has not been through a whole CI run; its tests pass.
+The benches took 4050 s (68 minutes), the lane step about 28 minutes of it, and the flow bench ran
+beside them. The sign-off then plants each fault in a copy and runs again the bench that must catch it,
+taking the steps that the fault does not reach from the store. The whole CI run took 5081 s (85 minutes).
+The earlier whole runs took 8408 s (commit e0361ef, one lane run of 1180 bits and no step store) and
+5731 s (commit 3ff5d10, which failed at the fast corner in the converter bench, note on the converter
+bench operating point).
 
 ## Commands
 
@@ -259,7 +260,7 @@ On a fresh machine of the chip kind (ngspice, Icarus, the ASAP7 kit and signoff 
 | `make test` | builds, then runs the tests (`python3 -m pytest -q tests`) |
 | `make blocks CORNER=ss` | the block benches at one corner |
 | `make logic` | the logic bench (training cases, reset test, PRBS datapath, interpolator decoder) |
-| `make flow` | the logic through the stock OpenROAD flow in build/flow, and its slack and route violations (about 43 minutes on two cores) |
+| `make flow` | the logic through the stock OpenROAD flow in build/flow, and its slack and route violations (32 to 39 minutes on two cores) |
 | `make datasheet DATASHEET_RUN="..."` | the rows table of the datasheet from a sign-off run's spec folder |
 | `make plots CORNER=ss` | eye, interpolator step and training trace plots of the lane bench run of that corner |
 | `make check` | the whole sign-off |

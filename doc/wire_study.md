@@ -12,75 +12,69 @@ Margin is the distance to the nearer limit in the row's unit, negative when the 
 
 | Case | Commit | Command | Corner | Logs read | CPU seconds | Steps that failed or ran apart |
 |---|---|---|---|---|---|---|
-| every wire at its bench value | e0361ef | `signoff run signoff/codat.toml` | tt | blocks and lane | 9240 | none |
-| every wire at its bench value | e0361ef | `signoff run signoff/codat.toml` | ss | blocks and lane | 8744 | none |
-| every wire at its bench value | e0361ef | `signoff run signoff/codat.toml` | ff | blocks and lane | 9082 | none |
-| wire_tank x2 | a4aea16 | `none` | tt | none | 0 | not run: the six runs with only the tank wires doubled were stopped after about 35 minutes to give the machine to the other studies, and were not run again |
-| wire_tank x2 | a4aea16 | `none` | ss | none | 0 | not run: the six runs with only the tank wires doubled were stopped after about 35 minutes to give the machine to the other studies, and were not run again |
-| wire_tank x2 | a4aea16 | `none` | ff | none | 0 | not run: the six runs with only the tank wires doubled were stopped after about 35 minutes to give the machine to the other studies, and were not run again |
+| every wire at its bench value | b488965 | `signoff run signoff/codat.toml` | tt | blocks and lane | 8705 | none |
+| every wire at its bench value | b488965 | `signoff run signoff/codat.toml` | ss | blocks and lane | 8096 | none |
+| every wire at its bench value | b488965 | `signoff run signoff/codat.toml` | ff | blocks and lane | 8545 | none |
+| wire_tank x2 | b954f9c | `CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml lane blocks --corner tt --out build/wire_t2_tt` | tt | blocks and lane | 6655 | none |
+| wire_tank x2 | b954f9c | `CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml lane blocks --corner ss --out build/wire_t2_ss` | ss | blocks and lane | 6495 | none |
+| wire_tank x2 | b954f9c | `CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml lane blocks --corner ff --out build/wire_t2_ff` | ff | blocks and lane | 6727 | none |
 | wire_tank and wire_local x2 | a4aea16 | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner tt --out build/wire_t2l2_tt, then `python3 studies/lane_step.py build/wire_t2l2_tt/spec/lane/tt/command.log`` | tt | blocks and lane | 5113 | chain, training, lane; chain |
 | wire_tank and wire_local x2 | a4aea16 | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner ss --out build/wire_t2l2_ss` | ss | blocks and lane | 7534 | none |
 | wire_tank and wire_local x2 | a4aea16 | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner ff --out build/wire_t2l2_ff, then `python3 studies/lane_step.py build/wire_t2l2_ff/spec/lane/ff/command.log`` | ff | blocks and lane | 5512 | training, lane |
 
-A lane step run apart used the codes, tap code and vtune that its own run printed, the same study factors, and the corner header, cell netlist and ngspice start-up file of that run's out folder. CPU seconds add the steps' own figures (cpu_seconds_*) of the logs read. A blocks row is read from the blocks bench's log where that log holds its figure, and from the lane bench's log otherwise, whose block steps print the same figures (its driver step leaves out the seeds and swing points). The doubled runs are of commit a4aea16, but their lane steps read the lane deck of commit 80d7027 (a 2 ps step limit with trtol 7), the one that the sign-off run used. Their driver and model steps took the retimer levels as the 1st and 99th percentiles, about 85 mV above the settled high level and 110 mV more swing (note on the model's agreement with the lane), so their pad swing, statistical eye height and model agreement include that change of drive as well as the wires. At the typical corner the chain deck stopped with a time step too small at a capture flop (qa0) in both benches, so that run has no training and no lane. At the fast corner the training step refused the interpolator table at its wrap (note on the interpolator table at the wrap), and the training and lane steps were run again apart on that run's corner files and study factors, with the training step and timing model of commit 76dd8be and the lane step of commit e0361ef.
+A lane step run apart used the codes, tap code and vtune that its own run printed, the same study factors, and the corner header, cell netlist and ngspice start-up file of that run's out folder. CPU seconds add the steps' own figures (cpu_seconds_*) of the logs read. A blocks row is read from the blocks bench's log where that log holds its figure, and from the lane bench's log otherwise, whose block steps print the same figures (its driver step leaves out the seeds and swing points). The runs with both doubled are of commit a4aea16, but their lane steps read the lane deck of commit 80d7027 (a 2 ps step limit with trtol 7), the one that the sign-off run of that time used. Their driver and model steps took the retimer levels as the 1st and 99th percentiles, about 85 mV above the settled high level and 110 mV more swing (note on the model's agreement with the lane), so their pad swing, statistical eye height and model agreement include that change of drive as well as the wires, and their divider and interpolator figures are those of the divider and base tails of that commit. At the typical corner the chain deck stopped with a time step too small at a capture flop (qa0) in both benches, so that run has no training and no lane. At the fast corner the training step refused the interpolator table at its wrap (note on the interpolator table at the wrap), and the training and lane steps were run again apart on that run's corner files and study factors, with the training step and timing model of commit 76dd8be and the lane step of commit e0361ef. The runs with only the tank wires doubled are of commit b954f9c, whose blocks, benches and lane in two segments are those of the sign-off run at x1; the sign-off run's commit adds the RTL timing changes and the lane's routed stream delay, which the x2 runs do not have (their lanes keep the 40 ps delay of the rising-edge streams). So the tank-only change is like for like in the blocks, and the lane's change includes the logic's delay as well as the wires.
 
 ## Locked rows
 
 | Row | Figure | Corner | Limit | x1 | Margin | Tank x2 | Margin | Change | Both x2 | Margin | Change | At x2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| prbs_typical | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | not run |  |  | missing |  |  | FAIL at both x2 |
-| prbs_corners | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | not run |  |  | missing |  |  | FAIL at both x2 |
-| prbs_corners | lane.prbs_errors | ss | <= 0 errors | 0 | 0 | not run |  |  | 0 | 0 | +0 | pass at the case run, tank x2 not run |
-| prbs_corners | lane.prbs_errors | ff | <= 0 errors | 0 | 0 | not run |  |  | 0 | 0 | +0 | pass at the case run, tank x2 not run |
-| prbs_length | lane.prbs_bits | tt | >= 1000 bits | 1027 | 27 | not run |  |  | missing |  |  | FAIL at both x2 |
-| prbs_length | lane.prbs_bits | ss | >= 1000 bits | 1027 | 27 | not run |  |  | 1027 | 27 | +0 | pass at the case run, tank x2 not run |
-| prbs_length | lane.prbs_bits | ff | >= 1000 bits | 1027 | 27 | not run |  |  | 1026 | 26 | -1 | pass at the case run, tank x2 not run |
-| far_eye_height | lane.far_eye_height_mv | ss | >= 60 mV | 174.4 | 114.4 | not run |  |  | 172.9 | 112.9 | -1.52 | pass at the case run, tank x2 not run |
-| far_eye_width | lane.far_eye_width_ui | ss | >= 0.55 UI | 0.9219 | 0.3719 | not run |  |  | 0.9219 | 0.3719 | +0 | pass at the case run, tank x2 not run |
-| far_eye_width_stretch | lane.far_eye_width_ui | ss | >= 0.6 UI | 0.9219 | 0.3219 | not run |  |  | 0.9219 | 0.3219 | +0 | pass at the case run, tank x2 not run (stretch) |
-| energy | lane.energy_pj_per_bit | tt | <= 3.2 pJ/bit | 1.069 | 2.131 | not run |  |  | missing |  |  | FAIL at both x2 |
-| model_agreement | lane.model_height_error_pct | tt | <= 20 % | 1.095 | 18.9 | not run |  |  | missing |  |  | FAIL at both x2 |
-| model_agreement | lane.model_height_error_pct | ss | <= 20 % | 0.9294 | 19.07 | not run |  |  | 5.139 | 14.86 | -4.21 | pass at the case run, tank x2 not run |
-| model_agreement | lane.model_height_error_pct | ff | <= 20 % | 3.218 | 16.78 | not run |  |  | 4.095 | 15.9 | -0.877 | pass at the case run, tank x2 not run |
-| pad_swing | blocks.pad_swing_vppd | ss | >= 0.3 Vppd | 0.4715 | 0.1715 | not run |  |  | 0.505 | 0.205 | +0.0334 | pass at the case run, tank x2 not run |
-| even_odd | blocks.even_odd_ps | ss | <= 3 ps | 3.982 | -0.9819 | not run |  |  | 3.838 | -0.8379 | +0.144 | FAIL at both x2, missed at x1 too |
-| even_odd_mismatch | blocks.even_odd_seeds_ps | ss | <= 3 ps | 1.914 | 1.086 | not run |  |  | 1.855 | 1.145 | +0.0593 | pass at the case run, tank x2 not run |
-| interpolator_step | blocks.interpolator_step_max_ps | ss | <= 8 ps | 4.473 | 3.527 | not run |  |  | 4.449 | 3.551 | +0.0249 | pass at the case run, tank x2 not run |
-| interpolator_range | blocks.interpolator_range_ps | ss | >= 125 ps | 497.2 | 372.2 | not run |  |  | 497.3 | 372.3 | +0.095 | pass at the case run, tank x2 not run |
-| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | tt | <= 8 GHz | 7.137 | 0.8629 | not run |  |  | 6.94 | 1.06 | +0.197 | pass at the case run, tank x2 not run |
-| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ss | <= 8 GHz | 7.323 | 0.6772 | not run |  |  | 7.058 | 0.9418 | +0.265 | pass at the case run, tank x2 not run |
-| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ff | <= 8 GHz | 6.835 | 1.165 | not run |  |  | 6.702 | 1.298 | +0.133 | pass at the case run, tank x2 not run |
-| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | tt | >= 8 GHz | 8.948 | 0.9475 | not run |  |  | 8.572 | 0.5721 | -0.375 | pass at the case run, tank x2 not run |
-| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ss | >= 8 GHz | 8.953 | 0.9529 | not run |  |  | 8.485 | 0.4852 | -0.468 | pass at the case run, tank x2 not run |
-| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ff | >= 8 GHz | 8.886 | 0.8862 | not run |  |  | 8.601 | 0.6006 | -0.286 | pass at the case run, tank x2 not run |
-| statistical_eye_width | blocks.stat_eye_width_ui | ss | >= 0.4 UI | 0.776 | 0.376 | not run |  |  | 0.776 | 0.376 | +0 | pass at the case run, tank x2 not run |
-| crosstalk_cost | blocks.crosstalk_height_loss_pct | ss | <= 15 % | 4.132 | 10.87 | not run |  |  | 4.102 | 10.9 | +0.0298 | pass at the case run, tank x2 not run (stretch) |
+| prbs_typical | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | 0 | 0 | +0 | missing |  |  | FAIL at both x2 |
+| prbs_corners | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | 0 | 0 | +0 | missing |  |  | FAIL at both x2 |
+| prbs_corners | lane.prbs_errors | ss | <= 0 errors | 0 | 0 | 0 | 0 | +0 | 0 | 0 | +0 | pass |
+| prbs_corners | lane.prbs_errors | ff | <= 0 errors | 0 | 0 | 0 | 0 | +0 | 0 | 0 | +0 | pass |
+| prbs_length | lane.prbs_bits | tt | >= 1000 bits | 1056 | 56 | 1056 | 56 | +0 | missing |  |  | FAIL at both x2 |
+| prbs_length | lane.prbs_bits | ss | >= 1000 bits | 1056 | 56 | 1056 | 56 | +0 | 1027 | 27 | -29 | pass |
+| prbs_length | lane.prbs_bits | ff | >= 1000 bits | 1056 | 56 | 1056 | 56 | +0 | 1026 | 26 | -30 | pass |
+| far_eye_height | lane.far_eye_height_mv | ss | >= 60 mV | 175.2 | 115.2 | 173.9 | 113.9 | -1.34 | 172.9 | 112.9 | -2.28 | pass |
+| far_eye_width | lane.far_eye_width_ui | ss | >= 0.55 UI | 0.9297 | 0.3797 | 0.9219 | 0.3719 | -0.00781 | 0.9219 | 0.3719 | -0.00781 | pass |
+| far_eye_width_stretch | lane.far_eye_width_ui | ss | >= 0.6 UI | 0.9297 | 0.3297 | 0.9219 | 0.3219 | -0.00781 | 0.9219 | 0.3219 | -0.00781 | pass (stretch) |
+| energy | lane.energy_pj_per_bit | tt | <= 3.2 pJ/bit | 1.069 | 2.131 | 1.07 | 2.13 | -0.00168 | missing |  |  | FAIL at both x2 |
+| model_agreement | lane.model_height_error_pct | tt | <= 20 % | 1.304 | 18.7 | 2.141 | 17.86 | -0.837 | missing |  |  | FAIL at both x2 |
+| model_agreement | lane.model_height_error_pct | ss | <= 20 % | 1.27 | 18.73 | 0.9756 | 19.02 | +0.294 | 5.139 | 14.86 | -3.87 | pass |
+| model_agreement | lane.model_height_error_pct | ff | <= 20 % | 3.385 | 16.61 | 4.388 | 15.61 | -1 | 4.095 | 15.9 | -0.71 | pass |
+| pad_swing | blocks.pad_swing_vppd | ss | >= 0.3 Vppd | 0.4717 | 0.1717 | 0.472 | 0.172 | +0.00027 | 0.505 | 0.205 | +0.0333 | pass |
+| even_odd | blocks.even_odd_ps | ss | <= 3 ps | 3.982 | -0.9819 | 3.832 | -0.832 | +0.15 | 3.838 | -0.8379 | +0.144 | FAIL at tank x2 and both x2, missed at x1 too |
+| even_odd_mismatch | blocks.even_odd_seeds_ps | ss | <= 3 ps | 1.914 | 1.086 | 1.855 | 1.145 | +0.0588 | 1.855 | 1.145 | +0.0593 | pass |
+| interpolator_step | blocks.interpolator_step_max_ps | ss | <= 8 ps | 4.507 | 3.493 | 4.505 | 3.495 | +0.00263 | 4.449 | 3.551 | +0.0587 | pass |
+| interpolator_range | blocks.interpolator_range_ps | ss | >= 125 ps | 495.5 | 370.5 | 495.4 | 370.4 | -0.101 | 497.3 | 372.3 | +1.85 | pass |
+| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | tt | <= 8 GHz | 7.137 | 0.8629 | 6.941 | 1.059 | +0.196 | 6.94 | 1.06 | +0.197 | pass |
+| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ss | <= 8 GHz | 7.323 | 0.6772 | 7.059 | 0.9407 | +0.263 | 7.058 | 0.9418 | +0.265 | pass |
+| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ff | <= 8 GHz | 6.835 | 1.165 | 6.703 | 1.297 | +0.132 | 6.702 | 1.298 | +0.133 | pass |
+| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | tt | >= 8 GHz | 8.948 | 0.9475 | 8.574 | 0.5737 | -0.374 | 8.572 | 0.5721 | -0.375 | pass |
+| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ss | >= 8 GHz | 8.953 | 0.9529 | 8.487 | 0.4871 | -0.466 | 8.485 | 0.4852 | -0.468 | pass |
+| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ff | >= 8 GHz | 8.886 | 0.8862 | 8.602 | 0.6018 | -0.284 | 8.601 | 0.6006 | -0.286 | pass |
+| statistical_eye_width | blocks.stat_eye_width_ui | ss | >= 0.4 UI | 0.776 | 0.376 | 0.776 | 0.376 | +0 | 0.776 | 0.376 | +0 | pass |
+| crosstalk_cost | blocks.crosstalk_height_loss_pct | ss | <= 15 % | 4.255 | 10.74 | 4.121 | 10.88 | +0.134 | 4.102 | 10.9 | +0.153 | pass (stretch) |
 
 ## Project rows
 
 | Row | Figure | Corner | Limit | x1 | Margin | Tank x2 | Margin | Change | Both x2 | Margin | Change | At x2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| divider_swing | blocks.divider_swing_v | tt | >= 0.33 V | 0.3772 | 0.04721 | not run |  |  | 0.375 | 0.04496 | -0.00225 | pass at the case run, tank x2 not run |
-| divider_swing | blocks.divider_swing_v | ss | >= 0.33 V | 0.3022 | -0.02777 | not run |  |  | 0.3009 | -0.02906 | -0.00129 | FAIL at both x2, missed at x1 too |
-| divider_swing | blocks.divider_swing_v | ff | >= 0.33 V | 0.4233 | 0.09327 | not run |  |  | 0.4211 | 0.09107 | -0.0022 | pass at the case run, tank x2 not run |
-| interpolator_monotonic | blocks.interpolator_step_min_ps | tt | >= 0 ps | 3.097 | 3.097 | not run |  |  | 3.12 | 3.12 | +0.0234 | pass at the case run, tank x2 not run |
-| interpolator_monotonic | blocks.interpolator_step_min_ps | ss | >= 0 ps | 2.221 | 2.221 | not run |  |  | 1.706 | 1.706 | -0.514 | pass at the case run, tank x2 not run |
-| interpolator_monotonic | blocks.interpolator_step_min_ps | ff | >= 0 ps | -1.173 | -1.173 | not run |  |  | -1.467 | -1.467 | -0.293 | FAIL at both x2, missed at x1 too |
-| capture_timing | blocks.chain_capture_margin_ps | tt | >= 25 ps | 54.83 | 29.83 | not run |  |  | missing |  |  | FAIL at both x2 |
-| capture_timing | blocks.chain_capture_margin_ps | ss | >= 25 ps | 49.4 | 24.4 | not run |  |  | 43.22 | 18.22 | -6.18 | pass at the case run, tank x2 not run |
-| capture_timing | blocks.chain_capture_margin_ps | ff | >= 25 ps | 57.54 | 32.54 | not run |  |  | 56.35 | 31.35 | -1.18 | pass at the case run, tank x2 not run |
-| training_lock_a | blocks.training_locked_a | tt | >= 1 flag | 1 | 0 | not run |  |  | missing |  |  | FAIL at both x2 |
-| training_lock_a | blocks.training_locked_a | ss | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
-| training_lock_a | blocks.training_locked_a | ff | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
-| training_lock_b | blocks.training_locked_b | tt | >= 1 flag | 1 | 0 | not run |  |  | missing |  |  | FAIL at both x2 |
-| training_lock_b | blocks.training_locked_b | ss | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
-| training_lock_b | blocks.training_locked_b | ff | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
-| model_lock_a | blocks.training_lock_error_a_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | missing |  |  | FAIL at both x2 |
-| model_lock_a | blocks.training_lock_error_a_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
-| model_lock_a | blocks.training_lock_error_a_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
-| model_lock_b | blocks.training_lock_error_b_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | missing |  |  | FAIL at both x2 |
-| model_lock_b | blocks.training_lock_error_b_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
-| model_lock_b | blocks.training_lock_error_b_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
+| capture_timing | blocks.chain_capture_margin_ps | tt | >= 25 ps | 54.34 | 29.34 | 54.43 | 29.43 | +0.083 | missing |  |  | FAIL at both x2 |
+| capture_timing | blocks.chain_capture_margin_ps | ss | >= 25 ps | 50.33 | 25.33 | 50.5 | 25.5 | +0.164 | 43.22 | 18.22 | -7.12 | pass |
+| capture_timing | blocks.chain_capture_margin_ps | ff | >= 25 ps | 56.23 | 31.23 | 56.25 | 31.25 | +0.0263 | 56.35 | 31.35 | +0.124 | pass |
+| training_lock_a | blocks.training_locked_a | tt | >= 1 flag | 1 | 0 | 1 | 0 | +0 | missing |  |  | FAIL at both x2 |
+| training_lock_a | blocks.training_locked_a | ss | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
+| training_lock_a | blocks.training_locked_a | ff | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
+| training_lock_b | blocks.training_locked_b | tt | >= 1 flag | 1 | 0 | 1 | 0 | +0 | missing |  |  | FAIL at both x2 |
+| training_lock_b | blocks.training_locked_b | ss | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
+| training_lock_b | blocks.training_locked_b | ff | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
+| model_lock_a | blocks.training_lock_error_a_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | missing |  |  | FAIL at both x2 |
+| model_lock_a | blocks.training_lock_error_a_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
+| model_lock_a | blocks.training_lock_error_a_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
+| model_lock_b | blocks.training_lock_error_b_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | missing |  |  | FAIL at both x2 |
+| model_lock_b | blocks.training_lock_error_b_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
+| model_lock_b | blocks.training_lock_error_b_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
 | scan_flip_a | blocks.chain_scan_flip_error_a | tt | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
 | scan_flip_a | blocks.chain_scan_flip_error_a | ss | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
 | scan_flip_a | blocks.chain_scan_flip_error_a | ff | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
@@ -95,9 +89,7 @@ A lane step run apart used the codes, tap code and vtune that its own run printe
 - prbs_length (lane.prbs_bits) at tt: FAIL at both x2.
 - energy (lane.energy_pj_per_bit) at tt: FAIL at both x2.
 - model_agreement (lane.model_height_error_pct) at tt: FAIL at both x2.
-- even_odd (blocks.even_odd_ps) at ss: FAIL at both x2, missed at x1 too.
-- divider_swing (blocks.divider_swing_v) at ss: FAIL at both x2, missed at x1 too.
-- interpolator_monotonic (blocks.interpolator_step_min_ps) at ff: FAIL at both x2, missed at x1 too.
+- even_odd (blocks.even_odd_ps) at ss: FAIL at tank x2 and both x2, missed at x1 too.
 - capture_timing (blocks.chain_capture_margin_ps) at tt: FAIL at both x2.
 - training_lock_a (blocks.training_locked_a) at tt: FAIL at both x2.
 - training_lock_b (blocks.training_locked_b) at tt: FAIL at both x2.

@@ -24,3 +24,7 @@ It also showed two faults of its own:
 
 - Steps that write a deck template into their run folder (the driver's tuning deck) recorded it as a project file. In the copy of the project that the sign-off makes for a fault, the run folder lies outside the copy, so the store could not check or record such a step and the step failed. Files in a run folder now follow from the figures, as the files that a deck includes from it already did, and only project sources outside the build tree are recorded.
 - The vote scan at the slow corner stopped with a time step too small at a capture flip-flop, with the divider of the second attempt in the note on the divider output swing, so the blocks bench gave no figure at that corner. That divider is not adopted.
+
+## Lane in two segments
+
+The lane step was the last to end in that run, so the lane now runs its 1000 compared bits as two runs of 500 from reset side by side (note on the lane run in two segments). The CI run of commit b488965 on a clean clone took 5081 s in all: 3 minutes of tests, 4050 s (68 minutes) of benches with the flow bench beside them, and 805 s of faults. Each lane bench began its lane step 37 to 39 minutes after the start, and the step took 28 to 29 minutes on a machine with a load average of 7 to 11. The CI run of commit 3ff5d10 before it took 5731 s and failed at the fast corner in the converter bench (note on the converter bench operating point).
