@@ -30,7 +30,7 @@ and the instance lists the vectors most significant bit first, so the clock come
 
 ## Timing through the bridges
 
-The clock and reset enter through an adc_bridge with in_low equal to in_high and 1 ps delays. The streams leave through a dac_bridge with 15 ps edges. The model's delay is the logic's clock-to-Q, and it is applied once. With 40 ps a stream reaches mid-swing 49 ps after the clock crosses mid-rail (measured in the cosimulation bench, checked by its test), close to the kit flip-flop at the typical corner.
+The clock and reset enter through an adc_bridge with in_low equal to in_high and 1 ps delays. The streams leave through a dac_bridge with 15 ps edges. The model's delay is the logic's clock-to-Q, and it is applied once. With 40 ps a stream reaches mid-swing 49 ps after the clock crosses mid-rail (measured in the cosimulation bench, checked by its test), close to the kit flip-flop at the typical corner. The lane bench now sets the delay from the routed logic's stream clock-to-output at each corner (note on the lane's stream delay from the routed logic); the cosimulation bench keeps 40 ps.
 
 ## Failures met
 

@@ -56,4 +56,4 @@ set_output_delay -clock clock_270 -min -$t_hold [get_ports {streams[0] streams[1
 
 The 1 GHz word rate is an enable on the 2 GHz clock (word_enable in lane_logic), so the flow sees one clock. The PRBS registers load every second cycle and may be given a multicycle path of 2, although their XOR depth also meets a single 500 ps cycle. The prbs31 and rotation inputs are static and reset_n is asynchronous, released through two flip-flops on the clock.
 
-In the cosimulation the logic's clock-to-Q is the d_cosim model's delay. We set it to 40 ps, which puts a stream at mid-swing 49 ps after the clock crosses mid-rail, close to a kit flip-flop at the typical corner. A smaller delay would make the same-edge capture of streams 2, 3, 6 and 7 race the kit flip-flop's hold in the transistor lane.
+In the cosimulation the logic's clock-to-Q is the d_cosim model's delay. We set it to 40 ps, which puts a stream at mid-swing 49 ps after the clock crosses mid-rail, close to a kit flip-flop at the typical corner. A smaller delay would make the same-edge capture of streams 2, 3, 6 and 7 race the kit flip-flop's hold in the transistor lane. The lane now takes the delay from the routed logic's stream clock-to-output, with streams 0, 1, 4 and 5 launched on the falling edge (note on the lane's stream delay from the routed logic).
