@@ -40,13 +40,13 @@ set_output_delay 0 -clock clock $rising_streams
 set_output_delay 0 -clock clock -clock_fall $falling_streams
 set falling_edge [format %.2f [sta::time_sta_ui [lindex [[get_clocks clock] waveform] 1]]]
 
-foreach {kind path_delay} {max max min min} {
+foreach kind {max min} {
   set channel [open $report a]
   puts $channel "stream arrival $kind"
   close $channel
-  report_checks -path_delay $path_delay -to $rising_streams -group_path_count 4 -format end >> $report
+  report_checks -path_delay $kind -to $rising_streams -group_path_count 4 -format end >> $report
   set channel [open $report a]
   puts $channel "stream arrival $kind from the falling edge at $falling_edge"
   close $channel
-  report_checks -path_delay $path_delay -to $falling_streams -group_path_count 4 -format end >> $report
+  report_checks -path_delay $kind -to $falling_streams -group_path_count 4 -format end >> $report
 }
