@@ -29,7 +29,7 @@ lane: build
 logic: build
 	signoff sim $(SIGNOFF_CONFIG) logic
 
-# The logic through the kit's stock OpenROAD flow on two cores, then its slack at the slow and fast
+# The logic through the kit's stock OpenROAD flow on eight cores, then its slack at the slow and fast
 # corners. FLOW_ARGS="--image doc/flow_layout.png" also draws the routed layout.
 FLOW_ARGS ?=
 

@@ -97,7 +97,8 @@ is not built yet and stands on the pending list of the sign-off configuration.
        through the stock flow). Streams 0, 1, 4 and 5 now launch on the logic's falling edge, so every
        stream has a whole cycle to its launch flop, and the lane's cosimulation takes the routed
        clock-to-output (note on the lane's stream delay from the routed logic). The stream ports meet
-       at both corners; setup is missed by 2.09 ps on a code-write path inside the logic (pending).
+       at both corners, and with the code writes registered the logic meets setup and hold at both
+       (note on the logic through the stock flow, section Results).
 
 Second round
 ------------

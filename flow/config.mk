@@ -15,6 +15,6 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
-export SETUP_SLACK_MARGIN = 25
+export SETUP_SLACK_MARGIN = 40
 
-export NUM_CORES = 2
+export NUM_CORES = 8

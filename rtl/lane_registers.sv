@@ -14,7 +14,7 @@ module lane_registers (
   output logic        check,             // PRBS checker runs while high
   output logic [3:0]  tap,
   output logic [6:0]  reset_code_a,
-  output logic        override_a,
+  output logic        override_a,        // one-cycle pulse, a cycle after the write
   output logic        override_b,
   output logic [6:0]  override_code,
 
@@ -69,10 +69,20 @@ module lane_registers (
     end
   end
 
-  // Code writes are dropped while the sequencer trains.
-  assign override_a    = write && address == CODE_A && !training;
-  assign override_b    = write && address == CODE_B && !training;
-  assign override_code = write_data[6:0];
+  // Code writes are dropped while the sequencer trains, and from the cycle of its start pulse.
+  // They reach the loops a cycle after the write, because the decode from the port into a
+  // loop's held code missed setup at the slow corner by 2 ps.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      override_a    <= 1'b0;
+      override_b    <= 1'b0;
+      override_code <= '0;
+    end else begin
+      override_a    <= write && address == CODE_A && !training && !start_training;
+      override_b    <= write && address == CODE_B && !training && !start_training;
+      override_code <= write_data[6:0];
+    end
+  end
 
   // READS
   // The address is decoded into a registered one-hot select a cycle ahead of the data, because

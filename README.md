@@ -169,8 +169,8 @@ One synchronous port on the logic clock, with registered read data (doc/register
 | 0x0 | control | 0 | train: writing 1 starts training, reads 1 while the sequencer trains | 0 | write 1 to start, read busy |
 | | | 1 | prbs31: PRBS31 when 1, PRBS7 when 0 | 0 | read/write |
 | | | 2 | check: the PRBS checker runs while 1 and is held clear while 0 | 0 | read/write |
-| 0x1 | code_a | 6:0 | code in use by interpolator A; a write sets it, and is dropped while training | 92 | read/write |
-| 0x2 | code_b | 6:0 | code in use by interpolator B; a write sets it, and is dropped while training | 108 | read/write |
+| 0x1 | code_a | 6:0 | code in use by interpolator A; a write sets it a cycle later, and is dropped while training and in the cycle after a train write | 92 | read/write |
+| 0x2 | code_b | 6:0 | code in use by interpolator B; a write sets it a cycle later, and is dropped while training and in the cycle after a train write | 108 | read/write |
 | 0x3 | reset_code_a | 6:0 | stream A's reset code; B's reset code is this plus 16 | 92 | read/write |
 | 0x4 | tap | 3:0 | driver tap weight | 0 | read/write |
 | 0x5 | status | 0, 1 | locked_a, locked_b | 0 | read only |
@@ -195,7 +195,7 @@ each part of the specification not built yet.
 | lane | the blocks bench's steps that the lane needs (tank, divider, interpolator, chain, driver, swing, model, training), then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, in two segments of 500 compared bits run side by side from reset (note on the lane run in two segments), with the logic's stream delay taken from the routed timing in flow/stream_delay.txt, and the model's eye of the same bits |
 | clock | the clock path alone: tank, divider and the 128-code interpolator sweep |
 | logic | the training bench around the slow-corner model case (25 cases), the reset test, the PRBS datapath bench and the interpolator decoder bench, in Icarus, with no corners |
-| flow | the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, on two cores), then its worst setup and hold slack at the slow and fast corners with a 5 % derate and the detailed router's violations, and the stream clock-to-output against flow/stream_delay.txt (note on the logic through the stock flow) |
+| flow | the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, on eight cores), then its worst setup and hold slack at the slow and fast corners with a 5 % derate and the detailed router's violations, and the stream clock-to-output against flow/stream_delay.txt (note on the logic through the stock flow) |
 
 Every bench step runs through a store in the build tree (`build/steps`, benches/steps.py). An entry is
 kept under a key of the benches' code, the RTL, the corner's header and the study settings (and the
@@ -260,7 +260,7 @@ On a fresh machine of the chip kind (ngspice, Icarus, the ASAP7 kit and signoff 
 | `make test` | builds, then runs the tests (`python3 -m pytest -q tests`) |
 | `make blocks CORNER=ss` | the block benches at one corner |
 | `make logic` | the logic bench (training cases, reset test, PRBS datapath, interpolator decoder) |
-| `make flow` | the logic through the stock OpenROAD flow in build/flow, and its slack and route violations (32 to 39 minutes on two cores) |
+| `make flow` | the logic through the stock OpenROAD flow in build/flow, and its slack and route violations (about 21 minutes on eight cores) |
 | `make datasheet DATASHEET_RUN="..."` | the rows table of the datasheet from a sign-off run's spec folder |
 | `make plots CORNER=ss` | eye, interpolator step and training trace plots of the lane bench run of that corner |
 | `make check` | the whole sign-off |

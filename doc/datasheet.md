@@ -75,8 +75,8 @@ The register port, the behaviour of the codes and the checker's counting are des
 | address | register | contents | reset value | access |
 |---|---|---|---|---|
 | 0x0 | control | train (bit 0), prbs31 (bit 1), check (bit 2) | 0 | read/write, train reads 1 while training |
-| 0x1 | code_a | code in use by interpolator A (6:0) | 92 | read/write, a write is dropped while training |
-| 0x2 | code_b | code in use by interpolator B (6:0) | 108 | read/write, a write is dropped while training |
+| 0x1 | code_a | code in use by interpolator A (6:0) | 92 | read/write, a write is dropped while training and in the cycle after a train write, and reaches the loop a cycle late |
+| 0x2 | code_b | code in use by interpolator B (6:0) | 108 | read/write, a write is dropped while training and in the cycle after a train write, and reaches the loop a cycle late |
 | 0x3 | reset_code_a | reset code of A (6:0), B's is this plus 16 | 92 | read/write |
 | 0x4 | tap | driver tap weight (3:0) | 0 | read/write |
 | 0x5 | status | locked_a, locked_b (1:0), timed_out_a, timed_out_b (3:2), rotation_a (6:4), rotation_b (10:8) | 0 | read only |

@@ -1,13 +1,13 @@
 # Lane registers
 
-The lane logic is configured and read through one synchronous port on the 2 GHz logic clock. A write takes effect at the rising edge at which register_write is high, and read data is registered, so it appears two cycles after the address. Every field of a register is written at once. Writes to read-only registers are ignored, and unused addresses (0x9 to 0xf) read 0. The registers are reset with the rest of the logic, through the two-flip-flop reset release.
+The lane logic is configured and read through one synchronous port on the 2 GHz logic clock. A write takes effect at the rising edge at which register_write is high, except that a write to code_a or code_b reaches its training loop one cycle later. Read data is registered, so it appears two cycles after the address. Every field of a register is written at once. Writes to read-only registers are ignored, and unused addresses (0x9 to 0xf) read 0. The registers are reset with the rest of the logic, through the two-flip-flop reset release.
 
 | port | width | direction | use |
 |---|---|---|---|
 | register_write | 1 | in | write strobe |
 | register_address | 4 | in | register address |
 | register_write_data | 16 | in | data written |
-| register_read_data | 16 | out | data of the address one cycle earlier |
+| register_read_data | 16 | out | data of the address two cycles earlier |
 
 ## Map
 

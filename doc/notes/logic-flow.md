@@ -6,7 +6,7 @@ The lane's cosimulation takes the routed stream delays from flow/stream_delay.tx
 
 ## Flow settings
 
-Synthesis reads the SystemVerilog with Yosys's built-in slang front end and maps on the slow Liberty (CORNER = WC). Placement, clock tree and routing repair timing at both corners (CORNERS = slow fast, with the kit's WC and BC NLDM lists), with 25 ps of setup margin and 10 ps of hold margin so that the 5 % derate is covered. The core is sized for 40 % utilisation and placed at a density of 0.60. The flow runs on two cores (NUM_CORES = 2) at nice 10.
+Synthesis reads the SystemVerilog with Yosys's built-in slang front end and maps on the slow Liberty (CORNER = WC). Placement, clock tree and routing repair timing at both corners (CORNERS = slow fast, with the kit's WC and BC NLDM lists), with 40 ps of setup margin and 10 ps of hold margin so that the 5 % derate is covered (Results). The core is sized for 40 % utilisation and placed at a density of 0.60. The flow runs on eight cores (NUM_CORES = 8) at nice 10, so that the benches beside it in the sign-off run keep their cores first.
 
 | item | value |
 |---|---|
@@ -71,7 +71,26 @@ The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word
 
 ## Results
 
-The run was `nice -n 10 make flow FLOW_ARGS="--write-delays flow/stream_delay.txt --image doc/flow_layout.png"` at commit bed9b8a, on a machine shared with other work. For part of it the scratch testbenches and the pytest run shared its two cores.
+The run was `python3 flow/run.py --out build/flow --write-delays flow/stream_delay.txt --image doc/flow_layout.png` on the flow inputs of commit COMMIT_FLOW (RTL, configuration and constraints), on eight cores beside four ngspice runs of other work (load average 5 to 12).
+
+| figure | value |
+|---|---|
+| setup_slack_ps | 4.58 (slow), 163.70 at the fast corner |
+| hold_slack_ps | 12.01 (fast), 42.88 at the slow corner |
+| route_violations | 0 (1350, 61, 7, 1, 1 and 0 after iterations 0 to 5) |
+| stream_clock_to_q_slow_ps | 311.24, latest of the eight streams (streams[4], from the falling edge) |
+| stream_clock_to_q_fast_ps | 140.33, earliest of the eight streams (streams[7], from the rising edge) |
+| cells after synthesis | 5773, 882 um² |
+| wall time | 20 min 49 s (1249 s), 9.5 min of it in the detailed router |
+| CPU time | 56 min (3384 s) |
+
+Setup and hold now meet at both corners. The code writes are registered in the register block, so the override pulses and their code reach the loops a cycle after the port, and the two endpoints behind the port's decode of the run below are gone. The worst setup endpoint is loop B's tally (4.58 ps), and 23 register endpoints lie within 30 ps at the slow corner, most of them in the training loops. No reset recovery check is within 30 ps. The setup margin of the flow went from 25 to 40 ps, because the 5 % late derate on a path of about 600 ps and the early derate on the capture clock's latency together take about 35 ps, which the flow's own repair does not see.
+
+The flow now runs on eight cores (NUM_CORES = 8). The detailed router gave the same 1230 violations after its first iteration on eight cores as on two for the RTL of commit 22c661c, in 3.7 minutes instead of 9.7, and the whole flow takes about 21 minutes on a loaded machine instead of 32 to 63. That leaves room in the CI run for the planted layout fault, which runs the flow once more.
+
+### Run at commit bed9b8a
+
+The run was `nice -n 10 make flow FLOW_ARGS="--write-delays flow/stream_delay.txt --image doc/flow_layout.png"` at commit bed9b8a, on two cores, on a machine shared with other work. For part of it the scratch testbenches and the pytest run shared its two cores.
 
 | figure | value |
 |---|---|
@@ -83,16 +102,14 @@ The run was `nice -n 10 make flow FLOW_ARGS="--write-delays flow/stream_delay.tx
 | wall time | 38 min 45 s (2325 s), 23 min of it in the detailed router |
 | CPU time | 61 min (3641 s) |
 
-The three endpoints of the run at 561faf5 now meet, and setup fails at the slow corner by 2.09 ps on two endpoints of the code held by loop B.
+The three endpoints of the run at 561faf5 met there, and setup failed at the slow corner by 2.09 ps on two endpoints of the code held by loop B.
 
 | endpoint | slack, slow | path |
 |---|---|---|
 | sequencer.loop_b.held_code[5] | -2.09 ps | register_address[3] through the code-write decode (override_b) into the code selection |
 | sequencer.loop_b.held_code[0] | -1.48 ps | the same |
 
-The override pulses are decoded from the register port in the cycle of the write, so this path starts 100 ps into the cycle at the input delay. A registered code write (override and its code a cycle after the port) would take it off, at one cycle of write latency. At the slow corner 46 register endpoints and 36 reset recovery checks lie within 30 ps of failing, among them registers.reset_code_a and registers.read_data from the port, the checkers' upper counts and the lock rule's pair codes.
-
-The routed stream delays moved from 287.78 and 129.72 ps to 320.65 and 132.93 ps with the new placement, and flow/stream_delay.txt holds the new figures. Streams 0, 1, 4 and 5 still reach their ports 179 ps ahead of the 270 degree edge after t_setup.
+The override pulses were decoded from the register port in the cycle of the write, so this path started 100 ps into the cycle at the input delay. At the slow corner 46 register endpoints and 36 reset recovery checks lay within 30 ps of failing, among them registers.reset_code_a and registers.read_data from the port, the checkers' upper counts and the lock rule's pair codes.
 
 ### Earlier runs
 
@@ -157,13 +174,13 @@ With the interpolator decoders (66 more flip-flops and their 66 outputs, constra
 
 ## Cosimulation delay
 
-The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 133 to 321 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 84 ps at the fast corner and 272 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 179 ps ahead of the 270 degree edge that takes them. At commit 561faf5 the figures were 129.72 and 287.78 ps.
+The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 140 to 311 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 91 ps at the fast corner and 262 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 189 ps ahead of the 270 degree edge that takes them. At commit bed9b8a the figures were 132.93 and 320.65 ps, and at commit 561faf5 129.72 and 287.78 ps.
 
 At commit 68fb7be, with every stream on the rising edge, the routed logic gave 137 to 294 ps from the clock port, and a delay taken from the slow figure would have put streams 0, 1, 4 and 5 after the 270 degree edge.
 
 ## Run time
 
-In the run under Results the detailed router took 23 of the 39 minutes and up to 2.7 GB of memory. In the run at commit 561faf5 it took 22 of 32 minutes and up to 3.8 GB, and the global route with its repair took 3.7 minutes.
+In the run under Results, on eight cores, the detailed router took 9.5 of the 21 minutes and up to 4.4 GB of memory. In the run at commit bed9b8a, on two cores, it took 23 of the 39 minutes and up to 2.7 GB. In the run at commit 561faf5 it took 22 of 32 minutes and up to 3.8 GB, and the global route with its repair took 3.7 minutes.
 
 At commit df30f75 the detailed router took 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone took 7 minutes to clear the last five violations. The clock tree and global routing steps took another 11 minutes, 7 of them in timing repair, mostly on paths that repair could not close while the lock rule and the checker counts stayed as they were.
 
@@ -171,4 +188,4 @@ At commit df30f75 the detailed router took 27 of the 43 minutes and up to 7 GB o
 
 The fault tests/faults/fast_corner_liberty.patch copies the slow corner's Liberty list into FAST_LIB_FILES, a slip that leaves the flow repairing hold at the slow corner only. The timing sessions still read the kit's BC list for the fast corner. Run on a patched copy of commit df30f75 (34 min), the flow bench printed hold_slack_ps = -9.74, at the fast corner from loopback[14] to checker7.history[5], with routing still clean, so the hold row fails.
 
-The sign-off configuration does not list this fault yet. The sign-off plants its faults after the benches, and one more run of the flow there would take the CI run past its time, so the layout fault stands on the pending list until the flow is faster.
+The sign-off plants it as fast_corner_liberty, caught by the hold_slack row. It runs the flow once more after the benches, which on eight cores fits the CI run's time.
