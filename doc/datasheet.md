@@ -190,7 +190,6 @@ The pending list holds these items beside the unmet rows.
 - The tank runs free on the lane's supply, so supply ripple moves the bit timing, as described under Supply ripple.
 - The fixed part of the tank capacitance is 119 to 165 fF a node against a budget of 100 fF. Both tank rows still hold.
 - The edge sampler's offset from five fixed seeds is 5.0 to 5.7 mV rms against a budget of 5 mV.
-- The bias reference carries 50 uA, not the 0.2 mA of its budget, because four fins cannot carry 0.2 mA below vdd.
 
 The IP has no receiver, and the specification leaves a matching receiver for later work.
 

@@ -71,7 +71,7 @@ The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word
 
 ## Results
 
-The run was `python3 flow/run.py --out build/flow --write-delays flow/stream_delay.txt --image doc/flow_layout.png` on the flow inputs of commit COMMIT_FLOW (RTL, configuration and constraints), on eight cores beside four ngspice runs of other work (load average 5 to 12).
+The run was `python3 flow/run.py --out build/flow --write-delays flow/stream_delay.txt --image doc/flow_layout.png` on the flow inputs of commit 951dcaa (RTL, configuration and constraints), on eight cores beside four ngspice runs of other work (load average 5 to 12).
 
 | figure | value |
 |---|---|
