@@ -292,6 +292,7 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=
     code_a = int(figures["trained_code_a"])
     code_b = int(figures["trained_code_b"])
     tap_code = int(figures["register_tap_code"])
+    delay = stream_delay_ps(simulate.corner_process(), read_stream_delays())
 
     share = -(-bits // segments)
     total_bits = settle_bits + share + SPARE_BITS
@@ -303,7 +304,6 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=
         write_inputs(folder, code_a, code_b, tap_code, total_bits, skip=index * total_bits)
 
     stop = total_bits * BIT_TIME
-    delay = stream_delay_ps(simulate.corner_process(), read_stream_delays())
     params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}", "treset": f"{RESET_S:.4e}",
               "stream_delay": f"{delay * 1e-12:.4e}"}
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

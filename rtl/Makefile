@@ -1,7 +1,7 @@
 BUILD ?= ../build/rtl
 CASE ?= ../tests/cases/training_synthetic.hex
 RTL_SOURCES := $(sort $(wildcard *.sv))
-BENCHES := lane_cosim tb_interpolator_decode tb_lane_logic tb_reset tb_training
+BENCHES := lane_cosim tb_interpolator_decode tb_lane_logic tb_prbs_count tb_reset tb_training
 
 .PHONY: all bench logic synth clean
 

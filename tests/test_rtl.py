@@ -77,6 +77,35 @@ def test_reset_bench_finds_a_register_without_reset(tmp_path):
     assert run_reset_bench(tmp_path, rtl)["reset_unknown_outputs"] == 16
 
 
+def run_count_bench(tmp_path, checker=ROOT / "rtl" / "prbs_check.sv"):
+    compile_bench(ROOT / "tb" / "tb_prbs_count.sv", tmp_path / "tb_prbs_count.vvp", [checker])
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb_prbs_count.vvp")], capture_output=True, text=True,
+                         cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    return figures(run.stdout), run.stdout
+
+
+def test_error_count_counts_every_word_and_saturates(tmp_path):
+    found, output = run_count_bench(tmp_path)
+    assert found["failures"] == 0, output
+    assert found["count_decreases"] == 0, output
+
+
+@pytest.mark.parametrize("slip", ["no saturation", "word weighed half"])
+def test_error_count_bench_finds_a_wrong_count(tmp_path, slip):
+    text = (ROOT / "rtl" / "prbs_check.sv").read_text()
+    if slip == "no saturation":
+        wrong = text.replace("if (carry && count_high_full) begin", "if (1'b0) begin")
+    else:
+        wrong = text.replace("word_weight <= 5'(octet_weight[0]) + 5'(octet_weight[1]);",
+                             "word_weight <= (5'(octet_weight[0]) + 5'(octet_weight[1])) >> 1;")
+    assert wrong != text
+    checker = tmp_path / "prbs_check.sv"
+    checker.write_text(wrong)
+    found, output = run_count_bench(tmp_path, checker)
+    assert found["failures"] > 0, output
+
+
 # NGSPICE COSIMULATION
 
 @pytest.mark.parametrize("pattern", ["prbs7", "prbs31"])
