@@ -65,18 +65,39 @@ def tank_timing(time, positive, negative, settle_s):
     }
 
 
-def tank_case(run_dir, case, vtune):
+# TANK SUPPLY
+
+def tank_supply(time, supply, tank_top, tank_current, input_current, settle_s):
+    """Ripple, level and current of the tank's supply after settle_s, and the headroom and own current of
+    whatever stands between vdd and the tank (zero for a tank on vdd). Currents flow into the tank."""
+    keep = time >= settle_s
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no supply samples after the settling time")
+    headroom = supply[keep] - tank_top[keep]
+    return {
+        "supply_ripple_mv": 1e3 * float(np.ptp(tank_top[keep])),
+        "tank_supply_v": float(np.mean(tank_top[keep])),
+        "tank_current_ma": 1e3 * float(np.mean(tank_current[keep])),
+        "regulator_current_ma": 1e3 * float(np.mean(input_current[keep] - tank_current[keep])),
+        "regulator_headroom_mv": 1e3 * float(np.min(headroom)),
+    }
+
+
+def tank_case(run_dir, case, vtune, regulated=False):
     run_dir = Path(run_dir) / case
     run_dir.mkdir(parents=True, exist_ok=True)
     if case == "data":
         write_ripple_file(run_dir / "supply_ripple.txt", TANK_STOP_S + 2e-9)
-    params = {"vtune": f"{vtune:.6f}", "tstop": f"{TANK_STOP_S:.4e}", **CASES[case]}
+    params = {"vtune": f"{vtune:.6f}", "tstop": f"{TANK_STOP_S:.4e}", "tank_regulated": int(regulated),
+              **CASES[case]}
     simulate.run_deck(TANK_DECK, run_dir, params=params, name=f"tank_{case}")
-    wave = measure.read_vectors(run_dir / "tank_ripple.txt", ["time", "v(ckp)", "v(ckn)", "v(vdd)"],
-                                minimum_rows=1000)
+    names = ["time", "v(ckp)", "v(ckn)", "v(vdd)", "v(tank_top)", "vtank_in#branch", "vsupply_in#branch"]
+    wave = measure.read_vectors(run_dir / "tank_ripple.txt", names, minimum_rows=1000)
     result = tank_timing(wave["time"], wave["v(ckp)"], wave["v(ckn)"], TANK_SETTLE_S)
-    supply = wave["v(vdd)"][wave["time"] >= TANK_SETTLE_S]
-    result["supply_ripple_mv"] = 1e3 * float(np.ptp(supply))
+    # ngspice reads a source's current from its plus node through the source, which is the current into
+    # the tank here.
+    result |= tank_supply(wave["time"], wave["v(vdd)"], wave["v(tank_top)"], wave["vtank_in#branch"],
+                          wave["vsupply_in#branch"], TANK_SETTLE_S)
     return result
 
 
@@ -216,6 +237,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=("tank", "lane", "table"))
     parser.add_argument("codes", help="command.log of a sign-off lane run at the typical corner")
     parser.add_argument("--case", choices=sorted(CASES), action="append")
+    parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator (tank)")
+    parser.add_argument("--vtune", type=float, help="vtune in place of the sign-off run's (tank)")
     parser.add_argument("--runs", help="out-folder prefix of the study's runs (table)")
     parser.add_argument("--commit", help="commit of the study's runs (table)")
     parser.add_argument("--baseline-commit", help="commit of the sign-off run (table)")
@@ -237,7 +260,8 @@ def main(argv=None):
     for case in cases:
         start = child_cpu_seconds()
         if options.bench == "tank":
-            result = tank_case(run_dir / "tank", case, codes["chain_vtune_v"])
+            vtune = codes["chain_vtune_v"] if options.vtune is None else options.vtune
+            result = tank_case(run_dir / "tank", case, vtune, options.regulated)
         else:
             figures = read_figures(options.codes) | codes | model_tables(options.codes)
             result = lane_case(run_dir / f"lane_{case}", case, figures)

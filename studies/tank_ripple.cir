@@ -4,6 +4,7 @@ tank on a rippled supply, with its clock loads
 .param ripple_vpp=0
 .param ripple_hz=100e6
 .param ripple_file=0
+.param tank_regulated=0
 
 * SUPPLY AND TUNING
 * The tank and every load share one supply, as in the lane, and the ripple rides on it as in the lane deck.
@@ -20,7 +21,16 @@ Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK
-Xtank ckp ckn vtune vdd 0 tank
+* With tank_regulated = 1 the tank runs from its own regulator, and the regulator's input is measured
+* apart from the tank's own current.
+Vsupply_in vdd supply_in 0
+.if (tank_regulated == 1)
+Xtank_supply tank_vdd vbn supply_in 0 tank_supply
+Vtank_in tank_vdd tank_top 0
+.else
+Vtank_in supply_in tank_top 0
+.endif
+Xtank ckp ckn vtune tank_top 0 tank
 
 * BIAS
 Xbias vbn vdd 0 bias
@@ -72,15 +82,20 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * The run starts with uic, because an operating point that holds the tank nodes apart across
 * the inductor fails to converge once the latches load them.
 .ic v(ckp)=0.36 v(ckn)=0.30
-.save v(ckp) v(ckn) v(vdd)
+.if (tank_regulated == 1)
+* The regulator's reference filter settles in microseconds, so it starts at its settled level.
+.ic v(tank_vdd)={0.9*vdd} v(xtank_supply.ref)={0.72*vdd} v(xtank_supply.fb)={0.72*vdd}
+.ic v(xtank_supply.gate)={vdd-0.37} v(xtank_supply.mirror)={vdd-0.37} v(vbn)=0.42
+.endif
+.save v(ckp) v(ckn) v(vdd) v(tank_top) i(Vtank_in) i(Vsupply_in)
 .tran 1p {tstop} 0 1p uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(ckp) v(ckn) v(vdd)
-wrdata tank_ripple.txt v(ckp) v(ckn) v(vdd)
+linearize v(ckp) v(ckn) v(vdd) v(tank_top) vtank_in#branch vsupply_in#branch
+wrdata tank_ripple.txt v(ckp) v(ckn) v(vdd) v(tank_top) vtank_in#branch vsupply_in#branch
 .endc
 
 .end
