@@ -103,7 +103,33 @@ def tank_case(run_dir, case, vtune, regulated=False):
 
 # LANE
 
-def lane_case(run_dir, case, figures):
+LANE_INCLUDE = ".include spice/lane.sp"
+LANE_TANK = "Xtank ckp ckn vtune vdd vss tank"
+REGULATED_TANK = "Xtank_supply tank_vdd vbn vdd vss tank_supply\nXtank ckp ckn vtune tank_vdd vss tank"
+# The regulator's reference filter settles in microseconds, so its nodes start at their settled levels.
+REGULATED_START = (".ic v(xlane.tank_vdd)={0.9*vdd} v(xlane.xtank_supply.ref)={0.72*vdd} "
+                   "v(xlane.xtank_supply.fb)={0.72*vdd} v(xlane.xtank_supply.gate)={vdd-0.37} "
+                   "v(xlane.xtank_supply.mirror)={vdd-0.37}")
+
+
+def regulated_lane_deck(deck, folder):
+    """A copy of the deck in folder whose lane runs its tank from the tank's own regulator, or None for a
+    deck that does not include the lane."""
+    text = Path(deck if Path(deck).is_absolute() else ROOT / deck).read_text()
+    if text.count(LANE_INCLUDE) == 0:
+        return None
+    lane_text = (ROOT / "spice" / "lane.sp").read_text()
+    if text.count(LANE_INCLUDE) != 1 or lane_text.count(LANE_TANK) != 1:
+        raise StudyError(f"the lane's include or tank line is not found exactly once for {deck}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane_regulated.sp").write_text(lane_text.replace(LANE_TANK, REGULATED_TANK))
+    copy = folder / f"{Path(deck).stem}_regulated{Path(deck).suffix}"
+    copy.write_text(text.replace(LANE_INCLUDE, f".include lane_regulated.sp\n{REGULATED_START}"))
+    return copy
+
+
+def lane_case(run_dir, case, figures, regulated=False):
     """The lane step alone, on the trained codes, tap, vtune and model tables of a sign-off lane run at the same corner."""
     import lane
 
@@ -119,15 +145,25 @@ def lane_case(run_dir, case, figures):
 
     # The lane step takes no deck parameters of its own, so the ripple joins every deck that it runs.
     plain = simulate.run_deck
+    regulated_decks = []
 
     def rippled(deck, folder, params=None, **options):
+        if regulated:
+            copy = regulated_lane_deck(deck, folder)
+            if copy is not None:
+                regulated_decks.append(copy)
+                options.setdefault("name", Path(deck).stem)
+                deck = copy
         return plain(deck, folder, params={**(params or {}), **CASES[case]}, **options)
 
     simulate.run_deck = rippled
     try:
-        return lane.run(run_dir, dict(figures), segments=1)
+        result = lane.run(run_dir, dict(figures), segments=1)
     finally:
         simulate.run_deck = plain
+    if regulated and not regulated_decks:
+        raise StudyError("no deck of the lane step included the lane, so no tank ran on its regulator")
+    return result
 
 
 def report(case, result, seconds):
@@ -237,8 +273,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=("tank", "lane", "table"))
     parser.add_argument("codes", help="command.log of a sign-off lane run at the typical corner")
     parser.add_argument("--case", choices=sorted(CASES), action="append")
-    parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator (tank)")
-    parser.add_argument("--vtune", type=float, help="vtune in place of the sign-off run's (tank)")
+    parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator")
+    parser.add_argument("--vtune", type=float, help="vtune in place of the sign-off run's")
     parser.add_argument("--runs", help="out-folder prefix of the study's runs (table)")
     parser.add_argument("--commit", help="commit of the study's runs (table)")
     parser.add_argument("--baseline-commit", help="commit of the sign-off run (table)")
@@ -264,7 +300,9 @@ def main(argv=None):
             result = tank_case(run_dir / "tank", case, vtune, options.regulated)
         else:
             figures = read_figures(options.codes) | codes | model_tables(options.codes)
-            result = lane_case(run_dir / f"lane_{case}", case, figures)
+            if options.vtune is not None:
+                figures["chain_vtune_v"] = options.vtune
+            result = lane_case(run_dir / f"lane_{case}", case, figures, options.regulated)
         report(case, result, child_cpu_seconds() - start)
     return 0
 

@@ -317,6 +317,34 @@ def test_tank_timing_of_a_known_wander():
         result["tank_timing_error_ps"], rel=0.02)
 
 
+def test_tank_supply_of_a_known_regulator():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    supply = 0.70 + 0.01 * np.sign(np.sin(2 * np.pi * 1e9 * time))
+    tank_top = 0.63 + 0.001 * np.sin(2 * np.pi * 1e9 * time)
+    tank = np.full(time.size, 0.75e-3)
+    result = supply_ripple.tank_supply(time, supply, tank_top, tank, tank + 0.09e-3, 3e-9)
+    assert result["supply_ripple_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["tank_supply_v"] == pytest.approx(0.63, abs=1e-4)
+    assert result["tank_current_ma"] == pytest.approx(0.75)
+    assert result["regulator_current_ma"] == pytest.approx(0.09)
+    assert result["regulator_headroom_mv"] == pytest.approx(60.0, abs=0.1)
+
+    plain = supply_ripple.tank_supply(time, supply, supply, tank, tank, 3e-9)
+    assert plain["supply_ripple_mv"] == pytest.approx(20.0, abs=0.01)
+    assert plain["regulator_current_ma"] == 0 and plain["regulator_headroom_mv"] == 0
+    with pytest.raises(ValueError):
+        supply_ripple.tank_supply(time, supply, tank_top, tank, tank, 20e-9)
+
+
+def test_tank_deck_runs_on_vdd_by_default():
+    lines = [line.strip() for line in (supply_ripple.ROOT / supply_ripple.TANK_DECK).read_text().splitlines()]
+    assert ".param tank_regulated=0" in lines
+    start = lines.index(".if (tank_regulated == 1)")
+    other = lines.index(".else", start)
+    assert lines[other + 1] == "Vtank_in supply_in tank_top 0"
+    assert "Xtank ckp ckn vtune tank_top 0 tank" in lines
+
+
 def test_ripple_file_follows_its_bits(tmp_path):
     path = tmp_path / "ripple.txt"
     bits = supply_ripple.write_ripple_file(path, 10e-9)
@@ -358,6 +386,44 @@ def test_lane_case_adds_the_ripple_and_then_removes_it(tmp_path, monkeypatch):
                     {"vtune": "0.15", "ripple_vpp": 0.02, "ripple_file": 1}]
     assert (tmp_path / "data" / "segment1" / "supply_ripple.txt").is_file()
     assert supply_ripple.simulate.run_deck is plain
+
+
+def test_regulated_lane_deck_moves_only_the_tank(tmp_path):
+    copy = supply_ripple.regulated_lane_deck("benches/lane.cir", tmp_path)
+    text = copy.read_text()
+    assert ".include spice/lane.sp" not in text and text.count(".include lane_regulated.sp") == 1
+    assert "v(xlane.tank_vdd)={0.9*vdd}" in text
+    plain = (supply_ripple.ROOT / "spice" / "lane.sp").read_text().splitlines()
+    regulated = (tmp_path / "lane_regulated.sp").read_text().splitlines()
+    changed = [line for line in regulated if line not in plain]
+    assert changed == ["Xtank_supply tank_vdd vbn vdd vss tank_supply", "Xtank ckp ckn vtune tank_vdd vss tank"]
+    assert len(regulated) == len(plain) + 1
+
+    other = tmp_path / "other.cir"
+    other.write_text("title\n.end\n")
+    assert supply_ripple.regulated_lane_deck(other, tmp_path) is None
+    other.write_text(".include spice/lane.sp\n.include spice/lane.sp\n")
+    with pytest.raises(wire_study.StudyError, match="exactly once"):
+        supply_ripple.regulated_lane_deck(other, tmp_path)
+
+
+def test_regulated_lane_case_runs_the_copy_and_fails_without_a_lane(tmp_path, monkeypatch):
+    import lane
+    seen = []
+
+    def fake_run(run_dir, figures, segments=lane.SEGMENTS):
+        supply_ripple.simulate.run_deck("benches/lane.cir", lane.segment_folder(run_dir, 0), params={"vtune": "0.088"})
+        return {"far_eye_height_mv": 1.0}
+
+    monkeypatch.setattr(supply_ripple.simulate, "run_deck", lambda deck, folder, params=None, **options:
+                        seen.append((Path(deck).name, options.get("name"), params)))
+    monkeypatch.setattr(lane, "run", fake_run)
+    supply_ripple.lane_case(tmp_path / "data", "data", {}, regulated=True)
+    assert seen == [("lane_regulated.cir", "lane", {"vtune": "0.088", "ripple_vpp": 0.02, "ripple_file": 1})]
+
+    monkeypatch.setattr(lane, "run", lambda run_dir, figures, segments=lane.SEGMENTS: {"far_eye_height_mv": 1.0})
+    with pytest.raises(wire_study.StudyError, match="no deck"):
+        supply_ripple.lane_case(tmp_path / "none", "sine", {}, regulated=True)
 
 
 def test_block_rows_come_from_the_blocks_bench_where_there_is_one(study):
