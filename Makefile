@@ -5,6 +5,7 @@ SIGNOFF_CONFIG = signoff/codat.toml
 
 .PHONY: build rtl channel test lane blocks logic flow lane-vtune-offset plots check clean
 .PHONY: wire-study wire-study-table crossed-corners crossed-corners-table supply-ripple supply-ripple-table
+.PHONY: supply-ripple-regulated
 .PHONY: datasheet aggressor-sweep
 
 build: rtl channel
@@ -144,6 +145,9 @@ RIPPLE_BASELINE_COMMIT ?= $(RIPPLE_COMMIT)
 
 supply-ripple: build/ripple_tank.done build/ripple_lane_sine.done build/ripple_lane_data.done
 	$(MAKE) supply-ripple-table
+
+# The tank on its own regulator: the regulator alone, the tank deck and the lane on PRBS ripple.
+supply-ripple-regulated: build/ripple_regulator.done build/ripple_tank_regulated.done build/ripple_lane_data_regulated.done
 
 supply-ripple-table:
 	$(PYTHON) studies/supply_ripple.py table $(RIPPLE_CODES) --runs $(RIPPLE_RUNS)/ripple \

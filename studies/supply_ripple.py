@@ -17,6 +17,11 @@ from lane_step import model_tables, read_codes  # noqa: E402
 from wire_study import StudyError, read_figures  # noqa: E402
 
 TANK_DECK = "studies/tank_ripple.cir"
+REGULATOR_DECK = "studies/tank_supply.cir"
+REGULATOR_FIGURES = (
+    "regulated_v", "headroom_mv", "regulator_current_ma", "rejection_10mhz_db", "rejection_30mhz_db",
+    "rejection_100mhz_db", "rejection_300mhz_db", "rejection_1ghz_db", "step_dip_mv", "step_overshoot_mv",
+)
 RIPPLE_VPP = 0.02
 SINE_HZ = 100e6
 DATA_RATE = 1e9
@@ -55,11 +60,13 @@ def write_ripple_file(path, stop_s, rate=DATA_RATE, edge_s=DATA_EDGE_S, seed=DAT
 
 def tank_timing(time, positive, negative, settle_s):
     """Frequency and timing error of the tank's crossings against a fixed-rate clock fitted after settle_s."""
-    crossing = measure.crossings(time, positive - negative, 0.0, "both")
+    differential = positive - negative
+    crossing = measure.crossings(time, differential, 0.0, "both")
     crossing = crossing[crossing >= settle_s]
     clock = measure.fitted_clock(crossing)
     return {
         "tank_frequency_ghz": 1e-9 / (2 * clock.period),
+        "tank_peak_v": float(np.max(differential[time >= settle_s])),
         "tank_timing_error_ps": 1e12 * float(np.ptp(clock.error)),
         "tank_timing_error_rms_ps": 1e12 * float(np.sqrt(np.mean(clock.error ** 2))),
     }
@@ -83,12 +90,12 @@ def tank_supply(time, supply, tank_top, tank_current, input_current, settle_s):
     }
 
 
-def tank_case(run_dir, case, vtune, regulated=False):
+def tank_case(run_dir, case, vtune, regulated=False, stop_s=TANK_STOP_S):
     run_dir = Path(run_dir) / case
     run_dir.mkdir(parents=True, exist_ok=True)
     if case == "data":
-        write_ripple_file(run_dir / "supply_ripple.txt", TANK_STOP_S + 2e-9)
-    params = {"vtune": f"{vtune:.6f}", "tstop": f"{TANK_STOP_S:.4e}", "tank_regulated": int(regulated),
+        write_ripple_file(run_dir / "supply_ripple.txt", stop_s + 2e-9)
+    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop_s:.4e}", "tank_regulated": int(regulated),
               **CASES[case]}
     simulate.run_deck(TANK_DECK, run_dir, params=params, name=f"tank_{case}")
     names = ["time", "v(ckp)", "v(ckn)", "v(vdd)", "v(tank_top)", "vtank_in#branch", "vsupply_in#branch"]
@@ -99,6 +106,14 @@ def tank_case(run_dir, case, vtune, regulated=False):
     result |= tank_supply(wave["time"], wave["v(vdd)"], wave["v(tank_top)"], wave["vtank_in#branch"],
                           wave["vsupply_in#branch"], TANK_SETTLE_S)
     return result
+
+
+# REGULATOR
+
+def regulator_case(run_dir):
+    """Level, headroom, own current, supply rejection and load step of the tank's regulator on a resistive load."""
+    figures, _ = simulate.run_deck(REGULATOR_DECK, run_dir, expect=REGULATOR_FIGURES, name="tank_supply")
+    return {name: figures[name] for name in REGULATOR_FIGURES}
 
 
 # LANE
@@ -270,11 +285,13 @@ def write_table(out, tank_log, lane_logs, baseline_log, commit, baseline_commit)
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("tank", "lane", "table"))
+    parser.add_argument("bench", choices=("tank", "lane", "regulator", "table"))
     parser.add_argument("codes", help="command.log of a sign-off lane run at the typical corner")
     parser.add_argument("--case", choices=sorted(CASES), action="append")
     parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator")
     parser.add_argument("--vtune", type=float, help="vtune in place of the sign-off run's")
+    parser.add_argument("--stop-ns", type=float, default=TANK_STOP_S * 1e9,
+                        help="end of the tank deck's run, for a frequency and swing check (tank)")
     parser.add_argument("--runs", help="out-folder prefix of the study's runs (table)")
     parser.add_argument("--commit", help="commit of the study's runs (table)")
     parser.add_argument("--baseline-commit", help="commit of the sign-off run (table)")
@@ -291,13 +308,18 @@ def main(argv=None):
         return 0
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/supply_ripple"))
+    if options.bench == "regulator":
+        start = child_cpu_seconds()
+        report("regulator", regulator_case(run_dir / "regulator"), child_cpu_seconds() - start)
+        return 0
+
     codes = read_codes(options.codes)
     cases = options.case or (["none", "sine", "data"] if options.bench == "tank" else ["sine", "data"])
     for case in cases:
         start = child_cpu_seconds()
         if options.bench == "tank":
             vtune = codes["chain_vtune_v"] if options.vtune is None else options.vtune
-            result = tank_case(run_dir / "tank", case, vtune, options.regulated)
+            result = tank_case(run_dir / "tank", case, vtune, options.regulated, options.stop_ns * 1e-9)
         else:
             figures = read_figures(options.codes) | codes | model_tables(options.codes)
             if options.vtune is not None:

@@ -309,6 +309,7 @@ def test_tank_timing_of_a_known_wander():
     time, positive, negative = synthetic_tank(5e-12)
     result = supply_ripple.tank_timing(time, positive, negative, 3e-9)
     assert result["tank_frequency_ghz"] == pytest.approx(8.0, abs=0.01)
+    assert result["tank_peak_v"] == pytest.approx(0.6, abs=0.001)
     assert 9.0 < result["tank_timing_error_ps"] < 11.5
 
     quiet = supply_ripple.tank_timing(*synthetic_tank(0.0), 3e-9)
@@ -343,6 +344,19 @@ def test_tank_deck_runs_on_vdd_by_default():
     other = lines.index(".else", start)
     assert lines[other + 1] == "Vtank_in supply_in tank_top 0"
     assert "Xtank ckp ckn vtune tank_top 0 tank" in lines
+
+
+def test_regulator_deck_prints_every_figure_and_a_missing_one_fails(tmp_path, monkeypatch):
+    deck = (supply_ripple.ROOT / supply_ripple.REGULATOR_DECK).read_text()
+    for name in supply_ripple.REGULATOR_FIGURES:
+        assert f"meas ac {name} " in deck or f'echo "{name} = $&{name}"' in deck
+
+    figures = {name: 1.0 for name in supply_ripple.REGULATOR_FIGURES}
+    monkeypatch.setattr(supply_ripple.simulate, "run_deck", lambda deck, folder, **options: (dict(figures), ""))
+    assert supply_ripple.regulator_case(tmp_path) == figures
+    del figures["rejection_30mhz_db"]
+    with pytest.raises(KeyError):
+        supply_ripple.regulator_case(tmp_path)
 
 
 def test_ripple_file_follows_its_bits(tmp_path):
