@@ -96,6 +96,7 @@ def tank_case(run_dir, case, vtune, regulated=False, stop_s=TANK_STOP_S):
     if case == "data":
         write_ripple_file(run_dir / "supply_ripple.txt", stop_s + 2e-9)
     params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop_s:.4e}", "tank_regulated": int(regulated),
+              "regulated_fraction": REGULATED_FRACTION,
               **CASES[case]}
     simulate.run_deck(TANK_DECK, run_dir, params=params, name=f"tank_{case}")
     names = ["time", "v(ckp)", "v(ckn)", "v(vdd)", "v(tank_top)", "vtank_in#branch", "vsupply_in#branch"]
@@ -121,10 +122,16 @@ def regulator_case(run_dir):
 LANE_INCLUDE = ".include spice/lane.sp"
 LANE_TANK = "Xtank ckp ckn vtune vdd vss tank"
 REGULATED_TANK = "Xtank_supply tank_vdd vbn vdd vss tank_supply\nXtank ckp ckn vtune tank_vdd vss tank"
-# The regulator's reference filter settles in microseconds, so its nodes start at their settled levels.
-REGULATED_START = (".ic v(xlane.tank_vdd)={0.9*vdd} v(xlane.xtank_supply.ref)={0.72*vdd} "
-                   "v(xlane.xtank_supply.fb)={0.72*vdd} v(xlane.xtank_supply.gate)={vdd-0.37} "
-                   "v(xlane.xtank_supply.mirror)={vdd-0.37}")
+# The regulator's reference filter settles in microseconds, so its nodes start at their settled levels. It holds
+# REGULATED_FRACTION x vdd on the tank from 0.8 of that at its inputs.
+REGULATED_FRACTION = 0.95
+
+
+def regulated_start(fraction=REGULATED_FRACTION):
+    level = f"{fraction:g}*vdd"
+    return (f".ic v(xlane.tank_vdd)={{{level}}} v(xlane.xtank_supply.ref)={{0.8*{level}}} "
+            f"v(xlane.xtank_supply.fb)={{0.8*{level}}} v(xlane.xtank_supply.gate)={{vdd-0.37}} "
+            "v(xlane.xtank_supply.mirror)={vdd-0.37}")
 
 
 def regulated_lane_deck(deck, folder):
@@ -140,7 +147,7 @@ def regulated_lane_deck(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lane_regulated.sp").write_text(lane_text.replace(LANE_TANK, REGULATED_TANK))
     copy = folder / f"{Path(deck).stem}_regulated{Path(deck).suffix}"
-    copy.write_text(text.replace(LANE_INCLUDE, f".include lane_regulated.sp\n{REGULATED_START}"))
+    copy.write_text(text.replace(LANE_INCLUDE, f".include lane_regulated.sp\n{regulated_start()}"))
     return copy
 
 

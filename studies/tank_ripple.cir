@@ -5,6 +5,7 @@ tank on a rippled supply, with its clock loads
 .param ripple_hz=100e6
 .param ripple_file=0
 .param tank_regulated=0
+.param regulated_fraction=0.95
 
 * SUPPLY AND TUNING
 * The tank and every load share one supply, as in the lane, and the ripple rides on it as in the lane deck.
@@ -83,8 +84,10 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * the inductor fails to converge once the latches load them.
 .ic v(ckp)=0.36 v(ckn)=0.30
 .if (tank_regulated == 1)
-* The regulator's reference filter settles in microseconds, so it starts at its settled level.
-.ic v(tank_vdd)={0.9*vdd} v(xtank_supply.ref)={0.72*vdd} v(xtank_supply.fb)={0.72*vdd}
+* The regulator's reference filter settles in microseconds, so its nodes start at their settled levels
+* for a regulator that holds regulated_fraction x vdd from 0.8 of it.
+.ic v(tank_vdd)={regulated_fraction*vdd} v(xtank_supply.ref)={0.8*regulated_fraction*vdd}
+.ic v(xtank_supply.fb)={0.8*regulated_fraction*vdd}
 .ic v(xtank_supply.gate)={vdd-0.37} v(xtank_supply.mirror)={vdd-0.37} v(vbn)=0.42
 .endif
 .save v(ckp) v(ckn) v(vdd) v(tank_top) i(Vtank_in) i(Vsupply_in)

@@ -406,7 +406,7 @@ def test_regulated_lane_deck_moves_only_the_tank(tmp_path):
     copy = supply_ripple.regulated_lane_deck("benches/lane.cir", tmp_path)
     text = copy.read_text()
     assert ".include spice/lane.sp" not in text and text.count(".include lane_regulated.sp") == 1
-    assert "v(xlane.tank_vdd)={0.9*vdd}" in text
+    assert "v(xlane.tank_vdd)={0.9*vdd}" in text and "v(xlane.xtank_supply.fb)={0.8*0.9*vdd}" in text
     plain = (supply_ripple.ROOT / "spice" / "lane.sp").read_text().splitlines()
     regulated = (tmp_path / "lane_regulated.sp").read_text().splitlines()
     changed = [line for line in regulated if line not in plain]
