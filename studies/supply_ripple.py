@@ -124,7 +124,7 @@ LANE_TANK = "Xtank ckp ckn vtune vdd vss tank"
 REGULATED_TANK = "Xtank_supply tank_vdd vbn vdd vss tank_supply\nXtank ckp ckn vtune tank_vdd vss tank"
 # The regulator's reference filter settles in microseconds, so its nodes start at their settled levels. It holds
 # REGULATED_FRACTION x vdd on the tank from 0.8 of that at its inputs.
-REGULATED_FRACTION = 0.95
+REGULATED_FRACTION = 0.9
 
 
 def regulated_start(fraction=REGULATED_FRACTION):

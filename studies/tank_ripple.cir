@@ -5,7 +5,7 @@ tank on a rippled supply, with its clock loads
 .param ripple_hz=100e6
 .param ripple_file=0
 .param tank_regulated=0
-.param regulated_fraction=0.95
+.param regulated_fraction=0.9
 
 * SUPPLY AND TUNING
 * The tank and every load share one supply, as in the lane, and the ripple rides on it as in the lane deck.
