@@ -17,6 +17,10 @@ from lane_step import model_tables, read_codes  # noqa: E402
 from wire_study import StudyError, read_figures  # noqa: E402
 
 TANK_DECK = "studies/tank_ripple.cir"
+# The regulator's reference filter settles in microseconds, so the decks start its nodes at their settled
+# levels. It holds this fraction of vdd on the tank, from 0.8 of that at its inputs, and the fraction must
+# follow spice/tank_supply.sp.
+REGULATED_FRACTION = 0.9
 REGULATOR_DECK = "studies/tank_supply.cir"
 REGULATOR_FIGURES = (
     "regulated_v", "headroom_mv", "regulator_current_ma", "rejection_10mhz_db", "rejection_30mhz_db",
@@ -96,8 +100,7 @@ def tank_case(run_dir, case, vtune, regulated=False, stop_s=TANK_STOP_S):
     if case == "data":
         write_ripple_file(run_dir / "supply_ripple.txt", stop_s + 2e-9)
     params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop_s:.4e}", "tank_regulated": int(regulated),
-              "regulated_fraction": REGULATED_FRACTION,
-              **CASES[case]}
+              "regulated_fraction": REGULATED_FRACTION, **CASES[case]}
     simulate.run_deck(TANK_DECK, run_dir, params=params, name=f"tank_{case}")
     names = ["time", "v(ckp)", "v(ckn)", "v(vdd)", "v(tank_top)", "vtank_in#branch", "vsupply_in#branch"]
     wave = measure.read_vectors(run_dir / "tank_ripple.txt", names, minimum_rows=1000)
@@ -122,9 +125,6 @@ def regulator_case(run_dir):
 LANE_INCLUDE = ".include spice/lane.sp"
 LANE_TANK = "Xtank ckp ckn vtune vdd vss tank"
 REGULATED_TANK = "Xtank_supply tank_vdd vbn vdd vss tank_supply\nXtank ckp ckn vtune tank_vdd vss tank"
-# The regulator's reference filter settles in microseconds, so its nodes start at their settled levels. It holds
-# REGULATED_FRACTION x vdd on the tank from 0.8 of that at its inputs.
-REGULATED_FRACTION = 0.9
 
 
 def regulated_start(fraction=REGULATED_FRACTION):
