@@ -17,6 +17,15 @@ from lane_step import model_tables, read_codes  # noqa: E402
 from wire_study import StudyError, read_figures  # noqa: E402
 
 TANK_DECK = "studies/tank_ripple.cir"
+# The regulator's reference filter settles in microseconds, so the decks start its nodes at their settled
+# levels. It holds this fraction of vdd on the tank, from 0.8 of that at its inputs, and the fraction must
+# follow spice/tank_supply.sp.
+REGULATED_FRACTION = 0.9
+REGULATOR_DECK = "studies/tank_supply.cir"
+REGULATOR_FIGURES = (
+    "regulated_v", "headroom_mv", "regulator_current_ma", "rejection_10mhz_db", "rejection_30mhz_db",
+    "rejection_100mhz_db", "rejection_300mhz_db", "rejection_1ghz_db", "step_dip_mv", "step_overshoot_mv",
+)
 RIPPLE_VPP = 0.02
 SINE_HZ = 100e6
 DATA_RATE = 1e9
@@ -55,34 +64,94 @@ def write_ripple_file(path, stop_s, rate=DATA_RATE, edge_s=DATA_EDGE_S, seed=DAT
 
 def tank_timing(time, positive, negative, settle_s):
     """Frequency and timing error of the tank's crossings against a fixed-rate clock fitted after settle_s."""
-    crossing = measure.crossings(time, positive - negative, 0.0, "both")
+    differential = positive - negative
+    crossing = measure.crossings(time, differential, 0.0, "both")
     crossing = crossing[crossing >= settle_s]
     clock = measure.fitted_clock(crossing)
     return {
         "tank_frequency_ghz": 1e-9 / (2 * clock.period),
+        "tank_peak_v": float(np.max(differential[time >= settle_s])),
         "tank_timing_error_ps": 1e12 * float(np.ptp(clock.error)),
         "tank_timing_error_rms_ps": 1e12 * float(np.sqrt(np.mean(clock.error ** 2))),
     }
 
 
-def tank_case(run_dir, case, vtune):
+# TANK SUPPLY
+
+def tank_supply(time, supply, tank_top, tank_current, input_current, settle_s):
+    """Ripple, level and current of the tank's supply after settle_s, and the headroom and own current of
+    whatever stands between vdd and the tank (zero for a tank on vdd). Currents flow into the tank."""
+    keep = time >= settle_s
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no supply samples after the settling time")
+    headroom = supply[keep] - tank_top[keep]
+    return {
+        "supply_ripple_mv": 1e3 * float(np.ptp(tank_top[keep])),
+        "tank_supply_v": float(np.mean(tank_top[keep])),
+        "tank_current_ma": 1e3 * float(np.mean(tank_current[keep])),
+        "regulator_current_ma": 1e3 * float(np.mean(input_current[keep] - tank_current[keep])),
+        "regulator_headroom_mv": 1e3 * float(np.min(headroom)),
+    }
+
+
+def tank_case(run_dir, case, vtune, regulated=False, stop_s=TANK_STOP_S):
     run_dir = Path(run_dir) / case
     run_dir.mkdir(parents=True, exist_ok=True)
     if case == "data":
-        write_ripple_file(run_dir / "supply_ripple.txt", TANK_STOP_S + 2e-9)
-    params = {"vtune": f"{vtune:.6f}", "tstop": f"{TANK_STOP_S:.4e}", **CASES[case]}
+        write_ripple_file(run_dir / "supply_ripple.txt", stop_s + 2e-9)
+    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop_s:.4e}", "tank_regulated": int(regulated),
+              "regulated_fraction": REGULATED_FRACTION, **CASES[case]}
     simulate.run_deck(TANK_DECK, run_dir, params=params, name=f"tank_{case}")
-    wave = measure.read_vectors(run_dir / "tank_ripple.txt", ["time", "v(ckp)", "v(ckn)", "v(vdd)"],
-                                minimum_rows=1000)
+    names = ["time", "v(ckp)", "v(ckn)", "v(vdd)", "v(tank_top)", "vtank_in#branch", "vsupply_in#branch"]
+    wave = measure.read_vectors(run_dir / "tank_ripple.txt", names, minimum_rows=1000)
     result = tank_timing(wave["time"], wave["v(ckp)"], wave["v(ckn)"], TANK_SETTLE_S)
-    supply = wave["v(vdd)"][wave["time"] >= TANK_SETTLE_S]
-    result["supply_ripple_mv"] = 1e3 * float(np.ptp(supply))
+    # ngspice reads a source's current from its plus node through the source, which is the current into
+    # the tank here.
+    result |= tank_supply(wave["time"], wave["v(vdd)"], wave["v(tank_top)"], wave["vtank_in#branch"],
+                          wave["vsupply_in#branch"], TANK_SETTLE_S)
     return result
+
+
+# REGULATOR
+
+def regulator_case(run_dir):
+    """Level, headroom, own current, supply rejection and load step of the tank's regulator on a resistive load."""
+    figures, _ = simulate.run_deck(REGULATOR_DECK, run_dir, expect=REGULATOR_FIGURES, name="tank_supply")
+    return {name: figures[name] for name in REGULATOR_FIGURES}
 
 
 # LANE
 
-def lane_case(run_dir, case, figures):
+LANE_INCLUDE = ".include spice/lane.sp"
+LANE_TANK = "Xtank ckp ckn vtune vdd vss tank"
+REGULATED_TANK = "Xtank_supply tank_vdd vbn vdd vss tank_supply\nXtank ckp ckn vtune tank_vdd vss tank"
+
+
+def regulated_start(fraction=REGULATED_FRACTION):
+    level = f"{fraction:g}*vdd"
+    return (f".ic v(xlane.tank_vdd)={{{level}}} v(xlane.xtank_supply.ref)={{0.8*{level}}} "
+            f"v(xlane.xtank_supply.fb)={{0.8*{level}}} v(xlane.xtank_supply.gate)={{vdd-0.37}} "
+            "v(xlane.xtank_supply.mirror)={vdd-0.37}")
+
+
+def regulated_lane_deck(deck, folder):
+    """A copy of the deck in folder whose lane runs its tank from the tank's own regulator, or None for a
+    deck that does not include the lane."""
+    text = Path(deck if Path(deck).is_absolute() else ROOT / deck).read_text()
+    if text.count(LANE_INCLUDE) == 0:
+        return None
+    lane_text = (ROOT / "spice" / "lane.sp").read_text()
+    if text.count(LANE_INCLUDE) != 1 or lane_text.count(LANE_TANK) != 1:
+        raise StudyError(f"the lane's include or tank line is not found exactly once for {deck}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane_regulated.sp").write_text(lane_text.replace(LANE_TANK, REGULATED_TANK))
+    copy = folder / f"{Path(deck).stem}_regulated{Path(deck).suffix}"
+    copy.write_text(text.replace(LANE_INCLUDE, f".include lane_regulated.sp\n{regulated_start()}"))
+    return copy
+
+
+def lane_case(run_dir, case, figures, regulated=False):
     """The lane step alone, on the trained codes, tap, vtune and model tables of a sign-off lane run at the same corner."""
     import lane
 
@@ -98,15 +167,25 @@ def lane_case(run_dir, case, figures):
 
     # The lane step takes no deck parameters of its own, so the ripple joins every deck that it runs.
     plain = simulate.run_deck
+    regulated_decks = []
 
     def rippled(deck, folder, params=None, **options):
+        if regulated:
+            copy = regulated_lane_deck(deck, folder)
+            if copy is not None:
+                regulated_decks.append(copy)
+                options.setdefault("name", Path(deck).stem)
+                deck = copy
         return plain(deck, folder, params={**(params or {}), **CASES[case]}, **options)
 
     simulate.run_deck = rippled
     try:
-        return lane.run(run_dir, dict(figures), segments=1)
+        result = lane.run(run_dir, dict(figures), segments=1)
     finally:
         simulate.run_deck = plain
+    if regulated and not regulated_decks:
+        raise StudyError("no deck of the lane step included the lane, so no tank ran on its regulator")
+    return result
 
 
 def report(case, result, seconds):
@@ -213,9 +292,13 @@ def write_table(out, tank_log, lane_logs, baseline_log, commit, baseline_commit)
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("tank", "lane", "table"))
+    parser.add_argument("bench", choices=("tank", "lane", "regulator", "table"))
     parser.add_argument("codes", help="command.log of a sign-off lane run at the typical corner")
     parser.add_argument("--case", choices=sorted(CASES), action="append")
+    parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator")
+    parser.add_argument("--vtune", type=float, help="vtune in place of the sign-off run's")
+    parser.add_argument("--stop-ns", type=float, default=TANK_STOP_S * 1e9,
+                        help="end of the tank deck's run, for a frequency and swing check (tank)")
     parser.add_argument("--runs", help="out-folder prefix of the study's runs (table)")
     parser.add_argument("--commit", help="commit of the study's runs (table)")
     parser.add_argument("--baseline-commit", help="commit of the sign-off run (table)")
@@ -232,15 +315,23 @@ def main(argv=None):
         return 0
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/supply_ripple"))
+    if options.bench == "regulator":
+        start = child_cpu_seconds()
+        report("regulator", regulator_case(run_dir / "regulator"), child_cpu_seconds() - start)
+        return 0
+
     codes = read_codes(options.codes)
     cases = options.case or (["none", "sine", "data"] if options.bench == "tank" else ["sine", "data"])
     for case in cases:
         start = child_cpu_seconds()
         if options.bench == "tank":
-            result = tank_case(run_dir / "tank", case, codes["chain_vtune_v"])
+            vtune = codes["chain_vtune_v"] if options.vtune is None else options.vtune
+            result = tank_case(run_dir / "tank", case, vtune, options.regulated, options.stop_ns * 1e-9)
         else:
             figures = read_figures(options.codes) | codes | model_tables(options.codes)
-            result = lane_case(run_dir / f"lane_{case}", case, figures)
+            if options.vtune is not None:
+                figures["chain_vtune_v"] = options.vtune
+            result = lane_case(run_dir / f"lane_{case}", case, figures, options.regulated)
         report(case, result, child_cpu_seconds() - start)
     return 0
 
