@@ -7,7 +7,7 @@ The tank has no tail and runs straight from vdd, so its common mode, its swing a
 spice/tank_supply.sp is a PMOS-pass regulator that sets the tank's supply to 0.9 x vdd (0.63 V at typical).
 
 - The reference is 0.72 x vdd from a 280k/720k divider with 0.8 pF, which filters it at 1 MHz. Below that the level follows vdd, which keeps the dropout a fixed fraction of the supply at every corner. The study's fitted clock spans 30 ns, so the wander it measures comes from the band above about 30 MHz.
-- The error amplifier is an nmos_lvt pair of 8 fins on a tail of 8 fins from vbn (2 x Iref, 100 uA), with a pmos_lvt mirror of 8 fins. Its inputs sit at 0.5 V, which keeps the tail node at 0.16 V. The mirror is tied to vdd, so the pass gate follows vdd at high frequency and the pass device's gate drive holds when vdd moves.
+- The error amplifier is an nmos_lvt pair of 8 fins on a tail of 8 fins from vbn (100 uA), with a pmos_lvt mirror of 8 fins. Its inputs sit at 0.5 V, which keeps the tail node at 0.16 V. The mirror is tied to vdd, so the pass gate follows vdd at high frequency and the pass device's gate drive holds when vdd moves.
 - The pass device is a pmos_lvt of 240 fins, which carries the tank's current at 70 mV of dropout with its gate near the mirror's level.
 - The feedback divider (20k/80k) gives 0.8 x vreg to the amplifier.
 - 200 pF on the output sets the dominant pole and carries the ripple above the loop's bandwidth.
