@@ -436,3 +436,39 @@ def test_crossed_corner_stopped_at_its_time_limit_says_so(crossed):
                               "--study", str(tmp_path / "study.toml"), "--runs", str(tmp_path / "crossed"),
                               "--corners", "slow_cold fast_hot_low", "--commit", "c",
                               "--stopped", "nokit_corner=text", "--out", str(out)])
+
+
+# SAMPLER OFFSET
+
+import sampler_offset  # noqa: E402
+
+SAMPLER = """.subckt edge_sampler in_p in_n ck out vdd vss
+Nin1 x_n in_p tail vss nmos_lvt nfin=192        $ input pair
+Nin2 x_p in_n tail vss nmos_lvt nfin=192
+.ends edge_sampler
+"""
+
+
+def test_shifted_sampler_moves_only_the_named_device():
+    lines = sampler_offset.shifted_sampler(SAMPLER, {"Nin2": -4e-3}).splitlines()
+    assert lines[0] == ".subckt edge_sampler_seeded in_p in_n ck out vdd vss"
+    assert lines[1] == "Nin1 x_n in_p tail vss nmos_lvt nfin=192        $ input pair"
+    assert lines[2] == "Nin2 x_p in_n tail vss nmos_lvt nfin=192 delvtrand=-0.004"
+    assert lines[3] == ".ends edge_sampler_seeded"
+
+
+@pytest.mark.parametrize("block, shifts", [(SAMPLER, {"Nin3": 1e-3}), (SAMPLER.replace("edge_sampler", "retimer"), {"Nin1": 1e-3})])
+def test_shifted_sampler_refuses_a_missing_device_or_block(block, shifts):
+    with pytest.raises(sampler_offset.StudyError):
+        sampler_offset.shifted_sampler(block, shifts)
+
+
+def test_shifts_are_read_in_millivolts():
+    assert sampler_offset.parse_shifts(["Nin1", "8", "Nln1", "-12"]) == [("Nin1", pytest.approx(8e-3)),
+                                                                         ("Nln1", pytest.approx(-12e-3))]
+
+
+@pytest.mark.parametrize("words", [[], ["Nin1"], ["Nin1", "8", "Nln1"], ["Nin1", "eight"]])
+def test_garbled_shifts_fail(words):
+    with pytest.raises(sampler_offset.StudyError):
+        sampler_offset.parse_shifts(words)
