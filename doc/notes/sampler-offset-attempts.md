@@ -1,6 +1,6 @@
 # Edge sampler offset attempts
 
-The edge sampler now has a 288-fin input pair and an nmos latch pair of nmos_slvt at 48 fins. The tail, the pmos latch pair, the reset devices and the buffers are as before, so the devices on the tank node are unchanged. The offset from the bench's five fixed seeds is 4.33 mV rms at typical, 4.76 mV at the slow corner and 4.13 mV at the fast corner, against the 5 mV budget. Before the change it was 5.1, 5.7 and 5.0 mV (note on the edge sampler offset).
+A sampler with a 288-fin input pair and an nmos latch pair of nmos_slvt at 48 fins (studies/edge_sampler_wide.sp) meets the 5 mV budget on its own bench. The tail, the pmos latch pair, the reset devices and the buffers are as in spice/edge_sampler.sp, so the devices on the tank node are unchanged. The offset from the bench's five fixed seeds is 4.33 mV rms at typical, 4.76 mV at the slow corner and 4.13 mV at the fast corner, against 5.1, 5.7 and 5.0 mV for the sampler in the lane (note on the edge sampler offset). It is not in the lane yet, because the blocks and lane benches have not run on it (section Lane).
 
 ## Method
 
@@ -74,7 +74,7 @@ The note on the edge sampler kickback finds the reset part of the kick mostly co
 
 Seeds 6 to 20 on attempt 2 at typical gave -4, 0, -2.5, -2, -1, -2, 0.5, 7.5, 1, 5, 1.5, -1.5, 8, 0 and 1 mV, 3.50 mV rms, and the 20 seeds together 3.72 mV. The sum of the sensitivities times each seed's shifts predicts every one of the 20 offsets within 0.5 mV, so the rms of many seeds would come close to the 3.0 mV of the sensitivities. The sizing before the change gave 4.29 mV rms on seeds 6 to 20 and 4.51 mV on all 20, against its 3.6 mV. Twenty seeds give the rms to about 16%.
 
-We adopted attempt 2. It meets the budget at the three corners on the bench's seeds, keeps the decision time and the valid window, and leaves the devices on the clock as they were.
+Attempt 2 meets the budget at the three corners on the bench's seeds, keeps the decision time and the valid window, and leaves the devices on the clock as they were. It is kept as studies/edge_sampler_wide.sp until the benches behind the sampler have run on it.
 
 ## Valid window figure
 
@@ -82,5 +82,5 @@ The square wave of the sampler bench changes within 4 ps after each rise of ckn 
 
 ## Lane
 
-The change reaches every deck that carries the sampler, so the step store runs again the tank, datapath, driver, chain and swing steps, and the model, training and lane behind them. The clock-side devices are unchanged, but the tank bench, the driver's benches and the lane carry the samplers as tank loads, and the tail node now carries the source of the wider pair. The mux bench and the lane see the larger gate load and kick on the mux output. The chain deck gives the code where the captured edge sample flips and the capture flops' setup and hold, which the model takes as its phase reference, so the model, the training and the lane must be run on the new sampler. None of these has been run on it yet.
+The change reaches every deck that carries the sampler, so the step store runs again the tank, datapath, driver, chain and swing steps, and the model, training and lane behind them. The clock-side devices are unchanged, but the tank bench, the driver's benches and the lane carry the samplers as tank loads, and the tail node now carries the source of the wider pair. The mux bench and the lane see the larger gate load and kick on the mux output. The chain deck gives the code where the captured edge sample flips and the capture flops' setup and hold, which the model takes as its phase reference, so the model, the training and the lane must be run on the new sampler. None of these has been run on it yet, so spice/edge_sampler.sp keeps the 192-fin pair and the lvt latch pair.
 
