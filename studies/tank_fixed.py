@@ -60,7 +60,7 @@ def variant(cell_text, name, pair_fins=None, varactor_fins=None):
     return "\n".join(lines) + "\n"
 
 
-def case_deck(deck_text, cell, band_v, leave_out, added):
+def case_deck(deck_text, cell, leave_out, added):
     lines = []
     for line in deck_text.splitlines():
         if any(line.strip().lower().startswith(prefix.lower()) for prefix in leave_out):
@@ -83,6 +83,7 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cell", choices=("tank", "tank_band"), default="tank")
     parser.add_argument("--pair", type=int)
+    parser.add_argument("--band", type=int, choices=(0, 1), default=0, help="band level for the start-up runs")
     arguments = parser.parse_args(argv)
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/tank_fixed"))
@@ -91,14 +92,13 @@ def main(argv):
     lscale = simulate.corner_param("lscale")
     rscale = simulate.corner_param("rscale")
     template = tank_band.band_deck(ROOT / bench_tank.DECK, 0.0, start_up=True)
-    band_v = 0.0
 
     # FIXED PART
     cut = run_dir / "tank_cut.sp"
     cut.write_text(variant(cell_text, "tank_cut", arguments.pair, 1))
     for case, leave_out in CASES.items():
         deck = run_dir / f"fixed_{case}.cir"
-        deck.write_text(case_deck(template, "tank_cut", band_v, leave_out, True).replace(
+        deck.write_text(case_deck(template, "tank_cut", leave_out, True).replace(
             "* SMALL SIGNAL AT THE COMMON MODE", f".include {cut}\n* SMALL SIGNAL AT THE COMMON MODE", 1))
         result = tank_band.start_up(run_dir, f"fixed_{case}", 0, deck)
         fixed = node_capacitance(result["resonance_hz"], 2e-9 * lscale, 10.05 * rscale) - ADDED_F
@@ -109,8 +109,10 @@ def main(argv):
     sized.write_text(variant(cell_text, "tank_sized" if arguments.cell == "tank" else "tank_band_sized",
                              arguments.pair, None))
     cell = "tank_sized" if arguments.cell == "tank" else "tank_band_sized"
+    start_template = tank_band.band_deck(ROOT / bench_tank.DECK, arguments.band * simulate.corner_param("vdd"),
+                                         start_up=True)
     deck = run_dir / "start_all.cir"
-    deck.write_text(case_deck(template, cell, band_v, (), False).replace(
+    deck.write_text(case_deck(start_template, cell, (), False).replace(
         "* SMALL SIGNAL AT THE COMMON MODE", f".include {sized}\n* SMALL SIGNAL AT THE COMMON MODE", 1))
     for vtune in (0, "{vdd}"):
         result = tank_band.start_up(run_dir, "sized", vtune, deck)

@@ -40,12 +40,12 @@ def test_variant_refuses_a_cell_without_a_pair():
 
 def test_case_deck_leaves_out_the_loads():
     deck = (ROOT / "benches" / "tank.cir").read_text()
-    alone = tank_fixed.case_deck(deck, "tank_cut", 0.0, tank_fixed.CASES["alone"], True)
+    alone = tank_fixed.case_deck(deck, "tank_cut", tank_fixed.CASES["alone"], True)
     assert "Xdriver" not in alone and "Xretime_a" not in alone and "Xedge_a" not in alone
     assert "Xtank ckp ckn vtune vddtank 0 tank_cut" in alone
     assert "Cadd_p ckp 0 3e-13" in alone
-    every = tank_fixed.case_deck(deck, "tank_band_sized", 0.0, (), False)
+    every = tank_fixed.case_deck(deck, "tank_band_sized", (), False)
     assert "Xdriver" in every and "Cadd_p" not in every
     assert "Xtank ckp ckn vtune band vddtank 0 tank_band_sized" in every
     with pytest.raises(tank_fixed.FixedError):
-        tank_fixed.case_deck(deck, "tank_cut", 0.0, ("Xtank",), True)
+        tank_fixed.case_deck(deck, "tank_cut", ("Xtank",), True)
