@@ -22,6 +22,9 @@ BAND_LINES = [
 START_LINES = [
     "* SMALL SIGNAL AT THE COMMON MODE",
     "Iprobe ckn ckp dc 0 ac 1",
+    "* The tank's operating point is an unstable balance, which Newton misses at the fast corner from",
+    "* a cold start, so it starts from the nodes at mid-supply.",
+    ".nodeset v(ckp)={middle} v(ckn)={middle}",
     ".control",
     "set wr_singlescale",
     "set wr_vecnames",
@@ -45,11 +48,12 @@ class BandError(RuntimeError):
 
 # DECKS
 
-def band_deck(template, band_v, start_up=False):
+def band_deck(template, band_v, start_up=False, vdd=None):
     """The tank bench's deck with the banded tank in place of the tank, at a band level in volts.
 
     With start_up the transient and its controls give way to an operating point and a
-    small-signal sweep, with 1 A of differential current into the tank nodes."""
+    small-signal sweep, with 1 A of differential current into the tank nodes, from the tank
+    nodes at half of vdd."""
     lines = Path(template).read_text().splitlines()
     found = [index for index, line in enumerate(lines) if line.strip() == TANK_LINE]
     if len(found) != 1:
@@ -61,7 +65,9 @@ def band_deck(template, band_v, start_up=False):
         if len(control) != 1:
             raise BandError(f"{template} has {len(control)} control blocks, one is expected")
         body = [line for line in lines[:control[0]] if not line.strip().lower().startswith((".ic", ".tran"))]
-        lines = body + START_LINES
+        if vdd is None or not vdd > 0:
+            raise BandError("the start-up deck needs the corner's vdd")
+        lines = body + [line.replace("{middle}", f"{vdd / 2:g}") for line in START_LINES]
     return "\n".join(lines) + "\n"
 
 
@@ -164,19 +170,22 @@ def main():
             print(f"band{band}_{key} = {value:.6g}", flush=True)
         ranges[band] = (rows["tank_fmin_ghz"] * 1e9, rows["tank_fmax_ghz"] * 1e9)
 
+    band, margins = choose_band(ranges)
+    print(f"band_chosen = {band}")
+    print(f"band_margin_pct = {100 * margins[band]:.6g}")
+    print(f"tank_fmin_ghz = {ranges[band][0] / 1e9:.6g}")
+    print(f"tank_fmax_ghz = {ranges[band][1] / 1e9:.6g}", flush=True)
+
+    # START-UP
+    for band in BANDS:
+        band_dir = run_dir / f"band{band}"
         start_deck = band_dir / "tank_band_start.cir"
-        start_deck.write_text(band_deck(ROOT / bench_tank.DECK, band * vdd, start_up=True))
+        start_deck.write_text(band_deck(ROOT / bench_tank.DECK, band * vdd, start_up=True, vdd=vdd))
         gains = [start_up(band_dir, band, vtune, start_deck) for vtune in (0, "{vdd}")]
         weakest = min(gains, key=lambda gain: gain["gain"])
         print(f"band{band}_start_gain = {weakest['gain']:.6g}", flush=True)
         print(f"band{band}_start_resonance_ghz = {weakest['resonance_hz'] / 1e9:.6g}", flush=True)
         print(f"band{band}_start_loss_ms = {weakest['loss_s'] * 1e3:.6g}", flush=True)
-
-    band, margins = choose_band(ranges)
-    print(f"band_chosen = {band}")
-    print(f"band_margin_pct = {100 * margins[band]:.6g}")
-    print(f"tank_fmin_ghz = {ranges[band][0] / 1e9:.6g}")
-    print(f"tank_fmax_ghz = {ranges[band][1] / 1e9:.6g}")
     return 0
 
 

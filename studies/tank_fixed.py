@@ -91,7 +91,8 @@ def main(argv):
     cell_text = simulate.subckt_text(arguments.cell)
     lscale = simulate.corner_param("lscale")
     rscale = simulate.corner_param("rscale")
-    template = tank_band.band_deck(ROOT / bench_tank.DECK, 0.0, start_up=True)
+    vdd = simulate.corner_param("vdd")
+    template = tank_band.band_deck(ROOT / bench_tank.DECK, 0.0, start_up=True, vdd=vdd)
 
     # FIXED PART
     cut = run_dir / "tank_cut.sp"
@@ -109,8 +110,7 @@ def main(argv):
     sized.write_text(variant(cell_text, "tank_sized" if arguments.cell == "tank" else "tank_band_sized",
                              arguments.pair, None))
     cell = "tank_sized" if arguments.cell == "tank" else "tank_band_sized"
-    start_template = tank_band.band_deck(ROOT / bench_tank.DECK, arguments.band * simulate.corner_param("vdd"),
-                                         start_up=True)
+    start_template = tank_band.band_deck(ROOT / bench_tank.DECK, arguments.band * vdd, start_up=True, vdd=vdd)
     deck = run_dir / "start_all.cir"
     deck.write_text(case_deck(start_template, cell, (), False).replace(
         "* SMALL SIGNAL AT THE COMMON MODE", f".include {sized}\n* SMALL SIGNAL AT THE COMMON MODE", 1))

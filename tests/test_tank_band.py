@@ -106,7 +106,10 @@ def test_band_deck_puts_the_banded_tank_in_place():
 
 
 def test_start_up_deck_has_no_transient():
-    deck = tank_band.band_deck(ROOT / "benches" / "tank.cir", 0.0, start_up=True)
+    deck = tank_band.band_deck(ROOT / "benches" / "tank.cir", 0.0, start_up=True, vdd=0.7)
+    assert ".nodeset v(ckp)=0.35 v(ckn)=0.35" in deck
+    with pytest.raises(tank_band.BandError):
+        tank_band.band_deck(ROOT / "benches" / "tank.cir", 0.0, start_up=True)
     lines = [line.strip().lower() for line in deck.splitlines()]
     assert not any(line.startswith((".tran", ".ic")) for line in lines)
     assert lines.count(".control") == 1
