@@ -40,6 +40,7 @@ START_LINES = [
     ".end",
 ]
 ADMITTANCE_FILE = "tank_admittance.txt"
+OPTRAN = "optran 0 0 0 1p 2n 0"
 
 
 class BandError(RuntimeError):
@@ -108,12 +109,31 @@ def loop_gain(frequency, conductance, susceptance, gm_n, gm_p, near_hz=TARGET_HZ
 
 
 def start_up(run_dir, band, vtune, deck):
+    """Loop gain at one vtune. Where Newton finds no operating point, the run is made again from a
+    2 ns pseudo-transient at a 1 ps step, because the divider's balanced latches defeat gmin and
+    source stepping at some corners; the result then carries optran = 1."""
     name = f"start_b{band}_{str(vtune).strip('{}')}"
-    run_dir = Path(run_dir) / name
-    figures, _ = simulate.run_deck(deck, run_dir, params={"vtune": vtune, "wire_tank": 2}, name=name,
-                                   expect=("pair_gm_n", "pair_gm_p"))
-    frequency, conductance, susceptance = read_admittance(run_dir / ADMITTANCE_FILE)
-    return loop_gain(frequency, conductance, susceptance, figures["pair_gm_n"], figures["pair_gm_p"])
+    folder = Path(run_dir) / name
+    try:
+        figures, _ = simulate.run_deck(deck, folder, params={"vtune": vtune, "wire_tank": 2}, name=name,
+                                       expect=("pair_gm_n", "pair_gm_p"))
+        optran = 0
+    except simulate.SimulationError as error:
+        print(f"{name}: no operating point by Newton ({error}), trying a pseudo-transient", file=sys.stderr)
+        text = Path(deck).read_text()
+        if text.count("\nop\n") != 1:
+            raise BandError(f"{deck} holds no single op line") from error
+        retry = Path(deck).with_name(Path(deck).stem + "_optran.cir")
+        retry.write_text(text.replace("\nop\n", f"\n{OPTRAN}\nop\n"))
+        name += "_optran"
+        folder = Path(run_dir) / name
+        figures, _ = simulate.run_deck(retry, folder, params={"vtune": vtune, "wire_tank": 2}, name=name,
+                                       expect=("pair_gm_n", "pair_gm_p"))
+        optran = 1
+    frequency, conductance, susceptance = read_admittance(folder / ADMITTANCE_FILE)
+    result = loop_gain(frequency, conductance, susceptance, figures["pair_gm_n"], figures["pair_gm_p"])
+    result["optran"] = optran
+    return result
 
 
 def read_admittance(path):
@@ -154,11 +174,15 @@ def choose_band(ranges, target_hz=TARGET_HZ):
 
 # STUDY
 
-def main():
+def main(argv):
+    start_only = argv == ["--start-only"]
+    if argv and not start_only:
+        print("usage: tank_band.py [--start-only]", file=sys.stderr)
+        return 2
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/tank_band"))
     vdd = simulate.corner_param("vdd")
     ranges = {}
-    for band in BANDS:
+    for band in () if start_only else BANDS:
         band_dir = run_dir / f"band{band}"
         band_dir.mkdir(parents=True, exist_ok=True)
         deck = band_dir / "tank_band.cir"
@@ -170,15 +194,17 @@ def main():
             print(f"band{band}_{key} = {value:.6g}", flush=True)
         ranges[band] = (rows["tank_fmin_ghz"] * 1e9, rows["tank_fmax_ghz"] * 1e9)
 
-    band, margins = choose_band(ranges)
-    print(f"band_chosen = {band}")
-    print(f"band_margin_pct = {100 * margins[band]:.6g}")
-    print(f"tank_fmin_ghz = {ranges[band][0] / 1e9:.6g}")
-    print(f"tank_fmax_ghz = {ranges[band][1] / 1e9:.6g}", flush=True)
+    if not start_only:
+        band, margins = choose_band(ranges)
+        print(f"band_chosen = {band}")
+        print(f"band_margin_pct = {100 * margins[band]:.6g}")
+        print(f"tank_fmin_ghz = {ranges[band][0] / 1e9:.6g}")
+        print(f"tank_fmax_ghz = {ranges[band][1] / 1e9:.6g}", flush=True)
 
     # START-UP
     for band in BANDS:
         band_dir = run_dir / f"band{band}"
+        band_dir.mkdir(parents=True, exist_ok=True)
         start_deck = band_dir / "tank_band_start.cir"
         start_deck.write_text(band_deck(ROOT / bench_tank.DECK, band * vdd, start_up=True, vdd=vdd))
         gains = [start_up(band_dir, band, vtune, start_deck) for vtune in (0, "{vdd}")]
@@ -186,8 +212,9 @@ def main():
         print(f"band{band}_start_gain = {weakest['gain']:.6g}", flush=True)
         print(f"band{band}_start_resonance_ghz = {weakest['resonance_hz'] / 1e9:.6g}", flush=True)
         print(f"band{band}_start_loss_ms = {weakest['loss_s'] * 1e3:.6g}", flush=True)
+        print(f"band{band}_start_optran = {max(gain['optran'] for gain in gains)}", flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -95,21 +95,22 @@ def main(argv):
     template = tank_band.band_deck(ROOT / bench_tank.DECK, 0.0, start_up=True, vdd=vdd)
 
     # FIXED PART
-    cut = run_dir / "tank_cut.sp"
-    cut.write_text(variant(cell_text, "tank_cut", arguments.pair, 1))
+    cut_name = f"{arguments.cell}_cut"
+    cut = run_dir / f"{cut_name}.sp"
+    cut.write_text(variant(cell_text, cut_name, arguments.pair, 1))
     for case, leave_out in CASES.items():
         deck = run_dir / f"fixed_{case}.cir"
-        deck.write_text(case_deck(template, "tank_cut", leave_out, True).replace(
+        deck.write_text(case_deck(template, cut_name, leave_out, True).replace(
             "* SMALL SIGNAL AT THE COMMON MODE", f".include {cut}\n* SMALL SIGNAL AT THE COMMON MODE", 1))
         result = tank_band.start_up(run_dir, f"fixed_{case}", 0, deck)
         fixed = node_capacitance(result["resonance_hz"], 2e-9 * lscale, 10.05 * rscale) - ADDED_F
         print(f"fixed_{case}_ff = {fixed * 1e15:.6g}", flush=True)
+        print(f"fixed_{case}_optran = {result['optran']}", flush=True)
 
     # START-UP WITH THE FULL VARACTOR
-    sized = run_dir / "tank_sized.sp"
-    sized.write_text(variant(cell_text, "tank_sized" if arguments.cell == "tank" else "tank_band_sized",
-                             arguments.pair, None))
-    cell = "tank_sized" if arguments.cell == "tank" else "tank_band_sized"
+    cell = f"{arguments.cell}_sized"
+    sized = run_dir / f"{cell}.sp"
+    sized.write_text(variant(cell_text, cell, arguments.pair, None))
     start_template = tank_band.band_deck(ROOT / bench_tank.DECK, arguments.band * vdd, start_up=True, vdd=vdd)
     deck = run_dir / "start_all.cir"
     deck.write_text(case_deck(start_template, cell, (), False).replace(
@@ -119,6 +120,7 @@ def main(argv):
         name = "low" if vtune == 0 else "high"
         print(f"start_gain_vtune_{name} = {result['gain']:.6g}", flush=True)
         print(f"start_resonance_vtune_{name}_ghz = {result['resonance_hz'] / 1e9:.6g}", flush=True)
+        print(f"start_optran_vtune_{name} = {result['optran']}", flush=True)
     return 0
 
 
