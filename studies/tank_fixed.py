@@ -39,8 +39,9 @@ def node_capacitance(resonance_hz, inductance, resistance):
     return 2 * differential
 
 
-def variant(cell_text, name, pair_fins=None, varactor_fins=None):
-    """A tank subcircuit renamed, with the pair and the varactor resized where asked."""
+def variant(cell_text, name, pair_fins=None, varactor_fins=None, pair_flavour=None):
+    """A tank subcircuit renamed, with the pair and the varactor resized, and the pair's threshold
+    flavour (lvt, slvt) changed, where asked."""
     lines = cell_text.splitlines()
     words = lines[0].split()
     if len(words) < 2 or words[0].lower() != ".subckt":
@@ -53,6 +54,8 @@ def variant(cell_text, name, pair_fins=None, varactor_fins=None):
             if match and fins is not None:
                 lines[index] = pattern.sub(rf"\g<1>{int(fins)}", line)
                 changed[kind] += 1
+            if match and kind == "pair" and pair_flavour is not None:
+                lines[index] = re.sub(r"\b([np]mos)_[a-z]+\b", rf"\g<1>_{pair_flavour}", lines[index], count=1)
     for kind, fins in (("pair", pair_fins), ("varactor", varactor_fins)):
         expected = 4 if kind == "pair" else 2
         if fins is not None and changed[kind] != expected:
@@ -83,6 +86,7 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cell", choices=("tank", "tank_band"), default="tank")
     parser.add_argument("--pair", type=int)
+    parser.add_argument("--flavour", choices=("lvt", "slvt"))
     parser.add_argument("--band", type=int, choices=(0, 1), default=0, help="band level for the start-up runs")
     arguments = parser.parse_args(argv)
 
@@ -97,7 +101,7 @@ def main(argv):
     # FIXED PART
     cut_name = f"{arguments.cell}_cut"
     cut = run_dir / f"{cut_name}.sp"
-    cut.write_text(variant(cell_text, cut_name, arguments.pair, 1))
+    cut.write_text(variant(cell_text, cut_name, arguments.pair, 1, arguments.flavour))
     for case, leave_out in CASES.items():
         deck = run_dir / f"fixed_{case}.cir"
         deck.write_text(case_deck(template, cut_name, leave_out, True).replace(
@@ -110,7 +114,7 @@ def main(argv):
     # START-UP WITH THE FULL VARACTOR
     cell = f"{arguments.cell}_sized"
     sized = run_dir / f"{cell}.sp"
-    sized.write_text(variant(cell_text, cell, arguments.pair, None))
+    sized.write_text(variant(cell_text, cell, arguments.pair, None, arguments.flavour))
     start_template = tank_band.band_deck(ROOT / bench_tank.DECK, arguments.band * vdd, start_up=True, vdd=vdd)
     deck = run_dir / "start_all.cir"
     deck.write_text(case_deck(start_template, cell, (), False).replace(

@@ -31,6 +31,13 @@ def test_variant_resizes_pair_and_varactor():
     assert tank_fixed.variant(text, "tank_same") == text.replace(".subckt tank ", ".subckt tank_same ", 1)
 
 
+def test_variant_changes_the_pair_flavour_alone():
+    text = (ROOT / "spice" / "tank.sp").read_text()
+    fast = tank_fixed.variant(text, "tank_fast", pair_fins=96, pair_flavour="slvt")
+    assert fast.count("nmos_slvt nfin=96") == 2 and fast.count("pmos_slvt nfin=96") == 2
+    assert fast.count("nmos_lvt nfin=8000") == 2
+
+
 def test_variant_refuses_a_cell_without_a_pair():
     with pytest.raises(tank_fixed.FixedError):
         tank_fixed.variant(".subckt other a b\nR1 a b 1k\n.ends\n", "other_cut", pair_fins=100)
