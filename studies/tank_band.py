@@ -40,7 +40,9 @@ START_LINES = [
     ".end",
 ]
 ADMITTANCE_FILE = "tank_admittance.txt"
-OPTRAN = "optran 0 0 0 1p 2n 0"
+BALANCE = 3
+# Loads that start-up runs without divider leave out, by the start of their names
+DIVIDER_GROUP = ("Xdivider", "Xcapture_", "Cw_", "Xedge_")
 
 
 class BandError(RuntimeError):
@@ -109,31 +111,22 @@ def loop_gain(frequency, conductance, susceptance, gm_n, gm_p, near_hz=TARGET_HZ
 
 
 def start_up(run_dir, band, vtune, deck):
-    """Loop gain at one vtune. Where Newton finds no operating point, the run is made again from a
-    2 ns pseudo-transient at a 1 ps step, because the divider's balanced latches defeat gmin and
-    source stepping at some corners; the result then carries optran = 1."""
     name = f"start_b{band}_{str(vtune).strip('{}')}"
     folder = Path(run_dir) / name
-    try:
-        figures, _ = simulate.run_deck(deck, folder, params={"vtune": vtune, "wire_tank": 2}, name=name,
-                                       expect=("pair_gm_n", "pair_gm_p"))
-        optran = 0
-    except simulate.SimulationError as error:
-        print(f"{name}: no operating point by Newton ({error}), trying a pseudo-transient", file=sys.stderr)
-        text = Path(deck).read_text()
-        if text.count("\nop\n") != 1:
-            raise BandError(f"{deck} holds no single op line") from error
-        retry = Path(deck).with_name(Path(deck).stem + "_optran.cir")
-        retry.write_text(text.replace("\nop\n", f"\n{OPTRAN}\nop\n"))
-        name += "_optran"
-        folder = Path(run_dir) / name
-        figures, _ = simulate.run_deck(retry, folder, params={"vtune": vtune, "wire_tank": 2}, name=name,
-                                       expect=("pair_gm_n", "pair_gm_p"))
-        optran = 1
+    figures, _ = simulate.run_deck(deck, folder, params={"vtune": vtune, "wire_tank": 2}, name=name,
+                                   expect=("pair_gm_n", "pair_gm_p"))
+    gm_n, gm_p = figures["pair_gm_n"], figures["pair_gm_p"]
+    check_balance(gm_n, gm_p, name)
     frequency, conductance, susceptance = read_admittance(folder / ADMITTANCE_FILE)
-    result = loop_gain(frequency, conductance, susceptance, figures["pair_gm_n"], figures["pair_gm_p"])
-    result["optran"] = optran
-    return result
+    return loop_gain(frequency, conductance, susceptance, gm_n, gm_p)
+
+
+def check_balance(gm_n, gm_p, name="pair"):
+    """Raises unless both halves of the pair conduct alike. A solution with the tank nodes near a
+    rail is a latched state, not the balance that start-up grows from."""
+    if not (np.isfinite(gm_n) and np.isfinite(gm_p) and gm_n > 0 and gm_p > 0
+            and 1 / BALANCE < gm_p / gm_n < BALANCE):
+        raise BandError(f"{name}: pair gm {gm_n:.3g} S (nmos) and {gm_p:.3g} S (pmos) show no balanced operating point")
 
 
 def read_admittance(path):
@@ -175,9 +168,10 @@ def choose_band(ranges, target_hz=TARGET_HZ):
 # STUDY
 
 def main(argv):
-    start_only = argv == ["--start-only"]
-    if argv and not start_only:
-        print("usage: tank_band.py [--start-only]", file=sys.stderr)
+    start_only = "--start-only" in argv
+    without_divider = "--without-divider" in argv
+    if set(argv) - {"--start-only", "--without-divider"} or (without_divider and not start_only):
+        print("usage: tank_band.py [--start-only [--without-divider]]", file=sys.stderr)
         return 2
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/tank_band"))
     vdd = simulate.corner_param("vdd")
@@ -206,13 +200,15 @@ def main(argv):
         band_dir = run_dir / f"band{band}"
         band_dir.mkdir(parents=True, exist_ok=True)
         start_deck = band_dir / "tank_band_start.cir"
-        start_deck.write_text(band_deck(ROOT / bench_tank.DECK, band * vdd, start_up=True, vdd=vdd))
+        text = band_deck(ROOT / bench_tank.DECK, band * vdd, start_up=True, vdd=vdd)
+        if without_divider:
+            text = "\n".join(line for line in text.splitlines() if not line.startswith(DIVIDER_GROUP)) + "\n"
+        start_deck.write_text(text)
         gains = [start_up(band_dir, band, vtune, start_deck) for vtune in (0, "{vdd}")]
         weakest = min(gains, key=lambda gain: gain["gain"])
         print(f"band{band}_start_gain = {weakest['gain']:.6g}", flush=True)
         print(f"band{band}_start_resonance_ghz = {weakest['resonance_hz'] / 1e9:.6g}", flush=True)
         print(f"band{band}_start_loss_ms = {weakest['loss_s'] * 1e3:.6g}", flush=True)
-        print(f"band{band}_start_optran = {max(gain['optran'] for gain in gains)}", flush=True)
     return 0
 
 

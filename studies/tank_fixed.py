@@ -109,7 +109,6 @@ def main(argv):
         result = tank_band.start_up(run_dir, f"fixed_{case}", 0, deck)
         fixed = node_capacitance(result["resonance_hz"], 2e-9 * lscale, 10.05 * rscale) - ADDED_F
         print(f"fixed_{case}_ff = {fixed * 1e15:.6g}", flush=True)
-        print(f"fixed_{case}_optran = {result['optran']}", flush=True)
 
     # START-UP WITH THE FULL VARACTOR
     cell = f"{arguments.cell}_sized"
@@ -124,7 +123,6 @@ def main(argv):
         name = "low" if vtune == 0 else "high"
         print(f"start_gain_vtune_{name} = {result['gain']:.6g}", flush=True)
         print(f"start_resonance_vtune_{name}_ghz = {result['resonance_hz'] / 1e9:.6g}", flush=True)
-        print(f"start_optran_vtune_{name} = {result['optran']}", flush=True)
     return 0
 
 

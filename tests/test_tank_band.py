@@ -139,3 +139,13 @@ def test_read_admittance_refuses_a_garbled_file(tmp_path):
         tank_band.read_admittance(path)
     with pytest.raises(FileNotFoundError):
         tank_band.read_admittance(tmp_path / "absent.txt")
+
+
+def test_balance_refuses_a_latched_pair_in_either_order():
+    tank_band.check_balance(6.7e-3, 5.1e-3)
+    with pytest.raises(tank_band.BandError):
+        tank_band.check_balance(1.47e-3, 1.2e-6)
+    with pytest.raises(tank_band.BandError):
+        tank_band.check_balance(1.2e-6, 1.47e-3)
+    with pytest.raises(tank_band.BandError):
+        tank_band.check_balance(float("nan"), 5.1e-3)
