@@ -13,13 +13,13 @@ Np2 ckn ckp vdd vdd pmos_lvt nfin=140
 
 * VARACTOR
 Rtune vtune vt {1k*rscale}
-Nv1 vt ckp vt vss nmos_lvt nfin=6400              $ 80% of the single-band varactor, so band 0 reaches 8.0 GHz on slow passives and fast devices
+Nv1 vt ckp vt vss nmos_lvt nfin=6400              $ 80% of the single-band varactor, so band low reaches 8.0 GHz on fast devices with slow passives
 Nv2 vt ckn vt vss nmos_lvt nfin=6400
 
 * BAND CAPACITORS
 * With band high the switch grounds both plates differentially and the capacitors join the tank.
 * With band low the plates are lifted to vdd, so the switch stays off over the whole swing.
-Cb1 ckp bp {120f*cscale}                          $ 8.0 GHz inside band 1 on fast passives and slow devices at cscale 0.85
+Cb1 ckp bp {120f*cscale}                          $ band high reaches 8.0 GHz on slow devices with fast passives at cscale 0.85
 Cb2 ckn bn {120f*cscale}
 Nsw bp band bn vss nmos_lvt nfin=800              $ 9 ohm at the slow corner, capacitor branch Q near 35
 Nbd1 bp band vss vss nmos_lvt nfin=4              $ sets the plates at 0 V when on

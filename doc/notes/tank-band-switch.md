@@ -31,12 +31,23 @@ Runs of studies/tank_band.toml, bench band, one corner a run, with `CODAT_WORKER
 | tt | 7.642 to 9.371 | RESULT | low | 4.5 % | 0.750 | 0.732, -0.044 | 1.07 | RESULT |
 | ss | 7.832 to 9.387 | 6.742 to 7.663 | low | 2.1 % | 0.685 | 0.682, -0.033 | 0.81 | 4.14 / 3.28 |
 | ff | 7.327 to 9.284 | 6.749 to 8.186 | low | 8.4 % | 0.808 | 0.778, -0.055 | 1.49 | 6.43 / 5.95 |
-| slow_cold | 7.853 to 9.357 | 6.758 to 7.648 | low | 1.8 % | 0.696 | 0.687, -0.035 | 0.76 | RESULT |
+| slow_cold | 7.853 to 9.357 | 6.758 to 7.648 | low | 1.8 % | 0.696 | 0.687, -0.035 | 0.76 | not run |
 | fast_hot_low | 7.626 to 9.577 | 6.980 to 8.385 | low | 4.7 % | 0.715 | 0.696, -0.045 | 1.20 | 5.28 / 4.79 |
 | slow_fast_passives | 8.790 to 10.591 | 7.833 to 9.029 | high | 2.1 % | 0.670 | 0.672, -0.023 | 0.84 | 4.55 / 3.84 |
-| fast_slow_passives | 6.499 to 8.159 | 5.837 to 6.955 | low | 2.0 % | 0.799 | 0.776, -0.051 | 1.55 | RESULT |
+| fast_slow_passives | 6.499 to 8.159 | 5.837 to 6.955 | low | 2.0 % | 0.799 | 0.776, -0.051 | 1.55 | not run |
 
-The ranges of slow_fast_passives and ss are from commit a3b95f1, those of ff, slow_cold, fast_hot_low and fast_slow_passives from commit db56a11, which differs only in running the start-up cases after both bands' ranges and from the tank nodes at mid-supply. The start-up gains at ss and slow_fast_passives are from commit a3b95f1 (the same bench at commit 4eaca35 gave 4.14 and 3.28 again at ss), and those at ff and fast_hot_low from commit db56a11. At slow_cold and fast_slow_passives, and at tt in a run that stopped before band high, Newton found no operating point for the start-up case with every load on, because the divider's latches sit balanced with their clock at the common mode. The study now falls back to a 2 ns pseudo-transient at a 1 ps step for such a case and marks its figure (bench band_start at commit c238117, `CODAT_WORKERS=1 signoff sim studies/tank_band.toml band_start --corner CORNER --out DIR`).
+The ranges of slow_fast_passives and ss are from commit a3b95f1, those of ff, slow_cold, fast_hot_low and fast_slow_passives from commit db56a11, which differs only in running the start-up cases after both bands' ranges and from the tank nodes at mid-supply. The start-up gains at ss and slow_fast_passives are from commit a3b95f1 (the same bench at commit 4eaca35 gave 4.14 and 3.28 again at ss), and those at ff and fast_hot_low from commit db56a11. At slow_cold and fast_slow_passives, and at tt, Newton found no operating point for the start-up case with every load on, so the start-up gain with every load is not known there. The divider's latches sit balanced with their clock at the common mode, and the case converges once the divider, its capture clock path and the edge samplers are left out. A pseudo-transient operating point was tried at slow_cold and was rejected, because it settled in a latched state with the pmos devices of the pair cut off (pmos gm of 1.2 uS against 1.5 mS for the nmos). The study now refuses such a state.
+
+Start-up gain without the divider, its capture clock path and the edge samplers (bench band_start_without_divider at commit 520f409, `CODAT_WORKERS=1 signoff sim studies/tank_band.toml band_start_without_divider --corner CORNER --out DIR`):
+
+| corner | band low | band high | with every load, band low / high |
+|---|---|---|---|
+| ss | 4.67 | 3.59 | 4.14 / 3.28 |
+| tt | 6.10 | 5.16 | not run |
+| slow_cold | 5.15 | 3.92 | not run |
+| fast_slow_passives | 6.68 | 5.81 | not run |
+
+At the slow corner the left-out group costs 11 % of the gain at band low and 9 % at band high. Scaled by the same share, slow_cold would keep about 4.6 at band low, its chosen band, but that figure is an estimate. The same bench at slow_fast_passives stopped because band low's resonance at vtune = vdd lies above the 11 GHz end of the sweep without those loads. That corner's gains with every load on are in the table above.
 
 With the band chosen, 8.0 GHz lies inside the varactor range at the three locked corners and at the four crossed ones. The study itself prints the band with the wider margin, which differs from the power-up rule only at fast_hot_low, where both bands reach (band low by 4.7 %, band high by 4.8 %). The tank rows (lowest frequency at most 8.0 GHz, highest at least 8.0 GHz, in the chosen band) hold at every corner run. In the chosen band the differential peak stays within 2.5 % of the single-band tank's and the current within 5 % (single-band figures in Crossed corners, section Block figures). The start-up gain at the slow corner rises from 3.81 to 4.14, because the smaller varactor loses less. Band high costs gain through the lower frequency, since the inductor's parallel resistance falls with the square of frequency, and it is used only with fast passives, where it keeps 3.84.
 
