@@ -28,7 +28,7 @@ Runs of studies/tank_band.toml, bench band, one corner a run, with `CODAT_WORKER
 
 | corner | band low (GHz) | band high (GHz) | band by the power-up rule | margin | differential peak (V) | node max, min (V) | current (mA) | start-up gain, band low / high |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.642 to 9.371 | RESULT | low | 4.5 % | 0.750 | 0.732, -0.044 | 1.07 | RESULT |
+| tt | 7.642 to 9.371 | 6.811 to 7.952 | low | 4.5 % | 0.750 | 0.732, -0.044 | 1.07 | not run |
 | ss | 7.832 to 9.387 | 6.742 to 7.663 | low | 2.1 % | 0.685 | 0.682, -0.033 | 0.81 | 4.14 / 3.28 |
 | ff | 7.327 to 9.284 | 6.749 to 8.186 | low | 8.4 % | 0.808 | 0.778, -0.055 | 1.49 | 6.43 / 5.95 |
 | slow_cold | 7.853 to 9.357 | 6.758 to 7.648 | low | 1.8 % | 0.696 | 0.687, -0.035 | 0.76 | not run |
@@ -36,7 +36,7 @@ Runs of studies/tank_band.toml, bench band, one corner a run, with `CODAT_WORKER
 | slow_fast_passives | 8.790 to 10.591 | 7.833 to 9.029 | high | 2.1 % | 0.670 | 0.672, -0.023 | 0.84 | 4.55 / 3.84 |
 | fast_slow_passives | 6.499 to 8.159 | 5.837 to 6.955 | low | 2.0 % | 0.799 | 0.776, -0.051 | 1.55 | not run |
 
-The ranges of slow_fast_passives and ss are from commit a3b95f1, those of ff, slow_cold, fast_hot_low and fast_slow_passives from commit db56a11, which differs only in running the start-up cases after both bands' ranges and from the tank nodes at mid-supply. The start-up gains at ss and slow_fast_passives are from commit a3b95f1 (the same bench at commit 4eaca35 gave 4.14 and 3.28 again at ss), and those at ff and fast_hot_low from commit db56a11. At slow_cold and fast_slow_passives, and at tt, Newton found no operating point for the start-up case with every load on, so the start-up gain with every load is not known there. The divider's latches sit balanced with their clock at the common mode, and the case converges once the divider, its capture clock path and the edge samplers are left out. A pseudo-transient operating point was tried at slow_cold and was rejected, because it settled in a latched state with the pmos devices of the pair cut off (pmos gm of 1.2 uS against 1.5 mS for the nmos). The study now refuses such a state.
+The ranges of slow_fast_passives and ss are from commit a3b95f1, those of ff, slow_cold, fast_hot_low and fast_slow_passives from commit db56a11, and those of tt from commit 4f98401 (band low as at commit a3b95f1 to the last digit). The later commits change only the start-up runs (their order after both bands' ranges, their start from the tank nodes at mid-supply and their checks). The start-up gains at ss and slow_fast_passives are from commit a3b95f1 (the same bench at commit 4eaca35 gave 4.14 and 3.28 again at ss), and those at ff and fast_hot_low from commit db56a11. At slow_cold and fast_slow_passives, and at tt, Newton found no operating point for the start-up case with every load on, so the start-up gain with every load is not known there. The divider's latches sit balanced with their clock at the common mode, and the case converges once the divider, its capture clock path and the edge samplers are left out. A pseudo-transient operating point was tried at slow_cold and was rejected, because it settled in a latched state with the pmos devices of the pair cut off (pmos gm of 1.2 uS against 1.5 mS for the nmos). The study now refuses such a state.
 
 Start-up gain without the divider, its capture clock path and the edge samplers (bench band_start_without_divider at commit 520f409, `CODAT_WORKERS=1 signoff sim studies/tank_band.toml band_start_without_divider --corner CORNER --out DIR`):
 
