@@ -33,7 +33,7 @@ The loads are set by the architecture. The final mux's clock devices, the two re
 
 ## Attempts to shrink the fixed part
 
-Each attempt resizes the pair of the banded tank (6400-fin varactor, band capacitors off at band low, design note on the tank band switch) and measures the fixed part as above and the start-up gain at the operating point, at the weaker vtune end (0 V). The banded tank at band low carries 8.2 fF a node of switch capacitance more than the tank (116.8 fF against 108.6 fF at the slow corner). Start-up is checked at the slow corner at band low and on slow devices with fast passives at band high, the two cases with the least gain.
+Each attempt resizes the pair of the banded tank (6400-fin varactor, band capacitors off at band low, design note on the tank band switch) and measures the fixed part as above and the start-up gain at the operating point, at the weaker vtune end (0 V). The banded tank at band low carries 8.2 fF a node of switch capacitance more than the tank (116.8 fF against 108.6 fF at the slow corner). Start-up is checked at the slow corner at band low and on slow devices with fast passives at band high, the two cases with the least gain in the band that each corner uses.
 
 | attempt | pair | fixed part, slow, all loads | fixed part, slow, tank alone | start-up gain, slow, band low | start-up gain, slow devices with fast passives, band high | outcome |
 |---|---|---|---|---|---|---|
