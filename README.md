@@ -88,7 +88,7 @@ At the fast corner B's flip lies 20 codes above A's, against the plan's 16 plus 
 
 ## Studies
 
-Four studies run outside CI, each from a make target, and write a table in doc/ that names its runs.
+Six studies run outside CI. The first four run from a make target and write a table in doc/ that names its runs, and the last two are run with `signoff sim` on their own configurations, and their notes name their runs.
 
 - Wire study (`make wire-study`, doc/wire_study.md). With every wire doubled (wire_tank = 2 and
   wire_local = 2), the lane at the slow and fast corners still sends 1027 and 1026 bits without
@@ -110,13 +110,28 @@ Four studies run outside CI, each from a make target, and write a table in doc/ 
   typical the free-running tank wanders 18.5 ps (100 MHz sine) and 35.5 ps (1 Gb/s PRBS square) peak to
   peak against a fitted clock. The lane still sends 1027 bits without error, but the far-end eye on
   the fitted clock narrows from 0.93 to 0.68 and 0.41 UI, below the specification's 0.55 UI for the
-  PRBS case. The tank needs a quiet supply of its own.
+  PRBS case. The tank needs a quiet supply of its own. A regulator of the tank's own
+  (spice/tank_supply.sp, 0.9 x vdd with 200 pF, `make supply-ripple-regulated`, design notes on the
+  tank supply regulator) brings the tank's wander on the PRBS ripple to 6.4 ps and the far-end eye on
+  the fitted clock to 0.86 UI in the study's lane case at typical (schematic, commit c96602f of the
+  study). It is not in the lane yet, because the tuning, even-odd and tank benches have not run on the
+  regulated tank at every corner.
 - Aggressor phase sweep (`make aggressor-sweep`, doc/aggressor_sweep.md). With both aggressors' bits
   moved together over one UI in steps of 1/16 UI, the model's eye on the sign-off run of commit
   e0361ef (an estimate at 1e-12, 0.5 ps rms jitter and 1 mV rms noise) keeps the width of phase 0 at
   every corner, and its height at the worst phase is 0.2 to 0.6 mV below phase 0 (197.3, 148.3 and
   238.3 mV at typical, slow and fast). The bench's phase 0 is therefore a fair stand-in for the
   worst phase.
+- Tank band switch (studies/tank_band.toml, design note on the tank band switch). A tank with a
+  6400-fin varactor and a switched 120 fF a node (spice/tank_band.sp) reaches 8.0 GHz with the band
+  chosen per corner at the three locked and the four crossed corners on the tank bench (schematic),
+  with at least 1.8 % of range to spare. It is not in the lane yet (band bit, power-up check, lane
+  and even-odd runs). The same study splits the tank's fixed capacitance by load (studies/tank_fixed.py),
+  which puts its floor near 103 fF at the slow corner against the plan's 100 fF.
+- Edge sampler offset (studies/sampler_offset.toml, note on the edge sampler offset attempts). A
+  sampler with a 288-fin input pair and an slvt latch pair (studies/edge_sampler_wide.sp) gives 4.13
+  to 4.76 mV rms on five fixed seeds at the three corners on its own bench (schematic), against 5.0 to
+  5.7 mV for the sampler in the lane. The blocks and lane benches have not run on it.
 
 ## Operation
 
