@@ -63,3 +63,21 @@ The interpolator's base tails now carry more than 16 units (note on the interpol
 With 45 fF and the base tails at 2.12 kohm the fast corner's least step was -0.60 ps, so the base tails went down to 2.04 kohm with the capacitors. The chain deck on the new divider moved each captured flip by 5 to 6 codes modulo a tank period (79.5 and 95.5 at the slow corner, 93.5 and 112.5 at the fast corner), which the training's span of plus or minus 18 codes around code 92 still holds, and the capture flip-flops kept 49.3 and 55.6 ps of setup or hold.
 
 In the CI run of commit 68fb7be, which carried this change, the vote scan of the blocks bench at the slow corner stopped with a time step too small at the capture flip-flop of stream A (xlane.xcapture_a.n_m2_d, 9.39 ns into the run), so the blocks bench gave no figure at that corner. The capture clock of stream A comes from the master buffer whose loads were raised. The change is not adopted: the divider keeps 70 fF and 4 kohm, and the base tails stay at 2.12 kohm. A fix needs the capture path to simulate cleanly with the faster master edge first.
+
+## Third attempt, on the chain deck's Sparse rerun
+
+The stop of the second attempt's vote scan is a KLU failure that Sparse 1.3 runs through (note on the chain deck solver), and a chain bench that runs such a deck again on Sparse 1.3 was written and tested in a working copy. We ran the second attempt's values again on top of that change (45 fF on I and Q, master buffer loads of 4.4 kohm, base tails of 2.04 kohm), on the clock bench at the three corners (schematic, commit 22c661c with the chain solver change of commit 50390a7 and these values in a working copy, `CODAT_WORKERS=1 signoff sim signoff/codat.toml clock --corner C`).
+
+Every clock row is met at every corner, and each figure equals the second attempt's to the digits given there.
+
+| figure | limit | slow | typical | fast |
+|---|---|---|---|---|
+| divider swing | at least 0.33 V | 0.334 V | 0.408 V | 0.455 V |
+| interpolator largest step | at most 8 ps (slow) | 6.82 ps | 6.74 ps | 6.24 ps |
+| interpolator least step | at least 0 | 3.44 ps | 3.15 ps | 0.60 ps |
+| interpolator range | at least 125 ps (slow) | 493.0 ps | 493.2 ps | 499.0 ps |
+| divider rise, 20 to 80 % | | 83.8 ps | 74.1 ps | 58.7 ps |
+
+The tank's tuning range at the slow corner (7.32 to 8.95 GHz) equals the sign-off run's, because the tank deck does not reach the divider. The stopped scan deck of the second attempt passed its stop on Sparse 1.3 and reached 10 ns (note on the chain deck solver).
+
+The chain step alone at the slow corner (steps chain_tune divider interpolator chain of the blocks bench, same working copy) ran through on KLU, with captured flips at 79.5 and 95.5, as in the second attempt, and 49.33 ps of capture margin against the 25 ps of the capture timing row. The whole blocks bench at the slow corner, with the training and vote scan on this divider, was not run, so the training lock and scan flip rows, and the driver and model rows at that corner, are not known for it. The change is not adopted until that bench has run at the slow corner. The divider keeps 70 fF and 4 kohm, and the base tails stay at 2.12 kohm.
