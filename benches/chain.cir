@@ -47,6 +47,9 @@ Rterm pad_p pad_n {100*rscale}
 * The tank starts from a differential kick and the divider's first latches from a small offset.
 .ic v(xlane.ckp)=0.36 v(xlane.ckn)=0.30 v(xlane.vbn)=0.42 v(xlane.xdiv.m1_p)=0.60 v(xlane.xdiv.m1_n)=0.30 v(xlane.xdiv.m2_p)=0.60 v(xlane.xdiv.m2_n)=0.30
 
+* SOLVER
+* Where KLU stops with a time step too small, the bench runs the deck again on Sparse 1.3 (note on
+* the chain deck solver).
 .option klu
 
 .save v(xlane.ckp) v(xlane.ckn) v(xlane.ma_p) v(xlane.ma_n) v(xlane.mb_p) v(xlane.mb_n) v(xlane.edge_a) v(xlane.edge_b)

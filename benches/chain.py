@@ -1,5 +1,6 @@
 """Chain deck: absolute timing of the clock path, captured edge votes, flip codes and capture timing."""
 
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -388,7 +389,15 @@ def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, starts, stop)
     lines += codes.schedule_sources("b", [code % codes.CODES for code in codes_b], starts)
     (run_dir / CODES_FILE).write_text("\n".join(lines) + "\n")
     (run_dir / STREAMS_FILE).write_text("\n".join(stream_lines(*shifts)) + "\n")
-    simulate.run_deck(DECK, run_dir, params={"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}"}, name=name)
+    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}"}
+    try:
+        simulate.run_deck(DECK, run_dir, params=params, name=name)
+    except simulate.TimestepTooSmall as error:
+        # KLU refactors on the pivots of its first time point, and that factorization can stop
+        # converging while a capture flop switches. Sparse 1.3 runs the same deck through with the
+        # same figures, at about twice the CPU time.
+        print(f"{name}: {error}, run again on Sparse 1.3", file=sys.stderr, flush=True)
+        simulate.run_deck(DECK, run_dir, params=params, name=f"{name}_sparse", sparse=True)
     (run_dir / WAVE_FILE).rename(run_dir / f"{name}.txt")
     return read_wave(run_dir / f"{name}.txt")
 

@@ -26,6 +26,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class TimestepTooSmall(SimulationError):
+    pass
+
+
 # DECKS RUN
 # Each run's template and wrapped deck are noted, so that a stored step can be checked against the
 # decks and subcircuits that it really used.
@@ -158,6 +162,21 @@ def subckt_text(name):
     raise SimulationError(f"subcircuit {name} in {netlist} has no .ends of its own")
 
 
+# SOLVER
+
+KLU_OPTION = re.compile(r"^\s*\.options?\s+klu\s*$", re.IGNORECASE)
+
+
+def on_sparse(deck_text):
+    """The deck without its .option klu line, so that ngspice solves it with Sparse 1.3."""
+    lines = deck_text.splitlines()
+    found = [index for index, line in enumerate(lines) if KLU_OPTION.match(line)]
+    if len(found) != 1:
+        raise SimulationError(f"a deck run on Sparse 1.3 must set .option klu once, not {len(found)} times")
+    del lines[found[0]]
+    return "\n".join(lines) + "\n"
+
+
 # LOG CHECKS
 
 FAILED_MEASURE = (
@@ -209,8 +228,11 @@ def check_log(log_text, source, expect=(), may_fail=(), repeated=()):
     return figures
 
 
-def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repeated=()):
-    """Runs the deck in run_dir and returns (figures, log text), after the checks of check_log."""
+def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repeated=(), sparse=False):
+    """Runs the deck in run_dir and returns (figures, log text), after the checks of check_log.
+
+    With sparse, the deck's .option klu line is left out. A run that stops with a time step too
+    small raises TimestepTooSmall, whatever the exit code."""
     header, netlist = corner_files()
     deck = Path(deck)
     if not deck.is_absolute():
@@ -219,7 +241,8 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
     run_dir.mkdir(parents=True, exist_ok=True)
     stem = name or deck.stem
     wrapped = run_dir / f"{stem}.cir"
-    wrapped.write_text(wrap(deck.read_text(), header, netlist, params or {}))
+    text = on_sparse(deck.read_text()) if sparse else deck.read_text()
+    wrapped.write_text(wrap(text, header, netlist, params or {}))
     note_deck(deck, wrapped)
     log_path = run_dir / f"{stem}.log"
     with open(log_path, "w") as log:
@@ -227,6 +250,8 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                 env=os.environ | {"OMP_NUM_THREADS": "1"})
     log_text = log_path.read_text(errors="replace")
+    if "timestep too small" in log_text.lower():
+        raise TimestepTooSmall(f"'timestep too small' in {log_path}")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {wrapped}")
     figures = check_log(log_text, log_path, expect, may_fail, repeated)

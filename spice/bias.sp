@@ -1,8 +1,8 @@
 .subckt bias vbn vdd vss
 
 * REFERENCE
-Rref vdd vbn {1.4k*rscale}                      $ 0.2 mA at typical, current scales as 1/R so I x R tracks
-Nref vbn vbn vss vss nmos_lvt nfin=16           $ 12.5 uA a fin at 0.42 V, so a tail of nfin N carries N x 12.5 uA
+Rref vdd vbn {5.6k*rscale}                      $ 50 uA at typical, current scales as 1/R so I x R tracks
+Nref vbn vbn vss vss nmos_lvt nfin=4            $ mirror unit, a tail of nfin N carries N/4 x Iref
 
 * DECOUPLING
 Cdec vbn vss {200f*cscale}                      $ holds vbn against kickback from switching tails

@@ -9,7 +9,7 @@ Nm1h1 m1_n m1_p m1_sh vss nmos_slvt nfin=32     $ regenerates through the half-c
 Nm1h2 m1_p m1_n m1_sh vss nmos_slvt nfin=32
 Nm1c1 m1_st ckp m1_t vss nmos_slvt nfin=48      $ keeps the tail node above 0.1 V at the tank crossing
 Nm1c2 m1_sh ckn m1_t vss nmos_slvt nfin=48
-Nm1t m1_t vbn vss vss nmos_lvt nfin=32          $ 400 uA at typical
+Nm1t m1_t vbn vss vss nmos_lvt nfin=32          $ 8 x Iref
 
 * FIRST STAGE SLAVE
 Rs1a vdd h_n {1400*rscale}                      $ 0.4 V swing
@@ -20,7 +20,7 @@ Ns1h1 h_n h_p s1_sh vss nmos_slvt nfin=32       $ regenerates through the half-c
 Ns1h2 h_p h_n s1_sh vss nmos_slvt nfin=32
 Ns1c1 s1_st ckn s1_t vss nmos_slvt nfin=48      $ keeps the tail node above 0.1 V at the tank crossing
 Ns1c2 s1_sh ckp s1_t vss nmos_slvt nfin=48
-Ns1t s1_t vbn vss vss nmos_lvt nfin=32          $ 400 uA at typical
+Ns1t s1_t vbn vss vss nmos_lvt nfin=32          $ 8 x Iref
 
 * SECOND STAGE MASTER
 Rm2a vdd m2_n {1600*rscale}                     $ 0.38 V swing at the slow corner so the buffers steer fully
@@ -31,7 +31,7 @@ Nm2h1 m2_n m2_p m2_sh vss nmos_slvt nfin=24     $ loop gain above 1 at the slow 
 Nm2h2 m2_p m2_n m2_sh vss nmos_slvt nfin=24
 Nm2c1 m2_st m1_p m2_t vss nmos_slvt nfin=32     $ switch, triode at the CML high level
 Nm2c2 m2_sh m1_n m2_t vss nmos_slvt nfin=32
-Nm2t m2_t vbn vss vss nmos_lvt nfin=24          $ 300 uA at typical
+Nm2t m2_t vbn vss vss nmos_lvt nfin=24          $ 6 x Iref
 
 * SECOND STAGE SLAVE
 Rs2a vdd s2_n {1600*rscale}                     $ 0.38 V swing at the slow corner so the buffers steer fully
@@ -42,7 +42,7 @@ Ns2h1 s2_n s2_p s2_sh vss nmos_slvt nfin=24     $ loop gain above 1 at the slow 
 Ns2h2 s2_p s2_n s2_sh vss nmos_slvt nfin=24
 Ns2c1 s2_st m1_n s2_t vss nmos_slvt nfin=32     $ switch, triode at the CML high level
 Ns2c2 s2_sh m1_p s2_t vss nmos_slvt nfin=32
-Ns2t s2_t vbn vss vss nmos_lvt nfin=24          $ 300 uA at typical
+Ns2t s2_t vbn vss vss nmos_lvt nfin=24          $ 6 x Iref
 
 * I OUTPUT BUFFER
 * The buffers keep the filter capacitors off the latches. The capacitors stretch the edges toward a
@@ -51,7 +51,7 @@ Rbia vdd i_n {1400*rscale}                      $ 0.31 V filtered swing at the s
 Rbib vdd i_p {1400*rscale}
 Nbi1 i_n m2_p bi_s vss nmos_slvt nfin=24        $ low on-resistance, output reaches 0.25 V
 Nbi2 i_p m2_n bi_s vss nmos_slvt nfin=24
-Nbit bi_s vbn vss vss nmos_lvt nfin=40          $ 500 uA at typical
+Nbit bi_s vbn vss vss nmos_lvt nfin=40          $ 10 x Iref
 Cbi1 i_p vss {70f*cscale}                       $ 87 ps 20 to 80 % at the fast corner
 Cbi2 i_n vss {70f*cscale}
 
@@ -60,7 +60,7 @@ Rbqa vdd q_n {1400*rscale}                      $ 0.31 V filtered swing at the s
 Rbqb vdd q_p {1400*rscale}
 Nbq1 q_n s2_p bq_s vss nmos_slvt nfin=24        $ low on-resistance, output reaches 0.25 V
 Nbq2 q_p s2_n bq_s vss nmos_slvt nfin=24
-Nbqt bq_s vbn vss vss nmos_lvt nfin=40          $ 500 uA at typical
+Nbqt bq_s vbn vss vss nmos_lvt nfin=40          $ 10 x Iref
 Cbq1 q_p vss {70f*cscale}                       $ 87 ps 20 to 80 % at the fast corner
 Cbq2 q_n vss {70f*cscale}
 
@@ -71,7 +71,7 @@ Rbma vdd m_n {4k*rscale}                        $ 0.35 V swing at the slow corne
 Rbmb vdd m_p {4k*rscale}
 Nbm1 m_n m1_p bm_s vss nmos_slvt nfin=8         $ full steering with the 0.4 V master swing, small load on m1
 Nbm2 m_p m1_n bm_s vss nmos_slvt nfin=8
-Nbmt bm_s vbn vss vss nmos_lvt nfin=8           $ 100 uA at typical
+Nbmt bm_s vbn vss vss nmos_lvt nfin=8           $ 2 x Iref
 
 * TANK WIRES
 Cwt1 ckp vss {2f*wire_tank*cscale}

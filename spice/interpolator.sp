@@ -65,7 +65,7 @@ Noik4 moi_p x_p toik vss nmos_lvt nfin=16
 * against the base so that the steps come out even, because the step pair's lower current
 * raises its source and its gm per ampere and would otherwise crowd the phase into the first
 * codes.
-Noit noi vbn vss vss nmos_lvt nfin=16           $ 200 uA at typical, limits only at the high codes
+Noit noi vbn vss vss nmos_lvt nfin=16           $ 4 x Iref, limits only at the high codes
 Roif toib noi {2.12k*rscale}             $ 16 units and 5 %, so that code 31 stays short of the next quadrant at the fast corner
 Nois0 toik s0 uoi0 vss nmos_lvt nfin=2       $ one unit, two fins to stay well below its resistor
 Rois0 uoi0 noi {74.2k*rscale}          $ graded, see above
@@ -135,7 +135,7 @@ Rcoi1 vdd coi_n {4k*rscale}            $ 0.4 V swing at the full tail, CML high 
 Rcoi2 vdd coi_p {4k*rscale}
 Ncoi1 coi_n moi_p hoi vss nmos_lvt nfin=48        $ weak inversion for the most gain from the mixer's load drop
 Ncoi2 coi_p moi_n hoi vss nmos_lvt nfin=48
-Rcoit hoi vss {4k*rscale}              $ about 100 uA from the mixer's common mode, saves a device
+Rcoit hoi vss {4k*rscale}              $ about 2 x Iref from the mixer's common mode, saves a device
 Rooi1 vdd oi_n {4k*rscale}             $ same as the first stage, now limiting
 Rooi2 vdd oi_p {4k*rscale}
 Nooi1 oi_n coi_p goi vss nmos_lvt nfin=48
@@ -155,7 +155,7 @@ Noqk3 moq_p x_p toqk vss nmos_lvt nfin=16
 Noqk4 moq_p y_p toqk vss nmos_lvt nfin=16
 
 * OQ MIXER WEIGHTS
-Noqt noq vbn vss vss nmos_lvt nfin=16           $ 200 uA at typical, limits only at the high codes
+Noqt noq vbn vss vss nmos_lvt nfin=16           $ 4 x Iref, limits only at the high codes
 Roqf toqb noq {2.12k*rscale}             $ as Roif
 Noqs0 toqk s0 uoq0 vss nmos_lvt nfin=2       $ one unit, two fins to stay well below its resistor
 Roqs0 uoq0 noq {74.2k*rscale}          $ graded, see above
@@ -225,7 +225,7 @@ Rcoq1 vdd coq_n {4k*rscale}            $ 0.4 V swing at the full tail, CML high 
 Rcoq2 vdd coq_p {4k*rscale}
 Ncoq1 coq_n moq_p hoq vss nmos_lvt nfin=48        $ weak inversion for the most gain from the mixer's load drop
 Ncoq2 coq_p moq_n hoq vss nmos_lvt nfin=48
-Rcoqt hoq vss {4k*rscale}              $ about 100 uA from the mixer's common mode, saves a device
+Rcoqt hoq vss {4k*rscale}              $ about 2 x Iref from the mixer's common mode, saves a device
 Rooq1 vdd oq_n {4k*rscale}             $ same as the first stage, now limiting
 Rooq2 vdd oq_p {4k*rscale}
 Nooq1 oq_n coq_p goq vss nmos_lvt nfin=48

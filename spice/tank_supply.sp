@@ -6,7 +6,7 @@ Rref_bot ref vss {720k*rscale}
 Cref ref vss {0.8p*cscale}                      $ 1 MHz with the divider's 200 kohm
 
 * ERROR AMPLIFIER
-Ntail tail vbn vss vss nmos_lvt nfin=8          $ 100 uA at typical
+Ntail tail vbn vss vss nmos_lvt nfin=8          $ 2 x Iref, 100 uA at typical
 Nin_fb mirror fb tail vss nmos_lvt nfin=8       $ inputs at 0.5 V keep the tail node near 0.16 V
 Nin_ref gate ref tail vss nmos_lvt nfin=8
 Nload_d mirror mirror vdd vdd pmos_lvt nfin=8   $ load to vdd, so the pass gate follows vdd

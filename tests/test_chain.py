@@ -474,3 +474,52 @@ def test_retimer_levels_of_a_stuck_output_fail():
     time = np.arange(4000) * 1e-12
     with pytest.raises(ValueError):
         chain.retimer_levels(time, np.full(time.size, 0.7), np.full(time.size, 0.4), 1e-9)
+
+
+# SOLVER
+
+def fake_decks(monkeypatch, outcomes):
+    """run_deck stand-in that raises or writes the chain's waveform file, one outcome a call."""
+    calls = []
+
+    def run_deck(deck, run_dir, params=None, name=None, sparse=False, **options):
+        calls.append((name, sparse))
+        outcome = outcomes[len(calls) - 1]
+        if outcome is not None:
+            raise outcome
+        write_wave(Path(run_dir) / chain.WAVE_FILE, list(chain.VECTORS.values()))
+        return {}, ""
+
+    monkeypatch.setattr(chain.simulate, "run_deck", run_deck)
+    return calls
+
+
+def simulate_one_code(tmp_path):
+    return chain.simulate_codes(tmp_path, "chain_flip", [40], [56], (0, 0), 0.2, [0.0], 2.7e-9)
+
+
+def test_klu_run_that_ends_cleanly_is_not_repeated(tmp_path, monkeypatch):
+    calls = fake_decks(monkeypatch, [None])
+    wave = simulate_one_code(tmp_path)
+    assert calls == [("chain_flip", False)]
+    assert wave["ckn"][0] == list(chain.VECTORS.values()).index("v(xlane.ckn)")
+    assert (tmp_path / "chain_flip.txt").is_file()
+
+
+def test_time_step_too_small_runs_the_deck_again_on_sparse(tmp_path, monkeypatch):
+    calls = fake_decks(monkeypatch, [chain.simulate.TimestepTooSmall("stopped"), None])
+    wave = simulate_one_code(tmp_path)
+    assert calls == [("chain_flip", False), ("chain_flip_sparse", True)]
+    assert wave["vote_a"].size == 200
+
+
+@pytest.mark.parametrize("outcomes", [
+    [chain.simulate.SimulationError("ngspice exited 1")],
+    [chain.simulate.TimestepTooSmall("stopped"), chain.simulate.TimestepTooSmall("stopped again")],
+])
+def test_other_failures_and_a_failed_sparse_run_fail(tmp_path, monkeypatch, outcomes):
+    calls = fake_decks(monkeypatch, outcomes)
+    with pytest.raises(chain.simulate.SimulationError):
+        simulate_one_code(tmp_path)
+    assert len(calls) == len(outcomes)
+

@@ -108,6 +108,21 @@ def test_fatal_lines_fail(corner, tmp_path, monkeypatch, line):
         simulate.run_deck(corner, tmp_path / "run")
 
 
+def test_timestep_too_small_has_its_own_error_whatever_the_exit_code(corner, tmp_path, monkeypatch):
+    line = "doAnalyses: TRAN:  Timestep too small; time = 3.29e-09, timestep = 1.25e-24: trouble with node \"qa0\"\n"
+    for returncode in (0, 1):
+        canned(monkeypatch, CLEAN + line, returncode=returncode)
+        with pytest.raises(simulate.TimestepTooSmall):
+            simulate.run_deck(corner, tmp_path / "run")
+
+
+def test_other_failures_are_not_a_time_step_too_small(corner, tmp_path, monkeypatch):
+    canned(monkeypatch, CLEAN, returncode=1)
+    with pytest.raises(simulate.SimulationError) as raised:
+        simulate.run_deck(corner, tmp_path / "run")
+    assert not isinstance(raised.value, simulate.TimestepTooSmall)
+
+
 def test_failed_measure_fails(corner, tmp_path, monkeypatch):
     canned(monkeypatch, CLEAN + FAILED_MEASURE)
     with pytest.raises(simulate.SimulationError, match="tank_last"):
@@ -257,3 +272,23 @@ def test_garbled_wire_scale_fails(monkeypatch, value):
     monkeypatch.setenv("CODAT_WIRE_TANK", value)
     with pytest.raises(simulate.SimulationError, match="CODAT_WIRE_TANK"):
         simulate.wrap("probe\n", "h", "n", {})
+
+
+# SOLVER
+
+def test_sparse_run_leaves_out_the_klu_option(corner, tmp_path, monkeypatch):
+    corner.write_text("probe deck\nVtune vtune 0 0.3\n.option klu\n.control\nrun\n.endc\n.end\n")
+    canned(monkeypatch, CLEAN)
+    simulate.run_deck(corner, tmp_path / "klu")
+    simulate.run_deck(corner, tmp_path / "sparse", sparse=True)
+    assert ".option klu" in (tmp_path / "klu" / "probe.cir").read_text().splitlines()
+    sparse = (tmp_path / "sparse" / "probe.cir").read_text().splitlines()
+    assert ".option klu" not in sparse and "Vtune vtune 0 0.3" in sparse and sparse[-1] == ".end"
+
+
+@pytest.mark.parametrize("options", ["", ".option klu\n.OPTIONS KLU\n"])
+def test_sparse_run_needs_exactly_one_klu_option(corner, tmp_path, monkeypatch, options):
+    corner.write_text(f"probe deck\n{options}.control\nrun\n.endc\n.end\n")
+    canned(monkeypatch, CLEAN)
+    with pytest.raises(simulate.SimulationError):
+        simulate.run_deck(corner, tmp_path / "run", sparse=True)

@@ -1,15 +1,16 @@
 # Chain deck solver
 
-The chain deck is solved with KLU, and twice a chain run stopped with a time step too small that Sparse 1.3 runs through. The fix is to run a stopped deck again on Sparse 1.3 and take its waveforms: run_deck in benches/simulate.py would leave out the deck's `.option klu` line for that run and raise TimestepTooSmall for any log that holds the message, whatever the exit code, and the second run would keep its own deck and log in the step folder (chain_flip_sparse.cir, for example). It was written with its tests and run in a working copy of commit 22c661c (section Figures on Sparse 1.3), but it is not in the benches yet, because it reaches the chain step of every sign-off run and had not been through a whole sign-off run when this was written. No log of the sign-off runs of commits b488965 and 0f1b7b6 holds the message, so the clean runs would not change.
+The chain deck is solved with KLU. Where a chain run stops with a time step too small, the bench runs the same deck again on Sparse 1.3 and takes its waveforms. run_deck in benches/simulate.py leaves out the deck's `.option klu` line for that run, and raises TimestepTooSmall for any log that holds the message, whatever the exit code. The second run keeps its own deck and log in the step folder (chain_scan_sparse.cir, for example), and the bench log carries a line that names the stopped run.
 
 ## Stops
 
-Two chain runs stopped with a time step too small. In both, ngspice cut the step to 1.25e-24 s, an eighth of the least step that it allows at a 1 ps limit (1e-23 s), and the last point that it kept lies on the falling edge of capture clock A.
+Three chain runs stopped with a time step too small. In each, ngspice cut the step to 1.25e-24 s, an eighth of the least step that it allows at a 1 ps limit (1e-23 s). In the first two the last point that it kept lies on the falling edge of capture clock A, and the third was not probed there.
 
 | run | commit | corner | deck | stop | node named | capture clock A at the stop |
 |---|---|---|---|---|---|---|
 | wire study, every wire doubled | a4aea16 | typical | chain_flip | 3.29 ns | qa0 | falling through 0.66 V |
 | CI run, divider of the second attempt (note on the divider output swing) | 68fb7be | slow | chain_scan | 9.3945 ns | xlane.xcapture_a.n_m2_d | 0.46 V to 0.15 V in the last 3 ps |
+| CI run, bias reference at 0.2 mA (note on the bias reference current) | 0f1b7b6 | slow | chain_scan | 9.3941 ns | xtoggle.n_m0_g | |
 
 The node named is the first unknown that failed the convergence test, so qa0 (a static code input) says little about the cause.
 
@@ -32,7 +33,7 @@ The stop depends on small changes. At commit 22c661c, whose interpolator base ta
 
 ## Fix
 
-The fix keeps KLU for the clean runs, because Sparse 1.3 costs close to twice the CPU time. The chain step at the typical corner with every wire doubled took 356 CPU s on KLU and 622 CPU s on Sparse 1.3, on the same commit in the same hour. The chain step lies on the lane bench's path, and the CI run of commit b488965 finished 319 s inside its 90 minutes. Where KLU ends cleanly the bench would run exactly the deck that it runs now, so its figures would not move.
+We keep KLU for the clean runs, because Sparse 1.3 costs close to twice the CPU time. The chain step at the typical corner with every wire doubled took 356 CPU s on KLU and 622 CPU s on Sparse 1.3, on the same commit in the same hour. The chain step lies on the lane bench's path, and the CI run of commit b488965 finished 319 s inside its 90 minutes. Where KLU ends cleanly the bench runs exactly the deck that it ran before, so its figures do not move. No log of the sign-off run of commit b488965 holds the message.
 
 ## Figures on Sparse 1.3
 

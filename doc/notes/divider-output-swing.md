@@ -66,7 +66,7 @@ In the CI run of commit 68fb7be, which carried this change, the vote scan of the
 
 ## Third attempt, on the chain deck's Sparse rerun
 
-The stop of the second attempt's vote scan is a KLU failure that Sparse 1.3 runs through (note on the chain deck solver), and a chain bench that runs such a deck again on Sparse 1.3 was written and tested in a working copy. We ran the second attempt's values again on top of that change (45 fF on I and Q, master buffer loads of 4.4 kohm, base tails of 2.04 kohm), on the clock bench at the three corners (schematic, commit 22c661c with the chain solver change of commit 50390a7 and these values in a working copy, `CODAT_WORKERS=1 signoff sim signoff/codat.toml clock --corner C`).
+The stop of the second attempt's vote scan is a KLU failure that Sparse 1.3 runs through (note on the chain deck solver), and the chain bench now runs such a deck again on Sparse 1.3. We ran the second attempt's values again on top of that change (45 fF on I and Q, master buffer loads of 4.4 kohm, base tails of 2.04 kohm), on the clock bench at the three corners (schematic, commit 22c661c with the chain solver change of commit 50390a7 and these values in a working copy, `CODAT_WORKERS=1 signoff sim signoff/codat.toml clock --corner C`).
 
 Every clock row is met at every corner, and each figure equals the second attempt's to the digits given there.
 
