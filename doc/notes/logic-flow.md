@@ -84,7 +84,7 @@ The run was `python3 flow/run.py --out build/flow --write-delays flow/stream_del
 | wall time | 20 min 49 s (1249 s), 9.5 min of it in the detailed router |
 | CPU time | 56 min (3384 s) |
 
-A second run of the same inputs in another folder (`python3 flow/run.py --out /work/runs/flow_repeat`, 1401 s beside the same kind of load) printed the same slacks, violations after each iteration and stream delays, to the last digit.
+The flow bench of the sign-off run of commit 1d4cc40 printed the same figures, 3038 s after its start beside the other benches at nice 10 (3539 CPU seconds). A second run of the same inputs in another folder (`python3 flow/run.py --out /work/runs/flow_repeat`, 1401 s beside the same kind of load) printed the same slacks, violations after each iteration and stream delays, to the last digit.
 
 Setup and hold now meet at both corners. The code writes are registered in the register block, so the override pulses and their code reach the loops a cycle after the port, and the two endpoints behind the port's decode of the run below are gone. The worst setup endpoint is loop B's tally (4.58 ps), and 23 register endpoints lie within 30 ps at the slow corner, most of them in the training loops. No reset recovery check is within 30 ps. The setup margin of the flow went from 25 to 40 ps, because the 5 % late derate on a path of about 600 ps and the early derate on the capture clock's latency together take about 35 ps, which the flow's own repair does not see.
 

@@ -28,3 +28,7 @@ It also showed two faults of its own:
 ## Lane in two segments
 
 The lane step was the last to end in that run, so the lane now runs its 1000 compared bits as two runs of 500 from reset side by side (note on the lane run in two segments). The CI run of commit b488965 on a clean clone took 5081 s in all: 3 minutes of tests, 4050 s (68 minutes) of benches with the flow bench beside them, and 805 s of faults. Each lane bench began its lane step 37 to 39 minutes after the start, and the step took 28 to 29 minutes on a machine with a load average of 7 to 11. The CI run of commit 3ff5d10 before it took 5731 s and failed at the fast corner in the converter bench (note on the converter bench operating point).
+
+## Flow on eight cores
+
+The flow bench now runs on eight cores (note on the logic through the stock flow), and a fourth fault runs the flow once more. The CI run of commit 1d4cc40 on a clean clone took 4937 s in all: 3 minutes of tests, 3382 s (56 minutes) of benches and 1351 s of faults. The flow bench ended last among the benches, 3038 s after its start, because it runs at nice 10 and the ngspice runs take the cores first. In the faults the layout fault's flow run took most of the time, while the release run's flow shared the machine with it. The run of commit 0f1b7b6 before it, with other simulations beside it for its first hour, was stopped after its benches, whose vote scan at the slow corner had stopped on KLU (note on the chain deck solver).
