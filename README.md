@@ -24,9 +24,9 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 
 ## Results
 
-The figures are from the sign-off run on a clean clone of commit b488965 on 2026-12-21
-(`bash .ci/run`, 5081 s of wall time, exit 0). Its last line was "SIGNOFF OPEN codat (not signed
-off)": every failing item stands on signoff/pending, and the three planted faults were caught. Each row
+The figures are from the sign-off run on a clean clone of commit 1d4cc40 on 2026-12-21
+(`bash .ci/run`, 4937 s of wall time, exit 0). Its last line was "SIGNOFF OPEN codat (not signed
+off)": every failing item stands on signoff/pending, and the four planted faults were caught. Each row
 says whether its figure comes from schematic (transistor) simulation in ngspice with estimated wire
 loads or from the statistical model, which is built from the same run's block simulations. Nothing is
 extracted from a layout. The trained codes come from the RTL on the timing model of the same run, and
@@ -63,10 +63,10 @@ segments of 528, and ngspice's devices carry no noise in a transient.
 The model's eye of the lane's own bits lies 1.3, 1.3 and 3.4 % above the transistor eye at the
 typical, slow and fast corners, with an rms waveform difference of 5.1, 3.7 and 10.3 mV.
 
-The routed logic (flow bench, same run) misses setup by 2.09 ps at the slow corner on two code-write
-endpoints and meets at the fast corner, with a hold slack of 12.87 ps and no route violation. Its
-stream clock-to-output is 320.65 ps (slow, latest) and 132.93 ps (fast, earliest), the delays that
-the lane's cosimulation took from flow/stream_delay.txt.
+The routed logic (flow bench, same run) meets setup by 4.58 ps at the slow corner and hold by 12.01
+ps at the fast corner, both with a 5 % derate, with no route violation. Its stream clock-to-output is
+311.24 ps (slow, latest) and 140.33 ps (fast, earliest), the delays that the lane's cosimulation took
+from flow/stream_delay.txt.
 
 Training in the same run (RTL on the timing model, read slot 0, seed 1), and the chain deck:
 
@@ -77,7 +77,7 @@ Training in the same run (RTL on the timing model, read slot 0, seed 1), and the
 | tap code written and read back | 15 | 15 | 14 |
 | tank of the chain deck | 8.024 GHz | 8.022 GHz | 8.027 GHz |
 | lane bit rate (fitted clock) | 15.96 Gb/s | 15.97 Gb/s | 15.96 Gb/s |
-| tank timing error against the fitted clock, peak to peak | 1.78 ps | 1.43 ps | 2.00 ps |
+| tank timing error against the fitted clock, peak to peak | 1.79 ps | 1.43 ps | 2.01 ps |
 
 At the fast corner B's flip lies 20 codes above A's, against the plan's 16 plus or minus 3, and B's
 8-code search still reaches it.
@@ -94,7 +94,8 @@ Six studies run outside CI. The first four run from a make target and write a ta
   wire_local = 2), the lane at the slow and fast corners still sends 1027 and 1026 bits without
   error, with far-end eyes of 173 and 265 mV against 174 and 266 mV at x1, and the tank's highest
   frequency falls from 8.95 to 8.49 GHz at the slow corner. At the typical corner the chain deck
-  stops with a time step too small at a capture flop, so that run has no lane. With only the tank
+  stopped with a time step too small at a capture flop, so that run has no lane. The chain bench now
+  runs such a deck again on Sparse 1.3 (note on the chain deck solver), but the case was not run again. With only the tank
   wires doubled (commit b954f9c), every step ran and every row held at the three corners but
   even-odd, which is missed at x1 too; the lane sent 0 errors in 1056 bits at each corner with
   far-end eyes of 226, 174 and 266 mV.
@@ -204,6 +205,17 @@ slow and fast corners and holds each figure to the specification's limits (copie
 signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, which also lists
 each part of the specification not built yet.
 
+`signoff run signoff/codat.toml --release` holds the project to the release bars, under which nothing may
+be open. It was run once, on a clean clone of commit 1d4cc40 with the step store of the CI run above
+copied in (2326 s, exit 1), and its last line was:
+
+```
+SIGNOFF FAIL codat (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Its spec check failed on the two rows that the CI run leaves open, even_odd (3.98 ps) and divider_swing
+(0.302 V), which a release does not excuse, and its four planted faults were caught.
+
 | bench | what it runs |
 |---|---|
 | blocks | tank, divider, interpolator (128 codes on the transistor tank and divider), mux4, retimer, edge sampler, driver on the lane-loaded tank (tuning, even-odd, seeds), chain deck (captured flips, capture timing, retimer levels), pad swing at the retimer's levels, statistical model (pad pulses at 16 tap codes, channel steps, statistical eye, tap choice), training of the RTL on the corner's timing model, vote scan at the trained codes |
@@ -237,32 +249,37 @@ Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 | clamp_on_wrapped_code | the loop's clamp written on the wrapped 7-bit code | logic_bench |
 | pad_capacitance_unit | the channel generator writes every pad and ESD capacitance as 1.5 pF instead of 150 fF (rebuilt by `make channel`) | statistical_eye_width at the slow corner |
 | interpolator_unit_resistor | one unit resistor of the interpolator's step weights written as 4.89 kohm instead of 48.9 kohm, so step line s15 carries about ten units | interpolator_step_clock_path on the clock bench at the slow corner |
+| fast_corner_liberty | the flow's fast-corner Liberty list (FAST_LIB_FILES) copied from the slow corner's line, so the flow repairs hold at the slow corner only | hold_slack on the flow bench, which times the fast corner on the kit's own list |
 
-CPU seconds of each step in the sign-off run of commit b488965, counted by the bench that ran it (the
+CPU seconds of each step in the sign-off run of commit 1d4cc40, counted by the bench that ran it (the
 other benches at the corner took it from the step store), with every bench and corner side by side on
 8 cores and the flow bench beside them.
 
 | step | typical | slow | fast | bench |
 |---|---|---|---|---|
-| tank | 156 | 150 | 159 | blocks or lane |
-| tank tuning for the chain deck | 489 | 468 | 496 | blocks |
-| divider and converters | 384 | 392 | 389 | lane |
-| interpolator, 128 codes on the tank and divider, in two halves | 788 | 781 | 807 | lane |
-| mux4, retimer, edge sampler, converter | 394 | 388 | 399 | blocks |
-| driver on the loaded tank (tuning, even-odd, seeds) | 703 | 623 | 685 | blocks |
-| chain deck (locate and flip runs) | 552 | 431 | 458 | lane |
-| pad swing points | 222 | 156 | 143 | blocks |
-| model (pad pulses at 16 tap codes, channel steps, statistical eyes) | 705 | 682 | 717 | blocks |
-| training on the model (Icarus) | 4 | 2 | 2 | blocks |
-| vote scan | 1271 | 1038 | 1199 | blocks |
-| lane, two segments of 680 bits side by side | 3036 | 2984 | 3090 | lane |
+| tank | 126 | 123 | 127 | lane |
+| tank tuning for the chain deck | 330 | 332 | 361 | blocks |
+| divider and converters | 283 | 283 | 277 | lane |
+| interpolator, 128 codes on the tank and divider, in two halves | 625 | 603 | 628 | lane |
+| mux4, retimer, edge sampler, converter | 295 | 286 | 295 | blocks |
+| driver on the loaded tank (tuning, even-odd, seeds) | 460 | 439 | 486 | blocks |
+| chain deck (locate and flip runs) | 452 | 349 | 359 | lane |
+| pad swing points | 170 | 118 | 107 | blocks |
+| model (pad pulses at 16 tap codes, channel steps, statistical eyes) | 567 | 555 | 569 | blocks |
+| training on the model (Icarus) | 3 | 1 | 4 | blocks |
+| vote scan | 1116 | 930 | 1057 | blocks |
+| lane, two segments of 680 bits side by side | 2893 | 2680 | 2827 | lane |
 
-The benches took 4050 s (68 minutes), the lane step about 28 minutes of it, and the flow bench ran
-beside them. The sign-off then plants each fault in a copy and runs again the bench that must catch it,
-taking the steps that the fault does not reach from the store. The whole CI run took 5081 s (85 minutes).
-The earlier whole runs took 8408 s (commit e0361ef, one lane run of 1180 bits and no step store) and
+The benches took 3382 s (56 minutes). The flow bench ran beside them at nice 10 and finished last
+(3038 s from its start, 3539 CPU seconds). The sign-off then plants each fault in a copy and runs again
+the bench that must catch it, taking the steps that the fault does not reach from the store. The
+faults took 1351 s, most of it the layout fault's flow run (hold_slack -12.44 ps), which shared the
+machine with the release run's flow. The whole CI run took 4937 s (82 minutes), 3 minutes of it tests. The earlier whole runs took 5081 s (commit b488965, flow on
+two cores and three faults), 8408 s (commit e0361ef, one lane run of 1180 bits and no step store) and
 5731 s (commit 3ff5d10, which failed at the fast corner in the converter bench, note on the converter
-bench operating point).
+bench operating point). A run of commit 0f1b7b6 was stopped after its benches had ended in an error
+(the vote scan at the slow corner stopped on KLU with the bias reference at 0.2 mA, note on the bias
+reference current).
 
 ## Commands
 
