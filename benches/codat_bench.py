@@ -1,104 +1,207 @@
 """Block benches at one corner and, as the lane bench, the whole transistor lane."""
 
+import multiprocessing
 import os
 import resource
 import sys
 import traceback
+from multiprocessing.connection import wait
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import simulate  # noqa: E402
-import steps as steps_store  # noqa: E402
+
+# The specification states the block rows at the slow corner, so the blocks bench runs their steps
+# there alone and only the tank elsewhere.
+SLOW_CORNER = "ss"
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+class Step(NamedTuple):
+    name: str
+    function: object
+    needs: tuple = ()       # steps whose figures it reads; it runs only when each of them passed
+    after: tuple = ()       # steps it waits for without reading them, to leave the cores to the lane
+    nice: int = 0           # off the lane's critical path, so that its simulators yield the cores
 
+
+# STEP FUNCTIONS
 
 def interpolator(run_dir, figures):
     import bench_interpolator
     result = bench_interpolator.run(run_dir, figures)
-    figures["interpolator_table"] = str(Path(run_dir) / bench_interpolator.TABLE_FILE)
+    result["interpolator_table"] = str(Path(run_dir) / bench_interpolator.TABLE_FILE)
     return result
 
 
 def vote_scan(run_dir, figures):
-    """Captured votes at the trained codes and four codes either side."""
+    """Captured votes at the trained codes and the codes either side."""
     import chain
     return chain.vote_scan(run_dir, figures, int(figures["trained_code_a"]), int(figures["trained_code_b"]),
                            figures["chain_vtune_v"])
 
 
-def block_steps():
-    import bench_tank
+def catalogue(bench="blocks"):
+    """Every step by name, with the steps whose figures it reads. The lane takes the driver's
+    tuning and stated even-odd cases without the seeds, which no row of its own reads."""
+    import bench_datapath
+    import bench_divider
     import bench_driver
     import bench_model
-    import bench_divider
-    import bench_datapath
+    import bench_tank
     import bench_training
     import chain
-    # The driver's tuning and even-odd cases need nothing of the chain, so the blocks bench runs
-    # them while the lane bench runs the chain. Its swing points and the model's pad pulses run after
-    # the chain, whose retimer levels drive the data pairs, and the training after the model, whose
-    # tap it writes through the register block.
-    return [
-        ("tank", bench_tank.run),
-        ("chain_tune", chain.tune),
-        ("divider", bench_divider.run),
-        ("interpolator", interpolator),
-        ("datapath", bench_datapath.run),
-        ("driver", bench_driver.run),
-        ("chain", chain.run),
-        ("swing", bench_driver.swing_run),
-        ("model", bench_model.run),
-        ("training", bench_training.run),
-    ]
-
-
-def lane_steps():
     import lane
-    return [("lane", lane.run)]
+    # Off the path from the divider through the chain and training to the lane deck
+    aside = 5 if bench == "lane" else 0
+    steps = [
+        Step("tank", bench_tank.run),
+        Step("chain_tune", chain.tune),
+        Step("divider", bench_divider.run),
+        Step("interpolator", interpolator, ("divider",)),
+        Step("driver", bench_driver.timing_run if bench == "lane" else bench_driver.run, nice=aside),
+        Step("retimer", bench_driver.retimer_run, nice=aside),
+        Step("swing", bench_driver.swing_run, ("driver", "retimer")),
+        Step("model", bench_model.run, ("driver", "retimer"), nice=aside),
+        Step("chain", chain.run, ("chain_tune", "interpolator")),
+        Step("training", bench_training.run, ("interpolator", "chain", "model")),
+        Step("lane", lane.run, ("chain_tune", "model", "training")),
+        Step("scan", vote_scan, ("chain_tune", "training"), nice=aside),
+        Step("datapath", bench_datapath.run, ("divider", "interpolator"), ("training",), nice=aside),
+    ]
+    return {step.name: step for step in steps}
 
 
-# The lane needs the tank's tuning, the interpolator table, the chain's flips, the driver's timing,
-# the model's tap and responses and the trained codes. Its block steps are the blocks bench's own, so
-# that at one corner the two benches share them through the step store rather than simulating twice.
-# It takes the divider before the chain's tank tuning and the chain before the driver, the blocks
-# bench each pair the other way round, so that the two benches run them side by side.
-LANE_BLOCK_STEPS = ("tank", "divider", "interpolator", "chain_tune", "chain", "driver", "swing", "model", "training")
+# BENCHES
+
+def bench_steps(bench, corner):
+    """Names of the steps that a bench runs at a corner: only those behind its own rows there."""
+    if bench == "lane":
+        # The lane's rows need the tuning, the chain, the model's tap and the training; the vote
+        # scan and the block decks that no other bench needs run beside the lane deck.
+        return ["chain_tune", "divider", "driver", "retimer", "interpolator", "model", "chain",
+                "training", "lane", "scan", "datapath"]
+    if bench == "blocks":
+        if corner == SLOW_CORNER:
+            return ["tank", "driver", "retimer", "divider", "swing", "model", "interpolator"]
+        return ["tank"]
+    if bench == "clock":
+        return ["divider", "interpolator"]
+    raise ValueError(f"no bench {bench!r}")
 
 
-# The clock path's own short bench: a slip in the tank, divider or interpolator shows here without
-# the blocks behind them.
-CLOCK_STEPS = ("tank", "divider", "interpolator")
+def closure(names, steps):
+    """The named steps and every step that they read, in the given order with the needs first."""
+    ordered = []
+
+    def add(name):
+        if name not in steps:
+            raise ValueError(f"no step {name!r}; the steps are {', '.join(steps)}")
+        if name in ordered:
+            return
+        for need in steps[name].needs:
+            add(need)
+        ordered.append(name)
+
+    for name in names:
+        add(name)
+    return ordered
 
 
-def run_steps(steps, run_dir):
-    """Runs the steps in order, each through the step store, prints their figures and returns the
-    names of those that failed."""
-    figures = {}
-    failed = []
-    for name, step in steps:
-        start = child_cpu_seconds()
-        reused = False
-        try:
-            result, reused = steps_store.run_step(name, step, Path(run_dir) / name, figures)
-        except Exception:
-            failed.append(name)
-            print(f"{name}: FAILED", file=sys.stderr)
-            traceback.print_exc()
-            result = {}
-        seconds = child_cpu_seconds() - start
-        figures.update(result)
-        for key, value in result.items():
-            if isinstance(value, (int, float)) and not isinstance(value, bool) or hasattr(value, "dtype"):
-                print(f"{key} = {float(value):.6g}")
-        # A step taken from the store cost this bench nothing, and its figures are those of the run that made it.
-        print(f"cpu_seconds_{name} = {seconds:.1f}", flush=True)
-        print(f"step_reused_{name} = {int(reused)}", flush=True)
+# RUNNER
+# Each step runs in a process of its own, so that its CPU seconds are its own and those of the
+# simulators that it starts, and steps whose inputs are ready run side by side.
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def step_process(step, run_dir, figures, connection):
+    try:
+        if step.nice:
+            os.nice(step.nice)
+        before = dict(figures)
+        result = step.function(Path(run_dir) / step.name, figures)
+        if not isinstance(result, dict):
+            raise TypeError(f"step {step.name} returned {type(result).__name__}, not its figures")
+        # Figures that the step handed on in place, besides those it returned
+        handed = {key: value for key, value in figures.items() if key not in before or before[key] is not value}
+        connection.send(("passed", result, handed, cpu_seconds()))
+    except BaseException as error:
+        traceback.print_exc()
+        connection.send(("failed", f"{type(error).__name__}: {error}", {}, cpu_seconds()))
+    finally:
+        connection.close()
+
+
+def printable(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)) or (
+        hasattr(value, "dtype") and getattr(value, "shape", None) == ())
+
+
+def print_figures(name, result, seconds):
+    for key, value in result.items():
+        if printable(value):
+            print(f"{key} = {float(value):.6g}")
+    print(f"cpu_seconds_{name} = {seconds:.1f}", flush=True)
+
+
+def run_steps(names, run_dir, steps=None, start=None):
+    """Runs the named steps, each as soon as the steps that it reads have passed, prints their
+    figures and returns the names of those that failed or could not run."""
+    steps = catalogue() if steps is None else steps
+    start = start or multiprocessing.get_context("fork").Process
+    pending = list(names)
+    unknown = [name for name in pending if name not in steps]
+    if unknown:
+        raise ValueError(f"no step {', '.join(unknown)}")
+    figures, passed, failed, running = {}, set(), [], {}
+
+    while pending or running:
+        for name in list(pending):
+            step = steps[name]
+            blocked = [need for need in step.needs if need in failed or need not in names]
+            if blocked:
+                pending.remove(name)
+                failed.append(name)
+                print(f"{name}: not run, because {', '.join(blocked)} "
+                      f"{'failed' if all(need in failed for need in blocked) else 'is not run by this bench'}",
+                      file=sys.stderr, flush=True)
+                continue
+            waits = [other for other in step.needs + step.after if other in names and other not in passed
+                     and other not in failed]
+            if waits:
+                continue
+            pending.remove(name)
+            receiver, sender = multiprocessing.Pipe(duplex=False)
+            process = start(target=step_process, args=(step, run_dir, figures, sender))
+            process.start()
+            sender.close()
+            running[receiver] = (name, process)
+        if not running:
+            if pending:
+                raise RuntimeError(f"steps {', '.join(pending)} wait on each other")
+            break
+
+        for receiver in wait(list(running)):
+            name, process = running.pop(receiver)
+            try:
+                outcome, result, handed, seconds = receiver.recv()
+            except EOFError:
+                outcome, result, handed, seconds = "failed", "the step's process ended without a result", {}, 0.0
+            process.join()
+            if outcome == "passed":
+                passed.add(name)
+                figures.update(handed)
+                figures.update(result)
+                print_figures(name, result, seconds)
+            else:
+                failed.append(name)
+                print(f"{name}: FAILED ({result})", file=sys.stderr, flush=True)
+                print(f"cpu_seconds_{name} = {seconds:.1f}", flush=True)
     if failed:
-        print(f"failed steps: {', '.join(failed)}", file=sys.stderr)
+        print(f"failed or not run: {', '.join(failed)}", file=sys.stderr)
     return failed
 
 
@@ -106,21 +209,13 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("blocks", "lane", "clock"):
         print("usage: codat_bench.py blocks|lane|clock", file=sys.stderr)
         return 2
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("SIGNOFF_CORNER must name the corner", file=sys.stderr)
+        return 2
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/codat_bench"))
     run_dir.mkdir(parents=True, exist_ok=True)
-
-    # The vote scan at the trained codes runs in the blocks bench only, because the lane bench is
-    # the critical path of the sign-off and its rows do not read the scan.
-    steps = block_steps()
-    if argv[1] == "blocks":
-        steps += [("scan", vote_scan)]
-    elif argv[1] == "clock":
-        steps = [step for step in steps if step[0] in CLOCK_STEPS]
-    else:
-        by_name = dict(steps)
-        steps = [(name, by_name[name]) for name in LANE_BLOCK_STEPS] + lane_steps()
-
-    return 1 if run_steps(steps, run_dir) else 0
+    return 1 if run_steps(bench_steps(argv[1], corner), run_dir, catalogue(argv[1])) else 0
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -28,27 +27,6 @@ class SimulationError(RuntimeError):
 
 class TimestepTooSmall(SimulationError):
     pass
-
-
-# DECKS RUN
-# Each run's template and wrapped deck are noted, so that a stored step can be checked against the
-# decks and subcircuits that it really used.
-
-_decks_lock = threading.Lock()
-_decks_run = []
-
-
-def note_deck(template, wrapped):
-    with _decks_lock:
-        _decks_run.append((Path(template), Path(wrapped)))
-
-
-def take_decks_run():
-    """Decks run since the last call, as (template, wrapped deck) pairs."""
-    with _decks_lock:
-        taken = list(_decks_run)
-        _decks_run.clear()
-    return taken
 
 
 def corner_files():
@@ -243,7 +221,6 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
     wrapped = run_dir / f"{stem}.cir"
     text = on_sparse(deck.read_text()) if sparse else deck.read_text()
     wrapped.write_text(wrap(text, header, netlist, params or {}))
-    note_deck(deck, wrapped)
     log_path = run_dir / f"{stem}.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", wrapped.name], cwd=run_dir, stdout=log,
