@@ -5,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 
-import bench_divider
 import codes
 import measure
 import simulate
@@ -277,22 +276,14 @@ def start_run(run_dir, vtune):
 def tuned_start(run_dir, figures, vdd):
     """vtune, tank frequency and start wave of the sweep, the tank on 8 GHz.
 
-    The divider bench of the same run has the same tank and divider loads, so its vtune is taken
-    and checked. Where that bench has not run, the start run is tuned through the divider's short
-    tuning deck as the divider bench does it."""
-    runs = {}
-
-    def start_at(vtune):
-        runs[vtune] = start_run(run_dir, vtune)
-        return runs[vtune][0]
-
-    if figures and "divider_vtune_v" in figures:
-        vtune = round(float(figures["divider_vtune_v"]), 6)
-        tuning.check(start_at(vtune), TANK_HZ, what="interpolator bench tank")
-    else:
-        vtune = tuning.follow(start_at, TANK_HZ, lambda vtune: 1e9 * bench_divider.tank_frequency(run_dir, vtune),
-                              (0.0, vdd), cheap_steps=bench_divider.TUNING_STEPS).vtune
-    tank_hz, wave_path = runs[vtune]
+    The divider step of the same bench has the same tank and divider loads, so its vtune is taken
+    and checked. Without it the sweep does not run, because a tuning of its own would stand in
+    for a step that failed."""
+    if not figures or "divider_vtune_v" not in figures:
+        raise KeyError("the interpolator sweep needs divider_vtune_v from the divider step of the same bench")
+    vtune = round(float(figures["divider_vtune_v"]), 6)
+    tank_hz, wave_path = start_run(run_dir, vtune)
+    tuning.check(tank_hz, TANK_HZ, what="interpolator bench tank")
     return vtune, tank_hz, read_wave(wave_path)
 
 

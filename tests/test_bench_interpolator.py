@@ -352,7 +352,6 @@ def _fake_start(monkeypatch, law):
 
 def test_start_takes_the_divider_benchs_vtune_and_checks_it(monkeypatch):
     runs = _fake_start(monkeypatch, lambda vtune: 8.01e9)
-    monkeypatch.setattr(bench.bench_divider, "tank_frequency", lambda *args: pytest.fail("tuned again"))
     vtune, tank_hz, wave = bench.tuned_start("unused", {"divider_vtune_v": 0.1061114}, 0.665)
     assert runs == [0.106111] and vtune == 0.106111
     assert tank_hz == 8.01e9 and wave == "wave at 0.106111"
@@ -365,21 +364,12 @@ def test_start_off_target_at_the_divider_benchs_vtune_fails(monkeypatch, frequen
         bench.tuned_start("unused", {"divider_vtune_v": 0.1}, 0.665)
 
 
-@pytest.mark.parametrize("figures", [None, {}])
-def test_start_without_the_divider_bench_is_tuned_through_the_short_deck(monkeypatch, figures):
-    runs = _fake_start(monkeypatch, lambda vtune: _tank_law(vtune) - 0.04e9)
-    cheap = []
-
-    def tank_frequency(run_dir, vtune):
-        cheap.append(vtune)
-        return _tank_law(vtune) / 1e9
-
-    monkeypatch.setattr(bench.bench_divider, "tank_frequency", tank_frequency)
-    vtune, tank_hz, wave = bench.tuned_start("unused", figures, 0.665)
-    assert cheap[:2] == [0.0, 0.665] and 1 <= len(runs) <= 2
-    assert tank_hz == pytest.approx(8e9, rel=2e-3)
-    assert vtune in runs and tank_hz == _tank_law(vtune) - 0.04e9
-    assert wave == f"wave at {vtune}"
+@pytest.mark.parametrize("figures", [None, {}, {"divider_swing_v": 0.33}])
+def test_start_without_the_divider_vtune_runs_nothing(monkeypatch, figures):
+    runs = _fake_start(monkeypatch, lambda vtune: 8e9)
+    with pytest.raises(KeyError):
+        bench.tuned_start("unused", figures, 0.665)
+    assert runs == []
 
 
 def test_run_without_converters_in_the_netlist_fails(tmp_path, monkeypatch):
