@@ -25,7 +25,7 @@ CHANGE_AFTER_S = 150e-12
 READ_AFTER_S = 100e-12
 TAIL_S = 0.5e-9
 FLIP_OFFSETS = tuple(range(0, 4))
-SCAN_REACH = 4
+SCAN_REACH = 2
 VOTES_PER_CODE = 2
 B_START_OFFSET = 16
 PREDICTION_REACH = 24
@@ -381,8 +381,10 @@ def quadrant_edge(code):
 
 # SIMULATION
 
-def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, starts, stop):
-    """One chain run with both interpolators stepping through their codes from the start times."""
+def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, starts, stop, reruns):
+    """One chain run with both interpolators stepping through their codes from the start times.
+
+    The name of a run repeated on Sparse 1.3 is appended to the list reruns."""
     if not len(codes_a) == len(codes_b) == len(starts):
         raise ValueError("need a start time for each code of both streams")
     lines = codes.schedule_sources("a", [code % codes.CODES for code in codes_a], starts)
@@ -397,6 +399,7 @@ def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, starts, stop)
         # converging while a capture flop switches. Sparse 1.3 runs the same deck through with the
         # same figures, at about twice the CPU time.
         print(f"{name}: {error}, run again on Sparse 1.3", file=sys.stderr, flush=True)
+        reruns.append(name)
         simulate.run_deck(DECK, run_dir, params=params, name=f"{name}_sparse", sparse=True)
     (run_dir / WAVE_FILE).rename(run_dir / f"{name}.txt")
     return read_wave(run_dir / f"{name}.txt")
@@ -426,13 +429,13 @@ def locate(wave, name, vdd, start, stop):
     return Located(offset, shift, float(slot), BITS_PER_PATTERN * spacing)
 
 
-def locate_both(run_dir, name, code_a, code_b, vtune, vdd):
+def locate_both(run_dir, name, code_a, code_b, vtune, vdd, reruns):
     """Located streams at one held code each, from a short run with the data unshifted."""
-    wave = simulate_codes(run_dir, name, [code_a], [code_b], (0, 0), vtune, [0.0], LOCATE_STOP_S)
+    wave = simulate_codes(run_dir, name, [code_a], [code_b], (0, 0), vtune, [0.0], LOCATE_STOP_S, reruns)
     return wave, {stream: locate(wave, stream, vdd, *LOCATE_SPAN_S) for stream in ("a", "b")}
 
 
-def scan(run_dir, name, codes_a, codes_b, located, vtune, votes):
+def scan(run_dir, name, codes_a, codes_b, located, vtune, votes, reruns):
     """Run stepping both streams through their codes.
 
     Returns the wave, each code's vote window, the span from the first window to the last slot,
@@ -440,7 +443,7 @@ def scan(run_dir, name, codes_a, codes_b, located, vtune, votes):
     shift_a, shift_b, slot = pair_slots(located["a"], located["b"])
     slots = [votes + int(quadrant_edge(a) or quadrant_edge(b)) for a, b in zip(codes_a, codes_b)]
     starts, windows, stop = vote_schedule(slot, located["a"].period, slots, [votes] * len(slots))
-    wave = simulate_codes(run_dir, name, codes_a, codes_b, (shift_a, shift_b), vtune, starts, stop)
+    wave = simulate_codes(run_dir, name, codes_a, codes_b, (shift_a, shift_b), vtune, starts, stop, reruns)
     return wave, windows, (windows[0][0], stop - TAIL_S), {"a": shift_a, "b": shift_b}
 
 
@@ -481,10 +484,10 @@ def interpolator_phases(figures):
 
 # ENTRY POINTS
 
-def flip_scan(run_dir, name, bases, located, vtune, vdd):
+def flip_scan(run_dir, name, bases, located, vtune, vdd, reruns):
     """Captured votes over FLIP_OFFSETS from each stream's base, and the flip where they change sign."""
     scan_codes = {stream: [bases[stream] + offset for offset in FLIP_OFFSETS] for stream in ("a", "b")}
-    wave, windows, span, shifts = scan(run_dir, name, scan_codes["a"], scan_codes["b"], located, vtune, 1)
+    wave, windows, span, shifts = scan(run_dir, name, scan_codes["a"], scan_codes["b"], located, vtune, 1, reruns)
     votes = {stream: scan_votes(wave, stream, vdd, windows, span) for stream in ("a", "b")}
     flips = {stream: vote_flip(scan_codes[stream], *votes[stream][1:]) for stream in ("a", "b")}
     return scan_codes, wave, windows, span, shifts, votes, flips
@@ -560,20 +563,21 @@ def tune(run_dir, figures=None):
     return {"chain_vtune_v": bench_tank.find_vtune(run_dir, lane.tank_target_hz(), wire_tank=1)}
 
 
-def run(run_dir, figures, vtune=None):
+def run(run_dir, figures):
+    """Flips, clock timing, capture timing and retimer levels of the chain at the tuning step's vtune."""
     import lane
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = lane.corner_vdd()
-    if vtune is None:
-        vtune = figures["chain_vtune_v"] if "chain_vtune_v" in figures else tune(run_dir / "vtune")["chain_vtune_v"]
+    vtune = figures["chain_vtune_v"]
     phases = interpolator_phases(figures)
+    reruns = []
     centre_a = codes.reset_code_a()
     centres = {"a": centre_a, "b": (centre_a + B_START_OFFSET) % codes.CODES}
 
     # LOCATE EACH STREAM'S FLIP FROM ITS START CODE
-    wave, located = locate_both(run_dir, "chain_locate", centres["a"], centres["b"], vtune, vdd)
+    wave, located = locate_both(run_dir, "chain_locate", centres["a"], centres["b"], vtune, vdd, reruns)
     divider_period = located["a"].period / 2
     margin = launch_margin(wave["time"], wave, *LOCATE_SPAN_S)
     bases = {}
@@ -585,18 +589,18 @@ def run(run_dir, figures, vtune=None):
     # Where a stream's votes keep one sign, both are scanned once more, that one from the end its
     # votes point to.
     scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip", bases, located, vtune,
-                                                                       vdd)
+                                                                       vdd, reruns)
     missed = [name for name in ("a", "b") if flips[name] is None]
     if missed:
         for name in missed:
             early = votes[name][1][-1] > votes[name][2][-1]
             bases[name] += len(FLIP_OFFSETS) - 1 if early else 1 - len(FLIP_OFFSETS)
         scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip_again", bases,
-                                                                           located, vtune, vdd)
+                                                                           located, vtune, vdd, reruns)
 
     result = {"chain_vtune_v": vtune, "chain_tank_ghz": tank_ghz(wave, FIRST_VOTE_S),
               "chain_centre_code": centres["a"], "chain_centre_code_b": centres["b"],
-              "chain_launch_margin_ps": margin * 1e12}
+              "chain_launch_margin_ps": margin * 1e12, "chain_sparse_reruns": len(reruns)}
     for name in ("a", "b"):
         result.update(flip_figures(name, votes[name], scan_codes[name], windows, span, shifts[name]))
     high, swing = retimer_levels(wave["time"], wave["ra_p"], wave["ra_n"], FIRST_VOTE_S)
@@ -612,7 +616,7 @@ def run(run_dir, figures, vtune=None):
 
 
 def vote_scan(run_dir, figures, code_a, code_b, vtune, votes_per_code=VOTES_PER_CODE):
-    """Captured votes with A at code_a + d and B at code_b + d, d = -4 to 4, and each flip's distance.
+    """Captured votes with A at code_a + d and B at code_b + d, d = -SCAN_REACH to SCAN_REACH, and each flip's distance.
 
     Votes are the number of handed-over samples at the rising boundary that read 1 less those
     that read 0. The flip error is the distance in codes from the given code to the captured
@@ -625,12 +629,13 @@ def vote_scan(run_dir, figures, code_a, code_b, vtune, votes_per_code=VOTES_PER_
         codes.check_code(code)
     vdd = lane.corner_vdd()
 
-    _, located = locate_both(run_dir, "chain_scan_locate", code_a, code_b, vtune, vdd)
+    reruns = []
+    _, located = locate_both(run_dir, "chain_scan_locate", code_a, code_b, vtune, vdd, reruns)
     offsets = list(range(-SCAN_REACH, SCAN_REACH + 1))
     scan_codes = {"a": [code_a + offset for offset in offsets], "b": [code_b + offset for offset in offsets]}
     wave, windows, span, _ = scan(run_dir, "chain_scan", scan_codes["a"], scan_codes["b"], located, vtune,
-                                  votes_per_code)
-    result = {"chain_scan_tank_ghz": tank_ghz(wave, FIRST_VOTE_S)}
+                                  votes_per_code, reruns)
+    result = {"chain_scan_tank_ghz": tank_ghz(wave, FIRST_VOTE_S), "chain_scan_sparse_reruns": len(reruns)}
     trained = {"a": code_a, "b": code_b}
     for name in ("a", "b"):
         _, ones, zeros = scan_votes(wave, name, vdd, windows, span)

@@ -33,7 +33,6 @@ SPARE_BITS = 30
 # settling, because one run of 1180 bits is the longest step of the sign-off.
 SEGMENTS = 2
 RESET_S = 1.5e-9
-AGGRESSOR_COMMON_MODE = 0.35
 LAUNCH_SEARCH_UI = 12
 
 
@@ -84,7 +83,7 @@ def register_lines(code_a, code_b, tap_code):
 
 def write_inputs(run_dir, code_a, code_b, tap_code, bits, skip=0):
     (run_dir / "lane_codes.inc").write_text("\n".join(register_lines(code_a, code_b, tap_code)) + "\n")
-    written = aggressors.write_aggressors(run_dir, bits, 0.0, common_mode=AGGRESSOR_COMMON_MODE, skip=skip)
+    written = aggressors.write_aggressors(run_dir, bits, 0.0, common_mode=aggressors.COMMON_MODE_V, skip=skip)
     cards = [aggressors.filesource_card(f"{name}_source", Path(path).name, f"{name}_source_p", f"{name}_source_n")
              for name, (path, _) in sorted(written.items())]
     (run_dir / "aggressors.inc").write_text("".join(cards))
@@ -119,11 +118,20 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
     clock = measure.fitted_clock(tank)
     far = wave["far_p"] - wave["far_n"]
 
-    eye = measure.fold_eye(time, far, clock.times)
-    tank_eye = measure.fold_eye(time, far, tank)
-    received = measure.decide_bits(time, far, clock.times, eye.phase)
+    # DECISIONS
+    # The phase that the bits are decided at comes from the fold on the received signs, the only
+    # labels there are before the comparison finds the latency.
+    phase = measure.fold_eye(time, far, clock.times).phase
+    received = measure.decide_bits(time, far, clock.times, phase)
+    if received.size != clock.times.size - 1:
+        raise ValueError("a decision instant lies outside the lane's waveform")
     match = measure.compare_prbs(received, sent, max_latency=received.size - compared_bits,
                                  min_bits=compared_bits, min_latency=-sent.size)
+
+    # EYES LABELLED BY THE BITS SENT
+    labels = sent_labels(sent, match.latency, clock.times.size)
+    eye = measure.fold_eye(time, far, clock.times, sent=labels, decision_phase=phase)
+    tank_eye = measure.fold_eye(time, far, tank, sent=labels, decision_phase=phase)
 
     rate = 1.0 / clock.period
     span = (time >= start) & (time <= clock.times[-1])
@@ -134,14 +142,14 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
         "prbs_latency_bits": match.latency,
         "far_eye_height_mv": 1e3 * eye.height,
         "far_eye_width_ui": eye.width,
-        "far_decision_phase_ui": eye.phase,
+        "far_decision_phase_ui": phase,
         "far_eye_width_tank_ui": tank_eye.width,
         "tank_timing_error_ps": 1e12 * float(np.ptp(clock.error)),
         "tank_timing_error_rms_ps": 1e12 * float(np.sqrt(np.mean(clock.error ** 2))),
         "energy_pj_per_bit": measure.energy_pj_per_bit(supply_current, vdd, rate),
         "lane_supply_ma": 1e3 * supply_current,
         "lane_bit_rate_gbps": rate / 1e9,
-    }, Decision(every_crossing, start, clock, match, eye)
+    }, Decision(every_crossing, start, clock, match, eye, labels, phase)
 
 
 class Decision(NamedTuple):
@@ -150,6 +158,17 @@ class Decision(NamedTuple):
     clock: object           # fitted fixed-rate clock
     match: object           # bit comparison at its latency
     eye: object             # transistor eye on the fitted clock
+    labels: np.ndarray      # bit decided at phase after each edge of the fitted clock, -1 where none sent
+    phase: float            # decision phase, fraction of the UI after each edge
+
+
+def sent_labels(sent, latency, count):
+    """Bit sent for the decision after each of count clock edges, the decision after edge k being sent[k - latency]."""
+    labels = np.full(count, -1, dtype=np.int8)
+    index = np.arange(count) - int(latency)
+    known = (index >= 0) & (index < len(sent))
+    labels[known] = np.asarray(sent)[index[known]]
+    return labels
 
 
 # MODEL AGREEMENT
@@ -197,7 +216,8 @@ def model_agreement(run_dir, wave, sent, decision, figures):
     # up to the last bit's launch.
     launched = decision.tank[np.clip(first + decided, 0, decision.tank.size - 1)]
     span_start = max(decision.start, launched.min() + pulse.size * statistical.TIME_STEP)
-    times = clock.times[(clock.times >= span_start) & (clock.times <= launched.max())]
+    folded = (clock.times >= span_start) & (clock.times <= launched.max())
+    times, labels = clock.times[folded], decision.labels[folded]
     if times.size < LAUNCH_SEARCH_UI + 4:
         raise ValueError("the sent bits cover too few of the compared UIs")
     grid = np.arange(times[0], times[-1], statistical.TIME_STEP)
@@ -214,10 +234,13 @@ def model_agreement(run_dir, wave, sent, decision, figures):
             best = (error, offset, far)
     error, offset, far = best
 
-    model = measure.fold_eye(grid, far, times)
-    height = measure.fold_eye(grid, transistor, times).height
+    model = measure.fold_eye(grid, far, times, sent=labels, decision_phase=decision.phase)
+    height = measure.fold_eye(grid, transistor, times, sent=labels, decision_phase=decision.phase).height
+    bound = peak_distortion_height(pulse, steps, figures["model_bit_start_s"], 1e-12 * figures["model_unit_interval_ps"])
     return {
         "model_eye_height_mv": 1e3 * model.height,
+        "model_peak_distortion_height_mv": 1e3 * bound,
+        "model_peak_distortion_margin_mv": 1e3 * (model.height - bound),
         "model_eye_width_ui": model.width,
         "model_transistor_height_mv": 1e3 * height,
         "model_height_error_pct": 100 * abs(model.height - height) / height,
@@ -226,6 +249,26 @@ def model_agreement(run_dir, wave, sent, decision, figures):
         "model_launch_offset_ui": offset,
         "model_compared_uis": times.size - 1,
     }
+
+
+# PEAK DISTORTION
+# The lane's aggressors are clocked at their own UI, not the lane's, so their phase against the
+# victim's bits drifts through a run. The bound takes the worst aggressor phase, which no UI of
+# the lane can be worse than.
+
+def peak_distortion_height(pulse, steps, bit_start, unit_interval, phases=statistical.SWEEP_STEPS):
+    """Least statistical eye height at vanishing noise and jitter of the pulse and both aggressors' crosstalk,
+    over phases aggressor phases a UI apart divided evenly, V."""
+    if not 0.5 * statistical.UNIT_INTERVAL < unit_interval < 2 * statistical.UNIT_INTERVAL:
+        raise ValueError(f"the model's UI of {unit_interval * 1e12:.3g} ps is not near 62.5 ps")
+    heights = []
+    for phase in np.arange(phases) * unit_interval / phases:
+        crosstalk = statistical.crosstalk_pulses(steps, bit_start, phase)
+        eye = statistical.peak_distortion_eye(pulse, crosstalk, even_odd_s=0.0, unit_interval=unit_interval)
+        if not np.isfinite(eye.height_v):
+            raise ValueError("the peak-distortion eye has no finite height")
+        heights.append(float(eye.height_v))
+    return min(heights)
 
 
 # SEGMENTS
@@ -239,6 +282,7 @@ JOIN = {
     "model_height_error_pct": "max", "model_waveform_rms_error_mv": "max",
     "energy_pj_per_bit": "mean", "lane_supply_ma": "mean", "lane_bit_rate_gbps": "mean",
     "prbs_latency_bits": "eye", "far_decision_phase_ui": "eye",
+    "model_peak_distortion_height_mv": "min", "model_peak_distortion_margin_mv": "min",
     "model_eye_height_mv": "model", "model_eye_width_ui": "model", "model_transistor_height_mv": "model",
     "model_height_bias_pct": "model", "model_launch_offset_ui": "model",
 }

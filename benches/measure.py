@@ -158,19 +158,38 @@ def _ui_sampler(clock_crossing_times):
     return lambda position: np.interp(position, index, clock_crossing_times)
 
 
-def fold_eye(t, v_diff, clock_crossing_times, phases=128, threshold=0.0):
+def _sent_labels(sent, count):
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or sent.size != count:
+        raise ValueError(f"sent must hold one label for each of the {count} clock crossings")
+    if sent.dtype.kind not in "biuf" or not np.all(np.isin(sent, (-1, 0, 1))):
+        raise ValueError("sent must hold 1, 0 or -1 (no bit known)")
+    return sent.astype(np.int8)
+
+
+def fold_eye(t, v_diff, clock_crossing_times, phases=128, threshold=0.0, sent=None, decision_phase=None):
     """Folds v_diff on the UIs between consecutive clock crossings and finds the best phase.
 
-    The window is centred on the widest span of phase that no data crossing enters, and each
-    UI is labelled one or zero by its sign there. The inner opening at a phase is the lowest
-    one less the highest zero, and the best phase is that of the largest opening, the middle
-    one where several phases share it."""
+    The window is centred on the widest span of phase that no data crossing enters. Each UI is
+    labelled one or zero by the bit sent in it where sent is given, and by its own sign at the
+    window centre where it is not. sent holds the bit decided decision_phase (a fraction of the
+    UI) after each clock crossing, -1 where none is known, and a window takes the label of the
+    decision that lies in it. The opening at a phase is the lowest one less the highest zero
+    while the threshold lies between them. A bit on the wrong side of the threshold closes the
+    eye, and the opening is then the distance of the worst such bit past the threshold, negative.
+    The best phase is that of the largest opening, the middle one where several phases share it."""
     t, v = _waveform(t, v_diff)
     crossing = _times(clock_crossing_times, "clock_crossing_times", 4)
     if int(phases) != phases or phases < 8:
         raise ValueError("phases must be an integer of at least 8")
     phases = int(phases)
-    crossing = crossing[(crossing >= t[0]) & (crossing <= t[-1])]
+    labels = None
+    if sent is not None:
+        labels = _sent_labels(sent, crossing.size)
+        if decision_phase is None or not (np.isfinite(decision_phase) and 0.0 <= decision_phase < 1.0):
+            raise ValueError("labels need the decision phase they were decided at, within [0, 1)")
+    inside = np.nonzero((crossing >= t[0]) & (crossing <= t[-1]))[0]
+    crossing = crossing[inside]
     if crossing.size < 4:
         raise ValueError("fewer than three UIs lie inside the waveform")
 
@@ -192,10 +211,18 @@ def fold_eye(t, v_diff, clock_crossing_times, phases=128, threshold=0.0):
     uis = np.arange(crossing.size - 2)
     window = np.interp(at(uis[:, None] + start + grid[None, :]), t, v) - threshold
 
-    ones = window[:, phases // 2] > 0
+    if labels is None:
+        ones = window[:, phases // 2] > 0
+    else:
+        # A window that starts after the decision phase holds the decision of the next crossing.
+        centred = labels[inside[0] + uis + int(decision_phase < start)]
+        window = window[centred >= 0]
+        ones = centred[centred >= 0] == 1
     if ones.all() or not ones.any():
         raise ValueError("the folded signal holds only one bit value")
-    opening = window[ones].min(axis=0) - window[~ones].max(axis=0)
+    above = window[ones].min(axis=0)
+    below = -window[~ones].max(axis=0)
+    opening = np.where((above >= 0) & (below >= 0), above + below, np.minimum(above, below))
 
     # A flat-topped eye has many phases at its largest opening, and argmax would take the
     # first of them, at the left edge of the top. The decision takes the middle of that run.

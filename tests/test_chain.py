@@ -494,22 +494,27 @@ def fake_decks(monkeypatch, outcomes):
     return calls
 
 
-def simulate_one_code(tmp_path):
-    return chain.simulate_codes(tmp_path, "chain_flip", [40], [56], (0, 0), 0.2, [0.0], 2.7e-9)
+def simulate_one_code(tmp_path, reruns=None):
+    reruns = [] if reruns is None else reruns
+    return chain.simulate_codes(tmp_path, "chain_flip", [40], [56], (0, 0), 0.2, [0.0], 2.7e-9, reruns)
 
 
 def test_klu_run_that_ends_cleanly_is_not_repeated(tmp_path, monkeypatch):
     calls = fake_decks(monkeypatch, [None])
-    wave = simulate_one_code(tmp_path)
+    reruns = []
+    wave = simulate_one_code(tmp_path, reruns)
     assert calls == [("chain_flip", False)]
+    assert reruns == []
     assert wave["ckn"][0] == list(chain.VECTORS.values()).index("v(xlane.ckn)")
     assert (tmp_path / "chain_flip.txt").is_file()
 
 
 def test_time_step_too_small_runs_the_deck_again_on_sparse(tmp_path, monkeypatch):
     calls = fake_decks(monkeypatch, [chain.simulate.TimestepTooSmall("stopped"), None])
-    wave = simulate_one_code(tmp_path)
+    reruns = ["chain_locate"]
+    wave = simulate_one_code(tmp_path, reruns)
     assert calls == [("chain_flip", False), ("chain_flip_sparse", True)]
+    assert reruns == ["chain_locate", "chain_flip"]
     assert wave["vote_a"].size == 200
 
 
@@ -523,3 +528,143 @@ def test_other_failures_and_a_failed_sparse_run_fail(tmp_path, monkeypatch, outc
         simulate_one_code(tmp_path)
     assert len(calls) == len(outcomes)
 
+
+
+# STEPS AFTER A FAILED OR MISSING INPUT
+
+@pytest.fixture
+def no_decks(monkeypatch):
+    """Records every deck run, tank tuning and interpolator table read, and lets none of them run."""
+    import lane
+    calls = []
+    monkeypatch.setattr(lane, "corner_vdd", lambda: VDD)
+    monkeypatch.setattr(chain.simulate, "run_deck", lambda *args, **options: calls.append("deck"))
+    monkeypatch.setattr(chain, "tune", lambda *args, **options: calls.append("tune"))
+    return calls
+
+
+@pytest.mark.parametrize("missing", ["chain_vtune_v", "interpolator_table"])
+def test_chain_without_an_input_figure_fails_before_any_deck(tmp_path, no_decks, missing):
+    figures = {"chain_vtune_v": 0.11, "interpolator_table": str(tmp_path / "table.txt")}
+    del figures[missing]
+    with pytest.raises(KeyError):
+        chain.run(tmp_path, figures)
+    assert no_decks == []
+
+
+def test_chain_with_a_missing_interpolator_table_fails_before_any_deck(tmp_path, no_decks):
+    with pytest.raises(FileNotFoundError):
+        chain.run(tmp_path, {"chain_vtune_v": 0.11, "interpolator_table": str(tmp_path / "missing.txt")})
+    assert no_decks == []
+
+
+# SOLVER RERUNS AS FIGURES
+
+def located(slot=2.1e-9):
+    return {stream: chain.Located(0.0, 0, slot, 8 * PERIOD) for stream in ("a", "b")}
+
+
+def fake_chain(monkeypatch, failing):
+    """Chain runs by name: those in failing append themselves to the reruns as a Sparse rerun does."""
+    def locate_both(run_dir, name, code_a, code_b, vtune, vdd, reruns):
+        if name in failing:
+            reruns.append(name)
+        return {"time": np.arange(10) * 1e-12}, located()
+
+    def flip_scan(run_dir, name, bases, where, vtune, vdd, reruns):
+        if name in failing:
+            reruns.append(name)
+        scan_codes = {stream: [bases[stream] + offset for offset in chain.FLIP_OFFSETS] for stream in ("a", "b")}
+        votes = {stream: (None, [1, 1, 0, 0], [0, 0, 1, 1]) for stream in ("a", "b")}
+        flips = {stream: bases[stream] + 1.5 for stream in ("a", "b")}
+        wave = {key: np.arange(10) * 1e-12 for key in ("time", "ra_p", "ra_n")}
+        return scan_codes, wave, [], (0.0, 1.0), {"a": 0, "b": 0}, votes, flips
+
+    monkeypatch.setattr(chain, "locate_both", locate_both)
+    monkeypatch.setattr(chain, "flip_scan", flip_scan)
+    monkeypatch.setattr(chain, "interpolator_phases", lambda figures: np.zeros(128))
+    monkeypatch.setattr(chain, "launch_margin", lambda *args: 20e-12)
+    monkeypatch.setattr(chain, "predicted_flip", lambda offset, centre, phases, period: float(centre))
+    monkeypatch.setattr(chain, "tank_ghz", lambda wave, start: 8.0)
+    monkeypatch.setattr(chain, "retimer_levels", lambda *args: (0.6, 0.3))
+    monkeypatch.setattr(chain, "flip_figures", lambda name, *args: {
+        f"chain_{kind}_{name}_ps": 10.0 for kind in ("capture_setup", "capture_hold")} | {
+        f"chain_flip_code_{name}": 40.5, f"chain_slope_{name}_ps_per_code": 1.0,
+        f"chain_mux_slope_{name}_v_per_ps": 0.01})
+
+
+@pytest.mark.parametrize("failing, count", [((), 0), (("chain_flip",), 1), (("chain_locate", "chain_flip"), 2)])
+def test_chain_prints_its_sparse_reruns(tmp_path, no_decks, monkeypatch, failing, count):
+    fake_chain(monkeypatch, failing)
+    result = chain.run(tmp_path, {"chain_vtune_v": 0.11, "interpolator_table": "table"})
+    assert result["chain_sparse_reruns"] == count
+    assert result["chain_vtune_v"] == 0.11
+    assert no_decks == []
+
+
+# VOTE SCAN
+
+def fake_scan(monkeypatch, votes, failing=()):
+    """Scan runs that return the votes given for each stream, code by code from the lowest."""
+    scanned = {}
+
+    def locate_both(run_dir, name, code_a, code_b, vtune, vdd, reruns):
+        if name in failing:
+            reruns.append(name)
+        return None, located()
+
+    def scan(run_dir, name, codes_a, codes_b, where, vtune, votes_per_code, reruns):
+        if name in failing:
+            reruns.append(name)
+        scanned.update(a=list(codes_a), b=list(codes_b), votes=votes_per_code)
+        return {"time": np.arange(10) * 1e-12}, [None] * len(codes_a), (0.0, 1.0), {"a": 0, "b": 0}
+
+    def scan_votes(wave, name, vdd, windows, span):
+        ones = votes[name]
+        return None, ones, [2 - one for one in ones]
+
+    monkeypatch.setattr(chain, "locate_both", locate_both)
+    monkeypatch.setattr(chain, "scan", scan)
+    monkeypatch.setattr(chain, "scan_votes", scan_votes)
+    monkeypatch.setattr(chain, "tank_ghz", lambda wave, start: 8.0)
+    return scanned
+
+
+def test_vote_scan_reaches_two_codes_either_side_and_measures_each_flip(tmp_path, no_decks, monkeypatch):
+    scanned = fake_scan(monkeypatch, {"a": [2, 2, 2, 0, 0], "b": [2, 1, 0, 0, 0]})
+    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11)
+    assert chain.SCAN_REACH == 2
+    assert scanned["a"] == [81, 82, 83, 84, 85] and scanned["b"] == [96, 97, 98, 99, 100]
+    assert result["chain_scan_flip_error_a"] == pytest.approx(0.5)
+    assert result["chain_scan_flip_error_b"] == pytest.approx(1.0)
+    assert result["chain_scan_votes_a_m2"] == 2 and result["chain_scan_votes_a_p2"] == -2
+    assert result["chain_scan_votes_b_m1"] == 0
+    assert result["chain_scan_sparse_reruns"] == 0
+
+
+@pytest.mark.parametrize("ones", [[2, 2, 2, 2, 2], [0, 0, 0, 0, 0]])
+def test_vote_scan_without_a_sign_change_reads_one_beyond_its_reach(tmp_path, no_decks, monkeypatch, ones):
+    fake_scan(monkeypatch, {"a": ones, "b": [2, 2, 1, 0, 0]})
+    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11)
+    assert result["chain_scan_flip_error_a"] == chain.SCAN_REACH + 1 == 3
+    assert result["chain_scan_flip_error_b"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("ones", [[2, 0, 0, 0, 0], [2, 2, 2, 2, 0]])
+def test_vote_scan_flip_between_the_outer_codes_on_either_side(tmp_path, no_decks, monkeypatch, ones):
+    fake_scan(monkeypatch, {"a": ones, "b": ones})
+    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11)
+    assert result["chain_scan_flip_error_a"] == pytest.approx(1.5)
+    assert result["chain_scan_flip_error_b"] == pytest.approx(1.5)
+
+
+def test_vote_scan_counts_its_sparse_reruns(tmp_path, no_decks, monkeypatch):
+    fake_scan(monkeypatch, {"a": [2, 2, 2, 0, 0], "b": [2, 2, 2, 0, 0]}, failing=("chain_scan_locate", "chain_scan"))
+    assert chain.vote_scan(tmp_path, {}, 83, 98, 0.11)["chain_scan_sparse_reruns"] == 2
+
+
+@pytest.mark.parametrize("code_a, code_b", [(128, 98), (83, -1)])
+def test_vote_scan_refuses_a_code_outside_the_table(tmp_path, no_decks, monkeypatch, code_a, code_b):
+    fake_scan(monkeypatch, {"a": [2, 2, 2, 0, 0], "b": [2, 2, 2, 0, 0]})
+    with pytest.raises(ValueError):
+        chain.vote_scan(tmp_path, {}, code_a, code_b, 0.11)

@@ -23,12 +23,13 @@ def prbs7(count):
 
 
 def synthetic_lane(bits, delay_uis, amplitude=0.1, supply=-0.02, settle_bits=20, rate=16e9, rise_uis=0.3,
-                   jitter_uis=0.0, wander=0.0, wander_cycles=3):
+                   jitter_uis=0.0, wander=0.0, wander_cycles=3, levels=None):
     """Tank clock and far end carrying bits from delay_uis on, with finite edges and a constant supply current.
 
     Each data edge moves by its own seeded jitter, uniform within jitter_uis either way, and
     tank and data share a cosine wander of amplitude wander (s) that runs wander_cycles whole
-    cycles over the span after settling."""
+    cycles over the span after settling. levels, where given, replaces each bit's level as a
+    fraction of amplitude."""
     ui = 1 / rate
     step = 1e-12
     total = settle_bits + bits.size + 10
@@ -44,7 +45,7 @@ def synthetic_lane(bits, delay_uis, amplitude=0.1, supply=-0.02, settle_bits=20,
 
     edges = (np.arange(bits.size + 1) + delay_uis) * ui
     edges = edges + shift(edges) + jitter_uis * ui * np.random.default_rng(5).uniform(-1, 1, edges.size)
-    levels = np.concatenate(([-1.0], 2.0 * bits - 1.0, [-1.0]))
+    levels = np.concatenate(([-1.0], 2.0 * bits - 1.0 if levels is None else levels, [-1.0]))
     rise = rise_uis * ui
     corners = np.ravel(np.column_stack([edges - rise / 2, edges + rise / 2]))
     values = np.ravel(np.column_stack([levels[:-1], levels[1:]]))
@@ -80,6 +81,37 @@ def test_decision_sits_on_the_eye_centre(delay_uis, phase):
     assert result["prbs_errors"] == 0
     assert result["far_eye_height_mv"] == pytest.approx(200.0, rel=0.02)
     assert result["far_eye_width_ui"] == pytest.approx(1 - 2 * 0.12, abs=0.03)
+
+
+def test_one_crossed_bit_closes_the_far_end_eye():
+    sent = prbs7(400)
+    levels = np.where(sent == 1, 1.0, -0.65)
+    lone_zero = [k for k in range(200, sent.size - 1) if sent[k - 1] == sent[k + 1] == 1 and sent[k] == 0][0]
+    levels[lone_zero] = 0.05
+    wave = synthetic_lane(sent, delay_uis=7.3, levels=levels)
+    result, decision = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    assert result["prbs_errors"] == 1
+    assert result["far_eye_height_mv"] == pytest.approx(-5.0, abs=0.2)
+    assert result["far_eye_width_ui"] == 0.0
+    assert result["far_eye_height_mv"] < 0 and result["far_eye_width_tank_ui"] == 0.0
+
+
+def test_eye_labels_are_the_bits_sent_at_the_latency_found():
+    sent = prbs7(400)
+    wave = synthetic_lane(sent, delay_uis=7.3)
+    result, decision = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    known = np.nonzero(decision.labels >= 0)[0]
+    assert known.size >= 300
+    assert np.array_equal(decision.labels[known], sent[known - result["prbs_latency_bits"]])
+
+
+@pytest.mark.parametrize("latency", [0, 3, -2])
+def test_sent_labels_known_answer(latency):
+    sent = np.array([1, 0, 0, 1, 1], dtype=np.int8)
+    labels = lane.sent_labels(sent, latency, 8)
+    for k in range(8):
+        expected = sent[k - latency] if 0 <= k - latency < sent.size else -1
+        assert labels[k] == expected
 
 
 def test_energy_divides_by_the_measured_rate():

@@ -152,6 +152,116 @@ def test_flat_topped_eye_is_decided_in_its_middle(delay, phase):
     assert eye.height == pytest.approx(0.2, abs=1e-6)
 
 
+# EYE LABELLED BY THE BITS SENT
+# A tank crossing of tank_crossings lies at (k + 1) UI. With the data 20 ps late, the decision
+# 0.82 UI after crossing k reads bit k + 1, and with it 50 ps late the one 0.30 UI after reads bit k.
+# The window of that eye starts 0.80 UI after a crossing, so with the data 50 ps late a decision at
+# 0.10 UI reads bit k and one at 0.90 UI bit k + 1.
+
+PHASE = {20e-12: 0.82, 50e-12: 0.30}
+
+
+def sent_labels(bits, delay, count, phase=None):
+    phase = PHASE[delay] if phase is None else phase
+    first = int(np.floor(phase + 1 - delay / UI))
+    labels = np.full(count, -1, dtype=np.int8)
+    usable = min(count, bits.size - first)
+    labels[:usable] = bits[first:first + usable]
+    return labels
+
+
+def crossed_lane(bits):
+    """Ones at +100 mV and zeros at -65 mV, with one lone zero sent at +5 mV."""
+    levels = np.where(bits == 1, 0.1, -0.065)
+    lone_zero = [k for k in range(1, bits.size - 1) if bits[k - 1] == bits[k + 1] == 1 and bits[k] == 0][3]
+    levels[lone_zero] = 0.005
+    return nrz(levels, delay=20e-12, rise=10e-12)
+
+
+def test_crossed_bit_closes_the_labelled_eye():
+    bits = prbs7(254)
+    t, v = crossed_lane(bits)
+    crossing = tank_crossings(t)
+    assert measure.fold_eye(t, v, crossing).height == pytest.approx(0.070, abs=1e-6)
+    eye = measure.fold_eye(t, v, crossing, sent=sent_labels(bits, 20e-12, crossing.size), decision_phase=0.82)
+    assert eye.height == pytest.approx(-0.005, abs=1e-6)
+    assert eye.width == 0.0
+
+
+@pytest.mark.parametrize("delay", [20e-12, 50e-12])
+def test_labelled_eye_of_a_clean_link_and_of_a_wrong_latency(delay):
+    bits = prbs7(254)
+    t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=delay, rise=10e-12)
+    crossing = tank_crossings(t)
+    eye = measure.fold_eye(t, v, crossing, sent=sent_labels(bits, delay, crossing.size), decision_phase=PHASE[delay])
+    assert eye.height == pytest.approx(0.2, abs=1e-6)
+    assert eye.width == pytest.approx(measure.fold_eye(t, v, crossing).width, abs=1e-9)
+    late = np.roll(sent_labels(bits, delay, crossing.size), 1)
+    late[0] = -1
+    closed = measure.fold_eye(t, v, crossing, sent=late, decision_phase=PHASE[delay])
+    assert closed.height < 1e-9
+    assert closed.width == 0.0
+
+
+@pytest.mark.parametrize("weak_one, weak_zero", [(0.02, -0.09), (0.09, -0.02)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_labelled_eye_takes_the_worst_of_ones_and_zeros(weak_one, weak_zero, reverse):
+    bits = prbs7(254)
+    if reverse:
+        bits = bits[::-1].copy()
+    isolated = [k for k in range(1, bits.size - 1) if bits[k - 1] == bits[k + 1] != bits[k]]
+    levels = np.where(bits == 1, 0.1, -0.1)
+    levels[[k for k in isolated if bits[k] == 1][1]] = weak_one
+    levels[[k for k in isolated if bits[k] == 0][-2]] = weak_zero
+    t, v = nrz(levels, delay=20e-12, rise=10e-12)
+    crossing = tank_crossings(t)
+    eye = measure.fold_eye(t, v, crossing, sent=sent_labels(bits, 20e-12, crossing.size), decision_phase=0.82)
+    assert eye.height == pytest.approx(0.11, abs=1e-6)
+
+
+@pytest.mark.parametrize("crossed_one", [False, True])
+def test_the_worse_crossed_bit_sets_the_closed_height(crossed_one):
+    bits = prbs7(254)
+    levels = np.where(bits == 1, 0.1, -0.1)
+    lone_ones = [k for k in range(1, bits.size - 1) if bits[k - 1] == bits[k + 1] == 0 and bits[k] == 1]
+    lone_zeros = [k for k in range(1, bits.size - 1) if bits[k - 1] == bits[k + 1] == 1 and bits[k] == 0]
+    levels[lone_ones[2]] = -0.008 if crossed_one else -0.003
+    levels[lone_zeros[2]] = 0.003 if crossed_one else 0.008
+    t, v = nrz(levels, delay=20e-12, rise=10e-12)
+    crossing = tank_crossings(t)
+    eye = measure.fold_eye(t, v, crossing, sent=sent_labels(bits, 20e-12, crossing.size), decision_phase=0.82)
+    assert eye.height == pytest.approx(-0.008, abs=1e-6)
+
+
+@pytest.mark.parametrize("phase", [0.10, 0.90])
+def test_labels_follow_the_decision_phase_on_either_side_of_the_window_start(phase):
+    bits = prbs7(254)
+    t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=50e-12, rise=10e-12)
+    crossing = tank_crossings(t)
+    labels = sent_labels(bits, 50e-12, crossing.size, phase=phase)
+    other = 1.0 - phase
+    assert measure.fold_eye(t, v, crossing, sent=labels, decision_phase=phase).height == pytest.approx(0.2, abs=1e-6)
+    assert measure.fold_eye(t, v, crossing, sent=labels, decision_phase=other).height < 1e-9
+
+
+def test_labelled_eye_refuses_garbled_labels():
+    bits = prbs7(64)
+    t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=20e-12, rise=10e-12)
+    crossing = tank_crossings(t)
+    labels = sent_labels(bits, 20e-12, crossing.size)
+    two = labels.copy()
+    two[5] = 2
+    unknown = labels.astype(float)
+    unknown[5] = np.nan
+    for garbled in (labels[:-1], two, unknown, np.full(crossing.size, -1), np.ones(crossing.size, dtype=int),
+                    np.array([str(label) for label in labels])):
+        with pytest.raises(ValueError):
+            measure.fold_eye(t, v, crossing, sent=garbled, decision_phase=0.82)
+    for phase in (None, 1.0, -0.1, np.nan):
+        with pytest.raises(ValueError):
+            measure.fold_eye(t, v, crossing, sent=labels, decision_phase=phase)
+
+
 def test_eye_refuses_bad_inputs():
     bits = prbs7(64)
     t, v = nrz(np.where(bits == 1, 0.1, -0.1), delay=20e-12, rise=10e-12)
