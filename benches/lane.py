@@ -26,6 +26,10 @@ import run as flow_run  # noqa: E402
 
 DECK = "benches/lane.cir"
 BIT_TIME = 62.5e-12
+# Each segment measures its own settling (lane_settled_bits) and fails where it comes later than
+# its settle span. At the slow corner both segments settled at 100 bits, when the far end's baseline
+# came within 5 mV of its final band, 16 bits after the first bit sent reached the far end. The span
+# keeps half as much again.
 SETTLE_BITS = 150
 COMPARED_BITS = 1000
 SPARE_BITS = 30
@@ -104,18 +108,16 @@ def read_sent_bits(path):
     return np.array([int(bit) for bit in bits], dtype=np.int8)
 
 
-def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
-    """Far-end eye, bit comparison and energy from the lane's waveforms.
+def decide(wave, sent, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
+    """Bits decided at the far end, compared with those sent, and the eye labelled by the bits sent.
 
     The eye is folded, and the bits decided, on a fixed-rate clock fitted to the tank's
     crossings after settling, the span the bits are decided and compared on, as a reference
-    clock recovery would see it. The fold on the tank's own crossings and the tank's timing
-    error against the fitted clock are diagnostics only."""
+    clock recovery would see it."""
     time = wave["time"]
     start = settle_bits * BIT_TIME
     every_crossing = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
-    tank = every_crossing[every_crossing >= start]
-    clock = measure.fitted_clock(tank)
+    clock = measure.fitted_clock(every_crossing[every_crossing >= start])
     far = wave["far_p"] - wave["far_n"]
 
     # DECISIONS
@@ -128,13 +130,30 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
     match = measure.compare_prbs(received, sent, max_latency=received.size - compared_bits,
                                  min_bits=compared_bits, min_latency=-sent.size)
 
-    # EYES LABELLED BY THE BITS SENT
+    # EYE LABELLED BY THE BITS SENT
     labels = sent_labels(sent, match.latency, clock.times.size)
     eye = measure.fold_eye(time, far, clock.times, sent=labels, decision_phase=phase)
-    tank_eye = measure.fold_eye(time, far, tank, sent=labels, decision_phase=phase)
+    return Decision(every_crossing, start, clock, match, eye, labels, phase)
+
+
+def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
+    """Far-end eye, bit comparison, settling and energy from the lane's waveforms.
+
+    The fold on the tank's own crossings and the tank's timing error against the fitted clock
+    are diagnostics only. A lane that settles after the span it was given fails."""
+    decision = decide(wave, sent, settle_bits, compared_bits)
+    time, clock, match, eye = wave["time"], decision.clock, decision.match, decision.eye
+    far = wave["far_p"] - wave["far_n"]
+    tank = decision.tank[decision.tank >= decision.start]
+    tank_eye = measure.fold_eye(time, far, tank, sent=decision.labels, decision_phase=decision.phase)
+
+    settled = settling(wave, decision, sent)
+    if settled["lane_settled_bits"] > settle_bits:
+        raise ValueError(f"the lane settles after {settled['lane_settled_bits']} bits, later than the "
+                         f"{settle_bits} bits it was given: {settled}")
 
     rate = 1.0 / clock.period
-    span = (time >= start) & (time <= clock.times[-1])
+    span = (time >= decision.start) & (time <= clock.times[-1])
     supply_current = -np.trapezoid(wave["supply"][span], time[span]) / (time[span][-1] - time[span][0])
     return {
         "prbs_errors": match.errors,
@@ -142,14 +161,15 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
         "prbs_latency_bits": match.latency,
         "far_eye_height_mv": 1e3 * eye.height,
         "far_eye_width_ui": eye.width,
-        "far_decision_phase_ui": phase,
+        "far_decision_phase_ui": decision.phase,
         "far_eye_width_tank_ui": tank_eye.width,
         "tank_timing_error_ps": 1e12 * float(np.ptp(clock.error)),
         "tank_timing_error_rms_ps": 1e12 * float(np.sqrt(np.mean(clock.error ** 2))),
         "energy_pj_per_bit": measure.energy_pj_per_bit(supply_current, vdd, rate),
         "lane_supply_ma": 1e3 * supply_current,
         "lane_bit_rate_gbps": rate / 1e9,
-    }, Decision(every_crossing, start, clock, match, eye, labels, phase)
+        **settled,
+    }, decision
 
 
 class Decision(NamedTuple):
@@ -169,6 +189,69 @@ def sent_labels(sent, latency, count):
     known = (index >= 0) & (index < len(sent))
     labels[known] = np.asarray(sent)[index[known]]
     return labels
+
+
+# SETTLING
+# The tank's amplitude is read each half period and its period each period, and the far end's
+# common mode is averaged over each period so that the data pattern drops out. The far end's
+# baseline is the midpoint of the mean one and the mean zero at the decisions of each 16-bit word
+# from the first bit sent on. It moves after a long run of zeros from reset, because the channel
+# remembers the reset level, and the first words after reset close the eye by up to 10 mV.
+# Each figure has settled when it stays within its tolerance of the band that it keeps over the
+# run's last quarter.
+TANK_AMPLITUDE_TOLERANCE = 0.02
+TANK_PERIOD_TOLERANCE = 0.002
+FAR_COMMON_MODE_TOLERANCE_V = 0.005
+FAR_BASELINE_TOLERANCE_V = 0.005
+BASELINE_WORD_BITS = 16
+
+
+def far_baseline(wave, decision, sent):
+    """Time of each word's first decision and the word's baseline, from the first bit sent on."""
+    clock, latency = decision.clock, decision.match.latency
+    index = np.arange(latency, min(clock.times.size - 1, latency + len(sent)))
+    instants = clock.times[0] + (index + decision.phase) * clock.period
+    if instants[0] <= wave["time"][0]:
+        raise ValueError("the first bit sent reaches the far end before the run starts")
+    samples = np.interp(instants, wave["time"], wave["far_p"] - wave["far_n"])
+    bits = np.asarray(sent)[index - latency]
+    words = samples.size // BASELINE_WORD_BITS
+    times, baselines = [], []
+    for word in range(words):
+        span = slice(word * BASELINE_WORD_BITS, (word + 1) * BASELINE_WORD_BITS)
+        ones, zeros = samples[span][bits[span] == 1], samples[span][bits[span] == 0]
+        if ones.size == 0 or zeros.size == 0:
+            raise ValueError(f"word {word} after the first bit sent holds only one bit value")
+        times.append(instants[span][0])
+        baselines.append((ones.mean() + zeros.mean()) / 2)
+    return np.array(times), np.array(baselines)
+
+
+def settling(wave, decision, sent):
+    """Bits after the run's start at which the tank and far end have settled and the first bit sent
+    reaches its far-end decision, and the latest of them as lane_settled_bits."""
+    time = wave["time"]
+    tank = wave["ckp"] - wave["ckn"]
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    amplitude_times, amplitudes = measure.cycle_peaks(time, tank, decision.tank)
+    mode_times, modes = measure.cycle_means(time, (wave["far_p"] + wave["far_n"]) / 2, rises)
+    period_times, periods = rises[:-1], np.diff(rises)
+    baseline_times, baselines = far_baseline(wave, decision, sent)
+
+    # The fitted clock runs on before its first edge, back to the UI of the first bit sent.
+    clock = decision.clock
+    times = {
+        "lane_tank_amplitude_settled_bits":
+            measure.settled_time(amplitude_times, amplitudes, TANK_AMPLITUDE_TOLERANCE, relative=True)[0],
+        "lane_tank_period_settled_bits":
+            measure.settled_time(period_times, periods, TANK_PERIOD_TOLERANCE, relative=True)[0],
+        "lane_far_common_mode_settled_bits": measure.settled_time(mode_times, modes, FAR_COMMON_MODE_TOLERANCE_V)[0],
+        "lane_far_baseline_settled_bits": measure.settled_time(baseline_times, baselines, FAR_BASELINE_TOLERANCE_V)[0],
+        "lane_first_bit_arrival_bits": clock.times[0] + (decision.match.latency + decision.phase) * clock.period,
+    }
+    figures = {name: float(moment) / BIT_TIME for name, moment in times.items()}
+    figures["lane_settled_bits"] = int(np.ceil(max(figures.values())))
+    return figures
 
 
 # MODEL AGREEMENT
@@ -281,6 +364,9 @@ JOIN = {
     "tank_timing_error_ps": "max", "tank_timing_error_rms_ps": "max",
     "model_height_error_pct": "max", "model_waveform_rms_error_mv": "max",
     "energy_pj_per_bit": "mean", "lane_supply_ma": "mean", "lane_bit_rate_gbps": "mean",
+    "lane_settled_bits": "max", "lane_tank_amplitude_settled_bits": "max", "lane_tank_period_settled_bits": "max",
+    "lane_far_common_mode_settled_bits": "max", "lane_far_baseline_settled_bits": "max",
+    "lane_first_bit_arrival_bits": "max",
     "prbs_latency_bits": "eye", "far_decision_phase_ui": "eye",
     "model_peak_distortion_height_mv": "min", "model_peak_distortion_margin_mv": "min",
     "model_eye_height_mv": "model", "model_eye_width_ui": "model", "model_transistor_height_mv": "model",

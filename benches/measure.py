@@ -150,6 +150,57 @@ def fitted_clock(crossing_times):
     return FittedClock(times, float(slope), error)
 
 
+# SETTLING
+
+def cycle_peaks(t, v, crossing_times):
+    """Largest magnitude of v between each pair of consecutive crossings, timed at the earlier crossing."""
+    t, v = _waveform(t, v)
+    crossing = _times(crossing_times, "crossing_times", 2)
+    first, last = np.searchsorted(t, crossing[:-1]), np.searchsorted(t, crossing[1:])
+    if np.any(last <= first):
+        raise ValueError("a cycle holds no sample of the waveform")
+    peaks = np.array([np.max(np.abs(v[start:stop])) for start, stop in zip(first, last)])
+    return crossing[:-1], peaks
+
+
+def cycle_means(t, v, crossing_times):
+    """Time average of v between each pair of consecutive crossings, timed at the earlier crossing."""
+    t, v = _waveform(t, v)
+    crossing = _times(crossing_times, "crossing_times", 2)
+    if crossing[0] < t[0] or crossing[-1] > t[-1]:
+        raise ValueError("the crossings reach outside the waveform")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return crossing[:-1], np.diff(np.interp(crossing, t, area)) / np.diff(crossing)
+
+
+def settled_time(times, values, tolerance, final_share=0.25, relative=False):
+    """Time from which every value stays within the final band, and the final value.
+
+    A value that stands for an interval is timed at the interval's start, so that the run has
+    settled from the start of the first interval after the last one outside the band.
+    The final band is the range of the last final_share of the values widened by tolerance
+    either way, so that a steady modulation of the values, such as supply ripple on the tank, is
+    not read as settling. A value that still drifts over the whole run settles only within that
+    last share. The final value is the median of the share, and a relative tolerance is a
+    fraction of it."""
+    times = _times(times, "times", 4)
+    values = np.asarray(values, dtype=float)
+    if values.shape != times.shape or not np.all(np.isfinite(values)):
+        raise ValueError("need one finite value at each time")
+    if not (tolerance > 0 and 0 < final_share <= 0.5):
+        raise ValueError("tolerance must be positive and final_share within (0, 0.5]")
+    last = values[-max(2, int(values.size * final_share)):]
+    final = float(np.median(last))
+    if relative:
+        if final == 0:
+            raise ValueError("a relative tolerance needs a final value other than zero")
+        tolerance = tolerance * abs(final)
+    outside = np.nonzero((values < last.min() - tolerance) | (values > last.max() + tolerance))[0]
+    if outside.size == 0:
+        return float(times[0]), final
+    return float(times[outside[-1] + 1]), final
+
+
 # EYE
 
 def _ui_sampler(clock_crossing_times):

@@ -20,12 +20,13 @@ import statistical  # noqa: E402
 
 
 def far_end_eye(wave_path, png_path, title, settle_bits=lane.SETTLE_BITS, traces=400):
+    """The far-end eye of a lane segment, labelled by the bits sent that lie beside its waveform."""
     wave = lane.read_wave(wave_path)
-    time = wave["time"]
-    tank = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
-    clock = measure.fitted_clock(tank[tank >= settle_bits * lane.BIT_TIME]).times
+    sent = lane.read_sent_bits(Path(wave_path).parent / "sent_bits.txt")
+    compared = -(-lane.COMPARED_BITS // lane.SEGMENTS)
+    decision = lane.decide(wave, sent, settle_bits, compared)
+    time, clock, eye = wave["time"], decision.clock.times, decision.eye
     far = wave["far_p"] - wave["far_n"]
-    eye = measure.fold_eye(time, far, clock)
 
     # Two UIs a trace, centred on the decision phase
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=80)

@@ -125,7 +125,7 @@ def test_energy_divides_by_the_measured_rate():
 
 def test_wander_common_to_tank_and_data_closes_the_fixed_rate_eye():
     sent = prbs7(400)
-    wave = synthetic_lane(sent, delay_uis=7.3, rise_uis=0.1, wander=20e-12)
+    wave = synthetic_lane(sent, delay_uis=7.3, rise_uis=0.1, wander=20e-12, wander_cycles=8)
     result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
     assert result["tank_timing_error_ps"] == pytest.approx(40.0, abs=1.5)
     assert result["tank_timing_error_rms_ps"] == pytest.approx(20 / np.sqrt(2), abs=1.0)
@@ -138,8 +138,8 @@ def test_inverted_far_end_is_all_errors():
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=7.3)
     wave["far_p"], wave["far_n"] = wave["far_n"], wave["far_p"]
-    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
-    assert result["prbs_errors"] > 100
+    decision = lane.decide(wave, sent, settle_bits=20, compared_bits=300)
+    assert decision.match.errors > 100
 
 
 def test_too_few_bits_fail():
@@ -147,6 +147,75 @@ def test_too_few_bits_fail():
     wave = synthetic_lane(sent, delay_uis=3.3)
     with pytest.raises(ValueError):
         lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=1000)
+
+
+# SETTLING
+# The synthetic lane's tank and far end are steady from the start, and its first bit is decided
+# in the middle of the UI from 7.3 UI, at 7.8 bits.
+
+def settling_lane(amplitude_bits=0.0, mode_bits=0.0, baseline_bits=0.0):
+    """Synthetic lane whose tank grows over amplitude_bits, whose far-end common mode steps by
+    30 mV at mode_bits, and whose far end sits 20 mV low from its first bit until baseline_bits."""
+    sent = prbs7(400)
+    wave = synthetic_lane(sent, delay_uis=7.3, settle_bits=60)
+    bits = wave["time"] / UI
+    grow = np.clip(bits / amplitude_bits, 0.2, 1.0) if amplitude_bits else 1.0
+    tank = (wave["ckp"] - wave["ckn"]) * grow
+    wave["ckp"], wave["ckn"] = 0.35 + tank / 2, 0.35 - tank / 2
+    offset = np.where((bits > 7.3) & (bits < baseline_bits), -0.01, 0.0)
+    wave["far_p"] = wave["far_p"] + np.where(bits < mode_bits, 0.03, 0.0) + offset
+    wave["far_n"] = wave["far_n"] + np.where(bits < mode_bits, 0.03, 0.0) - offset
+    return wave, sent
+
+
+def test_steady_lane_settles_when_its_first_bit_arrives():
+    wave, sent = settling_lane()
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    assert result["lane_first_bit_arrival_bits"] == pytest.approx(7.8, abs=0.1)
+    assert result["lane_tank_amplitude_settled_bits"] <= 1
+    assert result["lane_far_common_mode_settled_bits"] < 3
+    assert result["lane_far_baseline_settled_bits"] == pytest.approx(7.8, abs=0.1)
+    assert result["lane_tank_period_settled_bits"] <= 2
+    assert result["lane_settled_bits"] == 8
+
+
+def test_tank_amplitude_settles_on_its_last_small_half_period():
+    wave, sent = settling_lane(amplitude_bits=40)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=60, compared_bits=300)
+    assert result["lane_tank_amplitude_settled_bits"] == pytest.approx(39.0, abs=0.1)
+    assert result["lane_settled_bits"] == 39
+
+
+def test_far_end_baseline_settles_at_the_word_after_its_last_low_one():
+    wave, sent = settling_lane(baseline_bits=55.5)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=80, compared_bits=300)
+    assert result["lane_far_baseline_settled_bits"] == pytest.approx(7.8 + 3 * 16, abs=0.1)
+    assert result["lane_far_common_mode_settled_bits"] < 3
+
+
+@pytest.mark.parametrize("amplitude_bits, mode_bits, latest", [
+    (40, 30, "lane_tank_amplitude_settled_bits"), (30, 45, "lane_far_common_mode_settled_bits")])
+def test_the_lane_settles_at_its_latest_figure_in_either_order(amplitude_bits, mode_bits, latest):
+    wave, sent = settling_lane(amplitude_bits=amplitude_bits, mode_bits=mode_bits)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=60, compared_bits=300)
+    assert result["lane_settled_bits"] == int(np.ceil(result[latest]))
+    assert result["lane_settled_bits"] == pytest.approx(max(amplitude_bits * 0.98, mode_bits), abs=2)
+
+
+def test_lane_that_settles_after_its_settle_span_fails():
+    wave, sent = settling_lane(mode_bits=45)
+    with pytest.raises(ValueError, match="settles after"):
+        lane.evaluate(wave, sent, vdd=0.7, settle_bits=40, compared_bits=300)
+
+
+def test_baseline_word_of_one_bit_value_fails():
+    sent = np.ones(400, dtype=np.int8)
+    sent[::2] = 0
+    sent[96:128] = 1
+    wave = synthetic_lane(sent, delay_uis=7.3)
+    decision = lane.decide(wave, sent, settle_bits=20, compared_bits=300)
+    with pytest.raises(ValueError):
+        lane.far_baseline(wave, decision, sent)
 
 
 # WAVEFORM FILE

@@ -89,6 +89,79 @@ def test_frequency_needs_two_periods():
         measure.frequency(t, np.sin(2 * np.pi * 8e9 * t), start_time=0.9e-9)
 
 
+# SETTLING
+
+def test_settled_time_of_an_exponential_approach():
+    times = np.arange(1, 2001) * 1e-12
+    tau = 100e-12
+    values = 0.3 * (1 - np.exp(-times / tau))
+    moment, final = measure.settled_time(times, values, 0.02, relative=True)
+    assert final == pytest.approx(0.3, rel=1e-6)
+    assert moment == pytest.approx(tau * np.log(50), abs=1.5e-12)
+    moment, _ = measure.settled_time(times, values, 0.003)
+    assert moment == pytest.approx(tau * np.log(100), abs=1.5e-12)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settled_time_takes_the_last_excursion_from_above_or_below(sign):
+    times = np.arange(1000) * 1e-12
+    values = np.full(times.size, 0.4)
+    values[100] += sign * 0.05
+    values[600] -= sign * 0.01
+    assert measure.settled_time(times, values, 0.005)[0] == pytest.approx(601e-12)
+    assert measure.settled_time(times, values, 0.02)[0] == pytest.approx(101e-12)
+
+
+def test_settled_time_of_a_steady_modulation_is_its_start():
+    times = np.arange(2000) * 1e-12
+    values = 125e-12 * (1 + 0.01 * np.sin(2 * np.pi * times / 97e-12))
+    values[:300] *= 1.05
+    assert measure.settled_time(times, values, 0.005, relative=True)[0] == pytest.approx(300e-12)
+
+
+def test_a_drift_over_the_whole_run_settles_only_in_its_last_quarter():
+    times = np.arange(1000) * 1e-12
+    assert measure.settled_time(times, np.linspace(0, 1, times.size), 0.01)[0] == pytest.approx(740e-12)
+
+
+def test_settled_time_refuses_garbled_input():
+    times = np.arange(1000) * 1e-12
+    with pytest.raises(ValueError):
+        measure.settled_time(times, np.ones(times.size - 1), 0.01)
+    with pytest.raises(ValueError):
+        measure.settled_time(times[::-1], np.ones(times.size), 0.01)
+    broken = np.ones(times.size)
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.settled_time(times, broken, 0.01)
+    with pytest.raises(ValueError):
+        measure.settled_time(times, np.ones(times.size), 0.0)
+    with pytest.raises(ValueError):
+        measure.settled_time(times, np.zeros(times.size), 0.01, relative=True)
+
+
+def test_cycle_peaks_and_means_of_an_offset_sine():
+    t = np.arange(0, 2e-9, 0.1e-12)
+    v = 0.05 + 0.3 * np.sin(2 * np.pi * 8e9 * t + 0.1)
+    rises = measure.crossings(t, v - 0.05, 0.0, "rise")
+    times, peaks = measure.cycle_peaks(t, v - 0.05, measure.crossings(t, v - 0.05, 0.0, "both"))
+    assert np.allclose(peaks, 0.3, rtol=1e-4)
+    times, means = measure.cycle_means(t, v, rises)
+    assert np.array_equal(times, rises[:-1])
+    assert np.allclose(means, 0.05, atol=1e-5)
+
+
+def test_cycle_peaks_and_means_refuse_bad_crossings():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.sin(2 * np.pi * 8e9 * t)
+    with pytest.raises(ValueError):
+        measure.cycle_means(t, v, [0.5e-9, 1.5e-9])
+    with pytest.raises(ValueError):
+        measure.cycle_peaks(t, v, [0.3002e-9, 0.3008e-9])
+    with pytest.raises(ValueError):
+        measure.cycle_peaks(t, v, [0.3e-9])
+
+
 # EYE
 
 def test_eye_height_with_intersymbol_interference():
