@@ -195,8 +195,8 @@ def sent_labels(sent, latency, count):
 # The tank's amplitude is read each half period and its period each period, and the far end's
 # common mode is averaged over each period so that the data pattern drops out. The far end's
 # baseline is the midpoint of the mean one and the mean zero at the decisions of each 16-bit word
-# from the first bit sent on. It moves after a long run of zeros from reset, because the channel
-# remembers the reset level, and the first words after reset close the eye by up to 10 mV.
+# from the first bit sent on. It sits low after the run of zeros that the driver sends from reset,
+# because the channel remembers that level, by up to 20 mV in the first word at the slow corner.
 # Each figure has settled when it stays within its tolerance of the band that it keeps over the
 # run's last quarter.
 TANK_AMPLITUDE_TOLERANCE = 0.02
@@ -410,11 +410,21 @@ def segment_folder(run_dir, index):
     return Path(run_dir) / f"segment{index + 1}"
 
 
+INPUTS = ("chain_vtune_v", "trained_code_a", "trained_code_b", "register_tap_code", "model_responses", "model_steps",
+          "model_bit_start_s", "model_unit_interval_ps")
+
+
 def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=SEGMENTS):
     """The lane on the codes that the RTL trained on this corner's model, and the tap read back.
 
     Each segment starts from reset and compares its share of the bits. The aggressors of a later
     segment carry on their sequences where the one before stopped."""
+    missing = [name for name in INPUTS if name not in figures]
+    if missing:
+        raise KeyError(f"the lane needs {', '.join(missing)} from the steps before it")
+    for name in ("model_responses", "model_steps"):
+        if not Path(figures[name]).is_file():
+            raise FileNotFoundError(f"no {name} table {figures[name]}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = corner_vdd()

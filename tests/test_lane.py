@@ -358,3 +358,40 @@ def test_garbled_stream_delays_fail(tmp_path, text):
 def test_missing_stream_delays_fail(tmp_path):
     with pytest.raises(lane.flow_run.FlowError):
         lane.read_stream_delays(tmp_path / "stream_delay.txt")
+
+
+# INPUTS
+
+def lane_inputs(tmp_path):
+    for name in ("far.txt", "steps.txt"):
+        (tmp_path / name).write_text("time_s\n0\n")
+    return {"chain_vtune_v": 0.11, "trained_code_a": 105, "trained_code_b": 121, "register_tap_code": 15,
+            "model_responses": str(tmp_path / "far.txt"), "model_steps": str(tmp_path / "steps.txt"),
+            "model_bit_start_s": 1e-10, "model_unit_interval_ps": 62.6}
+
+
+@pytest.fixture
+def no_lane_decks(monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane, "corner_vdd", lambda: 0.7)
+    monkeypatch.setattr(lane, "compile_logic", lambda run_dir: calls.append("compile"))
+    monkeypatch.setattr(lane.simulate, "side_by_side", lambda *args, **options: calls.append("decks"))
+    return calls
+
+
+@pytest.mark.parametrize("missing", lane.INPUTS)
+def test_lane_without_an_input_figure_fails_before_any_deck(tmp_path, no_lane_decks, missing):
+    figures = lane_inputs(tmp_path)
+    del figures[missing]
+    with pytest.raises(KeyError, match=missing):
+        lane.run(tmp_path / "lane", figures)
+    assert no_lane_decks == []
+
+
+@pytest.mark.parametrize("table", ["model_responses", "model_steps"])
+def test_lane_without_a_model_table_fails_before_any_deck(tmp_path, no_lane_decks, table):
+    figures = lane_inputs(tmp_path)
+    figures[table] = str(tmp_path / "missing.txt")
+    with pytest.raises(FileNotFoundError):
+        lane.run(tmp_path / "lane", figures)
+    assert no_lane_decks == []
