@@ -194,8 +194,9 @@ def sent_labels(sent, latency, count):
 # SETTLING
 # The tank's amplitude is read each half period and its period each period, and the far end's
 # common mode is averaged over each period so that the data pattern drops out. The far end's
-# baseline is the midpoint of the mean one and the mean zero at the decisions of each 16-bit word
-# from the first bit sent on. It sits low after the run of zeros that the driver sends from reset,
+# baseline is the midpoint of the median one and the median zero at the decisions of each 16-bit
+# word from the first bit sent on, so that one weak or crossed bit, which the eye reports, does
+# not move it. It sits low after the run of zeros that the driver sends from reset,
 # because the channel remembers that level, by up to 20 mV in the first word at the slow corner.
 # Each figure has settled when it stays within its tolerance of the band that it keeps over the
 # run's last quarter.
@@ -223,7 +224,7 @@ def far_baseline(wave, decision, sent):
         if ones.size == 0 or zeros.size == 0:
             raise ValueError(f"word {word} after the first bit sent holds only one bit value")
         times.append(instants[span][0])
-        baselines.append((ones.mean() + zeros.mean()) / 2)
+        baselines.append((np.median(ones) + np.median(zeros)) / 2)
     return np.array(times), np.array(baselines)
 
 

@@ -49,9 +49,10 @@ def peak_distortion(monkeypatch):
     return fake
 
 
-def agreement(tmp_path, scale, tap=3, bits=None, unit_interval_ps=62.6):
-    bits = prbs7(400) if bits is None else bits
-    wave = synthetic_lane(bits, delay_uis=5, amplitude=AMPLITUDE, rise_uis=RISE_UIS, settle_bits=SETTLE_BITS)
+def agreement(tmp_path, scale, tap=3, levels=None, unit_interval_ps=62.6):
+    bits = prbs7(400)
+    wave = synthetic_lane(bits, delay_uis=5, amplitude=AMPLITUDE, rise_uis=RISE_UIS, settle_bits=SETTLE_BITS,
+                          levels=levels)
     wave["far_p"], wave["far_n"] = 0.4 + scale * (wave["far_p"] - 0.4), 0.4 + scale * (wave["far_n"] - 0.4)
     _, decision = lane.evaluate(wave, bits, vdd=0.7, settle_bits=SETTLE_BITS, compared_bits=300)
 
@@ -126,6 +127,16 @@ def test_model_and_transistor_eyes_take_the_labels_of_the_bits_sent(tmp_path, pe
     assert np.count_nonzero(decision.labels >= 0) > 300
     decided = np.nonzero(decision.labels >= 0)[0]
     assert np.array_equal(decision.labels[decided], bits[decided - result["prbs_latency_bits"]])
+
+
+def test_crossed_bit_closes_the_transistor_eye_of_the_agreement(tmp_path, peak_distortion):
+    bits = prbs7(400)
+    levels = 2.0 * bits - 1.0
+    lone_zero = [k for k in range(200, bits.size - 1) if bits[k - 1] == bits[k + 1] == 1 and bits[k] == 0][0]
+    levels[lone_zero] = 0.05
+    result = agreement(tmp_path, 1.0, levels=levels)
+    assert result["model_transistor_height_mv"] == pytest.approx(-5.0, abs=0.3)
+    assert result["model_eye_height_mv"] == pytest.approx(200.0, rel=0.02)
 
 
 # PEAK DISTORTION
