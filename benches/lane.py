@@ -283,7 +283,8 @@ def model_agreement(run_dir, wave, sent, decision, figures):
 
     Bit j of the sent sequence leaves the driver at a tank crossing a fixed number of crossings
     before the UI in which it is decided at the far end. That number is the one offset that the
-    fit to the transistor waveform chooses; the model's height is then read on its own fold."""
+    fit to the transistor waveform chooses. Both eyes are folded on the lane's clock with the
+    labels of the bits sent, and the peak-distortion bound of the same pulses is printed beside."""
     tap = f"tap{int(figures['register_tap_code'])}"
     table = statistical.read_table(figures["model_responses"], ["time_s", tap])
     pulse = table[tap]
@@ -320,7 +321,8 @@ def model_agreement(run_dir, wave, sent, decision, figures):
 
     model = measure.fold_eye(grid, far, times, sent=labels, decision_phase=decision.phase)
     height = measure.fold_eye(grid, transistor, times, sent=labels, decision_phase=decision.phase).height
-    bound = peak_distortion_height(pulse, steps, figures["model_bit_start_s"], 1e-12 * figures["model_unit_interval_ps"])
+    unit_interval = 1e-12 * figures["model_unit_interval_ps"]
+    bound = peak_distortion_height(pulse, steps, figures["model_bit_start_s"], unit_interval)
     return {
         "model_eye_height_mv": 1e3 * model.height,
         "model_peak_distortion_height_mv": 1e3 * bound,
