@@ -26,6 +26,10 @@ import run as flow_run  # noqa: E402
 
 DECK = "benches/lane.cir"
 BIT_TIME = 62.5e-12
+# Each segment measures its own settling (lane_settled_bits) and fails where it comes later than
+# its settle span. At the slow corner both segments settled at 100 bits, when the far end's baseline
+# came within 5 mV of its final band, 16 bits after the first bit sent reached the far end. The span
+# keeps half as much again.
 SETTLE_BITS = 150
 COMPARED_BITS = 1000
 SPARE_BITS = 30
@@ -33,7 +37,6 @@ SPARE_BITS = 30
 # settling, because one run of 1180 bits is the longest step of the sign-off.
 SEGMENTS = 2
 RESET_S = 1.5e-9
-AGGRESSOR_COMMON_MODE = 0.35
 LAUNCH_SEARCH_UI = 12
 
 
@@ -84,7 +87,7 @@ def register_lines(code_a, code_b, tap_code):
 
 def write_inputs(run_dir, code_a, code_b, tap_code, bits, skip=0):
     (run_dir / "lane_codes.inc").write_text("\n".join(register_lines(code_a, code_b, tap_code)) + "\n")
-    written = aggressors.write_aggressors(run_dir, bits, 0.0, common_mode=AGGRESSOR_COMMON_MODE, skip=skip)
+    written = aggressors.write_aggressors(run_dir, bits, 0.0, common_mode=aggressors.COMMON_MODE_V, skip=skip)
     cards = [aggressors.filesource_card(f"{name}_source", Path(path).name, f"{name}_source_p", f"{name}_source_n")
              for name, (path, _) in sorted(written.items())]
     (run_dir / "aggressors.inc").write_text("".join(cards))
@@ -105,28 +108,52 @@ def read_sent_bits(path):
     return np.array([int(bit) for bit in bits], dtype=np.int8)
 
 
-def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
-    """Far-end eye, bit comparison and energy from the lane's waveforms.
+def decide(wave, sent, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
+    """Bits decided at the far end, compared with those sent, and the eye labelled by the bits sent.
 
     The eye is folded, and the bits decided, on a fixed-rate clock fitted to the tank's
     crossings after settling, the span the bits are decided and compared on, as a reference
-    clock recovery would see it. The fold on the tank's own crossings and the tank's timing
-    error against the fitted clock are diagnostics only."""
+    clock recovery would see it."""
     time = wave["time"]
     start = settle_bits * BIT_TIME
     every_crossing = measure.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "both")
-    tank = every_crossing[every_crossing >= start]
-    clock = measure.fitted_clock(tank)
+    clock = measure.fitted_clock(every_crossing[every_crossing >= start])
     far = wave["far_p"] - wave["far_n"]
 
-    eye = measure.fold_eye(time, far, clock.times)
-    tank_eye = measure.fold_eye(time, far, tank)
-    received = measure.decide_bits(time, far, clock.times, eye.phase)
+    # DECISIONS
+    # The phase that the bits are decided at comes from the fold on the received signs, the only
+    # labels there are before the comparison finds the latency.
+    phase = measure.fold_eye(time, far, clock.times).phase
+    received = measure.decide_bits(time, far, clock.times, phase)
+    if received.size != clock.times.size - 1:
+        raise ValueError("a decision instant lies outside the lane's waveform")
     match = measure.compare_prbs(received, sent, max_latency=received.size - compared_bits,
                                  min_bits=compared_bits, min_latency=-sent.size)
 
+    # EYE LABELLED BY THE BITS SENT
+    labels = sent_labels(sent, match.latency, clock.times.size)
+    eye = measure.fold_eye(time, far, clock.times, sent=labels, decision_phase=phase)
+    return Decision(every_crossing, start, clock, match, eye, labels, phase)
+
+
+def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BITS):
+    """Far-end eye, bit comparison, settling and energy from the lane's waveforms.
+
+    The fold on the tank's own crossings and the tank's timing error against the fitted clock
+    are diagnostics only. A lane that settles after the span it was given fails."""
+    decision = decide(wave, sent, settle_bits, compared_bits)
+    time, clock, match, eye = wave["time"], decision.clock, decision.match, decision.eye
+    far = wave["far_p"] - wave["far_n"]
+    tank = decision.tank[decision.tank >= decision.start]
+    tank_eye = measure.fold_eye(time, far, tank, sent=decision.labels, decision_phase=decision.phase)
+
+    settled = settling(wave, decision, sent)
+    if settled["lane_settled_bits"] > settle_bits:
+        raise ValueError(f"the lane settles after {settled['lane_settled_bits']} bits, later than the "
+                         f"{settle_bits} bits it was given: {settled}")
+
     rate = 1.0 / clock.period
-    span = (time >= start) & (time <= clock.times[-1])
+    span = (time >= decision.start) & (time <= clock.times[-1])
     supply_current = -np.trapezoid(wave["supply"][span], time[span]) / (time[span][-1] - time[span][0])
     return {
         "prbs_errors": match.errors,
@@ -134,14 +161,15 @@ def evaluate(wave, sent, vdd, settle_bits=SETTLE_BITS, compared_bits=COMPARED_BI
         "prbs_latency_bits": match.latency,
         "far_eye_height_mv": 1e3 * eye.height,
         "far_eye_width_ui": eye.width,
-        "far_decision_phase_ui": eye.phase,
+        "far_decision_phase_ui": decision.phase,
         "far_eye_width_tank_ui": tank_eye.width,
         "tank_timing_error_ps": 1e12 * float(np.ptp(clock.error)),
         "tank_timing_error_rms_ps": 1e12 * float(np.sqrt(np.mean(clock.error ** 2))),
         "energy_pj_per_bit": measure.energy_pj_per_bit(supply_current, vdd, rate),
         "lane_supply_ma": 1e3 * supply_current,
         "lane_bit_rate_gbps": rate / 1e9,
-    }, Decision(every_crossing, start, clock, match, eye)
+        **settled,
+    }, decision
 
 
 class Decision(NamedTuple):
@@ -150,6 +178,81 @@ class Decision(NamedTuple):
     clock: object           # fitted fixed-rate clock
     match: object           # bit comparison at its latency
     eye: object             # transistor eye on the fitted clock
+    labels: np.ndarray      # bit decided at phase after each edge of the fitted clock, -1 where none sent
+    phase: float            # decision phase, fraction of the UI after each edge
+
+
+def sent_labels(sent, latency, count):
+    """Bit sent for the decision after each of count clock edges, the decision after edge k being sent[k - latency]."""
+    labels = np.full(count, -1, dtype=np.int8)
+    index = np.arange(count) - int(latency)
+    known = (index >= 0) & (index < len(sent))
+    labels[known] = np.asarray(sent)[index[known]]
+    return labels
+
+
+# SETTLING
+# The tank's amplitude is read each half period and its period each period, and the far end's
+# common mode is averaged over each period so that the data pattern drops out. The far end's
+# baseline is the midpoint of the median one and the median zero at the decisions of each 16-bit
+# word from the first bit sent on, so that one weak or crossed bit, which the eye reports, does
+# not move it. It sits low after the run of zeros that the driver sends from reset,
+# because the channel remembers that level, by up to 20 mV in the first word at the slow corner.
+# Each figure has settled when it stays within its tolerance of the band that it keeps over the
+# run's last quarter.
+TANK_AMPLITUDE_TOLERANCE = 0.02
+TANK_PERIOD_TOLERANCE = 0.002
+FAR_COMMON_MODE_TOLERANCE_V = 0.005
+FAR_BASELINE_TOLERANCE_V = 0.005
+BASELINE_WORD_BITS = 16
+
+
+def far_baseline(wave, decision, sent):
+    """Time of each word's first decision and the word's baseline, from the first bit sent on."""
+    clock, latency = decision.clock, decision.match.latency
+    index = np.arange(latency, min(clock.times.size - 1, latency + len(sent)))
+    instants = clock.times[0] + (index + decision.phase) * clock.period
+    if instants[0] <= wave["time"][0]:
+        raise ValueError("the first bit sent reaches the far end before the run starts")
+    samples = np.interp(instants, wave["time"], wave["far_p"] - wave["far_n"])
+    bits = np.asarray(sent)[index - latency]
+    words = samples.size // BASELINE_WORD_BITS
+    times, baselines = [], []
+    for word in range(words):
+        span = slice(word * BASELINE_WORD_BITS, (word + 1) * BASELINE_WORD_BITS)
+        ones, zeros = samples[span][bits[span] == 1], samples[span][bits[span] == 0]
+        if ones.size == 0 or zeros.size == 0:
+            raise ValueError(f"word {word} after the first bit sent holds only one bit value")
+        times.append(instants[span][0])
+        baselines.append((np.median(ones) + np.median(zeros)) / 2)
+    return np.array(times), np.array(baselines)
+
+
+def settling(wave, decision, sent):
+    """Bits after the run's start at which the tank and far end have settled and the first bit sent
+    reaches its far-end decision, and the latest of them as lane_settled_bits."""
+    time = wave["time"]
+    tank = wave["ckp"] - wave["ckn"]
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    amplitude_times, amplitudes = measure.cycle_peaks(time, tank, decision.tank)
+    mode_times, modes = measure.cycle_means(time, (wave["far_p"] + wave["far_n"]) / 2, rises)
+    period_times, periods = rises[:-1], np.diff(rises)
+    baseline_times, baselines = far_baseline(wave, decision, sent)
+
+    # The fitted clock runs on before its first edge, back to the UI of the first bit sent.
+    clock = decision.clock
+    times = {
+        "lane_tank_amplitude_settled_bits":
+            measure.settled_time(amplitude_times, amplitudes, TANK_AMPLITUDE_TOLERANCE, relative=True)[0],
+        "lane_tank_period_settled_bits":
+            measure.settled_time(period_times, periods, TANK_PERIOD_TOLERANCE, relative=True)[0],
+        "lane_far_common_mode_settled_bits": measure.settled_time(mode_times, modes, FAR_COMMON_MODE_TOLERANCE_V)[0],
+        "lane_far_baseline_settled_bits": measure.settled_time(baseline_times, baselines, FAR_BASELINE_TOLERANCE_V)[0],
+        "lane_first_bit_arrival_bits": clock.times[0] + (decision.match.latency + decision.phase) * clock.period,
+    }
+    figures = {name: float(moment) / BIT_TIME for name, moment in times.items()}
+    figures["lane_settled_bits"] = int(np.ceil(max(figures.values())))
+    return figures
 
 
 # MODEL AGREEMENT
@@ -180,7 +283,8 @@ def model_agreement(run_dir, wave, sent, decision, figures):
 
     Bit j of the sent sequence leaves the driver at a tank crossing a fixed number of crossings
     before the UI in which it is decided at the far end. That number is the one offset that the
-    fit to the transistor waveform chooses; the model's height is then read on its own fold."""
+    fit to the transistor waveform chooses. Both eyes are folded on the lane's clock with the
+    labels of the bits sent, and the peak-distortion bound of the same pulses is printed beside."""
     tap = f"tap{int(figures['register_tap_code'])}"
     table = statistical.read_table(figures["model_responses"], ["time_s", tap])
     pulse = table[tap]
@@ -197,7 +301,8 @@ def model_agreement(run_dir, wave, sent, decision, figures):
     # up to the last bit's launch.
     launched = decision.tank[np.clip(first + decided, 0, decision.tank.size - 1)]
     span_start = max(decision.start, launched.min() + pulse.size * statistical.TIME_STEP)
-    times = clock.times[(clock.times >= span_start) & (clock.times <= launched.max())]
+    folded = (clock.times >= span_start) & (clock.times <= launched.max())
+    times, labels = clock.times[folded], decision.labels[folded]
     if times.size < LAUNCH_SEARCH_UI + 4:
         raise ValueError("the sent bits cover too few of the compared UIs")
     grid = np.arange(times[0], times[-1], statistical.TIME_STEP)
@@ -214,10 +319,14 @@ def model_agreement(run_dir, wave, sent, decision, figures):
             best = (error, offset, far)
     error, offset, far = best
 
-    model = measure.fold_eye(grid, far, times)
-    height = measure.fold_eye(grid, transistor, times).height
+    model = measure.fold_eye(grid, far, times, sent=labels, decision_phase=decision.phase)
+    height = measure.fold_eye(grid, transistor, times, sent=labels, decision_phase=decision.phase).height
+    unit_interval = 1e-12 * figures["model_unit_interval_ps"]
+    bound = peak_distortion_height(pulse, steps, figures["model_bit_start_s"], unit_interval)
     return {
         "model_eye_height_mv": 1e3 * model.height,
+        "model_peak_distortion_height_mv": 1e3 * bound,
+        "model_peak_distortion_margin_mv": 1e3 * (model.height - bound),
         "model_eye_width_ui": model.width,
         "model_transistor_height_mv": 1e3 * height,
         "model_height_error_pct": 100 * abs(model.height - height) / height,
@@ -226,6 +335,26 @@ def model_agreement(run_dir, wave, sent, decision, figures):
         "model_launch_offset_ui": offset,
         "model_compared_uis": times.size - 1,
     }
+
+
+# PEAK DISTORTION
+# The lane's aggressors are clocked at their own UI, not the lane's, so their phase against the
+# victim's bits drifts through a run. The bound takes the worst aggressor phase, which no UI of
+# the lane can be worse than.
+
+def peak_distortion_height(pulse, steps, bit_start, unit_interval, phases=statistical.SWEEP_STEPS):
+    """Least statistical eye height at vanishing noise and jitter of the pulse and both aggressors' crosstalk,
+    over phases aggressor phases a UI apart divided evenly, V."""
+    if not 0.5 * statistical.UNIT_INTERVAL < unit_interval < 2 * statistical.UNIT_INTERVAL:
+        raise ValueError(f"the model's UI of {unit_interval * 1e12:.3g} ps is not near 62.5 ps")
+    heights = []
+    for phase in np.arange(phases) * unit_interval / phases:
+        crosstalk = statistical.crosstalk_pulses(steps, bit_start, phase)
+        eye = statistical.peak_distortion_eye(pulse, crosstalk, even_odd_s=0.0, unit_interval=unit_interval)
+        if not np.isfinite(eye.height_v):
+            raise ValueError("the peak-distortion eye has no finite height")
+        heights.append(float(eye.height_v))
+    return min(heights)
 
 
 # SEGMENTS
@@ -238,7 +367,11 @@ JOIN = {
     "tank_timing_error_ps": "max", "tank_timing_error_rms_ps": "max",
     "model_height_error_pct": "max", "model_waveform_rms_error_mv": "max",
     "energy_pj_per_bit": "mean", "lane_supply_ma": "mean", "lane_bit_rate_gbps": "mean",
+    "lane_settled_bits": "max", "lane_tank_amplitude_settled_bits": "max", "lane_tank_period_settled_bits": "max",
+    "lane_far_common_mode_settled_bits": "max", "lane_far_baseline_settled_bits": "max",
+    "lane_first_bit_arrival_bits": "max",
     "prbs_latency_bits": "eye", "far_decision_phase_ui": "eye",
+    "model_peak_distortion_height_mv": "min", "model_peak_distortion_margin_mv": "min",
     "model_eye_height_mv": "model", "model_eye_width_ui": "model", "model_transistor_height_mv": "model",
     "model_height_bias_pct": "model", "model_launch_offset_ui": "model",
 }
@@ -280,11 +413,21 @@ def segment_folder(run_dir, index):
     return Path(run_dir) / f"segment{index + 1}"
 
 
+INPUTS = ("chain_vtune_v", "trained_code_a", "trained_code_b", "register_tap_code", "model_responses", "model_steps",
+          "model_bit_start_s", "model_unit_interval_ps")
+
+
 def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=SEGMENTS):
     """The lane on the codes that the RTL trained on this corner's model, and the tap read back.
 
     Each segment starts from reset and compares its share of the bits. The aggressors of a later
     segment carry on their sequences where the one before stopped."""
+    missing = [name for name in INPUTS if name not in figures]
+    if missing:
+        raise KeyError(f"the lane needs {', '.join(missing)} from the steps before it")
+    for name in ("model_responses", "model_steps"):
+        if not Path(figures[name]).is_file():
+            raise FileNotFoundError(f"no {name} table {figures[name]}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = corner_vdd()

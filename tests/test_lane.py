@@ -23,12 +23,13 @@ def prbs7(count):
 
 
 def synthetic_lane(bits, delay_uis, amplitude=0.1, supply=-0.02, settle_bits=20, rate=16e9, rise_uis=0.3,
-                   jitter_uis=0.0, wander=0.0, wander_cycles=3):
+                   jitter_uis=0.0, wander=0.0, wander_cycles=3, levels=None):
     """Tank clock and far end carrying bits from delay_uis on, with finite edges and a constant supply current.
 
     Each data edge moves by its own seeded jitter, uniform within jitter_uis either way, and
     tank and data share a cosine wander of amplitude wander (s) that runs wander_cycles whole
-    cycles over the span after settling."""
+    cycles over the span after settling. levels, where given, replaces each bit's level as a
+    fraction of amplitude."""
     ui = 1 / rate
     step = 1e-12
     total = settle_bits + bits.size + 10
@@ -44,7 +45,7 @@ def synthetic_lane(bits, delay_uis, amplitude=0.1, supply=-0.02, settle_bits=20,
 
     edges = (np.arange(bits.size + 1) + delay_uis) * ui
     edges = edges + shift(edges) + jitter_uis * ui * np.random.default_rng(5).uniform(-1, 1, edges.size)
-    levels = np.concatenate(([-1.0], 2.0 * bits - 1.0, [-1.0]))
+    levels = np.concatenate(([-1.0], 2.0 * bits - 1.0 if levels is None else levels, [-1.0]))
     rise = rise_uis * ui
     corners = np.ravel(np.column_stack([edges - rise / 2, edges + rise / 2]))
     values = np.ravel(np.column_stack([levels[:-1], levels[1:]]))
@@ -82,6 +83,37 @@ def test_decision_sits_on_the_eye_centre(delay_uis, phase):
     assert result["far_eye_width_ui"] == pytest.approx(1 - 2 * 0.12, abs=0.03)
 
 
+def test_one_crossed_bit_closes_the_far_end_eye():
+    sent = prbs7(400)
+    levels = np.where(sent == 1, 1.0, -0.65)
+    lone_zero = [k for k in range(200, sent.size - 1) if sent[k - 1] == sent[k + 1] == 1 and sent[k] == 0][0]
+    levels[lone_zero] = 0.05
+    wave = synthetic_lane(sent, delay_uis=7.3, levels=levels)
+    result, decision = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    assert result["prbs_errors"] == 1
+    assert result["far_eye_height_mv"] == pytest.approx(-5.0, abs=0.2)
+    assert result["far_eye_width_ui"] == 0.0
+    assert result["far_eye_height_mv"] < 0 and result["far_eye_width_tank_ui"] == 0.0
+
+
+def test_eye_labels_are_the_bits_sent_at_the_latency_found():
+    sent = prbs7(400)
+    wave = synthetic_lane(sent, delay_uis=7.3)
+    result, decision = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    known = np.nonzero(decision.labels >= 0)[0]
+    assert known.size >= 300
+    assert np.array_equal(decision.labels[known], sent[known - result["prbs_latency_bits"]])
+
+
+@pytest.mark.parametrize("latency", [0, 3, -2])
+def test_sent_labels_known_answer(latency):
+    sent = np.array([1, 0, 0, 1, 1], dtype=np.int8)
+    labels = lane.sent_labels(sent, latency, 8)
+    for k in range(8):
+        expected = sent[k - latency] if 0 <= k - latency < sent.size else -1
+        assert labels[k] == expected
+
+
 def test_energy_divides_by_the_measured_rate():
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=7.3, rate=15.9e9)
@@ -93,7 +125,7 @@ def test_energy_divides_by_the_measured_rate():
 
 def test_wander_common_to_tank_and_data_closes_the_fixed_rate_eye():
     sent = prbs7(400)
-    wave = synthetic_lane(sent, delay_uis=7.3, rise_uis=0.1, wander=20e-12)
+    wave = synthetic_lane(sent, delay_uis=7.3, rise_uis=0.1, wander=20e-12, wander_cycles=8)
     result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
     assert result["tank_timing_error_ps"] == pytest.approx(40.0, abs=1.5)
     assert result["tank_timing_error_rms_ps"] == pytest.approx(20 / np.sqrt(2), abs=1.0)
@@ -106,8 +138,8 @@ def test_inverted_far_end_is_all_errors():
     sent = prbs7(400)
     wave = synthetic_lane(sent, delay_uis=7.3)
     wave["far_p"], wave["far_n"] = wave["far_n"], wave["far_p"]
-    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
-    assert result["prbs_errors"] > 100
+    decision = lane.decide(wave, sent, settle_bits=20, compared_bits=300)
+    assert decision.match.errors > 100
 
 
 def test_too_few_bits_fail():
@@ -115,6 +147,75 @@ def test_too_few_bits_fail():
     wave = synthetic_lane(sent, delay_uis=3.3)
     with pytest.raises(ValueError):
         lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=1000)
+
+
+# SETTLING
+# The synthetic lane's tank and far end are steady from the start, and its first bit is decided
+# in the middle of the UI from 7.3 UI, at 7.8 bits.
+
+def settling_lane(amplitude_bits=0.0, mode_bits=0.0, baseline_bits=0.0):
+    """Synthetic lane whose tank grows over amplitude_bits, whose far-end common mode steps by
+    30 mV at mode_bits, and whose far end sits 20 mV low from its first bit until baseline_bits."""
+    sent = prbs7(400)
+    wave = synthetic_lane(sent, delay_uis=7.3, settle_bits=60)
+    bits = wave["time"] / UI
+    grow = np.clip(bits / amplitude_bits, 0.2, 1.0) if amplitude_bits else 1.0
+    tank = (wave["ckp"] - wave["ckn"]) * grow
+    wave["ckp"], wave["ckn"] = 0.35 + tank / 2, 0.35 - tank / 2
+    offset = np.where((bits > 7.3) & (bits < baseline_bits), -0.01, 0.0)
+    wave["far_p"] = wave["far_p"] + np.where(bits < mode_bits, 0.03, 0.0) + offset
+    wave["far_n"] = wave["far_n"] + np.where(bits < mode_bits, 0.03, 0.0) - offset
+    return wave, sent
+
+
+def test_steady_lane_settles_when_its_first_bit_arrives():
+    wave, sent = settling_lane()
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=20, compared_bits=300)
+    assert result["lane_first_bit_arrival_bits"] == pytest.approx(7.8, abs=0.1)
+    assert result["lane_tank_amplitude_settled_bits"] <= 1
+    assert result["lane_far_common_mode_settled_bits"] < 3
+    assert result["lane_far_baseline_settled_bits"] == pytest.approx(7.8, abs=0.1)
+    assert result["lane_tank_period_settled_bits"] <= 2
+    assert result["lane_settled_bits"] == 8
+
+
+def test_tank_amplitude_settles_on_its_last_small_half_period():
+    wave, sent = settling_lane(amplitude_bits=40)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=60, compared_bits=300)
+    assert result["lane_tank_amplitude_settled_bits"] == pytest.approx(39.0, abs=0.1)
+    assert result["lane_settled_bits"] == 39
+
+
+def test_far_end_baseline_settles_at_the_word_after_its_last_low_one():
+    wave, sent = settling_lane(baseline_bits=55.5)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=80, compared_bits=300)
+    assert result["lane_far_baseline_settled_bits"] == pytest.approx(7.8 + 3 * 16, abs=0.1)
+    assert result["lane_far_common_mode_settled_bits"] < 3
+
+
+@pytest.mark.parametrize("amplitude_bits, mode_bits, latest", [
+    (40, 30, "lane_tank_amplitude_settled_bits"), (30, 45, "lane_far_common_mode_settled_bits")])
+def test_the_lane_settles_at_its_latest_figure_in_either_order(amplitude_bits, mode_bits, latest):
+    wave, sent = settling_lane(amplitude_bits=amplitude_bits, mode_bits=mode_bits)
+    result, _ = lane.evaluate(wave, sent, vdd=0.7, settle_bits=60, compared_bits=300)
+    assert result["lane_settled_bits"] == int(np.ceil(result[latest]))
+    assert result["lane_settled_bits"] == pytest.approx(max(amplitude_bits * 0.98, mode_bits), abs=2)
+
+
+def test_lane_that_settles_after_its_settle_span_fails():
+    wave, sent = settling_lane(mode_bits=45)
+    with pytest.raises(ValueError, match="settles after"):
+        lane.evaluate(wave, sent, vdd=0.7, settle_bits=40, compared_bits=300)
+
+
+def test_baseline_word_of_one_bit_value_fails():
+    sent = np.ones(400, dtype=np.int8)
+    sent[::2] = 0
+    sent[96:128] = 1
+    wave = synthetic_lane(sent, delay_uis=7.3)
+    decision = lane.decide(wave, sent, settle_bits=20, compared_bits=300)
+    with pytest.raises(ValueError):
+        lane.far_baseline(wave, decision, sent)
 
 
 # WAVEFORM FILE
@@ -257,3 +358,40 @@ def test_garbled_stream_delays_fail(tmp_path, text):
 def test_missing_stream_delays_fail(tmp_path):
     with pytest.raises(lane.flow_run.FlowError):
         lane.read_stream_delays(tmp_path / "stream_delay.txt")
+
+
+# INPUTS
+
+def lane_inputs(tmp_path):
+    for name in ("far.txt", "steps.txt"):
+        (tmp_path / name).write_text("time_s\n0\n")
+    return {"chain_vtune_v": 0.11, "trained_code_a": 105, "trained_code_b": 121, "register_tap_code": 15,
+            "model_responses": str(tmp_path / "far.txt"), "model_steps": str(tmp_path / "steps.txt"),
+            "model_bit_start_s": 1e-10, "model_unit_interval_ps": 62.6}
+
+
+@pytest.fixture
+def no_lane_decks(monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane, "corner_vdd", lambda: 0.7)
+    monkeypatch.setattr(lane, "compile_logic", lambda run_dir: calls.append("compile"))
+    monkeypatch.setattr(lane.simulate, "side_by_side", lambda *args, **options: calls.append("decks"))
+    return calls
+
+
+@pytest.mark.parametrize("missing", lane.INPUTS)
+def test_lane_without_an_input_figure_fails_before_any_deck(tmp_path, no_lane_decks, missing):
+    figures = lane_inputs(tmp_path)
+    del figures[missing]
+    with pytest.raises(KeyError, match=missing):
+        lane.run(tmp_path / "lane", figures)
+    assert no_lane_decks == []
+
+
+@pytest.mark.parametrize("table", ["model_responses", "model_steps"])
+def test_lane_without_a_model_table_fails_before_any_deck(tmp_path, no_lane_decks, table):
+    figures = lane_inputs(tmp_path)
+    figures[table] = str(tmp_path / "missing.txt")
+    with pytest.raises(FileNotFoundError):
+        lane.run(tmp_path / "lane", figures)
+    assert no_lane_decks == []
