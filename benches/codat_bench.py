@@ -1,5 +1,6 @@
 """Block benches at one corner and, as the lane bench, the whole transistor lane."""
 
+import importlib
 import multiprocessing
 import os
 import resource
@@ -43,32 +44,32 @@ def vote_scan(run_dir, figures):
 def catalogue(bench="blocks"):
     """Every step by name, with the steps whose figures it reads. The lane takes the driver's
     tuning and stated even-odd cases without the seeds, which no row of its own reads."""
-    import bench_datapath
-    import bench_divider
-    import bench_driver
-    import bench_model
-    import bench_tank
-    import bench_training
-    import chain
-    import lane
     # Off the path from the divider through the chain and training to the lane deck
     aside = 5 if bench == "lane" else 0
     steps = [
-        Step("tank", bench_tank.run),
-        Step("chain_tune", chain.tune),
-        Step("divider", bench_divider.run),
-        Step("interpolator", interpolator, ("divider",)),
-        Step("driver", bench_driver.timing_run if bench == "lane" else bench_driver.run, nice=aside),
-        Step("retimer", bench_driver.retimer_run, nice=aside),
-        Step("swing", bench_driver.swing_run, ("driver", "retimer")),
-        Step("model", bench_model.run, ("driver", "retimer"), nice=aside),
-        Step("chain", chain.run, ("chain_tune", "interpolator")),
-        Step("training", bench_training.run, ("interpolator", "chain", "model")),
-        Step("lane", lane.run, ("chain_tune", "model", "training")),
-        Step("scan", vote_scan, ("chain_tune", "training"), nice=aside),
-        Step("datapath", bench_datapath.run, ("divider", "interpolator"), ("training",), nice=aside),
+        Step("tank", "bench_tank.run"),
+        Step("chain_tune", "chain.tune"),
+        Step("divider", "bench_divider.run"),
+        Step("interpolator", "codat_bench.interpolator", ("divider",)),
+        Step("driver", "bench_driver.timing_run" if bench == "lane" else "bench_driver.run", nice=aside),
+        Step("retimer", "bench_driver.retimer_run", nice=aside),
+        Step("swing", "bench_driver.swing_run", ("driver", "retimer")),
+        Step("model", "bench_model.run", ("driver", "retimer"), nice=aside),
+        Step("chain", "chain.run", ("chain_tune", "interpolator")),
+        Step("training", "bench_training.run", ("interpolator", "chain", "model")),
+        Step("lane", "lane.run", ("chain_tune", "model", "training")),
+        Step("scan", "codat_bench.vote_scan", ("chain_tune", "training"), nice=aside),
+        Step("datapath", "bench_datapath.run", ("divider", "interpolator"), ("training",), nice=aside),
     ]
     return {step.name: step for step in steps}
+
+
+def resolve(function):
+    """A step's function, given as itself or as MODULE.NAME of the benches."""
+    if callable(function):
+        return function
+    module, _, name = function.rpartition(".")
+    return getattr(importlib.import_module(module), name)
 
 
 # BENCHES
@@ -122,7 +123,7 @@ def step_process(step, run_dir, figures, connection):
         if step.nice:
             os.nice(step.nice)
         before = dict(figures)
-        result = step.function(Path(run_dir) / step.name, figures)
+        result = resolve(step.function)(Path(run_dir) / step.name, figures)
         if not isinstance(result, dict):
             raise TypeError(f"step {step.name} returned {type(result).__name__}, not its figures")
         # Figures that the step handed on in place, besides those it returned

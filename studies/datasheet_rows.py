@@ -21,6 +21,7 @@ ROW_SOURCES = {
     "statistical_eye_width": "model estimate",
     "crosstalk_cost": "model estimate",
     "model_agreement": "model against schematic",
+    "model_peak_distortion": "model",
     "training_lock_a": "RTL on the timing model",
     "training_lock_b": "RTL on the timing model",
     "model_lock_a": "RTL on the timing model against schematic",

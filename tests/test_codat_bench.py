@@ -137,8 +137,16 @@ def test_every_bench_has_the_steps_that_its_steps_read():
 
 def test_the_lane_driver_leaves_out_the_seeds():
     import bench_driver
-    assert codat_bench.catalogue("lane")["driver"].function is bench_driver.timing_run
-    assert codat_bench.catalogue("blocks")["driver"].function is bench_driver.run
+    assert codat_bench.resolve(codat_bench.catalogue("lane")["driver"].function) is bench_driver.timing_run
+    assert codat_bench.resolve(codat_bench.catalogue("blocks")["driver"].function) is bench_driver.run
+
+
+def test_every_step_function_is_found():
+    for bench in ("blocks", "lane", "clock"):
+        for step in codat_bench.catalogue(bench).values():
+            assert callable(codat_bench.resolve(step.function)), step.name
+    with pytest.raises(AttributeError):
+        codat_bench.resolve("bench_tank.nokit_run")
 
 
 def test_main_needs_the_corner(monkeypatch, tmp_path):

@@ -21,7 +21,7 @@ B's flip lies 16.0 codes above A's at both corners.
 
 ## Votes after training
 
-vote_scan in benches/chain.py runs the same locate run at the trained codes and then steps A and B together through the trained code and four codes either side, two votes a code by default. It prints each code's ones less zeros and the distance from the trained code to the captured sign change, which is reported as 5 when the votes keep one sign over the scan. At the typical corner, with A at 83 and B at 98, A read 1 at 79 to 82 and 0 at 83 to 87, and B read 1 at 94 to 98 and 0 at 99 to 102, two votes each, so both sign changes lay half a code from the given codes.
+vote_scan in benches/chain.py runs the same locate run at the trained codes and then steps A and B together through the trained code and two codes either side (four before the benches stopped sharing results, note on the chain scan reach), two votes a code by default. It prints each code's ones less zeros and the distance from the trained code to the captured sign change, which is reported as 3 when the votes keep one sign over the scan. In a run with four codes either side at the typical corner, with A at 83 and B at 98, A read 1 at 79 to 82 and 0 at 83 to 87, and B read 1 at 94 to 98 and 0 at 99 to 102, two votes each, so both sign changes lay half a code from the given codes.
 
 ## Cost
 
