@@ -2,9 +2,11 @@
 
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
+import chain
 import measure
 import simulate
 import tuning
@@ -12,6 +14,7 @@ import tuning
 SWING_DECK = "benches/driver_swing.cir"
 PULSE_DECK = "benches/driver_pulse.cir"
 EVEN_ODD_DECK = "benches/even_odd.cir"
+RETIMER_DECK = "benches/retimer_levels.cir"
 
 TARGET_HZ = 8e9
 SETTLE_S = 1e-9
@@ -26,9 +29,21 @@ SETTING_STEPS = 4
 SETTING_TOLERANCE = 0.001
 SEED_SIGMA_V = 0.005
 SEEDS = range(8)
-TAP_CODES = range(16)
 PULSE_UIS = 16
 SAMPLES_PER_UI = 32
+RETIMER_START_S = 2e-9
+RETIMER_STOP_S = 4e-9
+RETIMER_COLUMNS = ("time", "v(ckp)", "v(ckn)", "v(d_p)", "v(d_n)", "v(ra_p)", "v(ra_n)")
+TIMING_FIGURES = ("driver_vtune_v", "driver_tank_period_ps", "driver_tank_rise_ns")
+LEVEL_FIGURES = ("retimer_drive_high_v", "retimer_drive_swing_v")
+
+# The data decks place each data edge mid-way through the other stream's half period, its 17 ps
+# ramp 22.75 ps clear of both crossings, from a period and phase that their own timing runs
+# measured at tap code 0. The tap's clock devices slow the tank, so a pulse run at code 15 moves
+# its data 3.6 to 4.1 ps early against the tank at the three corners, and the swing deck's runs
+# move by under 0.01 ps. Past 6 ps (about 0.1 UI) the edge comes within 17 ps of a crossing and the
+# run no longer shows the lane's timing, so the step stops.
+DATA_SKEW_LIMIT_PS = 6.0
 
 
 # WAVEFORM FILES
@@ -138,7 +153,7 @@ def tank_loads(text):
     return sorted(loads)
 
 
-def check_lane_loads(decks=(EVEN_ODD_DECK, SWING_DECK, PULSE_DECK), reference=TANK_BENCH_DECK):
+def check_lane_loads(decks=(EVEN_ODD_DECK, SWING_DECK, PULSE_DECK, RETIMER_DECK), reference=TANK_BENCH_DECK):
     """Raises unless every deck loads its tank with the cells of the tank bench, on the same ports."""
     expected = tank_loads((simulate.ROOT / reference).read_text())
     for deck in decks:
@@ -353,17 +368,33 @@ def aligned_timing(deck, run_dir, vtune, period, phase, columns, passes=2, **ext
     return period, phase
 
 
-def data_levels(figures):
-    """High level and swing of the data pairs' drive, from the chain deck's retimer at the corner.
+def required(figures, names):
+    """The named figures as floats; a missing or non-finite one raises."""
+    missing = [name for name in names if figures is None or name not in figures]
+    if missing:
+        raise KeyError(f"missing input figures {', '.join(missing)}")
+    values = {name: float(figures[name]) for name in names}
+    garbled = [name for name, value in values.items() if not np.isfinite(value)]
+    if garbled:
+        raise ValueError(f"input figures {', '.join(garbled)} are not finite")
+    return values
 
-    Without the chain's figures the decks keep their own levels, vdd and 0.3 V."""
-    figures = figures or {}
-    if "chain_retimer_high_v" not in figures or "chain_retimer_swing_v" not in figures:
-        return {}
-    high, swing = float(figures["chain_retimer_high_v"]), float(figures["chain_retimer_swing_v"])
-    if not (0 < swing < high) or not np.isfinite(high + swing):
+
+def data_levels(figures):
+    """High level and swing of the data pairs' drive, from the retimer levels step at the corner."""
+    levels = required(figures, LEVEL_FIGURES)
+    high, swing = levels["retimer_drive_high_v"], levels["retimer_drive_swing_v"]
+    if not 0 < swing < high:
         raise ValueError(f"retimer levels high {high} V and swing {swing} V cannot drive the data pairs")
     return {"data_high": f"{high:.6f}", "data_swing": f"{swing:.6f}"}
+
+
+def check_data_skew(skew_ps, what):
+    """Raises where the tank moved the data further than DATA_SKEW_LIMIT_PS against its clock."""
+    if not np.isfinite(skew_ps) or abs(skew_ps) > DATA_SKEW_LIMIT_PS:
+        raise ValueError(f"{what}: data skew {skew_ps:.2f} ps against the tank, beyond "
+                         f"{DATA_SKEW_LIMIT_PS:g} ps")
+    return skew_ps
 
 
 def swing_point(run_dir, vtune, period, phase, rscale=None, levels=None):
@@ -392,8 +423,14 @@ def swing_point(run_dir, vtune, period, phase, rscale=None, levels=None):
 
 # PULSE RESPONSES
 
+def pulse_grid(period):
+    """Times of a pad pulse from its bit's start, one UI (half the tank period) before it to the pattern's half."""
+    return np.arange(-SAMPLES_PER_UI, (PULSE_UIS // 2 - 1) * SAMPLES_PER_UI) * period / 2 / SAMPLES_PER_UI
+
+
 def pulse_response(run_dir, vtune, period, phase, tap_code, levels=None):
-    """Half the change of the differential pad voltage for one A bit, from one UI before its half period.
+    """Half the change of the differential pad voltage for one A bit, from one UI before its half period,
+    and the data skew (s), the measured run's tank rise less phase.
 
     The all-zero level is read half a pattern later, where the pulse has died out, so the
     clock ripple at the crossings cancels."""
@@ -401,33 +438,56 @@ def pulse_response(run_dir, vtune, period, phase, tap_code, levels=None):
                                              data_params(vtune, period, phase, tap_code=tap_code, **(levels or {})),
                                              PULSE_COLUMNS)
     start = nearest_rise(time, ckp, ckn, phase)
-    grid = np.arange(-SAMPLES_PER_UI, (PULSE_UIS // 2 - 1) * SAMPLES_PER_UI) * period / 2 / SAMPLES_PER_UI
+    grid = pulse_grid(period)
     differential = pad_p - pad_n
     one = np.interp(start + grid, time, differential)
     zero = np.interp(start + grid + PULSE_UIS * period / 4, time, differential)
-    return grid, (one - zero) / 2
+    return grid, (one - zero) / 2, start - phase
 
 
-def write_pulse_responses(run_dir, path, figures):
-    """Pad pulse responses at every tap code, one column a code, into a text table at path.
+class PulseDeck(NamedTuple):
+    vtune: str
+    levels: dict
+    period: float           # s, the pulse deck's own tank period at the corner
+    phase: float            # s, a rising tank crossing of the pulse deck after settling
 
-    figures are those that run returned at the same corner, which fix the tank's tuning and phase."""
-    vtune = f"{figures['driver_vtune_v']:.6f}"
+
+def pulse_deck(run_dir, figures):
+    """Tuning, data levels and the pulse deck's own tank timing at the corner.
+
+    figures are those of timing_run and retimer_run at the same corner."""
+    timing = required(figures, TIMING_FIGURES)
     levels = data_levels(figures)
-    period, phase = aligned_timing(PULSE_DECK, run_dir, vtune, 1e-12 * figures["driver_tank_period_ps"],
-                                   1e-9 * figures["driver_tank_rise_ns"], PULSE_COLUMNS, **levels)
-    # One folder a code, because the deck's waveform file has one name
-    pulses = simulate.side_by_side([lambda code=code: pulse_response(Path(run_dir) / f"tap{code}", vtune, period,
-                                                                     phase, code, levels) for code in TAP_CODES])
-    grid = pulses[0][0]
-    columns = [pulse for _, pulse in pulses]
-    header = "time_s " + " ".join(f"tap{code}" for code in TAP_CODES)
-    np.savetxt(path, np.column_stack([grid] + columns), header=header, comments="")
+    vtune = f"{timing['driver_vtune_v']:.6f}"
+    period, phase = aligned_timing(PULSE_DECK, run_dir, vtune, 1e-12 * timing["driver_tank_period_ps"],
+                                   1e-9 * timing["driver_tank_rise_ns"], PULSE_COLUMNS, **levels)
+    return PulseDeck(vtune, levels, period, phase)
+
+
+def pulse_responses(run_dir, deck, tap_codes):
+    """Time grid and pad pulses by tap code, each code's run in a folder of its own.
+
+    A run whose data skew passes DATA_SKEW_LIMIT_PS raises. The worst skew (ps) comes back too."""
+    tap_codes = list(tap_codes)
+    found = simulate.side_by_side([lambda code=code: pulse_response(Path(run_dir) / f"tap{code}", deck.vtune,
+                                                                    deck.period, deck.phase, code, deck.levels)
+                                   for code in tap_codes])
+    skews = [1e12 * skew for _, _, skew in found]
+    for code, skew in zip(tap_codes, skews):
+        check_data_skew(skew, f"pulse deck at tap code {code}")
+    return found[0][0], {code: pulse for code, (_, pulse, _) in zip(tap_codes, found)}, max(skews, key=abs)
+
+
+def write_pulse_table(path, grid, pulses):
+    """Pad pulses, one column a tap code in rising order, into a text table at path."""
+    codes = sorted(pulses)
+    header = "time_s " + " ".join(f"tap{code}" for code in codes)
+    np.savetxt(path, np.column_stack([grid] + [pulses[code] for code in codes]), header=header, comments="")
     return path
 
 
 def read_pulse_responses(path):
-    """Time grid and a dict of pad pulses by tap code from a table written by write_pulse_responses."""
+    """Time grid and a dict of pad pulses by tap code from a table written by write_pulse_table."""
     header = Path(path).read_text().splitlines()[0].split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if header[0] != "time_s" or data.shape[1] != len(header):
@@ -441,22 +501,38 @@ def corner_param(name):
     return simulate.corner_param(name)
 
 
+def tuned_tank(run_dir):
+    check_lane_loads()
+    vdd = corner_param("vdd")
+    tuned = find_vtune(Path(run_dir) / "tune", vdd)
+    return tuned, f"{tuned.vtune:.6f}", vdd
+
+
+def tuning_figures(tuned, vtune):
+    return {"driver_vtune_v": float(vtune), "driver_tune_error_pct": 100 * tuned.error}
+
+
 def run(run_dir, figures=None):
     """Driver timing figures at the corner in SIGNOFF_HEADER: tuning, stated even-odd cases and seeds."""
     run_dir = Path(run_dir)
-    check_lane_loads()
-    vdd = corner_param("vdd")
-    tuned = find_vtune(run_dir / "tune", vdd)
-    vtune, target_hz = f"{tuned.vtune:.6f}", tuned.frequency_hz
+    tuned, vtune, vdd = tuned_tank(run_dir)
 
     # The seeds need only the tuning, so they run beside the stated cases.
     seeds, results = simulate.side_by_side([
         lambda: even_odd_seeds(run_dir / "seeds", vtune),
-        lambda: stated_cases(run_dir, vtune, target_hz, vdd),
+        lambda: stated_cases(run_dir, vtune, tuned.frequency_hz, vdd),
     ])
     results["even_odd_seeds_ps"] = seeds
-    results["driver_vtune_v"] = float(vtune)
-    results["driver_tune_error_pct"] = 100 * tuned.error
+    results.update(tuning_figures(tuned, vtune))
+    return results
+
+
+def timing_run(run_dir, figures=None):
+    """Tuning and the stated even-odd cases at the corner, without the seeds."""
+    run_dir = Path(run_dir)
+    tuned, vtune, vdd = tuned_tank(run_dir)
+    results = stated_cases(run_dir, vtune, tuned.frequency_hz, vdd)
+    results.update(tuning_figures(tuned, vtune))
     return results
 
 
@@ -474,13 +550,35 @@ def stated_cases(run_dir, vtune, target_hz, vdd):
     return results
 
 
+# RETIMER LEVELS
+
+def retimer_run(run_dir, figures):
+    """Settled high level and swing of retimer A's outputs, driven at the mux's levels on the driver step's tank.
+
+    The deck runs the tank with the lane's loads for 4 ns at the driver step's vtune, mux A's output
+    stepping through 11110000 at 8 Gb/s on the ckn rise. The levels are read over the last two
+    patterns as the chain deck reads its retimer's. Read from 1 ns, while the retimer's output still
+    settled from the start, the swing came out 30 mV low at the slow corner."""
+    timing = required(figures, TIMING_FIGURES)
+    run_dir = Path(run_dir)
+    params = data_params(f"{timing['driver_vtune_v']:.6f}", 1e-12 * timing["driver_tank_period_ps"],
+                         1e-9 * timing["driver_tank_rise_ns"])
+    found, _ = simulate.run_deck(RETIMER_DECK, run_dir, params=params, expect=("mux_swing_v",))
+    time, _, _, _, _, ra_p, ra_n = read_table(run_dir / "retimer_levels.txt", RETIMER_COLUMNS)
+    if time[-1] < RETIMER_STOP_S - 1e-12:
+        raise ValueError(f"the retimer run stopped at {time[-1]:g} s")
+    high, swing = chain.retimer_levels(time, ra_p, ra_n, RETIMER_START_S)
+    return {"retimer_drive_high_v": high, "retimer_drive_swing_v": swing, "retimer_mux_swing_v": found["mux_swing_v"]}
+
+
 def swing_run(run_dir, figures):
     """Pad swing at the corner's resistors and at both resistor extremes, the data pairs driven at
-    the chain's retimer levels, on the driver step's tuning and tank timing."""
+    the retimer levels step's levels, on the driver step's tuning and tank timing."""
     run_dir = Path(run_dir)
-    vtune = f"{figures['driver_vtune_v']:.6f}"
-    period, phase = 1e-12 * figures["driver_tank_period_ps"], 1e-9 * figures["driver_tank_rise_ns"]
+    timing = required(figures, TIMING_FIGURES)
     levels = data_levels(figures)
+    vtune = f"{timing['driver_vtune_v']:.6f}"
+    period, phase = 1e-12 * timing["driver_tank_period_ps"], 1e-9 * timing["driver_tank_rise_ns"]
     own_rscale = corner_param("rscale")
     other = [rscale for rscale in (0.85, 1.15) if rscale != own_rscale]
     points = simulate.side_by_side(
@@ -497,4 +595,5 @@ def swing_run(run_dir, figures):
         results[f"tail_peak_{tag}_ma"] = point["tail_peak_ma"]
         results[f"tail_mid_ui_{tag}_ma"] = point["tail_mid_ui_ma"]
     results["data_skew_ps"] = max((point["data_skew_ps"] for point in points), key=abs)
+    check_data_skew(results["data_skew_ps"], "swing deck")
     return results

@@ -21,6 +21,9 @@ STEP_DURATION = 3e-9
 STEP_EDGE = 1e-12
 STEP_DELAY = 20e-12
 DRIVES = {"victim": "v", "a1": "a1", "a2": "a2"}
+TAP_CODES = range(16)
+FIRST_TAP_CODES = (0, 5, 10, 15)
+INPUT_FIGURES = bench_driver.TIMING_FIGURES + ("even_odd_ps",) + bench_driver.LEVEL_FIGURES
 
 # Driver back termination and the pulse bench's pad load, a leg, before rscale and cscale
 SOURCE_OHMS = 50.0
@@ -65,34 +68,76 @@ def write_responses(path, responses):
     statistical.write_table(path, columns, ["time_s"] + [f"tap{code}" for code in codes] + ["a1", "a2"])
 
 
-def responses_at_corner(run_dir, pad_table, step_table):
+def corner_loads():
+    """Back termination, pulse deck load and pad capacitance a leg at the corner."""
     rscale = simulate.corner_param("rscale")
     cscale = simulate.corner_param("cscale")
+    return SOURCE_OHMS * rscale, LOAD_OHMS * rscale, PAD_FARADS * cscale
+
+
+def responses_at_corner(run_dir, pad_table, step_table, unit_interval):
     time, pad_pulses = bench_driver.read_pulse_responses(pad_table)
-    return statistical.far_responses(time, pad_pulses, read_steps(step_table), SOURCE_OHMS * rscale,
-                                     LOAD_OHMS * rscale, PAD_FARADS * cscale, bit_start=0.0)
+    return statistical.far_responses(time, pad_pulses, read_steps(step_table), *corner_loads(), bit_start=0.0,
+                                     unit_interval=unit_interval)
 
 
 def run(run_dir, figures):
-    """Pad pulses at every tap code, channel steps, the statistical eye of each code and the widest one's tap."""
+    """Pad pulses at the tap codes that the search needs, channel steps, their statistical eyes and the chosen tap.
+
+    figures are those of the driver's timing step and the retimer levels step at the same corner."""
+    inputs = bench_driver.required(figures, INPUT_FIGURES)
+    even_odd_s = 1e-12 * inputs["even_odd_ps"]
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    bench_driver.write_pulse_responses(run_dir, run_dir / PAD_TABLE, figures)
-    write_steps(run_dir / STEP_TABLE, channel_steps(run_dir, simulate.corner_param("cscale"),
-                                                     simulate.corner_param("rscale")))
-    responses = responses_at_corner(run_dir, run_dir / PAD_TABLE, run_dir / STEP_TABLE)
+    deck = bench_driver.pulse_deck(run_dir, figures)
+    unit_interval = deck.period / 2
+    steps = channel_steps(run_dir, simulate.corner_param("cscale"), simulate.corner_param("rscale"))
+    write_steps(run_dir / STEP_TABLE, steps)
+    steps = read_steps(run_dir / STEP_TABLE)
+    loads = corner_loads()
+    grid = bench_driver.pulse_grid(deck.period)
+    crosstalk = statistical.crosstalk_pulses(steps, -grid[0], unit_interval=unit_interval)
+
+    # TAP SEARCH
+    pads, skews = {}, []
+
+    def simulate_codes(codes):
+        found_grid, found, skew = bench_driver.pulse_responses(run_dir, deck, codes)
+        if not np.array_equal(found_grid, grid):
+            raise ValueError("a pad pulse came back on a grid of its own")
+        pads.update(found)
+        skews.append(skew)
+        return {code: statistical.far_pulse(grid, found[code], steps, *loads)[1] for code in codes}
+
+    def eye(pulse):
+        return statistical.statistical_eye(pulse, crosstalk, even_odd_s, unit_interval=unit_interval)
+
+    search = statistical.search_tap(simulate_codes, eye, TAP_CODES, FIRST_TAP_CODES)
+    bench_driver.write_pulse_table(run_dir / PAD_TABLE, grid, pads)
+    responses = responses_at_corner(run_dir, run_dir / PAD_TABLE, run_dir / STEP_TABLE, unit_interval)
     write_responses(run_dir / RESPONSE_TABLE, responses)
     figures["model_responses"] = str(run_dir / RESPONSE_TABLE)
     figures["model_steps"] = str(run_dir / STEP_TABLE)
-    result = eye_figures(responses, 1e-12 * figures["even_odd_ps"])
+    print(f"tap codes simulated: {' '.join(str(code) for code in sorted(search.pulses))}, "
+          f"estimated best {search.estimate}", file=sys.stderr)
+    result = eye_figures(responses, even_odd_s, search.code, search.eyes)
     result["model_bit_start_s"] = responses.bit_start
+    result["model_unit_interval_ps"] = 1e12 * unit_interval
+    result["model_tap_estimate"] = search.estimate
+    result["model_tap_codes_simulated"] = len(search.pulses)
+    result["model_data_skew_ps"] = max(skews, key=abs)
     return result
 
 
-def eye_figures(responses, even_odd_s):
-    tap_code, eyes = statistical.best_tap(responses, even_odd_s)
+def eye_figures(responses, even_odd_s, tap_code, eyes):
+    """Figures of the chosen code's eye, its eye without aggressors and tap 0's eye.
+
+    eyes holds the eye of each code in responses, with its crosstalk and even_odd_s."""
+    if tap_code not in responses.far_pulses or tap_code not in eyes or 0 not in eyes:
+        raise ValueError(f"tap code {tap_code} and code 0 must be among the simulated codes {sorted(eyes)}")
     eye = eyes[tap_code]
-    quiet = statistical.statistical_eye(responses.far_pulses[tap_code], (), even_odd_s)
+    quiet = statistical.statistical_eye(responses.far_pulses[tap_code], (), even_odd_s,
+                                        unit_interval=responses.unit_interval)
     result = {
         "tap_code": tap_code,
         "stat_eye_width_ui": eye.width_ui,

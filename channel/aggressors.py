@@ -3,8 +3,13 @@ from pathlib import Path
 import numpy as np
 
 UNIT_INTERVAL = 62.5e-12
-EDGE_TIME = 15e-12
-LAUNCHED_SWING = 0.4
+
+# BENCH SOURCE
+# Each aggressor pair launches 0.4 Vppd into the matched line with 15 ps linear edges, at a
+# common mode of 0.35 V. The model and the lane bench take these three from here.
+LEVEL_VPPD = 0.4
+EDGE_S = 15e-12
+COMMON_MODE_V = 0.35
 
 # PRBS15 is x^15 + x^14 + 1 and PRBS23 is x^23 + x^18 + 1
 TAPS = {15: (15, 14), 23: (23, 18)}
@@ -31,7 +36,7 @@ def prbs(order, length, seed):
     return bits
 
 
-def differential_waveform(bits, start, unit_interval=UNIT_INTERVAL, edge_time=EDGE_TIME, amplitude=1.0):
+def differential_waveform(bits, start, unit_interval=UNIT_INTERVAL, edge_time=EDGE_S, amplitude=1.0):
     """Corner points (time, differential level) of an NRZ stream with linear edges.
 
     The pair rests at zero before start. Each ramp begins at its bit boundary and lasts edge_time."""
@@ -64,8 +69,8 @@ def differential_waveform(bits, start, unit_interval=UNIT_INTERVAL, edge_time=ED
     return np.array(times), np.array(values)
 
 
-def write_pwl(path, aggressor, length, start, seed=None, swing=LAUNCHED_SWING, common_mode=0.0,
-              unit_interval=UNIT_INTERVAL, edge_time=EDGE_TIME, skip=0):
+def write_pwl(path, aggressor, length, start, seed=None, swing=LEVEL_VPPD, common_mode=COMMON_MODE_V,
+              unit_interval=UNIT_INTERVAL, edge_time=EDGE_S, skip=0):
     """Writes time, p-leg and n-leg source voltages of one aggressor pair and returns its bits.
 
     The levels are open-circuit values for a 50 ohm source a leg, twice the swing launched into

@@ -47,6 +47,18 @@ def test_levels_and_common_mode(tmp_path):
     assert np.all(differential[time > 50e-12 + EDGE] != 0)
 
 
+def test_default_source_is_the_stated_one(tmp_path):
+    assert (aggressors.LEVEL_VPPD, aggressors.EDGE_S, aggressors.COMMON_MODE_V) == (0.4, 15e-12, 0.35)
+    path = tmp_path / "a1.pwl"
+    aggressors.write_pwl(path, "a1", length=40, start=0)
+    time, positive, negative = load(path)
+    assert (positive + negative) / 2 == pytest.approx(np.full(len(time), 0.35))
+    # 0.2 V a side of the 0.4 Vppd launched into the line, twice that open circuit
+    assert np.max(positive - negative) == pytest.approx(0.4)
+    ramps = np.diff(time)[np.diff(positive - negative) != 0]
+    assert ramps == pytest.approx(np.full(len(ramps), 15e-12))
+
+
 def test_edges_start_on_bit_boundaries(tmp_path):
     path = tmp_path / "a2.pwl"
     start = 40e-12

@@ -256,21 +256,45 @@ def test_lane_load_check_needs_the_tank_bench(tmp_path):
 
 # DATA LEVELS
 
+LEVELS = {"retimer_drive_high_v": 0.68, "retimer_drive_swing_v": 0.417}
+TIMING = {"driver_vtune_v": 0.3, "driver_tank_period_ps": 125.0, "driver_tank_rise_ns": 1.0}
+
+
 def test_data_levels_come_from_the_retimer():
-    levels = bench_driver.data_levels({"chain_retimer_high_v": 0.68, "chain_retimer_swing_v": 0.417})
-    assert levels == {"data_high": "0.680000", "data_swing": "0.417000"}
+    assert bench_driver.data_levels(LEVELS) == {"data_high": "0.680000", "data_swing": "0.417000"}
 
 
-def test_data_levels_keep_the_decks_own_without_the_chain():
-    assert bench_driver.data_levels({}) == {}
-    assert bench_driver.data_levels(None) == {}
-    assert bench_driver.data_levels({"chain_retimer_high_v": 0.68}) == {}
+@pytest.mark.parametrize("figures", [{}, None, {"retimer_drive_high_v": 0.68},
+                                     {"retimer_drive_swing_v": 0.417},
+                                     {"chain_retimer_high_v": 0.68, "chain_retimer_swing_v": 0.417}])
+def test_data_levels_raise_without_the_retimer_step(figures):
+    with pytest.raises(KeyError):
+        bench_driver.data_levels(figures)
 
 
 @pytest.mark.parametrize("high, swing", [(0.68, 0.0), (0.3, 0.417), (float("nan"), 0.3), (0.68, -0.1)])
 def test_data_levels_refuse_levels_that_cannot_drive(high, swing):
     with pytest.raises(ValueError):
-        bench_driver.data_levels({"chain_retimer_high_v": high, "chain_retimer_swing_v": swing})
+        bench_driver.data_levels({"retimer_drive_high_v": high, "retimer_drive_swing_v": swing})
+
+
+# DATA SKEW
+
+def test_data_skew_bound_is_a_small_part_of_the_ui():
+    assert 0 < bench_driver.DATA_SKEW_LIMIT_PS < 0.1 * 62.5
+
+
+@pytest.mark.parametrize("fraction", [0.97, -0.97, 0.0])
+def test_data_skew_within_its_bound_passes(fraction):
+    skew = fraction * bench_driver.DATA_SKEW_LIMIT_PS
+    assert bench_driver.check_data_skew(skew, "deck") == skew
+
+
+@pytest.mark.parametrize("skew", [1.03 * bench_driver.DATA_SKEW_LIMIT_PS, -1.03 * bench_driver.DATA_SKEW_LIMIT_PS,
+                                  float("nan")])
+def test_data_skew_beyond_its_bound_raises(skew):
+    with pytest.raises(ValueError):
+        bench_driver.check_data_skew(skew, "deck")
 
 
 # CORNER HEADER
@@ -445,10 +469,12 @@ def pulse_wave(sign=1.0):
 @pytest.mark.parametrize("phase", [1.0e-9 - 20e-12, 1.0e-9 + 20e-12])
 def test_pulse_response_of_a_known_pulse(monkeypatch, sign, phase):
     fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave(sign)})
-    grid, pulse = bench_driver.pulse_response("unused", "0.3", 125e-12, phase, 7)
+    grid, pulse, skew = bench_driver.pulse_response("unused", "0.3", 125e-12, phase, 7)
     assert grid[0] == pytest.approx(-62.5e-12) and grid[1] - grid[0] == pytest.approx(62.5e-12 / 32)
     assert grid[-1] == pytest.approx(7 * 62.5e-12 - 62.5e-12 / 32)
     assert np.allclose(pulse, sign * pulse_shape(grid) / 2, atol=1e-3)
+    assert skew == pytest.approx(1e-9 - phase, abs=0.05e-12)
+    assert np.array_equal(grid, bench_driver.pulse_grid(125e-12))
 
 
 def test_find_vtune_tunes_the_driver_tank(monkeypatch):
@@ -491,10 +517,136 @@ def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
 
 def test_pulse_responses_run_at_the_retimer_levels(monkeypatch, tmp_path):
     names = fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave()})
-    monkeypatch.setattr(bench_driver, "TAP_CODES", range(2))
-    figures = {"driver_vtune_v": 0.3, "driver_tank_period_ps": 125.0, "driver_tank_rise_ns": 1.0,
-               "chain_retimer_high_v": 0.66, "chain_retimer_swing_v": 0.42}
-    bench_driver.write_pulse_responses(tmp_path, tmp_path / "pulses.txt", figures)
+    deck = bench_driver.pulse_deck(tmp_path, TIMING | {"retimer_drive_high_v": 0.66, "retimer_drive_swing_v": 0.42})
+    assert deck.period == pytest.approx(125e-12, rel=1e-4) and deck.phase == pytest.approx(1e-9, abs=0.1e-12)
+    grid, pulses, skew = bench_driver.pulse_responses(tmp_path, deck, [3, 0])
+    assert sorted(pulses) == [0, 3] and abs(skew) < 0.05
     assert len(names) == 4
     assert all(params["data_high"] == "0.660000" and params["data_swing"] == "0.420000" for _, params in names)
+    assert sorted(params["tap_code"] for name, params in names if "_timing" not in name) == [0, 3]
     assert not any("data_" in name for name, _ in names)
+
+    path = bench_driver.write_pulse_table(tmp_path / "pulses.txt", grid, pulses)
+    time, read = bench_driver.read_pulse_responses(path)
+    assert np.array_equal(time, grid) and sorted(read) == [0, 3]
+    assert np.allclose(read[3], pulses[3])
+
+
+def test_pulse_responses_raise_on_data_skew(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave()})
+    deck = bench_driver.PulseDeck("0.3", {}, 125e-12, 1e-9 + 1e-12 * (bench_driver.DATA_SKEW_LIMIT_PS + 1))
+    with pytest.raises(ValueError):
+        bench_driver.pulse_responses(tmp_path, deck, [0])
+
+
+@pytest.mark.parametrize("missing", ["driver_vtune_v", "driver_tank_period_ps", "driver_tank_rise_ns",
+                                     "retimer_drive_high_v", "retimer_drive_swing_v"])
+def test_pulse_deck_refuses_a_missing_input(monkeypatch, tmp_path, missing):
+    names = fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave()})
+    figures = TIMING | LEVELS
+    del figures[missing]
+    with pytest.raises(KeyError):
+        bench_driver.pulse_deck(tmp_path, figures)
+    assert not names
+
+
+# STEPS
+
+def test_timing_run_leaves_the_seeds_out(monkeypatch, tmp_path):
+    tuned = bench_driver.tuning.Tuning(0.25, 8.001e9, 1.25e-4)
+    calls = []
+    monkeypatch.setattr(bench_driver, "check_lane_loads", lambda: None)
+    monkeypatch.setattr(bench_driver, "corner_param", lambda name: 0.7)
+    monkeypatch.setattr(bench_driver, "find_vtune", lambda run_dir, vdd: tuned)
+    monkeypatch.setattr(bench_driver, "even_odd_seeds", lambda *args: calls.append("seeds") or 1.0)
+    monkeypatch.setattr(bench_driver, "stated_cases",
+                        lambda *args: calls.append("stated") or {"even_odd_ps": 3.9, "driver_tank_period_ps": 125.1,
+                                                                 "driver_tank_rise_ns": 1.01})
+    figures = bench_driver.timing_run(tmp_path)
+    assert calls == ["stated"] and "even_odd_seeds_ps" not in figures
+    assert figures["driver_vtune_v"] == pytest.approx(0.25)
+    assert figures["driver_tune_error_pct"] == pytest.approx(100 * tuned.error)
+    calls.clear()
+    figures = bench_driver.run(tmp_path)
+    assert sorted(calls) == ["seeds", "stated"] and figures["even_odd_seeds_ps"] == 1.0
+
+
+def retimer_wave(high=0.64, swing=0.33):
+    """Tank and a retimer output that toggles every 500 ps after 1 ns, with a spike past the rail at each edge."""
+    time = np.arange(0.0, bench_driver.RETIMER_STOP_S + STEP / 2, STEP)
+    phase = 2 * np.pi * FREQUENCY * time
+    bit = (np.floor(time / 500e-12) % 2).astype(float)
+    ra_p = high - swing * (1 - bit)
+    ra_n = high - swing * bit
+    spikes = (time % 62.5e-12) < 2e-12
+    ra_p = np.where(spikes, ra_p + 0.05, ra_p)
+    ckp, ckn = 0.35 + 0.3 * np.sin(phase), 0.35 - 0.3 * np.sin(phase)
+    return [time, ckp, ckn, ra_p, ra_n, ra_p, ra_n]
+
+
+def fake_retimer_deck(monkeypatch, wave):
+    calls = []
+
+    def run_deck(deck, run_dir, params=None, expect=(), **options):
+        calls.append((deck, params))
+        np.savetxt(Path(run_dir) / "retimer_levels.txt", np.column_stack(wave),
+                   header=" ".join(bench_driver.RETIMER_COLUMNS), comments="")
+        return {"mux_swing_v": 0.36}, ""
+
+    monkeypatch.setattr(bench_driver.simulate, "run_deck", run_deck)
+    return calls
+
+
+@pytest.mark.parametrize("high, swing", [(0.64, 0.33), (0.60, 0.41)])
+def test_retimer_run_reads_the_settled_levels(monkeypatch, tmp_path, high, swing):
+    calls = fake_retimer_deck(monkeypatch, retimer_wave(high, swing))
+    figures = bench_driver.retimer_run(tmp_path, TIMING)
+    assert figures["retimer_drive_high_v"] == pytest.approx(high, abs=1e-6)
+    assert figures["retimer_drive_swing_v"] == pytest.approx(swing, abs=1e-6)
+    assert figures["retimer_mux_swing_v"] == 0.36
+    (deck, params), = calls
+    assert deck == bench_driver.RETIMER_DECK
+    assert params == {"vtune": "0.300000", "period": f"{125e-12:.6e}", "phase": f"{1e-9:.6e}"}
+
+
+def test_retimer_run_refuses_a_short_run_or_missing_timing(monkeypatch, tmp_path):
+    wave = [column[:4000] for column in retimer_wave()]
+    fake_retimer_deck(monkeypatch, wave)
+    with pytest.raises(ValueError):
+        bench_driver.retimer_run(tmp_path, TIMING)
+    with pytest.raises(KeyError):
+        bench_driver.retimer_run(tmp_path, {"driver_vtune_v": 0.3})
+
+
+def test_retimer_run_refuses_a_retimer_that_never_toggles(monkeypatch, tmp_path):
+    wave = retimer_wave()
+    wave[5] = np.full_like(wave[0], 0.64)
+    fake_retimer_deck(monkeypatch, wave)
+    with pytest.raises(ValueError):
+        bench_driver.retimer_run(tmp_path, TIMING)
+
+
+@pytest.mark.parametrize("missing", ["driver_vtune_v", "retimer_drive_swing_v"])
+def test_swing_run_refuses_a_missing_input(monkeypatch, tmp_path, missing):
+    names = fake_runs(monkeypatch, {"timing": swing_wave(), "measured": swing_wave()})
+    monkeypatch.setattr(bench_driver, "corner_param", lambda name: 1.15)
+    figures = TIMING | LEVELS
+    del figures[missing]
+    with pytest.raises(KeyError):
+        bench_driver.swing_run(tmp_path, figures)
+    assert not names
+
+
+@pytest.mark.parametrize("skew", [0.0, 1.03, -1.03])
+def test_swing_run_bounds_the_data_skew(monkeypatch, tmp_path, skew):
+    shift = 1e-12 * skew * bench_driver.DATA_SKEW_LIMIT_PS
+    fake_runs(monkeypatch, {"timing": swing_wave(), "measured": swing_wave(shift=shift)})
+    monkeypatch.setattr(bench_driver, "corner_param", lambda name: 1.15)
+    figures = TIMING | LEVELS
+    if abs(skew) > 1:
+        with pytest.raises(ValueError):
+            bench_driver.swing_run(tmp_path, figures)
+    else:
+        result = bench_driver.swing_run(tmp_path, figures)
+        assert result["pad_swing_r85_vppd"] == pytest.approx(0.35, abs=1e-6)
+        assert result["data_skew_ps"] == pytest.approx(0.0, abs=0.05)

@@ -1,0 +1,15 @@
+# Tap search and the pulse deck's timing
+
+The model step simulated the pad pulse at all 16 tap codes, which made it the longest step on the path of the statistical eye after the driver's tuning. It now simulates codes 0, 5, 10 and 15, estimates the other codes' eyes from pulses interpolated linearly in code, and simulates the best estimate and the neighbours of the best simulated code until that code is better than both of its neighbours. The tap DAC compresses towards its top codes (note on driver tap step linearity), so an interpolated pulse only points the search and is never chosen.
+
+At the slow corner the search simulated codes 0, 5, 10, 14 and 15 and chose code 15, the code that the search over all 16 codes chose in the blocks bench of the parent commit. The eye is 0.778 UI and 147.9 mV wide and high there, against 0.776 UI and 148.5 mV before, the difference coming from the unit interval below. The step's ngspice time fell from 219.5 to 109.6 CPU seconds, and its Python time is about 43 s.
+
+## Unit interval
+
+The model's UI is half the tank period that the pulse deck's timing runs measure at the corner. At the driver step's vtune the pulse deck's tank runs at 124.64 ps at the slow corner, 124.49 ps at typical and 124.40 ps at the fast corner, so the UI is 62.32, 62.24 and 62.20 ps, not the nominal 62.5 ps. The driver step tunes on the even-odd deck, whose data are static, and the pulse deck's data activity moves the free-running tank by 0.3 to 0.5 %. The lane tunes its own tank, so the model's UI stands for the pulse deck, not for the lane.
+
+## Data skew
+
+The pulse deck's timing runs are made at tap code 0. The tap's clock devices load the tank, and at the slow corner its period grows from 124.63 ps at code 0 to 124.87, 124.97 and 125.05 ps at codes 5, 10 and 15. The tank's crossing at the pulsed bit then comes 2.1, 3.0 and 3.6 ps after the phase that the data were placed from, so the data arrive that much early. The worst run came to 3.6 ps at the slow corner, 4.0 ps at typical and 4.1 ps at the fast corner, and the swing deck, which runs at code 0, moved by under 0.01 ps.
+
+Each data edge sits mid-way through the other stream's half period, and its 17 ps ramp stays 22.75 ps clear of both crossings. A skew of 6 ps (about 0.1 UI) leaves it 16.75 ps clear, and past that the run no longer shows the lane's timing. The swing and model steps stop where a run passes 6 ps, and print the worst run's skew as data_skew_ps and model_data_skew_ps.
