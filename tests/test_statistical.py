@@ -403,7 +403,8 @@ def test_model_step_refuses_a_missing_input(tmp_path, missing):
     assert not any(tmp_path.iterdir())
 
 
-def test_model_step_tables_carry_the_simulated_codes(tmp_path, monkeypatch):
+@pytest.mark.parametrize("worst_call", [1, 2])
+def test_model_step_tables_carry_the_simulated_codes(tmp_path, monkeypatch, worst_call):
     # A lossless channel that halves the open-circuit source, and a compressed tap DAC.
     bench_model = bench_model_module()
     bench_driver = bench_model.bench_driver
@@ -419,7 +420,7 @@ def test_model_step_tables_carry_the_simulated_codes(tmp_path, monkeypatch):
 
     def pulse_responses(run_dir, deck, codes):
         calls.append(list(codes))
-        return grid, {code: pad_pulse(code) for code in codes}, 0.5 * len(calls)
+        return grid, {code: pad_pulse(code) for code in codes}, -2.0 if len(calls) == worst_call else 0.3
 
     size = 1200
     steps = {"victim": np.full(size, 0.5), "a1": np.full(size, 0.002), "a2": np.full(size, -0.001)}
@@ -437,7 +438,7 @@ def test_model_step_tables_carry_the_simulated_codes(tmp_path, monkeypatch):
     assert {code - 1, code, code + 1} & set(range(16)) <= set(simulated)
     assert result["model_tap_codes_simulated"] == len(simulated) < 16
     assert result["model_unit_interval_ps"] == pytest.approx(62.3)
-    assert result["model_data_skew_ps"] == pytest.approx(0.5 * len(calls))
+    assert len(calls) >= 2 and result["model_data_skew_ps"] == -2.0
     header = Path(figures["model_responses"]).read_text().split("\n")[0].split()
     assert header == ["time_s"] + [f"tap{code}" for code in simulated] + ["a1", "a2"]
     assert Path(figures["model_steps"]).is_file()

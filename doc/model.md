@@ -30,13 +30,14 @@ the eyes, with nothing from the chain deck.
 ## Retimer levels
 
 The retimer levels deck runs retimer A with its tap latch, its edge sampler and the driver behind
-it, as in the lane, on the tank with the lane's loads at the driver step's vtune, for 3 ns. Mux A's
+it, as in the lane, on the tank with the lane's loads at the driver step's vtune, for 4 ns. Mux A's
 output is a data source that steps through 11110000 at 8 Gb/s on each ckn rise, where training puts
 edge sampler A, behind the mux's 400 ohm x rscale load. Its high and low levels are those of a
 mux4 in the same deck with one window held open, so the source swings as the mux does at the
-corner. The retimer's settled high level and swing are read from 1 ns on as the chain deck reads
+corner. The retimer's settled high level and swing are read from 2 ns on as the chain deck reads
 them (time-weighted medians of each leg above and below its mid-level, the swing of the smaller
-leg).
+leg). At the slow corner they come to 0.651 V and 0.332 V, against 0.650 V and 0.333 V from the
+chain deck (note on the retimer levels deck).
 
 ## Equations
 

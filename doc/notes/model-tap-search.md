@@ -1,8 +1,16 @@
 # Tap search and the pulse deck's timing
 
-The model step simulated the pad pulse at all 16 tap codes, which made it the longest step on the path of the statistical eye after the driver's tuning. It now simulates codes 0, 5, 10 and 15, estimates the other codes' eyes from pulses interpolated linearly in code, and simulates the best estimate and the neighbours of the best simulated code until that code is better than both of its neighbours. The tap DAC compresses towards its top codes (note on driver tap step linearity), so an interpolated pulse only points the search and is never chosen.
+The model step simulated the pad pulse at all 16 tap codes, the longest step on the path of the statistical eye. It now simulates codes 0, 5, 10 and 15, estimates the other codes' eyes from pulses interpolated linearly in code, and simulates the best estimate and the neighbours of the best simulated code until that code is better than both of its neighbours. The tap DAC compresses towards its top codes (note on driver tap step linearity), so an interpolated pulse only points the search and is never chosen.
 
-At the slow corner the search simulated codes 0, 5, 10, 14 and 15 and chose code 15, the code that the search over all 16 codes chose in the blocks bench of the parent commit. The eye is 0.778 UI and 147.9 mV wide and high there, against 0.776 UI and 148.5 mV before, the difference coming from the unit interval below. The step's ngspice time fell from 219.5 to 109.6 CPU seconds, and its Python time is about 43 s.
+The runs below used the faster ngspice build on corner files written by the sign-off, with the driver timing and retimer levels steps run first at each corner.
+
+| corner | codes simulated | tap code | stat_eye_width_ui | stat_eye_height_mv | model_unit_interval_ps |
+|---|---|---|---|---|---|
+| ss | 0 5 10 14 15 | 15 | 0.778 | 147.9 | 62.32 |
+| tt | 0 5 10 14 15 | 15 | 0.795 | 196.9 | 62.24 |
+| ff | 0 5 10 12 13 14 15 | 13 | 0.804 | 238.3 | 62.20 |
+
+At the slow corner the blocks bench of commit 056ed80, which simulated all 16 codes, also chose code 15, with 0.776 UI and 148.5 mV. The step's ngspice time there was 219.5 CPU seconds, and the search took 109.6 CPU seconds on the same corner files, with about 43 s of Python besides. With the pads written as 1.5 pF (the planted pad capacitance fault) every eye is closed, the search simulates codes 0, 1, 5, 10 and 15, and stat_eye_width_ui is 0 at the slow corner.
 
 ## Unit interval
 

@@ -8,8 +8,8 @@ The first version read the levels from 1 ns in a 3 ns run and gave a swing of 0.
 
 | slow corner (ss, 0.665 V, 100 C, rscale 1.15) | high level (V) | swing (V) | pad swing (Vppd) |
 |---|---|---|---|
-| chain deck, blocks bench of this commit's parent | 0.650 | 0.333 | 0.472 |
+| chain deck, blocks bench of commit 056ed80 | 0.650 | 0.333 | 0.472 |
 | retimer levels deck, read from 2 ns | 0.651 | 0.332 | 0.472 |
 | retimer levels deck, read from 1 ns (first version) | 0.651 | 0.298 | 0.463 |
 
-Both were run with the faster ngspice build on the corner files of one blocks bench run. The pad swing is pad_swing_vppd of the swing step driven at each pair of levels.
+All were run with the faster ngspice build on the corner files of that blocks bench run. The pad swing is pad_swing_vppd of the swing step driven at each pair of levels. At typical and at the fast corner the deck gives 0.688 V and 0.405 V, and 0.724 V and 0.451 V, where no chain deck was run to compare.
