@@ -89,7 +89,9 @@ than the worst one.
 The statistical eye at zero noise and jitter meets it where every pattern is more likely than
 1e-12, that is with fewer than about 40 cursors that matter. With a real channel's hundred small
 cursors the worst patterns are rarer than that, and the statistical eye at 1e-12 lies above the
-limit.
+limit. On the far responses of the slow corner at tap code 15 (UI 62.32 ps, even-odd 3.98 ps) the
+limit is 0.834 UI and 150.7 mV, the statistical eye at zero noise and jitter 0.842 UI and 152.9 mV,
+and at 0.5 ps and 1 mV rms 0.778 UI and 147.9 mV.
 
 ## Tap choice
 

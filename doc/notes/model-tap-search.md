@@ -10,7 +10,7 @@ The runs below used the faster ngspice build on corner files written by the sign
 | tt | 0 5 10 14 15 | 15 | 0.795 | 196.9 | 62.24 |
 | ff | 0 5 10 12 13 14 15 | 13 | 0.804 | 238.3 | 62.20 |
 
-At the slow corner the blocks bench of commit 056ed80, which simulated all 16 codes, also chose code 15, with 0.776 UI and 148.5 mV. The step's ngspice time there was 219.5 CPU seconds, and the search took 109.6 CPU seconds on the same corner files, with about 43 s of Python besides. With the pads written as 1.5 pF (the planted pad capacitance fault) every eye is closed, the search simulates codes 0, 1, 5, 10 and 15, and stat_eye_width_ui is 0 at the slow corner.
+At the slow corner the step of commit 056ed80, which simulated all 16 codes, also chose code 15, with 0.776 UI and 148.5 mV. Run alone on the same corner files and inputs, it spent 175 CPU seconds in ngspice and 38 s in Python, where the search spent 110 to 125 s in ngspice (two runs) and 43 to 49 s in Python, with 10 ngspice runs in place of 21. The Python time grows a little, because the twelve estimated eyes and the exact ones together outnumber the 16 eyes of before. With the pads written as 1.5 pF (the planted pad capacitance fault) every eye is closed, the search simulates codes 0, 1, 5, 10 and 15, and stat_eye_width_ui is 0 at the slow corner.
 
 ## Unit interval
 
