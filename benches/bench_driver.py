@@ -1,4 +1,4 @@
-"""Driver benches on the real tank: pad swing, pulse responses and even-odd timing."""
+"""Driver benches on the real tank: retimer levels, pad swing, pulse responses and even-odd timing."""
 
 import re
 from pathlib import Path
