@@ -52,7 +52,7 @@ def catalogue(bench="blocks"):
         Step("divider", "bench_divider.run"),
         Step("interpolator", "codat_bench.interpolator", ("divider",)),
         Step("driver", "bench_driver.timing_run" if bench == "lane" else "bench_driver.run", nice=aside),
-        Step("retimer", "bench_driver.retimer_run", nice=aside),
+        Step("retimer", "bench_driver.retimer_run", ("driver",), nice=aside),
         Step("swing", "bench_driver.swing_run", ("driver", "retimer")),
         Step("model", "bench_model.run", ("driver", "retimer"), nice=aside),
         Step("chain", "chain.run", ("chain_tune", "interpolator")),
