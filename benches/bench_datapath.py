@@ -29,7 +29,7 @@ def open_window(t, v, edges, period, is_open, step=0.25e-12):
     samples = np.interp(grid, t, v)
     good = np.all(is_open(samples), axis=0)
     if good.all():
-        return period, period / 2
+        raise ValueError("the output never leaves its valid levels, so it has no edges to bound a window")
     if not good.any():
         return 0.0, float("nan")
     start = np.argmin(good)
@@ -175,28 +175,64 @@ def retimer_figures(t, ck, ckb, d_p, d_n, q_p, q_n, start, settled=50e-12):
 
 # EDGE SAMPLER
 
-def sampler_figures(t, vdd, ck, ckb, in_p, in_n, out, ramps, square_start, delay=100e-12):
-    """Offset from the two ramps (mean of up and down trip points) and the output valid window.
-
-    ramps is ((start, stop), (start, stop)) of the up and down ramp, and the square wave that
-    toggles the decision every period starts at square_start."""
-    supply = np.median(vdd)
+def sampler_decisions(t, vdd, ck, ckb, in_p, in_n, out, delay):
+    """Decision times (rises of ck through ckb with a whole period after them), the input at each and
+    the decision read delay later."""
     fires = measure.crossings(t, ck - ckb, 0.0, "rise")
+    if fires.size < 3:
+        raise ValueError("fewer than three sampler clock edges")
     period = np.median(np.diff(fires))
     fires = fires[fires + period <= t[-1]]
     inputs = np.interp(fires, t, in_p - in_n)
-    decisions = np.interp(fires + delay, t, out) > supply / 2
+    decisions = np.interp(fires + delay, t, out) > np.median(vdd) / 2
+    return fires, period, inputs, decisions
+
+
+def sampler_offset(t, vdd, ck, ckb, in_p, in_n, out, ramps, delay=100e-12):
+    """Offset (mean of the up and down trip points) and hysteresis from the two ramps.
+
+    ramps is ((start, stop), (start, stop)) of the up and down ramp."""
+    fires, _, inputs, decisions = sampler_decisions(t, vdd, ck, ckb, in_p, in_n, out, delay)
     trips = []
     for low, high in ramps:
         inside = (fires >= low) & (fires <= high)
         trips.append(trip_point(inputs[inside], decisions[inside]))
-
-    square = fires[fires >= square_start]
-    valid, _ = open_window(t, out, square, period,
-                           lambda v: (v < 0.1 * supply) | (v > 0.9 * supply))
     return {"sampler_offset_mv": float(np.mean(trips)) * 1e3,
-            "sampler_hysteresis_mv": float(trips[0] - trips[1]) * 1e3,
-            "sampler_valid_ps": valid * 1e12}
+            "sampler_hysteresis_mv": float(trips[0] - trips[1]) * 1e3}
+
+
+def sampler_valid_window(t, vdd, ck, ckb, in_p, in_n, out, square_start, delay=100e-12, periods=8):
+    """Output valid window over a square wave that reverses the input between every two decisions.
+
+    The input must change only in the middle quarters between decisions, and the output must
+    follow it at every decision with one crossing of vdd/2 each period. A sampler that is stuck
+    or misses a decision fails rather than reading as a wide window."""
+    supply = np.median(vdd)
+    fires, period, inputs, decisions = sampler_decisions(t, vdd, ck, ckb, in_p, in_n, out, delay)
+    square = fires >= square_start
+    fires, inputs, decisions = fires[square], inputs[square], decisions[square]
+    if fires.size < periods:
+        raise ValueError(f"{fires.size} decisions on the square wave, fewer than {periods}")
+
+    # Input edges near a decision
+    edges = measure.crossings(t, in_p - in_n, 0.0, "both")
+    edges = edges[(edges >= fires[0] - period / 2) & (edges <= fires[-1])]
+    if edges.size and np.min(np.abs(edges[:, None] - fires[None, :])) < period / 4:
+        raise ValueError("the square wave changes within a quarter period of a decision")
+    if not np.all(np.diff(inputs > 0)):
+        raise ValueError("the square wave does not reverse the input between every two decisions")
+
+    # Output that follows the input
+    missed = np.count_nonzero(np.diff(decisions) == 0)
+    if missed:
+        raise ValueError(f"the output missed {missed} of {fires.size - 1} decisions of the square wave")
+    toggles = measure.crossings(t, out, supply / 2, "both")
+    toggles = toggles[(toggles > fires[0] + delay) & (toggles <= fires[-1] + delay)]
+    if toggles.size != fires.size - 1:
+        raise ValueError(f"the output crosses vdd/2 {toggles.size} times in {fires.size - 1} periods")
+
+    valid, _ = open_window(t, out, fires[:-1], period, lambda v: (v < 0.1 * supply) | (v > 0.9 * supply))
+    return {"sampler_valid_ps": valid * 1e12}
 
 
 # MISMATCH
@@ -276,11 +312,18 @@ SAMPLER_RAMPS = ((0.6e-9, 4.5e-9), (4.5e-9, 8.5e-9))
 SAMPLER_SQUARE = 8.6e-9
 
 
-def run_sampler(deck, run_dir):
+def run_sampler(deck, run_dir, window=True):
+    """Offset and hysteresis of the sampler deck, and its valid window unless window is false.
+
+    The seeded runs take no window, because a seed with nearly 10 mV of offset may rightly miss
+    decisions of the 10 mV square wave."""
     simulate.run_deck(deck, run_dir)
     t, columns = read_columns(Path(run_dir) / "edge_sampler.dat",
                               ["v(vdd)", "v(ckn)", "v(ckp)", "v(in_ps)", "v(in_ns)", "v(edge)"])
-    return sampler_figures(t, *columns, ramps=SAMPLER_RAMPS, square_start=SAMPLER_SQUARE)
+    figures = sampler_offset(t, *columns, ramps=SAMPLER_RAMPS)
+    if window:
+        figures.update(sampler_valid_window(t, *columns, square_start=SAMPLER_SQUARE))
+    return figures
 
 
 def seeded_offsets(run_dir):
@@ -295,7 +338,7 @@ def seeded_offsets(run_dir):
         block_file.write_text(seeded_sampler(block, seed))
         deck_file = seed_dir / "edge_sampler_seeded.cir"
         deck_file.write_text(seeded_deck(deck, block_file))
-        offsets.append(run_sampler(deck_file, seed_dir)["sampler_offset_mv"])
+        offsets.append(run_sampler(deck_file, seed_dir, window=False)["sampler_offset_mv"])
     return offsets
 
 

@@ -13,11 +13,13 @@ Rckn ckn_s ckn 100
 
 * INPUT
 * A differential ramp from -16 mV to +16 mV and back, 1 mV a tank period, then a 4 GHz square
-* wave of 10 mV either way, with its edges midway between decisions. The common mode is that
-* of the mux output, and the source is the mux load.
+* wave of 10 mV either way. The common mode is that of the mux output, and the source is the mux
+* load. The sampler decides as ckn rises through ckp, 31.25 ps into each tank period, and each
+* square wave edge starts midway between two decisions, 93.75 ps into the period, so that every
+* decision on the square wave sees the full 10 mV.
 Vcm cm 0 {vdd-0.15}
-Vip in_ps cm pwl(0 -8m 0.5n -8m 4.5n 8m 8.5n -8m 8.53125n -8m 8.535n 5m 8.65625n 5m 8.66n -5m 8.78125n -5m 8.785n 5m r=8.535n)
-Vin in_ns cm pwl(0 8m 0.5n 8m 4.5n -8m 8.5n 8m 8.53125n 8m 8.535n -5m 8.65625n -5m 8.66n 5m 8.78125n 5m 8.785n -5m r=8.535n)
+Vip in_ps cm pwl(0 -8m 0.5n -8m 4.5n 8m 8.5n -8m 8.59375n -8m 8.5975n 5m 8.71875n 5m 8.7225n -5m 8.84375n -5m 8.8475n 5m r=8.5975n)
+Vin in_ns cm pwl(0 8m 0.5n 8m 4.5n -8m 8.5n 8m 8.59375n 8m 8.5975n -5m 8.71875n -5m 8.7225n 5m 8.84375n 5m 8.8475n -5m r=8.5975n)
 Rip in_ps in_p {400*rscale}
 Rin in_ns in_n {400*rscale}
 

@@ -186,30 +186,116 @@ def test_retimer_figures_of_a_tracking_latch():
 
 # EDGE SAMPLER
 
-@pytest.mark.parametrize("trip", [2e-3, -3e-3])
-def test_sampler_figures_of_an_ideal_comparator(trip):
+RAMPS = ((0.6e-9, 4.5e-9), (4.5e-9, 8.5e-9))
+
+
+def ideal_sampler(trip=0.0, square_edge=8.59375e-9, rise_delay=30e-12, fall_delay=30e-12, skip=None, stuck=None):
+    """Bench waveforms of a comparator that decides at each rise of ck through ckb and settles its
+    output 20 ps from 10 to 90 % after the delay, except at the decision numbered skip."""
     step = 0.25e-12
     t = np.arange(0.0, 11.5e-9, step)
     ck = 0.35 + 0.35 * np.sin(2 * np.pi * 8e9 * t - np.pi / 2)
     ckb = 0.7 - ck
     up = np.interp(t, [0.5e-9, 4.5e-9], [-16e-3, 16e-3])
     down = np.interp(t, [4.5e-9, 8.5e-9], [16e-3, -16e-3])
-    square = np.where(((t - 8.535e-9) % 250e-12) < 125e-12, 10e-3, -10e-3)
-    vin = np.where(t < 4.5e-9, up, np.where(t < 8.5e-9, down, square))
+    square = np.where(((t - square_edge) % 250e-12) < 125e-12, 10e-3, -10e-3)
+    vin = np.where(t < 4.5e-9, up, np.where(t < 8.5e-9, down, np.where(t < square_edge, -16e-3, square)))
 
     fires = bench_datapath.measure.crossings(t, ck - ckb, 0.0, "rise")
     out = np.zeros_like(t)
-    for fire in fires:
-        target = 0.7 if np.interp(fire, t, vin) > trip else 0.0
-        ramp = np.clip((t - fire - 30e-12) / 20e-12, 0.0, 1.0)
-        start = np.interp(fire + 30e-12, t, out)
-        out = np.where(t >= fire + 30e-12, start + (target - start) * ramp, out)
+    for n, fire in enumerate(fires):
+        if n == skip:
+            continue
+        high = np.interp(fire, t, vin) > trip
+        start = fire + (rise_delay if high else fall_delay)
+        ramp = np.clip((t - start) / 25e-12, 0.0, 1.0)
+        level = np.interp(start, t, out)
+        out = np.where(t >= start, level + (0.7 * high - level) * ramp, out)
+    if stuck is not None:
+        out = np.where(t > 8.6e-9, stuck, out)
+    return t, np.full(t.size, 0.7), ck, ckb, vin / 2, -vin / 2, out
 
-    figures = bench_datapath.sampler_figures(t, np.full(t.size, 0.7), ck, ckb, vin / 2, -vin / 2, out,
-                                             ramps=((0.6e-9, 4.5e-9), (4.5e-9, 8.5e-9)), square_start=8.6e-9)
+
+@pytest.mark.parametrize("trip", [2e-3, -3e-3])
+def test_sampler_offset_of_an_ideal_comparator(trip):
+    figures = bench_datapath.sampler_offset(*ideal_sampler(trip), ramps=RAMPS)
     assert figures["sampler_offset_mv"] == pytest.approx(trip * 1e3, abs=0.6)
     assert abs(figures["sampler_hysteresis_mv"]) < 1.1
-    assert figures["sampler_valid_ps"] == pytest.approx(125 - 16, abs=1.0)
+
+
+def test_sampler_valid_window_of_an_ideal_comparator():
+    figures = bench_datapath.sampler_valid_window(*ideal_sampler(), square_start=8.6e-9)
+    assert figures["sampler_valid_ps"] == pytest.approx(125 - 20, abs=0.6)
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-12, 42e-12), (42e-12, 30e-12)])
+def test_sampler_valid_window_takes_the_later_edge(rise, fall):
+    figures = bench_datapath.sampler_valid_window(*ideal_sampler(rise_delay=rise, fall_delay=fall),
+                                                  square_start=8.6e-9)
+    assert figures["sampler_valid_ps"] == pytest.approx(125 - 20 - 12, abs=0.6)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.7])
+def test_sampler_valid_window_of_a_stuck_output_fails(level):
+    with pytest.raises(ValueError, match="missed"):
+        bench_datapath.sampler_valid_window(*ideal_sampler(stuck=level), square_start=8.6e-9)
+
+
+def test_sampler_valid_window_of_an_output_that_misses_a_decision_fails():
+    with pytest.raises(ValueError, match="missed 2 of"):
+        bench_datapath.sampler_valid_window(*ideal_sampler(skip=75), square_start=8.6e-9)
+
+
+def test_sampler_valid_window_of_an_output_with_a_glitch_fails():
+    t, vdd, ck, ckb, in_p, in_n, out = ideal_sampler()
+    glitch = (t > 9.3e-9) & (t < 9.31e-9)
+    out = np.where(glitch, 0.7 - out, out)
+    with pytest.raises(ValueError, match="crosses"):
+        bench_datapath.sampler_valid_window(t, vdd, ck, ckb, in_p, in_n, out, square_start=8.6e-9)
+
+
+def test_sampler_valid_window_needs_a_large_offset_to_fail():
+    with pytest.raises(ValueError):
+        bench_datapath.sampler_valid_window(*ideal_sampler(trip=12e-3), square_start=8.6e-9)
+    figures = bench_datapath.sampler_valid_window(*ideal_sampler(trip=8e-3), square_start=8.6e-9)
+    assert figures["sampler_valid_ps"] == pytest.approx(105, abs=0.6)
+
+
+def test_sampler_valid_window_refuses_a_square_wave_that_changes_at_the_decisions():
+    with pytest.raises(ValueError, match="quarter period"):
+        bench_datapath.sampler_valid_window(*ideal_sampler(square_edge=8.53125e-9), square_start=8.6e-9)
+
+
+def test_sampler_valid_window_needs_enough_decisions():
+    with pytest.raises(ValueError):
+        bench_datapath.sampler_valid_window(*ideal_sampler(), square_start=10.8e-9)
+
+
+def spice_time(word):
+    return float(word.rstrip("n")) * 1e-9
+
+
+@pytest.mark.parametrize("source", ["Vip", "Vin"])
+def test_sampler_deck_changes_its_square_wave_midway_between_decisions(source):
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "edge_sampler.cir").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    words = line.split("pwl(")[1].rstrip(")").split()
+    repeat = spice_time(words.pop()[len("r="):])
+    times = np.array([spice_time(word) for word in words[::2]])
+    values = np.array([float(word.rstrip("m")) for word in words[1::2]])
+    changes = times[1:][(np.diff(values) != 0) & (times[1:] > 8.5e-9)]
+    starts = times[:-1][(np.diff(values) != 0) & (times[1:] > 8.5e-9)]
+    assert changes.size == 3 and times[-1] - repeat == pytest.approx(250e-12)
+    # decisions as ckn rises through ckp, a quarter tank period into the run
+    phase = (starts - 31.25e-12) % PERIOD
+    assert phase == pytest.approx(np.full(3, PERIOD / 2), abs=0.5e-12)
+    assert changes - starts == pytest.approx(np.full(3, 3.75e-12), abs=0.1e-12)
+
+
+def test_valid_window_of_an_output_without_edges_fails():
+    t = np.arange(0.0, 2e-9, 0.25e-12)
+    with pytest.raises(ValueError):
+        bench_datapath.open_window(t, np.full(t.size, 0.7), [0.1e-9, 0.225e-9, 0.35e-9], PERIOD, lambda v: v > 0.63)
 
 
 def test_read_columns_by_name_in_any_order(tmp_path):
@@ -251,7 +337,8 @@ def test_seeded_runs_take_the_sampler_of_the_netlist(tmp_path, monkeypatch):
     netlist_corner(tmp_path, monkeypatch)
     decks = []
 
-    def run_sampler(deck, run_dir):
+    def run_sampler(deck, run_dir, window=True):
+        assert window is False
         decks.append(Path(deck))
         return {"sampler_offset_mv": float(len(decks))}
 
@@ -272,7 +359,7 @@ def test_seeded_runs_take_the_sampler_of_the_netlist(tmp_path, monkeypatch):
 
 def test_seeded_runs_without_the_sampler_in_the_netlist_fail(tmp_path, monkeypatch):
     netlist_corner(tmp_path, monkeypatch, NETLIST_SAMPLER.split("* DFFHQNx1")[1])
-    monkeypatch.setattr(bench_datapath, "run_sampler", lambda deck, run_dir: {"sampler_offset_mv": 0.0})
+    monkeypatch.setattr(bench_datapath, "run_sampler", lambda deck, run_dir, window=True: {"sampler_offset_mv": 0.0})
     with pytest.raises(Exception):
         bench_datapath.seeded_offsets(tmp_path / "run")
 

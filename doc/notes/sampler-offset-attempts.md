@@ -78,7 +78,19 @@ Attempt 2 meets the budget at the three corners on the bench's seeds, keeps the 
 
 ## Valid window figure
 
-The square wave of the sampler bench changes within 4 ps after each rise of ckn through ckp, which is where the sampler decides, so the decisions that the valid window is read from see only part of the 10 mV. In seeded runs with 3 mV of offset or more the output often never toggles on the square wave, and the window then reads a full 125 ps. The nominal sampler toggles at every corner, so the sign-off figure is a real window, but it does not follow the decision time (3 fF on the latch nodes added 2.4 ps of decision time and moved the window by 0.25 ps). The decision time in the tables above is read with the square wave moved half a tank period later.
+The square wave of the sampler bench used to change within 4 ps after each rise of ckn through ckp, which is where the sampler decides, so the decisions that the valid window was read from saw only part of the 10 mV. In seeded runs with 3 mV of offset or more the output often never toggled on the square wave, and the window then read a full 125 ps. The nominal sampler toggled at every corner, so the figure was a real window, but it did not follow the decision time (3 fF on the latch nodes added 2.4 ps of decision time and moved the window by 0.25 ps).
+
+Each edge of the square wave now starts midway between two decisions, 93.75 ps into the tank period, which is the wave that the decision time in the tables above was read with. The valid window is read only where the output follows the input. It fails when the input changes within a quarter period of a decision, when the input does not reverse between every two decisions, when a decision read 100 ps after the clock does not change with the input, when the output crosses vdd/2 other than once a period, and when the output never leaves its valid levels. The seeded runs give offsets only, because a seed with nearly 10 mV of offset may rightly miss decisions of the 10 mV square wave.
+
+The nominal sampler of spice/edge_sampler.sp (192-fin pair) gave these windows. The slow corner's figure on the old wave comes from the datapath step of a blocks bench run on commit 056ed80 with the divider of the third swing attempt (note on the divider output swing), which the sampler deck does not carry (FARM_NGSPICE=1), and those at typical and fast from the table of attempt 2 (sizing before the change). The new wave was run through run_sampler of benches/bench_datapath.py alone, with the corner files of a clock bench run of the same tree (FARM_NGSPICE=1).
+
+| corner | sampler_valid_ps, square wave at the decisions | sampler_valid_ps, square wave midway |
+|---|---|---|
+| ss | 109.25 ps | 109.0 ps |
+| tt | 113.25 ps | 113.25 ps |
+| ff | 115.5 ps | 115.5 ps |
+
+At the slow corner the offset (0.0 mV), the hysteresis (-0.49 mV) and the five seeded offsets (4, 8, 8.5, 0.5 and 3 mV, 5.68 mV rms) are the same on both waves. The figure still gates no row. The timing run of studies/sampler_offset.py moves the old square wave half a tank period later and refuses the bench deck in its new form, and it was not run again.
 
 ## Lane
 
