@@ -81,3 +81,59 @@ Every clock row is met at every corner, and each figure equals the second attemp
 The tank's tuning range at the slow corner (7.32 to 8.95 GHz) equals the sign-off run's, because the tank deck does not reach the divider. The stopped scan deck of the second attempt passed its stop on Sparse 1.3 and reached 10 ns (note on the chain deck solver).
 
 The chain step alone at the slow corner (steps chain_tune divider interpolator chain of the blocks bench, same working copy) ran through on KLU, with captured flips at 79.5 and 95.5, as in the second attempt, and 49.33 ps of capture margin against the 25 ps of the capture timing row. The whole blocks bench at the slow corner, with the training and vote scan on this divider, was not run, so the training lock and scan flip rows, and the driver and model rows at that corner, are not known for it. The change is not adopted until that bench has run at the slow corner. The divider keeps 70 fF and 4 kohm, and the base tails stay at 2.12 kohm.
+
+## Third attempt on the blocks bench
+
+The third attempt's values (45 fF on I and Q, master buffer loads of 4.4 kohm, interpolator base tails of 2.04 kohm) were run on commit 056ed80 in a copy of the tree, schematic, with FARM_NGSPICE=1. The clock bench ran at the three corners (`CODAT_WORKERS=1 signoff sim signoff/codat.toml clock --corner C`) and the blocks bench at the slow corner (`CODAT_WORKERS=2 signoff sim signoff/codat.toml blocks --corner ss`). Every step computed its own figures, and none was taken from the step store.
+
+The clock bench met every row at every corner, and each figure equals the earlier runs of this attempt.
+
+| row | figure | limit | slow | typical | fast |
+|---|---|---|---|---|---|
+| divider_swing | divider_swing_v | at least 0.33 V | 0.3337 V | 0.4076 V | 0.4554 V |
+| interpolator_monotonic | interpolator_step_min_ps | at least 0 | 3.437 ps | 3.146 ps | 0.597 ps |
+| interpolator_step_clock_path | interpolator_step_max_ps | at most 8 ps (slow) | 6.818 ps | 6.741 ps | 6.242 ps |
+| | interpolator_range_ps | | 492.98 ps | 493.16 ps | 499.04 ps |
+| | divider_rise_ps | | 83.8 ps | 74.1 ps | 58.7 ps |
+
+The blocks bench at the slow corner ran every step up to the vote scan, and the scan failed. Its deck stopped with a time step too small on KLU at 9.3945 ns (node xlane.xcapture_a.n_m2_d, as in the second attempt), and the Sparse 1.3 rerun of the same deck stopped at 11.391 ns (node vtap1#branch), of the deck's 21.72 ns. The bench therefore exited with a failed step and gave no scan flip figure. The chain step itself ran through on KLU, and no other deck needed a rerun.
+
+| row | figure | limit | slow |
+|---|---|---|---|
+| capture_timing | chain_capture_margin_ps | at least 25 ps | 49.33 ps |
+| training_lock_a, _b | training_locked_a, _b | 1 | 1, 1 |
+| model_lock_a, _b | training_lock_error_a_codes, _b_codes | -2 to 2 codes | -0.5, -0.5 |
+| scan_flip_a, _b | chain_scan_flip_error_a, _b | at most 1 | no figure |
+| pad_swing | pad_swing_vppd | at least 0.3 V | 0.467 V |
+| even_odd | even_odd_ps | at most 3 ps | 3.98 ps (pending row) |
+| even_odd_mismatch | even_odd_seeds_ps | at most 3 ps | 1.91 ps |
+| interpolator_step | interpolator_step_max_ps | at most 8 ps | 6.818 ps |
+| interpolator_range | interpolator_range_ps | at least 125 ps | 492.98 ps |
+| tank_reaches_low, _high | tank_fmin_ghz, tank_fmax_ghz | at most 8, at least 8 GHz | 7.32, 8.95 GHz |
+| statistical_eye_width | stat_eye_width_ui | at least 0.4 UI | 0.776 UI |
+| crosstalk_cost | crosstalk_height_loss_pct | at most 15 % | 4.29 % |
+| divider_swing | divider_swing_v | at least 0.33 V | 0.3337 V |
+
+The captured flips sat at 79.5 and 95.5 and the training trained codes 79 and 95, as in the chain step alone.
+
+## Where the scan stops
+
+The stopped scan deck was run again to 10 ns on KLU (FARM_NGSPICE=1) with its own header, cell netlist, codes and streams, each time with one change in a copy.
+
+| change | result on KLU |
+|---|---|
+| none | stops at 9.3945 ns |
+| master buffer loads back at 4 kohm | stops at 9.3945 ns |
+| I and Q capacitors back at 70 fF | stops at 9.3945 ns |
+| divider and base tails as in the product (70 fF, 4 kohm, 2.12 kohm) | stops at 9.3945 ns |
+| every code change 5 ps later | stops at 9.3995 ns |
+| every code change 50 ps later | stops at 9.4445 ns |
+| stream A's code change at 9.3945 ns left out | stops at 9.3945 ns |
+| stream B's code change at 9.3945 ns left out | stops at 9.3945 ns |
+| both code changes at 9.3945 ns left out | runs to 10 ns |
+
+So the stop does not come from the divider's sizes. It comes at the code sources' breakpoint of the scan's fourth step, where stream A goes to code 79 and stream B to code 95. Either change alone stops the run, and the deck runs on where that step has no breakpoint. The Sparse rerun went past this step and stopped at the next one, where stream B crosses into the next quadrant. The product's divider trains codes 105 and 121 at the slow corner (CI run of commit 1d4cc40), so its scan steps through other codes, and it ran through there.
+
+## Decision
+
+The third attempt is not adopted. The scan flip rows, which hold at the slow corner today, give no figure on it. The divider keeps 70 fF and 4 kohm, and the base tails stay at 2.12 kohm. A fix for the scan deck's stop at a code step lies in the chain bench, not in the divider, and the divider can then be run again at the slow corner.
