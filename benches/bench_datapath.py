@@ -178,6 +178,8 @@ def retimer_figures(t, ck, ckb, d_p, d_n, q_p, q_n, start, settled=50e-12):
 def sampler_decisions(t, vdd, ck, ckb, in_p, in_n, out, delay):
     """Decision times (rises of ck through ckb with a whole period after them), the input at each and
     the decision read delay later."""
+    if not all(np.all(np.isfinite(wave)) for wave in (vdd, in_p, in_n, out)):
+        raise ValueError("the sampler waveforms hold values that are not finite")
     fires = measure.crossings(t, ck - ckb, 0.0, "rise")
     if fires.size < 3:
         raise ValueError("fewer than three sampler clock edges")

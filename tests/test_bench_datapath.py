@@ -271,6 +271,24 @@ def test_sampler_valid_window_needs_enough_decisions():
         bench_datapath.sampler_valid_window(*ideal_sampler(), square_start=10.8e-9)
 
 
+@pytest.mark.parametrize("wave", [4, 6])
+def test_sampler_figures_of_a_garbled_wave_fail(wave):
+    waves = list(ideal_sampler())
+    waves[wave] = np.where(waves[0] > 10e-9, np.nan, waves[wave])
+    with pytest.raises(ValueError, match="finite"):
+        bench_datapath.sampler_valid_window(*waves, square_start=8.6e-9)
+    with pytest.raises(ValueError, match="finite"):
+        bench_datapath.sampler_offset(*waves, ramps=RAMPS)
+
+
+def test_sampler_valid_window_needs_a_square_wave_that_reverses_at_every_decision():
+    t, vdd, ck, ckb, in_p, in_n, out = ideal_sampler()
+    held = t > 10.09375e-9
+    with pytest.raises(ValueError, match="reverse"):
+        bench_datapath.sampler_valid_window(t, vdd, ck, ckb, np.where(held, 5e-3, in_p), np.where(held, -5e-3, in_n),
+                                            out, square_start=8.6e-9)
+
+
 def spice_time(word):
     return float(word.rstrip("n")) * 1e-9
 
