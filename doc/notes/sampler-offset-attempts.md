@@ -82,7 +82,7 @@ The square wave of the sampler bench used to change within 4 ps after each rise 
 
 Each edge of the square wave now starts midway between two decisions, 93.75 ps into the tank period, which is the wave that the decision time in the tables above was read with. The valid window is read only where the output follows the input. It fails when the input changes within a quarter period of a decision, when the input does not reverse between every two decisions, when a decision read 100 ps after the clock does not change with the input, when the output crosses vdd/2 other than once a period, and when the output never leaves its valid levels. The seeded runs give offsets only, because a seed with nearly 10 mV of offset may rightly miss decisions of the 10 mV square wave.
 
-The nominal sampler of spice/edge_sampler.sp (192-fin pair) gave these windows. The slow corner's figure on the old wave comes from the datapath step of a blocks bench run on commit 056ed80 with the divider of the third swing attempt (note on the divider output swing), which the sampler deck does not carry (FARM_NGSPICE=1), and those at typical and fast from the table of attempt 2 (sizing before the change). The new wave was run through run_sampler of benches/bench_datapath.py alone, with the corner files of a clock bench run of the same tree (FARM_NGSPICE=1).
+The nominal sampler of spice/edge_sampler.sp (192-fin pair) gave these windows. The slow corner's figure on the old wave comes from the datapath step of a blocks bench run on commit 056ed80 with the divider of the third swing attempt (note on the divider output swing), which the sampler deck does not carry (FARM_NGSPICE=1), and those at typical and fast from the table of attempt 2 (sizing before the change). The new wave at the slow corner comes from the datapath step of a blocks bench run on commit 19cc6ff (FARM_NGSPICE=1), and at typical and fast from run_sampler of benches/bench_datapath.py alone, with the corner files of clock bench runs at those corners (FARM_NGSPICE=1).
 
 | corner | sampler_valid_ps, square wave at the decisions | sampler_valid_ps, square wave midway |
 |---|---|---|
