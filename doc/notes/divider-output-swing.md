@@ -132,7 +132,7 @@ The stopped scan deck was run again to 10 ns on KLU (FARM_NGSPICE=1) with its ow
 | stream B's code change at 9.3945 ns left out | stops at 9.3945 ns |
 | both code changes at 9.3945 ns left out | runs to 10 ns |
 
-So the stop does not come from the divider's sizes. It comes at the code sources' breakpoint of the scan's fourth step, where stream A goes to code 79 and stream B to code 95. Either change alone stops the run, and the deck runs on where that step has no breakpoint. The Sparse rerun went past this step and stopped at the next one, where stream B crosses into the next quadrant. The product's divider trains codes 105 and 121 at the slow corner (CI run of commit 1d4cc40), so its scan steps through other codes, and it ran through there.
+So the stop does not come from the divider's sizes. It comes at the code sources' breakpoint of the scan's fourth step, where stream A goes to code 79 and stream B to code 95. Either change alone stops the run, and the deck runs on where that step has no breakpoint. The Sparse rerun went past this step and stopped at the next one, where stream B crosses into the next quadrant. The product's divider trains codes 105 and 121 at the slow corner, so its scan steps through other codes. A blocks bench at the slow corner on commit 19cc6ff, which carries the product's divider (FARM_NGSPICE=1, CODAT_WORKERS=3), ran its scan on KLU without a stop and gave scan flip errors of 0.5 and 0.5 codes, 50.33 ps of capture margin and 0.302 V of divider swing, with every row met but even_odd (3.98 ps, pending).
 
 ## Decision
 
