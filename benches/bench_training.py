@@ -14,21 +14,34 @@ READ_SLOT = 0
 SEED = 1
 
 
+def unfolded_error(lock, flip):
+    """Signed lock - flip in codes on the circle of 128 codes (-64 to 64)."""
+    return (lock - flip + codes.CODES / 2) % codes.CODES - codes.CODES / 2
+
+
 def lock_report(trained, table, flips):
-    """RTL codes against the model's expected locks and the chain's flips, modulo one tank period."""
+    """RTL codes against the model's expected locks and the chain's flips, folded into one tank period
+    and unfolded, with the whole tank periods that the fold takes off."""
     reset_a = trained["reset_code_a"]
     expected_a = timing.lock_code(table, flips["a"], reset_a)
     expected_b = timing.lock_code(table, flips["b"], round(expected_a) + timing.HALF_TANK_PERIOD_CODES)
-    return {
+    report = {
         "training_model_lock_a": expected_a,
         "training_model_lock_b": expected_b,
-        "training_lock_error_a_codes": timing.lock_error(trained["code_a"], flips["a"]),
-        "training_lock_error_b_codes": timing.lock_error(trained["code_b"], flips["b"]),
         "training_code_step_b_codes": (trained["code_b"] - trained["code_a"]) % codes.CODES,
     }
+    for stream in ("a", "b"):
+        folded = timing.lock_error(trained[f"code_{stream}"], flips[stream])
+        unfolded = unfolded_error(trained[f"code_{stream}"], flips[stream])
+        report[f"training_lock_error_{stream}_codes"] = folded
+        report[f"training_lock_error_{stream}_unfolded_codes"] = unfolded
+        report[f"training_lock_periods_{stream}"] = round((unfolded - folded) / timing.TANK_PERIOD_CODES)
+    return report
 
 
 def run(run_dir, figures):
+    if "tap_code" not in figures:
+        raise KeyError("training writes the driver step's tap_code of the same run, and it is missing")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     table = timing.PhaseTable.from_file(figures["interpolator_table"], 1e9 * figures["chain_tank_ghz"],
@@ -42,7 +55,7 @@ def run(run_dir, figures):
                       command="python3 benches/codat_bench.py blocks")
 
     # RTL TRAINING
-    tap_code = int(figures.get("tap_code", 0))
+    tap_code = int(figures["tap_code"])
     trained = training.train(case, run_dir, slot=READ_SLOT, seed=SEED, tap_code=tap_code)
     figures["training_trace"] = trained["trace"]
 

@@ -17,17 +17,20 @@ BENCHES = {
     "reset": [ROOT / "tb" / "tb_reset.sv"],
     "datapath": [ROOT / "tb" / "tb_lane_logic.sv"],
     "decoder": [ROOT / "tb" / "tb_interpolator_decode.sv"],
+    "count": [ROOT / "tb" / "tb_prbs_count.sv"],
 }
 REQUIRED = {
     "training": ("cases", "failures", "case_flip_a_x100", "case_flip_b_x100"),
     "reset": ("reset_unknown_outputs", "reset_samples"),
     "datapath": ("failures", "reset_unknown_outputs", "prbs7_mismatches", "prbs31_mismatches"),
     "decoder": ("cases", "failures"),
+    "count": ("failures", "count_decreases"),
 }
 DECODER_LINES = "decode_lines.txt"
 DECODER_LINE = re.compile(r"(\d+) ([01]{2}) ([01]{%d})" % codes.STEP_LINES)
 FIGURE_LINE = re.compile(r"(\w+) = (-?\d+)")
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL)\b.*")
+COUNT_CASE = "error_count_saturation"
 
 
 class BenchError(RuntimeError):
@@ -111,13 +114,23 @@ def model_mismatches(levels):
     return sum(1 for code, found in levels.items() if found != codes.code_levels(code, 1))
 
 
-def summarise(training, reset, datapath, decoder, line_mismatches):
-    """The bench's figures from the four parsed outputs and the decoder's mismatches against the
+def count_case(count):
+    """The case line of the error count bench, which counts to saturation."""
+    figures, _ = count
+    passed = figures["failures"] == 0 and figures["count_decreases"] == 0
+    verdict = "pass" if passed else "FAIL"
+    return (COUNT_CASE, passed,
+            f"case {COUNT_CASE}: {verdict} failures={figures['failures']} decreases={figures['count_decreases']}")
+
+
+def summarise(training, reset, datapath, decoder, count, line_mismatches):
+    """The bench's figures from the five parsed outputs and the decoder's mismatches against the
     code model; counts that disagree raise."""
     training_figures, cases = training
     reset_figures, _ = reset
     datapath_figures, _ = datapath
     decoder_figures, _ = decoder
+    count_figures, _ = count
     failed = sum(1 for _, passed, _ in cases if not passed)
     if training_figures["cases"] != len(cases):
         raise BenchError(f"training: cases = {training_figures['cases']} but {len(cases)} case lines")
@@ -127,10 +140,11 @@ def summarise(training, reset, datapath, decoder, line_mismatches):
         raise BenchError("reset: no samples taken")
     if decoder_figures["cases"] != codes.CODES:
         raise BenchError(f"decoder: cases = {decoder_figures['cases']}, not {codes.CODES}")
+    count_failed = 0 if count_case(count)[1] else 1
     return {
         "failures": (training_figures["failures"] + datapath_figures["failures"]
-                     + decoder_figures["failures"] + line_mismatches),
-        "cases": len(cases),
+                     + decoder_figures["failures"] + line_mismatches + count_failed),
+        "cases": len(cases) + 1,
         "reset_unknown_outputs": reset_figures["reset_unknown_outputs"],
         "training_failures": training_figures["failures"],
         "datapath_failures": datapath_figures["failures"],
@@ -140,12 +154,15 @@ def summarise(training, reset, datapath, decoder, line_mismatches):
         "decoder_cases": decoder_figures["cases"],
         "decoder_failures": decoder_figures["failures"],
         "decoder_model_mismatches": line_mismatches,
+        "count_failures": count_figures["failures"],
+        "count_decreases": count_figures["count_decreases"],
     }
 
 
 def main(argv):
     parser = argparse.ArgumentParser(
-        description="Logic bench: training around a case, reset test, PRBS datapath, interpolator decoder.")
+        description="Logic bench: training around a case, reset test, PRBS datapath, interpolator decoder, "
+                    "error count to saturation.")
     parser.add_argument("--case", type=Path, default=CASE, help="training case file")
     parser.add_argument("--out", type=Path, default=None, help="work folder (default $SIGNOFF_DIR or build/logic)")
     arguments = parser.parse_args(argv)
@@ -171,12 +188,12 @@ def main(argv):
             outputs[name] = parse_output(run_bench(executable, extras.get(name, []), work), name)
         line_mismatches = model_mismatches(read_decoder_lines(lines_file))
         figures = summarise(outputs["training"], outputs["reset"], outputs["datapath"], outputs["decoder"],
-                            line_mismatches)
+                            outputs["count"], line_mismatches)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    for _, _, line in outputs["training"][1]:
+    for _, _, line in outputs["training"][1] + [count_case(outputs["count"])]:
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value}")

@@ -31,14 +31,13 @@ def require_tool(name):
 
 
 def compile_bench(run_dir):
-    """The training bench compiled into run_dir, rebuilt only when a source is newer."""
+    """The training bench compiled from the sources into run_dir, on every call."""
     require_tool("iverilog")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     executable = run_dir / EXECUTABLE
+    executable.unlink(missing_ok=True)
     files = sources()
-    if executable.is_file() and executable.stat().st_mtime >= max(path.stat().st_mtime for path in files):
-        return executable
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(executable), *map(str, files)],
                             capture_output=True, text=True)
     if result.returncode != 0 or "warning" in result.stderr.lower():

@@ -9,13 +9,29 @@ set launch_flop {
   fast {setup  9.9 hold 12.3 clock_to_q_min 45.8 clock_to_q_max 46.7}
 }
 
+# CLOCK FIGURES
+# Duty error of the cml_to_cmos converter (converter_duty_pct, 48.61 % at ss and 51.49 % at ff) and
+# quadrature error of the divider (divider_quadrature_error_ps), from the sign-off run of commit
+# e0361ef, in ps of the 500 ps period. The benches run without noise, so jitter is the 0.5 ps rms
+# tank jitter that the statistical model assumes, taken as period jitter (two edges) at 1e-12,
+# 7.03 * sqrt(2) * 0.5 ps.
+set clock_edges {
+  slow {duty_error 6.95 quadrature_error 0.38 jitter 4.97}
+  fast {duty_error 7.45 quadrature_error 0.43 jitter 4.97}
+}
+
 if {[info exists ::env(TIMING_CORNER)]} {
-  set corner_figures [dict get $launch_flop $::env(TIMING_CORNER)]
+  set corner_figures [dict merge [dict get $launch_flop $::env(TIMING_CORNER)] \
+    [dict get $clock_edges $::env(TIMING_CORNER)]]
 } else {
   set corner_figures [dict create \
     setup [dict get $launch_flop slow setup] hold [dict get $launch_flop slow hold] \
     clock_to_q_min [dict get $launch_flop fast clock_to_q_min] \
     clock_to_q_max [dict get $launch_flop slow clock_to_q_max]]
+  foreach figure {duty_error quadrature_error jitter} {
+    dict set corner_figures $figure [expr {max([dict get $clock_edges slow $figure], \
+                                               [dict get $clock_edges fast $figure])}]
+  }
 }
 
 # CLOCKS
@@ -27,6 +43,22 @@ set_input_transition 20 [all_inputs]
 # on its falling edge, so setup is checked at the next 270 degree edge, a full cycle later, and hold
 # at the 270 degree edge on which they launch.
 create_clock -name clock_270 -period 500 -waveform {250 500}
+
+# CLOCK UNCERTAINTY
+# A path from one edge to the same edge a cycle later sees the period jitter. A path between the
+# rising and falling edges also sees the converter's duty error, and a path to the 270 degree
+# launch flops the divider's quadrature error as well. Hold on the same edge sees neither.
+set jitter [dict get $corner_figures jitter]
+set half_cycle [expr {$jitter + [dict get $corner_figures duty_error]}]
+set late_phase [expr {$half_cycle + [dict get $corner_figures quadrature_error]}]
+set_clock_uncertainty -setup $jitter [get_clocks clock]
+set_clock_uncertainty -hold 0 [get_clocks clock]
+foreach {from to} {rise_from fall_to fall_from rise_to} {
+  set_clock_uncertainty -$from [get_clocks clock] -$to [get_clocks clock] -setup $half_cycle
+  set_clock_uncertainty -$from [get_clocks clock] -$to [get_clocks clock] -hold $half_cycle
+}
+set_clock_uncertainty -from [get_clocks clock] -to [get_clocks clock_270] -setup $late_phase
+set_clock_uncertainty -from [get_clocks clock] -to [get_clocks clock_270] -hold $late_phase
 
 # STREAM OUTPUTS
 set same_edge_streams [get_ports {streams[2] streams[3] streams[6] streams[7]}]

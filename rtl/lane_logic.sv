@@ -20,8 +20,7 @@ module lane_logic (
   output logic [7:0]  streams
 );
 
-  // Reset codes of the code and line registers. RESET_CODE_A must equal the register block's
-  // own, which sets the home code, and the datapath bench fails if the two part.
+  // RESET CODES
   localparam logic [6:0] RESET_CODE_A = 7'd92;
   localparam logic [6:0] RESET_CODE_B = RESET_CODE_A + 7'd16;
 
@@ -62,6 +61,8 @@ module lane_logic (
   logic [31:0] count31;
   logic        primed7;
   logic        primed31;
+  logic        no_pattern7;
+  logic        no_pattern31;
 
   // RESET RELEASE
   always_ff @(posedge clock or negedge reset_n) begin
@@ -91,7 +92,7 @@ module lane_logic (
   end
 
   // REGISTERS
-  lane_registers registers (
+  lane_registers #(.RESET_CODE_A(RESET_CODE_A)) registers (
     .clock          (clock),
     .reset_n        (reset_n_sync),
     .write          (register_write),
@@ -117,7 +118,8 @@ module lane_logic (
     .rotation_b     (rotation_b),
     .steps_a        (step_count_a),
     .steps_b        (step_count_b),
-    .error_count    (prbs31 ? count31 : count7)
+    .error_count    (prbs31 ? count31 : count7),
+    .no_pattern     (prbs31 ? no_pattern31 : no_pattern7)
   );
 
   // TRAINING
@@ -208,7 +210,8 @@ module lane_logic (
     .word        (loopback),
     .error_bits  (errors7),
     .error_count (count7),
-    .primed      (primed7)
+    .primed      (primed7),
+    .no_pattern  (no_pattern7)
   );
 
   prbs_check #(.ORDER(31), .TAP(28)) checker31 (
@@ -219,7 +222,8 @@ module lane_logic (
     .word        (loopback),
     .error_bits  (errors31),
     .error_count (count31),
-    .primed      (primed31)
+    .primed      (primed31),
+    .no_pattern  (no_pattern31)
   );
 
   // 16:8 STAGE

@@ -1,6 +1,8 @@
 // Holds the lane's control and status registers behind a synchronous write and read port.
 `timescale 1ps/1ps
-module lane_registers (
+module lane_registers #(
+  parameter logic [6:0] RESET_CODE_A         // reset_code_a in reset
+) (
   input  logic        clock,
   input  logic        reset_n,
   input  logic        write,
@@ -30,10 +32,9 @@ module lane_registers (
   input  logic [2:0]  rotation_b,
   input  logic [7:0]  steps_a,
   input  logic [7:0]  steps_b,
-  input  logic [31:0] error_count
+  input  logic [31:0] error_count,
+  input  logic        no_pattern         // checker saw a run of ORDER zeros, sticky
 );
-
-  localparam logic [6:0] RESET_CODE_A = 7'd92;
 
   // ADDRESSES
   localparam logic [3:0] CONTROL      = 4'h0;
@@ -58,10 +59,11 @@ module lane_registers (
       start_training <= write && address == CONTROL && write_data[0] && !training;
       if (write)
         case (address)
-          CONTROL: begin
-            prbs31 <= write_data[1];
-            check  <= write_data[2];
-          end
+          CONTROL:
+            if (!write_data[0]) begin
+              prbs31 <= write_data[1];
+              check  <= write_data[2];
+            end
           RESET_CODE: reset_code_a <= write_data[6:0];
           TAP:        tap <= write_data[3:0];
           default: ;
@@ -88,6 +90,7 @@ module lane_registers (
   // The address is decoded into a registered one-hot select a cycle ahead of the data, because
   // its decode from the port into the read multiplexer missed setup at the slow corner.
   logic [ERRORS_HIGH:CONTROL] read_select;
+  logic [31:0]                errors_copy;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)
@@ -95,6 +98,16 @@ module lane_registers (
     else
       for (int i = CONTROL; i <= ERRORS_HIGH; i++)
         read_select[i] <= address == 4'(i);
+  end
+
+  // The count is copied as the address turns to errors_low, and both halves are read from the
+  // copy, so a carry between the reads of errors_low and errors_high does not tear the count.
+  // The port has no read strobe, so a held address takes no second copy.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      errors_copy <= '0;
+    else if (address == ERRORS_LOW && !read_select[ERRORS_LOW])
+      errors_copy <= error_count;
   end
 
   always_ff @(posedge clock or negedge reset_n) begin
@@ -106,11 +119,11 @@ module lane_registers (
                  | ({16{read_select[CODE_B]}}      & {9'd0, code_b})
                  | ({16{read_select[RESET_CODE]}}  & {9'd0, reset_code_a})
                  | ({16{read_select[TAP]}}         & {12'd0, tap})
-                 | ({16{read_select[STATUS]}}      & {5'd0, rotation_b, 1'b0, rotation_a,
+                 | ({16{read_select[STATUS]}}      & {4'd0, no_pattern, rotation_b, 1'b0, rotation_a,
                                                       timed_out_b, timed_out_a, locked_b, locked_a})
                  | ({16{read_select[STEPS]}}       & {steps_b, steps_a})
-                 | ({16{read_select[ERRORS_LOW]}}  & error_count[15:0])
-                 | ({16{read_select[ERRORS_HIGH]}} & error_count[31:16]);
+                 | ({16{read_select[ERRORS_LOW]}}  & errors_copy[15:0])
+                 | ({16{read_select[ERRORS_HIGH]}} & errors_copy[31:16]);
   end
 
 endmodule

@@ -11,7 +11,8 @@ module prbs_check #(
   input  logic [15:0] word,
   output logic [15:0] error_bits,  // bit i flags received bit i
   output logic [31:0] error_count, // saturates, five cycles behind error_bits
-  output logic        primed
+  output logic        primed,
+  output logic        no_pattern   // sticky, ORDER zeros in a row were received
 );
 
   localparam int FILL_WORDS = (ORDER + 15) / 16;
@@ -28,6 +29,19 @@ module prbs_check #(
     extended = {word, history};
     for (int i = 0; i < 16; i++)
       syndrome[i] = extended[ORDER+i] ^ extended[ORDER+i-TAP] ^ extended[i];
+  end
+
+  // NO PATTERN
+  // An all-zero input satisfies every recurrence and breaks none, so a dead loopback would read as
+  // an error-free link. A valid PRBS never holds ORDER zeros in a row, so a primed history of
+  // zeros sets this flag until the checker is cleared.
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)
+      no_pattern <= 1'b0;
+    else if (clear)
+      no_pattern <= 1'b0;
+    else if (enable && primed && history == '0)
+      no_pattern <= 1'b1;
   end
 
   always_ff @(posedge clock or negedge reset_n) begin

@@ -2,12 +2,14 @@
 `timescale 1ps/1ps
 module training_loop #(
   parameter int         SPAN       = 18,     // codes either side of the start code
-  parameter logic [6:0] RESET_CODE = 7'd92   // home code in reset
+  parameter logic [6:0] RESET_CODE          // home code in reset
 ) (
   input  logic       clock,
   input  logic       reset_n,
   input  logic       word_enable,
   input  logic       start,                  // one-cycle pulse
+  input  logic       clear,                  // one-cycle pulse, drops locked and timed_out
+  input  logic       abort,                  // one-cycle pulse, sends the loop home timed out
   input  logic [6:0] start_code,
   input  logic [6:0] home_code,              // code while untrained and after a time-out
   input  logic       override,               // register write of the code
@@ -41,6 +43,7 @@ module training_loop #(
 
   logic [CHECK:HOME] phase;                  // one-hot state
   logic [CHECK:HOME] phase_next;
+  logic              empty;                  // no state bit set
   logic [6:0]        held_code;              // code when not at home
   logic [6:0]        base;                   // start code of this training
   logic signed [5:0] offset;
@@ -106,16 +109,24 @@ module training_loop #(
   // LOCK RULE
   // The last eight reversals must lie on two adjacent codes, and the votes on one of those codes
   // must average at least 24 of 32 in their own direction. Votes without timing alternate only by
-  // chance and never reach that average.
+  // chance and never reach that average. The loop locks on the weaker code of the pair.
+  // A flip at a whole code leaves that code's votes even, so the reversals spread over it and its
+  // two neighbours. The rule therefore also locks on the centre of three codes when every reversal
+  // lies on them, the two newest on the outer codes, and the votes on both outer codes average at
+  // least 24 of 32.
   // The rule runs over the states from DECIDE to CHECK, one reversal a cycle in SUM, because in
   // one cycle it took about 3 ns at the slow corner. The entries are compared with the two newest
   // offsets, lower and higher, which are the pair whenever the pair is adjacent, and the rule
-  // locks only then.
+  // locks only then or when they straddle one code.
   logic signed [5:0] newest_above;           // newest and second newest offsets plus one
   logic signed [5:0] second_above;
+  logic signed [5:0] newest_beyond;          // newest and second newest offsets plus two
+  logic signed [5:0] second_beyond;
   logic signed [5:0] low_offset;
   logic signed [5:0] high_offset;
+  logic signed [5:0] centre_offset;          // between low_offset and high_offset when they straddle
   logic              adjacent;
+  logic              straddle;               // the two newest offsets two codes apart
   logic              on_pair;
   logic [8:0]        sum_low, sum_high;
   logic [3:0]        count_low, count_high;
@@ -123,15 +134,18 @@ module training_loop #(
   logic [2:0]        entry_index;
   logic [REVERSALS-1:0] on_low;              // each entry on low_offset
   logic [REVERSALS-1:0] on_high;             // each entry on high_offset
+  logic [REVERSALS-1:0] on_centre;           // each entry on centre_offset
   logic              entry_low;              // entry selected for the next add
   logic              entry_high;
+  logic              entry_centre;
   logic [5:0]        entry_strength;
   logic              entry_valid;
   logic [2:0]        middle_low;             // bits 5:3 of the last operand, added a cycle later
   logic [2:0]        middle_high;
   logic [1:0]        carries_low;            // into bits 3 and 6 of sum_low
   logic [1:0]        carries_high;
-  logic              decisive;
+  logic              low_strong;             // votes on the code average at least STRONG
+  logic              high_strong;
   logic              low_weaker;
   logic [5:0]        entry_low_add;          // entry strength on its own side, else zero
   logic [5:0]        entry_high_add;
@@ -143,12 +157,16 @@ module training_loop #(
   logic [6:0]        lock_code;
   logic [6:0]        low_code;               // codes at low_offset and high_offset
   logic [6:0]        high_code;
-  logic [2:0]        code_carries;           // low-nibble carries of step, low and high codes
+  logic [6:0]        centre_code;
+  logic [3:0]        code_carries;           // low-nibble carries of step, low, high and centre codes
 
 
   // NEXT STATE
   // The state is held one-hot, so that every branch below is taken on a single flip-flop
   // rather than on a decode of the state, which set the slow corner's worst paths.
+  // A state with no bit set would hold busy high for ever, so it returns home, as an abort does.
+  assign empty = phase == '0;
+
   always_comb begin
     phase_next = '0;
     if (phase[HOME] || phase[HOLD]) begin
@@ -201,6 +219,10 @@ module training_loop #(
       else
         phase_next[VOTE] = 1'b1;
     end
+    if (abort || empty) begin
+      phase_next       = '0;
+      phase_next[HOME] = 1'b1;
+    end
   end
 
   // SEQUENCE
@@ -246,6 +268,13 @@ module training_loop #(
       low_offset      <= '0;
       high_offset     <= '0;
       adjacent        <= 1'b0;
+      straddle        <= 1'b0;
+      newest_beyond   <= '0;
+      second_beyond   <= '0;
+      centre_offset   <= '0;
+      centre_code     <= '0;
+      on_centre       <= '0;
+      entry_centre    <= 1'b0;
       on_pair         <= 1'b0;
       sum_low         <= '0;
       sum_high        <= '0;
@@ -263,7 +292,8 @@ module training_loop #(
       middle_high     <= '0;
       carries_low     <= '0;
       carries_high    <= '0;
-      decisive        <= 1'b0;
+      low_strong      <= 1'b0;
+      high_strong     <= 1'b0;
       low_weaker      <= 1'b0;
       lock_ok         <= 1'b0;
       lock_offset     <= '0;
@@ -315,40 +345,50 @@ module training_loop #(
       end
 
       // lock rule
-      // In SUM, cycle 0 adds one to the two newest offsets, cycle 1 finds the pair among them
-      // and cycle 2 compares every entry with the pair. Cycles 3 to 10 select the entries in
+      // In SUM, cycle 0 adds one and two to the two newest offsets, cycle 1 finds the pair or
+      // the straddled centre among them and cycle 2 compares every entry with those. Cycles 3 to 10 select the entries in
       // turn, and each is added in the cycle after its selection. The codes of the step and of
       // the pair are added a nibble a cycle alongside, because a 7-bit adder is a 500 ps carry
       // chain at the slow corner. All of it runs from sum_step, which moves only in SUM, to
       // keep the state decode off these paths. Outside SUM it works on stale values, which
       // RECORD clears.
       if (sum_step[0]) begin
-        newest_above <= history_offset[0] + 6'sd1;
-        second_above <= history_offset[1] + 6'sd1;
+        newest_above  <= history_offset[0] + 6'sd1;
+        second_above  <= history_offset[1] + 6'sd1;
+        newest_beyond <= history_offset[0] + 6'sd2;
+        second_beyond <= history_offset[1] + 6'sd2;
         {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
       end
       if (sum_step[1]) begin
         adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
-        low_offset  <= newest_above == history_offset[1] ? history_offset[0] : history_offset[1];
-        high_offset <= newest_above == history_offset[1] ? history_offset[1] : history_offset[0];
+        straddle    <= newest_beyond == history_offset[1] || second_beyond == history_offset[0];
+        low_offset  <= newest_above == history_offset[1] || newest_beyond == history_offset[1]
+                       ? history_offset[0] : history_offset[1];
+        high_offset <= newest_above == history_offset[1] || newest_beyond == history_offset[1]
+                       ? history_offset[1] : history_offset[0];
+        centre_offset <= newest_beyond == history_offset[1] ? newest_above : second_above;
         step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
       end
       if (sum_step[2]) begin
         {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
         {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
+        {code_carries[3], centre_code[3:0]} <= 5'(base[3:0]) + 5'(centre_offset[3:0]);
       end
       if (sum_step[3]) begin
         low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
         high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
+        centre_code[6:4] <= base[6:4] + {centre_offset[5], centre_offset[5:4]} + 3'(code_carries[3]);
       end
 
       if (sum_step[2])
         for (int i = 0; i < REVERSALS; i++) begin
           on_low[i]  <= history_offset[i] == low_offset;
           on_high[i] <= history_offset[i] == high_offset;
+          on_centre[i] <= history_offset[i] == centre_offset;
         end
       entry_low      <= on_low[entry_index];
       entry_high     <= on_high[entry_index];
+      entry_centre   <= on_centre[entry_index];
       entry_strength <= history_strength[entry_index];
       entry_valid    <= |sum_step[2 + REVERSALS:3];
       if (|sum_step[14:3])
@@ -369,15 +409,15 @@ module training_loop #(
           count_low <= count_low + 4'd1;
         else if (entry_high)
           count_high <= count_high + 4'd1;
-        else
+        else if (!(straddle && entry_centre))
           on_pair <= 1'b0;
       end
 
       // The sums are complete two cycles after the last add.
       if (sum_step[6 + REVERSALS]) begin
-        decisive   <= (count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low))
-                      || (count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high));
-        low_weaker <= sum_low <= sum_high;
+        low_strong  <= count_low != 0 && sum_low >= 9'(STRONG) * 9'(count_low);
+        high_strong <= count_high != 0 && sum_high >= 9'(STRONG) * 9'(count_high);
+        low_weaker  <= sum_low <= sum_high;
       end
 
       if (phase[HOME] || phase[HOLD]) begin
@@ -456,9 +496,10 @@ module training_loop #(
       // The weaker side lies nearer the flip. Reversals alternate between the two codes, so
       // both sides of a locking window hold four votes and their sums compare directly.
       if (phase[JUDGE]) begin
-        lock_ok      <= history_count == 4'(REVERSALS) && adjacent && on_pair && decisive;
-        lock_offset  <= low_weaker ? low_offset : high_offset;
-        lock_code    <= low_weaker ? low_code : high_code;
+        lock_ok      <= history_count == 4'(REVERSALS) && on_pair
+                        && (adjacent && (low_strong || high_strong) || straddle && low_strong && high_strong);
+        lock_offset  <= straddle ? centre_offset : low_weaker ? low_offset : high_offset;
+        lock_code    <= straddle ? centre_code : low_weaker ? low_code : high_code;
         step_clamped <= clamped;
       end
 
@@ -481,6 +522,17 @@ module training_loop #(
           offset    <= step_offset;
           held_code <= step_code;
         end
+      end
+
+      // flags
+      if (clear) begin
+        locked    <= 1'b0;
+        timed_out <= 1'b0;
+      end
+      if (abort || empty) begin
+        rotation  <= '0;
+        locked    <= 1'b0;
+        timed_out <= 1'b1;
       end
     end
   end

@@ -81,7 +81,7 @@ module tb_prbs_count;
 
     $display("count_decreases = %0d", decreases);
     $display("failures = %0d", failures + (decreases > 0));
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -11,11 +11,16 @@ module tb_training;
   localparam int HALF_PERIOD = 16;
   localparam int TOLERANCE_B = 3;            // B - A against half a tank period
   localparam int STEP_LIMIT  = 128;
+  localparam real LOCK_TOLERANCE = 0.501;    // codes from the flip
 
   localparam int TABLE  = 0;
   localparam int ONES   = 1;
   localparam int ZEROS  = 2;
   localparam int RANDOM = 3;
+  localparam int ALTERNATE = 4;
+
+  localparam int WATCHDOG_WORDS = 8192;      // the sequencer's watchdog
+  localparam int NO_PATTERN_BIT = 11;        // status bit of the checker's no-pattern flag
 
   // REGISTER ADDRESSES
   localparam logic [3:0] CONTROL     = 4'h0;
@@ -36,6 +41,8 @@ module tb_training;
   logic [15:0] read_data;
   logic        edge_a, edge_b;
   logic [15:0] corrupt = '0;
+  logic        tie_loopback = 1'b0;          // loopback held at tied_word
+  logic [15:0] tied_word = '0;
   logic [15:0] loopback;
   logic [6:0]  code_a, code_b;
   logic [3:0]  tap;
@@ -63,7 +70,7 @@ module tb_training;
   );
 
   assign word_enable = dut.word_enable;
-  assign loopback = dut.word ^ corrupt;
+  assign loopback = tie_loopback ? tied_word : dut.word ^ corrupt;
 
   training_channel channel (
     .clock       (clock),
@@ -86,6 +93,9 @@ module tb_training;
   int    trace_file;
   bit    tracing = 1'b0;
   int    seen_at_end [2];                    // rotation on each stream as its loop ended
+  int    expected_steps [2] = '{-1, -1};     // exact step counts of the next training case, -1 for any
+  real   nudges [2] = '{0.0, 0.0};           // part of a code added to each stream's timing, next case
+  real   alternation [2] = '{0.5, 0.5};      // vote probabilities of the ALTERNATE mode, next case
 
   always @(negedge dut.sequencer.busy_a)
     seen_at_end[0] = channel.seen[0];
@@ -110,11 +120,21 @@ module tb_training;
     data = read_data;
   endtask
 
+  // A read of the count presents errors_low, which copies the count, and then errors_high.
+  task automatic read_count(output int count);
+    logic [15:0] data;
+    read_register(ERRORS_LOW, data);
+    count = data;
+    read_register(ERRORS_HIGH, data);
+    count += int'(data) << 16;
+  endtask
+
   task automatic reset_lane();
     @(negedge clock);
     reset_n = 1'b0;
     register_write = 1'b0;
     corrupt = '0;
+    tie_loopback = 1'b0;
     repeat (2) @(negedge clock);
     reset_n = 1'b1;
     repeat (4) @(negedge clock);
@@ -181,7 +201,8 @@ module tb_training;
   endtask
 
   // LOCK CHECKS
-  // A lock must sit within one code of the flip of the position that it reads, inside its span.
+  // A lock must sit on a code nearest the flip of the position that it reads, inside its span. A
+  // flip at a half code has two nearest codes, and the small allowance covers its rounding.
   task automatic check_lock(input string stream_name, input int stream, input int code, input int slot,
                             input int rotation, input int seen, input int home, input int span,
                             input int position, input bit second, input int steps, output real flip_code);
@@ -191,7 +212,7 @@ module tb_training;
     distance = wrapped(code - flip_code);
     if (flip_code < 0)
       fail($sformatf("%s reads position %0d, which has no flip", stream_name, read_position));
-    else if (distance > 1.0 || distance < -1.0)
+    else if (distance > LOCK_TOLERANCE || distance < -LOCK_TOLERANCE)
       fail($sformatf("%s at %0d is %.2f codes from its flip", stream_name, code, distance));
     if (position != ANY && read_position != position)
       fail($sformatf("%s reads position %0d, not %0d", stream_name, read_position, position));
@@ -226,6 +247,14 @@ module tb_training;
     channel.restart(seed);
     channel.configure(0, slot_a, shift_a, mode_a);
     channel.configure(1, slot_b, shift_b, mode_b);
+    for (int s = 0; s < 2; s++)
+      if (nudges[s] != 0.0)
+        channel.nudge(s, nudges[s]);
+    if (mode_a == ALTERNATE)
+      channel.alternate_votes(0, alternation[0], alternation[1]);
+    if (mode_b == ALTERNATE)
+      channel.alternate_votes(1, alternation[0], alternation[1]);
+    nudges = '{0.0, 0.0};
     if (reset_code >= 0)
       write_register(RESET_CODE, 16'(reset_code));
     read_register(RESET_CODE, data);
@@ -253,6 +282,11 @@ module tb_training;
       fail("more steps than the limit");
     if (locked_a && timed_out_a || locked_b && timed_out_b)
       fail("lock and time-out together");
+    if (expected_steps[0] >= 0 && steps_a != expected_steps[0])
+      fail($sformatf("A took %0d steps, not %0d", steps_a, expected_steps[0]));
+    if (expected_steps[1] >= 0 && steps_b != expected_steps[1])
+      fail($sformatf("B took %0d steps, not %0d", steps_b, expected_steps[1]));
+    expected_steps = '{-1, -1};
 
     // stream A
     if (expect_a == LOCK) begin
@@ -307,14 +341,15 @@ module tb_training;
     logic [15:0] flagged [3];
     logic [15:0] expected [3];
     int count;
+    int cleared;
 
     problems = "";
     reset_lane();
     write_register(CONTROL, {13'd0, 1'b1, prbs31, 1'b0});
     repeat (40) @(negedge clock);
-    read_register(ERRORS_LOW, data);
-    if (data !== 16'd0)
-      fail($sformatf("%0d errors on clean words", data));
+    read_count(count);
+    if (count != 0)
+      fail($sformatf("%0d errors on clean words", count));
 
     for (int w = 0; w < 3; w++)
       expected[w] = '0;
@@ -339,15 +374,12 @@ module tb_training;
     end
 
     repeat (8) @(negedge clock);
-    read_register(ERRORS_LOW, data);
-    count = data;
-    read_register(ERRORS_HIGH, data);
-    count += int'(data) << 16;
+    read_count(count);
     if (count != 3)
       fail($sformatf("count %0d", count));
     write_register(CONTROL, {13'd0, 1'b0, prbs31, 1'b0});
-    read_register(ERRORS_LOW, data);
-    if (data !== 16'd0)
+    read_count(cleared);
+    if (cleared != 0)
       fail("count not cleared");
     finish_case(name, $sformatf("errors=%0d place=%0d", count, place));
   endtask
@@ -433,6 +465,150 @@ module tb_training;
     expect_register(CODE_A, 16'd120, "code A after a time-out");
     expect_register(CODE_B, 16'd8, "code B after a time-out");
     finish_case("registers", "");
+  endtask
+
+  // DEAD LOOPBACK
+  // A loopback tied low satisfies every recurrence, so it must raise the no-pattern flag or count.
+  // It is tied before the checker starts, so no change from PRBS words to zeros is counted.
+  task automatic dead_loopback_case(input string name, input bit prbs31);
+    logic [15:0] data;
+    int count;
+    bit flagged;
+
+    problems = "";
+    reset_lane();
+    write_register(CONTROL, {13'd0, 1'b1, prbs31, 1'b0});
+    repeat (40) @(negedge clock);
+    read_register(STATUS, data);
+    if (data[NO_PATTERN_BIT])
+      fail("no-pattern flag on clean words");
+    write_register(CONTROL, {13'd0, 1'b0, prbs31, 1'b0});
+    tie_loopback = 1'b1;
+    tied_word = '0;
+    write_register(CONTROL, {13'd0, 1'b1, prbs31, 1'b0});
+    repeat (40) @(negedge clock);
+    read_count(count);
+    read_register(STATUS, data);
+    flagged = data[NO_PATTERN_BIT];
+    if (count == 0 && !flagged)
+      fail("a loopback tied low reads as an error-free link");
+    write_register(CONTROL, {13'd0, 1'b0, prbs31, 1'b0});
+    read_register(STATUS, data);
+    if (data[NO_PATTERN_BIT])
+      fail("no-pattern flag not cleared with check");
+    finish_case(name, $sformatf("errors=%0d no_pattern=%0d", count, flagged));
+  endtask
+
+  // COUNT READ ACROSS A CARRY
+  // An all-ones loopback breaks the PRBS7 recurrence at every bit, so the count grows by 16 a word.
+  // The upper count is set just below a carry into bit 16 as the read of errors_low begins.
+  task automatic count_carry_case();
+    logic [15:0] data;
+    logic [31:0] earlier, later, count;
+
+    problems = "";
+    reset_lane();
+    write_register(CONTROL, 16'h0004);
+    tie_loopback = 1'b1;
+    tied_word = '1;
+    repeat (40) @(negedge clock);
+    @(negedge clock);
+    dut.checker7.count_high = 28'h0ffe;
+    #1 earlier = dut.checker7.error_count;
+    read_register(ERRORS_LOW, data);
+    count[15:0] = data;
+    read_register(ERRORS_HIGH, data);
+    count[31:16] = data;
+    later = dut.checker7.error_count;
+    if (later[31:16] == earlier[31:16])
+      fail($sformatf("no carry between the reads (%h to %h)", earlier, later));
+    if (count < earlier || count > later)
+      fail($sformatf("count %h outside %h to %h", count, earlier, later));
+    finish_case("count_carry", $sformatf("count=%h earlier=%h later=%h", count, earlier, later));
+  endtask
+
+  // EMPTY STATE AND WATCHDOG
+  // The empty case clears loop A's state in the middle of its training, and the state must return
+  // home by itself. The watchdog case keeps loop A's votes from ever completing, and the
+  // sequencer's watchdog must send both loops home.
+  task automatic recovery_case(input string name, input bit jam);
+    logic [15:0] data;
+    int cycles;
+    bit finished;
+    realtime started;
+    int elapsed;
+
+    problems = "";
+    reset_lane();
+    channel.restart(7);
+    channel.configure(0, 2, 0, TABLE);
+    channel.configure(1, 2, 0, TABLE);
+    write_register(CONTROL, 16'h0001);
+    started = $realtime;
+    repeat (400) @(negedge clock);
+    if (!dut.sequencer.busy_a)
+      fail("A not training when disturbed");
+    if (jam)
+      force dut.sequencer.loop_a.vote_last = 1'b0;
+    else
+      dut.sequencer.loop_a.phase = '0;
+    cycles = 0;
+    finished = 1'b0;
+    while (!finished && cycles < CYCLE_LIMIT) begin
+      repeat (62) @(negedge clock);
+      read_register(CONTROL, data);
+      cycles += 64;
+      finished = !data[0];
+    end
+    release dut.sequencer.loop_a.vote_last;
+    elapsed = $rtoi(($realtime - started) / 500.0);
+    if (!finished)
+      fail($sformatf("sequencer still training after %0d cycles", cycles));
+    if (jam && elapsed < 2 * WATCHDOG_WORDS)
+      fail($sformatf("ended %0d cycles after the start, before the watchdog", elapsed));
+    if (!jam && elapsed >= 2 * WATCHDOG_WORDS)
+      fail("the empty state returned only through the watchdog");
+    if (dut.sequencer.busy_a || dut.sequencer.busy_b)
+      fail("a loop still busy");
+    read_register(STATUS, data);
+    if (!data[2] || data[0])
+      fail($sformatf("A not timed out (status %h)", data));
+    if (jam && (!data[3] || data[1]))
+      fail($sformatf("B not sent home by the watchdog (status %h)", data));
+    read_register(CODE_A, data);
+    if (data != 16'd92)
+      fail($sformatf("A at %0d, not home", data));
+    finish_case(name, $sformatf("cycles=%0d", elapsed));
+  endtask
+
+  // CONTROL WRITES
+  // A train write leaves prbs31 and check as they were, and a new training clears both loops'
+  // flags of the last one before A's end.
+  task automatic control_case();
+    logic [15:0] data;
+    int cycles;
+    bit finished;
+
+    problems = "";
+    reset_lane();
+    channel.restart(11);
+    channel.configure(0, 0, 0, TABLE);
+    channel.configure(1, 0, 0, ZEROS);
+    write_register(CONTROL, 16'h0006);
+    train(cycles, finished);
+    read_register(CONTROL, data);
+    if (data != 16'h0006)
+      fail($sformatf("control %h after a train write, not 0006", data));
+    read_register(STATUS, data);
+    if (data[3:0] != 4'b1001)
+      fail($sformatf("status %h after A locked and B timed out", data));
+    channel.configure(0, 0, 0, ZEROS);
+    write_register(CONTROL, 16'h0001);
+    repeat (20) @(negedge clock);
+    read_register(STATUS, data);
+    if (data[3:0] != 4'b0000)
+      fail($sformatf("flags %b of the last training kept at the start of this one", data[3:0]));
+    finish_case("control_writes", "");
   endtask
 
   // SINGLE TRAINING FOR THE PYTHON RUNNER
@@ -559,8 +735,33 @@ module tb_training;
     nominal = nearest(123 - flip_a4);
     training_case("wrap", seed++, 6, 6, nominal, nominal, TABLE, TABLE, 120, LOCK, LOCK, ANY, 0, ANY, 0, 1);
 
+    // flips away from a half code
+    nudges = '{0.5, 0.5};
+    training_case("flip_whole_code", seed++, 4, 4, 0, 0, TABLE, TABLE, -1, LOCK, LOCK, 4, 0, ANY, 0, 0);
+    nudges = '{0.7, 0.7};
+    training_case("flip_fifth_above", seed++, 4, 4, 0, 0, TABLE, TABLE, -1, LOCK, LOCK, 4, 0, ANY, 0, 0);
+    nudges = '{0.3, 0.3};
+    training_case("flip_fifth_below", seed++, 4, 4, 0, 0, TABLE, TABLE, -1, LOCK, LOCK, 4, 0, ANY, 0, 0);
+
+    // votes that alternate from code to code, weak and strong
+    alternation = '{0.6, 0.4};
+    expected_steps = '{STEP_LIMIT, STEP_LIMIT};
+    training_case("alternate_60_40", seed++, 0, 0, 0, 0, ALTERNATE, ALTERNATE, -1, TIME_OUT, TIME_OUT,
+                  ANY, 0, ANY, 0, 0);
+    alternation = '{0.8, 0.2};
+    training_case("alternate_80_20", seed++, 0, 0, 0, 0, ALTERNATE, ALTERNATE, -1, LOCK, LOCK,
+                  ANY, 0, ANY, 0, 0);
+    // Only the codes that step up vote strongly, so every lock rests on one strong side.
+    alternation = '{0.97, 0.35};
+    training_case("alternate_one_strong", seed++, 0, 0, 0, 0, ALTERNATE, ALTERNATE, -1, LOCK, LOCK,
+                  ANY, 0, ANY, 0, 0);
+
     // votes without timing
+    // A stuck sampler gives the same vote at every rotation, so the scan finds no change and
+    // ends after its eight steps.
+    expected_steps = '{8, 8};
     training_case("stuck_ones", seed++, 0, 0, 0, 0, ONES, ONES, -1, TIME_OUT, TIME_OUT, ANY, 0, ANY, 0, 0);
+    expected_steps = '{8, 8};
     training_case("stuck_zeros", seed++, 0, 0, 0, 0, ZEROS, ZEROS, -1, TIME_OUT, TIME_OUT, ANY, 0, ANY, 0, 0);
     training_case("no_edges", seed++, 0, 0, 0, 0, RANDOM, RANDOM, -1, TIME_OUT, TIME_OUT, ANY, 0, ANY, 0, 0);
     training_case("no_edges_b", seed++, 4, 4, 0, 0, TABLE, RANDOM, -1, LOCK, TIME_OUT, ANY, 0, ANY, 0, 0);
@@ -571,7 +772,15 @@ module tb_training;
     // checker and registers
     checker_case("prbs7_checker", 1'b0, 7, 6, 3);
     checker_case("prbs31_checker", 1'b1, 31, 28, 5);
+    dead_loopback_case("prbs7_loopback_low", 1'b0);
+    dead_loopback_case("prbs31_loopback_low", 1'b1);
+    count_carry_case();
     register_case();
+    control_case();
+
+    // recovery of a jammed training
+    recovery_case("empty_state", 1'b0);
+    recovery_case("watchdog", 1'b1);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

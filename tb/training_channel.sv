@@ -1,8 +1,8 @@
 // Draws the edge samples of both streams from a case table, as the lane's samplers would return them.
 `timescale 1ps/1ps
 module training_channel #(
-  parameter int CODE_LATENCY   = 2,          // words from a code change to a settled interpolator
-  parameter int SAMPLE_LATENCY = 2           // words from the sampler to the hand-over flip-flop
+  parameter int CODE_LATENCY   = 2,          // words from the code port to a settled interpolator
+  parameter int SAMPLE_LATENCY = 2           // words from a complete word to its vote on the edge port
 ) (
   input  logic       clock,
   input  logic       word_enable,
@@ -17,6 +17,7 @@ module training_channel #(
   localparam int ONES   = 1;                 // stuck sampler
   localparam int ZEROS  = 2;
   localparam int RANDOM = 3;                 // no edge at the sampler
+  localparam int ALTERNATE = 4;              // votes alternate between codes, no flip
 
   localparam int HALF = 32768;
 
@@ -24,6 +25,9 @@ module training_channel #(
   int          slot [2]     = '{0, 0};
   int          shift [2]    = '{0, 0};
   int          mode [2]     = '{TABLE, TABLE};
+  real         fraction [2] = '{0.0, 0.0};   // timing moved by part of a code
+  int          alternate [2] = '{HALF, HALF}; // probability on codes where code + position is even
+  int          alternate_low [2] = '{HALF, HALF}; // and where it is odd
   int          seen [2]     = '{-1, -1};     // rotation found on the streams, -1 for no step
   int          codes_a [CODE_LATENCY+1];     // oldest last
   int          codes_b [CODE_LATENCY+1];
@@ -55,20 +59,49 @@ module training_channel #(
     mode[stream]  = votes_mode;
   endtask
 
+  // Moves a stream's timing up by part of a code, between the table's entries.
+  task automatic nudge(input int stream, input real codes);
+    fraction[stream] = codes;
+  endtask
+
+  // Votes of probability high and low on alternate codes and positions, so the bang-bang step
+  // reverses at every code and the scan sees a change at every other rotation.
+  task automatic alternate_votes(input int stream, input real high, input real low);
+    mode[stream]          = ALTERNATE;
+    alternate[stream]     = $rtoi(high * 65535.0 + 0.5);
+    alternate_low[stream] = $rtoi(low * 65535.0 + 0.5);
+  endtask
+
   task automatic restart(input int seed);
     int unsigned state;
     state = seed;
     void'($urandom(state));
     for (int s = 0; s < 2; s++) begin
-      seen[s] = -1;
+      seen[s]      = -1;
+      fraction[s]  = 0.0;
+      alternate[s] = HALF;
+      alternate_low[s] = HALF;
+    end
+    for (int k = 0; k <= SAMPLE_LATENCY; k++) begin
+      votes_a[k] = 1'b0;
+      votes_b[k] = 1'b0;
     end
     words_seen = 0;
     edge_a = 1'b0;
     edge_b = 1'b0;
   endtask
 
-  function automatic int value(input int stream, input int code, input int position);
+  function automatic int entry(input int stream, input int code, input int position);
     return probabilities[stream * 1024 + ((code - shift[stream]) % 128 + 128) % 128 * 8 + position];
+  endfunction
+
+  function automatic int value(input int stream, input int code, input int position);
+    real probability;
+    if (mode[stream] == ALTERNATE)
+      return (code + position) % 2 == 0 ? alternate[stream] : alternate_low[stream];
+    probability = (1.0 - fraction[stream]) * entry(stream, code, position)
+                  + fraction[stream] * entry(stream, code - 1, position);
+    return $rtoi(probability + 0.5);
   endfunction
 
   // Rotation r of a stream's eight bits, or -1 when they are not the step.
@@ -100,6 +133,12 @@ module training_channel #(
     return ($urandom % 65535) < probability;
   endfunction
 
+  // A vote read in the low half of a word left the logic a cycle earlier than one in the high
+  // half, so it reaches the edge port a word sooner.
+  function automatic bit low_half_read(input int stream);
+    return seen[stream] >= 0 && (slot[stream] + seen[stream]) % 8 < 4;
+  endfunction
+
   // SAMPLES
   // The stage holds a word's low half while word_enable is low at the falling edge, and its high
   // half when it is high, so the word is complete at a falling edge with word_enable high.
@@ -122,6 +161,10 @@ module training_channel #(
       end
       votes_a[0] = draw(0, codes_a[CODE_LATENCY], bits[0]);
       votes_b[0] = draw(1, codes_b[CODE_LATENCY], bits[1]);
+      if (low_half_read(0))
+        votes_a[1] = votes_a[0];
+      if (low_half_read(1))
+        votes_b[1] = votes_b[0];
       words_seen++;
       if (words_seen > CODE_LATENCY + SAMPLE_LATENCY) begin
         edge_a = votes_a[SAMPLE_LATENCY];

@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -254,3 +257,67 @@ def test_committed_delay_file_reads():
     delays = flow.read_delays(flow.DELAY_FILE)
     assert set(delays) == set(flow.DELAY_NAMES)
     assert 0 < delays["stream_clock_to_q_fast_ps"] < delays["stream_clock_to_q_slow_ps"]
+
+
+# CLOCK UNCERTAINTY OF THE CONSTRAINTS
+
+UNCERTAINTY_NETLIST = """
+module lane_logic (
+  input clock, input reset_n, input register_write, input [3:0] register_address,
+  input [15:0] register_write_data, output [15:0] register_read_data, input edge_a, input edge_b,
+  input [15:0] loopback, output [6:0] code_a, output [6:0] code_b, output [1:0] quad_a,
+  output [30:0] steps_a, output [1:0] quad_b, output [30:0] steps_b, output [3:0] tap, output [7:0] streams);
+  wire launch_n, middle, clock_n, late_n, same_n;
+  DFFHQNx1_ASAP7_75t_R launch (.CLK(clock), .D(edge_a), .QN(launch_n));
+  INVx1_ASAP7_75t_R through (.A(launch_n), .Y(middle));
+  DFFHQNx1_ASAP7_75t_R same (.CLK(clock), .D(middle), .QN(same_n));
+  INVx1_ASAP7_75t_R invert (.A(clock), .Y(clock_n));
+  DFFHQNx1_ASAP7_75t_R late (.CLK(clock_n), .D(middle), .QN(late_n));
+  assign streams[0] = late_n;
+  assign streams[2] = same_n;
+endmodule
+"""
+
+UNCERTAINTY_SCRIPT = """
+foreach library [concat [glob {kit}/asap7sc7p5t_SEQ_RVT_{liberty}_nldm_*.lib*] \\
+                        [glob {kit}/asap7sc7p5t_INVBUF_RVT_{liberty}_nldm_*.lib*]] {{
+  read_liberty $library
+}}
+read_verilog {netlist}
+link_design lane_logic
+read_sdc {sdc}
+report_checks -path_delay max -to same/D -format full
+report_checks -path_delay max -to late/D -format full
+report_checks -path_delay max -to [get_ports {{streams[0]}}] -format full
+"""
+
+UNCERTAINTY_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+-?\d+\.\d+\s+(inter-clock uncertainty|clock uncertainty)$", re.MULTILINE)
+
+
+def constraint_uncertainties(tmp_path, corner):
+    """Setup uncertainty of a rising-to-rising path, a rising-to-falling path and a stream to clock_270,
+    as OpenSTA applies the constraints of one corner to a scratch design with the logic's ports."""
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not installed")
+    kit = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lib" / "NLDM"
+    if not kit.is_dir():
+        pytest.fail(f"no kit Liberty folder {kit}")
+    netlist = tmp_path / "lane_logic.v"
+    netlist.write_text(UNCERTAINTY_NETLIST)
+    script = tmp_path / "uncertainty.tcl"
+    script.write_text(UNCERTAINTY_SCRIPT.format(kit=kit, liberty={"slow": "SS", "fast": "FF"}[corner],
+                                                netlist=netlist, sdc=ROOT / "flow" / "constraint.sdc"))
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                            env={**os.environ, "TIMING_CORNER": corner}, cwd=tmp_path, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = [abs(float(value)) for value, _ in UNCERTAINTY_LINE.findall(result.stdout)]
+    assert len(found) == 3, result.stdout
+    return found
+
+
+@pytest.mark.parametrize("corner, expected", [
+    ("slow", [4.97, 4.97 + 6.95, 4.97 + 6.95 + 0.38]),
+    ("fast", [4.97, 4.97 + 7.45, 4.97 + 7.45 + 0.43]),
+])
+def test_constraints_carry_the_clock_uncertainty(tmp_path, corner, expected):
+    assert constraint_uncertainties(tmp_path, corner) == pytest.approx(expected, abs=0.006)

@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
+import bench_training  # noqa: E402
 import logic_bench  # noqa: E402
 import make_training_case  # noqa: E402
 import training  # noqa: E402
@@ -202,26 +203,28 @@ reset_unknown_outputs = 0
 failures = 0
 """
 DECODER_OUTPUT = "cases = 128\nfailures = 0\n"
+COUNT_OUTPUT = "count_decreases = 0\nfailures = 0\n"
 
 
 def parsed():
     return (logic_bench.parse_output(TRAINING_OUTPUT, "training"),
             logic_bench.parse_output(RESET_OUTPUT, "reset"),
             logic_bench.parse_output(DATAPATH_OUTPUT, "datapath"),
-            logic_bench.parse_output(DECODER_OUTPUT, "decoder"))
+            logic_bench.parse_output(DECODER_OUTPUT, "decoder"),
+            logic_bench.parse_output(COUNT_OUTPUT, "count"))
 
 
 def test_logic_figures_sum():
     figures = logic_bench.summarise(*parsed(), 0)
     assert figures["failures"] == 1
-    assert figures["cases"] == 2
+    assert figures["cases"] == 3
     assert figures["reset_unknown_outputs"] == 0
     assert figures["decoder_cases"] == 128
 
     datapath = logic_bench.parse_output(DATAPATH_OUTPUT.replace("failures = 0", "failures = 2"), "datapath")
     reset = logic_bench.parse_output(RESET_OUTPUT.replace("outputs = 0", "outputs = 5"), "reset")
     decoder = logic_bench.parse_output(DECODER_OUTPUT.replace("failures = 0", "failures = 4"), "decoder")
-    figures = logic_bench.summarise(parsed()[0], reset, datapath, decoder, 3)
+    figures = logic_bench.summarise(parsed()[0], reset, datapath, decoder, parsed()[4], 3)
     assert figures["failures"] == 10
     assert figures["reset_unknown_outputs"] == 5
     assert figures["decoder_failures"] == 4
@@ -231,7 +234,7 @@ def test_logic_figures_sum():
 def test_short_decoder_run_raises():
     decoder = logic_bench.parse_output(DECODER_OUTPUT.replace("cases = 128", "cases = 100"), "decoder")
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.summarise(*parsed()[:3], decoder, 0)
+        logic_bench.summarise(*parsed()[:3], decoder, parsed()[4], 0)
 
 
 @pytest.mark.parametrize("name, text", [
@@ -246,6 +249,8 @@ def test_short_decoder_run_raises():
     ("datapath", DATAPATH_OUTPUT.replace("failures = 0", "failures =")),
     ("decoder", DECODER_OUTPUT.replace("cases = 128\n", "")),
     ("decoder", DECODER_OUTPUT + "code 5 after the clock edge: quad 00 steps 0\n"),
+    ("count", COUNT_OUTPUT.replace("count_decreases = 0\n", "")),
+    ("count", COUNT_OUTPUT + "tb/tb_prbs_count.sv:84: $finish called at 77751 (1ps)\n"),
 ])
 def test_garbled_logic_output_raises(name, text):
     with pytest.raises(logic_bench.BenchError):
@@ -257,6 +262,19 @@ def test_disagreeing_counts_raise(old, new):
     training_output = logic_bench.parse_output(TRAINING_OUTPUT.replace(old, new), "training")
     with pytest.raises(logic_bench.BenchError):
         logic_bench.summarise(training_output, *parsed()[1:], 0)
+
+
+@pytest.mark.parametrize("text, failures", [
+    (COUNT_OUTPUT, 1),
+    (COUNT_OUTPUT.replace("failures = 0", "failures = 2"), 2),
+    (COUNT_OUTPUT.replace("count_decreases = 0", "count_decreases = 1"), 2),
+])
+def test_count_bench_is_a_case(text, failures):
+    count = logic_bench.parse_output(text, "count")
+    figures = logic_bench.summarise(*parsed()[:4], count, 0)
+    assert figures["failures"] == failures
+    assert figures["cases"] == 3
+    assert logic_bench.count_case(count)[1] == (failures == 1)
 
 
 def test_logic_bench_fails_without_a_case(tmp_path, capsys):
@@ -276,3 +294,34 @@ def test_logic_bench_fails_when_a_bench_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setitem(logic_bench.BENCHES, "training", [broken])
     assert logic_bench.main(["--out", str(tmp_path / "work")]) == 1
     assert "failed" in capsys.readouterr().err
+
+
+# LOCK REPORT OF THE LANE BENCH
+
+def test_lock_error_is_printed_folded_and_unfolded(monkeypatch):
+    monkeypatch.setattr(bench_training.timing, "lock_code", lambda table, flip, start: 0.0)
+    trained = {"reset_code_a": 92, "code_a": 105, "code_b": 90}
+    report = bench_training.lock_report(trained, None, {"a": 73.5, "b": 121.5})
+    assert report["training_lock_error_a_codes"] == -0.5
+    assert report["training_lock_error_a_unfolded_codes"] == 31.5
+    assert report["training_lock_periods_a"] == 1
+    assert report["training_lock_error_b_codes"] == 0.5
+    assert report["training_lock_error_b_unfolded_codes"] == -31.5
+    assert report["training_lock_periods_b"] == -1
+
+
+def test_lock_error_unfolds_across_127(monkeypatch):
+    monkeypatch.setattr(bench_training.timing, "lock_code", lambda table, flip, start: 0.0)
+    report = bench_training.lock_report({"reset_code_a": 120, "code_a": 2, "code_b": 125},
+                                        None, {"a": 125.5, "b": 2.0})
+    assert report["training_lock_error_a_unfolded_codes"] == 4.5
+    assert report["training_lock_periods_a"] == 0
+    assert report["training_lock_error_b_unfolded_codes"] == -5.0
+    assert report["training_lock_periods_b"] == 0
+
+
+def test_training_without_a_tap_code_raises(tmp_path):
+    with pytest.raises(KeyError, match="tap_code"):
+        bench_training.run(tmp_path, {"interpolator_table": "none", "chain_tank_ghz": 8.0,
+                                      "interpolator_period_ps": 125.0, "chain_flip_code_a": 105.5,
+                                      "chain_flip_code_b": 121.5})
