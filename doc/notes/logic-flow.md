@@ -10,12 +10,11 @@ Synthesis reads the SystemVerilog with Yosys's built-in slang front end and maps
 
 | item | value |
 |---|---|
-| cells after synthesis | 5794, of which 1109 flip-flops |
-| cells after repair (no fill, tap or tie cells) | 6269 |
-| design area | 1000 um², 46 % of the core |
-| detailed route | 0 violations after iteration 5 (1095, 67, 8, 1, 1 and 0 after iterations 0 to 5) |
+| cells after synthesis | 6584, of which 1287 flip-flops, 1004 um² |
+| design area | 1146 um², 46 % of the core |
+| detailed route | 0 violations after iteration 3 (1524, 63, 24 and 0 after iterations 0 to 3) |
 
-The figures are those of the run under Results. At commit df30f75 synthesis gave 5337 cells with 586 flip-flops, and the design area was 874 um².
+The figures are those of the run under Results. At commit 951dcaa synthesis gave 5773 cells (882 um²), and at commit df30f75 5337 cells with 586 flip-flops, with a design area of 874 um².
 
 ## Constraints
 
@@ -36,6 +35,23 @@ Every input has a 20 ps transition and every output a 1 fF load. The launch flop
 |---|---|---|---|---|
 | slow | SS, 0.63 V, 100 C | 16.2 ps | 18.3 ps | 94.5 to 95.8 ps |
 | fast | FF, 0.77 V, 0 C | 9.9 ps | 12.3 ps | 45.8 to 46.7 ps |
+
+### Clock uncertainty
+
+The logic's clock comes from the divider through a cml_to_cmos converter, so every path carries the clock's jitter, and a path between the rising and falling edges also carries the converter's duty error. The duty error and the divider's quadrature error are the converter_duty_pct and divider_quadrature_error_ps of the sign-off run of commit e0361ef at ss and ff (Crossed corners, section Block figures), the worst duty cycles of the converter bench. The benches run ngspice without noise, so no simulated figure gives the divider's or converter's jitter. We take the 0.5 ps rms tank jitter that the statistical model assumes as the jitter of each edge, and the period jitter of two edges at 1e-12 as 7.03 x sqrt(2) x 0.5 ps = 4.97 ps.
+
+| corner | converter duty | duty error | quadrature error | period jitter |
+|---|---|---|---|---|
+| slow | 48.61 % | 6.95 ps | 0.38 ps | 4.97 ps |
+| fast | 51.49 % | 7.45 ps | 0.43 ps | 4.97 ps |
+
+| paths | setup uncertainty | hold uncertainty |
+|---|---|---|
+| rising edge to rising edge, and every port timed on clock | jitter | 0 |
+| rising edge to falling edge and back (the stage's falling-edge register) | jitter + duty error | jitter + duty error |
+| streams 0, 1, 4 and 5 to clock_270 | jitter + duty error + quadrature error | the same |
+
+The flow, which loads both corners in one session, takes the larger figure of each. OpenSTA applies the inter-clock figures between the edges of the one clock, and a small scratch design timed in OpenSTA showed the 4.97 ps on a rising-to-rising path, 11.92 ps on a rising-to-falling path and 12.30 ps to clock_270.
 
 The timing session of one corner sets TIMING_CORNER and gets that corner's figures. The flow loads both corners in one session, so it gets the slow corner's setup and hold, which are the larger, and the clock-to-QN range of both corners. Note that the kit's slow Liberty is at 0.63 V, below the specification's slow corner of 0.665 V, so every slow figure here is pessimistic.
 
@@ -71,7 +87,26 @@ The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word
 
 ## Results
 
-The run was `python3 flow/run.py --out build/flow --write-delays flow/stream_delay.txt --image doc/flow_layout.png` on the flow inputs of commit 951dcaa (RTL, configuration and constraints), on eight cores beside four ngspice runs of other work (load average 5 to 12).
+The run was `nice -n 10 python3 flow/run.py --out /tmp/logic-flow-run1 --write-delays stream_delay_run1.txt` on a copy of the flow inputs of commit d053d42 (RTL, configuration and constraints, with the clock uncertainty), on eight cores beside single Icarus runs of the logic bench and one OpenROAD timing session. flow/stream_delay.txt is the file that it wrote.
+
+| figure | value |
+|---|---|
+| setup_slack_ps | 1.73 (slow), 149.38 at the fast corner |
+| hold_slack_ps | 18.88 (fast), 58.13 at the slow corner |
+| route_violations | 0 (1524, 63, 24 and 0 after iterations 0 to 3) |
+| stream_clock_to_q_slow_ps | 307.98, latest of the eight streams (streams[5], from the falling edge) |
+| stream_clock_to_q_fast_ps | 136.34, earliest of the eight streams (streams[7], from the rising edge) |
+| stream_delay_drift_ps | 3.99 against the file of the run at commit 951dcaa |
+| wall time | 23 min 30 s (1410 s), 9.9 min of it in the detailed router |
+| CPU time | 68 min (4056 s) |
+
+Setup and hold meet at both corners with the clock uncertainty and the 5 % derate. The worst setup endpoint is loop B's low_code[3] (1.73 ps), the low-nibble add of the lock rule's pair code, followed by the centre and high codes of the same loop (10.45 and 11.37 ps). At the slow corner 79 register endpoints lie within 30 ps: 26 of them are the register block's copy of the error count (loaded from the address port's decode), 16 the PRBS31 checker's flagged bits (from the loopback port), and the rest the register block's reset code and tap and the training loops' offsets and codes. No reset recovery check is within 30 ps.
+
+The uncertainty took about 5 ps from every full-cycle path, and the RTL of the same commit added the whole-code lock rule (design note on the training lock at a whole-code flip), the status flag, the count copy and the watchdog. The word logic therefore stays on the 2 GHz clock with its word enables. A timing of the globally routed design with placement parasitics (OpenROAD on 5_1_grt.odb, with the derate) had shown -12.94 ps on registers.reset_code_a[3] and 34 failing endpoints, most of them the count copy, the reset code and the tap behind the address decode, but the routed design met them all.
+
+### Run at commit 951dcaa
+
+The run was `python3 flow/run.py --out build/flow --write-delays flow/stream_delay.txt --image doc/flow_layout.png` on the flow inputs of commit 951dcaa (RTL, configuration and constraints), without clock uncertainty, on eight cores beside four ngspice runs of other work (load average 5 to 12).
 
 | figure | value |
 |---|---|
@@ -86,7 +121,7 @@ The run was `python3 flow/run.py --out build/flow --write-delays flow/stream_del
 
 The flow bench of the sign-off run of commit 1d4cc40 printed the same figures, 3038 s after its start beside the other benches at nice 10 (3539 CPU seconds). A second run of the same inputs in another folder (`python3 flow/run.py --out /work/runs/flow_repeat`, 1401 s beside the same kind of load) printed the same slacks, violations after each iteration and stream delays, to the last digit.
 
-Setup and hold now meet at both corners. The code writes are registered in the register block, so the override pulses and their code reach the loops a cycle after the port, and the two endpoints behind the port's decode of the run below are gone. The worst setup endpoint is loop B's tally (4.58 ps), and 23 register endpoints lie within 30 ps at the slow corner, most of them in the training loops. No reset recovery check is within 30 ps. The setup margin of the flow went from 25 to 40 ps, because the 5 % late derate on a path of about 600 ps and the early derate on the capture clock's latency together take about 35 ps, which the flow's own repair does not see.
+Setup and hold met at both corners. The code writes are registered in the register block, so the override pulses and their code reach the loops a cycle after the port, and the two endpoints behind the port's decode of the run below are gone. The worst setup endpoint was loop B's tally (4.58 ps), and 23 register endpoints lay within 30 ps at the slow corner, most of them in the training loops. No reset recovery check is within 30 ps. The setup margin of the flow went from 25 to 40 ps, because the 5 % late derate on a path of about 600 ps and the early derate on the capture clock's latency together take about 35 ps, which the flow's own repair does not see.
 
 The flow now runs on eight cores (NUM_CORES = 8). The detailed router gave the same 1230 violations after its first iteration on eight cores as on two for the RTL of commit 22c661c, in 3.7 minutes instead of 9.7, and the whole flow takes about 21 minutes on a loaded machine instead of 32 to 63. That leaves room in the CI run for the planted layout fault, which runs the flow once more.
 
@@ -176,13 +211,13 @@ With the interpolator decoders (66 more flip-flops and their 66 outputs, constra
 
 ## Cosimulation delay
 
-The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 140 to 311 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 91 ps at the fast corner and 262 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 189 ps ahead of the 270 degree edge that takes them. At commit bed9b8a the figures were 132.93 and 320.65 ps, and at commit 561faf5 129.72 and 287.78 ps.
+The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 136 to 308 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 87 ps at the fast corner and 259 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 192 ps ahead of the 270 degree edge that takes them. At commit 951dcaa the figures were 140.33 and 311.24 ps, at commit bed9b8a 132.93 and 320.65 ps, and at commit 561faf5 129.72 and 287.78 ps.
 
 At commit 68fb7be, with every stream on the rising edge, the routed logic gave 137 to 294 ps from the clock port, and a delay taken from the slow figure would have put streams 0, 1, 4 and 5 after the 270 degree edge.
 
 ## Run time
 
-In the run under Results, on eight cores, the detailed router took 9.5 of the 21 minutes and up to 4.4 GB of memory. In the run at commit bed9b8a, on two cores, it took 23 of the 39 minutes and up to 2.7 GB. In the run at commit 561faf5 it took 22 of 32 minutes and up to 3.8 GB, and the global route with its repair took 3.7 minutes.
+In the run under Results, on eight cores, the detailed router took 9.9 of the 23.5 minutes and up to 4.4 GB of memory, and at commit 951dcaa 9.5 of 21 minutes. In the run at commit bed9b8a, on two cores, it took 23 of the 39 minutes and up to 2.7 GB. In the run at commit 561faf5 it took 22 of 32 minutes and up to 3.8 GB, and the global route with its repair took 3.7 minutes.
 
 At commit df30f75 the detailed router took 27 of the 43 minutes and up to 7 GB of memory, and its last iteration (stubborn tiles) alone took 7 minutes to clear the last five violations. The clock tree and global routing steps took another 11 minutes, 7 of them in timing repair, mostly on paths that repair could not close while the lock rule and the checker counts stayed as they were.
 
