@@ -346,12 +346,12 @@ module training_loop #(
 
       // lock rule
       // In SUM, cycle 0 adds one and two to the two newest offsets, cycle 1 finds the pair or
-      // the straddled centre among them and cycle 2 compares every entry with those. Cycles 3 to 10 select the entries in
-      // turn, and each is added in the cycle after its selection. The codes of the step and of
-      // the pair are added a nibble a cycle alongside, because a 7-bit adder is a 500 ps carry
-      // chain at the slow corner. All of it runs from sum_step, which moves only in SUM, to
-      // keep the state decode off these paths. Outside SUM it works on stale values, which
-      // RECORD clears.
+      // the straddled centre among them and cycle 2 compares every entry with those. Cycles 3
+      // to 10 select the entries in turn, and each is added in the cycle after its selection.
+      // The codes of the step, the pair and the centre are added a nibble a cycle alongside,
+      // because a 7-bit adder is a 500 ps carry chain at the slow corner. All of it runs from
+      // sum_step, which moves only in SUM, to keep the state decode off these paths. Outside SUM
+      // it works on stale values, which RECORD clears.
       if (sum_step[0]) begin
         newest_above  <= history_offset[0] + 6'sd1;
         second_above  <= history_offset[1] + 6'sd1;

@@ -90,9 +90,9 @@ module training_sequencer #(
   );
 
   // WATCHDOG
-  // Words are counted in segments of four bits, each carrying into the next through a register,
-  // because a 13-bit incrementer is a ripple chain longer than the clock period at the slow corner.
-  // Carries come at most every other cycle, so the registered carries lose no word.
+  // Words are counted in segments of 4, 4 and 5 bits, each carrying into the next through a
+  // register, because a 13-bit incrementer is a ripple chain longer than the clock period at the
+  // slow corner. Carries come at most every other cycle, so the registered carries lose no word.
   logic [3:0] watch_low;
   logic [3:0] watch_middle;
   logic [WATCHDOG_BITS-9:0] watch_high;

@@ -14,7 +14,7 @@ The 32-bit count was read in two halves with nothing holding the upper half, so 
 
 ## Empty training state and watchdog
 
-The training state is one-hot. A state with no bit set kept busy high for ever, the sequencer waited for ever, and register writes stayed blocked until reset. The loop now goes home from an empty state in the next cycle, with timed_out set. A loop whose state is intact but stuck would still hold the sequencer, so the sequencer counts the words of each loop's training (in registered segments of 4, 4 and 5 bits, because a 13-bit incrementer is too long a carry chain at the slow corner) and after 8192 words aborts, which sends both loops home with timed_out set and returns the sequencer to idle. The longest regular training is 128 steps of about 50 words, some 6400 words.
+The training state is one-hot. A state with no bit set kept busy high for ever, the sequencer waited for ever, and register writes stayed blocked until reset. The loop now goes home from an empty state in the next cycle, with timed_out set. A loop whose state is intact but stuck would still hold the sequencer, so the sequencer counts the words of each loop's training (in registered segments of 4, 4 and 5 bits, because a 13-bit incrementer is too long a carry chain at the slow corner) and after 8192 words aborts, which sends both loops home with timed_out set and returns the sequencer to idle. The longest regular training is 128 steps of about 50 words, some 6400 words, and the case alternate_60_40 runs both loops to exactly 128 steps with the watchdog in place.
 
 | case | disturbance | result |
 |---|---|---|
