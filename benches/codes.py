@@ -101,8 +101,8 @@ def schedule_sources(prefix, codes, start_times):
 
 
 def reset_code_a(path=None):
-    """Stream A's reset code, read from the register block's RESET_CODE_A."""
-    path = Path(path) if path else Path(__file__).resolve().parent.parent / "rtl" / "lane_registers.sv"
+    """Stream A's reset code, read from the logic top's RESET_CODE_A, the one parameter that sets it."""
+    path = Path(path) if path else Path(__file__).resolve().parent.parent / "rtl" / "lane_logic.sv"
     match = re.search(r"localparam\s+logic\s*\[6:0\]\s*RESET_CODE_A\s*=\s*7'd(\d+)\s*;", path.read_text())
     if not match:
         raise ValueError(f"no RESET_CODE_A in {path}")

@@ -59,34 +59,6 @@ def parse_shifts(words):
 
 # DECISION TIME
 
-# The square wave of the sampler bench changes within 4 ps after each ckn rise, which is inside the
-# sampler's aperture, so its decisions there see almost no input. The timing run moves the square
-# wave half a tank period later, so that every decision sees the full 10 mV.
-SQUARE_TIMES = ("8.53125n", "8.535n", "8.65625n", "8.66n", "8.78125n", "8.785n", "r=8.535n")
-HALF_PERIOD_NS = 0.0625
-
-
-def late_square(deck_text):
-    """The sampler deck with the square wave's breakpoints half a tank period later."""
-    lines = deck_text.splitlines()
-    moved = 0
-    for index, line in enumerate(lines):
-        if not line.startswith(("Vip ", "Vin ")):
-            continue
-        words = line.replace("(", " ( ").replace(")", " ) ").split()
-        if not all(time in words for time in SQUARE_TIMES):
-            raise StudyError(f"the square wave of {words[0]} is not the one this study moves")
-        for time in SQUARE_TIMES:
-            prefix = "r=" if time.startswith("r=") else ""
-            value = float(time[len(prefix):-1]) + HALF_PERIOD_NS
-            words[words.index(time)] = f"{prefix}{value:.6g}n"
-        lines[index] = " ".join(words).replace(" ( ", "(").replace(" )", ")")
-        moved += 1
-    if moved != 2:
-        raise StudyError(f"found {moved} input sources, not Vip and Vin")
-    return "\n".join(lines) + "\n"
-
-
 def decision_delays(t, ck, ckb, out, vdd, start):
     """Delay from each rising crossing of ck - ckb after start to the next crossing of out through vdd/2,
     for every period; a period whose output does not change fails."""
@@ -107,12 +79,11 @@ def decision_delays(t, ck, ckb, out, vdd, start):
 
 def run_timing(run_dir):
     run_dir.mkdir(parents=True, exist_ok=True)
-    deck_file = run_dir / "edge_sampler_late.cir"
-    deck_file.write_text(late_square((simulate.ROOT / bench_datapath.SAMPLER_DECK).read_text()))
-    simulate.run_deck(deck_file, run_dir)
+    # The bench's square wave changes midway between decisions, so every decision sees the full 10 mV
+    simulate.run_deck(simulate.ROOT / bench_datapath.SAMPLER_DECK, run_dir)
     t, (vdd, ck, ckb, out) = bench_datapath.read_columns(run_dir / "edge_sampler.dat",
                                                           ["v(vdd)", "v(ckn)", "v(ckp)", "v(edge)"])
-    delays = decision_delays(t, ck, ckb, out, np.median(vdd), bench_datapath.SAMPLER_SQUARE + HALF_PERIOD_NS * 1e-9)
+    delays = decision_delays(t, ck, ckb, out, np.median(vdd), bench_datapath.SAMPLER_SQUARE)
     return {"sampler_decision_ps": float(np.max(delays)) * 1e12,
             "sampler_decision_spread_ps": float(np.ptp(delays)) * 1e12}
 
@@ -126,7 +97,7 @@ def run_block(block_text, run_dir):
     deck_file = run_dir / "edge_sampler_seeded.cir"
     deck_file.write_text(bench_datapath.seeded_deck((simulate.ROOT / bench_datapath.SAMPLER_DECK).read_text(),
                                                    block_file))
-    return bench_datapath.run_sampler(deck_file, run_dir)
+    return bench_datapath.run_sampler(deck_file, run_dir, window=False)
 
 
 def run_mux(drive_high, drive_swing, run_dir):

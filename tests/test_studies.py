@@ -554,20 +554,6 @@ def test_garbled_shifts_fail(words):
         sampler_offset.parse_shifts(words)
 
 
-def test_late_square_moves_the_square_wave_half_a_tank_period():
-    deck = (Path(__file__).resolve().parent.parent / "benches" / "edge_sampler.cir").read_text()
-    sources = [line for line in sampler_offset.late_square(deck).splitlines() if line.startswith(("Vip ", "Vin "))]
-    assert len(sources) == 2
-    assert "8.5n -8m 8.59375n -8m 8.5975n 5m 8.71875n 5m" in sources[0]
-    assert sources[0].endswith("r=8.5975n)")
-    assert "4.5n 8m" in sources[0] and "8.53125n" not in sources[0]
-
-
-def test_late_square_refuses_another_square_wave():
-    with pytest.raises(sampler_offset.StudyError):
-        sampler_offset.late_square("title\nVip in_ps cm pwl(0 -8m 8.5n -8m 8.6n 5m)\nVin in_ns cm pwl(0 8m)\n")
-
-
 def square_output(delay, periods=8, skip=None):
     t = np.arange(0.0, periods * 125e-12, 0.25e-12)
     ck = np.sin(2 * np.pi * 8e9 * t - np.pi / 2)
