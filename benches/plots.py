@@ -75,11 +75,12 @@ def training_trace(trace_path, png_path, title="training"):
     plt.close(figure)
 
 
-def statistical_eye(responses_path, tap_code, even_odd_s, png_path, title):
+def statistical_eye(responses_path, tap_code, even_odd_s, unit_interval, png_path, title):
     """Error-rate contours of the statistical eye and its bathtub at the zero threshold."""
     table = statistical.read_table(responses_path, [f"tap{tap_code}", "a1", "a2"])
-    eye = statistical.statistical_eye(table[f"tap{tap_code}"], [table["a1"], table["a2"]], even_odd_s)
-    phases = eye.phases / statistical.UNIT_INTERVAL
+    eye = statistical.statistical_eye(table[f"tap{tap_code}"], [table["a1"], table["a2"]], even_odd_s,
+                                      unit_interval=unit_interval)
+    phases = eye.phases / unit_interval
     exponent = np.log10(np.clip(eye.ber, 1e-30, 1))
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
@@ -125,19 +126,21 @@ def main(argv):
     training_trace(traces[0], out / f"training_trace_{args.corner}.png", f"training on the model, {args.corner}")
     figures = read_figures(run / "command.log")
     statistical_eye(run / "model" / "far_responses.txt", int(figures["tap_code"]), 1e-12 * figures["even_odd_ps"],
-                    out / f"statistical_eye_{args.corner}.png", f"statistical eye, {args.corner}")
+                    1e-12 * figures["model_unit_interval_ps"], out / f"statistical_eye_{args.corner}.png",
+                    f"statistical eye, {args.corner}")
 
 
 def read_figures(path):
-    """Figures printed as 'name = number' in a bench's log; a name printed twice fails."""
+    """Figures printed as 'name = number' in a bench's log; a name printed twice with two values fails."""
     figures = {}
     for line in Path(path).read_text().splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if match:
-            if match.group(1) in figures:
-                raise ValueError(f"{path} prints {match.group(1)} twice")
+            # The chain step hands on the tuning step's vtune, so a figure may be printed twice alike
+            if match.group(1) in figures and figures[match.group(1)] != float(match.group(2)):
+                raise ValueError(f"{path} prints {match.group(1)} twice with two values")
             figures[match.group(1)] = float(match.group(2))
-    for name in ("tap_code", "even_odd_ps"):
+    for name in ("tap_code", "even_odd_ps", "model_unit_interval_ps"):
         if name not in figures:
             raise ValueError(f"{path} prints no {name}")
     return figures

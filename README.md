@@ -150,7 +150,8 @@ and then the other. A sample of 1 at the rising edge means the data is early, so
 moves the code up by one on a majority of ones and down otherwise. The loop keeps a signed offset from
 its start code, clamped at 18 codes for A and 8 for B, and drives (start + offset) mod 128. It locks
 when its last eight reversals lie on two adjacent codes and one of them averaged at least 24 of 32
-votes. A starts from its reset code and B from A's lock plus 16 codes (half a tank period). A loop
+votes, or on the centre of three codes when they straddle it and both outer codes averaged at least 24
+of 32 (a flip at a whole code). A starts from its reset code and B from A's lock plus 16 codes (half a tank period). A loop
 that reaches its clamp with both rotations, or that passes 128 steps, sets its time-out flag and
 returns to its reset code. PRBS is then sent again, never rotated.
 
@@ -185,17 +186,18 @@ One synchronous port on the logic clock, with registered read data (doc/register
 | 0x0 | control | 0 | train: writing 1 starts training, reads 1 while the sequencer trains | 0 | write 1 to start, read busy |
 | | | 1 | prbs31: PRBS31 when 1, PRBS7 when 0 | 0 | read/write |
 | | | 2 | check: the PRBS checker runs while 1 and is held clear while 0 | 0 | read/write |
-| 0x1 | code_a | 6:0 | code in use by interpolator A; a write sets it a cycle later, and is dropped while training and in the cycle after a train write | 92 | read/write |
-| 0x2 | code_b | 6:0 | code in use by interpolator B; a write sets it a cycle later, and is dropped while training and in the cycle after a train write | 108 | read/write |
+| 0x1 | code_a | 6:0 | code in use by interpolator A | 92 | read/write |
+| 0x2 | code_b | 6:0 | code in use by interpolator B | 108 | read/write |
 | 0x3 | reset_code_a | 6:0 | stream A's reset code; B's reset code is this plus 16 | 92 | read/write |
 | 0x4 | tap | 3:0 | driver tap weight | 0 | read/write |
 | 0x5 | status | 0, 1 | locked_a, locked_b | 0 | read only |
 | | | 2, 3 | timed_out_a, timed_out_b | 0 | read only |
 | | | 6:4 | rotation_a, the rotation of A's lock | 0 | read only |
 | | | 10:8 | rotation_b, the rotation of B's lock | 0 | read only |
+| | | 11 | no_pattern: the selected checker has received a run of ORDER zeros since check was set | 0 | read only |
 | 0x6 | steps | 7:0, 15:8 | steps of A's and B's last training, scans and retries included | 0 | read only |
-| 0x7 | errors_low | 15:0 | PRBS checker error count, bits 15:0 | 0 | read only |
-| 0x8 | errors_high | 15:0 | PRBS checker error count, bits 31:16 (saturates) | 0 | read only |
+| 0x7 | errors_low | 15:0 | PRBS checker error count, bits 15:0, from the copy taken as this address is presented | 0 | read only |
+| 0x8 | errors_high | 15:0 | PRBS checker error count, bits 31:16, from the same copy (saturates) | 0 | read only |
 
 ## Sign-off
 

@@ -9,7 +9,7 @@ The training sequencer (training_sequencer) trains stream A from its reset code 
 - The loop keeps a signed offset from its start code, clamped at 18 codes for A and 8 for B, and drives (start + offset) mod 128.
 - At the start code it scans the eight rotations and finds r1, where the majority changes from 0 to 1 as r rises. It tries r1 + 1 first and r1 second. No change in the scan is a time-out.
 - A vote that would take the offset past its clamp ends the try. The second try ending that way, or a 129th step (scan steps included), is a time-out: the time-out flag is set and the code returns to the reset code (A's reset code, or A's reset code + 16 for B).
-- The loop locks when its last eight reversals lie on two adjacent codes and the votes on one of the two codes average at least 24 of 32 in their own direction. Votes without timing alternate only by chance, and their average over four votes never reaches 24 of 32.
+- The loop locks when its last eight reversals lie on two adjacent codes and the votes on one of the two codes average at least 24 of 32 in their own direction. It also locks on the centre of three codes when the reversals straddle it and both outer codes average at least 24 of 32, which a flip at a whole code needs (note on the training lock at a whole-code flip). Votes without timing alternate only by chance, and their average over four votes never reaches 24 of 32.
 - In a locking window the reversals alternate between the two codes, so each code holds four votes. The lock code is the weaker of the two, which is the one nearer the flip.
 - The rule runs over the 19 cycles from DECIDE to CHECK, one reversal a cycle, and the code port is registered, so the next code of a step reaches the port 19 cycles (9.5 ns) after the step_done pulse, 18 cycles later than when the rule took one cycle.
 
@@ -19,9 +19,9 @@ The first rotation tried (r1 + 1) puts the nearest rising crossing above the sta
 
 ## Bench
 
-tb/tb_training.sv closes both loops around a case file through tb/training_channel.sv, which rebuilds each stream's word from the stage outputs, finds its rotation, and draws one vote a word from the case entry at the code of two words earlier, returned two words later. A bench moves a stream's timing by reading entry code - s. benches/logic_bench.py runs it with the reset test (tb/tb_reset.sv) and the datapath bench (tb/tb_lane_logic.sv), and benches/training.py runs a single training for the lane bench.
+tb/tb_training.sv closes both loops around a case file through tb/training_channel.sv, which rebuilds each stream's word from the stage outputs, finds its rotation, and draws one vote a word from the case entry at the code of two words earlier, returned one or two words later by read position, as the hardware does (note on the training lock at a whole-code flip, section Loop delay of the channel). A bench moves a stream's timing by reading entry code - s. benches/logic_bench.py runs it with the reset test (tb/tb_reset.sv) and the datapath bench (tb/tb_lane_logic.sv), and benches/training.py runs a single training for the lane bench.
 
-Every lock is checked for a code within one code of the flip of the position it reads, a code inside its span, a rotation equal to the one found on the streams, and B - A within 16 plus or minus 3 codes. Every time-out is checked for its flag, no lock, and the code back at its reset value.
+Every lock is checked for a code nearest the flip of the position it reads (0.501 codes allowed), a code inside its span, a rotation equal to the one found on the streams, and B - A within 16 plus or minus 3 codes. Every time-out is checked for its flag, no lock, and the code back at its reset value.
 
 | case | timing | expected | result on the synthetic case (A, B) |
 |---|---|---|---|
