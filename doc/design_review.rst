@@ -236,3 +236,118 @@ figures.
        base tails (schematic): least step 3.23, 3.23 and 0.54 ps at the typical, slow and fast
        corners, against -1.18 ps at the fast corner before. The
        crossed corners, run before these changes, are in the document "Crossed corners".
+
+Third round
+-----------
+
+After the logic, the model and the flow landed, the benches, the RTL, the model and its measurement
+code were read again, and a clean-clone sign-off was run with nothing shared between benches. The
+cases below come from that reading and from the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R21
+     - The sign-off rested on a store of step results in the build tree. The lane, blocks and clock
+       benches of a corner took each other's steps from it, a planted fault's copy took every step
+       that the fault did not reach from the clean run, and the store's key left out the kit's model
+       files.
+     - blocker
+     - The store is gone. Each step runs in a process of its own once the steps whose figures it reads
+       have passed, and each bench runs, at each corner, only the steps behind its own rows there.
+       The lane bench carries the capture, training, model-lock and scan rows, because it runs the
+       chain, the model and the training itself. The blocks bench runs the tank alone at the typical
+       and fast corners. The logic bench and the training compile the RTL into their own run folders.
+     - tests/test_codat_bench.py. The clock bench run twice at the slow corner from empty folders
+       printed the same figures. Clean-clone CI run (README, Results).
+   * - R22
+     - The far-end eye labelled each UI by its own sign, so a crossed bit still read as an open eye.
+     - major
+     - Each UI is labelled by the bit sent at the latency of the PRBS comparison, and the model's eye
+       is folded with the same labels (note on the far-end eye labels).
+     - tests/test_measure.py and tests/test_lane.py, with one crossed bit whose height comes out
+       negative.
+   * - R23
+     - model_agreement compared two superposed eyes, so the statistical eye was compared with nothing.
+       The model's UI was a constant 62.5 ps and the aggressors' level and edge were typed twice.
+     - major
+     - The lane prints the model's peak-distortion eye of the same pulses and crosstalk pulses beside
+       the agreement, and the project row model_peak_distortion holds it at or below the superposed
+       eye. The model's UI is the pulse deck's measured period, and the aggressors' level, edge and
+       common mode are defined once in channel/aggressors.py (notes on the peak-distortion bound and
+       the model's tap search).
+     - tests/test_statistical.py (the two limits meet with few cursors, known peak distortion);
+       lane bench at every corner.
+   * - R24
+     - The PRBS checker counted no error on an all-zero input.
+     - major
+     - A sticky no_pattern status bit is set by a run of ORDER zeros at a word boundary.
+     - Logic bench case with the loopback tied low.
+   * - R25
+     - The 32-bit error count was read in two halves with nothing holding the upper half.
+     - major
+     - Both halves are read from one copy, taken as the address turns to errors_low.
+     - Logic bench case with a carry between the two reads.
+   * - R26
+     - Every flip of the logic bench's model case lay at a half code, so a weakened lock rule passed.
+     - major
+     - Cases with the flip at a whole code and at a fifth of a code, alternating votes of 0.6 and 0.4
+       (time-out at exactly 128 steps) and 0.8 and 0.2 (lock), stuck cases ending at exactly 8 steps,
+       and the channel's loop delay of the hardware. The whole-code flip exposed a lock rule that timed
+       out in 12 of 24 trainings, and the loop now also locks on the centre of three codes (note on the
+       training lock at a whole-code flip).
+     - Logic bench (38 cases); the planted fault clamp_on_wrapped_code still caught.
+   * - R27
+     - The flow's constraints carried no clock uncertainty.
+     - major
+     - Clock uncertainty from the divider and converter's duty error, quadrature error and period
+       jitter at each corner (note on the logic through the stock flow). Setup stayed positive, so the
+       word logic stays on its clock.
+     - Flow bench rows setup_slack, hold_slack and route_violations with the uncertainty in place.
+   * - R28
+     - An empty one-hot training state kept busy high for ever.
+     - major
+     - An empty state returns home with the time-out flag set, and an 8192-word watchdog in the
+       sequencer sends both loops home.
+     - Logic bench case that forces the empty state.
+   * - R29
+     - Benches carried on after a failure with default levels, a default tap or a tuning of their own,
+       the pad decks' data skew had no bound, and Sparse 1.3 reruns were recorded only on stderr.
+     - major
+     - A step whose input failed does not run. The pad decks take the retimer's levels from a short
+       retimer deck and raise without them, training raises without the model's tap, the chain and the
+       interpolator sweep raise without their tuning, the data skew is bounded at 6 ps, and the
+       chain's Sparse 1.3 reruns are printed as chain_sparse_reruns and chain_scan_sparse_reruns.
+     - tests/test_codat_bench.py, tests/test_bench_driver.py, tests/test_chain.py,
+       tests/test_bench_interpolator.py, tests/test_training.py.
+   * - R30
+     - The lock error was folded with no rotation, status kept B's flags through A's training, a train
+       write rewrote the mode bits, the reset code was written twice and the counter saturation bench
+       ran only under pytest.
+     - minor
+     - The unfolded lock error and the periods it was folded by are printed beside the row figure.
+       Training clears both loops' flags, train leaves the mode bits alone, the reset code is the one
+       parameter RESET_CODE_A of lane_logic, and the saturation bench runs in the logic bench.
+     - Logic bench (case error_count_saturation); lane bench training figures.
+   * - R31
+     - With passives against transistors the tank misses 8.0 GHz.
+     - major
+     - A banded tank, not built yet.
+     - Pending (tank_crossed_passives).
+   * - R32
+     - The tank and every tail hang on the raw supply.
+     - major
+     - A tank regulator with a reference that is not a divider of vdd, not built yet.
+     - Pending (supply_ripple_tank).
+   * - R33
+     - Even-odd stays above 3 ps before trim.
+     - major (beyond the specification)
+     - A duty trim at the driver, not built yet. The row even_odd is out of reach after three attempts
+       and is printed unmet with its best figure.
+     - Pending (even_odd).
