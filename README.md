@@ -218,31 +218,39 @@ SIGNOFF FAIL codat (not signed off): 2 passed; failed: spec; not applicable: log
 Its spec check failed on the two rows that the CI run leaves open, even_odd (3.98 ps) and divider_swing
 (0.302 V), which a release does not excuse, and its four planted faults were caught.
 
-| bench | what it runs |
-|---|---|
-| blocks | tank, divider, interpolator (128 codes on the transistor tank and divider), mux4, retimer, edge sampler, driver on the lane-loaded tank (tuning, even-odd, seeds), chain deck (captured flips, capture timing, retimer levels), pad swing at the retimer's levels, statistical model (pad pulses at 16 tap codes, channel steps, statistical eye, tap choice), training of the RTL on the corner's timing model, vote scan at the trained codes |
-| lane | the blocks bench's steps that the lane needs (tank, divider, interpolator, chain, driver, swing, model, training), then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, in two segments of 500 compared bits run side by side from reset (note on the lane run in two segments), with the logic's stream delay taken from the routed timing in flow/stream_delay.txt, and the model's eye of the same bits |
-| clock | the clock path alone: tank, divider and the 128-code interpolator sweep |
-| logic | the training bench around the slow-corner model case (25 cases), the reset test, the PRBS datapath bench and the interpolator decoder bench, in Icarus, with no corners |
-| flow | the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, on eight cores), then its worst setup and hold slack at the slow and fast corners with a 5 % derate and the detailed router's violations, and the stream clock-to-output against flow/stream_delay.txt (note on the logic through the stock flow) |
+Benches share no results. Each bench computes, at each corner, what its own rows need there, from the
+corner's header and cell netlist, and nothing is read from another bench or an earlier run. Its steps
+run in processes of their own, each as soon as the steps whose figures it reads have passed, and a step
+whose input failed does not run, so the bench fails with the step named. Inside a step, independent
+ngspice runs go three at a time (CODAT_WORKERS), each in a folder of its own. Steps off the lane's
+path from the divider to the lane deck, and the blocks and clock benches, run at a lower priority, so
+that the lane decks keep the cores. Each step prints its CPU seconds (its own and those of the
+simulators that it started).
 
-Every bench step runs through a store in the build tree (`build/steps`, benches/steps.py). An entry is
-kept under a key of the benches' code, the RTL, the corner's header and the study settings (and the
-model's and the channel's code and the routed stream delays for the steps that read them), and it records the figures that the step
-read, the decks and project files that it ran and each subcircuit of the cell netlist that its decks
-reach. A step whose recorded inputs are all unchanged is taken from the store, and it prints
-`step_reused_NAME = 1` with no CPU seconds of its own. A step runs under a lock of its key, so the lane
-and clock benches at a corner wait for the blocks bench's step, or it for theirs, and the three benches
-share one simulation of each step. A planted fault reruns only the steps that it reaches. Inside a
-step, independent ngspice runs go three at a time (CODAT_WORKERS), each in a folder of its own.
+| bench | corners | what it runs |
+|---|---|---|
+| lane | tt, ss, ff | tank tuning for the chain deck, divider, interpolator (128 codes on the transistor tank and divider), driver on the lane-loaded tank (tuning and the stated even-odd cases), retimer levels deck, statistical model (pad pulses at a few tap codes, channel steps, statistical eye, tap choice), chain deck (captured flips, capture timing), training of the RTL on the corner's timing model, then the whole transistor lane with PRBS7 through pads and channel on the trained codes and the model's tap, in two segments of 500 compared bits run side by side from reset (note on the lane run in two segments), with the logic's stream delay taken from the routed timing in flow/stream_delay.txt, the model's eye and peak-distortion eye of the same bits, and beside the lane deck the vote scan at the trained codes and two codes either side and the mux4, retimer, edge sampler and converter decks |
+| blocks | ss | tank, driver on the lane-loaded tank (tuning, even-odd, seeds), retimer levels deck, pad swing, statistical model, divider and interpolator |
+| blocks | tt, ff | tank |
+| clock | tt, ss, ff | divider and the 128-code interpolator sweep |
+| logic | none | the training bench around the slow-corner model case and its variants (38 cases with the reset test, the PRBS datapath bench, the counter saturation bench and the interpolator decoder bench), in Icarus, compiled into its own run folder |
+| flow | none | the logic through the kit's stock OpenROAD flow (flow/config.mk, flow/constraint.sdc, on eight cores), then its worst setup and hold slack at the slow and fast corners with a 5 % derate and the detailed router's violations, and the stream clock-to-output against flow/stream_delay.txt (note on the logic through the stock flow) |
+
+The model's path at the slow corner is short (tuning, driver, retimer levels, pad pulses, channel steps
+and the statistical eye), because a planted fault on a model row reruns the whole blocks bench there.
+The pad decks take the retimer's levels from a short retimer deck (note on the retimer levels deck), and
+the model simulates the pad pulses at codes 0, 5, 10 and 15 and then the chosen code and its
+neighbours exactly (note on the model's tap search).
 
 The project's own configuration adds rows beside the locked ones: divider_swing (least divider output
 swing, at least 0.33 V), interpolator_monotonic (no negative step over the 128 codes) and
 interpolator_step_clock_path (largest step at most 8 ps at the slow corner) on the clock bench;
 capture_timing (least setup or hold of the capture flip-flops, at least 25 ps), training_lock_a and
 training_lock_b (each loop locks on the model), model_lock_a and model_lock_b (the RTL's lock within 2
-codes of the chain's captured flip, modulo one tank period, which is 32 codes), and scan_flip_a and
-scan_flip_b (the captured votes change sign within one code of the trained code) on the blocks bench.
+codes of the chain's captured flip, modulo one tank period, which is 32 codes), scan_flip_a and
+scan_flip_b (the captured votes change sign within one code of the trained code) and
+model_peak_distortion (the model's eye of the lane's bits at or above its peak-distortion eye) on the
+lane bench; and stream_delay_current on the flow bench.
 
 Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 
