@@ -24,49 +24,62 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 
 ## Results
 
-The figures are from the sign-off run on a clean clone of commit 1d4cc40 on 2026-12-21
-(`bash .ci/run`, 4937 s of wall time, exit 0). Its last line was "SIGNOFF OPEN codat (not signed
-off)": every failing item stands on signoff/pending, and the four planted faults were caught. Each row
-says whether its figure comes from schematic (transistor) simulation in ngspice with estimated wire
-loads or from the statistical model, which is built from the same run's block simulations. Nothing is
-extracted from a layout. The trained codes come from the RTL on the timing model of the same run, and
-the tap code from the statistical model.
+The figures are from the CI run on a clean clone of commit b76aedc on 2026-12-21 (`bash .ci/run` with
+an empty HOME and the stock ngspice, 5569 s of wall time, exit 0). Its last line was "SIGNOFF OPEN
+codat (not signed off)": 31 of 33 spec items passed, the two that did not (even_odd and
+divider_swing) stand on signoff/pending, and the four planted faults were caught. No bench read a
+result of another bench or of an earlier run. Each row says whether its figure comes from schematic
+(transistor) simulation in ngspice with estimated wire loads or from the statistical model, which is
+built from the same bench's block simulations at the same corner. Nothing is extracted from a layout.
+The trained codes come from the RTL on the timing model of the lane bench, and the tap code from that
+bench's statistical model. A dash marks a corner where no row stands and the bench runs nothing for it.
 
 | row | limit | typical | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1056 bits | 0 in 1056 bits | 0 in 1056 bits | schematic | lane |
-| far-end eye height, aggressors on, fixed-rate fold | at least 60 mV (slow) | 223 mV | 175 mV | 264 mV | schematic | lane |
-| far-end eye width, aggressors on, fixed-rate fold | at least 0.55 UI (slow) | 0.93 UI | 0.93 UI | 0.93 UI | schematic | lane |
-| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.07 pJ/bit | 0.76 pJ/bit | 1.47 pJ/bit | schematic | lane |
-| model against transistors, eye height of the same bits | within 20 % | +1.3 % | +1.3 % | +3.4 % | model and schematic | lane |
-| statistical eye width at 1e-12, aggressors on | at least 0.40 UI (slow) | 0.792 UI | 0.776 UI | 0.808 UI | model | blocks |
-| statistical eye height at 1e-12, aggressors on |  | 198 mV | 148 mV | 239 mV | model | blocks |
-| eye height lost to crosstalk (stretch) | at most 15 % (slow) | 3.0 % | 4.3 % | 2.4 % | model | blocks |
-| tap code chosen by the model |  | 15 | 15 | 14 | model | blocks |
-| pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | 0.573 | 0.472 | 0.625 | schematic | blocks |
-| even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.37 ps | 3.98 ps | 2.86 ps | schematic | blocks |
-| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | 1.61 ps | 1.91 ps | 1.33 ps | schematic | blocks |
-| interpolator largest step | at most 8 ps (slow) | 5.77 ps | 4.51 ps | 6.41 ps | schematic | blocks |
-| interpolator range | at least 125 ps (slow) | 494 ps | 495 ps | 499 ps | schematic | blocks |
+| far-end eye height, aggressors on, fixed-rate fold, labelled by the bits sent | at least 60 mV (slow) | 223 mV | 175 mV | 269 mV | schematic | lane |
+| far-end eye width, same fold | at least 0.55 UI (slow) | 0.93 UI | 0.91 UI | 0.93 UI | schematic | lane |
+| energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.07 pJ/bit | 0.76 pJ/bit | 1.46 pJ/bit | schematic | lane |
+| model against transistors, eye height of the same bits | within 20 % | +1.2 % | +1.2 % | +3.1 % | model and schematic | lane |
+| model eye of the same bits above its peak-distortion eye (project row) | at least 0 mV | 25.8 mV | 26.0 mV | 36.2 mV | model | lane |
+| statistical eye width at 1e-12, aggressors on | at least 0.40 UI (slow) | 0.795 UI | 0.778 UI | 0.804 UI | model | blocks (slow), lane |
+| statistical eye height at 1e-12, aggressors on |  | 197 mV | 148 mV | 238 mV | model | blocks (slow), lane |
+| eye height lost to crosstalk (stretch) | at most 15 % (slow) | 3.1 % | 4.3 % | 2.5 % | model | blocks (slow), lane |
+| tap code chosen by the model |  | 15 | 15 | 13 | model | lane |
+| pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | - | 0.472 | - | schematic | blocks |
+| even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.37 ps | 3.98 ps | 2.86 ps | schematic | blocks (slow), lane |
+| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | - | 1.91 ps | - | schematic | blocks |
+| interpolator largest step | at most 8 ps (slow) | 5.77 ps | 4.51 ps | 6.41 ps | schematic | blocks (slow), clock |
+| interpolator range | at least 125 ps (slow) | 494 ps | 495 ps | 499 ps | schematic | blocks (slow), clock |
 | tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | schematic | blocks |
-| interpolator least step (project row) | at least 0 ps | 3.23 ps | 3.23 ps | 0.54 ps | schematic | blocks |
-| divider swing (project row) | at least 0.33 V | 0.377 V | 0.302 V | 0.423 V | schematic | blocks |
-| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.3 ps | 50.3 ps | 56.2 ps | schematic | blocks |
-| RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | model of the schematic | blocks |
-| captured votes change sign at the trained code, A and B (project rows) | within 1 code | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 | schematic | blocks |
+| interpolator least step (project row) | at least 0 ps | 3.23 ps | 3.23 ps | 0.54 ps | schematic | clock |
+| divider swing (project row) | at least 0.33 V | 0.377 V | 0.302 V | 0.423 V | schematic | clock |
+| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.3 ps | 50.3 ps | 56.2 ps | schematic | lane |
+| RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | model of the schematic | lane |
+| captured votes change sign at the trained code, A and B (project rows) | within 1 code | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 | schematic | lane |
 
 The statistical eye is an estimate at 1e-12, with 0.5 ps rms Gaussian jitter on the tank, 1 mV rms
-Gaussian noise at the far end, and the even-odd difference of the same run as a dual-Dirac (the model
-description). A short transistor run proves no low error rate: the lane compares 1056 bits in two
+Gaussian noise at the far end, and the even-odd difference of the same bench as a dual-Dirac (the model
+description). Its unit interval is the period that the pulse deck measured at the corner, 62.25, 62.32
+and 62.20 ps at the typical, slow and fast corners, because the driver step's tank runs 0.3 to 0.5 %
+fast of the lane's. A short transistor run proves no low error rate: the lane compares 1056 bits in two
 segments of 528, and ngspice's devices carry no noise in a transient.
 
-The model's eye of the lane's own bits lies 1.3, 1.3 and 3.4 % above the transistor eye at the
-typical, slow and fast corners, with an rms waveform difference of 5.1, 3.7 and 10.3 mV.
+The model's eye of the lane's own bits lies 1.2, 1.2 and 3.1 % above the transistor eye at the typical,
+slow and fast corners. Beside it the lane prints the model's peak-distortion eye (the statistical eye
+at vanishing noise and jitter, the worst case over every pattern of the cursors and crosstalk
+cursors) of the same pulses: 200, 151 and 240 mV, 26 to 36 mV below the model's eye of the bits that
+were sent, because 1056 bits of PRBS7 with uncorrelated aggressors never line up the worst pattern.
+The statistical height at 1e-12 (197, 148 and 238 mV) lies close to the peak-distortion height, since
+about a hundred cursors and two aggressors make the worst patterns rarer than 1e-12 and the noise and
+jitter take little at that rate. So the statistical eye sits 11 to 16 % below the transistor eye for
+the reason that the peak-distortion eye does, the patterns that a short run never sends (note on the
+peak-distortion bound).
 
-The routed logic (flow bench, same run) meets setup by 4.58 ps at the slow corner and hold by 12.01
-ps at the fast corner, both with a 5 % derate, with no route violation. Its stream clock-to-output is
-311.24 ps (slow, latest) and 140.33 ps (fast, earliest), the delays that the lane's cosimulation took
-from flow/stream_delay.txt.
+The routed logic (flow bench, same run) meets setup by 1.73 ps at the slow corner and hold by 18.88 ps
+at the fast corner, both with a 5 % derate and with the clock uncertainty of the divider and
+converter in place, with no route violation. Its stream clock-to-output is 307.98 ps (slow, latest)
+and 136.34 ps (fast, earliest), the delays that the lane's cosimulation took from flow/stream_delay.txt.
 
 Training in the same run (RTL on the timing model, read slot 0, seed 1), and the chain deck:
 
@@ -74,10 +87,13 @@ Training in the same run (RTL on the timing model, read slot 0, seed 1), and the
 |---|---|---|---|
 | captured flip A, B (chain deck) | 83.5, 98.5 | 105.5, 121.5 | 89.5, 109.5 |
 | trained codes A, B | 83, 98 | 105, 121 | 89, 109 |
-| tap code written and read back | 15 | 15 | 14 |
+| lock error A, B, unfolded (whole tank periods folded) | -0.5, -0.5 (0) | -0.5, -0.5 (0) | -0.5, -0.5 (0) |
+| tap code written and read back | 15 | 15 | 13 |
 | tank of the chain deck | 8.024 GHz | 8.022 GHz | 8.027 GHz |
-| lane bit rate (fitted clock) | 15.96 Gb/s | 15.97 Gb/s | 15.96 Gb/s |
-| tank timing error against the fitted clock, peak to peak | 1.79 ps | 1.43 ps | 2.01 ps |
+| lane bit rate (fitted clock) | 15.96 Gb/s | 15.97 Gb/s | 15.97 Gb/s |
+| tank timing error against the fitted clock, peak to peak | 1.78 ps | 1.41 ps | 2.02 ps |
+| lane settled (of 150 settling bits) | 112 bits | 100 bits | 112 bits |
+| chain and vote-scan decks run again on Sparse 1.3 | 0 | 0 | 0 |
 
 At the fast corner B's flip lies 20 codes above A's, against the plan's 16 plus or minus 3, and B's
 8-code search still reaches it.
@@ -261,35 +277,44 @@ Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 | interpolator_unit_resistor | one unit resistor of the interpolator's step weights written as 4.89 kohm instead of 48.9 kohm, so step line s15 carries about ten units | interpolator_step_clock_path on the clock bench at the slow corner |
 | fast_corner_liberty | the flow's fast-corner Liberty list (FAST_LIB_FILES) copied from the slow corner's line, so the flow repairs hold at the slow corner only | hold_slack on the flow bench, which times the fast corner on the kit's own list |
 
-CPU seconds of each step in the sign-off run of commit 1d4cc40, counted by the bench that ran it (the
-other benches at the corner took it from the step store), with every bench and corner side by side on
-8 cores and the flow bench beside them.
+CPU seconds of each step in the CI run of commit b76aedc, with every bench and corner side by side on
+8 cores, the flow bench beside them, and nothing shared. A dash is a corner where the bench does not
+run the step.
 
-| step | typical | slow | fast | bench |
+| step | bench | typical | slow | fast |
 |---|---|---|---|---|
-| tank | 126 | 123 | 127 | lane |
-| tank tuning for the chain deck | 330 | 332 | 361 | blocks |
-| divider and converters | 283 | 283 | 277 | lane |
-| interpolator, 128 codes on the tank and divider, in two halves | 625 | 603 | 628 | lane |
-| mux4, retimer, edge sampler, converter | 295 | 286 | 295 | blocks |
-| driver on the loaded tank (tuning, even-odd, seeds) | 460 | 439 | 486 | blocks |
-| chain deck (locate and flip runs) | 452 | 349 | 359 | lane |
-| pad swing points | 170 | 118 | 107 | blocks |
-| model (pad pulses at 16 tap codes, channel steps, statistical eyes) | 567 | 555 | 569 | blocks |
-| training on the model (Icarus) | 3 | 1 | 4 | blocks |
-| vote scan | 1116 | 930 | 1057 | blocks |
-| lane, two segments of 680 bits side by side | 2893 | 2680 | 2827 | lane |
+| tank tuning for the chain deck | lane | 405 | 412 | 439 |
+| divider and converters | lane | 359 | 362 | 364 |
+| interpolator, 128 codes on the tank and divider, in two halves | lane | 627 | 637 | 636 |
+| driver on the loaded tank (tuning and stated even-odd cases) | lane | 503 | 399 | 462 |
+| retimer levels deck | lane | 51 | 51 | 45 |
+| model (pad pulses at 5 to 7 tap codes, channel steps, statistical eyes) | lane | 499 | 560 | 595 |
+| chain deck (locate and flip runs) | lane | 538 | 412 | 444 |
+| training on the model (Icarus) | lane | 3 | 3 | 3 |
+| lane, two segments of 680 bits side by side | lane | 2676 | 2648 | 2771 |
+| vote scan, trained codes and two either side | lane | 757 | 612 | 667 |
+| mux4, retimer, edge sampler, converter | lane | 356 | 353 | 366 |
+| tank, both ends of the varactor range | blocks | 155 | 145 | 150 |
+| driver on the loaded tank (tuning, even-odd, seeds) | blocks | - | 585 | - |
+| divider and converters | blocks | - | 395 | - |
+| retimer levels deck | blocks | - | 51 | - |
+| pad swing points | blocks | - | 161 | - |
+| model | blocks | - | 562 | - |
+| interpolator | blocks | - | 745 | - |
+| divider and converters | clock | 383 | 395 | 401 |
+| interpolator | clock | 767 | 719 | 719 |
 
-The benches took 3382 s (56 minutes). The flow bench ran beside them at nice 10 and finished last
-(3038 s from its start, 3539 CPU seconds). The sign-off then plants each fault in a copy and runs again
-the bench that must catch it, taking the steps that the fault does not reach from the store. The
-faults took 1351 s, most of it the layout fault's flow run (hold_slack -12.44 ps), which shared the
-machine with the release run's flow. The whole CI run took 4937 s (82 minutes), 3 minutes of it tests. The earlier whole runs took 5081 s (commit b488965, flow on
-two cores and three faults), 8408 s (commit e0361ef, one lane run of 1180 bits and no step store) and
-5731 s (commit 3ff5d10, which failed at the fast corner in the converter bench, note on the converter
-bench operating point). A run of commit 0f1b7b6 was stopped after its benches had ended in an error
-(the vote scan at the slow corner stopped on KLU with the bias reference at 0.2 mA, note on the bias
-reference current).
+The tests took 6.5 minutes and the benches 3978 s (66 minutes). The lane benches began their lane decks
+31 to 35 minutes after the start and ended 57 to 61 minutes after it. The flow bench ran at nice 10 and
+ended last (3978 s, 3835 CPU seconds). The sign-off then planted each fault in a copy and ran again,
+from nothing, the bench that must catch it: the faults took 1198 s, most of it the layout fault's flow
+run (hold_slack -12.2 ps), beside the blocks bench at the slow corner for the pad capacitance fault
+(statistical eye width 0 UI) and the clock bench at the slow corner for the interpolator fault (largest
+step 21.2 ps). The whole CI run took 5569 s (93 minutes). Measured at review with the benches as
+they stood before this regrouping and nothing shared, a whole run took 140 minutes. Two runs of the
+clock bench at the slow corner from empty folders (fast ngspice build) printed the same figures, and
+the lane benches of this run printed the same figures, to the last digit at every corner, as lane runs
+of the same bench code on the fast build (note on the sign-off run time).
 
 ## Commands
 
@@ -324,10 +349,10 @@ ngspice ladder (`channel/stripline.sp`) is generated by that script.
 | doc/registers.md | the register port and the behaviour of the codes and the checker |
 | doc/notes/ | one note a design failure, with its cause and fix |
 | doc/channel_loss.png | channel insertion loss and pulse |
-| doc/eye_tt.png | far-end eye at typical from the sign-off run of commit 1514ac9, folded on the tank's crossings |
-| doc/training_trace_ss.png | code against step for A and B, training on the slow corner's model |
-| doc/interpolator_steps_ss.png | interpolator steps over 128 codes at the slow corner |
-| doc/statistical_eye_ss.png | statistical eye and bathtub at the slow corner (model estimate at 0.5 ps rms jitter and 1 mV rms noise), from the model step run again on the corner files of the lane bench run of commit a4aea16 with the settled retimer levels |
+| doc/eye_tt.png | far-end eye at typical, folded on the fixed-rate clock and labelled by the bits sent, drawn by `make plots` from the lane bench of the CI run of commit b76aedc (schematic) |
+| doc/training_trace_ss.png | code against step for A and B, training on the slow corner's model, drawn by `make plots` from the lane bench of the CI run of commit b76aedc |
+| doc/interpolator_steps_ss.png | interpolator steps over 128 codes at the slow corner, from the lane bench of the CI run of commit b76aedc (schematic) |
+| doc/statistical_eye_ss.png | statistical eye and bathtub at the slow corner (model estimate at 0.5 ps rms jitter and 1 mV rms noise), drawn by `make plots` from the lane bench's model step of the CI run of commit b76aedc |
 | doc/model.md | the statistical eye model, its equations and what it leaves out |
 | doc/wire_study.md | every wire load doubled, each row's margin at x1 and x2 (`make wire-study`) |
 | doc/crossed_corners.md | the block steps at the crossed corners (`make crossed-corners`) |

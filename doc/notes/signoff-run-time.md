@@ -32,3 +32,15 @@ The lane step was the last to end in that run, so the lane now runs its 1000 com
 ## Flow on eight cores
 
 The flow bench now runs on eight cores (note on the logic through the stock flow), and a fourth fault runs the flow once more. The CI run of commit 1d4cc40 on a clean clone took 4937 s in all: 3 minutes of tests, 3382 s (56 minutes) of benches and 1351 s of faults. The flow bench ended last among the benches, 3038 s after its start, because it runs at nice 10 and the ngspice runs take the cores first. In the faults the layout fault's flow run took most of the time, while the release run's flow shared the machine with it. The run of commit 0f1b7b6 before it, with other simulations beside it for its first hour, was stopped after its benches, whose vote scan at the slow corner had stopped on KLU (note on the chain deck solver).
+
+## Without the store
+
+The store let a bench sign off on another bench's simulations, and a planted fault's copy on the clean run's, and its key left out the kit's model files, so a stale entry could pass. It is gone. Each bench now computes, at each corner, what its own rows need there, and nothing else.
+
+- The lane bench takes the capture, training, model-lock and scan rows, because it runs the chain, the model and the training for its own deck. The vote scan (now the trained code and two codes either side) and the mux4, retimer, sampler and converter decks run beside the lane deck.
+- The blocks bench runs the tank alone at the typical and fast corners, where only the tank rows stand, and at the slow corner the tank, the driver with its seeds, the retimer levels deck, the pad swing, the model and the interpolator. The model's path there has nothing of the chain.
+- The clock bench runs the divider and the interpolator sweep, with no tank run.
+- Each step runs in a process of its own once the steps whose figures it reads have passed, so independent steps of one bench run side by side and each prints its own CPU seconds. A step whose input failed does not run.
+- In the lane bench the driver, retimer levels, model, scan and datapath steps, and the whole blocks and clock benches, run at nice 5, so that the path from the divider through the chain and training to the lane deck keeps the cores.
+
+The CI run of commit b76aedc on a clean clone took 5569 s in all (93 minutes): 6.5 minutes of tests, 3978 s of benches and 1198 s of faults. The lane benches began their lane decks 31 to 35 minutes after the start. They waited there for their model steps, which ran at nice 5 behind the clock benches' interpolator sweeps after the chain had ended, so the nice value of the lane's model step is worth moving to the lane's own path in a later run. The flow bench, at nice 10, ended last among the benches, and the layout fault's flow run took most of the fault phase. The test suite grew to 923 tests and took 6.5 minutes against 3 before, most of it in the logic bench cases that the RTL tests run in Icarus.
