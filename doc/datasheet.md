@@ -2,7 +2,7 @@
 
 CODAT is a 16 Gb/s NRZ transmitter lane for compute chiplets that link to a neighbour across an organic package. It is a pre-layout design on ASAP7 0.7 V FinFETs with predictive models. An 8 GHz LC tank gates the tails of the final 2:1 CML driver directly, and the tank's capacitance absorbs the driver's tail gates, so no clock buffer follows the oscillator. The pad runs at half rate (two 8 Gb/s streams, one on each tank phase) and the muxes at quarter rate (eight 2 Gb/s streams on quadrature 2 GHz phases). A phase interpolator places the mux windows of each 8 Gb/s stream, and the training logic sets its code from an edge sampler on that stream.
 
-The IP is delivered as hand-written SPICE subcircuits wired by one lane top, the SystemVerilog logic, the channel model that it was verified into, and the statistical eye model. No block is drawn yet. Every analog figure in this datasheet comes from schematic simulation in ngspice with estimated wire loads, or from the statistical model, and each says which. The figures are from the sign-off run of commit 1d4cc40 unless another run is named. That run ended with the verdict SIGNOFF OPEN (not signed off), because two rows were missed (see Unmet rows).
+The IP is delivered as hand-written SPICE subcircuits wired by one lane top, the SystemVerilog logic, the channel model that it was verified into, and the statistical eye model. No block is drawn yet. Every analog figure in this datasheet comes from schematic simulation in ngspice with estimated wire loads, or from the statistical model, and each says which. The figures are from the CI run of commit b76aedc on a clean clone unless another run is named, in which no bench read another bench's results. That run ended with the verdict SIGNOFF OPEN (not signed off), because two rows were missed (see Unmet rows).
 
 ## Block diagram
 
@@ -177,10 +177,10 @@ At the worst aggressor phase of the model's sweep (see Aggressor phase sweep bel
 
 ## Unmet rows
 
-Two rows were missed in the sign-off run of commit 1d4cc40. Each stands on the pending list with its reason.
+Two rows were missed in the CI run of commit b76aedc. Each stands on the pending list with its reason.
 
-- even_odd is 3.98 ps at the slow corner against at most 3 ps. Three recorded attempts ([Even-odd bit width, attempts 1 to 3](notes/even-odd-attempt-1.md)) reached 3.60 ps at best, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted. Analysis puts a rail-to-rail CMOS tank at about 3.6 ps ([Design review of the lane plan](design_review.rst), row R1), so a trim of the tail offset is the remaining fix. With 5 mV sigma of random mismatch on every transistor the row holds (even_odd_mismatch, 1.91 ps).
-- divider_swing, a project row, is 0.302 V at the slow corner against 0.33 V, which is a tenth above the 0.3 V that the interpolators and converters are designed for. Three recorded attempts ([Divider output swing at the slow corner](notes/divider-output-swing.md)) won the swing. The first made the interpolator step back at the fast corner. The second and third (45 fF with 4.4 kohm master loads and 2.04 kohm base tails) met every clock row at the three corners, but the second stopped the vote scan with a time step too small at the slow corner, a KLU failure ([Chain deck solver](notes/chain-deck-solver.md)), and the blocks bench has not run on the third, so neither is adopted.
+- even_odd is 3.98 ps at the slow corner against at most 3 ps. Three recorded attempts ([Even-odd bit width, attempts 1 to 3](notes/even-odd-attempt-1.md)) reached 3.60 ps at best, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted. Analysis puts a rail-to-rail CMOS tank at about 3.6 ps ([Design review of the lane plan](design_review.rst), row R1), so a trim of the tail offset is the remaining fix. With 5 mV sigma of random mismatch on every transistor the row holds (even_odd_mismatch, 1.91 ps). The limits file records the three attempts as out of reach, but the sign-off reads each record as a file name, and the records name the notes by title, so the run reports the row as an error rather than as out of reach.
+- divider_swing, a project row, is 0.302 V at the slow corner against 0.33 V, which is a tenth above the 0.3 V that the interpolators and converters are designed for. Three recorded attempts ([Divider output swing at the slow corner](notes/divider-output-swing.md)) won the swing. The first made the interpolator step back at the fast corner. The third (45 fF with 4.4 kohm master loads and 2.04 kohm base tails) met every clock row at the three corners and every row of the blocks bench at the slow corner that gave a figure, but its vote scan stopped with a time step too small on KLU and on Sparse 1.3 at a code step of the scan deck, so it is not adopted. The stop comes with the scan's code breakpoints, not the divider's sizes, so its fix lies in the chain bench.
 
 ## Known limitations
 
@@ -190,37 +190,37 @@ The pending list holds these items beside the unmet rows.
 - The tank runs free on the lane's supply, so supply ripple moves the bit timing, as described under Supply ripple. A regulator of the tank's own is designed and run in the ripple study, but it is not in the lane yet.
 - The fixed part of the tank capacitance is 119 to 165 fF a node against a budget of 100 fF. Both tank rows still hold. The loads on the tank and a pair that starts it take about 103 fF at the slow corner, and three recorded attempts saved at most 5.6 fF ([Tank capacitance](notes/tank-capacitance.md)), so this is out of reach.
 - The edge sampler's offset from five fixed seeds is 5.0 to 5.7 mV rms against a budget of 5 mV. A wider sampler reaches 4.13 to 4.76 mV on its own bench ([Edge sampler offset attempts](notes/sampler-offset-attempts.md)), but the blocks and lane benches have not run on it.
-- The edge sampler bench's valid window reads an output that never toggles as the whole period, and its square wave changes just after the decision. The figure gates no row.
 - With every wire doubled at the typical corner the chain deck of an earlier commit stopped on KLU, so that wire-study run has no lane. The chain bench now runs such a deck again on Sparse 1.3 ([Chain deck solver](notes/chain-deck-solver.md)), but the case has not been run again.
-- The bias reference carries 50 uA, not the 0.2 mA of its budget. A 16-fin diode gives 0.2 mA at the same gate voltage, but with it the vote scan at the slow corner stopped on KLU, and its rerun on Sparse 1.3 costs more CI time than is left ([Bias reference current](notes/divider-bias-reference.md)).
 
-The IP has no receiver, and the specification leaves a matching receiver for later work.
+The bias reference carries 50 uA, which its budget now states ([Bias reference current](notes/divider-bias-reference.md)). The edge sampler bench's square wave now changes midway between decisions, and its valid window fails a sampler that never toggles or misses a decision (109.0 ps at the slow corner). The IP has no receiver, and the specification leaves a matching receiver for later work.
 
 ## Energy
 
-Energy per bit is the lane's supply current times vdd over the bit rate of the fitted clock. It covers every transistor block of the lane, from the tank, bias and divider to the driver and edge samplers, with the kit's flip-flops. It leaves out the logic, which runs in Icarus, the code and tap lines, which are held by sources, and the aggressors' bench sources. The figures are from the lane bench of the sign-off run of commit 1d4cc40 (schematic). The specification judges the typical corner, at most 3.2 pJ/bit.
+Energy per bit is the lane's supply current times vdd over the bit rate of the fitted clock. It covers every transistor block of the lane, from the tank, bias and divider to the driver and edge samplers, with the kit's flip-flops. It leaves out the logic, which runs in Icarus, the code and tap lines, which are held by sources, and the aggressors' bench sources. The figures are from the lane bench of the CI run of commit b76aedc (schematic). The specification judges the typical corner, at most 3.2 pJ/bit.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lane supply current | 24.37 mA | 18.14 mA | 31.92 mA |
+| lane supply current | 24.37 mA | 18.14 mA | 31.77 mA |
 | bit rate of the fitted clock | 15.96 Gb/s | 15.97 Gb/s | 15.96 Gb/s |
-| energy per bit | 1.069 pJ/bit | 0.7554 pJ/bit | 1.47 pJ/bit |
+| energy per bit | 1.069 pJ/bit | 0.7554 pJ/bit | 1.463 pJ/bit |
 
 ## Statistical eye and model agreement
 
-The statistical eye figures are from the model step of the blocks bench, and the agreement figures from the lane bench, both in the sign-off run of commit 1d4cc40. The model's eye of the lane's own bits lay above the transistor eye at every corner.
+The statistical eye and agreement figures are from the lane bench of the CI run of commit b76aedc, whose model step at the slow corner gave the same figures as the blocks bench's (0.778 UI, 147.9 mV). The model's eye of the lane's own bits lay above the transistor eye at every corner, and above the model's peak-distortion eye of the same pulses.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| statistical eye width at 1e-12, aggressors on | 0.792 UI | 0.776 UI | 0.808 UI | model estimate |
-| statistical eye height at 1e-12, aggressors on | 197.5 mV | 148.5 mV | 238.9 mV | model estimate |
-| eye height lost to crosstalk | 3.044 % | 4.255 % | 2.45 % | model estimate |
-| tap code chosen | 15 | 15 | 14 | model |
-| far-end eye height of the compared bits | 223.3 mV | 175.2 mV | 264.4 mV | schematic |
-| model eye height of the same bits, above the transistor eye | 1.265 % | 1.28 % | 3.39 % | model against schematic |
-| rms difference of the far-end waveforms | 5.149 mV | 3.695 mV | 10.34 mV | model against schematic |
+| statistical eye width at 1e-12, aggressors on | 0.795 UI | 0.778 UI | 0.804 UI | model estimate |
+| statistical eye height at 1e-12, aggressors on | 196.9 mV | 147.9 mV | 238.3 mV | model estimate |
+| eye height lost to crosstalk | 3.05 % | 4.27 % | 2.46 % | model estimate |
+| tap code chosen | 15 | 15 | 13 | model |
+| unit interval of the model (pulse deck's measured period) | 62.25 ps | 62.32 ps | 62.20 ps | schematic |
+| far-end eye height of the compared bits | 223.2 mV | 175.2 mV | 268.5 mV | schematic |
+| model eye height of the same bits, above the transistor eye | 1.25 % | 1.22 % | 3.08 % | model against schematic |
+| peak-distortion eye height of the same pulses | 200.3 mV | 151.0 mV | 239.6 mV | model |
+| rms difference of the far-end waveforms | 5.12 mV | 3.69 mV | 10.28 mV | model against schematic |
 
-The agreement and its three corrections (source impedance, data drive and retimer levels) are described in [Model agreement with the transistor lane](notes/model-agreement.md).
+The agreement and its three corrections (source impedance, data drive and retimer levels) are described in [Model agreement with the transistor lane](notes/model-agreement.md), and the peak-distortion bound in [Peak-distortion bound beside the model agreement](notes/model-peak-distortion.md).
 
 ## Margins beyond the sign-off corners
 
@@ -318,6 +318,6 @@ Both aggressors' bits were moved together against the victim over one UI in step
 
 ## Logic layout
 
-The logic goes through the kit's stock OpenROAD flow on the asap7 platform (`make flow`, [Logic through the stock OpenROAD flow](notes/logic-flow.md)). In the sign-off run of commit 1d4cc40 it routed with 0 violations, with a worst setup slack of 4.58 ps at the slow corner and a worst hold slack of 12.01 ps at the fast corner, both with a 5 % derate (routed logic). The lock rule, the checker counts, the code writes and the stream registers were changed for timing (from -2752 ps). Streams 0, 1, 4 and 5 launch on the logic's falling edge and streams 2, 3, 6 and 7 through one more rising-edge stage, so every stream has a whole cycle to its launch flop. Their clock-to-output is 311.24 ps at the slow corner and 140.33 ps at the fast corner, and the lane's cosimulation takes its delay from those figures.
+The logic goes through the kit's stock OpenROAD flow on the asap7 platform (`make flow`, [Logic through the stock OpenROAD flow](notes/logic-flow.md)). In the CI run of commit b76aedc it routed with 0 violations, with a worst setup slack of 1.73 ps at the slow corner and a worst hold slack of 18.88 ps at the fast corner, both with a 5 % derate and with the clock uncertainty of the divider and converter's duty error, quadrature error and jitter in place (routed logic). The lock rule, the checker counts, the code writes and the stream registers were changed for timing (from -2752 ps). Streams 0, 1, 4 and 5 launch on the logic's falling edge and streams 2, 3, 6 and 7 through one more rising-edge stage, so every stream has a whole cycle to its launch flop. Their clock-to-output is 307.98 ps at the slow corner and 136.34 ps at the fast corner, and the lane's cosimulation takes its delay from those figures.
 
 ![Routed logic, routing layers M2 to M6, flow run on the inputs of commit 951dcaa](flow_layout.png)
