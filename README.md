@@ -176,7 +176,8 @@ gives the probability that a captured sample reads 1 at every code and read posi
 each code's phase from the interpolator bench's table, unwrapped with the divider period, and refers it
 to the flip of the captured votes in the chain deck, with 0.5 ps rms of tank jitter. The codes and
 the tap weight read back from the register block are then applied to the transistor lane. The tap
-weight is chosen by the statistical model (the widest eye at 1e-12 of the 16 codes) and written
+weight is chosen by the statistical model (the widest eye at 1e-12 of the 16 codes, estimated from
+pulses at four codes and then simulated exactly at the chosen code and its neighbours) and written
 through the register block.
 
 vtune is found from a tank run with the lane's own wire loads, so it only sets the rate. The data are
