@@ -192,7 +192,7 @@ The pending list holds these items beside the unmet rows.
 - The edge sampler's offset from five fixed seeds is 5.0 to 5.7 mV rms against a budget of 5 mV. A wider sampler reaches 4.13 to 4.76 mV on its own bench ([Edge sampler offset attempts](notes/sampler-offset-attempts.md)), but the blocks and lane benches have not run on it.
 - With every wire doubled at the typical corner the chain deck of an earlier commit stopped on KLU, so that wire-study run has no lane. The chain bench now runs such a deck again on Sparse 1.3 ([Chain deck solver](notes/chain-deck-solver.md)), but the case has not been run again.
 
-The bias reference carries 50 uA, which its budget now states ([Bias reference current](notes/divider-bias-reference.md)). The edge sampler bench's square wave now changes midway between decisions, and its valid window fails a sampler that never toggles or misses a decision (109.0 ps at the slow corner). The IP has no receiver, and the specification leaves a matching receiver for later work.
+The bias reference carries 50 uA against the first-cut budget of 0.2 mA ([Bias reference current](notes/divider-bias-reference.md)), and it no longer stands on the pending list. The edge sampler bench's square wave now changes midway between decisions, and its valid window fails a sampler that never toggles or misses a decision (109.0 ps at the slow corner). The IP has no receiver, and the specification leaves a matching receiver for later work.
 
 ## Energy
 
