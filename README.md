@@ -225,15 +225,20 @@ signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pendin
 each part of the specification not built yet.
 
 `signoff run signoff/codat.toml --release` holds the project to the release bars, under which nothing may
-be open. It was run once, on a clean clone of commit 1d4cc40 with the step store of the CI run above
-copied in (2326 s, exit 1), and its last line was:
+be open. It was run once on a second clean clone of commit b76aedc, after `make build`, with nothing in
+build/ beforehand and nothing copied in, on the fast ngspice build (FARM_NGSPICE=1), started as the CI
+run above ended (2597 s, exit 1). Its last line was:
 
 ```
 SIGNOFF FAIL codat (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-Its spec check failed on the two rows that the CI run leaves open, even_odd (3.98 ps) and divider_swing
-(0.302 V), which a release does not excuse, and its four planted faults were caught.
+Its spec check passed 31 of 33 items and its four planted faults were caught. Besides even_odd it failed
+on divider_swing (0.302 V at the slow corner against 0.33 V, a project row), whose third attempt is
+not adopted because the vote scan's deck stops at a code step (note on the divider output swing).
+even_odd (3.98 ps) failed as an error rather than standing as out of reach, because the sign-off reads
+each out-of-reach record of the limits file as a file name, and the records name the three design
+notes by title.
 
 Benches share no results. Each bench computes, at each corner, what its own rows need there, from the
 corner's header and cell netlist, and nothing is read from another bench or an earlier run. Its steps
