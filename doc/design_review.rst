@@ -265,7 +265,9 @@ cases below come from that reading and from the project's own runs.
        chain, the model and the training itself. The blocks bench runs the tank alone at the typical
        and fast corners. The logic bench and the training compile the RTL into their own run folders.
      - tests/test_codat_bench.py. The clock bench run twice at the slow corner from empty folders
-       printed the same figures. Clean-clone CI run (README, Results).
+       printed the same figures. The CI run of commit b76aedc on a clean clone took 5569 s with
+       nothing shared, and the release run on a second clean clone with nothing copied in ended
+       SIGNOFF FAIL on even_odd and divider_swing alone (README, Results and Sign-off).
    * - R22
      - The far-end eye labelled each UI by its own sign, so a crossed bit still read as an open eye.
      - major
