@@ -344,15 +344,6 @@ def tap_rank(eye, code):
     return round(eye.width_ui, 9), eye.height_v, -code
 
 
-def best_tap(responses, even_odd_s, **options):
-    """Tap code with the widest statistical eye, the taller one where widths tie, and every code's eye."""
-    eyes = {code: statistical_eye(pulse, responses.crosstalk, even_odd_s, unit_interval=responses.unit_interval,
-                                  **options)
-            for code, pulse in sorted(responses.far_pulses.items())}
-    best = max(eyes, key=lambda code: tap_rank(eyes[code], code))
-    return best, eyes
-
-
 # TAP SEARCH
 # The tap DAC is not linear in its code, so interpolated pulses only point the search, and the
 # chosen code is always one that was simulated.

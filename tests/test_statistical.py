@@ -203,13 +203,14 @@ def test_longest_run_takes_the_longest_in_either_order():
 
 # TAP CHOICE
 
-def test_best_tap_is_the_widest_in_either_order():
+def test_tap_search_takes_the_widest_in_either_order():
     narrow, wide = flat_pulse(main=0.1, post=0.05), flat_pulse(main=0.1, post=0.01)
     for pulses in ({0: narrow, 1: wide}, {0: wide, 1: narrow}):
-        responses = statistical.Responses({}, pulses, [], {}, 0.0, UI)
-        best, eyes = statistical.best_tap(responses, 0.0)
-        assert pulses[best] is wide
-        assert eyes[best].width_ui > eyes[1 - best].width_ui
+        search = statistical.search_tap(lambda codes: {code: pulses[code] for code in codes},
+                                        lambda pulse: statistical.statistical_eye(pulse, [], 0.0, unit_interval=UI),
+                                        [0, 1], [0, 1])
+        assert pulses[search.code] is wide
+        assert search.eyes[search.code].width_ui > search.eyes[1 - search.code].width_ui
 
 
 # TAP SEARCH
@@ -373,8 +374,8 @@ def test_closed_quiet_eye_prints_no_crosstalk_loss():
     import bench_model
     closed = sum(np.roll(flat_pulse(main=0.1), shift * int(UI / STEP)) for shift in range(3))
     responses = statistical.Responses({}, {0: closed}, [flat_pulse(main=0.001)] * 2, {}, 0.0, UI)
-    best, eyes = statistical.best_tap(responses, 0.0)
-    figures = bench_model.eye_figures(responses, 0.0, best, eyes)
+    eyes = {0: statistical.statistical_eye(closed, responses.crosstalk, 0.0, unit_interval=UI)}
+    figures = bench_model.eye_figures(responses, 0.0, 0, eyes)
     assert figures["stat_eye_width_ui"] == 0.0
     assert "crosstalk_height_loss_pct" not in figures
     with pytest.raises(ValueError):

@@ -64,7 +64,7 @@ The tails are gated by a rail-to-rail clock, so their current is not regulated a
 
 ## Pulse response and tap
 
-bench_driver.write_pulse_responses writes the pad pulse of a single A bit for every tap code into a text table, 32 samples a UI of the tank's own period, starting one UI before the bit. Each column is half the change of the differential pad voltage against the all-zero level, so that the pad waveform is the sum of the pulses of +1 and -1 symbols. bench_driver.best_tap_code takes those pulses and a far-end pulse of the channel with the tap off, applies each code's main and post-cursor to the channel pulse, and returns the code with the largest peak-distortion eye.
+bench_driver.pulse_responses simulates the pad pulse of a single A bit at each tap code that it is given, 32 samples a UI of the tank's own period, starting one UI before the bit, and bench_driver.write_pulse_table writes them into a text table. Each column is half the change of the differential pad voltage against the all-zero level, so that the pad waveform is the sum of the pulses of +1 and -1 symbols. The model step chooses the tap from these pulses through the channel by its statistical eye, simulating a few codes and then the chosen code and its neighbours exactly (note on the model's tap search). The table below was taken with every code simulated.
 
 | corner | main cursor, tap off (V) | main cursor, code 15 (V) | tap at code 15 over main at code 0 | tap at code 15 over main at code 15 |
 |---|---|---|---|---|
