@@ -44,17 +44,18 @@ def vote_scan(run_dir, figures):
 def catalogue(bench="blocks"):
     """Every step by name, with the steps whose figures it reads. The lane takes the driver's
     tuning and stated even-odd cases without the seeds, which no row of its own reads."""
-    # Off the path from the divider through the chain and training to the lane deck
+    # Off the lane's path (tuning, divider and chain, driver, retimer levels and model, training,
+    # lane deck): the vote scan and the datapath decks, which run beside the lane deck
     aside = 5 if bench == "lane" else 0
     steps = [
         Step("tank", "bench_tank.run"),
         Step("chain_tune", "chain.tune"),
         Step("divider", "bench_divider.run"),
         Step("interpolator", "codat_bench.interpolator", ("divider",)),
-        Step("driver", "bench_driver.timing_run" if bench == "lane" else "bench_driver.run", nice=aside),
-        Step("retimer", "bench_driver.retimer_run", ("driver",), nice=aside),
+        Step("driver", "bench_driver.timing_run" if bench == "lane" else "bench_driver.run"),
+        Step("retimer", "bench_driver.retimer_run", ("driver",)),
         Step("swing", "bench_driver.swing_run", ("driver", "retimer")),
-        Step("model", "bench_model.run", ("driver", "retimer"), nice=aside),
+        Step("model", "bench_model.run", ("driver", "retimer")),
         Step("chain", "chain.run", ("chain_tune", "interpolator")),
         Step("training", "bench_training.run", ("interpolator", "chain", "model")),
         Step("lane", "lane.run", ("chain_tune", "model", "training")),

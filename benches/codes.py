@@ -9,6 +9,8 @@ CODES = STEPS * QUADRANTS
 STEP_LINES = STEPS - 1
 DRIVER_OHMS = 1000
 EDGE_S = 20e-12
+# tanh time constant whose 10 to 90 % time, 2 atanh(0.8) tau, is that of a linear EDGE_S ramp (0.8 EDGE_S)
+EDGE_TAU_S = 0.8 * EDGE_S / (2 * 1.0986122886681098)
 
 
 def port_names():
@@ -76,7 +78,11 @@ def code_sources(prefix, code):
 def schedule_sources(prefix, codes, start_times):
     """SPICE lines that step one interpolator through codes, code i from start_times[i] on.
 
-    Each line is a PWL register output with EDGE_S edges behind the register's resistance."""
+    Each line is a register output behind the register's resistance, whose edges are tanh steps
+    with the 10 to 90 % time of a linear EDGE_S ramp, centred EDGE_S / 2 after the start time. A
+    smooth source sets no breakpoints: at a PWL corner ngspice restarts on a small first-order
+    step, and on KLU's kept pivots the chain deck could then stop with a time step too small
+    while a capture flop switched (design note on the chain deck solver)."""
     if len(codes) != len(start_times) or not codes:
         raise ValueError("need one start time for each code")
     for code in codes:
@@ -86,16 +92,13 @@ def schedule_sources(prefix, codes, start_times):
 
     lines = []
     for port, node in node_names(prefix).items():
-        high = [code_levels(code, 1.0)[port] > 0 for code in codes]
-        points = [f"0 {{{int(high[0])}*vdd}}"]
+        high = [int(code_levels(code, 1.0)[port] > 0) for code in codes]
+        terms = [str(high[0])]
         for index in range(1, len(codes)):
             if high[index] != high[index - 1]:
-                time = start_times[index]
-                points.append(f"{time:.4e} {{{int(high[index - 1])}*vdd}}")
-                points.append(f"{time + EDGE_S:.4e} {{{int(high[index])}*vdd}}")
-        if len(points) == 1:
-            points.append(f"{start_times[-1] + EDGE_S:.4e} {{{int(high[-1])}*vdd}}")
-        lines.append(f"Vcode_{node} {node}_reg 0 pwl({' '.join(points)})")
+                centre = start_times[index] + EDGE_S / 2
+                terms.append(f"{high[index] - high[index - 1]:+d}*0.5*(1+tanh((time-{centre:.5e})/{EDGE_TAU_S:.4e}))")
+        lines.append(f"Bcode_{node} {node}_reg 0 V={{vdd}}*({''.join(terms)})")
         lines.append(f"Rcode_{node} {node}_reg {node} {{{DRIVER_OHMS}*rscale}}")
     return lines
 

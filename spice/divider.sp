@@ -47,28 +47,28 @@ Ns2t s2_t vbn vss vss nmos_lvt nfin=24          $ 6 x Iref
 * I OUTPUT BUFFER
 * The buffers keep the filter capacitors off the latches. The capacitors stretch the edges toward a
 * sine for the interpolator, and the slow corner's swing limits their size.
-Rbia vdd i_n {1400*rscale}                      $ 0.31 V filtered swing at the slow corner
+Rbia vdd i_n {1400*rscale}                      $ 0.33 V filtered swing at the slow corner with 45 fF
 Rbib vdd i_p {1400*rscale}
 Nbi1 i_n m2_p bi_s vss nmos_slvt nfin=24        $ low on-resistance, output reaches 0.25 V
 Nbi2 i_p m2_n bi_s vss nmos_slvt nfin=24
 Nbit bi_s vbn vss vss nmos_lvt nfin=40          $ 10 x Iref
-Cbi1 i_p vss {70f*cscale}                       $ 87 ps 20 to 80 % at the fast corner
-Cbi2 i_n vss {70f*cscale}
+Cbi1 i_p vss {45f*cscale}                       $ 0.33 V at the slow corner, 59 ps 20 to 80 % at the fast corner
+Cbi2 i_n vss {45f*cscale}
 
 * Q OUTPUT BUFFER
-Rbqa vdd q_n {1400*rscale}                      $ 0.31 V filtered swing at the slow corner
+Rbqa vdd q_n {1400*rscale}                      $ 0.33 V filtered swing at the slow corner with 45 fF
 Rbqb vdd q_p {1400*rscale}
 Nbq1 q_n s2_p bq_s vss nmos_slvt nfin=24        $ low on-resistance, output reaches 0.25 V
 Nbq2 q_p s2_n bq_s vss nmos_slvt nfin=24
 Nbqt bq_s vbn vss vss nmos_lvt nfin=40          $ 10 x Iref
-Cbq1 q_p vss {70f*cscale}                       $ 87 ps 20 to 80 % at the fast corner
-Cbq2 q_n vss {70f*cscale}
+Cbq1 q_p vss {45f*cscale}                       $ 0.33 V at the slow corner, 59 ps 20 to 80 % at the fast corner
+Cbq2 q_n vss {45f*cscale}
 
 * MASTER OUTPUT BUFFER
 * Stream A's capture clock is taken from the first-stage master through this buffer, so that the
 * converter and flop behind it add no load to m1, which clocks the second stage.
-Rbma vdd m_n {4k*rscale}                        $ 0.35 V swing at the slow corner, high level at vdd
-Rbmb vdd m_p {4k*rscale}
+Rbma vdd m_n {4.4k*rscale}                      $ at 4 kohm m swung only 0.325 V at the slow corner; high level at vdd
+Rbmb vdd m_p {4.4k*rscale}
 Nbm1 m_n m1_p bm_s vss nmos_slvt nfin=8         $ full steering with the 0.4 V master swing, small load on m1
 Nbm2 m_p m1_n bm_s vss nmos_slvt nfin=8
 Nbmt bm_s vbn vss vss nmos_lvt nfin=8           $ 2 x Iref

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -80,13 +81,37 @@ def test_sources_drive_the_lane_nets_of_one_interpolator():
     assert len(lines) == 2 * 33
 
 
+def source_level(lines, name, time):
+    """Level of a scheduled source at a time, with vdd = 1, from the expression as written."""
+    line = next(line for line in lines if line.startswith(f"Bcode_{name} "))
+    expression = line.split("V=", 1)[1].replace("{vdd}", "1")
+    return eval(expression, {"tanh": math.tanh, "time": time})
+
+
 def test_schedule_switches_each_line_at_the_code_change():
     lines = codes.schedule_sources("", [0, 1, 2], [0.0, 1e-9, 2e-9])
-    s1 = next(line for line in lines if line.startswith("Vcode_s1 "))
-    assert "2.0000e-09 {0*vdd} 2.0200e-09 {1*vdd}" in s1
-    assert "1.0000e-09" not in s1
-    quad = next(line for line in lines if line.startswith("Vcode_q1 "))
-    assert quad.count("{0*vdd}") == 2
+    # s1 rises into code 2 only: low through code 1, half way at 2 ns + EDGE_S / 2, high after
+    assert source_level(lines, "s1", 0.0) == pytest.approx(0.0, abs=1e-9)
+    assert source_level(lines, "s1", 1.5e-9) == pytest.approx(0.0, abs=1e-9)
+    assert source_level(lines, "s1", 2e-9 + codes.EDGE_S / 2) == pytest.approx(0.5, abs=1e-9)
+    assert source_level(lines, "s1", 2.2e-9) == pytest.approx(1.0, abs=1e-9)
+    # s0 rises into code 1
+    assert source_level(lines, "s0", 0.9e-9) == pytest.approx(0.0, abs=1e-9)
+    assert source_level(lines, "s0", 1.1e-9) == pytest.approx(1.0, abs=1e-9)
+    # quadrant lines stay low, and no line sets a PWL breakpoint
+    assert source_level(lines, "q1", 2.5e-9) == pytest.approx(0.0, abs=1e-12)
+    assert not any("pwl" in line for line in lines)
+    assert sum(line.startswith("Rcode_") for line in lines) == 33
+
+
+def test_schedule_edge_has_the_ramp_10_to_90_time_and_falls_too():
+    lines = codes.schedule_sources("", [33, 1], [0.0, 1e-9])
+    # quad0 falls from code 33 (quadrant 1) to code 1: 90 % and 10 % 0.8 EDGE_S apart about the centre
+    centre = 1e-9 + codes.EDGE_S / 2
+    assert source_level(lines, "q0", 0.5e-9) == pytest.approx(1.0, abs=1e-9)
+    assert source_level(lines, "q0", centre - 0.4 * codes.EDGE_S) == pytest.approx(0.9, abs=1e-6)
+    assert source_level(lines, "q0", centre + 0.4 * codes.EDGE_S) == pytest.approx(0.1, abs=1e-6)
+    assert source_level(lines, "q0", 1.2e-9) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_schedule_rejects_bad_times_and_codes():

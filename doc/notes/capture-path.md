@@ -4,7 +4,7 @@ Each edge sampler is captured by its own kit flip-flop (DFFHQNx1) on a 4 GHz edg
 
 ## Capture clocks
 
-Sampler A decides on the rising edge of ckn. The first-stage slave h crosses within a few picoseconds of that edge, inside A's output transition, so A is captured on the first-stage master m1, which changes a quarter tank period later, after the rising edge of ckp. m1 clocks the second stage, so it is brought out through its own CML buffer inside the divider (m_p, m_n), and only the buffer loads it. The buffer is an 8-fin slvt pair on a tail of two reference currents into 4 kohm loads. Its swing is counted in the divider bench's swing row.
+Sampler A decides on the rising edge of ckn. The first-stage slave h crosses within a few picoseconds of that edge, inside A's output transition, so A is captured on the first-stage master m1, which changes a quarter tank period later, after the rising edge of ckp. m1 clocks the second stage, so it is brought out through its own CML buffer inside the divider (m_p, m_n), and only the buffer loads it. The buffer is an 8-fin slvt pair on a tail of two reference currents into 4.4 kohm loads (4 kohm until the divider's third output-swing attempt was adopted, note on the divider output swing). Its swing is counted in the divider bench's swing row.
 
 Sampler B decides on the rising edge of ckp and is captured on h. Its converter takes h inverted and one kit inverter follows it, so B's edge is the same crossing of h as without them, about 10 ps later. Without the inverter B's setup was 39 ps against a hold of 71 ps at the slow corner.
 

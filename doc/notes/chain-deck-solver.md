@@ -64,3 +64,20 @@ build/chain_tt.toml is studies/crossed_corners.toml with the typical corner of t
 
 - The vote scan on Sparse 1.3 at the bench wires. Where KLU ends cleanly, the scan runs the deck that it ran before, so its flips do not move.
 - The lane deck, which also runs on KLU with the same kit flops, is unchanged.
+
+## Code edges without breakpoints
+
+The scan deck's stop of the note on the divider output swing came at a code step: with stream A's and stream B's code changes at 9.3945 ns left out, the deck ran on, and moved 5 or 50 ps later, the stop moved with them. Each code change was a PWL corner, and a PWL corner is a breakpoint. At a breakpoint ngspice's transient loop (its source, read in a public copy) takes the next step on the first-order rule and at most a tenth of the last step or of the gap to the next breakpoint. Where that short first-order step falls while a capture flop switches, the matrix is far from the one whose pivots KLU keeps.
+
+The register outputs that drive the code lines are therefore tanh steps now, written as behavioural sources that set no breakpoint. Each edge has the 10 to 90 % time of the 20 ps linear ramp that it replaces (16 ps) and is centred where that ramp was. The chain decks and the interpolator sweep take them alike (one function, schedule_sources in benches/codes.py; tests on a source's level before, half way through and after an edge, and on the 10 and 90 % points of a falling edge).
+
+The stopped deck was built again and run both ways: the scan of the lane bench at the slow corner on the third attempt's divider, with the scan reach of three codes that it had when it stopped (the bench now scans two), trained codes 79 and 95 and vtune 0.109915 V, from the header and cell netlist of that bench's run, with the fast ngspice build.
+
+| code sources | KLU |
+|---|---|
+| PWL, 20 ps ramps | stops at 9.3945 ns, node xlane.xcapture_a.n_m2_d, as in the CI run of commit 68fb7be |
+| tanh, no breakpoints | runs the whole 17.73 ns; votes 2 at codes -3 to 0 and -2 at +1 to +3 on both streams, flip errors 0.5 and 0.5 codes |
+
+The two runs took the same time points up to the first code change, at 3.4056 ns. From 1 to 9.3 ns capture clock A differed by at most 4.7 mV between them, the captured outputs by at most 0.6 mV.
+
+With the PWL sources the same divider's scan over two codes either side (the lane bench at the slow corner, same run) went through on KLU, because its code steps fall elsewhere. The stop depends on where a code step falls against the capture flops' switching, so the cure is in the sources rather than in the scan's reach.

@@ -31,3 +31,5 @@ The divider bench clocks the divider from the tank tuned near 8 GHz, with two in
 | fast | 0.476 V | 87 ps | 0.42 ps | 2.52 mA |
 
 At the fast corner the interpolator's input filter (4 kohm and 8 fF) stretches the edges to 109 ps at its mixer input, 1 ps short of the 110 ps that the interpolator asks for. With every wire load doubled the slow-corner swing stays at 0.310 V.
+
+The I and Q capacitors are 45 fF now, with the master buffer's loads at 4.4 kohm and the interpolator's base tails at 2.04 kohm: the third attempt of the note on the divider output swing, adopted once the chain decks' code sources stopped setting breakpoints.

@@ -137,3 +137,23 @@ So the stop does not come from the divider's sizes. It comes at the code sources
 ## Decision
 
 The third attempt is not adopted. The scan flip rows, which hold at the slow corner today, give no figure on it. The divider keeps 70 fF and 4 kohm, and the base tails stay at 2.12 kohm. A fix for the scan deck's stop at a code step lies in the chain bench, not in the divider, and the divider can then be run again at the slow corner.
+
+## Adopted, with code edges that set no breakpoints
+
+The scan's stop came from the breakpoints of the code sources (note on the chain deck solver, section on code edges without breakpoints). The register outputs that drive the code lines are now smooth tanh steps that set none, and the stopped deck of this attempt, built again with the scan reach of three codes, ran through on KLU with them and stopped at 9.3945 ns without them. The third attempt is adopted: 45 fF on I and Q, master buffer loads of 4.4 kohm, interpolator base tails of 2.04 kohm.
+
+Runs on that tree (schematic, fast ngspice build, each bench at one corner from an empty folder, `CODAT_WORKERS=3 signoff sim signoff/codat.toml BENCH --corner C`, all side by side):
+
+| row or figure | limit | slow | typical | fast |
+|---|---|---|---|---|
+| divider_swing (clock bench) | at least 0.33 V | 0.3337 V | 0.4076 V | 0.4554 V |
+| interpolator least step (clock bench) | at least 0 | 3.440 ps | 3.131 ps | 0.591 ps |
+| interpolator largest step (clock bench) | at most 8 ps | 6.819 ps | 6.743 ps | 6.251 ps |
+| capture margin (lane bench) | at least 25 ps | 49.33 ps | 54.30 ps | 55.58 ps |
+| trained codes A, B (lane bench) | | 79, 95 | 87, 103 | 94, 112 |
+| scan flip errors A, B (lane bench) | at most 1 | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 |
+| chain and scan reruns on Sparse 1.3 | | 0, 0 | 0, 0 | 0, 0 |
+| PRBS errors, far-end eye height (lane bench) | 0 | 0, 176.4 mV | 0, 223.4 mV | 0, 268.5 mV |
+| model peak-distortion margin (lane bench) | at least 0 | 26.1 mV | 25.8 mV | 36.0 mV |
+
+Every row of the lane bench (16 at each corner), of the clock bench (3 at each corner) and of the blocks bench at the slow corner was met but even_odd (3.98 ps, pending as before). The interpolator's figures moved by at most 0.01 ps from the clock bench runs of this attempt with PWL code sources above. The whole CI run that signs this off is named in the README.

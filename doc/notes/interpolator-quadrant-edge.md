@@ -28,4 +28,4 @@ The clock bench with attempt 2 at the other corners (schematic, same commit as t
 
 The crossed fast, hot, low-supply corner, where the step was -0.34 ps before, was not run again.
 
-The divider's smaller I and Q capacitors (second attempt in the note on the divider output swing) give the interpolator faster input edges, which took the fast corner's quadrant edge back to -0.60 ps with attempt 2. With the base tails at 2.04 kohm (10 % above 16 units) the clock bench gave a least step of 3.15, 3.44 and 0.60 ps and a largest step of 6.74, 6.82 and 6.24 ps at the typical, slow and fast corners. That divider was not adopted, so the base tails stay at 2.12 kohm.
+The divider's smaller I and Q capacitors (second attempt in the note on the divider output swing) give the interpolator faster input edges, which took the fast corner's quadrant edge back to -0.60 ps with attempt 2. With the base tails at 2.04 kohm (10 % above 16 units) the clock bench gave a least step of 3.15, 3.44 and 0.60 ps and a largest step of 6.74, 6.82 and 6.24 ps at the typical, slow and fast corners. That divider was adopted with its third attempt (note on the divider output swing), so the base tails are 2.04 kohm.

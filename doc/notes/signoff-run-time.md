@@ -41,6 +41,6 @@ The store let a bench sign off on another bench's simulations, and a planted fau
 - The blocks bench runs the tank alone at the typical and fast corners, where only the tank rows stand, and at the slow corner the tank, the driver with its seeds, the retimer levels deck, the pad swing, the model and the interpolator. The model's path there has nothing of the chain.
 - The clock bench runs the divider and the interpolator sweep, with no tank run.
 - Each step runs in a process of its own once the steps whose figures it reads have passed, so independent steps of one bench run side by side and each prints its own CPU seconds. A step whose input failed does not run.
-- In the lane bench the driver, retimer levels, model, scan and datapath steps, and the whole blocks and clock benches, run at nice 5, so that the path from the divider through the chain and training to the lane deck keeps the cores.
+- In the lane bench the scan and datapath steps, and the whole blocks and clock benches, run at nice 5, so that the lane's own path keeps the cores: the tuning, divider, interpolator and chain on one side, the driver, retimer levels and model on the other, then the training and the lane deck. Until the CI run of commit b76aedc the lane's driver, retimer levels and model also ran at nice 5 (below).
 
 The CI run of commit b76aedc on a clean clone took 5569 s in all (93 minutes): 6.5 minutes of tests, 3978 s of benches and 1198 s of faults. The lane benches began their lane decks 31 to 35 minutes after the start. They waited there for their model steps, which ran at nice 5 behind the clock benches' interpolator sweeps after the chain had ended, so the nice value of the lane's model step is worth moving to the lane's own path in a later run. The flow bench, at nice 10, ended last among the benches, and the layout fault's flow run took most of the fault phase. The test suite grew to 923 tests and took 6.5 minutes against 3 before; which tests take the time was not measured.
