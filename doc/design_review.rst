@@ -229,12 +229,14 @@ figures.
        level from the sweep of the same run, and the driver's pulse and swing decks at the chain
        deck's settled retimer levels. The interpolator's base tails carry 5.4 % more than 16 units,
        so that code 31 stays short of the next quadrant (note on the interpolator step at the quadrant
-       edge). The divider's swing is not mended: its second attempt met the swing but stopped the vote
-       scan's capture flip-flop at the slow corner (note on the divider output swing).
-     - Project rows divider_swing (at least 0.33 V, pending: 0.302 V at the slow corner) and
-       interpolator_monotonic (no negative step) on the clock bench. Clock bench runs with the new
-       base tails (schematic): least step 3.23, 3.23 and 0.54 ps at the typical, slow and fast
-       corners, against -1.18 ps at the fast corner before. The
+       edge). The divider's swing is mended by its third attempt (45 fF filters, 4.4 kohm master
+       loads, base tails 2.04 kohm, 10 % above 16 units), adopted once the code sources of the chain
+       decks set no breakpoints, since a breakpoint on a code step had stopped the vote scan's deck
+       (notes on the divider output swing and on the chain deck solver).
+     - Project rows divider_swing (at least 0.33 V) and interpolator_monotonic (no negative step) on
+       the clock bench. CI run of commit f7d312b (schematic): divider swing 0.408, 0.334 and 0.455 V,
+       least step 3.13, 3.44 and 0.59 ps at the typical, slow and fast corners, against -1.18 ps at
+       the fast corner before the base tails were raised. The
        crossed corners, run before these changes, are in the document "Crossed corners".
 
 Third round
@@ -266,8 +268,9 @@ cases below come from that reading and from the project's own runs.
        and fast corners. The logic bench and the training compile the RTL into their own run folders.
      - tests/test_codat_bench.py. The clock bench run twice at the slow corner from empty folders
        printed the same figures. The CI run of commit b76aedc on a clean clone took 5569 s with
-       nothing shared, and the release run on a second clean clone with nothing copied in ended
-       SIGNOFF FAIL on even_odd and divider_swing alone (README, Results and Sign-off).
+       nothing shared, and that of commit f7d312b 2999 s, once the lane's driver and model ran on
+       its own path; the release run on a second clean clone with nothing copied in is in the README
+       (Sign-off).
    * - R22
      - The far-end eye labelled each UI by its own sign, so a crossed bit still read as an open eye.
      - major

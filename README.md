@@ -24,10 +24,10 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 
 ## Results
 
-The figures are from the CI run on a clean clone of commit b76aedc on 2026-12-21 (`bash .ci/run` with
-an empty HOME and the stock ngspice, 5569 s of wall time, exit 0). Its last line was "SIGNOFF OPEN
-codat (not signed off)": 31 of 33 spec items passed, the two that did not (even_odd and
-divider_swing) stand on signoff/pending, and the four planted faults were caught. No bench read a
+The figures are from the CI run on a clean clone of commit f7d312b on 2026-12-22 (`bash .ci/run` with
+an empty HOME and the stock ngspice, 2999 s of wall time, exit 0). Its last line was "SIGNOFF OPEN
+codat (not signed off)": 32 of 33 spec items passed, the one that did not (even_odd) stands on
+signoff/pending, and the four planted faults were caught. No bench read a
 result of another bench or of an earlier run. Each row says whether its figure comes from schematic
 (transistor) simulation in ngspice with estimated wire loads or from the statistical model, which is
 built from the same bench's block simulations at the same corner. Nothing is extracted from a layout.
@@ -37,11 +37,11 @@ bench's statistical model. A dash marks a corner where no row stands and the ben
 | row | limit | typical | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1056 bits | 0 in 1056 bits | 0 in 1056 bits | schematic | lane |
-| far-end eye height, aggressors on, fixed-rate fold, labelled by the bits sent | at least 60 mV (slow) | 223 mV | 175 mV | 269 mV | schematic | lane |
+| far-end eye height, aggressors on, fixed-rate fold, labelled by the bits sent | at least 60 mV (slow) | 223 mV | 176 mV | 268 mV | schematic | lane |
 | far-end eye width, same fold | at least 0.55 UI (slow) | 0.93 UI | 0.91 UI | 0.93 UI | schematic | lane |
 | energy, tank and divider included | at most 3.2 pJ/bit (typical) | 1.07 pJ/bit | 0.76 pJ/bit | 1.46 pJ/bit | schematic | lane |
-| model against transistors, eye height of the same bits | within 20 % | +1.2 % | +1.2 % | +3.1 % | model and schematic | lane |
-| model eye of the same bits above its peak-distortion eye (project row) | at least 0 mV | 25.8 mV | 26.0 mV | 36.2 mV | model | lane |
+| model against transistors, eye height of the same bits | within 20 % | +1.2 % | +0.4 % | +3.1 % | model and schematic | lane |
+| model eye of the same bits above its peak-distortion eye (project row) | at least 0 mV | 25.8 mV | 26.1 mV | 36.0 mV | model | lane |
 | statistical eye width at 1e-12, aggressors on | at least 0.40 UI (slow) | 0.795 UI | 0.778 UI | 0.804 UI | model | blocks (slow), lane |
 | statistical eye height at 1e-12, aggressors on |  | 197 mV | 148 mV | 238 mV | model | blocks (slow), lane |
 | eye height lost to crosstalk (stretch) | at most 15 % (slow) | 3.1 % | 4.3 % | 2.5 % | model | blocks (slow), lane |
@@ -49,14 +49,22 @@ bench's statistical model. A dash marks a corner where no row stands and the ben
 | pad swing into 100 ohm, tap off | at least 0.3 Vppd (slow) | - | 0.472 | - | schematic | blocks |
 | even-odd, stated mismatch, before trim | at most 3 ps (slow) | 3.37 ps | 3.98 ps | 2.86 ps | schematic | blocks (slow), lane |
 | even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (slow) | - | 1.91 ps | - | schematic | blocks |
-| interpolator largest step | at most 8 ps (slow) | 5.77 ps | 4.51 ps | 6.41 ps | schematic | blocks (slow), clock |
-| interpolator range | at least 125 ps (slow) | 494 ps | 495 ps | 499 ps | schematic | blocks (slow), clock |
+| interpolator largest step | at most 8 ps (slow) | 6.74 ps | 6.82 ps | 6.25 ps | schematic | blocks (slow), clock |
+| interpolator range | at least 125 ps (slow) | 493 ps | 493 ps | 499 ps | schematic | blocks (slow), clock |
 | tank range, tank-net wires doubled | 8.0 GHz inside | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz | schematic | blocks |
-| interpolator least step (project row) | at least 0 ps | 3.23 ps | 3.23 ps | 0.54 ps | schematic | clock |
-| divider swing (project row) | at least 0.33 V | 0.377 V | 0.302 V | 0.423 V | schematic | clock |
-| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.3 ps | 50.3 ps | 56.2 ps | schematic | lane |
-| RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | model of the schematic | lane |
+| interpolator least step (project row) | at least 0 ps | 3.13 ps | 3.44 ps | 0.59 ps | schematic | clock |
+| divider swing (project row) | at least 0.33 V | 0.408 V | 0.334 V | 0.455 V | schematic | clock |
+| capture flip-flops, least setup or hold (project row) | at least 25 ps | 54.3 ps | 49.3 ps | 55.6 ps | schematic | lane |
+| RTL lock on the model against the captured flip, A and B (project rows) | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | +0.5, -0.5 | model of the schematic | lane |
 | captured votes change sign at the trained code, A and B (project rows) | within 1 code | 0.5, 0.5 | 0.5, 0.5 | 0.5, 0.5 | schematic | lane |
+
+The divider's I and Q filters are 45 fF, its master buffer's loads 4.4 kohm and the interpolator's
+base tails 2.04 kohm (third attempt of the note on the divider output swing), so the divider swing
+row is met at every corner. The faster divider edges took the interpolator's largest step at the slow
+corner from 4.51 ps (CI run of commit b76aedc) to 6.82 ps, 1.18 ps inside its 8 ps. The chain decks
+drive the code lines with smooth register edges that set no simulator breakpoints, because a
+breakpoint on a code step had stopped the vote scan's deck on this divider (note on the chain deck
+solver).
 
 The statistical eye is an estimate at 1e-12, with 0.5 ps rms Gaussian jitter on the tank, 1 mV rms
 Gaussian noise at the far end, and the even-odd difference of the same bench as a dual-Dirac (the model
@@ -65,7 +73,7 @@ and 62.20 ps at the typical, slow and fast corners, because the driver step's ta
 fast of the lane's. A short transistor run proves no low error rate: the lane compares 1056 bits in two
 segments of 528, and ngspice's devices carry no noise in a transient.
 
-The model's eye of the lane's own bits lies 1.2, 1.2 and 3.1 % above the transistor eye at the typical,
+The model's eye of the lane's own bits lies 1.2, 0.4 and 3.1 % above the transistor eye at the typical,
 slow and fast corners. Beside it the lane prints the model's peak-distortion eye (the statistical eye
 at vanishing noise and jitter, the worst case over every pattern of the cursors and crosstalk
 cursors) of the same pulses: 200, 151 and 240 mV, 26 to 36 mV below the model's eye of the bits that
@@ -85,17 +93,17 @@ Training in the same run (RTL on the timing model, read slot 0, seed 1), and the
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| captured flip A, B (chain deck) | 83.5, 98.5 | 105.5, 121.5 | 89.5, 109.5 |
-| trained codes A, B | 83, 98 | 105, 121 | 89, 109 |
-| lock error A, B, unfolded (whole tank periods folded) | -0.5, -0.5 (0) | -0.5, -0.5 (0) | -0.5, -0.5 (0) |
+| captured flip A, B (chain deck) | 87.5, 103.5 | 79.5, 95.5 | 93.5, 112.5 |
+| trained codes A, B | 87, 103 | 79, 95 | 94, 112 |
+| lock error A, B, unfolded (whole tank periods folded) | -0.5, -0.5 (0) | -0.5, -0.5 (0) | +0.5, -0.5 (0) |
 | tap code written and read back | 15 | 15 | 13 |
-| tank of the chain deck | 8.024 GHz | 8.022 GHz | 8.027 GHz |
+| tank of the chain deck | 8.024 GHz | 8.021 GHz | 8.027 GHz |
 | lane bit rate (fitted clock) | 15.96 Gb/s | 15.97 Gb/s | 15.97 Gb/s |
-| tank timing error against the fitted clock, peak to peak | 1.78 ps | 1.41 ps | 2.02 ps |
-| lane settled (of 150 settling bits) | 112 bits | 100 bits | 112 bits |
+| tank timing error against the fitted clock, peak to peak | 1.78 ps | 1.51 ps | 2.04 ps |
+| lane settled (of 150 settling bits) | 112 bits | 98 bits | 112 bits |
 | chain and vote-scan decks run again on Sparse 1.3 | 0 | 0 | 0 |
 
-At the fast corner B's flip lies 20 codes above A's, against the plan's 16 plus or minus 3, and B's
+At the fast corner B's flip lies 19 codes above A's, against the plan's 16 plus or minus 3, and B's
 8-code search still reaches it.
 
 ![training at the slow corner](doc/training_trace_ss.png)
@@ -244,10 +252,11 @@ Benches share no results. Each bench computes, at each corner, what its own rows
 corner's header and cell netlist, and nothing is read from another bench or an earlier run. Its steps
 run in processes of their own, each as soon as the steps whose figures it reads have passed, and a step
 whose input failed does not run, so the bench fails with the step named. Inside a step, independent
-ngspice runs go three at a time (CODAT_WORKERS), each in a folder of its own. Steps off the lane's
-path from the divider to the lane deck, and the blocks and clock benches, run at a lower priority, so
-that the lane decks keep the cores. Each step prints its CPU seconds (its own and those of the
-simulators that it started).
+ngspice runs go three at a time (CODAT_WORKERS), each in a folder of its own. The lane's vote scan
+and datapath decks, which run beside its lane deck, and the blocks and clock benches run at a lower
+priority, so that the lane's own path (tuning, divider, interpolator and chain on one side, driver,
+retimer levels and model on the other, then training and the lane deck) keeps the cores. Each step
+prints its CPU seconds (its own and those of the simulators that it started).
 
 | bench | corners | what it runs |
 |---|---|---|
@@ -283,44 +292,46 @@ Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 | interpolator_unit_resistor | one unit resistor of the interpolator's step weights written as 4.89 kohm instead of 48.9 kohm, so step line s15 carries about ten units | interpolator_step_clock_path on the clock bench at the slow corner |
 | fast_corner_liberty | the flow's fast-corner Liberty list (FAST_LIB_FILES) copied from the slow corner's line, so the flow repairs hold at the slow corner only | hold_slack on the flow bench, which times the fast corner on the kit's own list |
 
-CPU seconds of each step in the CI run of commit b76aedc, with every bench and corner side by side on
+CPU seconds of each step in the CI run of commit f7d312b, with every bench and corner side by side on
 8 cores, the flow bench beside them, and nothing shared. A dash is a corner where the bench does not
 run the step.
 
 | step | bench | typical | slow | fast |
 |---|---|---|---|---|
-| tank tuning for the chain deck | lane | 405 | 412 | 439 |
-| divider and converters | lane | 359 | 362 | 364 |
-| interpolator, 128 codes on the tank and divider, in two halves | lane | 627 | 637 | 636 |
-| driver on the loaded tank (tuning and stated even-odd cases) | lane | 503 | 399 | 462 |
-| retimer levels deck | lane | 51 | 51 | 45 |
-| model (pad pulses at 5 to 7 tap codes, channel steps, statistical eyes) | lane | 499 | 560 | 595 |
-| chain deck (locate and flip runs) | lane | 538 | 412 | 444 |
-| training on the model (Icarus) | lane | 3 | 3 | 3 |
-| lane, two segments of 680 bits side by side | lane | 2676 | 2648 | 2771 |
-| vote scan, trained codes and two either side | lane | 757 | 612 | 667 |
-| mux4, retimer, edge sampler, converter | lane | 356 | 353 | 366 |
-| tank, both ends of the varactor range | blocks | 155 | 145 | 150 |
-| driver on the loaded tank (tuning, even-odd, seeds) | blocks | - | 585 | - |
-| divider and converters | blocks | - | 395 | - |
-| retimer levels deck | blocks | - | 51 | - |
-| pad swing points | blocks | - | 161 | - |
-| model | blocks | - | 562 | - |
-| interpolator | blocks | - | 745 | - |
-| divider and converters | clock | 383 | 395 | 401 |
-| interpolator | clock | 767 | 719 | 719 |
+| tank tuning for the chain deck | lane | 203 | 201 | 214 |
+| divider and converters | lane | 184 | 164 | 182 |
+| interpolator, 128 codes on the tank and divider, in two halves | lane | 388 | 359 | 388 |
+| driver on the loaded tank (tuning and stated even-odd cases) | lane | 219 | 182 | 206 |
+| retimer levels deck | lane | 17 | 16 | 17 |
+| model (pad pulses at 5 to 7 tap codes, channel steps, statistical eyes) | lane | 238 | 199 | 286 |
+| chain deck (locate and flip runs) | lane | 271 | 303 | 289 |
+| training on the model (Icarus) | lane | 2 | 2 | 2 |
+| lane, two segments of 680 bits side by side | lane | 1685 | 1639 | 1691 |
+| vote scan, trained codes and two either side | lane | 408 | 446 | 441 |
+| mux4, retimer, edge sampler, converter | lane | 184 | 181 | 182 |
+| tank, both ends of the varactor range | blocks | 82 | 83 | 84 |
+| driver on the loaded tank (tuning, even-odd, seeds) | blocks | - | 359 | - |
+| divider and converters | blocks | - | 219 | - |
+| retimer levels deck | blocks | - | 22 | - |
+| pad swing points | blocks | - | 90 | - |
+| model | blocks | - | 245 | - |
+| interpolator | blocks | - | 396 | - |
+| divider and converters | clock | 215 | 212 | 215 |
+| interpolator | clock | 393 | 389 | 397 |
 
-The tests took 6.5 minutes and the benches 3978 s (66 minutes). The lane benches began their lane decks
-31 to 35 minutes after the start and ended 57 to 61 minutes after it. The flow bench ran at nice 10 and
-ended last (3978 s, 3835 CPU seconds). The sign-off then planted each fault in a copy and ran again,
-from nothing, the bench that must catch it: the faults took 1198 s, most of it the layout fault's flow
-run (hold_slack -12.2 ps), beside the blocks bench at the slow corner for the pad capacitance fault
-(statistical eye width 0 UI) and the clock bench at the slow corner for the interpolator fault (largest
-step 21.2 ps). The whole CI run took 5569 s (93 minutes). Measured at review with the benches as
-they stood before this regrouping and nothing shared, a whole run took 140 minutes. Two runs of the
-clock bench at the slow corner from empty folders (fast ngspice build) printed the same figures, and
-the lane benches of this run printed the same figures, to the last digit at every corner, as lane runs
-of the same bench code on the fast build (note on the sign-off run time).
+The tests took 3 minutes and the benches 2236 s (37 minutes). The lane benches began their lane decks
+14.4 to 14.7 minutes after the start of the benches and ended 32 to 33 minutes after it; the flow bench,
+at nice 10, ended last. The sign-off then planted each fault in a copy and ran again, from nothing, the
+bench that must catch it: the faults took 576 s (logic bench, 16 failures; blocks
+bench at the slow corner, statistical eye width 0 UI; clock bench at the slow corner, largest step
+19.4 ps; flow, hold slack -12.2 ps). The whole CI run took 2999 s (50 minutes), against 5569 s for the
+run of commit b76aedc, whose lane decks began 31 to 35 minutes after the start because the lane's driver
+and model ran at a lower priority behind the clock benches' sweeps, and against 140 minutes measured at
+review before the benches were regrouped. CPU seconds move with the machine and its load: nearly every step
+took about half the CPU seconds of the run of commit b76aedc (the lane decks 1639 to 1691 against 2648
+to 2771, on a deck that differs only in the divider's sizes), and that run was on the machine of an
+earlier session, so the gain in wall time is not split here between the earlier start, the load and
+the machine.
 
 ## Commands
 
@@ -355,10 +366,10 @@ ngspice ladder (`channel/stripline.sp`) is generated by that script.
 | doc/registers.md | the register port and the behaviour of the codes and the checker |
 | doc/notes/ | one note a design failure, with its cause and fix |
 | doc/channel_loss.png | channel insertion loss and pulse |
-| doc/eye_tt.png | far-end eye at typical, folded on the fixed-rate clock and labelled by the bits sent, drawn by `make plots` from the lane bench of the CI run of commit b76aedc (schematic) |
-| doc/training_trace_ss.png | code against step for A and B, training on the slow corner's model, drawn by `make plots` from the lane bench of the CI run of commit b76aedc |
-| doc/interpolator_steps_ss.png | interpolator steps over 128 codes at the slow corner, from the lane bench of the CI run of commit b76aedc (schematic) |
-| doc/statistical_eye_ss.png | statistical eye and bathtub at the slow corner (model estimate at 0.5 ps rms jitter and 1 mV rms noise), drawn by `make plots` from the lane bench's model step of the CI run of commit b76aedc |
+| doc/eye_tt.png | far-end eye at typical, folded on the fixed-rate clock and labelled by the bits sent, drawn by `make plots` from the lane bench of the CI run of commit f7d312b (schematic) |
+| doc/training_trace_ss.png | code against step for A and B, training on the slow corner's model, drawn by `make plots` from the lane bench of the CI run of commit f7d312b |
+| doc/interpolator_steps_ss.png | interpolator steps over 128 codes at the slow corner, from the lane bench of the CI run of commit f7d312b (schematic) |
+| doc/statistical_eye_ss.png | statistical eye and bathtub at the slow corner (model estimate at 0.5 ps rms jitter and 1 mV rms noise), drawn by `make plots` from the lane bench's model step of the CI run of commit f7d312b |
 | doc/model.md | the statistical eye model, its equations and what it leaves out |
 | doc/wire_study.md | every wire load doubled, each row's margin at x1 and x2 (`make wire-study`) |
 | doc/crossed_corners.md | the block steps at the crossed corners (`make crossed-corners`) |

@@ -156,4 +156,4 @@ Runs on that tree (schematic, fast ngspice build, each bench at one corner from 
 | PRBS errors, far-end eye height (lane bench) | 0 | 0, 176.4 mV | 0, 223.4 mV | 0, 268.5 mV |
 | model peak-distortion margin (lane bench) | at least 0 | 26.1 mV | 25.8 mV | 36.0 mV |
 
-Every row of the lane bench (16 at each corner), of the clock bench (3 at each corner) and of the blocks bench at the slow corner was met but even_odd (3.98 ps, pending as before). The interpolator's figures moved by at most 0.01 ps from the clock bench runs of this attempt with PWL code sources above. The whole CI run that signs this off is named in the README.
+Every row of the lane bench (16 at each corner), of the clock bench (3 at each corner) and of the blocks bench at the slow corner was met but even_odd (3.98 ps, pending as before). The interpolator's figures moved by at most 0.01 ps from the clock bench runs of this attempt with PWL code sources above. The CI run of commit f7d312b on a clean clone, with the stock ngspice, printed the same figures for every row of the table to the digits given.

@@ -44,3 +44,5 @@ The store let a bench sign off on another bench's simulations, and a planted fau
 - In the lane bench the scan and datapath steps, and the whole blocks and clock benches, run at nice 5, so that the lane's own path keeps the cores: the tuning, divider, interpolator and chain on one side, the driver, retimer levels and model on the other, then the training and the lane deck. Until the CI run of commit b76aedc the lane's driver, retimer levels and model also ran at nice 5 (below).
 
 The CI run of commit b76aedc on a clean clone took 5569 s in all (93 minutes): 6.5 minutes of tests, 3978 s of benches and 1198 s of faults. The lane benches began their lane decks 31 to 35 minutes after the start. They waited there for their model steps, which ran at nice 5 behind the clock benches' interpolator sweeps after the chain had ended, so the nice value of the lane's model step is worth moving to the lane's own path in a later run. The flow bench, at nice 10, ended last among the benches, and the layout fault's flow run took most of the fault phase. The test suite grew to 923 tests and took 6.5 minutes against 3 before; which tests take the time was not measured.
+
+The CI run of commit f7d312b on a clean clone, with the lane's driver, retimer levels and model at the lane's own priority, took 2999 s (50 minutes): 3 minutes of tests, 2236 s of benches and 576 s of faults. The lane decks began 14.4 to 14.7 minutes after the start of the benches and ended 32 to 33 minutes after it, and the flow bench ended last. The lane decks took 1639 to 1691 CPU seconds against 2648 to 2771 in the run of commit b76aedc, on a deck that differs only in the divider's sizes, and nearly every other step took about half its CPU seconds there too. That run was on the machine of an earlier session, so the gain in wall time is not split between the earlier start, the load and the machine. The tests took 3 minutes against 6.5 minutes there (923 and 932 tests); in a run of the whole suite beside other simulations the channel ladder's pulse test took 140 s of its 540 s.
