@@ -1,5 +1,6 @@
 """Interpolator code mapping: quadrant bits and thermometer step lines, and their SPICE drivers."""
 
+import math
 import re
 from pathlib import Path
 
@@ -10,7 +11,7 @@ STEP_LINES = STEPS - 1
 DRIVER_OHMS = 1000
 EDGE_S = 20e-12
 # tanh time constant whose 10 to 90 % time, 2 atanh(0.8) tau, is that of a linear EDGE_S ramp (0.8 EDGE_S)
-EDGE_TAU_S = 0.8 * EDGE_S / (2 * 1.0986122886681098)
+EDGE_TAU_S = 0.8 * EDGE_S / (2 * math.atanh(0.8))
 
 
 def port_names():
