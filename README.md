@@ -233,20 +233,23 @@ signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pendin
 each part of the specification not built yet.
 
 `signoff run signoff/codat.toml --release` holds the project to the release bars, under which nothing may
-be open. It was run once on a second clean clone of commit b76aedc, after `make build`, with nothing in
+be open. It was run once on a second clean clone of commit f7d312b, after `make build`, with nothing in
 build/ beforehand and nothing copied in, on the fast ngspice build (FARM_NGSPICE=1), started as the CI
-run above ended (2597 s, exit 1). Its last line was:
+run above ended (2738 s, exit 1). Its last line was:
 
 ```
 SIGNOFF FAIL codat (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-Its spec check passed 31 of 33 items and its four planted faults were caught. Besides even_odd it failed
-on divider_swing (0.302 V at the slow corner against 0.33 V, a project row), whose third attempt is
-not adopted because the vote scan's deck stops at a code step (note on the divider output swing).
-even_odd (3.98 ps) failed as an error rather than standing as out of reach, because the sign-off reads
-each out-of-reach record of the limits file as a file name, and the records name the three design
-notes by title.
+Its spec check passed 32 of 33 items and its four planted faults were caught. The one item that failed
+is even_odd (3.98 ps at the slow corner against at most 3 ps), out of reach by analysis and three
+recorded attempts. It failed as an error rather than standing as out of reach, because the sign-off
+reads each out-of-reach record of the limits file as a file name, and the records name the three design
+notes by title; tests/test_out_of_reach.py stands in for that reading and finds each note and its
+figure. The release run of commit b76aedc had also failed on divider_swing, which is now met.
+The figures that its lane benches at the three corners, its blocks bench at the slow corner and its
+clock bench at the slow and fast corners printed (CPU seconds aside) equal those of the CI run above, on
+the stock build, to the last digit.
 
 Benches share no results. Each bench computes, at each corner, what its own rows need there, from the
 corner's header and cell netlist, and nothing is read from another bench or an earlier run. Its steps
