@@ -82,8 +82,8 @@ def schedule_sources(prefix, codes, start_times):
     Each line is a register output behind the register's resistance, whose edges are tanh steps
     with the 10 to 90 % time of a linear EDGE_S ramp, centred EDGE_S / 2 after the start time. A
     smooth source sets no breakpoints: at a PWL corner ngspice restarts on a small first-order
-    step, and on KLU's kept pivots the chain deck could then stop with a time step too small
-    while a capture flop switched (design note on the chain deck solver)."""
+    step, and a code step's breakpoint that fell while a capture flop switched stopped the chain
+    deck on KLU with a time step too small (design note on the chain deck solver)."""
     if len(codes) != len(start_times) or not codes:
         raise ValueError("need one start time for each code")
     for code in codes:

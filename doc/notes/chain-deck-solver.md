@@ -67,7 +67,7 @@ build/chain_tt.toml is studies/crossed_corners.toml with the typical corner of t
 
 ## Code edges without breakpoints
 
-The scan deck's stop of the note on the divider output swing came at a code step: with stream A's and stream B's code changes at 9.3945 ns left out, the deck ran on, and moved 5 or 50 ps later, the stop moved with them. Each code change was a PWL corner, and a PWL corner is a breakpoint. At a breakpoint ngspice's transient loop (its source, read in a public copy) takes the next step on the first-order rule and at most a tenth of the last step or of the gap to the next breakpoint. Where that short first-order step falls while a capture flop switches, the matrix is far from the one whose pivots KLU keeps.
+The scan deck's stop of the note on the divider output swing came at a code step: with stream A's and stream B's code changes at 9.3945 ns left out, the deck ran on, and moved 5 or 50 ps later, the stop moved with them. Each code change was a PWL corner, and a PWL corner is a breakpoint. At a breakpoint ngspice's transient loop (its source, read in a public copy) takes the next step on the first-order rule and at most a tenth of the last step or of the gap to the next breakpoint. We take it that where that short first-order step falls while a capture flop switches, KLU's refactorization on the pivots that it keeps fails, as in the cause above; this was not traced inside the solver, and what was shown is that the stop goes with the breakpoint.
 
 The register outputs that drive the code lines are therefore tanh steps now, written as behavioural sources that set no breakpoint. Each edge has the 10 to 90 % time of the 20 ps linear ramp that it replaces (16 ps) and is centred where that ramp was. The chain decks and the interpolator sweep take them alike (one function, schedule_sources in benches/codes.py; tests on a source's level before, half way through and after an edge, and on the 10 and 90 % points of a falling edge).
 
