@@ -27,7 +27,9 @@ In the lane deck it runs inside ngspice through d_cosim on Icarus, clocked by th
 The figures are from the CI run on a clean clone of commit f7d312b on 2026-12-22 (`bash .ci/run` with
 an empty HOME and the stock ngspice, 2999 s of wall time, exit 0). Its last line was "SIGNOFF OPEN
 codat (not signed off)": 32 of 33 spec items passed, the one that did not (even_odd) stands on
-signoff/pending, and the four planted faults were caught. No bench read a
+signoff/pending, and the four planted faults were caught. A second CI run, on a clean clone of
+commit 5edf905 (a constant written as atanh(0.8) and comments since), ended the same way after 3197 s,
+and every figure of its lane, blocks and clock benches equals the first run's. No bench read a
 result of another bench or of an earlier run. Each row says whether its figure comes from schematic
 (transistor) simulation in ngspice with estimated wire loads or from the statistical model, which is
 built from the same bench's block simulations at the same corner. Nothing is extracted from a layout.
