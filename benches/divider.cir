@@ -1,6 +1,7 @@
 divider clocked by the tank with its interpolator and launch loads
 
 .param vtune=0.35
+.param band=0
 
 * SUPPLIES
 * Each measured block has its own supply source so that its current is read alone.
@@ -11,7 +12,9 @@ Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK AND BIAS
-Xtank ckp ckn vtune vddtank 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vddtank 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 Xbias vbn vddbias 0 bias
 
 * DIVIDER
@@ -73,7 +76,8 @@ Cw_captured_b captured_b 0 {0.15f*wire_local*cscale}
 * does not converge at the fast corner. Nodes without an initial condition start at 0 V and settle
 * well before the measuring window, except vbn, whose decoupling capacitor would take over a
 * nanosecond to charge.
-.ic v(vbn)=0.42 v(ckp)=0.36 v(ckn)=0.30 v(xdivider.m1_p)=0.60 v(xdivider.m1_n)=0.30 v(xdivider.m2_p)=0.60 v(xdivider.m2_n)=0.30
+.ic v(ckp)=0.36 v(ckn)=0.30 v(xdivider.m1_p)=0.60 v(xdivider.m1_n)=0.30 v(xdivider.m2_p)=0.60 v(xdivider.m2_n)=0.30
+*@ supply_start
 .tran 1p 2.5n 0 1p uic
 
 .control

@@ -1,13 +1,16 @@
 tank frequency with the divider and stand-in clock loads
 
 .param vtune=0.35
+.param band=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK, BIAS AND DIVIDER
-Xtank ckp ckn vtune vdd 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vdd 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 Xbias vbn vdd 0 bias
 Xdivider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd 0 divider
 
@@ -34,6 +37,7 @@ Cload_n ckn 0 {50f*cscale}
 
 * START
 .ic v(ckp)=0.36 v(ckn)=0.30 v(xdivider.m1_p)=0.60 v(xdivider.m1_n)=0.30 v(xdivider.m2_p)=0.60 v(xdivider.m2_n)=0.30
+*@ supply_start
 .tran 1p 2n 0 1p
 
 .control

@@ -2,11 +2,14 @@ driver pad swing on the tank, 11110000
 
 * SUPPLY AND TUNING
 .param vtune=0.3
+.param band=0
 Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK
-Xtank ckp ckn vtune vdd 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vdd 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 .ic v(ckp)=0.5 v(ckn)=0.15
 
 * DATA TIMING
@@ -85,6 +88,7 @@ Xdivider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd 0 divider
 
 * RUN
 .save v(ckp) v(ckn) v(pad_p) v(pad_n) @n.xdriver.nca[ids] @n.xdriver.ncb[ids]
+*@ supply_start
 .tran 0.5p 2.5n 0 0.5p uic
 
 .control

@@ -4,6 +4,7 @@ tank and driver even-odd timing
 * The imbalanced cases take their own vtune, because the extra capacitance pulls the tank
 * off frequency and the lane would retune it.
 .param vtune=0.3
+.param band=0
 .param vtune_plus=0.3
 .param vtune_minus=0.3
 Vdd vdd 0 {vdd}
@@ -11,7 +12,9 @@ Vtune vtune 0 {vtune + imbalance_n*(vtune_plus - vtune) + imbalance_p*(vtune_min
 
 * TANK
 * Start from a kick across the tank so that every case settles to the same phase.
-Xtank ckp ckn vtune vdd 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vdd 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 .ic v(ckp)=0.5 v(ckn)=0.15
 
 * AMPLITUDE IMBALANCE
@@ -77,6 +80,7 @@ Xdivider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd 0 divider
 * pattern was found by simulating each device group with both signs. The ckp half period
 * grows when delvtrand is raised on the ckp tails and the tank's nn2 and np1, lowered on the
 * ckn tails, nn1 and np2, and when the ckn node is loaded. The minus case mirrors every sign.
+*@ supply_start
 .control
 set wr_singlescale
 set wr_vecnames

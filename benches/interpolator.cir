@@ -1,13 +1,16 @@
 interpolator code sweep on the tank and divider with the lane's loads
 
 .param vtune=0.12
+.param band=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK AND BIAS
-Xtank ckp ckn vtune vdd 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vdd 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 Xbias vbn vdd 0 bias
 
 * DIVIDER
@@ -88,10 +91,11 @@ Cw_pb270 pb270 0 {0.15f*wire_local*cscale}
 * As on the divider bench, each divider stage's master starts from a set state and the run skips
 * the operating point (uic). vbn starts at its settled level because its decoupling would take
 * over a nanosecond to charge.
-.ic v(vbn)=0.42 v(ckp)=0.36 v(ckn)=0.30 v(xdivider.m1_p)=0.60 v(xdivider.m1_n)=0.30 v(xdivider.m2_p)=0.60 v(xdivider.m2_n)=0.30
+.ic v(ckp)=0.36 v(ckn)=0.30 v(xdivider.m1_p)=0.60 v(xdivider.m1_n)=0.30 v(xdivider.m2_p)=0.60 v(xdivider.m2_n)=0.30
 
 * SWEEP
 .param sweep_stop=4n
+*@ supply_start
 .tran 1p {sweep_stop} 0 1p uic
 
 .control

@@ -3,6 +3,7 @@ codat lane, PRBS7 through the pads and the coupled channel
 .include channel/stripline.sp
 .option klu
 .param vtune=0.35
+.param band=0
 .param treset=1.5n
 .param tstop=75n
 
@@ -23,6 +24,7 @@ Vdd vdd 0 dc {vdd} sin({vdd} {ripple_vpp/2} {ripple_hz})
 Vdd vdd 0 {vdd}
 .endif
 Vtune vtune 0 {vtune}
+Vband band 0 {band*vdd}
 
 * CODES AND TAP
 * Register outputs for both interpolators and the tap weight, written for this run.
@@ -44,7 +46,7 @@ Aout [st0_d st1_d st2_d st3_d st4_d st5_d st6_d st7_d] [st0 st1 st2 st3 st4 st5 
 Clogic_clock ck90 0 {2f*cscale}
 
 * LANE
-Xlane vtune ck90 st0 st1 st2 st3 st4 st5 st6 st7
+Xlane vtune band ck90 st0 st1 st2 st3 st4 st5 st6 st7
 + qa1 qa0 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23 sa24 sa25 sa26 sa27 sa28 sa29 sa30
 + qb1 qb0 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20 sb21 sb22 sb23 sb24 sb25 sb26 sb27 sb28 sb29 sb30
 + tap3 tap2 tap1 tap0 pad_p pad_n vote_a vote_b vdd 0 codat_lane
@@ -72,13 +74,14 @@ Ra2_far a2_far_p a2_far_n 100
 
 * START
 * The tank starts from a differential kick and the divider's first latches from a small offset.
-.ic v(xlane.ckp)=0.36 v(xlane.ckn)=0.30 v(xlane.vbn)=0.42 v(xlane.xdiv.m1_p)=0.60 v(xlane.xdiv.m1_n)=0.30 v(xlane.xdiv.m2_p)=0.60 v(xlane.xdiv.m2_n)=0.30
+.ic v(xlane.ckp)=0.36 v(xlane.ckn)=0.30 v(xlane.xdiv.m1_p)=0.60 v(xlane.xdiv.m1_n)=0.30 v(xlane.xdiv.m2_p)=0.60 v(xlane.xdiv.m2_n)=0.30
 
 * Only the vectors that the evaluation reads are kept, because ngspice holds every saved vector in
 * memory and the channel ladder alone has thousands of nodes.
 .save v(xlane.ckp) v(xlane.ckn) v(far_p) v(far_n) v(pad_p) v(pad_n) i(vdd)
 * The digital bridges make ngspice drop its truncation-error tolerance (trtol) from 7 to 1, and
 * xtrtol restores it. With the 2 ps step limit the run costs half, and the eye moves by 0.2 %.
+*@ supply_start xlane.
 .tran 1p {tstop} 0 2p uic
 .control
 set xtrtol=7

@@ -1,6 +1,7 @@
 retimer swing and aperture
 
 .param vtune=0.1
+.param band=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -11,7 +12,9 @@ Vret vddr 0 {vdd}
 * 8 GHz at every corner.
 Vddtank vddtank 0 {vdd}
 Vtune vtune 0 {vtune}
-Xtank ckp ckn vtune vddtank 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vddtank 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 
 * DATA
 * One 80 ps pulse every 385 ps, about three tank periods plus 10 ps. The tank runs free, so each
@@ -49,6 +52,7 @@ Cw6 t_n 0 {0.15f*wire_local*cscale}
 
 * RUN
 * The analysis sits in the control block, so that the tuning runs can take the netlist alone.
+*@ supply_start
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,11 +2,14 @@ retimer output levels on the loaded tank, driven at the mux's levels
 
 * SUPPLY AND TUNING
 .param vtune=0.3
+.param band=0
 Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK
-Xtank ckp ckn vtune vdd 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vdd 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 .ic v(ckp)=0.5 v(ckn)=0.15
 
 * DATA TIMING
@@ -66,6 +69,7 @@ Cw6 ta_n 0 {0.15f*wire_local*cscale}
 
 * RUN
 .save v(ckp) v(ckn) v(d_p) v(d_n) v(ra_p) v(ra_n) v(mux_high) v(mux_low)
+*@ supply_start
 .tran 0.5p 4n 0 0.5p uic
 
 .control

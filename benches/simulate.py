@@ -206,6 +206,57 @@ def check_log(log_text, source, expect=(), may_fail=(), repeated=()):
     return figures
 
 
+# START OF THE TANK'S SUPPLY
+# The tank's regulator holds a large decoupling capacitor that a deck started with uic would take
+# far longer than its run to charge. A deck marks the place with a line '*@ supply_start PREFIX',
+# where PREFIX is the path of the instance that holds Xsupply and Xbias ('' at the top). The
+# marker is replaced by .ic lines for every node of the regulator and the bias reference at their
+# operating point at the corner, from an op run of the two blocks alone (benches/supply_start.cir).
+
+SUPPLY_START_DECK = "benches/supply_start.cir"
+SUPPLY_START = re.compile(r"^\*@\s*supply_start(?:\s+(\S+))?\s*$", re.MULTILINE)
+START_NODE = re.compile(r"^\s*(vtank|vbn|x(?:supply|bias)\.[\w.]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$",
+                        re.IGNORECASE)
+_supply_levels = {}
+
+
+def start_levels(log_text, source="the supply start run"):
+    """Node voltages of the regulator and the bias reference printed by the start deck's op.
+
+    Raises when the output net vtank or the bias net vbn is missing."""
+    levels = {}
+    for line in log_text.splitlines():
+        match = START_NODE.match(line)
+        if match:
+            levels[match.group(1).lower()] = float(match.group(2))
+    missing = [net for net in ("vtank", "vbn") if net not in levels]
+    if missing:
+        raise SimulationError(f"no level of {', '.join(missing)} in {source}")
+    return levels
+
+
+def supply_levels(run_dir):
+    """Start levels at the corner of SIGNOFF_HEADER, run once a process and corner."""
+    key = corner_files()
+    if key not in _supply_levels:
+        _, log_text = run_deck(SUPPLY_START_DECK, Path(run_dir) / "supply_start", expect=(), name="supply_start")
+        _supply_levels[key] = start_levels(log_text, Path(run_dir) / "supply_start" / "supply_start.log")
+    return _supply_levels[key]
+
+
+def with_supply_start(deck_text, run_dir):
+    """The deck with each start marker replaced by its .ic lines; a deck without one is unchanged."""
+    if not SUPPLY_START.search(deck_text):
+        return deck_text
+    levels = supply_levels(run_dir)
+
+    def lines(match):
+        prefix = match.group(1) or ""
+        return "\n".join(f".ic v({prefix}{node})={value:.6g}" for node, value in sorted(levels.items()))
+
+    return SUPPLY_START.sub(lines, deck_text)
+
+
 def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repeated=(), sparse=False):
     """Runs the deck in run_dir and returns (figures, log text), after the checks of check_log.
 
@@ -220,6 +271,7 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
     stem = name or deck.stem
     wrapped = run_dir / f"{stem}.cir"
     text = on_sparse(deck.read_text()) if sparse else deck.read_text()
+    text = with_supply_start(text, run_dir)
     wrapped.write_text(wrap(text, header, netlist, params or {}))
     log_path = run_dir / f"{stem}.log"
     with open(log_path, "w") as log:

@@ -1,6 +1,7 @@
 tank oscillation with its clock loads
 
 .param vtune=0
+.param band=0
 
 * SUPPLIES
 Vddtank vddtank 0 {vdd}
@@ -8,7 +9,9 @@ Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK
-Xtank ckp ckn vtune vddtank 0 tank
+Vband band 0 {band*vdd}
+Xsupply vtank vbn vddtank 0 tank_supply
+Xtank ckp ckn vtune band vtank 0 tank
 
 * BIAS
 Xbias vbn vdd 0 bias
@@ -63,6 +66,7 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * The run starts with uic, because an operating point that holds the tank nodes apart across
 * the inductor fails to converge once the latches load them.
 .ic v(ckp)=0.36 v(ckn)=0.30
+*@ supply_start
 .tran 1p 6n 0 1p uic
 
 .control

@@ -292,3 +292,39 @@ def test_sparse_run_needs_exactly_one_klu_option(corner, tmp_path, monkeypatch, 
     canned(monkeypatch, CLEAN)
     with pytest.raises(simulate.SimulationError):
         simulate.run_deck(corner, tmp_path / "run", sparse=True)
+
+
+# START OF THE TANK'S SUPPLY
+
+START_LOG = """
+Operating point
+vbn = 4.228520e-01
+vdd = 7.000000e-01
+vtank = 6.216200e-01
+xsupply.ref = 5.040000e-01
+xbias.x1.n = 3.000000e-01
+vdd#branch = -1.100000e-03
+"""
+
+
+def test_start_levels_read_the_regulator_and_bias_nodes_only():
+    levels = simulate.start_levels(START_LOG)
+    assert levels == {"vbn": 0.422852, "vtank": 0.62162, "xsupply.ref": 0.504, "xbias.x1.n": 0.3}
+
+
+@pytest.mark.parametrize("missing", ["vtank", "vbn"])
+def test_start_levels_without_an_output_net_fail(missing):
+    log = "\n".join(line for line in START_LOG.splitlines() if not line.startswith(missing + " "))
+    with pytest.raises(simulate.SimulationError, match=missing):
+        simulate.start_levels(log)
+
+
+def test_supply_start_marker_becomes_ic_lines_under_its_prefix(monkeypatch):
+    monkeypatch.setattr(simulate, "supply_levels", lambda run_dir: {"vtank": 0.6, "xsupply.ref": 0.5})
+    deck = "title\nR1 a 0 1\n*@ supply_start xlane.\n.tran 1p 1n\n"
+    text = simulate.with_supply_start(deck, "unused")
+    assert ".ic v(xlane.vtank)=0.6\n.ic v(xlane.xsupply.ref)=0.5\n" in text
+    assert "*@" not in text
+    top = simulate.with_supply_start("title\n*@ supply_start\n", "unused")
+    assert ".ic v(vtank)=0.6" in top and "xlane" not in top
+    assert simulate.with_supply_start("title\nR1 a 0 1\n", "unused") == "title\nR1 a 0 1\n"
