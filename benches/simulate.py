@@ -214,7 +214,7 @@ def check_log(log_text, source, expect=(), may_fail=(), repeated=()):
 # operating point at the corner, from an op run of the two blocks alone (benches/supply_start.cir).
 
 SUPPLY_START_DECK = "benches/supply_start.cir"
-SUPPLY_START = re.compile(r"^\*@\s*supply_start(?:\s+(\S+))?\s*$", re.MULTILINE)
+SUPPLY_START = re.compile(r"^\*@[ \t]*supply_start(?:[ \t]+(\S+))?[ \t]*$", re.MULTILINE)
 START_NODE = re.compile(r"^\s*(vtank|vbn|x(?:supply|bias)\.[\w.]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$",
                         re.IGNORECASE)
 _supply_levels = {}

@@ -328,3 +328,9 @@ def test_supply_start_marker_becomes_ic_lines_under_its_prefix(monkeypatch):
     top = simulate.with_supply_start("title\n*@ supply_start\n", "unused")
     assert ".ic v(vtank)=0.6" in top and "xlane" not in top
     assert simulate.with_supply_start("title\nR1 a 0 1\n", "unused") == "title\nR1 a 0 1\n"
+
+
+def test_supply_start_marker_does_not_take_the_next_line_as_its_prefix(monkeypatch):
+    monkeypatch.setattr(simulate, "supply_levels", lambda run_dir: {"vtank": 0.6, "vbn": 0.4})
+    text = simulate.with_supply_start("title\n*@ supply_start\n.control\nrun\n.endc\n", "unused")
+    assert ".ic v(vtank)=0.6\n.ic v(vbn)=0.4\n.control\n" in text
