@@ -333,4 +333,4 @@ def test_supply_start_marker_becomes_ic_lines_under_its_prefix(monkeypatch):
 def test_supply_start_marker_does_not_take_the_next_line_as_its_prefix(monkeypatch):
     monkeypatch.setattr(simulate, "supply_levels", lambda run_dir: {"vtank": 0.6, "vbn": 0.4})
     text = simulate.with_supply_start("title\n*@ supply_start\n.control\nrun\n.endc\n", "unused")
-    assert ".ic v(vtank)=0.6\n.ic v(vbn)=0.4\n.control\n" in text
+    assert ".ic v(vbn)=0.4\n.ic v(vtank)=0.6\n.control\n" in text
