@@ -4,12 +4,12 @@
 Ntail tail ck vss vss nmos_lvt nfin=48          $ discharges the input nodes within a quarter of the tank period
 
 * INPUT PAIR
-Nin1 x_n in_p tail vss nmos_lvt nfin=192        $ 2.6 mV of the offset sigma at an assumed 25 mV for one fin
-Nin2 x_p in_n tail vss nmos_lvt nfin=192
+Nin1 x_n in_p tail vss nmos_lvt nfin=288        $ 2.1 mV of the offset sigma at an assumed 25 mV for one fin
+Nin2 x_p in_n tail vss nmos_lvt nfin=288
 
 * LATCH
-Nln1 o_n o_p x_n vss nmos_lvt nfin=48           $ latch offset below that of the input pair
-Nln2 o_p o_n x_p vss nmos_lvt nfin=48
+Nln1 o_n o_p x_n vss nmos_slvt nfin=48          $ slvt, because the latch's share of the offset falls with its threshold
+Nln2 o_p o_n x_p vss nmos_slvt nfin=48
 Nlp1 o_n o_p vdd vdd pmos_lvt nfin=24           $ 109 ps valid window at the slow corner with 10 mV in
 Nlp2 o_p o_n vdd vdd pmos_lvt nfin=24
 
