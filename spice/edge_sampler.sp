@@ -8,7 +8,7 @@ Nin1 x_n in_p tail vss nmos_lvt nfin=288        $ 2.1 mV of the offset sigma at 
 Nin2 x_p in_n tail vss nmos_lvt nfin=288
 
 * LATCH
-Nln1 o_n o_p x_n vss nmos_slvt nfin=48          $ slvt, because the latch's share of the offset falls with its threshold
+Nln1 o_n o_p x_n vss nmos_slvt nfin=48          $ 1.9 mV of the offset sigma, slvt because the latch's share falls with its threshold
 Nln2 o_p o_n x_p vss nmos_slvt nfin=48
 Nlp1 o_n o_p vdd vdd pmos_lvt nfin=24           $ 109 ps valid window at the slow corner with 10 mV in
 Nlp2 o_p o_n vdd vdd pmos_lvt nfin=24

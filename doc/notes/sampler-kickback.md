@@ -4,4 +4,4 @@ With the sampler clocked on the mux output, the high level of the mux moved 0.13
 
 The reset edge comes when the sampler's tank node falls, which is the hold edge of the retimer on the same stream. Both drain nodes reset together, so that part of the kick is mostly common mode, and the lane deck will show whether the retimer's decisions move. We have left the sizing as it is, because the input pair sets the offset. The mux swing that the bench prints is the eye at the retimer input and includes the kick, so the swing of the mux alone is the lower figure, 0.41 V at typical.
 
-With a 288-fin input pair (the sampler of the note on the edge sampler offset attempts, not yet in the lane), half the eye height in the mux bench reads 0.519 V at typical, against 0.493 V with 192 fins (note on the edge sampler offset attempts).
+The edge sampler now has a 288-fin input pair (note on the edge sampler offset attempts). In the mux bench at the slow corner, half the eye height reads 0.421 V against 0.404 V with 192 fins, and the eye width is 120.1 ps with either (schematic, commit 7761eea). The lane deck has not yet run on it.

@@ -1,10 +1,10 @@
 # Edge sampler offset attempts
 
-A sampler with a 288-fin input pair and an nmos latch pair of nmos_slvt at 48 fins (studies/edge_sampler_wide.sp) meets the 5 mV budget on its own bench. The tail, the pmos latch pair, the reset devices and the buffers are as in spice/edge_sampler.sp, so the devices on the tank node are unchanged. The offset from the bench's five fixed seeds is 4.33 mV rms at typical, 4.76 mV at the slow corner and 4.13 mV at the fast corner, against 5.1, 5.7 and 5.0 mV for the sampler in the lane (note on the edge sampler offset). It is not in the lane yet, because the blocks and lane benches have not run on it (section Lane).
+The edge sampler now has the sizing of attempt 2 below, a 288-fin input pair and an nmos latch pair of nmos_slvt at 48 fins. The tail, the pmos latch pair, the reset devices and the buffers are as before, so the devices on the tank node are unchanged. The offset from the datapath step's five fixed seeds is 4.33 mV rms at typical, 4.76 mV at the slow corner and 4.13 mV at the fast corner, against 5.14, 5.68 and 5.02 mV for the sizing before the change (section Product sampler). The lane bench has not yet run through on it (section Lane), so the offset stays on the pending list.
 
 ## Method
 
-Every figure here comes from studies/sampler_offset.py at commit 54187a6, run through a configuration with the same corners and cells as studies/sampler_offset.toml, with the sampler schematic of each attempt. The one-device shifts of the sizing before the change and of the probes below were made with an earlier form of the script that wrote the same shifted decks. Through studies/sampler_offset.toml itself, the seeds at typical give 5.14 mV rms on the sizing before the change and attempt 2 gives 34.1 ps of decision time at typical, as in the tables. The seeded runs use the bench's own seeds 1 to 5 and the same delvtrand draws as the datapath step, so that a figure here is what the blocks bench prints as sampler_offset_sigma_mv. A seed draws each device's shift in the order of the netlist and scales it by the root of the fin count. Attempts that keep the device order see the same normal draws, so the seeds compare sizings on equal terms.
+The figures of the attempts come from studies/sampler_offset.py at commit 54187a6, run through a configuration with the same corners and cells as studies/sampler_offset.toml, with the sampler schematic of each attempt. The one-device shifts of the sizing before the change and of the probes below were made with an earlier form of the script that wrote the same shifted decks. Through studies/sampler_offset.toml itself, the seeds at typical give 5.14 mV rms on the sizing before the change and attempt 2 gives 34.1 ps of decision time at typical, as in the tables. The seeded runs use the bench's own seeds 1 to 5 and the same delvtrand draws as the datapath step, so that a figure here is what the blocks bench prints as sampler_offset_sigma_mv. A seed draws each device's shift in the order of the netlist and scales it by the root of the fin count. Attempts that keep the device order see the same normal draws, so the seeds compare sizings on equal terms.
 
 The one-device sensitivities come from shifting one device by +12 and -12 mV (the input pair by +8 and -8 mV) and halving the difference of the two trip points, each read on the bench's 1 mV ramp. They are good to about 0.04. The decision time is read with the bench's square wave moved half a tank period later, so that each decision sees the full 10 mV, and is the worst delay from the rise of ckn through ckp to the output crossing vdd/2. The mux figures are from the mux bench with the sampler on its output, at the interpolator levels of the clock bench at each corner (0.691 and 0.360 V at typical, 0.590 and 0.182 V at the slow corner, 0.734 and 0.420 V at the fast corner).
 
@@ -70,11 +70,35 @@ The nominal offset is zero at every corner. The gates of the input pair load the
 | ss | 121.1 (121.1) | 0.421 (0.404) |
 | ff | 122.1 (122.1) | 0.611 (0.581) |
 
+The eye widths at typical and at the slow corner are 1 ps below those of the attempt 2 table with either sampler, so that change comes from the tree since commit 54187a6 and not from the sampler. The larger pair raises half the eye height by 0.017 to 0.030 V, as in attempt 2.
+
 The note on the edge sampler kickback finds the reset part of the kick mostly common mode, and only the lane deck shows whether the retimer's decisions move with the larger kick.
 
 Seeds 6 to 20 on attempt 2 at typical gave -4, 0, -2.5, -2, -1, -2, 0.5, 7.5, 1, 5, 1.5, -1.5, 8, 0 and 1 mV, 3.50 mV rms, and the 20 seeds together 3.72 mV. The sum of the sensitivities times each seed's shifts predicts every one of the 20 offsets within 0.5 mV, so the rms of many seeds would come close to the 3.0 mV of the sensitivities. The sizing before the change gave 4.29 mV rms on seeds 6 to 20 and 4.51 mV on all 20, against its 3.6 mV. Twenty seeds give the rms to about 16%.
 
-Attempt 2 meets the budget at the three corners on the bench's seeds, keeps the decision time and the valid window, and leaves the devices on the clock as they were. It is kept as studies/edge_sampler_wide.sp until the benches behind the sampler have run on it.
+Attempt 2 meets the budget at the three corners on the bench's seeds, keeps the decision time and the valid window, and leaves the devices on the clock as they were. It replaced the sampler of spice/edge_sampler.sp at commit 7761eea.
+
+## Product sampler
+
+These runs are of spice/edge_sampler.sp at commit 7761eea, through studies/sampler_offset.toml with the commands of section Method, at each corner (schematic, FARM_NGSPICE=1). The figures in parentheses are those of the sizing before the change at the same commit, run with the previous spice/edge_sampler.sp given as the sampler schematic. The seeded runs are the datapath step's own five seeds on the datapath step's sampler deck, so the rms is the figure that the lane bench prints as sampler_offset_sigma_mv.
+
+| corner | seed offsets, mV | rms, mV | worst, mV | decision time, ps | valid window, ps | hysteresis, mV |
+|---|---|---|---|---|---|---|
+| tt | 3, 6, 6.5, 0.5, 2.5 (3, 7, 8, 1, 3) | 4.33 (5.14) | 6.5 (8) | 34.07 (34.30) | 113.5 (113.25) | -0.49 (-0.49) |
+| ss | 3, 7, 7, 0, 2.5 (4, 8, 8.5, 0.5, 3) | 4.76 (5.68) | 7 (8.5) | 44.54 (44.86) | 109.0 (109.0) | -0.49 (-0.49) |
+| ff | 2.5, 5, 7, 1, 2 (3, 6, 8.5, 1.5, 2.5) | 4.13 (5.02) | 7 (8.5) | 27.56 (27.61) | 115.25 (115.5) | -0.49 (-0.49) |
+
+The nominal offset is zero at every corner, and the seeded hysteresis stays within the ramp's step. The seed offsets are those of the attempt 2 table, so the tree's other changes since commit 54187a6 do not reach the sampler's own bench. The valid window moves by one 0.25 ps step of its read or less, and the decision time falls by up to 0.3 ps.
+
+The mux bench ran with the sampler on its output at the interpolator levels of section Method.
+
+| corner | mux eye width, ps | half the eye height, V |
+|---|---|---|
+| tt | 122.1 (122.1) | 0.519 (0.493) |
+| ss | 120.1 (120.1) | 0.421 (0.404) |
+| ff | 122.1 (122.1) | 0.611 (0.581) |
+
+The eye widths at typical and at the slow corner are 1 ps below those of the attempt 2 table with either sampler, so that change comes from the tree since commit 54187a6 and not from the sampler. The larger pair raises half the eye height by 0.017 to 0.030 V, as in attempt 2.
 
 ## Valid window figure
 
@@ -82,7 +106,7 @@ The square wave of the sampler bench used to change within 4 ps after each rise 
 
 Each edge of the square wave now starts midway between two decisions, 93.75 ps into the tank period, which is the wave that the decision time in the tables above was read with. The valid window is read only where the output follows the input. It fails when the input changes within a quarter period of a decision, when the input does not reverse between every two decisions, when a decision read 100 ps after the clock does not change with the input, when the output crosses vdd/2 other than once a period, and when the output never leaves its valid levels. The seeded runs give offsets only, because a seed with nearly 10 mV of offset may rightly miss decisions of the 10 mV square wave.
 
-The nominal sampler of spice/edge_sampler.sp (192-fin pair) gave these windows. The slow corner's figure on the old wave comes from the datapath step of a blocks bench run on commit 056ed80 with the divider of the third swing attempt (note on the divider output swing), which the sampler deck does not carry (FARM_NGSPICE=1), and those at typical and fast from the table of attempt 2 (sizing before the change). The new wave at the slow corner comes from the datapath step of a blocks bench run on commit 19cc6ff (FARM_NGSPICE=1), and at typical and fast from run_sampler of benches/bench_datapath.py alone, with the corner files of clock bench runs at those corners (FARM_NGSPICE=1).
+The nominal sampler before the change (192-fin pair) gave these windows. The slow corner's figure on the old wave comes from the datapath step of a blocks bench run on commit 056ed80 with the divider of the third swing attempt (note on the divider output swing), which the sampler deck does not carry (FARM_NGSPICE=1), and those at typical and fast from the table of attempt 2 (sizing before the change). The new wave at the slow corner comes from the datapath step of a blocks bench run on commit 19cc6ff (FARM_NGSPICE=1), and at typical and fast from run_sampler of benches/bench_datapath.py alone, with the corner files of clock bench runs at those corners (FARM_NGSPICE=1).
 
 | corner | sampler_valid_ps, square wave at the decisions | sampler_valid_ps, square wave midway |
 |---|---|---|
@@ -94,5 +118,13 @@ At the slow corner the offset (0.0 mV), the hysteresis (-0.49 mV) and the five s
 
 ## Lane
 
-The change reaches every deck that carries the sampler, so the step store runs again the tank, datapath, driver, chain and swing steps, and the model, training and lane behind them. The clock-side devices are unchanged, but the tank bench, the driver's benches and the lane carry the samplers as tank loads, and the tail node now carries the source of the wider pair. The mux bench and the lane see the larger gate load and kick on the mux output. The chain deck gives the code where the captured edge sample flips and the capture flops' setup and hold, which the model takes as its phase reference, so the model, the training and the lane must be run on the new sampler. None of these has been run on it yet, so spice/edge_sampler.sp keeps the 192-fin pair and the lvt latch pair.
+The change reaches every deck that carries the sampler. In both schematics the sampler's clock drives the gates of the 48-fin tail and of the four 24-fin reset devices and its own 2 fF wire, so the load on the tank node is unchanged, and the tank step of the blocks bench needs no new run for it. The tail node now carries the sources of the wider pair, which reach the clock only through the tail device's gate-drain overlap. The mux output sees the larger gate load and kick, and the chain deck takes the sampler's own flip as the model's phase reference, so the chain, model, training, lane and datapath steps must run on the new sampler.
 
+The lane bench at commit 7761eea (`FARM_NGSPICE=1 CODAT_WORKERS=2 signoff sim signoff/codat.toml lane --corner ss`) stopped within a minute, before any deck with the sampler had run, for two reasons outside the sampler:
+
+- The tank on band 0 does not reach 8.0 GHz. The chain's tuning read 8.2984 to 9.8386 GHz and the divider's 8.3235 to 9.8560 GHz over vtune 0 to 0.665 V, so the chain, interpolator and datapath steps did not run.
+- ngspice refused the even-odd deck of the driver step, which had lost its .control line, so the retimer, model, training, lane and scan steps did not run. The pattern of the supply start marker lets the whitespace after supply_start run over the end of the line, so a marker followed by a line of one word takes that word (.control) as its instance prefix. The retimer deck of the datapath step has its marker in the same place. Matching spaces and tabs only, on the marker's own line, removes the fault.
+
+The lane bench at typical (`FARM_NGSPICE=1 CODAT_WORKERS=1`, same commit) stopped the same way, with the chain's tuning at 8.0584 to 9.7924 GHz and the divider's at 8.2273 to 10.0425 GHz. So no row of the lane bench has been seen on the new sampler, including the sampler offset row, the capture timing and the scan flips. The datapath step's sampler figures (offset, hysteresis, valid window and the five seeds) come from the same functions and deck through the study (section Product sampler).
+
+The decision time moves by 0.3 ps or less on the sampler bench, against capture setups and holds of 48 to 64 ps in the chain deck (note on the edge-sample capture), so we expect the capture margin to hold, but it has not been run. Whether the retimer's decisions move with the larger kick on the mux output is still open.

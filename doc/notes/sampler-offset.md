@@ -6,4 +6,4 @@ We widened the input pair to 192 fins and the nmos latch pair to 48 fins, with t
 
 The five seeded runs still give 5.1 mV rms at typical, 5.7 mV at the slow corner and 5.0 mV at the fast corner, with a worst seed of 8.5 mV. The per-seed offsets agree with the sum of the sensitivities times the seeded shifts to within the 1 mV step of the ramp, and the two largest come from single draws of about 2.5 sigma on one input device and one latch device. Five seeds give the rms only to about 30%, so the seeded figure stays above 5 mV while the sizing argument gives 3.5 mV. The input pair now loads the mux output with about 12 fF a side.
 
-A 288-fin input pair with an nmos latch pair of nmos_slvt brings the five seeded runs to 4.1 to 4.8 mV rms over the corners on the sampler's own bench, with about 18 fF a side on the mux output. It waits for the blocks and lane benches (note on the edge sampler offset attempts).
+The edge sampler now has a 288-fin input pair and an nmos latch pair of nmos_slvt (note on the edge sampler offset attempts, attempt 2). The datapath step's five seeded runs give 4.33 mV rms at typical, 4.76 mV at the slow corner and 4.13 mV at the fast corner, with a worst seed of 7 mV (schematic, commit 7761eea), and the input pair loads the mux output with about 18 fF a side. The lane bench has not yet run through on it, so the offset stays on the pending list (note on the edge sampler offset attempts, section Lane).
