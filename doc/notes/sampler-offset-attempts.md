@@ -123,7 +123,7 @@ The change reaches every deck that carries the sampler. In both schematics the s
 The lane bench at commit 7761eea (`FARM_NGSPICE=1 CODAT_WORKERS=2 signoff sim signoff/codat.toml lane --corner ss`) stopped within a minute, before any deck with the sampler had run, for two reasons outside the sampler:
 
 - The tank on band 0 does not reach 8.0 GHz. The chain's tuning read 8.2984 to 9.8386 GHz and the divider's 8.3235 to 9.8560 GHz over vtune 0 to 0.665 V, so the chain, interpolator and datapath steps did not run.
-- ngspice refused the even-odd deck of the driver step, which had lost its .control line, so the retimer, model, training, lane and scan steps did not run. The pattern of the supply start marker lets the whitespace after supply_start run over the end of the line, so a marker followed by a line of one word takes that word (.control) as its instance prefix. The retimer deck of the datapath step has its marker in the same place. Matching spaces and tabs only, on the marker's own line, removes the fault.
+- ngspice refused the even-odd deck of the driver step, which had lost its .control line, so the retimer, model, training, lane and scan steps did not run. The pattern of the supply start marker lets the whitespace after supply_start run over the end of the line, so a marker followed by a line of one word takes that word (.control) as its instance prefix. The retimer deck of the datapath step has its marker in the same place. A pattern that matches spaces and tabs only, on the marker's own line, reads every marker of the bench decks correctly (no prefix, or xlane. in the chain and lane decks), checked on the decks' text alone. The bench code is not changed with the sampler.
 
 The lane bench at typical (`FARM_NGSPICE=1 CODAT_WORKERS=1`, same commit) stopped the same way, with the chain's tuning at 8.0584 to 9.7924 GHz and the divider's at 8.2273 to 10.0425 GHz. So no row of the lane bench has been seen on the new sampler, including the sampler offset row, the capture timing and the scan flips. The datapath step's sampler figures (offset, hysteresis, valid window and the five seeds) come from the same functions and deck through the study (section Product sampler).
 
