@@ -1,6 +1,6 @@
 # Lane registers
 
-The lane logic is configured and read through one synchronous port on the 2 GHz logic clock. A write takes effect at the rising edge at which register_write is high, except that a write to code_a or code_b reaches its training loop one cycle later. Read data is registered, so it appears two cycles after the address. The port has no read strobe, so a read is the presentation of an address. Writes to read-only registers are ignored, and unused addresses (0x9 to 0xf) read 0. The registers are reset with the rest of the logic, through the two-flip-flop reset release.
+The lane logic is configured and read through one synchronous port on the 2 GHz logic clock. A write takes effect at the rising edge at which register_write is high, except that a write to code_a or code_b reaches its training loop one cycle later. Read data is registered, so it appears two cycles after the address. The port has no read strobe, so a read is the presentation of an address. Writes to read-only registers are ignored, and unused addresses (0xa to 0xf) read 0. The registers are reset with the rest of the logic, through the two-flip-flop reset release.
 
 | port | width | direction | use |
 |---|---|---|---|
@@ -28,6 +28,7 @@ The lane logic is configured and read through one synchronous port on the 2 GHz 
 | 0x6 | steps | 7:0, 15:8 | steps of A's and B's last training, scans and retries included | 0 | read only |
 | 0x7 | errors_low | 15:0 | PRBS checker error count, bits 15:0, from the copy taken as this address is presented | 0 | read only |
 | 0x8 | errors_high | 15:0 | PRBS checker error count, bits 31:16, from the same copy (saturates) | 0 | read only |
+| 0x9 | tank | 0 | band: the tank's band capacitors are switched in while 1 (band high) | 0 (band low) | read/write |
 
 ## Control
 
@@ -38,6 +39,10 @@ A write to control with train (bit 0) set starts training and leaves prbs31 and 
 Until a stream has been trained or written, and after a time-out, its code follows its reset code, so a write to reset_code_a moves code_a at once and code_b to reset_code_a + 16 (modulo 128). After a lock the code holds the lock code, and a write to code_a or code_b holds the written code until the next training. Code writes are dropped while the sequencer trains and in the cycle after a train write. Each code is decoded into its interpolator's quadrant and step lines, which leave the logic as quad_a, steps_a, quad_b and steps_b one clock after the code changes. The code_a and code_b outputs carry the codes themselves, and tap drives the driver's tap lines.
 
 The reset code is the parameter RESET_CODE_A of lane_logic, which passes it to the register block, the sequencer and both interpolator decoders.
+
+## Tank band
+
+The band bit drives the tank's band input through the band output of lane_logic. It is written once at power-up, before training, and neither training nor any other write changes it. Band low is taken unless the tank at band low and vtune 0 runs above 8.0 GHz, in which case band high is written (design note on the tank band switch).
 
 ## Training recovery
 
