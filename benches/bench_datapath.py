@@ -287,22 +287,24 @@ TUNE_SETTLE_S = 1.5e-9
 TUNING_STEPS = 5
 
 
-def retimer_frequency(run_dir, vtune):
-    """Tank frequency of the retimer bench at vtune, from a short run of its own netlist with data."""
+def retimer_frequency(run_dir, band, vtune):
+    """Tank frequency of the retimer bench at band and vtune, from a short run of its own netlist with data."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {TUNE_STOP_S:g} 0 1p uic",
                "wrdata retimer_tune.dat v(ckp) v(ckn)", ".endc", ".end"]
     deck = run_dir / "retimer_tune_source.cir"
     deck.write_text("\n".join(simulate.netlist_part(RETIMER_DECK) + control) + "\n")
-    simulate.run_deck(deck, run_dir, params={"vtune": f"{vtune:.6f}"}, name=f"retimer_tune_{vtune:.4f}")
+    name = f"retimer_tune_b{band}_{vtune:.4f}"
+    simulate.run_deck(deck, run_dir, params={"vtune": f"{vtune:.6f}", "band": band}, name=name)
     t, (ckp, ckn) = read_columns(run_dir / "retimer_tune.dat", ["v(ckp)", "v(ckn)"])
-    (run_dir / "retimer_tune.dat").rename(run_dir / f"retimer_tune_{vtune:.4f}.dat")
+    (run_dir / "retimer_tune.dat").rename(run_dir / f"{name}.dat")
     return measure.frequency(t, ckp - ckn, TUNE_SETTLE_S)
 
 
 def tune_retimer(run_dir, vdd):
-    return tuning.tune(lambda vtune: retimer_frequency(run_dir, vtune), TARGET_HZ, (0.0, vdd), steps=TUNING_STEPS)
+    return tuning.tune_banded(lambda band, vtune: retimer_frequency(run_dir, band, vtune), TARGET_HZ, (0.0, vdd),
+                              steps=TUNING_STEPS)
 
 
 # BENCHES
@@ -365,13 +367,14 @@ def run(run_dir, figures=None):
     result["mux_current_ma"] = mux["mux_current_ma"]
 
     tuned = tune_retimer(run_dir / "retimer_tune", simulate.corner_param("vdd"))
-    retimer, _ = simulate.run_deck(RETIMER_DECK, run_dir, params={"vtune": f"{tuned.vtune:.6f}"},
+    retimer, _ = simulate.run_deck(RETIMER_DECK, run_dir, params={"vtune": f"{tuned.vtune:.6f}", "band": tuned.band},
                                    expect=["retimer_current_ma"])
     t, columns = read_columns(run_dir / "retimer.dat",
                               ["v(ckn)", "v(ckp)", "v(d_p)", "v(d_n)", "v(q_p)", "v(q_n)"])
     result.update(retimer_figures(t, *columns, start=RETIMER_START))
     tuning.check(1e9 * result["retimer_clock_ghz"], TARGET_HZ, what="retimer bench tank over its whole run")
     result["retimer_current_ma"] = retimer["retimer_current_ma"]
+    result["retimer_band"] = tuned.band
     result["retimer_vtune_v"] = tuned.vtune
     result["retimer_tune_error_pct"] = 100 * tuned.error
 

@@ -38,35 +38,36 @@ def worst_duty(duties):
     return max(duties, key=lambda duty: abs(duty - 50))
 
 
-def tank_frequency(run_dir, vtune):
-    figures, _ = simulate.run_deck(TUNE_DECK, run_dir, params={"vtune": f"{vtune:.6f}"},
-                                   expect=("tank_frequency_ghz",), name=f"divider_tune_{vtune:.4f}")
+def tank_frequency(run_dir, band, vtune):
+    figures, _ = simulate.run_deck(TUNE_DECK, run_dir, params={"vtune": f"{vtune:.6f}", "band": band},
+                                   expect=("tank_frequency_ghz",), name=f"divider_tune_b{band}_{vtune:.4f}")
     return figures["tank_frequency_ghz"]
 
 
 def find_vtune(run_dir, supply, target=TARGET_GHZ):
-    """Tuning of the tank with its divider load onto target GHz over vtune 0 to supply."""
-    return tuning.tune(lambda vtune: 1e9 * tank_frequency(run_dir, vtune), 1e9 * target, (0.0, supply),
-                       steps=TUNING_STEPS)
+    """Band and tuning of the tank with its divider load onto target GHz over vtune 0 to supply."""
+    return tuning.tune_banded(lambda band, vtune: 1e9 * tank_frequency(run_dir, band, vtune), 1e9 * target,
+                              (0.0, supply), steps=TUNING_STEPS)
 
 
 def divider_on_target(run_dir, supply, target=TARGET_GHZ):
-    """Tuning and figures of the divider deck itself, its tank on target GHz.
+    """Band, tuning and figures of the divider deck itself, its tank on target GHz.
 
-    The deck's interpolator and launch loads pull its tank off the tuning deck's law, so vtune
-    is found on the short tuning deck, then found again for the offset that the divider deck
-    itself shows. The figures are those of the divider run at the vtune returned."""
+    The deck's interpolator and launch loads pull its tank off the tuning deck's law, so the band
+    and vtune are found on the short tuning deck, then vtune is found again for the offset that
+    the divider deck itself shows. The figures are those of the divider run at the vtune returned."""
     runs = {}
 
-    def divider_at(vtune):
-        figures, _ = simulate.run_deck(DIVIDER_DECK, run_dir, params={"vtune": f"{vtune:.6f}"},
+    def divider_at(band, vtune):
+        figures, _ = simulate.run_deck(DIVIDER_DECK, run_dir, params={"vtune": f"{vtune:.6f}", "band": band},
                                        expect=DIVIDER_FIGURES, repeated=DIVIDER_LOOP_MEASURES,
-                                       name=f"divider_{vtune:.6f}")
+                                       name=f"divider_b{band}_{vtune:.6f}")
         runs[vtune] = figures
         return 1e9 * figures["tank_frequency_ghz"]
 
-    tuned = tuning.follow(divider_at, 1e9 * target, lambda vtune: 1e9 * tank_frequency(run_dir, vtune),
-                          (0.0, supply), cheap_steps=TUNING_STEPS)
+    tuned = tuning.follow_banded(divider_at, 1e9 * target,
+                                 lambda band, vtune: 1e9 * tank_frequency(run_dir, band, vtune),
+                                 (0.0, supply), cheap_steps=TUNING_STEPS)
     return tuned, runs[tuned.vtune]
 
 
@@ -80,7 +81,7 @@ def corner_supply():
 
 
 def run(run_dir, figures=None):
-    """Divider figures at the corner in SIGNOFF_HEADER, tank tuned onto 8 GHz."""
+    """Divider figures at the corner in SIGNOFF_HEADER, tank banded and tuned onto 8 GHz."""
     run_dir = Path(run_dir)
     tuned, divider = divider_on_target(run_dir, corner_supply())
     vtune = tuned.vtune
@@ -90,6 +91,7 @@ def run(run_dir, figures=None):
         raise ValueError(f"rise time {divider['divider_rise_ps']} ps: edges out of order")
 
     result = {name: divider[name] for name in DIVIDER_FIGURES}
+    result["divider_band"] = tuned.band
     result["divider_vtune_v"] = vtune
     result["divider_tune_error_pct"] = 100 * tuned.error
     return result

@@ -34,7 +34,7 @@ SAMPLES_PER_UI = 32
 RETIMER_START_S = 2e-9
 RETIMER_STOP_S = 4e-9
 RETIMER_COLUMNS = ("time", "v(ckp)", "v(ckn)", "v(d_p)", "v(d_n)", "v(ra_p)", "v(ra_n)")
-TIMING_FIGURES = ("driver_vtune_v", "driver_tank_period_ps", "driver_tank_rise_ns")
+TIMING_FIGURES = ("driver_band", "driver_vtune_v", "driver_tank_period_ps", "driver_tank_rise_ns")
 LEVEL_FIGURES = ("retimer_drive_high_v", "retimer_drive_swing_v")
 
 # The data decks place each data edge mid-way through the other stream's half period, its 17 ps
@@ -185,7 +185,7 @@ def case_commands(name, offsets, stop=STOP_S, params=None):
     return commands
 
 
-def run_cases(run_dir, cases, vtune, name, params=None):
+def run_cases(run_dir, cases, vtune, band, name, params=None):
     """Runs the even-odd netlist once per case, each with its own threshold offsets."""
     params = params or {}
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
@@ -195,23 +195,24 @@ def run_cases(run_dir, cases, vtune, name, params=None):
     deck = Path(run_dir) / f"{name}_source.cir"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text("\n".join(lines) + "\n")
-    simulate.run_deck(deck, run_dir, params={"vtune": vtune}, name=name)
+    simulate.run_deck(deck, run_dir, params={"vtune": vtune, "band": band}, name=name)
     return {case: read_table(Path(run_dir) / f"even_odd_{case}.txt", ("time", "v(ckp)", "v(ckn)", "v(pad_p)", "v(pad_n)"))
             for case in cases}
 
 
 # TUNING
 
-def tank_frequency(run_dir, vtune):
-    waves = run_cases(run_dir, {"tune": {}}, f"{vtune:.6f}", "tune")
+def tank_frequency(run_dir, band, vtune):
+    waves = run_cases(run_dir, {"tune": {}}, f"{vtune:.6f}", band, "tune")
     time, ckp, ckn, _, _ = waves["tune"]
     period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
     return 1 / period
 
 
 def find_vtune(run_dir, vdd):
-    """Tuning onto 8 GHz with the driver on the tank, over vtune 0 to vdd."""
-    return tuning.tune(lambda vtune: tank_frequency(run_dir, vtune), TARGET_HZ, (0.0, vdd), steps=TUNING_STEPS)
+    """Band and tuning onto 8 GHz with the driver on the tank, over vtune 0 to vdd."""
+    return tuning.tune_banded(lambda band, vtune: tank_frequency(run_dir, band, vtune), TARGET_HZ, (0.0, vdd),
+                              steps=TUNING_STEPS)
 
 
 # EVEN-ODD
@@ -238,7 +239,7 @@ def deck_cases(deck=EVEN_ODD_DECK):
     return cases
 
 
-def stated_settings(run_dir, vtune, target_hz, vdd):
+def stated_settings(run_dir, vtune, band, target_hz, vdd):
     """Imbalance capacitance (fF) and vtune that give the stated imbalance at the nominal frequency.
 
     Newton steps on the plus pattern, with a Jacobian from finite differences that Broyden
@@ -249,7 +250,7 @@ def stated_settings(run_dir, vtune, target_hz, vdd):
         cases = {f"{tag}{k}": offsets for k in range(len(points))}
         params = {f"{tag}{k}": {"imbalance_n": 1, "imbalance_plus": f"{cap * 1e-15:.4g}", "vtune_plus": f"{tune:.6f}"}
                   for k, (cap, tune) in enumerate(points)}
-        waves = run_cases(run_dir, cases, vtune, tag, params)
+        waves = run_cases(run_dir, cases, vtune, band, tag, params)
         result = []
         for time, ckp, ckn, _, _ in waves.values():
             period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
@@ -274,9 +275,9 @@ def stated_settings(run_dir, vtune, target_hz, vdd):
     return x[0] * 1e-15, x[1]
 
 
-def even_odd_figures(run_dir, vtune, cap, stated_vtune):
+def even_odd_figures(run_dir, vtune, band, cap, stated_vtune):
     """Stated-mismatch cases of the committed deck and the tails-only prediction."""
-    params = {"vtune": vtune, "imbalance_plus": f"{cap:.4g}", "imbalance_minus": f"{cap:.4g}",
+    params = {"vtune": vtune, "band": band, "imbalance_plus": f"{cap:.4g}", "imbalance_minus": f"{cap:.4g}",
               "vtune_plus": f"{stated_vtune:.6f}", "vtune_minus": f"{stated_vtune:.6f}"}
     figures, _ = simulate.run_deck(EVEN_ODD_DECK, run_dir, params=params, expect=("tank_freq_ghz", "tank_diff_peak_v"))
     results = {}
@@ -318,11 +319,11 @@ def seed_offsets(seed, names, sigma=SEED_SIGMA_V):
     return dict(zip(names, generator.normal(0.0, sigma, len(names))))
 
 
-def even_odd_seeds(run_dir, vtune):
+def even_odd_seeds(run_dir, vtune, band):
     """Worst even-odd over the fixed seeds, delvtrand on every transistor of tank and driver."""
     names = devices("tank", "xtank") + devices("driver", "xdriver")
     cases = {f"seed{seed}": seed_offsets(seed, names) for seed in SEEDS}
-    waves = run_cases(run_dir, cases, vtune, "even_odd_seeds")
+    waves = run_cases(run_dir, cases, vtune, band, "even_odd_seeds")
     skews = [even_odd_s(time, pad_p - pad_n, SETTLE_S) for time, _, _, pad_p, pad_n in waves.values()]
     return 1e12 * worst_magnitude(skews)
 
@@ -349,11 +350,11 @@ def timed_run(deck, run_dir, name, params, columns):
     return table
 
 
-def data_params(vtune, period, phase, **extra):
-    return {"vtune": vtune, "period": f"{period:.6e}", "phase": f"{phase:.6e}"} | extra
+def data_params(vtune, band, period, phase, **extra):
+    return {"vtune": vtune, "band": band, "period": f"{period:.6e}", "phase": f"{phase:.6e}"} | extra
 
 
-def aligned_timing(deck, run_dir, vtune, period, phase, columns, passes=2, **extra):
+def aligned_timing(deck, run_dir, vtune, band, period, phase, columns, passes=2, **extra):
     """Tank period and the rising crossing nearest phase, from runs of the deck itself.
 
     Data activity and the corner's rscale move the free-running tank by up to about 15 ps
@@ -362,7 +363,7 @@ def aligned_timing(deck, run_dir, vtune, period, phase, columns, passes=2, **ext
     for count in range(passes):
         name = f"{Path(deck).stem}_timing{count}" + "".join(f"_{key}{value}" for key, value in extra.items()
                                                             if not key.startswith("data_"))
-        time, ckp, ckn, *_ = timed_run(deck, run_dir, name, data_params(vtune, period, phase, **extra), columns)
+        time, ckp, ckn, *_ = timed_run(deck, run_dir, name, data_params(vtune, band, period, phase, **extra), columns)
         period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
         phase = nearest_rise(time, ckp, ckn, phase)
     return period, phase
@@ -397,13 +398,13 @@ def check_data_skew(skew_ps, what):
     return skew_ps
 
 
-def swing_point(run_dir, vtune, period, phase, rscale=None, levels=None):
+def swing_point(run_dir, vtune, band, period, phase, rscale=None, levels=None):
     """Pad swing, tail currents and pad levels of the 11110000 pattern with the tap off."""
     extra = {} if rscale is None else {"rscale": rscale}
     levels = levels or {}
-    period, phase = aligned_timing(SWING_DECK, run_dir, vtune, period, phase, SWING_COLUMNS, **extra, **levels)
+    period, phase = aligned_timing(SWING_DECK, run_dir, vtune, band, period, phase, SWING_COLUMNS, **extra, **levels)
     name = "driver_swing" + "".join(f"_r{value}" for value in extra.values())
-    params = data_params(vtune, period, phase, tap_code=0, **extra, **levels)
+    params = data_params(vtune, band, period, phase, tap_code=0, **extra, **levels)
     time, ckp, ckn, pad_p, pad_n, tail_a, tail_b = timed_run(SWING_DECK, run_dir, name, params, SWING_COLUMNS)
 
     crossings, centres = ui_centres(time, ckp, ckn, SETTLE_S, STOP_S)
@@ -428,14 +429,15 @@ def pulse_grid(period):
     return np.arange(-SAMPLES_PER_UI, (PULSE_UIS // 2 - 1) * SAMPLES_PER_UI) * period / 2 / SAMPLES_PER_UI
 
 
-def pulse_response(run_dir, vtune, period, phase, tap_code, levels=None):
+def pulse_response(run_dir, vtune, band, period, phase, tap_code, levels=None):
     """Half the change of the differential pad voltage for one A bit, from one UI before its half period,
     and the data skew (s), the measured run's tank rise less phase.
 
     The all-zero level is read half a pattern later, where the pulse has died out, so the
     clock ripple at the crossings cancels."""
     time, ckp, ckn, pad_p, pad_n = timed_run(PULSE_DECK, run_dir, f"driver_pulse_{tap_code}",
-                                             data_params(vtune, period, phase, tap_code=tap_code, **(levels or {})),
+                                             data_params(vtune, band, period, phase, tap_code=tap_code,
+                                                         **(levels or {})),
                                              PULSE_COLUMNS)
     start = nearest_rise(time, ckp, ckn, phase)
     grid = pulse_grid(period)
@@ -447,6 +449,7 @@ def pulse_response(run_dir, vtune, period, phase, tap_code, levels=None):
 
 class PulseDeck(NamedTuple):
     vtune: str
+    band: int
     levels: dict
     period: float           # s, the pulse deck's own tank period at the corner
     phase: float            # s, a rising tank crossing of the pulse deck after settling
@@ -459,9 +462,10 @@ def pulse_deck(run_dir, figures):
     timing = required(figures, TIMING_FIGURES)
     levels = data_levels(figures)
     vtune = f"{timing['driver_vtune_v']:.6f}"
-    period, phase = aligned_timing(PULSE_DECK, run_dir, vtune, 1e-12 * timing["driver_tank_period_ps"],
+    band = int(timing["driver_band"])
+    period, phase = aligned_timing(PULSE_DECK, run_dir, vtune, band, 1e-12 * timing["driver_tank_period_ps"],
                                    1e-9 * timing["driver_tank_rise_ns"], PULSE_COLUMNS, **levels)
-    return PulseDeck(vtune, levels, period, phase)
+    return PulseDeck(vtune, band, levels, period, phase)
 
 
 def pulse_responses(run_dir, deck, tap_codes):
@@ -469,7 +473,7 @@ def pulse_responses(run_dir, deck, tap_codes):
 
     A run whose data skew passes DATA_SKEW_LIMIT_PS raises. The worst skew (ps) comes back too."""
     tap_codes = list(tap_codes)
-    found = simulate.side_by_side([lambda code=code: pulse_response(Path(run_dir) / f"tap{code}", deck.vtune,
+    found = simulate.side_by_side([lambda code=code: pulse_response(Path(run_dir) / f"tap{code}", deck.vtune, deck.band,
                                                                     deck.period, deck.phase, code, deck.levels)
                                    for code in tap_codes])
     skews = [1e12 * skew for _, _, skew in found]
@@ -509,7 +513,7 @@ def tuned_tank(run_dir):
 
 
 def tuning_figures(tuned, vtune):
-    return {"driver_vtune_v": float(vtune), "driver_tune_error_pct": 100 * tuned.error}
+    return {"driver_band": tuned.band, "driver_vtune_v": float(vtune), "driver_tune_error_pct": 100 * tuned.error}
 
 
 def run(run_dir, figures=None):
@@ -519,8 +523,8 @@ def run(run_dir, figures=None):
 
     # The seeds need only the tuning, so they run beside the stated cases.
     seeds, results = simulate.side_by_side([
-        lambda: even_odd_seeds(run_dir / "seeds", vtune),
-        lambda: stated_cases(run_dir, vtune, tuned.frequency_hz, vdd),
+        lambda: even_odd_seeds(run_dir / "seeds", vtune, tuned.band),
+        lambda: stated_cases(run_dir, vtune, tuned.band, tuned.frequency_hz, vdd),
     ])
     results["even_odd_seeds_ps"] = seeds
     results.update(tuning_figures(tuned, vtune))
@@ -531,14 +535,14 @@ def timing_run(run_dir, figures=None):
     """Tuning and the stated even-odd cases at the corner, without the seeds."""
     run_dir = Path(run_dir)
     tuned, vtune, vdd = tuned_tank(run_dir)
-    results = stated_cases(run_dir, vtune, tuned.frequency_hz, vdd)
+    results = stated_cases(run_dir, vtune, tuned.band, tuned.frequency_hz, vdd)
     results.update(tuning_figures(tuned, vtune))
     return results
 
 
-def stated_cases(run_dir, vtune, target_hz, vdd):
-    cap, stated_vtune = stated_settings(run_dir / "imbalance", vtune, target_hz, vdd)
-    results = even_odd_figures(run_dir / "even_odd", vtune, cap, stated_vtune)
+def stated_cases(run_dir, vtune, band, target_hz, vdd):
+    cap, stated_vtune = stated_settings(run_dir / "imbalance", vtune, band, target_hz, vdd)
+    results = even_odd_figures(run_dir / "even_odd", vtune, band, cap, stated_vtune)
     results["tank_imbalance_cap_ff"] = 1e15 * cap
     results["tank_stated_vtune_v"] = stated_vtune
 
@@ -561,7 +565,7 @@ def retimer_run(run_dir, figures):
     settled from the start, the swing came out 30 mV low at the slow corner."""
     timing = required(figures, TIMING_FIGURES)
     run_dir = Path(run_dir)
-    params = data_params(f"{timing['driver_vtune_v']:.6f}", 1e-12 * timing["driver_tank_period_ps"],
+    params = data_params(f"{timing['driver_vtune_v']:.6f}", int(timing["driver_band"]), 1e-12 * timing["driver_tank_period_ps"],
                          1e-9 * timing["driver_tank_rise_ns"])
     found, _ = simulate.run_deck(RETIMER_DECK, run_dir, params=params, expect=("mux_swing_v",))
     time, _, _, _, _, ra_p, ra_n = read_table(run_dir / "retimer_levels.txt", RETIMER_COLUMNS)
@@ -578,13 +582,14 @@ def swing_run(run_dir, figures):
     timing = required(figures, TIMING_FIGURES)
     levels = data_levels(figures)
     vtune = f"{timing['driver_vtune_v']:.6f}"
+    band = int(timing["driver_band"])
     period, phase = 1e-12 * timing["driver_tank_period_ps"], 1e-9 * timing["driver_tank_rise_ns"]
     own_rscale = corner_param("rscale")
     other = [rscale for rscale in (0.85, 1.15) if rscale != own_rscale]
     points = simulate.side_by_side(
-        [lambda: swing_point(run_dir / "swing", vtune, period, phase, levels=levels)]
-        + [lambda rscale=rscale: swing_point(run_dir / f"swing_r{int(round(100 * rscale))}", vtune, period, phase,
-                                             rscale=rscale, levels=levels) for rscale in other])
+        [lambda: swing_point(run_dir / "swing", vtune, band, period, phase, levels=levels)]
+        + [lambda rscale=rscale: swing_point(run_dir / f"swing_r{int(round(100 * rscale))}", vtune, band, period,
+                                             phase, rscale=rscale, levels=levels) for rscale in other])
     own = points[0]
     by_rscale = dict(zip(other, points[1:]))
     results = dict(own)

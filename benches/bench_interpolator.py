@@ -261,33 +261,36 @@ def settled_crossings(wave, stream, vdd, start):
     return found
 
 
-def start_run(run_dir, vtune):
-    """Start run at code 0 and code 64 with the tank at vtune; its tank frequency and wave file."""
+def start_run(run_dir, vtune, band):
+    """Start run at code 0 and code 64 with the tank at vtune and band; its tank frequency and wave file."""
     run_dir = Path(run_dir)
     start_codes = [line for prefix, first in STREAMS for line in codes.code_sources(prefix, first)]
     (run_dir / CODE_FILE).write_text("\n".join(start_codes) + "\n")
     name = f"interpolator_start_{vtune:.6f}"
-    simulate.run_deck(DECK, run_dir, params={"sweep_stop": START_STOP_S, "vtune": f"{vtune:.6f}"}, name=name)
+    simulate.run_deck(DECK, run_dir, params={"sweep_stop": START_STOP_S, "vtune": f"{vtune:.6f}", "band": band},
+                      name=name)
     wave_path = (run_dir / WAVE_FILE).rename(run_dir / f"{name}_wave.txt")
     wave = read_wave(wave_path)
     return measure.frequency(column(wave, "time"), column(wave, "v(ckp,ckn)"), START_SETTLE_S), wave_path
 
 
 def tuned_start(run_dir, figures, vdd):
-    """vtune, tank frequency and start wave of the sweep, the tank on 8 GHz.
+    """vtune, band, tank frequency and start wave of the sweep, the tank on 8 GHz.
 
-    The divider step of the same bench has the same tank and divider loads, so its vtune is taken
-    and checked. Without it the sweep does not run, because a tuning of its own would stand in
-    for a step that failed."""
-    if not figures or "divider_vtune_v" not in figures:
-        raise KeyError("the interpolator sweep needs divider_vtune_v from the divider step of the same bench")
+    The divider step of the same bench has the same tank and divider loads, so its band and vtune
+    are taken and checked. Without them the sweep does not run, because a tuning of its own would
+    stand in for a step that failed."""
+    missing = [name for name in ("divider_band", "divider_vtune_v") if name not in (figures or {})]
+    if missing:
+        raise KeyError(f"the interpolator sweep needs {', '.join(missing)} from the divider step of the same bench")
     vtune = round(float(figures["divider_vtune_v"]), 6)
-    tank_hz, wave_path = start_run(run_dir, vtune)
+    band = int(figures["divider_band"])
+    tank_hz, wave_path = start_run(run_dir, vtune, band)
     tuning.check(tank_hz, TANK_HZ, what="interpolator bench tank")
-    return vtune, tank_hz, read_wave(wave_path)
+    return vtune, band, tank_hz, read_wave(wave_path)
 
 
-def sweep_chunk(run_dir, start_wave, offset, period, vtune, vdd):
+def sweep_chunk(run_dir, start_wave, offset, period, vtune, band, vdd):
     """Phases and levels of codes offset .. offset+CHUNK_CODES-1 of each stream, from one run.
 
     Code 0 of each stream crossed first_crossing in the start run, and the first code of the
@@ -305,7 +308,8 @@ def sweep_chunk(run_dir, start_wave, offset, period, vtune, vdd):
     (run_dir / CODE_FILE).write_text("\n".join(lines) + "\n")
     # Half a period past the last crossing, so that its levels are read over a whole period.
     stop = max(stop for _, stop in schedules.values()) + period / 2
-    simulate.run_deck(DECK, run_dir, params={"sweep_stop": stop, "vtune": f"{vtune:.6f}"}, name="interpolator_sweep")
+    simulate.run_deck(DECK, run_dir, params={"sweep_stop": stop, "vtune": f"{vtune:.6f}", "band": band},
+                      name="interpolator_sweep")
     wave = read_wave(run_dir / WAVE_FILE)
     t = column(wave, "time")
     reference = measure.crossings(t, column(wave, "v(i_p,i_n)"), 0.0, "rise")
@@ -329,7 +333,7 @@ def run(run_dir, figures=None):
     vdd = corner_vdd()
 
     # CODE 0 AND INPUT EDGES
-    vtune, tank_hz, wave = tuned_start(run_dir, figures, vdd)
+    vtune, band, tank_hz, wave = tuned_start(run_dir, figures, vdd)
     t = column(wave, "time")
     period = TANK_PERIODS / tank_hz
     rise = rise_time(t, column(wave, "v(xinterp_a.x_p,xinterp_a.x_n)"), START_SETTLE_S)
@@ -339,7 +343,7 @@ def run(run_dir, figures=None):
     # SWEEP
     # Two runs side by side, split at a quadrant edge, where the sweep settles a code from scratch anyway.
     chunks = simulate.side_by_side([lambda offset=offset: sweep_chunk(run_dir / f"sweep_{offset}", wave, offset,
-                                                                      period, vtune, vdd)
+                                                                      period, vtune, band, vdd)
                                     for offset in range(0, SWEEP_CODES, CHUNK_CODES)])
     phases = np.concatenate([chunk["phases"][prefix] for prefix, _ in STREAMS for chunk in chunks])
     table = step_table(phases, period)
@@ -365,6 +369,7 @@ def run(run_dir, figures=None):
         "interpolator_out_high_v": min(high for _, high in levels),
         "interpolator_divider_swing_v": divider_swing,
         "interpolator_tank_ghz": tank_hz / 1e9,
+        "interpolator_band": band,
         "interpolator_vtune_v": vtune,
         "interpolator_period_ps": period * 1e12,
         "interpolator_through_converter": 1.0,

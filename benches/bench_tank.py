@@ -12,6 +12,35 @@ DECK = "benches/tank.cir"
 WAVE_FILE = "tank_wave.txt"
 SETTLE_S = 3e-9
 TUNING_STEPS = 5
+TARGET_HZ = 8e9
+
+# START-UP DECK
+START_LINES = [
+    "* SMALL SIGNAL AT THE COMMON MODE",
+    "Iprobe ckn ckp dc 0 ac 1",
+    "* The tank's operating point is an unstable balance, which Newton misses at the fast corner from",
+    "* a cold start, so it starts from the nodes at mid-supply.",
+    ".nodeset v(ckp)={middle} v(ckn)={middle}",
+    ".control",
+    "set wr_singlescale",
+    "set wr_vecnames",
+    "op",
+    "let pair_gm_n = @n.xtank.nn1[gm]",
+    "let pair_gm_p = @n.xtank.np1[gm]",
+    "print pair_gm_n pair_gm_p",
+    "ac lin 601 5e9 11e9",
+    "let conductance = real(1/(v(ckp)-v(ckn)))",
+    "let susceptance = imag(1/(v(ckp)-v(ckn)))",
+    "wrdata tank_admittance.txt conductance susceptance",
+    ".endc",
+    ".end",
+]
+ADMITTANCE_FILE = "tank_admittance.txt"
+BALANCE = 3             # largest ratio of the pair's nmos and pmos gm at a balanced operating point
+
+
+class TankError(RuntimeError):
+    pass
 
 
 def steady_levels(time, positive, negative, settle=0.0):
@@ -43,12 +72,12 @@ def read_wave(path):
     return wave["time"], wave["v(ckp)"], wave["v(ckn)"]
 
 
-def tank_point(run_dir, vtune, wire_tank=2, deck=DECK):
-    """One tank run at vtune (volts or a parameter expression) and the given tank-net wires."""
-    name = f"tank_{str(vtune).strip('{}').replace('*', 'x')}_w{wire_tank}"
+def tank_point(run_dir, vtune, wire_tank=2, deck=DECK, band=tuning.BAND_LOW):
+    """One tank run at vtune (volts or a parameter expression), band and tank-net wires."""
+    name = f"tank_b{band}_{str(vtune).strip('{}').replace('*', 'x')}_w{wire_tank}"
     # One folder a run, so that runs may go side by side
     run_dir = Path(run_dir) / name
-    figures, _ = simulate.run_deck(deck, run_dir, params={"vtune": vtune, "wire_tank": wire_tank},
+    figures, _ = simulate.run_deck(deck, run_dir, params={"vtune": vtune, "band": band, "wire_tank": wire_tank},
                                    expect=("vtune_v", "tank_supply_a"), name=name)
     time, positive, negative = read_wave(run_dir / WAVE_FILE)
     (run_dir / WAVE_FILE).rename(run_dir / f"{name}_wave.txt")
@@ -75,24 +104,150 @@ def summarize(points):
     }
 
 
+def band_points(run_dir, target_hz=TARGET_HZ, wire_tank=2, deck=DECK):
+    """Band by the power-up rule and the runs at both ends of vtune in that band.
+
+    Band low runs at both ends side by side, and band high runs only when band low's lowest
+    frequency lies above target_hz."""
+    def ends(band):
+        return simulate.side_by_side([lambda vtune=vtune: tank_point(run_dir, vtune, wire_tank, deck, band)
+                                      for vtune in (0, "{vdd}")])
+
+    points = ends(tuning.BAND_LOW)
+    band = tuning.choose_band(points[0]["frequency_hz"], target_hz)
+    if band != tuning.BAND_LOW:
+        points = ends(band)
+    return band, points
+
+
 def run(run_dir, figures=None, deck=DECK):
-    """Tank rows at the corner in SIGNOFF_HEADER, tank-net wires doubled."""
-    points = simulate.side_by_side([lambda vtune=vtune: tank_point(run_dir, vtune, wire_tank=2, deck=deck)
-                                    for vtune in (0, "{vdd}")])
-    return summarize(points)
+    """Tank rows at the corner in SIGNOFF_HEADER, tank-net wires doubled, in the band chosen by the rule."""
+    band, points = band_points(run_dir, deck=deck)
+    rows = summarize(points)
+    rows["tank_band"] = band
+    rows["tank_band_margin_pct"] = 100 * tuning.band_margin(1e9 * rows["tank_fmin_ghz"], 1e9 * rows["tank_fmax_ghz"],
+                                                            TARGET_HZ)
+    return rows
 
 
-def tune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK, vdd=None):
-    """Tuning that puts the tank on target_hz at the given tank-net wires, over vtune 0 to vdd."""
+def tune(run_dir, target_hz=TARGET_HZ, wire_tank=1, deck=DECK, vdd=None):
+    """Band and tuning that put the tank on target_hz at the given tank-net wires, over vtune 0 to vdd."""
     if vdd is None:
         vdd = simulate.corner_param("vdd")
 
-    def frequency_at(vtune):
-        return tank_point(run_dir, f"{vtune:.6f}", wire_tank, deck)["frequency_hz"]
+    def frequency_at(band, vtune):
+        return tank_point(run_dir, f"{vtune:.6f}", wire_tank, deck, band)["frequency_hz"]
 
-    return tuning.tune(frequency_at, target_hz, (0.0, vdd), steps=TUNING_STEPS, ends_together=simulate.side_by_side)
+    return tuning.tune_banded(frequency_at, target_hz, (0.0, vdd), steps=TUNING_STEPS,
+                              ends_together=simulate.side_by_side)
 
 
-def find_vtune(run_dir, target_hz=8e9, wire_tank=1, deck=DECK, vdd=None):
-    """vtune in volts that puts the tank on target_hz; raises when it cannot within 0.5 %."""
-    return tune(run_dir, target_hz, wire_tank, deck, vdd).vtune
+# START-UP LOOP GAIN
+
+def start_deck(template, vdd, supply_levels):
+    """The tank deck at template with its transient and controls replaced by an operating point
+    and a small-signal sweep, with 1 A of differential current into the tank nodes, from the
+    tank nodes at half of vdd.
+
+    The regulator and the bias reference start from supply_levels (node: volts) as node sets,
+    because the start marker's initial conditions hold for a transient only."""
+    lines = Path(template).read_text().splitlines()
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise TankError(f"{template} has {len(control)} control blocks, one is expected")
+    if vdd is None or not vdd > 0:
+        raise TankError("the start-up deck needs the corner's vdd")
+    if not supply_levels:
+        raise TankError("the start-up deck needs the start levels of the regulator and the bias reference")
+    body = []
+    for line in lines[:control[0]]:
+        if line.strip().lower().startswith((".ic", ".tran")):
+            continue
+        if simulate.SUPPLY_START.match(line):
+            body += [f".nodeset v({node})={value:.6g}" for node, value in sorted(supply_levels.items())]
+            continue
+        body.append(line)
+    return "\n".join(body + [line.replace("{middle}", f"{vdd / 2:g}") for line in START_LINES]) + "\n"
+
+
+def loop_gain(frequency, conductance, susceptance, gm_n, gm_p, near_hz=TARGET_HZ):
+    """Small-signal loop gain of the cross-coupled pair at the tank's resonance.
+
+    The differential admittance holds the pair's negative conductance, half of gm_n plus gm_p,
+    so the loss it has to overcome is the real part of the admittance plus that conductance.
+    The resonance is the zero of the susceptance nearest near_hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    susceptance = np.asarray(susceptance, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 3 or not (frequency.shape == conductance.shape == susceptance.shape):
+        raise ValueError("frequency, conductance and susceptance must be equal vectors of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(conductance)) and np.all(np.isfinite(susceptance))):
+        raise ValueError("admittance holds NaN or infinity")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must increase strictly")
+    if not (gm_n > 0 and gm_p > 0):
+        raise ValueError(f"pair transconductances {gm_n} and {gm_p} S must be positive")
+
+    signs = np.sign(susceptance)
+    zeros = np.nonzero((signs[:-1] < 0) & (signs[1:] >= 0))[0]
+    if zeros.size == 0:
+        raise ValueError("the susceptance does not rise through zero inside the sweep")
+    index = zeros[np.argmin(np.abs(frequency[zeros] - near_hz))]
+    share = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    resonance = frequency[index] + share * (frequency[index + 1] - frequency[index])
+    real_part = conductance[index] + share * (conductance[index + 1] - conductance[index])
+
+    negative = (gm_n + gm_p) / 2
+    loss = real_part + negative
+    if not loss > 0:
+        raise ValueError(f"tank loss {loss} S is not positive")
+    return {"resonance_hz": float(resonance), "loss_s": float(loss), "gain": float(negative / loss)}
+
+
+def start_gain(run_dir, band, vtune, deck, tag=None):
+    """Loop gain at the operating point of the start-up deck at band and vtune, tank-net wires doubled."""
+    name = f"start_{tag or f'b{band}'}_{str(vtune).strip('{}')}"
+    folder = Path(run_dir) / name
+    figures, _ = simulate.run_deck(deck, folder, params={"vtune": vtune, "band": band, "wire_tank": 2}, name=name,
+                                   expect=("pair_gm_n", "pair_gm_p"))
+    gm_n, gm_p = figures["pair_gm_n"], figures["pair_gm_p"]
+    check_balance(gm_n, gm_p, name)
+    frequency, conductance, susceptance = read_admittance(folder / ADMITTANCE_FILE)
+    return loop_gain(frequency, conductance, susceptance, gm_n, gm_p)
+
+
+def check_balance(gm_n, gm_p, name="pair"):
+    """Raises unless both halves of the pair conduct alike. A solution with the tank nodes near a
+    rail is a latched state, not the balance that start-up grows from."""
+    if not (np.isfinite(gm_n) and np.isfinite(gm_p) and gm_n > 0 and gm_p > 0
+            and 1 / BALANCE < gm_p / gm_n < BALANCE):
+        raise TankError(f"{name}: pair gm {gm_n:.3g} S (nmos) and {gm_p:.3g} S (pmos) show no balanced operating point")
+
+
+def read_admittance(path):
+    """Frequency, conductance and susceptance columns of a wrdata file, found by their names."""
+    names = ("frequency", "conductance", "susceptance")
+    with open(path) as handle:
+        header = [name.lower() for name in handle.readline().split()]
+    if sorted(header) != sorted(names):
+        raise TankError(f"{path} names {' '.join(header)}, not {' '.join(names)}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header):
+        raise TankError(f"{path} has {data.shape[1]} columns for {len(header)} names")
+    return tuple(data[:, header.index(name)] for name in names)
+
+
+
+def start_run(run_dir, figures):
+    """Start-up loop gain in the tank step's band at the weaker end of vtune, with every load on."""
+    if "tank_band" not in (figures or {}):
+        raise KeyError("the start-up gain needs tank_band from the tank step of the same bench")
+    band = int(figures["tank_band"])
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = run_dir / "tank_start.cir"
+    deck.write_text(start_deck(simulate.ROOT / DECK, simulate.corner_param("vdd"), simulate.supply_levels(run_dir)))
+    gains = simulate.side_by_side([lambda vtune=vtune: start_gain(run_dir, band, vtune, deck) for vtune in (0, "{vdd}")])
+    weakest = min(gains, key=lambda gain: gain["gain"])
+    return {"tank_start_gain": weakest["gain"], "tank_start_resonance_ghz": weakest["resonance_hz"] / 1e9,
+            "tank_start_loss_ms": 1e3 * weakest["loss_s"], "tank_start_band": band}

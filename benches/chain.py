@@ -381,7 +381,7 @@ def quadrant_edge(code):
 
 # SIMULATION
 
-def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, starts, stop, reruns):
+def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, band, starts, stop, reruns):
     """One chain run with both interpolators stepping through their codes from the start times.
 
     The name of a run repeated on Sparse 1.3 is appended to the list reruns."""
@@ -391,7 +391,7 @@ def simulate_codes(run_dir, name, codes_a, codes_b, shifts, vtune, starts, stop,
     lines += codes.schedule_sources("b", [code % codes.CODES for code in codes_b], starts)
     (run_dir / CODES_FILE).write_text("\n".join(lines) + "\n")
     (run_dir / STREAMS_FILE).write_text("\n".join(stream_lines(*shifts)) + "\n")
-    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}"}
+    params = {"vtune": f"{vtune:.6f}", "band": int(band), "tstop": f"{stop:.4e}"}
     try:
         simulate.run_deck(DECK, run_dir, params=params, name=name)
     except simulate.TimestepTooSmall as error:
@@ -429,13 +429,13 @@ def locate(wave, name, vdd, start, stop):
     return Located(offset, shift, float(slot), BITS_PER_PATTERN * spacing)
 
 
-def locate_both(run_dir, name, code_a, code_b, vtune, vdd, reruns):
+def locate_both(run_dir, name, code_a, code_b, vtune, band, vdd, reruns):
     """Located streams at one held code each, from a short run with the data unshifted."""
-    wave = simulate_codes(run_dir, name, [code_a], [code_b], (0, 0), vtune, [0.0], LOCATE_STOP_S, reruns)
+    wave = simulate_codes(run_dir, name, [code_a], [code_b], (0, 0), vtune, band, [0.0], LOCATE_STOP_S, reruns)
     return wave, {stream: locate(wave, stream, vdd, *LOCATE_SPAN_S) for stream in ("a", "b")}
 
 
-def scan(run_dir, name, codes_a, codes_b, located, vtune, votes, reruns):
+def scan(run_dir, name, codes_a, codes_b, located, vtune, band, votes, reruns):
     """Run stepping both streams through their codes.
 
     Returns the wave, each code's vote window, the span from the first window to the last slot,
@@ -443,7 +443,7 @@ def scan(run_dir, name, codes_a, codes_b, located, vtune, votes, reruns):
     shift_a, shift_b, slot = pair_slots(located["a"], located["b"])
     slots = [votes + int(quadrant_edge(a) or quadrant_edge(b)) for a, b in zip(codes_a, codes_b)]
     starts, windows, stop = vote_schedule(slot, located["a"].period, slots, [votes] * len(slots))
-    wave = simulate_codes(run_dir, name, codes_a, codes_b, (shift_a, shift_b), vtune, starts, stop, reruns)
+    wave = simulate_codes(run_dir, name, codes_a, codes_b, (shift_a, shift_b), vtune, band, starts, stop, reruns)
     return wave, windows, (windows[0][0], stop - TAIL_S), {"a": shift_a, "b": shift_b}
 
 
@@ -484,10 +484,11 @@ def interpolator_phases(figures):
 
 # ENTRY POINTS
 
-def flip_scan(run_dir, name, bases, located, vtune, vdd, reruns):
+def flip_scan(run_dir, name, bases, located, vtune, band, vdd, reruns):
     """Captured votes over FLIP_OFFSETS from each stream's base, and the flip where they change sign."""
     scan_codes = {stream: [bases[stream] + offset for offset in FLIP_OFFSETS] for stream in ("a", "b")}
-    wave, windows, span, shifts = scan(run_dir, name, scan_codes["a"], scan_codes["b"], located, vtune, 1, reruns)
+    wave, windows, span, shifts = scan(run_dir, name, scan_codes["a"], scan_codes["b"], located, vtune, band, 1,
+                                       reruns)
     votes = {stream: scan_votes(wave, stream, vdd, windows, span) for stream in ("a", "b")}
     flips = {stream: vote_flip(scan_codes[stream], *votes[stream][1:]) for stream in ("a", "b")}
     return scan_codes, wave, windows, span, shifts, votes, flips
@@ -556,28 +557,30 @@ def retimer_levels(time, positive, negative, start):
 
 
 def tune(run_dir, figures=None):
-    """vtune that puts the chain's tank, which has the tank bench's loads, on the lane's target."""
+    """Band and vtune that put the chain's tank, which has the tank bench's loads, on the lane's target."""
     import bench_tank
     import lane
 
-    return {"chain_vtune_v": bench_tank.find_vtune(run_dir, lane.tank_target_hz(), wire_tank=1)}
+    tuned = bench_tank.tune(run_dir, lane.tank_target_hz(), wire_tank=1)
+    return {"chain_band": tuned.band, "chain_vtune_v": tuned.vtune}
 
 
 def run(run_dir, figures):
-    """Flips, clock timing, capture timing and retimer levels of the chain at the tuning step's vtune."""
+    """Flips, clock timing, capture timing and retimer levels of the chain at the tuning step's band and vtune."""
     import lane
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = lane.corner_vdd()
     vtune = figures["chain_vtune_v"]
+    band = int(figures["chain_band"])
     phases = interpolator_phases(figures)
     reruns = []
     centre_a = codes.reset_code_a()
     centres = {"a": centre_a, "b": (centre_a + B_START_OFFSET) % codes.CODES}
 
     # LOCATE EACH STREAM'S FLIP FROM ITS START CODE
-    wave, located = locate_both(run_dir, "chain_locate", centres["a"], centres["b"], vtune, vdd, reruns)
+    wave, located = locate_both(run_dir, "chain_locate", centres["a"], centres["b"], vtune, band, vdd, reruns)
     divider_period = located["a"].period / 2
     margin = launch_margin(wave["time"], wave, *LOCATE_SPAN_S)
     bases = {}
@@ -589,16 +592,16 @@ def run(run_dir, figures):
     # Where a stream's votes keep one sign, both are scanned once more, that one from the end its
     # votes point to.
     scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip", bases, located, vtune,
-                                                                       vdd, reruns)
+                                                                       band, vdd, reruns)
     missed = [name for name in ("a", "b") if flips[name] is None]
     if missed:
         for name in missed:
             early = votes[name][1][-1] > votes[name][2][-1]
             bases[name] += len(FLIP_OFFSETS) - 1 if early else 1 - len(FLIP_OFFSETS)
         scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip_again", bases,
-                                                                           located, vtune, vdd, reruns)
+                                                                           located, vtune, band, vdd, reruns)
 
-    result = {"chain_vtune_v": vtune, "chain_tank_ghz": tank_ghz(wave, FIRST_VOTE_S),
+    result = {"chain_band": band, "chain_vtune_v": vtune, "chain_tank_ghz": tank_ghz(wave, FIRST_VOTE_S),
               "chain_centre_code": centres["a"], "chain_centre_code_b": centres["b"],
               "chain_launch_margin_ps": margin * 1e12, "chain_sparse_reruns": len(reruns)}
     for name in ("a", "b"):
@@ -615,7 +618,7 @@ def run(run_dir, figures):
     return result
 
 
-def vote_scan(run_dir, figures, code_a, code_b, vtune, votes_per_code=VOTES_PER_CODE):
+def vote_scan(run_dir, figures, code_a, code_b, vtune, band, votes_per_code=VOTES_PER_CODE):
     """Captured votes with A at code_a + d and B at code_b + d, d = -SCAN_REACH to SCAN_REACH, and each flip's distance.
 
     Votes are the number of handed-over samples at the rising boundary that read 1 less those
@@ -630,10 +633,10 @@ def vote_scan(run_dir, figures, code_a, code_b, vtune, votes_per_code=VOTES_PER_
     vdd = lane.corner_vdd()
 
     reruns = []
-    _, located = locate_both(run_dir, "chain_scan_locate", code_a, code_b, vtune, vdd, reruns)
+    _, located = locate_both(run_dir, "chain_scan_locate", code_a, code_b, vtune, band, vdd, reruns)
     offsets = list(range(-SCAN_REACH, SCAN_REACH + 1))
     scan_codes = {"a": [code_a + offset for offset in offsets], "b": [code_b + offset for offset in offsets]}
-    wave, windows, span, _ = scan(run_dir, "chain_scan", scan_codes["a"], scan_codes["b"], located, vtune,
+    wave, windows, span, _ = scan(run_dir, "chain_scan", scan_codes["a"], scan_codes["b"], located, vtune, band,
                                   votes_per_code, reruns)
     result = {"chain_scan_tank_ghz": tank_ghz(wave, FIRST_VOTE_S), "chain_scan_sparse_reruns": len(reruns)}
     trained = {"a": code_a, "b": code_b}

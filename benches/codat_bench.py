@@ -38,7 +38,7 @@ def vote_scan(run_dir, figures):
     """Captured votes at the trained codes and the codes either side."""
     import chain
     return chain.vote_scan(run_dir, figures, int(figures["trained_code_a"]), int(figures["trained_code_b"]),
-                           figures["chain_vtune_v"])
+                           figures["chain_vtune_v"], int(figures["chain_band"]))
 
 
 def catalogue(bench="blocks"):
@@ -49,6 +49,7 @@ def catalogue(bench="blocks"):
     aside = 5 if bench == "lane" else 0
     steps = [
         Step("tank", "bench_tank.run"),
+        Step("tank_start", "bench_tank.start_run", ("tank",)),
         Step("chain_tune", "chain.tune"),
         Step("divider", "bench_divider.run"),
         Step("interpolator", "codat_bench.interpolator", ("divider",)),
@@ -75,6 +76,9 @@ def resolve(function):
 
 # BENCHES
 
+BENCHES = ("blocks", "lane", "clock", "clock_crossed")
+
+
 def bench_steps(bench, corner):
     """Names of the steps that a bench runs at a corner: only those behind its own rows there."""
     if bench == "lane":
@@ -84,10 +88,13 @@ def bench_steps(bench, corner):
                 "training", "lane", "scan", "datapath"]
     if bench == "blocks":
         if corner == SLOW_CORNER:
-            return ["tank", "driver", "retimer", "divider", "swing", "model", "interpolator"]
+            return ["tank", "tank_start", "driver", "retimer", "divider", "swing", "model", "interpolator"]
         return ["tank"]
     if bench == "clock":
         return ["divider", "interpolator"]
+    if bench == "clock_crossed":
+        # The crossed-corner configuration holds the tank rows as well, with the band chosen there.
+        return ["tank", "divider", "interpolator"]
     raise ValueError(f"no bench {bench!r}")
 
 
@@ -208,8 +215,8 @@ def run_steps(names, run_dir, steps=None, start=None):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "lane", "clock"):
-        print("usage: codat_bench.py blocks|lane|clock", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: codat_bench.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:

@@ -413,7 +413,7 @@ def segment_folder(run_dir, index):
     return Path(run_dir) / f"segment{index + 1}"
 
 
-INPUTS = ("chain_vtune_v", "trained_code_a", "trained_code_b", "register_tap_code", "model_responses", "model_steps",
+INPUTS = ("chain_band", "chain_vtune_v", "trained_code_a", "trained_code_b", "register_tap_code", "model_responses", "model_steps",
           "model_bit_start_s", "model_unit_interval_ps")
 
 
@@ -432,6 +432,7 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = corner_vdd()
     vtune = figures["chain_vtune_v"]
+    band = int(figures["chain_band"])
     code_a = int(figures["trained_code_a"])
     code_b = int(figures["trained_code_b"])
     tap_code = int(figures["register_tap_code"])
@@ -447,7 +448,7 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=
         write_inputs(folder, code_a, code_b, tap_code, total_bits, skip=index * total_bits)
 
     stop = total_bits * BIT_TIME
-    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop:.4e}", "treset": f"{RESET_S:.4e}",
+    params = {"vtune": f"{vtune:.6f}", "band": band, "tstop": f"{stop:.4e}", "treset": f"{RESET_S:.4e}",
               "stream_delay": f"{delay * 1e-12:.4e}"}
     start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulate.side_by_side([lambda folder=folder: simulate.run_deck(DECK, folder, params=params) for folder in folders])
@@ -465,5 +466,5 @@ def run(run_dir, figures, bits=COMPARED_BITS, settle_bits=SETTLE_BITS, segments=
     bits_simulated = segments * total_bits
     result.update({"lane_stream_delay_ps": delay, "lane_segments": segments, "lane_bits_simulated": bits_simulated,
                    "lane_cpu_seconds_per_bit": cpu_seconds / bits_simulated})
-    result.update({"lane_vtune_v": vtune, "lane_code_a": code_a, "lane_code_b": code_b, "lane_tap_code": tap_code})
+    result.update({"lane_band": band, "lane_vtune_v": vtune, "lane_code_a": code_a, "lane_code_b": code_b, "lane_tap_code": tap_code})
     return result

@@ -6,6 +6,11 @@ TOLERANCE = 0.005
 PRECISION = 1e-4
 STEPS = 5
 
+# BANDS
+# The tank's band input, as a deck parameter: 0 leaves the band capacitors off.
+BAND_LOW = 0
+BAND_HIGH = 1
+
 
 class TuningError(ValueError):
     pass
@@ -16,6 +21,7 @@ class Tuning(NamedTuple):
     frequency_hz: float     # measured at vtune
     error: float            # frequency over target, less one
     points: tuple = ()      # every (vtune, frequency) known to the search, in order
+    band: int = BAND_LOW    # band in which vtune was found
 
 
 def check(frequency_hz, target_hz, tolerance=TOLERANCE, what="tank"):
@@ -127,17 +133,17 @@ def tune(frequency_at, target_hz, vtune_range, steps=STEPS, precision=PRECISION,
 
 
 def follow(frequency_at, target_hz, cheap_at, vtune_range, steps=2, precision=1e-3, tolerance=TOLERANCE,
-           cheap_steps=STEPS):
+           cheap_steps=STEPS, cheap_known=()):
     """vtune at which a costly bench's tank meets target_hz, tuned through a cheaper run of the same tank.
 
     cheap_at(vtune) is the frequency of a short run with fewer loads, whose law the bench's tank
     follows up to an offset. Each step tunes the cheap run onto the target less the offset last
-    measured on the bench, reusing every cheap point, and runs the bench there once. It raises
-    as tune does, on the bench's own frequencies."""
+    measured on the bench, reusing every cheap point (cheap_known holds those measured before),
+    and runs the bench there once. It raises as tune does, on the bench's own frequencies."""
     if not (np.isfinite(target_hz) and target_hz > 0):
         raise ValueError(f"target {target_hz} Hz must be a positive frequency")
     tried = []
-    cheap_points = ()
+    cheap_points = tuple(cheap_known)
     offset = 0.0
     for _ in range(int(steps)):
         rough = tune(cheap_at, target_hz - offset, vtune_range, steps=cheap_steps, known=cheap_points)
@@ -147,3 +153,65 @@ def follow(frequency_at, target_hz, cheap_at, vtune_range, steps=2, precision=1e
             break
         offset = tried[-1].frequency_hz - rough.frequency_hz
     return _best(tried, target_hz, tolerance, [(point.vtune, point.frequency_hz) for point in tried])
+
+
+# BAND CHOICE
+
+def choose_band(lowest_hz, target_hz):
+    """Band by the power-up rule, from band low's frequency at the low end of vtune, its lowest:
+    band high when that frequency lies above target_hz, band low otherwise."""
+    if not (np.isfinite(lowest_hz) and lowest_hz > 0):
+        raise TuningError(f"band low frequency {lowest_hz} Hz is not a running clock")
+    if not (np.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target {target_hz} Hz must be a positive frequency")
+    return BAND_HIGH if lowest_hz > target_hz else BAND_LOW
+
+
+def band_margin(lowest_hz, highest_hz, target_hz):
+    """Smaller distance from target_hz to an end of a band's range, as a fraction of target_hz;
+    negative when the target lies outside the range."""
+    if not (np.isfinite(lowest_hz) and np.isfinite(highest_hz) and 0 < lowest_hz < highest_hz):
+        raise ValueError(f"tuning range {lowest_hz} to {highest_hz} Hz is not a range")
+    return min(target_hz - lowest_hz, highest_hz - target_hz) / target_hz
+
+
+def _band_low_start(frequency_at, target_hz, vtune_range, ends_together):
+    """Band low's points at the low end of vtune, with the high end beside it when the ends run together."""
+    low_v, high_v = (float(value) for value in vtune_range)
+    if ends_together is None:
+        return [_measure(lambda vtune: frequency_at(BAND_LOW, vtune), low_v, target_hz)]
+    return list(ends_together([lambda vtune=vtune: _measure(lambda v: frequency_at(BAND_LOW, v), vtune, target_hz)
+                               for vtune in (low_v, high_v)]))
+
+
+def tune_banded(frequency_at, target_hz, vtune_range, ends_together=None, **options):
+    """Band and vtune at which frequency_at(band, vtune), in Hz, meets target_hz.
+
+    Band low's frequency at the low end of vtune chooses the band (choose_band), and vtune is
+    then tuned inside that band as tune does, reusing band low's points. With ends_together,
+    band low's two ends run side by side, since band low is tuned at most corners. The Tuning
+    returned carries its band. It raises when the target lies outside the chosen band."""
+    start = _band_low_start(frequency_at, target_hz, vtune_range, ends_together)
+    band = choose_band(start[0].frequency_hz, target_hz)
+    known = [(point.vtune, point.frequency_hz) for point in start] if band == BAND_LOW else ()
+    try:
+        tuned = tune(lambda vtune: frequency_at(band, vtune), target_hz, vtune_range, known=known,
+                     ends_together=ends_together, **options)
+    except TuningError as error:
+        raise TuningError(f"band {band}: {error}") from None
+    return tuned._replace(band=band)
+
+
+def follow_banded(frequency_at, target_hz, cheap_at, vtune_range, cheap_steps=STEPS, **options):
+    """Band and vtune at which a costly bench's tank meets target_hz, as follow does, the band
+    chosen on the cheap run by the rule of tune_banded. Both functions take (band, vtune)."""
+    low_v = float(vtune_range[0])
+    start = _measure(lambda vtune: cheap_at(BAND_LOW, vtune), low_v, target_hz)
+    band = choose_band(start.frequency_hz, target_hz)
+    known = [(start.vtune, start.frequency_hz)] if band == BAND_LOW else ()
+    try:
+        tuned = follow(lambda vtune: frequency_at(band, vtune), target_hz, lambda vtune: cheap_at(band, vtune),
+                       vtune_range, cheap_steps=cheap_steps, cheap_known=known, **options)
+    except TuningError as error:
+        raise TuningError(f"band {band}: {error}") from None
+    return tuned._replace(band=band)

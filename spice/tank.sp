@@ -7,21 +7,21 @@ Rs xp xn {10.05*rscale}                           $ Q = 10 at 8 GHz
 Ln xn ckn {1n*lscale}
 
 * NEGATIVE GM PAIR
-Nn1 ckp ckn vss vss nmos_lvt nfin=140             $ start-up loop gain near 4 at the slow corner
+Nn1 ckp ckn vss vss nmos_lvt nfin=140             $ start-up loop gain 3.5 at the slow corner; 200 fins take the fast corners' range
 Nn2 ckn ckp vss vss nmos_lvt nfin=140
-Np1 ckp ckn vdd vdd pmos_lvt nfin=140             $ equal to the nmos, common mode near 0.33 V
+Np1 ckp ckn vdd vdd pmos_lvt nfin=140             $ equal to the nmos, common mode at half the regulated supply
 Np2 ckn ckp vdd vdd pmos_lvt nfin=140
 
 * VARACTOR
 Rtune vtune vt {1k*rscale}
-Nv1 vt ckp vt vss nmos_lvt nfin=6400              $ 80 % of a single-band varactor, so band low reaches 8.0 GHz on fast devices with slow passives
-Nv2 vt ckn vt vss nmos_lvt nfin=6400
+Nv1 vt ckp vt vss nmos_lvt nfin=7200              $ band low reaches below 8.0 GHz at the slow corner and above it on fast devices with slow passives
+Nv2 vt ckn vt vss nmos_lvt nfin=7200
 
 * BAND CAPACITORS
 * With band high the switch grounds both plates differentially and the capacitors join the tank.
 * With band low the plates are lifted to vdd, so the switch stays off over the whole swing.
-Cb1 ckp bp {120f*cscale}                          $ band high reaches 8.0 GHz on slow devices with fast passives at cscale 0.85
-Cb2 ckn bn {120f*cscale}
+Cb1 ckp bp {130f*cscale}                          $ band high reaches down past 8.0 GHz on slow devices with fast passives
+Cb2 ckn bn {130f*cscale}
 Nsw bp band bn vss nmos_lvt nfin=800              $ 9 ohm at the slow corner, capacitor branch Q near 35
 Nbd1 bp band vss vss nmos_lvt nfin=4              $ sets the plates at 0 V when on
 Nbd2 bn band vss vss nmos_lvt nfin=4

@@ -8,6 +8,7 @@ from wire_study import ROOT, StudyError, cpu_seconds, failed_steps, limit_text, 
 
 # Block figures that no row bounds, printed beside the rows to show whether each block still works.
 OWN_FIGURES = (
+    ("tank_band", "tank band by the power-up rule"),
     ("tank_diff_peak_v", "tank differential peak, V"),
     ("tank_current_ma", "tank current, mA"),
     ("tank_stated_vtune_v", "vtune for 8 GHz, even-odd bench, V"),

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "studies"))
 import bench_tank  # noqa: E402
 import simulate  # noqa: E402
 import tank_band  # noqa: E402
+import tuning  # noqa: E402
 
 # A linear capacitor on each node brings the resonance of a tank whose varactor is cut to one fin
 # back inside the sweep. It takes no cscale, so that it comes off exactly.
@@ -69,10 +70,7 @@ def case_deck(deck_text, cell, leave_out, added):
         if any(line.strip().lower().startswith(prefix.lower()) for prefix in leave_out):
             continue
         if line.startswith("Xtank "):
-            if cell.startswith("tank_band"):
-                line = f"Xtank ckp ckn vtune band vddtank 0 {cell}"
-            else:
-                line = f"Xtank ckp ckn vtune vddtank 0 {cell}"
+            line = f"Xtank ckp ckn vtune band vtank 0 {cell}"
             if added:
                 line += f"\nCadd_p ckp 0 {ADDED_F:g}\nCadd_n ckn 0 {ADDED_F:g}"
         lines.append(line)
@@ -84,7 +82,6 @@ def case_deck(deck_text, cell, leave_out, added):
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cell", choices=("tank", "tank_band"), default="tank")
     parser.add_argument("--pair", type=int)
     parser.add_argument("--flavour", choices=("lvt", "slvt"))
     parser.add_argument("--band", type=int, choices=(0, 1), default=0, help="band level for the start-up runs")
@@ -92,34 +89,34 @@ def main(argv):
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/tank_fixed"))
     run_dir.mkdir(parents=True, exist_ok=True)
-    cell_text = simulate.subckt_text(arguments.cell)
+    cell_text = simulate.subckt_text("tank")
     lscale = simulate.corner_param("lscale")
     rscale = simulate.corner_param("rscale")
     vdd = simulate.corner_param("vdd")
-    template = tank_band.band_deck(ROOT / bench_tank.DECK, 0.0, start_up=True, vdd=vdd)
+    levels = simulate.supply_levels(run_dir)
+    template = tank_band.band_deck(ROOT / bench_tank.DECK, start_up=True, vdd=vdd, supply_levels=levels)
 
     # FIXED PART
-    cut_name = f"{arguments.cell}_cut"
+    cut_name = "tank_cut"
     cut = run_dir / f"{cut_name}.sp"
     cut.write_text(variant(cell_text, cut_name, arguments.pair, 1, arguments.flavour))
     for case, leave_out in CASES.items():
         deck = run_dir / f"fixed_{case}.cir"
         deck.write_text(case_deck(template, cut_name, leave_out, True).replace(
             "* SMALL SIGNAL AT THE COMMON MODE", f".include {cut}\n* SMALL SIGNAL AT THE COMMON MODE", 1))
-        result = tank_band.start_up(run_dir, f"fixed_{case}", 0, deck)
+        result = tank_band.start_up(run_dir, tuning.BAND_LOW, 0, deck, tag=f"fixed_{case}")
         fixed = node_capacitance(result["resonance_hz"], 2e-9 * lscale, 10.05 * rscale) - ADDED_F
         print(f"fixed_{case}_ff = {fixed * 1e15:.6g}", flush=True)
 
     # START-UP WITH THE FULL VARACTOR
-    cell = f"{arguments.cell}_sized"
+    cell = "tank_sized"
     sized = run_dir / f"{cell}.sp"
     sized.write_text(variant(cell_text, cell, arguments.pair, None, arguments.flavour))
-    start_template = tank_band.band_deck(ROOT / bench_tank.DECK, arguments.band * vdd, start_up=True, vdd=vdd)
     deck = run_dir / "start_all.cir"
-    deck.write_text(case_deck(start_template, cell, (), False).replace(
+    deck.write_text(case_deck(template, cell, (), False).replace(
         "* SMALL SIGNAL AT THE COMMON MODE", f".include {sized}\n* SMALL SIGNAL AT THE COMMON MODE", 1))
     for vtune in (0, "{vdd}"):
-        result = tank_band.start_up(run_dir, "sized", vtune, deck)
+        result = tank_band.start_up(run_dir, arguments.band, vtune, deck, tag=f"sized_b{arguments.band}")
         name = "low" if vtune == 0 else "high"
         print(f"start_gain_vtune_{name} = {result['gain']:.6g}", flush=True)
         print(f"start_resonance_vtune_{name}_ghz = {result['resonance_hz'] / 1e9:.6g}", flush=True)

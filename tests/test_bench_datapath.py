@@ -394,7 +394,8 @@ def test_seeded_deck_needs_exactly_one_sampler_instance():
 
 # RETIMER TUNING
 
-def test_retimer_is_tuned_on_its_own_netlist(tmp_path, monkeypatch):
+@pytest.mark.parametrize("band_low_start, band", [(7.7e9, 0), (8.2e9, 1)])
+def test_retimer_is_tuned_on_its_own_netlist(tmp_path, monkeypatch, band_low_start, band):
     netlist_corner(tmp_path, monkeypatch)
     runs = []
 
@@ -402,8 +403,8 @@ def test_retimer_is_tuned_on_its_own_netlist(tmp_path, monkeypatch):
         text = Path(deck).read_text()
         assert "Xretime d_p d_n ckn ckp" in text and ".endc" in text and "retimer.dat" not in text
         vtune = float(params["vtune"])
-        runs.append(vtune)
-        frequency = 8.3e9 - 0.9e9 * vtune
+        runs.append((params["band"], vtune))
+        frequency = band_low_start - 0.6e9 * params["band"] + 0.9e9 * vtune
         t = np.arange(0.0, bench_datapath.TUNE_STOP_S, 0.5e-12)
         wave = np.column_stack([t, 0.35 + 0.3 * np.sin(2 * np.pi * frequency * t),
                                 0.35 - 0.3 * np.sin(2 * np.pi * frequency * t)])
@@ -412,8 +413,10 @@ def test_retimer_is_tuned_on_its_own_netlist(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench_datapath.simulate, "run_deck", run_deck)
     tuned = bench_datapath.tune_retimer(tmp_path / "tune", 0.7)
-    assert runs[:2] == [0.0, 0.7]
-    assert tuned.vtune == pytest.approx(1 / 3, abs=2e-3)
+    assert runs[0] == (0, 0.0) and tuned.band == band
+    assert (band, 0.7) in runs
+    expected = (8e9 - band_low_start + 0.6e9 * band) / 0.9e9
+    assert tuned.vtune == pytest.approx(expected, abs=2e-3)
     assert abs(tuned.error) < 1e-3
     with pytest.raises(ValueError):
         bench_datapath.tune_retimer(tmp_path / "tune", 0.2)

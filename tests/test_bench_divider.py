@@ -30,11 +30,11 @@ def test_worst_duty_rejects_missing_or_stopped_clocks(duties):
 # TUNING
 
 def linear_tank(slope_ghz_per_v, offset_ghz):
-    return lambda run_dir, vtune: offset_ghz + slope_ghz_per_v * vtune
+    return lambda run_dir, band, vtune: offset_ghz + slope_ghz_per_v * vtune
 
 
-def curved_tank(run_dir, vtune):
-    return 7.0 + 3.0 * vtune ** 0.5
+def curved_tank(run_dir, band, vtune):
+    return 7.0 + 3.0 * vtune ** 0.5 - 0.9 * band
 
 
 def test_find_vtune_on_a_rising_law(monkeypatch):
@@ -52,8 +52,21 @@ def test_find_vtune_on_a_falling_law(monkeypatch):
 def test_find_vtune_converges_on_a_curved_law(monkeypatch):
     monkeypatch.setattr(bench_divider, "tank_frequency", curved_tank)
     tuned = bench_divider.find_vtune("unused", 0.7)
-    assert curved_tank(None, tuned.vtune) == pytest.approx(8.0, rel=1e-4)
-    assert tuned.frequency_hz == pytest.approx(1e9 * curved_tank(None, tuned.vtune))
+    assert curved_tank(None, 0, tuned.vtune) == pytest.approx(8.0, rel=1e-4)
+    assert tuned.frequency_hz == pytest.approx(1e9 * curved_tank(None, 0, tuned.vtune)) and tuned.band == 0
+
+
+def test_find_vtune_takes_band_high_when_band_low_starts_above(monkeypatch):
+    runs = []
+
+    def tank_frequency(run_dir, band, vtune):
+        runs.append(band)
+        return 8.4 - 1.1 * band + 2.0 * vtune
+
+    monkeypatch.setattr(bench_divider, "tank_frequency", tank_frequency)
+    tuned = bench_divider.find_vtune("unused", 0.7)
+    assert tuned.band == 1 and tuned.vtune == pytest.approx(0.35, abs=1e-6)
+    assert runs[0] == 0 and set(runs[1:]) == {1}
 
 
 @pytest.mark.parametrize("law", [linear_tank(2.0, 8.5), linear_tank(1.0, 6.0), linear_tank(-1.0, 7.9)])
@@ -108,14 +121,15 @@ def test_check_division_rejects_other_ratios(tank, divider):
 
 def test_divider_figures_come_from_its_own_deck_on_target(monkeypatch):
     monkeypatch.setattr(bench_divider, "tank_frequency", curved_tank)
-    runs = []
+    runs, bands = [], []
 
     def run_deck(deck, run_dir, params=None, expect=(), name=None, **options):
         assert deck == bench_divider.DIVIDER_DECK and set(expect) == set(bench_divider.DIVIDER_FIGURES)
         vtune = float(params["vtune"])
         runs.append(vtune)
+        bands.append(params["band"])
         figures = {key: 1.0 for key in bench_divider.DIVIDER_FIGURES}
-        figures["tank_frequency_ghz"] = curved_tank(None, vtune) - 0.06
+        figures["tank_frequency_ghz"] = curved_tank(None, params["band"], vtune) - 0.06
         figures["divider_swing_v"] = vtune
         return figures, ""
 
@@ -125,3 +139,4 @@ def test_divider_figures_come_from_its_own_deck_on_target(monkeypatch):
     assert figures["divider_swing_v"] == tuned.vtune
     assert figures["tank_frequency_ghz"] == pytest.approx(8.0, rel=1e-3)
     assert abs(tuned.error) < 1e-3
+    assert tuned.band == 0 and bands == [0, 0]

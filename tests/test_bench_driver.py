@@ -257,7 +257,7 @@ def test_lane_load_check_needs_the_tank_bench(tmp_path):
 # DATA LEVELS
 
 LEVELS = {"retimer_drive_high_v": 0.68, "retimer_drive_swing_v": 0.417}
-TIMING = {"driver_vtune_v": 0.3, "driver_tank_period_ps": 125.0, "driver_tank_rise_ns": 1.0}
+TIMING = {"driver_band": 1, "driver_vtune_v": 0.3, "driver_tank_period_ps": 125.0, "driver_tank_rise_ns": 1.0}
 
 
 def test_data_levels_come_from_the_retimer():
@@ -356,8 +356,9 @@ def even_odd_run(tmp_path, monkeypatch, cases):
         return {"tank_freq_ghz": 8.0, "tank_diff_peak_v": 0.6}, ""
 
     monkeypatch.setattr(bench_driver.simulate, "run_deck", run_deck)
-    figures = bench_driver.even_odd_figures(tmp_path, "0.300000", 26e-15, 0.31)
+    figures = bench_driver.even_odd_figures(tmp_path, "0.300000", 1, 26e-15, 0.31)
     assert calls[0]["imbalance_plus"] == calls[0]["imbalance_minus"] == "2.6e-14"
+    assert calls[0]["band"] == 1 and calls[0]["vtune"] == "0.300000"
     return figures
 
 
@@ -424,7 +425,7 @@ def fake_runs(monkeypatch, waves):
 def test_swing_point_figures_in_both_orders(monkeypatch, tail_split, skew):
     names = fake_runs(monkeypatch, {"timing": swing_wave(tail_split=tail_split),
                                     "measured": swing_wave(shift=skew, tail_split=tail_split)})
-    point = bench_driver.swing_point("unused", "0.3", 125.4e-12, 1.0103e-9, rscale=0.85)
+    point = bench_driver.swing_point("unused", "0.3", 1, 125.4e-12, 1.0103e-9, rscale=0.85)
     assert point["pad_swing_vppd"] == pytest.approx(0.35, abs=1e-6)
     assert point["tail_peak_ma"] == pytest.approx(5.0 * 0.6, rel=1e-3)
     assert point["tail_mid_ui_ma"] == pytest.approx(5.0, rel=1e-3)
@@ -441,6 +442,7 @@ def test_swing_point_figures_in_both_orders(monkeypatch, tail_split, skew):
 
     measured = [params for name, params in names if "_timing" not in name]
     assert len(measured) == 1 and measured[0]["tap_code"] == 0 and measured[0]["rscale"] == 0.85
+    assert all(params["band"] == 1 for _, params in names)
     assert measured[0]["phase"] == f"{1e-9:.6e}" and measured[0]["period"] == f"{125e-12:.6e}"
 
 
@@ -469,7 +471,7 @@ def pulse_wave(sign=1.0):
 @pytest.mark.parametrize("phase", [1.0e-9 - 20e-12, 1.0e-9 + 20e-12])
 def test_pulse_response_of_a_known_pulse(monkeypatch, sign, phase):
     fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave(sign)})
-    grid, pulse, skew = bench_driver.pulse_response("unused", "0.3", 125e-12, phase, 7)
+    grid, pulse, skew = bench_driver.pulse_response("unused", "0.3", 0, 125e-12, phase, 7)
     assert grid[0] == pytest.approx(-62.5e-12) and grid[1] - grid[0] == pytest.approx(62.5e-12 / 32)
     assert grid[-1] == pytest.approx(7 * 62.5e-12 - 62.5e-12 / 32)
     assert np.allclose(pulse, sign * pulse_shape(grid) / 2, atol=1e-3)
@@ -477,11 +479,16 @@ def test_pulse_response_of_a_known_pulse(monkeypatch, sign, phase):
     assert np.array_equal(grid, bench_driver.pulse_grid(125e-12))
 
 
-def test_find_vtune_tunes_the_driver_tank(monkeypatch):
-    monkeypatch.setattr(bench_driver, "tank_frequency", lambda run_dir, vtune: 9.0e9 - 3.0e9 * vtune)
+def test_find_vtune_tunes_the_driver_tank_in_its_band(monkeypatch):
+    monkeypatch.setattr(bench_driver, "tank_frequency", lambda run_dir, band, vtune: 7.0e9 + 3.0e9 * vtune)
     tuned = bench_driver.find_vtune("unused", 0.7)
+    assert tuned.band == 0
     assert tuned.vtune == pytest.approx(1 / 3, abs=1e-6) and tuned.frequency_hz == pytest.approx(8e9, rel=1e-5)
-    monkeypatch.setattr(bench_driver, "tank_frequency", lambda run_dir, vtune: 8.1e9 + 1.0e9 * vtune)
+    monkeypatch.setattr(bench_driver, "tank_frequency",
+                        lambda run_dir, band, vtune: (8.1e9 if band == 0 else 7.4e9) + 1.0e9 * vtune)
+    tuned = bench_driver.find_vtune("unused", 0.7)
+    assert tuned.band == 1 and tuned.vtune == pytest.approx(0.6, abs=1e-6)
+    monkeypatch.setattr(bench_driver, "tank_frequency", lambda run_dir, band, vtune: 8.1e9 + 1.0e9 * vtune)
     with pytest.raises(ValueError):
         bench_driver.find_vtune("unused", 0.7)
 
@@ -499,7 +506,8 @@ def stated_law(slope_hz_per_v):
 def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
     respond = stated_law(slope)
 
-    def run_cases(run_dir, cases, vtune, name, params=None):
+    def run_cases(run_dir, cases, vtune, band, name, params=None):
+        assert band == 1
         waves = {}
         for case in cases:
             cap = float(params[case]["imbalance_plus"])
@@ -508,7 +516,7 @@ def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
         return waves
 
     monkeypatch.setattr(bench_driver, "run_cases", run_cases)
-    cap, vtune = bench_driver.stated_settings("unused", "0.300000", 8.0e9, 0.7)
+    cap, vtune = bench_driver.stated_settings("unused", "0.300000", 1, 8.0e9, 0.7)
     imbalance, frequency = respond(cap, vtune)
     assert imbalance == pytest.approx(bench_driver.STATED_IMBALANCE, abs=1.5e-3)
     assert frequency == pytest.approx(8.0e9, rel=1.5e-3)
@@ -523,6 +531,7 @@ def test_pulse_responses_run_at_the_retimer_levels(monkeypatch, tmp_path):
     assert sorted(pulses) == [0, 3] and abs(skew) < 0.05
     assert len(names) == 4
     assert all(params["data_high"] == "0.660000" and params["data_swing"] == "0.420000" for _, params in names)
+    assert all(params["band"] == 1 for _, params in names)
     assert sorted(params["tap_code"] for name, params in names if "_timing" not in name) == [0, 3]
     assert not any("data_" in name for name, _ in names)
 
@@ -534,12 +543,12 @@ def test_pulse_responses_run_at_the_retimer_levels(monkeypatch, tmp_path):
 
 def test_pulse_responses_raise_on_data_skew(monkeypatch, tmp_path):
     fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave()})
-    deck = bench_driver.PulseDeck("0.3", {}, 125e-12, 1e-9 + 1e-12 * (bench_driver.DATA_SKEW_LIMIT_PS + 1))
+    deck = bench_driver.PulseDeck("0.3", 0, {}, 125e-12, 1e-9 + 1e-12 * (bench_driver.DATA_SKEW_LIMIT_PS + 1))
     with pytest.raises(ValueError):
         bench_driver.pulse_responses(tmp_path, deck, [0])
 
 
-@pytest.mark.parametrize("missing", ["driver_vtune_v", "driver_tank_period_ps", "driver_tank_rise_ns",
+@pytest.mark.parametrize("missing", ["driver_band", "driver_vtune_v", "driver_tank_period_ps", "driver_tank_rise_ns",
                                      "retimer_drive_high_v", "retimer_drive_swing_v"])
 def test_pulse_deck_refuses_a_missing_input(monkeypatch, tmp_path, missing):
     names = fake_runs(monkeypatch, {"timing": pulse_wave(), "measured": pulse_wave()})
@@ -553,7 +562,7 @@ def test_pulse_deck_refuses_a_missing_input(monkeypatch, tmp_path, missing):
 # STEPS
 
 def test_timing_run_leaves_the_seeds_out(monkeypatch, tmp_path):
-    tuned = bench_driver.tuning.Tuning(0.25, 8.001e9, 1.25e-4)
+    tuned = bench_driver.tuning.Tuning(0.25, 8.001e9, 1.25e-4, band=1)
     calls = []
     monkeypatch.setattr(bench_driver, "check_lane_loads", lambda: None)
     monkeypatch.setattr(bench_driver, "corner_param", lambda name: 0.7)
@@ -564,7 +573,7 @@ def test_timing_run_leaves_the_seeds_out(monkeypatch, tmp_path):
                                                                  "driver_tank_rise_ns": 1.01})
     figures = bench_driver.timing_run(tmp_path)
     assert calls == ["stated"] and "even_odd_seeds_ps" not in figures
-    assert figures["driver_vtune_v"] == pytest.approx(0.25)
+    assert figures["driver_vtune_v"] == pytest.approx(0.25) and figures["driver_band"] == 1
     assert figures["driver_tune_error_pct"] == pytest.approx(100 * tuned.error)
     calls.clear()
     figures = bench_driver.run(tmp_path)
@@ -606,7 +615,7 @@ def test_retimer_run_reads_the_settled_levels(monkeypatch, tmp_path, high, swing
     assert figures["retimer_mux_swing_v"] == 0.36
     (deck, params), = calls
     assert deck == bench_driver.RETIMER_DECK
-    assert params == {"vtune": "0.300000", "period": f"{125e-12:.6e}", "phase": f"{1e-9:.6e}"}
+    assert params == {"vtune": "0.300000", "band": 1, "period": f"{125e-12:.6e}", "phase": f"{1e-9:.6e}"}
 
 
 def test_retimer_run_refuses_a_short_run_or_missing_timing(monkeypatch, tmp_path):
@@ -616,6 +625,8 @@ def test_retimer_run_refuses_a_short_run_or_missing_timing(monkeypatch, tmp_path
         bench_driver.retimer_run(tmp_path, TIMING)
     with pytest.raises(KeyError):
         bench_driver.retimer_run(tmp_path, {"driver_vtune_v": 0.3})
+    with pytest.raises(KeyError):
+        bench_driver.retimer_run(tmp_path, {key: value for key, value in TIMING.items() if key != "driver_band"})
 
 
 def test_retimer_run_refuses_a_retimer_that_never_toggles(monkeypatch, tmp_path):
@@ -626,7 +637,7 @@ def test_retimer_run_refuses_a_retimer_that_never_toggles(monkeypatch, tmp_path)
         bench_driver.retimer_run(tmp_path, TIMING)
 
 
-@pytest.mark.parametrize("missing", ["driver_vtune_v", "retimer_drive_swing_v"])
+@pytest.mark.parametrize("missing", ["driver_band", "driver_vtune_v", "retimer_drive_swing_v"])
 def test_swing_run_refuses_a_missing_input(monkeypatch, tmp_path, missing):
     names = fake_runs(monkeypatch, {"timing": swing_wave(), "measured": swing_wave()})
     monkeypatch.setattr(bench_driver, "corner_param", lambda name: 1.15)

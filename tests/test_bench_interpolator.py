@@ -341,8 +341,8 @@ def _tank_law(vtune):
 def _fake_start(monkeypatch, law):
     runs = []
 
-    def start_run(run_dir, vtune):
-        runs.append(vtune)
+    def start_run(run_dir, vtune, band):
+        runs.append((band, vtune))
         return law(vtune), f"wave at {vtune}"
 
     monkeypatch.setattr(bench, "start_run", start_run)
@@ -352,8 +352,8 @@ def _fake_start(monkeypatch, law):
 
 def test_start_takes_the_divider_benchs_vtune_and_checks_it(monkeypatch):
     runs = _fake_start(monkeypatch, lambda vtune: 8.01e9)
-    vtune, tank_hz, wave = bench.tuned_start("unused", {"divider_vtune_v": 0.1061114}, 0.665)
-    assert runs == [0.106111] and vtune == 0.106111
+    vtune, band, tank_hz, wave = bench.tuned_start("unused", {"divider_band": 1, "divider_vtune_v": 0.1061114}, 0.665)
+    assert runs == [(1, 0.106111)] and vtune == 0.106111 and band == 1
     assert tank_hz == 8.01e9 and wave == "wave at 0.106111"
 
 
@@ -361,10 +361,11 @@ def test_start_takes_the_divider_benchs_vtune_and_checks_it(monkeypatch):
 def test_start_off_target_at_the_divider_benchs_vtune_fails(monkeypatch, frequency):
     _fake_start(monkeypatch, lambda vtune: frequency)
     with pytest.raises(bench.tuning.TuningError):
-        bench.tuned_start("unused", {"divider_vtune_v": 0.1}, 0.665)
+        bench.tuned_start("unused", {"divider_band": 0, "divider_vtune_v": 0.1}, 0.665)
 
 
-@pytest.mark.parametrize("figures", [None, {}, {"divider_swing_v": 0.33}])
+@pytest.mark.parametrize("figures", [None, {}, {"divider_swing_v": 0.33}, {"divider_vtune_v": 0.1},
+                                     {"divider_band": 0}])
 def test_start_without_the_divider_vtune_runs_nothing(monkeypatch, figures):
     runs = _fake_start(monkeypatch, lambda vtune: 8e9)
     with pytest.raises(KeyError):
@@ -376,7 +377,7 @@ def test_run_without_converters_in_the_netlist_fails(tmp_path, monkeypatch):
     _corner(tmp_path, monkeypatch, ".subckt interpolator a b\n.ends\n")
     monkeypatch.setattr(bench.simulate, "run_deck", lambda *args, **kwargs: pytest.fail("ran a deck"))
     with pytest.raises(bench.simulate.SimulationError):
-        bench.run(tmp_path / "run", {"divider_vtune_v": 0.12})
+        bench.run(tmp_path / "run", {"divider_band": 0, "divider_vtune_v": 0.12})
 
 
 def test_sweep_deck_carries_both_interpolators_and_their_converters():

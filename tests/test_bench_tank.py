@@ -107,12 +107,14 @@ def test_summary_needs_both_ends():
 
 # TUNING SEARCH
 
-def fake_tank(monkeypatch, law):
+def fake_tank(monkeypatch, law, high=None):
+    """law(vtune) is band low's frequency and high(vtune) band high's."""
     runs = []
 
-    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK):
-        runs.append((float(vtune), wire_tank))
-        return {"frequency_hz": law(float(vtune)), "vtune_v": float(vtune)}
+    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None):
+        runs.append((band, float(vtune), wire_tank))
+        frequency = (law if band == 0 else high)(float(vtune))
+        return {"frequency_hz": frequency, "vtune_v": float(vtune)}
 
     monkeypatch.setattr(bench_tank, "tank_point", tank_point)
     return runs
@@ -121,33 +123,75 @@ def fake_tank(monkeypatch, law):
 def test_vtune_found_on_a_curved_law(monkeypatch):
     law = lambda v: 7.1e9 + 2.0e9 * np.tanh(v / 0.3)
     runs = fake_tank(monkeypatch, law)
-    vtune = bench_tank.find_vtune("unused", target_hz=8e9, vdd=0.7)
-    assert law(vtune) == pytest.approx(8e9, rel=1e-4)
-    assert runs[:2] == [(0.0, 1), (0.7, 1)]
+    tuned = bench_tank.tune("unused", target_hz=8e9, vdd=0.7)
+    assert law(tuned.vtune) == pytest.approx(8e9, rel=1e-4)
+    assert tuned.band == 0
+    assert sorted(runs[:2]) == [(0, 0.0, 1), (0, 0.7, 1)]
     assert len(runs) <= 2 + bench_tank.TUNING_STEPS
 
 
-def test_vtune_found_on_a_falling_law_at_the_wires_asked_for(monkeypatch):
-    law = lambda v: 9.1e9 - 2.0e9 * np.tanh(v / 0.3)
-    runs = fake_tank(monkeypatch, law)
+def test_band_high_is_tuned_when_band_low_starts_above_the_target(monkeypatch):
+    high = lambda v: 7.0e9 + 2.0e9 * v
+    runs = fake_tank(monkeypatch, lambda v: 8.3e9 + 2.0e9 * v, high)
     tuned = bench_tank.tune("unused", target_hz=8e9, wire_tank=2, vdd=0.7)
-    assert law(tuned.vtune) == pytest.approx(8e9, rel=1e-4)
-    assert tuned.frequency_hz == law(tuned.vtune)
-    assert {wires for _, wires in runs} == {2}
+    assert tuned.band == 1 and tuned.vtune == pytest.approx(0.5, abs=1e-6)
+    assert tuned.frequency_hz == high(tuned.vtune)
+    assert {wires for _, _, wires in runs} == {2}
+    assert all(band == 1 for band, _, _ in runs[2:])
 
 
-@pytest.mark.parametrize("law", [lambda v: 8.2e9 + 1e9 * v, lambda v: 7.9e9 - 1e9 * v])
-def test_target_outside_the_range_raises(monkeypatch, law):
-    fake_tank(monkeypatch, law)
+@pytest.mark.parametrize("law", [lambda v: 8.2e9 + 1e9 * v, lambda v: 7.0e9 + 1e9 * v])
+def test_target_outside_the_chosen_band_raises(monkeypatch, law):
+    fake_tank(monkeypatch, law, law)
     with pytest.raises(ValueError):
-        bench_tank.find_vtune("unused", target_hz=8e9, vdd=0.7)
+        bench_tank.tune("unused", target_hz=8e9, vdd=0.7)
 
 
 def test_vdd_comes_from_the_corner_header(monkeypatch):
     runs = fake_tank(monkeypatch, lambda v: 7.2e9 + 4e9 * v)
     monkeypatch.setattr(bench_tank.simulate, "corner_param", lambda name: {"vdd": 0.665}[name])
-    assert bench_tank.find_vtune("unused", target_hz=8e9) == pytest.approx(0.2)
-    assert runs[1][0] == 0.665
+    assert bench_tank.tune("unused", target_hz=8e9).vtune == pytest.approx(0.2)
+    assert max(vtune for _, vtune, _ in runs[:2]) == 0.665
+
+
+# TANK ROWS IN THE CHOSEN BAND
+
+def band_points(monkeypatch, ranges):
+    """Fake tank runs whose band b spans ranges[b] (Hz) from vtune 0 to vdd."""
+    runs = []
+
+    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None):
+        runs.append((band, vtune, wire_tank))
+        frequency = ranges[band][0 if vtune == 0 else 1]
+        return point(frequency, 0.66 + 0.01 * band, -0.03, 0.7, 1.0)
+
+    monkeypatch.setattr(bench_tank, "tank_point", tank_point)
+    return runs
+
+
+def test_rows_of_band_low_when_it_reaches_the_target(monkeypatch):
+    runs = band_points(monkeypatch, {0: (7.6e9, 9.2e9), 1: (6.9e9, 8.1e9)})
+    rows = bench_tank.run("unused")
+    assert rows["tank_band"] == 0
+    assert (rows["tank_fmin_ghz"], rows["tank_fmax_ghz"]) == (7.6, 9.2)
+    assert rows["tank_band_margin_pct"] == pytest.approx(5.0)
+    assert {band for band, _, _ in runs} == {0} and {wires for _, _, wires in runs} == {2}
+
+
+def test_rows_of_band_high_when_band_low_starts_above(monkeypatch):
+    runs = band_points(monkeypatch, {0: (8.1e9, 9.9e9), 1: (7.7e9, 8.4e9)})
+    rows = bench_tank.run("unused")
+    assert rows["tank_band"] == 1
+    assert (rows["tank_fmin_ghz"], rows["tank_fmax_ghz"]) == (7.7, 8.4)
+    assert rows["tank_band_margin_pct"] == pytest.approx(3.75)
+    assert [band for band, _, _ in runs] == [0, 0, 1, 1]
+
+
+def test_margin_is_negative_when_the_chosen_band_misses(monkeypatch):
+    band_points(monkeypatch, {0: (8.1e9, 9.9e9), 1: (7.3e9, 7.9e9)})
+    rows = bench_tank.run("unused")
+    assert rows["tank_band"] == 1
+    assert rows["tank_band_margin_pct"] == pytest.approx(-1.25)
 
 
 def test_wave_file_is_read_by_name(tmp_path):
@@ -159,3 +203,49 @@ def test_wave_file_is_read_by_name(tmp_path):
     np.savetxt(path, np.column_stack([t, negative, positive]), header="time v(ckn) v(ckm)", comments="")
     with pytest.raises(ValueError):
         bench_tank.read_wave(path)
+
+
+# START-UP GAIN
+
+LEVELS = {"vtank": 0.587, "vbn": 0.31}
+
+
+def test_start_deck_holds_the_operating_point_and_the_sweep():
+    deck = bench_tank.start_deck(bench_tank.simulate.ROOT / bench_tank.DECK, 0.665, LEVELS)
+    lines = [line.strip().lower() for line in deck.splitlines()]
+    assert ".nodeset v(vtank)=0.587" in lines and ".nodeset v(ckp)=0.3325 v(ckn)=0.3325" in lines
+    assert not any(line.startswith((".tran", ".ic", "*@")) for line in lines)
+    assert lines.count(".control") == 1 and "op" in lines
+    for vdd, levels in ((None, LEVELS), (0.665, {})):
+        with pytest.raises(bench_tank.TankError):
+            bench_tank.start_deck(bench_tank.simulate.ROOT / bench_tank.DECK, vdd, levels)
+
+
+def fake_start(monkeypatch, gains):
+    runs = []
+
+    def start_gain(run_dir, band, vtune, deck, tag=None):
+        runs.append((band, vtune))
+        return {"gain": gains[vtune], "resonance_hz": 7.5e9 + 1e9 * (vtune != 0), "loss_s": 1.3e-3}
+
+    monkeypatch.setattr(bench_tank, "start_gain", start_gain)
+    monkeypatch.setattr(bench_tank, "start_deck", lambda template, vdd, levels: "deck\n")
+    monkeypatch.setattr(bench_tank.simulate, "corner_param", lambda name: 0.665)
+    monkeypatch.setattr(bench_tank.simulate, "supply_levels", lambda run_dir: LEVELS)
+    return runs
+
+
+@pytest.mark.parametrize("gains, weakest", [({0: 3.5, "{vdd}": 4.1}, 3.5), ({0: 4.1, "{vdd}": 3.5}, 3.5)])
+def test_start_run_takes_the_weaker_end_in_the_tank_steps_band(monkeypatch, tmp_path, gains, weakest):
+    runs = fake_start(monkeypatch, gains)
+    result = bench_tank.start_run(tmp_path, {"tank_band": 1})
+    assert result["tank_start_gain"] == weakest and result["tank_start_band"] == 1
+    assert set(runs) == {(1, 0), (1, "{vdd}")} and len(runs) == 2
+
+
+def test_start_run_without_the_tank_band_runs_nothing(monkeypatch, tmp_path):
+    runs = fake_start(monkeypatch, {0: 3.5, "{vdd}": 4.1})
+    for figures in (None, {}, {"tank_fmin_ghz": 7.8}):
+        with pytest.raises(KeyError):
+            bench_tank.start_run(tmp_path, figures)
+    assert runs == []

@@ -484,6 +484,7 @@ def fake_decks(monkeypatch, outcomes):
 
     def run_deck(deck, run_dir, params=None, name=None, sparse=False, **options):
         calls.append((name, sparse))
+        assert params["band"] == 1 and params["vtune"] == "0.200000"
         outcome = outcomes[len(calls) - 1]
         if outcome is not None:
             raise outcome
@@ -496,7 +497,7 @@ def fake_decks(monkeypatch, outcomes):
 
 def simulate_one_code(tmp_path, reruns=None):
     reruns = [] if reruns is None else reruns
-    return chain.simulate_codes(tmp_path, "chain_flip", [40], [56], (0, 0), 0.2, [0.0], 2.7e-9, reruns)
+    return chain.simulate_codes(tmp_path, "chain_flip", [40], [56], (0, 0), 0.2, 1, [0.0], 2.7e-9, reruns)
 
 
 def test_klu_run_that_ends_cleanly_is_not_repeated(tmp_path, monkeypatch):
@@ -543,9 +544,9 @@ def no_decks(monkeypatch):
     return calls
 
 
-@pytest.mark.parametrize("missing", ["chain_vtune_v", "interpolator_table"])
+@pytest.mark.parametrize("missing", ["chain_band", "chain_vtune_v", "interpolator_table"])
 def test_chain_without_an_input_figure_fails_before_any_deck(tmp_path, no_decks, missing):
-    figures = {"chain_vtune_v": 0.11, "interpolator_table": str(tmp_path / "table.txt")}
+    figures = {"chain_band": 0, "chain_vtune_v": 0.11, "interpolator_table": str(tmp_path / "table.txt")}
     del figures[missing]
     with pytest.raises(KeyError):
         chain.run(tmp_path, figures)
@@ -554,7 +555,8 @@ def test_chain_without_an_input_figure_fails_before_any_deck(tmp_path, no_decks,
 
 def test_chain_with_a_missing_interpolator_table_fails_before_any_deck(tmp_path, no_decks):
     with pytest.raises(FileNotFoundError):
-        chain.run(tmp_path, {"chain_vtune_v": 0.11, "interpolator_table": str(tmp_path / "missing.txt")})
+        chain.run(tmp_path, {"chain_band": 0, "chain_vtune_v": 0.11,
+                             "interpolator_table": str(tmp_path / "missing.txt")})
     assert no_decks == []
 
 
@@ -566,12 +568,14 @@ def located(slot=2.1e-9):
 
 def fake_chain(monkeypatch, failing):
     """Chain runs by name: those in failing append themselves to the reruns as a Sparse rerun does."""
-    def locate_both(run_dir, name, code_a, code_b, vtune, vdd, reruns):
+    def locate_both(run_dir, name, code_a, code_b, vtune, band, vdd, reruns):
+        assert band == 1
         if name in failing:
             reruns.append(name)
         return {"time": np.arange(10) * 1e-12}, located()
 
-    def flip_scan(run_dir, name, bases, where, vtune, vdd, reruns):
+    def flip_scan(run_dir, name, bases, where, vtune, band, vdd, reruns):
+        assert band == 1
         if name in failing:
             reruns.append(name)
         scan_codes = {stream: [bases[stream] + offset for offset in chain.FLIP_OFFSETS] for stream in ("a", "b")}
@@ -596,9 +600,9 @@ def fake_chain(monkeypatch, failing):
 @pytest.mark.parametrize("failing, count", [((), 0), (("chain_flip",), 1), (("chain_locate", "chain_flip"), 2)])
 def test_chain_prints_its_sparse_reruns(tmp_path, no_decks, monkeypatch, failing, count):
     fake_chain(monkeypatch, failing)
-    result = chain.run(tmp_path, {"chain_vtune_v": 0.11, "interpolator_table": "table"})
+    result = chain.run(tmp_path, {"chain_band": 1, "chain_vtune_v": 0.11, "interpolator_table": "table"})
     assert result["chain_sparse_reruns"] == count
-    assert result["chain_vtune_v"] == 0.11
+    assert result["chain_vtune_v"] == 0.11 and result["chain_band"] == 1
     assert no_decks == []
 
 
@@ -608,12 +612,14 @@ def fake_scan(monkeypatch, votes, failing=()):
     """Scan runs that return the votes given for each stream, code by code from the lowest."""
     scanned = {}
 
-    def locate_both(run_dir, name, code_a, code_b, vtune, vdd, reruns):
+    def locate_both(run_dir, name, code_a, code_b, vtune, band, vdd, reruns):
+        assert band == 1
         if name in failing:
             reruns.append(name)
         return None, located()
 
-    def scan(run_dir, name, codes_a, codes_b, where, vtune, votes_per_code, reruns):
+    def scan(run_dir, name, codes_a, codes_b, where, vtune, band, votes_per_code, reruns):
+        assert band == 1
         if name in failing:
             reruns.append(name)
         scanned.update(a=list(codes_a), b=list(codes_b), votes=votes_per_code)
@@ -632,7 +638,7 @@ def fake_scan(monkeypatch, votes, failing=()):
 
 def test_vote_scan_reaches_two_codes_either_side_and_measures_each_flip(tmp_path, no_decks, monkeypatch):
     scanned = fake_scan(monkeypatch, {"a": [2, 2, 2, 0, 0], "b": [2, 1, 0, 0, 0]})
-    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11)
+    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11, 1)
     assert chain.SCAN_REACH == 2
     assert scanned["a"] == [81, 82, 83, 84, 85] and scanned["b"] == [96, 97, 98, 99, 100]
     assert result["chain_scan_flip_error_a"] == pytest.approx(0.5)
@@ -645,7 +651,7 @@ def test_vote_scan_reaches_two_codes_either_side_and_measures_each_flip(tmp_path
 @pytest.mark.parametrize("ones", [[2, 2, 2, 2, 2], [0, 0, 0, 0, 0]])
 def test_vote_scan_without_a_sign_change_reads_one_beyond_its_reach(tmp_path, no_decks, monkeypatch, ones):
     fake_scan(monkeypatch, {"a": ones, "b": [2, 2, 1, 0, 0]})
-    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11)
+    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11, 1)
     assert result["chain_scan_flip_error_a"] == chain.SCAN_REACH + 1 == 3
     assert result["chain_scan_flip_error_b"] == pytest.approx(0.0)
 
@@ -653,18 +659,18 @@ def test_vote_scan_without_a_sign_change_reads_one_beyond_its_reach(tmp_path, no
 @pytest.mark.parametrize("ones", [[2, 0, 0, 0, 0], [2, 2, 2, 2, 0]])
 def test_vote_scan_flip_between_the_outer_codes_on_either_side(tmp_path, no_decks, monkeypatch, ones):
     fake_scan(monkeypatch, {"a": ones, "b": ones})
-    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11)
+    result = chain.vote_scan(tmp_path, {}, 83, 98, 0.11, 1)
     assert result["chain_scan_flip_error_a"] == pytest.approx(1.5)
     assert result["chain_scan_flip_error_b"] == pytest.approx(1.5)
 
 
 def test_vote_scan_counts_its_sparse_reruns(tmp_path, no_decks, monkeypatch):
     fake_scan(monkeypatch, {"a": [2, 2, 2, 0, 0], "b": [2, 2, 2, 0, 0]}, failing=("chain_scan_locate", "chain_scan"))
-    assert chain.vote_scan(tmp_path, {}, 83, 98, 0.11)["chain_scan_sparse_reruns"] == 2
+    assert chain.vote_scan(tmp_path, {}, 83, 98, 0.11, 1)["chain_scan_sparse_reruns"] == 2
 
 
 @pytest.mark.parametrize("code_a, code_b", [(128, 98), (83, -1)])
 def test_vote_scan_refuses_a_code_outside_the_table(tmp_path, no_decks, monkeypatch, code_a, code_b):
     fake_scan(monkeypatch, {"a": [2, 2, 2, 0, 0], "b": [2, 2, 2, 0, 0]})
     with pytest.raises(ValueError):
-        chain.vote_scan(tmp_path, {}, code_a, code_b, 0.11)
+        chain.vote_scan(tmp_path, {}, code_a, code_b, 0.11, 1)

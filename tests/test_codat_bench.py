@@ -121,14 +121,17 @@ def test_each_bench_runs_only_the_steps_behind_its_rows():
     assert {"chain", "training", "lane", "scan", "model"} <= set(lane)
     assert "tank" not in lane and "swing" not in lane
     assert "tank" not in codat_bench.bench_steps("clock", "ss")
+    assert "tank_start" in slow and "tank_start" not in lane
+    for corner in ("ss_fast_passives", "ff_slow_passives"):
+        assert codat_bench.bench_steps("clock_crossed", corner) == ["tank", "divider", "interpolator"]
     with pytest.raises(ValueError):
         codat_bench.bench_steps("nokit", "ss")
 
 
 def test_every_bench_has_the_steps_that_its_steps_read():
-    for bench in ("blocks", "lane", "clock"):
+    for bench in codat_bench.BENCHES:
         steps = codat_bench.catalogue(bench)
-        for corner in ("tt", "ss", "ff"):
+        for corner in ("tt", "ss", "ff", "ss_fast_passives", "ff_slow_passives"):
             names = codat_bench.bench_steps(bench, corner)
             assert codat_bench.closure(names, steps) == codat_bench.closure(names, steps)
             for name in names:
@@ -142,7 +145,7 @@ def test_the_lane_driver_leaves_out_the_seeds():
 
 
 def test_every_step_function_is_found():
-    for bench in ("blocks", "lane", "clock"):
+    for bench in codat_bench.BENCHES:
         for step in codat_bench.catalogue(bench).values():
             assert callable(codat_bench.resolve(step.function)), step.name
     with pytest.raises(AttributeError):

@@ -365,7 +365,7 @@ def test_missing_stream_delays_fail(tmp_path):
 def lane_inputs(tmp_path):
     for name in ("far.txt", "steps.txt"):
         (tmp_path / name).write_text("time_s\n0\n")
-    return {"chain_vtune_v": 0.11, "trained_code_a": 105, "trained_code_b": 121, "register_tap_code": 15,
+    return {"chain_band": 1, "chain_vtune_v": 0.11, "trained_code_a": 105, "trained_code_b": 121, "register_tap_code": 15,
             "model_responses": str(tmp_path / "far.txt"), "model_steps": str(tmp_path / "steps.txt"),
             "model_bit_start_s": 1e-10, "model_unit_interval_ps": 62.6}
 
@@ -395,3 +395,29 @@ def test_lane_without_a_model_table_fails_before_any_deck(tmp_path, no_lane_deck
     with pytest.raises(FileNotFoundError):
         lane.run(tmp_path / "lane", figures)
     assert no_lane_decks == []
+
+
+def test_lane_deck_runs_at_the_chain_tunings_band_and_vtune(tmp_path, monkeypatch):
+    seen = []
+
+    class Stop(Exception):
+        pass
+
+    def run_deck(deck, folder, params=None, **options):
+        seen.append(params)
+        raise Stop
+
+    def compile_logic(run_dir):
+        (run_dir / "lane_cosim.vvp").write_text("")
+
+    monkeypatch.setattr(lane, "corner_vdd", lambda: 0.7)
+    monkeypatch.setattr(lane, "compile_logic", compile_logic)
+    monkeypatch.setattr(lane, "write_inputs", lambda *args, **options: None)
+    monkeypatch.setattr(lane, "stream_delay_ps", lambda process, delays: 20.0)
+    monkeypatch.setattr(lane, "read_stream_delays", lambda *args: {})
+    monkeypatch.setattr(lane.simulate, "corner_process", lambda: "ss")
+    monkeypatch.setattr(lane.simulate, "side_by_side", lambda calls, **options: [call() for call in calls])
+    monkeypatch.setattr(lane.simulate, "run_deck", run_deck)
+    with pytest.raises(Stop):
+        lane.run(tmp_path / "lane", lane_inputs(tmp_path), segments=1)
+    assert seen[0]["band"] == 1 and seen[0]["vtune"] == "0.110000"

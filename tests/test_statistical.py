@@ -384,7 +384,7 @@ def test_closed_quiet_eye_prints_no_crosstalk_loss():
 
 # MODEL STEP
 
-MODEL_INPUTS = {"driver_vtune_v": 0.11, "driver_tank_period_ps": 125.0, "driver_tank_rise_ns": 1.12,
+MODEL_INPUTS = {"driver_band": 0, "driver_vtune_v": 0.11, "driver_tank_period_ps": 125.0, "driver_tank_rise_ns": 1.12,
                 "even_odd_ps": 4.0, "retimer_drive_high_v": 0.65, "retimer_drive_swing_v": 0.33}
 
 
@@ -426,7 +426,7 @@ def test_model_step_tables_carry_the_simulated_codes(tmp_path, monkeypatch, wors
     size = 1200
     steps = {"victim": np.full(size, 0.5), "a1": np.full(size, 0.002), "a2": np.full(size, -0.001)}
     monkeypatch.setattr(bench_driver, "pulse_deck", lambda run_dir, figures: bench_driver.PulseDeck(
-        "0.110000", bench_driver.data_levels(figures), period, 1.12e-9))
+        "0.110000", 0, bench_driver.data_levels(figures), period, 1.12e-9))
     monkeypatch.setattr(bench_driver, "pulse_responses", pulse_responses)
     monkeypatch.setattr(bench_model, "channel_steps", lambda run_dir, cscale, rscale: steps)
     monkeypatch.setattr(bench_model.simulate, "corner_param", lambda name: 1.0)

@@ -97,19 +97,24 @@ def test_choose_band_raises_when_no_band_reaches():
 
 # DECKS
 
-def test_band_deck_puts_the_banded_tank_in_place():
-    deck = tank_band.band_deck(ROOT / "benches" / "tank.cir", 0.665)
-    assert tank_band.TANK_LINE not in deck
-    assert deck.count("tank_band") == 1
-    assert "Vband band_level 0 0.665" in deck
-    assert ".tran" in deck
+LEVELS = {"vtank": 0.587, "vbn": 0.31, "xsupply.ref": 0.479}
+
+
+def test_band_deck_keeps_the_product_tank():
+    deck = tank_band.band_deck(ROOT / "benches" / "tank.cir")
+    assert deck.count(tank_band.TANK_LINE) == 1
+    assert ".tran" in deck and "*@ supply_start" in deck
 
 
 def test_start_up_deck_has_no_transient():
-    deck = tank_band.band_deck(ROOT / "benches" / "tank.cir", 0.0, start_up=True, vdd=0.7)
+    deck = tank_band.band_deck(ROOT / "benches" / "tank.cir", start_up=True, vdd=0.7, supply_levels=LEVELS)
     assert ".nodeset v(ckp)=0.35 v(ckn)=0.35" in deck
+    assert ".nodeset v(vtank)=0.587" in deck and ".nodeset v(xsupply.ref)=0.479" in deck
+    assert "supply_start" not in deck
     with pytest.raises(tank_band.BandError):
-        tank_band.band_deck(ROOT / "benches" / "tank.cir", 0.0, start_up=True)
+        tank_band.band_deck(ROOT / "benches" / "tank.cir", start_up=True, supply_levels=LEVELS)
+    with pytest.raises(tank_band.BandError):
+        tank_band.band_deck(ROOT / "benches" / "tank.cir", start_up=True, vdd=0.7)
     lines = [line.strip().lower() for line in deck.splitlines()]
     assert not any(line.startswith((".tran", ".ic")) for line in lines)
     assert lines.count(".control") == 1
@@ -120,7 +125,7 @@ def test_band_deck_refuses_a_deck_without_the_tank(tmp_path):
     deck = tmp_path / "other.cir"
     deck.write_text("title\nXother a b other\n.control\n.endc\n.end\n")
     with pytest.raises(tank_band.BandError):
-        tank_band.band_deck(deck, 0.7)
+        tank_band.band_deck(deck)
 
 
 def test_read_admittance_by_name(tmp_path):

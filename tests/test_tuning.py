@@ -169,3 +169,92 @@ def test_follow_raises_when_its_steps_leave_the_bench_off_target():
     wild = lambda v: law(v) - 100e6 * (1 + 40 * v)
     with pytest.raises(tuning.TuningError):
         tuning.follow(wild, TARGET, law, (0.0, 0.7), steps=1)
+
+
+# BANDS
+# A fake tank whose band high sits 12 % below band low, both rising with vtune.
+
+def banded(low_start, high_start=None, slope=2.0e9):
+    runs = []
+    high_start = 0.88 * low_start if high_start is None else high_start
+
+    def frequency_at(band, vtune):
+        runs.append((band, vtune))
+        return (low_start if band == tuning.BAND_LOW else high_start) + slope * vtune
+
+    return frequency_at, runs
+
+
+def test_choose_band_by_band_lows_lowest_frequency():
+    assert tuning.choose_band(7.8e9, TARGET) == tuning.BAND_LOW
+    assert tuning.choose_band(8.0e9, TARGET) == tuning.BAND_LOW
+    assert tuning.choose_band(8.05e9, TARGET) == tuning.BAND_HIGH
+    for frequency in (np.nan, 0.0, -8e9):
+        with pytest.raises(tuning.TuningError):
+            tuning.choose_band(frequency, TARGET)
+
+
+def test_band_margin_of_a_known_range_in_either_direction():
+    assert tuning.band_margin(7.6e9, 8.8e9, TARGET) == pytest.approx(0.05)
+    assert tuning.band_margin(7.2e9, 8.2e9, TARGET) == pytest.approx(0.025)
+    assert tuning.band_margin(8.2e9, 10.0e9, TARGET) == pytest.approx(-0.025)
+    for low, high in ((9e9, 8e9), (np.nan, 9e9), (0.0, 9e9)):
+        with pytest.raises(ValueError):
+            tuning.band_margin(low, high, TARGET)
+
+
+def test_band_low_is_tuned_when_it_reaches_down_to_the_target():
+    frequency_at, runs = banded(7.6e9)
+    tuned = tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7))
+    assert tuned.band == tuning.BAND_LOW
+    assert tuned.vtune == pytest.approx(0.2, abs=1e-6)
+    assert runs[0] == (tuning.BAND_LOW, 0.0)
+    assert {band for band, _ in runs} == {tuning.BAND_LOW}
+    assert runs.count((tuning.BAND_LOW, 0.0)) == 1
+
+
+def test_band_high_is_tuned_when_band_low_starts_above_the_target():
+    frequency_at, runs = banded(8.3e9, 7.5e9)
+    tuned = tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7))
+    assert tuned.band == tuning.BAND_HIGH
+    assert tuned.vtune == pytest.approx(0.25, abs=1e-6)
+    assert tuned.frequency_hz == pytest.approx(TARGET)
+    assert runs[0] == (tuning.BAND_LOW, 0.0)
+    assert all(band == tuning.BAND_HIGH for band, _ in runs[1:])
+
+
+def test_band_low_ends_run_together_and_are_reused():
+    frequency_at, runs = banded(7.6e9)
+    together = []
+
+    def ends_together(calls):
+        together.append(len(calls))
+        return [call() for call in calls]
+
+    tuned = tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7), ends_together=ends_together)
+    assert tuned.band == tuning.BAND_LOW and together[0] == 2
+    assert runs[:2] == [(tuning.BAND_LOW, 0.0), (tuning.BAND_LOW, 0.7)]
+    assert runs.count((tuning.BAND_LOW, 0.7)) == 1
+
+
+@pytest.mark.parametrize("low_start, high_start", [(8.5e9, 8.1e9), (6.0e9, 5.3e9), (8.2e9, 6.0e9)],
+                         ids=["above both", "below both", "in the gap"])
+def test_target_outside_both_bands_raises(low_start, high_start):
+    frequency_at, _ = banded(low_start, high_start)
+    with pytest.raises(tuning.TuningError):
+        tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7))
+
+
+def test_follow_banded_chooses_on_the_cheap_run_and_runs_the_bench_in_that_band():
+    for low_start, band in ((7.6e9, tuning.BAND_LOW), (8.3e9, tuning.BAND_HIGH)):
+        cheap_at, cheap_runs = banded(low_start, 7.5e9)
+        bench_runs = []
+
+        def frequency_at(band, vtune, cheap_at=cheap_at):
+            bench_runs.append(band)
+            return cheap_at(band, vtune) - 40e6
+
+        tuned = tuning.follow_banded(frequency_at, TARGET, cheap_at, (0.0, 0.7))
+        assert tuned.band == band and set(bench_runs) == {band}
+        assert abs(tuned.error) < 1e-3
+        assert cheap_runs.count((tuning.BAND_LOW, 0.0)) == 1
