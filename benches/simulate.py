@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -214,10 +215,12 @@ def check_log(log_text, source, expect=(), may_fail=(), repeated=()):
 # operating point at the corner, from an op run of the two blocks alone (benches/supply_start.cir).
 
 SUPPLY_START_DECK = "benches/supply_start.cir"
-SUPPLY_START = re.compile(r"^\*@\s*supply_start(?:\s+(\S+))?\s*$", re.MULTILINE)
+# Blanks only, never a line end, so that the line after a bare marker is not read as its prefix.
+SUPPLY_START = re.compile(r"^\*@[ \t]*supply_start(?:[ \t]+(\S+))?[ \t]*$", re.MULTILINE)
 START_NODE = re.compile(r"^\s*(vtank|vbn|x(?:supply|bias)\.[\w.]+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$",
                         re.IGNORECASE)
 _supply_levels = {}
+_supply_lock = threading.Lock()
 
 
 def start_levels(log_text, source="the supply start run"):
@@ -235,20 +238,27 @@ def start_levels(log_text, source="the supply start run"):
     return levels
 
 
-def supply_levels(run_dir):
-    """Start levels at the corner of SIGNOFF_HEADER, run once a process and corner."""
-    key = corner_files()
-    if key not in _supply_levels:
-        _, log_text = run_deck(SUPPLY_START_DECK, Path(run_dir) / "supply_start", expect=(), name="supply_start")
-        _supply_levels[key] = start_levels(log_text, Path(run_dir) / "supply_start" / "supply_start.log")
-    return _supply_levels[key]
+def supply_levels(run_dir, params=None):
+    """Start levels at the corner of SIGNOFF_HEADER and the start deck's params (supply_offset,
+    tank_load), run once a process, corner and set of params."""
+    params = dict(params or {})
+    key = (corner_files(), tuple(sorted((name, str(value)) for name, value in params.items())))
+    # Runs side by side share the cache, and the start run's folder is fixed, so one fills it.
+    with _supply_lock:
+        if key in _supply_levels:
+            return _supply_levels[key]
+        folder = Path(run_dir) / ("supply_start" if not params else "supply_start_" + "_".join(
+            f"{name}{value}" for name, value in key[1]))
+        _, log_text = run_deck(SUPPLY_START_DECK, folder, params=params, expect=(), name="supply_start")
+        _supply_levels[key] = start_levels(log_text, folder / "supply_start.log")
+        return _supply_levels[key]
 
 
-def with_supply_start(deck_text, run_dir):
+def with_supply_start(deck_text, run_dir, params=None):
     """The deck with each start marker replaced by its .ic lines; a deck without one is unchanged."""
     if not SUPPLY_START.search(deck_text):
         return deck_text
-    levels = supply_levels(run_dir)
+    levels = supply_levels(run_dir, params)
 
     def lines(match):
         prefix = match.group(1) or ""
@@ -257,11 +267,13 @@ def with_supply_start(deck_text, run_dir):
     return SUPPLY_START.sub(lines, deck_text)
 
 
-def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repeated=(), sparse=False):
+def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repeated=(), sparse=False,
+             start_params=None):
     """Runs the deck in run_dir and returns (figures, log text), after the checks of check_log.
 
-    With sparse, the deck's .option klu line is left out. A run that stops with a time step too
-    small raises TimestepTooSmall, whatever the exit code."""
+    With sparse, the deck's .option klu line is left out. start_params go to the supply start
+    run behind the deck's start marker. A run that stops with a time step too small raises
+    TimestepTooSmall, whatever the exit code."""
     header, netlist = corner_files()
     deck = Path(deck)
     if not deck.is_absolute():
@@ -271,7 +283,7 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
     stem = name or deck.stem
     wrapped = run_dir / f"{stem}.cir"
     text = on_sparse(deck.read_text()) if sparse else deck.read_text()
-    text = with_supply_start(text, run_dir)
+    text = with_supply_start(text, run_dir, start_params)
     wrapped.write_text(wrap(text, header, netlist, params or {}))
     log_path = run_dir / f"{stem}.log"
     with open(log_path, "w") as log:

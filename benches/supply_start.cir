@@ -1,9 +1,10 @@
 start levels of the tank's regulator and the bias reference, operating point at the corner
 
 .param tank_load=1m
+.param supply_offset=0
 
 * SUPPLY
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {vdd+supply_offset}
 
 * BIAS AND REGULATOR
 * Instance names and nets as in every bench deck and the lane, so that the levels read here

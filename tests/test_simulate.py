@@ -320,7 +320,7 @@ def test_start_levels_without_an_output_net_fail(missing):
 
 
 def test_supply_start_marker_becomes_ic_lines_under_its_prefix(monkeypatch):
-    monkeypatch.setattr(simulate, "supply_levels", lambda run_dir: {"vtank": 0.6, "xsupply.ref": 0.5})
+    monkeypatch.setattr(simulate, "supply_levels", lambda run_dir, params=None: {"vtank": 0.6, "xsupply.ref": 0.5})
     deck = "title\nR1 a 0 1\n*@ supply_start xlane.\n.tran 1p 1n\n"
     text = simulate.with_supply_start(deck, "unused")
     assert ".ic v(xlane.vtank)=0.6\n.ic v(xlane.xsupply.ref)=0.5\n" in text
@@ -328,3 +328,27 @@ def test_supply_start_marker_becomes_ic_lines_under_its_prefix(monkeypatch):
     top = simulate.with_supply_start("title\n*@ supply_start\n", "unused")
     assert ".ic v(vtank)=0.6" in top and "xlane" not in top
     assert simulate.with_supply_start("title\nR1 a 0 1\n", "unused") == "title\nR1 a 0 1\n"
+
+
+def test_bare_start_marker_leaves_the_next_line_alone(monkeypatch):
+    monkeypatch.setattr(simulate, "supply_levels", lambda run_dir, params=None: {"vtank": 0.6})
+    text = simulate.with_supply_start("title\n*@ supply_start\n.control\nrun\n", "unused")
+    assert text == "title\n.ic v(vtank)=0.6\n.control\nrun\n"
+
+
+def test_start_levels_follow_the_start_params(tmp_path, monkeypatch):
+    runs = []
+
+    def start_run(deck, folder, params=None, **options):
+        runs.append(dict(params))
+        level = 0.6 + float(params.get("supply_offset", 0))
+        return {}, f"vtank = {level}\nvbn = 0.42\n"
+
+    monkeypatch.setattr(simulate, "corner_files", lambda: ("header", "cells"))
+    monkeypatch.setattr(simulate, "run_deck", start_run)
+    monkeypatch.setattr(simulate, "_supply_levels", {})
+    low = simulate.supply_levels(tmp_path, {"supply_offset": -0.02})
+    high = simulate.supply_levels(tmp_path, {"supply_offset": 0.02})
+    again = simulate.supply_levels(tmp_path, {"supply_offset": 0.02})
+    assert (low["vtank"], high["vtank"], again["vtank"]) == pytest.approx((0.58, 0.62, 0.62))
+    assert runs == [{"supply_offset": -0.02}, {"supply_offset": 0.02}]
