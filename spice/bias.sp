@@ -22,7 +22,9 @@ Nkick gate kick vss vss nmos_lvt nfin=1
 
 * DECOUPLING
 Cdec vbn vss {200f*cscale}                      $ holds vbn against kickback from switching tails
-Ccore gate vdd {100f*cscale}                    $ keeps supply steps off the mirror gate
+* The mirror gate's capacitor goes to vss. Benches start with uic, where vdd steps from 0 V at
+* the first point, and a capacitor to vdd would lift the gate and stop the core.
+Ccore gate vss {100f*cscale}
 
 * WIRES
 Cw1 vbn vss {0.15f*wire_local*cscale}
