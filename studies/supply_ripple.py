@@ -13,14 +13,11 @@ sys.path.insert(0, str(ROOT / "studies"))
 import aggressors  # noqa: E402
 import measure  # noqa: E402
 import simulate  # noqa: E402
+from bench_supply import tank_timing  # noqa: E402
 from lane_step import model_tables, read_codes  # noqa: E402
 from wire_study import StudyError, read_figures  # noqa: E402
 
 TANK_DECK = "studies/tank_ripple.cir"
-# The regulator's reference filter settles in microseconds, so the decks start its nodes at their settled
-# levels. It holds this fraction of vdd on the tank, from 0.8 of that at its inputs, and the fraction must
-# follow spice/tank_supply.sp.
-REGULATED_FRACTION = 0.9
 REGULATOR_DECK = "studies/tank_supply.cir"
 REGULATOR_FIGURES = (
     "regulated_v", "headroom_mv", "regulator_current_ma", "rejection_10mhz_db", "rejection_30mhz_db",
@@ -60,22 +57,6 @@ def write_ripple_file(path, stop_s, rate=DATA_RATE, edge_s=DATA_EDGE_S, seed=DAT
     return bits
 
 
-# TANK TIMING
-
-def tank_timing(time, positive, negative, settle_s):
-    """Frequency and timing error of the tank's crossings against a fixed-rate clock fitted after settle_s."""
-    differential = positive - negative
-    crossing = measure.crossings(time, differential, 0.0, "both")
-    crossing = crossing[crossing >= settle_s]
-    clock = measure.fitted_clock(crossing)
-    return {
-        "tank_frequency_ghz": 1e-9 / (2 * clock.period),
-        "tank_peak_v": float(np.max(differential[time >= settle_s])),
-        "tank_timing_error_ps": 1e12 * float(np.ptp(clock.error)),
-        "tank_timing_error_rms_ps": 1e12 * float(np.sqrt(np.mean(clock.error ** 2))),
-    }
-
-
 # TANK SUPPLY
 
 def tank_supply(time, supply, tank_top, tank_current, input_current, settle_s):
@@ -94,13 +75,13 @@ def tank_supply(time, supply, tank_top, tank_current, input_current, settle_s):
     }
 
 
-def tank_case(run_dir, case, vtune, regulated=False, stop_s=TANK_STOP_S):
+def tank_case(run_dir, case, vtune, regulated=False, stop_s=TANK_STOP_S, band=0):
     run_dir = Path(run_dir) / case
     run_dir.mkdir(parents=True, exist_ok=True)
     if case == "data":
         write_ripple_file(run_dir / "supply_ripple.txt", stop_s + 2e-9)
-    params = {"vtune": f"{vtune:.6f}", "tstop": f"{stop_s:.4e}", "tank_regulated": int(regulated),
-              "regulated_fraction": REGULATED_FRACTION, **CASES[case]}
+    params = {"vtune": f"{vtune:.6f}", "band": band, "tstop": f"{stop_s:.4e}", "tank_regulated": int(regulated),
+              **CASES[case]}
     simulate.run_deck(TANK_DECK, run_dir, params=params, name=f"tank_{case}")
     names = ["time", "v(ckp)", "v(ckn)", "v(vdd)", "v(tank_top)", "vtank_in#branch", "vsupply_in#branch"]
     wave = measure.read_vectors(run_dir / "tank_ripple.txt", names, minimum_rows=1000)
@@ -122,37 +103,9 @@ def regulator_case(run_dir):
 
 # LANE
 
-LANE_INCLUDE = ".include spice/lane.sp"
-LANE_TANK = "Xtank ckp ckn vtune vdd vss tank"
-REGULATED_TANK = "Xtank_supply tank_vdd vbn vdd vss tank_supply\nXtank ckp ckn vtune tank_vdd vss tank"
-
-
-def regulated_start(fraction=REGULATED_FRACTION):
-    level = f"{fraction:g}*vdd"
-    return (f".ic v(xlane.tank_vdd)={{{level}}} v(xlane.xtank_supply.ref)={{0.8*{level}}} "
-            f"v(xlane.xtank_supply.fb)={{0.8*{level}}} v(xlane.xtank_supply.gate)={{vdd-0.37}} "
-            "v(xlane.xtank_supply.mirror)={vdd-0.37}")
-
-
-def regulated_lane_deck(deck, folder):
-    """A copy of the deck in folder whose lane runs its tank from the tank's own regulator, or None for a
-    deck that does not include the lane."""
-    text = Path(deck if Path(deck).is_absolute() else ROOT / deck).read_text()
-    if text.count(LANE_INCLUDE) == 0:
-        return None
-    lane_text = (ROOT / "spice" / "lane.sp").read_text()
-    if text.count(LANE_INCLUDE) != 1 or lane_text.count(LANE_TANK) != 1:
-        raise StudyError(f"the lane's include or tank line is not found exactly once for {deck}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lane_regulated.sp").write_text(lane_text.replace(LANE_TANK, REGULATED_TANK))
-    copy = folder / f"{Path(deck).stem}_regulated{Path(deck).suffix}"
-    copy.write_text(text.replace(LANE_INCLUDE, f".include lane_regulated.sp\n{regulated_start()}"))
-    return copy
-
-
-def lane_case(run_dir, case, figures, regulated=False):
-    """The lane step alone, on the trained codes, tap, vtune and model tables of a sign-off lane run at the same corner."""
+def lane_case(run_dir, case, figures):
+    """The lane step alone, on the trained codes, tap, vtune and model tables of a sign-off lane run at the same
+    corner. The lane holds the tank's regulator, so the ripple reaches the tank through it."""
     import lane
 
     run_dir = Path(run_dir)
@@ -167,25 +120,15 @@ def lane_case(run_dir, case, figures, regulated=False):
 
     # The lane step takes no deck parameters of its own, so the ripple joins every deck that it runs.
     plain = simulate.run_deck
-    regulated_decks = []
 
     def rippled(deck, folder, params=None, **options):
-        if regulated:
-            copy = regulated_lane_deck(deck, folder)
-            if copy is not None:
-                regulated_decks.append(copy)
-                options.setdefault("name", Path(deck).stem)
-                deck = copy
         return plain(deck, folder, params={**(params or {}), **CASES[case]}, **options)
 
     simulate.run_deck = rippled
     try:
-        result = lane.run(run_dir, dict(figures), segments=1)
+        return lane.run(run_dir, dict(figures), segments=1)
     finally:
         simulate.run_deck = plain
-    if regulated and not regulated_decks:
-        raise StudyError("no deck of the lane step included the lane, so no tank ran on its regulator")
-    return result
 
 
 def report(case, result, seconds):
@@ -295,7 +238,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=("tank", "lane", "regulator", "table"))
     parser.add_argument("codes", help="command.log of a sign-off lane run at the typical corner")
     parser.add_argument("--case", choices=sorted(CASES), action="append")
-    parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator")
+    parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator (tank)")
+    parser.add_argument("--band", type=int, choices=(0, 1), default=0, help="the tank's band (tank)")
     parser.add_argument("--vtune", type=float, help="vtune in place of the sign-off run's")
     parser.add_argument("--stop-ns", type=float, default=TANK_STOP_S * 1e9,
                         help="end of the tank deck's run, for a frequency and swing check (tank)")
@@ -326,12 +270,12 @@ def main(argv=None):
         start = child_cpu_seconds()
         if options.bench == "tank":
             vtune = codes["chain_vtune_v"] if options.vtune is None else options.vtune
-            result = tank_case(run_dir / "tank", case, vtune, options.regulated, options.stop_ns * 1e-9)
+            result = tank_case(run_dir / "tank", case, vtune, options.regulated, options.stop_ns * 1e-9, options.band)
         else:
             figures = read_figures(options.codes) | codes | model_tables(options.codes)
             if options.vtune is not None:
                 figures["chain_vtune_v"] = options.vtune
-            result = lane_case(run_dir / f"lane_{case}", case, figures, options.regulated)
+            result = lane_case(run_dir / f"lane_{case}", case, figures)
         report(case, result, child_cpu_seconds() - start)
     return 0
 

@@ -5,7 +5,7 @@ tank on a rippled supply, with its clock loads
 .param ripple_hz=100e6
 .param ripple_file=0
 .param tank_regulated=0
-.param regulated_fraction=0.9
+.param band=0
 
 * SUPPLY AND TUNING
 * The tank and every load share one supply, as in the lane, and the ripple rides on it as in the lane deck.
@@ -20,18 +20,21 @@ Vdd vdd 0 dc {vdd} sin({vdd} {ripple_vpp/2} {ripple_hz})
 Vdd vdd 0 {vdd}
 .endif
 Vtune vtune 0 {vtune}
+Vband band 0 {band*vdd}
 
 * TANK
 * With tank_regulated = 1 the tank runs from its own regulator, and the regulator's input is measured
-* apart from the tank's own current.
+* apart from the tank's own current. With the tank on vdd the regulator idles on vdd outside the
+* measured input, so that the start levels find their nodes in both cases.
 Vsupply_in vdd supply_in 0
 .if (tank_regulated == 1)
-Xtank_supply tank_vdd vbn supply_in 0 tank_supply
-Vtank_in tank_vdd tank_top 0
+Xsupply vtank vbn supply_in 0 tank_supply
+Vtank_in vtank tank_top 0
 .else
+Xsupply vtank vbn vdd 0 tank_supply
 Vtank_in supply_in tank_top 0
 .endif
-Xtank ckp ckn vtune tank_top 0 tank
+Xtank ckp ckn vtune band tank_top 0 tank
 
 * BIAS
 Xbias vbn vdd 0 bias
@@ -82,14 +85,10 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * START AND RUN
 * The run starts with uic, because an operating point that holds the tank nodes apart across
 * the inductor fails to converge once the latches load them.
+* The regulator and the bias reference start at their operating point, also for a tank on vdd,
+* where the levels of the regulator's nodes go unused.
 .ic v(ckp)=0.36 v(ckn)=0.30
-.if (tank_regulated == 1)
-* The regulator's reference filter settles in microseconds, so its nodes start at their settled levels
-* for a regulator that holds regulated_fraction x vdd from 0.8 of it.
-.ic v(tank_vdd)={regulated_fraction*vdd} v(xtank_supply.ref)={0.8*regulated_fraction*vdd}
-.ic v(xtank_supply.fb)={0.8*regulated_fraction*vdd}
-.ic v(xtank_supply.gate)={vdd-0.37} v(xtank_supply.mirror)={vdd-0.37} v(vbn)=0.42
-.endif
+*@ supply_start
 .save v(ckp) v(ckn) v(vdd) v(tank_top) i(Vtank_in) i(Vsupply_in)
 .tran 1p {tstop} 0 1p uic
 

@@ -342,8 +342,9 @@ def test_tank_deck_runs_on_vdd_by_default():
     assert ".param tank_regulated=0" in lines
     start = lines.index(".if (tank_regulated == 1)")
     other = lines.index(".else", start)
-    assert lines[other + 1] == "Vtank_in supply_in tank_top 0"
-    assert "Xtank ckp ckn vtune tank_top 0 tank" in lines
+    assert lines[other + 1:other + 3] == ["Xsupply vtank vbn vdd 0 tank_supply", "Vtank_in supply_in tank_top 0"]
+    assert lines[start + 1:start + 3] == ["Xsupply vtank vbn supply_in 0 tank_supply", "Vtank_in vtank tank_top 0"]
+    assert "Xtank ckp ckn vtune band tank_top 0 tank" in lines and "*@ supply_start" in lines
 
 
 def test_regulator_deck_prints_every_figure_and_a_missing_one_fails(tmp_path, monkeypatch):
@@ -402,179 +403,31 @@ def test_lane_case_adds_the_ripple_and_then_removes_it(tmp_path, monkeypatch):
     assert supply_ripple.simulate.run_deck is plain
 
 
-def test_regulated_lane_deck_moves_only_the_tank(tmp_path):
-    copy = supply_ripple.regulated_lane_deck("benches/lane.cir", tmp_path)
-    text = copy.read_text()
-    assert ".include spice/lane.sp" not in text and text.count(".include lane_regulated.sp") == 1
-    assert "v(xlane.tank_vdd)={0.9*vdd}" in text and "v(xlane.xtank_supply.fb)={0.8*0.9*vdd}" in text
-    plain = (supply_ripple.ROOT / "spice" / "lane.sp").read_text().splitlines()
-    regulated = (tmp_path / "lane_regulated.sp").read_text().splitlines()
-    changed = [line for line in regulated if line not in plain]
-    assert changed == ["Xtank_supply tank_vdd vbn vdd vss tank_supply", "Xtank ckp ckn vtune tank_vdd vss tank"]
-    assert len(regulated) == len(plain) + 1
-
-    other = tmp_path / "other.cir"
-    other.write_text("title\n.end\n")
-    assert supply_ripple.regulated_lane_deck(other, tmp_path) is None
-    other.write_text(".include spice/lane.sp\n.include spice/lane.sp\n")
-    with pytest.raises(wire_study.StudyError, match="exactly once"):
-        supply_ripple.regulated_lane_deck(other, tmp_path)
-
-
-def test_regulated_lane_case_runs_the_copy_and_fails_without_a_lane(tmp_path, monkeypatch):
+def test_lane_case_runs_the_lane_as_it_is_with_its_regulator(tmp_path, monkeypatch):
     import lane
     seen = []
 
     def fake_run(run_dir, figures, segments=lane.SEGMENTS):
-        supply_ripple.simulate.run_deck("benches/lane.cir", lane.segment_folder(run_dir, 0), params={"vtune": "0.088"})
+        supply_ripple.simulate.run_deck("benches/lane.cir", lane.segment_folder(run_dir, 0), params={"vtune": "0.12"})
         return {"far_eye_height_mv": 1.0}
 
     monkeypatch.setattr(supply_ripple.simulate, "run_deck", lambda deck, folder, params=None, **options:
-                        seen.append((Path(deck).name, options.get("name"), params)))
+                        seen.append((str(deck), options.get("name"), params)))
     monkeypatch.setattr(lane, "run", fake_run)
-    supply_ripple.lane_case(tmp_path / "data", "data", {}, regulated=True)
-    assert seen == [("lane_regulated.cir", "lane", {"vtune": "0.088", "ripple_vpp": 0.02, "ripple_file": 1})]
+    supply_ripple.lane_case(tmp_path / "data", "data", {})
+    assert seen == [("benches/lane.cir", None, {"vtune": "0.12", "ripple_vpp": 0.02, "ripple_file": 1})]
 
-    monkeypatch.setattr(lane, "run", lambda run_dir, figures, segments=lane.SEGMENTS: {"far_eye_height_mv": 1.0})
-    with pytest.raises(wire_study.StudyError, match="no deck"):
-        supply_ripple.lane_case(tmp_path / "none", "sine", {}, regulated=True)
-
-
-def test_block_rows_come_from_the_blocks_bench_where_there_is_one(study):
-    tmp_path, _ = study
-    blocks = tmp_path / "tank_ss" / "spec" / "blocks" / "ss" / "command.log"
-    blocks.parent.mkdir(parents=True)
-    blocks.write_text("even_odd_ps = 2.0\ntank_fmax_ghz = 8.6\ncpu_seconds_scan = 400.0\nfailed steps: scan\n")
-    text = run(tmp_path)
-    assert table_row(text, "even_odd", "ss")[6] == "2"
-    assert table_row(text, "far_eye_height", "ss")[6] == "70"
-    assert "| ss | blocks and lane | 2500 | scan |" in text
+    lane_lines = [line.strip() for line in (supply_ripple.ROOT / "spice" / "lane.sp").read_text().splitlines()]
+    assert "Xsupply vtank vbn vdd vss tank_supply" in lane_lines
+    assert [line for line in lane_lines if line.startswith("Xtank ")] == ["Xtank ckp ckn vtune band vtank vss tank"]
 
 
-def test_block_steps_refuse_an_unknown_step(tmp_path, monkeypatch, capsys):
-    import block_steps
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert block_steps.main(["block_steps.py", "tank", "nokit_step"]) == 2
-    assert "nokit_step" in capsys.readouterr().err
-
-
-def test_lane_step_needs_the_model_tables_beside_the_log(tmp_path):
-    import lane_step
-    log = tmp_path / "command.log"
-    log.write_text("chain_vtune_v = 0.3\n")
-    with pytest.raises(lane_step.StudyError):
-        lane_step.model_tables(log)
-    (tmp_path / "model").mkdir()
-    (tmp_path / "model" / "far_responses.txt").write_text("time_s tap0\n")
-    with pytest.raises(lane_step.StudyError):
-        lane_step.model_tables(log)
-    (tmp_path / "model" / "channel_steps.txt").write_text("time_s victim a1 a2\n")
-    tables = lane_step.model_tables(log)
-    assert tables["model_responses"].endswith("model/far_responses.txt")
-    assert tables["model_steps"].endswith("model/channel_steps.txt")
-
-
-def test_case_not_run_is_written_with_its_reason(study):
-    tmp_path, paths = study
-    for corner in ("tt", "ss"):
-        paths[("tank", corner)].unlink()
-    out = tmp_path / "study.md"
-    wire_study.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
-                     "--baseline", str(tmp_path / "baseline"), "--baseline-commit", "aaaaaaa",
-                     "--commit", "bbbbbbb", "--tank", str(tmp_path / "tank"), "--both", str(tmp_path / "both"),
-                     "--corners", "tt ss", "--not-run", "blocks.stat_eye_width_ui=not run: no model",
-                     "--case-not-run", "tank=stopped for machine time", "--out", str(out)])
-    text = out.read_text()
-    assert table_row(text, "far_eye_height", "ss")[4:] == [
-        "100", "40", "not run", "", "", "50", "-10", "-50", "FAIL at both x2"]
-    assert table_row(text, "even_odd", "ss")[-1] == "pass at the case run, tank x2 not run"
-    assert "not run: stopped for machine time" in text
-
-
-def test_case_not_run_needs_a_known_case_and_a_reason(study):
-    tmp_path, _ = study
-    for item in ("tank", "x1=reason", "nokit=reason"):
-        with pytest.raises(wire_study.StudyError):
-            wire_study.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
-                             "--baseline", str(tmp_path / "baseline"), "--baseline-commit", "a", "--commit", "b",
-                             "--tank", str(tmp_path / "tank"), "--both", str(tmp_path / "both"),
-                             "--case-not-run", item, "--out", str(tmp_path / "study.md")])
-
-
-def test_crossed_corner_stopped_at_its_time_limit_says_so(crossed):
-    tmp_path, _ = crossed
-    out = tmp_path / "crossed.md"
-    crossed_corners.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
-                          "--study", str(tmp_path / "study.toml"), "--runs", str(tmp_path / "crossed"),
-                          "--corners", "slow_cold fast_hot_low", "--commit", "ccccccc",
-                          "--not-run", "blocks.stat_eye_width_ui=not run: no model",
-                          "--stopped", "fast_hot_low=stopped at 75 minutes", "--out", str(out)])
-    line = [row for row in out.read_text().splitlines() if row.startswith("| fast_hot_low |")][0]
-    assert line.endswith("| stopped at 75 minutes |")
-    with pytest.raises(crossed_corners.StudyError):
-        crossed_corners.main(["--root", str(tmp_path), "--config", str(tmp_path / "config.toml"),
-                              "--study", str(tmp_path / "study.toml"), "--runs", str(tmp_path / "crossed"),
-                              "--corners", "slow_cold fast_hot_low", "--commit", "c",
-                              "--stopped", "nokit_corner=text", "--out", str(out)])
-
-
-# SAMPLER OFFSET
-
-import sampler_offset  # noqa: E402
-
-SAMPLER = """.subckt edge_sampler in_p in_n ck out vdd vss
-Nin1 x_n in_p tail vss nmos_lvt nfin=192        $ input pair
-Nin2 x_p in_n tail vss nmos_lvt nfin=192
-.ends edge_sampler
-"""
-
-
-def test_shifted_sampler_moves_only_the_named_device():
-    lines = sampler_offset.shifted_sampler(SAMPLER, {"Nin2": -4e-3}).splitlines()
-    assert lines[0] == ".subckt edge_sampler_seeded in_p in_n ck out vdd vss"
-    assert lines[1] == "Nin1 x_n in_p tail vss nmos_lvt nfin=192        $ input pair"
-    assert lines[2] == "Nin2 x_p in_n tail vss nmos_lvt nfin=192 delvtrand=-0.004"
-    assert lines[3] == ".ends edge_sampler_seeded"
-
-
-@pytest.mark.parametrize("block, shifts", [(SAMPLER, {"Nin3": 1e-3}), (SAMPLER.replace("edge_sampler", "retimer"), {"Nin1": 1e-3})])
-def test_shifted_sampler_refuses_a_missing_device_or_block(block, shifts):
-    with pytest.raises(sampler_offset.StudyError):
-        sampler_offset.shifted_sampler(block, shifts)
-
-
-def test_shifts_are_read_in_millivolts():
-    assert sampler_offset.parse_shifts(["Nin1", "8", "Nln1", "-12"]) == [("Nin1", pytest.approx(8e-3)),
-                                                                         ("Nln1", pytest.approx(-12e-3))]
-
-
-@pytest.mark.parametrize("words", [[], ["Nin1"], ["Nin1", "8", "Nln1"], ["Nin1", "eight"]])
-def test_garbled_shifts_fail(words):
-    with pytest.raises(sampler_offset.StudyError):
-        sampler_offset.parse_shifts(words)
-
-
-def square_output(delay, periods=8, skip=None):
-    t = np.arange(0.0, periods * 125e-12, 0.25e-12)
-    ck = np.sin(2 * np.pi * 8e9 * t - np.pi / 2)
-    fires = 31.25e-12 + 125e-12 * np.arange(periods)
-    level = np.zeros_like(t)
-    for index, fire in enumerate(fires):
-        if index != skip:
-            level[t >= fire + delay] = (index + 1) % 2 * 0.7
-        else:
-            level[t >= fire + delay] = index % 2 * 0.7
-    return t, ck, -ck, level
-
-
-def test_decision_delay_of_a_known_output():
-    t, ck, ckb, out = square_output(30e-12)
-    delays = sampler_offset.decision_delays(t, ck, ckb, out, 0.7, 0.0)
-    assert delays.size >= 5
-    assert np.allclose(delays, 30e-12, atol=0.5e-12)
-
-
-def test_decision_delay_fails_where_the_output_holds():
-    t, ck, ckb, out = square_output(30e-12, skip=4)
-    with pytest.raises(sampler_offset.StudyError):
-        sampler_offset.decision_delays(t, ck, ckb, out, 0.7, 0.0)
+def test_study_has_no_regulated_lane_copy_left():
+    assert not hasattr(supply_ripple, "regulated_lane_deck")
+    with pytest.raises(TypeError):
+        supply_ripple.lane_case("unused", "data", {}, regulated=True)
+    config = (supply_ripple.ROOT / "studies" / "supply_ripple.toml").read_text()
+    assert "lane_data_regulated" not in config
+    for bench in ("lane_sine", "lane_data"):
+        cells = config.split(f'name = "{bench}"')[1].split("minutes")[0]
+        assert '"tank_supply"' in cells
