@@ -21,7 +21,6 @@ WAVE_FILE = "supply_wave.txt"
 WAVE_NAMES = ("time", "v(ckp)", "v(ckn)", "v(vdd)", "v(vtank)", "vsupply_in#branch")
 
 TARGET_HZ = 8.0e9
-BANDS = (0, 1)
 TUNING_STEPS = 4
 TUNING_PRECISION = 1e-3
 SETTLE_S = 3e-9
@@ -127,17 +126,10 @@ def quiet_frequency(run_dir, vtune, band, offset=0.0):
 
 
 def choose_band(run_dir, vdd):
-    """The first band whose varactor range holds the target, with its tuning to the target."""
-    ranges = []
-    for band in BANDS:
-        try:
-            tuned = tuning.tune(lambda vtune, band=band: quiet_frequency(run_dir, vtune, band), TARGET_HZ, (0.0, vdd),
-                                steps=TUNING_STEPS, precision=TUNING_PRECISION, ends_together=simulate.side_by_side)
-        except tuning.TuningError as error:
-            ranges.append(f"band {band}: {error}")
-            continue
-        return band, tuned
-    raise tuning.TuningError("no band reaches the target; " + "; ".join(ranges))
+    """Band by the power-up rule and vtune at the target in that band (tuning.tune_banded)."""
+    tuned = tuning.tune_banded(lambda band, vtune: quiet_frequency(run_dir, vtune, band), TARGET_HZ, (0.0, vdd),
+                               ends_together=simulate.side_by_side, steps=TUNING_STEPS, precision=TUNING_PRECISION)
+    return tuned.band, tuned
 
 
 def ramp_start(run_dir):

@@ -121,7 +121,7 @@ def test_ripple_source_with_garbled_points_fails(tmp_path):
 
 # BAND AND TUNING
 
-def test_band_is_the_first_that_reaches_the_target(tmp_path, monkeypatch):
+def test_band_follows_the_power_up_rule(tmp_path, monkeypatch):
     laws = {0: lambda vtune: 8.2e9 + 2e9 * vtune, 1: lambda vtune: 7.2e9 + 1.5e9 * vtune}
     runs = []
 
@@ -138,9 +138,9 @@ def test_band_is_the_first_that_reaches_the_target(tmp_path, monkeypatch):
     assert bench_supply.choose_band(tmp_path, 0.7)[0] == 0
 
 
-def test_no_band_reaching_the_target_fails(tmp_path, monkeypatch):
+def test_target_outside_the_chosen_band_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_supply, "quiet_frequency", lambda run_dir, vtune, band, offset=0.0: 9e9 + 1e9 * vtune)
-    with pytest.raises(tuning.TuningError, match="band 0.*band 1"):
+    with pytest.raises(tuning.TuningError, match="band 1"):
         bench_supply.choose_band(tmp_path, 0.7)
 
 
