@@ -149,16 +149,46 @@ Six studies run outside CI. The first four run from a make target and write a ta
   every corner, and its height at the worst phase is 0.2 to 0.6 mV below phase 0 (197.3, 148.3 and
   238.3 mV at typical, slow and fast). The bench's phase 0 is therefore a fair stand-in for the
   worst phase.
-- Tank band switch (studies/tank_band.toml, design note on the tank band switch). A tank with a
-  6400-fin varactor and a switched 120 fF a node (spice/tank_band.sp) reaches 8.0 GHz with the band
-  chosen per corner at the three locked and the four crossed corners on the tank bench (schematic),
-  with at least 1.8 % of range to spare. It is not in the lane yet (band bit, power-up check, lane
-  and even-odd runs). The same study splits the tank's fixed capacitance by load (studies/tank_fixed.py),
-  which puts its floor near 103 fF at the slow corner against the plan's 100 fF.
-- Edge sampler offset (studies/sampler_offset.toml, note on the edge sampler offset attempts). A
-  sampler with a 288-fin input pair and an slvt latch pair (studies/edge_sampler_wide.sp) gives 4.13
-  to 4.76 mV rms on five fixed seeds at the three corners on its own bench (schematic), against 5.0 to
-  5.7 mV for the sampler in the lane. The blocks and lane benches have not run on it.
+- Tank band switch (studies/tank_band.toml, design note on the tank band switch). The study's
+  tank is now the product's (next section). The same study splits the tank's fixed capacitance by
+  load (studies/tank_fixed.py), which puts its floor near 103 fF at the slow corner against the
+  plan's 100 fF.
+- Edge sampler offset (studies/sampler_offset.toml, note on the edge sampler offset attempts). The
+  sampler in the lane now has the study's 288-fin input pair and slvt latch pair, which gives 4.13
+  to 4.76 mV rms on five fixed seeds at the three corners on its own bench (schematic, commit
+  7761eea), against 5.0 to 5.7 mV for the earlier sampler. The lane's own offset row on it comes
+  from the CI run.
+- The supply ripple, wire and crossed-corner studies have not been run again on the banded,
+  regulated tank.
+
+### Tank band and tank supply
+
+The tank has a band input (register 0x9, bit 0, reset 0). With band high a switched 130 fF
+capacitor joins each node. Beside it the varactor is 7200 fins. Every bench that tunes the tank
+chooses the band as the power-up rule does. Band low is run at the low end of vtune, and band high
+is chosen when that lowest frequency still lies above 8.0 GHz. vtune is then tuned in that band.
+
+The tank runs from a regulator of its own (spice/tank_supply.sp). Its reference is an sram diode
+biased by a constant-gm core that runs from the regulated output, so vdd reaches it only through
+the loop. The regulated level is about 0.59 V at typical. The output carries 200 pF of
+decoupling. The bias reference (spice/bias.sp) is now a constant-gm core too, in place of a
+resistor to vdd.
+
+At the slow corner the banded tank tunes 7.78 to 9.21 GHz in band 0, which leaves 2.70 % of range
+on the near side of 8.0 GHz. The start-up loop gain with every load on is 3.50 at the weaker end of
+vtune (blocks bench at ss, schematic, commit 884ca39). The even-odd difference on this tank is
+5.64 ps at the slow corner, 1.66 ps worse than the 3.98 ps of the tank on vdd, because the tank's
+swing is now set by the 0.59 V regulated supply and its crossing is slower (design note on even-odd
+on the banded, regulated tank).
+
+Open items, each on signoff/pending:
+
+- The supply bench (benches/bench_supply.py) carries the project's own rows on the tank's
+  frequency against vdd (at most 0.4 GHz/V) and on its timing error under 20 mV of 1 Gb/s PRBS
+  ripple (at most 8 ps). It stops before any figure, because the start run at vdd + 20 mV finds no
+  operating point (design note on the supply start run at vdd + 20 mV).
+- signoff/crossed.toml, the clock bench at the two crossed corners, is written but has not been
+  run, so CI does not run it yet.
 
 ## Operation
 

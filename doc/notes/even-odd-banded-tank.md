@@ -1,0 +1,7 @@
+# Even-odd on the banded, regulated tank
+
+On the banded tank on its own regulator the even-odd difference at the slow corner is 5.64 ps with the stated mismatch (blocks bench at ss, schematic, commit 884ca39), against 3.98 ps on the tank that ran from vdd (CI run of commit f7d312b), so 1.66 ps worse.
+
+The bench splits the figure. The tails' stated offset alone gives 5.04 ps, and the tank's stated imbalance (5 % either way) the rest. The tank now runs from about 0.59 V rather than the slow corner's 0.665 V vdd, and its differential peak is 0.57 V. Its crossing slope is also only 0.83 of a sine's of that peak (tank_slope_ratio), so the same tail offset becomes a larger time error at the crossing. The first-order estimate from the crossing slope (5.06 ps) agrees with the measured tails' part.
+
+The fix is not in yet. A regulated level closer to vdd gives back swing at the cost of headroom for ripple rejection, and the duty trim that follows this work removes the tails' part in the field. The row stays on signoff/pending.
