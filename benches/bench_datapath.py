@@ -289,7 +289,8 @@ TUNING_STEPS = 5
 
 def retimer_frequency(run_dir, band, vtune):
     """Tank frequency of the retimer bench at band and vtune, from a short run of its own netlist with data."""
-    run_dir = Path(run_dir)
+    # A folder a run, because the bands' ends run side by side and the wave file's name is fixed
+    run_dir = Path(run_dir) / f"tune_b{band}_{vtune:.6f}"
     run_dir.mkdir(parents=True, exist_ok=True)
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {TUNE_STOP_S:g} 0 1p uic",
                "wrdata retimer_tune.dat v(ckp) v(ckn)", ".endc", ".end"]
@@ -304,7 +305,7 @@ def retimer_frequency(run_dir, band, vtune):
 
 def tune_retimer(run_dir, vdd):
     return tuning.tune_banded(lambda band, vtune: retimer_frequency(run_dir, band, vtune), TARGET_HZ, (0.0, vdd),
-                              steps=TUNING_STEPS)
+                              ends_together=simulate.side_by_side, steps=TUNING_STEPS)
 
 
 # BENCHES

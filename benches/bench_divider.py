@@ -47,7 +47,7 @@ def tank_frequency(run_dir, band, vtune):
 def find_vtune(run_dir, supply, target=TARGET_GHZ):
     """Band and tuning of the tank with its divider load onto target GHz over vtune 0 to supply."""
     return tuning.tune_banded(lambda band, vtune: 1e9 * tank_frequency(run_dir, band, vtune), 1e9 * target,
-                              (0.0, supply), steps=TUNING_STEPS)
+                              (0.0, supply), ends_together=simulate.side_by_side, steps=TUNING_STEPS)
 
 
 def divider_on_target(run_dir, supply, target=TARGET_GHZ):
@@ -67,7 +67,7 @@ def divider_on_target(run_dir, supply, target=TARGET_GHZ):
 
     tuned = tuning.follow_banded(divider_at, 1e9 * target,
                                  lambda band, vtune: 1e9 * tank_frequency(run_dir, band, vtune),
-                                 (0.0, supply), cheap_steps=TUNING_STEPS)
+                                 (0.0, supply), cheap_steps=TUNING_STEPS, ends_together=simulate.side_by_side)
     return tuned, runs[tuned.vtune]
 
 

@@ -203,7 +203,8 @@ def run_cases(run_dir, cases, vtune, band, name, params=None):
 # TUNING
 
 def tank_frequency(run_dir, band, vtune):
-    waves = run_cases(run_dir, {"tune": {}}, f"{vtune:.6f}", band, "tune")
+    # A folder a run, because the bands' ends run side by side and the wave file's name is fixed
+    waves = run_cases(Path(run_dir) / f"tune_b{band}_{vtune:.6f}", {"tune": {}}, f"{vtune:.6f}", band, "tune")
     time, ckp, ckn, _, _ = waves["tune"]
     period, _ = tank_timing(time, ckp, ckn, SETTLE_S)
     return 1 / period
@@ -212,7 +213,7 @@ def tank_frequency(run_dir, band, vtune):
 def find_vtune(run_dir, vdd):
     """Band and tuning onto 8 GHz with the driver on the tank, over vtune 0 to vdd."""
     return tuning.tune_banded(lambda band, vtune: tank_frequency(run_dir, band, vtune), TARGET_HZ, (0.0, vdd),
-                              steps=TUNING_STEPS)
+                              ends_together=simulate.side_by_side, steps=TUNING_STEPS)
 
 
 # EVEN-ODD

@@ -72,7 +72,7 @@ def read_wave(path):
     return wave["time"], wave["v(ckp)"], wave["v(ckn)"]
 
 
-def tank_point(run_dir, vtune, wire_tank=2, deck=DECK, band=tuning.BAND_LOW):
+def tank_point(run_dir, vtune, wire_tank=2, deck=DECK, band=0):
     """One tank run at vtune (volts or a parameter expression), band and tank-net wires."""
     name = f"tank_b{band}_{str(vtune).strip('{}').replace('*', 'x')}_w{wire_tank}"
     # One folder a run, so that runs may go side by side
@@ -105,19 +105,18 @@ def summarize(points):
 
 
 def band_points(run_dir, target_hz=TARGET_HZ, wire_tank=2, deck=DECK):
-    """Band by the power-up rule and the runs at both ends of vtune in that band.
-
-    Band low runs at both ends side by side, and band high runs only when band low's lowest
-    frequency lies above target_hz."""
-    def ends(band):
-        return simulate.side_by_side([lambda vtune=vtune: tank_point(run_dir, vtune, wire_tank, deck, band)
-                                      for vtune in (0, "{vdd}")])
-
-    points = ends(tuning.BAND_LOW)
-    band = tuning.choose_band(points[0]["frequency_hz"], target_hz)
-    if band != tuning.BAND_LOW:
-        points = ends(band)
-    return band, points
+    """Band by the power-up rule (tuning.widest_band) and the runs at both ends of vtune in that
+    band, every band's ends run side by side."""
+    keys = [(band, vtune) for band in tuning.BANDS for vtune in (0, "{vdd}")]
+    runs = simulate.side_by_side([lambda band=band, vtune=vtune: tank_point(run_dir, vtune, wire_tank, deck, band)
+                                  for band, vtune in keys])
+    points = {band: [] for band in tuning.BANDS}
+    for (band, _), point in zip(keys, runs):
+        points[band].append(point)
+    # The widest band, never a raise, so that the margin row prints its figure when no band reaches.
+    band, _ = tuning.widest_band({band: tuple(point["frequency_hz"] for point in ends) for band, ends in points.items()},
+                                 target_hz)
+    return band, points[band]
 
 
 def run(run_dir, figures=None, deck=DECK):

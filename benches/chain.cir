@@ -4,7 +4,8 @@ codat clock chain, training step at scheduled codes, captured edge votes
 * SUPPLY AND TUNING
 Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
-Vband band 0 {band*vdd}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*floor(band/2)}
 .param vtune=0.35
 .param band=0
 .param tstop=14n
@@ -28,7 +29,7 @@ Cstep_bar step_bar 0 {0.15f*wire_local*cscale}
 .include chain_streams.inc
 
 * LANE
-Xlane vtune band ck90 st0 st1 st2 st3 st4 st5 st6 st7
+Xlane vtune band0 band1 ck90 st0 st1 st2 st3 st4 st5 st6 st7
 + qa1 qa0 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 sa16 sa17 sa18 sa19 sa20 sa21 sa22 sa23 sa24 sa25 sa26 sa27 sa28 sa29 sa30
 + qb1 qb0 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 sb15 sb16 sb17 sb18 sb19 sb20 sb21 sb22 sb23 sb24 sb25 sb26 sb27 sb28 sb29 sb30
 + tap3 tap2 tap1 tap0 pad_p pad_n vote_a vote_b vdd 0 codat_lane

@@ -8,9 +8,10 @@ Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK, BIAS AND DIVIDER
-Vband band 0 {band*vdd}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*floor(band/2)}
 Xsupply vtank vbn vdd 0 tank_supply
-Xtank ckp ckn vtune band vtank 0 tank
+Xtank ckp ckn vtune band0 band1 vtank 0 tank
 Xbias vbn vdd 0 bias
 Xdivider ckp ckn i_p i_n q_p q_n h_p h_n m_p m_n vbn vdd 0 divider
 

@@ -12,9 +12,10 @@ Vtune vtune 0 {vtune + imbalance_n*(vtune_plus - vtune) + imbalance_p*(vtune_min
 
 * TANK
 * Start from a kick across the tank so that every case settles to the same phase.
-Vband band 0 {band*vdd}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*floor(band/2)}
 Xsupply vtank vbn vdd 0 tank_supply
-Xtank ckp ckn vtune band vtank 0 tank
+Xtank ckp ckn vtune band0 band1 vtank 0 tank
 .ic v(ckp)=0.5 v(ckn)=0.15
 
 * AMPLITUDE IMBALANCE

@@ -12,9 +12,10 @@ Vret vddr 0 {vdd}
 * 8 GHz at every corner.
 Vddtank vddtank 0 {vdd}
 Vtune vtune 0 {vtune}
-Vband band 0 {band*vdd}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*floor(band/2)}
 Xsupply vtank vbn vddtank 0 tank_supply
-Xtank ckp ckn vtune band vtank 0 tank
+Xtank ckp ckn vtune band0 band1 vtank 0 tank
 
 * DATA
 * One 80 ps pulse every 385 ps, about three tank periods plus 10 ps. The tank runs free, so each

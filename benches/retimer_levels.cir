@@ -7,9 +7,10 @@ Vdd vdd 0 {vdd}
 Vtune vtune 0 {vtune}
 
 * TANK
-Vband band 0 {band*vdd}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*floor(band/2)}
 Xsupply vtank vbn vdd 0 tank_supply
-Xtank ckp ckn vtune band vtank 0 tank
+Xtank ckp ckn vtune band0 band1 vtank 0 tank
 .ic v(ckp)=0.5 v(ckn)=0.15
 
 * DATA TIMING

@@ -14,10 +14,11 @@ Vtune vtune 0 {vtune}
 
 * TANK
 * The regulator, the tank and every load share vdd, as in the lane.
-Vband band 0 {band*vdd}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*floor(band/2)}
 Vsupply_in vdd supply_in 0
 Xsupply vtank vbn supply_in 0 tank_supply
-Xtank ckp ckn vtune band vtank 0 tank
+Xtank ckp ckn vtune band0 band1 vtank 0 tank
 
 * BIAS
 Xbias vbn vdd 0 bias

@@ -16,6 +16,10 @@ Xsupply vtank vbn vdd 0 tank_supply
 Iload vtank 0 {tank_load}
 
 .control
+* The bias and reference cores each have a zero-current state beside the running one, and
+* Newton from the solver's own start finds neither at some corners and supply levels. The op
+* therefore starts from a 3 us power-up transient with the supplies ramped over 0.3 us.
+optran 0 0 0 0.2n 3u 0.3u
 op
 print all
 .endc

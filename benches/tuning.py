@@ -7,9 +7,9 @@ PRECISION = 1e-4
 STEPS = 5
 
 # BANDS
-# The tank's band input, as a deck parameter: 0 leaves the band capacitors off.
-BAND_LOW = 0
-BAND_HIGH = 1
+# The tank's band field, as a deck parameter: the switched capacitance on each tank node in
+# steps of 65 fF, so band 0 runs fastest.
+BANDS = (0, 1, 2, 3)
 
 
 class TuningError(ValueError):
@@ -21,7 +21,7 @@ class Tuning(NamedTuple):
     frequency_hz: float     # measured at vtune
     error: float            # frequency over target, less one
     points: tuple = ()      # every (vtune, frequency) known to the search, in order
-    band: int = BAND_LOW    # band in which vtune was found
+    band: int = 0           # band in which vtune was found
 
 
 def check(frequency_hz, target_hz, tolerance=TOLERANCE, what="tank"):
@@ -157,16 +157,6 @@ def follow(frequency_at, target_hz, cheap_at, vtune_range, steps=2, precision=1e
 
 # BAND CHOICE
 
-def choose_band(lowest_hz, target_hz):
-    """Band by the power-up rule, from band low's frequency at the low end of vtune, its lowest:
-    band high when that frequency lies above target_hz, band low otherwise."""
-    if not (np.isfinite(lowest_hz) and lowest_hz > 0):
-        raise TuningError(f"band low frequency {lowest_hz} Hz is not a running clock")
-    if not (np.isfinite(target_hz) and target_hz > 0):
-        raise ValueError(f"target {target_hz} Hz must be a positive frequency")
-    return BAND_HIGH if lowest_hz > target_hz else BAND_LOW
-
-
 def band_margin(lowest_hz, highest_hz, target_hz):
     """Smaller distance from target_hz to an end of a band's range, as a fraction of target_hz;
     negative when the target lies outside the range."""
@@ -175,40 +165,64 @@ def band_margin(lowest_hz, highest_hz, target_hz):
     return min(target_hz - lowest_hz, highest_hz - target_hz) / target_hz
 
 
-def _band_low_start(frequency_at, target_hz, vtune_range, ends_together):
-    """Band low's points at the low end of vtune, with the high end beside it when the ends run together."""
-    low_v, high_v = (float(value) for value in vtune_range)
-    if ends_together is None:
-        return [_measure(lambda vtune: frequency_at(BAND_LOW, vtune), low_v, target_hz)]
-    return list(ends_together([lambda vtune=vtune: _measure(lambda v: frequency_at(BAND_LOW, v), vtune, target_hz)
-                               for vtune in (low_v, high_v)]))
+def widest_band(ranges, target_hz):
+    """(band, margin) of the band in ranges, {band: (frequency at one end of vtune, at the other)},
+    that holds target_hz farthest from its ends (band_margin), the lower band on a tie. The margin
+    is negative when no band holds the target."""
+    if not (np.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target {target_hz} Hz must be a positive frequency")
+    if not ranges:
+        raise TuningError("no band was run")
+    margins = {}
+    for band, ends in sorted(ranges.items()):
+        if not all(np.isfinite(end) and end > 0 for end in ends):
+            raise TuningError(f"band {band} frequencies {ends} Hz are not a running clock")
+        margins[band] = band_margin(min(ends), max(ends), target_hz)
+    band = max(margins, key=lambda band: (margins[band], -band))
+    return band, margins[band]
+
+
+def choose_band(ranges, target_hz):
+    """Band by the power-up rule, the widest_band of ranges. Raises when no band holds target_hz."""
+    band, margin = widest_band(ranges, target_hz)
+    if margin < 0:
+        record = ", ".join(f"band {band} {min(ends) / 1e9:.4f} to {max(ends) / 1e9:.4f} GHz"
+                           for band, ends in sorted(ranges.items()))
+        raise TuningError(f"no band holds {target_hz / 1e9:.4f} GHz ({record})")
+    return band
+
+
+def band_ends(frequency_at, target_hz, vtune_range, ends_together=None, bands=BANDS):
+    """{band: (Tuning at the low end of vtune, at the high end)} for every band, side by side with ends_together."""
+    ends = [float(value) for value in vtune_range]
+    calls = [lambda band=band, vtune=vtune: _measure(lambda v: frequency_at(band, v), vtune, target_hz)
+             for band in bands for vtune in ends]
+    points = list(ends_together(calls)) if ends_together is not None else [call() for call in calls]
+    return {band: (points[2 * index], points[2 * index + 1]) for index, band in enumerate(bands)}
 
 
 def tune_banded(frequency_at, target_hz, vtune_range, ends_together=None, **options):
     """Band and vtune at which frequency_at(band, vtune), in Hz, meets target_hz.
 
-    Band low's frequency at the low end of vtune chooses the band (choose_band), and vtune is
-    then tuned inside that band as tune does, reusing band low's points. With ends_together,
-    band low's two ends run side by side, since band low is tuned at most corners. The Tuning
-    returned carries its band. It raises when the target lies outside the chosen band."""
-    start = _band_low_start(frequency_at, target_hz, vtune_range, ends_together)
-    band = choose_band(start[0].frequency_hz, target_hz)
-    known = [(point.vtune, point.frequency_hz) for point in start] if band == BAND_LOW else ()
+    Every band runs at both ends of vtune (side by side with ends_together), choose_band picks
+    the band, and vtune is then tuned inside it as tune does, from those two ends. The Tuning
+    returned carries its band."""
+    ends = band_ends(frequency_at, target_hz, vtune_range, ends_together)
+    band = choose_band({band: (low.frequency_hz, high.frequency_hz) for band, (low, high) in ends.items()}, target_hz)
+    known = [(point.vtune, point.frequency_hz) for point in ends[band]]
     try:
-        tuned = tune(lambda vtune: frequency_at(band, vtune), target_hz, vtune_range, known=known,
-                     ends_together=ends_together, **options)
+        tuned = tune(lambda vtune: frequency_at(band, vtune), target_hz, vtune_range, known=known, **options)
     except TuningError as error:
         raise TuningError(f"band {band}: {error}") from None
     return tuned._replace(band=band)
 
 
-def follow_banded(frequency_at, target_hz, cheap_at, vtune_range, cheap_steps=STEPS, **options):
+def follow_banded(frequency_at, target_hz, cheap_at, vtune_range, cheap_steps=STEPS, ends_together=None, **options):
     """Band and vtune at which a costly bench's tank meets target_hz, as follow does, the band
     chosen on the cheap run by the rule of tune_banded. Both functions take (band, vtune)."""
-    low_v = float(vtune_range[0])
-    start = _measure(lambda vtune: cheap_at(BAND_LOW, vtune), low_v, target_hz)
-    band = choose_band(start.frequency_hz, target_hz)
-    known = [(start.vtune, start.frequency_hz)] if band == BAND_LOW else ()
+    ends = band_ends(cheap_at, target_hz, vtune_range, ends_together)
+    band = choose_band({band: (low.frequency_hz, high.frequency_hz) for band, (low, high) in ends.items()}, target_hz)
+    known = [(point.vtune, point.frequency_hz) for point in ends[band]]
     try:
         tuned = follow(lambda vtune: frequency_at(band, vtune), target_hz, lambda vtune: cheap_at(band, vtune),
                        vtune_range, cheap_steps=cheap_steps, cheap_known=known, **options)

@@ -1,5 +1,5 @@
-.subckt tank ckp ckn vtune band vdd vss
-* vdd is the tank's own regulated supply (tank_supply); band is a static logic level, high for band high
+.subckt tank ckp ckn vtune band0 band1 vdd vss
+* vdd is the tank's own regulated supply (tank_supply); band1 and band0 are the static bits of the band, 0 to 3
 
 * INDUCTOR
 Lp ckp xp {1n*lscale}                             $ 2 nH differential in two halves
@@ -14,19 +14,26 @@ Np2 ckn ckp vdd vdd pmos_lvt nfin=140
 
 * VARACTOR
 Rtune vtune vt {1k*rscale}
-Nv1 vt ckp vt vss nmos_lvt nfin=7200              $ band low reaches below 8.0 GHz at the slow corner and above it on fast devices with slow passives
-Nv2 vt ckn vt vss nmos_lvt nfin=7200
+Nv1 vt ckp vt vss nmos_lvt nfin=6400              $ band 0 reaches 8.0 GHz with 2 % to spare on fast devices with slow passives
+Nv2 vt ckn vt vss nmos_lvt nfin=6400
 
 * BAND CAPACITORS
-* With band high the switch grounds both plates differentially and the capacitors join the tank.
-* With band low the plates are lifted to vdd, so the switch stays off over the whole swing.
-Cb1 ckp bp {130f*cscale}                          $ band high reaches down past 8.0 GHz on slow devices with fast passives
+* A bit high grounds its plates through the switch and the capacitors join the tank.
+* A bit low lifts its plates to vdd, so the switch stays off over the whole swing.
+Ca1 ckp ap {65f*cscale}                           $ one band step, 8 % of frequency, less than the 13 % a band tunes
+Ca2 ckn an {65f*cscale}
+Nswa ap band0 an vss nmos_lvt nfin=400            $ same branch Q as the larger step
+Nada ap band0 vss vss nmos_lvt nfin=4             $ sets the plates at 0 V when on
+Nadb an band0 vss vss nmos_lvt nfin=4
+Nuaa ap band0 vdd vdd pmos_lvt nfin=1             $ 11 kohm, the least loss a plate pull-up can give
+Nuab an band0 vdd vdd pmos_lvt nfin=1
+Cb1 ckp bp {130f*cscale}                          $ two steps
 Cb2 ckn bn {130f*cscale}
-Nsw bp band bn vss nmos_lvt nfin=800              $ 9 ohm at the slow corner, capacitor branch Q near 35
-Nbd1 bp band vss vss nmos_lvt nfin=4              $ sets the plates at 0 V when on
-Nbd2 bn band vss vss nmos_lvt nfin=4
-Nbu1 bp band vdd vdd pmos_lvt nfin=1              $ 11 kohm, the least loss a plate pull-up can give
-Nbu2 bn band vdd vdd pmos_lvt nfin=1
+Nswb bp band1 bn vss nmos_lvt nfin=800            $ 9 ohm at the slow corner, capacitor branch Q near 35
+Nbda bp band1 vss vss nmos_lvt nfin=4
+Nbdb bn band1 vss vss nmos_lvt nfin=4
+Nbua bp band1 vdd vdd pmos_lvt nfin=1
+Nbub bn band1 vdd vdd pmos_lvt nfin=1
 
 * WIRES
 Cw1 ckp vss {0.15f*wire_local*cscale}
@@ -34,7 +41,10 @@ Cw2 ckn vss {0.15f*wire_local*cscale}
 Cw3 xp vss {0.15f*wire_local*cscale}
 Cw4 xn vss {0.15f*wire_local*cscale}
 Cw5 vt vss {0.15f*wire_local*cscale}
-Cw6 bp vss {0.15f*wire_local*cscale}
-Cw7 bn vss {0.15f*wire_local*cscale}
-Cw8 band vss {0.15f*wire_local*cscale}
+Cw6 ap vss {0.15f*wire_local*cscale}
+Cw7 an vss {0.15f*wire_local*cscale}
+Cw8 bp vss {0.15f*wire_local*cscale}
+Cw9 bn vss {0.15f*wire_local*cscale}
+Cw10 band0 vss {0.15f*wire_local*cscale}
+Cw11 band1 vss {0.15f*wire_local*cscale}
 .ends

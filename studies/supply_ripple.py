@@ -239,7 +239,7 @@ def main(argv=None):
     parser.add_argument("codes", help="command.log of a sign-off lane run at the typical corner")
     parser.add_argument("--case", choices=sorted(CASES), action="append")
     parser.add_argument("--regulated", action="store_true", help="the tank on its own regulator (tank)")
-    parser.add_argument("--band", type=int, choices=(0, 1), default=0, help="the tank's band (tank)")
+    parser.add_argument("--band", type=int, choices=(0, 1, 2, 3), default=0, help="the tank's band (tank)")
     parser.add_argument("--vtune", type=float, help="vtune in place of the sign-off run's")
     parser.add_argument("--stop-ns", type=float, default=TANK_STOP_S * 1e9,
                         help="end of the tank deck's run, for a frequency and swing check (tank)")

@@ -9,8 +9,8 @@ import simulate  # noqa: E402
 import tuning  # noqa: E402
 
 TARGET_HZ = 8e9
-BANDS = (tuning.BAND_LOW, tuning.BAND_HIGH)
-TANK_LINE = "Xtank ckp ckn vtune band vtank 0 tank"
+BANDS = tuning.BANDS
+TANK_LINE = "Xtank ckp ckn vtune band0 band1 vtank 0 tank"
 # Loads that start-up runs without divider leave out, by the start of their names
 DIVIDER_GROUP = ("Xdivider", "Xcapture_", "Cw_", "Xedge_")
 BandError = bench_tank.TankError
@@ -44,8 +44,8 @@ def band_margin(fmin_hz, fmax_hz, target_hz=TARGET_HZ):
 
 def choose_band(ranges, target_hz=TARGET_HZ):
     """Band, among {band: (fmin_hz, fmax_hz)}, whose range holds the target furthest from its ends.
-    Raises when no band holds it. The product takes the power-up rule instead (tuning.choose_band),
-    and the study prints both."""
+    Raises when no band holds it. The product's power-up rule (tuning.choose_band) picks the same
+    band, and the study prints both."""
     if not ranges:
         raise ValueError("no bands measured")
     margins = {band: band_margin(*ranges[band], target_hz) for band in sorted(ranges)}
@@ -80,7 +80,7 @@ def main(argv):
         ranges[band] = (rows["tank_fmin_ghz"] * 1e9, rows["tank_fmax_ghz"] * 1e9)
 
     if not start_only:
-        band = tuning.choose_band(ranges[tuning.BAND_LOW][0], TARGET_HZ)
+        band = tuning.choose_band(ranges, TARGET_HZ)
         widest, margins = choose_band(ranges)
         print(f"band_chosen = {band}")
         print(f"band_widest = {widest}")

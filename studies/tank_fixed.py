@@ -70,7 +70,7 @@ def case_deck(deck_text, cell, leave_out, added):
         if any(line.strip().lower().startswith(prefix.lower()) for prefix in leave_out):
             continue
         if line.startswith("Xtank "):
-            line = f"Xtank ckp ckn vtune band vtank 0 {cell}"
+            line = f"Xtank ckp ckn vtune band0 band1 vtank 0 {cell}"
             if added:
                 line += f"\nCadd_p ckp 0 {ADDED_F:g}\nCadd_n ckn 0 {ADDED_F:g}"
         lines.append(line)
@@ -84,7 +84,7 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--pair", type=int)
     parser.add_argument("--flavour", choices=("lvt", "slvt"))
-    parser.add_argument("--band", type=int, choices=(0, 1), default=0, help="band level for the start-up runs")
+    parser.add_argument("--band", type=int, choices=(0, 1, 2, 3), default=0, help="band level for the start-up runs")
     arguments = parser.parse_args(argv)
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "build/tank_fixed"))
@@ -104,7 +104,7 @@ def main(argv):
         deck = run_dir / f"fixed_{case}.cir"
         deck.write_text(case_deck(template, cut_name, leave_out, True).replace(
             "* SMALL SIGNAL AT THE COMMON MODE", f".include {cut}\n* SMALL SIGNAL AT THE COMMON MODE", 1))
-        result = tank_band.start_up(run_dir, tuning.BAND_LOW, 0, deck, tag=f"fixed_{case}")
+        result = tank_band.start_up(run_dir, 0, 0, deck, tag=f"fixed_{case}")
         fixed = node_capacitance(result["resonance_hz"], 2e-9 * lscale, 10.05 * rscale) - ADDED_F
         print(f"fixed_{case}_ff = {fixed * 1e15:.6g}", flush=True)
 

@@ -20,7 +20,8 @@ Vdd vdd 0 dc {vdd} sin({vdd} {ripple_vpp/2} {ripple_hz})
 Vdd vdd 0 {vdd}
 .endif
 Vtune vtune 0 {vtune}
-Vband band 0 {band*vdd}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*floor(band/2)}
 
 * TANK
 * With tank_regulated = 1 the tank runs from its own regulator, and the regulator's input is measured
@@ -34,7 +35,7 @@ Vtank_in vtank tank_top 0
 Xsupply vtank vbn vdd 0 tank_supply
 Vtank_in supply_in tank_top 0
 .endif
-Xtank ckp ckn vtune band tank_top 0 tank
+Xtank ckp ckn vtune band0 band1 tank_top 0 tank
 
 * BIAS
 Xbias vbn vdd 0 bias

@@ -413,8 +413,8 @@ def test_retimer_is_tuned_on_its_own_netlist(tmp_path, monkeypatch, band_low_sta
 
     monkeypatch.setattr(bench_datapath.simulate, "run_deck", run_deck)
     tuned = bench_datapath.tune_retimer(tmp_path / "tune", 0.7)
-    assert runs[0] == (0, 0.0) and tuned.band == band
-    assert (band, 0.7) in runs
+    assert sorted(runs[:8]) == [(b, v) for b in range(4) for v in (0.0, 0.7)] and tuned.band == band
+    assert {b for b, _ in runs[8:]} <= {band}
     expected = (8e9 - band_low_start + 0.6e9 * band) / 0.9e9
     assert tuned.vtune == pytest.approx(expected, abs=2e-3)
     assert abs(tuned.error) < 1e-3

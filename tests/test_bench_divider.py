@@ -56,7 +56,7 @@ def test_find_vtune_converges_on_a_curved_law(monkeypatch):
     assert tuned.frequency_hz == pytest.approx(1e9 * curved_tank(None, 0, tuned.vtune)) and tuned.band == 0
 
 
-def test_find_vtune_takes_band_high_when_band_low_starts_above(monkeypatch):
+def test_find_vtune_takes_band_1_when_band_0_starts_above(monkeypatch):
     runs = []
 
     def tank_frequency(run_dir, band, vtune):
@@ -66,7 +66,7 @@ def test_find_vtune_takes_band_high_when_band_low_starts_above(monkeypatch):
     monkeypatch.setattr(bench_divider, "tank_frequency", tank_frequency)
     tuned = bench_divider.find_vtune("unused", 0.7)
     assert tuned.band == 1 and tuned.vtune == pytest.approx(0.35, abs=1e-6)
-    assert runs[0] == 0 and set(runs[1:]) == {1}
+    assert sorted(runs[:8]) == [0, 0, 1, 1, 2, 2, 3, 3] and set(runs[8:]) == {1}
 
 
 @pytest.mark.parametrize("law", [linear_tank(2.0, 8.5), linear_tank(1.0, 6.0), linear_tank(-1.0, 7.9)])

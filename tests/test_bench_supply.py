@@ -122,7 +122,8 @@ def test_ripple_source_with_garbled_points_fails(tmp_path):
 # BAND AND TUNING
 
 def test_band_follows_the_power_up_rule(tmp_path, monkeypatch):
-    laws = {0: lambda vtune: 8.2e9 + 2e9 * vtune, 1: lambda vtune: 7.2e9 + 1.5e9 * vtune}
+    laws = {0: lambda vtune: 8.2e9 + 2e9 * vtune, 1: lambda vtune: 7.2e9 + 1.5e9 * vtune,
+            2: lambda vtune: 6.6e9 + 1.2e9 * vtune, 3: lambda vtune: 6.0e9 + 1.0e9 * vtune}
     runs = []
 
     def frequency(run_dir, vtune, band, offset=0.0):
@@ -132,9 +133,9 @@ def test_band_follows_the_power_up_rule(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_supply, "quiet_frequency", frequency)
     band, tuned = bench_supply.choose_band(tmp_path, 0.7)
     assert band == 1 and tuned.vtune == pytest.approx(0.8 / 1.5, abs=2e-3)
-    assert runs[:2] == [0, 0] and set(runs[2:]) == {1}
+    assert sorted(runs[:8]) == [0, 0, 1, 1, 2, 2, 3, 3] and set(runs[8:]) == {1}
 
-    laws[0] = lambda vtune: 7.9e9 + 2e9 * vtune
+    laws[0] = lambda vtune: 7.0e9 + 2e9 * vtune
     assert bench_supply.choose_band(tmp_path, 0.7)[0] == 0
 
 
@@ -152,7 +153,7 @@ def test_decks_carry_the_probed_nets_and_start_as_stated():
     assert ".include supply_ripple.inc" in lines and "*@ supply_start" in lines
     assert "Vdd vdd_source 0 {vdd+supply_offset}" in lines
     assert "Xsupply vtank vbn supply_in 0 tank_supply" in lines
-    assert "Xtank ckp ckn vtune band vtank 0 tank" in lines
+    assert "Xtank ckp ckn vtune band0 band1 vtank 0 tank" in lines
     assert f"wrdata {bench_supply.WAVE_FILE} " + " ".join(bench_supply.WAVE_NAMES[1:]) in lines
 
     ramp = (bench_supply.ROOT / bench_supply.RAMP_DECK).read_text()

@@ -107,14 +107,13 @@ def test_summary_needs_both_ends():
 
 # TUNING SEARCH
 
-def fake_tank(monkeypatch, law, high=None):
-    """law(vtune) is band low's frequency and high(vtune) band high's."""
+def fake_tank(monkeypatch, law, step=0.92):
+    """law(vtune) is band 0's frequency, and each band above runs step times the one below."""
     runs = []
 
     def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None):
         runs.append((band, float(vtune), wire_tank))
-        frequency = (law if band == 0 else high)(float(vtune))
-        return {"frequency_hz": frequency, "vtune_v": float(vtune)}
+        return {"frequency_hz": law(float(vtune)) * step ** band, "vtune_v": float(vtune)}
 
     monkeypatch.setattr(bench_tank, "tank_point", tank_point)
     return runs
@@ -126,32 +125,32 @@ def test_vtune_found_on_a_curved_law(monkeypatch):
     tuned = bench_tank.tune("unused", target_hz=8e9, vdd=0.7)
     assert law(tuned.vtune) == pytest.approx(8e9, rel=1e-4)
     assert tuned.band == 0
-    assert sorted(runs[:2]) == [(0, 0.0, 1), (0, 0.7, 1)]
-    assert len(runs) <= 2 + bench_tank.TUNING_STEPS
+    assert sorted(runs[:8]) == [(band, vtune, 1) for band in range(4) for vtune in (0.0, 0.7)]
+    assert len(runs) <= 8 + bench_tank.TUNING_STEPS
 
 
-def test_band_high_is_tuned_when_band_low_starts_above_the_target(monkeypatch):
-    high = lambda v: 7.0e9 + 2.0e9 * v
-    runs = fake_tank(monkeypatch, lambda v: 8.3e9 + 2.0e9 * v, high)
+def test_a_higher_band_is_tuned_when_band_0_starts_above_the_target(monkeypatch):
+    law = lambda v: 8.3e9 + 2.0e9 * v
+    runs = fake_tank(monkeypatch, law)
     tuned = bench_tank.tune("unused", target_hz=8e9, wire_tank=2, vdd=0.7)
-    assert tuned.band == 1 and tuned.vtune == pytest.approx(0.5, abs=1e-6)
-    assert tuned.frequency_hz == high(tuned.vtune)
+    assert tuned.band == 1 and tuned.frequency_hz == pytest.approx(8e9, rel=1e-4)
+    assert tuned.vtune == pytest.approx((8e9 / 0.92 - 8.3e9) / 2.0e9, abs=1e-4)
     assert {wires for _, _, wires in runs} == {2}
-    assert all(band == 1 for band, _, _ in runs[2:])
+    assert all(band == 1 for band, _, _ in runs[8:])
 
 
-@pytest.mark.parametrize("law", [lambda v: 8.2e9 + 1e9 * v, lambda v: 7.0e9 + 1e9 * v])
-def test_target_outside_the_chosen_band_raises(monkeypatch, law):
-    fake_tank(monkeypatch, law, law)
+@pytest.mark.parametrize("law", [lambda v: 9.6e9 + 0.2e9 * v, lambda v: 7.0e9 + 1e9 * v])
+def test_target_outside_every_band_raises(monkeypatch, law):
+    fake_tank(monkeypatch, law)
     with pytest.raises(ValueError):
         bench_tank.tune("unused", target_hz=8e9, vdd=0.7)
 
 
 def test_vdd_comes_from_the_corner_header(monkeypatch):
-    runs = fake_tank(monkeypatch, lambda v: 7.2e9 + 4e9 * v)
+    runs = fake_tank(monkeypatch, lambda v: 7.2e9 + 4e9 * v, step=0.8)
     monkeypatch.setattr(bench_tank.simulate, "corner_param", lambda name: {"vdd": 0.665}[name])
     assert bench_tank.tune("unused", target_hz=8e9).vtune == pytest.approx(0.2)
-    assert max(vtune for _, vtune, _ in runs[:2]) == 0.665
+    assert max(vtune for _, vtune, _ in runs[:8]) == 0.665
 
 
 # TANK ROWS IN THE CHOSEN BAND
@@ -169,28 +168,30 @@ def band_points(monkeypatch, ranges):
     return runs
 
 
-def test_rows_of_band_low_when_it_reaches_the_target(monkeypatch):
-    runs = band_points(monkeypatch, {0: (7.6e9, 9.2e9), 1: (6.9e9, 8.1e9)})
+FOUR_BANDS = {0: (8.1e9, 9.9e9), 1: (7.6e9, 9.2e9), 2: (6.9e9, 8.1e9), 3: (6.4e9, 7.5e9)}
+
+
+def test_rows_of_the_band_that_holds_the_target_farthest_from_its_ends(monkeypatch):
+    runs = band_points(monkeypatch, FOUR_BANDS)
     rows = bench_tank.run("unused")
-    assert rows["tank_band"] == 0
+    assert rows["tank_band"] == 1
     assert (rows["tank_fmin_ghz"], rows["tank_fmax_ghz"]) == (7.6, 9.2)
     assert rows["tank_band_margin_pct"] == pytest.approx(5.0)
-    assert {band for band, _, _ in runs} == {0} and {wires for _, _, wires in runs} == {2}
+    assert rows["tank_node_max_v"] == pytest.approx(0.67)
+    assert sorted(band for band, _, _ in runs) == [0, 0, 1, 1, 2, 2, 3, 3]
+    assert {wires for _, _, wires in runs} == {2}
 
 
-def test_rows_of_band_high_when_band_low_starts_above(monkeypatch):
-    runs = band_points(monkeypatch, {0: (8.1e9, 9.9e9), 1: (7.7e9, 8.4e9)})
+def test_rows_in_reversed_band_order(monkeypatch):
+    band_points(monkeypatch, {band: FOUR_BANDS[3 - band] for band in range(4)})
     rows = bench_tank.run("unused")
-    assert rows["tank_band"] == 1
-    assert (rows["tank_fmin_ghz"], rows["tank_fmax_ghz"]) == (7.7, 8.4)
-    assert rows["tank_band_margin_pct"] == pytest.approx(3.75)
-    assert [band for band, _, _ in runs] == [0, 0, 1, 1]
+    assert rows["tank_band"] == 2 and rows["tank_band_margin_pct"] == pytest.approx(5.0)
 
 
-def test_margin_is_negative_when_the_chosen_band_misses(monkeypatch):
-    band_points(monkeypatch, {0: (8.1e9, 9.9e9), 1: (7.3e9, 7.9e9)})
+def test_margin_is_negative_when_no_band_reaches(monkeypatch):
+    band_points(monkeypatch, {0: (8.3e9, 9.9e9), 1: (8.15e9, 9.5e9), 2: (7.3e9, 7.9e9), 3: (6.4e9, 7.5e9)})
     rows = bench_tank.run("unused")
-    assert rows["tank_band"] == 1
+    assert rows["tank_band"] == 2
     assert rows["tank_band_margin_pct"] == pytest.approx(-1.25)
 
 

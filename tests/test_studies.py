@@ -344,7 +344,7 @@ def test_tank_deck_runs_on_vdd_by_default():
     other = lines.index(".else", start)
     assert lines[other + 1:other + 3] == ["Xsupply vtank vbn vdd 0 tank_supply", "Vtank_in supply_in tank_top 0"]
     assert lines[start + 1:start + 3] == ["Xsupply vtank vbn supply_in 0 tank_supply", "Vtank_in vtank tank_top 0"]
-    assert "Xtank ckp ckn vtune band tank_top 0 tank" in lines and "*@ supply_start" in lines
+    assert "Xtank ckp ckn vtune band0 band1 tank_top 0 tank" in lines and "*@ supply_start" in lines
 
 
 def test_regulator_deck_prints_every_figure_and_a_missing_one_fails(tmp_path, monkeypatch):
@@ -419,7 +419,7 @@ def test_lane_case_runs_the_lane_as_it_is_with_its_regulator(tmp_path, monkeypat
 
     lane_lines = [line.strip() for line in (supply_ripple.ROOT / "spice" / "lane.sp").read_text().splitlines()]
     assert "Xsupply vtank vbn vdd vss tank_supply" in lane_lines
-    assert [line for line in lane_lines if line.startswith("Xtank ")] == ["Xtank ckp ckn vtune band vtank vss tank"]
+    assert [line for line in lane_lines if line.startswith("Xtank ")] == ["Xtank ckp ckn vtune band0 band1 vtank vss tank"]
 
 
 def test_study_has_no_regulated_lane_copy_left():

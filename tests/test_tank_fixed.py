@@ -34,7 +34,7 @@ def product_sizes():
 def test_variant_resizes_pair_and_varactor():
     text, pair, varactor = product_sizes()
     cut = tank_fixed.variant(text, "tank_cut", pair_fins=112, varactor_fins=1)
-    assert cut.splitlines()[0] == ".subckt tank_cut ckp ckn vtune band vdd vss"
+    assert cut.splitlines()[0] == ".subckt tank_cut ckp ckn vtune band0 band1 vdd vss"
     assert cut.count("nfin=112") == 4
     assert re.findall(r"^Nv[12] .* nfin=(\d+)", cut, re.MULTILINE) == ["1", "1"]
     assert f"nfin={pair} " not in cut and f"nfin={varactor} " not in cut
@@ -60,10 +60,10 @@ def test_case_deck_leaves_out_the_loads():
     deck = (ROOT / "benches" / "tank.cir").read_text()
     alone = tank_fixed.case_deck(deck, "tank_cut", tank_fixed.CASES["alone"], True)
     assert "Xdriver" not in alone and "Xretime_a" not in alone and "Xedge_a" not in alone
-    assert "Xtank ckp ckn vtune band vtank 0 tank_cut" in alone
+    assert "Xtank ckp ckn vtune band0 band1 vtank 0 tank_cut" in alone
     assert "Cadd_p ckp 0 3e-13" in alone
     every = tank_fixed.case_deck(deck, "tank_sized", (), False)
     assert "Xdriver" in every and "Cadd_p" not in every
-    assert "Xtank ckp ckn vtune band vtank 0 tank_sized" in every
+    assert "Xtank ckp ckn vtune band0 band1 vtank 0 tank_sized" in every
     with pytest.raises(tank_fixed.FixedError):
         tank_fixed.case_deck(deck, "tank_cut", ("Xtank",), True)

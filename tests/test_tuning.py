@@ -172,26 +172,35 @@ def test_follow_raises_when_its_steps_leave_the_bench_off_target():
 
 
 # BANDS
-# A fake tank whose band high sits 12 % below band low, both rising with vtune.
+# A fake tank whose bands start 8 % apart, each rising 1.4 GHz over vtune 0 to 0.7 V.
 
-def banded(low_start, high_start=None, slope=2.0e9):
+def banded(band0_start, step=0.92, slope=2.0e9):
     runs = []
-    high_start = 0.88 * low_start if high_start is None else high_start
 
     def frequency_at(band, vtune):
         runs.append((band, vtune))
-        return (low_start if band == tuning.BAND_LOW else high_start) + slope * vtune
+        return band0_start * step ** band + slope * vtune
 
     return frequency_at, runs
 
 
-def test_choose_band_by_band_lows_lowest_frequency():
-    assert tuning.choose_band(7.8e9, TARGET) == tuning.BAND_LOW
-    assert tuning.choose_band(8.0e9, TARGET) == tuning.BAND_LOW
-    assert tuning.choose_band(8.05e9, TARGET) == tuning.BAND_HIGH
+def test_choose_band_takes_the_widest_margin_in_either_order():
+    ranges = {0: (7.9e9, 9.3e9), 1: (7.3e9, 8.6e9), 2: (6.7e9, 8.05e9)}
+    assert tuning.choose_band(ranges, TARGET) == 1
+    assert tuning.choose_band({band: ends[::-1] for band, ends in ranges.items()}, TARGET) == 1
+    assert tuning.choose_band({0: (7.0e9, 8.8e9), 3: (7.1e9, 9.0e9)}, TARGET) == 3
+    # a tie goes to the lower band
+    assert tuning.choose_band({2: (7.6e9, 8.4e9), 1: (7.6e9, 8.4e9)}, TARGET) == 1
+
+
+def test_choose_band_raises_when_no_band_holds_the_target_or_a_run_is_garbled():
+    with pytest.raises(tuning.TuningError):
+        tuning.choose_band({0: (8.2e9, 9.5e9), 1: (6.5e9, 7.9e9)}, TARGET)
+    with pytest.raises(tuning.TuningError):
+        tuning.choose_band({}, TARGET)
     for frequency in (np.nan, 0.0, -8e9):
         with pytest.raises(tuning.TuningError):
-            tuning.choose_band(frequency, TARGET)
+            tuning.choose_band({0: (frequency, 9e9), 1: (7.5e9, 8.5e9)}, TARGET)
 
 
 def test_band_margin_of_a_known_range_in_either_direction():
@@ -203,28 +212,20 @@ def test_band_margin_of_a_known_range_in_either_direction():
             tuning.band_margin(low, high, TARGET)
 
 
-def test_band_low_is_tuned_when_it_reaches_down_to_the_target():
-    frequency_at, runs = banded(7.6e9)
+def test_every_band_runs_at_both_ends_and_the_chosen_ends_are_reused():
+    # band 0 runs 8.1 to 9.5 GHz, band 1 7.45 to 8.85, band 2 6.86 to 8.26
+    frequency_at, runs = banded(8.1e9)
     tuned = tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7))
-    assert tuned.band == tuning.BAND_LOW
-    assert tuned.vtune == pytest.approx(0.2, abs=1e-6)
-    assert runs[0] == (tuning.BAND_LOW, 0.0)
-    assert {band for band, _ in runs} == {tuning.BAND_LOW}
-    assert runs.count((tuning.BAND_LOW, 0.0)) == 1
+    assert tuned.band == 1
+    assert tuned.frequency_hz == pytest.approx(TARGET, rel=1e-4)
+    assert tuned.vtune == pytest.approx((8.0e9 - 8.1e9 * 0.92) / 2.0e9, abs=1e-4)
+    assert runs[:8] == [(band, vtune) for band in tuning.BANDS for vtune in (0.0, 0.7)]
+    assert {band for band, _ in runs[8:]} == {1}
+    assert runs.count((1, 0.0)) == 1 and runs.count((1, 0.7)) == 1
 
 
-def test_band_high_is_tuned_when_band_low_starts_above_the_target():
-    frequency_at, runs = banded(8.3e9, 7.5e9)
-    tuned = tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7))
-    assert tuned.band == tuning.BAND_HIGH
-    assert tuned.vtune == pytest.approx(0.25, abs=1e-6)
-    assert tuned.frequency_hz == pytest.approx(TARGET)
-    assert runs[0] == (tuning.BAND_LOW, 0.0)
-    assert all(band == tuning.BAND_HIGH for band, _ in runs[1:])
-
-
-def test_band_low_ends_run_together_and_are_reused():
-    frequency_at, runs = banded(7.6e9)
+def test_band_ends_run_together():
+    frequency_at, runs = banded(7.0e9)
     together = []
 
     def ends_together(calls):
@@ -232,22 +233,19 @@ def test_band_low_ends_run_together_and_are_reused():
         return [call() for call in calls]
 
     tuned = tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7), ends_together=ends_together)
-    assert tuned.band == tuning.BAND_LOW and together[0] == 2
-    assert runs[:2] == [(tuning.BAND_LOW, 0.0), (tuning.BAND_LOW, 0.7)]
-    assert runs.count((tuning.BAND_LOW, 0.7)) == 1
+    assert tuned.band == 0 and together == [8]
 
 
-@pytest.mark.parametrize("low_start, high_start", [(8.5e9, 8.1e9), (6.0e9, 5.3e9), (8.2e9, 6.0e9)],
-                         ids=["above both", "below both", "in the gap"])
-def test_target_outside_both_bands_raises(low_start, high_start):
-    frequency_at, _ = banded(low_start, high_start)
+@pytest.mark.parametrize("band0_start", [8.6e9, 5.0e9], ids=["above every band", "below every band"])
+def test_target_outside_every_band_raises(band0_start):
+    frequency_at, _ = banded(band0_start, step=0.99 if band0_start > 8e9 else 0.92)
     with pytest.raises(tuning.TuningError):
         tuning.tune_banded(frequency_at, TARGET, (0.0, 0.7))
 
 
 def test_follow_banded_chooses_on_the_cheap_run_and_runs_the_bench_in_that_band():
-    for low_start, band in ((7.6e9, tuning.BAND_LOW), (8.3e9, tuning.BAND_HIGH)):
-        cheap_at, cheap_runs = banded(low_start, 7.5e9)
+    for band0_start, band in ((7.0e9, 0), (8.1e9, 1), (9.6e9, 3)):
+        cheap_at, cheap_runs = banded(band0_start)
         bench_runs = []
 
         def frequency_at(band, vtune, cheap_at=cheap_at):
@@ -257,4 +255,4 @@ def test_follow_banded_chooses_on_the_cheap_run_and_runs_the_bench_in_that_band(
         tuned = tuning.follow_banded(frequency_at, TARGET, cheap_at, (0.0, 0.7))
         assert tuned.band == band and set(bench_runs) == {band}
         assert abs(tuned.error) < 1e-3
-        assert cheap_runs.count((tuning.BAND_LOW, 0.0)) == 1
+        assert cheap_runs.count((band, 0.0)) == 1
