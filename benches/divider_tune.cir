@@ -39,7 +39,7 @@ Cload_n ckn 0 {50f*cscale}
 * START
 .ic v(ckp)=0.36 v(ckn)=0.30 v(xdivider.m1_p)=0.60 v(xdivider.m1_n)=0.30 v(xdivider.m2_p)=0.60 v(xdivider.m2_n)=0.30
 *@ supply_start
-.tran 1p 2n 0 1p
+.tran 1p 2.4n 0 1p
 
 .control
 run

@@ -14,15 +14,15 @@ Np2 ckn ckp vdd vdd pmos_lvt nfin=140
 
 * VARACTOR
 Rtune vtune vt {1k*rscale}
-Nv1 vt ckp vt vss nmos_lvt nfin=6400              $ band 0 reaches 8.0 GHz with 2 % to spare on fast devices with slow passives
+Nv1 vt ckp vt vss nmos_lvt nfin=6400              $ 10 to 18 % of tuning a band, so neighbouring bands overlap by 3 % or more
 Nv2 vt ckn vt vss nmos_lvt nfin=6400
 
 * BAND CAPACITORS
 * A bit high grounds its plates through the switch and the capacitors join the tank.
 * A bit low lifts its plates to vdd, so the switch stays off over the whole swing.
-Ca1 ckp ap {65f*cscale}                           $ one band step, 8 % of frequency, less than the 13 % a band tunes
+Ca1 ckp ap {65f*cscale}                           $ one band step, 7 to 9 % of frequency
 Ca2 ckn an {65f*cscale}
-Nswa ap band0 an vss nmos_lvt nfin=400            $ same branch Q as the larger step
+Nswa ap band0 an vss nmos_lvt nfin=400            $ half the larger switch, for the same branch Q
 Nada ap band0 vss vss nmos_lvt nfin=4             $ sets the plates at 0 V when on
 Nadb an band0 vss vss nmos_lvt nfin=4
 Nuaa ap band0 vdd vdd pmos_lvt nfin=1             $ 11 kohm, the least loss a plate pull-up can give

@@ -6,4 +6,8 @@ The same deck converges at offsets of -20, 0, +10 and +30 mV (standalone reruns 
 
 With `.option noopiter`, which goes straight to gmin stepping, the same deck converges at -20, 0, +10 and +20 mV (vtank 0.5938, 0.5954, 0.5959 and 0.5963 V, vbn 0.421 to 0.428 V) but not at +30 mV, so it moves the failure rather than removing it. `.option reltol=1e-4` also converged at +20 mV. Neither is in the bench.
 
-This is not fixed yet, so the three supply rows stand on signoff/pending as not measured. Two fixes are open: start the levels from a short transient of the ramp deck (benches/supply_ramp.cir), which has no dc solve, or move the pushing runs to offsets at which the op converges and show that the slope does not depend on the choice.
+## Fix
+
+The same failure came back at other corners. With the cells of commit 45b7b7f, the plain op failed in 16 of 45 cases of the start deck (corners tt, ss, ff, ss_fast_passives and ff_slow_passives, supply offsets of -20, 0 and +20 mV, tank loads of 0.5, 1 and 1.5 mA), among them ff_slow_passives at nominal supply. A transient of the bias and regulator from a supply ramp settles at every one of those corners without oscillation, so the dc solution exists and only the solver's start is at fault.
+
+The start deck now reaches its op through ngspice's transient operating point (`optran 0 0 0 0.2n 3u 0.3u`), a 3 us run from zero with the supplies ramped over 0.3 us, as the blocks power up. With it all 45 cases converged (standalone runs of the deck with the same headers, FARM_NGSPICE=1). Two coarser settings were tried first and rejected: a 1 ns step with a 0.5 us ramp failed in 7 of the 45 cases, and a 1 ns step with the ramp set to 1 failed in 9.
