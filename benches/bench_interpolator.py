@@ -274,6 +274,9 @@ def start_run(run_dir, vtune, band):
     return measure.frequency(column(wave, "time"), column(wave, "v(ckp,ckn)"), START_SETTLE_S), wave_path
 
 
+RETUNE_STEPS = 3
+
+
 def tuned_start(run_dir, figures, vdd):
     """vtune, band, tank frequency and start wave of the sweep, the tank on 8 GHz.
 
@@ -286,6 +289,17 @@ def tuned_start(run_dir, figures, vdd):
     vtune = round(float(figures["divider_vtune_v"]), 6)
     band = int(figures["divider_band"])
     tank_hz, wave_path = start_run(run_dir, vtune, band)
+    if abs(tank_hz / TANK_HZ - 1) > tuning.TOLERANCE:
+        # Where the band is steep at the divider's vtune, the deck's own loads can pull its tank
+        # further off than the tolerance, so vtune is found again in the same band on the start run.
+        runs = {vtune: wave_path}
+
+        def frequency_at(point):
+            frequency, runs[point] = start_run(run_dir, point, band)
+            return frequency
+
+        tuned = tuning.tune(frequency_at, TANK_HZ, (0.0, vdd), known=[(vtune, tank_hz)], steps=RETUNE_STEPS)
+        vtune, tank_hz, wave_path = tuned.vtune, tuned.frequency_hz, runs[tuned.vtune]
     tuning.check(tank_hz, TANK_HZ, what="interpolator bench tank")
     return vtune, band, tank_hz, read_wave(wave_path)
 

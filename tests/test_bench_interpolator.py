@@ -364,6 +364,18 @@ def test_start_off_target_at_the_divider_benchs_vtune_fails(monkeypatch, frequen
         bench.tuned_start("unused", {"divider_band": 0, "divider_vtune_v": 0.1}, 0.665)
 
 
+def test_start_off_target_is_tuned_again_in_the_same_band(monkeypatch):
+    # 0.67 % fast at the divider's vtune, on a law of 8 GHz/V
+    law = lambda vtune: 8.0536e9 + 8e9 * (vtune - 0.111053)
+    runs = _fake_start(monkeypatch, law)
+    vtune, band, tank_hz, wave = bench.tuned_start("unused", {"divider_band": 0, "divider_vtune_v": 0.111053}, 0.735)
+    assert band == 0 and {run_band for run_band, _ in runs} == {0}
+    assert abs(tank_hz / 8e9 - 1) <= bench.tuning.TOLERANCE
+    assert vtune == pytest.approx(0.111053 - 0.0536 / 8, abs=1e-3)
+    assert wave == f"wave at {vtune}" and law(vtune) == tank_hz
+    assert runs[0] == (0, 0.111053) and len(runs) <= 3 + bench.RETUNE_STEPS
+
+
 @pytest.mark.parametrize("figures", [None, {}, {"divider_swing_v": 0.33}, {"divider_vtune_v": 0.1},
                                      {"divider_band": 0}])
 def test_start_without_the_divider_vtune_runs_nothing(monkeypatch, figures):
