@@ -12,6 +12,9 @@ Vband1 band1 0 {vdd*floor(band/2)}
 Xsupply vtank vbn vdd 0 tank_supply
 Xtank ckp ckn vtune band0 band1 vtank 0 tank
 .ic v(ckp)=0.5 v(ckn)=0.15
+* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
+* nanoseconds to charge it, and the tank would drift through the run.
+.ic v(xtank.vt)={vtune}
 
 * DATA TIMING
 * period is the tank's own period and phase a rising crossing of ckp - ckn after settling,

@@ -50,6 +50,9 @@ Cw6 t_n 0 {0.15f*wire_local*cscale}
 
 * START
 .ic v(ckp)=0.36 v(ckn)=0.30
+* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
+* nanoseconds to charge it, and the tank would drift through the run.
+.ic v(xtank.vt)={vtune}
 
 * RUN
 * The analysis sits in the control block, so that the tuning runs can take the netlist alone.

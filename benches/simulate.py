@@ -7,6 +7,10 @@ import threading
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
+import numpy as np
+
+import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s|at\s*=)")
@@ -254,11 +258,69 @@ def supply_levels(run_dir, params=None):
         return _supply_levels[key]
 
 
-def with_supply_start(deck_text, run_dir, params=None):
-    """The deck with each start marker replaced by its .ic lines; a deck without one is unchanged."""
+# The op holds the regulator at a 1 mA load, but the running tank draws several times that, and
+# over a bench's run the output would sag by tens of millivolts and move the tank. A deck whose
+# params set the tank's vtune and band therefore starts from the levels that a short run of the
+# tank on its regulator settles to (benches/tank_settle.cir), the average over its last SETTLE_AVERAGE_S.
+TANK_SETTLE_DECK = "benches/tank_settle.cir"
+SETTLE_LEVELS = re.compile(r"^\*@[ \t]*settle_levels[ \t]*$", re.MULTILINE)
+SETTLE_WRITE = re.compile(r"^\*@[ \t]*settle_write[ \t]*$", re.MULTILINE)
+SETTLE_FILE = "tank_settle.txt"
+SETTLE_AVERAGE_S = 2e-9
+_settled_levels = {}
+_settle_locks = {}
+
+
+def average_tail(table, names, span_s):
+    """Mean of each named column over the last span_s of table (a dict of arrays with 'time')."""
+    time = np.asarray(table["time"], dtype=float)
+    tail = time >= time[-1] - span_s
+    if np.count_nonzero(tail) < 2 or time[-1] - time[0] <= span_s:
+        raise SimulationError(f"the settling run is not longer than the {span_s:g} s averaged")
+    return {name: float(np.mean(np.asarray(table[name], dtype=float)[tail])) for name in names}
+
+
+def settled_levels(run_dir, tank_params, params=None):
+    """Start levels after the tank at tank_params (vtune, band) has run on its regulator, which
+    starts from supply_levels(run_dir, params); run once a process, corner and set of params."""
+    params = dict(params or {})
+    levels = supply_levels(run_dir, params)
+    merged = {**params, **{name: tank_params[name] for name in ("vtune", "band")}}
+    key = (corner_files(), tuple(sorted((name, str(value)) for name, value in merged.items())))
+    # One settling run a key, while runs of other keys go on beside it
+    with _supply_lock:
+        key_lock = _settle_locks.setdefault(key, threading.Lock())
+    with key_lock:
+        if key not in _settled_levels:
+            _settled_levels[key] = _settle(run_dir, key, levels, merged)
+        return _settled_levels[key]
+
+
+def _settle(run_dir, key, levels, merged):
+    folder = Path(run_dir) / ("tank_settle_" + "_".join(f"{name}{value}" for name, value in key[1])
+                              ).replace("{", "").replace("}", "").replace("*", "x")
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = sorted(levels)
+    text = (ROOT / TANK_SETTLE_DECK).read_text()
+    text = SETTLE_LEVELS.sub("\n".join(f".ic v({node})={levels[node]:.6g}" for node in nodes), text)
+    text = SETTLE_WRITE.sub(f"wrdata {SETTLE_FILE} " + " ".join(f"v({node})" for node in nodes), text)
+    deck = folder / "tank_settle_source.cir"
+    deck.write_text(text)
+    run_deck(deck, folder, params=merged, name="tank_settle")
+    table = measure.read_vectors(folder / SETTLE_FILE, ["time"] + [f"v({node})" for node in nodes], minimum_rows=100)
+    averaged = average_tail(table, [f"v({node})" for node in nodes], SETTLE_AVERAGE_S)
+    return {node: averaged[f"v({node})"] for node in nodes}
+
+
+def with_supply_start(deck_text, run_dir, params=None, tank_params=None):
+    """The deck with each start marker replaced by its .ic lines; a deck without one is unchanged.
+    With tank_params holding vtune and band, the levels are those the tank settles to."""
     if not SUPPLY_START.search(deck_text):
         return deck_text
-    levels = supply_levels(run_dir, params)
+    if tank_params and "vtune" in tank_params and "band" in tank_params:
+        levels = settled_levels(run_dir, tank_params, params)
+    else:
+        levels = supply_levels(run_dir, params)
 
     def lines(match):
         prefix = match.group(1) or ""
@@ -283,7 +345,7 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
     stem = name or deck.stem
     wrapped = run_dir / f"{stem}.cir"
     text = on_sparse(deck.read_text()) if sparse else deck.read_text()
-    text = with_supply_start(text, run_dir, start_params)
+    text = with_supply_start(text, run_dir, start_params, tank_params=params)
     wrapped.write_text(wrap(text, header, netlist, params or {}))
     log_path = run_dir / f"{stem}.log"
     with open(log_path, "w") as log:
