@@ -68,9 +68,10 @@ Divider deck:
 
 At the crossed corner the change meets the interpolator step row (at most 8 ps) with 7.672 ps and the range row. At the locked corners it costs 3.5 ps of divider rise at ss and 0.156 ps of the least interpolator step at ff, which stays positive. The largest step at ss misses its 8 ps row with either divider in that run (10.687 ps before the change, 10.750 ps after it). The current does not change, and the stage gains 32 fins.
 
+With 32-fin hold pairs the least held level at ss_fast_passives still falls from 174.1 mV over the first 17 ns, while the tank settles. The same deck run to 40 ns (its codes held after the sweep) showed that it levels off, with a least value of 150.7 mV at 30.7 ns, and I divided regularly all through.
+
 ## Open items
 
-- With 32-fin hold pairs the least held level still fell from 174.1 to 151.3 mV over the 21.4 ns run, most of it in the first 10 ns. A longer run would show where it settles.
 - The clock bench has not run with the change at any corner, and the tt corner has not been run at all. The lane and blocks benches have not run with it either, so the trained codes, capture timing and scan flips on the changed divider are not known.
 - The start phase of the second stage moved by half a divider period at ff, so any figure that depends on the divider's start phase must be run again.
 - The divider deck is too short to show this failure, and no row bounds the held margin of the second stage.
