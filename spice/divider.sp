@@ -27,8 +27,8 @@ Rm2a vdd m2_n {1600*rscale}                     $ 0.38 V swing at the slow corne
 Rm2b vdd m2_p {1600*rscale}
 Nm2d1 m2_n s2_n m2_st vss nmos_slvt nfin=24     $ inverted feedback, full steering with 0.3 V in
 Nm2d2 m2_p s2_p m2_st vss nmos_slvt nfin=24
-Nm2h1 m2_n m2_p m2_sh vss nmos_slvt nfin=24     $ loop gain above 1 at the slow corner
-Nm2h2 m2_p m2_n m2_sh vss nmos_slvt nfin=24
+Nm2h1 m2_n m2_p m2_sh vss nmos_slvt nfin=32     $ holds its state through a clock crossing with slow devices and fast passives
+Nm2h2 m2_p m2_n m2_sh vss nmos_slvt nfin=32
 Nm2c1 m2_st m1_p m2_t vss nmos_slvt nfin=32     $ switch, triode at the CML high level
 Nm2c2 m2_sh m1_n m2_t vss nmos_slvt nfin=32
 Nm2t m2_t vbn vss vss nmos_lvt nfin=24          $ 6 x Iref
@@ -38,8 +38,8 @@ Rs2a vdd s2_n {1600*rscale}                     $ 0.38 V swing at the slow corne
 Rs2b vdd s2_p {1600*rscale}
 Ns2d1 s2_n m2_p s2_st vss nmos_slvt nfin=24     $ full steering with 0.3 V in
 Ns2d2 s2_p m2_n s2_st vss nmos_slvt nfin=24
-Ns2h1 s2_n s2_p s2_sh vss nmos_slvt nfin=24     $ loop gain above 1 at the slow corner
-Ns2h2 s2_p s2_n s2_sh vss nmos_slvt nfin=24
+Ns2h1 s2_n s2_p s2_sh vss nmos_slvt nfin=32     $ as Nm2h1
+Ns2h2 s2_p s2_n s2_sh vss nmos_slvt nfin=32
 Ns2c1 s2_st m1_n s2_t vss nmos_slvt nfin=32     $ switch, triode at the CML high level
 Ns2c2 s2_sh m1_p s2_t vss nmos_slvt nfin=32
 Ns2t s2_t vbn vss vss nmos_lvt nfin=24          $ 6 x Iref

@@ -66,7 +66,7 @@ Noik4 moi_p x_p toik vss nmos_lvt nfin=16
 * raises its source and its gm per ampere and would otherwise crowd the phase into the first
 * codes.
 Noit noi vbn vss vss nmos_lvt nfin=16           $ 4 x Iref, limits only at the high codes
-Roif toib noi {2.04k*rscale}             $ 16 units and 10 %, so that code 31 stays short of the next quadrant at the fast corner on the divider's 45 fF edges
+Roif toib noi {2.06k*rscale}             $ 16 units and 9 %, code 31 short of the next quadrant at the fast corner, the edge step under 8 ps at the slow one
 Nois0 toik s0 uoi0 vss nmos_lvt nfin=2       $ one unit, two fins to stay well below its resistor
 Rois0 uoi0 noi {74.2k*rscale}          $ graded, see above
 Nois1 toik s1 uoi1 vss nmos_lvt nfin=2
@@ -156,7 +156,7 @@ Noqk4 moq_p y_p toqk vss nmos_lvt nfin=16
 
 * OQ MIXER WEIGHTS
 Noqt noq vbn vss vss nmos_lvt nfin=16           $ 4 x Iref, limits only at the high codes
-Roqf toqb noq {2.04k*rscale}             $ as Roif
+Roqf toqb noq {2.06k*rscale}             $ as Roif
 Noqs0 toqk s0 uoq0 vss nmos_lvt nfin=2       $ one unit, two fins to stay well below its resistor
 Roqs0 uoq0 noq {74.2k*rscale}          $ graded, see above
 Noqs1 toqk s1 uoq1 vss nmos_lvt nfin=2
