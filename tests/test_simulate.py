@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -358,3 +359,31 @@ def test_start_levels_follow_the_start_params(tmp_path, monkeypatch):
     again = simulate.supply_levels(tmp_path, {"supply_offset": 0.02})
     assert (low["vtank"], high["vtank"], again["vtank"]) == pytest.approx((0.58, 0.62, 0.62))
     assert runs == [{"supply_offset": -0.02}, {"supply_offset": 0.02}]
+
+
+# SETTLED START LEVELS
+
+def test_average_tail_takes_the_mean_over_the_last_span_only():
+    time = np.linspace(0.0, 25e-9, 2501)
+    # a level that steps from 0.61 V to 0.58 V at 20 ns, with a 16 GHz ripple of 10 mV on it
+    level = np.where(time < 20e-9, 0.61, 0.58) + 0.01 * np.sin(2 * np.pi * 16e9 * time)
+    averaged = simulate.average_tail({"time": time, "v(vtank)": level}, ["v(vtank)"], 2e-9)
+    assert averaged["v(vtank)"] == pytest.approx(0.58, abs=5e-4)
+
+
+def test_average_tail_of_a_run_shorter_than_its_span_or_without_a_column_fails():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(simulate.SimulationError):
+        simulate.average_tail({"time": time, "v(vtank)": np.ones(11)}, ["v(vtank)"], 2e-9)
+    with pytest.raises(KeyError):
+        simulate.average_tail({"time": np.linspace(0, 25e-9, 101), "v(vtank)": np.ones(101)}, ["v(vbn)"], 2e-9)
+
+
+def test_a_deck_with_vtune_and_band_starts_from_settled_levels(tmp_path, monkeypatch):
+    deck = "title\n*@ supply_start xlane.\n.end\n"
+    monkeypatch.setattr(simulate, "settled_levels", lambda run_dir, tank, params=None: {"vtank": 0.585})
+    monkeypatch.setattr(simulate, "supply_levels", lambda run_dir, params=None: {"vtank": 0.611})
+    settled = simulate.with_supply_start(deck, tmp_path, None, tank_params={"vtune": "0.13", "band": 1})
+    assert ".ic v(xlane.vtank)=0.585" in settled
+    plain = simulate.with_supply_start(deck, tmp_path, None, tank_params={"vtune": "0.13"})
+    assert ".ic v(xlane.vtank)=0.611" in plain

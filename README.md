@@ -163,32 +163,26 @@ Six studies run outside CI. The first four run from a make target and write a ta
 
 ### Tank band and tank supply
 
-The tank has a band input (register 0x9, bit 0, reset 0). With band high a switched 130 fF
-capacitor joins each node. Beside it the varactor is 7200 fins. Every bench that tunes the tank
-chooses the band as the power-up rule does. Band low is run at the low end of vtune, and band high
-is chosen when that lowest frequency still lies above 8.0 GHz. vtune is then tuned in that band.
+The tank has a 2-bit band field (register 0x9, bits 1:0, reset 1). Each tank node carries a
+switched 65 fF and a switched 130 fF capacitor, so band n adds n x 65 fF. The bands step by 7 to
+9 % of frequency while each tunes 10 to 18 % on the 6400-fin varactor, so neighbouring bands
+overlap by 3 % or more. At power-up every band is counted at both ends of vtune, and the band that
+holds 8.0 GHz farthest from its ends is written. Every bench that tunes the tank chooses the band
+by the same rule (benches/tuning.py) and then tunes vtune in it. The design note on the tank bands
+in the lane gives every band's range at the three locked and the two crossed corners.
 
 The tank runs from a regulator of its own (spice/tank_supply.sp). Its reference is an sram diode
 biased by a constant-gm core that runs from the regulated output, so vdd reaches it only through
 the loop. The regulated level is about 0.59 V at typical. The output carries 200 pF of
-decoupling. The bias reference (spice/bias.sp) is now a constant-gm core too, in place of a
-resistor to vdd.
+decoupling. The bias reference (spice/bias.sp) is a constant-gm core too, in place of a
+resistor to vdd. The benches start the regulator and bias from the levels that the running tank
+settles them to, because from the op at a fixed load the output sags through a run and moves the
+tank (design note on the regulator's start levels).
 
-At the slow corner the banded tank tunes 7.78 to 9.21 GHz in band 0, which leaves 2.70 % of range
-on the near side of 8.0 GHz. The start-up loop gain with every load on is 3.50 at the weaker end of
-vtune (blocks bench at ss, schematic, commit 884ca39). The even-odd difference on this tank is
-5.64 ps at the slow corner, 1.66 ps worse than the 3.98 ps of the tank on vdd, because the tank's
-swing is now set by the 0.59 V regulated supply and its crossing is slower (design note on even-odd
-on the banded, regulated tank).
-
-Open items, each on signoff/pending:
-
-- The supply bench (benches/bench_supply.py) carries the project's own rows on the tank's
-  frequency against vdd (at most 0.4 GHz/V) and on its timing error under 20 mV of 1 Gb/s PRBS
-  ripple (at most 8 ps). It stops before any figure, because the start run at vdd + 20 mV finds no
-  operating point (design note on the supply start run at vdd + 20 mV).
-- signoff/crossed.toml, the clock bench at the two crossed corners, is written but has not been
-  run, so CI does not run it yet.
+The figures of the band, the supply rows and the clock path at the crossed corners are those of
+the CI run recorded in the datasheet. Design notes on the way: tank bands in the lane, the supply
+start op, the regulator's start levels, the divider's second stage at slow devices with fast
+passives, and even-odd on the banded, regulated tank.
 
 ## Operation
 

@@ -29,3 +29,7 @@ The clock bench with attempt 2 at the other corners (schematic, same commit as t
 The crossed fast, hot, low-supply corner, where the step was -0.34 ps before, was not run again.
 
 The divider's smaller I and Q capacitors (second attempt in the note on the divider output swing) give the interpolator faster input edges, which took the fast corner's quadrant edge back to -0.60 ps with attempt 2. With the base tails at 2.04 kohm (10 % above 16 units) the clock bench gave a least step of 3.15, 3.44 and 0.60 ps and a largest step of 6.74, 6.82 and 6.24 ps at the typical, slow and fast corners. That divider was adopted with its third attempt (note on the divider output swing), so the base tails are 2.04 kohm.
+
+## Four-band tank
+
+On the four-band tank at the slow corner (band 1, vtune near 0.13 V) the first code of quadrants 1 and 2 came 0.8 and 1.25 ps later than on the two-band tank, and the largest step was 8.07 ps against at most 8 ps (clock bench at ss on commit a8312ae, schematic). The base tails went from 2.04 to 2.06 kohm, 1 % less base current, which moves each quadrant edge by about 0.33 ps the other way. With the divider's 32-fin second-stage hold pairs of the same commit the clock bench on commit b76bb06 gave 7.84 ps at ss and a least step of 0.22 ps at ff, at the first code of a quadrant (note on the divider's second stage at slow devices with fast passives).
