@@ -11,3 +11,5 @@ With `.option noopiter`, which goes straight to gmin stepping, the same deck con
 The same failure came back at other corners. With the cells of commit 45b7b7f, the plain op failed in 16 of 45 cases of the start deck (corners tt, ss, ff, ss_fast_passives and ff_slow_passives, supply offsets of -20, 0 and +20 mV, tank loads of 0.5, 1 and 1.5 mA), among them ff_slow_passives at nominal supply. A transient of the bias and regulator from a supply ramp settles at every one of those corners without oscillation, so the dc solution exists and only the solver's start is at fault.
 
 The start deck now reaches its op through ngspice's transient operating point (`optran 0 0 0 0.2n 3u 0.3u`), a 3 us run from zero with the supplies ramped over 0.3 us, as the blocks power up. With it all 45 cases converged (standalone runs of the deck with the same headers, FARM_NGSPICE=1). Two coarser settings were tried first and rejected: a 1 ns step with a 0.5 us ramp failed in 7 of the 45 cases, and a 1 ns step with the ramp set to 1 failed in 9.
+
+With the op started this way, and the regulator then started from the levels the running tank settles to (note on the regulator's start levels), the supply bench at typical on commit b76bb06 gave 0.198 GHz/V of pushing, 1.47 ps of timing error under the PRBS ripple and 0.595 V at start (schematic, FARM_NGSPICE=1).
