@@ -22,7 +22,7 @@ BENCHES = {
 REQUIRED = {
     "training": ("cases", "failures", "case_flip_a_x100", "case_flip_b_x100"),
     "reset": ("reset_unknown_outputs", "reset_samples"),
-    "datapath": ("failures", "reset_unknown_outputs", "prbs7_mismatches", "prbs31_mismatches"),
+    "datapath": ("failures", "reset_unknown_outputs", "prbs7_mismatches", "prbs31_mismatches", "band_mismatches"),
     "decoder": ("cases", "failures"),
     "count": ("failures", "count_decreases"),
 }

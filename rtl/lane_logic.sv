@@ -17,6 +17,7 @@ module lane_logic (
   output logic [1:0]  quad_b,
   output logic [30:0] steps_b,
   output logic [3:0]  tap,                  // driver tap weight
+  output logic [1:0]  band,                 // tank band, static after power-up
   output logic [7:0]  streams
 );
 
@@ -107,6 +108,7 @@ module lane_logic (
     .override_a     (override_a),
     .override_b     (override_b),
     .override_code  (override_code),
+    .band           (band),
     .training       (training),
     .code_a         (code_a),
     .code_b         (code_b),

@@ -19,6 +19,7 @@ module lane_registers #(
   output logic        override_a,        // one-cycle pulse, a cycle after the write
   output logic        override_b,
   output logic [6:0]  override_code,
+  output logic [1:0]  band,              // tank band, a static level
 
   // status
   input  logic        training,
@@ -46,6 +47,7 @@ module lane_registers #(
   localparam logic [3:0] STEPS        = 4'h6;
   localparam logic [3:0] ERRORS_LOW   = 4'h7;
   localparam logic [3:0] ERRORS_HIGH  = 4'h8;
+  localparam logic [3:0] BAND         = 4'h9;
 
   // WRITES
   always_ff @(posedge clock or negedge reset_n) begin
@@ -55,6 +57,7 @@ module lane_registers #(
       check          <= 1'b0;
       tap            <= '0;
       reset_code_a   <= RESET_CODE_A;
+      band           <= 2'd1;
     end else begin
       start_training <= write && address == CONTROL && write_data[0] && !training;
       if (write)
@@ -66,6 +69,7 @@ module lane_registers #(
             end
           RESET_CODE: reset_code_a <= write_data[6:0];
           TAP:        tap <= write_data[3:0];
+          BAND:       band <= write_data[1:0];
           default: ;
         endcase
     end
@@ -89,14 +93,14 @@ module lane_registers #(
   // READS
   // The address is decoded into a registered one-hot select a cycle ahead of the data, because
   // its decode from the port into the read multiplexer missed setup at the slow corner.
-  logic [ERRORS_HIGH:CONTROL] read_select;
+  logic [BAND:CONTROL]        read_select;
   logic [31:0]                errors_copy;
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n)
       read_select <= '0;
     else
-      for (int i = CONTROL; i <= ERRORS_HIGH; i++)
+      for (int i = CONTROL; i <= BAND; i++)
         read_select[i] <= address == 4'(i);
   end
 
@@ -123,7 +127,8 @@ module lane_registers #(
                                                       timed_out_b, timed_out_a, locked_b, locked_a})
                  | ({16{read_select[STEPS]}}       & {steps_b, steps_a})
                  | ({16{read_select[ERRORS_LOW]}}  & errors_copy[15:0])
-                 | ({16{read_select[ERRORS_HIGH]}} & errors_copy[31:16]);
+                 | ({16{read_select[ERRORS_HIGH]}} & errors_copy[31:16])
+                 | ({16{read_select[BAND]}}        & {14'd0, band});
   end
 
 endmodule

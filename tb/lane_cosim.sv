@@ -31,6 +31,7 @@ module lane_cosim (
     .quad_b              (),
     .steps_b             (),
     .tap                 (tap),
+    .band                (),
     .streams             (streams)
   );
 

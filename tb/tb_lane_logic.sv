@@ -14,6 +14,7 @@ module tb_lane_logic;
   logic [1:0]  quad_a, quad_b;
   logic [30:0] steps_a, steps_b;
   logic [3:0]  tap;
+  logic [1:0]  band;
   logic [7:0]  streams;
   int          failures = 0;
   int          unknowns = 0;
@@ -35,6 +36,7 @@ module tb_lane_logic;
     .quad_b              (quad_b),
     .steps_b             (steps_b),
     .tap                 (tap),
+    .band                (band),
     .streams             (streams)
   );
 
@@ -61,7 +63,7 @@ module tb_lane_logic;
   // Icarus 13 returns true from $isunknown on a fully known vector wider than 32 bits, so the
   // XOR reduction, which is unknown when any bit is, is used instead.
   always @(negedge clock)
-    if ($time > 2 && (^{streams, code_a, code_b, quad_a, steps_a, quad_b, steps_b, tap, read_data,
+    if ($time > 2 && (^{streams, code_a, code_b, quad_a, steps_a, quad_b, steps_b, tap, band, read_data,
                         errors7, errors31, count7, count31, primed7, primed31}) === 1'bx)
       unknowns++;
 
@@ -153,6 +155,27 @@ module tb_lane_logic;
     register_address = '0;
   endtask
 
+  // Read data follows the address by two cycles.
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    @(negedge clock);
+    register_address = address;
+    repeat (2) @(posedge clock);
+    @(negedge clock);
+    data = read_data;
+    register_address = '0;
+  endtask
+
+  int band_mismatches = 0;
+
+  task automatic expect_band(input string step, input logic [1:0] expected);
+    logic [15:0] data;
+    read_register(4'h9, data);
+    if (data !== 16'(expected) || band !== expected) begin
+      $display("band after %s reads %h with output %b", step, data, band);
+      band_mismatches++;
+    end
+  endtask
+
   logic [6:0] written_codes [6] = '{7'd0, 7'd31, 7'd32, 7'd63, 7'd100, 7'd127};
 
   // SEQUENCE
@@ -229,6 +252,21 @@ module tb_lane_logic;
         failures++;
       end
     end
+
+    // Band register
+    // The last reset lies ahead of the code writes, and nothing has written the band since.
+    expect_band("reset", 2'd1);
+    for (int value = 0; value < 4; value++) begin
+      write_register(4'h9, 16'(value));
+      expect_band($sformatf("write %h", 16'(value)), 2'(value));
+    end
+    for (int value = 3; value >= 0; value--) begin
+      write_register(4'h9, 16'hfffc | 16'(value));
+      expect_band($sformatf("write %h", 16'hfffc | 16'(value)), 2'(value));
+    end
+    $display("band_mismatches = %0d", band_mismatches);
+    if (band_mismatches != 0) failures++;
+
     $display("line_mismatches = %0d", line_mismatches);
     if (line_mismatches != 0) failures++;
 

@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module tb_reset;
 
-  localparam int OUTPUT_BITS = 108;
+  localparam int OUTPUT_BITS = 110;
 
   logic        clock = 1'b0;
   logic        clock_running = 1'b0;
@@ -19,6 +19,7 @@ module tb_reset;
   logic [1:0]  quad_a, quad_b;
   logic [30:0] steps_a, steps_b;
   logic [3:0]  tap;
+  logic [1:0]  band;
   logic [7:0]  streams;
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown_bits = '0;
@@ -42,11 +43,12 @@ module tb_reset;
     .quad_b              (quad_b),
     .steps_b             (steps_b),
     .tap                 (tap),
+    .band                (band),
     .streams             (streams)
   );
 
   assign loopback = dut.word;
-  assign outputs = {read_data, code_a, code_b, quad_a, steps_a, quad_b, steps_b, tap, streams};
+  assign outputs = {read_data, code_a, code_b, quad_a, steps_a, quad_b, steps_b, tap, band, streams};
 
   always #250 if (clock_running) clock = ~clock;
 

@@ -66,6 +66,7 @@ module tb_training;
     .quad_b              (),
     .steps_b             (),
     .tap                 (tap),
+    .band                (),
     .streams             (streams)
   );
 

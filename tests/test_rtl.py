@@ -43,6 +43,30 @@ def test_logic_bench(tmp_path):
     assert found["prbs7_mismatches"] == 0 and found["prbs31_mismatches"] == 0
     assert found["prbs7_clean_errors"] == 0 and found["prbs31_clean_errors"] == 0
     assert found["prbs7_single_errors"] == 3 and found["prbs31_single_errors"] == 3
+    assert found["band_mismatches"] == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("band           <= 2'd1;", "band           <= 2'd0;"),
+    ("BAND:       band <= write_data[1:0];", "BAND:       band <= write_data[2:1];"),
+    ("& {14'd0, band});", "& {14'd0, band[0], band[1]});"),
+    ("& {14'd0, band});", "& {12'd0, band, band});"),
+])
+def test_logic_bench_finds_a_wrong_band_register(tmp_path, old, new):
+    rtl = []
+    for source in RTL:
+        text = source.read_text()
+        if source.name == "lane_registers.sv":
+            assert old in text
+            text = text.replace(old, new)
+        copy = tmp_path / source.name
+        copy.write_text(text)
+        rtl.append(copy)
+    compile_bench(ROOT / "tb" / "tb_lane_logic.sv", tmp_path / "tb_lane_logic.vvp", rtl)
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb_lane_logic.vvp")], capture_output=True, text=True,
+                         cwd=tmp_path)
+    found = figures(run.stdout)
+    assert found["band_mismatches"] > 0 and found["failures"] > 0, run.stdout
 
 
 def run_reset_bench(tmp_path, rtl=RTL):

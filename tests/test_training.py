@@ -199,6 +199,7 @@ failures = 1
 RESET_OUTPUT = "reset_samples = 3531\nreset_unknown_outputs = 0\n"
 DATAPATH_OUTPUT = """prbs7_mismatches = 0
 prbs31_mismatches = 0
+band_mismatches = 0
 reset_unknown_outputs = 0
 failures = 0
 """
@@ -247,6 +248,7 @@ def test_short_decoder_run_raises():
     ("reset", RESET_OUTPUT.replace("reset_unknown_outputs = 0\n", "")),
     ("reset", ""),
     ("datapath", DATAPATH_OUTPUT.replace("failures = 0", "failures =")),
+    ("datapath", DATAPATH_OUTPUT.replace("band_mismatches = 0\n", "")),
     ("decoder", DECODER_OUTPUT.replace("cases = 128\n", "")),
     ("decoder", DECODER_OUTPUT + "code 5 after the clock edge: quad 00 steps 0\n"),
     ("count", COUNT_OUTPUT.replace("count_decreases = 0\n", "")),
