@@ -81,7 +81,7 @@ set register_inputs [get_ports {register_write register_address* register_write_
 set_input_delay -clock clock -max 100 $register_inputs
 set_input_delay -clock clock -min 0 $register_inputs
 
-set other_outputs [get_ports {register_read_data* code_a* code_b* tap* quad_a* quad_b* steps_a* steps_b*}]
+set other_outputs [get_ports {register_read_data* code_a* code_b* tap* band* quad_a* quad_b* steps_a* steps_b*}]
 set_output_delay -clock clock -max 100 $other_outputs
 set_output_delay -clock clock -min 0 $other_outputs
 set_load 1.0 $other_outputs
