@@ -255,6 +255,7 @@ One synchronous port on the logic clock, with registered read data (doc/register
 | 0x6 | steps | 7:0, 15:8 | steps of A's and B's last training, scans and retries included | 0 | read only |
 | 0x7 | errors_low | 15:0 | PRBS checker error count, bits 15:0, from the copy taken as this address is presented | 0 | read only |
 | 0x8 | errors_high | 15:0 | PRBS checker error count, bits 31:16, from the same copy (saturates) | 0 | read only |
+| 0x9 | band | 1:0 | tank band, driven to the tank's band input | 1 | read/write |
 
 ## Sign-off
 

@@ -28,7 +28,7 @@ The lane logic is configured and read through one synchronous port on the 2 GHz 
 | 0x6 | steps | 7:0, 15:8 | steps of A's and B's last training, scans and retries included | 0 | read only |
 | 0x7 | errors_low | 15:0 | PRBS checker error count, bits 15:0, from the copy taken as this address is presented | 0 | read only |
 | 0x8 | errors_high | 15:0 | PRBS checker error count, bits 31:16, from the same copy (saturates) | 0 | read only |
-| 0x9 | tank | 0 | band: the tank's band capacitors are switched in while 1 (band high) | 0 (band low) | read/write |
+| 0x9 | band | 1:0 | tank band, driven to the tank's band input | 1 | read/write |
 
 ## Control
 
@@ -42,7 +42,7 @@ The reset code is the parameter RESET_CODE_A of lane_logic, which passes it to t
 
 ## Tank band
 
-The band bit drives the tank's band input through the band output of lane_logic. It is written once at power-up, before training, and neither training nor any other write changes it. Band low is taken unless the tank at band low and vtune 0 runs above 8.0 GHz, in which case band high is written (design note on the tank band switch).
+The band is written once at power-up with the tank's band choice, before training, and the band output of lane_logic holds it as a static level.
 
 ## Training recovery
 
