@@ -118,10 +118,16 @@ module training_loop #(
   // one cycle it took about 3 ns at the slow corner. The entries are compared with the two newest
   // offsets, lower and higher, which are the pair whenever the pair is adjacent, and the rule
   // locks only then or when they straddle one code.
+  logic signed [5:0] newest_entry;           // history_offset[0] and [1] after this cycle's shift
+  logic signed [5:0] second_entry;
   logic signed [5:0] newest_above;           // newest and second newest offsets plus one
   logic signed [5:0] second_above;
   logic signed [5:0] newest_beyond;          // newest and second newest offsets plus two
   logic signed [5:0] second_beyond;
+  logic              newest_below;           // newest offset one below the second newest
+  logic              second_below;
+  logic              newest_two_below;       // newest offset two below the second newest
+  logic              second_two_below;
   logic signed [5:0] low_offset;
   logic signed [5:0] high_offset;
   logic signed [5:0] centre_offset;          // between low_offset and high_offset when they straddle
@@ -152,13 +158,18 @@ module training_loop #(
 
   assign entry_low_add  = entry_valid && entry_low ? entry_strength : '0;
   assign entry_high_add = entry_valid && !entry_low && entry_high ? entry_strength : '0;
+  assign newest_entry = history_shift ? offset : history_offset[0];
+  assign second_entry = history_shift ? history_offset[0] : history_offset[1];
   logic              lock_ok;
   logic signed [5:0] lock_offset;
   logic [6:0]        lock_code;
   logic [6:0]        low_code;               // codes at low_offset and high_offset
   logic [6:0]        high_code;
   logic [6:0]        centre_code;
-  logic [3:0]        code_carries;           // low-nibble carries of step, low, high and centre codes
+  logic              step_carry;             // carry out of the step code's low nibble
+  logic [1:0]        low_carries;            // carries out of bits 2 and 5 of the pair and centre codes
+  logic [1:0]        high_carries;
+  logic [1:0]        centre_carries;
 
 
   // NEXT STATE
@@ -263,7 +274,14 @@ module training_loop #(
       second_above    <= '0;
       low_code        <= '0;
       high_code       <= '0;
-      code_carries    <= '0;
+      step_carry      <= 1'b0;
+      low_carries     <= '0;
+      high_carries    <= '0;
+      centre_carries  <= '0;
+      newest_below    <= 1'b0;
+      second_below    <= 1'b0;
+      newest_two_below <= 1'b0;
+      second_two_below <= 1'b0;
       history_shift   <= 1'b0;
       low_offset      <= '0;
       high_offset     <= '0;
@@ -345,39 +363,50 @@ module training_loop #(
       end
 
       // lock rule
-      // In SUM, cycle 0 adds one and two to the two newest offsets, cycle 1 finds the pair or
-      // the straddled centre among them and cycle 2 compares every entry with those. Cycles 3
-      // to 10 select the entries in turn, and each is added in the cycle after its selection.
-      // The codes of the step, the pair and the centre are added a nibble a cycle alongside,
-      // because a 7-bit adder is a 500 ps carry chain at the slow corner. All of it runs from
+      // The two newest offsets plus one and two follow every shift of the history. In SUM, cycle
+      // 0 compares them with the two newest offsets, cycle 1 finds the pair or the straddled
+      // centre from those flags, and cycle 2 compares every entry with those. Cycles 3 to 10
+      // select the entries in turn, and each is added in the cycle after its selection. The step
+      // code is added a nibble a cycle alongside and the pair and centre codes three bits a cycle,
+      // because a 7-bit adder is a 500 ps carry chain at the slow corner. The rest runs from
       // sum_step, which moves only in SUM, to keep the state decode off these paths. Outside SUM
       // it works on stale values, which RECORD clears.
+      // The compares are registered a cycle ahead of the selection of the pair, because the two
+      // in one cycle missed setup at the slow corner by 8.6 ps.
+      newest_above  <= newest_entry + 6'sd1;
+      second_above  <= second_entry + 6'sd1;
+      newest_beyond <= newest_entry + 6'sd2;
+      second_beyond <= second_entry + 6'sd2;
       if (sum_step[0]) begin
-        newest_above  <= history_offset[0] + 6'sd1;
-        second_above  <= history_offset[1] + 6'sd1;
-        newest_beyond <= history_offset[0] + 6'sd2;
-        second_beyond <= history_offset[1] + 6'sd2;
-        {code_carries[0], step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
+        newest_below     <= newest_above == history_offset[1];
+        second_below     <= second_above == history_offset[0];
+        newest_two_below <= newest_beyond == history_offset[1];
+        second_two_below <= second_beyond == history_offset[0];
+        {step_carry, step_code[3:0]} <= 5'(base[3:0]) + 5'(step_offset[3:0]);
       end
       if (sum_step[1]) begin
-        adjacent    <= newest_above == history_offset[1] || second_above == history_offset[0];
-        straddle    <= newest_beyond == history_offset[1] || second_beyond == history_offset[0];
-        low_offset  <= newest_above == history_offset[1] || newest_beyond == history_offset[1]
-                       ? history_offset[0] : history_offset[1];
-        high_offset <= newest_above == history_offset[1] || newest_beyond == history_offset[1]
-                       ? history_offset[1] : history_offset[0];
-        centre_offset <= newest_beyond == history_offset[1] ? newest_above : second_above;
-        step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(code_carries[0]);
+        adjacent      <= newest_below || second_below;
+        straddle      <= newest_two_below || second_two_below;
+        low_offset    <= newest_below || newest_two_below ? history_offset[0] : history_offset[1];
+        high_offset   <= newest_below || newest_two_below ? history_offset[1] : history_offset[0];
+        centre_offset <= newest_two_below ? newest_above : second_above;
+        step_code[6:4] <= base[6:4] + {step_offset[5], step_offset[5:4]} + 3'(step_carry);
       end
       if (sum_step[2]) begin
-        {code_carries[1], low_code[3:0]}  <= 5'(base[3:0]) + 5'(low_offset[3:0]);
-        {code_carries[2], high_code[3:0]} <= 5'(base[3:0]) + 5'(high_offset[3:0]);
-        {code_carries[3], centre_code[3:0]} <= 5'(base[3:0]) + 5'(centre_offset[3:0]);
+        {low_carries[0], low_code[2:0]}       <= 4'(base[2:0]) + 4'(low_offset[2:0]);
+        {high_carries[0], high_code[2:0]}     <= 4'(base[2:0]) + 4'(high_offset[2:0]);
+        {centre_carries[0], centre_code[2:0]} <= 4'(base[2:0]) + 4'(centre_offset[2:0]);
       end
       if (sum_step[3]) begin
-        low_code[6:4]  <= base[6:4] + {low_offset[5], low_offset[5:4]} + 3'(code_carries[1]);
-        high_code[6:4] <= base[6:4] + {high_offset[5], high_offset[5:4]} + 3'(code_carries[2]);
-        centre_code[6:4] <= base[6:4] + {centre_offset[5], centre_offset[5:4]} + 3'(code_carries[3]);
+        {low_carries[1], low_code[5:3]}       <= 4'(base[5:3]) + 4'(low_offset[5:3]) + 4'(low_carries[0]);
+        {high_carries[1], high_code[5:3]}     <= 4'(base[5:3]) + 4'(high_offset[5:3]) + 4'(high_carries[0]);
+        {centre_carries[1], centre_code[5:3]} <= 4'(base[5:3]) + 4'(centre_offset[5:3])
+                                                 + 4'(centre_carries[0]);
+      end
+      if (sum_step[4]) begin
+        low_code[6]    <= base[6] ^ low_offset[5] ^ low_carries[1];
+        high_code[6]   <= base[6] ^ high_offset[5] ^ high_carries[1];
+        centre_code[6] <= base[6] ^ centre_offset[5] ^ centre_carries[1];
       end
 
       if (sum_step[2])
