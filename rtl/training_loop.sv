@@ -118,8 +118,6 @@ module training_loop #(
   // one cycle it took about 3 ns at the slow corner. The entries are compared with the two newest
   // offsets, lower and higher, which are the pair whenever the pair is adjacent, and the rule
   // locks only then or when they straddle one code.
-  logic signed [5:0] newest_entry;           // history_offset[0] and [1] after this cycle's shift
-  logic signed [5:0] second_entry;
   logic signed [5:0] newest_above;           // newest and second newest offsets plus one
   logic signed [5:0] second_above;
   logic signed [5:0] newest_beyond;          // newest and second newest offsets plus two
@@ -158,8 +156,6 @@ module training_loop #(
 
   assign entry_low_add  = entry_valid && entry_low ? entry_strength : '0;
   assign entry_high_add = entry_valid && !entry_low && entry_high ? entry_strength : '0;
-  assign newest_entry = history_shift ? offset : history_offset[0];
-  assign second_entry = history_shift ? history_offset[0] : history_offset[1];
   logic              lock_ok;
   logic signed [5:0] lock_offset;
   logic [6:0]        lock_code;
@@ -270,8 +266,8 @@ module training_loop #(
       step_offset     <= '0;
       step_clamped    <= 1'b0;
       step_code       <= '0;
-      newest_above    <= '0;
-      second_above    <= '0;
+      newest_above    <= 6'sd1;
+      second_above    <= 6'sd1;
       low_code        <= '0;
       high_code       <= '0;
       step_carry      <= 1'b0;
@@ -287,8 +283,8 @@ module training_loop #(
       high_offset     <= '0;
       adjacent        <= 1'b0;
       straddle        <= 1'b0;
-      newest_beyond   <= '0;
-      second_beyond   <= '0;
+      newest_beyond   <= 6'sd2;
+      second_beyond   <= 6'sd2;
       centre_offset   <= '0;
       centre_code     <= '0;
       on_centre       <= '0;
@@ -363,20 +359,23 @@ module training_loop #(
       end
 
       // lock rule
-      // The two newest offsets plus one and two follow every shift of the history. In SUM, cycle
-      // 0 compares them with the two newest offsets, cycle 1 finds the pair or the straddled
-      // centre from those flags, and cycle 2 compares every entry with those. Cycles 3 to 10
-      // select the entries in turn, and each is added in the cycle after its selection. The step
-      // code is added a nibble a cycle alongside and the pair and centre codes three bits a cycle,
-      // because a 7-bit adder is a 500 ps carry chain at the slow corner. The rest runs from
-      // sum_step, which moves only in SUM, to keep the state decode off these paths. Outside SUM
-      // it works on stale values, which RECORD clears.
-      // The compares are registered a cycle ahead of the selection of the pair, because the two
-      // in one cycle missed setup at the slow corner by 8.6 ps.
-      newest_above  <= newest_entry + 6'sd1;
-      second_above  <= second_entry + 6'sd1;
-      newest_beyond <= newest_entry + 6'sd2;
-      second_beyond <= second_entry + 6'sd2;
+      // The two newest offsets plus one and two are shifted in with the history. In SUM, cycle 0
+      // compares them with the two newest offsets, cycle 1 finds the pair or the straddled centre
+      // from those flags, and cycle 2 compares every entry with those. Cycles 3 to 10 select the
+      // entries in turn, and each is added in the cycle after its selection. The step code is
+      // added a nibble a cycle alongside and the pair and centre codes three bits a cycle, because
+      // a 7-bit adder is a 500 ps carry chain at the slow corner. The rest runs from sum_step,
+      // which moves only in SUM, to keep the state decode off these paths. Outside SUM it works on
+      // stale values, which RECORD clears.
+      // The compares are registered a cycle ahead of the pair's selection, and the additions are
+      // made as the history shifts, because the compares and the selection in one cycle missed
+      // setup at the slow corner by 8.6 ps.
+      if (history_shift) begin
+        newest_above  <= offset + 6'sd1;
+        newest_beyond <= offset + 6'sd2;
+        second_above  <= newest_above;
+        second_beyond <= newest_beyond;
+      end
       if (sum_step[0]) begin
         newest_below     <= newest_above == history_offset[1];
         second_below     <= second_above == history_offset[0];
