@@ -141,8 +141,8 @@ Six studies run outside CI. The first four run from a make target and write a ta
   (spice/tank_supply.sp, 0.9 x vdd with 200 pF, `make supply-ripple-regulated`, design notes on the
   tank supply regulator) brings the tank's wander on the PRBS ripple to 6.4 ps and the far-end eye on
   the fitted clock to 0.86 UI in the study's lane case at typical (schematic, commit c96602f of the
-  study). It is not in the lane yet, because the tuning, even-odd and tank benches have not run on the
-  regulated tank at every corner.
+  study). The lane now runs its tank from the product's regulator (next section), whose reference
+  no longer divides vdd. The study has not been run again on it.
 - Aggressor phase sweep (`make aggressor-sweep`, doc/aggressor_sweep.md). With both aggressors' bits
   moved together over one UI in steps of 1/16 UI, the model's eye on the sign-off run of commit
   e0361ef (an estimate at 1e-12, 0.5 ps rms jitter and 1 mV rms noise) keeps the width of phase 0 at
@@ -158,7 +158,7 @@ Six studies run outside CI. The first four run from a make target and write a ta
   to 4.76 mV rms on five fixed seeds at the three corners on its own bench (schematic, commit
   7761eea), against 5.0 to 5.7 mV for the earlier sampler. The lane's own offset row on it comes
   from the CI run.
-- The supply ripple, wire and crossed-corner studies have not been run again on the banded,
+- The supply ripple, wire and crossed-corner studies have not been run again on the four-band,
   regulated tank.
 
 ### Tank band and tank supply
@@ -179,10 +179,25 @@ resistor to vdd. The benches start the regulator and bias from the levels that t
 settles them to, because from the op at a fixed load the output sags through a run and moves the
 tank (design note on the regulator's start levels).
 
-The figures of the band, the supply rows and the clock path at the crossed corners are those of
-the CI run recorded in the datasheet. Design notes on the way: tank bands in the lane, the supply
-start op, the regulator's start levels, the divider's second stage at slow devices with fast
-passives, and even-odd on the banded, regulated tank.
+Figures before the CI run (schematic, FARM_NGSPICE=1):
+
+| figure | value | run |
+|---|---|---|
+| band and margin, tank-net wires doubled | band 1, 4.21 % at ss; band 3, 4.20 % at ss_fast_passives; band 0, 7.59 % at ff_slow_passives | blocks bench at ss, commit 45b7b7f; clock bench of signoff/crossed.toml, commit b76bb06 |
+| start-up loop gain, every load on | 3.10 at ss in band 1 | blocks bench at ss, commit 45b7b7f |
+| tank frequency against vdd | 0.198 GHz/V at tt (at most 0.4) | supply bench at tt, commit b76bb06 |
+| timing error, 20 mV of 1 Gb/s PRBS ripple on vdd | 1.47 ps peak to peak at tt (at most 8) | supply bench at tt, commit b76bb06 |
+| regulated level at start | 0.595 V at tt | supply bench at tt, commit b76bb06 |
+| largest interpolator step | 6.49, 7.84 and 5.61 ps at tt, ss and ff; 5.34 and 7.15 ps at ss_fast_passives and ff_slow_passives | clock benches, commit b76bb06 |
+| least interpolator step | 0.22 ps at ff | clock bench at ff, commit b76bb06 |
+| even-odd difference | 4.59 ps at ss in band 1 | blocks bench at ss, commit 45b7b7f |
+
+The even-odd difference is 0.61 ps worse than the 3.98 ps of the single-band tank on vdd. The
+tank's swing is now set by the regulated supply near 0.59 V, and its crossing is slower (design
+note on even-odd on the banded, regulated tank). The CI run of the submission gives every row
+again at its corners. Design notes on the way: tank bands in the lane, the supply start op, the
+regulator's start levels, the divider's second stage at slow devices with fast passives, and the
+interpolator step at the quadrant edge.
 
 ## Operation
 
