@@ -87,7 +87,7 @@ The testbenches follow the new latencies. tb/training_channel.sv rebuilds a word
 
 ## Results
 
-The run was `nice -n 10 python3 flow/run.py --out /tmp/logic-flow-run1 --write-delays stream_delay_run1.txt` on a copy of the flow inputs of commit d053d42 (RTL, configuration and constraints, with the clock uncertainty), on eight cores beside single Icarus runs of the logic bench and one OpenROAD timing session. flow/stream_delay.txt is the file that it wrote.
+The run was `nice -n 10 python3 flow/run.py --out /tmp/logic-flow-run1 --write-delays stream_delay_run1.txt` on a copy of the flow inputs of commit d053d42 (RTL, configuration and constraints, with the clock uncertainty), on eight cores beside single Icarus runs of the logic bench and one OpenROAD timing session. flow/stream_delay.txt was the file that it wrote, until the band register moved the stream delays (design note on the lock rule timing with the band register).
 
 | figure | value |
 |---|---|
@@ -211,7 +211,7 @@ With the interpolator decoders (66 more flip-flops and their 66 outputs, constra
 
 ## Cosimulation delay
 
-The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 136 to 308 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 87 ps at the fast corner and 259 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the run under Results for the lane to read. With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 192 ps ahead of the 270 degree edge that takes them. At commit 951dcaa the figures were 140.33 and 311.24 ps, at commit bed9b8a 132.93 and 320.65 ps, and at commit 561faf5 129.72 and 287.78 ps.
+The lane's cosimulation puts a stream at mid-swing 49 ps after the clock crosses mid-rail (logic clock phase note, section Output constraints for the flow). The routed logic gives 136 to 308 ps from a stream's launching edge, most of it the clock tree, so the d_cosim delay is short of the real logic by 87 ps at the fast corner and 259 ps at the slow corner. flow/stream_delay.txt holds the two routed figures of the latest run for the lane to read, 137.5 and 301.03 ps since the band register (design note on the lock rule timing with the band register). With streams 0, 1, 4 and 5 on the falling edge, even the slow figure leaves them 192 ps ahead of the 270 degree edge that takes them. At commit 951dcaa the figures were 140.33 and 311.24 ps, at commit bed9b8a 132.93 and 320.65 ps, and at commit 561faf5 129.72 and 287.78 ps.
 
 At commit 68fb7be, with every stream on the rising edge, the routed logic gave 137 to 294 ps from the clock port, and a delay taken from the slow figure would have put streams 0, 1, 4 and 5 after the 270 degree edge.
 
