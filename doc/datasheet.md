@@ -187,10 +187,10 @@ divider_swing, a project row, is met: 0.334 V at the slow corner against 0.33 V,
 
 The pending list holds these items beside the unmet rows.
 
-- The tank cannot reach 8.0 GHz with the passives and the transistors at opposite extremes, as described under Crossed corners. A tank with a switched capacitor band reaches 8.0 GHz at every locked and crossed corner on the tank bench ([Tank band switch](notes/tank-band-switch.md)), but it is not in the lane yet.
-- The tank runs free on the lane's supply, so supply ripple moves the bit timing, as described under Supply ripple. A regulator of the tank's own is designed and run in the ripple study, but it is not in the lane yet.
+- The tank's start-up loop gain with every load on is run at the slow corner alone, not at the two crossed corners. The wire study and the crossed-corners study have not been run again on the four-band tank.
+- The tank runs from its own regulator, and the supply bench meets the project's supply rows at typical (section Tank band and tank supply), but the supply ripple study of the whole lane has not been run again on it.
 - The fixed part of the tank capacitance is 119 to 165 fF a node against a budget of 100 fF. Both tank rows still hold. The loads on the tank and a pair that starts it take about 103 fF at the slow corner, and three recorded attempts saved at most 5.6 fF ([Tank capacitance](notes/tank-capacitance.md)), so this is out of reach.
-- The edge sampler's offset from five fixed seeds is 5.0 to 5.7 mV rms against a budget of 5 mV. A wider sampler reaches 4.13 to 4.76 mV on its own bench ([Edge sampler offset attempts](notes/sampler-offset-attempts.md)), but the blocks and lane benches have not run on it.
+- The lane carries the 288-fin edge sampler, 4.13 to 4.76 mV rms on five fixed seeds on its own bench ([Edge sampler offset attempts](notes/sampler-offset-attempts.md)). No recorded lane run before the CI run of the four-band tank had gone through on it at every corner.
 - With every wire doubled at the typical corner the chain deck of an earlier commit stopped on KLU, so that wire-study run has no lane. The chain bench now runs such a deck again on Sparse 1.3 ([Chain deck solver](notes/chain-deck-solver.md)), but the case has not been run again.
 
 The bias reference carries 50 uA against the first-cut budget of 0.2 mA ([Bias reference current](notes/divider-bias-reference.md)), and it no longer stands on the pending list. The edge sampler bench's square wave now changes midway between decisions, and its valid window fails a sampler that never toggles or misses a decision (109.0 ps at the slow corner). The IP has no receiver, and the specification leaves a matching receiver for later work.
@@ -266,7 +266,7 @@ The [Crossed corners](crossed_corners.md) study ran every block step but the vot
 | interpolator_monotonic | at least 0 ps | 3.066 (3.066) | -0.3386 (-0.3386), missed |
 | capture_timing | at least 25 ps | 49.45 (24.45) | 54.51 (29.51) |
 
-Both streams lock on the model within 0.5 codes of the captured flip at both corners. At slow_cold the converter bench's operating point did not converge, so its figures and the mux figures are missing in that run. The converter bench now starts from zero without an operating point, and at commit dbbb3f3 the steps up to the datapath passed at slow_cold, with a worst converter duty of 51.06 %, a mux eye of 123.0 ps and a retimer aperture of 25.4 ps (schematic, note on the converter bench operating point). With the passives at the opposite extreme of the transistors the tank cannot reach 8.0 GHz. Its range is 8.20 to 10.08 GHz on slow devices with fast passives and 6.08 to 7.83 GHz on fast devices with slow passives, so every step that tunes the tank fails at those two corners. A switched capacitor band beside the varactor is the fix, and it is not built yet.
+Both streams lock on the model within 0.5 codes of the captured flip at both corners. At slow_cold the converter bench's operating point did not converge, so its figures and the mux figures are missing in that run. The converter bench now starts from zero without an operating point, and at commit dbbb3f3 the steps up to the datapath passed at slow_cold, with a worst converter duty of 51.06 %, a mux eye of 123.0 ps and a retimer aperture of 25.4 ps (schematic, note on the converter bench operating point). With the passives at the opposite extreme of the transistors the tank cannot reach 8.0 GHz. Its range is 8.20 to 10.08 GHz on slow devices with fast passives and 6.08 to 7.83 GHz on fast devices with slow passives, so every step that tunes the tank fails at those two corners. These figures are of the earlier single-band tank. The four-band tank reaches 8.0 GHz at both crossings, and signoff/crossed.toml signs off the clock path there (section Tank band and tank supply).
 
 ### Supply ripple
 
@@ -281,7 +281,22 @@ The [Supply ripple](supply_ripple.md) study put 20 mV peak to peak on vdd at the
 
 The free-running tank follows its supply, and with the PRBS-like ripple the far-end eye on a fixed-rate clock falls below the specification's 0.55 UI. The tank needs a quiet supply of its own.
 
-A regulator of the tank's own (spice/tank_supply.sp: 0.9 x vdd, a 240-fin pmos pass device and 200 pF, [Tank supply regulator, attempt 1](notes/tank-supply-attempt-1.md)) was run in the same study on the PRBS case at typical (schematic, study commit c96602f, on the codes of the sign-off run of commit b488965). The tank's timing error fell to 6.4 ps peak to peak, and the far-end eye on the fitted clock was 0.859 UI wide and 208 mV high, with 0 errors in 1027 bits. It costs 12 % of the tank's swing, 72 mV of headroom at typical, about 0.09 mA of its own, and the area of 200 pF. It is not in the lane yet.
+A regulator of the tank's own (spice/tank_supply.sp: 0.9 x vdd, a 240-fin pmos pass device and 200 pF, [Tank supply regulator, attempt 1](notes/tank-supply-attempt-1.md)) was run in the same study on the PRBS case at typical (schematic, study commit c96602f, on the codes of the sign-off run of commit b488965). The tank's timing error fell to 6.4 ps peak to peak, and the far-end eye on the fitted clock was 0.859 UI wide and 208 mV high, with 0 errors in 1027 bits. It costs 12 % of the tank's swing, 72 mV of headroom at typical, about 0.09 mA of its own, and the area of 200 pF. The product's regulator that replaced it is described under Tank band and tank supply.
+
+## Tank band and tank supply
+
+The tank has four bands, set by register 0x9 (bits 1:0, reset 1). Band n adds n x 65 fF on each tank node through two switched capacitors, beside a 6400-fin varactor a node. At power-up every band is counted at both ends of vtune, and the band that holds 8.0 GHz farthest from its ends is written ([Tank bands in the lane](notes/tank-four-bands.md)). The tank runs from a regulator of its own (spice/tank_supply.sp), whose reference is an sram diode on a constant-gm core powered from the regulated output, at about 0.59 V at typical. It runs from vdd, so its current is part of the lane's energy per bit.
+
+| figure | value | run |
+|---|---|---|
+| band margin, tank-net wires doubled | 4.21 % at ss (band 1), 4.20 % at ss_fast_passives (band 3), 7.59 % at ff_slow_passives (band 0) | blocks bench at ss on commit 45b7b7f, clock bench of signoff/crossed.toml on commit b76bb06 (schematic) |
+| start-up loop gain, every load on | 3.10 at ss (band 1) | blocks bench at ss on commit 45b7b7f (schematic) |
+| tank frequency against vdd | 0.198 GHz/V at tt, at most 0.4 | supply bench at tt on commit b76bb06 (schematic) |
+| timing error with 20 mV of 1 Gb/s PRBS ripple on vdd | 1.47 ps peak to peak at tt, at most 8 | supply bench at tt on commit b76bb06 (schematic) |
+| regulated level at start | 0.595 V at tt, 0.57 to 0.61 V | supply bench at tt on commit b76bb06 (schematic) |
+| regulator decoupling | 200 pF, 0.010 mm² at an assumed 20 fF/um² of thin-oxide MOS decoupling (the density is an assumption, not a kit figure) | spice/tank_supply.sp |
+
+The rows of the table above that the CI run repeats are in the rows table, from that run.
 
 ## Plots
 
