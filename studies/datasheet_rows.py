@@ -27,7 +27,7 @@ ROW_SOURCES = {
     "model_lock_a": "RTL on the timing model against schematic",
     "model_lock_b": "RTL on the timing model against schematic",
 }
-BENCH_SOURCES = {"lane": "schematic", "blocks": "schematic", "clock": "schematic", "logic": "RTL in Icarus",
+BENCH_SOURCES = {"lane": "schematic", "blocks": "schematic", "clock": "schematic", "supply": "schematic", "logic": "RTL in Icarus",
                  "flow": "routed logic"}
 
 

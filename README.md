@@ -156,8 +156,8 @@ Six studies run outside CI. The first four run from a make target and write a ta
 - Edge sampler offset (studies/sampler_offset.toml, note on the edge sampler offset attempts). The
   sampler in the lane now has the study's 288-fin input pair and slvt latch pair, which gives 4.13
   to 4.76 mV rms on five fixed seeds at the three corners on its own bench (schematic, commit
-  7761eea), against 5.0 to 5.7 mV for the earlier sampler. The lane's own offset row on it comes
-  from the CI run.
+  7761eea), against 5.0 to 5.7 mV for the earlier sampler. The lane's own offset row gives 4.33, 4.76
+  and 4.13 mV at tt, ss and ff (CI run of commit 10bdb20).
 - The supply ripple, wire and crossed-corner studies have not been run again on the four-band,
   regulated tank.
 
@@ -192,7 +192,9 @@ Figures before the CI run (schematic, FARM_NGSPICE=1):
 | least interpolator step | 0.22 ps at ff | clock bench at ff, commit b76bb06 |
 | even-odd difference | 4.59 ps at ss in band 1 | blocks bench at ss, commit 45b7b7f |
 
-The even-odd difference is 0.61 ps worse than the 3.98 ps of the single-band tank on vdd. The
+In the CI run of commit 10bdb20 (stock ngspice) every locked row held but even-odd, which is
+4.94 ps at ss, the crossed-corner sign-off passed at both crossings, and the supply rows held at tt.
+The even-odd difference is about 1 ps worse than the 3.98 ps of the single-band tank on vdd. The
 tank's swing is now set by the regulated supply near 0.59 V, and its crossing is slower (design
 note on even-odd on the banded, regulated tank). The CI run of the submission gives every row
 again at its corners. Design notes on the way: tank bands in the lane, the supply start op, the
