@@ -49,8 +49,7 @@ Rterm pad_p pad_n {100*rscale}
 * START
 * The tank starts from a differential kick and the divider's first latches from a small offset.
 .ic v(xlane.ckp)=0.36 v(xlane.ckn)=0.30 v(xlane.xdiv.m1_p)=0.60 v(xlane.xdiv.m1_n)=0.30 v(xlane.xdiv.m2_p)=0.60 v(xlane.xdiv.m2_n)=0.30
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xlane.xtank.vt)={vtune}
 
 * SOLVER

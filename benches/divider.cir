@@ -78,8 +78,7 @@ Cw_captured_b captured_b 0 {0.15f*wire_local*cscale}
 * well before the measuring window, except vbn, whose decoupling capacitor would take over a
 * nanosecond to charge.
 .ic v(ckp)=0.36 v(ckn)=0.30 v(xdivider.m1_p)=0.60 v(xdivider.m1_n)=0.30 v(xdivider.m2_p)=0.60 v(xdivider.m2_n)=0.30
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 *@ supply_start
 .tran 1p 2.5n 0 1p uic

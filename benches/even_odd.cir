@@ -17,8 +17,7 @@ Vband1 band1 0 {vdd*floor(band/2)}
 Xsupply vtank vbn vdd 0 tank_supply
 Xtank ckp ckn vtune band0 band1 vtank 0 tank
 .ic v(ckp)=0.5 v(ckn)=0.15
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 
 * AMPLITUDE IMBALANCE

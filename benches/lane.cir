@@ -76,8 +76,7 @@ Ra2_far a2_far_p a2_far_n 100
 * START
 * The tank starts from a differential kick and the divider's first latches from a small offset.
 .ic v(xlane.ckp)=0.36 v(xlane.ckn)=0.30 v(xlane.xdiv.m1_p)=0.60 v(xlane.xdiv.m1_n)=0.30 v(xlane.xdiv.m2_p)=0.60 v(xlane.xdiv.m2_n)=0.30
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xlane.xtank.vt)={vtune}
 
 * Only the vectors that the evaluation reads are kept, because ngspice holds every saved vector in

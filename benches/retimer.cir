@@ -50,8 +50,7 @@ Cw6 t_n 0 {0.15f*wire_local*cscale}
 
 * START
 .ic v(ckp)=0.36 v(ckn)=0.30
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 
 * RUN

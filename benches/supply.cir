@@ -70,8 +70,7 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * The regulator and the bias reference start at their operating point for the run's own
 * supply_offset, so that each level is settled from the first picosecond.
 .ic v(ckp)=0.36 v(ckn)=0.30
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 *@ supply_start
 .save v(ckp) v(ckn) v(vdd) v(vtank) i(Vsupply_in)

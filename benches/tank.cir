@@ -67,8 +67,7 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * The run starts with uic, because an operating point that holds the tank nodes apart across
 * the inductor fails to converge once the latches load them.
 .ic v(ckp)=0.36 v(ckn)=0.30
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 *@ supply_start
 .tran 1p 6n 0 1p uic

@@ -201,15 +201,20 @@ def band_ends(frequency_at, target_hz, vtune_range, ends_together=None, bands=BA
     return {band: (points[2 * index], points[2 * index + 1]) for index, band in enumerate(bands)}
 
 
+def _chosen_band(frequency_at, target_hz, vtune_range, ends_together):
+    """The band that choose_band picks from every band's ends, and the two (vtune, frequency) ends of that band."""
+    ends = band_ends(frequency_at, target_hz, vtune_range, ends_together)
+    band = choose_band({band: (low.frequency_hz, high.frequency_hz) for band, (low, high) in ends.items()}, target_hz)
+    return band, [(point.vtune, point.frequency_hz) for point in ends[band]]
+
+
 def tune_banded(frequency_at, target_hz, vtune_range, ends_together=None, **options):
     """Band and vtune at which frequency_at(band, vtune), in Hz, meets target_hz.
 
     Every band runs at both ends of vtune (side by side with ends_together), choose_band picks
     the band, and vtune is then tuned inside it as tune does, from those two ends. The Tuning
     returned carries its band."""
-    ends = band_ends(frequency_at, target_hz, vtune_range, ends_together)
-    band = choose_band({band: (low.frequency_hz, high.frequency_hz) for band, (low, high) in ends.items()}, target_hz)
-    known = [(point.vtune, point.frequency_hz) for point in ends[band]]
+    band, known = _chosen_band(frequency_at, target_hz, vtune_range, ends_together)
     try:
         tuned = tune(lambda vtune: frequency_at(band, vtune), target_hz, vtune_range, known=known, **options)
     except TuningError as error:
@@ -220,9 +225,7 @@ def tune_banded(frequency_at, target_hz, vtune_range, ends_together=None, **opti
 def follow_banded(frequency_at, target_hz, cheap_at, vtune_range, cheap_steps=STEPS, ends_together=None, **options):
     """Band and vtune at which a costly bench's tank meets target_hz, as follow does, the band
     chosen on the cheap run by the rule of tune_banded. Both functions take (band, vtune)."""
-    ends = band_ends(cheap_at, target_hz, vtune_range, ends_together)
-    band = choose_band({band: (low.frequency_hz, high.frequency_hz) for band, (low, high) in ends.items()}, target_hz)
-    known = [(point.vtune, point.frequency_hz) for point in ends[band]]
+    band, known = _chosen_band(cheap_at, target_hz, vtune_range, ends_together)
     try:
         tuned = follow(lambda vtune: frequency_at(band, vtune), target_hz, lambda vtune: cheap_at(band, vtune),
                        vtune_range, cheap_steps=cheap_steps, cheap_known=known, **options)

@@ -49,7 +49,7 @@ def choose_band(ranges, target_hz=TARGET_HZ):
     if not ranges:
         raise ValueError("no bands measured")
     margins = {band: band_margin(*ranges[band], target_hz) for band in sorted(ranges)}
-    best = max(margins, key=lambda band: (margins[band], -band))
+    best, _ = tuning.widest_band(ranges, target_hz)
     if margins[best] < 0:
         raise BandError(f"no band reaches {target_hz / 1e9:.3f} GHz: " + ", ".join(
             f"band {band} {ranges[band][0] / 1e9:.3f} to {ranges[band][1] / 1e9:.3f} GHz" for band in sorted(ranges)))

@@ -89,8 +89,7 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * The regulator and the bias reference start at their operating point, also for a tank on vdd,
 * where the levels of the regulator's nodes go unused.
 .ic v(ckp)=0.36 v(ckn)=0.30
-* The varactor's tuning node starts at vtune. From 0 V its 1 kohm feed would take tens of
-* nanoseconds to charge it, and the tank would drift through the run.
+* The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 *@ supply_start
 .save v(ckp) v(ckn) v(vdd) v(tank_top) i(Vtank_in) i(Vsupply_in)
