@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import codat_bench  # noqa: E402
 
 # Every block step, without the lane and its vote scan, which read no row of a block
-BLOCK_STEPS = ("tank", "chain_tune", "divider", "interpolator", "datapath", "driver", "retimer", "chain", "swing",
+BLOCK_STEPS = ("tank", "tank_start", "chain_tune", "divider", "interpolator", "datapath", "driver", "retimer", "chain", "swing",
                "model", "training")
 
 
