@@ -5,7 +5,6 @@ SIGNOFF_CONFIG = signoff/codat.toml
 
 .PHONY: build rtl channel test lane blocks logic flow lane-vtune-offset plots check clean
 .PHONY: wire-study wire-study-table crossed-corners crossed-corners-table supply-ripple supply-ripple-table
-.PHONY: supply-ripple-regulated
 .PHONY: datasheet aggressor-sweep
 
 build: rtl channel
@@ -64,6 +63,7 @@ WIRE_RUNS ?= build
 WIRE_COMMIT ?= $(shell git rev-parse --short HEAD)
 WIRE_BASELINE ?= build/signoff/codat/spec
 WIRE_BASELINE_COMMIT ?= $(WIRE_COMMIT)
+WIRE_BASELINE_COMMAND ?= signoff run signoff/codat.toml
 WIRE_TANK_COMMIT ?= $(WIRE_COMMIT)
 MODEL_NOT_BUILT = not run: model not built at the study's commit
 SCAN_NOT_RUN = not run: the doubled runs make no vote scan
@@ -98,7 +98,7 @@ build/lane_apart_wire_t2l2_%.done: build/wire_t2l2_%.done
 
 wire-study-table:
 	$(PYTHON) studies/wire_study.py --baseline $(WIRE_BASELINE) --baseline-commit $(WIRE_BASELINE_COMMIT) \
-		--commit $(WIRE_COMMIT) --tank-commit $(WIRE_TANK_COMMIT) --tank $(WIRE_RUNS)/wire_t2 --both $(WIRE_RUNS)/wire_t2l2 --corners "$(WIRE_CORNERS)" \
+		--baseline-command "$(WIRE_BASELINE_COMMAND)" --commit $(WIRE_COMMIT) --tank-commit $(WIRE_TANK_COMMIT) --tank $(WIRE_RUNS)/wire_t2 --both $(WIRE_RUNS)/wire_t2l2 --corners "$(WIRE_CORNERS)" \
 		--benches "$(WIRE_BENCHES)" --remark "$(WIRE_REMARK)" \
 		$(foreach figure,$(WIRE_NOT_RUN),--not-run "$(figure)=$(MODEL_NOT_BUILT)") \
 		--not-run "blocks.chain_scan_flip_error_a=$(SCAN_NOT_RUN)" --not-run "blocks.chain_scan_flip_error_b=$(SCAN_NOT_RUN)" \
@@ -137,22 +137,25 @@ build/crossed_%.done: | build
 	touch $@
 
 # SUPPLY RIPPLE
-# The lane step alone reuses the codes, tap and vtune of the sign-off's typical lane run in RIPPLE_CODES.
+# Every run takes the band, codes, tap and vtune of the sign-off's typical lane run in RIPPLE_CODES. The table
+# names that run by RIPPLE_BASELINE_COMMIT, RIPPLE_BASELINE_COMMAND and RIPPLE_BASELINE_FARM_NGSPICE (the
+# FARM_NGSPICE it ran with, 0 or 1), which must be given.
 RIPPLE_CODES ?= build/signoff/codat/spec/lane/tt/command.log
 RIPPLE_RUNS ?= build
-RIPPLE_COMMIT ?= $(shell git rev-parse --short HEAD)
-RIPPLE_BASELINE_COMMIT ?= $(RIPPLE_COMMIT)
+RIPPLE_BASELINE_COMMIT ?=
+RIPPLE_BASELINE_COMMAND ?=
+RIPPLE_BASELINE_FARM_NGSPICE ?=
 
-supply-ripple: build/ripple_tank.done build/ripple_lane_sine.done build/ripple_lane_data.done
+supply-ripple: build/ripple_tank.done build/ripple_regulator.done build/ripple_lane_none.done build/ripple_lane_sine.done \
+		build/ripple_lane_data.done
 	$(MAKE) supply-ripple-table
-
-# The tank on its own regulator: the regulator alone, the tank deck and the lane on PRBS ripple.
-supply-ripple-regulated: build/ripple_regulator.done build/ripple_tank_regulated.done build/ripple_lane_data_regulated.done
 
 supply-ripple-table:
 	$(PYTHON) studies/supply_ripple.py table $(RIPPLE_CODES) --runs $(RIPPLE_RUNS)/ripple \
-		--commit $(RIPPLE_COMMIT) --baseline-commit $(RIPPLE_BASELINE_COMMIT) --out doc/supply_ripple.md
+		--baseline-commit "$(RIPPLE_BASELINE_COMMIT)" --baseline-command "$(RIPPLE_BASELINE_COMMAND)" \
+		--baseline-farm-ngspice "$(RIPPLE_BASELINE_FARM_NGSPICE)" --out doc/supply_ripple.md
 
+# A failed run still leaves its command.log, where the table finds the failure.
 build/ripple_%.done: | build
 	rm -rf build/ripple_$*
 	-signoff sim studies/supply_ripple.toml $* --corner tt --out build/ripple_$* -D codes=$(RIPPLE_CODES)

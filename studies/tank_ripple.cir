@@ -1,14 +1,13 @@
-tank on a rippled supply, with its clock loads
+tank on its regulator and a rippled supply, with its clock loads
 .param vtune=0.15
+.param band=1
 .param tstop=33n
 .param ripple_vpp=0
 .param ripple_hz=100e6
 .param ripple_file=0
-.param tank_regulated=0
-.param band=0
 
 * SUPPLY AND TUNING
-* The tank and every load share one supply, as in the lane, and the ripple rides on it as in the lane deck.
+* The regulator and every load share one supply, as in the lane, and the ripple rides on it as in the lane deck.
 .if (ripple_file == 1)
 Vdd vdd_source 0 {vdd}
 Aripple [%vd(vdd vdd_source)] supply_ripple
@@ -23,18 +22,11 @@ Vtune vtune 0 {vtune}
 Vband0 band0 0 {vdd*(band-2*floor(band/2))}
 Vband1 band1 0 {vdd*floor(band/2)}
 
-* TANK
-* With tank_regulated = 1 the tank runs from its own regulator, and the regulator's input is measured
-* apart from the tank's own current. With the tank on vdd the regulator idles on vdd outside the
-* measured input, so that the start levels find their nodes in both cases.
+* TANK ON ITS REGULATOR
+* Zero-volt sources split the regulator's input current from the tank's own.
 Vsupply_in vdd supply_in 0
-.if (tank_regulated == 1)
 Xsupply vtank vbn supply_in 0 tank_supply
 Vtank_in vtank tank_top 0
-.else
-Xsupply vtank vbn vdd 0 tank_supply
-Vtank_in supply_in tank_top 0
-.endif
 Xtank ckp ckn vtune band0 band1 tank_top 0 tank
 
 * BIAS
@@ -85,22 +77,21 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 
 * START AND RUN
 * The run starts with uic, because an operating point that holds the tank nodes apart across
-* the inductor fails to converge once the latches load them.
-* The regulator and the bias reference start at their operating point, also for a tank on vdd,
-* where the levels of the regulator's nodes go unused.
+* the inductor fails to converge once the latches load them. The regulator and the bias
+* reference start from the levels that the tank settles them to at this vtune and band.
 .ic v(ckp)=0.36 v(ckn)=0.30
 * The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 *@ supply_start
-.save v(ckp) v(ckn) v(vdd) v(tank_top) i(Vtank_in) i(Vsupply_in)
+.save v(ckp) v(ckn) v(vdd) v(tank_top) v(vbn) i(Vtank_in) i(Vsupply_in)
 .tran 1p {tstop} 0 1p uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(ckp) v(ckn) v(vdd) v(tank_top) vtank_in#branch vsupply_in#branch
-wrdata tank_ripple.txt v(ckp) v(ckn) v(vdd) v(tank_top) vtank_in#branch vsupply_in#branch
+linearize v(ckp) v(ckn) v(vdd) v(tank_top) v(vbn) vtank_in#branch vsupply_in#branch
+wrdata tank_ripple.txt v(ckp) v(ckn) v(vdd) v(tank_top) v(vbn) vtank_in#branch vsupply_in#branch
 .endc
 
 .end

@@ -1,11 +1,11 @@
 tank supply regulator, supply rejection and load step
 .param wire_local=1
-.param rload=840
+.param rload=856
 .param load_step=1m
 
 * SUPPLY AND LOAD
-* The load is a resistor that draws the tank's mean current at typical, with a current step on top for the
-* loop's settling.
+* The load is a resistor that draws the tank's mean current at typical, 0.70 mA at 0.599 V in band 1 on the
+* tank deck, with a current step on top for the loop's settling.
 Vdd vdd 0 dc {vdd} ac 1
 Xbias vbn vdd 0 bias
 Vsupply_in vdd supply_in 0
@@ -14,6 +14,9 @@ Rload vreg 0 {rload}
 Istep vreg 0 dc 0 pulse(0 {load_step} 5n 20p 20p 15n 40n)
 
 .control
+* The bias and reference cores each have a zero-current state beside the running one, so every
+* operating point starts from a power-up transient, as the supply start deck's does.
+optran 0 0 0 0.2n 3u 0.3u
 op
 let regulated_v = v(vreg)
 let headroom_mv = 1e3 * (v(vdd) - v(vreg))

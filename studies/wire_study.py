@@ -43,8 +43,9 @@ def read_figures(path):
 
 
 def failed_steps(path):
+    """The steps that the bench's runner names as failed or not run (benches/codat_bench.py)."""
     for line in Path(path).read_text(errors="replace").splitlines():
-        if line.startswith("failed steps:"):
+        if line.startswith("failed or not run:"):
             return line.split(":", 1)[1].strip()
     return ""
 
@@ -252,6 +253,8 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "signoff" / "codat.toml"))
     parser.add_argument("--baseline", required=True, help="spec folder of the sign-off run at x1")
     parser.add_argument("--baseline-commit", required=True)
+    parser.add_argument("--baseline-command", default="signoff run signoff/codat.toml",
+                        help="the command that made the x1 runs, as the table names it")
     parser.add_argument("--commit", required=True, help="commit of the doubled runs")
     parser.add_argument("--tank-commit", help="commit of the wire_tank x2 runs, where it is not that of the others")
     parser.add_argument("--tank", required=True, help="out-folder prefix of the wire_tank x2 runs")
@@ -287,7 +290,7 @@ def main(argv=None):
     rows = [row for row in rows if row["corner"] in corners]
 
     commands = {
-        "x1": "signoff run signoff/codat.toml",
+        "x1": options.baseline_command,
         "tank": "CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml {benches} --corner {corner} "
                 "--out {prefix}_{corner}",
         "both": "CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml {benches} --corner {corner} "

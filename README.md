@@ -116,33 +116,32 @@ At the fast corner B's flip lies 19 codes above A's, against the plan's 16 plus 
 
 Six studies run outside CI. The first four run from a make target and write a table in doc/ that names its runs, and the last two are run with `signoff sim` on their own configurations, and their notes name their runs.
 
-- Wire study (`make wire-study`, doc/wire_study.md). With every wire doubled (wire_tank = 2 and
-  wire_local = 2), the lane at the slow and fast corners still sends 1027 and 1026 bits without
-  error, with far-end eyes of 173 and 265 mV against 174 and 266 mV at x1, and the tank's highest
-  frequency falls from 8.95 to 8.49 GHz at the slow corner. At the typical corner the chain deck
-  stopped with a time step too small at a capture flop, so that run has no lane. The chain bench now
-  runs such a deck again on Sparse 1.3 (note on the chain deck solver), but the case was not run again. With only the tank
-  wires doubled (commit b954f9c), every step ran and every row held at the three corners but
-  even-odd, which is missed at x1 too; the lane sent 0 errors in 1056 bits at each corner with
-  far-end eyes of 226, 174 and 266 mV.
-- Crossed corners (`make crossed-corners`, doc/crossed_corners.md). At slow devices and 0 C, and at
-  fast devices with 100 C and 0.665 V, every step runs but the converter bench at slow and cold,
-  whose operating point did not converge, and every row holds but even-odd (4.27 and 3.41 ps) and
-  the interpolator's least step at the fast, hot corner (-0.34 ps). The converter bench now starts
-  from zero without an operating point, and its steps at slow and cold pass at commit dbbb3f3 (note
-  on the converter bench operating point). With the passives at the
-  opposite extreme of the transistors the tank cannot reach 8.0 GHz (8.20 to 10.08 GHz and 6.08 to
-  7.83 GHz), so every step that tunes it fails there.
-- Supply ripple (`make supply-ripple`, doc/supply_ripple.md). With 20 mV peak to peak on vdd at
-  typical the free-running tank wanders 18.5 ps (100 MHz sine) and 35.5 ps (1 Gb/s PRBS square) peak to
-  peak against a fitted clock. The lane still sends 1027 bits without error, but the far-end eye on
-  the fitted clock narrows from 0.93 to 0.68 and 0.41 UI, below the specification's 0.55 UI for the
-  PRBS case. The tank needs a quiet supply of its own. A regulator of the tank's own
-  (spice/tank_supply.sp, 0.9 x vdd with 200 pF, `make supply-ripple-regulated`, design notes on the
-  tank supply regulator) brings the tank's wander on the PRBS ripple to 6.4 ps and the far-end eye on
-  the fitted clock to 0.86 UI in the study's lane case at typical (schematic, commit c96602f of the
-  study). The lane now runs its tank from the product's regulator (next section), whose reference
-  no longer divides vdd. The study has not been run again on it.
+- Wire study (`make wire-study`, doc/wire_study.md), on the four-band, regulated tank at commit
+  7a98afe (schematic, fast ngspice build). With every wire doubled (wire_tank = 2 and wire_local =
+  2) the lane sends 1056 bits without error at each corner, the typical chain case included, with
+  far-end eyes of 208, 157 and 250 mV against 208, 157 and 247 mV at x1. Every row holds but
+  even-odd, which is missed at x1 too. The least margin that moves is the capture timing at the fast
+  corner, 53.2 to 46.4 ps against 25 ps. The case with only the tank nets doubled was stopped before
+  its lane to leave the machine to the CI run and stands on signoff/pending.
+- Crossed corners (`make crossed-corners`, doc/crossed_corners.md), on the four-band, regulated
+  tank at commit 7a98afe (schematic, fast ngspice build). The band chosen at power-up holds 8.0 GHz
+  with 3.98 to 7.59 % to spare at all four crossed corners (bands 1, 2, 3 and 0), where the
+  single-band tank missed it at both passives corners. Every row that ran holds but even-odd (4.40
+  to 5.52 ps). The start-up gain is 3.08 at slow devices with fast passives, but the start deck's
+  operating point stops at the regulator's reference core at the other three corners, and one divider
+  tuning deck stops the same way at slow and cold, which leaves that corner without divider,
+  interpolator or training figures (design note on the tank start deck on the regulator at the
+  crossed corners). At slow devices with fast passives the divider swings 0.317 V, under the 0.33 V
+  held at the locked corners. These stand on signoff/pending.
+- Supply ripple (`make supply-ripple`, doc/supply_ripple.md), on the product's regulated tank at
+  typical, on the band, vtune, codes and tap of a lane bench run at commit 83b8ab2 (schematic, fast
+  ngspice build, study runs at commit 7a98afe). With 20 mV peak to peak of 1 Gb/s PRBS ripple on vdd
+  the lane sends 1027 bits without error, and its far-end eye on the fitted clock is 0.914 UI wide
+  and 205 mV high, the same width as the same one-run lane without ripple (0.914 UI, 208 mV) and
+  against the specification's 0.55 UI, where the tank on vdd had closed it to 0.41 UI. The 100 MHz
+  sine gives the same eye. On the tank deck the bias output vbn moves 17 mV (sine) and 24 mV (PRBS)
+  peak to peak against 3 mV without ripple. The bias core's mirror gate capacitor goes to vss, which
+  is the likely path for the ripple; that was not checked here.
 - Aggressor phase sweep (`make aggressor-sweep`, doc/aggressor_sweep.md). With both aggressors' bits
   moved together over one UI in steps of 1/16 UI, the model's eye on the sign-off run of commit
   e0361ef (an estimate at 1e-12, 0.5 ps rms jitter and 1 mV rms noise) keeps the width of phase 0 at
@@ -158,8 +157,6 @@ Six studies run outside CI. The first four run from a make target and write a ta
   to 4.76 mV rms on five fixed seeds at the three corners on its own bench (schematic, commit
   7761eea), against 5.0 to 5.7 mV for the earlier sampler. The lane's own offset row gives 4.33, 4.76
   and 4.13 mV at tt, ss and ff (CI run of commit 10bdb20).
-- The supply ripple, wire and crossed-corner studies have not been run again on the four-band,
-  regulated tank.
 
 ### Tank band and tank supply
 
@@ -185,6 +182,7 @@ Figures before the CI run (schematic, FARM_NGSPICE=1):
 |---|---|---|
 | band and margin, tank-net wires doubled | band 1, 4.21 % at ss; band 3, 4.20 % at ss_fast_passives; band 0, 7.59 % at ff_slow_passives | blocks bench at ss, commit 45b7b7f; clock bench of signoff/crossed.toml, commit b76bb06 |
 | start-up loop gain, every load on | 3.10 at ss in band 1 | blocks bench at ss, commit 45b7b7f |
+| start-up loop gain at the crossings | 3.08 at ss_fast_passives in band 3; no figure at ff_slow_passives, where the start deck's op stops | crossed-corners study, commit 7a98afe (FARM_NGSPICE=1) |
 | tank frequency against vdd | 0.198 GHz/V at tt (at most 0.4) | supply bench at tt, commit b76bb06 |
 | timing error, 20 mV of 1 Gb/s PRBS ripple on vdd | 1.47 ps peak to peak at tt (at most 8) | supply bench at tt, commit b76bb06 |
 | regulated level at start | 0.595 V at tt | supply bench at tt, commit b76bb06 |
@@ -287,10 +285,10 @@ SIGNOFF FAIL codat (not signed off): 2 passed; failed: spec; not applicable: log
 
 Its spec check passed 32 of 33 items and its four planted faults were caught. The one item that failed
 is even_odd (3.98 ps at the slow corner against at most 3 ps), out of reach by analysis and three
-recorded attempts. It failed as an error rather than standing as out of reach, because the sign-off
-reads each out-of-reach record of the limits file as a file name, and the records name the three design
-notes by title; tests/test_out_of_reach.py stands in for that reading and finds each note and its
-figure. The release run of commit b76aedc had also failed on divider_swing, which is now met.
+recorded attempts. It failed as an error rather than standing as out of reach, because the locked
+limits file then named the three attempt records by title, while the sign-off reads each record as a
+file. The lock now names the three attempt notes by path, so the row stands as unmet and out of reach.
+The release run of commit b76aedc had also failed on divider_swing, which is now met.
 The figures that its lane benches at the three corners, its blocks bench at the slow corner and its
 clock bench at the slow and fast corners printed (CPU seconds aside) equal those of the CI run above, on
 the stock build, to the last digit.
@@ -328,7 +326,8 @@ training_lock_b (each loop locks on the model), model_lock_a and model_lock_b (t
 codes of the chain's captured flip, modulo one tank period, which is 32 codes), scan_flip_a and
 scan_flip_b (the captured votes change sign within one code of the trained code) and
 model_peak_distortion (the model's eye of the lane's bits at or above its peak-distortion eye) on the
-lane bench; and stream_delay_current on the flow bench.
+lane bench; stream_delay_current on the flow bench; and in signoff/crossed.toml tank_band_margin_crossed
+(the band that the power-up rule chooses holds 8.0 GHz with at least 1.5 % to spare at both crossings).
 
 Planted faults, each a patch in tests/faults applied to a copy by the sign-off:
 

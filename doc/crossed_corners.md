@@ -2,41 +2,34 @@
 
 # Crossed corners
 
-The locked corners pair slow devices with a low supply, heat and slow passives, and fast devices with the opposite. We ran every block step of the blocks bench (tank, driver, tap, divider, interpolator, datapath, chain and training, without the vote scan) at four crossed corners, and judged each block row against the specification's limits at each of them, including rows that the specification states at the slow corner alone. Every figure is from the schematic, but for the statistical eye, which is the model's estimate. The columns tt, ss and ff are those of the sign-off run at commit e0361ef, for reference. Where the benches changed between the two commits, the reference is not a like-for-like comparison.
+The locked corners pair slow devices with a low supply, heat and slow passives, and fast devices with the opposite. We ran every block step of the blocks bench (tank, driver, tap, divider, interpolator, datapath, chain and training, without the vote scan) at four crossed corners, and judged each block row against the specification's limits at each of them, including rows that the specification states at the slow corner alone. Every figure is from the schematic, but for the statistical eye, which is the model's estimate. The columns tt, ss and ff are those of the sign-off run at commit 7a98afe, for reference. Where the benches changed between the two commits, the reference is not a like-for-like comparison.
 
 ## Runs
 
 | Corner | Devices, supply, temperature, passives (R/C/L) | Commit | Command | CPU seconds | Failed steps |
 |---|---|---|---|---|---|
-| slow_cold | ss, 0.665 V, 0 C, passives 1.15/1.15/1.1 | a4aea16 (the passives corners) or afa0810 (slow_cold, fast_hot_low) | `signoff sim studies/crossed_corners.toml blocks --corner slow_cold --out build/crossed_slow_cold` | 3091 | datapath |
-| fast_hot_low | ff, 0.665 V, 100 C, passives 0.85/0.85/0.9 | a4aea16 (the passives corners) or afa0810 (slow_cold, fast_hot_low) | `signoff sim studies/crossed_corners.toml blocks --corner fast_hot_low --out build/crossed_fast_hot_low` | 3398 | none |
-| slow_fast_passives | ss, 0.665 V, 100 C, passives 0.85/0.85/0.9 | a4aea16 (the passives corners) or afa0810 (slow_cold, fast_hot_low) | `signoff sim studies/crossed_corners.toml blocks --corner slow_fast_passives --out build/crossed_slow_fast_passives` | 426 | divider, interpolator, datapath, chain, driver, model, training |
-| fast_slow_passives | ff, 0.735 V, 0 C, passives 1.15/1.15/1.1 | a4aea16 (the passives corners) or afa0810 (slow_cold, fast_hot_low) | `signoff sim studies/crossed_corners.toml blocks --corner fast_slow_passives --out build/crossed_fast_slow_passives` | 716 | divider, interpolator, datapath and chain failed, and the run stopped at its 75-minute limit in the driver step |
+| slow_cold | ss, 0.665 V, 0 C, passives 1.15/1.15/1.1 | 7a98afe | `signoff sim studies/crossed_corners.toml blocks --corner slow_cold --out build/crossed_slow_cold` | 2153 | divider, interpolator, datapath, chain, training, tank_start |
+| fast_hot_low | ff, 0.665 V, 100 C, passives 0.85/0.85/0.9 | 7a98afe | `signoff sim studies/crossed_corners.toml blocks --corner fast_hot_low --out build/crossed_fast_hot_low` | 3117 | tank_start |
+| slow_fast_passives | ss, 0.665 V, 100 C, passives 0.85/0.85/0.9 | 7a98afe | `signoff sim studies/crossed_corners.toml blocks --corner slow_fast_passives --out build/crossed_slow_fast_passives` | 3030 | none |
+| fast_slow_passives | ff, 0.735 V, 0 C, passives 1.15/1.15/1.1 | 7a98afe | `signoff sim studies/crossed_corners.toml blocks --corner fast_slow_passives --out build/crossed_fast_slow_passives` | 3376 | tank_start |
 
-The configuration studies/crossed_corners.toml holds the four corners, so that no file under signoff/ carries them. At both passives corners the tank cannot reach 8.0 GHz (its range is 8.20 to 10.08 GHz on slow devices with fast passives and 6.08 to 7.83 GHz on fast devices with slow passives), so every step that tunes the tank fails there. At slow_cold the converter bench's operating point does not converge (time step too small at in_p), so the datapath step fails. The slow_cold and fast_hot_low runs were made again at commit afa0810 after their first runs stopped at 75 minutes on the loaded machine; those runs took the retimer levels as medians and the timing model's scaled table, as the sign-off run did.
+The configuration studies/crossed_corners.toml holds the four corners, so that no file under signoff/ carries them. Every run, the reference runs included, used the fast ngspice build (FARM_NGSPICE=1); the reference columns come from signoff sim runs of the lane and blocks benches at each corner, not from a whole sign-off run.
 
 ## Rows
 
 | Row | Figure | Limit | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|---|
-| pad_swing | blocks.pad_swing_vppd | >= 0.3 Vppd | 0.5114 PASS | 0.5105 PASS | missing FAIL | missing FAIL | 0.5729 | 0.4715 | 0.6253 |
-| even_odd | blocks.even_odd_ps | <= 3 ps | 4.269 FAIL | 3.409 FAIL | missing FAIL | missing FAIL | 3.374 | 3.982 | 2.859 |
-| even_odd_mismatch | blocks.even_odd_seeds_ps | <= 3 ps | 1.831 PASS | 1.711 PASS | missing FAIL | missing FAIL | 1.606 | 1.914 | 1.331 |
-| interpolator_step | blocks.interpolator_step_max_ps | <= 8 ps | 5.366 PASS | 4.589 PASS | missing FAIL | missing FAIL | 4.732 | 4.473 | 6.534 |
-| interpolator_range | blocks.interpolator_range_ps | >= 125 ps | 494.8 PASS | 500 PASS | missing FAIL | missing FAIL | 495.9 | 497.2 | 500.9 |
-| tank_reaches_low | blocks.tank_fmin_ghz | <= 8 GHz | 7.349 PASS | 7.106 PASS | 8.201 FAIL | 6.08 PASS | 7.137 | 7.323 | 6.835 |
-| tank_reaches_high | blocks.tank_fmax_ghz | >= 8 GHz | 8.927 PASS | 9.142 PASS | 10.08 PASS | 7.828 FAIL | 8.948 | 8.953 | 8.886 |
-| statistical_eye_width | blocks.stat_eye_width_ui | >= 0.4 UI | 0.768 PASS | 0.792 PASS | missing FAIL | missing FAIL | 0.792 | 0.776 | 0.808 |
-| crosstalk_cost | blocks.crosstalk_height_loss_pct | <= 15 % | 3.794 PASS | 3.123 PASS | missing FAIL | missing FAIL | 3.139 | 4.132 | 2.45 |
-| divider_swing | blocks.divider_swing_v | >= 0.33 V | 0.3304 PASS | 0.3483 PASS | missing FAIL | missing FAIL | 0.3772 | 0.3022 | 0.4233 |
-| interpolator_monotonic | blocks.interpolator_step_min_ps | >= 0 ps | 3.066 PASS | -0.3386 FAIL | missing FAIL | missing FAIL | 3.097 | 2.221 | -1.173 |
-| capture_timing | blocks.chain_capture_margin_ps | >= 25 ps | 49.45 PASS | 54.51 PASS | missing FAIL | missing FAIL | 54.83 | 49.4 | 57.54 |
-| training_lock_a | blocks.training_locked_a | >= 1 flag | 1 PASS | 1 PASS | missing FAIL | missing FAIL | 1 | 1 | 1 |
-| training_lock_b | blocks.training_locked_b | >= 1 flag | 1 PASS | 1 PASS | missing FAIL | missing FAIL | 1 | 1 | 1 |
-| model_lock_a | blocks.training_lock_error_a_codes | >= -2 and <= 2 codes | -0.5 PASS | -0.5 PASS | missing FAIL | missing FAIL | -0.5 | -0.5 | -0.5 |
-| model_lock_b | blocks.training_lock_error_b_codes | >= -2 and <= 2 codes | -0.5 PASS | -0.5 PASS | missing FAIL | missing FAIL | -0.5 | -0.5 | -0.5 |
-| scan_flip_a | blocks.chain_scan_flip_error_a | <= 1 codes | not run: the study leaves out the vote scan | not run: the study leaves out the vote scan | not run: the study leaves out the vote scan | not run: the study leaves out the vote scan | 0.5 | 0.5 | 0.5 |
-| scan_flip_b | blocks.chain_scan_flip_error_b | <= 1 codes | not run: the study leaves out the vote scan | not run: the study leaves out the vote scan | not run: the study leaves out the vote scan | not run: the study leaves out the vote scan | 0.5 | 0.5 | 0.5 |
+| pad_swing | blocks.pad_swing_vppd | >= 0.3 Vppd | 0.4918 PASS | 0.4753 PASS | 0.3328 PASS | 0.6647 PASS |  | 0.4295 |  |
+| even_odd | blocks.even_odd_ps | <= 3 ps | 4.893 FAIL | 4.398 FAIL | 4.501 FAIL | 5.517 FAIL |  | 4.94 |  |
+| even_odd_mismatch | blocks.even_odd_seeds_ps | <= 3 ps | 0.938 PASS | 1.007 PASS | 1.086 PASS | 0.9001 PASS |  | 1.099 |  |
+| interpolator_step | blocks.interpolator_step_max_ps | <= 8 ps | missing FAIL | 4.918 PASS | 5.338 PASS | 7.153 PASS |  | 7.842 |  |
+| interpolator_range | blocks.interpolator_range_ps | >= 125 ps | missing FAIL | 497.7 PASS | 495 PASS | 491.8 PASS |  | 492.2 |  |
+| tank_reaches_low | blocks.tank_fmin_ghz | <= 8 GHz | 7.295 PASS | 7.227 PASS | 7.46 PASS | 7.13 PASS | 7.429 | 7.333 | 7.487 |
+| tank_reaches_high | blocks.tank_fmax_ghz | >= 8 GHz | 8.318 PASS | 8.419 PASS | 8.336 PASS | 8.607 PASS | 8.636 | 8.353 | 8.931 |
+| statistical_eye_width | blocks.stat_eye_width_ui | >= 0.4 UI | 0.7777 PASS | 0.7862 PASS | 0.7769 PASS | 0.7713 PASS |  | 0.7616 |  |
+| crosstalk_cost | blocks.crosstalk_height_loss_pct | <= 15 % | 3.964 PASS | 3.443 PASS | 4.849 PASS | 2.976 PASS |  | 4.819 |  |
+| tank_band_margin | blocks.tank_band_margin_pct | >= 1.5 % | 3.981 PASS | 5.233 PASS | 4.204 PASS | 7.588 PASS | 7.14 | 4.412 | 6.41 |
+| tank_start_gain | blocks.tank_start_gain | >= 3  | missing FAIL | missing FAIL | 3.083 PASS | missing FAIL |  | 3.096 |  |
 
 ## Block figures
 
@@ -44,64 +37,41 @@ No row bounds these figures. A missing one means that its step failed.
 
 | Figure | Name | slow_cold | fast_hot_low | slow_fast_passives | fast_slow_passives | tt | ss | ff |
 |---|---|---|---|---|---|---|---|---|
-| tank differential peak, V | tank_diff_peak_v | 0.6866 | 0.7075 | 0.6861 | 0.7913 | 0.7417 | 0.6735 | 0.8014 |
-| tank current, mA | tank_current_ma | 0.7832 | 1.236 | 0.8013 | 1.613 | 1.103 | 0.8379 | 1.538 |
-| vtune for 8 GHz, even-odd bench, V | tank_stated_vtune_v | 0.1667 | 0.2173 | missing | missing | 0.2372 | 0.1683 | 0.3185 |
-| pad swing at rscale 0.85, Vppd | pad_swing_r85_vppd | 0.412 | 0.5105 | missing | missing | 0.5224 | 0.38 | 0.6253 |
-| pad swing at rscale 1.15, Vppd | pad_swing_r115_vppd | 0.5114 | 0.56 | missing | missing | 0.6096 | 0.4715 | 0.6749 |
-| divider frequency, GHz | divider_frequency_ghz | 1.999 | 2 | missing | missing | 2 | 2 | 2 |
-| divider swing, V | divider_swing_v | 0.3304 | 0.3483 | missing | missing | 0.3772 | 0.3022 | 0.4233 |
-| divider quadrature error, ps | divider_quadrature_error_ps | 0.3658 | 0.3975 | missing | missing | 0.4017 | 0.3842 | 0.4293 |
-| converter duty, % | converter_duty_pct | missing | 51.14 | missing | missing | 51.2 | 48.61 | 51.49 |
-| interpolator output swing, V | interpolator_out_swing_v | 0.3157 | 0.3348 | missing | missing | 0.3739 | 0.2408 | 0.4251 |
-| interpolator least output swing, V | interpolator_out_swing_min_v | 0.2882 | 0.3081 | missing | missing | 0.3607 | 0.1815 | 0.4197 |
-| divider least swing in the interpolator bench, V | interpolator_divider_swing_v | 0.3301 | 0.3478 | missing | missing | 0.3768 | 0.3016 | 0.4229 |
-| interpolator most negative step, ps | interpolator_step_min_ps | 3.066 | -0.3386 | missing | missing | 3.097 | 2.221 | -1.173 |
-| interpolator rise, ps | interpolator_rise_ps | 112.1 | 124.4 | missing | missing | 119 | 113.7 | 124.3 |
-| mux swing, V | mux_swing_v | missing | 0.4476 | missing | missing | 0.4932 | 0.4038 | 0.5812 |
-| mux eye width, ps | mux_eye_width_ps | missing | 123 | missing | missing | 123 | 121.1 | 122.1 |
-| retimer swing, V | retimer_swing_v | missing | 0.3725 | missing | missing | 0.4165 | 0.3489 | 0.4371 |
-| retimer aperture, ps | retimer_aperture_ps | missing | 23.11 | missing | missing | 24.54 | 26.79 | 23.84 |
-| sampler output valid, ps | sampler_valid_ps | missing | 113.2 | missing | missing | 113.2 | 109.2 | 115.5 |
-| chain vtune, V | chain_vtune_v | 0.1006 | 0.1439 | missing | missing | 0.1516 | 0.1099 | 0.2117 |
-| chain launch margin, ps | chain_launch_margin_ps | 62.86 | 68.85 | missing | missing | 74.58 | 61.84 | 82.28 |
-| trained code, stream A | trained_code_a | 107 | 88 | missing | missing | 82 | 105 | 88 |
-| trained code, stream B | trained_code_b | 122 | 105 | missing | missing | 98 | 121 | 108 |
-| tap code written by the training | register_tap_code | 15 | 14 | missing | missing | 15 | 15 | 14 |
-| statistical eye height (model estimate), mV | stat_eye_height_mv | 162.3 | 192.3 | missing | missing | 197.5 | 148.5 | 238.9 |
+| tank band by the power-up rule | tank_band | 1 | 2 | 3 | 0 | 1 | 1 | 1 |
+| tank differential peak, V | tank_diff_peak_v | 0.6156 | 0.565 | 0.5723 | 0.6011 | 0.6117 | 0.5614 | 0.627 |
+| tank current, mA | tank_current_ma | 0.787 | 0.957 | 0.8117 | 0.9016 | 0.8874 | 0.7546 | 0.9472 |
+| vtune for 8 GHz, even-odd bench, V | tank_stated_vtune_v | 0.2253 | 0.2202 | 0.1875 | 0.2133 |  | 0.1899 |  |
+| pad swing at rscale 0.85, Vppd | pad_swing_r85_vppd | 0.3969 | 0.4753 | 0.3328 | 0.591 |  | 0.3448 |  |
+| pad swing at rscale 1.15, Vppd | pad_swing_r115_vppd | 0.4918 | 0.5357 | 0.409 | 0.6647 |  | 0.4295 |  |
+| divider frequency, GHz | divider_frequency_ghz | missing | 2 | 2.001 | 2 |  | 2 |  |
+| divider swing, V | divider_swing_v | missing | 0.3889 | 0.3166 | 0.4227 |  | 0.3656 |  |
+| divider quadrature error, ps | divider_quadrature_error_ps | missing | 0.4293 | 0.354 | 0.6863 |  | 0.4248 |  |
+| converter duty, % | converter_duty_pct | missing | 51.38 | 47.83 | 52.27 |  |  |  |
+| interpolator output swing, V | interpolator_out_swing_v | missing | 0.3678 | 0.3207 | 0.3766 |  | 0.3071 |  |
+| interpolator least output swing, V | interpolator_out_swing_min_v | missing | 0.3245 | 0.2543 | 0.3703 |  | 0.2497 |  |
+| divider least swing in the interpolator bench, V | interpolator_divider_swing_v | missing | 0.3883 | 0.3163 | 0.4201 |  | 0.3652 |  |
+| interpolator most negative step, ps | interpolator_step_min_ps | missing | 1.935 | 3.043 | 2.846 |  | 3.243 |  |
+| interpolator rise, ps | interpolator_rise_ps | missing | 128.6 | 126.7 | 118.6 |  | 121.4 |  |
+| mux swing, V | mux_swing_v | missing | 0.4714 | 0.3218 | 0.6904 |  |  |  |
+| mux eye width, ps | mux_eye_width_ps | missing | 122.1 | 120.1 | 122.1 |  |  |  |
+| retimer swing, V | retimer_swing_v | missing | 0.3654 | 0.2842 | 0.4241 |  |  |  |
+| retimer aperture, ps | retimer_aperture_ps | missing | 22.47 | 22.09 | 32.27 |  |  |  |
+| sampler output valid, ps | sampler_valid_ps | missing | 113.5 | 109.8 | 115.2 |  |  |  |
+| chain vtune, V | chain_vtune_v | 0.1427 | 0.148 | 0.1346 | 0.1238 |  |  |  |
+| chain launch margin, ps | chain_launch_margin_ps | missing | 68.51 | 45.88 | 93.55 |  |  |  |
+| trained code, stream A | trained_code_a | missing | 93 | 92 | 84 |  |  |  |
+| trained code, stream B | trained_code_b | missing | 111 | 107 | 98 |  |  |  |
+| tap code written by the training | register_tap_code | missing | 14 | 14 | 14 |  |  |  |
+| statistical eye height (model estimate), mV | stat_eye_height_mv | 159.9 | 179.5 | 129.5 | 202.1 |  | 134.3 |  |
 
 ## Rows missed
 
-- pad_swing (blocks.pad_swing_vppd) at slow_fast_passives: missing.
-- pad_swing (blocks.pad_swing_vppd) at fast_slow_passives: missing.
-- even_odd (blocks.even_odd_ps) at slow_cold: 4.269.
-- even_odd (blocks.even_odd_ps) at fast_hot_low: 3.409.
-- even_odd (blocks.even_odd_ps) at slow_fast_passives: missing.
-- even_odd (blocks.even_odd_ps) at fast_slow_passives: missing.
-- even_odd_mismatch (blocks.even_odd_seeds_ps) at slow_fast_passives: missing.
-- even_odd_mismatch (blocks.even_odd_seeds_ps) at fast_slow_passives: missing.
-- interpolator_step (blocks.interpolator_step_max_ps) at slow_fast_passives: missing.
-- interpolator_step (blocks.interpolator_step_max_ps) at fast_slow_passives: missing.
-- interpolator_range (blocks.interpolator_range_ps) at slow_fast_passives: missing.
-- interpolator_range (blocks.interpolator_range_ps) at fast_slow_passives: missing.
-- tank_reaches_low (blocks.tank_fmin_ghz) at slow_fast_passives: 8.201.
-- tank_reaches_high (blocks.tank_fmax_ghz) at fast_slow_passives: 7.828.
-- statistical_eye_width (blocks.stat_eye_width_ui) at slow_fast_passives: missing.
-- statistical_eye_width (blocks.stat_eye_width_ui) at fast_slow_passives: missing.
-- crosstalk_cost (blocks.crosstalk_height_loss_pct) at slow_fast_passives: missing.
-- crosstalk_cost (blocks.crosstalk_height_loss_pct) at fast_slow_passives: missing.
-- divider_swing (blocks.divider_swing_v) at slow_fast_passives: missing.
-- divider_swing (blocks.divider_swing_v) at fast_slow_passives: missing.
-- interpolator_monotonic (blocks.interpolator_step_min_ps) at fast_hot_low: -0.3386.
-- interpolator_monotonic (blocks.interpolator_step_min_ps) at slow_fast_passives: missing.
-- interpolator_monotonic (blocks.interpolator_step_min_ps) at fast_slow_passives: missing.
-- capture_timing (blocks.chain_capture_margin_ps) at slow_fast_passives: missing.
-- capture_timing (blocks.chain_capture_margin_ps) at fast_slow_passives: missing.
-- training_lock_a (blocks.training_locked_a) at slow_fast_passives: missing.
-- training_lock_a (blocks.training_locked_a) at fast_slow_passives: missing.
-- training_lock_b (blocks.training_locked_b) at slow_fast_passives: missing.
-- training_lock_b (blocks.training_locked_b) at fast_slow_passives: missing.
-- model_lock_a (blocks.training_lock_error_a_codes) at slow_fast_passives: missing.
-- model_lock_a (blocks.training_lock_error_a_codes) at fast_slow_passives: missing.
-- model_lock_b (blocks.training_lock_error_b_codes) at slow_fast_passives: missing.
-- model_lock_b (blocks.training_lock_error_b_codes) at fast_slow_passives: missing.
+- even_odd (blocks.even_odd_ps) at slow_cold: 4.893.
+- even_odd (blocks.even_odd_ps) at fast_hot_low: 4.398.
+- even_odd (blocks.even_odd_ps) at slow_fast_passives: 4.501.
+- even_odd (blocks.even_odd_ps) at fast_slow_passives: 5.517.
+- interpolator_step (blocks.interpolator_step_max_ps) at slow_cold: missing.
+- interpolator_range (blocks.interpolator_range_ps) at slow_cold: missing.
+- tank_start_gain (blocks.tank_start_gain) at slow_cold: missing.
+- tank_start_gain (blocks.tank_start_gain) at fast_hot_low: missing.
+- tank_start_gain (blocks.tank_start_gain) at fast_slow_passives: missing.

@@ -140,7 +140,7 @@ A figure in parentheses was printed by the bench at a corner where the row is no
 | energy | energy per bit of the whole lane, tank and dividers included | at most 3.2 pJ/bit | 0.9713 | (0.7047) | (1.309) | 2.229 pJ/bit at tt | schematic | met |  |
 | model_agreement | model against transistors on far-end eye height, same bits | at most 20 % | 1.905 | 1.536 | 2.69 | 17.31 % at ff | model against schematic | met |  |
 | pad_swing | pad swing into 100 ohm, tap off | at least 0.3 Vppd |  | 0.4295 |  | 0.1295 Vppd at ss | schematic | met |  |
-| even_odd | even-odd bit-width difference, tank and driver bench, stated mismatch, before trim | at most 3 ps |  | 4.94 |  | -1.94 ps at ss | schematic | missed | tool: the sign-off reads each out_of_reach record of the locked row as a file name and stops with 'there is no file design note Even-odd bit width, attempt 1: ...', because the locked records cite the three design notes by title, so the row reports an error rather than standing as out of reach (CI runs of commits b76aedc and f7d312b); our own check stands in for that reading: tests/test_out_of_reach.py finds each record's design note by its title and the record's first figure in it; the row itself is unmet: 3.98 ps at the slow corner on the lane-loaded tank against at most 3 ps before the banded tank, 5.64 ps at the slow corner on the two-band tank on its regulator (blocks bench at ss, schematic, commit 884ca39) and 4.59 ps on the four-band tank in band 1 (blocks bench at ss, schematic, commit 45b7b7f); three recorded attempts (design notes on even-odd bit width, attempts 1 to 3) reached 3.60 ps at best, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted; analysis (R1) puts a rail-to-rail CMOS tank at about 3.6 ps, so a trim of the tail offset is the remaining fix |
+| even_odd | even-odd bit-width difference, tank and driver bench, stated mismatch, before trim | at most 3 ps |  | 4.94 |  | -1.94 ps at ss | schematic | missed | unmet and out of reach: 4.94 ps at the slow corner on the four-band tank in band 1 on its regulator (CI run of commit 10bdb20, schematic, stock ngspice) against at most 3 ps; the three recorded attempts (design notes on even-odd bit width, attempts 1 to 3, which the locked row names) reached 3.60 ps at best on the tank on vdd, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted; analysis (R1) puts a rail-to-rail CMOS tank at about 3.6 ps and the regulated tank swings less (R38), so a trim of the tail offset is the remaining fix |
 | even_odd_mismatch | even-odd bit-width difference, tank and driver bench, worst of 8 fixed seeds with delvtrand sigma 5 mV on every transistor, before trim | at most 3 ps |  | 1.099 |  | 1.901 ps at ss | schematic | met |  |
 | interpolator_step | largest interpolator step over all codes | at most 8 ps |  | 7.842 |  | 0.1576 ps at ss | schematic | met |  |
 | interpolator_range | interpolator range over all codes | at least 125 ps |  | 492.2 |  | 367.2 ps at ss | schematic | met |  |
@@ -185,7 +185,7 @@ At the worst aggressor phase of the model's sweep (see Aggressor phase sweep bel
 
 One row was missed in the CI run of commit f7d312b. It stands on the pending list with its reason.
 
-- even_odd is 3.98 ps at the slow corner against at most 3 ps. Three recorded attempts ([Even-odd bit width, attempts 1 to 3](notes/even-odd-attempt-1.md)) reached 3.60 ps at best, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted. Analysis puts a rail-to-rail CMOS tank at about 3.6 ps ([Design review of the lane plan](design_review.rst), row R1), so a trim of the tail offset is the remaining fix. With 5 mV sigma of random mismatch on every transistor the row holds (even_odd_mismatch, 1.91 ps). The limits file records the three attempts as out of reach, but the sign-off reads each record as a file name, and the records name the notes by title, so the run reports the row as an error rather than as out of reach. A test of the project's own stands in for that reading: it finds each record's note by its title and the record's first figure in that note.
+- even_odd is 3.98 ps at the slow corner against at most 3 ps. Three recorded attempts ([Even-odd bit width, attempts 1 to 3](notes/even-odd-attempt-1.md)) reached 3.60 ps at best, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted. Analysis puts a rail-to-rail CMOS tank at about 3.6 ps ([Design review of the lane plan](design_review.rst), row R1), so a trim of the tail offset is the remaining fix. With 5 mV sigma of random mismatch on every transistor the row holds (even_odd_mismatch, 1.91 ps). The locked limits file records the three attempt notes as out of reach, so the sign-off prints the row as unmet and out of reach. On the four-band tank on its regulator the row is 4.94 ps at the slow corner (CI run of commit 10bdb20), because the regulated tank swings less.
 
 divider_swing, a project row, is met: 0.334 V at the slow corner against 0.33 V, with the third attempt of [Divider output swing at the slow corner](notes/divider-output-swing.md) (45 fF output filters, 4.4 kohm master loads, 2.04 kohm interpolator base tails). Its vote scan had stopped at a code step of the scan deck; the code sources now set no breakpoints ([Chain deck solver](notes/chain-deck-solver.md), section on code edges without breakpoints). The faster divider edges took the interpolator's largest step at the slow corner from 4.51 to 6.82 ps, 1.18 ps inside its 8 ps.
 
@@ -193,10 +193,10 @@ divider_swing, a project row, is met: 0.334 V at the slow corner against 0.33 V,
 
 The pending list holds these items beside the unmet rows.
 
-- The tank's start-up loop gain with every load on is run at the slow corner alone, not at the two crossed corners. The wire study and the crossed-corners study have not been run again on the four-band tank.
-- The tank runs from its own regulator, and the supply bench meets the project's supply rows at typical (section Tank band and tank supply), but the supply ripple study of the whole lane has not been run again on it.
+- The tank's start-up loop gain with every load on is 3.10 at the slow corner and 3.08 at slow devices with fast passives. At the other crossing, and at slow_cold and fast_hot_low, the start deck's operating point stops at the regulator's reference core, so the gain there has no figure ([Tank start deck on the regulator at the crossed corners](notes/tank-start-deck-regulator-op.md)). The same stop leaves slow_cold without divider and interpolator figures in the crossed-corners study, and at slow devices with fast passives the divider swings 0.317 V against the 0.33 V held at the locked corners.
+- Not a pending item, but open: the supply rows are held at typical alone, at 25 C. The bias output vbn takes most of a supply ripple (24 mV peak to peak on the tank deck for 20 mV of PRBS ripple), although the lane's eye holds with it (section Supply ripple).
 - The fixed part of the tank capacitance is 119 to 165 fF a node against a budget of 100 fF. Both tank rows still hold. The loads on the tank and a pair that starts it take about 103 fF at the slow corner, and three recorded attempts saved at most 5.6 fF ([Tank capacitance](notes/tank-capacitance.md)), so this is out of reach.
-- With every wire doubled at the typical corner the chain deck of an earlier commit stopped on KLU, so that wire-study run has no lane. The chain bench now runs such a deck again on Sparse 1.3 ([Chain deck solver](notes/chain-deck-solver.md)), but the case has not been run again.
+- The wire study's case with only the tank nets doubled has not been run on the four-band, regulated tank. The case with every wire doubled ran at the three corners (section Wire loads).
 
 The bias reference carries 50 uA against the first-cut budget of 0.2 mA ([Bias reference current](notes/divider-bias-reference.md)), and it no longer stands on the pending list. The edge sampler bench's square wave now changes midway between decisions, and its valid window fails a sampler that never toggles or misses a decision (109.0 ps at the slow corner). The IP has no receiver, and the specification leaves a matching receiver for later work.
 
@@ -232,61 +232,62 @@ The agreement and its three corrections (source impedance, data drive and retime
 
 ### Wire loads
 
-The [Wire study](wire_study.md) ran the lane and block benches with the tank-to-mux nets doubled (wire_tank = 2) at commit b954f9c, and with every wire doubled (wire_tank = 2 and wire_local = 2) at commit a4aea16, against the sign-off run of commit b488965 at the bench values. Margin is the distance to the nearer limit in the row's unit, negative where the row is missed. Every figure is from the schematic, but the statistical eye width is a model estimate and model_agreement compares the model with the schematic.
+The [Wire study](wire_study.md) ran the lane and block benches on the four-band, regulated tank with every wire doubled (wire_tank = 2 and wire_local = 2) at commit 7a98afe, against runs of the same benches at the bench values and the same commit, all on the fast ngspice build (FARM_NGSPICE=1). Margin is the distance to the nearer limit in the row's unit, negative where the row is missed. Every figure is from the schematic, but the statistical eye width is a model estimate and model_agreement compares the model with the schematic.
 
-| row | corner | margin at bench wires | tank nets doubled | change | every wire doubled | change |
-|---|---|---|---|---|---|---|
-| far_eye_height | ss | 115.2 mV | 113.9 mV | -1.34 mV | 112.9 mV | -2.28 mV |
-| far_eye_width | ss | 0.3797 UI | 0.3719 UI | -0.0078 UI | 0.3719 UI | -0.0078 UI |
-| pad_swing | ss | 0.1717 Vppd | 0.172 Vppd | +0.0003 Vppd | 0.205 Vppd | +0.0333 Vppd |
-| even_odd | ss | -0.9819 ps | -0.832 ps | +0.15 ps | -0.8379 ps | +0.144 ps |
-| interpolator_step | ss | 3.493 ps | 3.495 ps | +0.0026 ps | 3.551 ps | +0.0587 ps |
-| tank_reaches_low | ss | 0.6772 GHz | 0.9407 GHz | +0.263 GHz | 0.9418 GHz | +0.265 GHz |
-| tank_reaches_high | ss | 0.9529 GHz | 0.4871 GHz | -0.466 GHz | 0.4852 GHz | -0.468 GHz |
-| statistical_eye_width | ss | 0.376 UI | 0.376 UI | 0 | 0.376 UI | 0 |
-| model_agreement | ss | 18.73 % | 19.02 % | +0.294 % | 14.86 % | -3.87 % |
-| capture_timing | ss | 25.33 ps | 25.5 ps | +0.164 ps | 18.22 ps | -7.12 ps |
+| row | corner | margin at bench wires | every wire doubled | change |
+|---|---|---|---|---|
+| far_eye_height | ss | 97.22 mV | 97.14 mV | -0.08 mV |
+| far_eye_width | ss | 0.364 UI | 0.364 UI | 0 |
+| pad_swing | ss | 0.130 Vppd | 0.130 Vppd | +0.0006 Vppd |
+| even_odd | ss | -1.94 ps | -1.88 ps | +0.06 ps |
+| interpolator_step | ss | 0.158 ps | 0.727 ps | +0.569 ps |
+| tank_reaches_low | ss | 0.667 GHz | 0.320 GHz | -0.347 GHz |
+| tank_reaches_high | ss | 0.353 GHz | 0.881 GHz | +0.528 GHz |
+| tank_band_margin | tt | 5.64 % | 2.21 % | -3.43 % |
+| tank_start_gain | ss | 0.096 | 0.368 | +0.272 |
+| statistical_eye_width | ss | 0.362 UI | 0.362 UI | 0 |
+| model_agreement | ss | 18.46 % | 16.89 % | -1.57 % |
+| capture_timing | ff | 28.23 ps | 21.37 ps | -6.86 ps |
 
-- The tank rows already run with the tank nets doubled, so the doubled cases ran them at wire_tank = 4.
-- With only the tank nets doubled every step ran and every row held at the three corners, the lane included (0 errors in 1056 bits at each corner), except even-odd, which is missed at the bench wires too.
-- The runs with every wire doubled took the retimer levels as the 1st and 99th percentiles, so their pad swing and model agreement include that change of drive as well as the wires. At the typical corner their chain deck stopped with a time step too small at a capture flop, so that run has no training and no lane.
-- The tank-only runs' lanes keep the 40 ps stream delay of the rising-edge streams, and the sign-off run has the routed delay and the falling-edge streams, so the lane rows' change includes the logic's delay as well as the wires.
+- The tank rows already run with the tank nets doubled, so the doubled case ran them at wire_tank = 4. The band chosen by the power-up rule can change with the loads, which is why the tank's ends move both ways.
+- The lane sent 0 errors in 1056 bits at each corner, and the typical corner's chain and training ran.
+- The start-up gain step stopped in its operating point at tt and ff with every wire doubled ([Tank start deck on the regulator at the crossed corners](notes/tank-start-deck-regulator-op.md)). The row stands at the slow corner, where it ran.
+- The case with only the tank nets doubled was stopped before its lane and stands on the pending list.
 
 ### Crossed corners
 
-The [Crossed corners](crossed_corners.md) study ran every block step but the vote scan at four corners that the sign-off lacks. The two corners below ran at commit afa0810 and the two passives corners at commit a4aea16. Margins here are taken from that table's four-digit figures, and every figure is from the schematic but the two model estimates.
+The [Crossed corners](crossed_corners.md) study ran every block step but the vote scan on the four-band, regulated tank at four corners that the sign-off lacks, at commit 7a98afe on the fast ngspice build (FARM_NGSPICE=1). Every figure is from the schematic but the two model estimates.
 
-| row | limit | slow_cold (ss, 0.665 V, 0 C, slow passives) | fast_hot_low (ff, 0.665 V, 100 C, fast passives) |
-|---|---|---|---|
-| pad_swing | at least 0.3 Vppd | 0.5114 (margin 0.2114) | 0.5105 (0.2105) |
-| even_odd | at most 3 ps | 4.269 (-1.269), missed | 3.409 (-0.409), missed |
-| even_odd_mismatch | at most 3 ps | 1.831 (1.169) | 1.711 (1.289) |
-| interpolator_step | at most 8 ps | 5.366 (2.634) | 4.589 (3.411) |
-| interpolator_range | at least 125 ps | 494.8 (369.8) | 500 (375) |
-| tank_reaches_low | at most 8 GHz | 7.349 (0.651) | 7.106 (0.894) |
-| tank_reaches_high | at least 8 GHz | 8.927 (0.927) | 9.142 (1.142) |
-| statistical_eye_width (model estimate) | at least 0.4 UI | 0.768 (0.368) | 0.792 (0.392) |
-| crosstalk_cost (model estimate) | at most 15 % | 3.794 (11.21) | 3.123 (11.88) |
-| divider_swing | at least 0.33 V | 0.3304 (0.0004) | 0.3483 (0.0183) |
-| interpolator_monotonic | at least 0 ps | 3.066 (3.066) | -0.3386 (-0.3386), missed |
-| capture_timing | at least 25 ps | 49.45 (24.45) | 54.51 (29.51) |
+| row | limit | slow_cold (ss, 0.665 V, 0 C, slow passives) | fast_hot_low (ff, 0.665 V, 100 C, fast passives) | slow_fast_passives (ss, 0.665 V, 100 C, fast passives) | fast_slow_passives (ff, 0.735 V, 0 C, slow passives) |
+|---|---|---|---|---|---|
+| tank band by the power-up rule | | 1 | 2 | 3 | 0 |
+| tank_band_margin | at least 1.5 % | 3.98 | 5.23 | 4.20 | 7.59 |
+| tank_reaches_low | at most 8 GHz | 7.295 | 7.227 | 7.46 | 7.13 |
+| tank_reaches_high | at least 8 GHz | 8.318 | 8.419 | 8.336 | 8.607 |
+| tank_start_gain | at least 3 | no figure | no figure | 3.08 | no figure |
+| pad_swing | at least 0.3 Vppd | 0.492 | 0.475 | 0.333 | 0.665 |
+| even_odd | at most 3 ps | 4.89, missed | 4.40, missed | 4.50, missed | 5.52, missed |
+| even_odd_mismatch | at most 3 ps | 0.94 | 1.01 | 1.09 | 0.90 |
+| interpolator_step | at most 8 ps | no figure | 4.92 | 5.34 | 7.15 |
+| interpolator_range | at least 125 ps | no figure | 497.7 | 495.0 | 491.8 |
+| statistical_eye_width (model estimate) | at least 0.4 UI | 0.778 | 0.786 | 0.777 | 0.771 |
+| crosstalk_cost (model estimate) | at most 15 % | 3.96 | 3.44 | 4.85 | 2.98 |
 
-Both streams lock on the model within 0.5 codes of the captured flip at both corners. At slow_cold the converter bench's operating point did not converge, so its figures and the mux figures are missing in that run. The converter bench now starts from zero without an operating point, and at commit dbbb3f3 the steps up to the datapath passed at slow_cold, with a worst converter duty of 51.06 %, a mux eye of 123.0 ps and a retimer aperture of 25.4 ps (schematic, note on the converter bench operating point). With the passives at the opposite extreme of the transistors the tank cannot reach 8.0 GHz. Its range is 8.20 to 10.08 GHz on slow devices with fast passives and 6.08 to 7.83 GHz on fast devices with slow passives, so every step that tunes the tank fails at those two corners. These figures are of the earlier single-band tank. The four-band tank reaches 8.0 GHz at both crossings, and signoff/crossed.toml signs off the clock path there (section Tank band and tank supply).
+The banded tank reaches 8.0 GHz at all four corners with at least 3.98 % to spare, where the single-band tank ran 8.20 to 10.08 GHz and 6.08 to 7.83 GHz at the two passives corners. The start-up gain has no figure at three corners and slow_cold has no divider or interpolator figures, because the start deck's and one divider deck's operating points stop at the regulator's reference core ([Tank start deck on the regulator at the crossed corners](notes/tank-start-deck-regulator-op.md)). At slow_fast_passives the divider swings 0.317 V, below the 0.33 V that the project holds at the locked corners, and the retimer 0.284 V. Both stand on the pending list.
 
 ### Supply ripple
 
-The [Supply ripple](supply_ripple.md) study put 20 mV peak to peak on vdd at the typical corner, at commit 03e2234, and ran the lane step on the codes, tap and vtune of the sign-off lane run of commit e0361ef (schematic).
+The [Supply ripple](supply_ripple.md) study put 20 mV peak to peak on vdd at the typical corner, on the product's tank in band 1 on its own regulator and bias. The lane runs ran only the lane step, at commit 7a98afe, on the band, vtune, codes and tap of a lane bench run at commit 83b8ab2, all on the fast ngspice build (FARM_NGSPICE=1, schematic).
 
-| figure | no ripple (sign-off) | 100 MHz sine | 1 Gb/s PRBS square |
+| figure | no ripple | 100 MHz sine | 1 Gb/s PRBS square |
 |---|---|---|---|
-| far-end eye width on the fitted clock | 0.9297 UI | 0.6797 UI | 0.4141 UI |
-| far-end eye height | 226 mV | 203.1 mV | 157 mV |
-| tank timing error against the fitted clock, peak to peak | 1.76 ps | 18.54 ps | 35.53 ps |
-| bit errors | 0 in 1027 bits | 0 in 1027 bits | 0 in 1026 bits |
+| far-end eye width on the fitted clock | 0.914 UI | 0.914 UI | 0.914 UI |
+| far-end eye height | 208.2 mV | 205.8 mV | 205.5 mV |
+| bit errors | 0 in 1027 bits | 0 in 1027 bits | 0 in 1027 bits |
+| tank deck timing error against the fitted clock, peak to peak | 0.62 ps | 1.22 ps | 1.31 ps |
+| ripple on the bias output vbn, tank deck, peak to peak | 3.3 mV | 17.2 mV | 23.9 mV |
 
-The free-running tank follows its supply, and with the PRBS-like ripple the far-end eye on a fixed-rate clock falls below the specification's 0.55 UI. The tank needs a quiet supply of its own.
-
-A regulator of the tank's own (spice/tank_supply.sp: 0.9 x vdd, a 240-fin pmos pass device and 200 pF, [Tank supply regulator, attempt 1](notes/tank-supply-attempt-1.md)) was run in the same study on the PRBS case at typical (schematic, study commit c96602f, on the codes of the sign-off run of commit b488965). The tank's timing error fell to 6.4 ps peak to peak, and the far-end eye on the fitted clock was 0.859 UI wide and 208 mV high, with 0 errors in 1027 bits. It costs 12 % of the tank's swing, 72 mV of headroom at typical, about 0.09 mA of its own, and the area of 200 pF. The product's regulator that replaced it is described under Tank band and tank supply.
+The regulated tank keeps the far-end eye on a fixed-rate clock at the width it has without ripple, where the tank on vdd had closed it to 0.41 UI with the PRBS ripple. The bias output vbn carries the ripple, which moves every tail on vbn, although the eye holds with it.
 
 ## Tank band and tank supply
 
@@ -295,7 +296,7 @@ The tank has four bands, set by register 0x9 (bits 1:0, reset 1). Band n adds n 
 | figure | value | run |
 |---|---|---|
 | band margin, tank-net wires doubled | 4.21 % at ss (band 1), 4.20 % at ss_fast_passives (band 3), 7.59 % at ff_slow_passives (band 0) | blocks bench at ss on commit 45b7b7f, clock bench of signoff/crossed.toml on commit b76bb06 (schematic) |
-| start-up loop gain, every load on | 3.10 at ss (band 1) | blocks bench at ss on commit 45b7b7f (schematic) |
+| start-up loop gain, every load on | 3.10 at ss (band 1), 3.08 at slow devices with fast passives (band 3), no figure at fast devices with slow passives | blocks bench at ss on commit 45b7b7f, crossed-corners study on commit 7a98afe (schematic) |
 | tank frequency against vdd | 0.198 GHz/V at tt, at most 0.4 | supply bench at tt on commit b76bb06 (schematic) |
 | timing error with 20 mV of 1 Gb/s PRBS ripple on vdd | 1.47 ps peak to peak at tt, at most 8 | supply bench at tt on commit b76bb06 (schematic) |
 | regulated level at start | 0.595 V at tt, 0.57 to 0.61 V | supply bench at tt on commit b76bb06 (schematic) |

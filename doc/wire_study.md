@@ -12,86 +12,86 @@ Margin is the distance to the nearer limit in the row's unit, negative when the 
 
 | Case | Commit | Command | Corner | Logs read | CPU seconds | Steps that failed or ran apart |
 |---|---|---|---|---|---|---|
-| every wire at its bench value | b488965 | `signoff run signoff/codat.toml` | tt | blocks and lane | 8705 | none |
-| every wire at its bench value | b488965 | `signoff run signoff/codat.toml` | ss | blocks and lane | 8096 | none |
-| every wire at its bench value | b488965 | `signoff run signoff/codat.toml` | ff | blocks and lane | 8545 | none |
-| wire_tank x2 | b954f9c | `CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml lane blocks --corner tt --out build/wire_t2_tt` | tt | blocks and lane | 6655 | none |
-| wire_tank x2 | b954f9c | `CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml lane blocks --corner ss --out build/wire_t2_ss` | ss | blocks and lane | 6495 | none |
-| wire_tank x2 | b954f9c | `CODAT_WIRE_TANK=2 signoff sim studies/wire_study.toml lane blocks --corner ff --out build/wire_t2_ff` | ff | blocks and lane | 6727 | none |
-| wire_tank and wire_local x2 | a4aea16 | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner tt --out build/wire_t2l2_tt, then `python3 studies/lane_step.py build/wire_t2l2_tt/spec/lane/tt/command.log`` | tt | blocks and lane | 5113 | chain, training, lane; chain |
-| wire_tank and wire_local x2 | a4aea16 | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner ss --out build/wire_t2l2_ss` | ss | blocks and lane | 7534 | none |
-| wire_tank and wire_local x2 | a4aea16 | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner ff --out build/wire_t2l2_ff, then `python3 studies/lane_step.py build/wire_t2l2_ff/spec/lane/ff/command.log`` | ff | blocks and lane | 5512 | training, lane |
+| every wire at its bench value | 7a98afe | `signoff sim signoff/codat.toml lane blocks --corner tt --out build/base_tt` | tt | blocks and lane | 4647 | none |
+| every wire at its bench value | 7a98afe | `signoff sim signoff/codat.toml lane blocks --corner ss --out build/base_ss` | ss | blocks and lane | 6338 | none |
+| every wire at its bench value | 7a98afe | `signoff sim signoff/codat.toml lane blocks --corner ff --out build/base_ff` | ff | blocks and lane | 4806 | none |
+| wire_tank x2 | 7a98afe | `none` | tt | none | 0 | not run: stopped before their lane and interpolator steps to leave the machine to the CI run; the tank-net-only case was not run again on the four-band, regulated tank |
+| wire_tank x2 | 7a98afe | `none` | ss | none | 0 | not run: stopped before their lane and interpolator steps to leave the machine to the CI run; the tank-net-only case was not run again on the four-band, regulated tank |
+| wire_tank x2 | 7a98afe | `none` | ff | none | 0 | not run: stopped before their lane and interpolator steps to leave the machine to the CI run; the tank-net-only case was not run again on the four-band, regulated tank |
+| wire_tank and wire_local x2 | 7a98afe | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner tt --out build/wire_t2l2_tt` | tt | blocks and lane | 7084 | tank_start |
+| wire_tank and wire_local x2 | 7a98afe | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner ss --out build/wire_t2l2_ss` | ss | blocks and lane | 7009 | none |
+| wire_tank and wire_local x2 | 7a98afe | `CODAT_WIRE_TANK=2 CODAT_WIRE_LOCAL=2 signoff sim studies/wire_study.toml lane blocks --corner ff --out build/wire_t2l2_ff` | ff | blocks and lane | 7075 | tank_start |
 
-A lane step run apart used the codes, tap code and vtune that its own run printed, the same study factors, and the corner header, cell netlist and ngspice start-up file of that run's out folder. CPU seconds add the steps' own figures (cpu_seconds_*) of the logs read. A blocks row is read from the blocks bench's log where that log holds its figure, and from the lane bench's log otherwise, whose block steps print the same figures (its driver step leaves out the seeds and swing points). The runs with both doubled are of commit a4aea16, but their lane steps read the lane deck of commit 80d7027 (a 2 ps step limit with trtol 7), the one that the sign-off run of that time used. Their driver and model steps took the retimer levels as the 1st and 99th percentiles, about 85 mV above the settled high level and 110 mV more swing (note on the model's agreement with the lane), so their pad swing, statistical eye height and model agreement include that change of drive as well as the wires, and their divider and interpolator figures are those of the divider and base tails of that commit. At the typical corner the chain deck stopped with a time step too small at a capture flop (qa0) in both benches, so that run has no training and no lane. At the fast corner the training step refused the interpolator table at its wrap (note on the interpolator table at the wrap), and the training and lane steps were run again apart on that run's corner files and study factors, with the training step and timing model of commit 76dd8be and the lane step of commit e0361ef. The runs with only the tank wires doubled are of commit b954f9c, whose blocks, benches and lane in two segments are those of the sign-off run at x1; the sign-off run's commit adds the RTL timing changes and the lane's routed stream delay, which the x2 runs do not have (their lanes keep the 40 ps delay of the rising-edge streams). So the tank-only change is like for like in the blocks, and the lane's change includes the logic's delay as well as the wires.
+A lane step run apart used the codes, tap code and vtune that its own run printed, the same study factors, and the corner header, cell netlist and ngspice start-up file of that run's out folder. CPU seconds add the steps' own figures (cpu_seconds_*) of the logs read. A blocks row is read from the blocks bench's log where that log holds its figure, and from the lane bench's log otherwise, whose block steps print the same figures (its driver step leaves out the seeds and swing points). Every run, the reference runs included, used the fast ngspice build (FARM_NGSPICE=1). The x1 columns come from signoff sim runs of the lane and blocks benches of signoff/codat.toml at each corner, not from a whole sign-off run; the blocks bench at ss timed out at its 60 minutes on the loaded machine and was run again alone (out folder build/base_ss_blocks).
 
 ## Locked rows
 
 | Row | Figure | Corner | Limit | x1 | Margin | Tank x2 | Margin | Change | Both x2 | Margin | Change | At x2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| prbs_typical | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | 0 | 0 | +0 | missing |  |  | FAIL at both x2 |
-| prbs_corners | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | 0 | 0 | +0 | missing |  |  | FAIL at both x2 |
-| prbs_corners | lane.prbs_errors | ss | <= 0 errors | 0 | 0 | 0 | 0 | +0 | 0 | 0 | +0 | pass |
-| prbs_corners | lane.prbs_errors | ff | <= 0 errors | 0 | 0 | 0 | 0 | +0 | 0 | 0 | +0 | pass |
-| prbs_length | lane.prbs_bits | tt | >= 1000 bits | 1056 | 56 | 1056 | 56 | +0 | missing |  |  | FAIL at both x2 |
-| prbs_length | lane.prbs_bits | ss | >= 1000 bits | 1056 | 56 | 1056 | 56 | +0 | 1027 | 27 | -29 | pass |
-| prbs_length | lane.prbs_bits | ff | >= 1000 bits | 1056 | 56 | 1056 | 56 | +0 | 1026 | 26 | -30 | pass |
-| far_eye_height | lane.far_eye_height_mv | ss | >= 60 mV | 175.2 | 115.2 | 173.9 | 113.9 | -1.34 | 172.9 | 112.9 | -2.28 | pass |
-| far_eye_width | lane.far_eye_width_ui | ss | >= 0.55 UI | 0.9297 | 0.3797 | 0.9219 | 0.3719 | -0.00781 | 0.9219 | 0.3719 | -0.00781 | pass |
-| far_eye_width_stretch | lane.far_eye_width_ui | ss | >= 0.6 UI | 0.9297 | 0.3297 | 0.9219 | 0.3219 | -0.00781 | 0.9219 | 0.3219 | -0.00781 | pass (stretch) |
-| energy | lane.energy_pj_per_bit | tt | <= 3.2 pJ/bit | 1.069 | 2.131 | 1.07 | 2.13 | -0.00168 | missing |  |  | FAIL at both x2 |
-| model_agreement | lane.model_height_error_pct | tt | <= 20 % | 1.304 | 18.7 | 2.141 | 17.86 | -0.837 | missing |  |  | FAIL at both x2 |
-| model_agreement | lane.model_height_error_pct | ss | <= 20 % | 1.27 | 18.73 | 0.9756 | 19.02 | +0.294 | 5.139 | 14.86 | -3.87 | pass |
-| model_agreement | lane.model_height_error_pct | ff | <= 20 % | 3.385 | 16.61 | 4.388 | 15.61 | -1 | 4.095 | 15.9 | -0.71 | pass |
-| pad_swing | blocks.pad_swing_vppd | ss | >= 0.3 Vppd | 0.4717 | 0.1717 | 0.472 | 0.172 | +0.00027 | 0.505 | 0.205 | +0.0333 | pass |
-| even_odd | blocks.even_odd_ps | ss | <= 3 ps | 3.982 | -0.9819 | 3.832 | -0.832 | +0.15 | 3.838 | -0.8379 | +0.144 | FAIL at tank x2 and both x2, missed at x1 too |
-| even_odd_mismatch | blocks.even_odd_seeds_ps | ss | <= 3 ps | 1.914 | 1.086 | 1.855 | 1.145 | +0.0588 | 1.855 | 1.145 | +0.0593 | pass |
-| interpolator_step | blocks.interpolator_step_max_ps | ss | <= 8 ps | 4.507 | 3.493 | 4.505 | 3.495 | +0.00263 | 4.449 | 3.551 | +0.0587 | pass |
-| interpolator_range | blocks.interpolator_range_ps | ss | >= 125 ps | 495.5 | 370.5 | 495.4 | 370.4 | -0.101 | 497.3 | 372.3 | +1.85 | pass |
-| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | tt | <= 8 GHz | 7.137 | 0.8629 | 6.941 | 1.059 | +0.196 | 6.94 | 1.06 | +0.197 | pass |
-| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ss | <= 8 GHz | 7.323 | 0.6772 | 7.059 | 0.9407 | +0.263 | 7.058 | 0.9418 | +0.265 | pass |
-| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ff | <= 8 GHz | 6.835 | 1.165 | 6.703 | 1.297 | +0.132 | 6.702 | 1.298 | +0.133 | pass |
-| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | tt | >= 8 GHz | 8.948 | 0.9475 | 8.574 | 0.5737 | -0.374 | 8.572 | 0.5721 | -0.375 | pass |
-| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ss | >= 8 GHz | 8.953 | 0.9529 | 8.487 | 0.4871 | -0.466 | 8.485 | 0.4852 | -0.468 | pass |
-| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ff | >= 8 GHz | 8.886 | 0.8862 | 8.602 | 0.6018 | -0.284 | 8.601 | 0.6006 | -0.286 | pass |
-| statistical_eye_width | blocks.stat_eye_width_ui | ss | >= 0.4 UI | 0.776 | 0.376 | 0.776 | 0.376 | +0 | 0.776 | 0.376 | +0 | pass |
-| crosstalk_cost | blocks.crosstalk_height_loss_pct | ss | <= 15 % | 4.255 | 10.74 | 4.121 | 10.88 | +0.134 | 4.102 | 10.9 | +0.153 | pass (stretch) |
+| prbs_typical | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | not run |  |  | 0 | 0 | +0 | pass at the case run, tank x2 not run |
+| prbs_corners | lane.prbs_errors | tt | <= 0 errors | 0 | 0 | not run |  |  | 0 | 0 | +0 | pass at the case run, tank x2 not run |
+| prbs_corners | lane.prbs_errors | ss | <= 0 errors | 0 | 0 | not run |  |  | 0 | 0 | +0 | pass at the case run, tank x2 not run |
+| prbs_corners | lane.prbs_errors | ff | <= 0 errors | 0 | 0 | not run |  |  | 0 | 0 | +0 | pass at the case run, tank x2 not run |
+| prbs_length | lane.prbs_bits | tt | >= 1000 bits | 1056 | 56 | not run |  |  | 1056 | 56 | +0 | pass at the case run, tank x2 not run |
+| prbs_length | lane.prbs_bits | ss | >= 1000 bits | 1056 | 56 | not run |  |  | 1056 | 56 | +0 | pass at the case run, tank x2 not run |
+| prbs_length | lane.prbs_bits | ff | >= 1000 bits | 1056 | 56 | not run |  |  | 1056 | 56 | +0 | pass at the case run, tank x2 not run |
+| far_eye_height | lane.far_eye_height_mv | ss | >= 60 mV | 157.2 | 97.22 | not run |  |  | 157.1 | 97.14 | -0.075 | pass at the case run, tank x2 not run |
+| far_eye_width | lane.far_eye_width_ui | ss | >= 0.55 UI | 0.9141 | 0.3641 | not run |  |  | 0.9141 | 0.3641 | +0 | pass at the case run, tank x2 not run |
+| far_eye_width_stretch | lane.far_eye_width_ui | ss | >= 0.6 UI | 0.9141 | 0.3141 | not run |  |  | 0.9141 | 0.3141 | +0 | pass at the case run, tank x2 not run (stretch) |
+| energy | lane.energy_pj_per_bit | tt | <= 3.2 pJ/bit | 0.9713 | 2.229 | not run |  |  | 0.9754 | 2.225 | -0.00407 | pass at the case run, tank x2 not run |
+| model_agreement | lane.model_height_error_pct | tt | <= 20 % | 1.905 | 18.1 | not run |  |  | 2.198 | 17.8 | -0.294 | pass at the case run, tank x2 not run |
+| model_agreement | lane.model_height_error_pct | ss | <= 20 % | 1.536 | 18.46 | not run |  |  | 3.111 | 16.89 | -1.57 | pass at the case run, tank x2 not run |
+| model_agreement | lane.model_height_error_pct | ff | <= 20 % | 2.69 | 17.31 | not run |  |  | 1.907 | 18.09 | +0.783 | pass at the case run, tank x2 not run |
+| pad_swing | blocks.pad_swing_vppd | ss | >= 0.3 Vppd | 0.4295 | 0.1295 | not run |  |  | 0.43 | 0.13 | +0.000555 | pass at the case run, tank x2 not run |
+| even_odd | blocks.even_odd_ps | ss | <= 3 ps | 4.94 | -1.94 | not run |  |  | 4.875 | -1.875 | +0.0646 | FAIL at both x2, missed at x1 too |
+| even_odd_mismatch | blocks.even_odd_seeds_ps | ss | <= 3 ps | 1.099 | 1.901 | not run |  |  | 1.039 | 1.961 | +0.0595 | pass at the case run, tank x2 not run |
+| interpolator_step | blocks.interpolator_step_max_ps | ss | <= 8 ps | 7.842 | 0.1576 | not run |  |  | 7.273 | 0.7271 | +0.569 | pass at the case run, tank x2 not run |
+| interpolator_range | blocks.interpolator_range_ps | ss | >= 125 ps | 492.2 | 367.2 | not run |  |  | 492.4 | 367.4 | +0.197 | pass at the case run, tank x2 not run |
+| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | tt | <= 8 GHz | 7.429 | 0.5712 | not run |  |  | 7.209 | 0.7906 | +0.219 | pass at the case run, tank x2 not run |
+| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ss | <= 8 GHz | 7.333 | 0.667 | not run |  |  | 7.68 | 0.3195 | -0.347 | pass at the case run, tank x2 not run |
+| tank_reaches_low (wire_tank 2, 4 at x2) | blocks.tank_fmin_ghz | ff | <= 8 GHz | 7.487 | 0.5128 | not run |  |  | 7.314 | 0.6861 | +0.173 | pass at the case run, tank x2 not run |
+| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | tt | >= 8 GHz | 8.636 | 0.636 | not run |  |  | 8.296 | 0.2964 | -0.34 | pass at the case run, tank x2 not run |
+| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ss | >= 8 GHz | 8.353 | 0.3529 | not run |  |  | 8.881 | 0.8812 | +0.528 | pass at the case run, tank x2 not run |
+| tank_reaches_high (wire_tank 2, 4 at x2) | blocks.tank_fmax_ghz | ff | >= 8 GHz | 8.931 | 0.9306 | not run |  |  | 8.641 | 0.6409 | -0.29 | pass at the case run, tank x2 not run |
+| statistical_eye_width | blocks.stat_eye_width_ui | ss | >= 0.4 UI | 0.7616 | 0.3616 | not run |  |  | 0.7616 | 0.3616 | -3.4e-05 | pass at the case run, tank x2 not run |
+| crosstalk_cost | blocks.crosstalk_height_loss_pct | ss | <= 15 % | 4.819 | 10.18 | not run |  |  | 4.645 | 10.36 | +0.175 | pass at the case run, tank x2 not run (stretch) |
 
 ## Project rows
 
 | Row | Figure | Corner | Limit | x1 | Margin | Tank x2 | Margin | Change | Both x2 | Margin | Change | At x2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| capture_timing | blocks.chain_capture_margin_ps | tt | >= 25 ps | 54.34 | 29.34 | 54.43 | 29.43 | +0.083 | missing |  |  | FAIL at both x2 |
-| capture_timing | blocks.chain_capture_margin_ps | ss | >= 25 ps | 50.33 | 25.33 | 50.5 | 25.5 | +0.164 | 43.22 | 18.22 | -7.12 | pass |
-| capture_timing | blocks.chain_capture_margin_ps | ff | >= 25 ps | 56.23 | 31.23 | 56.25 | 31.25 | +0.0263 | 56.35 | 31.35 | +0.124 | pass |
-| training_lock_a | blocks.training_locked_a | tt | >= 1 flag | 1 | 0 | 1 | 0 | +0 | missing |  |  | FAIL at both x2 |
-| training_lock_a | blocks.training_locked_a | ss | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
-| training_lock_a | blocks.training_locked_a | ff | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
-| training_lock_b | blocks.training_locked_b | tt | >= 1 flag | 1 | 0 | 1 | 0 | +0 | missing |  |  | FAIL at both x2 |
-| training_lock_b | blocks.training_locked_b | ss | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
-| training_lock_b | blocks.training_locked_b | ff | >= 1 flag | 1 | 0 | 1 | 0 | +0 | 1 | 0 | +0 | pass |
-| model_lock_a | blocks.training_lock_error_a_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | missing |  |  | FAIL at both x2 |
-| model_lock_a | blocks.training_lock_error_a_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
-| model_lock_a | blocks.training_lock_error_a_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
-| model_lock_b | blocks.training_lock_error_b_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | missing |  |  | FAIL at both x2 |
-| model_lock_b | blocks.training_lock_error_b_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
-| model_lock_b | blocks.training_lock_error_b_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | -0.5 | 1.5 | +0 | -0.5 | 1.5 | +0 | pass |
-| scan_flip_a | blocks.chain_scan_flip_error_a | tt | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
-| scan_flip_a | blocks.chain_scan_flip_error_a | ss | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
-| scan_flip_a | blocks.chain_scan_flip_error_a | ff | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
-| scan_flip_b | blocks.chain_scan_flip_error_b | tt | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
-| scan_flip_b | blocks.chain_scan_flip_error_b | ss | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
-| scan_flip_b | blocks.chain_scan_flip_error_b | ff | <= 1 codes | not run: the doubled runs make no vote scan | | | | | | | | |
+| tank_band_margin | blocks.tank_band_margin_pct | tt | >= 1.5 % | 7.14 | 5.64 | not run |  |  | 3.705 | 2.205 | -3.43 | pass at the case run, tank x2 not run |
+| tank_band_margin | blocks.tank_band_margin_pct | ss | >= 1.5 % | 4.412 | 2.912 | not run |  |  | 3.994 | 2.494 | -0.418 | pass at the case run, tank x2 not run |
+| tank_band_margin | blocks.tank_band_margin_pct | ff | >= 1.5 % | 6.41 | 4.91 | not run |  |  | 8.011 | 6.511 | +1.6 | pass at the case run, tank x2 not run |
+| tank_start_gain | blocks.tank_start_gain | ss | >= 3  | 3.096 | 0.09602 | not run |  |  | 3.368 | 0.3679 | +0.272 | pass at the case run, tank x2 not run |
+| capture_timing | lane.chain_capture_margin_ps | tt | >= 25 ps | 50.95 | 25.95 | not run |  |  | 50.78 | 25.78 | -0.17 | pass at the case run, tank x2 not run |
+| capture_timing | lane.chain_capture_margin_ps | ss | >= 25 ps | 49.32 | 24.32 | not run |  |  | 45.03 | 20.03 | -4.29 | pass at the case run, tank x2 not run |
+| capture_timing | lane.chain_capture_margin_ps | ff | >= 25 ps | 53.23 | 28.23 | not run |  |  | 46.37 | 21.37 | -6.86 | pass at the case run, tank x2 not run |
+| training_lock_a | lane.training_locked_a | tt | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
+| training_lock_a | lane.training_locked_a | ss | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
+| training_lock_a | lane.training_locked_a | ff | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
+| training_lock_b | lane.training_locked_b | tt | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
+| training_lock_b | lane.training_locked_b | ss | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
+| training_lock_b | lane.training_locked_b | ff | >= 1 flag | 1 | 0 | not run |  |  | 1 | 0 | +0 | pass at the case run, tank x2 not run |
+| model_lock_a | lane.training_lock_error_a_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
+| model_lock_a | lane.training_lock_error_a_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | 0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
+| model_lock_a | lane.training_lock_error_a_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
+| model_lock_b | lane.training_lock_error_b_codes | tt | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
+| model_lock_b | lane.training_lock_error_b_codes | ss | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
+| model_lock_b | lane.training_lock_error_b_codes | ff | >= -2 and <= 2 codes | -0.5 | 1.5 | not run |  |  | -0.5 | 1.5 | +0 | pass at the case run, tank x2 not run |
+| scan_flip_a | lane.chain_scan_flip_error_a | tt | <= 1 codes | 0.5 | 0.5 | not run |  |  | 0.5 | 0.5 | +0 | pass at the case run, tank x2 not run |
+| scan_flip_a | lane.chain_scan_flip_error_a | ss | <= 1 codes | 0.5 | 0.5 | not run |  |  | 0.5 | 0.5 | +0 | pass at the case run, tank x2 not run |
+| scan_flip_a | lane.chain_scan_flip_error_a | ff | <= 1 codes | 0.5 | 0.5 | not run |  |  | 0.5 | 0.5 | +0 | pass at the case run, tank x2 not run |
+| scan_flip_b | lane.chain_scan_flip_error_b | tt | <= 1 codes | 0.5 | 0.5 | not run |  |  | 0.5 | 0.5 | +0 | pass at the case run, tank x2 not run |
+| scan_flip_b | lane.chain_scan_flip_error_b | ss | <= 1 codes | 1 | 0 | not run |  |  | 0.5 | 0.5 | +0.5 | pass at the case run, tank x2 not run |
+| scan_flip_b | lane.chain_scan_flip_error_b | ff | <= 1 codes | 0.5 | 0.5 | not run |  |  | 0.5 | 0.5 | +0 | pass at the case run, tank x2 not run |
+| model_peak_distortion | lane.model_peak_distortion_margin_mv | tt | >= 0 mV | 23.58 | 23.58 | not run |  |  | 22.97 | 22.97 | -0.609 | pass at the case run, tank x2 not run |
+| model_peak_distortion | lane.model_peak_distortion_margin_mv | ss | >= 0 mV | 22.24 | 22.24 | not run |  |  | 22.01 | 22.01 | -0.23 | pass at the case run, tank x2 not run |
+| model_peak_distortion | lane.model_peak_distortion_margin_mv | ff | >= 0 mV | 27.47 | 27.47 | not run |  |  | 30.96 | 30.96 | +3.49 | pass at the case run, tank x2 not run |
+| sampler_offset | lane.sampler_offset_sigma_mv | tt | <= 5 mV | 4.33 | 0.6699 | not run |  |  | 4.266 | 0.7339 | +0.064 | pass at the case run, tank x2 not run |
+| sampler_offset | lane.sampler_offset_sigma_mv | ss | <= 5 mV | 4.759 | 0.2408 | not run |  |  | 4.467 | 0.5335 | +0.293 | pass at the case run, tank x2 not run |
+| sampler_offset | lane.sampler_offset_sigma_mv | ff | <= 5 mV | 4.129 | 0.8708 | not run |  |  | 4.183 | 0.8167 | -0.0541 | pass at the case run, tank x2 not run |
 
 ## Rows missed at x2
 
-- prbs_typical (lane.prbs_errors) at tt: FAIL at both x2.
-- prbs_corners (lane.prbs_errors) at tt: FAIL at both x2.
-- prbs_length (lane.prbs_bits) at tt: FAIL at both x2.
-- energy (lane.energy_pj_per_bit) at tt: FAIL at both x2.
-- model_agreement (lane.model_height_error_pct) at tt: FAIL at both x2.
-- even_odd (blocks.even_odd_ps) at ss: FAIL at tank x2 and both x2, missed at x1 too.
-- capture_timing (blocks.chain_capture_margin_ps) at tt: FAIL at both x2.
-- training_lock_a (blocks.training_locked_a) at tt: FAIL at both x2.
-- training_lock_b (blocks.training_locked_b) at tt: FAIL at both x2.
-- model_lock_a (blocks.training_lock_error_a_codes) at tt: FAIL at both x2.
-- model_lock_b (blocks.training_lock_error_b_codes) at tt: FAIL at both x2.
+- even_odd (blocks.even_odd_ps) at ss: FAIL at both x2, missed at x1 too.
