@@ -240,11 +240,37 @@ def deck_cases(deck=EVEN_ODD_DECK):
     return cases
 
 
+def newton_search(errors, start, steps, lower, upper, iterations=SETTING_STEPS, tolerance=SETTING_TOLERANCE):
+    """Point between lower and upper at which every error lies within tolerance.
+
+    errors takes a list of points and a run tag and returns one error vector a point. The first
+    Jacobian comes from finite differences of size steps, and Broyden updates refresh it after
+    every Newton step. A search whose last error is still outside tolerance raises."""
+    x = np.asarray(start, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    base, *shifted = errors([x] + [x + step for step in np.diag(steps)], "imbalance_start")
+    jacobian = np.column_stack([(error - base) / step for error, step in zip(shifted, steps)])
+    error = base
+    for iteration in range(iterations):
+        if np.all(np.abs(error) < tolerance):
+            return x
+        target = np.clip(x - np.linalg.solve(jacobian, error), lower, upper)
+        move = target - x
+        if not move.any():
+            raise ValueError(f"the search is held at a bound at {x}, errors {error}")
+        new_error = errors([target], f"imbalance_step{iteration}")[0]
+        jacobian += np.outer(new_error - error - jacobian @ move, move) / (move @ move)
+        x, error = target, new_error
+    if not np.all(np.abs(error) < tolerance):
+        raise ValueError(f"errors {error} after {iterations} Newton steps at {x}, outside {tolerance:g}")
+    return x
+
+
 def stated_settings(run_dir, vtune, band, target_hz, vdd):
     """Imbalance capacitance (fF) and vtune that give the stated imbalance at the nominal frequency.
 
-    Newton steps on the plus pattern, with a Jacobian from finite differences that Broyden
-    updates refresh. The minus pattern is its mirror image and takes the same settings."""
+    The search runs on the plus pattern. The minus pattern is its mirror image and takes the
+    same settings."""
     offsets = deck_cases()["stated_plus"]
 
     def errors(points, tag):
@@ -259,21 +285,9 @@ def stated_settings(run_dir, vtune, band, target_hz, vdd):
                                     1 / (period * target_hz) - 1]))
         return result
 
-    x = np.array([IMBALANCE_START_FF, float(vtune)])
-    steps = np.array([IMBALANCE_STEP_FF, VTUNE_STEP_V])
-    base, *shifted = errors([x, x + [steps[0], 0], x + [0, steps[1]]], "imbalance_start")
-    jacobian = np.column_stack([(error - base) / step for error, step in zip(shifted, steps)])
-    error = base
-    for iteration in range(SETTING_STEPS):
-        if np.all(np.abs(error) < SETTING_TOLERANCE):
-            break
-        move = -np.linalg.solve(jacobian, error)
-        target = np.clip(x + move, [1.0, 0.0], [np.inf, vdd])
-        move = target - x
-        new_error = errors([target], f"imbalance_step{iteration}")[0]
-        jacobian += np.outer(new_error - error - jacobian @ move, move) / (move @ move)
-        x, error = target, new_error
-    return x[0] * 1e-15, x[1]
+    cap, tune = newton_search(errors, [IMBALANCE_START_FF, float(vtune)], [IMBALANCE_STEP_FF, VTUNE_STEP_V],
+                              [1.0, 0.0], [np.inf, vdd])
+    return cap * 1e-15, tune
 
 
 def even_odd_figures(run_dir, vtune, band, cap, stated_vtune):

@@ -1,5 +1,6 @@
 """Tank bench: tuning range, node levels and current with the tank's real clock loads."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ WAVE_FILE = "tank_wave.txt"
 SETTLE_S = 3e-9
 TUNING_STEPS = 5
 TARGET_HZ = 8e9
+DRIFT_TEMPERATURES = (0.0, 100.0)   # C, power-up at one end and retuned at the other
 
 # START-UP DECK
 START_LINES = [
@@ -72,12 +74,20 @@ def read_wave(path):
     return wave["time"], wave["v(ckp)"], wave["v(ckn)"]
 
 
-def tank_point(run_dir, vtune, wire_tank=2, deck=DECK, band=0):
-    """One tank run at vtune (volts or a parameter expression), band and tank-net wires."""
+def tank_point(run_dir, vtune, wire_tank=2, deck=DECK, band=0, temp=None):
+    """One tank run at vtune (volts or a parameter expression), band and tank-net wires, at the
+    corner's temperature or at temp (C)."""
     name = f"tank_b{band}_{str(vtune).strip('{}').replace('*', 'x')}_w{wire_tank}"
+    params = {"vtune": vtune, "band": band, "wire_tank": wire_tank}
+    start_params = None
+    if temp is not None:
+        name += f"_t{temp:g}"
+        # The supply start and settling runs take it too, because they set the regulator's level.
+        params["temp"] = temp
+        start_params = {"temp": temp}
     # One folder a run, so that runs may go side by side
     run_dir = Path(run_dir) / name
-    figures, _ = simulate.run_deck(deck, run_dir, params={"vtune": vtune, "band": band, "wire_tank": wire_tank},
+    figures, _ = simulate.run_deck(deck, run_dir, params=params, start_params=start_params,
                                    expect=("vtune_v", "tank_supply_a"), name=name)
     time, positive, negative = read_wave(run_dir / WAVE_FILE)
     (run_dir / WAVE_FILE).rename(run_dir / f"{name}_wave.txt")
@@ -104,29 +114,97 @@ def summarize(points):
     }
 
 
+def band_runs(run_dir, wire_tank=2, deck=DECK, temperatures=(None,)):
+    """{temperature: {band: [run at vtune 0, run at vdd]}} for every band at each of temperatures
+    (None for the corner's own), all of them side by side."""
+    keys = [(temp, band, vtune) for temp in temperatures for band in tuning.BANDS for vtune in (0, "{vdd}")]
+    runs = simulate.side_by_side([lambda temp=temp, band=band, vtune=vtune:
+                                  tank_point(run_dir, vtune, wire_tank, deck, band, temp=temp)
+                                  for temp, band, vtune in keys])
+    points = {temp: {band: [] for band in tuning.BANDS} for temp in temperatures}
+    for (temp, band, _), point in zip(keys, runs):
+        points[temp][band].append(point)
+    return points
+
+
+def frequency_ranges(points):
+    """{band: (frequency at vtune 0, at vdd)} from band_runs' runs at one temperature."""
+    return {band: tuple(point["frequency_hz"] for point in ends) for band, ends in points.items()}
+
+
 def band_points(run_dir, target_hz=TARGET_HZ, wire_tank=2, deck=DECK):
-    """Band by the power-up rule (tuning.widest_band) and the runs at both ends of vtune in that
-    band, every band's ends run side by side."""
-    keys = [(band, vtune) for band in tuning.BANDS for vtune in (0, "{vdd}")]
-    runs = simulate.side_by_side([lambda band=band, vtune=vtune: tank_point(run_dir, vtune, wire_tank, deck, band)
-                                  for band, vtune in keys])
-    points = {band: [] for band in tuning.BANDS}
-    for (band, _), point in zip(keys, runs):
-        points[band].append(point)
+    """Band by the power-up rule (tuning.widest_band), the runs at both ends of vtune in that band
+    and every band's frequency range, at the corner's temperature."""
+    points = band_runs(run_dir, wire_tank, deck)[None]
+    ranges = frequency_ranges(points)
     # The widest band, never a raise, so that the margin row prints its figure when no band reaches.
-    band, _ = tuning.widest_band({band: tuple(point["frequency_hz"] for point in ends) for band, ends in points.items()},
-                                 target_hz)
-    return band, points[band]
+    band, _ = tuning.widest_band(ranges, target_hz)
+    return band, points[band], ranges
 
 
 def run(run_dir, figures=None, deck=DECK):
     """Tank rows at the corner in SIGNOFF_HEADER, tank-net wires doubled, in the band chosen by the rule."""
-    band, points = band_points(run_dir, deck=deck)
+    band, points, ranges = band_points(run_dir, deck=deck)
     rows = summarize(points)
     rows["tank_band"] = band
     rows["tank_band_margin_pct"] = 100 * tuning.band_margin(1e9 * rows["tank_fmin_ghz"], 1e9 * rows["tank_fmax_ghz"],
                                                             TARGET_HZ)
+    # Handed to the band drift step, which reuses them at the corner's temperature
+    rows["tank_band_ranges_hz"] = ranges
     return rows
+
+
+# BAND DRIFT
+# The band is chosen once, at power-up, and vtune alone follows the die's temperature afterwards.
+
+def corner_temperature():
+    """Temperature of the corner header in SIGNOFF_HEADER, in C."""
+    header, _ = simulate.corner_files()
+    found = re.findall(r"^\s*\.temp\s+([-+\d.eE]+)\s*$", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise TankError(f"{header} sets the temperature {len(found)} times, once is expected")
+    return float(found[0])
+
+
+def drift_margins(ranges, target_hz=TARGET_HZ, temperatures=DRIFT_TEMPERATURES):
+    """Band drift figures from ranges, {temperature: {band: (frequency at vtune 0, at vdd)}}.
+
+    At each of the two temperatures the power-up rule (tuning.choose_band, which raises when no
+    band holds target_hz) picks a band. That band's band_margin at the other temperature is the
+    margin of the direction, negative when the target lies outside, and the row takes the smaller."""
+    for temp in temperatures:
+        bands = ranges.get(temp, {})
+        absent = [band for band in tuning.BANDS if len(bands.get(band, ())) != 2]
+        if absent:
+            raise TankError(f"no runs at both ends of vtune in band {', '.join(map(str, absent))} at {temp:g} C")
+
+    def margin(temp, band):
+        return 100 * tuning.band_margin(min(ranges[temp][band]), max(ranges[temp][band]), target_hz)
+
+    rows, drifts = {}, []
+    for start, other in (temperatures, temperatures[::-1]):
+        band = tuning.choose_band(ranges[start], target_hz)
+        drifts.append(margin(other, band))
+        rows[f"tank_band_{start:g}c"] = band
+        rows[f"tank_band_margin_{start:g}c_pct"] = margin(start, band)
+        rows[f"tank_band_drift_{start:g}c_to_{other:g}c_pct"] = drifts[-1]
+    rows["tank_band_drift_margin_pct"] = min(drifts)
+    return rows
+
+
+def drift_run(run_dir, figures, deck=DECK):
+    """Band drift rows over DRIFT_TEMPERATURES, tank-net wires doubled, each run at its own
+    temperature. The tank step's ranges stand for the end at the corner's own temperature."""
+    if "tank_band_ranges_hz" not in (figures or {}):
+        raise KeyError("the band drift needs tank_band_ranges_hz from the tank step of the same bench")
+    ranges = {}
+    own = corner_temperature()
+    if own in DRIFT_TEMPERATURES:
+        ranges[own] = figures["tank_band_ranges_hz"]
+    missing = [temp for temp in DRIFT_TEMPERATURES if temp not in ranges]
+    for temp, points in band_runs(run_dir, deck=deck, temperatures=missing).items():
+        ranges[temp] = frequency_ranges(points)
+    return drift_margins(ranges)
 
 
 def tune(run_dir, target_hz=TARGET_HZ, wire_tank=1, deck=DECK, vdd=None):

@@ -24,7 +24,8 @@ FIRST_VOTE_S = 2.0e-9
 CHANGE_AFTER_S = 150e-12
 READ_AFTER_S = 100e-12
 TAIL_S = 0.5e-9
-FLIP_OFFSETS = tuple(range(0, 4))
+FLIP_OFFSETS = tuple(range(-2, 4))   # two codes below the predicted flip, where the slow corner now puts stream A
+FLIP_RESCANS = 3                # scans from the end the votes point to, when a scan keeps one sign
 SCAN_REACH = 2
 VOTES_PER_CODE = 2
 B_START_OFFSET = 16
@@ -589,17 +590,21 @@ def run(run_dir, figures):
         bases[name] = int(np.floor(flip + 0.5))
 
     # CONSECUTIVE CODES ACROSS THE FLIPS
-    # Where a stream's votes keep one sign, both are scanned once more, that one from the end its
-    # votes point to.
+    # Where a stream's votes keep one sign, both are scanned again, that one from the end its votes
+    # point to, up to FLIP_RESCANS times.
     scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip", bases, located, vtune,
                                                                        band, vdd, reruns)
-    missed = [name for name in ("a", "b") if flips[name] is None]
-    if missed:
+    for rescan in range(1, FLIP_RESCANS + 1):
+        missed = [name for name in ("a", "b") if flips[name] is None]
+        if not missed:
+            break
         for name in missed:
             early = votes[name][1][-1] > votes[name][2][-1]
-            bases[name] += len(FLIP_OFFSETS) - 1 if early else 1 - len(FLIP_OFFSETS)
-        scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(run_dir, "chain_flip_again", bases,
-                                                                           located, vtune, band, vdd, reruns)
+            # Half a scan, so that the edge code, whose vote can change between runs, lies inside the next
+            bases[name] += len(FLIP_OFFSETS) // 2 if early else -(len(FLIP_OFFSETS) // 2)
+        scan_codes, wave, windows, span, shifts, votes, flips = flip_scan(
+            run_dir, "chain_flip_again" if rescan == 1 else f"chain_flip_again{rescan}", bases, located, vtune,
+            band, vdd, reruns)
 
     result = {"chain_band": band, "chain_vtune_v": vtune, "chain_tank_ghz": tank_ghz(wave, FIRST_VOTE_S),
               "chain_centre_code": centres["a"], "chain_centre_code_b": centres["b"],

@@ -50,6 +50,7 @@ def catalogue(bench="blocks"):
     steps = [
         Step("tank", "bench_tank.run"),
         Step("tank_start", "bench_tank.start_run", ("tank",)),
+        Step("tank_drift", "bench_tank.drift_run", ("tank",)),
         Step("chain_tune", "chain.tune"),
         Step("divider", "bench_divider.run"),
         Step("interpolator", "codat_bench.interpolator", ("divider",)),
@@ -62,6 +63,7 @@ def catalogue(bench="blocks"):
         Step("lane", "lane.run", ("chain_tune", "model", "training")),
         Step("scan", "codat_bench.vote_scan", ("chain_tune", "training"), nice=aside),
         Step("datapath", "bench_datapath.run", ("divider", "interpolator"), ("training",), nice=aside),
+        Step("constraint_clock", "lane.constraint_clock_figures", ("divider", "datapath")),
     ]
     return {step.name: step for step in steps}
 
@@ -85,11 +87,12 @@ def bench_steps(bench, corner):
         # The lane's rows need the tuning, the chain, the model's tap and the training; the vote
         # scan and the block decks that no other bench needs run beside the lane deck.
         return ["chain_tune", "divider", "driver", "retimer", "interpolator", "model", "chain",
-                "training", "lane", "scan", "datapath"]
+                "training", "lane", "scan", "datapath", "constraint_clock"]
     if bench == "blocks":
         if corner == SLOW_CORNER:
-            return ["tank", "tank_start", "driver", "retimer", "divider", "swing", "model", "interpolator"]
-        return ["tank"]
+            return ["tank", "tank_start", "tank_drift", "driver", "retimer", "divider", "swing", "model",
+                    "interpolator"]
+        return ["tank", "tank_drift"]
     if bench == "clock":
         return ["divider", "interpolator"]
     if bench == "clock_crossed":

@@ -1,6 +1,7 @@
 """The whole transistor lane at one corner: PRBS7 through pads and channel, compared at the far end."""
 
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -69,6 +70,98 @@ def stream_delay_ps(process, delays):
     if process not in ("tt", "ss", "ff"):
         raise ValueError(f"no stream delay for process {process!r}")
     return delays["fast"] if process == "ff" else delays["slow"]
+
+
+# FLOW CLOCK FIGURES
+# The flow's clock uncertainty carries the converter's duty error and the divider's quadrature
+# error at the kit's slow and fast corners, in ps of the logic clock's period. The lane bench
+# measures both (converter_duty_pct and divider_quadrature_error_ps) and prints how far the flow's
+# figures lie from its own, so that a change to the divider or converter shows in the sign-off.
+CONSTRAINT_FILE = ROOT / "flow" / "constraint.sdc"
+CONSTRAINT_CORNERS = {"ss": "slow", "ff": "fast"}
+CLOCK_EDGE_FIGURES = ("duty_error", "quadrature_error", "jitter")
+CLOCK_PERIOD_LINE = re.compile(r"create_clock\s+-name\s+clock\s+-period\s+(\S+)")
+CLOCK_EDGE_LINE = re.compile(r"(\w+)\s*\{([^{}]*)\}")
+
+
+def constraint_number(text, what):
+    if not re.fullmatch(r"\d+(?:\.\d+)?", text):
+        raise ValueError(f"{what} reads {text!r}, not a number of ps")
+    return float(text)
+
+
+def read_clock_edges(text):
+    """Clock period (ps) and the clock_edges figures (ps) by flow corner, from the text of the flow's SDC file.
+
+    A missing period, block, corner or figure, or a garbled or repeated line, raises."""
+    periods = CLOCK_PERIOD_LINE.findall(text)
+    if len(periods) != 1:
+        raise ValueError(f"{len(periods)} periods of the clock named clock, not one")
+    period = constraint_number(periods[0], "the clock period")
+
+    lines = [line.strip() for line in text.splitlines()]
+    starts = [index for index, line in enumerate(lines) if re.fullmatch(r"set\s+clock_edges\s*\{", line)]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} clock_edges blocks, not one")
+    edges = {}
+    for line in lines[starts[0] + 1:]:
+        if line == "}":
+            break
+        if not line or line.startswith("#"):
+            continue
+        found = CLOCK_EDGE_LINE.fullmatch(line)
+        words = found.group(2).split() if found else []
+        if not found or not words or len(words) % 2:
+            raise ValueError(f"clock_edges line {line!r} is garbled")
+        corner = found.group(1)
+        if corner not in CONSTRAINT_CORNERS.values() or corner in edges:
+            raise ValueError(f"clock_edges gives corner {corner!r}, unknown or twice")
+        names = words[0::2]
+        if len(set(names)) != len(names) or set(names) - set(CLOCK_EDGE_FIGURES):
+            raise ValueError(f"clock_edges corner {corner} gives a figure twice or an unknown one: {names}")
+        edges[corner] = {name: constraint_number(value, f"{corner} {name}") for name, value in zip(names, words[1::2])}
+    else:
+        raise ValueError("the clock_edges block is never closed")
+
+    for corner in CONSTRAINT_CORNERS.values():
+        missing = [name for name in CLOCK_EDGE_FIGURES if name not in edges.get(corner, {})]
+        if missing:
+            raise ValueError(f"clock_edges has no {', '.join(missing)} for the {corner} corner")
+    return period, edges
+
+
+def clock_error_figures(edges, period_ps, converter_duty_pct, quadrature_error_ps):
+    """The flow's duty and quadrature errors at one corner less the bench's own, ps, and the larger magnitude.
+
+    The duty error is the converter's worst duty cycle off 50 %, taken of the clock period."""
+    if not (np.isfinite(converter_duty_pct) and 0 < converter_duty_pct < 100 and np.isfinite(quadrature_error_ps)):
+        raise ValueError(f"converter duty {converter_duty_pct} % and quadrature error {quadrature_error_ps} ps "
+                         "are not the figures of a running clock")
+    duty_error = abs(converter_duty_pct - 50) / 100 * period_ps
+    duty = edges["duty_error"] - duty_error
+    quadrature = edges["quadrature_error"] - abs(quadrature_error_ps)
+    return {
+        "constraint_duty_error_ps": edges["duty_error"],
+        "constraint_quadrature_error_ps": edges["quadrature_error"],
+        "converter_duty_error_ps": duty_error,
+        "constraint_duty_error_difference_ps": duty,
+        "constraint_quadrature_error_difference_ps": quadrature,
+        "constraint_clock_error_ps": max(abs(duty), abs(quadrature)),
+    }
+
+
+def constraint_clock_figures(run_dir, figures, path=CONSTRAINT_FILE):
+    """The flow's clock figures at the corner against the converter duty and divider quadrature of this run."""
+    process = simulate.corner_process()
+    if process == "tt":
+        # The flow times the kit's slow and fast corners only, so the typical corner has nothing to compare.
+        return {}
+    missing = [name for name in ("converter_duty_pct", "divider_quadrature_error_ps") if name not in figures]
+    if missing:
+        raise KeyError(f"the flow's clock figures need {', '.join(missing)} from the steps before")
+    period, edges = read_clock_edges(Path(path).read_text())
+    return clock_error_figures(edges[CONSTRAINT_CORNERS[process]], period, float(figures["converter_duty_pct"]),
+                               float(figures["divider_quadrature_error_ps"]))
 
 
 def compile_logic(run_dir):
@@ -278,6 +371,19 @@ def read_aggressor_source(path):
     return data[:, 0], data[:, 1] - data[:, 2]
 
 
+def height_error_pct(model, transistor):
+    """Magnitude and sign of the model eye height's error against the transistor eye height, %.
+
+    A closed transistor eye leaves nothing to compare with, so it raises."""
+    if not (np.isfinite(model) and np.isfinite(transistor)):
+        raise ValueError(f"eye heights {model} V (model) and {transistor} V (transistors) are not finite")
+    if transistor <= 0:
+        raise ValueError(f"the transistor eye is closed ({1e3 * transistor:.3g} mV), so the model has "
+                         f"nothing to agree with (model eye {1e3 * model:.3g} mV)")
+    bias = 100 * (model - transistor) / abs(transistor)
+    return abs(bias), bias
+
+
 def model_agreement(run_dir, wave, sent, decision, figures):
     """Model eye height of the bits that the lane sent, against the transistor eye on the same fold.
 
@@ -321,6 +427,7 @@ def model_agreement(run_dir, wave, sent, decision, figures):
 
     model = measure.fold_eye(grid, far, times, sent=labels, decision_phase=decision.phase)
     height = measure.fold_eye(grid, transistor, times, sent=labels, decision_phase=decision.phase).height
+    error_pct, bias_pct = height_error_pct(model.height, height)
     unit_interval = 1e-12 * figures["model_unit_interval_ps"]
     bound = peak_distortion_height(pulse, steps, figures["model_bit_start_s"], unit_interval)
     return {
@@ -329,8 +436,8 @@ def model_agreement(run_dir, wave, sent, decision, figures):
         "model_peak_distortion_margin_mv": 1e3 * (model.height - bound),
         "model_eye_width_ui": model.width,
         "model_transistor_height_mv": 1e3 * height,
-        "model_height_error_pct": 100 * abs(model.height - height) / height,
-        "model_height_bias_pct": 100 * (model.height - height) / height,
+        "model_height_error_pct": error_pct,
+        "model_height_bias_pct": bias_pct,
         "model_waveform_rms_error_mv": 1e3 * error,
         "model_launch_offset_ui": offset,
         "model_compared_uis": times.size - 1,

@@ -77,7 +77,10 @@ Cw7 edge 0 {0.15f*wire_local*cscale}
 
 * RUN
 * The run starts from zero without an operating point, because ngspice finds none for a kit
-* flop whose clock is low, and p90 and p270 cannot both start high.
+* flop whose clock is low, and p90 and p270 cannot both start high. The bias starts at its own
+* operating point, because its mirror capacitor goes to vdd and a start from zero leaves vbn low
+* for nanoseconds. The regulator's lines find no nodes here and ngspice ignores them.
+*@ supply_start
 .tran 0.5p 7.5n 0 1p uic
 
 .control

@@ -101,6 +101,8 @@ def wrap(deck_text, header, netlist, params):
     body = lines[1:]
     overrides = dict(wire_local=1, wire_tank=1)
     overrides.update(params)
+    # A bench that sets its own temperature passes temp, which follows the corner's .temp.
+    temp = overrides.pop("temp", None)
 
     # The study factor multiplies the bench's own value, so a row run at doubled tank wires stays doubled.
     for name in WIRE_SCALES:
@@ -112,6 +114,8 @@ def wrap(deck_text, header, netlist, params):
                 body[index] = f".param {name}={overrides.pop(name)}"
                 break
     head = [lines[0], f".include {header}", f".include {netlist}"]
+    if temp is not None:
+        head.append(f".temp {float(temp):g}")
     head += [f".param {name}={value}" for name, value in overrides.items()]
     return "\n".join(head + body) + "\n"
 
@@ -244,7 +248,7 @@ def start_levels(log_text, source="the supply start run"):
 
 def supply_levels(run_dir, params=None):
     """Start levels at the corner of SIGNOFF_HEADER and the start deck's params (supply_offset,
-    tank_load), run once a process, corner and set of params."""
+    tank_load, the load resistance), run once a process, corner and set of params."""
     params = dict(params or {})
     key = (corner_files(), tuple(sorted((name, str(value)) for name, value in params.items())))
     # Runs side by side share the cache, and the start run's folder is fixed, so one fills it.
@@ -258,10 +262,11 @@ def supply_levels(run_dir, params=None):
         return _supply_levels[key]
 
 
-# The op holds the regulator at a 1 mA load, but the running tank draws several times that, and
-# over a bench's run the output would sag by tens of millivolts and move the tank. A deck whose
-# params set the tank's vtune and band therefore starts from the levels that a short run of the
-# tank on its regulator settles to (benches/tank_settle.cir), the average over its last SETTLE_AVERAGE_S.
+# The op holds the regulator at a resistor near the tank's mean current, but the tank's current
+# depends on its band, vtune and corner, and the regulator's 200 pF takes several nanoseconds to
+# follow. A deck whose params set the tank's vtune and band therefore starts from the levels that a
+# short run of the tank on its regulator settles to (benches/tank_settle.cir), the average over its
+# last SETTLE_AVERAGE_S.
 TANK_SETTLE_DECK = "benches/tank_settle.cir"
 SETTLE_LEVELS = re.compile(r"^\*@[ \t]*settle_levels[ \t]*$", re.MULTILINE)
 SETTLE_WRITE = re.compile(r"^\*@[ \t]*settle_write[ \t]*$", re.MULTILINE)
@@ -345,6 +350,11 @@ def run_deck(deck, run_dir, params=None, expect=(), name=None, may_fail=(), repe
     stem = name or deck.stem
     wrapped = run_dir / f"{stem}.cir"
     text = on_sparse(deck.read_text()) if sparse else deck.read_text()
+    # The regulator's start levels must come from the deck's own temperature.
+    if params and "temp" in params:
+        start_params = dict(start_params or {})
+        if str(start_params.setdefault("temp", params["temp"])) != str(params["temp"]):
+            raise SimulationError(f"start levels at {start_params['temp']} C for a deck run at {params['temp']} C")
     text = with_supply_start(text, run_dir, start_params, tank_params=params)
     wrapped.write_text(wrap(text, header, netlist, params or {}))
     log_path = run_dir / f"{stem}.log"

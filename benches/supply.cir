@@ -18,7 +18,8 @@ Vband0 band0 0 {vdd*(band-2*floor(band/2))}
 Vband1 band1 0 {vdd*floor(band/2)}
 Vsupply_in vdd supply_in 0
 Xsupply vtank vbn supply_in 0 tank_supply
-Xtank ckp ckn vtune band0 band1 vtank 0 tank
+Vtank_in vtank tank_top 0
+Xtank ckp ckn vtune band0 band1 tank_top 0 tank
 
 * BIAS
 Xbias vbn vdd 0 bias
@@ -73,15 +74,15 @@ Xedge_b_load 0 vdd edge_b edge_b_bar INVx1_ASAP7_75t_R
 * The varactor's tuning node starts at vtune rather than charging through its feed.
 .ic v(xtank.vt)={vtune}
 *@ supply_start
-.save v(ckp) v(ckn) v(vdd) v(vtank) i(Vsupply_in)
+.save v(ckp) v(ckn) v(vdd) v(vtank) i(Vsupply_in) i(Vtank_in)
 .tran 1p {tstop} 0 1p uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(ckp) v(ckn) v(vdd) v(vtank) vsupply_in#branch
-wrdata supply_wave.txt v(ckp) v(ckn) v(vdd) v(vtank) vsupply_in#branch
+linearize v(ckp) v(ckn) v(vdd) v(vtank) vsupply_in#branch vtank_in#branch
+wrdata supply_wave.txt v(ckp) v(ckn) v(vdd) v(vtank) vsupply_in#branch vtank_in#branch
 .endc
 
 .end

@@ -1,6 +1,6 @@
 start levels of the tank's regulator and the bias reference, operating point at the corner
 
-.param tank_load=1m
+.param tank_load=1k
 .param supply_offset=0
 
 * SUPPLY
@@ -13,13 +13,19 @@ Xbias vbn vdd 0 bias
 Xsupply vtank vbn vdd 0 tank_supply
 
 * TANK AS ITS MEAN CURRENT
-Iload vtank 0 {tank_load}
+* A resistor, because optran's supply ramp leaves a current source at zero in the op that follows,
+* and the study decks still start from optran.
+Rload vtank 0 {tank_load}                       $ 0.57 mA at typical, near the running tank's mean
+
+* Newton from the solver's own start finds the zero-current states of the bias and reference cores,
+* or none, at some corners, and optran's power-up run stops with a time step too small at others.
+* The op therefore starts from the running state's levels at typical.
+.nodeset v(xbias.core)=0.31 v(xbias.gate)={vdd+supply_offset-0.39} v(vbn)=0.42 v(xbias.kick)=0
++ v(xsupply.core)=0.30 v(xsupply.cgate)=0.2 v(vtank)=0.58 v(xsupply.refd)=0.4 v(xsupply.ref)=0.4
++ v(xsupply.fb)=0.41 v(xsupply.gate)={vdd+supply_offset-0.25} v(xsupply.mirror)={vdd+supply_offset-0.35}
++ v(xsupply.tail)=0.17 v(xsupply.kick)=0 v(xsupply.sgate)=0.30
 
 .control
-* The bias and reference cores each have a zero-current state beside the running one, and
-* Newton from the solver's own start finds neither at some corners and supply levels. The op
-* therefore starts from a 3 us power-up transient with the supplies ramped over 0.3 us.
-optran 0 0 0 0.2n 3u 0.3u
 op
 print all
 .endc

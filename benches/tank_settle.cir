@@ -22,8 +22,8 @@ Cload_p ckp 0 {50f*cscale}
 Cload_n ckn 0 {50f*cscale}
 
 * START
-* From the regulator's operating point at a 1 mA load, the running tank pulls the output down
-* with a time constant near 5 ns at the slow corner, so 25 ns leave it within a millivolt.
+* From the regulator's operating point at its resistor load the output moves to the running
+* tank's level within a few nanoseconds, and 25 ns leave it within a millivolt.
 .ic v(ckp)=0.36 v(ckn)=0.30 v(xtank.vt)={vtune}
 *@ settle_levels
 .tran 2p 25n 0 2p uic

@@ -70,8 +70,8 @@ is not built yet and stands on the pending list of the sign-off configuration.
      - The lane bench costs about 31 CPU minutes a corner, so the CI run fits only with corners side by side.
      - major
      - At most 150 bits of settling from initial conditions, 1000 compared bits, one core a bench.
-     - CPU seconds of each step printed by the bench and copied from the CI log into the README. The
-       lane costs about 1.1 CPU seconds a bit, the lane bench about 35 minutes a corner and the whole
+     - CPU seconds of each step printed by the bench and copied from the CI log into the note on the
+       sign-off run time. The lane costs about 1.1 CPU seconds a bit, the lane bench about 35 minutes a corner and the whole
        run 37 minutes. The lane deck saves only the vectors it evaluates, because a slow-corner run
        that kept every node was stopped at 7.8 GB.
    * - S1
@@ -218,7 +218,7 @@ figures.
    * - R19
      - Energy per bit divided by a constant 16 Gb/s.
      - minor
-     - Energy divides by the rate of the fitted clock, and the README says what the figure leaves out.
+     - Energy divides by the rate of the fitted clock, and the datasheet says what the figure leaves out.
      - Lane bench and its evaluation test at 15.9 Gb/s.
    * - R20
      - Thin margins: divider swing 0.303 V at the slow corner, converter and mux benches driven at
@@ -269,8 +269,8 @@ cases below come from that reading and from the project's own runs.
      - tests/test_codat_bench.py. The clock bench run twice at the slow corner from empty folders
        printed the same figures. The CI run of commit b76aedc on a clean clone took 5569 s with
        nothing shared, and that of commit f7d312b 2999 s, once the lane's driver and model ran on
-       its own path; the release run on a second clean clone with nothing copied in is in the README
-       (Sign-off).
+       its own path; the release run on a second clean clone with nothing copied in is in the note on the
+       sign-off run time.
    * - R22
      - The far-end eye labelled each UI by its own sign, so a crossed bit still read as an open eye.
      - major
@@ -356,3 +356,126 @@ cases below come from that reading and from the project's own runs.
      - A duty trim at the driver, not built yet. The row even_odd is out of reach after three attempts
        and is printed unmet with its best figure.
      - Pending (even_odd).
+
+Fourth round
+------------
+
+After the four-band tank and its regulator landed, the new blocks, their benches and the RTL changes
+were read again, a clean-clone CI run was made on the stock ngspice (commit 83b8ab2, SIGNOFF OPEN with
+38 of 39 spec items, faults 4 of 4, crossed configuration SIGNOFF PASS), and short decks ran the
+regulator at both ends of temperature and its output noise. None of the bench rows added below has run
+in a CI run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R34
+     - The regulator ran out of headroom at slow devices, 0 C and 0.665 V (output 47 mV under vdd,
+       70 mV more supply moved it 7 mV). Its sram diode reference was uncompensated, so the output
+       fell 34 mV (ss) and 38 mV (ff) from 0 to 100 C. The supply rows were held at typical alone.
+     - major
+     - A sink on the feedback node copies the core's current, which rises with temperature, and takes
+       the diode's fall out of the output. The level is 0.565 to 0.592 V at every process from 0 to
+       100 C at 0.665 V, with a 1080-fin pass device and the reference and sink filtered at 160 kHz.
+       The supply rows are held at tt, ss and ff, each at 0 C and 100 C at 0.665 V.
+     - Supply bench (benches/bench_supply.py) at tt, ss and ff at 0.665 V at 0 and 100 C, rows
+       tank_supply_pushing, tank_supply_wander and tank_supply_level. Not run in CI yet.
+   * - R35
+     - The band is chosen once at power-up, and the band margin row was held at the corner's own
+       temperature. The regulated level and the tank's pushing move 1.4 to 1.9 % of frequency from
+       0 to 100 C against a margin of 4.2 % at ss, so a die that heats after power-up can leave its
+       band.
+     - major
+     - The band chosen by the power-up rule at one end of temperature must hold 8.0 GHz at the other
+       end with vtune retuned in the same band, with 1.5 % to spare.
+     - Blocks bench row tank_band_drift at tt, ss and ff (band chosen at 0 C and retuned at 100 C,
+       and the reverse); drift tests in tests/test_bench_tank.py. Not run in CI yet.
+   * - R36
+     - The regulator's noise alone, through the tank's pushing, gives 0.68 ps (tt) and 0.36 ps (ss)
+       rms from 4 MHz to 8 GHz, near or over the 0.5 ps rms that the model assumes for the whole
+       tank. No bench carries noise.
+     - major
+     - Not done. The tank's jitter is to be derived from the noise of the tank, its regulator and the
+       bias through the tank's measured sensitivities, and the model run on it.
+     - Not covered yet. The supply bench prints the regulator's output noise at 1, 4 and 10 MHz, but
+       no row holds it. The noise bench is pending.
+   * - R37
+     - The bias core's mirror gate capacitor went to vss, so supply ripple above the core's bandwidth
+       landed on the mirrors' gate-source voltage and moved every tail on vbn. The lane ripple study
+       had not been run on the product's bias and regulator.
+     - major
+     - The capacitor goes to vdd through a plate node of its own, strapped to vdd by 10 ohm, whose
+       start level the start marker sets (note on the bias mirror gate capacitor).
+     - Supply ripple study (make supply-ripple), the lane at typical with 20 mV of 1 Gb/s PRBS ripple,
+       far-end eye on the fitted clock and vbn ripple. Not run with the capacitor to vdd. Its last run
+       (commit 7a98afe, capacitor to vss) gave 0.914 UI, and 23.9 mV on vbn on the tank deck.
+   * - R38
+     - The regulated tank swings less (differential peak 0.620, 0.575 and 0.630 V at tt, ss and ff in
+       the CI run of commit 4df1e00), so even-odd rose to 4.58, 4.94 and 4.28 ps and the far-end eye
+       fell to 208, 157 and 247 mV. The three recorded attempts were made on the tank on vdd.
+     - minor (rows hold but even-odd)
+     - The regulated tank's figure is recorded beside the attempts (note on even-odd on the banded,
+       regulated tank). The duty trim that takes out the tails' part is not built.
+     - Lane bench figures (even_odd_ps and even_odd_tank_diff_peak_v at every corner). The trimmed
+       row is pending with the duty trim.
+   * - R39
+     - The flow's clock uncertainty (duty error 6.95 and 7.45 ps, quadrature error 0.38 and 0.43 ps)
+       came from the run of commit e0361ef, and nothing compared it with today's converter duty and
+       divider quadrature.
+     - major
+     - The lane bench prints the difference between the constraint file's figures and its own
+       measured duty and quadrature errors, held within 0.5 ps.
+     - Lane bench row constraint_clock_figures at ss and ff; constraint file and step tests in
+       tests/test_lane.py. Not run in CI yet.
+   * - R40
+     - The supply bench's frequency and wander need only a few crossings and read no amplitude, so a
+       tank below start-up that rings from its initial kick passed pushing and wander.
+     - major
+     - Every supply run checks the tank's amplitude and a non-decaying envelope, as the tank bench
+       does, and gives no figure otherwise.
+     - Supply bench's running_tank check; tests/test_bench_supply.py,
+       test_a_decaying_tank_gives_no_figure.
+   * - R41
+     - The regulated level under the running tank lay 16 mV (tt) and 28 mV (ss, 100 C) below the
+       loop's own level at the same average current. The loop's own level had been taken from the op
+       after optran's supply ramp, which left the current source of the load at zero, so it was the
+       level at no load.
+     - minor
+     - The op's load is a resistor that draws the running tank's measured mean current, and the
+       bench compares the two levels.
+     - Supply bench row tank_supply_level (within 5 mV, the larger of 0 C and 100 C at 0.665 V, at
+       tt, ss and ff). Not run in CI yet.
+   * - R42
+     - The driver bench's search for the stated imbalance and frequency returned after four Newton
+       steps without checking its last error, so even-odd could be measured off the stated imbalance
+       or off 8 GHz.
+     - major
+     - The search raises when its last error is outside the tolerance.
+     - tests/test_bench_driver.py, test_newton_search_on_the_slow_law_closes_only_with_more_steps.
+   * - R43
+     - The model agreement divided by the signed transistor eye height, so a closed eye gave a
+       negative error that passed the 20 % row, and one test compared a closure with itself.
+     - minor
+     - The error divides by the magnitude and fails on a closed transistor eye.
+     - tests/test_model_agreement.py, test_height_error_fails_on_a_closed_or_garbled_transistor_eye
+       and the crossed-bit closure test; the lane's evaluation tests in tests/test_lane.py.
+   * - R44
+     - The locked even_odd row named its three out-of-reach records by title, while the sign-off
+       reads each record as a file, so the row failed as an error.
+     - minor
+     - The lock was copied again. It names the three attempt notes by path, and the project's own
+       stand-in test of that reading is gone.
+     - CI run of commit 4df1e00: even_odd unmet and recorded as out of reach, spec 38 of 39.
+   * - R45
+     - The datasheet's lane ports lacked band0 and band1, the README's results were from the run of
+       commit f7d312b, two tanks ago, and both documents carried the history of every run.
+     - minor
+     - Both describe the product as it is, from the CI run of commit 4df1e00, and the history is in
+       the design notes.
+     - Read on a clean clone. Not yet read on one.

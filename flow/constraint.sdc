@@ -10,14 +10,15 @@ set launch_flop {
 }
 
 # CLOCK FIGURES
-# Duty error of the cml_to_cmos converter (converter_duty_pct, 48.61 % at ss and 51.49 % at ff) and
-# quadrature error of the divider (divider_quadrature_error_ps), from the sign-off run of commit
-# e0361ef, in ps of the 500 ps period. The benches run without noise, so jitter is the 0.5 ps rms
-# tank jitter that the statistical model assumes, taken as period jitter (two edges) at 1e-12,
+# Duty error of the cml_to_cmos converter (converter_duty_pct, 51.07 % at ss and 51.50 % at ff) and
+# quadrature error of the divider (divider_quadrature_error_ps), from the lane bench runs at ss and ff
+# on the regulator redesigned for every corner (schematic), in ps of the 500 ps period. The lane bench
+# holds them within 0.5 ps of its own figures. The benches run without noise, so jitter is the 0.5 ps
+# rms tank jitter that the statistical model assumes, taken as period jitter (two edges) at 1e-12,
 # 7.03 * sqrt(2) * 0.5 ps.
 set clock_edges {
-  slow {duty_error 6.95 quadrature_error 0.38 jitter 4.97}
-  fast {duty_error 7.45 quadrature_error 0.43 jitter 4.97}
+  slow {duty_error 5.36 quadrature_error 0.42 jitter 4.97}
+  fast {duty_error 7.48 quadrature_error 0.46 jitter 4.97}
 }
 
 if {[info exists ::env(TIMING_CORNER)]} {

@@ -22,9 +22,12 @@ Nkick gate kick vss vss nmos_lvt nfin=1
 
 * DECOUPLING
 Cdec vbn vss {200f*cscale}                      $ holds vbn against kickback from switching tails
-* The mirror gate's capacitor goes to vss. Benches start with uic, where vdd steps from 0 V at
-* the first point, and a capacitor to vdd would lift the gate and stop the core.
-Ccore gate vss {100f*cscale}
+* The mirror gate's capacitor goes to vdd, so that supply ripple above the core's bandwidth moves
+* the gate with the mirrors' sources. Its vdd plate is a node of its own, which the start levels
+* set. With uic a capacitor's first charge counts vdd as 0 V, so a plate on vdd itself would lift
+* the gate by vdd and stop the core. A deck started with uic needs the start levels of the bias.
+Ccore gate plate {100f*cscale}
+Rplate plate vdd {10*rscale}                    $ strap to vdd
 
 * WIRES
 Cw1 vbn vss {0.15f*wire_local*cscale}

@@ -11,11 +11,11 @@ Nmirror_c core cgate vreg vreg pmos_lvt nfin=1
 Nmirror_o refd cgate vreg vreg pmos_lvt nfin=1
 
 * REFERENCE
-* An sram diode near weak inversion holds its gate voltage within a few millivolts over the
-* corners, because the slow corner runs hot and the fast one cold.
+* The sram diode falls about 28 mV from 0 to 100 C. The feedback node's sink below takes that
+* out of the output.
 Nref refd refd vss vss nmos_sram nfin=6         $ 1.1 uA a fin, where the corners spread least
-Rref refd ref {100k*rscale}                     $ filter at 0.8 MHz
-Cref ref vss {2p*cscale}
+Rref refd ref {100k*rscale}                     $ filter at 160 kHz, below the band that the tank's jitter counts
+Cref ref vss {10p*cscale}
 
 * START-UP
 * Until the reference is up the sense inverter turns on both kick devices. One starts the core
@@ -27,17 +27,24 @@ Nkick_pass gate kick vss vss nmos_lvt nfin=1
 
 * ERROR AMPLIFIER
 Ntail tail vbn vss vss nmos_lvt nfin=6          $ 1.5 x Iref
-Nin_fb mirror fb tail vss nmos_slvt nfin=8      $ slvt keeps the tail node near 0.14 V with inputs at 0.4 V
-Nin_ref gate ref tail vss nmos_slvt nfin=8
+Nin_fb mirror fb tail vss nmos_slvt nfin=16     $ slvt keeps the tail node near 0.14 V; 16 fins for gm in weak inversion
+Nin_ref gate ref tail vss nmos_slvt nfin=16
 Nload_d mirror mirror vdd vdd pmos_lvt nfin=8   $ load to vdd, so the pass gate follows vdd
 Nload_o gate mirror vdd vdd pmos_lvt nfin=8
 
 * PASS DEVICE
-Npass vreg gate vdd vdd pmos_lvt nfin=360       $ gate near the load mirror's level at every corner
+Npass vreg gate vdd vdd pmos_lvt nfin=1080      $ under 1 uA a fin, so it stays saturated with 80 mV across it
 
 * FEEDBACK
-Rfb_top vreg fb {32.5k*rscale}                  $ 0.675 x vreg
-Rfb_bot fb vss {67.5k*rscale}
+* The sink copies the core's current, which rises with temperature, so the drop across the upper
+* resistor grows by about as much as the reference falls. The output holds 0.565 to 0.592 V at every
+* process from 0 to 100 C.
+Rfb_top vreg fb {15.5k*rscale}                  $ 1.2 x the reference, plus 15.5k x the sink
+Rfb_bot fb vss {79k*rscale}
+Nsink fb sgate vss vss nmos_lvt nfin=2          $ same fins as the core, 6.5 uA at typical
+* The sink's gain onto the output is near 3, so its gate takes the core's level through a filter.
+Rsink core sgate {200k*rscale}                  $ filter at 160 kHz, as the reference
+Csink sgate vss {5p*cscale}
 
 * DECOUPLING
 Cout vreg vss {200p*cscale}                     $ dominant pole, and carries the ripple above the loop
@@ -50,4 +57,5 @@ Cw4 refd vss {0.15f*wire_local*cscale}
 Cw5 core vss {0.15f*wire_local*cscale}
 Cw6 cgate vss {0.15f*wire_local*cscale}
 Cw7 kick vss {0.15f*wire_local*cscale}
+Cw8 sgate vss {0.15f*wire_local*cscale}
 .ends

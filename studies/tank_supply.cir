@@ -16,7 +16,7 @@ Istep vreg 0 dc 0 pulse(0 {load_step} 5n 20p 20p 15n 40n)
 .control
 * The bias and reference cores each have a zero-current state beside the running one, so every
 * operating point starts from a power-up transient, as the supply start deck's does.
-optran 0 0 0 0.2n 3u 0.3u
+optran 0 0 0 1n 30u 0.3u
 op
 let regulated_v = v(vreg)
 let headroom_mv = 1e3 * (v(vdd) - v(vreg))

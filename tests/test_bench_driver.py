@@ -502,10 +502,13 @@ def stated_law(slope_hz_per_v):
     return respond
 
 
-@pytest.mark.parametrize("slope", [2e9, -2e9])
-def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
-    respond = stated_law(slope)
+def slow_law(cap, vtune):
+    """Imbalance flat around the stated figure (a cubic in the capacitance), so Newton steps close slowly."""
+    imbalance = bench_driver.STATED_IMBALANCE + 0.2 * ((cap - 300e-15) / 300e-15) ** 3
+    return imbalance, 8.0e9 + 2e9 * (vtune - 0.3)
 
+
+def fake_stated_runs(monkeypatch, respond):
     def run_cases(run_dir, cases, vtune, band, name, params=None):
         assert band == 1
         waves = {}
@@ -516,11 +519,58 @@ def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
         return waves
 
     monkeypatch.setattr(bench_driver, "run_cases", run_cases)
+
+
+@pytest.mark.parametrize("slope", [2e9, -2e9])
+def test_stated_settings_meet_the_imbalance_and_frequency(monkeypatch, slope):
+    respond = stated_law(slope)
+    fake_stated_runs(monkeypatch, respond)
     cap, vtune = bench_driver.stated_settings("unused", "0.300000", 1, 8.0e9, 0.7)
     imbalance, frequency = respond(cap, vtune)
     assert imbalance == pytest.approx(bench_driver.STATED_IMBALANCE, abs=1.5e-3)
     assert frequency == pytest.approx(8.0e9, rel=1.5e-3)
     assert 0.0 <= vtune <= 0.7
+
+
+def test_stated_settings_raise_when_the_search_has_not_closed(monkeypatch):
+    fake_stated_runs(monkeypatch, slow_law)
+    with pytest.raises(ValueError, match="Newton steps"):
+        bench_driver.stated_settings("unused", "0.300000", 1, 8.0e9, 0.7)
+
+
+def cubic_errors(points, tag):
+    return [np.array([slow_law(cap * 1e-15, vtune)[0] - bench_driver.STATED_IMBALANCE, 2 * (vtune - 0.3)])
+            for cap, vtune in points]
+
+
+def test_newton_search_on_the_slow_law_closes_only_with_more_steps():
+    with pytest.raises(ValueError, match="after 4 Newton steps"):
+        bench_driver.newton_search(cubic_errors, [40.0, 0.3], [20.0, 0.05], [1.0, 0.0], [np.inf, 0.7])
+    cap, vtune = bench_driver.newton_search(cubic_errors, [40.0, 0.3], [20.0, 0.05], [1.0, 0.0], [np.inf, 0.7],
+                                            iterations=30)
+    assert abs(cubic_errors([(cap, vtune)], "")[0][0]) < bench_driver.SETTING_TOLERANCE
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_newton_search_of_a_linear_law_lands_on_its_root(sign):
+    calls = []
+
+    def errors(points, tag):
+        calls.append(tag)
+        return [np.array([sign * 1e-3 * (cap - 83.0), -0.4 * (vtune - 0.25) + 1e-4 * (cap - 83.0)])
+                for cap, vtune in points]
+
+    cap, vtune = bench_driver.newton_search(errors, [40.0, 0.3], [20.0, 0.05], [1.0, 0.0], [np.inf, 0.7])
+    assert cap == pytest.approx(83.0, abs=1e-6) and vtune == pytest.approx(0.25, abs=1e-8)
+    assert calls == ["imbalance_start", "imbalance_step0"]
+
+
+def test_newton_search_raises_when_held_at_a_bound():
+    def errors(points, tag):
+        return [np.array([1e-3 * (cap - 83.0), vtune - 0.9]) for cap, vtune in points]
+
+    with pytest.raises(ValueError, match="bound"):
+        bench_driver.newton_search(errors, [40.0, 0.7], [20.0, -0.05], [1.0, 0.0], [np.inf, 0.7])
 
 
 def test_pulse_responses_run_at_the_retimer_levels(monkeypatch, tmp_path):

@@ -126,7 +126,7 @@ def test_band_follows_the_power_up_rule(tmp_path, monkeypatch):
             2: lambda vtune: 6.6e9 + 1.2e9 * vtune, 3: lambda vtune: 6.0e9 + 1.0e9 * vtune}
     runs = []
 
-    def frequency(run_dir, vtune, band, offset=0.0):
+    def frequency(run_dir, vtune, band, offset=0.0, temp=None):
         runs.append(band)
         return laws[band](vtune)
 
@@ -140,7 +140,7 @@ def test_band_follows_the_power_up_rule(tmp_path, monkeypatch):
 
 
 def test_target_outside_the_chosen_band_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench_supply, "quiet_frequency", lambda run_dir, vtune, band, offset=0.0: 9e9 + 1e9 * vtune)
+    monkeypatch.setattr(bench_supply, "quiet_frequency", lambda run_dir, vtune, band, offset=0.0, temp=None: 9e9 + 1e9 * vtune)
     with pytest.raises(tuning.TuningError, match="band 1"):
         bench_supply.choose_band(tmp_path, 0.7)
 
@@ -153,7 +153,7 @@ def test_decks_carry_the_probed_nets_and_start_as_stated():
     assert ".include supply_ripple.inc" in lines and "*@ supply_start" in lines
     assert "Vdd vdd_source 0 {vdd+supply_offset}" in lines
     assert "Xsupply vtank vbn supply_in 0 tank_supply" in lines
-    assert "Xtank ckp ckn vtune band0 band1 vtank 0 tank" in lines
+    assert "Vtank_in vtank tank_top 0" in lines and "Xtank ckp ckn vtune band0 band1 tank_top 0 tank" in lines
     assert f"wrdata {bench_supply.WAVE_FILE} " + " ".join(bench_supply.WAVE_NAMES[1:]) in lines
 
     ramp = (bench_supply.ROOT / bench_supply.RAMP_DECK).read_text()
@@ -168,3 +168,86 @@ def test_ramp_start_with_a_missing_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_supply.simulate, "run_deck", run_deck)
     with pytest.raises(bench_supply.simulate.SimulationError, match="supply_ramp_rise_us"):
         bench_supply.ramp_start(tmp_path)
+
+
+# RUNNING TANK
+
+def test_a_decaying_tank_gives_no_figure():
+    time = np.arange(0.0, 6e-9, 0.25e-12)
+    envelope = 0.3 * np.exp(-time / 2e-9)
+    wave = {"time": time, "v(ckp)": 0.3 + envelope * np.sin(2 * np.pi * 8e9 * time),
+            "v(ckn)": 0.3 - envelope * np.sin(2 * np.pi * 8e9 * time)}
+    with pytest.raises(ValueError, match="not oscillating"):
+        bench_supply.running_tank(wave)
+
+    steady, _, _ = synthetic_tank(0.0, stop=6e-9)
+    _, positive, negative = synthetic_tank(0.0, stop=6e-9)
+    assert bench_supply.running_tank({"time": steady, "v(ckp)": positive, "v(ckn)": negative}) == \
+        pytest.approx(0.6, abs=0.002)
+    flat = np.full(steady.size, 0.3)
+    with pytest.raises(ValueError):
+        bench_supply.running_tank({"time": steady, "v(ckp)": flat, "v(ckn)": flat})
+
+
+# NOISE SPECTRUM
+
+def test_spectrum_at_a_known_slope():
+    frequencies = np.logspace(5, 8, 61)
+    density = 1e-7 * (1e6 / frequencies) ** 0.5
+    assert bench_supply.spectrum_at(frequencies, density, 1e6) == pytest.approx(1e-7, rel=1e-9)
+    assert bench_supply.spectrum_at(frequencies, density, 4e6) == pytest.approx(0.5e-7, rel=1e-6)
+    assert bench_supply.spectrum_at(frequencies, density, 1.1e7) == pytest.approx(1e-7 / np.sqrt(11), rel=1e-6)
+
+
+def test_spectrum_outside_or_garbled_fails():
+    frequencies = np.logspace(5, 8, 61)
+    density = np.full(61, 1e-8)
+    with pytest.raises(ValueError):
+        bench_supply.spectrum_at(frequencies, density, 2e8)
+    with pytest.raises(ValueError):
+        bench_supply.spectrum_at(frequencies[::-1], density, 1e6)
+    density[3] = float("nan")
+    with pytest.raises(ValueError):
+        bench_supply.spectrum_at(frequencies, density, 1e6)
+    with pytest.raises(ValueError):
+        bench_supply.spectrum_at(frequencies, density[:-1], 1e6)
+
+
+# WORSE END OF TEMPERATURE
+
+def end(pushing, wander, headroom, error):
+    return {"tank_pushing_ghz_per_v": pushing, "ripple_tank_timing_error_ps": wander,
+            "ripple_regulator_headroom_mv": headroom, "level_error_mv": error}
+
+
+def test_worse_end_in_both_orders():
+    cold, hot = end(0.10, 3.0, 80.0, -1.5), end(0.25, 2.0, 95.0, 0.5)
+    expected = {"tank_pushing_ghz_per_v": 0.25, "ripple_tank_timing_error_ps": 3.0,
+                "regulator_headroom_mv": 80.0, "level_error_mv": 1.5}
+    assert bench_supply.worst_end({0: cold, 100: hot}) == pytest.approx(expected)
+    assert bench_supply.worst_end({0: hot, 100: cold}) == pytest.approx(expected)
+
+
+def test_worse_end_needs_both_ends():
+    with pytest.raises(ValueError):
+        bench_supply.worst_end({0: end(0.1, 3.0, 80.0, 0.0)})
+    with pytest.raises(KeyError):
+        bench_supply.worst_end({0: end(0.1, 3.0, 80.0, 0.0), 100: {"tank_pushing_ghz_per_v": 0.2}})
+
+
+def test_read_spectrum_of_a_written_file(tmp_path):
+    path = tmp_path / "supply_noise.txt"
+    rows = [f" {1e5 * 10 ** (index / 20):.10e}  {2e-8 / (index + 1):.10e} " for index in range(61)]
+    path.write_text(" frequency         onoise_spectrum  \n" + "\n".join(rows) + "\n")
+    frequencies, density = bench_supply.read_spectrum(path)
+    assert frequencies[0] == pytest.approx(1e5) and frequencies[-1] == pytest.approx(1e8)
+    assert density[0] == pytest.approx(2e-8) and density[1] == pytest.approx(1e-8)
+
+    path.write_text(" time onoise_spectrum\n" + "\n".join(rows) + "\n")
+    with pytest.raises(ValueError):
+        bench_supply.read_spectrum(path)
+    path.write_text(" frequency onoise_spectrum\n" + "\n".join(rows[:3]) + "\n")
+    with pytest.raises(ValueError):
+        bench_supply.read_spectrum(path)
+    with pytest.raises(ValueError):
+        bench_supply.read_spectrum(tmp_path / "missing.txt")

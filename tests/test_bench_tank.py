@@ -111,7 +111,7 @@ def fake_tank(monkeypatch, law, step=0.92):
     """law(vtune) is band 0's frequency, and each band above runs step times the one below."""
     runs = []
 
-    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None):
+    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None, temp=None):
         runs.append((band, float(vtune), wire_tank))
         return {"frequency_hz": law(float(vtune)) * step ** band, "vtune_v": float(vtune)}
 
@@ -159,7 +159,7 @@ def band_points(monkeypatch, ranges):
     """Fake tank runs whose band b spans ranges[b] (Hz) from vtune 0 to vdd."""
     runs = []
 
-    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None):
+    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None, temp=None):
         runs.append((band, vtune, wire_tank))
         frequency = ranges[band][0 if vtune == 0 else 1]
         return point(frequency, 0.66 + 0.01 * band, -0.03, 0.7, 1.0)
@@ -180,6 +180,7 @@ def test_rows_of_the_band_that_holds_the_target_farthest_from_its_ends(monkeypat
     assert rows["tank_node_max_v"] == pytest.approx(0.67)
     assert sorted(band for band, _, _ in runs) == [0, 0, 1, 1, 2, 2, 3, 3]
     assert {wires for _, _, wires in runs} == {2}
+    assert rows["tank_band_ranges_hz"] == FOUR_BANDS
 
 
 def test_rows_in_reversed_band_order(monkeypatch):
@@ -204,6 +205,126 @@ def test_wave_file_is_read_by_name(tmp_path):
     np.savetxt(path, np.column_stack([t, negative, positive]), header="time v(ckn) v(ckm)", comments="")
     with pytest.raises(ValueError):
         bench_tank.read_wave(path)
+
+
+# BAND DRIFT
+
+COLD = {0: (8.4e9, 10.0e9), 1: (7.8e9, 9.2e9), 2: (7.3e9, 8.5e9), 3: (6.8e9, 7.9e9)}
+HOT = {0: (8.1e9, 9.7e9), 1: (7.52e9, 8.9e9), 2: (7.0e9, 8.16e9), 3: (6.6e9, 7.6e9)}
+
+
+def test_drift_margins_of_known_ranges():
+    rows = bench_tank.drift_margins({0.0: COLD, 100.0: HOT})
+    assert (rows["tank_band_0c"], rows["tank_band_100c"]) == (2, 1)
+    assert rows["tank_band_margin_0c_pct"] == pytest.approx(6.25)
+    assert rows["tank_band_margin_100c_pct"] == pytest.approx(6.0)
+    assert rows["tank_band_drift_0c_to_100c_pct"] == pytest.approx(2.0)
+    assert rows["tank_band_drift_100c_to_0c_pct"] == pytest.approx(2.5)
+    assert rows["tank_band_drift_margin_pct"] == pytest.approx(2.0)
+
+
+def test_drift_takes_the_worse_direction_in_either_order():
+    rows = bench_tank.drift_margins({0.0: HOT, 100.0: COLD})
+    assert (rows["tank_band_0c"], rows["tank_band_100c"]) == (1, 2)
+    assert rows["tank_band_drift_0c_to_100c_pct"] == pytest.approx(2.5)
+    assert rows["tank_band_drift_100c_to_0c_pct"] == pytest.approx(2.0)
+    assert rows["tank_band_drift_margin_pct"] == pytest.approx(2.0)
+
+
+def test_drift_margin_is_negative_when_the_band_leaves_the_target():
+    hot = {**HOT, 2: (8.1e9, 9.3e9)}
+    rows = bench_tank.drift_margins({0.0: COLD, 100.0: hot})
+    assert rows["tank_band_drift_0c_to_100c_pct"] == pytest.approx(-1.25)
+    assert rows["tank_band_drift_margin_pct"] == pytest.approx(-1.25)
+
+
+def test_drift_raises_when_no_band_holds_the_target_at_power_up():
+    cold = {0: (8.2e9, 9.9e9), 1: (8.1e9, 9.2e9), 2: (7.0e9, 7.9e9), 3: (6.5e9, 7.4e9)}
+    with pytest.raises(bench_tank.tuning.TuningError):
+        bench_tank.drift_margins({0.0: cold, 100.0: HOT})
+
+
+@pytest.mark.parametrize("ranges", [
+    {0.0: COLD},
+    {0.0: COLD, 100.0: {band: HOT[band] for band in (0, 1, 3)}},
+    {0.0: {**COLD, 2: (7.3e9,)}, 100.0: HOT},
+])
+def test_drift_with_a_missing_run_raises(ranges):
+    with pytest.raises(bench_tank.TankError):
+        bench_tank.drift_margins(ranges)
+
+
+@pytest.mark.parametrize("change", [(0.0, 2, (float("nan"), 8.5e9)), (100.0, 1, (7.52e9, -8.9e9)),
+                                    (100.0, 2, (8.16e9, 8.16e9))])
+def test_drift_with_a_garbled_run_raises(change):
+    ranges = {0.0: dict(COLD), 100.0: dict(HOT)}
+    temp, band, ends = change
+    ranges[temp][band] = ends
+    with pytest.raises(ValueError):
+        bench_tank.drift_margins(ranges)
+
+
+def drift_tank(monkeypatch, corner_temperature):
+    """Fake tank runs at the ranges of COLD at 0 C and HOT at 100 C, at a corner of corner_temperature."""
+    runs = []
+
+    def tank_point(run_dir, vtune, wire_tank=2, deck=bench_tank.DECK, band=None, temp=None):
+        runs.append((band, vtune, wire_tank, temp))
+        ranges = {0.0: COLD, 100.0: HOT}[temp]
+        return point(ranges[band][0 if vtune == 0 else 1], 0.66, -0.03, 0.7, 1.0)
+
+    monkeypatch.setattr(bench_tank, "tank_point", tank_point)
+    monkeypatch.setattr(bench_tank, "corner_temperature", lambda: corner_temperature)
+    return runs
+
+
+@pytest.mark.parametrize("own, ranges, run_at", [(100.0, HOT, [0.0]), (0.0, COLD, [100.0]),
+                                                 (25.0, {0: (1e9, 2e9)}, [0.0, 100.0])])
+def test_drift_run_reuses_the_tank_steps_ranges_at_the_corners_temperature(monkeypatch, tmp_path, own, ranges,
+                                                                          run_at):
+    runs = drift_tank(monkeypatch, own)
+    rows = bench_tank.drift_run(tmp_path, {"tank_band_ranges_hz": ranges})
+    assert rows["tank_band_drift_margin_pct"] == pytest.approx(2.0)
+    assert sorted(runs, key=str) == sorted(((band, vtune, 2, temp) for temp in run_at for band in range(4)
+                                            for vtune in (0, "{vdd}")), key=str)
+
+
+def test_drift_run_without_the_tank_steps_ranges_runs_nothing(monkeypatch, tmp_path):
+    runs = drift_tank(monkeypatch, 100.0)
+    for figures in (None, {}, {"tank_band": 1}):
+        with pytest.raises(KeyError):
+            bench_tank.drift_run(tmp_path, figures)
+    assert runs == []
+
+
+def test_tank_point_runs_the_deck_and_its_supply_start_at_its_own_temperature(monkeypatch, tmp_path):
+    calls = []
+
+    def run_deck(deck, run_dir, params=None, expect=(), name=None, start_params=None):
+        calls.append((name, dict(params), start_params))
+        t, positive, negative = tank_nodes()
+        Path(run_dir).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(run_dir) / bench_tank.WAVE_FILE, np.column_stack([t, positive, negative]),
+                   header="time v(ckp) v(ckn)", comments="")
+        return {"vtune_v": 0.2, "tank_supply_a": -0.8e-3}, ""
+
+    monkeypatch.setattr(bench_tank.simulate, "run_deck", run_deck)
+    cold = bench_tank.tank_point(tmp_path, 0.2, 2, band=1, temp=0.0)
+    bench_tank.tank_point(tmp_path, 0.2, 2, band=1)
+    assert cold["frequency_hz"] == pytest.approx(FREQUENCY, rel=1e-3)
+    assert calls[0] == ("tank_b1_0.2_w2_t0", {"vtune": 0.2, "band": 1, "wire_tank": 2, "temp": 0.0}, {"temp": 0.0})
+    assert calls[1] == ("tank_b1_0.2_w2", {"vtune": 0.2, "band": 1, "wire_tank": 2}, None)
+
+
+def test_corner_temperature_is_read_from_the_header(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    monkeypatch.setattr(bench_tank.simulate, "corner_files", lambda: (str(header), "cells.spice"))
+    header.write_text("* ss\n.temp 100\n.param vdd=0.665\n")
+    assert bench_tank.corner_temperature() == 100.0
+    for text in ("* ss\n.param vdd=0.665\n", "* ss\n.temp 100\n.temp 0\n"):
+        header.write_text(text)
+        with pytest.raises(bench_tank.TankError):
+            bench_tank.corner_temperature()
 
 
 # START-UP GAIN

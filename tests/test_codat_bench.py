@@ -112,14 +112,16 @@ def test_closure_puts_the_needs_first():
 
 
 def test_each_bench_runs_only_the_steps_behind_its_rows():
-    assert codat_bench.bench_steps("blocks", "tt") == ["tank"]
-    assert codat_bench.bench_steps("blocks", "ff") == ["tank"]
+    assert codat_bench.bench_steps("blocks", "tt") == ["tank", "tank_drift"]
+    assert codat_bench.bench_steps("blocks", "ff") == ["tank", "tank_drift"]
     slow = codat_bench.bench_steps("blocks", "ss")
-    assert {"tank", "driver", "swing", "model", "interpolator"} <= set(slow)
+    assert {"tank", "tank_drift", "driver", "swing", "model", "interpolator"} <= set(slow)
     assert "chain" not in slow and "lane" not in slow
     lane = codat_bench.bench_steps("lane", "ss")
     assert {"chain", "training", "lane", "scan", "model"} <= set(lane)
     assert "tank" not in lane and "swing" not in lane
+    assert lane[-1] == "constraint_clock"
+    assert codat_bench.catalogue("lane")["constraint_clock"].needs == ("divider", "datapath")
     assert "tank" not in codat_bench.bench_steps("clock", "ss")
     assert "tank_start" in slow and "tank_start" not in lane
     for corner in ("ss_fast_passives", "ff_slow_passives"):
@@ -133,7 +135,7 @@ def test_every_bench_has_the_steps_that_its_steps_read():
         steps = codat_bench.catalogue(bench)
         for corner in ("tt", "ss", "ff", "ss_fast_passives", "ff_slow_passives"):
             names = codat_bench.bench_steps(bench, corner)
-            assert codat_bench.closure(names, steps) == codat_bench.closure(names, steps)
+            assert codat_bench.closure(names, steps) == names, (bench, corner)
             for name in names:
                 assert set(steps[name].needs) <= set(names), (bench, corner, name)
 

@@ -316,8 +316,8 @@ def constraint_uncertainties(tmp_path, corner):
 
 
 @pytest.mark.parametrize("corner, expected", [
-    ("slow", [4.97, 4.97 + 6.95, 4.97 + 6.95 + 0.38]),
-    ("fast", [4.97, 4.97 + 7.45, 4.97 + 7.45 + 0.43]),
+    ("slow", [4.97, 4.97 + 5.36, 4.97 + 5.36 + 0.42]),
+    ("fast", [4.97, 4.97 + 7.48, 4.97 + 7.48 + 0.46]),
 ])
 def test_constraints_carry_the_clock_uncertainty(tmp_path, corner, expected):
     assert constraint_uncertainties(tmp_path, corner) == pytest.approx(expected, abs=0.006)

@@ -360,6 +360,110 @@ def test_missing_stream_delays_fail(tmp_path):
         lane.read_stream_delays(tmp_path / "stream_delay.txt")
 
 
+# FLOW CLOCK FIGURES
+
+CONSTRAINT_TEXT = """# LAUNCH FLOP FIGURES
+set launch_flop {
+  slow {setup 16.2 hold 18.3 clock_to_q_min 94.5 clock_to_q_max 95.8}
+  fast {setup  9.9 hold 12.3 clock_to_q_min 45.8 clock_to_q_max 46.7}
+}
+
+# CLOCK FIGURES
+set clock_edges {
+  slow {duty_error 6.95 quadrature_error 0.38 jitter 4.97}
+  fast {duty_error 7.45 quadrature_error 0.43 jitter 5.10}
+}
+
+create_clock -name clock -period 500 [get_ports clock]
+create_clock -name clock_270 -period 400 -waveform {250 500}
+"""
+
+
+def test_clock_edges_of_a_known_constraint_file():
+    period, edges = lane.read_clock_edges(CONSTRAINT_TEXT)
+    assert period == 500.0
+    assert edges == {"slow": {"duty_error": 6.95, "quadrature_error": 0.38, "jitter": 4.97},
+                     "fast": {"duty_error": 7.45, "quadrature_error": 0.43, "jitter": 5.10}}
+
+
+def test_clock_edges_of_the_flow_constraint_file():
+    period, edges = lane.read_clock_edges(lane.CONSTRAINT_FILE.read_text())
+    assert period == 500.0 and set(edges) == {"slow", "fast"}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  fast {duty_error 7.45 quadrature_error 0.43 jitter 5.10}\n", ""),
+    ("quadrature_error 0.38 ", ""),
+    ("0.38", "0.3.8"),
+    ("0.38", "0.38ps"),
+    ("0.38", "-0.38"),
+    ("jitter 4.97}", "jitter}"),
+    ("  slow {duty_error", "  slow duty_error"),
+    ("  fast {duty", "  slow {duty"),
+    ("quadrature_error 0.43", "quadrature_error 0.43 duty_error 7.45"),
+    ("quadrature_error 0.43", "skew_error 0.43"),
+    ("set clock_edges {", "set clock_figures {"),
+    ("  fast {duty_error 7.45 quadrature_error 0.43 jitter 5.10}\n}\n", "  fast {duty_error 7.45 quadrature_error 0.43 jitter 5.10}\n"),
+    ("-name clock -period 500", "-name clock -period five"),
+    ("create_clock -name clock -period 500 [get_ports clock]", ""),
+])
+def test_clock_edges_with_a_missing_or_garbled_figure_fail(old, new):
+    assert old in CONSTRAINT_TEXT
+    with pytest.raises(ValueError):
+        lane.read_clock_edges(CONSTRAINT_TEXT.replace(old, new))
+
+
+SLOW_EDGES = {"duty_error": 6.95, "quadrature_error": 0.38, "jitter": 4.97}
+
+
+@pytest.mark.parametrize("duty, quadrature, duty_difference, quadrature_difference, worst", [
+    (48.61, 0.38, 0.0, 0.0, 0.0),
+    (51.5, -0.2, -0.55, 0.18, 0.55),
+    (49.0, 0.5, 1.95, -0.12, 1.95),
+    (50.2, -0.9, 5.95, -0.52, 5.95),
+    (51.3, 1.9, 0.45, -1.52, 1.52),
+])
+def test_clock_error_figures_of_known_values(duty, quadrature, duty_difference, quadrature_difference, worst):
+    found = lane.clock_error_figures(SLOW_EDGES, 500.0, duty, quadrature)
+    assert found["constraint_duty_error_ps"] == 6.95 and found["constraint_quadrature_error_ps"] == 0.38
+    assert found["converter_duty_error_ps"] == pytest.approx(abs(duty - 50) * 5, abs=1e-9)
+    assert found["constraint_duty_error_difference_ps"] == pytest.approx(duty_difference, abs=1e-9)
+    assert found["constraint_quadrature_error_difference_ps"] == pytest.approx(quadrature_difference, abs=1e-9)
+    assert found["constraint_clock_error_ps"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("duty, quadrature", [(0.0, 0.4), (100.0, 0.4), (float("nan"), 0.4), (50.5, float("nan"))])
+def test_clock_error_figures_refuse_a_stopped_or_garbled_clock(duty, quadrature):
+    with pytest.raises(ValueError):
+        lane.clock_error_figures(SLOW_EDGES, 500.0, duty, quadrature)
+
+
+@pytest.mark.parametrize("process, duty_difference", [("ss", 6.95 - 7.5), ("ff", 7.45 - 7.5)])
+def test_constraint_clock_step_compares_the_corner_of_the_run(tmp_path, monkeypatch, process, duty_difference):
+    path = tmp_path / "constraint.sdc"
+    path.write_text(CONSTRAINT_TEXT)
+    monkeypatch.setattr(lane.simulate, "corner_process", lambda: process)
+    found = lane.constraint_clock_figures(tmp_path, {"converter_duty_pct": 51.5, "divider_quadrature_error_ps": 0.4},
+                                          path)
+    assert found["constraint_duty_error_difference_ps"] == pytest.approx(duty_difference, abs=1e-9)
+
+
+def test_constraint_clock_step_prints_nothing_at_the_typical_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.simulate, "corner_process", lambda: "tt")
+    assert lane.constraint_clock_figures(tmp_path, {}, tmp_path / "missing.sdc") == {}
+
+
+@pytest.mark.parametrize("missing", ["converter_duty_pct", "divider_quadrature_error_ps"])
+def test_constraint_clock_step_without_an_input_fails(tmp_path, monkeypatch, missing):
+    path = tmp_path / "constraint.sdc"
+    path.write_text(CONSTRAINT_TEXT)
+    monkeypatch.setattr(lane.simulate, "corner_process", lambda: "ss")
+    figures = {"converter_duty_pct": 51.5, "divider_quadrature_error_ps": 0.4}
+    del figures[missing]
+    with pytest.raises(KeyError, match=missing):
+        lane.constraint_clock_figures(tmp_path, figures, path)
+
+
 # INPUTS
 
 def lane_inputs(tmp_path):

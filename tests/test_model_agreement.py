@@ -134,9 +134,23 @@ def test_crossed_bit_closes_the_transistor_eye_of_the_agreement(tmp_path, peak_d
     levels = 2.0 * bits - 1.0
     lone_zero = [k for k in range(200, bits.size - 1) if bits[k - 1] == bits[k + 1] == 1 and bits[k] == 0][0]
     levels[lone_zero] = 0.05
-    result = agreement(tmp_path, 1.0, levels=levels)
-    assert result["model_transistor_height_mv"] == pytest.approx(-5.0, abs=0.3)
-    assert result["model_eye_height_mv"] == pytest.approx(200.0, rel=0.02)
+    with pytest.raises(ValueError, match=r"transistor eye is closed \(-5"):
+        agreement(tmp_path, 1.0, levels=levels)
+
+
+@pytest.mark.parametrize("model, transistor, error, bias", [
+    (0.12, 0.10, 20.0, 20.0), (0.08, 0.10, 20.0, -20.0), (0.10, 0.08, 25.0, 25.0), (-0.02, 0.10, 120.0, -120.0)])
+def test_height_error_of_known_heights(model, transistor, error, bias):
+    found = lane.height_error_pct(model, transistor)
+    assert found == pytest.approx((error, bias), abs=1e-9)
+
+
+@pytest.mark.parametrize("transistor", [-0.005, 0.0, float("nan")])
+def test_height_error_fails_on_a_closed_or_garbled_transistor_eye(transistor):
+    with pytest.raises(ValueError):
+        lane.height_error_pct(0.2, transistor)
+    with pytest.raises(ValueError):
+        lane.height_error_pct(float("nan"), 0.1)
 
 
 # PEAK DISTORTION

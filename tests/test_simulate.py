@@ -387,3 +387,10 @@ def test_a_deck_with_vtune_and_band_starts_from_settled_levels(tmp_path, monkeyp
     assert ".ic v(xlane.vtank)=0.585" in settled
     plain = simulate.with_supply_start(deck, tmp_path, None, tank_params={"vtune": "0.13"})
     assert ".ic v(xlane.vtank)=0.611" in plain
+
+
+def test_wrap_sets_the_benchs_own_temperature_after_the_corner():
+    wrapped = simulate.wrap("probe\n", "h", "n", {"temp": 0}).splitlines()
+    assert wrapped[:4] == ["probe", ".include h", ".include n", ".temp 0"]
+    assert not any(line.startswith(".param temp") for line in wrapped)
+    assert ".temp" not in simulate.wrap("probe\n", "h", "n", {})

@@ -403,7 +403,7 @@ def test_regulator_deck_prints_every_figure_and_a_missing_one_fails(tmp_path, mo
     for name in supply_ripple.REGULATOR_FIGURES:
         assert f"meas ac {name} " in deck or f'echo "{name} = $&{name}"' in deck
     lines = [line.strip() for line in deck.splitlines()]
-    assert lines.index("op") == lines.index("optran 0 0 0 0.2n 3u 0.3u") + 1
+    assert lines.index("op") == lines.index("optran 0 0 0 1n 30u 0.3u") + 1
 
     figures = {name: 1.0 for name in supply_ripple.REGULATOR_FIGURES}
     figures["regulated_v"] = 0.59

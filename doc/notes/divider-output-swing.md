@@ -157,3 +157,32 @@ Runs on that tree (schematic, fast ngspice build, each bench at one corner from 
 | model peak-distortion margin (lane bench) | at least 0 | 26.1 mV | 25.8 mV | 36.0 mV |
 
 Every row of the lane bench (16 at each corner), of the clock bench (3 at each corner) and of the blocks bench at the slow corner was met but even_odd (3.98 ps, pending as before). The interpolator's figures moved by at most 0.01 ps from the clock bench runs of this attempt with PWL code sources above. The CI run of commit f7d312b on a clean clone, with the stock ngspice, printed the same figures for every row of the table to the digits given.
+
+The other figures of that CI run, the last on the single-band tank on vdd (schematic unless the model is named):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| PRBS7 errors through pads and channel | 0 in 1056 bits | 0 in 1056 bits | 0 in 1056 bits |
+| far-end eye width, fixed-rate fold | 0.93 UI | 0.91 UI | 0.93 UI |
+| energy, tank and divider included | 1.07 pJ/bit | 0.76 pJ/bit | 1.46 pJ/bit |
+| model against transistors, eye height of the same bits | +1.2 % | +0.4 % | +3.1 % |
+| peak-distortion eye height of the same pulses (model) | 200.3 mV | 151.0 mV | 239.6 mV |
+| rms difference of the far-end waveforms (model against schematic) | 5.11 mV | 3.77 mV | 10.26 mV |
+| statistical eye width at 1e-12, aggressors on (model) | 0.795 UI | 0.778 UI | 0.804 UI |
+| statistical eye height at 1e-12, aggressors on (model) | 196.9 mV | 147.9 mV | 238.3 mV |
+| eye height lost to crosstalk (model) | 3.05 % | 4.27 % | 2.46 % |
+| tap code chosen by the model | 15 | 15 | 13 |
+| unit interval of the model (pulse deck's measured period) | 62.25 ps | 62.32 ps | 62.20 ps |
+| pad swing into 100 ohm, tap off | | 0.472 Vppd | |
+| even-odd, stated mismatch, before trim | 3.37 ps | 3.98 ps | 2.86 ps |
+| even-odd, 8 seeds at 5 mV sigma, worst | | 1.91 ps | |
+| interpolator range | 493 ps | 493 ps | 499 ps |
+| tank range, tank-net wires doubled | 7.14 to 8.95 GHz | 7.32 to 8.95 GHz | 6.84 to 8.89 GHz |
+| captured flip A, B (chain deck) | 87.5, 103.5 | 79.5, 95.5 | 93.5, 112.5 |
+| RTL lock against the captured flip, A, B (model) | -0.5, -0.5 | -0.5, -0.5 | +0.5, -0.5 |
+| tank of the chain deck | 8.024 GHz | 8.021 GHz | 8.027 GHz |
+| lane bit rate (fitted clock) | 15.96 Gb/s | 15.97 Gb/s | 15.97 Gb/s |
+| tank timing error against the fitted clock, peak to peak | 1.78 ps | 1.51 ps | 2.04 ps |
+| lane settled (of 150 settling bits) | 112 bits | 98 bits | 112 bits |
+
+At the fast corner B's flip lay 19 codes above A's, against the plan's 16 plus or minus 3, and B's 8-code search still reached it. The statistical eye lay 11 to 16 % below the transistor eye, close to the peak-distortion eye, because 1056 bits of PRBS7 with uncorrelated aggressors never line up the worst pattern (note on the peak-distortion bound). The faster divider edges of this attempt took the interpolator's largest step at the slow corner from 4.51 ps (CI run of commit b76aedc) to 6.82 ps.

@@ -81,7 +81,7 @@ The 32-fin hold pairs are in spice/divider.sp together with two other changes of
 | ss_fast_passives | 3 | 0.3166 V | 5.338 ps | 3.043 ps | 495.01 ps |
 | ff_slow_passives | 0 | 0.4227 V | 7.153 ps | 2.846 ps | 491.83 ps |
 
-The least step at ff, at the first code of a quadrant, is the figure with the least margin, 0.22 ps above zero.
+The least step at ff, at the first code of a quadrant, is the figure with the least margin, 0.22 ps above zero. At the typical corner the same bench gave a largest step of 6.49 ps.
 
 ## Open items
 

@@ -4,4 +4,6 @@ On the banded tank on its own regulator the even-odd difference at the slow corn
 
 The bench splits the figure. The tails' stated offset alone gives 5.04 ps, and the tank's stated imbalance (5 % either way) the rest. The tank now runs from about 0.59 V rather than the slow corner's 0.665 V vdd, and its differential peak is 0.57 V. Its crossing slope is also only 0.83 of a sine's of that peak (tank_slope_ratio), so the same tail offset becomes a larger time error at the crossing. The first-order estimate from the crossing slope (5.06 ps) agrees with the measured tails' part.
 
+The blocks bench at ss on commit 45b7b7f (four bands, FARM_NGSPICE=1) gave 4.59 ps in band 1. The CI runs of commits 10bdb20 and 4df1e00 (clean clone, stock ngspice) gave 4.94 ps at the slow corner, and the lane bench of the second 4.58 and 4.28 ps at the typical and fast corners. The tank's differential peak in that run's even-odd deck was 0.620, 0.575 and 0.630 V at the typical, slow and fast corners.
+
 The fix is not in yet. A regulated level closer to vdd gives back swing at the cost of headroom for ripple rejection, and the duty trim that follows this work removes the tails' part in the field. The row stays on signoff/pending.

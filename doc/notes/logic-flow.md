@@ -38,12 +38,12 @@ Every input has a 20 ps transition and every output a 1 fF load. The launch flop
 
 ### Clock uncertainty
 
-The logic's clock comes from the divider through a cml_to_cmos converter, so every path carries the clock's jitter, and a path between the rising and falling edges also carries the converter's duty error. The duty error and the divider's quadrature error are the converter_duty_pct and divider_quadrature_error_ps of the sign-off run of commit e0361ef at ss and ff (Crossed corners, section Block figures), the worst duty cycles of the converter bench. The benches run ngspice without noise, so no simulated figure gives the divider's or converter's jitter. We take the 0.5 ps rms tank jitter that the statistical model assumes as the jitter of each edge, and the period jitter of two edges at 1e-12 as 7.03 x sqrt(2) x 0.5 ps = 4.97 ps.
+The logic's clock comes from the divider through a cml_to_cmos converter, so every path carries the clock's jitter, and a path between the rising and falling edges also carries the converter's duty error. The duty error and the divider's quadrature error are the converter_duty_pct and divider_quadrature_error_ps of the lane bench at ss and ff on the regulator redesigned for every corner (schematic, FARM_NGSPICE=1), and the lane bench holds the file's figures within 0.5 ps of its own at both corners (row constraint_clock_figures). Until then they came from the sign-off run of commit e0361ef (48.61 % and 51.49 %, 6.95 and 7.45 ps, 0.38 and 0.43 ps), which the review found out of date at ss. The benches run ngspice without noise, so no simulated figure gives the divider's or converter's jitter. We take the 0.5 ps rms tank jitter that the statistical model assumes as the jitter of each edge, and the period jitter of two edges at 1e-12 as 7.03 x sqrt(2) x 0.5 ps = 4.97 ps.
 
 | corner | converter duty | duty error | quadrature error | period jitter |
 |---|---|---|---|---|
-| slow | 48.61 % | 6.95 ps | 0.38 ps | 4.97 ps |
-| fast | 51.49 % | 7.45 ps | 0.43 ps | 4.97 ps |
+| slow | 51.07 % | 5.36 ps | 0.42 ps | 4.97 ps |
+| fast | 51.50 % | 7.48 ps | 0.46 ps | 4.97 ps |
 
 | paths | setup uncertainty | hold uncertainty |
 |---|---|---|

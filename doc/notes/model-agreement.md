@@ -47,5 +47,5 @@ interpolator table's wrap). Every lane ran 1180 bits and compared 1027.
 | slow | 15 | 174.4 mV | 176.1 mV | 0.9 | 3.7 mV |
 | fast | 14 | 266.0 mV | 274.5 mV | 3.2 | 10.1 mV |
 
-The row holds at every corner against at most 20 %. The figures of the sign-off run are in the
-README.
+The row holds at every corner against at most 20 %. The figures of the latest CI run are in the
+datasheet's rows table.

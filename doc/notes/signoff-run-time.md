@@ -46,3 +46,51 @@ The store let a bench sign off on another bench's simulations, and a planted fau
 The CI run of commit b76aedc on a clean clone took 5569 s in all (93 minutes): 6.5 minutes of tests, 3978 s of benches and 1198 s of faults. The lane benches began their lane decks 31 to 35 minutes after the start. They waited there for their model steps, which ran at nice 5 behind the clock benches' interpolator sweeps after the chain had ended, so the nice value of the lane's model step is worth moving to the lane's own path in a later run. The flow bench, at nice 10, ended last among the benches, and the layout fault's flow run took most of the fault phase. The test suite grew to 923 tests and took 6.5 minutes against 3 before; which tests take the time was not measured.
 
 The CI run of commit f7d312b on a clean clone, with the lane's driver, retimer levels and model at the lane's own priority, took 2999 s (50 minutes): 3 minutes of tests, 2236 s of benches and 576 s of faults. The lane decks began 14.4 to 14.7 minutes after the start of the benches and ended 32 to 33 minutes after it, and the flow bench ended last. The lane decks took 1639 to 1691 CPU seconds against 2648 to 2771 in the run of commit b76aedc, on a deck that differs only in the divider's sizes, and nearly every other step took about half its CPU seconds there too. That run was on the machine of an earlier session, so the gain in wall time is not split between the earlier start, the load and the machine. The tests took 3 minutes against 6.5 minutes there (923 and 932 tests); in a run of the whole suite beside other simulations the channel ladder's pulse test took 140 s of its 540 s.
+
+Its last line was "SIGNOFF OPEN codat (not signed off)". The spec check passed 32 of 33 items, the one left (even_odd, 3.98 ps at the slow corner) stood on the pending list, and the four planted faults were caught: the logic bench with 16 failures, the blocks bench at the slow corner with a statistical eye width of 0 UI, the clock bench at the slow corner with a largest step of 19.4 ps, and the flow with a hold slack of -12.2 ps. A second CI run on a clean clone of commit 5edf905 (a constant written as atanh(0.8), and comments) ended the same way after 3197 s, and every figure of its lane, blocks and clock benches equalled the first run's.
+
+CPU seconds of each step in that run, with every bench and corner side by side on 8 cores and the flow bench beside them. A dash is a corner where the bench does not run the step.
+
+| step | bench | typical | slow | fast |
+|---|---|---|---|---|
+| tank tuning for the chain deck | lane | 203 | 201 | 214 |
+| divider and converters | lane | 184 | 164 | 182 |
+| interpolator, 128 codes on the tank and divider, in two halves | lane | 388 | 359 | 388 |
+| driver on the loaded tank (tuning and stated even-odd cases) | lane | 219 | 182 | 206 |
+| retimer levels deck | lane | 17 | 16 | 17 |
+| model (pad pulses at 5 to 7 tap codes, channel steps, statistical eyes) | lane | 238 | 199 | 286 |
+| chain deck (locate and flip runs) | lane | 271 | 303 | 289 |
+| training on the model (Icarus) | lane | 2 | 2 | 2 |
+| lane, two segments of 680 bits side by side | lane | 1685 | 1639 | 1691 |
+| vote scan, trained codes and two either side | lane | 408 | 446 | 441 |
+| mux4, retimer, edge sampler, converter | lane | 184 | 181 | 182 |
+| tank, both ends of the varactor range | blocks | 82 | 83 | 84 |
+| driver on the loaded tank (tuning, even-odd, seeds) | blocks | - | 359 | - |
+| divider and converters | blocks | - | 219 | - |
+| retimer levels deck | blocks | - | 22 | - |
+| pad swing points | blocks | - | 90 | - |
+| model | blocks | - | 245 | - |
+| interpolator | blocks | - | 396 | - |
+| divider and converters | clock | 215 | 212 | 215 |
+| interpolator | clock | 393 | 389 | 397 |
+
+## Release runs
+
+`signoff run signoff/codat.toml --release` holds the project to the release bars, under which nothing may be open. It was run on a second clean clone of commit f7d312b, after `make build`, with nothing in build/ beforehand and nothing copied in, on the fast ngspice build (FARM_NGSPICE=1), started as the CI run above ended. It took 2738 s and exited 1, with the last line
+
+```
+SIGNOFF FAIL codat (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Its spec check passed 32 of 33 items and its four faults were caught. even_odd failed as an error rather than standing as out of reach, because the locked limits file then named the three attempt records by title while the sign-off reads each record as a file. The lock now names the three attempt notes by path, so the row stands as unmet and out of reach. The figures that its lane benches, its blocks bench at the slow corner and its clock bench at the slow and fast corners printed (CPU seconds aside) equalled those of the CI run on the stock build to the last digit. The release run of commit b76aedc had also failed on divider_swing, which has been met since.
+
+## Four-band tank
+
+In the CI run of commit 10bdb20 on a clean clone (stock ngspice), the first on this tank, every locked row held but even_odd (4.94 ps at the slow corner), the supply rows held at typical, and the crossed configuration passed at both crossings.
+
+The CI run of commit 4df1e00 on a clean clone, with the four-band tank on its regulator, ran 976 tests in 187 s. Its spec check passed 38 of 39 items in 2989 s, the one left being even_odd (4.94 ps at the slow corner, unmet and out of reach), and its four faults were caught in 642 s. The crossed configuration passed its 5 items in 430 s. The last lines were
+
+```
+SIGNOFF OPEN codat (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS crossed: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+```

@@ -25,4 +25,11 @@ Band ranges on the tank bench (benches/tank.cir through bench_tank.tank_point, s
 | ff_slow_passives | as drawn | **7.255 to 8.837** | 6.734 to 7.941 | 6.312 to 7.270 | 5.957 to 6.741 | 9.32 % |
 | ff_slow_passives | doubled | **7.125 to 8.605** | 6.629 to 7.771 | 6.225 to 7.138 | 5.884 to 6.635 | 7.56 % |
 
-The rows of the bands at each corner come from the blocks bench and the crossed-corner clock bench, as the README records.
+Band margin and start-up gain from bench runs outside CI (schematic, FARM_NGSPICE=1):
+
+| figure | value | run |
+|---|---|---|
+| band and margin, tank-net wires doubled | band 1, 4.21 % at ss | blocks bench at ss, commit 45b7b7f |
+| band and margin at the crossings | band 3, 4.20 % at ss_fast_passives, and band 0, 7.59 % at ff_slow_passives | clock bench of signoff/crossed.toml, commit b76bb06 |
+| start-up loop gain, every load on | 3.10 at ss in band 1 | blocks bench at ss, commit 45b7b7f |
+| start-up loop gain at the crossings | 3.08 at ss_fast_passives in band 3, and no figure at ff_slow_passives, where the start deck's op stops | crossed-corners study, commit 7a98afe |
