@@ -363,8 +363,9 @@ Fourth round
 After the four-band tank and its regulator landed, the new blocks, their benches and the RTL changes
 were read again, a clean-clone CI run was made on the stock ngspice (commit 83b8ab2, SIGNOFF OPEN with
 38 of 39 spec items, faults 4 of 4, crossed configuration SIGNOFF PASS), and short decks ran the
-regulator at both ends of temperature and its output noise. None of the bench rows added below has run
-in a CI run yet.
+regulator at both ends of temperature and its output noise. The bench rows added below first ran in
+the CI run of commit 39b549e (clean clone, stock ngspice, SIGNOFF OPEN with 41 of 42 spec items and
+even_odd the one missed, faults 4 of 4, crossed configuration SIGNOFF PASS), and every one held.
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +386,9 @@ in a CI run yet.
        100 C at 0.665 V, with a 1080-fin pass device and the reference and sink filtered at 160 kHz.
        The supply rows are held at tt, ss and ff, each at 0 C and 100 C at 0.665 V.
      - Supply bench (benches/bench_supply.py) at tt, ss and ff at 0.665 V at 0 and 100 C, rows
-       tank_supply_pushing, tank_supply_wander and tank_supply_level. Not run in CI yet.
+       tank_supply_pushing, tank_supply_wander and tank_supply_level. CI run of commit 39b549e, worse
+       end at tt, ss and ff: pushing 0.076, 0.168 and 0.066 GHz/V and wander 1.91, 1.89 and 1.01 ps,
+       with the level under the running tank between 0.565 and 0.592 V.
    * - R35
      - The band is chosen once at power-up, and the band margin row was held at the corner's own
        temperature. The regulated level and the tank's pushing move 1.4 to 1.9 % of frequency from
@@ -395,7 +398,8 @@ in a CI run yet.
      - The band chosen by the power-up rule at one end of temperature must hold 8.0 GHz at the other
        end with vtune retuned in the same band, with 1.5 % to spare.
      - Blocks bench row tank_band_drift at tt, ss and ff (band chosen at 0 C and retuned at 100 C,
-       and the reverse); drift tests in tests/test_bench_tank.py. Not run in CI yet.
+       and the reverse); drift tests in tests/test_bench_tank.py. CI run of commit 39b549e: 5.99,
+       4.31 and 4.66 % at tt, ss and ff.
    * - R36
      - The regulator's noise alone, through the tank's pushing, gives 0.68 ps (tt) and 0.36 ps (ss)
        rms from 4 MHz to 8 GHz, near or over the 0.5 ps rms that the model assumes for the whole
@@ -403,8 +407,9 @@ in a CI run yet.
      - major
      - Not done. The tank's jitter is to be derived from the noise of the tank, its regulator and the
        bias through the tank's measured sensitivities, and the model run on it.
-     - Not covered yet. The supply bench prints the regulator's output noise at 1, 4 and 10 MHz, but
-       no row holds it. The noise bench is pending.
+     - Not covered yet. The supply bench prints the regulator's output noise at 1, 4 and 10 MHz
+       (23.0 to 38.8 nV/rtHz over the three processes and both ends of temperature in the CI run of
+       commit 39b549e), but no row holds it. The noise bench is pending.
    * - R37
      - The bias core's mirror gate capacitor went to vss, so supply ripple above the core's bandwidth
        landed on the mirrors' gate-source voltage and moved every tail on vbn. The lane ripple study
@@ -422,8 +427,9 @@ in a CI run yet.
      - minor (rows hold but even-odd)
      - The regulated tank's figure is recorded beside the attempts (note on even-odd on the banded,
        regulated tank). The duty trim that takes out the tails' part is not built.
-     - Lane bench figures (even_odd_ps and even_odd_tank_diff_peak_v at every corner). The trimmed
-       row is pending with the duty trim.
+     - Lane bench figures (even_odd_ps and even_odd_tank_diff_peak_v at every corner). CI run of
+       commit 39b549e: 5.01, 4.83 and 4.77 ps at tt, ss and ff with a differential peak of 0.590,
+       0.584 and 0.589 V. The trimmed row is pending with the duty trim.
    * - R39
      - The flow's clock uncertainty (duty error 6.95 and 7.45 ps, quadrature error 0.38 and 0.43 ps)
        came from the run of commit e0361ef, and nothing compared it with today's converter duty and
@@ -432,7 +438,7 @@ in a CI run yet.
      - The lane bench prints the difference between the constraint file's figures and its own
        measured duty and quadrature errors, held within 0.5 ps.
      - Lane bench row constraint_clock_figures at ss and ff; constraint file and step tests in
-       tests/test_lane.py. Not run in CI yet.
+       tests/test_lane.py. CI run of commit 39b549e: 0.0035 ps at ss and 0.002 ps at ff.
    * - R40
      - The supply bench's frequency and wander need only a few crossings and read no amplitude, so a
        tank below start-up that rings from its initial kick passed pushing and wander.
@@ -450,7 +456,7 @@ in a CI run yet.
      - The op's load is a resistor that draws the running tank's measured mean current, and the
        bench compares the two levels.
      - Supply bench row tank_supply_level (within 5 mV, the larger of 0 C and 100 C at 0.665 V, at
-       tt, ss and ff). Not run in CI yet.
+       tt, ss and ff). CI run of commit 39b549e: 0.60, 0.80 and 1.37 mV.
    * - R42
      - The driver bench's search for the stated imbalance and frequency returned after four Newton
        steps without checking its last error, so even-odd could be measured off the stated imbalance
@@ -471,11 +477,12 @@ in a CI run yet.
      - minor
      - The lock was copied again. It names the three attempt notes by path, and the project's own
        stand-in test of that reading is gone.
-     - CI run of commit 4df1e00: even_odd unmet and recorded as out of reach, spec 38 of 39.
+     - CI runs of commits 4df1e00 and 39b549e: even_odd unmet and recorded as out of reach, spec 38
+       of 39 and 41 of 42.
    * - R45
      - The datasheet's lane ports lacked band0 and band1, the README's results were from the run of
        commit f7d312b, two tanks ago, and both documents carried the history of every run.
      - minor
-     - Both describe the product as it is, from the CI run of commit 4df1e00, and the history is in
+     - Both describe the product as it is, from the CI run of commit 39b549e, and the history is in
        the design notes.
      - Read on a clean clone. Not yet read on one.

@@ -27,42 +27,43 @@ Ports, operation, the tank's regulator and every row of the sign-off are in the 
 
 ## Results
 
-Figures of the CI run of commit 4df1e00 (`bash .ci/run` on a clean clone, stock ngspice). A schematic
+Figures of the CI run of commit 39b549e (`bash .ci/run` on a clean clone, stock ngspice). A schematic
 figure is ngspice on the kit's predictive models with estimated wire loads. A model estimate comes from
 the statistical eye model, built from the same run's block simulations at the same corner, at 1e-12 with
 0.5 ps rms of tank jitter and 1 mV rms of far-end noise. The routed logic is timed on the parasitics
 extracted from its own layout. No analog figure is from an extracted layout, because no analog block is
-drawn. A figure in parentheses was printed at a corner where the row is not judged. The run was made
-before the regulator's redesign, and "not run" marks a row that the sign-off has gained since.
+drawn. A figure in parentheses was printed at a corner where the row is not judged. The supply bench
+runs the tank on its regulator at 0.665 V at 0 C and at 100 C at each process and gives the worse end,
+and the band drift row sets both temperatures itself as well.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, trained codes | 0 | 0 in 1056 bits | 0 in 1056 bits | 0 in 1056 bits | schematic |
-| far-end eye height, aggressors on | at least 60 mV (ss) | (208 mV) | 157 mV | (247 mV) | schematic |
-| far-end eye width, same fold | at least 0.55 UI (ss) | (0.930 UI) | 0.914 UI | (0.930 UI) | schematic |
-| statistical eye width at 1e-12, aggressors on | at least 0.40 UI (ss) | (0.778 UI) | 0.762 UI | (0.794 UI) | model estimate |
-| statistical eye height at 1e-12, aggressors on | | 185 mV | 134 mV | 224 mV | model estimate |
-| eye height lost to crosstalk (stretch) | at most 15 % (ss) | (3.3 %) | 4.8 % | (2.7 %) | model estimate |
-| model against transistors, eye height of the same bits | within 20 % | 1.9 % | 1.5 % | 2.7 % | model against schematic |
-| even-odd, stated mismatch, before trim | at most 3 ps (ss) | (4.58 ps) | 4.94 ps, missed | (4.28 ps) | schematic |
-| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (ss) | | 1.10 ps | | schematic |
-| pad swing into 100 ohm, tap off | at least 0.3 Vppd (ss) | | 0.429 Vppd | | schematic |
-| energy per bit, tank and divider included | at most 3.2 pJ/bit (tt) | 0.971 pJ/bit | (0.705 pJ/bit) | (1.309 pJ/bit) | schematic |
-| interpolator largest step | at most 8 ps (ss) | (6.49 ps) | 7.84 ps | (5.61 ps) | schematic |
-| interpolator range | at least 125 ps (ss) | (493.5 ps) | 492.2 ps | (499.6 ps) | schematic |
-| tank range in the chosen band, tank-net wires doubled | 8.0 GHz inside | 7.43 to 8.64 GHz | 7.33 to 8.35 GHz | 7.49 to 8.93 GHz | schematic |
-| tank band margin, band chosen by the power-up rule | at least 1.5 % | 7.14 % (band 1) | 4.41 % (band 1) | 6.41 % (band 1) | schematic |
-| tank band margin after heating or cooling from 0 to 100 C (tank_band_drift) | at least 1.5 % | not run | not run | not run | |
-| tank start-up loop gain, every load on | at least 3 (ss) | | 3.10 | | schematic |
-| tank frequency against vdd (tank_supply_pushing) | at most 0.4 GHz/V | 0.198 GHz/V at 0.70 V, 25 C | not run | not run | schematic |
-| tank timing error, 20 mV of 1 Gb/s PRBS ripple on vdd (tank_supply_wander) | at most 8 ps | 1.47 ps at 0.70 V, 25 C | not run | not run | schematic |
-| regulated level under the running tank against the loop's own (tank_supply_level) | within 5 mV | not run | not run | not run | |
-| regulated level after a supply ramp | 0.57 to 0.61 V (tt) | 0.595 V | | | schematic |
-| divider swing | at least 0.33 V | 0.412 V | 0.366 V | 0.422 V | schematic |
-| capture flip-flops, least setup or hold | at least 25 ps | 50.9 ps | 49.3 ps | 53.2 ps | schematic |
+| far-end eye height, aggressors on | at least 60 mV (ss) | (202 mV) | 163 mV | (240 mV) | schematic |
+| far-end eye width, same fold | at least 0.55 UI (ss) | (0.914 UI) | 0.914 UI | (0.930 UI) | schematic |
+| statistical eye width at 1e-12, aggressors on | at least 0.40 UI (ss) | (0.778 UI) | 0.762 UI | (0.786 UI) | model estimate |
+| statistical eye height at 1e-12, aggressors on | | 178 mV | 137 mV | 217 mV | model estimate |
+| eye height lost to crosstalk (stretch) | at most 15 % (ss) | (3.5 %) | 4.6 % | (2.8 %) | model estimate |
+| model against transistors, eye height of the same bits | within 20 % | 1.8 % | 1.8 % | 2.9 % | model against schematic |
+| even-odd, stated mismatch, before trim | at most 3 ps (ss) | (5.01 ps) | 4.83 ps, missed | (4.77 ps) | schematic |
+| even-odd, 8 seeds at 5 mV sigma, worst | at most 3 ps (ss) | | 1.07 ps | | schematic |
+| pad swing into 100 ohm, tap off | at least 0.3 Vppd (ss) | | 0.434 Vppd | | schematic |
+| energy per bit, tank and divider included | at most 3.2 pJ/bit (tt) | 0.934 pJ/bit | (0.714 pJ/bit) | (1.252 pJ/bit) | schematic |
+| interpolator largest step | at most 8 ps (ss) | (6.43 ps) | 7.77 ps | (5.58 ps) | schematic |
+| interpolator range | at least 125 ps (ss) | (494.1 ps) | 492.7 ps | (500.1 ps) | schematic |
+| tank range in the chosen band, tank-net wires doubled | 8.0 GHz inside | 7.50 to 8.68 GHz | 7.31 to 8.34 GHz | 7.26 to 8.42 GHz | schematic |
+| tank band margin, band chosen by the power-up rule | at least 1.5 % | 6.21 % (band 1) | 4.31 % (band 1) | 5.20 % (band 2) | schematic |
+| tank band margin after heating or cooling from 0 to 100 C (tank_band_drift) | at least 1.5 % | 5.99 % | 4.31 % | 4.66 % | schematic |
+| tank start-up loop gain, every load on | at least 3 (ss) | | 3.18 | | schematic |
+| tank frequency against vdd (tank_supply_pushing) | at most 0.4 GHz/V | 0.076 GHz/V | 0.168 GHz/V | 0.066 GHz/V | schematic |
+| tank timing error, 20 mV of 1 Gb/s PRBS ripple on vdd (tank_supply_wander) | at most 8 ps | 1.91 ps | 1.89 ps | 1.01 ps | schematic |
+| regulated level under the running tank against the loop's own (tank_supply_level) | within 5 mV | 0.60 mV | 0.80 mV | 1.37 mV | schematic |
+| regulated level after a supply ramp | 0.57 to 0.61 V (tt) | 0.575 V | (0.585 V) | (0.562 V) | schematic |
+| divider swing | at least 0.33 V | 0.409 V | 0.366 V | 0.418 V | schematic |
+| capture flip-flops, least setup or hold | at least 25 ps | 46.7 ps | 41.3 ps | 49.9 ps | schematic |
 | RTL lock against the captured flip, A and B | within 2 codes | -0.5, -0.5 | -0.5, -0.5 | -0.5, -0.5 | RTL on the timing model against schematic |
 | edge sampler offset, rms of five seeds | at most 5 mV | 4.33 mV | 4.76 mV | 4.13 mV | schematic |
-| flow clock uncertainty against the measured duty and quadrature errors (constraint_clock_figures) | within 0.5 ps (ss, ff) | | not run | not run | |
+| flow clock uncertainty against the measured duty and quadrature errors (constraint_clock_figures) | within 0.5 ps (ss, ff) | | 0.0035 ps | 0.002 ps | schematic |
 | routed logic, worst slack with a 5 % derate, and route violations | at least 0 ps, 0 violations | 0 violations | setup 12.9 ps at the kit's slow corner | hold 17.28 ps at the kit's fast corner | routed logic |
 | logic bench, failures | 0 | 0 of 38 cases | | | RTL in Icarus |
 
@@ -110,8 +111,9 @@ slow and fast corners and holds each figure to the specification's limits (copie
 `signoff/codat.limits.toml`). The last line of `signoff run` is the verdict, and only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`.
 
-CODAT is not signed off. The CI run of commit 4df1e00 passed 38 of the 39 items of its spec check and
-caught its four planted faults, and the crossed configuration passed its 5 items. Its last lines were:
+CODAT is not signed off. The CI run of commit 39b549e (about 87 minutes, 1041 tests passed) passed 41
+of the 42 items of its spec check, missing even_odd alone, and caught its four planted faults. The
+crossed configuration passed its 5 items. Its last lines were:
 
 ```
 SIGNOFF OPEN codat (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -124,21 +126,26 @@ The items on `signoff/pending`:
 
 | item | open because |
 |---|---|
-| even_odd | 4.94 ps at the slow corner against at most 3 ps, unmet and out of reach after three recorded attempts. A duty trim at the driver is the remaining fix |
+| even_odd | 4.83 ps at the slow corner against at most 3 ps (CI run of commit 39b549e), unmet and out of reach after three recorded attempts. A duty trim at the driver is the remaining fix |
 | tank_fixed_capacitance | 119 to 165 fF a node against 100 fF on the tank bench (schematic), out of reach after three recorded attempts (design note on tank capacitance). Both tank rows hold |
 | wire_study_tank_nets | the wire study's case with only the tank nets doubled has not been run on the four-band, regulated tank |
 | tank_start_gain_crossings | the start deck's operating point stops at the regulator's reference core at ff_slow_passives, slow_cold and fast_hot_low, so the start-up gain has no figure there |
 | crossed_corners_regulator_op | the crossed-corners study has no divider, interpolator, chain or training figures at slow_cold, for the same reason |
 | crossed_corners_divider_swing | the divider swings 0.317 V at slow_fast_passives against the 0.33 V held at the locked corners (crossed-corners study, commit 7a98afe, schematic) |
+| tank_jitter_noise_bench | no bench derives the tank's jitter from the noise of the tank, its regulator and the bias, so the model still takes 0.5 ps rms |
+| supply_ripple_lane_study | the lane's supply ripple study has not been run on the redesigned regulator and the bias with its mirror capacitor to vdd |
+| release_runs | the release runs of both configurations on a second clean clone have not finished |
 
 Rows R34 to R45 of the fourth design review are listed in doc/design_review.rst with the test or run
-that covers each. The bench rows that they add have not run in a CI run yet, and neither the noise
-bench of R36 nor the duty trim of R33 and R38 is built.
+that covers each. The bench rows that they add (tank_supply_pushing, tank_supply_wander,
+tank_supply_level, tank_band_drift and constraint_clock_figures) held at every judged corner in the CI
+run of commit 39b549e. Neither the noise bench of R36 nor the duty trim of R33 and R38 is built.
 
 ## Release
 
 `signoff run signoff/codat.toml --release` holds the project to the release bars, under which nothing
-may be open. The last lines of the release runs will be quoted here.
+may be open. The release runs of both configurations on a second clean clone have not finished, and
+their last lines will be quoted here.
 
 ## Documents
 

@@ -107,22 +107,21 @@ vtune is found from a tank run with the lane's own wire loads, so it only sets t
 
 Each tank node carries a switched 65 fF capacitor (band0) and a switched 130 fF capacitor (band1) beside a 6400-fin varactor, so band n adds n x 65 fF. The bands step by 7 to 9 % of frequency while each tunes 10 to 18 %, so neighbouring bands overlap by 3 % or more ([Tank bands in the lane](notes/tank-four-bands.md)).
 
-The tank runs from a PMOS-pass regulator of its own (spice/tank_supply.sp). Its reference is an sram diode biased by a constant-gm core that runs from the regulated output, so vdd reaches it only through the loop. A sink on the feedback node copies the core's current, which rises with temperature, and takes the diode's fall out of the output. Operating-point decks of the regulator outside the sign-off (schematic) put its level at 0.565 to 0.592 V at every process from 0 to 100 C at 0.665 V. The pass device has 1080 fins, and the reference and the sink's gate are filtered at 160 kHz. The regulator runs from vdd, so its current is part of the lane's energy per bit.
+The tank runs from a PMOS-pass regulator of its own (spice/tank_supply.sp). Its reference is an sram diode biased by a constant-gm core that runs from the regulated output, so vdd reaches it only through the loop. A sink on the feedback node copies the core's current, which rises with temperature, and takes the diode's fall out of the output. Under the running tank its level stays between 0.565 and 0.592 V at every process from 0 to 100 C at 0.665 V (supply bench, below). The pass device has 1080 fins, and the reference and the sink's gate are filtered at 160 kHz. The regulator runs from vdd, so its current is part of the lane's energy per bit.
 
 The bias reference (spice/bias.sp) is a constant-gm core as well. Its mirror gate capacitor goes to vdd through a strap, so that supply ripple above the core's bandwidth moves the gate with the mirrors' sources ([Bias mirror gate capacitor](notes/bias-mirror-gate-capacitor.md)). The benches start the regulator and the bias from the levels that the running tank settles them to ([Start levels of the tank's regulator](notes/tank-regulator-start-levels.md)).
 
-The supply bench runs the tank on its regulator with its clock loads at 0.665 V, at 0 C and at 100 C at each process, with the band chosen and vtune tuned at each end. Its figures are being measured and will come from the CI run.
+The supply bench runs the tank on its regulator with its clock loads at 0.665 V, at 0 C and at 100 C at each process, with the band chosen and vtune tuned at each end. Each row takes the worse end. The figures below are from the supply bench of the CI run of commit 39b549e (clean clone, stock ngspice, schematic). The level error is the level under the running tank less the loop's own, and the noise is the regulator's output density.
 
 | figure | limit | tt, 0 C | tt, 100 C | ss, 0 C | ss, 100 C | ff, 0 C | ff, 100 C |
 |---|---|---|---|---|---|---|---|
-| band chosen by the power-up rule | | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run |
-| regulated level under the running tank | | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run |
-| level against the loop's own at the tank's mean current (tank_supply_level) | within 5 mV | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run |
-| least headroom across the pass device, 20 mV of ripple on vdd | | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run |
-| tank frequency against vdd (tank_supply_pushing) | at most 0.4 GHz/V | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run |
-| timing error, 20 mV of 1 Gb/s PRBS ripple on vdd (tank_supply_wander) | at most 8 ps | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run |
-| regulator output noise at 1, 4 and 10 MHz | | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run | from the CI run |
-
+| band chosen by the power-up rule | | 1 | 1 | 1 | 1 | 2 | 2 |
+| regulated level under the running tank | | 0.576 V | 0.578 V | 0.592 V | 0.592 V | 0.565 V | 0.570 V |
+| level against the loop's own at the tank's mean current (tank_supply_level) | within 5 mV | 0.60 mV | 0.37 mV | -0.28 mV | -0.80 mV | 0.83 mV | 1.37 mV |
+| least headroom across the pass device, 20 mV of ripple on vdd | | 78.8 mV | 75.8 mV | 62.7 mV | 61.9 mV | 90.2 mV | 84.3 mV |
+| tank frequency against vdd (tank_supply_pushing) | at most 0.4 GHz/V | 0.024 GHz/V | 0.076 GHz/V | 0.015 GHz/V | 0.168 GHz/V | 0.066 GHz/V | 0.016 GHz/V |
+| timing error, 20 mV of 1 Gb/s PRBS ripple on vdd (tank_supply_wander) | at most 8 ps | 1.91 ps | 0.70 ps | 1.89 ps | 0.93 ps | 1.01 ps | 0.29 ps |
+| regulator output noise at 1, 4 and 10 MHz, nV/rtHz | | 33.1, 25.4, 24.6 | 37.4, 29.3, 28.4 | 33.6, 26.9, 26.1 | 37.4, 30.5, 29.4 | 34.2, 23.9, 23.0 | 38.8, 27.8, 26.9 |
 | item | value | source |
 |---|---|---|
 | regulator decoupling | 200 pF, 0.010 mm² at an assumed 20 fF/um² of thin-oxide MOS decoupling (the density is an assumption, not a kit figure) | spice/tank_supply.sp |
@@ -158,10 +157,10 @@ Every row of the specification and every project row is listed below with its fi
 
 The transistor lane compares 1056 bits at each corner, in two runs of 528 from reset. ngspice's devices are silent in transient, so the PRBS rows prove no low error rate, and every error rate in this datasheet is the model's estimate.
 
-The table is rewritten by `make datasheet` from the spec folder of one sign-off run, which its first line names. The run below was made before the regulator's redesign, the bias capacitor's return to vdd and the rows that hold the supply at both ends of temperature, the band drift and the flow's clock figures, so those rows are not in it.
+The table is rewritten by `make datasheet` from the spec folder of one sign-off run, which its first line names. The run below was made on a clean clone with the stock ngspice.
 
 <!-- BEGIN ROWS TABLE -->
-Generated by `make datasheet` (studies/datasheet_rows.py) from the CI run of commit 4df1e00 (clean clone, stock ngspice).
+Generated by `make datasheet` (studies/datasheet_rows.py) from the CI run of commit 39b549e.
 
 A figure in parentheses was printed by the bench at a corner where the row is not judged, and takes no part in the margin. An empty cell is a corner where the row is not judged and the run printed no figure. The worst margin is the distance to the nearer limit in the row's unit, at the judged corner where it is least, and it is negative where the row is missed. A flag row has margin 0 when it holds.
 
@@ -172,20 +171,20 @@ A figure in parentheses was printed by the bench at a corner where the row is no
 | prbs_typical | PRBS through pads and channel, every block on transistors, typical corner | at most 0 errors | 0 | (0) | (0) | 0 errors at tt | schematic | met |  |
 | prbs_corners | PRBS through pads and channel, every block on transistors, every corner | at most 0 errors | 0 | 0 | 0 | 0 errors at tt | schematic | met |  |
 | prbs_length | bits compared with those sent in the transistor lane run | at least 1000 bits | 1056 | 1056 | 1056 | 56 bits at tt | schematic | met |  |
-| far_eye_height | far-end eye height, both aggressors on, trained codes | at least 60 mV | (208.3) | 157.2 | (247.3) | 97.22 mV at ss | schematic | met |  |
-| far_eye_width | far-end eye width, both aggressors on, trained codes | at least 0.55 UI | (0.9297) | 0.9141 | (0.9297) | 0.3641 UI at ss | schematic | met |  |
-| far_eye_width_stretch | far-end eye width on transistors, stretch goal | at least 0.6 UI | (0.9297) | 0.9141 | (0.9297) | 0.3141 UI at ss | schematic | met (stretch) |  |
-| energy | energy per bit of the whole lane, tank and dividers included | at most 3.2 pJ/bit | 0.9713 | (0.7047) | (1.309) | 2.229 pJ/bit at tt | schematic | met |  |
-| model_agreement | model against transistors on far-end eye height, same bits | at most 20 % | 1.905 | 1.536 | 2.69 | 17.31 % at ff | model against schematic | met |  |
-| pad_swing | pad swing into 100 ohm, tap off | at least 0.3 Vppd |  | 0.4295 |  | 0.1295 Vppd at ss | schematic | met |  |
-| even_odd | even-odd bit-width difference, tank and driver bench, stated mismatch, before trim | at most 3 ps |  | 4.94 |  | -1.94 ps at ss | schematic | missed | unmet and out of reach: 4.94 ps at the slow corner on the four-band tank in band 1 on its regulator (CI run of commit 10bdb20, schematic, stock ngspice) against at most 3 ps; the three recorded attempts (design notes on even-odd bit width, attempts 1 to 3, which the locked row names) reached 3.60 ps at best on the tank on vdd, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted; analysis (R1) puts a rail-to-rail CMOS tank at about 3.6 ps and the regulated tank swings less (R38), so a trim of the tail offset is the remaining fix |
-| even_odd_mismatch | even-odd bit-width difference, tank and driver bench, worst of 8 fixed seeds with delvtrand sigma 5 mV on every transistor, before trim | at most 3 ps |  | 1.099 |  | 1.901 ps at ss | schematic | met |  |
-| interpolator_step | largest interpolator step over all codes | at most 8 ps |  | 7.842 |  | 0.1576 ps at ss | schematic | met |  |
-| interpolator_range | interpolator range over all codes | at least 125 ps |  | 492.2 |  | 367.2 ps at ss | schematic | met |  |
-| tank_reaches_low | lowest tank frequency in the varactor range, tank-net loads doubled | at most 8 GHz | 7.429 | 7.333 | 7.487 | 0.5128 GHz at ff | schematic | met |  |
-| tank_reaches_high | highest tank frequency in the varactor range, tank-net loads doubled | at least 8 GHz | 8.636 | 8.353 | 8.931 | 0.3529 GHz at ss | schematic | met |  |
-| statistical_eye_width | statistical eye width at 1e-12, aggressors on (model estimate) | at least 0.4 UI |  | 0.7616 |  | 0.3616 UI at ss | model estimate | met |  |
-| crosstalk_cost | eye height lost to crosstalk, stretch goal (model estimate) | at most 15 % |  | 4.819 |  | 10.18 % at ss | model estimate | met (stretch) |  |
+| far_eye_height | far-end eye height, both aggressors on, trained codes | at least 60 mV | (202.3) | 163.4 | (240.4) | 103.4 mV at ss | schematic | met |  |
+| far_eye_width | far-end eye width, both aggressors on, trained codes | at least 0.55 UI | (0.9141) | 0.9141 | (0.9297) | 0.3641 UI at ss | schematic | met |  |
+| far_eye_width_stretch | far-end eye width on transistors, stretch goal | at least 0.6 UI | (0.9141) | 0.9141 | (0.9297) | 0.3141 UI at ss | schematic | met (stretch) |  |
+| energy | energy per bit of the whole lane, tank and dividers included | at most 3.2 pJ/bit | 0.9345 | (0.7141) | (1.252) | 2.266 pJ/bit at tt | schematic | met |  |
+| model_agreement | model against transistors on far-end eye height, same bits | at most 20 % | 1.842 | 1.826 | 2.907 | 17.09 % at ff | model against schematic | met |  |
+| pad_swing | pad swing into 100 ohm, tap off | at least 0.3 Vppd |  | 0.4344 |  | 0.1344 Vppd at ss | schematic | met |  |
+| even_odd | even-odd bit-width difference, tank and driver bench, stated mismatch, before trim | at most 3 ps |  | 4.831 |  | -1.831 ps at ss | schematic | missed | unmet and out of reach: 4.83 ps at the slow corner on the four-band tank in band 1 on its regulator (CI run of commit 39b549e, schematic, stock ngspice) against at most 3 ps; the three recorded attempts (design notes on even-odd bit width, attempts 1 to 3, which the locked row names) reached 3.60 ps at best on the tank on vdd, with a larger pair that leaves 0.3 % of tuning range at the fast corner and was not adopted; analysis (R1) puts a rail-to-rail CMOS tank at about 3.6 ps and the regulated tank swings less (R38), so a trim of the tail offset is the remaining fix |
+| even_odd_mismatch | even-odd bit-width difference, tank and driver bench, worst of 8 fixed seeds with delvtrand sigma 5 mV on every transistor, before trim | at most 3 ps |  | 1.072 |  | 1.928 ps at ss | schematic | met |  |
+| interpolator_step | largest interpolator step over all codes | at most 8 ps |  | 7.767 |  | 0.2329 ps at ss | schematic | met |  |
+| interpolator_range | interpolator range over all codes | at least 125 ps |  | 492.7 |  | 367.7 ps at ss | schematic | met |  |
+| tank_reaches_low | lowest tank frequency in the varactor range, tank-net loads doubled | at most 8 GHz | 7.504 | 7.312 | 7.258 | 0.4965 GHz at tt | schematic | met |  |
+| tank_reaches_high | highest tank frequency in the varactor range, tank-net loads doubled | at least 8 GHz | 8.675 | 8.345 | 8.416 | 0.3447 GHz at ss | schematic | met |  |
+| statistical_eye_width | statistical eye width at 1e-12, aggressors on (model estimate) | at least 0.4 UI |  | 0.7617 |  | 0.3617 UI at ss | model estimate | met |  |
+| crosstalk_cost | eye height lost to crosstalk, stretch goal (model estimate) | at most 15 % |  | 4.606 |  | 10.39 % at ss | model estimate | met (stretch) |  |
 | logic_bench | self-checking logic bench around the model, calibration failure case included | at most 0 failures | 0 |  |  | 0 failures at tt | RTL in Icarus | met |  |
 | logic_cases | cases run by the logic bench: every read slot, both ends of the search span, and a calibration that cannot succeed | at least 10 cases | 38 |  |  | 28 cases at tt | RTL in Icarus | met |  |
 | reset_unknowns | outputs unknown after reset in Icarus | at most 0 outputs | 0 |  |  | 0 outputs at tt | RTL in Icarus | met |  |
@@ -197,24 +196,27 @@ A figure in parentheses was printed by the bench at a corner where the row is no
 
 | Row | About | Limit | tt | ss | ff | Worst margin | Source | Status | Reason |
 |---|---|---|---|---|---|---|---|---|---|
-| tank_band_margin | smaller distance from 8.0 GHz to an end of the varactor range of the band that the power-up rule chooses, as a share of 8.0 GHz, tank-net loads doubled | at least 1.5 % | 7.14 | 4.412 | 6.41 | 2.912 % at ss | schematic | met |  |
-| tank_start_gain | small-signal loop gain of the negative-gm pair at the tank's operating point, band chosen by the power-up rule, weaker end of vtune, every clock load on, tank-net loads doubled | at least 3 |  | 3.096 |  | 0.09602 at ss | schematic | met |  |
-| divider_swing | least swing of the divider outputs, divider bench, a tenth above the 0.3 V that the interpolators and converters are designed for | at least 0.33 V | 0.4116 | 0.3656 | 0.4216 | 0.03561 V at ss | schematic | met |  |
-| interpolator_monotonic | least interpolator step over the 128 codes, quadrant edges included, on the transistor tank and divider | at least 0 ps | 3.108 | 3.243 | 0.2178 | 0.2178 ps at ff | schematic | met |  |
-| interpolator_step_clock_path | largest interpolator step over the 128 codes on the clock path's own bench (tank, divider, interpolator) | at most 8 ps | (6.49) | 7.842 | (5.61) | 0.1576 ps at ss | schematic | met |  |
-| capture_timing | least setup or hold of the two edge-sample capture flops, chain deck across the captured flip | at least 25 ps | 50.95 | 49.32 | 53.23 | 24.32 ps at ss | schematic | met |  |
+| tank_band_margin | smaller distance from 8.0 GHz to an end of the varactor range of the band that the power-up rule chooses, as a share of 8.0 GHz, tank-net loads doubled | at least 1.5 % | 6.206 | 4.308 | 5.203 | 2.808 % at ss | schematic | met |  |
+| tank_band_drift | band chosen by the power-up rule at 0 C, then the smaller distance from 8.0 GHz to an end of that band's varactor range at 100 C, as a share of 8.0 GHz, and the same from 100 C to 0 C, worse of the two; the bench sets these temperatures itself at the corner's vdd, tank-net loads doubled | at least 1.5 % | 5.995 | 4.308 | 4.661 | 2.808 % at ss | schematic | met |  |
+| tank_start_gain | small-signal loop gain of the negative-gm pair at the tank's operating point, band chosen by the power-up rule, weaker end of vtune, every clock load on, tank-net loads doubled | at least 3 |  | 3.175 |  | 0.1755 at ss | schematic | met |  |
+| divider_swing | least swing of the divider outputs, divider bench, a tenth above the 0.3 V that the interpolators and converters are designed for | at least 0.33 V | 0.4094 | 0.3661 | 0.4182 | 0.0361 V at ss | schematic | met |  |
+| interpolator_monotonic | least interpolator step over the 128 codes, quadrant edges included, on the transistor tank and divider | at least 0 ps | 3.112 | 3.254 | 0.2524 | 0.2524 ps at ff | schematic | met |  |
+| interpolator_step_clock_path | largest interpolator step over the 128 codes on the clock path's own bench (tank, divider, interpolator) | at most 8 ps | (6.426) | 7.767 | (5.579) | 0.2329 ps at ss | schematic | met |  |
+| capture_timing | least setup or hold of the two edge-sample capture flops, chain deck across the captured flip | at least 25 ps | 46.73 | 41.3 | 49.91 | 16.3 ps at ss | schematic | met |  |
 | training_lock_a | stream A locked by the RTL's training on the timing model of the corner | at least 1 flag | 1 | 1 | 1 | 0 flag at tt | RTL on the timing model | met |  |
 | training_lock_b | stream B locked by the RTL's training on the timing model of the corner | at least 1 flag | 1 | 1 | 1 | 0 flag at tt | RTL on the timing model | met |  |
 | model_lock_a | RTL lock of stream A on the model against the chain deck's captured flip, modulo one tank period (32 codes) | -2 to 2 codes | -0.5 | -0.5 | -0.5 | 1.5 codes at tt | RTL on the timing model against schematic | met |  |
 | model_lock_b | RTL lock of stream B on the model against the chain deck's captured flip, modulo one tank period (32 codes) | -2 to 2 codes | -0.5 | -0.5 | -0.5 | 1.5 codes at tt | RTL on the timing model against schematic | met |  |
 | scan_flip_a | captured votes of stream A change sign within one code of the trained code, chain deck | at most 1 codes | 0.5 | 0.5 | 0.5 | 0.5 codes at tt | schematic | met |  |
-| scan_flip_b | captured votes of stream B change sign within one code of the trained code, chain deck | at most 1 codes | 0.5 | 1 | 0.5 | 0 codes at ss | schematic | met |  |
-| model_peak_distortion | model eye of the lane's own bits less the model's peak-distortion eye (vanishing noise and jitter) of the same pulses and crosstalk pulses, which no bit sequence can undercut | at least 0 mV | 23.58 | 22.24 | 27.47 | 22.24 mV at ss | model | met |  |
+| scan_flip_b | captured votes of stream B change sign within one code of the trained code, chain deck | at most 1 codes | 0.5 | 0.5 | 0.5 | 0.5 codes at tt | schematic | met |  |
+| model_peak_distortion | model eye of the lane's own bits less the model's peak-distortion eye (vanishing noise and jitter) of the same pulses and crosstalk pulses, which no bit sequence can undercut | at least 0 mV | 24.81 | 24.14 | 25.97 | 24.14 mV at ss | model | met |  |
 | sampler_offset | rms input offset of the edge sampler over the datapath step's five fixed seeds, each device's threshold shifted by 25 mV over the root of its fin count | at most 5 mV | 4.33 | 4.759 | 4.129 | 0.2408 mV at ss | schematic | met |  |
+| constraint_clock_figures | difference between the flow's clock uncertainty (flow/constraint.sdc) and this run's own converter duty error (in ps of the 500 ps clock) and divider quadrature error at the corner, the larger of the two | at most 0.5 ps |  | 0.0035 | 0.002 | 0.4965 ps at ss | schematic | met |  |
 | stream_delay_current | the lane's cosimulation delay file (flow/stream_delay.txt) against the stream clock-to-output of this run's routed logic, larger difference of the slow and fast figures | at most 5 ps | 0 |  |  | 5 ps at tt | routed logic | met |  |
-| tank_supply_pushing | change of the tank's frequency with vdd at fixed vtune and band, tank on its regulator with its clock loads, least-squares slope over runs at nominal vdd and 20 mV either side, each started at the operating point of its own vdd | at most 0.4 GHz/V | 0.1976 |  |  | 0.2024 GHz/V at tt | schematic | met |  |
-| tank_supply_wander | peak-to-peak timing error of the tank's crossings against a fitted clock over 20 ns, with 20 mV peak to peak of 1 Gb/s PRBS15 square ripple on vdd from a seeded PWL source, tank on its regulator with its clock loads | at most 8 ps | 1.474 |  |  | 6.526 ps at tt | schematic | met |  |
-| tank_supply_start | regulated tank supply 18 to 20 us after a 2 us ramp of vdd from 0 V, with the bias reference, a resistor for the tank's mean current and no initial conditions | 0.57 to 0.61 V | 0.5955 |  |  | 0.01451 V at tt | schematic | met |  |
+| tank_supply_pushing | change of the tank's frequency with vdd at fixed vtune and band, tank on its regulator with its clock loads, least-squares slope over runs at 0.665 V and 20 mV either side, each started at the operating point of its own vdd; the bench sets its own supply (0.665 V) and temperature (0 C and 100 C, band and vtune found at each) and gives the worse end | at most 0.4 GHz/V | 0.07559 | 0.1679 | 0.06649 | 0.2321 GHz/V at ss | schematic | met |  |
+| tank_supply_wander | peak-to-peak timing error of the tank's crossings against a fitted clock over 20 ns, with 20 mV peak to peak of 1 Gb/s PRBS15 square ripple on vdd from a seeded PWL source, tank on its regulator with its clock loads; the bench sets its own supply (0.665 V) and temperature (0 C and 100 C) and gives the worse end | at most 8 ps | 1.908 | 1.885 | 1.008 | 6.092 ps at tt | schematic | met |  |
+| tank_supply_level | regulated level under the running tank against the loop's own operating point with a resistor that draws the tank's measured mean current, at 0.665 V, larger magnitude of 0 C and 100 C; the bench sets its own supply and temperature | at most 5 mV | 0.597 | 0.7991 | 1.367 | 3.633 mV at ff | schematic | met |  |
+| tank_supply_start | regulated tank supply 18 to 20 us after a 2 us ramp of vdd from 0 V, with the bias reference, a resistor for the tank's mean current and no initial conditions | 0.57 to 0.61 V | 0.5747 | (0.5847) | (0.5623) | 0.004748 V at tt | schematic | met |  |
 <!-- END ROWS TABLE -->
 
 even_odd is the one row missed. It stands on the pending list as unmet and out of reach. Three recorded attempts ([Even-odd bit width, attempts 1 to 3](notes/even-odd-attempt-1.md)) reached 3.60 ps at best on the tank on vdd, and analysis puts a rail-to-rail CMOS tank at about 3.6 ps ([Design review of the lane plan](design_review.rst), row R1). The regulated tank swings less, which raises the figure ([Even-odd on the banded, regulated tank](notes/even-odd-banded-tank.md)). A duty trim at the driver is the remaining fix and is not built. With 5 mV sigma of random mismatch on every transistor the row holds (even_odd_mismatch).
@@ -223,13 +225,13 @@ even_odd is the one row missed. It stands on the pending list as unmet and out o
 
 Energy per bit is the lane's supply current times vdd over the bit rate of the fitted clock. It covers every transistor block of the lane (tank and its regulator, bias, divider, converters, launch, capture and hand-over flip-flops, interpolators, muxes, retimers, tap latches, driver and edge samplers). It leaves out the logic, which runs in Icarus and has no transistors in the deck, the interpolator code and tap lines, which are held by sources, and the aggressors' bench sources. The specification judges the typical corner, at most 3.2 pJ/bit.
 
-Lane bench of the CI run of commit 4df1e00 (clean clone, stock ngspice, schematic):
+Lane bench of the CI run of commit 39b549e (clean clone, stock ngspice, schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lane supply current | 22.16 mA | 16.93 mA | 28.42 mA |
-| bit rate of the fitted clock | 15.97 Gb/s | 15.97 Gb/s | 15.96 Gb/s |
-| energy per bit | 0.971 pJ/bit | 0.705 pJ/bit | 1.309 pJ/bit |
+| lane supply current | 21.33 mA | 17.15 mA | 27.19 mA |
+| bit rate of the fitted clock | 15.98 Gb/s | 15.97 Gb/s | 15.97 Gb/s |
+| energy per bit | 0.934 pJ/bit | 0.714 pJ/bit | 1.252 pJ/bit |
 
 ## Verification
 
@@ -300,6 +302,6 @@ Code against step for streams A and B, training the RTL on the slow corner's tim
 
 ## Logic layout
 
-The logic goes through the kit's stock OpenROAD flow on the asap7 platform (`make flow`, [Logic through the stock OpenROAD flow](notes/logic-flow.md)) and is timed on its extracted parasitics. In the CI run of commit 4df1e00 (routed logic) it routed with 0 violations, with a worst setup slack of 12.9 ps at the slow corner and a worst hold slack of 17.28 ps at the fast corner, both with a 5 % derate and with the clock uncertainty of the divider and converter's duty error, quadrature error and jitter in place. Streams 0, 1, 4 and 5 launch on the logic's falling edge and streams 2, 3, 6 and 7 through one more rising-edge stage, so every stream has a whole cycle to its launch flop. Their clock-to-output is 301.03 ps at the slow corner and 137.5 ps at the fast corner, and the lane's cosimulation takes its delay from those figures (flow/stream_delay.txt).
+The logic goes through the kit's stock OpenROAD flow on the asap7 platform (`make flow`, [Logic through the stock OpenROAD flow](notes/logic-flow.md)) and is timed on its extracted parasitics. In the CI run of commit 39b549e (routed logic) it routed with 0 violations, with a worst setup slack of 12.9 ps at the slow corner and a worst hold slack of 17.28 ps at the fast corner, both with a 5 % derate and with the clock uncertainty of the divider and converter's duty error, quadrature error and jitter in place. Streams 0, 1, 4 and 5 launch on the logic's falling edge and streams 2, 3, 6 and 7 through one more rising-edge stage, so every stream has a whole cycle to its launch flop. Their clock-to-output is 301.03 ps at the slow corner and 137.5 ps at the fast corner, and the lane's cosimulation takes its delay from those figures (flow/stream_delay.txt).
 
 ![Routed logic, routing layers M2 to M6, flow run on the inputs of commit 951dcaa](flow_layout.png)
