@@ -418,8 +418,10 @@ even_odd the one missed, faults 4 of 4, crossed configuration SIGNOFF PASS), and
      - The capacitor goes to vdd through a plate node of its own, strapped to vdd by 10 ohm, whose
        start level the start marker sets (note on the bias mirror gate capacitor).
      - Supply ripple study (make supply-ripple), the lane at typical with 20 mV of 1 Gb/s PRBS ripple,
-       far-end eye on the fitted clock and vbn ripple. Not run with the capacitor to vdd. Its last run
-       (commit 7a98afe, capacitor to vss) gave 0.914 UI, and 23.9 mV on vbn on the tank deck.
+       far-end eye on the fitted clock and vbn ripple. Run at commit 39b549e on the codes of that
+       commit's CI lane run (schematic, fast ngspice build): 0.914 UI on the fitted clock and 201.4 mV
+       with the PRBS ripple, 0 errors, and 6.52 mV peak to peak on vbn on the tank deck against 3.56 mV
+       with a quiet vdd (23.9 mV with the capacitor to vss, commit 7a98afe).
    * - R38
      - The regulated tank swings less (differential peak 0.620, 0.575 and 0.630 V at tt, ss and ff in
        the CI run of commit 4df1e00), so even-odd rose to 4.58, 4.94 and 4.28 ps and the far-end eye

@@ -13,10 +13,15 @@ Xsupply vreg vbn supply_in 0 tank_supply
 Rload vreg 0 {rload}
 Istep vreg 0 dc 0 pulse(0 {load_step} 5n 20p 20p 15n 40n)
 
+* The bias and reference cores each have a zero-current state beside the running one, and optran's
+* power-up run stops with a time step too small at the bias core, so every operating point starts
+* from the running state's levels, as the supply start deck's does.
+.nodeset v(xbias.core)=0.31 v(xbias.gate)={vdd-0.39} v(vbn)=0.42 v(xbias.kick)=0
++ v(xsupply.core)=0.30 v(xsupply.cgate)=0.2 v(vreg)=0.58 v(xsupply.refd)=0.4 v(xsupply.ref)=0.4
++ v(xsupply.fb)=0.41 v(xsupply.gate)={vdd-0.25} v(xsupply.mirror)={vdd-0.35}
++ v(xsupply.tail)=0.17 v(xsupply.kick)=0 v(xsupply.sgate)=0.30
+
 .control
-* The bias and reference cores each have a zero-current state beside the running one, so every
-* operating point starts from a power-up transient, as the supply start deck's does.
-optran 0 0 0 1n 30u 0.3u
 op
 let regulated_v = v(vreg)
 let headroom_mv = 1e3 * (v(vdd) - v(vreg))

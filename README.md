@@ -133,7 +133,6 @@ The items on `signoff/pending`:
 | crossed_corners_regulator_op | the crossed-corners study has no divider, interpolator, chain or training figures at slow_cold, for the same reason |
 | crossed_corners_divider_swing | the divider swings 0.317 V at slow_fast_passives against the 0.33 V held at the locked corners (crossed-corners study, commit 7a98afe, schematic) |
 | tank_jitter_noise_bench | no bench derives the tank's jitter from the noise of the tank, its regulator and the bias, so the model still takes 0.5 ps rms |
-| supply_ripple_lane_study | the lane's supply ripple study has not been run on the redesigned regulator and the bias with its mirror capacitor to vdd |
 | release_runs | the release runs of both configurations on a second clean clone have not finished |
 
 Rows R34 to R45 of the fourth design review are listed in doc/design_review.rst with the test or run

@@ -264,7 +264,7 @@ These studies run outside CI and record their runs in their own documents. Every
 |---|---|---|---|
 | [Wire study](wire_study.md), every wire doubled | commit 7a98afe, fast ngspice build | schematic, model for the statistical eye | 0 errors in 1056 bits at each corner, far-end eyes of 208, 157 and 250 mV at tt, ss and ff against 208, 157 and 247 mV at bench wires, and every row held but even_odd. The least margin that moved is the capture timing at ff, 53.2 to 46.4 ps against 25 ps. The case with only the tank nets doubled was not run on this tank |
 | [Crossed corners](crossed_corners.md), four corners that the sign-off lacks | commit 7a98afe, fast ngspice build | schematic, model for the statistical eye | the power-up band holds 8.0 GHz with 3.98 to 7.59 % to spare at all four. The start-up gain has a figure at slow_fast_passives alone (3.08) |
-| [Supply ripple](supply_ripple.md), 20 mV on vdd at typical | lane step at commit 7a98afe on the codes of a lane bench run at commit 83b8ab2, fast ngspice build | schematic | far-end eye 0.914 UI on the fitted clock with the PRBS ripple, the same as without ripple. vbn carried 23.9 mV peak to peak on the tank deck, with the bias capacitor then on vss |
+| [Supply ripple](supply_ripple.md), 20 mV on vdd at typical | lane step at commit 39b549e on the codes of that commit's CI lane run, fast ngspice build | schematic | far-end eye 0.914 UI on the fitted clock and 201.4 mV with the PRBS ripple, against 0.914 UI and 203.4 mV without, 0 errors. vbn carried 6.52 mV peak to peak on the tank deck against 3.56 mV with a quiet vdd, with the bias capacitor on vdd |
 | [Aggressor phase sweep](aggressor_sweep.md) | model files of the sign-off run of commit e0361ef, single-band tank on vdd | model estimate | the worst aggressor phase keeps the width of phase 0 at every corner |
 
 ## Known limitations

@@ -7,7 +7,7 @@ The tank runs free, so its frequency follows its supply, and the lane's data is 
 - A sine at 100 MHz.
 - A square wave driven by PRBS15 bits (seed 0x1ACE) at 1 Gb/s with 20 ps edges, uncorrelated with the lane's data.
 
-Every run takes the band, vtune, trained codes and tap code of the sign-off lane run at typical named below. Its tuning step chose band 1 by the power-up rule, the band that holds 8.0 GHz farthest from its ends, and tuned vtune to 0.097125 V in it. The tank deck carries the tank's lane loads on its regulator, and its timing error is taken against a fixed-rate clock fitted to its crossings from 3 ns to 33 ns. The lane runs only its lane step, in one run of 1180 bits that compares at least 1000, where the sign-off lane compares as many in two runs from reset. It folds the far-end eye on a clock fitted to the tank's crossings over the compared bits, as the sign-off does. The regulator is also run alone on a resistor that draws the tank's current. Every figure is from the schematic at the typical corner (tt, 0.70 V, 25 C), and every run used the faster ngspice build, as the runs table says.
+Every run takes the band, vtune, trained codes and tap code of the sign-off lane run at typical named below. Its tuning step chose band 1 by the power-up rule, the band that holds 8.0 GHz farthest from its ends, and tuned vtune to 0.076694 V in it. The tank deck carries the tank's lane loads on its regulator, and its timing error is taken against a fixed-rate clock fitted to its crossings from 3 ns to 33 ns. The lane runs only its lane step, in one run of 1180 bits that compares at least 1000, where the sign-off lane compares as many in two runs from reset. It folds the far-end eye on a clock fitted to the tank's crossings over the compared bits, as the sign-off does. The regulator is also run alone on a resistor that draws the tank's current. Every figure is from the schematic at the typical corner (tt, 0.70 V, 25 C), and every run used the faster ngspice build, as the runs table says.
 
 Each run names the commit of the checkout that it ran in. The study's own decks, script and configuration ran as they stand in the commit that holds this document.
 
@@ -15,51 +15,51 @@ The study's earlier runs were on the single-band tank on vdd, and in part on a r
 
 ## Summary
 
-With 20 mV peak to peak on vdd the regulated tank wanders 1.22 ps (sine) and 1.31 ps (PRBS square) peak to peak against the fitted clock, and 0.616 ps without ripple. The regulator alone passes -27.3 dB of vdd to its output at 100 MHz. The tank supply carries 1.06 and 1.56 mV peak to peak, against 1.05 mV of the tank's own with a quiet vdd. The bias output vbn, which is not regulated, carries 17.2 and 23.9 mV peak to peak, against 3.33 mV with a quiet vdd.
+With 20 mV peak to peak on vdd the regulated tank wanders 1.91 ps (sine) and 1.93 ps (PRBS square) peak to peak against the fitted clock, and 1.94 ps without ripple. The regulator alone passes -35.6 dB of vdd to its output at 100 MHz. The tank supply carries 1.3 and 1.8 mV peak to peak, against 1.47 mV of the tank's own with a quiet vdd. The bias output vbn, which is not regulated, carries 6.37 and 6.52 mV peak to peak, against 3.56 mV with a quiet vdd.
 
-In the lane the far-end eye width on the fitted clock is 0.9141 UI in every case, where the fold's step is 1/128 UI. The eye height is 208.2 mV without ripple and 205.8 and 205.5 mV with it, and the lane's tank wanders 2.28, 3.12 and 3.13 ps peak to peak over the compared bits. The three runs made 0 bit errors in 3081 bits compared.
+In the lane the far-end eye width on the fitted clock is 0.9141 UI in every case, where the fold's step is 1/128 UI. The eye height is 203.4 mV without ripple and 202.2 and 201.4 mV with it, and the lane's tank wanders 1.76, 1.96 and 1.9 ps peak to peak over the compared bits. The three runs made 0 bit errors in 3084 bits compared.
 
 ## Runs
 
 | Run | Commit | Command | Corner | ngspice | CPU seconds | Outcome |
 |---|---|---|---|---|---|---|
-| tank, three cases | 7a98afe | `signoff sim studies/supply_ripple.toml tank --corner tt --out build/ripple_tank -D codes=build/base_tt/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 550 | ran |
-| regulator alone | 7a98afe | `signoff sim studies/supply_ripple.toml regulator --corner tt --out build/ripple_regulator -D codes=build/base_tt/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 12 | ran |
-| lane, no ripple | 7a98afe | `signoff sim studies/supply_ripple.toml lane_none --corner tt --out build/ripple_lane_none -D codes=build/base_tt/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 1579 | ran |
-| lane, 100 MHz sine | 7a98afe | `signoff sim studies/supply_ripple.toml lane_sine --corner tt --out build/ripple_lane_sine -D codes=build/base_tt/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 1571 | ran |
-| lane, 1 Gb/s PRBS square | 7a98afe | `signoff sim studies/supply_ripple.toml lane_data --corner tt --out build/ripple_lane_data -D codes=build/base_tt/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 1615 | ran |
-| lane, no ripple (sign-off lane run) | 83b8ab2 | `signoff sim signoff/codat.toml lane blocks --corner tt --out build/base_tt` | tt | faster (FARM_NGSPICE=1) | 1355 (lane step) | ran |
+| tank, three cases | 39b549e | `signoff sim studies/supply_ripple.toml tank --corner tt --out build/ripple_tank -D codes=/work/ci_run2/build/signoff/codat/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 452 | ran |
+| regulator alone | 39b549e | `signoff sim studies/supply_ripple.toml regulator --corner tt --out build/ripple_regulator -D codes=/work/ci_run2/build/signoff/codat/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 2 | ran |
+| lane, no ripple | 39b549e | `signoff sim studies/supply_ripple.toml lane_none --corner tt --out build/ripple_lane_none -D codes=/work/ci_run2/build/signoff/codat/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 1143 | ran |
+| lane, 100 MHz sine | 39b549e | `signoff sim studies/supply_ripple.toml lane_sine --corner tt --out build/ripple_lane_sine -D codes=/work/ci_run2/build/signoff/codat/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 1121 | ran |
+| lane, 1 Gb/s PRBS square | 39b549e | `signoff sim studies/supply_ripple.toml lane_data --corner tt --out build/ripple_lane_data -D codes=/work/ci_run2/build/signoff/codat/spec/lane/tt/command.log` | tt | faster (FARM_NGSPICE=1) | 1122 | ran |
+| lane, no ripple (sign-off lane run) | 39b549e | `bash .ci/run` | tt | stock (FARM_NGSPICE=0) | 1570 (lane step) | ran |
 
 ## Tank
 
 | Figure | Name | No ripple | 100 MHz sine | 1 Gb/s PRBS square |
 |---|---|---|---|---|
 | ripple on vdd, mV peak to peak | supply_ripple_mv | 0 | 20 | 20 |
-| regulated tank supply, V | tank_supply_v | 0.5994 | 0.5994 | 0.5995 |
-| ripple on the tank supply, mV peak to peak | tank_supply_ripple_mv | 1.05 | 1.06 | 1.56 |
-| ripple on the bias output vbn, mV peak to peak | vbn_ripple_mv | 3.33 | 17.2 | 23.9 |
-| least headroom from vdd to the tank supply, mV | regulator_headroom_mv | 100 | 90.9 | 90.1 |
-| tank current, mA | tank_current_ma | 0.7 | 0.7 | 0.7 |
-| regulator's own current, mA | regulator_current_ma | 0.0901 | 0.0901 | 0.0907 |
-| tank frequency, GHz | tank_frequency_ghz | 8.0012 | 8.0014 | 8.0011 |
-| tank differential peak, V | tank_peak_v | 0.621 | 0.622 | 0.622 |
-| tank timing error against the fitted clock, ps peak to peak | tank_timing_error_ps | 0.616 | 1.22 | 1.31 |
-| tank timing error, ps rms | tank_timing_error_rms_ps | 0.118 | 0.361 | 0.334 |
+| regulated tank supply, V | tank_supply_v | 0.5769 | 0.5769 | 0.5769 |
+| ripple on the tank supply, mV peak to peak | tank_supply_ripple_mv | 1.47 | 1.3 | 1.8 |
+| ripple on the bias output vbn, mV peak to peak | vbn_ripple_mv | 3.56 | 6.37 | 6.52 |
+| least headroom from vdd to the tank supply, mV | regulator_headroom_mv | 122 | 113 | 113 |
+| tank current, mA | tank_current_ma | 0.636 | 0.636 | 0.636 |
+| regulator's own current, mA | regulator_current_ma | 0.0981 | 0.0977 | 0.101 |
+| tank frequency, GHz | tank_frequency_ghz | 8.0043 | 8.0043 | 8.0042 |
+| tank differential peak, V | tank_peak_v | 0.594 | 0.594 | 0.594 |
+| tank timing error against the fitted clock, ps peak to peak | tank_timing_error_ps | 1.94 | 1.91 | 1.93 |
+| tank timing error, ps rms | tank_timing_error_rms_ps | 0.367 | 0.35 | 0.356 |
 
 ## Regulator alone
 
 | Figure | Name | Value |
 |---|---|---|
-| regulated level, V | regulated_v | 0.5988 |
-| headroom from vdd, mV | headroom_mv | 101 |
-| own current, mA | regulator_current_ma | 0.0839 |
-| vdd to output at 10 MHz, dB | rejection_10mhz_db | -30.4 |
-| vdd to output at 30 MHz, dB | rejection_30mhz_db | -29.1 |
-| vdd to output at 100 MHz, dB | rejection_100mhz_db | -27.3 |
-| vdd to output at 300 MHz, dB | rejection_300mhz_db | -36 |
-| vdd to output at 1 GHz, dB | rejection_1ghz_db | -48.2 |
-| dip on a 1 mA load step, mV | step_dip_mv | 9.54 |
-| overshoot when the step ends, mV | step_overshoot_mv | -0.0749 |
+| regulated level, V | regulated_v | 0.5764 |
+| headroom from vdd, mV | headroom_mv | 124 |
+| own current, mA | regulator_current_ma | 0.0926 |
+| vdd to output at 10 MHz, dB | rejection_10mhz_db | -48.6 |
+| vdd to output at 30 MHz, dB | rejection_30mhz_db | -45.5 |
+| vdd to output at 100 MHz, dB | rejection_100mhz_db | -35.6 |
+| vdd to output at 300 MHz, dB | rejection_300mhz_db | -35.7 |
+| vdd to output at 1 GHz, dB | rejection_1ghz_db | -46.7 |
+| dip on a 1 mA load step, mV | step_dip_mv | 5.29 |
+| overshoot when the step ends, mV | step_overshoot_mv | 1.57 |
 
 ## Lane
 
@@ -67,13 +67,13 @@ The limits are the specification's, which states the eye rows at the slow corner
 
 | Figure | Name | Limit | No ripple, sign-off | No ripple | 100 MHz sine | 1 Gb/s PRBS square |
 |---|---|---|---|---|---|---|
-| far-end eye height, mV | far_eye_height_mv | >= 60 | 208.3 PASS | 208.2 PASS | 205.8 PASS | 205.5 PASS |
-| far-end eye width on the fitted clock, UI | far_eye_width_ui | >= 0.55 | 0.9297 PASS | 0.9141 PASS | 0.9141 PASS | 0.9141 PASS |
+| far-end eye height, mV | far_eye_height_mv | >= 60 | 202.3 PASS | 203.4 PASS | 202.2 PASS | 201.4 PASS |
+| far-end eye width on the fitted clock, UI | far_eye_width_ui | >= 0.55 | 0.9141 PASS | 0.9141 PASS | 0.9141 PASS | 0.9141 PASS |
 | far-end eye width on the tank's crossings, UI | far_eye_width_tank_ui |  | 0.9297 | 0.9297 | 0.9297 | 0.9297 |
 | bit errors | prbs_errors | <= 0 | 0 PASS | 0 PASS | 0 PASS | 0 PASS |
-| bits compared | prbs_bits | >= 1000 | 1056 PASS | 1027 PASS | 1027 PASS | 1027 PASS |
-| tank timing error against the fitted clock, ps peak to peak | tank_timing_error_ps |  | 1.884 | 2.279 | 3.121 | 3.128 |
-| tank timing error, ps rms | tank_timing_error_rms_ps |  | 0.3953 | 0.4525 | 0.5697 | 0.5992 |
-| bit rate, Gb/s | lane_bit_rate_gbps |  | 15.967 | 15.967 | 15.967 | 15.967 |
-| lane settled, bits | lane_settled_bits |  | 96 | 96 | 96 | 96 |
-| energy, pJ/bit | energy_pj_per_bit | <= 3.2 | 0.9713 PASS | 0.9713 PASS | 0.972 PASS | 0.9723 PASS |
+| bits compared | prbs_bits | >= 1000 | 1056 PASS | 1028 PASS | 1028 PASS | 1028 PASS |
+| tank timing error against the fitted clock, ps peak to peak | tank_timing_error_ps |  | 1.758 | 1.763 | 1.957 | 1.903 |
+| tank timing error, ps rms | tank_timing_error_rms_ps |  | 0.3882 | 0.3955 | 0.3923 | 0.4026 |
+| bit rate, Gb/s | lane_bit_rate_gbps |  | 15.976 | 15.976 | 15.976 | 15.976 |
+| lane settled, bits | lane_settled_bits |  | 92 | 92 | 92 | 92 |
+| energy, pJ/bit | energy_pj_per_bit | <= 3.2 | 0.9345 PASS | 0.9346 PASS | 0.935 PASS | 0.9356 PASS |
