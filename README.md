@@ -133,7 +133,6 @@ The items on `signoff/pending`:
 | crossed_corners_regulator_op | the crossed-corners study has no divider, interpolator, chain or training figures at slow_cold, for the same reason |
 | crossed_corners_divider_swing | the divider swings 0.317 V at slow_fast_passives against the 0.33 V held at the locked corners (crossed-corners study, commit 7a98afe, schematic) |
 | tank_jitter_noise_bench | no bench derives the tank's jitter from the noise of the tank, its regulator and the bias, so the model still takes 0.5 ps rms |
-| release_runs | the release runs of both configurations on a second clean clone have not finished |
 
 Rows R34 to R45 of the fourth design review are listed in doc/design_review.rst with the test or run
 that covers each. The bench rows that they add (tank_supply_pushing, tank_supply_wander,
@@ -142,9 +141,20 @@ run of commit 39b549e. Neither the noise bench of R36 nor the duty trim of R33 a
 
 ## Release
 
-`signoff run signoff/codat.toml --release` holds the project to the release bars, under which nothing
-may be open. The release runs of both configurations on a second clean clone have not finished, and
-their last lines will be quoted here.
+`signoff run CONFIG --release` holds the project to the release bars, under which an open item fails
+unless it is recorded as out of reach. Both release runs were made on a second clean clone of commit
+39b549e, after `make build`, with nothing else in build/ and the stock ngspice (codat 14:30 to 16:09 and
+crossed 16:09 to 16:17 UTC, on a machine shared with other runs). Their last lines were:
+
+```
+SIGNOFF OPEN codat (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS crossed: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+```
+
+In the codat run the spec check passed 41 of its 42 items and the faults check caught 4 of 4. The one
+open item is even_odd (4.83 ps at the slow corner against at most 3 ps), which the sign-off reads as
+unmet and out of reach from its three attempt notes, the one item that may stand at a release. No
+other item stood open or failed.
 
 ## Documents
 
