@@ -403,7 +403,10 @@ def test_regulator_deck_prints_every_figure_and_a_missing_one_fails(tmp_path, mo
     for name in supply_ripple.REGULATOR_FIGURES:
         assert f"meas ac {name} " in deck or f'echo "{name} = $&{name}"' in deck
     lines = [line.strip() for line in deck.splitlines()]
-    assert lines.index("op") == lines.index("optran 0 0 0 1n 30u 0.3u") + 1
+    # The op starts from the running levels, because optran stops at the bias core
+    assert not any(line.startswith("optran") for line in lines)
+    assert any(line.startswith(".nodeset v(xbias.core)") for line in lines)
+    assert lines.index("op") == lines.index(".control") + 1
 
     figures = {name: 1.0 for name in supply_ripple.REGULATOR_FIGURES}
     figures["regulated_v"] = 0.59
