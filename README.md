@@ -132,7 +132,7 @@ The items on `signoff/pending`:
 | tank_start_gain_crossings | the start deck's operating point stops at the regulator's reference core at ff_slow_passives, slow_cold and fast_hot_low, so the start-up gain has no figure there |
 | crossed_corners_regulator_op | the crossed-corners study has no divider, interpolator, chain or training figures at slow_cold, for the same reason |
 | crossed_corners_divider_swing | the divider swings 0.317 V at slow_fast_passives against the 0.33 V held at the locked corners (crossed-corners study, commit 7a98afe, schematic) |
-| tank_jitter_noise_bench | no bench derives the tank's jitter from the noise of the tank, its regulator and the bias, so the model still takes 0.5 ps rms |
+| tank_jitter_noise_bench | no bench on main derives the tank's jitter, so the model still takes 0.5 ps rms. The noise bench is on branch noise-bench, whose CI run held the jitter row at 0.33, 0.29 and 0.33 ps but failed on its planted fault at ff |
 
 Rows R34 to R45 of the fourth design review are listed in doc/design_review.rst with the test or run
 that covers each. The bench rows that they add (tank_supply_pushing, tank_supply_wander,
