@@ -409,7 +409,10 @@ even_odd the one missed, faults 4 of 4, crossed configuration SIGNOFF PASS), and
        bias through the tank's measured sensitivities, and the model run on it.
      - Not covered yet. The supply bench prints the regulator's output noise at 1, 4 and 10 MHz
        (23.0 to 38.8 nV/rtHz over the three processes and both ends of temperature in the CI run of
-       commit 39b549e), but no row holds it. The noise bench is pending.
+       commit 39b549e), but no row holds it. The noise bench and a quieter regulator are on branch
+       noise-bench. Its CI run of commit c29cdf4 held the jitter row at 0.329, 0.294 and 0.331 ps at
+       tt, ss and ff, but its planted fault stopped the bench at ff, so it has not landed (note on
+       the noise bench under the reference filter fault, on that branch).
    * - R37
      - The bias core's mirror gate capacitor went to vss, so supply ripple above the core's bandwidth
        landed on the mirrors' gate-source voltage and moved every tail on vbn. The lane ripple study
