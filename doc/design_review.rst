@@ -491,3 +491,9 @@ even_odd the one missed, faults 4 of 4, crossed configuration SIGNOFF PASS), and
      - Both describe the product as it is, from the CI run of commit 39b549e, and the history is in
        the design notes.
      - Read on a clean clone. Not yet read on one.
+   * - R46
+     - The documents said neither when the band count may run after power-up nor that the reset
+       codes break the stream at the slow corner.
+     - minor
+     - The datasheet's Operation and the register description say both.
+     - Documents only.

@@ -91,9 +91,9 @@ The register port, the behaviour of the codes and the checker's counting are des
 
 ## Operation
 
-The band is written once at power-up, before training. The rule is a count of the divider's output against the reference clock at both ends of vtune in each band, eight counts in all, and the band that holds 8.0 GHz farthest from the ends of its range is written. vtune then sets the rate inside that band. Every bench that tunes the tank chooses its band by the same rule (benches/tuning.py).
+The band is written once at power-up, before training. The rule is a count of the divider's output against the reference clock at both ends of vtune in each band, eight counts in all, and the band that holds 8.0 GHz farthest from the ends of its range is written. vtune then sets the rate inside that band. Every bench that tunes the tank chooses its band by the same rule (benches/tuning.py). The count runs only once the tank's regulator has settled after power-up. Its reference and its sink's gate charge through 160 kHz filters, so the regulated supply takes microseconds to reach its level after vdd ramps, and until then the tank can stop, and with it the divider, the logic clock and the register port, or run off its settled frequency, so that a count made then can write a band that misses 8.0 GHz once the supply has settled. With a ramp of vdd of at most 2 us, the band count therefore starts no earlier than 20 us after the ramp begins. That is the end of the window in which the start row (tank_supply_start) reads the regulated level: 0.575 V at tt, 0.585 V at ss and 0.562 V at ff, 18 to 20 us after a 2 us ramp (CI run of commit 39b549e, schematic). The start row runs the regulator with the bias reference and a resistor that draws the tank's mean current; no run of the project starts the tank itself from a ramp of vdd.
 
-After reset the logic sends PRBS7 with every interpolator at its reset code. Writing 1 to the train bit of the control register starts training. During training each 8 Gb/s stream carries a step of period 8 bits (four ones, four zeros), one logic word, in place of PRBS. Each edge sampler decides at every bit boundary of its stream, a kit flip-flop captures the decision on a 4 GHz phase of the divider (A on the buffered first-stage master, B on the first-stage slave), and a second flip-flop on the logic's clock hands it over. The logic reads one sample a word, so it always sees the same boundary of the step.
+After reset the logic sends PRBS7 with every interpolator at its reset code. The reset codes only give training its start, and data is sent only after both streams have locked: at the slow corner the reset codes put the retimers' samples near the data edges, and the PRBS7 at the pad breaks. Writing 1 to the train bit of the control register starts training. During training each 8 Gb/s stream carries a step of period 8 bits (four ones, four zeros), one logic word, in place of PRBS. Each edge sampler decides at every bit boundary of its stream, a kit flip-flop captures the decision on a 4 GHz phase of the divider (A on the buffered first-stage master, B on the first-stage slave), and a second flip-flop on the logic's clock hands it over. The logic reads one sample a word, so it always sees the same boundary of the step.
 
 The sequencer trains A and then B. At its start code a loop first scans the eight rotations of the step, 32 votes each, and finds where the majority changes from 0 to 1. One of the two rotations beside that change puts the step's rising edge on the boundary that the logic reads, and the loop tries one and then the other. A sample of 1 at the rising edge means the data is early, so each step of 32 votes moves the code up by one on a majority of ones and down otherwise. The loop keeps a signed offset from its start code, clamped at 18 codes for A and 8 for B, and drives (start + offset) mod 128. It locks when its last eight reversals lie on two adjacent codes and one of them averaged at least 24 of 32 votes, or on the centre of three codes when they straddle it and both outer codes averaged at least 24 of 32 (a flip at a whole code). A starts from its reset code and B from A's lock plus 16 codes (half a tank period). A loop that reaches its clamp with both rotations, or that passes 128 steps, sets its time-out flag and returns to its reset code. PRBS is then sent again, never rotated.
 

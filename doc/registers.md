@@ -36,13 +36,13 @@ A write to control with train (bit 0) set starts training and leaves prbs31 and 
 
 ## Codes
 
-Until a stream has been trained or written, and after a time-out, its code follows its reset code, so a write to reset_code_a moves code_a at once and code_b to reset_code_a + 16 (modulo 128). After a lock the code holds the lock code, and a write to code_a or code_b holds the written code until the next training. Code writes are dropped while the sequencer trains and in the cycle after a train write. Each code is decoded into its interpolator's quadrant and step lines, which leave the logic as quad_a, steps_a, quad_b and steps_b one clock after the code changes. The code_a and code_b outputs carry the codes themselves, and tap drives the driver's tap lines.
+Until a stream has been trained or written, and after a time-out, its code follows its reset code, so a write to reset_code_a moves code_a at once and code_b to reset_code_a + 16 (modulo 128). The reset codes are where training starts, not working codes: data is sent only after both streams have locked, because at the slow corner the reset codes put the retimers' samples near the data edges and the stream at the pad breaks. After a lock the code holds the lock code, and a write to code_a or code_b holds the written code until the next training. Code writes are dropped while the sequencer trains and in the cycle after a train write. Each code is decoded into its interpolator's quadrant and step lines, which leave the logic as quad_a, steps_a, quad_b and steps_b one clock after the code changes. The code_a and code_b outputs carry the codes themselves, and tap drives the driver's tap lines.
 
 The reset code is the parameter RESET_CODE_A of lane_logic, which passes it to the register block, the sequencer and both interpolator decoders.
 
 ## Tank band
 
-The band is written once at power-up with the tank's band choice, before training, and the band output of lane_logic holds it as a static level.
+The band is written once at power-up with the tank's band choice, before training, and the band output of lane_logic holds it as a static level. The band choice counts the tank only once the tank's regulator has settled, no earlier than 20 us after a ramp of vdd of at most 2 us begins (CODAT transmitter lane datasheet, Operation). Until then the tank can stop, and with it the logic clock and this port, or run off its settled frequency, so that an earlier count can write a band that misses 8.0 GHz.
 
 ## Training recovery
 
